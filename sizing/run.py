@@ -1,0 +1,189 @@
+"""`make sizing` entry point: python -m sizing.run
+
+Recomputes the STSCL-SFB sizing for SG13G2 from ngspice and writes
+sizing/sizing.json (atomically), reports/sizing.md and build/sizing/*.png.
+"""
+import json
+import math
+import os
+import sys
+import tempfile
+import time
+
+from . import report, sfb, slope, spice, swing, verify
+from .slope import ut
+
+# ---------------------------------------------------------------- choices
+I_SS = 10e-9          # core tail current (A): paper's 10 nA point
+MARGIN = 1.2          # V_SW >= MARGIN * worst-case 4 n U_T (see report)
+C_L_LIST = [5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15]
+C_L_X1 = 20e-15       # load the drive-1 (X1) SFB is optimised for (> eq. 10 break-even)
+VDDS = (0.7, 1.2)
+DP_W = 0.5            # diffpair / follower width (um)
+DP_L_CAND = [0.13, 0.2, 0.3, 0.5, 1.0]
+N_TOL = 0.03          # diffpair L: shortest with worst 4nUT within 3 % of L=1u
+TAIL_W = 0.3          # tail width (um)
+TAIL_L_CAND = [0.13, 0.15, 0.2, 0.25, 0.3]
+VBN_MIN = 0.06        # tail L: longest with VBN >= 60 mV at every corner
+TAIL_VDS = 0.2        # tail Vds (V) for the device-level VBN screen
+LOAD = {"w": spice.grid(0.3), "l": spice.grid(1.0)}  # compact-well PMOS load
+T0 = 27
+
+
+def log(msg, t0=[time.time()]):
+    print(f"[sizing {time.time() - t0[0]:6.1f}s] {msg}", flush=True)
+
+
+def clean(x):
+    """NaN -> None so the JSON stays valid."""
+    if isinstance(x, float) and not math.isfinite(x):
+        return None
+    if isinstance(x, dict):
+        return {k: clean(v) for k, v in x.items()}
+    if isinstance(x, list):
+        return [clean(v) for v in x]
+    return x
+
+
+def write_atomic(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as fh:
+            fh.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        os.unlink(tmp)
+        raise
+
+
+def main():
+    log(f"PDK_ROOT={spice.pdk_root()}  I_SS={I_SS:g} A  margin={MARGIN}")
+
+    # 1. slope factor n and tail VBN screen --------------------------------
+    devs = [(spice.grid(DP_W), spice.grid(l)) for l in DP_L_CAND] + \
+           [(spice.grid(TAIL_W), spice.grid(l)) for l in TAIL_L_CAND]
+    sw = slope.sweep(devs, vds=TAIL_VDS)
+    cand = []
+    vbn_dev = {}
+    for (c, t), (vgs, ids) in sw.items():
+        for k, l in enumerate(DP_L_CAND):
+            n = slope.extract_n(vgs, ids[k], t, I_SS / 10, I_SS)
+            cand.append({"corner": c, "temp": t, "W": devs[k][0], "L": devs[k][1],
+                         "n": n, "4nUT": 4 * n * ut(t)})
+        for j, l in enumerate(TAIL_L_CAND):
+            vbn_dev.setdefault(l, {})[f"{c}_{t}"] = slope.vgs_at(
+                vgs, ids[len(DP_L_CAND) + j], I_SS)
+    log(f"slope: {len(cand)} n values, n in "
+        f"[{min(e['n'] for e in cand):.3f}, {max(e['n'] for e in cand):.3f}]")
+
+    worst = {l: max(e["4nUT"] for e in cand if e["L"] == spice.grid(l)) for l in DP_L_CAND}
+    dp_l = next(l for l in DP_L_CAND if worst[l] <= (1 + N_TOL) * worst[DP_L_CAND[-1]])
+    ok_tail = [l for l in TAIL_L_CAND
+               if all(v == v and v >= VBN_MIN for v in vbn_dev[l].values())]
+    tail_l = max(ok_tail) if ok_tail else min(TAIL_L_CAND)
+    log(f"diffpair L={dp_l}u (worst 4nUT {worst[dp_l] * 1e3:.1f} mV), tail L={tail_l}u")
+    slope_used = [e for e in cand if e["L"] == spice.grid(dp_l)]
+
+    # 2. swing ------------------------------------------------------------
+    v_sw = swing.choose_vsw([e["4nUT"] for e in slope_used], MARGIN)
+    devices = {
+        "diffpair": {"w": spice.grid(DP_W), "l": spice.grid(dp_l)},
+        "load": dict(LOAD),
+        "tail": {"w": spice.grid(TAIL_W), "l": spice.grid(tail_l)},
+        "sfb_follower": {"w": spice.grid(DP_W), "l": spice.grid(dp_l)},
+    }
+    gains = sfb.follower_gain(devices["sfb_follower"], I_SS, 1.25 * v_sw, VDDS)
+    g_min = min(gains.values())
+    v_swc = swing.choose_vsw([v_sw / g_min], 1.0)
+    log(f"V_SW={v_sw:.3f} V, follower gain {g_min:.3f}..{max(gains.values()):.3f}"
+        f" -> V_SW_sfb_core={v_swc:.3f} V")
+
+    vbp_all = swing.vbp_replica(devices["load"], I_SS, [v_swc, v_sw], VDDS)
+    vbp, vbp_plain = vbp_all[v_swc], vbp_all[v_sw]
+    log(f"VBP tt_27_vdd1.2 = {vbp['tt_27_vdd1.2']:.3f} V (sfb core swing)")
+
+    # 3. C_M, gamma_I, SFB tail -----------------------------------------------
+    cm = sfb.core_cap(devices, I_SS, I_SS, v_sw, vbp["tt_27_vdd1.2"], vdd=1.2, c_l=C_L_X1)
+    c_m = 0.5 * (cm["high"] + cm["low"])
+    gam = [{"C_L": cl, "gamma_C": c_m / cl,
+            "gamma_I": sfb.gamma_i_opt(v_swc, c_m / cl, T0)} for cl in C_L_LIST]
+    n_tt = next(e["n"] for e in slope_used if e["corner"] == "tt" and e["temp"] == T0)
+    for g in gam:
+        g["I_B"] = I_SS / (2 * g["gamma_I"])
+        g["gamma_d"] = sfb.gamma_d(g["gamma_I"], g["gamma_C"], n_tt, v_swc, T0)
+        g["gamma_d_max_eq9"] = sfb.gamma_d_max(g["gamma_C"], v_swc, 1.0, T0)
+    c_be = sfb.c_l_breakeven(c_m, v_swc, 1.0, T0)
+    c_be_n = sfb.c_l_breakeven(c_m, v_swc, n_tt, T0)
+    g1 = sfb.gamma_i_opt(v_swc, c_m / C_L_X1, T0)
+    i_b1 = I_SS / (2 * g1)
+    w_unit = max(0.15, round(TAIL_W * i_b1 / I_SS, 2))
+    devices["sfb_tail"] = {"w": spice.grid(w_unit), "l": spice.grid(tail_l)}
+    log(f"C_M={c_m * 1e15:.2f} fF (high {cm['high'] * 1e15:.2f}, low {cm['low'] * 1e15:.2f});"
+        f" X1 @ C_L={C_L_X1 * 1e15:g} fF: gamma_I={g1:.3f}, I_B={i_b1 * 1e9:.2f} nA,"
+        f" sfb tail unit W={w_unit}u")
+
+    # 4. in-cell VBN and DC check; the SFB tail unit sits at a higher Vds than
+    #    the core tail (DIBL), so its W is rescaled once from the in-cell I_B.
+    for it in range(3):
+        ch = verify.chain(devices, I_SS, vbp, VDDS)
+        ib = ch["tt_27_vdd1.2"]["I_B"]
+        w_new = max(0.15, round(devices["sfb_tail"]["w"] * 1e6 * i_b1 / ib, 2))
+        log(f"chain pass {it + 1}: sfb tail W={devices['sfb_tail']['w'] * 1e6:.2f}u "
+            f"-> I_B={ib * 1e9:.2f} nA (target {i_b1 * 1e9:.2f})")
+        if spice.grid(w_new) == devices["sfb_tail"]["w"] or it == 2:
+            break
+        devices["sfb_tail"]["w"] = spice.grid(w_new)
+    bad = [k for k, r in ch.items() if r.get("VBN") is None]
+    nominal = ch["tt_27_vdd1.2"]
+    log(f"chain: VBN tt_27_vdd1.2 = {nominal['VBN']:.3f} V, buffered swing "
+        f"{min(r['swing_buf'] for r in ch.values() if r.get('VBN') is not None) * 1e3:.0f}.."
+        f"{max(r['swing_buf'] for r in ch.values() if r.get('VBN') is not None) * 1e3:.0f} mV"
+        + (f"; no VBN at {bad}" if bad else ""))
+    drive = sfb.drive_table(I_SS, i_b1, nominal["I_B"])
+    drive_07 = sfb.drive_table(I_SS, i_b1, ch["tt_27_vdd0.7"]["I_B"])
+    for n in drive:
+        drive[n]["I_B_vdd0.7"] = drive_07[n]["I_B"]
+
+    data = {
+        "source": "make sizing (sizing/run.py)",
+        "I_SS": I_SS, "V_SW": v_sw, "V_SW_sfb_core": v_swc, "margin": MARGIN,
+        "slope": slope_used,
+        "slope_method": "n = 1/(U_T dln(Id)/dVgs), LSQ fit over I_SS/10 <= Id <= I_SS, "
+                        f"Vds={TAIL_VDS} V, Vsb=0, W={DP_W}u",
+        "slope_candidates": cand,
+        "devices": devices,
+        "bias": {
+            "VBN": {k.replace("_vdd1.2", ""): r["VBN"] for k, r in ch.items()
+                    if k.endswith("_vdd1.2")},
+            "VBN_vdd": {k: r["VBN"] for k, r in ch.items()},
+            "VBN_device": vbn_dev[tail_l],
+            "VBP": vbp,
+            "VBP_nosfb": vbp_plain,
+            "note": "VBP: load replica for V_SW_sfb_core (VBP_nosfb: for V_SW) at I_SS; "
+                    "VBN: in-cell, stage-2 tail of a 2-stage chain = I_SS; "
+                    "VBN_device: tail alone at Vds=0.2 V. Keys corner_temp[_vddX].",
+        },
+        "sfb": {
+            "gain": g_min, "gain_table": gains,
+            "C_M": c_m, "C_M_states": {"high": cm["high"], "low": cm["low"]},
+            "C_M_note": "AC estimate at tt/27C/VDD=1.2 (pre-layout, no wiring)",
+            "C_L_X1": C_L_X1, "gamma_I_X1": g1, "I_B1_target": i_b1,
+            "gamma_I_opt": gam, "drive": drive,
+            "C_L_breakeven_eq10": c_be, "C_L_breakeven_with_n": c_be_n,
+            "gamma_note": "gamma_I_opt per eq. 8 as printed (U_T, no n), V_SW = V_SW_sfb_core, "
+                          "27 C; gamma_d from re-derived eq. 7 with n(tt,27C)",
+        },
+        "check": ch,
+    }
+    data = clean(data)
+    root = spice.REPO
+    write_atomic(root / "sizing" / "sizing.json", json.dumps(data, indent=1) + "\n")
+    write_atomic(root / "reports" / "sizing.md", report.markdown(data, worst, vbn_dev))
+    png = report.plot(data, spice.BUILD / "slope_vs_temp.png")
+    log(f"wrote sizing/sizing.json, reports/sizing.md, {png.relative_to(root)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""nimble-tail: STSCL cell library for IHP SG13G2, drawn with klayout.db."""

@@ -1,0 +1,74 @@
+"""The kit's SG13_dev nmos/pmos PCells, wrapped: drawn by the kit, cleaned by us.
+
+The kit draws Activ, GatPoly, Cont and Metal1 of a finger row; we keep those and
+drop the rest (HeatTrans, TEXT, pins, Substrate, its pSD/NWell), which we draw ourselves.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+from .layers import KEEP_FROM_KIT, LAYERS
+from .rules import RuleError, kit_root, um
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def _load_kit_library():
+    if db.Library.library_by_name("SG13_dev") is not None:
+        return
+    base = os.path.join(kit_root(), "libs.tech", "klayout", "python")
+    for p in (base, os.path.join(base, "pycell4klayout-api", "source", "python")):
+        if p not in sys.path:
+            sys.path.append(p)
+    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    if db.Library.library_by_name("SG13_dev") is None:
+        raise RuntimeError("the kit's SG13_dev PCell library did not register")
+
+
+def check_device(kind, w_finger, l):
+    """Raise RuleError naming the kit rule an impossible finger breaks (sizes in metres)."""
+    if kind not in MODELS:
+        raise ValueError(f"device kind must be one of {sorted(MODELS)}, not {kind!r}")
+    if l < um("Gat_a") * 1e-6 - 1e-12:
+        raise RuleError("Gat.a", f"gate length {l*1e6:.3f} um is below the minimum {um('Gat_a')} um")
+    if w_finger < um("Act_a") * 1e-6 - 1e-12:
+        raise RuleError("Act.a", f"finger width {w_finger*1e6:.3f} um is below the minimum Activ width {um('Act_a')} um")
+
+
+class KitFingers:
+    """Geometry of one wrapped finger row, in nm, origin at the kit's origin."""
+
+    def __init__(self, canvas, strips_x, gates_x, active):
+        self.canvas = canvas          # Canvas with Activ, GatPoly, Cont, Metal1
+        self.strips_x = strips_x      # centre x of each source/drain strip
+        self.gates_x = gates_x        # (x1, x2) of each gate
+        self.active = active          # bbox of the channel Activ
+
+
+def fingers(kind, w_finger, l, ng):
+    """Draw `ng` fingers of the kit device and return its cleaned geometry."""
+    from .canvas import Canvas
+
+    check_device(kind, w_finger, l)
+    _load_kit_library()
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    params = {"model": MODELS[kind], "w": f"{w_finger * ng * 1e6:.4f}u",
+              "l": f"{l * 1e6:.4f}u", "ng": str(ng)}
+    pcell = layout.create_cell(kind, "SG13_dev", params)
+    if pcell is None:
+        raise RuntimeError(f"the kit's {kind} PCell was not created (is KLAYOUT tech sg13g2 available?)")
+    canvas = Canvas()
+    for name in KEEP_FROM_KIT:
+        li = layout.find_layer(*LAYERS[name])
+        if li is not None:
+            canvas.region(name, db.Region(pcell.begin_shapes_rec(li)))
+    conts = sorted(canvas.regions["Cont"].merged().each(), key=lambda p: p.bbox().center().x)
+    strips_x = sorted({p.bbox().center().x for p in conts})
+    gates = [p.bbox() for p in (canvas.regions["GatPoly"].merged() & canvas.regions["Activ"]).each()]
+    gates_x = sorted((g.left, g.right) for g in gates)
+    if len(gates_x) != ng or len(strips_x) != ng + 1:
+        raise RuntimeError(f"kit {kind} drew {len(gates_x)} gates and {len(strips_x)} strips for ng={ng}")
+    channel = (canvas.regions["Activ"] & canvas.regions["GatPoly"]).bbox()
+    return KitFingers(canvas, strips_x, gates_x, channel)

@@ -1,0 +1,133 @@
+"""A row of MOS fingers with its own routing: the shared base of every transistor primitive.
+
+Drawing, bottom to top:
+  Metal2 tracks of the source/drain nets   (one per net, pins on Metal2)
+  Metal1 risers from each strip down to its net's track, Via1 at the track
+  the kit's finger row (Activ, GatPoly, Cont, Metal1 over the strips)
+  a gate pad on each gate (GatPoly + Cont + Metal1), above the Activ
+  Metal1 risers from each pad up to its net's track
+  Metal2 tracks of the gate nets
+Consecutive segments share their boundary strip, so a row may mix gate lengths.
+"""
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import kitdev
+from .canvas import Canvas
+from .rules import R, RuleError, snap_up
+
+
+@dataclass
+class Segment:
+    """Fingers of one kit device: gates[i] sits between strips[i] and strips[i+1]."""
+    w: float          # finger width, m
+    l: float          # gate length, m
+    gates: list
+    strips: list
+
+    def __post_init__(self):
+        if len(self.strips) != len(self.gates) + 1:
+            raise ValueError("a segment has one more strip than gates")
+
+
+def via_pad():
+    """Metal1 landing of one Via1 (x, y): V1.c on the sides, V1.c1 on the ends."""
+    return R.V1_a + 2 * R.V1_c, R.V1_a + 2 * R.V1_c1
+
+
+def track_width():
+    return max(R.Mn_a, R.V1_a + 2 * R.Vn_c)
+
+
+def track_pitch():
+    return track_width() + R.Mn_b
+
+
+def gate_pad():
+    """Side of the square gate contact pad: Cont in GatPoly (Cnt.d), Metal1 area (M1.d)."""
+    m1_side = snap_up(int(math.ceil(math.sqrt(R.M1_d * 1000))))  # M1_d is in um^2 -> nm
+    return max(R.Cnt_a + 2 * R.Cnt_d, m1_side)
+
+
+class MosRow:
+    def __init__(self, kind, segments):
+        self.kind = kind
+        self.canvas = Canvas()
+        self.strips = []   # (x, net, metal1 box)
+        self.gates = []    # (x1, x2, net)
+        self._place(segments)
+        self.strip_tracks = self._order([n for _, n, _ in self.strips])
+        self.gate_tracks = self._order([n for _, _, n in self.gates])
+        overlap = set(self.strip_tracks) & set(self.gate_tracks)
+        if overlap:
+            raise ValueError(f"nets {sorted(overlap)} are both gate and strip nets in one row")
+        self.track_y = {}
+        self._route()
+
+    @staticmethod
+    def _order(nets):
+        return list(dict.fromkeys(nets))
+
+    def _place(self, segments):
+        x0 = 0
+        for i, seg in enumerate(segments):
+            if i and segments[i - 1].strips[-1] != seg.strips[0]:
+                raise ValueError("consecutive segments must share their boundary strip net")
+            f = kitdev.fingers(self.kind, seg.w, seg.l, len(seg.gates))
+            dx = x0 - f.strips_x[0]
+            moved = f.canvas.moved(dx, 0)
+            self.canvas.add(moved)
+            m1 = moved.regions["Metal1"].merged()
+            for j, (sx, net) in enumerate(zip(f.strips_x, seg.strips)):
+                if i and j == 0:
+                    continue
+                box = [p.bbox() for p in m1.each() if p.bbox().left <= sx + dx <= p.bbox().right][0]
+                self.strips.append((sx + dx, net, box))
+            self.gates += [(a + dx, b + dx, n) for (a, b), n in zip(f.gates_x, seg.gates)]
+            x0 = f.strips_x[-1] + dx
+        self.active = self.canvas.regions["Activ"].bbox()
+
+    def _route(self):
+        c = self.canvas
+        pad_x, pad_y = via_pad()
+        tw, tp = track_width(), track_pitch()
+        sd_bottom = min(b.bottom for _, _, b in self.strips)
+        sd_top = max(b.top for _, _, b in self.strips)
+        # source/drain tracks below the row
+        for k, net in enumerate(self.strip_tracks):
+            self.track_y[net] = sd_bottom - pad_y // 2 - k * tp
+        for x, net, box in self.strips:
+            y = self.track_y[net]
+            c.box("Metal1", x - R.M1_a // 2, y, x + R.M1_a // 2, box.top)
+            self._via(x, y)
+        # gate pads above the row, then gate tracks above the pads
+        side = gate_pad()
+        cont_bottom = max(self.active.top + R.Cnt_e, sd_top + R.M1_b + (side - R.Cnt_a) // 2)
+        pad_cy = cont_bottom + R.Cnt_a // 2
+        first_gate_track = pad_cy + side // 2 + R.M1_b + pad_y // 2
+        for k, net in enumerate(self.gate_tracks):
+            self.track_y[net] = first_gate_track + k * tp
+        for x1, x2, net in self.gates:
+            cx = (x1 + x2) // 2
+            c.box("GatPoly", x1, self.active.top, x2, pad_cy)
+            c.centred("GatPoly", cx, pad_cy, side, side)
+            c.centred("Cont", cx, pad_cy, R.Cnt_a, R.Cnt_a)
+            c.centred("Metal1", cx, pad_cy, side, side)
+            y = self.track_y[net]
+            c.box("Metal1", cx - R.M1_a // 2, pad_cy, cx + R.M1_a // 2, y)
+            self._via(cx, y)
+        # tracks span the whole row; each carries its net's pin
+        reach = R.V1_a // 2 + R.Vn_c1  # Metal2 end enclosure of the outermost vias
+        left = min(self.active.left, self.strips[0][0] - reach)
+        right = max(self.active.right, self.strips[-1][0] + reach)
+        for net, y in self.track_y.items():
+            box = db.Box(left, y - tw // 2, right, y + tw - tw // 2)
+            c.box("Metal2", box.left, box.bottom, box.right, box.top)
+            c.pin("Metal2", net, box)
+
+    def _via(self, x, y):
+        pad_x, pad_y = via_pad()
+        self.canvas.centred("Metal1", x, y, pad_x, pad_y)
+        self.canvas.centred("Via1", x, y, R.V1_a, R.V1_a)

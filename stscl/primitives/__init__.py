@@ -1,0 +1,1 @@
+"""The five primitives. Each module: a parameter record, check(), draw() -> Canvas."""

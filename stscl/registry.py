@@ -1,0 +1,75 @@
+"""Every primitive the library draws, with its default (sized) parameters and its CDL.
+
+The explicit list: a test checks that every module under primitives/ is in it.
+"""
+import os
+from dataclasses import dataclass, field
+
+from .primitives import diffpair, load_pair, sfb_pair, tail, taps
+from .sizing_data import device
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _um(v):
+    return f"{v * 1e6:.4g}u"
+
+
+@dataclass
+class Primitive:
+    name: str           # cell name, also the CDL subckt name
+    module: object
+    params: object
+    cdl: str            # template under cdl/primitives/
+    values: dict = field(default_factory=dict)  # CDL template values
+
+    def draw(self):
+        return self.module.draw(self.params)
+
+    def netlist(self):
+        with open(os.path.join(ROOT, "cdl", "primitives", self.cdl)) as f:
+            text = f.read()
+        text = text.replace("stscl_" + self.cdl[:-4], self.name)
+        return text.format(**self.values)
+
+
+def _diffpair(nf=2):
+    w, l = device("diffpair")
+    p = diffpair.DiffPair(w, l, nf=nf, dummies=True)
+    return Primitive(f"stscl_diffpair_nf{nf}", diffpair, p, "diffpair.cdl",
+                     dict(w=_um(w), l=_um(l), nf=nf, w_side=_um(w * nf)))
+
+
+def _load_pair():
+    w, l = device("load")
+    return Primitive("stscl_load_pair", load_pair, load_pair.LoadPair(w, l), "load_pair.cdl",
+                     dict(w=_um(w), l=_um(l)))
+
+
+def _tail(m=1):
+    w, l = device("tail")
+    return Primitive(f"stscl_tail_m{m}", tail, tail.Tail(w, l, m), "tail.cdl",
+                     dict(w_total=_um(w * m), l=_um(l), m=m))
+
+
+def _sfb_pair(n=1):
+    wf, lf = device("sfb_follower")
+    wt, lt = device("sfb_tail")
+    p = sfb_pair.SfbPair(wf, lf, wt, lt, n)
+    return Primitive(f"stscl_sfb_pair_n{n}", sfb_pair, p, "sfb_pair.cdl",
+                     dict(w_follower=_um(wf), l_follower=_um(lf), w_tail_total=_um(wt * n),
+                          l_tail=_um(lt), n=n))
+
+
+def _tap(kind):
+    length = 4 * taps.min_length() * 1e-9
+    return Primitive(f"stscl_{kind}", taps, taps.Tap(kind, length), f"{kind}.cdl")
+
+
+def primitives():
+    """The primitives that `make test` builds and signs off, defaults from sizing.json."""
+    return ([_diffpair(2), _diffpair(4), _load_pair(), _tail(1), _tail(2)]
+            + [_sfb_pair(n) for n in sfb_pair.DRIVES] + [_tap("ntap"), _tap("ptap")])
+
+
+MODULES = {"diffpair": diffpair, "load_pair": load_pair, "tail": tail, "sfb_pair": sfb_pair, "taps": taps}

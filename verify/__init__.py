@@ -1,0 +1,1 @@
+"""Verification drivers: one small API per tool, each run leaving its script and log in its run folder."""

@@ -1,0 +1,50 @@
+"""The kit's DRC, full run (main and maximal decks), never --table: violations by rule."""
+import glob
+import os
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+
+from .tools import ToolError, kit_python, kit_script, run_logged
+
+
+@dataclass
+class DrcResult:
+    counts: Counter = field(default_factory=Counter)   # rule -> violations
+    reports: list = field(default_factory=list)
+
+    @property
+    def total(self):
+        return sum(self.counts.values())
+
+    def summary(self):
+        return ", ".join(f"{r}:{n}" for r, n in sorted(self.counts.items())) or "clean"
+
+
+def count_lyrdb(path):
+    """Violations per category in a KLayout report database."""
+    counts = Counter()
+    root = ET.parse(path).getroot()
+    for item in root.iter("item"):
+        cat = item.findtext("category", "").strip().strip("'")
+        counts[cat] += 1
+    return counts
+
+
+def run_kit_drc(gds, topcell, run_dir):
+    run_dir = os.path.abspath(run_dir)
+    for old in glob.glob(os.path.join(run_dir, "*.lyrdb")) + glob.glob(os.path.join(run_dir, "*.log")):
+        os.remove(old)
+    cmd = [kit_python(), kit_script("drc"), f"--path={os.path.abspath(gds)}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--no_density"]
+    proc = run_logged(cmd, run_dir, "kit_drc")
+    reports = sorted(glob.glob(os.path.join(run_dir, "*_full.lyrdb")))
+    logs = {os.path.basename(p) for p in glob.glob(os.path.join(run_dir, "*.log"))}
+    if len(reports) != 1 or not any(l.endswith("_main.log") for l in logs) \
+            or not any(l.endswith("_sg13g2_maximal.log") for l in logs):
+        raise ToolError(f"kit DRC did not run both its main and maximal decks (exit {proc.returncode}); "
+                        f"see {run_dir}/kit_drc.log")
+    result = DrcResult(counts=count_lyrdb(reports[0]), reports=reports)
+    if proc.returncode not in (0, 1) or (proc.returncode == 1 and not result.total):
+        raise ToolError(f"kit DRC failed (exit {proc.returncode}); see {run_dir}/kit_drc.log")
+    return result
