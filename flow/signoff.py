@@ -12,7 +12,8 @@ from dataclasses import dataclass
 
 from stscl import gds, registry
 from verify.drc import run_kit_drc
-from verify.frame import framed
+from stscl.primitives import taps
+from verify.frame import framed, framed_tap
 from verify.lvs import run_kit_lvs
 from verify.nwb1 import run_nwb1
 
@@ -43,7 +44,12 @@ def build(prim, out_dir=BUILD):
     """Draw a primitive in its frame and write GDS and CDL; returns (gds path, drawn bbox)."""
     canvas = prim.draw()
     bbox = canvas.bbox()
-    path = gds.write(framed(canvas), prim.name, os.path.join(out_dir, prim.name, prim.name + ".gds"))
+    if prim.module is taps:
+        kind = prim.params.kind
+        canvas = framed_tap(canvas, kind, *registry.tap_probe_device(kind))
+    else:
+        canvas = framed(canvas)
+    path = gds.write(canvas, prim.name, os.path.join(out_dir, prim.name, prim.name + ".gds"))
     return path, bbox
 
 
@@ -52,7 +58,7 @@ def signoff(prim, out_dir=BUILD):
     run_dir = os.path.dirname(path)
     drc = run_kit_drc(path, prim.name, os.path.join(run_dir, "drc"))
     nwb1 = run_nwb1(path, prim.name, os.path.join(run_dir, "nwb1"))
-    lvs = run_kit_lvs(path, prim.netlist(), prim.name, os.path.join(run_dir, "lvs"))
+    lvs = run_kit_lvs(path, prim.netlist(frame=True), prim.name, os.path.join(run_dir, "lvs"))
     w, h = bbox.width() / 1000, bbox.height() / 1000
     return Signoff(prim.name, w * h, w, h, drc, nwb1, lvs)
 

@@ -78,6 +78,9 @@ class MosRow:
             f = kitdev.fingers(self.kind, seg.w, seg.l, len(seg.gates))
             dx = x0 - f.strips_x[0]
             moved = f.canvas.moved(dx, 0)
+            if i:  # the shared strip keeps the previous segment's contacts, not a merged bar
+                shared = db.Box(x0 - 1, moved.regions["Cont"].bbox().bottom, x0 + 1, moved.regions["Cont"].bbox().top)
+                moved.regions["Cont"] = moved.regions["Cont"].merged().not_interacting(db.Region(shared))
             self.canvas.add(moved)
             m1 = moved.regions["Metal1"].merged()
             for j, (sx, net) in enumerate(zip(f.strips_x, seg.strips)):
@@ -111,7 +114,7 @@ class MosRow:
             self.track_y[net] = first_gate_track + k * tp
         for x1, x2, net in self.gates:
             cx = (x1 + x2) // 2
-            c.box("GatPoly", x1, self.active.top, x2, pad_cy)
+            c.box("GatPoly", x1, self.active.bottom, x2, pad_cy)
             c.centred("GatPoly", cx, pad_cy, side, side)
             c.centred("Cont", cx, pad_cy, R.Cnt_a, R.Cnt_a)
             c.centred("Metal1", cx, pad_cy, side, side)

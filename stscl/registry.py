@@ -22,12 +22,15 @@ class Primitive:
     params: object
     cdl: str            # template under cdl/primitives/
     values: dict = field(default_factory=dict)  # CDL template values
+    frame_cdl: str = ""  # template under cdl/frames/ when the sign-off frame adds devices
 
     def draw(self):
         return self.module.draw(self.params)
 
-    def netlist(self):
-        with open(os.path.join(ROOT, "cdl", "primitives", self.cdl)) as f:
+    def netlist(self, frame=False):
+        """The hand-written CDL (or that of its sign-off frame), values filled in."""
+        path = ("frames", self.frame_cdl) if frame and self.frame_cdl else ("primitives", self.cdl)
+        with open(os.path.join(ROOT, "cdl", *path)) as f:
             text = f.read()
         text = text.replace("stscl_" + self.cdl[:-4], self.name)
         return text.format(**self.values)
@@ -61,9 +64,16 @@ def _sfb_pair(n=1):
                           l_tail=_um(lt), n=n))
 
 
+def tap_probe_device(kind):
+    """The device that probes a tap in its LVS frame: the load PMOS or the tail NMOS."""
+    return device("load" if kind == "ntap" else "tail")
+
+
 def _tap(kind):
     length = 4 * taps.min_length() * 1e-9
-    return Primitive(f"stscl_{kind}", taps, taps.Tap(kind, length), f"{kind}.cdl")
+    w, l = tap_probe_device(kind)
+    return Primitive(f"stscl_{kind}", taps, taps.Tap(kind, length), f"{kind}.cdl",
+                     dict(w=_um(w), l=_um(l)), frame_cdl=f"{kind}_probe.cdl")
 
 
 def primitives():

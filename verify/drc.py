@@ -1,6 +1,7 @@
 """The kit's DRC, full run (main and maximal decks), never --table: violations by rule."""
 import glob
 import os
+import shutil
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
@@ -33,8 +34,7 @@ def count_lyrdb(path):
 
 def run_kit_drc(gds, topcell, run_dir):
     run_dir = os.path.abspath(run_dir)
-    for old in glob.glob(os.path.join(run_dir, "*.lyrdb")) + glob.glob(os.path.join(run_dir, "*.log")):
-        os.remove(old)
+    shutil.rmtree(run_dir, ignore_errors=True)  # no count is ever read from an old run
     cmd = [kit_python(), kit_script("drc"), f"--path={os.path.abspath(gds)}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--no_density"]
     proc = run_logged(cmd, run_dir, "kit_drc")

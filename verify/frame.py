@@ -7,7 +7,7 @@ to it through a Metal1 riser and Via1 left of the track. Nothing else is added.
 import klayout.db as db
 
 from stscl.mosrow import via_pad
-from stscl.pins import VSS
+from stscl.pins import VDD, VSS
 from stscl.primitives import taps
 from stscl.rules import R
 
@@ -24,6 +24,43 @@ def _track_of(canvas, layer, net):
                 if poly.bbox().contains(db.Point(x, y)):
                     return poly.bbox()
     return None
+
+
+def tap_probe(kind, w, l):
+    """The probe row of a tap's LVS frame: one device, source on the tap's net, pins PD/PG."""
+    from stscl.mosrow import MosRow, Segment
+    net = VDD if kind == "ntap" else VSS
+    row = MosRow("pmos" if kind == "ntap" else "nmos", [Segment(w, l, ["PG"], [net, "PD"])])
+    c = row.canvas
+    act = c.regions["Activ"].bbox()
+    if kind == "ntap":
+        c.box("pSD", act.left - R.pSD_c, act.bottom - R.pSD_i, act.right + R.pSD_c, act.top + R.pSD_i)
+        c.box("NWell", act.left - R.NW_c, act.bottom - R.NW_c, act.right + R.NW_c, act.top + R.NW_c)
+    return c, row.track_y[net]
+
+
+def framed_tap(tap_canvas, kind, w, l):
+    """A tap strip with a probe device above it, the probe's source track tied to the strip."""
+    probe, net_y = tap_probe(kind, w, l)
+    strip = tap_canvas.regions["Activ"].bbox()
+    pb = probe.bbox(("Activ", "GatPoly", "Metal1", "Metal2", "NWell", "pSD"))
+    pad_x, pad_y = via_pad()
+    riser_x = strip.left + pad_x
+    dx = riser_x + pad_x // 2 + 2 * R.M1_b - pb.left
+    dy = strip.top + R.pSD_c + R.pSD_j + R.M1_b - pb.bottom
+    probe = probe.moved(dx, dy)
+    tap_canvas.add(probe)
+    y = net_y + dy
+    reach = R.V1_a // 2 + R.Vn_c1
+    track_left = probe.regions["Metal2"].bbox().left
+    tap_canvas.box("Metal2", riser_x - reach, y - R.Mn_a // 2, track_left + R.Mn_a, y + R.Mn_a - R.Mn_a // 2)
+    tap_canvas.centred("Metal1", riser_x, y, pad_x, pad_y)
+    tap_canvas.centred("Via1", riser_x, y, R.V1_a, R.V1_a)
+    tap_canvas.box("Metal1", riser_x - R.M1_a // 2, strip.top, riser_x + R.M1_a // 2, y)
+    if kind == "ntap":  # one well under the strip and the probe
+        well = tap_canvas.regions["NWell"].bbox()
+        tap_canvas.box("NWell", well.left, strip.bottom - R.NW_e, well.right, well.top)
+    return tap_canvas
 
 
 def framed(canvas):

@@ -1,6 +1,7 @@
 """The kit's LVS. Its exit code is 0 on a mismatch too: the verdict is read from its log."""
 import os
 import re
+import shutil
 from dataclasses import dataclass
 
 from .tools import ToolError, kit_python, kit_script, run_logged
@@ -15,6 +16,7 @@ class LvsResult:
 
 def run_kit_lvs(gds, netlist_text, topcell, run_dir):
     run_dir = os.path.abspath(run_dir)
+    shutil.rmtree(run_dir, ignore_errors=True)  # no verdict is ever read from an old run
     os.makedirs(run_dir, exist_ok=True)
     cdl = os.path.join(run_dir, f"{topcell}.cdl")
     with open(cdl, "w") as f:

@@ -16,13 +16,13 @@ class DiffPair:
     dummies: bool = True
 
     def check(self):
-        if self.nf < 1 or (self.nf > 1 and self.nf % 2):
-            raise ValueError(f"nf={self.nf}: fingers per side must be 1 or even (common centroid ABBA)")
+        if self.nf < 2 or self.nf % 2:
+            raise ValueError(f"nf={self.nf}: fingers per side must be even (common-centroid ABBA)")
 
 
 def finger_order(nf):
-    """'AB' for one finger a side, else ABBA repeated: both sides share one centroid."""
-    return "AB" if nf == 1 else "ABBA" * (nf // 2)
+    """ABBA repeated: both sides share one centroid, and both row ends are A's drain D."""
+    return "ABBA" * (nf // 2)
 
 
 def segment(p):
