@@ -30,7 +30,7 @@ make_cases = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(make_cases)
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
-pytestmark = pytest.mark.skipif(not PDK_ROOT, reason="PDK_ROOT not set")
+
 
 
 @pytest.fixture(scope="session")
