@@ -7,6 +7,7 @@ import os
 import re
 from functools import lru_cache
 
+from . import kit_edges
 from .rules import R, kit_root, to_nm
 
 
@@ -43,3 +44,46 @@ def cell_h():
 def load_well_gap():
     """Two load wells on different nets across the VDD rail: NW.b1 apart."""
     return R.NW_b1
+
+
+def kit_reach(layer):
+    return kit_edges.reaches()[layer][0]
+
+
+def side_keepouts():
+    """What our cells may draw how close to their left/right edges (nm), so that any
+    neighbour -- a kit cell, or one of ours in either orientation -- abuts DRC-clean.
+    Each entry: (distance, the rule and the kit reach it comes from)."""
+    return {
+        "load NWell (not VDD)": (R.NW_b1 + kit_reach("NWell"), "NW.b1 + kit NWell reach"),
+        "N+ Activ": (max(kit_reach("NWell") + R.NW_d, kit_reach("pSD") + R.pSD_d, R.Act_b // 2),
+                     "kit NWell reach + NW.d; kit pSD reach + pSD.d"),
+        "NMOS gate": (kit_reach("pSD") + R.pSD_j, "kit pSD reach + pSD.j"),
+        "GatPoly": (max(R.Gat_b + kit_reach("GatPoly"), R.Gat_b // 2), "Gat.b, half to our own mirror"),
+        "Metal1 (not rails)": (max(R.M1_b + kit_reach("Metal1"), R.M1_b // 2), "M1.b, half to our own mirror"),
+        "Metal2/Metal3 (not bias pins)": (R.Mn_b // 2, "Mn.b, half to our own mirror"),
+    }
+
+
+def load_well_margin():
+    return side_keepouts()["load NWell (not VDD)"][0]
+
+
+def vss_keepout_for_wells():
+    """A load well to the cell's top/bottom edge: the mirrored kit row's NWell is
+    kit_edges.nwell_from_vss() past the shared VSS edge."""
+    return max(0, R.NW_b1 - kit_edges.nwell_from_vss()[0])
+
+
+def bias_track_y(net):
+    """y (nm, cell frame) of the Metal3 bias pin tracks, on the tech LEF's Metal3 grid:
+    VBP over the VDD rail (its mirror image is itself), VBN three Metal3 tracks up from
+    the bottom VSS rail (under MX it moves to the mirror track, 2*ROW_H - y)."""
+    pitch = metal3_pitch()
+    return {"VBP": row_h(), "VBN": 3 * pitch}[net]
+
+
+def metal3_pitch():
+    text = open(os.path.join(os.path.dirname(kit_lef()), "sg13g2_tech.lef")).read()
+    m = re.search(r"LAYER Metal3\b.*?PITCH\s+([\d.]+)", text, re.S)
+    return to_nm(float(m.group(1)))

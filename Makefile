@@ -1,0 +1,52 @@
+# nimble-tail: the map of the flow. Every target names what it reads and what it writes.
+# Fresh machine:  make        (set-up + the whole library)
+#                 make test   (every check)
+SHELL   := /bin/bash
+PY      := build/venv/bin/python
+VENV    := build/venv/.installed
+export PYTHONPATH := $(CURDIR)
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_WAIT_POLICY := passive
+
+.PHONY: all setup sizing primitives signoff views docs reports test clean
+
+all: setup primitives views docs reports
+
+# --- set-up: the Python the project imports, in build/venv (reads requirements.txt)
+setup: $(VENV)
+$(VENV): requirements.txt
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set (the folder holding ihp-sg13g2)"; exit 1; }
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# --- sizing from simulation: ngspice on the kit models -> sizing/sizing.json, reports/sizing.md
+sizing: $(VENV)
+	$(PY) -m sizing.run
+
+# --- primitives: stscl/ + sizing/sizing.json -> build/primitives/<name>/<name>.gds
+primitives: $(VENV)
+	$(PY) -m flow.build
+
+# --- sign-off: kit run_drc.py (full), our NW.b1 check, kit run_lvs.py vs cdl/ -> one line each
+signoff: $(VENV)
+	$(PY) -m flow.signoff
+
+# --- views: stscl/row.py -> views/lef/stscl_site.lef
+views: $(VENV)
+	$(PY) -m flow.site_lef views/lef/stscl_site.lef
+
+# --- docs: real geometry (our load pair, kit cells) -> docs/row-architecture.png
+docs: $(VENV)
+	$(PY) -m flow.row_picture docs/row-architecture.png
+
+# --- reports: drawn load pair vs the rule bound -> reports/load-pair-wells.md
+reports: $(VENV)
+	$(PY) -m flow.well_report reports/load-pair-wells.md
+
+# --- every check (tests/, verify/, sizing/): rules, parameters, KLayout library, sign-off
+test: $(VENV)
+	$(PY) -m pytest -rA -q -s
+
+clean:
+	rm -rf build/primitives build/sizing build/nwb1_test

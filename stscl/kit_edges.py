@@ -1,0 +1,68 @@
+"""How far the kit's sg13g2_stdcell cells reach toward a side neighbour, per layer.
+
+Measured from the kit's own GDS (every cell with a prBoundary): for each layer, the
+largest reach of its shapes toward the left or right cell edge, in nm; positive past
+the edge, negative inside it. The shared rails (Metal1, their taps' Activ) are left
+out: they abut by design. These reaches fix our side keep-outs (row.py).
+"""
+import os
+from functools import lru_cache
+
+import klayout.db as db
+
+from .layers import LAYERS
+from .rules import kit_root
+
+MEASURED = ("NWell", "pSD", "Activ", "GatPoly", "Metal1", "Metal2", "Cont")
+
+
+def kit_gds():
+    return os.path.join(kit_root(), "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+
+@lru_cache(maxsize=1)
+def reaches():
+    """{layer: (reach nm, cell name)} over all kit cells."""
+    layout = db.Layout()
+    layout.read(kit_gds())
+    out = {name: (-10 ** 9, "") for name in MEASURED}
+    for cell in layout.each_cell():
+        bnd = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+        if bnd.empty():
+            continue
+        rail = bnd.height() // 8  # rails and their tap rows hug y = 0 and y = top
+        rails = db.Region(db.Box(bnd.left - 10 ** 4, bnd.bottom - 10 ** 4, bnd.right + 10 ** 4, bnd.bottom + rail)) \
+            + db.Region(db.Box(bnd.left - 10 ** 4, bnd.top - rail, bnd.right + 10 ** 4, bnd.top + 10 ** 4))
+        for name in MEASURED:
+            r = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+            if name in ("Metal1", "Activ", "Cont"):
+                r -= rails
+            if r.is_empty():
+                continue
+            b = r.bbox()
+            reach = max(bnd.left - b.left, b.right - bnd.right)
+            if reach > out[name][0]:
+                out[name] = (reach, cell.name)
+    return {k: v for k, v in out.items() if v[1]}
+
+
+@lru_cache(maxsize=1)
+def nwell_from_vss():
+    """Smallest distance, nm, from a kit cell's VSS edge (y = 0) to its NWell: (distance, cell)."""
+    layout = db.Layout()
+    layout.read(kit_gds())
+    best = (10 ** 9, "")
+    for cell in layout.each_cell():
+        bnd = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+        well = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["NWell"])))
+        if bnd.empty() or well.is_empty():
+            continue
+        best = min(best, (well.bbox().bottom - bnd.bottom, cell.name))
+    return best
+
+
+if __name__ == "__main__":
+    for layer, (reach, cell) in reaches().items():
+        print(f"{layer:8s} {reach / 1000:+.3f} um  ({cell})")
+    d, cell = nwell_from_vss()
+    print(f"NWell from the VSS edge: {d / 1000:.3f} um ({cell})")

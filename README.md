@@ -1,0 +1,63 @@
+# nimble-tail
+
+A cell library of subthreshold source-coupled logic (STSCL) for the IHP SG13G2 open
+process: logic whose constant nanoamp tail current draws no supply spikes, for use beside a
+sensitive analog front end. Layout is drawn by our own KLayout PCells (Python, klayout.db)
+that wrap the kit's `sg13_lv_nmos` / `sg13_lv_pmos`; every cell is signed off with the
+kit's own DRC and LVS decks.
+
+## On a fresh machine
+
+```
+make          # set-up (build/venv from requirements.txt) and the whole library
+make test     # every check
+```
+
+Needs `$PDK_ROOT` (holding `ihp-sg13g2`), `$PYTHON_EXE` (the Python that runs the kit's
+`run_drc.py` / `run_lvs.py`), and klayout, ngspice on the PATH. Everything generated goes
+under `build/` (git-ignored). The Python packages the project imports are listed in
+`requirements.txt` (the `klayout` module pinned to the installed KLayout 0.30.8).
+
+## The map
+
+| folder | what |
+|---|---|
+| `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` (the KLayout library `nimble_tail`) |
+| `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
+| `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
+| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `site_lef`, `row_picture`, `well_report` |
+| `views/` | committed LEF (the SITE today) |
+| `docs/` | `row-architecture.md` and its picture |
+| `reports/` | short committed reports: `sizing.md`, `load-pair-wells.md` |
+| `tests/` | tests; `tests/cases/` inputs we wrote |
+
+`make sizing`, `make primitives`, `make signoff`, `make views`, `make docs`, `make reports`:
+see the Makefile, which names each target's inputs and outputs.
+
+## Primitives (issue 2)
+
+| PCell | module | pins |
+|---|---|---|
+| differential pair, common-centroid ABBA, end dummies | `primitives/diffpair.py` | G G_N D D_N S VSS |
+| bulk-drain PMOS load pair, each in its own NWell about the VDD rail | `primitives/load_pair.py` | D D_N VBP VDD |
+| tail current source, m fingers | `primitives/tail.py` | D VBN VSS |
+| source-follower buffer pair, drive N = 1, 2, 4 tail fingers | `primitives/sfb_pair.py` | G G_N D D_N VBN VDD VSS |
+| ntap / ptap strips | `primitives/taps.py` | VDD / VSS |
+
+In KLayout: `import stscl.library; stscl.library.register()` (with this folder on
+`sys.path` and `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`) gives the library
+`nimble_tail`; parameters are strings (`'0.5u'`), defaults from `sizing/sizing.json`. An
+impossible parameter raises an error naming the kit rule it breaks (`Gat.a`, `Act.a`, `Act.d`).
+
+Sign-off (`make signoff`, and in `make test`): each primitive in its frame (a ptap strip
+where it has NMOS; a probe device for a tap) through the kit's `run_drc.py --no_density`
+(main and maximal decks; never `--table`), our gate-aware NW.b1 check, and the kit's
+`run_lvs.py` against the hand-written CDL, whose verdict is read from its log (it exits 0
+on a mismatch).
+
+## Notes
+
+- The kit deck cannot see NW.b1 on a bulk-drain load (its connectivity shorts source and
+  drain through the channel); `verify/nwb1.drc` is run beside it, never instead of it.
+- Reference papers: `../shared/refs/`; measured kit and tool facts: `../shared/kit-notes.md`.
