@@ -57,7 +57,8 @@ def write_atomic(path, text):
         raise
 
 
-def main():
+def main(out_root=None):
+    """Run the study; write sizing/sizing.json and reports/sizing.md under out_root (the repo)."""
     log(f"PDK_ROOT={spice.pdk_root()}  I_SS={I_SS:g} A  margin={MARGIN}")
 
     # 1. slope factor n and tail VBN screen --------------------------------
@@ -177,13 +178,13 @@ def main():
         "check": ch,
     }
     data = clean(data)
-    root = spice.REPO
+    root = spice.REPO if out_root is None else type(spice.REPO)(out_root)
     write_atomic(root / "sizing" / "sizing.json", json.dumps(data, indent=1) + "\n")
     write_atomic(root / "reports" / "sizing.md", report.markdown(data, worst, vbn_dev))
     png = report.plot(data, spice.BUILD / "slope_vs_temp.png")
-    log(f"wrote sizing/sizing.json, reports/sizing.md, {png.relative_to(root)}")
+    log(f"wrote {root}/sizing/sizing.json, {root}/reports/sizing.md, {png}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else None))
