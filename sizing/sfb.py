@@ -44,19 +44,15 @@ def follower_gain(fol, i_b, v_swc, vdds=(0.7, 1.2), tag="sfbgain"):
     """Large-signal follower gain dVout/dVin over the core swing
     [VDD - v_swc, VDD], follower bulk at VSS, ideal I_B sink.
     Returns {"tt_27_vdd1.2": gain, ...}."""
-    jobs = []
-    for c in spice.CORNERS:
-        d = (spice.header(c, f"SFB gain {c}") + "vdd vdd 0 1.2\nvin in 0 1.2\n"
-             + cell.nmos("f", "vdd", "in", "out", fol) + f"ib out 0 {i_b}\n")
-        d += ".control\n" + spice.WR
-        for t in spice.TEMPS:
-            d += f"option temp={t}\n"
-            for v in vdds:
-                d += (f"alter vdd dc={v}\ndc vin {v - v_swc:.6f} {v} 0.005\n"
-                      f"wrdata {tag}_{c}_{t}_{v}.txt v(out)\n")
-        d += ".endc\n.end\n"
-        jobs.append((f"{tag}_{c}", d))
-    spice.run_many(jobs)
+    def header(c):
+        return (spice.header(c, f"SFB gain {c}") + "vdd vdd 0 1.2\nvin in 0 1.2\n"
+                + cell.nmos("f", "vdd", "in", "out", fol) + f"ib out 0 {i_b}\n")
+
+    def per_temp(c, t):
+        return "".join(f"alter vdd dc={v}\ndc vin {v - v_swc:.6f} {v} 0.005\n"
+                       f"wrdata {tag}_{c}_{t}_{v}.txt v(out)\n" for v in vdds)
+
+    spice.run_corners(tag, header, per_temp)
     out = {}
     for c in spice.CORNERS:
         for t in spice.TEMPS:

@@ -41,20 +41,17 @@ def sweep(devices, vds=0.2, vmin=-0.2, vmax=0.7, step=0.002, tag="slope"):
     One ngspice process per corner (temperatures looped inside), the three
     corners run two at a time.  Returns {(corner, temp): (vgs, [Id per dev])}.
     """
-    jobs = []
-    for c in spice.CORNERS:
-        d = spice.header(c, f"Id(Vgs) sweep {c}") + "vg g 0 0\n"
-        for k, (w, l) in enumerate(devices):
-            d += (f"vd{k} d{k} 0 {vds}\n"
-                  f"X{k} d{k} g 0 0 sg13_lv_nmos w={spice.fmt_um(w)} l={spice.fmt_um(l)}\n")
-        d += ".control\n" + spice.WR
-        for t in spice.TEMPS:
-            d += (f"option temp={t}\ndc vg {vmin} {vmax} {step}\n"
-                  f"wrdata {tag}_{c}_{t}.txt "
-                  + " ".join(f"i(vd{k})" for k in range(len(devices))) + "\n")
-        d += ".endc\n.end\n"
-        jobs.append((f"{tag}_{c}", d))
-    spice.run_many(jobs)
+    def header(c):
+        return spice.header(c, f"Id(Vgs) sweep {c}") + "vg g 0 0\n" + "".join(
+            f"vd{k} d{k} 0 {vds}\n"
+            f"X{k} d{k} g 0 0 sg13_lv_nmos w={spice.fmt_um(w)} l={spice.fmt_um(l)}\n"
+            for k, (w, l) in enumerate(devices))
+
+    def per_temp(c, t):
+        return (f"dc vg {vmin} {vmax} {step}\nwrdata {tag}_{c}_{t}.txt "
+                + " ".join(f"i(vd{k})" for k in range(len(devices))) + "\n")
+
+    spice.run_corners(tag, header, per_temp)
     out = {}
     for c in spice.CORNERS:
         for t in spice.TEMPS:

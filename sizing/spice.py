@@ -68,6 +68,21 @@ def run_many(jobs, workers=2):
         return list(ex.map(lambda j: run(*j), jobs))
 
 
+def run_corners(tag, header, per_temp, workers=2):
+    """One deck per corner, temperatures looped inside its .control block.
+
+    header(c) gives the netlist part, per_temp(c, t) the control lines run
+    after `option temp=t`.  Decks are named <tag>_<corner>.
+    """
+    jobs = []
+    for c in CORNERS:
+        d = header(c) + ".control\n" + WR
+        for t in TEMPS:
+            d += f"option temp={t}\n" + per_temp(c, t)
+        jobs.append((f"{tag}_{c}", d + ".endc\n.end\n"))
+    return run_many(jobs, workers)
+
+
 def table(fname):
     """Load a wrdata file written with `set wr_singlescale` + `set wr_vecnames`.
 

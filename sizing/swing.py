@@ -20,25 +20,23 @@ def vbp_replica(load, i_ss, swings, vdds=(0.7, 1.2), tag="vbp"):
 
     Returns {swing: {"tt_27_vdd1.2": VBP, ...}}.
     """
-    jobs = []
-    for c in spice.CORNERS:
-        d = spice.header(c, f"VBP replica {c}") + "vdd vdd 0 1.2\nvg vbp 0 0\n"
-        for k, sw in enumerate(swings):
-            d += (f"vo{k} o{k} 0 {1.2 - sw}\n"
-                  f"Xl{k} o{k} vbp vdd o{k} sg13_lv_pmos w={spice.fmt_um(load['w'])} "
-                  f"l={spice.fmt_um(load['l'])}\n")
-        d += ".control\n" + spice.WR
-        for t in spice.TEMPS:
-            d += f"option temp={t}\n"
-            for v in vdds:
-                d += f"alter vdd dc={v}\n"
-                for k, sw in enumerate(swings):
-                    d += f"alter vo{k} dc={v - sw:.6f}\n"
-                d += (f"dc vg 0 {v} 0.002\nwrdata {tag}_{c}_{t}_{v}.txt "
-                      + " ".join(f"i(vo{k})" for k in range(len(swings))) + "\n")
-        d += ".endc\n.end\n"
-        jobs.append((f"{tag}_{c}", d))
-    spice.run_many(jobs)
+    def header(c):
+        return spice.header(c, f"VBP replica {c}") + "vdd vdd 0 1.2\nvg vbp 0 0\n" + "".join(
+            f"vo{k} o{k} 0 {1.2 - sw}\n"
+            f"Xl{k} o{k} vbp vdd o{k} sg13_lv_pmos w={spice.fmt_um(load['w'])} "
+            f"l={spice.fmt_um(load['l'])}\n" for k, sw in enumerate(swings))
+
+    def per_temp(c, t):
+        d = ""
+        for v in vdds:
+            d += f"alter vdd dc={v}\n"
+            for k, sw in enumerate(swings):
+                d += f"alter vo{k} dc={v - sw:.6f}\n"
+            d += (f"dc vg 0 {v} 0.002\nwrdata {tag}_{c}_{t}_{v}.txt "
+                  + " ".join(f"i(vo{k})" for k in range(len(swings))) + "\n")
+        return d
+
+    spice.run_corners(tag, header, per_temp)
     out = {sw: {} for sw in swings}
     for c in spice.CORNERS:
         for t in spice.TEMPS:

@@ -29,21 +29,19 @@ def _deck(c, dev, vbp0, fingers=1):
 
 def chain(dev, i_ss, vbp, vdds=(0.7, 1.2), tag="chain"):
     """vbp: {"tt_27_vdd1.2": V}.  Returns {"tt_27_vdd1.2": {...}}."""
+    header = lambda c: _deck(c, dev, 0.5)
     # ---- pass A: VBN sweep
-    jobs = []
-    for c in spice.CORNERS:
-        d = _deck(c, dev, 0.5) + ".control\n" + spice.WR
-        for t in spice.TEMPS:
-            d += f"option temp={t}\n"
-            for v in vdds:
-                hi = v - 0.3
-                d += (f"alter vdd dc={v}\nalter vbp dc={vbp[f'{c}_{t}_vdd{v}']:.6f}\n"
-                      f"alter vip dc={hi:.6f}\nalter vin dc={hi - VD_IN:.6f}\n"
-                      f"dc vbn 0 0.7 0.002\n"
-                      f"wrdata {tag}A_{c}_{t}_{v}.txt i(vbs) i(vbb) v(bcp) v(bcn) v(o2p) v(o2n) i(vas)\n")
-        d += ".endc\n.end\n"
-        jobs.append((f"{tag}A_{c}", d))
-    spice.run_many(jobs)
+    def per_temp_a(c, t):
+        d = ""
+        for v in vdds:
+            hi = v - 0.3
+            d += (f"alter vdd dc={v}\nalter vbp dc={vbp[f'{c}_{t}_vdd{v}']:.6f}\n"
+                  f"alter vip dc={hi:.6f}\nalter vin dc={hi - VD_IN:.6f}\n"
+                  f"dc vbn 0 0.7 0.002\n"
+                  f"wrdata {tag}A_{c}_{t}_{v}.txt i(vbs) i(vbb) v(bcp) v(bcn) v(o2p) v(o2n) i(vas)\n")
+        return d
+
+    spice.run_corners(f"{tag}A", header, per_temp_a)
     res = {}
     for c in spice.CORNERS:
         for t in spice.TEMPS:
@@ -65,24 +63,21 @@ def chain(dev, i_ss, vbp, vdds=(0.7, 1.2), tag="chain"):
                           "v_buf_high": max(at(op), at(on)),
                           "v_buf_low": min(at(op), at(on))}
     # ---- pass B: transfer at the found VBN
-    jobs = []
-    for c in spice.CORNERS:
-        d = _deck(c, dev, 0.5) + ".control\n" + spice.WR
-        for t in spice.TEMPS:
-            d += f"option temp={t}\n"
-            for v in vdds:
-                k = f"{c}_{t}_vdd{v}"
-                if res[k]["VBN"] is None:
-                    continue
-                cm = v - 0.3 - VD_IN / 2
-                d += (f"alter vdd dc={v}\nalter vbp dc={vbp[k]:.6f}\n"
-                      f"alter vbn dc={res[k]['VBN']:.6f}\nalter vin dc={cm:.6f}\n"
-                      f"dc vip {cm - VD_IN:.6f} {cm + VD_IN:.6f} 0.002\n"
-                      f"let d1 = v(o1p)-v(o1n)\nlet d2 = v(o2p)-v(o2n)\n"
-                      f"wrdata {tag}B_{c}_{t}_{v}.txt d1 d2\n")
-        d += ".endc\n.end\n"
-        jobs.append((f"{tag}B_{c}", d))
-    spice.run_many(jobs)
+    def per_temp_b(c, t):
+        d = ""
+        for v in vdds:
+            k = f"{c}_{t}_vdd{v}"
+            if res[k]["VBN"] is None:
+                continue
+            cm = v - 0.3 - VD_IN / 2
+            d += (f"alter vdd dc={v}\nalter vbp dc={vbp[k]:.6f}\n"
+                  f"alter vbn dc={res[k]['VBN']:.6f}\nalter vin dc={cm:.6f}\n"
+                  f"dc vip {cm - VD_IN:.6f} {cm + VD_IN:.6f} 0.002\n"
+                  f"let d1 = v(o1p)-v(o1n)\nlet d2 = v(o2p)-v(o2n)\n"
+                  f"wrdata {tag}B_{c}_{t}_{v}.txt d1 d2\n")
+        return d
+
+    spice.run_corners(f"{tag}B", header, per_temp_b)
     for k, r in res.items():
         if r["VBN"] is None:
             continue

@@ -16,7 +16,7 @@ import klayout.db as db
 
 from . import kitdev
 from .canvas import Canvas
-from .rules import R, RuleError, snap_up
+from .rules import R, snap_up
 
 
 @dataclass
@@ -35,6 +35,23 @@ class Segment:
 def via_pad():
     """Metal1 landing of one Via1 (x, y): V1.c on the sides, V1.c1 on the ends."""
     return R.V1_a + 2 * R.V1_c, R.V1_a + 2 * R.V1_c1
+
+
+def via1(canvas, x, y):
+    """A Via1 on its Metal1 landing (the Metal2 above is the caller's track)."""
+    pad_x, pad_y = via_pad()
+    canvas.centred("Metal1", x, y, pad_x, pad_y)
+    canvas.centred("Via1", x, y, R.V1_a, R.V1_a)
+
+
+def riser(canvas, x, y1, y2):
+    """A minimum-width vertical Metal1 line at x from y1 to y2."""
+    canvas.box("Metal1", x - R.M1_a // 2, y1, x + R.M1_a // 2, y2)
+
+
+def track_reach():
+    """How far a Metal2 track runs past its outermost via's centre (Vn.c1 end enclosure)."""
+    return R.V1_a // 2 + R.Vn_c1
 
 
 def track_width():
@@ -94,7 +111,7 @@ class MosRow:
 
     def _route(self):
         c = self.canvas
-        pad_x, pad_y = via_pad()
+        _, pad_y = via_pad()
         tw, tp = track_width(), track_pitch()
         sd_bottom = min(b.bottom for _, _, b in self.strips)
         sd_top = max(b.top for _, _, b in self.strips)
@@ -103,8 +120,8 @@ class MosRow:
             self.track_y[net] = sd_bottom - pad_y // 2 - k * tp
         for x, net, box in self.strips:
             y = self.track_y[net]
-            c.box("Metal1", x - R.M1_a // 2, y, x + R.M1_a // 2, box.top)
-            self._via(x, y)
+            riser(c, x, y, box.top)
+            via1(c, x, y)
         # gate pads above the row, then gate tracks above the pads
         side = gate_pad()
         cont_bottom = max(self.active.top + R.Cnt_e, sd_top + R.M1_b + (side - R.Cnt_a) // 2)
@@ -119,18 +136,13 @@ class MosRow:
             c.centred("Cont", cx, pad_cy, R.Cnt_a, R.Cnt_a)
             c.centred("Metal1", cx, pad_cy, side, side)
             y = self.track_y[net]
-            c.box("Metal1", cx - R.M1_a // 2, pad_cy, cx + R.M1_a // 2, y)
-            self._via(cx, y)
+            riser(c, cx, pad_cy, y)
+            via1(c, cx, y)
         # tracks span the whole row; each carries its net's pin
-        reach = R.V1_a // 2 + R.Vn_c1  # Metal2 end enclosure of the outermost vias
+        reach = track_reach()
         left = min(self.active.left, self.strips[0][0] - reach)
         right = max(self.active.right, self.strips[-1][0] + reach)
         for net, y in self.track_y.items():
             box = db.Box(left, y - tw // 2, right, y + tw - tw // 2)
             c.box("Metal2", box.left, box.bottom, box.right, box.top)
             c.pin("Metal2", net, box)
-
-    def _via(self, x, y):
-        pad_x, pad_y = via_pad()
-        self.canvas.centred("Metal1", x, y, pad_x, pad_y)
-        self.canvas.centred("Via1", x, y, R.V1_a, R.V1_a)

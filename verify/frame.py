@@ -6,7 +6,7 @@ to it through a Metal1 riser and Via1 left of the track. Nothing else is added.
 """
 import klayout.db as db
 
-from stscl.mosrow import via_pad
+from stscl.mosrow import riser, track_reach, via1, via_pad
 from stscl.pins import VDD, VSS
 from stscl.primitives import taps
 from stscl.rules import R
@@ -44,19 +44,17 @@ def framed_tap(tap_canvas, kind, w, l):
     probe, net_y = tap_probe(kind, w, l)
     strip = tap_canvas.regions["Activ"].bbox()
     pb = probe.bbox(("Activ", "GatPoly", "Metal1", "Metal2", "NWell", "pSD"))
-    pad_x, pad_y = via_pad()
+    pad_x, _ = via_pad()
     riser_x = strip.left + pad_x
     dx = riser_x + pad_x // 2 + 2 * R.M1_b - pb.left
     dy = strip.top + R.pSD_c + R.pSD_j + R.M1_b - pb.bottom
     probe = probe.moved(dx, dy)
     tap_canvas.add(probe)
     y = net_y + dy
-    reach = R.V1_a // 2 + R.Vn_c1
     track_left = probe.regions["Metal2"].bbox().left
-    tap_canvas.box("Metal2", riser_x - reach, y - R.Mn_a // 2, track_left + R.Mn_a, y + R.Mn_a - R.Mn_a // 2)
-    tap_canvas.centred("Metal1", riser_x, y, pad_x, pad_y)
-    tap_canvas.centred("Via1", riser_x, y, R.V1_a, R.V1_a)
-    tap_canvas.box("Metal1", riser_x - R.M1_a // 2, strip.top, riser_x + R.M1_a // 2, y)
+    tap_canvas.box("Metal2", riser_x - track_reach(), y - R.Mn_a // 2, track_left + R.Mn_a, y + R.Mn_a - R.Mn_a // 2)
+    via1(tap_canvas, riser_x, y)
+    riser(tap_canvas, riser_x, strip.top, y)
     if kind == "ntap":  # one well under the strip and the probe
         well = tap_canvas.regions["NWell"].bbox()
         tap_canvas.box("NWell", well.left, strip.bottom - R.NW_e, well.right, well.top)
@@ -68,8 +66,7 @@ def framed(canvas):
         return canvas
     bbox = canvas.bbox(("Activ", "GatPoly", "Metal1", "Metal2", "NWell", "pSD"))
     gap = R.pSD_c + max(R.pSD_j, R.pSD_d) + R.M1_b
-    pad_x, pad_y = via_pad()
-    reach = R.V1_a // 2 + R.Vn_c1
+    pad_x, _ = via_pad()
     left = bbox.left - 2 * (pad_x + R.M1_b)
     strip = taps.draw(taps.Tap("ptap", (bbox.right - left) * 1e-9))
     top = strip.regions["Activ"].bbox().top
@@ -79,8 +76,7 @@ def framed(canvas):
     if track is not None:
         x = left + pad_x
         y = track.center().y
-        canvas.box("Metal2", x - reach, track.bottom, track.left + 1, track.top)
-        canvas.centred("Metal1", x, y, pad_x, pad_y)
-        canvas.centred("Via1", x, y, R.V1_a, R.V1_a)
-        canvas.box("Metal1", x - R.M1_a // 2, bbox.bottom - gap, x + R.M1_a // 2, y)
+        canvas.box("Metal2", x - track_reach(), track.bottom, track.left + R.Mn_a, track.top)
+        via1(canvas, x, y)
+        riser(canvas, x, bbox.bottom - gap, y)
     return canvas

@@ -12,7 +12,7 @@ import klayout.db as db
 
 from .. import kitdev
 from ..canvas import Canvas
-from ..mosrow import gate_pad, via_pad
+from ..mosrow import gate_pad, riser, via_pad
 from ..pins import D, D_N, VBP, VDD
 from ..row import load_well_gap, rail_w
 from ..rules import R
@@ -49,7 +49,7 @@ def _one_load(p):
     c.box("Activ", tap.left, tap.bottom, tap.right, tap.top)
     c.centred("Cont", tap.center().x, tap.center().y, R.Cnt_a, R.Cnt_a)
     c.centred("Metal1", tap.center().x, tap.center().y, R.Cnt_a + 2 * R.M1_c1, R.Cnt_a + 2 * R.M1_c1)
-    c.box("Metal1", drain_x - R.M1_a // 2, act.center().y, drain_x + R.M1_a // 2, tap.center().y)
+    riser(c, drain_x, act.center().y, tap.center().y)
     c.box("Metal1", tap.center().x - R.M1_a // 2, tap.center().y - R.M1_a // 2, drain_x, tap.center().y + R.M1_a // 2)
     well = db.Box(min(act.left - R.NW_c, tap.left - R.NW_e), act.bottom - R.NW_c,
                   act.right + R.NW_c, tap.top + R.NW_e)
@@ -84,7 +84,7 @@ def draw(p):
     c.pin("Metal1", VDD, db.Box(span.left, -half_rail, span.right, half_rail))
     for sign in (1, -1):
         top = sign * (act.center().y + dy)
-        c.box("Metal1", source_x - R.M1_a // 2, min(0, top), source_x + R.M1_a // 2, max(0, top))
+        riser(c, source_x, min(0, top), max(0, top))
     # drains: pins on their strips' Metal1
     for net, sign in ((D, 1), (D_N, -1)):
         y1, y2 = sorted((sign * (act.bottom + dy), sign * (act.top + dy)))
