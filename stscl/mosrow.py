@@ -68,24 +68,16 @@ def gate_pad():
     return max(R.Cnt_a + 2 * R.Cnt_d, m1_side)
 
 
-class MosRow:
+class FingerRow:
+    """Fingers of one or more kit devices in a row along x, sharing boundary strips.
+    Placement only; gate pads on request. Coordinates: the row's own (x along the row)."""
+
     def __init__(self, kind, segments):
         self.kind = kind
         self.canvas = Canvas()
         self.strips = []   # (x, net, metal1 box)
         self.gates = []    # (x1, x2, net)
         self._place(segments)
-        self.strip_tracks = self._order([n for _, n, _ in self.strips])
-        self.gate_tracks = self._order([n for _, _, n in self.gates])
-        overlap = set(self.strip_tracks) & set(self.gate_tracks)
-        if overlap:
-            raise ValueError(f"nets {sorted(overlap)} are both gate and strip nets in one row")
-        self.track_y = {}
-        self._route()
-
-    @staticmethod
-    def _order(nets):
-        return list(dict.fromkeys(nets))
 
     def _place(self, segments):
         x0 = 0
@@ -109,6 +101,46 @@ class MosRow:
             x0 = f.strips_x[-1] + dx
         self.active = self.canvas.regions["Activ"].bbox()
 
+    def pad_y(self, side=1):
+        """Centre y of gate pads above (side=1) or below (side=-1) the row: Cnt.e from the
+        Activ, M1.b from the strips' Metal1."""
+        pad = gate_pad()
+        if side > 0:
+            sd = max(b.top for _, _, b in self.strips)
+            return max(self.active.top + R.Cnt_e, sd + R.M1_b + (pad - R.Cnt_a) // 2) + R.Cnt_a // 2
+        sd = min(b.bottom for _, _, b in self.strips)
+        return min(self.active.bottom - R.Cnt_e, sd - R.M1_b - (pad - R.Cnt_a) // 2) - R.Cnt_a // 2
+
+    def gate_pad(self, k, side=1, y=None):
+        """Contact gate k on a pad above or below the row (at y, or as close as rules allow)."""
+        x1, x2, _ = self.gates[k]
+        cx, side_len = (x1 + x2) // 2, gate_pad()
+        y = self.pad_y(side) if y is None else y
+        c = self.canvas
+        c.box("GatPoly", x1, self.active.bottom if side > 0 else self.active.top, x2, y)
+        c.centred("GatPoly", cx, y, side_len, side_len)
+        c.centred("Cont", cx, y, R.Cnt_a, R.Cnt_a)
+        c.centred("Metal1", cx, y, side_len, side_len)
+        return cx, y
+
+
+class MosRow(FingerRow):
+    """A finger row with its own routing: strip nets on Metal2 tracks below, gates above."""
+
+    def __init__(self, kind, segments):
+        super().__init__(kind, segments)
+        self.strip_tracks = self._order([n for _, n, _ in self.strips])
+        self.gate_tracks = self._order([n for _, _, n in self.gates])
+        overlap = set(self.strip_tracks) & set(self.gate_tracks)
+        if overlap:
+            raise ValueError(f"nets {sorted(overlap)} are both gate and strip nets in one row")
+        self.track_y = {}
+        self._route()
+
+    @staticmethod
+    def _order(nets):
+        return list(dict.fromkeys(nets))
+
     def _route(self):
         c = self.canvas
         _, pad_y = via_pad()
@@ -123,18 +155,12 @@ class MosRow:
             riser(c, x, y, box.top)
             via1(c, x, y)
         # gate pads above the row, then gate tracks above the pads
-        side = gate_pad()
-        cont_bottom = max(self.active.top + R.Cnt_e, sd_top + R.M1_b + (side - R.Cnt_a) // 2)
-        pad_cy = cont_bottom + R.Cnt_a // 2
-        first_gate_track = pad_cy + side // 2 + R.M1_b + pad_y // 2
+        pad_cy = self.pad_y(1)
+        first_gate_track = pad_cy + gate_pad() // 2 + R.M1_b + pad_y // 2
         for k, net in enumerate(self.gate_tracks):
             self.track_y[net] = first_gate_track + k * tp
-        for x1, x2, net in self.gates:
-            cx = (x1 + x2) // 2
-            c.box("GatPoly", x1, self.active.bottom, x2, pad_cy)
-            c.centred("GatPoly", cx, pad_cy, side, side)
-            c.centred("Cont", cx, pad_cy, R.Cnt_a, R.Cnt_a)
-            c.centred("Metal1", cx, pad_cy, side, side)
+        for k, (x1, x2, net) in enumerate(self.gates):
+            cx, _ = self.gate_pad(k, 1, pad_cy)
             y = self.track_y[net]
             riser(c, cx, pad_cy, y)
             via1(c, cx, y)

@@ -8,8 +8,8 @@ Load W = 0.30 um, L = 1.00 um (sizing/sizing.json).
 | one well (um) | 2.34 x 1.48 | 2.30 x 1.48 | |
 | one well area (um2) | 3.463 | 3.404 | 1.7 % |
 | both wells (um2) | 6.926 | 6.808 | |
-| pair footprint (um) | 2.34 x 4.88 | 2.30 x 4.76 | |
-| pair footprint (um2) | 11.419 | 10.948 | 4.3 % |
+| pair footprint (um) | 2.34 x 4.76 | 2.30 x 4.76 | |
+| pair footprint (um2) | 11.138 | 10.948 | 1.7 % |
 
 Where the drawing exceeds the bound: the ntap needs Act.d area, so at the tap's
 contact height it is wider than the drain strip and grows outwards past it, widening
