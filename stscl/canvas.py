@@ -46,6 +46,15 @@ class Canvas:
             out.labels.append((layer, rename.get(text, text), p.x, p.y))
         return out
 
+    def without_pins(self):
+        """A copy with no pin shapes or net labels: a part placed inside a cell."""
+        out = self.transformed(db.Trans())
+        out.labels = []
+        for name in out.regions:
+            if name.endswith(".pin"):
+                out.regions[name] = db.Region()
+        return out
+
     def add(self, other):
         for name, r in other.regions.items():
             self.regions[name].insert(r)

@@ -47,6 +47,23 @@ def reaches():
 
 
 @lru_cache(maxsize=1)
+def vss_reaches():
+    """{layer: (reach nm, cell)} past a kit cell's VSS edge (y = 0): its ptap row under the rail."""
+    layout = db.Layout()
+    layout.read(kit_gds())
+    out = {}
+    for cell in layout.each_cell():
+        bnd = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+        if bnd.empty():
+            continue
+        for name in ("Activ", "pSD", "GatPoly"):
+            r = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+            if not r.is_empty():
+                out[name] = max(out.get(name, (-10 ** 9, "")), (bnd.bottom - r.bbox().bottom, cell.name))
+    return out
+
+
+@lru_cache(maxsize=1)
 def nwell_from_vss():
     """Smallest distance, nm, from a kit cell's VSS edge (y = 0) to its NWell: (distance, cell)."""
     layout = db.Layout()
@@ -64,5 +81,7 @@ def nwell_from_vss():
 if __name__ == "__main__":
     for layer, (reach, cell) in reaches().items():
         print(f"{layer:8s} {reach / 1000:+.3f} um  ({cell})")
+    for layer, (reach, cell) in vss_reaches().items():
+        print(f"{layer:8s} {reach / 1000:+.3f} um past the VSS edge ({cell})")
     d, cell = nwell_from_vss()
     print(f"NWell from the VSS edge: {d / 1000:.3f} um ({cell})")

@@ -87,3 +87,19 @@ def metal3_pitch():
     text = open(os.path.join(os.path.dirname(kit_lef()), "sg13g2_tech.lef")).read()
     m = re.search(r"LAYER Metal3\b.*?PITCH\s+([\d.]+)", text, re.S)
     return to_nm(float(m.group(1)))
+
+
+def vss_keepouts():
+    """What our cells may draw how close to their top and bottom (VSS) edges, nm: a kit
+    cell's ptap row (Activ, pSD) reaches past its VSS edge into ours, and so does our tap's."""
+    psd = kit_edges.vss_reaches()["pSD"][0]
+    return {
+        "N+ Activ": (psd + R.pSD_d, "kit pSD reach past VSS + pSD.d"),
+        "NMOS gate": (psd + R.pSD_j, "kit pSD reach past VSS + pSD.j"),
+        "load NWell": (vss_keepout_for_wells(), "NW.b1 - kit NWell distance from VSS"),
+    }
+
+
+def tap_reach():
+    """How far our tap's ptap row may reach past the VSS edge: as far as the kit's does."""
+    return kit_edges.vss_reaches()["Activ"][0], kit_edges.vss_reaches()["pSD"][0]

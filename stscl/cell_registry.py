@@ -1,0 +1,49 @@
+"""Every logic, tap and fill cell the library draws, with the values of its hand-written CDL.
+
+The explicit list: a test checks that every module under cells/ (but the shared frame and
+core) is in it.
+"""
+import os
+from dataclasses import dataclass, field
+
+from .cells import buf, fill, tap
+from .sizing_data import device
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _um(v):
+    return f"{v * 1e6:.4g}u"
+
+
+def core_values():
+    (tw, tl), (dw, dl), (lw, ll) = device("tail"), device("diffpair"), device("load")
+    return dict(tail_half_w=_um(tw / 2), tail_l=_um(tl), dp_w=_um(dw), dp_l=_um(dl),
+                load_w=_um(lw), load_l=_um(ll))
+
+
+@dataclass
+class Cell:
+    name: str
+    draw: object            # () -> (canvas, notes)
+    cdl: str = ""           # file under cdl/cells/, "" for cells with no netlist (fill)
+    values: dict = field(default_factory=dict)
+    logic: bool = True      # a tapless logic cell (signed off between tap cells)
+    lvs: bool = True        # False: no device to compare; its ties are proven by the cells it frames
+
+    def canvas(self):
+        return self.draw()[0]
+
+    def netlist(self):
+        with open(os.path.join(ROOT, "cdl", "cells", self.cdl)) as f:
+            return f.read().format(**self.values)
+
+
+def cells():
+    out = [Cell(buf.NAME, buf.draw, "stscl_buf.cdl", core_values()),
+           Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False)]
+    out += [Cell(f"stscl_fill_{n}", (lambda n=n: fill.draw(n)), logic=False, lvs=False) for n in fill.SIZES]
+    return out
+
+
+MODULES = {"buf": buf, "tap": tap, "fill": fill}

@@ -1,0 +1,37 @@
+"""stscl_buf: the STSCL buffer. Z follows A; its crossed use (A onto A_N) is the inverter.
+
+Pins: A, A_N; Z, Z_N; VBN, VBP; VDD, VSS.
+"""
+from .. import row
+from ..pins import D, D_N
+from .core import core
+from .frame import frame, stub, via1
+
+NAME = "stscl_buf"
+
+
+def width():
+    """14 sites: the load wells' side keep-outs set it (docs/row-architecture.md)."""
+    from .core import load
+    lp, _, _ = load(0)
+    well = lp.regions["NWell"].bbox()
+    return row.site_w() * -(-(well.width() + 2 * row.load_well_margin()) // row.site_w())
+
+
+def draw():
+    w = width()
+    c = frame(w)
+    body, pts = core(w, "A", "A_N")
+    c.add(body)
+    site, top = row.site_w(), row.cell_h()
+    # input pins on the gate pads' Metal2, output pins on the drains (Z_N is the lower drain D)
+    gx, gy = pts["gate"]
+    grid = round(gx / site) * site
+    for net, y in (("A", gy), ("A_N", top - gy)):
+        stub(c, net, gx, y, y + (1 if y < top // 2 else -1) * site * 2, grid)
+    dx, dy = pts["d"]
+    ox = grid + site
+    for net, y in (("Z_N", dy), ("Z", top - dy)):
+        via1(c, ox, y)
+        stub(c, net, ox, y, y + (1 if y < top // 2 else -1) * site * 2, ox)
+    return c, {D: "Z_N", D_N: "Z"}

@@ -1,0 +1,106 @@
+"""The frame every cell is drawn in: boundary, shared rails, bias tracks, and placement helpers.
+
+Cell coordinates: origin at the bottom-left corner, VSS rails on y = 0 and 2*ROW_H, VDD on
+ROW_H. The lower half holds the true side of the core, the upper half its mirror image.
+"""
+import klayout.db as db
+
+from ..canvas import Canvas
+from ..mosrow import FingerRow, riser, track_reach, via1
+from ..pins import VBN, VBP, VDD, VSS
+from ..row import bias_track_y, cell_h, rail_w, row_h, site_w
+from ..rules import R
+
+
+def mirror():
+    """The upper half's transformation: a mirror image about the VDD rail."""
+    return db.Trans(db.Trans.M0, 0, cell_h())
+
+
+def sites_for(width):
+    return -(-width // site_w())
+
+
+def frame(width, bias=True):
+    """Boundary, rails with their pins, and (for logic cells) the Metal3 bias tracks with theirs."""
+    c = Canvas()
+    c.box("prBoundary", 0, 0, width, cell_h())
+    half = rail_w() // 2
+    for y, net in ((0, VSS), (row_h(), VDD), (cell_h(), VSS)):
+        rail = db.Box(0, y - half, width, y + half)
+        c.box("Metal1", rail.left, rail.bottom, rail.right, rail.top)
+        c.pin("Metal1", net, rail)
+    inset = R.Mn_b // 2
+    tracks = ((VBN, bias_track_y(VBN)), (VBP, bias_track_y(VBP)), (VBN, cell_h() - bias_track_y(VBN)))
+    for net, y in tracks if bias else ():
+        track = db.Box(inset, y - R.Mn_a // 2, width - inset, y + R.Mn_a - R.Mn_a // 2)
+        c.box("Metal3", track.left, track.bottom, track.right, track.top)
+        c.pin("Metal3", net, track)
+    return c
+
+
+def vdd_well(c, width):
+    """The VDD NWell band of tap and fill cells: across the cell on the VDD rail, as high as
+    the ntap row with NW.e around it, so that tap and fill cells in a run join one well."""
+    from ..primitives.taps import activ_height
+    half = activ_height() // 2 + R.NW_e
+    c.box("NWell", 0, row_h() - half, width, row_h() + half)
+
+
+class Column:
+    """A finger row turned upright (R90): fingers stacked along y, Activ width along x.
+
+    `right` is the x of the Activ's right edge; `y_of(k)` places strip k at y."""
+
+    def __init__(self, kind, segments):
+        self.row = FingerRow(kind, segments)
+
+    def place(self, right, strip, y):
+        """Put the Activ's right edge at x=right and strip index `strip` at height y."""
+        sx = self.row.strips[strip][0]
+        # R90: (x, y) -> (-y, x); the Activ's row-y bottom becomes its right edge
+        self.trans = db.Trans(right + self.row.active.bottom, y - sx) * db.Trans(db.Trans.R90)
+        return self
+
+    def pad(self, k, toward):
+        """Contact gate k on a pad to the left (toward=-1) or right (+1) of the column;
+        returns the pad centre in cell coordinates."""
+        cx, cy = self.row.gate_pad(k, 1 if toward < 0 else -1)
+        p = self.trans * db.Point(cx, cy)
+        return p.x, p.y
+
+    def strip_xy(self, k):
+        x, _, box = self.row.strips[k]
+        p = self.trans * db.Point(x, box.center().y)
+        return p.x, p.y
+
+    def canvas(self):
+        return self.row.canvas.transformed(self.trans)
+
+
+def stub(c, net, x, y1, y2, grid_x=None):
+    """A Metal2 pin stub from y1 to y2 at x, widened to cover the Metal2 grid line grid_x."""
+    lo, hi = sorted((y1, y2))
+    x1, x2 = x - R.Mn_a // 2, x + R.Mn_a - R.Mn_a // 2
+    if grid_x is not None:
+        x1, x2 = min(x1, grid_x - R.Mn_a // 2), max(x2, grid_x + R.Mn_a - R.Mn_a // 2)
+    box = db.Box(x1, lo - track_reach(), x2, hi + track_reach())
+    c.box("Metal2", box.left, box.bottom, box.right, box.top)
+    c.pin("Metal2", net, box)
+    return box
+
+
+def m2_line(c, x1, y1, x2, y2):
+    """A Metal2 wire between two via centres (horizontal or vertical), ends enclosing the vias."""
+    r, h = track_reach(), R.Mn_a // 2
+    if x1 == x2:
+        c.box("Metal2", x1 - h, min(y1, y2) - r, x1 + R.Mn_a - h, max(y1, y2) + r)
+    else:
+        c.box("Metal2", min(x1, x2) - r, y1 - h, max(x1, x2) + r, y1 + R.Mn_a - h)
+
+
+def via2(c, x, y):
+    c.centred("Via2", x, y, R.Vn_a, R.Vn_a)
+
+
+__all__ = ["frame", "mirror", "Column", "stub", "m2_line", "via1", "via2", "riser", "sites_for"]
