@@ -64,6 +64,16 @@ def vss_reaches():
 
 
 @lru_cache(maxsize=1)
+def fill_nwell_rows():
+    """(bottom, top) of the kit's own filler sg13g2_fill_1 NWell, nm from its VSS edge: the
+    profile a cell must continue so that wells run on through it."""
+    layout = db.Layout()
+    layout.read(kit_gds())
+    b = db.Region(layout.cell("sg13g2_fill_1").begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).bbox()
+    return b.bottom, b.top
+
+
+@lru_cache(maxsize=1)
 def nwell_from_vss():
     """Smallest distance, nm, from a kit cell's VSS edge (y = 0) to its NWell: (distance, cell)."""
     layout = db.Layout()

@@ -5,6 +5,7 @@ ROW_H. The lower half holds the true side of the core, the upper half its mirror
 """
 import klayout.db as db
 
+from .. import kit_edges
 from ..canvas import Canvas
 from ..mosrow import FingerRow, riser, track_reach, via1
 from ..pins import VBN, VBP, VDD, VSS
@@ -40,11 +41,17 @@ def frame(width, bias=True):
 
 
 def vdd_well(c, width):
-    """The VDD NWell band of tap and fill cells: across the cell on the VDD rail, as high as
-    the ntap row with NW.e around it, so that tap and fill cells in a run join one well."""
-    from ..primitives.taps import activ_height
-    half = activ_height() // 2 + R.NW_e
-    c.box("NWell", 0, row_h() - half, width, row_h() + half)
+    """The VDD NWell of tap and fill cells: across the cell, with the kit filler's profile in
+    the lower row and its mirror image in the upper, so that kit wells reaching in, and tap
+    and fill cells in a run, join one well."""
+    bottom = kit_edges.fill_nwell_rows()[0]
+    c.box("NWell", 0, bottom, width, cell_h() - bottom)
+
+
+def site_centres(width):
+    """Contact x positions of tap rows: the site centres, as the kit's, so that tap rows of
+    abutting and mirrored rows put their contacts on the same spots."""
+    return [site_w() // 2 + k * site_w() for k in range(width // site_w())]
 
 
 class Column:
