@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup sizing primitives signoff views docs reports test clean
+.PHONY: all setup sizing primitives signoff cells abutment kit-xor views docs reports test clean
 
 all: setup primitives views docs reports
 
@@ -32,6 +32,18 @@ primitives: $(VENV)
 signoff: $(VENV)
 	$(PY) -m flow.signoff
 
+# --- cells: stscl/cells/ + cdl/cells/ -> build/cells/<name>/ ; each between tap cells: kit DRC, NW.b1, kit LVS
+cells: $(VENV)
+	$(PY) -m flow.cell_signoff
+
+# --- abutment array: every cell beside itself, each other and kit cells -> build/abutment/ ; kit DRC, NW.b1
+abutment: $(VENV)
+	$(PY) -m flow.abutment
+
+# --- no cell equal to a kit cell: XOR of Activ, GatPoly, Metal1 against sg13g2_stdcell
+kit-xor: $(VENV)
+	$(PY) -m flow.kit_xor
+
 # --- views: stscl/row.py -> views/lef/stscl_site.lef
 views: $(VENV)
 	$(PY) -m flow.site_lef views/lef/stscl_site.lef
@@ -40,9 +52,10 @@ views: $(VENV)
 docs: $(VENV)
 	$(PY) -m flow.row_picture docs/row-architecture.png
 
-# --- reports: drawn load pair vs the rule bound -> reports/load-pair-wells.md
+# --- reports: load pair vs the rule bound, cell areas vs the well floor and kit peers
 reports: $(VENV)
 	$(PY) -m flow.well_report reports/load-pair-wells.md
+	$(PY) -m flow.area_report reports/cell-area.md
 
 # --- every check (tests/, verify/, sizing/): rules, parameters, KLayout library, sign-off
 test: $(VENV)

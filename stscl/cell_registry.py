@@ -30,6 +30,8 @@ class Cell:
     values: dict = field(default_factory=dict)
     logic: bool = True      # a tapless logic cell (signed off between tap cells)
     lvs: bool = True        # False: no device to compare; its ties are proven by the cells it frames
+    load_pairs: int = 1     # load pairs: each sets the well floor of the area report
+    kit_peer: str = ""      # the nearest sg13g2_stdcell cell, for the area report
 
     def canvas(self):
         return self.draw()[0]
@@ -40,9 +42,10 @@ class Cell:
 
 
 def cells():
-    out = [Cell(buf.NAME, buf.draw, "stscl_buf.cdl", core_values()),
-           Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False)]
-    out += [Cell(f"stscl_fill_{n}", (lambda n=n: fill.draw(n)), logic=False, lvs=False) for n in fill.SIZES]
+    out = [Cell(buf.NAME, buf.draw, "stscl_buf.cdl", core_values(), kit_peer="sg13g2_buf_1"),
+           Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False, load_pairs=0)]
+    out += [Cell(f"stscl_fill_{n}", (lambda n=n: fill.draw(n)), logic=False, lvs=False, load_pairs=0)
+            for n in fill.SIZES]
     return out
 
 
