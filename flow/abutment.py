@@ -14,7 +14,7 @@ import sys
 import klayout.db as db
 
 from stscl import cell_registry, gds, kit_edges, row
-from stscl.layers import LAYERS, index
+from stscl.layers import index
 
 BUILD = os.path.join(cell_registry.ROOT, "build", "abutment")
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1", "sg13g2_fill_1",

@@ -7,6 +7,7 @@ import os
 from dataclasses import dataclass, field
 
 from .cells import buf, fill, tap
+from .primitives.sfb_pair import DRIVES
 from .sizing_data import device
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -14,6 +15,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def _um(v):
     return f"{v * 1e6:.4g}u"
+
+
+def sfb_values(n):
+    (fw, fl), (tw, tl) = device("sfb_follower"), device("sfb_tail")
+    return dict(core_values(), n=n, fol_w=_um(fw), fol_l=_um(fl), sfb_tail_w_total=_um(tw * n), sfb_tail_l=_um(tl))
 
 
 def core_values():
@@ -42,11 +48,14 @@ class Cell:
 
 
 def cells():
-    out = [Cell(buf.NAME, buf.draw, "stscl_buf.cdl", core_values(), kit_peer="sg13g2_buf_1"),
+    out = [Cell(buf.NAME, buf.draw, "stscl_buf.cdl", core_values(), kit_peer="sg13g2_buf_1")]
+    out += [Cell(buf.name(n), (lambda n=n: buf.draw(n)), "stscl_buf_sfb.cdl", sfb_values(n), kit_peer="sg13g2_buf_1")
+            for n in DRIVES]
+    out += [
            Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False, load_pairs=0)]
     out += [Cell(f"stscl_fill_{n}", (lambda n=n: fill.draw(n)), logic=False, lvs=False, load_pairs=0)
             for n in fill.SIZES]
     return out
 
 
-MODULES = {"buf": buf, "tap": tap, "fill": fill}
+MODULES = {"buf": buf, "sfb": buf, "tap": tap, "fill": fill}

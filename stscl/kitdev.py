@@ -5,6 +5,8 @@ drop the rest (HeatTrans, TEXT, pins, Substrate, its pSD/NWell), which we draw o
 """
 import os
 import sys
+import threading
+from functools import lru_cache
 
 import klayout.db as db
 
@@ -46,11 +48,23 @@ class KitFingers:
         self.active = active          # bbox of the channel Activ
 
 
+_LOCK = threading.Lock()
+
+
 def fingers(kind, w_finger, l, ng):
-    """Draw `ng` fingers of the kit device and return its cleaned geometry."""
+    """Draw `ng` fingers of the kit device and return its cleaned geometry (a fresh copy each call).
+    The kit's PCell code is not thread-safe: one drawing at a time, each kept once drawn."""
+    check_device(kind, w_finger, l)
+    with _LOCK:
+        f = _fingers(kind, round(w_finger * 1e9), round(l * 1e9), ng)
+    return KitFingers(f.canvas.transformed(db.Trans()), list(f.strips_x), list(f.gates_x), f.active)
+
+
+@lru_cache(maxsize=None)
+def _fingers(kind, w_nm, l_nm, ng):
     from .canvas import Canvas
 
-    check_device(kind, w_finger, l)
+    w_finger, l = w_nm * 1e-9, l_nm * 1e-9
     _load_kit_library()
     layout = db.Layout()
     layout.technology_name = "sg13g2"

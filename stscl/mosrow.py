@@ -37,9 +37,12 @@ def via_pad():
     return R.V1_a + 2 * R.V1_c, R.V1_a + 2 * R.V1_c1
 
 
-def via1(canvas, x, y):
-    """A Via1 on its Metal1 landing (the Metal2 above is the caller's track)."""
+def via1(canvas, x, y, alone=False):
+    """A Via1 on its Metal1 landing (the Metal2 above is the caller's track). alone: the
+    landing is most of its Metal1 shape, so make it the M1.d minimum-area square."""
     pad_x, pad_y = via_pad()
+    if alone:
+        pad_x = pad_y = max(pad_y, gate_pad())
     canvas.centred("Metal1", x, y, pad_x, pad_y)
     canvas.centred("Via1", x, y, R.V1_a, R.V1_a)
 
@@ -111,10 +114,11 @@ class FingerRow:
         sd = min(b.bottom for _, _, b in self.strips)
         return min(self.active.bottom - R.Cnt_e, sd - R.M1_b - (pad - R.Cnt_a) // 2) - R.Cnt_a // 2
 
-    def gate_pad(self, k, side=1, y=None):
-        """Contact gate k on a pad above or below the row (at y, or as close as rules allow)."""
+    def gate_pad(self, k, side=1, y=None, shift=0):
+        """Contact gate k on a pad above or below the row (at y, or as close as rules allow),
+        its centre `shift` along the row from the gate's (still overlapping the gate)."""
         x1, x2, _ = self.gates[k]
-        cx, side_len = (x1 + x2) // 2, gate_pad()
+        cx, side_len = (x1 + x2) // 2 + shift, gate_pad()
         y = self.pad_y(side) if y is None else y
         c = self.canvas
         c.box("GatPoly", x1, self.active.bottom if side > 0 else self.active.top, x2, y)
@@ -146,7 +150,6 @@ class MosRow(FingerRow):
         _, pad_y = via_pad()
         tw, tp = track_width(), track_pitch()
         sd_bottom = min(b.bottom for _, _, b in self.strips)
-        sd_top = max(b.top for _, _, b in self.strips)
         # source/drain tracks below the row
         for k, net in enumerate(self.strip_tracks):
             self.track_y[net] = sd_bottom - pad_y // 2 - k * tp

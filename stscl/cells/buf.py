@@ -1,16 +1,22 @@
-"""stscl_buf: the STSCL buffer. Z follows A; its crossed use (A onto A_N) is the inverter.
+"""stscl_buf, stscl_buf_sfbN: the STSCL buffer, plain or with SFB outputs at drive N.
+Z follows A; its crossed use (A onto A_N) is the inverter.
 
 Pins: A, A_N; Z, Z_N; VBN, VBP; VDD, VSS.
 """
 from .. import row
 from ..pins import D, D_N
 from .core import core
+from . import sfb
 from .frame import frame, stub, via1
 
 NAME = "stscl_buf"
 
 
-def width():
+def name(n=0):
+    return NAME + (f"_sfb{n}" if n else "")
+
+
+def core_width():
     """14 sites: the load wells' side keep-outs set it (docs/row-architecture.md)."""
     from .core import load
     lp, _, _ = load(0)
@@ -18,8 +24,14 @@ def width():
     return row.site_w() * -(-(well.width() + 2 * row.load_well_margin()) // row.site_w())
 
 
-def draw():
-    w = width()
+def width(n=0):
+    """The SFB outputs fit the core's right zone: every drive has the core's width."""
+    return core_width()
+
+
+def draw(n=0):
+    """The plain buffer (n=0) or its SFB variant at drive n."""
+    w = width(n)
     c = frame(w)
     body, pts = core(w, "A", "A_N")
     c.add(body)
@@ -31,6 +43,11 @@ def draw():
         stub(c, net, gx, y, y + (1 if y < top // 2 else -1) * site * 2, grid)
     dx, dy = pts["d"]
     ox = grid + site
+    if n:
+        for y in (dy, top - dy):
+            via1(c, ox, y)
+        sfb.draw(c, w, n, (ox, dy))
+        return c, {}
     for net, y in (("Z_N", dy), ("Z", top - dy)):
         via1(c, ox, y)
         stub(c, net, ox, y, y + (1 if y < top // 2 else -1) * site * 2, ox)

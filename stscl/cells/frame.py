@@ -10,7 +10,7 @@ from ..canvas import Canvas
 from ..mosrow import FingerRow, riser, track_reach, via1
 from ..pins import VBN, VBP, VDD, VSS
 from ..row import bias_track_y, cell_h, rail_w, row_h, site_w
-from ..rules import R
+from ..rules import R, snap_up, um
 
 
 def mirror():
@@ -69,10 +69,10 @@ class Column:
         self.trans = db.Trans(right + self.row.active.bottom, y - sx) * db.Trans(db.Trans.R90)
         return self
 
-    def pad(self, k, toward):
-        """Contact gate k on a pad to the left (toward=-1) or right (+1) of the column;
-        returns the pad centre in cell coordinates."""
-        cx, cy = self.row.gate_pad(k, 1 if toward < 0 else -1)
+    def pad(self, k, toward, shift=0):
+        """Contact gate k on a pad to the left (toward=-1) or right (+1) of the column, its
+        centre `shift` up (+) or down from the gate's; returns the pad centre in cell coordinates."""
+        cx, cy = self.row.gate_pad(k, 1 if toward < 0 else -1, shift=shift)
         p = self.trans * db.Point(cx, cy)
         return p.x, p.y
 
@@ -98,16 +98,28 @@ def stub(c, net, x, y1, y2, grid_x=None):
 
 
 def m2_line(c, x1, y1, x2, y2):
-    """A Metal2 wire between two via centres (horizontal or vertical), ends enclosing the vias."""
+    """A Metal2 wire between two via centres (horizontal or vertical), ends enclosing the
+    vias, long enough for Mn.d (minimum area)."""
     r, h = track_reach(), R.Mn_a // 2
+    min_len = -(-int(round(um("Mn_d") * 1e6)) // R.Mn_a)
     if x1 == x2:
-        c.box("Metal2", x1 - h, min(y1, y2) - r, x1 + R.Mn_a - h, max(y1, y2) + r)
+        lo, hi = min(y1, y2) - r, max(y1, y2) + r
+        hi = max(hi, lo + min_len)
+        c.box("Metal2", x1 - h, lo, x1 + R.Mn_a - h, hi)
     else:
-        c.box("Metal2", min(x1, x2) - r, y1 - h, max(x1, x2) + r, y1 + R.Mn_a - h)
+        lo, hi = min(x1, x2) - r, max(x1, x2) + r
+        hi = max(hi, lo + min_len)
+        c.box("Metal2", lo, y1 - h, hi, y1 + R.Mn_a - h)
+
+
+def m2_island(c, x, y):
+    """The Metal2 of a Via1 under a Via2: enclosing both, upright, Mn.d in area."""
+    w = R.V1_a + 2 * R.Vn_c1
+    c.centred("Metal2", x, y, w, max(w, snap_up(-(-int(round(um("Mn_d") * 1e6)) // w))))
 
 
 def via2(c, x, y):
     c.centred("Via2", x, y, R.Vn_a, R.Vn_a)
 
 
-__all__ = ["frame", "mirror", "Column", "stub", "m2_line", "via1", "via2", "riser", "sites_for"]
+__all__ = ["frame", "mirror", "Column", "stub", "m2_line", "m2_island", "via1", "via2", "riser", "sites_for"]

@@ -1,0 +1,123 @@
+"""Source-follower outputs (SFB) for any core.
+
+Lower half (the upper is its mirror image, Z_N -> Z, D -> D_N):
+- the follower tails: a row of N fingers lying in the bottom band under the lower load
+  well, sources straight into the VSS rail, gates contacted on the VBN track (Via1 + Via2);
+- the followers: one upright column in the right zone, its VDD strip on the VDD rail:
+      Z_N | follower (gate D) | VDD | follower (gate D_N) | Z
+- the core drain D rises on Metal2 to a Metal3 wire that crosses to the follower gate;
+- the outputs: the tail row's Z_N strips joined on Metal2, which rises to the follower's
+  Z_N strip and is the Z_N pin.
+"""
+import klayout.db as db
+
+from .. import row
+from ..canvas import Canvas
+from ..mosrow import FingerRow, Segment, gate_pad
+from ..pins import D, D_N, VBN, VDD, VSS
+from ..primitives.sfb_pair import DRIVES
+from ..rules import R
+from ..sizing_data import device
+from .frame import Column, m2_island, m2_line, riser, stub, via1, via2
+
+Z, Z_N = "Z", "Z_N"
+D_TRACK = 7   # Metal3 track of the D wire (tech LEF pitch): between VBN and VBP, mirrored for D_N
+
+
+def tail_row(n):
+    wt, lt = device("sfb_tail")
+    return FingerRow("nmos", [Segment(wt, lt, [VBN] * n, [VSS if k % 2 == 0 else Z_N for k in range(n + 1)])])
+
+
+def follower_column():
+    wf, lf = device("sfb_follower")
+    return Column("nmos", [Segment(wf, lf, [D, D_N], [Z_N, VDD, Z])])
+
+
+def _load_right():
+    from .core import load
+    return load(0)[0].regions["NWell"].bbox().width() // 2
+
+
+def draw(c, width, n, d_wire):
+    """Add the SFB outputs at drive n to a cell `width` wide. d_wire: (x, y) of a Metal2
+    point on the core's lower drain D."""
+    if n not in DRIVES:
+        raise ValueError(f"SFB drive {n}: drives are {DRIVES}")
+    top, mid, site = row.cell_h(), row.row_h(), row.site_w()
+    wf, _ = device("sfb_follower")
+    col_left = width // 2 + _load_right() + R.NW_d
+    col = follower_column().place(col_left + round(wf * 1e9), 1, mid)
+    fpads = [col.pad(k, -1, sign * _pad_shift(col)) for k, sign in ((0, -1), (1, 1))]
+    c.add(col.canvas())
+    lower = Canvas()
+    zx, zy = col.strip_xy(0)
+    x_out = -(-zx // site) * site  # the first site line right of the strip centre
+    _tails(lower, n, x_out)
+    # Z_N: the tail row's join rises to the follower's Z_N strip: the pin
+    via1(lower, x_out, zy)
+    stub(lower, Z_N, x_out, _join_y(n), zy)
+    # D: up on Metal2, across on Metal3, down on Metal2 to the follower gate
+    fx, fy = fpads[0]
+    y3 = D_TRACK * row.metal3_pitch()
+    m2_line(lower, d_wire[0], d_wire[1], d_wire[0], y3)
+    via2(lower, d_wire[0], y3)
+    lower.box("Metal3", d_wire[0] - R.V1_a // 2 - R.Vn_c1, y3 - R.Mn_a // 2,
+              fx + R.V1_a // 2 + R.Vn_c1, y3 + R.Mn_a - R.Mn_a // 2)
+    via2(lower, fx, y3)
+    m2_line(lower, fx, y3, fx, fy)
+    via1(lower, fx, fy)
+    c.add(lower)
+    c.add(lower.transformed(db.Trans(db.Trans.M0, 0, top), {Z_N: Z}))
+
+
+def _pad_shift(col):
+    """How far a follower's gate pad moves away from the VDD rail: M1.e clear of the rail."""
+    x1, x2, _ = col.row.gates[0]
+    gate_y = (col.trans * db.Point((x1 + x2) // 2, 0)).y
+    limit = row.row_h() - row.rail_w() // 2 - R.M1_e - gate_pad() // 2
+    return max(0, gate_y - limit)
+
+
+def _join_y(n):
+    return tail_row(n).strips[0][2].center().y + _row_dy(n)
+
+
+def _row_dy(n):
+    """Lift of the tail row: its strips' Metal1 M1.e clear of the VSS rail, its Activ and
+    its gates clear of the VSS-edge keep-outs."""
+    r = tail_row(n)
+    keep = row.vss_keepouts()
+    m1_bottom = min(b.bottom for _, _, b in r.strips)
+    channel = (r.canvas.regions["Activ"] & r.canvas.regions["GatPoly"]).bbox()
+    return max(row.rail_w() // 2 + R.M1_e - m1_bottom, keep["N+ Activ"][0] - r.active.bottom,
+               keep["NMOS gate"][0] - channel.bottom)
+
+
+def _tails(c, n, x_out):
+    r = tail_row(n)
+    dy = _row_dy(n)
+    y_vbn = row.bias_track_y(VBN)
+    # the row ends one via pitch left of the Z_N riser
+    last_x = r.strips[-1][0]
+    dx = x_out - 2 * row.site_w() - last_x
+    for k in range(n):
+        r.gate_pad(k, 1, y_vbn - dy)
+    c.add(r.canvas.moved(dx, dy))
+    for k in range(n):
+        x1, x2, _ = r.gates[k]
+        x = (x1 + x2) // 2 + dx
+        via1(c, x, y_vbn)
+        m2_island(c, x, y_vbn)
+        via2(c, x, y_vbn)
+    join = []
+    for sx, net, box in r.strips:
+        x, y = sx + dx, box.center().y + dy
+        if net == VSS:
+            riser(c, x, 0, y)
+        else:
+            via1(c, x, y, alone=True)
+            join.append(x)
+    y = _join_y(n)
+    m2_line(c, min(join), y, x_out, y)
+

@@ -6,6 +6,9 @@ with the side keep-outs of docs/row-architecture.md, rounded to sites; aim: with
 | cell | size (um) | area (um2) | well floor (um2) | over floor | kit peer | kit area (um2) | ratio |
 |---|---|---|---|---|---|---|---|
 | stscl_buf | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
+| stscl_buf_sfb1 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
+| stscl_buf_sfb2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
+| stscl_buf_sfb4 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
 | stscl_tap | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
 | stscl_fill_1 | 0.48 x 7.56 | 3.63 | - | - | - | - | - |
 | stscl_fill_2 | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
