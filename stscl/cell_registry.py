@@ -6,7 +6,7 @@ core) is in it.
 import os
 from dataclasses import dataclass, field
 
-from .cells import buf, fill, tap
+from .cells import buf, fill, mux2, tap
 from .primitives.sfb_pair import DRIVES
 from .sizing_data import device
 
@@ -51,11 +51,11 @@ def cells():
     out = [Cell(buf.NAME, buf.draw, "stscl_buf.cdl", core_values(), kit_peer="sg13g2_buf_1")]
     out += [Cell(buf.name(n), (lambda n=n: buf.draw(n)), "stscl_buf_sfb.cdl", sfb_values(n), kit_peer="sg13g2_buf_1")
             for n in DRIVES]
-    out += [
-           Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False, load_pairs=0)]
+    out += [Cell(mux2.NAME, mux2.draw, "stscl_mux2.cdl", core_values(), kit_peer="sg13g2_mux2_1"),
+            Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False, load_pairs=0)]
     out += [Cell(f"stscl_fill_{n}", (lambda n=n: fill.draw(n)), logic=False, lvs=False, load_pairs=0)
             for n in fill.SIZES]
     return out
 
 
-MODULES = {"buf": buf, "sfb": buf, "tap": tap, "fill": fill}
+MODULES = {"buf": buf, "sfb": buf, "mux2": mux2, "tap": tap, "fill": fill}

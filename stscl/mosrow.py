@@ -37,10 +37,13 @@ def via_pad():
     return R.V1_a + 2 * R.V1_c, R.V1_a + 2 * R.V1_c1
 
 
-def via1(canvas, x, y, alone=False):
+def via1(canvas, x, y, alone=False, along_x=False):
     """A Via1 on its Metal1 landing (the Metal2 above is the caller's track). alone: the
-    landing is most of its Metal1 shape, so make it the M1.d minimum-area square."""
+    landing is most of its Metal1 shape, so make it the M1.d minimum-area square;
+    along_x: the landing's long (V1.c1) ends lie along x, as on a horizontal strip."""
     pad_x, pad_y = via_pad()
+    if along_x:
+        pad_x, pad_y = pad_y, pad_x
     if alone:
         pad_x = pad_y = max(pad_y, gate_pad())
     canvas.centred("Metal1", x, y, pad_x, pad_y)

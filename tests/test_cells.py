@@ -91,11 +91,14 @@ def test_nwb1_in_the_array_catches_a_well_too_close_to_the_edge(tmp_path):
     assert w and run_nwb1(path, "t", str(tmp_path / "nwb1")) >= 1
 
 
-def test_damaged_cell_schematic_fails_lvs(tmp_path):
-    cell = CELLS["stscl_buf"]
-    path = str(tmp_path / "buf.gds")
+@pytest.mark.parametrize("name,case", [("stscl_buf", "stscl_buf_crossed.cdl"),
+                                       ("stscl_mux2", "stscl_mux2_swapped_inputs.cdl")])
+def test_damaged_cell_schematic_fails_lvs(tmp_path, name, case):
+    """A true/complement pair crossed, two inputs of an asymmetric cell swapped: LVS fails."""
+    cell = CELLS[name]
+    path = str(tmp_path / f"{name}.gds")
     gds.write(cell_signoff.between_taps(cell.canvas()), cell.name, path)
-    with open(os.path.join(CASES, "stscl_buf_crossed.cdl")) as f:
+    with open(os.path.join(CASES, case)) as f:
         text = f.read().format(**cell.values)
     assert not run_kit_lvs(path, text, cell.name, str(tmp_path / "lvs")).match
 
