@@ -6,7 +6,7 @@ core) is in it.
 import os
 from dataclasses import dataclass, field
 
-from .cells import buf, fill, mux2, tap
+from .cells import and2, buf, fill, mux2, tap, xor2
 from .primitives.sfb_pair import DRIVES
 from .sizing_data import device
 
@@ -52,10 +52,12 @@ def cells():
     out += [Cell(buf.name(n), (lambda n=n: buf.draw(n)), "stscl_buf_sfb.cdl", sfb_values(n), kit_peer="sg13g2_buf_1")
             for n in DRIVES]
     out += [Cell(mux2.NAME, mux2.draw, "stscl_mux2.cdl", core_values(), kit_peer="sg13g2_mux2_1"),
+            Cell(xor2.NAME, xor2.draw, "stscl_xor2.cdl", core_values(), kit_peer="sg13g2_xor2_1"),
+            Cell(and2.NAME, and2.draw, "stscl_and2.cdl", core_values(), kit_peer="sg13g2_and2_1"),
             Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False, load_pairs=0)]
     out += [Cell(f"stscl_fill_{n}", (lambda n=n: fill.draw(n)), logic=False, lvs=False, load_pairs=0)
             for n in fill.SIZES]
     return out
 
 
-MODULES = {"buf": buf, "sfb": buf, "mux2": mux2, "tap": tap, "fill": fill}
+MODULES = {"buf": buf, "mux2": mux2, "xor2": xor2, "and2": and2, "tap": tap, "fill": fill}

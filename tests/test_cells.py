@@ -42,7 +42,7 @@ def test_logic_cells_have_a_netlist():
 
 
 def test_every_cell_module_is_registered():
-    shared = {"frame", "core"}
+    shared = {"frame", "core", "sfb", "twolevel"}  # parts, not cells
     modules = {m.name for m in pkgutil.iter_modules(cells.__path__)} - shared
     assert modules == set(cell_registry.MODULES)
 

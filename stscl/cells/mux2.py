@@ -1,27 +1,13 @@
-"""stscl_mux2: Z = S ? B : A, a two-level switch network on one tail.
+"""stscl_mux2: Z = S ? B : A, on the two-level core (B on X1, chosen by S; A on X2).
 
-Left column (data pairs), lower half, bottom to top:  X1 | B | D | A | X2
-  (upper half: its mirror image, B_N and A_N pulling D_N); D meets the lower load drain
-  in Metal1 as in the buffer.
-Right column (select pair and half tail), lower half:  VSS | tail (VBN) | T | S | X1
-  (upper half: S_N, X2).
-X1 and X2 cross the cell on Metal3 tracks; each column joins its halves on Metal2.
 Pins: A, A_N, B, B_N, S, S_N; Z, Z_N; VBN, VBP; VDD, VSS.
 """
-import klayout.db as db
-
 from .. import row
-from ..canvas import Canvas
-from ..mosrow import Segment, gate_pad, via_pad
-from ..pins import D, D_N, VBN, VSS
 from ..rules import R
-from ..sizing_data import device
-from .core import load
-from .frame import Column, frame, m2_island, m2_line, riser, stub, via1, via2
+from . import twolevel
+from .frame import stub
 
 NAME = "stscl_mux2"
-X1, X2, T = "X1", "X2", "T"
-X_TRACK = 5   # Metal3 track of X1 (X2 on its mirror)
 
 
 def width():
@@ -29,120 +15,14 @@ def width():
     return core_width()
 
 
-def data_column(drain_y):
-    """[X1] B [D] A [X2], upright, D at drain_y: the X2 strip M1.e clear of the VDD rail."""
-    wd, ld = device("diffpair")
-    col = Column("nmos", [Segment(wd, ld, ["B", "A"], [X1, D, X2])])
-    pitch = col.row.strips[2][0] - col.row.strips[1][0]
-    _, landing = via_pad()
-    x2_limit = row.row_h() - row.rail_w() // 2 - R.M1_e - (landing - 2 * (R.V1_c1 - R.V1_c)) // 2
-    y = min(drain_y, x2_limit - pitch)
-    return col.place(row.side_keepouts()["N+ Activ"][0] + round(wd * 1e9), 1, y)
-
-
-def select_column(left):
-    """[VSS] tail [T] S [X1], upright, its Activ from x=left, VSS strip on the rail keep-out."""
-    wt, lt = device("tail")
-    wd, ld = device("diffpair")
-    col = Column("nmos", [Segment(wt / 2, lt, [VBN], [VSS, T]), Segment(wd, ld, ["S"], [T, X1])])
-    m1_bottom = row.rail_w() // 2 + R.M1_e + R.M1_a // 2
-    return col.place(left + round(wd * 1e9), 0, m1_bottom)
-
-
-def lower_half(w):
-    c = Canvas()
-    _, drain_x, drain_y = load(w)
-    site = row.site_w()
-    # data column on the left
-    dc = data_column(drain_y)
-    d_x, d_y = dc.strip_xy(1)
-    line = db.Box(d_x, min(d_y, drain_y) - R.M1_a // 2, drain_x, max(d_y, drain_y) + R.M1_a - R.M1_a // 2)
-    pads = _data_pads(dc, line)
-    c.add(dc.canvas())
-    c.box("Metal1", line.left, line.bottom, line.right, line.top)
-    # X1 strip: Metal1 out to the left edge, Via1 onto the X1 line; X2: Via1 on its strip
-    x1_x, x1_y = dc.strip_xy(0)
-    edge_x = max(row.side_keepouts()["Metal1 (not rails)"][0] + gate_pad() // 2,
-                 row.side_keepouts()["Metal2/Metal3 (not bias pins)"][0] + R.V1_a // 2 + R.Vn_c1)
-    c.box("Metal1", edge_x, x1_y - R.M1_a // 2, x1_x, x1_y + R.M1_a - R.M1_a // 2)
-    via1(c, edge_x, x1_y, alone=True)
-    x2_x, x2_y = dc.strip_xy(2)
-    via1(c, x2_x, x2_y, along_x=True)
-    # data pins: B below its pad, A above; Z_N on the drain line
-    grid = round(pads[0][0] / site) * site
-    reach = row.row_h() - R.Mn_b // 2 - R.V1_a // 2 - R.Vn_c1  # A stops short of its mirror
-    for (px, py), net, y2 in ((pads[0], "B", pads[0][1] - 2 * site), (pads[1], "A", min(pads[1][1] + 2 * site, reach))):
-        via1(c, px, py)
-        stub(c, net, px, py, y2, grid)
-    ox = grid + site
-    via1(c, ox, drain_y)
-    stub(c, "Z_N", ox, drain_y, drain_y + 2 * site, ox)
-    # select column on the right
-    left = w // 2 + load(0)[0].regions["NWell"].bbox().width() // 2 + R.NW_d
-    sc = select_column(left)
-    tail_pad = sc.pad(0, +1)
-    s_pad = sc.pad(1, -1)
-    c.add(sc.canvas())
-    vss_x, vss_y = sc.strip_xy(0)
-    riser(c, vss_x, 0, vss_y)
-    via1(c, *tail_pad)
-    via2(c, tail_pad[0], row.bias_track_y(VBN))
-    via1(c, *s_pad)
-    stub(c, "S", s_pad[0], s_pad[1], s_pad[1] - 2 * site, round(s_pad[0] / site) * site)
-    t_x, t_y = sc.strip_xy(1)
-    via1(c, t_x, t_y)
-    # select X1 out to the right, up to the X1 track, across to the left edge line
-    sx1_x, sx1_y = sc.strip_xy(2)
-    right_x = tail_pad[0] + site
-    c.box("Metal1", sx1_x, sx1_y - R.M1_a // 2, right_x, sx1_y + R.M1_a - R.M1_a // 2)
-    y3 = X_TRACK * row.metal3_pitch()
-    via1(c, right_x, sx1_y)
-    m2_island(c, right_x, (sx1_y + y3) // 2)
-    via2(c, right_x, y3)
-    return c, dict(edge_x=edge_x, x1_y=x1_y, x2=(x2_x, x2_y), t=(t_x, t_y), y3=y3, right_x=right_x,
-                   vbn=tail_pad)
-
-
-def m3_line(c, x1, x2, y):
-    r = R.V1_a // 2 + R.Vn_c1
-    c.box("Metal3", min(x1, x2) - r, y - R.Mn_a // 2, max(x1, x2) + r, y + R.Mn_a - R.Mn_a // 2)
-
-
-def _data_pads(dc, line):
-    """Gate pads right of the data column, shifted clear (M1.b) of the drain line."""
-    pads = []
-    for k, sign in ((0, -1), (1, +1)):
-        x1, x2, _ = dc.row.gates[k]
-        gy = (dc.trans * db.Point((x1 + x2) // 2, 0)).y
-        edge = line.bottom if sign < 0 else line.top
-        clear = abs(gy - edge) - gate_pad() // 2
-        shift = sign * max(0, R.M1_b - clear)
-        pads.append(dc.pad(k, +1, shift))
-    return pads
-
-
 def draw():
-    w = width()
-    c = frame(w)
-    lp, _, _ = load(w)
-    c.add(lp)
-    half, p = lower_half(w)
-    top = row.cell_h()
-    c.add(half)
-    c.add(half.transformed(db.Trans(db.Trans.M0, 0, top),
-                           {"A": "A_N", "B": "B_N", "S": "S_N", "Z_N": "Z", X1: X2, D: D_N}))
-    # X1: the data strips join on the left edge line, the select drain comes on its track
-    m2_line(c, p["edge_x"], p["x1_y"], p["edge_x"], top - p["x1_y"])
-    via2(c, p["edge_x"], p["y3"])
-    m3_line(c, p["edge_x"], p["right_x"], p["y3"])
-    # X2: the data strips join on their own line, which rises to the mirrored track
-    x2x, x2y = p["x2"]
-    m2_line(c, x2x, x2y, x2x, top - p["y3"])
-    via2(c, x2x, top - p["y3"])
-    m3_line(c, x2x, p["right_x"], top - p["y3"])
-    # VBN: the tail pads' line joins the two VBN tracks
-    vx, vy = p["vbn"]
-    m2_line(c, vx, vy, vx, top - vy)
-    # T: the select pair's sources, both halves
-    m2_line(c, p["t"][0], p["t"][1], p["t"][0], top - p["t"][1])
+    c, p = twolevel.core(width())
+    site = row.site_w()
+    reach = row.row_h() - R.Mn_b // 2 - R.V1_a // 2 - R.Vn_c1  # a stub stops short of its mirror
+    g0, g1, u0, u1 = twolevel.mirrored(p)
+    grid = round(g0[0] / site) * site
+    for (x, y), net, y2 in ((g0, "B", g0[1] - 2 * site), (g1, "A", min(g1[1] + 2 * site, reach)),
+                            (u0, "B_N", u0[1] + 2 * site), (u1, "A_N", max(u1[1] - 2 * site, 2 * row.row_h() - reach))):
+        stub(c, net, x, y, y2, grid)
+    twolevel.output_pins(c, p)
     return c, {}

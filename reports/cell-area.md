@@ -10,6 +10,8 @@ with the side keep-outs of docs/row-architecture.md, rounded to sites; aim: with
 | stscl_buf_sfb2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
 | stscl_buf_sfb4 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
 | stscl_mux2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_mux2_1 | 18.14 | 2.8x |
+| stscl_xor2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_xor2_1 | 14.52 | 3.5x |
+| stscl_and2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_and2_1 | 9.07 | 5.6x |
 | stscl_tap | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
 | stscl_fill_1 | 0.48 x 7.56 | 3.63 | - | - | - | - | - |
 | stscl_fill_2 | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
