@@ -56,6 +56,27 @@ where it has NMOS; a probe device for a tap) through the kit's `run_drc.py --no_
 `run_lvs.py` against the hand-written CDL, whose verdict is read from its log (it exits 0
 on a mismatch).
 
+## Cells (issue 3, in progress)
+
+Double-height cells on the row architecture of `docs/row-architecture.md`, in `stscl/cells/`,
+each with a hand-written CDL in `cdl/cells/`:
+
+| cell | function | size |
+|---|---|---|
+| `stscl_buf` | Z = A (the inverter is its crossed use: A onto A_N) | 14 sites, 6.72 x 7.56 um |
+| `stscl_buf_sfb1` / `_sfb2` / `_sfb4` | the buffer with source-follower outputs, drive 1, 2, 4 | 14 sites |
+| `stscl_mux2` | Z = S ? B : A | 14 sites |
+| `stscl_xor2` | Z = A ^ B | 14 sites |
+| `stscl_and2` | Z = A & B (NAND2: Z / Z_N exchanged) | 14 sites |
+| `stscl_tap` | ptap rows on the VSS rails, ntap and VDD well on the VDD rail | 2 sites |
+| `stscl_fill_1` / `_2` / `_4` | rails and the VDD well only | 1, 2, 4 sites |
+
+`make cells` signs each off between two tap cells; `make abutment` builds and checks the
+abutment array (every cell beside itself in both orientations, beside every other cell and
+beside sg13g2_inv_1, buf_1, mux2_1, dfrbp_1, fill_1 and dlhq_1 on both sides, rows stacked and
+flipped); `make kit-xor` compares every cell with every kit cell; `reports/cell-area.md` holds
+the areas against the well floor and the nearest kit cells.
+
 ## Notes
 
 - The kit deck cannot see NW.b1 on a bulk-drain load (its connectivity shorts source and

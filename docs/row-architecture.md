@@ -77,6 +77,16 @@ which issue 4 names as a neighbour, reaches 0.30 um.
 
 ## Top and bottom edges, and the middle rail
 
+A kit cell's ptap row reaches past its VSS edge into the row beyond: Activ 0.15 um and pSD
+0.18 um (sg13g2_xor2_1, measured: `python -m stscl.kit_edges`). Our tap cell's ptap rows reach
+exactly as far and no further. So, from our top and bottom edges (`row.vss_keepouts()`):
+
+| our shape | keep-out from a VSS edge | rule |
+|---|---|---|
+| N+ Activ | 0.36 um | kit pSD reach + pSD.d |
+| NMOS gate | 0.48 um | kit pSD reach + pSD.j |
+| load NWell | 0.205 um | NW.b1 - 1.595 um (the nearest kit NWell from its VSS edge) |
+
 - Rows are mirrored about the shared rails. The nearest foreign NWell across a VSS edge is a
   kit cell's, measured at 1.595 um from its VSS edge (sg13g2_dlhq_1): a load well keeps
   NW.b1 - 1.595 = 0.205 um from our top and bottom edges (`row.vss_keepout_for_wells()`).
@@ -91,7 +101,8 @@ which issue 4 names as a neighbour, reaches 0.30 um.
 
 - On Metal3, never on the shared Metal1 rails; on the tech LEF's Metal3 grid (pitch 0.42, offset 0).
 - **VBP at y = 3.78 um** (over the VDD rail, where the loads are; track 9). Under MX it maps onto itself.
-- **VBN at y = 1.26 um** (track 3). Under MX it moves to y = 6.30 um (track 15), also on the grid.
+- **VBN at y = 1.26 um and y = 6.30 um** (tracks 3 and 15, each other's mirror image): every
+  logic cell draws both and joins them inside the cell, so a cell is the same under MX.
 - Both are **pins inset from the cell's side edges** (they stop at the Metal3 half-spacing
   keep-out), not abutting strips: the router joins them as ordinary nets. Abutting strips
   were measured (kit-notes) to break the detailed router (DRT-0206) and, under MX flips, to
@@ -107,7 +118,14 @@ LU.b (20 um) require every N+ and P+ Activ within 20 um of a ptap / ntap, so **a
 tap cell at least every 40 um** (every transistor is then within 20 um of one), less the
 tap's own width; the block flow places them like the kit's tap rows. The PMOS loads carry
 their own ntap inside their well (the well is their bulk, tied to the drain), so LU.a is met
-in each cell by construction. The tap cell (issue 3) holds a ptap strip under each VSS rail.
+in each cell by construction.
+
+The tap cell `stscl_tap` (2 sites) holds a ptap row under each VSS rail, one contact per site
+on the site centres as the kit's own (so that mirrored rows share contact spots), and an
+ntap under the VDD rail in a VDD NWell. Tap and fill cells carry the kit filler's NWell
+profile (sg13g2_fill_1: 1.75 um from the VSS edge to the VDD edge, mirrored in the upper row)
+across their whole width, so that kit wells reaching in from either side join it and runs of
+tap and fill cells make one well (a narrower band left NW.b notches in the abutment array).
 
 ## Signal pins
 
