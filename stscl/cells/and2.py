@@ -1,16 +1,17 @@
 """stscl_and2: Z = A & B, on the two-level core: B selects; A / A_N on X1 (B high: Z = A);
-on X2 (B low: Z = 0) the D_N-side gate is tied to VDD and the D side to VSS, so the tail
-current pulls D_N down through X2: the BDD's 0-terminal. NAND2 is this cell with Z / Z_N
-exchanged.
+on X2 (B low: Z = 0) the D_N-side gate is tied to VDD and the D-side gate to its own
+source X2 (off, Vgs = 0), so the tail current pulls D_N down through X2: the BDD's
+0-terminal. NAND2 is this cell with Z / Z_N exchanged.
 
 Pins: A, A_N, B, B_N; Z, Z_N; VBN, VBP; VDD, VSS.
 """
 from .. import row
+from ..mosrow import gate_pad
+from ..rules import R
 from . import twolevel
-from .frame import m2_line, stub, via1
+from .frame import m2_island, m2_line, stub, via1
 
 NAME = "stscl_and2"
-VSS_TIE_TRACK = 7   # Metal3 track the lower X2 gate crosses on to its VSS drop
 
 
 def width():
@@ -25,15 +26,18 @@ def draw():
     grid = round(g0[0] / site) * site
     stub(c, "A", g0[0], g0[1], g0[1] - 2 * site, grid)
     stub(c, "A_N", u0[0], u0[1], u0[1] + 2 * site, grid)
-    ox = twolevel.output_pins(c, p)
+    twolevel.output_pins(c, p)
     # upper X2 gate: down on Metal2 onto the VDD rail
     m2_line(c, u1[0], u1[1], u1[0], mid)
     via1(c, u1[0], mid)
-    # lower X2 gate: up to a Metal3 track, across, and down on Metal2 onto the VSS rail
-    y3 = VSS_TIE_TRACK * row.metal3_pitch()
-    x_drop = ox + site
-    m2_line(c, g1[0], g1[1], g1[0], y3)
-    twolevel.m3_via_line(c, g1[0], x_drop, y3)
-    m2_line(c, x_drop, 0, x_drop, y3)
-    via1(c, x_drop, 0)
+    tie_to_source(c, p)
     return c, {}
+
+
+def tie_to_source(c, p):
+    """The lower X2 gate's pad joins the X2 strip in Metal1 (its Via1 keeps an M2 island)."""
+    (x, y), (sx, sy) = twolevel.mirrored(p)[1], p["x2"]
+    half = gate_pad() // 2   # as wide as the pad: no notch between pad and strip line
+    c.box("Metal1", x - half, y, x + half, sy + R.M1_a // 2)
+    c.box("Metal1", sx, sy - R.M1_a // 2, x + half, sy + R.M1_a // 2)
+    m2_island(c, x, y)

@@ -114,10 +114,34 @@ def _data_pads(dc, line):
     return pads
 
 
-def core(w, select="S"):
-    """Frame, load pair, both halves of the two-level core and the wires joining them.
-    Returns (canvas, points of the lower half); the select pins are `select` and its complement."""
+def core(w, select="S", offset=0):
+    """Frame (w wide), load pair, both halves of the two-level core and the wires joining
+    them, the core drawn as in a cell w - offset wide and moved `offset` right (the SFB
+    variants keep their followers left of it). Returns (canvas, points of the lower half);
+    the select pins are `select` and its complement."""
     c = frame(w)
+    body, p = _body(w - offset, select)
+    c.add(body.moved(offset, 0))
+    return c, _moved(p, offset)
+
+
+def _moved(p, dx):
+    """Points of the lower half moved dx right (x of pairs; x-like keys)."""
+    out = {}
+    for k, v in p.items():
+        if isinstance(v, tuple) and len(v) == 2 and all(isinstance(e, int) for e in v):
+            out[k] = (v[0] + dx, v[1])
+        elif isinstance(v, list):
+            out[k] = [(x + dx, y) for x, y in v]
+        elif k in ("edge_x", "right_x"):
+            out[k] = v + dx
+        else:
+            out[k] = v
+    return out
+
+
+def _body(w, select):
+    c = Canvas()
     lp, _, _ = load(w)
     c.add(lp)
     half, p = lower_half(w, select)
