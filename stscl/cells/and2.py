@@ -9,25 +9,30 @@ from .. import row
 from ..mosrow import gate_pad
 from ..rules import R
 from . import twolevel
-from .frame import m2_island, m2_line, stub, via1
+from .frame import m2_line, stub, via1
 
 NAME = "stscl_and2"
 
 
-def width():
-    from .buf import core_width
-    return core_width()
+def name(n=0):
+    return NAME + (f"_sfb{n}" if n else "")
 
 
-def draw():
-    c, p = twolevel.core(width(), select="B")
+def width(n=0):
+    return twolevel.width(n)
+
+
+def draw(n=0):
+    """The plain cell (n = 0) or its SFB variant at drive n."""
+    c, p = twolevel.core(width(n), select="B", offset=twolevel.offset(n), tied=(1,))
     site, mid = row.site_w(), row.row_h()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site
     stub(c, "A", g0[0], g0[1], g0[1] - 2 * site, grid)
     stub(c, "A_N", u0[0], u0[1], u0[1] + 2 * site, grid)
-    twolevel.output_pins(c, p)
+    twolevel.finish(c, p, n)
     # upper X2 gate: down on Metal2 onto the VDD rail
+    via1(c, *u1)
     m2_line(c, u1[0], u1[1], u1[0], mid)
     via1(c, u1[0], mid)
     tie_to_source(c, p)
@@ -35,9 +40,8 @@ def draw():
 
 
 def tie_to_source(c, p):
-    """The lower X2 gate's pad joins the X2 strip in Metal1 (its Via1 keeps an M2 island)."""
+    """The lower X2 gate's pad joins the X2 strip in Metal1."""
     (x, y), (sx, sy) = twolevel.mirrored(p)[1], p["x2"]
     half = gate_pad() // 2   # as wide as the pad: no notch between pad and strip line
     c.box("Metal1", x - half, y, x + half, sy + R.M1_a // 2)
     c.box("Metal1", sx, sy - R.M1_a // 2, x + half, sy + R.M1_a // 2)
-    m2_island(c, x, y)

@@ -10,13 +10,17 @@ from .frame import stub
 NAME = "stscl_mux2"
 
 
-def width():
-    from .buf import core_width
-    return core_width()
+def name(n=0):
+    return NAME + (f"_sfb{n}" if n else "")
 
 
-def draw():
-    c, p = twolevel.core(width())
+def width(n=0):
+    return twolevel.width(n)
+
+
+def draw(n=0):
+    """The plain cell (n = 0) or its SFB variant at drive n."""
+    c, p = twolevel.core(width(n), offset=twolevel.offset(n))
     site = row.site_w()
     reach = row.row_h() - R.Mn_b // 2 - R.V1_a // 2 - R.Vn_c1  # a stub stops short of its mirror
     g0, g1, u0, u1 = twolevel.mirrored(p)
@@ -24,5 +28,5 @@ def draw():
     for (x, y), net, y2 in ((g0, "B", g0[1] - 2 * site), (g1, "A", min(g1[1] + 2 * site, reach)),
                             (u0, "B_N", u0[1] + 2 * site), (u1, "A_N", max(u1[1] - 2 * site, 2 * row.row_h() - reach))):
         stub(c, net, x, y, y2, grid)
-    twolevel.output_pins(c, p)
+    twolevel.finish(c, p, n)
     return c, {}

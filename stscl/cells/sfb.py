@@ -16,7 +16,7 @@ from ..canvas import Canvas
 from ..mosrow import FingerRow, Segment, gate_pad
 from ..pins import D, D_N, VBN, VDD, VSS
 from ..primitives.sfb_pair import DRIVES
-from ..rules import R
+from ..rules import R, snap_up, um
 from ..sizing_data import device
 from .frame import Column, m2_island, m2_line, riser, stub, via1, via2
 
@@ -121,3 +121,85 @@ def _tails(c, n, x_out):
     y = _join_y(n)
     m2_line(c, min(join), y, x_out, y)
 
+
+
+def draw_left(c, n, d_point, band):
+    """SFB outputs for a core moved right of them (the two-level cells): the follower column
+    at the left edge, its pads towards the edge; the tail row in the bottom band, its Metal2
+    within band = (x_min, x_max); its Z_N strips joined on a Metal3 wire at strip height that
+    runs to the Z_N pin beside the follower column. d_point: a Via1 spot on the core's
+    lower drain line D."""
+    if n not in DRIVES:
+        raise ValueError(f"SFB drive {n}: drives are {DRIVES}")
+    top, mid = row.cell_h(), row.row_h()
+    wf, _ = device("sfb_follower")
+    col = follower_column().place(row.side_keepouts()["N+ Activ"][0] + round(wf * 1e9), 1, mid)
+    fpads = [col.pad(k, -1, sign * _pad_shift(col)) for k, sign in ((0, -1), (1, 1))]
+    c.add(col.canvas())
+    lower = Canvas()
+    fx, fy = fpads[0]
+    # D: Via1 on the drain line, up to its Metal3 track, across, down to the follower gate
+    y3 = (D_TRACK - 1) * row.metal3_pitch()
+    via1(lower, *d_point)
+    m2_line(lower, d_point[0], d_point[1], d_point[0], y3)
+    _m3(lower, d_point[0], fx, y3)
+    m2_line(lower, fx, y3, fx, fy)
+    via1(lower, fx, fy)
+    # the tails, centred in the band, gates on the VBN track
+    r, dy = tail_row(n), _row_dy(n)
+    gates = [(x1 + x2) // 2 for x1, x2, _ in r.gates]
+    dx = (band[0] + band[1]) // 2 - (gates[0] + gates[-1]) // 2
+    _tail_row_at(lower, r, dx, dy)
+    zs = [(sx + dx, box.center().y + dy) for sx, net, box in r.strips if net != VSS]
+    for x, y in zs:
+        lower.centred("Metal2", x, y, _island_w(), R.V1_a + 2 * R.Vn_c1)
+    # Z_N: a Metal3 wire at strip height to the pin, which rises to the follower's Z_N strip
+    zx, zy = col.strip_xy(0)
+    x_pin = fx + gate_pad() // 2 + R.M1_b + _landing()[0] // 2
+    jy = zs[0][1]
+    _m3(lower, x_pin, max(x for x, _ in zs), jy)
+    for x, y in zs:
+        via2(lower, x, y)
+    via1(lower, x_pin, zy)
+    stub(lower, Z_N, x_pin, jy, zy)
+    c.add(lower)
+    c.add(lower.transformed(db.Trans(db.Trans.M0, 0, top), {Z_N: Z}))
+
+
+def _landing():
+    from ..mosrow import via_pad
+    return via_pad()
+
+
+def _tail_row_at(c, r, dx, dy):
+    """The tail row moved (dx, dy): VBN pads on the track (Via1, island, Via2), VSS strips
+    into the rail, Via1 on the Z_N strips."""
+    y_vbn = row.bias_track_y(VBN)
+    for k in range(len(r.gates)):
+        r.gate_pad(k, 1, y_vbn - dy)
+    c.add(r.canvas.moved(dx, dy))
+    for x1, x2, _ in r.gates:
+        x = (x1 + x2) // 2 + dx
+        via1(c, x, y_vbn)
+        m2_island(c, x, y_vbn)
+        via2(c, x, y_vbn)
+    for sx, net, box in r.strips:
+        x, y = sx + dx, box.center().y + dy
+        if net == VSS:
+            riser(c, x, 0, y)
+        else:
+            via1(c, x, y, alone=True)
+
+
+def _island_w():
+    """A level Metal2 island of a Via1 under a Via2: Mn.d in area at the via's end enclosure."""
+    h = R.V1_a + 2 * R.Vn_c1
+    return max(h, snap_up(-(-int(round(um("Mn_d") * 1e6)) // h)))
+
+
+def _m3(c, x1, x2, y):
+    """A Metal3 wire between two Via2 spots (the vias drawn here too)."""
+    via2(c, x1, y)
+    via2(c, x2, y)
+    r = R.V1_a // 2 + R.Vn_c1
+    c.box("Metal3", min(x1, x2) - r, y - R.Mn_a // 2, max(x1, x2) + r, y + R.Mn_a - R.Mn_a // 2)

@@ -24,12 +24,7 @@ X1, X2, T = "X1", "X2", "T"
 X_TRACK = 5   # Metal3 track of X1 (X2 on its mirror)
 
 
-def width():
-    from .buf import core_width
-    return core_width()
-
-
-def data_column(drain_y):
+def data_column(drain_y, shift=0):
     """[X1] B [D] A [X2], upright, D at drain_y: the X2 strip M1.e clear of the VDD rail."""
     wd, ld = device("diffpair")
     col = Column("nmos", [Segment(wd, ld, ["B", "A"], [X1, D, X2])])
@@ -37,7 +32,7 @@ def data_column(drain_y):
     _, landing = via_pad()
     x2_limit = row.row_h() - row.rail_w() // 2 - R.M1_e - (landing - 2 * (R.V1_c1 - R.V1_c)) // 2
     y = min(drain_y, x2_limit - pitch)
-    return col.place(row.side_keepouts()["N+ Activ"][0] + round(wd * 1e9), 1, y)
+    return col.place(row.side_keepouts()["N+ Activ"][0] + shift + round(wd * 1e9), 1, y)
 
 
 def select_column(left):
@@ -49,12 +44,14 @@ def select_column(left):
     return col.place(left + round(wd * 1e9), 0, m1_bottom)
 
 
-def lower_half(w, select="S"):
+def lower_half(w, select="S", shift=0, tied=()):
+    """The lower half; its data pads get a Via1 each, but for the indices in `tied` (gates
+    that the cell ties in Metal1)."""
     c = Canvas()
     _, drain_x, drain_y = load(w)
     site = row.site_w()
     # data column on the left
-    dc = data_column(drain_y)
+    dc = data_column(drain_y, shift)
     d_x, d_y = dc.strip_xy(1)
     line = db.Box(d_x, min(d_y, drain_y) - R.M1_a // 2, drain_x, max(d_y, drain_y) + R.M1_a - R.M1_a // 2)
     pads = _data_pads(dc, line)
@@ -68,8 +65,9 @@ def lower_half(w, select="S"):
     via1(c, edge_x, x1_y, alone=True)
     x2_x, x2_y = dc.strip_xy(2)
     via1(c, x2_x, x2_y, along_x=True)
-    for p in pads:
-        via1(c, *p)
+    for k, p in enumerate(pads):
+        if k not in tied:
+            via1(c, *p)
     # select column on the right
     left = w // 2 + load(0)[0].regions["NWell"].bbox().width() // 2 + R.NW_d
     sc = select_column(left)
@@ -81,7 +79,7 @@ def lower_half(w, select="S"):
     via1(c, *tail_pad)
     via2(c, tail_pad[0], row.bias_track_y(VBN))
     via1(c, *s_pad)
-    stub(c, select, s_pad[0], s_pad[1], s_pad[1] - 2 * site, round(s_pad[0] / site) * site)
+    s_stub = stub(c, select, s_pad[0], s_pad[1], s_pad[1] - 2 * site, round(s_pad[0] / site) * site)
     t_x, t_y = sc.strip_xy(1)
     via1(c, t_x, t_y)
     # select X1 out to the right, up to the X1 track, across to the left edge line
@@ -93,7 +91,14 @@ def lower_half(w, select="S"):
     m2_island(c, right_x, (sx1_y + y3) // 2)
     via2(c, right_x, y3)
     return c, dict(edge_x=edge_x, x1_y=x1_y, x2=(x2_x, x2_y), t=(t_x, t_y), y3=y3, right_x=right_x,
-                   vbn=tail_pad, pads=pads, drain=(drain_x, drain_y))
+                   vbn=tail_pad, pads=pads, drain=(drain_x, drain_y),
+                   band=(_data_stub_right(pads[0][0]) + R.Mn_b, s_stub.left - R.Mn_b))
+
+
+def _data_stub_right(pad_x):
+    """Right edge of the lower data pin stub at its pad (stubs widen to the Metal2 grid line)."""
+    grid = round(pad_x / row.site_w()) * row.site_w()
+    return max(pad_x, grid) + R.Mn_a - R.Mn_a // 2
 
 
 def m3_line(c, x1, x2, y):
@@ -114,13 +119,14 @@ def _data_pads(dc, line):
     return pads
 
 
-def core(w, select="S", offset=0):
+def core(w, select="S", offset=0, tied=()):
     """Frame (w wide), load pair, both halves of the two-level core and the wires joining
-    them, the core drawn as in a cell w - offset wide and moved `offset` right (the SFB
-    variants keep their followers left of it). Returns (canvas, points of the lower half);
+    them, the core drawn as in a cell w - offset wide and moved `offset` (whole sites) right:
+    the SFB variants keep their followers left of it, and move the data column further by
+    what the followers' GatPoly still needs. Returns (canvas, points of the lower half);
     the select pins are `select` and its complement."""
     c = frame(w)
-    body, p = _body(w - offset, select)
+    body, p = _body(w - offset, select, max(0, sfb_offset() - offset) if offset else 0, tied)
     c.add(body.moved(offset, 0))
     return c, _moved(p, offset)
 
@@ -129,7 +135,9 @@ def _moved(p, dx):
     """Points of the lower half moved dx right (x of pairs; x-like keys)."""
     out = {}
     for k, v in p.items():
-        if isinstance(v, tuple) and len(v) == 2 and all(isinstance(e, int) for e in v):
+        if k == "band":
+            out[k] = (v[0] + dx, v[1] + dx)
+        elif isinstance(v, tuple) and len(v) == 2 and all(isinstance(e, int) for e in v):
             out[k] = (v[0] + dx, v[1])
         elif isinstance(v, list):
             out[k] = [(x + dx, y) for x, y in v]
@@ -140,11 +148,11 @@ def _moved(p, dx):
     return out
 
 
-def _body(w, select):
+def _body(w, select, shift, tied):
     c = Canvas()
     lp, _, _ = load(w)
     c.add(lp)
-    half, p = lower_half(w, select)
+    half, p = lower_half(w, select, shift, tied)
     top = row.cell_h()
     c.add(half)
     c.add(half.transformed(db.Trans(db.Trans.M0, 0, top), {select: select + "_N"}))
@@ -163,6 +171,40 @@ def _body(w, select):
     # T: the select pair's sources, both halves
     m2_line(c, p["t"][0], p["t"][1], p["t"][0], top - p["t"][1])
     return c, p
+
+
+def sfb_offset():
+    """How far the SFB variants move the core right: the follower column at the left edge,
+    then GatPoly endcaps (Gat.c) and Gat.b between its gates and the data column's."""
+    wf, _ = device("sfb_follower")
+    return round(wf * 1e9) + 2 * R.Gat_c + R.Gat_b
+
+
+def width(n=0):
+    """14 sites; the SFB variants add the follower column's offset, in whole sites."""
+    from .buf import core_width
+    return core_width() + offset(n)
+
+
+def offset(n=0):
+    return row.site_w() * (sfb_offset() // row.site_w()) if n else 0
+
+
+def d_point(p):
+    """The Via1 spot on the lower drain line one site right of the data pads, Mn.b clear
+    of their stubs: the Z_N pin of the plain cells, the followers' feed in the SFB ones."""
+    site = row.site_w()
+    x = round(p["pads"][0][0] / site) * site + site
+    return max(x, _data_stub_right(p["pads"][0][0]) + R.Mn_b + R.Mn_a // 2), p["drain"][1]
+
+
+def finish(c, p, n):
+    """Plain cells (n = 0): the output pins; SFB cells: the followers left of the core."""
+    if n:
+        from . import sfb
+        sfb.draw_left(c, n, d_point(p), p["band"])
+    else:
+        output_pins(c, p)
 
 
 def output_pins(c, p):
