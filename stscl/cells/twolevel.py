@@ -232,15 +232,24 @@ def m3_via_line(c, x1, x2, y):
     m3_line(c, x1, x2, y)
 
 
-def m2_m3_route(c, pad_a, x_mid, pad_b, track_a, track_b, net=None):
+def m2_m3_route(c, pad_a, x_mid, pad_b, track_a, track_b, net, over=False):
     """Join two pads at one x: Metal2 from each pad to its Metal3 track, across to x_mid,
-    and a Metal2 line at x_mid between the tracks (the pin, when `net` is given)."""
+    and a line at x_mid between the tracks: Metal2, the pin; or (over=True) Metal4 over
+    whatever Metal2 lies below, the pin then on the first pad's Metal2."""
     pitch = row.metal3_pitch()
     ya, yb = track_a * pitch, track_b * pitch
     for (x, y), yt in ((pad_a, ya), (pad_b, yb)):
         m2_line(c, x, y, x, yt)
-        m3_via_line(c, x, x_mid, yt)
-    if net:
+        via2(c, x, yt)
+        m3_line(c, x, x_mid, yt)
+        if not over:
+            via2(c, x_mid, yt)
+    if not over:
         stub(c, net, x_mid, ya, yb, x_mid)
-    else:
-        m2_line(c, x_mid, ya, x_mid, yb)
+        return
+    r, h = R.V1_a // 2 + R.Vn_c1, R.Mn_a // 2
+    for y in (ya, yb):
+        c.centred("Via3", x_mid, y, R.Vn_a, R.Vn_a)
+    c.box("Metal4", x_mid - h, min(ya, yb) - r, x_mid + R.Mn_a - h, max(ya, yb) + r)
+    x, y = pad_a
+    stub(c, net, x, y, ya, round(x / row.site_w()) * row.site_w())

@@ -12,16 +12,23 @@ NAME = "stscl_xor2"
 A_TRACKS, A_N_TRACKS = (7, 14), (4, 10)
 
 
-def width():
-    from .buf import core_width
-    return core_width()
+def name(n=0):
+    return NAME + (f"_sfb{n}" if n else "")
 
 
-def draw():
-    c, p = twolevel.core(width(), select="B")
+def width(n=0):
+    return twolevel.width(n)
+
+
+def draw(n=0):
+    """The plain XOR2 (n = 0) or its SFB variant at drive n. There the A and A_N lines
+    cross on Metal4, clear of the follower tails' Metal2, and each pin is its lower pad's
+    Metal2."""
+    c, p = twolevel.core(width(n), select="B", offset=twolevel.offset(n))
     site = row.site_w()
     g0, g1, u0, u1 = twolevel.mirrored(p)
-    ox = twolevel.output_pins(c, p)
-    twolevel.m2_m3_route(c, g1, ox + site, u0, *A_TRACKS, net="A")
-    twolevel.m2_m3_route(c, g0, ox + 2 * site, u1, *A_N_TRACKS, net="A_N")
+    ox = round(g0[0] / site) * site + site
+    twolevel.finish(c, p, n)
+    twolevel.m2_m3_route(c, g1, ox + site, u0, *A_TRACKS, net="A", over=bool(n))
+    twolevel.m2_m3_route(c, g0, ox + 2 * site, u1, *A_N_TRACKS, net="A_N", over=bool(n))
     return c, {}

@@ -1,0 +1,21 @@
+* stscl_xor2_sfb{n}: Z = A ^ B, written by hand from the circuit; SFB outputs at drive {n}.
+* Tail (two halves in parallel) -> select pair (B, B_N; each split in two halves as the
+* tail, one per half of the cell) -> data pairs: A crossed on X1 (B high), A on X2 (B low).
+.SUBCKT stscl_xor2_sfb{n} A A_N B B_N Z Z_N VBN VBP VDD VSS
+MTAIL1 T VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
+MTAIL2 T VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
+MS X1 B T VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MS_N X2 B_N T VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MB D A_N X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MB_N D_N A X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MA D A X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MA_N D_N A_N X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MP D VBP VDD D sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
+MP_N D_N VBP VDD D_N sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
+* each core output (D, D_N) buffered by an NMOS follower (drain VDD) with its own
+* tail of {n} fingers on VBN
+MF VDD D Z_N VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
+MF_N VDD D_N Z VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
+MB Z_N VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
+MB_N Z VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
+.ENDS

@@ -15,6 +15,9 @@ with the side keep-outs of docs/row-architecture.md, rounded to sites; aim: with
 | stscl_mux2_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
 | stscl_mux2_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
 | stscl_mux2_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
+| stscl_xor2_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_xor2_1 | 14.52 | 4.0x |
+| stscl_xor2_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_xor2_1 | 14.52 | 4.0x |
+| stscl_xor2_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_xor2_1 | 14.52 | 4.0x |
 | stscl_and2_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
 | stscl_and2_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
 | stscl_and2_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
