@@ -56,7 +56,7 @@ where it has NMOS; a probe device for a tap) through the kit's `run_drc.py --no_
 `run_lvs.py` against the hand-written CDL, whose verdict is read from its log (it exits 0
 on a mismatch).
 
-## Cells (issue 3, in progress)
+## Cells (issue 3)
 
 Double-height cells on the row architecture of `docs/row-architecture.md`, in `stscl/cells/`,
 each with a hand-written CDL in `cdl/cells/`:
@@ -68,6 +68,7 @@ each with a hand-written CDL in `cdl/cells/`:
 | `stscl_mux2` | Z = S ? B : A | 14 sites |
 | `stscl_xor2` | Z = A ^ B | 14 sites |
 | `stscl_and2` | Z = A & B (NAND2: Z / Z_N exchanged) | 14 sites |
+| `stscl_{mux2,xor2,and2}_sfb1` / `_sfb2` / `_sfb4` | the same with SFB outputs | 16 sites, 7.68 x 7.56 um |
 | `stscl_tap` | ptap rows on the VSS rails, ntap and VDD well on the VDD rail | 2 sites |
 | `stscl_fill_1` / `_2` / `_4` | rails and the VDD well only | 1, 2, 4 sites |
 
