@@ -6,7 +6,7 @@ core) is in it.
 import os
 from dataclasses import dataclass, field
 
-from .cells import and2, buf, fill, mux2, tap, xor2
+from .cells import and2, buf, dlatch, fill, mux2, tap, xor2
 from .primitives.sfb_pair import DRIVES
 from .sizing_data import device
 
@@ -53,7 +53,8 @@ def cells():
             for n in DRIVES]
     out += [Cell(mux2.NAME, mux2.draw, "stscl_mux2.cdl", core_values(), kit_peer="sg13g2_mux2_1"),
             Cell(xor2.NAME, xor2.draw, "stscl_xor2.cdl", core_values(), kit_peer="sg13g2_xor2_1"),
-            Cell(and2.NAME, and2.draw, "stscl_and2.cdl", core_values(), kit_peer="sg13g2_and2_1")]
+            Cell(and2.NAME, and2.draw, "stscl_and2.cdl", core_values(), kit_peer="sg13g2_and2_1"),
+            Cell(dlatch.NAME, dlatch.draw, "stscl_dlatch.cdl", core_values(), kit_peer="sg13g2_dlhq_1")]
     for mod, peer in ((mux2, "sg13g2_mux2_1"), (xor2, "sg13g2_xor2_1"), (and2, "sg13g2_and2_1")):
         out += [Cell(mod.name(n), (lambda mod=mod, n=n: mod.draw(n)), f"{mod.NAME}_sfb.cdl", sfb_values(n),
                      kit_peer=peer) for n in DRIVES]
@@ -64,4 +65,4 @@ def cells():
     return out
 
 
-MODULES = {"buf": buf, "mux2": mux2, "xor2": xor2, "and2": and2, "tap": tap, "fill": fill}
+MODULES = {"buf": buf, "mux2": mux2, "xor2": xor2, "and2": and2, "dlatch": dlatch, "tap": tap, "fill": fill}

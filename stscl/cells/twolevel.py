@@ -207,12 +207,13 @@ def finish(c, p, n):
         output_pins(c, p)
 
 
-def output_pins(c, p):
+def output_pins(c, p, names=("Z", "Z_N")):
     """Z_N on the lower drain line, Z on its mirror: Metal2 stubs one site right of the pads."""
     site, top = row.site_w(), row.cell_h()
     ox = round(p["pads"][0][0] / site) * site + site
     dy = p["drain"][1]
-    for net, y, y2 in (("Z_N", dy, dy + 2 * site), ("Z", top - dy, top - dy - 2 * site)):
+    z, z_n = names
+    for net, y, y2 in ((z_n, dy, dy + 2 * site), (z, top - dy, top - dy - 2 * site)):
         via1(c, ox, y)
         stub(c, net, ox, y, y2, ox)
     return ox
