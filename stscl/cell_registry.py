@@ -55,7 +55,8 @@ def cells():
             Cell(xor2.NAME, xor2.draw, "stscl_xor2.cdl", core_values(), kit_peer="sg13g2_xor2_1"),
             Cell(and2.NAME, and2.draw, "stscl_and2.cdl", core_values(), kit_peer="sg13g2_and2_1"),
             Cell(dlatch.NAME, dlatch.draw, "stscl_dlatch.cdl", core_values(), kit_peer="sg13g2_dlhq_1")]
-    for mod, peer in ((mux2, "sg13g2_mux2_1"), (xor2, "sg13g2_xor2_1"), (and2, "sg13g2_and2_1")):
+    for mod, peer in ((mux2, "sg13g2_mux2_1"), (xor2, "sg13g2_xor2_1"), (and2, "sg13g2_and2_1"),
+                      (dlatch, "sg13g2_dlhq_1")):
         out += [Cell(mod.name(n), (lambda mod=mod, n=n: mod.draw(n)), f"{mod.NAME}_sfb.cdl", sfb_values(n),
                      kit_peer=peer) for n in DRIVES]
     out += [

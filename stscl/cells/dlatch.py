@@ -9,16 +9,22 @@ from . import twolevel
 from .frame import m2_line, stub, via1
 
 NAME = "stscl_dlatch"
-HOLD_TRACK = 7   # Metal3 track of the lower hold gate's route (its mirror carries the upper)
+HOLD_TRACK = 7     # Metal3 track of the lower hold gate's route
+HOLD_TRACK_N = 10  # and of the upper's: below the followers' feed that the SFB variants mirror
 
 
-def width():
-    from .buf import core_width
-    return core_width()
+def name(n=0):
+    return NAME + (f"_sfb{n}" if n else "")
 
 
-def draw():
-    c, p = twolevel.core(width(), select="CK")
+def width(n=0):
+    return twolevel.width(n)
+
+
+def draw(n=0):
+    """The plain latch (n = 0: its hold lines are the Q / Q_N pins) or its SFB variant at
+    drive n (the hold lines stay inside; the Q_N line also feeds the followers)."""
+    c, p = twolevel.core(width(n), select="CK", offset=twolevel.offset(n))
     site, top = row.site_w(), row.cell_h()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site
@@ -27,17 +33,27 @@ def draw():
     y3 = HOLD_TRACK * row.metal3_pitch()
     drain_x, drain_y = p["drain"]
     # the lower hold gate to Q: its track, across to the load drain strip's x, up on
-    # Metal2 onto the upper drain strip; that line is the Q pin
-    q_x = drain_x
+    # Metal2 onto the upper drain strip
     m2_line(c, g1[0], g1[1], g1[0], y3)
-    twolevel.m3_via_line(c, g1[0], q_x, y3)
-    via1(c, q_x, top - drain_y)
-    stub(c, "Q", q_x, y3, top - drain_y, round(q_x / site) * site)
-    # the upper hold gate to Q_N: its mirrored track, across one site right of the pads,
-    # down on Metal2 onto the lower drain line; that line is the Q_N pin
-    qn_x = grid + site
-    m2_line(c, u1[0], u1[1], u1[0], top - y3)
-    twolevel.m3_via_line(c, u1[0], qn_x, top - y3)
+    twolevel.m3_via_line(c, g1[0], drain_x, y3)
+    via1(c, drain_x, top - drain_y)
+    _line(c, n, "Q", drain_x, y3, top - drain_y)
+    # the upper hold gate to Q_N: its track, across to the followers' feed spot (one site
+    # right of the pads), down on Metal2 onto the lower drain line
+    qn_x, y3n = twolevel.d_point(p)[0], HOLD_TRACK_N * row.metal3_pitch()
+    m2_line(c, u1[0], u1[1], u1[0], y3n)
+    twolevel.m3_via_line(c, u1[0], qn_x, y3n)
     via1(c, qn_x, drain_y)
-    stub(c, "Q_N", qn_x, drain_y, top - y3, qn_x)
+    _line(c, n, "Q_N", qn_x, drain_y, y3n)
+    if n:
+        from . import sfb
+        sfb.draw_left(c, n, (qn_x, drain_y), p["band"], ("Q", "Q_N"))
     return c, {}
+
+
+def _line(c, n, net, x, y1, y2):
+    """A hold line: the pin of the plain latch, an inside wire of the SFB variants."""
+    if n:
+        m2_line(c, x, y1, x, y2)
+    else:
+        stub(c, net, x, y1, y2, round(x / row.site_w()) * row.site_w())

@@ -97,19 +97,19 @@ def stub(c, net, x, y1, y2, grid_x=None):
     return box
 
 
-def m2_line(c, x1, y1, x2, y2):
-    """A Metal2 wire between two via centres (horizontal or vertical), ends enclosing the
-    vias, long enough for Mn.d (minimum area)."""
+def m2_line(c, x1, y1, x2, y2, layer="Metal2", centred=False):
+    """A wire between two via centres (horizontal or vertical), ends enclosing the vias,
+    long enough for Mn.d (minimum area): grown past its second end, or on both (centred)."""
     r, h = track_reach(), R.Mn_a // 2
-    min_len = -(-int(round(um("Mn_d") * 1e6)) // R.Mn_a)
+    min_len = snap_up(-(-int(round(um("Mn_d") * 1e6)) // R.Mn_a))
+    lo, hi = (min(y1, y2), max(y1, y2)) if x1 == x2 else (min(x1, x2), max(x1, x2))
+    lo, hi = lo - r, hi + r
+    grow = max(0, min_len - (hi - lo))
+    lo, hi = (lo - snap_up(grow // 2), hi + snap_up(grow // 2)) if centred else (lo, hi + grow)
     if x1 == x2:
-        lo, hi = min(y1, y2) - r, max(y1, y2) + r
-        hi = max(hi, lo + min_len)
-        c.box("Metal2", x1 - h, lo, x1 + R.Mn_a - h, hi)
+        c.box(layer, x1 - h, lo, x1 + R.Mn_a - h, hi)
     else:
-        lo, hi = min(x1, x2) - r, max(x1, x2) + r
-        hi = max(hi, lo + min_len)
-        c.box("Metal2", lo, y1 - h, hi, y1 + R.Mn_a - h)
+        c.box(layer, lo, y1 - h, hi, y1 + R.Mn_a - h)
 
 
 def m2_island(c, x, y):

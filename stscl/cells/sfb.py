@@ -123,7 +123,7 @@ def _tails(c, n, x_out):
 
 
 
-def draw_left(c, n, d_point, band):
+def draw_left(c, n, d_point, band, names=(Z, Z_N)):
     """SFB outputs for a core moved right of them (the two-level cells): the follower column
     at the left edge, its pads towards the edge; the tail row in the bottom band, its Metal2
     within band = (x_min, x_max); its Z_N strips joined on a Metal3 wire at strip height that
@@ -141,7 +141,7 @@ def draw_left(c, n, d_point, band):
     # D: Via1 on the drain line, up to its Metal3 track, across, down to the follower gate
     y3 = (D_TRACK - 1) * row.metal3_pitch()
     via1(lower, *d_point)
-    m2_line(lower, d_point[0], d_point[1], d_point[0], y3)
+    m2_line(lower, d_point[0], d_point[1], d_point[0], y3, centred=True)
     _m3(lower, d_point[0], fx, y3)
     m2_line(lower, fx, y3, fx, fy)
     via1(lower, fx, fy)
@@ -161,9 +161,9 @@ def draw_left(c, n, d_point, band):
     for x, y in zs:
         via2(lower, x, y)
     via1(lower, x_pin, zy)
-    stub(lower, Z_N, x_pin, jy, zy)
+    stub(lower, names[1], x_pin, jy, zy)
     c.add(lower)
-    c.add(lower.transformed(db.Trans(db.Trans.M0, 0, top), {Z_N: Z}))
+    c.add(lower.transformed(db.Trans(db.Trans.M0, 0, top), {names[1]: names[0]}))
 
 
 def _landing():

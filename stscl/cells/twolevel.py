@@ -102,8 +102,8 @@ def _data_stub_right(pad_x):
 
 
 def m3_line(c, x1, x2, y):
-    r = R.V1_a // 2 + R.Vn_c1
-    c.box("Metal3", min(x1, x2) - r, y - R.Mn_a // 2, max(x1, x2) + r, y + R.Mn_a - R.Mn_a // 2)
+    """A horizontal Metal3 wire between two via centres, Mn.d in area."""
+    m2_line(c, x1, y, x2, y, layer="Metal3", centred=True)
 
 
 def _data_pads(dc, line):

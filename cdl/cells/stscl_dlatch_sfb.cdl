@@ -1,0 +1,20 @@
+* stscl_dlatch_sfb{n}: D latch, transparent while CK is high, with source-follower outputs
+* at drive {n}; written by hand from the circuit. The latch core as stscl_dlatch, its
+* outputs Y_N / Y inside; each buffered by an NMOS follower (drain VDD) with its own tail
+* of {n} fingers on VBN.
+.SUBCKT stscl_dlatch_sfb{n} CK CK_N D D_N Q Q_N VBN VBP VDD VSS
+MTAIL1 T VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
+MTAIL2 T VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
+MCK X1 CK T VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MCK_N X2 CK_N T VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MD Y_N D X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MD_N Y D_N X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MH Y_N Y X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MH_N Y Y_N X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MP Y_N VBP VDD Y_N sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
+MP_N Y VBP VDD Y sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
+MF VDD Y_N Q_N VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
+MF_N VDD Y Q VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
+MB Q_N VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
+MB_N Q VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
+.ENDS

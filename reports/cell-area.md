@@ -22,6 +22,9 @@ with the side keep-outs of docs/row-architecture.md, rounded to sites; aim: with
 | stscl_and2_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
 | stscl_and2_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
 | stscl_and2_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
+| stscl_dlatch_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
+| stscl_dlatch_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
+| stscl_dlatch_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
 | stscl_tap | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
 | stscl_fill_1 | 0.48 x 7.56 | 3.63 | - | - | - | - | - |
 | stscl_fill_2 | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
