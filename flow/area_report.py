@@ -6,11 +6,11 @@ rail), each column as wide as a well plus the side keep-out on both sides, round
 sites: row.load_well_margin() comes from NW.b1 and the kit NWell reach.
   python -m flow.area_report reports/cell-area.md
 """
-import os
 import sys
 
 import klayout.db as db
 
+from flow.runner import write_atomic
 from stscl import cell_registry, kit_edges, row
 from stscl.cells.core import load
 from stscl.layers import LAYERS
@@ -61,7 +61,5 @@ def report():
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "reports/cell-area.md"
-    with open(out + ".part", "w") as f:
-        f.write(report())
-    os.replace(out + ".part", out)
+    write_atomic(out, report())
     print(open(out).read())

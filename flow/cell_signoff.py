@@ -3,13 +3,11 @@ the kit DRC (full), our NW.b1 check and the kit LVS against its hand-written CDL
 
   python -m flow.cell_signoff [--jobs N] [name ...]
 """
-import argparse
 import os
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+from flow import runner
 from stscl import cell_registry, gds
 from stscl.canvas import Canvas
 from stscl.cells import tap
@@ -63,19 +61,7 @@ def signoff(cell, out_dir=BUILD):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--jobs", type=int, default=max(1, min(4, os.cpu_count() or 1)))
-    ap.add_argument("names", nargs="*")
-    args = ap.parse_args(argv)
-    todo = [c for c in cell_registry.cells() if not args.names or c.name in args.names]
-    t0 = time.time()
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(signoff, todo))
-    for r in results:
-        print(r.line(), flush=True)
-    bad = [r.name for r in results if not r.clean]
-    print(f"{len(results) - len(bad)} clean, {len(bad)} not ({time.time() - t0:.0f} s)")
-    return 1 if bad else 0
+    return runner.main(__doc__, cell_registry.cells(), signoff, argv)
 
 
 if __name__ == "__main__":

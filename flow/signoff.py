@@ -3,13 +3,11 @@ NW.b1 check and the kit LVS against its hand-written CDL; one line per primitive
 
   python -m flow.signoff [--jobs N] [name ...]
 """
-import argparse
 import os
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+from flow import runner
 from stscl import gds, registry
 from verify.drc import run_kit_drc
 from stscl.primitives import taps
@@ -64,19 +62,7 @@ def signoff(prim, out_dir=BUILD):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--jobs", type=int, default=max(1, min(4, os.cpu_count() or 1)))
-    ap.add_argument("names", nargs="*")
-    args = ap.parse_args(argv)
-    prims = [p for p in registry.primitives() if not args.names or p.name in args.names]
-    t0 = time.time()
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(signoff, prims))
-    for r in results:
-        print(r.line(), flush=True)
-    bad = [r.name for r in results if not r.clean]
-    print(f"{len(results) - len(bad)} passed, {len(bad)} failed  ({time.time() - t0:.0f} s)")
-    return 1 if bad else 0
+    return runner.main(__doc__, registry.primitives(), signoff, argv)
 
 
 if __name__ == "__main__":

@@ -6,9 +6,9 @@ from the gate: 2*(Cnt.c + Cnt.a + Cnt.f) + L) inside NW.c, by (NW.c + W + the ta
 such wells NW.b1 apart.
   python -m flow.well_report reports/load-pair-wells.md
 """
-import os
 import sys
 
+from flow.runner import write_atomic
 from stscl import registry
 from stscl.primitives import load_pair
 from stscl.primitives.taps import activ_height
@@ -66,7 +66,5 @@ def report():
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "reports/load-pair-wells.md"
-    with open(out + ".part", "w") as f:
-        f.write(report())
-    os.replace(out + ".part", out)
+    write_atomic(out, report())
     print(open(out).read())

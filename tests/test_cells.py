@@ -3,12 +3,11 @@ against its hand-written CDL); the abutment array clean; no cell equal to a kit 
 within 15 % of the well floor; and the faults each check must catch."""
 import os
 import pkgutil
-from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
 
-from flow import abutment, area_report, cell_signoff, kit_xor
+from flow import runner, abutment, area_report, cell_signoff, kit_xor
 from stscl import cell_registry, cells, gds
 from verify.lvs import run_kit_lvs
 from verify.nwb1 import run_nwb1
@@ -20,9 +19,7 @@ CASES = os.path.join(cell_registry.ROOT, "tests", "cases", "lvs_cells")
 
 @pytest.fixture(scope="session")
 def results():
-    jobs = max(1, min(4, os.cpu_count() or 1))
-    with ThreadPoolExecutor(jobs) as pool:
-        found = {r.name: r for r in pool.map(cell_signoff.signoff, CELLS.values())}
+    found = {r.name: r for r in runner.parallel(cell_signoff.signoff, CELLS.values())}
     print()
     for r in found.values():
         print(r.line())

@@ -1,12 +1,11 @@
 """Level 2: every primitive is clean in the kit's DRC (full run) and our NW.b1 check, and
 matches its hand-written CDL in the kit's LVS; damaged copies and schematics fail."""
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
 
-from flow import signoff as so
+from flow import runner, signoff as so
 from stscl import gds, registry
 from verify.drc import run_kit_drc
 from verify.frame import framed
@@ -19,9 +18,7 @@ CASES = os.path.join(registry.ROOT, "tests", "cases", "lvs")
 
 @pytest.fixture(scope="session")
 def results():
-    jobs = max(1, min(4, os.cpu_count() or 1))
-    with ThreadPoolExecutor(jobs) as pool:
-        found = {r.name: r for r in pool.map(so.signoff, PRIMS.values())}
+    found = {r.name: r for r in runner.parallel(so.signoff, PRIMS.values())}
     print()
     for r in found.values():
         print(r.line())

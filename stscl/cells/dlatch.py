@@ -6,7 +6,7 @@ Pins: D, D_N, CK, CK_N (differential clock); Q, Q_N; VBN, VBP; VDD, VSS.
 """
 from .. import row
 from . import twolevel
-from .frame import m2_line, stub, via1
+from .frame import m2_line, m3_wire, stub, via1
 
 NAME = "stscl_dlatch"
 HOLD_TRACK = 7     # Metal3 track of the lower hold gate's route
@@ -35,14 +35,14 @@ def draw(n=0):
     # the lower hold gate to Q: its track, across to the load drain strip's x, up on
     # Metal2 onto the upper drain strip
     m2_line(c, g1[0], g1[1], g1[0], y3)
-    twolevel.m3_via_line(c, g1[0], drain_x, y3)
+    m3_wire(c, g1[0], drain_x, y3)
     via1(c, drain_x, top - drain_y)
     _line(c, n, "Q", drain_x, y3, top - drain_y)
     # the upper hold gate to Q_N: its track, across to the followers' feed spot (one site
     # right of the pads), down on Metal2 onto the lower drain line
     qn_x, y3n = twolevel.d_point(p)[0], HOLD_TRACK_N * row.metal3_pitch()
     m2_line(c, u1[0], u1[1], u1[0], y3n)
-    twolevel.m3_via_line(c, u1[0], qn_x, y3n)
+    m3_wire(c, u1[0], qn_x, y3n)
     via1(c, qn_x, drain_y)
     _line(c, n, "Q_N", qn_x, drain_y, y3n)
     if n:

@@ -112,6 +112,13 @@ def m2_line(c, x1, y1, x2, y2, layer="Metal2", centred=False):
         c.box(layer, lo, y1 - h, hi, y1 + R.Mn_a - h)
 
 
+def m3_wire(c, x1, x2, y):
+    """A horizontal Metal3 wire between two Via2 (drawn here; their Metal2 is the caller's)."""
+    via2(c, x1, y)
+    via2(c, x2, y)
+    m2_line(c, x1, y, x2, y, layer="Metal3", centred=True)
+
+
 def m2_island(c, x, y):
     """The Metal2 of a Via1 under a Via2: enclosing both, upright, Mn.d in area."""
     w = R.V1_a + 2 * R.Vn_c1
@@ -122,4 +129,5 @@ def via2(c, x, y):
     c.centred("Via2", x, y, R.Vn_a, R.Vn_a)
 
 
-__all__ = ["frame", "mirror", "Column", "stub", "m2_line", "m2_island", "via1", "via2", "riser", "sites_for"]
+__all__ = ["frame", "mirror", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser",
+           "sites_for"]

@@ -18,7 +18,7 @@ from ..pins import D, D_N, VBN, VDD, VSS
 from ..primitives.sfb_pair import DRIVES
 from ..rules import R, snap_up, um
 from ..sizing_data import device
-from .frame import Column, m2_island, m2_line, riser, stub, via1, via2
+from .frame import Column, m2_island, m2_line, m3_wire, riser, stub, via1, via2
 
 Z, Z_N = "Z", "Z_N"
 D_TRACK = 7   # Metal3 track of the D wire (tech LEF pitch): between VBN and VBP, mirrored for D_N
@@ -97,27 +97,11 @@ def _row_dy(n):
 def _tails(c, n, x_out):
     r = tail_row(n)
     dy = _row_dy(n)
-    y_vbn = row.bias_track_y(VBN)
     # the row ends one via pitch left of the Z_N riser
     last_x = r.strips[-1][0]
     dx = x_out - 2 * row.site_w() - last_x
-    for k in range(n):
-        r.gate_pad(k, 1, y_vbn - dy)
-    c.add(r.canvas.moved(dx, dy))
-    for k in range(n):
-        x1, x2, _ = r.gates[k]
-        x = (x1 + x2) // 2 + dx
-        via1(c, x, y_vbn)
-        m2_island(c, x, y_vbn)
-        via2(c, x, y_vbn)
-    join = []
-    for sx, net, box in r.strips:
-        x, y = sx + dx, box.center().y + dy
-        if net == VSS:
-            riser(c, x, 0, y)
-        else:
-            via1(c, x, y, alone=True)
-            join.append(x)
+    _tail_row_at(c, r, dx, dy)
+    join = [sx + dx for sx, net, _ in r.strips if net != VSS]
     y = _join_y(n)
     m2_line(c, min(join), y, x_out, y)
 
@@ -142,7 +126,7 @@ def draw_left(c, n, d_point, band, names=(Z, Z_N)):
     y3 = (D_TRACK - 1) * row.metal3_pitch()
     via1(lower, *d_point)
     m2_line(lower, d_point[0], d_point[1], d_point[0], y3, centred=True)
-    _m3(lower, d_point[0], fx, y3)
+    m3_wire(lower, d_point[0], fx, y3)
     m2_line(lower, fx, y3, fx, fy)
     via1(lower, fx, fy)
     # the tails, centred in the band, gates on the VBN track
@@ -157,7 +141,7 @@ def draw_left(c, n, d_point, band, names=(Z, Z_N)):
     zx, zy = col.strip_xy(0)
     x_pin = fx + gate_pad() // 2 + R.M1_b + _landing()[0] // 2
     jy = zs[0][1]
-    _m3(lower, x_pin, max(x for x, _ in zs), jy)
+    m3_wire(lower, x_pin, max(x for x, _ in zs), jy)
     for x, y in zs:
         via2(lower, x, y)
     via1(lower, x_pin, zy)
@@ -195,11 +179,3 @@ def _island_w():
     """A level Metal2 island of a Via1 under a Via2: Mn.d in area at the via's end enclosure."""
     h = R.V1_a + 2 * R.Vn_c1
     return max(h, snap_up(-(-int(round(um("Mn_d") * 1e6)) // h)))
-
-
-def _m3(c, x1, x2, y):
-    """A Metal3 wire between two Via2 spots (the vias drawn here too)."""
-    via2(c, x1, y)
-    via2(c, x2, y)
-    r = R.V1_a // 2 + R.Vn_c1
-    c.box("Metal3", min(x1, x2) - r, y - R.Mn_a // 2, max(x1, x2) + r, y + R.Mn_a - R.Mn_a // 2)

@@ -226,13 +226,6 @@ def mirrored(p):
     return (x0, y0), (x1, y1), (x0, top - y0), (x1, top - y1)
 
 
-def m3_via_line(c, x1, x2, y):
-    """A Metal3 wire between two Via2 (their Metal2 is the caller's)."""
-    via2(c, x1, y)
-    via2(c, x2, y)
-    m3_line(c, x1, x2, y)
-
-
 def m2_m3_route(c, pad_a, x_mid, pad_b, track_a, track_b, net, over=False):
     """Join two pads at one x: Metal2 from each pad to its Metal3 track, across to x_mid,
     and a line at x_mid between the tracks: Metal2, the pin; or (over=True) Metal4 over
