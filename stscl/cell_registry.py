@@ -6,7 +6,7 @@ core) is in it.
 import os
 from dataclasses import dataclass, field
 
-from .cells import and2, buf, dlatch, fill, mux2, tap, xor2
+from .cells import and2, buf, dff, dlatch, fill, mux2, tap, xor2
 from .primitives.sfb_pair import DRIVES
 from .sizing_data import device
 
@@ -54,7 +54,8 @@ def cells():
     out += [Cell(mux2.NAME, mux2.draw, "stscl_mux2.cdl", core_values(), kit_peer="sg13g2_mux2_1"),
             Cell(xor2.NAME, xor2.draw, "stscl_xor2.cdl", core_values(), kit_peer="sg13g2_xor2_1"),
             Cell(and2.NAME, and2.draw, "stscl_and2.cdl", core_values(), kit_peer="sg13g2_and2_1"),
-            Cell(dlatch.NAME, dlatch.draw, "stscl_dlatch.cdl", core_values(), kit_peer="sg13g2_dlhq_1")]
+            Cell(dlatch.NAME, dlatch.draw, "stscl_dlatch.cdl", core_values(), kit_peer="sg13g2_dlhq_1"),
+            Cell(dff.NAME, dff.draw, "stscl_dff.cdl", core_values(), load_pairs=2, kit_peer="sg13g2_dfrbp_1")]
     for mod, peer in ((mux2, "sg13g2_mux2_1"), (xor2, "sg13g2_xor2_1"), (and2, "sg13g2_and2_1"),
                       (dlatch, "sg13g2_dlhq_1")):
         out += [Cell(mod.name(n), (lambda mod=mod, n=n: mod.draw(n)), f"{mod.NAME}_sfb.cdl", sfb_values(n),
@@ -66,4 +67,4 @@ def cells():
     return out
 
 
-MODULES = {"buf": buf, "mux2": mux2, "xor2": xor2, "and2": and2, "dlatch": dlatch, "tap": tap, "fill": fill}
+MODULES = {"buf": buf, "mux2": mux2, "xor2": xor2, "and2": and2, "dlatch": dlatch, "dff": dff, "tap": tap, "fill": fill}

@@ -91,6 +91,7 @@ def lower_half(w, select="S", shift=0, tied=()):
     m2_island(c, right_x, (sx1_y + y3) // 2)
     via2(c, right_x, y3)
     return c, dict(edge_x=edge_x, x1_y=x1_y, x2=(x2_x, x2_y), t=(t_x, t_y), y3=y3, right_x=right_x,
+                   select=(s_stub.center().x, s_stub.bottom, s_stub.top),
                    vbn=tail_pad, pads=pads, drain=(drain_x, drain_y),
                    band=(_data_stub_right(pads[0][0]) + R.Mn_b, s_stub.left - R.Mn_b))
 
@@ -119,14 +120,15 @@ def _data_pads(dc, line):
     return pads
 
 
-def core(w, select="S", offset=0, tied=()):
+def core(w, select="S", offset=0, tied=(), complement=None):
     """Frame (w wide), load pair, both halves of the two-level core and the wires joining
     them, the core drawn as in a cell w - offset wide and moved `offset` (whole sites) right:
     the SFB variants keep their followers left of it, and move the data column further by
     what the followers' GatPoly still needs. Returns (canvas, points of the lower half);
-    the select pins are `select` and its complement."""
+    the select pins are `select` and its complement (select + "_N", or complement[select])."""
+    complement = complement or {}
     c = frame(w)
-    body, p = _body(w - offset, select, max(0, sfb_offset() - offset) if offset else 0, tied)
+    body, p = _body(w - offset, select, max(0, sfb_offset() - offset) if offset else 0, tied, complement)
     c.add(body.moved(offset, 0))
     return c, _moved(p, offset)
 
@@ -141,6 +143,8 @@ def _moved(p, dx):
             out[k] = (v[0] + dx, v[1])
         elif isinstance(v, list):
             out[k] = [(x + dx, y) for x, y in v]
+        elif k == "select":
+            out[k] = (v[0] + dx, v[1], v[2])
         elif k in ("edge_x", "right_x"):
             out[k] = v + dx
         else:
@@ -148,14 +152,14 @@ def _moved(p, dx):
     return out
 
 
-def _body(w, select, shift, tied):
+def _body(w, select, shift, tied, complement):
     c = Canvas()
     lp, _, _ = load(w)
     c.add(lp)
     half, p = lower_half(w, select, shift, tied)
     top = row.cell_h()
     c.add(half)
-    c.add(half.transformed(db.Trans(db.Trans.M0, 0, top), {select: select + "_N"}))
+    c.add(half.transformed(db.Trans(db.Trans.M0, 0, top), {select: complement.get(select, select + "_N")}))
     # X1: the data strips join on the left edge line, the select drain comes on its track
     m2_line(c, p["edge_x"], p["x1_y"], p["edge_x"], top - p["x1_y"])
     via2(c, p["edge_x"], p["y3"])

@@ -13,6 +13,7 @@ with the side keep-outs of docs/row-architecture.md, rounded to sites; aim: with
 | stscl_xor2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_xor2_1 | 14.52 | 3.5x |
 | stscl_and2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_and2_1 | 9.07 | 5.6x |
 | stscl_dlatch | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_dlhq_1 | 30.84 | 1.6x |
+| stscl_dff | 13.44 x 7.56 | 101.61 | 101.61 | 0 % | sg13g2_dfrbp_1 | 52.62 | 1.9x |
 | stscl_mux2_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
 | stscl_mux2_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
 | stscl_mux2_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
