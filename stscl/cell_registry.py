@@ -56,10 +56,10 @@ def cells():
             Cell(and2.NAME, and2.draw, "stscl_and2.cdl", core_values(), kit_peer="sg13g2_and2_1"),
             Cell(dlatch.NAME, dlatch.draw, "stscl_dlatch.cdl", core_values(), kit_peer="sg13g2_dlhq_1"),
             Cell(dff.NAME, dff.draw, "stscl_dff.cdl", core_values(), load_pairs=2, kit_peer="sg13g2_dfrbp_1")]
-    for mod, peer in ((mux2, "sg13g2_mux2_1"), (xor2, "sg13g2_xor2_1"), (and2, "sg13g2_and2_1"),
-                      (dlatch, "sg13g2_dlhq_1")):
+    for mod, peer, pairs in ((mux2, "sg13g2_mux2_1", 1), (xor2, "sg13g2_xor2_1", 1), (and2, "sg13g2_and2_1", 1),
+                             (dlatch, "sg13g2_dlhq_1", 1), (dff, "sg13g2_dfrbp_1", 2)):
         out += [Cell(mod.name(n), (lambda mod=mod, n=n: mod.draw(n)), f"{mod.NAME}_sfb.cdl", sfb_values(n),
-                     kit_peer=peer) for n in DRIVES]
+                     load_pairs=pairs, kit_peer=peer) for n in DRIVES]
     out += [
             Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False, load_pairs=0)]
     out += [Cell(f"stscl_fill_{n}", (lambda n=n: fill.draw(n)), logic=False, lvs=False, load_pairs=0)

@@ -12,41 +12,50 @@ from . import dlatch
 from .frame import m2_line, m3_wire, via2
 
 NAME = "stscl_dff"
-# Metal3 tracks (tech LEF pitch) of the wires between the latches
-Q_TRACK, Q_N_TRACK = 2, 16
-CK_TRACK, CK_N_TRACK = 17, 1
+# Metal3 tracks (tech LEF pitch): master Q / Q_N to the slave's data pads, and where the
+# clocks land on the slave's select stubs; Metal4 tracks of the clocks' long legs
+Q_TRACK, Q_N_TRACK = 4, 14
+CK_M4_Y = 17   # the CK leg's Metal4 track; CK_N's runs at the cell's bottom (_m4_floor)
 
 
-def width():
-    return 2 * dlatch.width()
+def name(n=0):
+    return NAME + (f"_sfb{n}" if n else "")
 
 
-def draw():
-    w, top = dlatch.width(), row.cell_h()
-    pitch = row.metal3_pitch()
-    master, m = dlatch.latch(w, clock=("CK_N", "CK"), outputs=False)
-    slave, s = dlatch.latch(w, clock=("CK", "CK_N"), inputs=False)
+def width(n=0):
+    return dlatch.width() + dlatch.width(n)
+
+
+def draw(n=0):
+    """The plain DFF (n = 0) or its variant whose slave has SFB outputs at drive n."""
+    wm, top = dlatch.width(), row.cell_h()
+    pitch, site = row.metal3_pitch(), row.site_w()
+    master, m = dlatch.latch(wm, clock=("CK_N", "CK"), outputs=False)
+    slave, s = dlatch.latch(dlatch.width(n), n, clock=("CK", "CK_N"), inputs=False)
     c = master
-    c.add(slave.moved(w, 0))
+    c.add(slave.moved(wm, 0))
     # bias tracks run on across the latches' boundary
     for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN), row.bias_track_y(VBP)):
-        c.box("Metal3", w - R.Mn_b, y - R.Mn_a // 2, w + R.Mn_b, y + R.Mn_a - R.Mn_a // 2)
+        c.box("Metal3", wm - R.Mn_b, y - R.Mn_a // 2, wm + R.Mn_b, y + R.Mn_a - R.Mn_a // 2)
     sd_x, sd_lo, sd_hi, _ = s["d"]
-    sd_x += w
-    # master Q down to its track, across to the slave's lower data pad line (D)
-    _join(c, m["q"][0], m["q"][1], Q_TRACK * pitch, sd_x, sd_lo)
-    # master Q_N up to its track, across to the slave's upper data pad line (D_N)
-    _join(c, m["q_n"][0], m["q_n"][2], Q_N_TRACK * pitch, sd_x, top - sd_lo)
+    sd_x += wm
+    yq, yqn = Q_TRACK * pitch, Q_N_TRACK * pitch
+    # master Q down to its track, across to the slave's lower data line (D); Q_N likewise up
+    _join(c, m["q"][0], m["q"][1], yq, sd_x, sd_lo)
+    _join(c, m["q_n"][0], m["q_n"][2], yqn, sd_x, top - sd_lo)
     # clocks: the master's upper select stub (CK) joins the slave's lower one, the master's
-    # lower (CK_N) the slave's upper: Metal3 out of the master, Metal4 down (up) beside the
-    # slave's stubs, Metal3 onto them
+    # lower (CK_N) the slave's upper: a Metal4 L from the master's stub to beside the
+    # slave's, Metal3 onto it
     xs, lo, hi = m["select"]
-    ss = xs + w
-    site = row.site_w()
-    ck3, ckn3 = CK_TRACK * pitch, CK_N_TRACK * pitch
-    _clock(c, (xs, top - lo), ck3, ss - site, Q_TRACK * pitch, (ss, lo))
-    _clock(c, (xs, lo), ckn3, ss + site, Q_N_TRACK * pitch, (ss, top - lo))
+    ss = s["select"][0] + wm
+    _clock(c, (xs, top - lo), CK_M4_Y * pitch, ss - site, yq, (ss, lo))
+    _clock(c, (xs, lo), _m4_floor(), ss + site, yqn, (ss, top - lo))
     return c, {}
+
+
+def _m4_floor():
+    """The lowest Metal4 wire's y: its half width and Mn.b / 2 above the cell's bottom edge."""
+    return R.Mn_b // 2 + R.Mn_a // 2 + R.Vn_c1
 
 
 def _join(c, x1, y1, y3, x2, y2):
@@ -56,17 +65,18 @@ def _join(c, x1, y1, y3, x2, y2):
     m2_line(c, x2, y3, x2, y2)
 
 
-def _clock(c, start, y_out, x4, y_in, end):
-    """Metal2 from a stub point to track y_out, Metal3 to x4, Metal4 to track y_in,
-    Metal3 to the other stub's x, Via2 onto that stub (its Metal2 grown to the track)."""
+def _clock(c, start, y4, x4, y_in, end):
+    """From a stub point up (down) on Metal2 to y4, Via2 + Via3, Metal4 across to x4 and on
+    to y_in, Via3, Metal3 across to the other stub's x, Via2 onto that stub."""
     (x1, y1), (x2, y2) = start, end
-    m2_line(c, x1, y1, x1, y_out)
-    via2(c, x1, y_out)
-    m2_line(c, x1, y_out, x4, y_out, layer="Metal3", centred=True)
-    r = R.V1_a // 2 + R.Vn_c1
-    for y in (y_out, y_in):
-        c.centred("Via3", x4, y, R.Vn_a, R.Vn_a)
-    c.box("Metal4", x4 - R.Mn_a // 2, min(y_out, y_in) - r, x4 + R.Mn_a - R.Mn_a // 2, max(y_out, y_in) + r)
+    r, h = R.V1_a // 2 + R.Vn_c1, R.Mn_a // 2
+    m2_line(c, x1, y1, x1, y4)
+    via2(c, x1, y4)
+    m2_line(c, x1, y4, x1, y4, layer="Metal3", centred=True)
+    for x, y in ((x1, y4), (x4, y_in)):
+        c.centred("Via3", x, y, R.Vn_a, R.Vn_a)
+    c.box("Metal4", min(x1, x4) - r, y4 - h, max(x1, x4) + r, y4 + R.Mn_a - h)
+    c.box("Metal4", x4 - h, min(y4, y_in) - r, x4 + R.Mn_a - h, max(y4, y_in) + r)
     m2_line(c, x4, y_in, x2, y_in, layer="Metal3", centred=True)
     via2(c, x2, y_in)
     m2_line(c, x2, y_in, x2, y2)

@@ -26,6 +26,9 @@ with the side keep-outs of docs/row-architecture.md, rounded to sites; aim: with
 | stscl_dlatch_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
 | stscl_dlatch_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
 | stscl_dlatch_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
+| stscl_dff_sfb1 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
+| stscl_dff_sfb2 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
+| stscl_dff_sfb4 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
 | stscl_tap | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
 | stscl_fill_1 | 0.48 x 7.56 | 3.63 | - | - | - | - | - |
 | stscl_fill_2 | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
