@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from flow import runner, abutment, area_report, cell_signoff, kit_xor
-from stscl import cell_registry, cells, gds
+from stscl import cell_registry, cells, gds, row
 from verify.lvs import run_kit_lvs
 from verify.nwb1 import run_nwb1
 
@@ -118,3 +118,23 @@ def test_area_within_15_percent_of_the_well_floor():
 def test_area_report_is_current():
     with open(os.path.join(cell_registry.ROOT, "reports", "cell-area.md")) as f:
         assert f.read() == area_report.report()
+
+
+REACH_PAST_VSS = {"Metal1", "Activ", "pSD", "Cont"}   # the rails and the tap cell's ptap rows
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_cell_stays_inside_its_boundary(name):
+    """Only the rails (and the tap's ptap rows, as the kit's) reach past the top and bottom
+    edges; past the side edges only pSD, no further than the kit's own cells reach (the
+    keep-outs of docs/row-architecture.md assume no more): what a neighbour relies on."""
+    canvas = CELLS[name].canvas()
+    bnd = canvas.regions["prBoundary"].bbox()
+    for layer, region in canvas.regions.items():
+        if layer == "prBoundary" or region.is_empty() or layer.endswith((".pin", ".text")):
+            continue
+        b = region.bbox()
+        side = row.kit_reach(layer) if layer == "pSD" else 0
+        assert b.left >= bnd.left - side and b.right <= bnd.right + side, f"{name}: {layer} past a side edge"
+        if layer not in REACH_PAST_VSS:
+            assert b.bottom >= bnd.bottom and b.top <= bnd.top, f"{name}: {layer} past a VSS edge"

@@ -7,7 +7,7 @@ Pins: D, D_N, CK, CK_N (differential clock); Q, Q_N; VBN, VBP; VDD, VSS.
 """
 from .. import row
 from ..pins import VBN, VBP
-from ..rules import R
+from ..rules import R, grid
 from . import dlatch
 from .frame import m2_line, m3_wire, via2
 
@@ -48,7 +48,7 @@ def draw(n=0):
     # slave's, Metal3 onto it
     xs, lo, hi = m["select"]
     ss = s["select"][0] + wm
-    _clock(c, (xs, top - lo), CK_M4_Y * pitch, ss - site, yq, (ss, lo))
+    _clock(c, (xs, top - hi), CK_M4_Y * pitch, ss - site, yq, (ss, lo))
     _clock(c, (xs, lo), _m4_floor(), ss + site, yqn, (ss, top - lo))
     return c, {}
 
@@ -72,7 +72,7 @@ def _clock(c, start, y4, x4, y_in, end):
     r, h = R.V1_a // 2 + R.Vn_c1, R.Mn_a // 2
     m2_line(c, x1, y1, x1, y4)
     via2(c, x1, y4)
-    m2_line(c, x1, y4, x1, y4, layer="Metal3", centred=True)
+    m2_line(c, x1 - grid(), y4, x1 + grid(), y4, layer="Metal3", centred=True)  # grown along x
     for x, y in ((x1, y4), (x4, y_in)):
         c.centred("Via3", x, y, R.Vn_a, R.Vn_a)
     c.box("Metal4", min(x1, x4) - r, y4 - h, max(x1, x4) + r, y4 + R.Mn_a - h)
