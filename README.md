@@ -69,6 +69,10 @@ each with a hand-written CDL in `cdl/cells/`:
 | `stscl_xor2` | Z = A ^ B | 14 sites |
 | `stscl_and2` | Z = A & B (NAND2: Z / Z_N exchanged) | 14 sites |
 | `stscl_{mux2,xor2,and2}_sfb1` / `_sfb2` / `_sfb4` | the same with SFB outputs | 16 sites, 7.68 x 7.56 um |
+| `stscl_dlatch` | D latch, transparent while CK is high (issue 4) | 14 sites |
+| `stscl_dlatch_sfb1` / `_sfb2` / `_sfb4` | the latch with SFB outputs | 16 sites |
+| `stscl_dff` | master-slave D flip-flop, rising edge of CK (issue 4) | 28 sites, 13.44 x 7.56 um |
+| `stscl_dff_sfb1` / `_sfb2` / `_sfb4` | the DFF, its slave with SFB outputs | 30 sites |
 | `stscl_tap` | ptap rows on the VSS rails, ntap and VDD well on the VDD rail | 2 sites |
 | `stscl_fill_1` / `_2` / `_4` | rails and the VDD well only | 1, 2, 4 sites |
 
