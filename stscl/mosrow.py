@@ -31,6 +31,10 @@ class Segment:
         if len(self.strips) != len(self.gates) + 1:
             raise ValueError("a segment has one more strip than gates")
 
+    def renamed(self, nets):
+        """The same fingers with nets renamed: a primitive's segment used inside a cell."""
+        return Segment(self.w, self.l, [nets.get(n, n) for n in self.gates], [nets.get(n, n) for n in self.strips])
+
 
 def via_pad():
     """Metal1 landing of one Via1 (x, y): V1.c on the sides, V1.c1 on the ends."""

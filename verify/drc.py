@@ -32,11 +32,18 @@ def count_lyrdb(path):
     return counts
 
 
+# Threads of each kit deck run (run_drc.py's --density_thr sets them for every deck). One:
+# KLayout 0.30.8 crashed (signal 11, in CompoundRegionProcessingOperationNode) and once hung
+# in the multi-threaded deep-mode maximal deck on the abutment array; parallelism comes from
+# running several layouts at once instead.
+THREADS = 1
+
+
 def run_kit_drc(gds, topcell, run_dir):
     run_dir = os.path.abspath(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)  # no count is ever read from an old run
     cmd = [kit_python(), kit_script("drc"), f"--path={os.path.abspath(gds)}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density", f"--density_thr={THREADS}"]
     proc = run_logged(cmd, run_dir, "kit_drc")
     reports = sorted(glob.glob(os.path.join(run_dir, "*_full.lyrdb")))
     logs = {os.path.basename(p) for p in glob.glob(os.path.join(run_dir, "*.log"))}

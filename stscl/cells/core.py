@@ -9,8 +9,8 @@ import klayout.db as db
 from .. import row
 from ..canvas import Canvas
 from ..mosrow import Segment
-from ..pins import D, D_N, VBN, VSS
-from ..primitives import load_pair
+from ..pins import D, D_N, VBN
+from ..primitives import load_pair, tail
 from ..rules import R
 from ..sizing_data import device
 from .frame import Column, m2_line, riser, via1, via2
@@ -33,7 +33,8 @@ def left_column(gate_net, drain_y):
     """Half tail + one switch device in one upright row, the switch drain at drain_y."""
     wt, lt = device("tail")
     wd, ld = device("diffpair")
-    col = Column("nmos", [Segment(wt / 2, lt, [VBN], [VSS, S]), Segment(wd, ld, [gate_net], [S, D])])
+    half_tail = tail.segment(tail.Tail(wt / 2, lt, 1)).renamed({D: S})   # the tail primitive, halved
+    col = Column("nmos", [half_tail, Segment(wd, ld, [gate_net], [S, D])])
     right = row.side_keepouts()["N+ Activ"][0] + round(wd * 1e9)
     return col.place(right, 2, drain_y)
 

@@ -13,8 +13,9 @@ import klayout.db as db
 
 from .. import row
 from ..canvas import Canvas
-from ..mosrow import FingerRow, Segment, gate_pad
-from ..pins import D, D_N, VBN, VDD, VSS
+from ..mosrow import FingerRow, gate_pad
+from ..pins import D, D_N, G, G_N, VBN, VSS
+from ..primitives import sfb_pair, tail
 from ..primitives.sfb_pair import DRIVES
 from ..rules import R, snap_up, um
 from ..sizing_data import device
@@ -25,13 +26,16 @@ D_TRACK = 7   # Metal3 track of the D wire (tech LEF pitch): between VBN and VBP
 
 
 def tail_row(n):
+    """The tail primitive's fingers (n of them), its drain the output Z_N."""
     wt, lt = device("sfb_tail")
-    return FingerRow("nmos", [Segment(wt, lt, [VBN] * n, [VSS if k % 2 == 0 else Z_N for k in range(n + 1)])])
+    return FingerRow("nmos", [tail.segment(tail.Tail(wt, lt, n)).renamed({D: Z_N})])
 
 
 def follower_column():
-    wf, lf = device("sfb_follower")
-    return Column("nmos", [Segment(wf, lf, [D, D_N], [Z_N, VDD, Z])])
+    """The SFB pair primitive's followers, turned upright: gates on the core's drains."""
+    (wf, lf), (wt, lt) = device("sfb_follower"), device("sfb_tail")
+    seg = sfb_pair.followers(sfb_pair.SfbPair(wf, lf, wt, lt))
+    return Column("nmos", [seg.renamed({G: D, G_N: D_N, D: Z_N, D_N: Z})])
 
 
 def _load_right():

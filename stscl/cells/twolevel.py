@@ -14,8 +14,9 @@ import klayout.db as db
 from .. import row
 from ..canvas import Canvas
 from ..mosrow import Segment, gate_pad, via_pad
-from ..pins import D, VBN, VSS
+from ..pins import D, VBN
 from ..rules import R
+from ..primitives import tail
 from ..sizing_data import device
 from .core import load
 from .frame import Column, frame, m2_island, m2_line, riser, stub, via1, via2
@@ -39,7 +40,8 @@ def select_column(left):
     """[VSS] tail [T] S [X1], upright, its Activ from x=left, VSS strip on the rail keep-out."""
     wt, lt = device("tail")
     wd, ld = device("diffpair")
-    col = Column("nmos", [Segment(wt / 2, lt, [VBN], [VSS, T]), Segment(wd, ld, ["S"], [T, X1])])
+    half_tail = tail.segment(tail.Tail(wt / 2, lt, 1)).renamed({D: T})   # the tail primitive, halved
+    col = Column("nmos", [half_tail, Segment(wd, ld, ["S"], [T, X1])])
     m1_bottom = row.rail_w() // 2 + R.M1_e + R.M1_a // 2
     return col.place(left + round(wd * 1e9), 0, m1_bottom)
 

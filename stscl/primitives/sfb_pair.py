@@ -31,12 +31,17 @@ def _tail_strips(out, n):
     return strips[::-1]
 
 
+def followers(p):
+    """The two followers sharing their VDD drain strip: [D] G [VDD] G_N [D_N]."""
+    return Segment(p.w_follower, p.l_follower, [G, G_N], [D, VDD, D_N])
+
+
 def segments(p):
     left = _tail_strips(D, p.n)
     right = _tail_strips(D_N, p.n)[::-1]
     return [
         Segment(p.w_tail, p.l_tail, [VBN] * p.n, left),
-        Segment(p.w_follower, p.l_follower, [G, G_N], [D, VDD, D_N]),
+        followers(p),
         Segment(p.w_tail, p.l_tail, [VBN] * p.n, right),
     ]
 
