@@ -24,7 +24,8 @@ $(VENV): requirements.txt
 sizing: $(VENV)
 	$(PY) -m sizing.run
 
-# --- primitives: stscl/ + sizing/sizing.json -> build/primitives/<name>/<name>.gds
+# --- library: stscl/ + sizing/sizing.json -> build/library/nimble_tail.gds (every cell),
+#     build/primitives/<name>/<name>.gds (every primitive in its sign-off frame)
 primitives: $(VENV)
 	$(PY) -m flow.build
 

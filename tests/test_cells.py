@@ -138,3 +138,12 @@ def test_cell_stays_inside_its_boundary(name):
         assert b.left >= bnd.left - side and b.right <= bnd.right + side, f"{name}: {layer} past a side edge"
         if layer not in REACH_PAST_VSS:
             assert b.bottom >= bnd.bottom and b.top <= bnd.top, f"{name}: {layer} past a VSS edge"
+
+
+def test_library_gds_holds_every_cell(tmp_path):
+    from flow.build import build_library
+    path = build_library(str(tmp_path / "lib.gds"))
+    layout = db.Layout()
+    layout.read(path)
+    assert {c.name for c in layout.top_cells()} == set(CELLS)
+    assert not os.path.exists(path + ".part.gds")

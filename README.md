@@ -9,7 +9,8 @@ kit's own DRC and LVS decks.
 ## On a fresh machine
 
 ```
-make          # set-up (build/venv from requirements.txt) and the whole library
+make          # set-up (build/venv from requirements.txt) and the whole library:
+              # build/library/nimble_tail.gds, the site LEF, the row picture, the reports
 make test     # every check
 ```
 
