@@ -9,6 +9,7 @@ import pytest
 
 from flow import runner, abutment, area_report, cell_signoff, kit_xor
 from stscl import cell_registry, cells, gds, row
+from stscl.rules import R
 from verify.lvs import run_kit_lvs
 from verify.nwb1 import run_nwb1
 
@@ -120,7 +121,11 @@ def test_area_report_is_current():
         assert f.read() == area_report.report()
 
 
-REACH_PAST_VSS = {"Metal1", "Activ", "pSD", "Cont"}   # the rails and the tap cell's ptap rows
+def vss_reach(layer):
+    """How far a layer may reach past a VSS edge: the rails, and the tap's ptap rows no
+    further than the kit's own (row.tap_reach())."""
+    activ, psd = row.tap_reach()
+    return {"Metal1": row.rail_w() // 2, "Activ": activ, "pSD": psd, "Cont": activ - R.Cnt_c}.get(layer, 0)
 
 
 @pytest.mark.parametrize("name", list(CELLS))
@@ -136,8 +141,8 @@ def test_cell_stays_inside_its_boundary(name):
         b = region.bbox()
         side = row.kit_reach(layer) if layer == "pSD" else 0
         assert b.left >= bnd.left - side and b.right <= bnd.right + side, f"{name}: {layer} past a side edge"
-        if layer not in REACH_PAST_VSS:
-            assert b.bottom >= bnd.bottom and b.top <= bnd.top, f"{name}: {layer} past a VSS edge"
+        v = vss_reach(layer)
+        assert b.bottom >= bnd.bottom - v and b.top <= bnd.top + v, f"{name}: {layer} too far past a VSS edge"
 
 
 def test_library_gds_holds_every_cell(tmp_path):

@@ -6,14 +6,14 @@ Pins: A, A_N; Z, Z_N; VBN, VBP; VDD, VSS.
 from .. import row
 from ..pins import D, D_N
 from .core import core
-from . import sfb
+from . import sfb, twolevel
 from .frame import frame, stub, via1
 
 NAME = "stscl_buf"
 
 
 def name(n=0):
-    return NAME + (f"_sfb{n}" if n else "")
+    return twolevel.variant(NAME, n)
 
 
 def core_width():

@@ -8,7 +8,7 @@ Pins: D, D_N, CK, CK_N (differential clock); Q, Q_N; VBN, VBP; VDD, VSS.
 from .. import row
 from ..pins import VBN, VBP
 from ..rules import R, grid
-from . import dlatch
+from . import dlatch, twolevel
 from .frame import m2_line, m3_wire, via2
 
 NAME = "stscl_dff"
@@ -19,7 +19,7 @@ CK_M4_Y = 17   # the CK leg's Metal4 track; CK_N's runs at the cell's bottom (_m
 
 
 def name(n=0):
-    return NAME + (f"_sfb{n}" if n else "")
+    return twolevel.variant(NAME, n)
 
 
 def width(n=0):

@@ -14,11 +14,10 @@ HOLD_TRACK_N = 10  # and of the upper's: below the followers' feed that the SFB 
 
 
 def name(n=0):
-    return NAME + (f"_sfb{n}" if n else "")
+    return twolevel.variant(NAME, n)
 
 
-def width(n=0):
-    return twolevel.width(n)
+width = twolevel.width
 
 
 def draw(n=0):

@@ -13,15 +13,6 @@ from ..row import bias_track_y, cell_h, rail_w, row_h, site_w
 from ..rules import R, snap_up, um
 
 
-def mirror():
-    """The upper half's transformation: a mirror image about the VDD rail."""
-    return db.Trans(db.Trans.M0, 0, cell_h())
-
-
-def sites_for(width):
-    return -(-width // site_w())
-
-
 def frame(width, bias=True):
     """Boundary, rails with their pins, and (for logic cells) the Metal3 bias tracks with theirs."""
     c = Canvas()
@@ -129,5 +120,4 @@ def via2(c, x, y):
     c.centred("Via2", x, y, R.Vn_a, R.Vn_a)
 
 
-__all__ = ["frame", "mirror", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser",
-           "sites_for"]
+__all__ = ["frame", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser"]

@@ -11,11 +11,10 @@ NAME = "stscl_mux2"
 
 
 def name(n=0):
-    return NAME + (f"_sfb{n}" if n else "")
+    return twolevel.variant(NAME, n)
 
 
-def width(n=0):
-    return twolevel.width(n)
+width = twolevel.width
 
 
 def draw(n=0):

@@ -179,6 +179,11 @@ def _body(w, select, shift, tied, complement):
     return c, p
 
 
+def variant(name, n=0):
+    """A cell's name at SFB drive n (0: the plain cell): stscl_mux2, stscl_mux2_sfb2."""
+    return name + (f"_sfb{n}" if n else "")
+
+
 def sfb_offset():
     """How far the SFB variants move the core right: the follower column at the left edge,
     then GatPoly endcaps (Gat.c) and Gat.b between its gates and the data column's."""

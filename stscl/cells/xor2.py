@@ -13,11 +13,10 @@ A_TRACKS, A_N_TRACKS = (7, 14), (4, 10)
 
 
 def name(n=0):
-    return NAME + (f"_sfb{n}" if n else "")
+    return twolevel.variant(NAME, n)
 
 
-def width(n=0):
-    return twolevel.width(n)
+width = twolevel.width
 
 
 def draw(n=0):
