@@ -3,6 +3,43 @@ import argparse
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+NO_LVS = "n/a (no devices; ties proven in the cells' frames)"
+
+
+@dataclass
+class Signoff:
+    """One layout through the kit DRC, our NW.b1 check and (unless lvs is None) the kit LVS."""
+    name: str
+    width_um: float
+    height_um: float
+    drc: object
+    nwb1: int
+    lvs: object
+
+    @property
+    def clean(self):
+        return self.drc.total == 0 and self.nwb1 == 0 and (self.lvs is None or self.lvs.match)
+
+    def line(self):
+        lvs = NO_LVS if self.lvs is None else ("match" if self.lvs.match else "MISMATCH")
+        return (f"{self.name:24s} {self.width_um:6.2f} x {self.height_um:5.2f} um "
+                f"{self.width_um * self.height_um:7.2f} um2  DRC {self.drc.total} ({self.drc.summary()})  "
+                f"NW.b1 {self.nwb1}  LVS {lvs}")
+
+
+def check(name, path, box, netlist):
+    """Run the three checks on the GDS at path (top cell `name`), each in its own folder
+    beside it; netlist None skips LVS (a cell with no device). box: the drawn size."""
+    from verify.drc import run_kit_drc
+    from verify.lvs import run_kit_lvs
+    from verify.nwb1 import run_nwb1
+    run_dir = os.path.dirname(path)
+    drc = run_kit_drc(path, name, os.path.join(run_dir, "drc"))
+    nwb1 = run_nwb1(path, name, os.path.join(run_dir, "nwb1"))
+    lvs = None if netlist is None else run_kit_lvs(path, netlist, name, os.path.join(run_dir, "lvs"))
+    return Signoff(name, box.width() / 1e3, box.height() / 1e3, drc, nwb1, lvs)
 
 
 def default_jobs():
