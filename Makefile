@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup sizing primitives signoff cells abutment kit-xor views docs reports test clean
+.PHONY: all setup sizing replica-bias primitives signoff cells abutment kit-xor views docs reports test clean
 
 all: setup primitives views docs reports
 
@@ -23,6 +23,11 @@ $(VENV): requirements.txt
 # --- sizing from simulation: ngspice on the kit models -> sizing/sizing.json, reports/sizing.md
 sizing: $(VENV)
 	$(PY) -m sizing.run
+
+# --- replica bias DC test: cdl/cells/stscl_bias.cdl + stscl_buf.cdl on ngspice, every corner
+#     -> sizing/replica_bias.json, reports/replica-bias.md (swing held, fan-out)
+replica-bias: $(VENV)
+	$(PY) -m sizing.replica_bias
 
 # --- library: stscl/ + sizing/sizing.json -> build/library/nimble_tail.gds (every cell),
 #     build/primitives/<name>/<name>.gds (every primitive in its sign-off frame)

@@ -2,6 +2,8 @@
 the kit DRC (full), our NW.b1 check and the kit LVS against its hand-written CDL.
 
   python -m flow.cell_signoff [--jobs N] [name ...]
+
+With no names it also writes reports/cell-signoff.md: one line per cell.
 """
 import os
 import sys
@@ -33,8 +35,27 @@ def signoff(cell, out_dir=BUILD):
     return runner.check(cell.name, path, box, cell.netlist() if cell.lvs else None)
 
 
+REPORT = os.path.join(cell_registry.ROOT, "reports", "cell-signoff.md")
+
+
+def report(results):
+    """One line per cell: name, size, area, kit DRC errors, NW.b1 errors, LVS verdict."""
+    lines = ["# Cell sign-off", "",
+             "`python -m flow.cell_signoff` (`make cells`): each cell between two tap cells through the kit's",
+             "run_drc.py (main and maximal decks, --no_density), our gate-aware NW.b1 check and the kit's",
+             "run_lvs.py against its hand-written CDL.", "", "```"]
+    lines += [r.line() for r in results] + ["```", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
-    return runner.main(__doc__, cell_registry.cells(), signoff, argv)
+    rc = runner.main(__doc__, cell_registry.cells(), signoff, argv, on_results=_write_report)
+    return rc
+
+
+def _write_report(results, names):
+    if not names:
+        runner.write_atomic(REPORT, report(results))
 
 
 if __name__ == "__main__":

@@ -58,7 +58,7 @@ def write_atomic(path, text):
     os.replace(path + ".part", path)
 
 
-def main(doc, items, fn, argv=None):
+def main(doc, items, fn, argv=None, on_results=None):
     """CLI: [--jobs N] [name ...] -> one line per item, a count, exit 1 if any is not clean."""
     ap = argparse.ArgumentParser(description=doc)
     ap.add_argument("--jobs", type=int, default=default_jobs())
@@ -69,6 +69,8 @@ def main(doc, items, fn, argv=None):
     results = parallel(fn, todo, args.jobs)
     for r in results:
         print(r.line(), flush=True)
+    if on_results:
+        on_results(results, args.names)
     bad = [r.name for r in results if not r.clean]
     print(f"{len(results) - len(bad)} clean, {len(bad)} not ({time.time() - t0:.0f} s)")
     return 1 if bad else 0

@@ -35,6 +35,12 @@ def test_cell_clean_alone(results, name):
     assert r.lvs is None or r.lvs.match, f"{name}: LVS {r.lvs.verdict} (see {r.lvs.log})"
 
 
+def test_signoff_report_is_current(results):
+    """reports/cell-signoff.md states what this run measured, cell for cell."""
+    with open(cell_signoff.REPORT) as f:
+        assert f.read() == cell_signoff.report([results[n] for n in CELLS])
+
+
 def test_logic_cells_have_a_netlist():
     assert all(c.lvs for c in CELLS.values() if c.logic)
 
@@ -92,7 +98,8 @@ def test_nwb1_in_the_array_catches_a_well_too_close_to_the_edge(tmp_path):
 @pytest.mark.parametrize("name,case", [("stscl_buf", "stscl_buf_crossed.cdl"),
                                        ("stscl_mux2", "stscl_mux2_swapped_inputs.cdl"),
                                        ("stscl_dlatch", "stscl_dlatch_hold_uncrossed.cdl"),
-                                       ("stscl_dff", "stscl_dff_same_clock.cdl")])
+                                       ("stscl_dff", "stscl_dff_same_clock.cdl"),
+                                       ("stscl_bias", "stscl_bias_inputs_swapped.cdl")])
 def test_damaged_cell_schematic_fails_lvs(tmp_path, name, case):
     """A true/complement pair crossed, two inputs of an asymmetric cell swapped: LVS fails."""
     cell = CELLS[name]

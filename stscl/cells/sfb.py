@@ -88,9 +88,12 @@ def _join_y(n):
 
 
 def _row_dy(n):
-    """Lift of the tail row: its strips' Metal1 M1.e clear of the VSS rail, its Activ and
-    its gates clear of the VSS-edge keep-outs."""
-    r = tail_row(n)
+    return row_lift(tail_row(n))
+
+
+def row_lift(r):
+    """Lift of a tail row in the bottom band: its strips' Metal1 M1.e clear of the VSS
+    rail, its Activ and its gates clear of the VSS-edge keep-outs."""
     keep = row.vss_keepouts()
     m1_bottom = min(b.bottom for _, _, b in r.strips)
     channel = (r.canvas.regions["Activ"] & r.canvas.regions["GatPoly"]).bbox()
@@ -104,7 +107,7 @@ def _tails(c, n, x_out):
     # the row ends one via pitch left of the Z_N riser
     last_x = r.strips[-1][0]
     dx = x_out - 2 * row.site_w() - last_x
-    _tail_row_at(c, r, dx, dy)
+    place_tail_row(c, r, dx, dy)
     join = [sx + dx for sx, net, _ in r.strips if net != VSS]
     y = _join_y(n)
     m2_line(c, min(join), y, x_out, y)
@@ -137,7 +140,7 @@ def draw_left(c, n, d_point, band, names=(Z, Z_N)):
     r, dy = tail_row(n), _row_dy(n)
     gates = [(x1 + x2) // 2 for x1, x2, _ in r.gates]
     dx = (band[0] + band[1]) // 2 - (gates[0] + gates[-1]) // 2
-    _tail_row_at(lower, r, dx, dy)
+    place_tail_row(lower, r, dx, dy)
     zs = [(sx + dx, box.center().y + dy) for sx, net, box in r.strips if net != VSS]
     for x, y in zs:
         lower.centred("Metal2", x, y, _island_w(), R.V1_a + 2 * R.Vn_c1)
@@ -159,9 +162,9 @@ def _landing():
     return via_pad()
 
 
-def _tail_row_at(c, r, dx, dy):
+def place_tail_row(c, r, dx, dy, drain_via=True):
     """The tail row moved (dx, dy): VBN pads on the track (Via1, island, Via2), VSS strips
-    into the rail, Via1 on the Z_N strips."""
+    into the rail, Via1 on the drain strips (unless drain_via is False)."""
     y_vbn = row.bias_track_y(VBN)
     for k in range(len(r.gates)):
         r.gate_pad(k, 1, y_vbn - dy)
@@ -175,7 +178,7 @@ def _tail_row_at(c, r, dx, dy):
         x, y = sx + dx, box.center().y + dy
         if net == VSS:
             riser(c, x, 0, y)
-        else:
+        elif drain_via:
             via1(c, x, y, alone=True)
 
 

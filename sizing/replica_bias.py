@@ -1,0 +1,160 @@
+"""DC test of the replica bias (stscl_bias), from its hand-written CDL and the buffer's.
+
+  python -m sizing.replica_bias     -> reports/replica-bias.md, sizing/replica_bias.json
+
+Bench: the bias cell fed I_SS at VBN and VREF = VDD - V_SW; a chain of three buffers on its
+VBN / VBP, the first driven by ideal levels (VDD, VDD - V_SW); the third one's output swing
+is what a cell deep in a block sees. Every corner, temperature and supply.
+Fan-out: N buffers (one instance, m = N) switching in phase with 1 us edges into 10 fF
+each, while a quiet buffer on the same bias holds its outputs: the largest N for which the
+quiet swing stays within FANOUT_TOL of its static value.
+The swing spec: within SWING_TOL of V_SW and above 4 n U_T of that corner and temperature.
+"""
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import spice
+from .netlist import cells
+
+ROOT = Path(__file__).resolve().parents[1]
+JSON = ROOT / "sizing" / "replica_bias.json"
+REPORT = ROOT / "reports" / "replica-bias.md"
+VDDS = (0.7, 1.2)
+SWING_TOL = 0.10
+FANOUT_TOL = 0.05
+FANOUTS = (1, 2, 5, 10, 20, 50, 100)
+C_EACH = 10e-15
+
+
+def sizing():
+    return json.loads((ROOT / "sizing" / "sizing.json").read_text())
+
+
+def _bench(corner, bias_text, i_ss):
+    return (spice.header(corner, "replica bias DC test") + bias_text + cells("stscl_buf")
+            + f"vdd vdd 0 1.2\niref vdd vbn {i_ss}\nvref vref 0 1\nvi1 i1 0 1.2\nvi2 i2 0 1\n"
+            "XB vbn vbp vref vdd 0 stscl_bias\n"
+            "X1 i1 i2 o1 o1n vbn vbp vdd 0 stscl_buf\n"
+            "X2 o1 o1n o2 o2n vbn vbp vdd 0 stscl_buf\n"
+            "X3 o2 o2n o3 o3n vbn vbp vdd 0 stscl_buf\n")
+
+
+def dc(bias_text=None, tag="rbias"):
+    """{(corner, temp, vdd): {VBN, VBP, R, swing, I_DD}} over every corner, temperature, supply."""
+    s = sizing()
+    bias_text = bias_text or cells("stscl_bias")
+    jobs = []
+    for c in spice.CORNERS:
+        d = _bench(c, bias_text, s["I_SS"]) + ".control\n"
+        for t in spice.TEMPS:
+            for v in VDDS:
+                lo = v - s["V_SW"]
+                d += (f"option temp={t}\nalter vdd dc={v}\nalter vi1 dc={v}\nalter vi2 dc={lo:.4f}\n"
+                      f"alter vref dc={lo:.4f}\nop\n"
+                      f"echo RES {t} {v} $&v(vbn) $&v(vbp) $&v(xb.r) $&v(o3) $&v(o3n) $&i(vdd)\n")
+        jobs.append((f"{tag}_{c}", d + ".endc\n.end\n"))
+    out = {}
+    for (name, _), text in zip(jobs, spice.run_many(jobs)):
+        corner = name.rsplit("_", 1)[1]
+        for line in text.splitlines():
+            if line.startswith("RES"):
+                _, t, v, vbn, vbp, r, o3, o3n, idd = line.split()
+                out[(corner, int(t), float(v))] = dict(VBN=float(vbn), VBP=float(vbp), R=float(r),
+                                                       swing=float(o3) - float(o3n), I_DD=-float(idd))
+    return out
+
+
+def limits():
+    """(corner, temp) -> 4 n U_T from the sizing study; V_SW and the tolerance."""
+    s = sizing()
+    return {(e["corner"], e["temp"]): e["4nUT"] for e in s["slope"]}, s["V_SW"]
+
+
+def failures(points):
+    """Points whose swing misses the spec, each with its reason."""
+    four_nut, v_sw = limits()
+    bad = []
+    for (c, t, v), p in sorted(points.items()):
+        if abs(p["swing"] - v_sw) > SWING_TOL * v_sw:
+            bad.append(f"{c} {t} C {v} V: swing {p['swing']*1e3:.1f} mV outside V_SW {v_sw*1e3:.0f} mV +-{SWING_TOL:.0%}")
+        elif p["swing"] < four_nut[(c, t)]:
+            bad.append(f"{c} {t} C {v} V: swing {p['swing']*1e3:.1f} mV below 4nU_T {four_nut[(c, t)]*1e3:.1f} mV")
+    return bad
+
+
+def _kick_deck(n, v, corner="tt", temp=27):
+    s = sizing()
+    lo = v - s["V_SW"]
+    return (spice.header(corner, f"replica bias fan-out N={n}") + cells("stscl_bias", "stscl_buf")
+            + f".option temp={temp}\nvdd vdd 0 {v}\niref vdd vbn {s['I_SS']}\nvref vref 0 {lo}\n"
+            f"vi1 i1 0 {v}\nvi2 i2 0 {lo}\nXB vbn vbp vref vdd 0 stscl_bias\n"
+            "X1 i1 i2 o1 o1n vbn vbp vdd 0 stscl_buf\nX2 o1 o1n o2 o2n vbn vbp vdd 0 stscl_buf\n"
+            f"vp p 0 pulse({v} {lo} 20u 1u 1u 40u 80u)\nvpn pn 0 pulse({lo} {v} 20u 1u 1u 40u 80u)\n"
+            f"XN p pn on onn vbn vbp vdd 0 stscl_buf m={n}\ncon on 0 {n * C_EACH}\nconn onn 0 {n * C_EACH}\n"
+            ".control\ntran 0.2u 160u\nlet sw = v(o2)-v(o2n)\n"
+            "meas tran sw0 avg sw from=12u to=18u\nmeas tran swmin min sw from=18u to=160u\n"
+            "meas tran swmax max sw from=18u to=160u\n.endc\n.end\n")
+
+
+def fanout(v):
+    """Largest N of FANOUTS whose in-phase switching keeps the quiet swing within FANOUT_TOL;
+    returns (N, {N: worst relative excursion})."""
+    jobs = [(f"rbias_fan_{n}_{v}", _kick_deck(n, v)) for n in FANOUTS]
+    dev = {}
+    for (name, _), text in zip(jobs, spice.run_many(jobs)):
+        n = int(name.split("_")[2])
+        sw0, lo, hi = (spice.meas(text, k) for k in ("sw0", "swmin", "swmax"))
+        dev[n] = max(sw0 - lo, hi - sw0) / sw0
+    ok = [n for n in FANOUTS if dev[n] <= FANOUT_TOL]
+    return (max(ok) if ok else 0), dev
+
+
+def report(points, fan):
+    four_nut, v_sw = limits()
+    lines = ["# Replica bias (stscl_bias): DC test", "",
+             "`python -m sizing.replica_bias` (ngspice on the hand-written CDL of stscl_bias and",
+             "stscl_buf). The bias is fed I_SS at VBN and VREF = VDD - V_SW. A chain of three",
+             "buffers uses its VBN / VBP; the swing is the third buffer's. Spec: within",
+             f"+-{SWING_TOL:.0%} of V_SW = {v_sw*1e3:.0f} mV and above 4 n U_T.", "",
+             "| corner | T (C) | VDD (V) | VBN (mV) | VBP (mV) | R - VREF (mV) | swing (mV) | 4nU_T (mV) | I_DD, bias + 3 buffers (nA) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for (c, t, v), p in sorted(points.items()):
+        lines.append(f"| {c} | {t} | {v} | {p['VBN']*1e3:.1f} | {p['VBP']*1e3:.1f} | "
+                     f"{(p['R'] - (v - v_sw))*1e3:+.1f} | {p['swing']*1e3:.1f} | {four_nut[(c, t)]*1e3:.1f} | {p['I_DD']*1e9:.1f} |")
+    sw = [p["swing"] for p in points.values()]
+    lines += ["", f"Swing held: {min(sw)*1e3:.1f} to {max(sw)*1e3:.1f} mV over every corner, temperature and supply.",
+              "Failures: " + ("; ".join(failures(points)) or "none"), "",
+              "## Fan-out", "",
+              f"N buffers on one bias cell switch in phase (1 us edges, {C_EACH*1e15:.0f} fF each) while a",
+              f"quiet buffer on the same VBN / VBP holds its output (tt, 27 C). Limit: the quiet swing within",
+              f"+-{FANOUT_TOL:.0%} of its static value. VBN / VBP carry no DC current, so DC loading is not the limit:",
+              "coupling through the loads' and tails' gate capacitance is.", "",
+              "| VDD (V) | " + " | ".join(f"N={n}" for n in FANOUTS) + " | fan-out |",
+              "|---|" + "---|" * (len(FANOUTS) + 1)]
+    for v, (n_max, dev) in fan.items():
+        lines.append(f"| {v} | " + " | ".join(f"{dev[n]:.1%}" for n in FANOUTS) + f" | **{n_max}** |")
+    lines += ["", f"One bias cell may drive {min(n for n, _ in fan.values())} cells switching in phase; cells that "
+              "switch at random times disturb the bias less.", ""]
+    return "\n".join(lines)
+
+
+def main():
+    t0 = time.time()
+    print("replica bias: DC over corners ...", flush=True)
+    points = dc()
+    print(f"  {len(points)} points ({time.time() - t0:.0f} s); fan-out ...", flush=True)
+    fan = {v: fanout(v) for v in VDDS}
+    spice_json = {f"{c}_{t}_vdd{v}": p for (c, t, v), p in points.items()}
+    from .run import write_atomic
+    write_atomic(JSON, json.dumps({"source": "python -m sizing.replica_bias", "points": spice_json,
+                                   "fanout": {str(v): f[0] for v, f in fan.items()}}, indent=1) + "\n")
+    write_atomic(REPORT, report(points, fan))
+    bad = failures(points)
+    print(f"done in {time.time() - t0:.0f} s; " + ("; ".join(bad) if bad else "every point meets the spec"))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+"""The replica bias holds the swing at every corner (ngspice on its hand-written CDL), the
+committed report states what a rerun measures, and the test catches a broken loop."""
+import json
+import os
+import re
+
+import pytest
+
+from sizing import replica_bias as rb
+from stscl.cell_registry import ROOT, cells
+
+CASE = os.path.join(ROOT, "tests", "cases", "lvs_cells", "stscl_bias_inputs_swapped.cdl")
+
+
+@pytest.fixture(scope="module")
+def points():
+    return rb.dc(tag="rbias_test")
+
+
+def test_swing_held_everywhere(points):
+    assert len(points) == 3 * 3 * len(rb.VDDS)
+    assert rb.failures(points) == []
+
+
+def test_committed_numbers_are_what_a_rerun_measures(points):
+    saved = json.loads(rb.JSON.read_text())["points"]
+    for (c, t, v), p in points.items():
+        s = saved[f"{c}_{t}_vdd{v}"]
+        for k in ("VBN", "VBP", "swing"):
+            assert p[k] == pytest.approx(s[k], abs=1e-4), (c, t, v, k)
+
+
+def test_stated_fanout_holds():
+    stated = json.loads(rb.JSON.read_text())["fanout"]
+    for v in rb.VDDS:
+        n, dev = rb.fanout(v)
+        assert n >= stated[str(v)] > 0, (v, dev)
+
+
+def test_amplifier_inputs_swapped_break_the_swing():
+    """Positive feedback: VBP runs to a rail and the swing leaves its spec."""
+    bias = next(c for c in cells() if c.name == "stscl_bias")
+    with open(CASE) as f:
+        text = f.read().format(**bias.values)
+    bad = rb.failures(rb.dc(re.sub(r"^M", "XM", text, flags=re.M), tag="rbias_damaged"))
+    assert bad, "a bias with its amplifier inputs exchanged passed the swing spec"
+    print("\n".join(bad[:3]))
