@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup sizing replica-bias primitives signoff cells abutment kit-xor views docs reports test clean
+.PHONY: all setup sizing replica-bias converters primitives signoff cells abutment kit-xor views verilog verilog-models docs reports test clean
 
 all: setup primitives views docs reports
 
@@ -28,6 +28,11 @@ sizing: $(VENV)
 #     -> sizing/replica_bias.json, reports/replica-bias.md (swing held, fan-out)
 replica-bias: $(VENV)
 	$(PY) -m sizing.replica_bias
+
+# --- level converters: cdl/cells/stscl_to_cmos.cdl, stscl_from_cmos.cdl + the kit's sg13g2_inv_1
+#     netlist on ngspice, every corner -> reports/converters.md
+converters: $(VENV)
+	$(PY) -m sizing.converters
 
 # --- library: stscl/ + sizing/sizing.json -> build/library/nimble_tail.gds (every cell),
 #     build/primitives/<name>/<name>.gds (every primitive in its sign-off frame)
@@ -50,9 +55,25 @@ abutment: $(VENV)
 kit-xor: $(VENV)
 	$(PY) -m flow.kit_xor
 
+# --- extract: stscl/cells/ + cdl/cells/ -> build/extract/<name>/ (each cell between tap cells: Magic
+#     netlists with parasitic C, netgen LVS vs the CDL, NWell junction C added: <name>_sim.spice),
+#     klayout-pex cross-check (build/kpex-venv, made if missing) -> reports/extraction.md
+extract: $(VENV)
+	$(PY) -m flow.extraction
+
 # --- views: stscl/row.py -> views/lef/stscl_site.lef
 views: $(VENV)
 	$(PY) -m flow.site_lef views/lef/stscl_site.lef
+
+# --- verilog: ngspice on cdl/cells/ (tt, 27 C, 1.2 V, 10 fF) -> views/verilog/stscl_delays.vh,
+#     the delays the Verilog models (views/verilog/<cell>.v) include
+verilog: $(VENV)
+	$(PY) -m flow.verilog_delays views/verilog/stscl_delays.vh
+
+# --- verilog models: cdl/cells/ .SUBCKT pins (stscl/cell_registry.py) + the cell families in
+#     flow/verilog_models.py -> views/verilog/<cell>.v (SFB variants include their plain cell's core)
+verilog-models: $(VENV)
+	$(PY) -m flow.verilog_models views/verilog
 
 # --- docs: real geometry (our load pair, kit cells) -> docs/row-architecture.png
 docs: $(VENV)

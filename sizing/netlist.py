@@ -12,3 +12,17 @@ def cells(*names):
     from stscl.cell_registry import cells as all_cells
     found = {c.name: c for c in all_cells()}
     return "".join(subckt(found[n]) for n in names)
+
+
+def pins(cell_name):
+    """Port order of a cell's .SUBCKT line in its hand-written CDL."""
+    from stscl.cell_registry import cells as all_cells
+    text = next(c for c in all_cells() if c.name == cell_name).netlist()
+    line = next(l for l in text.splitlines() if l.upper().startswith(".SUBCKT"))
+    return line.split()[2:]
+
+
+def instance(inst, cell_name, **nets):
+    """An X line for a cell, its ports given by name (VDD, VSS default to vdd, 0)."""
+    nets = {"VDD": "vdd", "VSS": "0", **nets}
+    return f"X{inst} " + " ".join(nets[p] for p in pins(cell_name)) + f" {cell_name}\n"

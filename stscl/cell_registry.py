@@ -6,7 +6,7 @@ core) is in it.
 import os
 from dataclasses import dataclass, field
 
-from .cells import and2, bias, buf, dff, dlatch, fill, mux2, tap, xor2
+from .cells import and2, bias, buf, dff, dlatch, fill, from_cmos, mux2, tap, to_cmos, xor2
 from .primitives.sfb_pair import DRIVES
 from .sizing_data import device
 
@@ -60,11 +60,13 @@ def cells():
                              (dlatch, "sg13g2_dlhq_1", 1), (dff, "sg13g2_dfrbp_1", 2)):
         out += [Cell(mod.name(n), (lambda mod=mod, n=n: mod.draw(n)), f"{mod.NAME}_sfb.cdl", sfb_values(n),
                      load_pairs=pairs, kit_peer=peer) for n in DRIVES]
-    out += [Cell(bias.NAME, bias.draw, "stscl_bias.cdl", core_values(), logic=False, load_pairs=2),
+    out += [Cell(to_cmos.NAME, to_cmos.draw, "stscl_to_cmos.cdl", load_pairs=0, kit_peer="sg13g2_buf_1"),
+            Cell(from_cmos.NAME, from_cmos.draw, "stscl_from_cmos.cdl", core_values(), kit_peer="sg13g2_buf_1"),
+            Cell(bias.NAME, bias.draw, "stscl_bias.cdl", core_values(), logic=False, load_pairs=2),
             Cell(tap.NAME, tap.draw, "stscl_tap.cdl", logic=False, lvs=False, load_pairs=0)]
     out += [Cell(f"stscl_fill_{n}", (lambda n=n: fill.draw(n)), logic=False, lvs=False, load_pairs=0)
             for n in fill.SIZES]
     return out
 
 
-MODULES = {"bias": bias, "buf": buf, "mux2": mux2, "xor2": xor2, "and2": and2, "dlatch": dlatch, "dff": dff, "tap": tap, "fill": fill}
+MODULES = {"bias": bias, "to_cmos": to_cmos, "from_cmos": from_cmos, "buf": buf, "mux2": mux2, "xor2": xor2, "and2": and2, "dlatch": dlatch, "dff": dff, "tap": tap, "fill": fill}

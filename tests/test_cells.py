@@ -99,7 +99,8 @@ def test_nwb1_in_the_array_catches_a_well_too_close_to_the_edge(tmp_path):
                                        ("stscl_mux2", "stscl_mux2_swapped_inputs.cdl"),
                                        ("stscl_dlatch", "stscl_dlatch_hold_uncrossed.cdl"),
                                        ("stscl_dff", "stscl_dff_same_clock.cdl"),
-                                       ("stscl_bias", "stscl_bias_inputs_swapped.cdl")])
+                                       ("stscl_bias", "stscl_bias_inputs_swapped.cdl"),
+                                       ("stscl_to_cmos", "stscl_to_cmos_inputs_crossed.cdl")])
 def test_damaged_cell_schematic_fails_lvs(tmp_path, name, case):
     """A true/complement pair crossed, two inputs of an asymmetric cell swapped: LVS fails."""
     cell = CELLS[name]

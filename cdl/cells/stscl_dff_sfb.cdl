@@ -27,6 +27,6 @@ MSP Y_N VBP VDD Y_N sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
 MSP_N Y VBP VDD Y sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
 MF VDD Y_N Q_N VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
 MF_N VDD Y Q VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
-MB Q_N VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
-MB_N Q VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
+MFT Q_N VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
+MFT_N Q VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
 .ENDS

@@ -16,6 +16,6 @@ MP_N D_N VBP VDD D_N sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
 * tail of {n} fingers on VBN
 MF VDD D Z_N VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
 MF_N VDD D_N Z VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
-MB Z_N VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
-MB_N Z VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
+MFT Z_N VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
+MFT_N Z VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1
 .ENDS

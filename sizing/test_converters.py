@@ -1,0 +1,34 @@
+"""The level converters work beside a kit cell at every corner (ngspice on their
+hand-written CDL and the kit's sg13g2_inv_1 netlist), and the test catches a crossed input."""
+import os
+import re
+
+import pytest
+
+from sizing import converters as cv
+from sizing.netlist import cells
+from stscl.cell_registry import ROOT
+
+CASE = os.path.join(ROOT, "tests", "cases", "lvs_cells", "stscl_to_cmos_inputs_crossed.cdl")
+
+
+def test_converters_full_swing_and_stscl_levels_everywhere():
+    points = cv.run(tag="conv_test")
+    assert len(points) == 3 * 3 * len(cv.VDDS)
+    assert cv.failures(points) == []
+
+
+def test_report_is_current():
+    """The committed report's verdict line is what a rerun gives (numbers: see the report)."""
+    with open(cv.REPORT) as f:
+        assert "Failures: none" in f.read()
+
+
+def test_crossed_converter_input_is_caught():
+    from stscl.cell_registry import cells as all_cells
+    conv = next(c for c in all_cells() if c.name == "stscl_to_cmos")
+    with open(CASE) as f:
+        damaged = re.sub(r"^M", "XM", f.read().format(**conv.values), flags=re.M)
+    text = cells("stscl_bias", "stscl_buf", "stscl_from_cmos") + damaged
+    bad = cv.failures(cv.run(text=text, tag="conv_damaged"))
+    assert any("stscl_to_cmos Y" in b for b in bad), bad

@@ -1,0 +1,203 @@
+"""stscl_to_cmos: STSCL -> CMOS converter. Y = A, full swing, to drive a kit cell input.
+
+Circuit (cdl/cells/stscl_to_cmos.cdl): a differential pair MA / MA_N (gates A, A_N) on a tail
+of 2x the cell tail (MT1, MT2: two 0.15/0.15 fingers each, gates VBN) into PMOS diodes MP1
+(X1) and MP2 (X2); mirrors MP1O (X1 -> W) and MP2O (X2 -> YB); an NMOS mirror MNW (diode
+on W) / MNY (W -> YB); an output inverter MIP / MIN (YB -> Y). No bulk-drain load: all PMOS
+sit in one VDD NWell (ntap under the VDD rail) that reaches the right edge with the kit
+filler's profile; the VBP track is the frame's only, for rows to line up.
+
+Lower half, left to right (the upper is its mirror image, A -> A_N, X1 -> X2, W -> YB):
+  column  S | tail (VBN) | VSS | tail (VBN) | S | MA (A) | X1      (as the core's halves)
+  in the well:  X1 | MP1 | VDD | MP1O | W      under it, below the well:  VSS | MNW | W
+The inverter (upper half only) sits right of them, its gate on YB.
+Pins: A, A_N; Y; VBN, VBP; VDD, VSS.
+"""
+import klayout.db as db
+
+from .. import kit_edges, row
+from ..canvas import Canvas
+from ..mosrow import FingerRow, Segment, gate_pad
+from ..pins import D, VBN, VDD, VSS
+from ..primitives import tail, taps
+from ..rules import R
+from .frame import Column, frame, m2_line, riser, stub, via1, via2
+
+NAME = "stscl_to_cmos"
+U = 1e-6
+# device sizes, as the CDL states them (w per finger, l), metres
+TAIL = (0.15 * U, 0.15 * U)          # 2 fingers per half
+PAIR = (0.5 * U, 0.5 * U)
+P_MIRROR = (1.0 * U, 0.13 * U)
+N_MIRROR = (0.3 * U, 1.0 * U)
+INV_P, INV_N = (0.3 * U, 0.13 * U), (0.15 * U, 0.13 * U)
+S, X1, W = "S", "X1", "W"
+
+
+def hline(c, x1, x2, y):
+    """A minimum-width horizontal Metal1 line from x1 to x2 at y."""
+    c.box("Metal1", min(x1, x2), y - R.M1_a // 2, max(x1, x2), y + R.M1_a - R.M1_a // 2)
+
+
+def well_bottom():
+    """The VDD well's lower edge, the kit filler's (its upper edge is the mirror image)."""
+    return kit_edges.fill_nwell_rows()[0]
+
+
+def vdd_zone(c, x1, x2):
+    """The VDD NWell from x1 to x2 (the kit filler's profile) and its ntap under the VDD rail."""
+    c.box("NWell", x1, well_bottom(), x2, row.cell_h() - well_bottom())
+    h, y = taps.activ_height(), row.row_h()
+    left, right = x1 + R.NW_e, x2 - R.NW_e
+    c.box("Activ", left, y - h // 2, right, y + h - h // 2)
+    n, pitch = taps.contacts(right - left), R.Cnt_a + R.Cnt_b
+    first = (left + right) // 2 - (n - 1) * pitch // 2
+    for k in range(n):
+        c.centred("Cont", first + k * pitch, y, R.Cnt_a, R.Cnt_a)
+
+
+def psd(c, act, across, along):
+    """P+ select around a PMOS Activ: `across` on the x sides, `along` on the y sides."""
+    c.box("pSD", act.left - across, act.bottom - along, act.right + across, act.top + along)
+
+
+def inverter(right, gate, out):
+    """A CMOS inverter in the lower half, two upright rows: the NMOS below the VDD well
+    (NW.d), the PMOS in it (NW.c); Activ right edges at x=right; gate pads to the left,
+    joined in Metal1; drains joined in Metal1. Returns (canvas, the NMOS gate pad on the gate
+    riser, a point on the drain riser between the devices)."""
+    c = Canvas()
+    n = Column("nmos", [Segment(*INV_N, [gate], [VSS, out])])
+    p = Column("pmos", [Segment(*INV_P, [gate], [out, VDD])])
+    for col, k, edge in ((n, 1, well_bottom() - R.NW_d), (p, 0, well_bottom() + R.NW_c)):
+        col.place(right, 0, 0)
+        act = col.canvas().regions["Activ"].bbox()
+        col.place(right, 0, edge - (act.top if k else act.bottom))
+    (nx, ny), (px, py) = n.pad(0, -1), p.pad(0, -1)
+    c.add(n.canvas())
+    c.add(p.canvas())
+    psd(c, p.canvas().regions["Activ"].bbox(), R.pSD_i, R.pSD_c)
+    gx = min(nx, px)
+    riser(c, gx, ny, py)
+    (vx, vy), (ox, oy) = n.strip_xy(0), n.strip_xy(1)
+    riser(c, vx, 0, vy)
+    (qx, qy), (dx, dy) = p.strip_xy(1), p.strip_xy(0)
+    riser(c, qx, qy, row.row_h())
+    riser(c, ox, oy, dy)
+    return c, (gx, ny), (ox, (oy + dy) // 2)
+
+
+def half_column(gate_net):
+    """Half the tail (2 fingers, S on both ends) and the switch, upright, the lowest strip
+    as low as the VSS-edge keep-outs and the rail's M1.e let it."""
+    wd = round(PAIR[0] * 1e9)
+    half_tail = tail.segment(tail.Tail(*TAIL, 2)).renamed({VSS: S, D: VSS})   # S | VSS | S
+    col = Column("nmos", [half_tail, Segment(*PAIR, [gate_net], [S, X1])])
+    right = row.side_keepouts()["N+ Activ"][0] + wd
+    keep = row.vss_keepouts()
+    r = col.row
+    y = max(keep["N+ Activ"][0] - r.active.left,
+            keep["NMOS gate"][0] - r.gates[0][0],
+            row.rail_w() // 2 + R.M1_e + gate_pad() // 2 - r.strips[0][0])
+    return col.place(right, 0, y)
+
+
+def lower_half():
+    """Everything of the lower half that the upper repeats as its mirror image."""
+    c = Canvas()
+    col = half_column("A")
+    pts = dict(vbn=col.pad(0, -1), gate=col.pad(2, +1))
+    for p in (pts["vbn"], col.pad(1, -1), pts["gate"]):
+        via1(c, *p)
+    c.add(col.canvas())
+    (s0x, s0y), (vx, vy), (s1x, s1y), (x1x, x1y) = (col.strip_xy(k) for k in range(4))
+    via1(c, s0x, s0y, alone=True)
+    via1(c, s1x, s1y)
+    pts["s"] = (s0x, s0y)
+    col_right = col.canvas().regions["Activ"].bbox().right
+    # the PMOS mirror row in the well, NW.c inside its left edge (NW.d right of the column)
+    pm = FingerRow("pmos", [Segment(*P_MIRROR, [X1, X1], [X1, VDD, W])])
+    well_left = col_right + R.NW_d
+    pdx = well_left + R.NW_c - pm.active.left
+    pdy = well_bottom() + R.NW_c - pm.active.bottom
+    (x1s, _, _), (vds, _, _), (ws, _, _) = pm.strips
+    # one gate pad below MP1, moved toward the X1 strip (off the VDD strip); MP1O's gate
+    # joins it in GatPoly under the Activ, clear of the W riser
+    pad_y = pm.pad_y(-1)
+    shift = x1s + gate_pad() // 2 - sum(pm.gates[0][:2]) // 2
+    pad = pm.gate_pad(0, -1, pad_y, shift)
+    (a, _, _), (_, b, _) = pm.gates
+    pm.canvas.box("GatPoly", a, pad_y - R.Gat_a // 2, b, pad_y + R.Gat_a - R.Gat_a // 2)
+    pm.canvas.box("GatPoly", pm.gates[1][0], pad_y, b, pm.active.bottom)
+    c.add(pm.canvas.moved(pdx, pdy))
+    psd(c, pm.active.moved(pdx, pdy), R.pSD_c, R.pSD_i)
+    bar_y = pad_y + pdy
+    hline(c, x1s + pdx, pad[0] + pdx, bar_y)                       # the diode: gate on the X1 strip
+    riser(c, x1s + pdx, bar_y, pdy + pm.active.center().y)
+    riser(c, vds + pdx, pdy + pm.active.center().y, row.row_h())   # source up to the rail
+    hline(c, x1x, x1s + pdx, x1y)                                  # MA drain to X1
+    # the NMOS mirror device below the well, its drain under the W strip, pad M1.b under the bars
+    nm = FingerRow("nmos", [Segment(*N_MIRROR, [W], [VSS, W])])
+    ndx = ws + pdx - nm.strips[1][0]
+    npad = nm.pad_y(1)
+    ndy = bar_y - gate_pad() - R.M1_b - npad
+    gx, gy = nm.gate_pad(0, 1, npad)
+    c.add(nm.canvas.moved(ndx, ndy))
+    nvx = nm.strips[0][0] + ndx
+    riser(c, nvx, 0, max(vy + R.M1_a // 2, ndy + nm.active.top))   # VSS of MNW and of the column
+    hline(c, vx, nvx + R.M1_a // 2, vy)
+    riser(c, ws + pdx, ndy + nm.active.center().y, pdy + pm.active.center().y)
+    pts.update(w_pad=(gx + ndx, gy + ndy), w_x=ws + pdx, right=max(pm.active.right + pdx, nm.active.right + ndx),
+               well_left=well_left, psd_right=pm.active.right + pdx + R.pSD_c)
+    via1(c, gx + ndx, gy + ndy)
+    return c, pts
+
+
+def _inverter_at(lower):
+    """The inverter right of the mirrors: its gate riser M1.b right of the YB riser, its
+    pads Gat.d clear of the mirror rows' Activ."""
+    inv, _, _ = inverter(0, "YB", "Y")
+    m1_left, pad_left = (inv.regions[k].bbox().left for k in ("Metal1", "GatPoly"))
+    right = max(lower["w_x"] + R.M1_a // 2 + R.M1_b - m1_left, lower["right"] + R.Gat_d - pad_left)
+    return inverter(right, "YB", "Y"), right
+
+
+def width():
+    lower = lower_half()[1]
+    _, right = _inverter_at(lower)
+    need = max(right + row.side_keepouts()["N+ Activ"][0], right + R.NW_c)
+    return row.site_w() * -(-need // row.site_w())
+
+
+def draw():
+    w, top, site = width(), row.cell_h(), row.site_w()
+    c = frame(w)
+    half, pts = lower_half()
+    mirror = db.Trans(db.Trans.M0, 0, top)
+    c.add(half)
+    c.add(half.transformed(mirror))
+    vdd_zone(c, pts["well_left"], w)
+    # S and VBN join the halves on Metal2; VBN meets both bias tracks; W crosses to MNY's gate
+    for key in ("s", "vbn", "w_pad"):
+        x, y = pts[key]
+        m2_line(c, x, y, x, top - y)
+    vx = pts["vbn"][0]
+    for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN)):
+        via2(c, vx, y)
+    # the W diode: MNW's gate pad to its drain (lower half only)
+    hline(c, pts["w_pad"][0], pts["w_x"], pts["w_pad"][1])
+    # the inverter in the upper half, its gate on YB
+    (inv, (gx, gy), (ox, oy)), _ = _inverter_at(pts)
+    c.add(inv.transformed(mirror))
+    p = inv.regions["pSD"].bbox()                                  # one pSD with the mirror row's
+    c.box("pSD", pts["psd_right"], top - p.bottom, p.left, top - p.top)
+    hline(c, pts["w_x"], gx, top - gy)
+    # pins: A, A_N on the switch gates' Metal2 as the buffer's, Y on the inverter's drains
+    gx_a, gy_a = pts["gate"]
+    grid = round(gx_a / site) * site
+    for net, y in (("A", gy_a), ("A_N", top - gy_a)):
+        stub(c, net, gx_a, y, y + (1 if y < top // 2 else -1) * 2 * site, grid)
+    yy = top - oy
+    via1(c, ox, yy)
+    stub(c, "Y", ox, yy, yy + 2 * site, round(ox / site) * site)
+    return c, {}

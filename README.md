@@ -30,7 +30,7 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `flow/` | what the Makefile calls: `build`, `signoff`, `site_lef`, `row_picture`, `well_report` |
 | `views/` | committed LEF (the SITE today) |
 | `docs/` | `row-architecture.md` and its picture |
-| `reports/` | short committed reports: `sizing.md`, `load-pair-wells.md` |
+| `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction |
 | `tests/` | tests; `tests/cases/` inputs we wrote |
 
 `make sizing`, `make primitives`, `make signoff`, `make views`, `make docs`, `make reports`:
@@ -74,6 +74,9 @@ each with a hand-written CDL in `cdl/cells/`:
 | `stscl_dlatch_sfb1` / `_sfb2` / `_sfb4` | the latch with SFB outputs | 16 sites |
 | `stscl_dff` | master-slave D flip-flop, rising edge of CK (issue 4) | 28 sites, 13.44 x 7.56 um |
 | `stscl_dff_sfb1` / `_sfb2` / `_sfb4` | the DFF, its slave with SFB outputs | 30 sites |
+| `stscl_to_cmos` | STSCL to sg13g2_stdcell levels: Y = A, full swing (issue 4) | 10 sites, 4.80 x 7.56 um |
+| `stscl_from_cmos` | sg13g2_stdcell levels to STSCL: Z = A (issue 4) | 16 sites, 7.68 x 7.56 um |
+| `stscl_bias` | replica bias: VBN from the reference current I_SS fed into VBN, VBP so that a load drops V_SW = VDD - VREF (issue 4) | 28 sites, 13.44 x 7.56 um |
 | `stscl_tap` | ptap rows on the VSS rails, ntap and VDD well on the VDD rail | 2 sites |
 | `stscl_fill_1` / `_2` / `_4` | rails and the VDD well only | 1, 2, 4 sites |
 
@@ -81,7 +84,10 @@ each with a hand-written CDL in `cdl/cells/`:
 abutment array (every cell beside itself in both orientations, beside every other cell and
 beside sg13g2_inv_1, buf_1, mux2_1, dfrbp_1, fill_1 and dlhq_1 on both sides, rows stacked and
 flipped); `make kit-xor` compares every cell with every kit cell; `reports/cell-area.md` holds
-the areas against the well floor and the nearest kit cells.
+the areas against the well floor and the nearest kit cells, `reports/cell-signoff.md` one
+sign-off line per cell. `make replica-bias` (`reports/replica-bias.md`) is the bias cell's DC
+test over tt/ss/ff, -40/27/125 C, 0.7/1.2 V and its fan-out; `make converters`
+(`reports/converters.md`) runs both converters beside the kit's sg13g2_inv_1 at every corner.
 
 ## Notes
 

@@ -29,6 +29,8 @@ with the side keep-outs of docs/row-architecture.md, rounded to sites; aim: with
 | stscl_dff_sfb1 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
 | stscl_dff_sfb2 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
 | stscl_dff_sfb4 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
+| stscl_to_cmos | 4.80 x 7.56 | 36.29 | - | - | sg13g2_buf_1 | 7.26 | 5.0x |
+| stscl_from_cmos | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_buf_1 | 7.26 | 8.0x |
 | stscl_bias | 13.44 x 7.56 | 101.61 | 101.61 | 0 % | - | - | - |
 | stscl_tap | 0.96 x 7.56 | 7.26 | - | - | - | - | - |
 | stscl_fill_1 | 0.48 x 7.56 | 3.63 | - | - | - | - | - |
