@@ -21,7 +21,10 @@ from stscl.cell_registry import ROOT
 from .tools import ToolError
 
 VENV = os.path.join(ROOT, "build", "kpex-venv")
-PY312 = "/root/.pyenv/versions/3.12.1/bin/python"
+# a Python 3.12: $PYTHON312, else this machine kind's pyenv one, else python3.12 on the PATH
+_PYENV312 = "/root/.pyenv/versions/3.12.1/bin/python"
+PY312 = (os.environ.get("PYTHON312") or (_PYENV312 if os.path.exists(_PYENV312) else None)
+         or shutil.which("python3.12") or _PYENV312)
 PACKAGE = "klayout-pex==0.6.12"
 
 
@@ -34,7 +37,7 @@ def ensure_kpex():
     if os.path.exists(kpex_exe()):
         return kpex_exe()
     if not os.path.exists(PY312):
-        raise ToolError(f"klayout-pex needs Python 3.12, not found at {PY312}")
+        raise ToolError(f"klayout-pex needs Python 3.12, not found at {PY312} (set PYTHON312)")
     for cmd in ([PY312, "-m", "venv", VENV], [os.path.join(VENV, "bin", "pip"), "install", "-q", PACKAGE]):
         proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
         if proc.returncode != 0:
