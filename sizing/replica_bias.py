@@ -117,7 +117,7 @@ def report(points, fan):
              "`python -m sizing.replica_bias` (ngspice on the hand-written CDL of stscl_bias and",
              "stscl_buf). The bias is fed I_SS at VBN and VREF = VDD - V_SW. A chain of three",
              "buffers uses its VBN / VBP; the swing is the third buffer's. Spec: within",
-             f"+-{SWING_TOL:.0%} of V_SW = {v_sw*1e3:.0f} mV and above 4 n U_T.", "",
+             f"+-{SWING_TOL:.0%} of V_SW = {v_sw*1e3:.0f} mV and above 4 n U_T. Plot: build/sizing/replica-bias.png.", "",
              "| corner | T (C) | VDD (V) | VBN (mV) | VBP (mV) | R - VREF (mV) | swing (mV) | 4nU_T (mV) | I_DD, bias + 3 buffers (nA) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for (c, t, v), p in sorted(points.items()):
@@ -140,6 +140,29 @@ def report(points, fan):
     return "\n".join(lines)
 
 
+def plot(points, path):
+    """Swing against temperature, one line per corner and supply, with the spec band."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    four_nut, v_sw = limits()
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for c in spice.CORNERS:
+        for v, style in zip(VDDS, ("--", "-")):
+            ts = sorted(t for (cc, t, vv) in points if cc == c and vv == v)
+            ax.plot(ts, [points[(c, t, v)]["swing"] * 1e3 for t in ts], style, marker="o", label=f"{c} {v} V")
+    ax.axhspan((1 - SWING_TOL) * v_sw * 1e3, (1 + SWING_TOL) * v_sw * 1e3, alpha=0.15, label="spec")
+    ts = sorted({t for _, t in four_nut})
+    ax.plot(ts, [max(four_nut[(c, t)] for c in spice.CORNERS) * 1e3 for t in ts], "k:", label="4 n U_T")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("buffer swing on the replica bias (mV)")
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
 def main():
     t0 = time.time()
     print("replica bias: DC over corners ...", flush=True)
@@ -151,6 +174,7 @@ def main():
     write_atomic(JSON, json.dumps({"source": "python -m sizing.replica_bias", "points": spice_json,
                                    "fanout": {str(v): f[0] for v, f in fan.items()}}, indent=1) + "\n")
     write_atomic(REPORT, report(points, fan))
+    plot(points, spice.BUILD / "replica-bias.png")
     bad = failures(points)
     print(f"done in {time.time() - t0:.0f} s; " + ("; ".join(bad) if bad else "every point meets the spec"))
     return 1 if bad else 0

@@ -3,7 +3,7 @@
 `python -m sizing.replica_bias` (ngspice on the hand-written CDL of stscl_bias and
 stscl_buf). The bias is fed I_SS at VBN and VREF = VDD - V_SW. A chain of three
 buffers uses its VBN / VBP; the swing is the third buffer's. Spec: within
-+-10% of V_SW = 210 mV and above 4 n U_T.
++-10% of V_SW = 210 mV and above 4 n U_T. Plot: build/sizing/replica-bias.png.
 
 | corner | T (C) | VDD (V) | VBN (mV) | VBP (mV) | R - VREF (mV) | swing (mV) | 4nU_T (mV) | I_DD, bias + 3 buffers (nA) |
 |---|---|---|---|---|---|---|---|---|
