@@ -61,6 +61,18 @@ kit-xor: $(VENV)
 extract: $(VENV)
 	$(PY) -m flow.extraction
 
+# --- post-extraction check: build/extract/<cell>/<cell>_sim.spice (made by `make extract`'s flow if
+#     missing or stale) of every logic cell + the extracted stscl_bias, ngspice at tt 27 C / ss 125 C,
+#     VDD 0.7 / 1.2 V, against views/verilog models (Icarus) -> reports/postlayout.md
+.PHONY: postlayout faults
+postlayout: $(VENV)
+	$(PY) -m flow.postlayout
+
+# --- the four named layout faults: damaged copies under build/faults/ through kit DRC + NW.b1, kit LVS,
+#     Magic + netgen and the post-extraction simulation -> reports/faults.md
+faults: $(VENV)
+	$(PY) -m flow.faults
+
 # --- views: stscl/row.py -> views/lef/stscl_site.lef
 views: $(VENV)
 	$(PY) -m flow.site_lef views/lef/stscl_site.lef

@@ -1,0 +1,380 @@
+"""Post-extraction functional check: every logic cell's extracted netlist (Magic, parasitic C and
+the load wells' junction C: flow.extraction.extracted_netlist) in ngspice, on the extracted
+replica bias, against what its Verilog model gives for the same stimulus.
+
+  python -m flow.postlayout [--jobs 2] [name ...]      (make postlayout)
+      -> reports/postlayout.md (only when every cell is run); exit 1 on any failure
+
+Bench (one ngspice deck per cell, corner and supply, under build/postlayout/):
+- bias: the EXTRACTED stscl_bias, I_SS (sizing.json) from VDD into VBN, VREF = VDD - V_SW;
+  every cell on its VBN / VBP;
+- inputs: ideal sources at STSCL levels (1: VDD, 0: VDD - V_SW on each pin; the complement pin
+  the other), CMOS levels (VDD / 0) for stscl_from_cmos's A; EDGE ramps;
+- loads: each differential output pair drives the A / A_N of one EXTRACTED stscl_buf (fan-out
+  1, on the same bias); stscl_to_cmos's Y drives C_Y (as sizing/converters.py);
+- vectors: every input combination (binary order); latch and DFF: SEQUENCES below (transparency,
+  hold, data stable one vector before and changed one vector after each clock edge, both clock
+  edges with both data values). Each vector is held STEP and sampled at its end (STEP - 10 ns);
+  the model runs on the same vectors with step_ns = STEP.
+Checks per vector:
+- function: sign(Z - Z_N) (stscl_to_cmos: Y > VDD/2) equals the model's Z. Where the model
+  gives x (a latch before its first capture: ngspice starts it from a DC point that may be
+  metastable) nothing is checked; only the first vector of a sequence may be x;
+- swing: plain STSCL outputs |Z - Z_N| within V_SW +-SWING_TOL and above 4 n U_T (the
+  replica-bias spec, sizing/replica_bias.py); SFB outputs above 4 n U_T of the corner and
+  temperature; stscl_from_cmos above max(V_SW (1 - SWING_TOL), 4 n U_T) (its spec in
+  sizing/converters.py); stscl_to_cmos Y within FULL of the rail it should be at;
+- settled: the sample moves by at most SETTLE_V over the last quarter of the vector.
+"""
+import argparse
+import itertools
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+
+from flow.extraction import extracted_netlist
+from flow.runner import write_atomic
+from sizing.converters import C_Y, FULL
+from sizing.replica_bias import SWING_TOL, limits, sizing
+from stscl import cell_registry
+from verify import pex_crosscheck, subckt, verilog_sim
+from verify.ngspice_deck import run as ngspice, value
+
+# ngspice runs two at a time: its OpenMP threads must not spin (on 2 cores two
+# ngspice processes with spinning threads took > 100 s on a deck that needs 1.5 s)
+os.environ.setdefault("OMP_WAIT_POLICY", "passive")
+ROOT = cell_registry.ROOT
+BUILD = os.path.join(ROOT, "build", "postlayout")
+REPORT = os.path.join(ROOT, "reports", "postlayout.md")
+CORNERS = (("tt", 27), ("ss", 125))
+VDDS = (0.7, 1.2)
+STEP = 4e-6             # each vector held 4 us (10 nA into ~12 fF: tau ~0.25-0.4 us)
+EDGE = 100e-9           # input ramps
+SAMPLE_BEFORE = 10e-9   # sample this long before the next vector
+SETTLE_V = 5e-3         # largest move of a sample over the last quarter of its vector
+CONVERTERS = ("stscl_to_cmos", "stscl_from_cmos")
+CMOS_INPUTS = {"stscl_from_cmos": ("A",)}
+LOAD = "stscl_buf"
+LOAD_NAME = "postlayout_load_buf"
+
+# clocked cells: (vector, what it covers); the latch is transparent while CK is high, the
+# DFF takes D on the rising edge of CK
+SEQUENCES = {
+    "dlatch": [({"CK": 1, "D": 0}, "transparent"), ({"D": 1}, "transparent: Q follows D"),
+               ({"D": 0}, "transparent: Q follows D"), ({"D": 1}, "D set up one vector before the falling edge"),
+               ({"CK": 0}, "falling edge: hold 1"), ({"D": 0}, "D changed after the edge: Q holds"),
+               ({"D": 1}, "holding"), ({"D": 0}, "D set up before the rising edge"),
+               ({"CK": 1}, "rising edge: transparent, Q = 0"), ({"D": 1}, "transparent"),
+               ({"D": 0}, "D set up before the falling edge"), ({"CK": 0}, "falling edge: hold 0"),
+               ({"D": 1}, "D changed after the edge: Q holds"), ({"CK": 1}, "rising edge: Q = 1")],
+    "dff": [({"CK": 0, "D": 0}, "master transparent"), ({"CK": 1}, "rising edge: Q = 0"),
+            ({"D": 1}, "D changed after the rising edge: Q holds"), ({"CK": 0}, "falling edge: Q holds"),
+            ({"D": 0}, "master tracks D"), ({"D": 1}, "D set up one vector before the rising edge"),
+            ({"CK": 1}, "rising edge: Q = 1"), ({"D": 0}, "D changed after the rising edge: Q holds"),
+            ({"CK": 0}, "falling edge: Q holds"), ({"CK": 1}, "rising edge: Q = 0"),
+            ({"D": 1}, "D set up"), ({"CK": 0}, "falling edge: Q holds"), ({"CK": 1}, "rising edge: Q = 1")],
+}
+
+
+def logic_cells():
+    """Every logic cell of the registry, converters included (in registry order)."""
+    out = [c.name for c in cell_registry.cells() if c.logic or c.name in CONVERTERS]
+    missing = [n for n in CONVERTERS if n not in out]
+    if missing:
+        raise RuntimeError(f"no {missing} in the registry")
+    return out
+
+
+def kind(name):
+    if name in CONVERTERS:
+        return name
+    return "sfb" if "_sfb" in name else "plain"
+
+
+def sequence(name):
+    for key, seq in SEQUENCES.items():
+        if name.startswith(f"stscl_{key}"):
+            return seq
+    return None
+
+
+def stimulus(name):
+    """(vectors for verify.verilog_sim.simulate, what each covers)."""
+    inputs, _, _ = verilog_sim.ports(name)
+    seq = sequence(name)
+    if seq:
+        return [dict(v) for v, _ in seq], [w for _, w in seq]
+    true = [p for p in inputs if not (p.endswith("_N") and p[:-2] in inputs)]
+    vecs = [dict(zip(true, bits)) for bits in itertools.product((0, 1), repeat=len(true))]
+    return vecs, [" ".join(f"{p}={v}" for p, v in vec.items()) for vec in vecs]
+
+
+def output_pairs(name):
+    """[(true, complement or None)] of the model's outputs."""
+    _, outputs, _ = verilog_sim.ports(name)
+    return [(o, f"{o}_N" if f"{o}_N" in outputs else None) for o in outputs if not o.endswith("_N")]
+
+
+def output_caps(sim_path, name):
+    """{output: (wire fF, junction fF)} from the extracted netlist's C lines (CJW*: junction)."""
+    wire, junction = {}, {}
+    caps_all = pex_crosscheck.magic_caps(sim_path)
+    jcaps = {}
+    for line in open(sim_path):
+        if line.startswith("CJW"):
+            p = line.split()
+            v = p[3]
+            jcaps[(p[1], p[2])] = jcaps.get((p[1], p[2]), 0.0) + float(v[:-1]) * {"f": 1, "p": 1e3, "a": 1e-3}[v[-1]]
+    for o in subckt.ports(open(sim_path).read(), name):
+        if re.match(r"^(Z|Q|Y)", o):
+            j = pex_crosscheck.total(jcaps, o)
+            wire[o], junction[o] = pex_crosscheck.total(caps_all, o) - j, j
+    return {o: (wire[o], junction[o]) for o in wire}
+
+
+@dataclass
+class Point:
+    cell: str
+    corner: str
+    temp: int
+    vdd: float
+    outputs: list                       # output pin names measured
+    samples: list                       # per vector: {out: V (diff or Y)}
+    early: list                         # per vector: the same, STEP/4 earlier
+    model: list                         # per vector: the model's outputs
+    what: list
+    failures: list = field(default_factory=list)
+    swing_min: float = 0.0              # V (diff outputs) or worst rail distance (Y, V)
+    seconds: float = 0.0
+    caps: dict = field(default_factory=dict)
+
+    @property
+    def ok(self):
+        return not self.failures
+
+    def tag(self):
+        return f"{self.cell} {self.corner} {self.temp} C {self.vdd} V"
+
+
+def _pwl(levels, v_of):
+    pts = [f"0 {v_of(levels[0])}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = k * STEP
+            pts.append(f"{t:.9g} {v_of(levels[k - 1])} {t + EDGE:.9g} {v_of(levels[k])}")
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net):
+    """One ngspice deck: the cell on the extracted bias, its vectors, its loads, the samples."""
+    s = sizing()
+    v_sw, i_ss = s["V_SW"], s["I_SS"]
+    ports = subckt.ports(open(cell_net).read(), name)
+    nodes = {p: p.lower() for p in ports}
+    nodes.update(VDD="vdd", VSS="0", VBN="vbn", VBP="vbp")
+    d = [f"* post-layout check {name} {corner} {temp} C VDD {vdd}", f".lib cornerMOSlv.lib mos_{corner}",
+         f".include {bias_net}", f".include {cell_net}"]
+    # the load buffer under its own name: the cell under test may be a (damaged) stscl_buf
+    d.append(re.sub(rf"(?im)^\.subckt\s+{LOAD}\b", f".subckt {LOAD_NAME}", open(load_net).read()).rstrip())
+    d += [f".option temp={temp} method=gear", f"vdd vdd 0 {vdd}", f"iref vdd vbn {i_ss}",
+          f"vref vref 0 {vdd - v_sw:.6f}", "XBIAS vbn vbp vref vdd 0 stscl_bias"]
+    cmos = CMOS_INPUTS.get(name, ())
+    inputs = list(steps[0])
+    for p in inputs:
+        levels = [int(st[p]) for st in steps]
+        if p in cmos:
+            v_of = lambda b: f"{vdd * b:.6f}"
+        else:
+            v_of = lambda b: f"{vdd - v_sw * (1 - b):.6f}"
+        d.append(f"v_{p.lower()} {nodes[p]} 0 {_pwl(levels, v_of)}")
+    d.append(f"XDUT {' '.join(nodes[p] for p in ports)} {name}")
+    meas, lets = [], []
+    for k, (o, on) in enumerate(output_pairs(name)):
+        if on:
+            lets.append(f"let d_{o.lower()} = v({nodes[o]}) - v({nodes[on]})")
+            d.append(f"XLOAD{k} {nodes[o]} {nodes[on]} l{k} l{k}_n vbn vbp vdd 0 {LOAD_NAME}")
+            sig = f"d_{o.lower()}"
+        else:
+            d.append(f"cload{k} {nodes[o]} 0 {C_Y}")
+            lets.append(f"let d_{o.lower()} = v({nodes[o]})")
+            sig = f"d_{o.lower()}"
+        for i in range(len(steps)):
+            t = (i + 1) * STEP - SAMPLE_BEFORE
+            meas.append(f"meas tran s{i}_{o.lower()} find {sig} at={t:.9g}")
+            meas.append(f"meas tran e{i}_{o.lower()} find {sig} at={t - STEP / 4:.9g}")
+    d += [".control", f"tran {STEP / 200:.6g} {len(steps) * STEP:.9g}"] + lets + meas + [".endc", ".end", ""]
+    return "\n".join(d)
+
+
+def simulate_point(name, corner, temp, vdd, cell_net=None, bias_net=None, load_net=None, model_dir=None,
+                   run_dir=None, tag=""):
+    """Run one cell at one corner and supply; returns a checked Point."""
+    t0 = time.time()
+    vecs, what = stimulus(name)
+    steps = verilog_sim.vectors(verilog_sim.ports(name)[0], vecs)
+    model = verilog_sim.simulate(name, vecs, step_ns=STEP * 1e9, model_dir=model_dir)
+    cell_net = cell_net or extracted_netlist(name)
+    bias_net = bias_net or extracted_netlist("stscl_bias")
+    load_net = load_net or extracted_netlist(LOAD)
+    text = deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net)
+    # one folder per point: ngspice_deck.run rewrites .spiceinit in its folder, which a parallel run
+    # in the same folder could read half-written
+    run_dir = run_dir or os.path.join(BUILD, name, f"{corner}_{temp}_{vdd}")
+    out = ngspice(text, run_dir, f"{name}{tag}_{corner}_{temp}_{vdd}")
+    outs = [o for o, _ in output_pairs(name)]
+    samples = [{o: value(out, f"s{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
+    early = [{o: value(out, f"e{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
+    p = Point(name, corner, temp, vdd, outs, samples, early, model, what, seconds=time.time() - t0)
+    p.caps = output_caps(cell_net, name)
+    check(p)
+    return p
+
+
+def check(p):
+    """Fill p.failures and p.swing_min (see the module docstring)."""
+    four_nut, v_sw = limits()
+    floor4 = four_nut[(p.corner, p.temp)]
+    k = kind(p.cell)
+    bad, swings = [], []
+    for i, (smp, early, mod) in enumerate(zip(p.samples, p.early, p.model)):
+        at = f"vector {i} ({p.what[i]})"
+        if i and any(mod[o] == "x" for o in p.outputs):
+            bad.append(f"{at}: the model gives x after the first vector (the sequence leaves a state unknown)")
+        for o in p.outputs:
+            v = smp[o]
+            if mod[o] == "x":
+                continue        # a state the model leaves unknown (before the first capture): no spec
+            if abs(v - early[o]) > SETTLE_V:
+                bad.append(f"{at}: {o} not settled ({early[o] * 1e3:.1f} -> {v * 1e3:.1f} mV over the last quarter)")
+            if k == "stscl_to_cmos":
+                got = int(v > p.vdd / 2)
+                rail_gap = (p.vdd - v) if got else v
+                swings.append(p.vdd - rail_gap)
+                if rail_gap > FULL * p.vdd:
+                    bad.append(f"{at}: swing: {o} = {v:.3f} V is not within {FULL:.0%} of a rail")
+            else:
+                got = int(v > 0)
+                sw = abs(v)
+                swings.append(sw)
+                if k == "plain" and abs(sw - v_sw) > SWING_TOL * v_sw:
+                    bad.append(f"{at}: swing: |{o} - {o}_N| = {sw * 1e3:.1f} mV outside V_SW "
+                               f"{v_sw * 1e3:.0f} mV +-{SWING_TOL:.0%}")
+                elif k == "stscl_from_cmos" and sw < (1 - SWING_TOL) * v_sw:
+                    bad.append(f"{at}: swing: |{o} - {o}_N| = {sw * 1e3:.1f} mV below V_SW (1 - {SWING_TOL:.0%})")
+                if sw < floor4:
+                    bad.append(f"{at}: swing: |{o} - {o}_N| = {sw * 1e3:.1f} mV below 4nU_T {floor4 * 1e3:.1f} mV")
+            if mod[o] != "x" and got != mod[o]:
+                bad.append(f"{at}: function: {o} = {got} (ngspice, {v * 1e3:+.1f} mV) but the Verilog model gives {mod[o]}")
+    p.failures = bad
+    p.swing_min = min(swings)
+    return bad
+
+
+def _point_or_error(name, corner, temp, vdd):
+    """simulate_point; a tool failure (ngspice error, timeout, extraction) is a failed point."""
+    try:
+        return simulate_point(name, corner, temp, vdd)
+    except Exception as e:      # reported, never passed over: the point fails with the message
+        p = Point(name, corner, temp, vdd, [], [], [], [], [])
+        p.failures = [f"tool: {type(e).__name__}: {e}"]
+        p.swing_min = float("nan")
+        return p
+
+
+def jobs_for(names):
+    return [(n, c, t, v) for n in names for c, t in CORNERS for v in VDDS]
+
+
+def run(names=None, jobs=2, progress=True):
+    """Every (cell, corner, supply) point, `jobs` ngspice processes at a time. Returns [Point]."""
+    names = names or logic_cells()
+    t0 = time.time()
+    # extract first (each once; extracted_netlist rebuilds only what is stale)
+    with ThreadPoolExecutor(jobs) as pool:
+        list(pool.map(extracted_netlist, ["stscl_bias", LOAD] + [n for n in names if n != LOAD]))
+    todo = jobs_for(names)
+    out = []
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {pool.submit(_point_or_error, *j): j for j in todo}
+        for i, f in enumerate(as_completed(futures), 1):
+            p = f.result()
+            out.append(p)
+            if progress:
+                print(f"[{i}/{len(todo)}] {p.tag():36s} {'pass' if p.ok else 'FAIL'}  swing min "
+                      f"{_swing(p)}  {p.seconds:.1f} s" + ("" if p.ok else f"  {p.failures[0]}"), flush=True)
+    order = {j: k for k, j in enumerate(todo)}
+    out.sort(key=lambda p: order[(p.cell, p.corner, p.temp, p.vdd)])
+    if progress:
+        print(f"{sum(p.ok for p in out)} of {len(out)} points pass ({time.time() - t0:.0f} s)", flush=True)
+    return out
+
+
+def _swing(p):
+    if kind(p.cell) == "stscl_to_cmos":
+        return f"Y {(p.vdd - p.swing_min) * 1e3:.1f} mV off its rail at worst"
+    return f"{p.swing_min * 1e3:.1f} mV"
+
+
+def _caps(p):
+    return ", ".join(f"{o} {w:.2f}+{j:.2f}={w + j:.2f} fF" for o, (w, j) in p.caps.items())
+
+
+def report(points, seconds):
+    four_nut, v_sw = limits()
+    s = sizing()
+    lines = ["# Post-extraction functional check", "",
+             "`python -m flow.postlayout` (`make postlayout`): each logic cell's extracted netlist",
+             "(flow.extraction: Magic parasitic C + the load wells' NWell junction C) in ngspice, on the",
+             f"EXTRACTED stscl_bias ({s['I_SS'] * 1e9:.0f} nA into VBN, VREF = VDD - V_SW), against its Verilog",
+             "model (views/verilog, run in Icarus on the same vectors). Inputs at STSCL levels (VDD /",
+             f"VDD - {v_sw * 1e3:.0f} mV; stscl_from_cmos's A at VDD / 0), {EDGE * 1e9:.0f} ns edges; every input",
+             f"combination, latch and DFF sequences over transparency, hold, set-up and hold around both",
+             f"clock edges. Each vector held {STEP * 1e6:.0f} us and sampled {SAMPLE_BEFORE * 1e9:.0f} ns before the",
+             f"next; settled: the sample moves at most {SETTLE_V * 1e3:.0f} mV over the vector's last quarter.",
+             f"Load: each differential output pair drives one extracted stscl_buf (fan-out 1);",
+             f"stscl_to_cmos's Y drives {C_Y * 1e15:.0f} fF.", "",
+             f"Swing spec: plain outputs within V_SW {v_sw * 1e3:.0f} mV +-{SWING_TOL:.0%} and above 4 n U_T;",
+             "SFB outputs above 4 n U_T; stscl_from_cmos above V_SW (1 - "
+             f"{SWING_TOL:.0%}) and 4 n U_T (sizing/converters.py); stscl_to_cmos Y within {FULL:.0%} of",
+             f"its rail. 4 n U_T: tt 27 C {four_nut[('tt', 27)] * 1e3:.1f} mV, ss 125 C "
+             f"{four_nut[('ss', 125)] * 1e3:.1f} mV.",
+             "C per output: from the extracted netlist, wire (Magic) + NWell junction = total. Swing: the",
+             "smallest |Z - Z_N| over the vectors (stscl_to_cmos: how far Y stays from the rail it should",
+             "be at, at worst).", "",
+             "| cell | corner | C per output | function vs model | swing min | vectors |",
+             "|---|---|---|---|---|---|"]
+    for p in points:
+        verdict = "match" if not any("function" in f for f in p.failures) else "MISMATCH"
+        sw_ok = not any("swing" in f or "settled" in f for f in p.failures)
+        lines.append(f"| {p.cell} | {p.corner} {p.temp} C {p.vdd} V | {_caps(p)} | {verdict} | "
+                     f"{_swing(p)}{'' if sw_ok else ' FAIL'} | {len(p.samples)} |")
+    failed = [p for p in points if not p.ok]
+    lines += ["", f"{len(points) - len(failed)} of {len(points)} cell/corner points pass; {seconds:.0f} s on "
+              f"two ngspice workers.", "", "Failures: none" if not failed else "Failures (per point; the whole list: `python -m flow.postlayout` prints every one):", ""]
+    lines += [f"- {p.tag()}: {len(p.failures)} failed check(s); first: {p.failures[0]}" for p in failed]
+    lines += ["", "Why, and what it takes: tests/cases/postlayout/known_failures.txt (issue 5 stays open",
+              "until that list is empty).", ""] if failed else []
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("names", nargs="*")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    points = run(args.names or None, args.jobs)
+    if not args.names:
+        write_atomic(REPORT, report(points, time.time() - t0))
+        print(f"wrote {REPORT}")
+    for p in points:
+        for f in p.failures:
+            print(f"FAIL {p.tag()}: {f}")
+    return 0 if all(p.ok for p in points) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,210 @@
+"""Post-extraction functional check (flow/postlayout.py): every logic cell's extracted netlist on
+the extracted replica bias behaves as its Verilog model at tt 27 C and ss 125 C, VDD 0.7 and
+1.2 V, with the stated swing; the stimulus covers what it claims; and each check is shown to
+fail: a damaged extracted device (function, swing), a model that disagrees, and every verdict
+of check() on points that miss the spec.
+  PYTHONPATH=. build/venv/bin/python -m pytest tests/test_postlayout.py -q
+"""
+import os
+import re
+import shutil
+import time
+
+import pytest
+
+from flow import postlayout as pl
+from flow.extraction import extracted_netlist
+from sizing.replica_bias import SWING_TOL, limits
+from stscl import cell_registry
+from verify import verilog_sim
+
+ROOT = cell_registry.ROOT
+WORK = os.path.join(ROOT, "build", "postlayout", "test")
+JOBS = pl.jobs_for(pl.logic_cells())
+
+
+@pytest.fixture(scope="module")
+def run():
+    t0 = time.time()
+    points = pl.run(jobs=2)
+    return {(p.cell, p.corner, p.temp, p.vdd): p for p in points}, time.time() - t0
+
+
+KNOWN = os.path.join(ROOT, "tests", "cases", "postlayout", "known_failures.txt")
+
+
+def known_failures():
+    """{(cell, corner, temp, vdd): reason} from tests/cases/postlayout/known_failures.txt."""
+    out = {}
+    for line in open(KNOWN):
+        if line.strip() and not line.startswith("#"):
+            cell, corner, temp, vdd, reason = line.split()
+            out[(cell, corner, int(temp), float(vdd))] = reason
+    return out
+
+
+@pytest.mark.parametrize("key", JOBS, ids=[f"{n}-{c}{t}-{v}V" for n, c, t, v in JOBS])
+def test_cell_corner_passes(run, key):
+    """Every point passes, but for the known failures listed (with their reason) in
+    tests/cases/postlayout/known_failures.txt: each of those must still fail, on the SFB
+    swing against 4 n U_T only, with its function matching the model."""
+    p = run[0][key]
+    known = known_failures().get(key)
+    if known is None:
+        assert p.ok, f"{p.tag()}:\n" + "\n".join(p.failures)
+        return
+    assert known == "swing-sfb"
+    assert not p.ok, f"{p.tag()} now passes: take it off {KNOWN}"
+    assert all("swing" in f and "below 4nU_T" in f for f in p.failures), f"{p.tag()}:\n" + "\n".join(p.failures)
+
+
+def test_known_failures_are_real_points():
+    assert set(known_failures()) <= set(JOBS)
+
+
+def test_report_is_current(run):
+    """reports/postlayout.md holds what this run measured, row for row."""
+    rows = lambda text: [l for l in text.splitlines() if l.startswith("| stscl_")]
+    fresh = pl.report([run[0][k] for k in JOBS], run[1])
+    with open(pl.REPORT) as f:
+        assert rows(f.read()) == rows(fresh)
+
+
+def test_every_logic_cell_and_the_converters_are_checked():
+    cells = cell_registry.cells()
+    want = {c.name for c in cells if c.logic} | set(pl.CONVERTERS)
+    assert set(pl.logic_cells()) == want
+    assert len(JOBS) == 4 * len(want)
+
+
+# --- the stimulus covers what it claims
+
+@pytest.mark.parametrize("name", [n for n in pl.logic_cells() if not pl.sequence(n)])
+def test_every_input_combination(name):
+    vecs, _ = pl.stimulus(name)
+    inputs = verilog_sim.ports(name)[0]
+    true = [p for p in inputs if not (p.endswith("_N") and p[:-2] in inputs)]
+    assert len({tuple(sorted(v.items())) for v in vecs}) == len(vecs) == 2 ** len(true)
+
+
+def _edges(name):
+    vecs, _ = pl.stimulus(name)
+    steps = [{k: int(v) for k, v in st.items()} for st in verilog_sim.vectors(verilog_sim.ports(name)[0], vecs)]
+    out = []
+    for i in range(1, len(steps)):
+        if steps[i]["CK"] != steps[i - 1]["CK"]:
+            assert steps[i]["D"] == steps[i - 1]["D"], f"{name}: CK and D change in one vector ({i})"
+            nxt = steps[i + 1] if i + 1 < len(steps) else None
+            out.append(dict(rise=steps[i]["CK"] == 1, d=steps[i]["D"],
+                            setup=steps[i - 2]["D"] != steps[i - 1]["D"] if i >= 2 else False,
+                            hold=nxt is not None and nxt["D"] != steps[i]["D"] and nxt["CK"] == steps[i]["CK"]))
+    return out
+
+
+@pytest.mark.parametrize("name", [n for n in pl.logic_cells() if pl.sequence(n)])
+def test_sequences_cover_both_edges_setup_and_hold(name):
+    edges = _edges(name)
+    capture = "rise" if "dff" in name else "fall"       # the edge that takes D
+    for rise in (True, False):
+        assert any(e["rise"] == rise for e in edges), f"{name}: no {'rising' if rise else 'falling'} edge"
+    taking = [e for e in edges if e["rise"] == (capture == "rise")]
+    assert {e["d"] for e in taking} == {0, 1}, f"{name}: the capturing edge does not take both values"
+    assert any(e["setup"] for e in taking), f"{name}: D never changes the vector before a capturing edge"
+    assert any(e["hold"] for e in taking), f"{name}: D never changes the vector after a capturing edge"
+    model = verilog_sim.simulate(name, pl.stimulus(name)[0], step_ns=pl.STEP * 1e9)
+    assert all(m["Q"] != "x" for m in model[1:]), f"{name}: the model is unknown after the first vector"
+    if "dlatch" in name:    # transparency: Q follows D while CK is high, over more than one D change
+        vecs, _ = pl.stimulus(name)
+        steps = [{k: int(v) for k, v in st.items()} for st in verilog_sim.vectors(verilog_sim.ports(name)[0], vecs)]
+        follows = [i for i in range(1, len(steps)) if steps[i]["CK"] == steps[i - 1]["CK"] == 1
+                   and steps[i]["D"] != steps[i - 1]["D"]]
+        assert len(follows) >= 2
+
+
+# --- each check fails when it should
+
+def _damaged_netlist(name, edit, tag):
+    text = open(extracted_netlist(name)).read()
+    new = edit(text)
+    assert new != text, "the damage did not apply"
+    os.makedirs(WORK, exist_ok=True)
+    path = os.path.join(WORK, f"{name}_{tag}.spice")
+    with open(path, "w") as f:
+        f.write(new)
+    return path
+
+
+def _swap_pair_gates(text):
+    """The buffer's pair devices: A and A_N exchanged on their gates (Z follows A_N)."""
+    def sw(m):
+        parts = m.group(0).split()
+        parts[2] = {"A": "A_N", "A_N": "A"}[parts[2]]
+        return " ".join(parts)
+    return re.sub(r"(?m)^X\S+ \S+ (A|A_N) \S+ \S+ sg13_lv_nmos.*$", sw, text)
+
+
+def _drop_one_tail(text):
+    """One of the buffer's two tail halves (gate VBN, bulk VSS) removed."""
+    return re.sub(r"(?m)^X\S+ \S+ VBN \S+ VSS sg13_lv_nmos.*\n", "", text, count=1)
+
+
+@pytest.mark.parametrize("corner,temp", pl.CORNERS)
+def test_a_damaged_extracted_device_fails_the_function_check(corner, temp):
+    net = _damaged_netlist("stscl_buf", _swap_pair_gates, "gates_swapped")
+    p = pl.simulate_point("stscl_buf", corner, temp, 1.2, cell_net=net, run_dir=WORK, tag="_gates")
+    assert any("function" in f and "Verilog model" in f for f in p.failures), p.failures
+
+
+def test_a_missing_tail_half_fails_the_swing_check():
+    net = _damaged_netlist("stscl_buf", _drop_one_tail, "one_tail")
+    p = pl.simulate_point("stscl_buf", "tt", 27, 1.2, cell_net=net, run_dir=WORK, tag="_tail")
+    assert not any("function" in f for f in p.failures)
+    assert any("swing" in f and "outside V_SW" in f for f in p.failures), p.failures
+
+
+def test_a_model_that_disagrees_fails_the_function_check(tmp_path):
+    for f in os.listdir(verilog_sim.MODELS):
+        shutil.copy(os.path.join(verilog_sim.MODELS, f), tmp_path / f)
+    path = tmp_path / "stscl_mux2.v"
+    text = path.read_text()
+    bad = re.sub(r"\bs \? b : a\b", "s ? a : b", text)
+    assert bad != text, "stscl_mux2.v no longer says `s ? b : a`: update this damage"
+    path.write_text(bad)
+    p = pl.simulate_point("stscl_mux2", "tt", 27, 1.2, model_dir=str(tmp_path), run_dir=WORK, tag="_badmodel")
+    assert any("function" in f for f in p.failures), p.failures
+    good = pl.simulate_point("stscl_mux2", "tt", 27, 1.2, run_dir=WORK, tag="_goodmodel")
+    assert good.ok, good.failures
+
+
+def _point(cell, values, model, corner="ss", temp=125, vdd=0.7, early=None):
+    outs = list(values[0])
+    return pl.Point(cell, corner, temp, vdd, outs, values, early or values, model, ["v"] * len(values))
+
+
+def test_check_verdicts_on_points_that_miss_the_spec():
+    four_nut, v_sw = limits()
+    f4 = four_nut[("ss", 125)]
+    ok = v_sw
+    # plain: in the band passes; just outside either side fails
+    assert not pl.check(_point("stscl_buf", [{"Z": ok}], [{"Z": 1}]))
+    assert any("outside V_SW" in f for f in pl.check(_point("stscl_buf", [{"Z": v_sw * (1 + SWING_TOL) + 1e-3}], [{"Z": 1}])))
+    assert any("outside V_SW" in f for f in pl.check(_point("stscl_buf", [{"Z": -v_sw * (1 - SWING_TOL) + 1e-3}], [{"Z": 0}])))
+    # function
+    assert any("function" in f for f in pl.check(_point("stscl_buf", [{"Z": ok}], [{"Z": 0}])))
+    # SFB: only 4 n U_T
+    assert not pl.check(_point("stscl_buf_sfb1", [{"Z": f4 + 1e-3}], [{"Z": 1}]))
+    assert any("4nU_T" in f for f in pl.check(_point("stscl_buf_sfb1", [{"Z": f4 - 1e-3}], [{"Z": 1}])))
+    # stscl_from_cmos: a floor of V_SW (1 - SWING_TOL), no ceiling
+    assert not pl.check(_point("stscl_from_cmos", [{"Z": 0.3}], [{"Z": 1}]))
+    assert any("below V_SW" in f for f in pl.check(_point("stscl_from_cmos", [{"Z": v_sw * (1 - SWING_TOL) - 1e-3}], [{"Z": 1}])))
+    # stscl_to_cmos: within FULL of the rail
+    assert not pl.check(_point("stscl_to_cmos", [{"Y": 0.7 * (1 - pl.FULL) + 1e-3}], [{"Y": 1}]))
+    assert any("within" in f for f in pl.check(_point("stscl_to_cmos", [{"Y": 0.7 * (1 - pl.FULL) - 1e-3}], [{"Y": 1}])))
+    assert any("within" in f for f in pl.check(_point("stscl_to_cmos", [{"Y": 0.7 * pl.FULL + 1e-3}], [{"Y": 0}])))
+    # settled
+    assert any("not settled" in f for f in pl.check(_point("stscl_buf", [{"Z": ok}], [{"Z": 1}],
+                                                            early=[{"Z": ok - pl.SETTLE_V - 1e-4}])))
+    # x: only the first vector may be unknown, and nothing is checked there
+    assert not pl.check(_point("stscl_dlatch", [{"Q": 0.0}, {"Q": ok}], [{"Q": "x"}, {"Q": 1}]))
+    assert any("model gives x" in f for f in pl.check(_point("stscl_dlatch", [{"Q": ok}, {"Q": ok}],
+                                                                [{"Q": 1}, {"Q": "x"}])))
