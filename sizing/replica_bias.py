@@ -41,8 +41,11 @@ def _bench(corner, bias_text, i_ss):
             "X3 o2 o2n o3 o3n vbn vbp vdd 0 stscl_buf\n")
 
 
-def dc(bias_text=None, tag="rbias"):
-    """{(corner, temp, vdd): {VBN, VBP, R, swing, I_DD}} over every corner, temperature, supply."""
+def dc(bias_text=None, tag="rbias", probe_r=True):
+    """{(corner, temp, vdd): {VBN, VBP, R, swing, I_DD}} over every corner, temperature, supply.
+    probe_r: read the replica node R by its CDL name (an extracted netlist has its own names:
+    then R is reported as VREF's value, unread)."""
+    r_node = "xb.r" if probe_r else "vref"
     s = sizing()
     bias_text = bias_text or cells("stscl_bias")
     jobs = []
@@ -53,7 +56,7 @@ def dc(bias_text=None, tag="rbias"):
                 lo = v - s["V_SW"]
                 d += (f"option temp={t}\nalter vdd dc={v}\nalter vi1 dc={v}\nalter vi2 dc={lo:.4f}\n"
                       f"alter vref dc={lo:.4f}\nop\n"
-                      f"echo RES {t} {v} $&v(vbn) $&v(vbp) $&v(xb.r) $&v(o3) $&v(o3n) $&i(vdd)\n")
+                      f"echo RES {t} {v} $&v(vbn) $&v(vbp) $&v({r_node}) $&v(o3) $&v(o3n) $&i(vdd)\n")
         jobs.append((f"{tag}_{c}", d + ".endc\n.end\n"))
     out = {}
     for (name, _), text in zip(jobs, spice.run_many(jobs)):
