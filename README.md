@@ -26,9 +26,9 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` (the KLayout library `nimble_tail`) |
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
-| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `site_lef`, `row_picture`, `well_report` |
-| `views/` | committed LEF (the SITE today) |
+| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report` |
+| `views/` | committed LEF (the SITE today) and the Verilog models |
 | `docs/` | `row-architecture.md` and its picture |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction |
 | `tests/` | tests; `tests/cases/` inputs we wrote |
@@ -88,6 +88,18 @@ the areas against the well floor and the nearest kit cells, `reports/cell-signof
 sign-off line per cell. `make replica-bias` (`reports/replica-bias.md`) is the bias cell's DC
 test over tt/ss/ff, -40/27/125 C, 0.7/1.2 V and its fan-out; `make converters`
 (`reports/converters.md`) runs both converters beside the kit's sg13g2_inv_1 at every corner.
+
+## After extraction (issue 5)
+
+| target | what | report |
+|---|---|---|
+| `make extract` | Magic batch extraction (parasitic C) of every cell between taps, netgen LVS against the hand-written CDL, the load wells' NWell junction C added from the kit's `ddnwpsub`, klayout-pex 2.5D cross-check | `reports/extraction.md` |
+| `make verilog-models`, `make verilog` | Verilog models (`views/verilog/`, specify blocks, complementary pins; INV = BUF crossed, NAND2 = AND2 with Z / Z_N exchanged) and their delays from our ngspice runs | `views/verilog/stscl_delays.vh` |
+| `make postlayout` | every logic cell's extracted netlist on the extracted replica bias, tt 27 C and ss 125 C, 0.7 and 1.2 V, against its Verilog model run in Icarus, with the swing spec | `reports/postlayout.md` |
+| `make faults` | the four named layout faults, each through every check | `reports/faults.md` |
+
+Known limit: the SFB two-level cells reach only 156-168 mV at ss 125 C, 0.7 V, below
+4 n U_T (169.6 mV); `tests/cases/postlayout/known_failures.txt` says why.
 
 ## Notes
 
