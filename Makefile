@@ -4,6 +4,7 @@
 SHELL   := /bin/bash
 PY      := build/venv/bin/python
 VENV    := build/venv/.installed
+KPEX    := build/kpex-venv/bin/kpex
 export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
@@ -13,7 +14,10 @@ export OMP_WAIT_POLICY := passive
 all: setup primitives views docs reports
 
 # --- set-up: the Python the project imports, in build/venv (reads requirements.txt)
-setup: $(VENV)
+setup: $(VENV) $(KPEX)
+# klayout-pex (the extraction cross-check) runs in a Python 3.12 venv of its own: build/kpex-venv
+$(KPEX): $(VENV)
+	$(PY) -c "from verify.pex_crosscheck import ensure_kpex; ensure_kpex()"
 $(VENV): requirements.txt
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set (the folder holding ihp-sg13g2)"; exit 1; }
 	python3 -m venv build/venv
@@ -97,7 +101,7 @@ reports: $(VENV)
 	$(PY) -m flow.area_report reports/cell-area.md
 
 # --- every check (tests/, verify/, sizing/): rules, parameters, KLayout library, sign-off
-test: $(VENV)
+test: $(VENV) $(KPEX)
 	$(PY) -m pytest -rA -q -s
 
 clean:
