@@ -1,7 +1,8 @@
 """Cross-check Magic's capacitance against klayout-pex's 2.5D engine on the same GDS.
 
-klayout-pex needs Python 3.12: its venv is build/kpex-venv, made (once) with
-  /root/.pyenv/versions/3.12.1/bin/python -m venv build/kpex-venv
+klayout-pex needs Python 3.12 ($PYTHON312, else python3.12 on the PATH, else pyenv's 3.12
+under $PYENV_ROOT): its venv is build/kpex-venv, made (once) with
+  <python3.12> -m venv build/kpex-venv
   build/kpex-venv/bin/pip install klayout-pex==0.6.12
 `ensure_kpex()` does exactly that when the venv is missing. The run:
   kpex extract --pdk ihp_sg13g2 --2.5D --gds X.gds --cell T --schematic T.cdl --out-dir D
@@ -12,6 +13,7 @@ one side (to any other net, supply or substrate). Magic's substrate is VSS here 
 between tap cells); klayout-pex keeps a VSUBS node: either way it is C to ground.
 """
 import csv
+import glob
 import os
 import shutil
 import subprocess
@@ -21,10 +23,19 @@ from stscl.cell_registry import ROOT
 from .tools import ToolError
 
 VENV = os.path.join(ROOT, "build", "kpex-venv")
-# a Python 3.12: $PYTHON312, else this machine kind's pyenv one, else python3.12 on the PATH
-_PYENV312 = "/root/.pyenv/versions/3.12.1/bin/python"
-PY312 = (os.environ.get("PYTHON312") or (_PYENV312 if os.path.exists(_PYENV312) else None)
-         or shutil.which("python3.12") or _PYENV312)
+def _python312():
+    """$PYTHON312, else a real python3.12 on the PATH, else the newest pyenv 3.12 ("" if none)."""
+    if os.environ.get("PYTHON312"):
+        return os.environ["PYTHON312"]
+    found = shutil.which("python3.12")
+    if found and "shims" not in found:      # a pyenv shim fails unless 3.12 is the active version
+        return found
+    root = os.environ.get("PYENV_ROOT") or os.path.expanduser("~/.pyenv")
+    pythons = sorted(glob.glob(os.path.join(root, "versions", "3.12*", "bin", "python")))
+    return pythons[-1] if pythons else ""
+
+
+PY312 = _python312()
 PACKAGE = "klayout-pex==0.6.12"
 
 
@@ -36,8 +47,8 @@ def ensure_kpex():
     """The kpex executable; the venv is made and klayout-pex installed if it is missing."""
     if os.path.exists(kpex_exe()):
         return kpex_exe()
-    if not os.path.exists(PY312):
-        raise ToolError(f"klayout-pex needs Python 3.12, not found at {PY312} (set PYTHON312)")
+    if not PY312 or not os.path.exists(PY312):
+        raise ToolError("klayout-pex needs Python 3.12: none found (set PYTHON312, or put python3.12 on the PATH)")
     for cmd in ([PY312, "-m", "venv", VENV], [os.path.join(VENV, "bin", "pip"), "install", "-q", PACKAGE]):
         proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
         if proc.returncode != 0:
