@@ -1,11 +1,11 @@
 """The hand-written CDL of a cell as an ngspice subcircuit: kit devices are subcircuits,
 so each M line becomes an X line."""
-import re
+from verify.subckt import cdl_to_spice, ports
 
 
 def subckt(cell):
     """cell: a stscl.cell_registry.Cell. Returns its CDL with M lines as X instances."""
-    return re.sub(r"^M", "XM", cell.netlist(), flags=re.M)
+    return cdl_to_spice(cell.netlist())
 
 
 def cells(*names):
@@ -17,9 +17,7 @@ def cells(*names):
 def pins(cell_name):
     """Port order of a cell's .SUBCKT line in its hand-written CDL."""
     from stscl.cell_registry import cells as all_cells
-    text = next(c for c in all_cells() if c.name == cell_name).netlist()
-    line = next(l for l in text.splitlines() if l.upper().startswith(".SUBCKT"))
-    return line.split()[2:]
+    return ports(next(c for c in all_cells() if c.name == cell_name).netlist(), cell_name)
 
 
 def instance(inst, cell_name, **nets):

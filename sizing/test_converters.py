@@ -1,12 +1,12 @@
 """The level converters work beside a kit cell at every corner (ngspice on their
 hand-written CDL and the kit's sg13g2_inv_1 netlist), and the test catches a crossed input."""
 import os
-import re
 
 import pytest
 
 from sizing import converters as cv
 from sizing.netlist import cells
+from verify.subckt import cdl_to_spice
 from stscl.cell_registry import ROOT
 
 CASE = os.path.join(ROOT, "tests", "cases", "lvs_cells", "stscl_to_cmos_inputs_crossed.cdl")
@@ -28,7 +28,7 @@ def test_crossed_converter_input_is_caught():
     from stscl.cell_registry import cells as all_cells
     conv = next(c for c in all_cells() if c.name == "stscl_to_cmos")
     with open(CASE) as f:
-        damaged = re.sub(r"^M", "XM", f.read().format(**conv.values), flags=re.M)
+        damaged = cdl_to_spice(f.read().format(**conv.values))
     text = cells("stscl_bias", "stscl_buf", "stscl_from_cmos") + damaged
     bad = cv.failures(cv.run(text=text, tag="conv_damaged"))
     assert any("stscl_to_cmos Y" in b for b in bad), bad

@@ -2,11 +2,11 @@
 committed report states what a rerun measures, and the test catches a broken loop."""
 import json
 import os
-import re
 
 import pytest
 
 from sizing import replica_bias as rb
+from verify.subckt import cdl_to_spice
 from stscl.cell_registry import ROOT, cells
 
 CASE = os.path.join(ROOT, "tests", "cases", "lvs_cells", "stscl_bias_inputs_swapped.cdl")
@@ -42,6 +42,6 @@ def test_amplifier_inputs_swapped_break_the_swing():
     bias = next(c for c in cells() if c.name == "stscl_bias")
     with open(CASE) as f:
         text = f.read().format(**bias.values)
-    bad = rb.failures(rb.dc(re.sub(r"^M", "XM", text, flags=re.M), tag="rbias_damaged"))
+    bad = rb.failures(rb.dc(cdl_to_spice(text), tag="rbias_damaged"))
     assert bad, "a bias with its amplifier inputs exchanged passed the swing spec"
     print("\n".join(bad[:3]))
