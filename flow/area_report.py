@@ -2,8 +2,9 @@
 nearest kit cell.
 
 Floor of a cell with k load pairs: k columns of two load wells (NW.b1 apart across the VDD
-rail), each column as wide as a well plus the side keep-out on both sides, rounded up to
-sites: row.load_well_margin() comes from NW.b1 and the kit NWell reach.
+rail), each column as wide as a well (an SFB core's well is wider: its loads are longer) plus
+the side keep-out on both sides, rounded up to sites: row.load_well_margin() comes from NW.b1
+and the kit NWell reach.
   python -m flow.area_report reports/cell-area.md
 """
 import sys
@@ -12,15 +13,16 @@ import klayout.db as db
 
 from flow.runner import write_atomic
 from stscl import cell_registry, kit_edges, row
-from stscl.cells.core import load
+from stscl.cells.core import load, load_role
 from stscl.layers import LAYERS
 
 LIMIT = 1.15  # the issue's aim: within 15 % of the floor
 
 
-def floor_width(load_pairs):
-    well = load(0)[0].regions["NWell"].bbox().width()
-    return row.site_w() * -(-(load_pairs * (well + 2 * row.load_well_margin())) // row.site_w())
+def floor_width(load_pairs, sfb_pairs=0):
+    """Sites of load_pairs columns of wells, sfb_pairs of them the SFB cores'."""
+    well = lambda n: load(0, load_role(n))[0].regions["NWell"].bbox().width() + 2 * row.load_well_margin()
+    return row.site_w() * -(-((load_pairs - sfb_pairs) * well(0) + sfb_pairs * well(1)) // row.site_w())
 
 
 def kit_areas(names):
@@ -40,7 +42,7 @@ def rows():
     for c in cells:
         b = c.canvas().regions["prBoundary"].bbox()
         area = b.width() * b.height() * 1e-6
-        floor = floor_width(c.load_pairs) * row.cell_h() * 1e-6 if c.load_pairs else None
+        floor = floor_width(c.load_pairs, c.sfb_pairs) * row.cell_h() * 1e-6 if c.load_pairs else None
         out.append((c, b.width() / 1e3, b.height() / 1e3, area, floor, peers.get(c.kit_peer)))
     return out
 

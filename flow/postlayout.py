@@ -355,8 +355,6 @@ def report(points, seconds):
     lines += ["", f"{len(points) - len(failed)} of {len(points)} cell/corner points pass; {seconds:.0f} s on "
               f"two ngspice workers.", "", "Failures: none" if not failed else "Failures (per point; the whole list: `python -m flow.postlayout` prints every one):", ""]
     lines += [f"- {p.tag()}: {len(p.failures)} failed check(s); first: {p.failures[0]}" for p in failed]
-    lines += ["", "Why, and what it takes: tests/cases/postlayout/known_failures.txt (issue 5 stays open",
-              "until that list is empty).", ""] if failed else []
     return "\n".join(lines)
 
 

@@ -53,18 +53,21 @@ def markdown(d, worst, vbn_dev):
       f"{g['gain']:.3f} (worst) .. {max(g['gain_table'].values()):.3f}; it is ~1/n, so the "
       "paper's 10-15 % core-swing increase is not enough here.")
     a(f"- **V_SW_sfb_core = {d['V_SW_sfb_core'] * 1e3:.0f} mV** = V_SW / worst gain, "
-      "rounded up.\n")
+      "rounded up. The SFB cores reach it on the one VBP of every cell (set by the replica "
+      "bias for V_SW on the plain load) with a longer load, `sfb_load`.\n")
     a("## Devices\n")
     a("| role | W (um) | L (um) | reason |")
     a("|---|---|---|---|")
     why = {
         "diffpair": "shortest L with 4nU_T within 3 % of long-L value; W for matching, small C_M",
         "load": "PMOS, bulk = drain; W 0.3 / L 1.0 fits a compact n-well; VBP sets R_L",
+        "sfb_load": "the load, longer: drops V_SW_sfb_core at I_SS on VBP at tt 27 C (L scales "
+                    "alike at every corner; a narrower W did not, see below)",
         "tail": f"longest L (less DIBL) with VBN >= 60 mV at I_SS in every corner (ff/125 C leakage)",
         "sfb_follower": "same as diffpair: lowest n among compact sizes -> highest follower gain",
         "sfb_tail": "unit finger, same L as tail; W scaled from tail by I_B(X1)/I_SS",
     }
-    for k in ("diffpair", "load", "tail", "sfb_follower", "sfb_tail"):
+    for k in ("diffpair", "load", "sfb_load", "tail", "sfb_follower", "sfb_tail"):
         a(f"| {k} | {_um(dev[k]['w'])} | {_um(dev[k]['l'])} | {why[k]} |")
     a("\nTail screen (device alone, Vds = 0.2 V): min VBN over corners for I_SS:\n")
     a("| tail L (um) | min VBN (mV) | corner |")
@@ -72,11 +75,22 @@ def markdown(d, worst, vbn_dev):
     for l, v in vbn_dev.items():
         k = min(v, key=lambda x: v[x] if v[x] == v[x] else -1)
         a(f"| {l:g} | {v[k] * 1e3:.0f} | {k} |")
+    drop = d["bias"]["sfb_load_drop"]
+    l_sfb = f"{dev['sfb_load']['l'] * UM:.2f}"
+    lc, wc = d["bias"]["sfb_load_corners"]["L"], d["bias"]["sfb_load_corners"]["W"]
+    spread = lambda t: ", ".join(f"{c} {v * 1e3:.0f}" for c, v in t.items())
+    a(f"\nSFB load: V_SD at I_SS on VBP (tt 27 C, VDD 1.2 V) from L = {min(drop)} um "
+      f"({drop[min(drop)] * 1e3:.0f} mV) to {max(drop)} um ({drop[max(drop)] * 1e3:.0f} mV); "
+      f"L = {l_sfb} um drops {drop[l_sfb] * 1e3:.0f} mV. At 27 C over the corners it drops "
+      f"{spread(lc)} mV; the other way, a narrower W = {_um(d['bias']['sfb_load_w_alt'])} um at "
+      f"L = {_um(dev['load']['l'])} um, drops {spread(wc)} mV: the narrow-width shift of the "
+      "PMOS threshold differs by corner, so the longer load is taken.\n")
     b = d["bias"]
     a("\n## Bias (per corner / temperature / VDD)\n")
-    a("VBP from the load replica (load at I_SS, V_SD = swing); VBN in-cell "
-      "(stage 2 of a two-stage chain carries I_SS). Check columns: static swings "
-      "of stage 2 and its small-signal gain (from a stage-1 input sweep).\n")
+    a("VBP from the load replica (plain load at I_SS, V_SD = V_SW): one VBP for every cell; VBN "
+      "in-cell (stage 2 of a two-stage chain carries I_SS). The chain is of SFB buffers (their "
+      "cores on sfb_load). Check columns: static swings of stage 2 and its small-signal gain "
+      "(from a stage-1 input sweep).\n")
     a("| point | VBP (V) | VBN (V) | core swing (mV) | buffered swing (mV) | "
       "buf high/low (V) | I_B X1 (nA) | stage gain |")
     a("|---|---|---|---|---|---|---|---|")

@@ -17,7 +17,7 @@ from .slope import ut
 I_SS = 10e-9          # core tail current (A): paper's 10 nA point
 MARGIN = 1.2          # V_SW >= MARGIN * worst-case 4 n U_T (see report)
 C_L_LIST = [5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15]
-C_L_X1 = 20e-15       # load the drive-1 (X1) SFB is optimised for (> eq. 10 break-even)
+C_L_X1 = 25e-15       # load the drive-1 (X1) SFB is optimised for (> eq. 10 break-even, 22 fF)
 VDDS = (0.7, 1.2)
 DP_W = 0.5            # diffpair / follower width (um)
 DP_L_CAND = [0.13, 0.2, 0.3, 0.5, 1.0]
@@ -55,6 +55,11 @@ def write_atomic(path, text):
     except BaseException:
         os.unlink(tmp)
         raise
+
+
+def sfb_core(devices):
+    """The devices of an SFB cell's core: the SFB load in place of the plain one."""
+    return dict(devices, load=devices["sfb_load"])
 
 
 def main(out_root=None):
@@ -100,12 +105,16 @@ def main(out_root=None):
     log(f"V_SW={v_sw:.3f} V, follower gain {g_min:.3f}..{max(gains.values()):.3f}"
         f" -> V_SW_sfb_core={v_swc:.3f} V")
 
-    vbp_all = swing.vbp_replica(devices["load"], I_SS, [v_swc, v_sw], VDDS)
-    vbp, vbp_plain = vbp_all[v_swc], vbp_all[v_sw]
-    log(f"VBP tt_27_vdd1.2 = {vbp['tt_27_vdd1.2']:.3f} V (sfb core swing)")
+    # one VBP for every cell (the replica bias sets it for the plain load at V_SW); the SFB
+    # cores get their swing from a narrower load on that same VBP
+    vbp = swing.vbp_replica(devices["load"], I_SS, [v_sw], VDDS)[v_sw]
+    l_sfb, study = swing.sfb_load(devices["load"], I_SS, vbp, v_swc)
+    devices["sfb_load"] = {"w": devices["load"]["w"], "l": l_sfb}
+    log(f"VBP tt_27_vdd1.2 = {vbp['tt_27_vdd1.2']:.3f} V; SFB core load L={l_sfb / spice.UM:.2f}u drops "
+        + ", ".join(f"{c} {v * 1e3:.0f}" for c, v in study["corners"]["L"].items()) + " mV (27 C)")
 
     # 3. C_M, gamma_I, SFB tail -----------------------------------------------
-    cm = sfb.core_cap(devices, I_SS, I_SS, v_sw, vbp["tt_27_vdd1.2"], vdd=1.2, c_l=C_L_X1)
+    cm = sfb.core_cap(sfb_core(devices), I_SS, I_SS, v_sw, vbp["tt_27_vdd1.2"], vdd=1.2, c_l=C_L_X1)
     c_m = 0.5 * (cm["high"] + cm["low"])
     gam = [{"C_L": cl, "gamma_C": c_m / cl,
             "gamma_I": sfb.gamma_i_opt(v_swc, c_m / cl, T0)} for cl in C_L_LIST]
@@ -127,7 +136,7 @@ def main(out_root=None):
     # 4. in-cell VBN and DC check; the SFB tail unit sits at a higher Vds than
     #    the core tail (DIBL), so its W is rescaled once from the in-cell I_B.
     for it in range(3):
-        ch = verify.chain(devices, I_SS, vbp, VDDS)
+        ch = verify.chain(sfb_core(devices), I_SS, vbp, VDDS)
         ib = ch["tt_27_vdd1.2"]["I_B"]
         w_new = max(0.15, round(devices["sfb_tail"]["w"] * 1e6 * i_b1 / ib, 2))
         log(f"chain pass {it + 1}: sfb tail W={devices['sfb_tail']['w'] * 1e6:.2f}u "
@@ -160,8 +169,14 @@ def main(out_root=None):
             "VBN_vdd": {k: r["VBN"] for k, r in ch.items()},
             "VBN_device": vbn_dev[tail_l],
             "VBP": vbp,
-            "VBP_nosfb": vbp_plain,
-            "note": "VBP: load replica for V_SW_sfb_core (VBP_nosfb: for V_SW) at I_SS; "
+            "sfb_load_drop": {f"{l:.2f}": v for l, v in study["L"].items()},
+            "sfb_load_corners": study["corners"],
+            "sfb_load_w_alt": study["W_alt"] * spice.UM,
+            "note": "VBP: load replica for V_SW at I_SS, one VBP for every cell; sfb_load_drop: "
+                    "V_SD of a load of length L (um) at that VBP and I_SS, tt 27 C (the SFB "
+                    "core load is the L nearest V_SW_sfb_core); sfb_load_corners: its drop (L) and that of "
+                    "the narrower load at L as plain that drops the nearest at tt (W, width "
+                    "sfb_load_w_alt) at tt / ss / ff 27 C; "
                     "VBN: in-cell, stage-2 tail of a 2-stage chain = I_SS; "
                     "VBN_device: tail alone at Vds=0.2 V. Keys corner_temp[_vddX].",
         },

@@ -9,7 +9,7 @@ import pytest
 from sizing import sfb, slope, swing
 
 JSON = Path(__file__).resolve().parent / "sizing.json"
-ROLES = ("diffpair", "load", "tail", "sfb_follower", "sfb_tail")
+ROLES = ("diffpair", "load", "sfb_load", "tail", "sfb_follower", "sfb_tail")
 
 
 @pytest.fixture(scope="module")
@@ -96,3 +96,19 @@ def test_gamma_d_optimum_matches_eq8_and_eq9():
 def test_choose_vsw():
     assert swing.choose_vsw([0.10, 0.174], 1.2) == pytest.approx(0.21)
     assert swing.choose_vsw([0.15], 1.0) == pytest.approx(0.15)
+
+
+def test_x1_load_is_past_the_break_even(data):
+    """Drive 1 is optimised for a load where the SFB pays off (eq. 10): else a plain output
+    would be faster at equal power."""
+    s = data["sfb"]
+    assert s["C_L_X1"] > s["C_L_breakeven_eq10"]
+
+
+def test_sfb_load_drops_the_sfb_core_swing_at_every_corner(data):
+    """The SFB cores' longer load on the one VBP drops V_SW_sfb_core (within 5 %) at tt, ss and
+    ff (27 C), and it is the plain load made longer, not narrower."""
+    dev, b = data["devices"], data["bias"]
+    assert dev["sfb_load"]["w"] == dev["load"]["w"] and dev["sfb_load"]["l"] > dev["load"]["l"]
+    for c, v in b["sfb_load_corners"]["L"].items():
+        assert v == pytest.approx(data["V_SW_sfb_core"], rel=0.05), c

@@ -18,8 +18,9 @@ def _um(v):
 
 
 def sfb_values(n):
-    (fw, fl), (tw, tl) = device("sfb_follower"), device("sfb_tail")
-    return dict(core_values(), n=n, fol_w=_um(fw), fol_l=_um(fl), sfb_tail_w_total=_um(tw * n), sfb_tail_l=_um(tl))
+    (fw, fl), (tw, tl), (lw, ll) = device("sfb_follower"), device("sfb_tail"), device("sfb_load")
+    return dict(core_values(), n=n, fol_w=_um(fw), fol_l=_um(fl), sfb_tail_w_total=_um(tw * n), sfb_tail_l=_um(tl),
+                sfb_load_w=_um(lw), sfb_load_l=_um(ll))
 
 
 def core_values():
@@ -37,6 +38,7 @@ class Cell:
     logic: bool = True      # a tapless logic cell (signed off between tap cells)
     lvs: bool = True        # False: no device to compare; its ties are proven by the cells it frames
     load_pairs: int = 1     # load pairs: each sets the well floor of the area report
+    sfb_pairs: int = 0      # of those, the SFB cores' (longer loads, wider wells)
     kit_peer: str = ""      # the nearest sg13g2_stdcell cell, for the area report
 
     def canvas(self):
@@ -49,7 +51,8 @@ class Cell:
 
 def cells():
     out = [Cell(buf.NAME, buf.draw, "stscl_buf.cdl", core_values(), kit_peer="sg13g2_buf_1")]
-    out += [Cell(buf.name(n), (lambda n=n: buf.draw(n)), "stscl_buf_sfb.cdl", sfb_values(n), kit_peer="sg13g2_buf_1")
+    out += [Cell(buf.name(n), (lambda n=n: buf.draw(n)), "stscl_buf_sfb.cdl", sfb_values(n), sfb_pairs=1,
+                 kit_peer="sg13g2_buf_1")
             for n in DRIVES]
     out += [Cell(mux2.NAME, mux2.draw, "stscl_mux2.cdl", core_values(), kit_peer="sg13g2_mux2_1"),
             Cell(xor2.NAME, xor2.draw, "stscl_xor2.cdl", core_values(), kit_peer="sg13g2_xor2_1"),
@@ -59,7 +62,7 @@ def cells():
     for mod, peer, pairs in ((mux2, "sg13g2_mux2_1", 1), (xor2, "sg13g2_xor2_1", 1), (and2, "sg13g2_and2_1", 1),
                              (dlatch, "sg13g2_dlhq_1", 1), (dff, "sg13g2_dfrbp_1", 2)):
         out += [Cell(mod.name(n), (lambda mod=mod, n=n: mod.draw(n)), f"{mod.NAME}_sfb.cdl", sfb_values(n),
-                     load_pairs=pairs, kit_peer=peer) for n in DRIVES]
+                     load_pairs=pairs, sfb_pairs=1, kit_peer=peer) for n in DRIVES]
     out += [Cell(to_cmos.NAME, to_cmos.draw, "stscl_to_cmos.cdl", load_pairs=0, kit_peer="sg13g2_buf_1"),
             Cell(from_cmos.NAME, from_cmos.draw, "stscl_from_cmos.cdl", core_values(), kit_peer="sg13g2_buf_1"),
             Cell(bias.NAME, bias.draw, "stscl_bias.cdl", core_values(), logic=False, load_pairs=2),

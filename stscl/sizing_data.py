@@ -15,6 +15,6 @@ def data():
 
 
 def device(role):
-    """(w, l) in metres of a device role: diffpair, load, tail, sfb_follower, sfb_tail."""
+    """(w, l) in metres of a device role: diffpair, load, sfb_load, tail, sfb_follower, sfb_tail."""
     d = data()["devices"][role]
     return d["w"], d["l"]

@@ -231,7 +231,7 @@ def test_well_classes(tmp_path):
 
 def _op(sim, name, ports, a_high, run_dir):
     nodes = {"A": "1.2" if a_high else "0.94", "A_N": "0.94" if a_high else "1.2",
-             "VDD": "1.2", "VBP": "0.944", "VBN": "0.268", "VSS": "0"}     # tt, 27 C, VDD 1.2 (reports/sizing.md)
+             "VDD": "1.2", "VBP": "0.934", "VBN": "0.268", "VSS": "0"}     # tt, 27 C, VDD 1.2 (reports/sizing.md)
     deck = ["* extracted netlist .op", ".lib cornerMOSlv.lib mos_tt", f".include {sim}"]
     deck += [f"V{p} n_{p} 0 {nodes[p]}" for p in ports if p in nodes]
     deck += [f"X1 {' '.join('n_' + p for p in ports)} {name}", ".control", "op",

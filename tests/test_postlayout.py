@@ -30,36 +30,11 @@ def run():
     return {(p.cell, p.corner, p.temp, p.vdd): p for p in points}, time.time() - t0
 
 
-KNOWN = os.path.join(ROOT, "tests", "cases", "postlayout", "known_failures.txt")
-
-
-def known_failures():
-    """{(cell, corner, temp, vdd): reason} from tests/cases/postlayout/known_failures.txt."""
-    out = {}
-    for line in open(KNOWN):
-        if line.strip() and not line.startswith("#"):
-            cell, corner, temp, vdd, reason = line.split()
-            out[(cell, corner, int(temp), float(vdd))] = reason
-    return out
-
-
 @pytest.mark.parametrize("key", JOBS, ids=[f"{n}-{c}{t}-{v}V" for n, c, t, v in JOBS])
 def test_cell_corner_passes(run, key):
-    """Every point passes, but for the known failures listed (with their reason) in
-    tests/cases/postlayout/known_failures.txt: each of those must still fail, on the SFB
-    swing against 4 n U_T only, with its function matching the model."""
+    """Every point passes: function as the model, the stated swing, settled."""
     p = run[0][key]
-    known = known_failures().get(key)
-    if known is None:
-        assert p.ok, f"{p.tag()}:\n" + "\n".join(p.failures)
-        return
-    assert known == "swing-sfb"
-    assert not p.ok, f"{p.tag()} now passes: take it off {KNOWN}"
-    assert all("swing" in f and "below 4nU_T" in f for f in p.failures), f"{p.tag()}:\n" + "\n".join(p.failures)
-
-
-def test_known_failures_are_real_points():
-    assert set(known_failures()) <= set(JOBS)
+    assert p.ok, f"{p.tag()}:\n" + "\n".join(p.failures)
 
 
 def test_report_is_current(run):

@@ -6,8 +6,9 @@ MTAIL1 S VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
 MTAIL2 S VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
 MA D A S VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
 MA_N D_N A_N S VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MP D VBP VDD D sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
-MP_N D_N VBP VDD D_N sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
+* the loads are the SFB core's (sfb_load, longer): the core swings V_SW_sfb_core on the one VBP
+MP D VBP VDD D sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1
+MP_N D_N VBP VDD D_N sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1
 MF VDD D Z_N VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
 MF_N VDD D_N Z VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
 MFT Z_N VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1

@@ -11,8 +11,9 @@ MD Y_N D X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
 MD_N Y D_N X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
 MH Y_N Y X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
 MH_N Y Y_N X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MP Y_N VBP VDD Y_N sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
-MP_N Y VBP VDD Y sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
+* the loads are the SFB core's (sfb_load, longer): the core swings V_SW_sfb_core on the one VBP
+MP Y_N VBP VDD Y_N sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1
+MP_N Y VBP VDD Y sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1
 MF VDD Y_N Q_N VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
 MF_N VDD Y Q VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1
 MFT Q_N VBN VSS VSS sg13_lv_nmos w={sfb_tail_w_total} l={sfb_tail_l} ng={n} m=1

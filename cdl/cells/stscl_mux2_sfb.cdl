@@ -10,8 +10,9 @@ MB D B X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
 MB_N D_N B_N X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
 MA D A X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
 MA_N D_N A_N X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MP D VBP VDD D sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
-MP_N D_N VBP VDD D_N sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
+* the loads are the SFB core's (sfb_load, longer): the core swings V_SW_sfb_core on the one VBP
+MP D VBP VDD D sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1
+MP_N D_N VBP VDD D_N sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1
 * each core output (D, D_N) buffered by an NMOS follower (drain VDD) with its own
 * tail of {n} fingers on VBN
 MF VDD D Z_N VSS sg13_lv_nmos w={fol_w} l={fol_l} ng=1 m=1

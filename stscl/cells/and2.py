@@ -1,14 +1,16 @@
 """stscl_and2: Z = A & B, on the two-level core: B selects; A / A_N on X1 (B high: Z = A);
-on X2 (B low: Z = 0) the D_N-side gate is tied to VDD and the D-side gate to its own
-source X2 (off, Vgs = 0), so the tail current pulls D_N down through X2: the BDD's
-0-terminal. NAND2 is this cell with Z / Z_N exchanged.
+on X2 (B low: Z = 0) the D_N-side gate is tied to VDD and the D-side gate to VSS (off, its
+source X2 well above VSS: a gate on its own source leaked enough at 125 C to cost the
+swing), so the tail current pulls D_N down through X2: the BDD's 0-terminal. NAND2 is this
+cell with Z / Z_N exchanged.
 
 Pins: A, A_N, B, B_N; Z, Z_N; VBN, VBP; VDD, VSS.
 """
 from .. import row
-from ..mosrow import gate_pad
+from ..mosrow import riser, track_reach
 from ..rules import R
 from . import twolevel
+from .core import load_role
 from .frame import m2_line, stub, via1
 
 NAME = "stscl_and2"
@@ -23,7 +25,7 @@ width = twolevel.width
 
 def draw(n=0):
     """The plain cell (n = 0) or its SFB variant at drive n."""
-    c, p = twolevel.core(width(n), select="B", offset=twolevel.offset(n), tied=(1,))
+    c, p = twolevel.core(width(n), select="B", offset=twolevel.offset(n), tied=(1,), role=load_role(n))
     site, mid = row.site_w(), row.row_h()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site
@@ -34,13 +36,25 @@ def draw(n=0):
     via1(c, *u1)
     m2_line(c, u1[0], u1[1], u1[0], mid)
     via1(c, u1[0], mid)
-    tie_to_source(c, p)
+    tie_to_vss(c, p)
     return c, {}
 
 
-def tie_to_source(c, p):
-    """The lower X2 gate's pad joins the X2 strip in Metal1."""
-    (x, y), (sx, sy) = twolevel.mirrored(p)[1], p["x2"]
-    half = gate_pad() // 2   # as wide as the pad: no notch between pad and strip line
-    c.box("Metal1", x - half, y, x + half, sy + R.M1_a // 2)
-    c.box("Metal1", sx, sy - R.M1_a // 2, x + half, sy + R.M1_a // 2)
+def tie_to_vss(c, p):
+    """The lower X2 gate (the 0-terminal's off device) to VSS: Via1 on its pad, Metal2 down
+    to a jog between the A pad's via and the X2 line, left onto the data column's strip
+    line, down it into the bottom band, Via1 onto a Metal1 riser into the VSS rail."""
+    (ax, ay), (gx, gy) = twolevel.mirrored(p)[:2]
+    x2x, x2y = p["x2"]
+    r, h = track_reach(), R.Mn_a // 2
+    jog = (ay + x2y) // 2
+    room = min(jog - h - (ay + r), x2y - r - (jog + R.Mn_a - h))
+    if room < R.Mn_b:
+        raise ValueError(f"stscl_and2: the VSS tie's jog has {room} nm to the A pad / X2 line, Mn.b needs {R.Mn_b}")
+    y_v = R.Mn_b // 2 + r        # the via's Metal2 Mn.b / 2 inside the cell's bottom edge
+    via1(c, gx, gy)
+    c.box("Metal2", gx - h, jog - h, gx + R.Mn_a - h, gy + r)
+    c.box("Metal2", x2x - h, jog - h, gx + R.Mn_a - h, jog + R.Mn_a - h)
+    c.box("Metal2", x2x - h, y_v - r, x2x + R.Mn_a - h, jog + R.Mn_a - h)
+    via1(c, x2x, y_v, alone=True)
+    riser(c, x2x, 0, y_v)

@@ -5,7 +5,7 @@ Pins: A, A_N; Z, Z_N; VBN, VBP; VDD, VSS.
 """
 from .. import row
 from ..pins import D, D_N
-from .core import core
+from .core import core, load_role
 from . import sfb, twolevel
 from .frame import frame, stub, via1
 
@@ -16,24 +16,25 @@ def name(n=0):
     return twolevel.variant(NAME, n)
 
 
-def core_width():
-    """14 sites: the load wells' side keep-outs set it (docs/row-architecture.md)."""
+def core_width(role="load"):
+    """The load wells' side keep-outs set it (docs/row-architecture.md): 14 sites for the
+    plain load, more for the SFB cores' longer one."""
     from .core import load
-    lp, _, _ = load(0)
+    lp, _, _ = load(0, role)
     well = lp.regions["NWell"].bbox()
     return row.site_w() * -(-(well.width() + 2 * row.load_well_margin()) // row.site_w())
 
 
 def width(n=0):
-    """The SFB outputs fit the core's right zone: every drive has the core's width."""
-    return core_width()
+    """The SFB outputs fit the core's right zone: every drive has the SFB core's width."""
+    return core_width(load_role(n))
 
 
 def draw(n=0):
     """The plain buffer (n=0) or its SFB variant at drive n."""
     w = width(n)
     c = frame(w)
-    body, pts = core(w, "A", "A_N")
+    body, pts = core(w, "A", "A_N", load_role(n))
     c.add(body)
     site, top = row.site_w(), row.cell_h()
     # input pins on the gate pads' Metal2, output pins on the drains (Z_N is the lower drain D)

@@ -18,9 +18,16 @@ from .frame import Column, m2_line, riser, via1, via2
 S = "S"
 
 
-def load(width):
-    """The load pair centred in a cell `width` wide, on the VDD rail. Returns (canvas, drain x, drain y)."""
-    w, l = device("load")
+def load_role(n=0):
+    """The sizing role of a core's loads: an SFB core (drive n > 0) drops V_SW_sfb_core on the
+    one VBP, with a longer load ("sfb_load"); a plain core V_SW ("load")."""
+    return "sfb_load" if n else "load"
+
+
+def load(width, role="load"):
+    """The load pair (sizing role `role`) centred in a cell `width` wide, on the VDD rail.
+    Returns (canvas, drain x, drain y)."""
+    w, l = device(role)
     c = load_pair.draw(load_pair.LoadPair(w, l))
     well = c.regions["NWell"].bbox()
     dx, dy = width // 2 - well.center().x, row.row_h()
@@ -39,10 +46,10 @@ def left_column(gate_net, drain_y):
     return col.place(right, 2, drain_y)
 
 
-def lower_half(gate_net, width):
+def lower_half(gate_net, width, role="load"):
     """Everything of the lower half that its mirror image repeats. Returns (canvas, points)."""
     c = Canvas()
-    _, drain_x, drain_y = load(width)
+    _, drain_x, drain_y = load(width, role)
     col = left_column(gate_net, drain_y)
     vbn = col.pad(0, -1)
     gate = col.pad(1, +1)
@@ -58,12 +65,12 @@ def lower_half(gate_net, width):
     return c, dict(s=(s_x, s_y), vbn=vbn, gate=gate, drain=(drain_x, drain_y), d=(d_x, d_y))
 
 
-def core(width, gate_net, gate_net_n):
-    """Load pair, both halves, and the Metal2 lines joining them (S, VBN)."""
+def core(width, gate_net, gate_net_n, role="load"):
+    """Load pair (sizing role `role`), both halves, and the Metal2 lines joining them (S, VBN)."""
     c = Canvas()
-    lp, _, _ = load(width)
+    lp, _, _ = load(width, role)
     c.add(lp)
-    half, pts = lower_half(gate_net, width)
+    half, pts = lower_half(gate_net, width, role)
     c.add(half)
     c.add(half.transformed(db.Trans(db.Trans.M0, 0, row.cell_h()), {gate_net: gate_net_n, D: D_N}))
     top = row.cell_h()

@@ -6,6 +6,7 @@ Pins: D, D_N, CK, CK_N (differential clock); Q, Q_N; VBN, VBP; VDD, VSS.
 """
 from .. import row
 from . import twolevel
+from .core import load_role
 from .frame import m2_line, m3_wire, stub, via1
 
 NAME = "stscl_dlatch"
@@ -33,7 +34,8 @@ def latch(w, n=0, clock=("CK", "CK_N"), inputs=True, outputs=True, offset=0):
     hold pair); inputs / outputs: label D, D_N / Q, Q_N as pins (False: a DFF's inside).
     Returns (canvas, points: hold lines q, q_n as (x, y1, y2), data stubs, select stub)."""
     offset = offset or twolevel.offset(n)
-    c, p = twolevel.core(w, select=clock[0], offset=offset, complement={clock[0]: clock[1]})
+    c, p = twolevel.core(w, select=clock[0], offset=offset, complement={clock[0]: clock[1]},
+                         role=load_role(n))
     site, top = row.site_w(), row.cell_h()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site

@@ -5,6 +5,7 @@ Pins: A, A_N, B, B_N, S, S_N; Z, Z_N; VBN, VBP; VDD, VSS.
 from .. import row
 from ..rules import R
 from . import twolevel
+from .core import load_role
 from .frame import stub
 
 NAME = "stscl_mux2"
@@ -19,7 +20,7 @@ width = twolevel.width
 
 def draw(n=0):
     """The plain cell (n = 0) or its SFB variant at drive n."""
-    c, p = twolevel.core(width(n), offset=twolevel.offset(n))
+    c, p = twolevel.core(width(n), offset=twolevel.offset(n), role=load_role(n))
     site = row.site_w()
     reach = row.row_h() - R.Mn_b // 2 - R.V1_a // 2 - R.Vn_c1  # a stub stops short of its mirror
     g0, g1, u0, u1 = twolevel.mirrored(p)

@@ -18,7 +18,7 @@ from ..pins import D, VBN
 from ..rules import R
 from ..primitives import tail
 from ..sizing_data import device
-from .core import load
+from .core import load, load_role
 from .frame import Column, frame, m2_island, m2_line, riser, stub, via1, via2
 
 X1, X2, T = "X1", "X2", "T"
@@ -46,11 +46,11 @@ def select_column(left):
     return col.place(left + round(wd * 1e9), 0, m1_bottom)
 
 
-def lower_half(w, select="S", shift=0, tied=()):
+def lower_half(w, select="S", shift=0, tied=(), role="load"):
     """The lower half; its data pads get a Via1 each, but for the indices in `tied` (gates
     that the cell ties in Metal1)."""
     c = Canvas()
-    _, drain_x, drain_y = load(w)
+    _, drain_x, drain_y = load(w, role)
     site = row.site_w()
     # data column on the left
     dc = data_column(drain_y, shift)
@@ -71,7 +71,7 @@ def lower_half(w, select="S", shift=0, tied=()):
         if k not in tied:
             via1(c, *p)
     # select column on the right
-    left = w // 2 + load(0)[0].regions["NWell"].bbox().width() // 2 + R.NW_d
+    left = w // 2 + load(0, role)[0].regions["NWell"].bbox().width() // 2 + R.NW_d
     sc = select_column(left)
     tail_pad = sc.pad(0, +1)
     s_pad = sc.pad(1, -1)
@@ -122,15 +122,16 @@ def _data_pads(dc, line):
     return pads
 
 
-def core(w, select="S", offset=0, tied=(), complement=None):
+def core(w, select="S", offset=0, tied=(), complement=None, role="load"):
     """Frame (w wide), load pair, both halves of the two-level core and the wires joining
     them, the core drawn as in a cell w - offset wide and moved `offset` (whole sites) right:
     the SFB variants keep their followers left of it, and move the data column further by
     what the followers' GatPoly still needs. Returns (canvas, points of the lower half);
-    the select pins are `select` and its complement (select + "_N", or complement[select])."""
+    the select pins are `select` and its complement (select + "_N", or complement[select]);
+    role: the loads' sizing role (core.load_role)."""
     complement = complement or {}
     c = frame(w)
-    body, p = _body(w - offset, select, max(0, sfb_offset() - offset) if offset else 0, tied, complement)
+    body, p = _body(w - offset, select, max(0, sfb_offset() - offset) if offset else 0, tied, complement, role)
     c.add(body.moved(offset, 0))
     return c, _moved(p, offset)
 
@@ -154,11 +155,11 @@ def _moved(p, dx):
     return out
 
 
-def _body(w, select, shift, tied, complement):
+def _body(w, select, shift, tied, complement, role):
     c = Canvas()
-    lp, _, _ = load(w)
+    lp, _, _ = load(w, role)
     c.add(lp)
-    half, p = lower_half(w, select, shift, tied)
+    half, p = lower_half(w, select, shift, tied, role)
     top = row.cell_h()
     c.add(half)
     c.add(half.transformed(db.Trans(db.Trans.M0, 0, top), {select: complement.get(select, select + "_N")}))
@@ -192,9 +193,10 @@ def sfb_offset():
 
 
 def width(n=0):
-    """14 sites; the SFB variants add the follower column's offset, in whole sites."""
+    """The buffer core's width (its loads' role); the SFB variants add the follower column's
+    offset, in whole sites."""
     from .buf import core_width
-    return core_width() + offset(n)
+    return core_width(load_role(n)) + offset(n)
 
 
 def offset(n=0):

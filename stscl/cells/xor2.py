@@ -6,6 +6,7 @@ Pins: A, A_N, B, B_N; Z, Z_N; VBN, VBP; VDD, VSS.
 """
 from .. import row
 from . import twolevel
+from .core import load_role
 
 NAME = "stscl_xor2"
 # Metal3 tracks (tech LEF pitch) of the A and A_N routes: clear of VBN, X1/X2 and VBP
@@ -23,7 +24,7 @@ def draw(n=0):
     """The plain XOR2 (n = 0) or its SFB variant at drive n. There the A and A_N lines
     cross on Metal4, clear of the follower tails' Metal2, and each pin is its lower pad's
     Metal2."""
-    c, p = twolevel.core(width(n), select="B", offset=twolevel.offset(n))
+    c, p = twolevel.core(width(n), select="B", offset=twolevel.offset(n), role=load_role(n))
     site = row.site_w()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     ox = round(g0[0] / site) * site + site

@@ -65,15 +65,15 @@ each with a hand-written CDL in `cdl/cells/`:
 | cell | function | size |
 |---|---|---|
 | `stscl_buf` | Z = A (the inverter is its crossed use: A onto A_N) | 14 sites, 6.72 x 7.56 um |
-| `stscl_buf_sfb1` / `_sfb2` / `_sfb4` | the buffer with source-follower outputs, drive 1, 2, 4 | 14 sites |
+| `stscl_buf_sfb1` / `_sfb2` / `_sfb4` | the buffer with source-follower outputs, drive 1, 2, 4 | 15 sites, 7.20 x 7.56 um |
 | `stscl_mux2` | Z = S ? B : A | 14 sites |
 | `stscl_xor2` | Z = A ^ B | 14 sites |
 | `stscl_and2` | Z = A & B (NAND2: Z / Z_N exchanged) | 14 sites |
-| `stscl_{mux2,xor2,and2}_sfb1` / `_sfb2` / `_sfb4` | the same with SFB outputs | 16 sites, 7.68 x 7.56 um |
+| `stscl_{mux2,xor2,and2}_sfb1` / `_sfb2` / `_sfb4` | the same with SFB outputs | 17 sites, 8.16 x 7.56 um |
 | `stscl_dlatch` | D latch, transparent while CK is high (issue 4) | 14 sites |
-| `stscl_dlatch_sfb1` / `_sfb2` / `_sfb4` | the latch with SFB outputs | 16 sites |
+| `stscl_dlatch_sfb1` / `_sfb2` / `_sfb4` | the latch with SFB outputs | 17 sites |
 | `stscl_dff` | master-slave D flip-flop, rising edge of CK (issue 4) | 28 sites, 13.44 x 7.56 um |
-| `stscl_dff_sfb1` / `_sfb2` / `_sfb4` | the DFF, its slave with SFB outputs | 30 sites |
+| `stscl_dff_sfb1` / `_sfb2` / `_sfb4` | the DFF, its slave with SFB outputs | 31 sites |
 | `stscl_to_cmos` | STSCL to sg13g2_stdcell levels: Y = A, full swing (issue 4) | 10 sites, 4.80 x 7.56 um |
 | `stscl_from_cmos` | sg13g2_stdcell levels to STSCL: Z = A (issue 4) | 16 sites, 7.68 x 7.56 um |
 | `stscl_bias` | replica bias: VBN from the reference current I_SS fed into VBN, VBP so that a load drops V_SW = VDD - VREF (issue 4) | 28 sites, 13.44 x 7.56 um |
@@ -98,8 +98,11 @@ test over tt/ss/ff, -40/27/125 C, 0.7/1.2 V and its fan-out; `make converters`
 | `make postlayout` | every logic cell's extracted netlist on the extracted replica bias, tt 27 C and ss 125 C, 0.7 and 1.2 V, against its Verilog model run in Icarus, with the swing spec | `reports/postlayout.md` |
 | `make faults` | the four named layout faults, each through every check | `reports/faults.md` |
 
-Known limit: the SFB two-level cells reach only 156-168 mV at ss 125 C, 0.7 V, below
-4 n U_T (169.6 mV); `tests/cases/postlayout/known_failures.txt` says why.
+SFB cores: every cell shares the one VBP of the replica bias (V_SW on the plain load); a
+core with SFB outputs swings V_SW_sfb_core (260 mV) on a longer load (`sfb_load` in
+`sizing/sizing.json`, chosen by `make sizing`), so that the followers' gain of about 0.8
+still leaves more than 4 n U_T on the outputs. Its wells are wider: the SFB cells are one
+site wider than before.
 
 ## Notes
 

@@ -42,7 +42,8 @@ least 1.14 um wherever one of our cells meets a kit cell. **We take self-contain
   0.09-0.61 um of the edge (table below), so the margins hold the differential pair, tail and
   follower NMOS and the routing. A cell with a single column of load wells is 14 sites
   (6.72 um) wide, the same as the measured floor, and grows with its transistors, not with
-  its margins.
+  its margins. An SFB core's loads are longer (`sfb_load`: it swings V_SW_sfb_core on the
+  one VBP), its wells wider: 15 sites (7.20 um).
 - A boundary-cell architecture can still come later as a variant (a dense library for
   STSCL-only blocks); the keep-out table is the one place it would change.
 

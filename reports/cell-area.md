@@ -6,29 +6,29 @@ with the side keep-outs of docs/row-architecture.md, rounded to sites; aim: with
 | cell | size (um) | area (um2) | well floor (um2) | over floor | kit peer | kit area (um2) | ratio |
 |---|---|---|---|---|---|---|---|
 | stscl_buf | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
-| stscl_buf_sfb1 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
-| stscl_buf_sfb2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
-| stscl_buf_sfb4 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_buf_1 | 7.26 | 7.0x |
+| stscl_buf_sfb1 | 7.20 x 7.56 | 54.43 | 54.43 | 0 % | sg13g2_buf_1 | 7.26 | 7.5x |
+| stscl_buf_sfb2 | 7.20 x 7.56 | 54.43 | 54.43 | 0 % | sg13g2_buf_1 | 7.26 | 7.5x |
+| stscl_buf_sfb4 | 7.20 x 7.56 | 54.43 | 54.43 | 0 % | sg13g2_buf_1 | 7.26 | 7.5x |
 | stscl_mux2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_mux2_1 | 18.14 | 2.8x |
 | stscl_xor2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_xor2_1 | 14.52 | 3.5x |
 | stscl_and2 | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_and2_1 | 9.07 | 5.6x |
 | stscl_dlatch | 6.72 x 7.56 | 50.80 | 50.80 | 0 % | sg13g2_dlhq_1 | 30.84 | 1.6x |
 | stscl_dff | 13.44 x 7.56 | 101.61 | 101.61 | 0 % | sg13g2_dfrbp_1 | 52.62 | 1.9x |
-| stscl_mux2_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
-| stscl_mux2_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
-| stscl_mux2_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_mux2_1 | 18.14 | 3.2x |
-| stscl_xor2_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_xor2_1 | 14.52 | 4.0x |
-| stscl_xor2_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_xor2_1 | 14.52 | 4.0x |
-| stscl_xor2_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_xor2_1 | 14.52 | 4.0x |
-| stscl_and2_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
-| stscl_and2_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
-| stscl_and2_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_and2_1 | 9.07 | 6.4x |
-| stscl_dlatch_sfb1 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
-| stscl_dlatch_sfb2 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
-| stscl_dlatch_sfb4 | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_dlhq_1 | 30.84 | 1.9x |
-| stscl_dff_sfb1 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
-| stscl_dff_sfb2 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
-| stscl_dff_sfb4 | 14.40 x 7.56 | 108.86 | 101.61 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
+| stscl_mux2_sfb1 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_mux2_1 | 18.14 | 3.4x |
+| stscl_mux2_sfb2 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_mux2_1 | 18.14 | 3.4x |
+| stscl_mux2_sfb4 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_mux2_1 | 18.14 | 3.4x |
+| stscl_xor2_sfb1 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_xor2_1 | 14.52 | 4.2x |
+| stscl_xor2_sfb2 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_xor2_1 | 14.52 | 4.2x |
+| stscl_xor2_sfb4 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_xor2_1 | 14.52 | 4.2x |
+| stscl_and2_sfb1 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_and2_1 | 9.07 | 6.8x |
+| stscl_and2_sfb2 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_and2_1 | 9.07 | 6.8x |
+| stscl_and2_sfb4 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_and2_1 | 9.07 | 6.8x |
+| stscl_dlatch_sfb1 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_dlhq_1 | 30.84 | 2.0x |
+| stscl_dlatch_sfb2 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_dlhq_1 | 30.84 | 2.0x |
+| stscl_dlatch_sfb4 | 8.16 x 7.56 | 61.69 | 54.43 | 13 % | sg13g2_dlhq_1 | 30.84 | 2.0x |
+| stscl_dff_sfb1 | 14.88 x 7.56 | 112.49 | 105.24 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
+| stscl_dff_sfb2 | 14.88 x 7.56 | 112.49 | 105.24 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
+| stscl_dff_sfb4 | 14.88 x 7.56 | 112.49 | 105.24 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
 | stscl_to_cmos | 4.80 x 7.56 | 36.29 | - | - | sg13g2_buf_1 | 7.26 | 5.0x |
 | stscl_from_cmos | 7.68 x 7.56 | 58.06 | 50.80 | 14 % | sg13g2_buf_1 | 7.26 | 8.0x |
 | stscl_bias | 13.44 x 7.56 | 101.61 | 101.61 | 0 % | - | - | - |

@@ -38,7 +38,7 @@ Chosen diffpair (and follower) L = 0.50 um:
 - margin 1.2: covers gate-to-replica and intra-cell mismatch (paper sec. III-B) and model error; at 27 C it amounts to 1.62x, close to the paper's 200 mV vs ~135 mV.
 - **V_SW = 210 mV** (margin x worst, rounded up to 10 mV).
 - SFB follower (bulk at VSS) large-signal gain over the swing: 0.833 (worst) .. 0.886; it is ~1/n, so the paper's 10-15 % core-swing increase is not enough here.
-- **V_SW_sfb_core = 260 mV** = V_SW / worst gain, rounded up.
+- **V_SW_sfb_core = 260 mV** = V_SW / worst gain, rounded up. The SFB cores reach it on the one VBP of every cell (set by the replica bias for V_SW on the plain load) with a longer load, `sfb_load`.
 
 ## Devices
 
@@ -46,9 +46,10 @@ Chosen diffpair (and follower) L = 0.50 um:
 |---|---|---|---|
 | diffpair | 0.50 | 0.50 | shortest L with 4nU_T within 3 % of long-L value; W for matching, small C_M |
 | load | 0.30 | 1.00 | PMOS, bulk = drain; W 0.3 / L 1.0 fits a compact n-well; VBP sets R_L |
+| sfb_load | 0.30 | 1.52 | the load, longer: drops V_SW_sfb_core at I_SS on VBP at tt 27 C (L scales alike at every corner; a narrower W did not, see below) |
 | tail | 0.30 | 0.15 | longest L (less DIBL) with VBN >= 60 mV at I_SS in every corner (ff/125 C leakage) |
 | sfb_follower | 0.50 | 0.50 | same as diffpair: lowest n among compact sizes -> highest follower gain |
-| sfb_tail | 0.27 | 0.15 | unit finger, same L as tail; W scaled from tail by I_B(X1)/I_SS |
+| sfb_tail | 0.28 | 0.15 | unit finger, same L as tail; W scaled from tail by I_B(X1)/I_SS |
 
 Tail screen (device alone, Vds = 0.2 V): min VBN over corners for I_SS:
 
@@ -60,56 +61,59 @@ Tail screen (device alone, Vds = 0.2 V): min VBN over corners for I_SS:
 | 0.25 | 31 | ff_125 |
 | 0.3 | 18 | ff_125 |
 
+SFB load: V_SD at I_SS on VBP (tt 27 C, VDD 1.2 V) from L = 1.00 um (210 mV) to 2.00 um (297 mV); L = 1.52 um drops 260 mV. At 27 C over the corners it drops tt 260, ss 261, ff 259 mV; the other way, a narrower W = 0.24 um at L = 1.00 um, drops tt 255, ss 269, ff 233 mV: the narrow-width shift of the PMOS threshold differs by corner, so the longer load is taken.
+
+
 ## Bias (per corner / temperature / VDD)
 
-VBP from the load replica (load at I_SS, V_SD = swing); VBN in-cell (stage 2 of a two-stage chain carries I_SS). Check columns: static swings of stage 2 and its small-signal gain (from a stage-1 input sweep).
+VBP from the load replica (plain load at I_SS, V_SD = V_SW): one VBP for every cell; VBN in-cell (stage 2 of a two-stage chain carries I_SS). The chain is of SFB buffers (their cores on sfb_load). Check columns: static swings of stage 2 and its small-signal gain (from a stage-1 input sweep).
 
 | point | VBP (V) | VBN (V) | core swing (mV) | buffered swing (mV) | buf high/low (V) | I_B X1 (nA) | stage gain |
 |---|---|---|---|---|---|---|---|
-| tt_-40_vdd0.7 | 0.391 | 0.362 | 260 | 219 | 0.40/0.18 | 14.4 | 4.11 |
-| tt_-40_vdd1.2 | 0.891 | 0.343 | 260 | 226 | 0.86/0.64 | 11.9 | 4.35 |
-| tt_27_vdd0.7 | 0.444 | 0.287 | 259 | 215 | 0.47/0.25 | 12.3 | 3.52 |
-| tt_27_vdd1.2 | 0.944 | 0.268 | 260 | 222 | 0.92/0.70 | 10.9 | 3.77 |
-| tt_125_vdd0.7 | 0.546 | 0.160 | 252 | 203 | 0.56/0.36 | 10.6 | 2.57 |
-| tt_125_vdd1.2 | 1.046 | 0.142 | 257 | 214 | 1.02/0.80 | 10.0 | 2.73 |
-| ss_-40_vdd0.7 | 0.336 | 0.449 | 260 | 218 | 0.34/0.13 | 17.8 | 4.22 |
-| ss_-40_vdd1.2 | 0.836 | 0.425 | 260 | 226 | 0.81/0.58 | 12.2 | 4.52 |
-| ss_27_vdd0.7 | 0.388 | 0.375 | 260 | 214 | 0.41/0.19 | 13.3 | 3.66 |
-| ss_27_vdd1.2 | 0.888 | 0.354 | 260 | 222 | 0.87/0.65 | 11.1 | 3.96 |
-| ss_125_vdd0.7 | 0.487 | 0.252 | 256 | 206 | 0.51/0.30 | 10.9 | 2.70 |
-| ss_125_vdd1.2 | 0.987 | 0.233 | 258 | 215 | 0.96/0.75 | 10.1 | 2.88 |
-| ff_-40_vdd0.7 | 0.455 | 0.284 | 260 | 220 | 0.46/0.24 | 13.3 | 4.03 |
-| ff_-40_vdd1.2 | 0.955 | 0.268 | 260 | 226 | 0.92/0.69 | 11.6 | 4.23 |
-| ff_27_vdd0.7 | 0.509 | 0.208 | 259 | 216 | 0.52/0.30 | 11.6 | 3.42 |
-| ff_27_vdd1.2 | 1.009 | 0.192 | 260 | 222 | 0.97/0.75 | 10.8 | 3.62 |
-| ff_125_vdd0.7 | 0.614 | 0.082 | 224 | 181 | 0.60/0.41 | 10.8 | 1.75 |
-| ff_125_vdd1.2 | 1.114 | 0.064 | 254 | 212 | 1.06/0.85 | 10.2 | 2.60 |
+| tt_-40_vdd0.7 | 0.382 | 0.362 | 245 | 206 | 0.40/0.20 | 14.9 | 4.24 |
+| tt_-40_vdd1.2 | 0.882 | 0.343 | 245 | 213 | 0.86/0.65 | 12.3 | 4.48 |
+| tt_27_vdd0.7 | 0.434 | 0.287 | 259 | 214 | 0.46/0.25 | 12.7 | 3.61 |
+| tt_27_vdd1.2 | 0.934 | 0.268 | 259 | 222 | 0.92/0.70 | 11.3 | 3.88 |
+| tt_125_vdd0.7 | 0.532 | 0.160 | 263 | 212 | 0.56/0.35 | 11.0 | 2.65 |
+| tt_125_vdd1.2 | 1.032 | 0.142 | 268 | 224 | 1.01/0.79 | 10.4 | 2.83 |
+| ss_-40_vdd0.7 | 0.327 | 0.449 | 247 | 207 | 0.34/0.14 | 18.8 | 4.37 |
+| ss_-40_vdd1.2 | 0.827 | 0.426 | 247 | 214 | 0.81/0.59 | 13.0 | 4.65 |
+| ss_27_vdd0.7 | 0.377 | 0.375 | 260 | 215 | 0.41/0.19 | 14.0 | 3.76 |
+| ss_27_vdd1.2 | 0.877 | 0.354 | 260 | 223 | 0.87/0.64 | 11.8 | 4.03 |
+| ss_125_vdd0.7 | 0.474 | 0.252 | 268 | 216 | 0.50/0.29 | 11.4 | 2.80 |
+| ss_125_vdd1.2 | 0.974 | 0.233 | 270 | 226 | 0.96/0.73 | 10.6 | 2.99 |
+| ff_-40_vdd0.7 | 0.445 | 0.284 | 244 | 206 | 0.46/0.25 | 13.5 | 4.14 |
+| ff_-40_vdd1.2 | 0.945 | 0.268 | 244 | 213 | 0.92/0.70 | 11.9 | 4.36 |
+| ff_27_vdd0.7 | 0.498 | 0.208 | 258 | 215 | 0.52/0.30 | 11.8 | 3.50 |
+| ff_27_vdd1.2 | 0.998 | 0.192 | 259 | 221 | 0.97/0.75 | 11.0 | 3.71 |
+| ff_125_vdd0.7 | 0.599 | 0.082 | 232 | 187 | 0.59/0.41 | 11.1 | 1.76 |
+| ff_125_vdd1.2 | 1.099 | 0.064 | 264 | 220 | 1.06/0.84 | 10.4 | 2.68 |
 
-Min buffered swing 181 mV vs V_SW 210 mV and max 4nU_T 174.0 mV.
-Below V_SW (but above 4nU_T) at: tt_125_vdd0.7, ss_125_vdd0.7, ff_125_vdd0.7. VBP comes from an open-loop load replica; hot and at 0.7 V the in-cell core swing falls below its target and the in-cell follower gain (buffered/core) is ~0.81, under the 0.83 measured with an ideal sink, so the margin shrinks there (cause not isolated). A closed-loop replica that regulates the buffered swing (paper's replica bias) would recover it.
+Min buffered swing 187 mV vs V_SW 210 mV and max 4nU_T 174.0 mV.
+Below V_SW (but above 4nU_T) at: tt_-40_vdd0.7, ss_-40_vdd0.7, ff_-40_vdd0.7, ff_125_vdd0.7. VBP comes from an open-loop load replica; hot and at 0.7 V the in-cell core swing falls below its target and the in-cell follower gain (buffered/core) is ~0.81, under the 0.83 measured with an ideal sink, so the margin shrinks there (cause not isolated). A closed-loop replica that regulates the buffered swing (paper's replica bias) would recover it.
 
 ## SFB: gamma_I optimum (eq. 8) and drive scaling
 
-C_M = 1.96 fF (AC estimate at tt/27C/VDD=1.2 (pre-layout, no wiring); node high 1.91 fF, low 2.00 fF). gamma_I,opt = sqrt(ln2 V_SW gamma_C / (3.2 U_T)) with V_SW = V_SW_sfb_core, U_T at 27 C; I_B = I_SS / (2 gamma_I). gamma_d: delay gain vs a plain STSCL gate at equal total current, from eq. 6 re-derived (gamma_I/(1+gamma_I)/(gamma_C + alpha gamma_I), alpha = 3.2 n U_T/(ln2 V_SW); the printed eq. 7 has alpha/gamma_I, which has no optimum and contradicts eq. 8-9); gamma_d,max from eq. 9 (n = 1).
+C_M = 2.29 fF (AC estimate at tt/27C/VDD=1.2 (pre-layout, no wiring); node high 2.27 fF, low 2.31 fF). gamma_I,opt = sqrt(ln2 V_SW gamma_C / (3.2 U_T)) with V_SW = V_SW_sfb_core, U_T at 27 C; I_B = I_SS / (2 gamma_I). gamma_d: delay gain vs a plain STSCL gate at equal total current, from eq. 6 re-derived (gamma_I/(1+gamma_I)/(gamma_C + alpha gamma_I), alpha = 3.2 n U_T/(ln2 V_SW); the printed eq. 7 has alpha/gamma_I, which has no optimum and contradicts eq. 8-9); gamma_d,max from eq. 9 (n = 1).
 
 | C_L (fF) | gamma_C | gamma_I,opt | I_B (nA) | gamma_d (n tt/27C) | gamma_d,max eq. 9 |
 |---|---|---|---|---|---|
-| 5 | 0.3913 | 0.923 | 5.42 | 0.52 | 0.59 |
-| 10 | 0.1957 | 0.653 | 7.66 | 0.69 | 0.80 |
-| 20 | 0.0978 | 0.462 | 10.83 | 0.87 | 1.02 |
-| 50 | 0.0391 | 0.292 | 17.13 | 1.09 | 1.30 |
-| 100 | 0.0196 | 0.206 | 24.22 | 1.24 | 1.50 |
-| 200 | 0.0098 | 0.146 | 34.26 | 1.36 | 1.66 |
+| 5 | 0.4578 | 0.998 | 5.01 | 0.48 | 0.55 |
+| 10 | 0.2289 | 0.706 | 7.08 | 0.65 | 0.75 |
+| 20 | 0.1144 | 0.499 | 10.02 | 0.83 | 0.97 |
+| 50 | 0.0458 | 0.316 | 15.84 | 1.06 | 1.26 |
+| 100 | 0.0229 | 0.223 | 22.40 | 1.21 | 1.46 |
+| 200 | 0.0114 | 0.158 | 31.67 | 1.34 | 1.62 |
 
-Break-even (eq. 10): the SFB pays off for C_L > 18.8 fF (= 9.6 C_M; 33.2 fF if n is kept in alpha). Below that a plain STSCL output is faster at equal power.
+Break-even (eq. 10): the SFB pays off for C_L > 22.0 fF (= 9.6 C_M; 38.8 fF if n is kept in alpha). Below that a plain STSCL output is faster at equal power.
 
-Drive X1 is optimised for C_L = 20 fF: gamma_I = 0.462, I_B target 10.83 nA. Paper: drive S needs I_B x sqrt(S); our layout uses N tail fingers (I_B x N, simulated per finger in-cell at tt/27 C; the unit W was rescaled from the in-cell current, since the SFB tail sits at a larger Vds than the core tail and DIBL raises its current):
+Drive X1 is optimised for C_L = 25 fF: gamma_I = 0.446, I_B target 11.20 nA. Paper: drive S needs I_B x sqrt(S); our layout uses N tail fingers (I_B x N, simulated per finger in-cell at tt/27 C; the unit W was rescaled from the in-cell current, since the SFB tail sits at a larger Vds than the core tail and DIBL raises its current):
 
 | N | fingers | I_B ideal sqrt(S) (nA) | I_B fingers VDD 1.2 (nA) | VDD 0.7 (nA) | gamma_I ideal | gamma_I fingers |
 |---|---|---|---|---|---|---|
-| 1 | 1 | 10.83 | 10.90 | 12.25 | 0.462 | 0.459 |
-| 2 | 2 | 15.32 | 21.80 | 24.51 | 0.326 | 0.229 |
-| 4 | 4 | 21.67 | 43.60 | 49.02 | 0.231 | 0.115 |
+| 1 | 1 | 11.20 | 11.33 | 12.67 | 0.446 | 0.441 |
+| 2 | 2 | 15.84 | 22.66 | 25.34 | 0.316 | 0.221 |
+| 4 | 4 | 22.40 | 45.32 | 50.68 | 0.223 | 0.110 |
 
 Fingers give I_B x N (more than sqrt(S)): N = 4 spends 2x the ideal SFB current, i.e. it is optimal for a load ~N^2 = 16x (not 4x) the X1 load.
 
