@@ -100,9 +100,11 @@ def test_nwb1_in_the_array_catches_a_well_too_close_to_the_edge(tmp_path):
                                        ("stscl_dlatch", "stscl_dlatch_hold_uncrossed.cdl"),
                                        ("stscl_dff", "stscl_dff_same_clock.cdl"),
                                        ("stscl_bias", "stscl_bias_inputs_swapped.cdl"),
-                                       ("stscl_to_cmos", "stscl_to_cmos_inputs_crossed.cdl")])
+                                       ("stscl_to_cmos", "stscl_to_cmos_inputs_crossed.cdl"),
+                                       ("stscl_and2", "stscl_and2_off_gate_on_source.cdl")])
 def test_damaged_cell_schematic_fails_lvs(tmp_path, name, case):
-    """A true/complement pair crossed, two inputs of an asymmetric cell swapped: LVS fails."""
+    """A true/complement pair crossed, two inputs of an asymmetric cell swapped, a gate on
+    the wrong net (AND2's off device on its source, not VSS): LVS fails."""
     cell = CELLS[name]
     path = str(tmp_path / f"{name}.gds")
     gds.write(cell_signoff.between_taps(cell.canvas()), cell.name, path)
