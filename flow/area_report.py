@@ -13,7 +13,7 @@ import klayout.db as db
 
 from flow.runner import write_atomic
 from stscl import cell_registry, kit_edges, row
-from stscl.cells.core import load, load_role
+from stscl.cells.core import load_role, well_width
 from stscl.layers import LAYERS
 
 LIMIT = 1.15  # the issue's aim: within 15 % of the floor
@@ -21,8 +21,9 @@ LIMIT = 1.15  # the issue's aim: within 15 % of the floor
 
 def floor_width(load_pairs, sfb_pairs=0):
     """Sites of load_pairs columns of wells, sfb_pairs of them the SFB cores'."""
-    well = lambda n: load(0, load_role(n))[0].regions["NWell"].bbox().width() + 2 * row.load_well_margin()
-    return row.site_w() * -(-((load_pairs - sfb_pairs) * well(0) + sfb_pairs * well(1)) // row.site_w())
+    column = lambda role: well_width(role) + 2 * row.load_well_margin()
+    total = (load_pairs - sfb_pairs) * column(load_role(0)) + sfb_pairs * column(load_role(1))
+    return row.site_w() * -(-total // row.site_w())
 
 
 def kit_areas(names):

@@ -106,7 +106,7 @@ def main(out_root=None):
         f" -> V_SW_sfb_core={v_swc:.3f} V")
 
     # one VBP for every cell (the replica bias sets it for the plain load at V_SW); the SFB
-    # cores get their swing from a narrower load on that same VBP
+    # cores get their swing from a longer load on that same VBP
     vbp = swing.vbp_replica(devices["load"], I_SS, [v_sw], VDDS)[v_sw]
     l_sfb, study = swing.sfb_load(devices["load"], I_SS, vbp, v_swc)
     devices["sfb_load"] = {"w": devices["load"]["w"], "l": l_sfb}

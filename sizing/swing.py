@@ -63,14 +63,7 @@ def load_drops(loads, i_ss, vbp, corner, temp=27, vdd=1.2, tag="loaddrop"):
     d += ".control\n" + spice.WR + f"option temp={temp}\nop\n"
     d += "".join(f"print v(vdd)-v(o{k})\n" for k in range(len(loads)))
     out = spice.run(f"{tag}_{corner}", d + ".endc\n.end\n")
-    drops = {}
-    for line in out.splitlines():
-        p = line.replace("=", " = ").split()
-        if len(p) >= 3 and p[0].startswith("v(vdd)-v(o") and p[1] == "=":
-            drops[int(p[0][len("v(vdd)-v(o"):-1])] = float(p[2])
-    if len(drops) != len(loads):
-        raise RuntimeError(f"load drops: ngspice printed {len(drops)} of {len(loads)}")
-    return [drops[k] for k in range(len(loads))]
+    return [spice.meas(out, f"v(vdd)-v(o{k})") for k in range(len(loads))]
 
 
 def sfb_load(load, i_ss, vbp, v_target, vdd=1.2):

@@ -19,10 +19,8 @@ def name(n=0):
 def core_width(role="load"):
     """The load wells' side keep-outs set it (docs/row-architecture.md): 14 sites for the
     plain load, more for the SFB cores' longer one."""
-    from .core import load
-    lp, _, _ = load(0, role)
-    well = lp.regions["NWell"].bbox()
-    return row.site_w() * -(-(well.width() + 2 * row.load_well_margin()) // row.site_w())
+    from .core import well_width
+    return row.site_w() * -(-(well_width(role) + 2 * row.load_well_margin()) // row.site_w())
 
 
 def width(n=0):

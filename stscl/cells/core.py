@@ -46,6 +46,11 @@ def left_column(gate_net, drain_y):
     return col.place(right, 2, drain_y)
 
 
+def well_width(role="load"):
+    """Width (x) of one load well of the sizing role `role`."""
+    return load(0, role)[0].regions["NWell"].bbox().width()
+
+
 def lower_half(gate_net, width, role="load"):
     """Everything of the lower half that its mirror image repeats. Returns (canvas, points)."""
     c = Canvas()

@@ -15,7 +15,7 @@ from .. import row
 from ..pins import D, D_N
 from ..rules import R
 from . import buf
-from .core import core, load
+from .core import core, well_width
 from .frame import frame, m2_island, m2_line, m3_wire, stub, via1
 from .to_cmos import inverter, vdd_zone
 
@@ -25,7 +25,7 @@ A_TRACK = 4   # Metal3 track of the A wire (tech LEF pitch); AN on its mirror tr
 
 def _well_left():
     w = buf.core_width()
-    return w // 2 + load(0)[0].regions["NWell"].bbox().width() // 2 + R.NW_b1
+    return w // 2 + well_width() // 2 + R.NW_b1
 
 
 def _inverter(right=0):

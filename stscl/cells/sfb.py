@@ -39,8 +39,8 @@ def follower_column():
 
 
 def _load_right():
-    from .core import load, load_role
-    return load(0, load_role(1))[0].regions["NWell"].bbox().width() // 2
+    from .core import load_role, well_width
+    return well_width(load_role(1)) // 2
 
 
 def draw(c, width, n, d_wire):

@@ -18,7 +18,7 @@ from ..pins import D, VBN
 from ..rules import R
 from ..primitives import tail
 from ..sizing_data import device
-from .core import load, load_role
+from .core import load, load_role, well_width
 from .frame import Column, frame, m2_island, m2_line, riser, stub, via1, via2
 
 X1, X2, T = "X1", "X2", "T"
@@ -71,7 +71,7 @@ def lower_half(w, select="S", shift=0, tied=(), role="load"):
         if k not in tied:
             via1(c, *p)
     # select column on the right
-    left = w // 2 + load(0, role)[0].regions["NWell"].bbox().width() // 2 + R.NW_d
+    left = w // 2 + well_width(role) // 2 + R.NW_d
     sc = select_column(left)
     tail_pad = sc.pad(0, +1)
     s_pad = sc.pad(1, -1)
