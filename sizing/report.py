@@ -24,8 +24,8 @@ def markdown(d, worst, vbn_dev):
     a(f"Nominal core tail current **I_SS = {d['I_SS'] * 1e9:g} nA**.\n")
     a("## Slope factor n (sg13_lv_nmos)\n")
     a(f"Method: {d['slope_method']}. U_T = kT/q.\n")
-    a("Candidate diffpair lengths, worst case over corners of 4 n U_T "
-      "(the shortest L within 3 % of L = 1 um is taken):\n")
+    a("Candidate pair lengths, worst case over corners of 4 n U_T (the follower takes the "
+      "shortest L within 3 % of L = 1 um; the pairs' lengths come from the headroom study below):\n")
     a("| L (um) | " + " | ".join(f"n {c}/{t}" for c in CORNERS for t in TEMPS)
       + " | max 4nU_T (mV) |")
     a("|---" * (2 + len(CORNERS) * len(TEMPS)) + "|")
@@ -34,7 +34,7 @@ def markdown(d, worst, vbn_dev):
         byk = {(e["corner"], e["temp"]): e["n"] for e in row}
         a(f"| {l:g} | " + " | ".join(f"{byk[(c, t)]:.3f}" for c in CORNERS for t in TEMPS)
           + f" | {worst[l] * 1e3:.1f} |")
-    a(f"\nChosen diffpair (and follower) L = {_um(dp_l)} um:\n")
+    a(f"\nChosen plain pair L = {_um(dp_l)} um (its n sets the 4 n U_T floors):\n")
     a("| corner | T (C) | n | U_T (mV) | 4nU_T (mV) |")
     a("|---|---|---|---|---|")
     for e in d["slope"]:
@@ -55,19 +55,38 @@ def markdown(d, worst, vbn_dev):
     a(f"- **V_SW_sfb_core = {d['V_SW_sfb_core'] * 1e3:.0f} mV** = V_SW / worst gain, "
       "rounded up. The SFB cores reach it on the one VBP of every cell (set by the replica "
       "bias for V_SW on the plain load) with a longer load, `sfb_load`.\n")
+    h = d["headroom"]
+    a("## Pair headroom at the hot corners (sizing/headroom.py)\n")
+    a("A pair whose inputs swing as its outputs has V_DS,on = V_GS,on - V_SW: where V_GS,on at the "
+      "tail current falls toward V_SW (hot, fast NMOS, low current) the on device enters triode and "
+      "the off device leaks the high side down. Short pairs have the higher V_GS (the halo raises "
+      "their threshold) but a larger n, hence a larger floor and V_SW. Each candidate length is "
+      "simulated in the cells (hand-written CDL on the replica bias) at its own V_SW; the margin is "
+      "the smallest swing over 4 n U_T (hot: plain buffer chain and MUX2 with its deselected pair "
+      "opposed; cold: a plain buffer driven by SFB outputs). Points: "
+      + ", ".join(h["points"]["hot"]) + " (hot); " + ", ".join(h["points"]["cold"]) + " (cold).\n")
+    a("| L (um) | V_SW (mV) | plain pairs: worst margin (mV) | at | SFB core pairs: worst margin (mV) | at |")
+    a("|---|---|---|---|---|---|")
+    for l in h["diffpair"]:
+        mp, ms = h["diffpair"][l], h["sfb_diffpair"][l]
+        kp, ks = min(mp, key=mp.get), min(ms, key=ms.get)
+        a(f"| {l} | {h['V_SW'][l] * 1e3:.0f} | {mp[kp] * 1e3:+.0f} | {kp} | {ms[ks] * 1e3:+.0f} | {ks} |")
+    a(f"\nTaken: plain pairs L = {_um(dev['diffpair']['l'])} um, SFB core pairs L = "
+      f"{_um(dev['sfb_diffpair']['l'])} um (each the largest worst margin).\n")
     a("## Devices\n")
     a("| role | W (um) | L (um) | reason |")
     a("|---|---|---|---|")
     why = {
-        "diffpair": "shortest L with 4nU_T within 3 % of long-L value; W for matching, small C_M",
+        "diffpair": "plain cores' pairs: the length with the largest worst headroom margin (above)",
+        "sfb_diffpair": "SFB cores' pairs (core swing V_SW_sfb_core): the same study on stscl_buf_sfb1",
         "load": "PMOS, bulk = drain; W 0.3 / L 1.0 fits a compact n-well; VBP sets R_L",
         "sfb_load": "the load, longer: drops V_SW_sfb_core at I_SS on VBP at tt 27 C (L scales "
                     "alike at every corner; a narrower W did not, see below)",
         "tail": f"longest L (less DIBL) with VBN >= 60 mV at I_SS in every corner (ff/125 C leakage)",
-        "sfb_follower": "same as diffpair: lowest n among compact sizes -> highest follower gain",
+        "sfb_follower": "shortest L with 4nU_T within 3 % of long-L value: lowest n -> highest gain",
         "sfb_tail": "unit finger, same L as tail; W scaled from tail by I_B(X1)/I_SS",
     }
-    for k in ("diffpair", "load", "sfb_load", "tail", "sfb_follower", "sfb_tail"):
+    for k in ("diffpair", "sfb_diffpair", "load", "sfb_load", "tail", "sfb_follower", "sfb_tail"):
         a(f"| {k} | {_um(dev[k]['w'])} | {_um(dev[k]['l'])} | {why[k]} |")
     a("\nTail screen (device alone, Vds = 0.2 V): min VBN over corners for I_SS:\n")
     a("| tail L (um) | min VBN (mV) | corner |")

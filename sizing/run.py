@@ -10,7 +10,7 @@ import sys
 import tempfile
 import time
 
-from . import report, sfb, slope, spice, swing, verify
+from . import headroom, report, sfb, slope, spice, swing, verify
 from .slope import ut
 
 # ---------------------------------------------------------------- choices
@@ -19,9 +19,10 @@ MARGIN = 1.2          # V_SW >= MARGIN * worst-case 4 n U_T (see report)
 C_L_LIST = [5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15]
 C_L_X1 = 25e-15       # load the drive-1 (X1) SFB is optimised for (> eq. 10 break-even, 22 fF)
 VDDS = (0.7, 1.2)
-DP_W = 0.5            # diffpair / follower width (um)
-DP_L_CAND = [0.13, 0.2, 0.3, 0.5, 1.0]
-N_TOL = 0.03          # diffpair L: shortest with worst 4nUT within 3 % of L=1u
+DP_W = 0.5            # switch pair width (um); a narrow pair draws less at the same V_GS
+FOL_W = 0.5           # follower width (um)
+DP_L_CAND = [0.13, 0.15, 0.2, 0.3, 0.5, 1.0]
+N_TOL = 0.03          # follower L: shortest with worst 4nUT within 3 % of L=1u (lowest n: highest gain)
 TAIL_W = 0.3          # tail width (um)
 TAIL_L_CAND = [0.13, 0.15, 0.2, 0.25, 0.3]
 VBN_MIN = 0.06        # tail L: longest with VBN >= 60 mV at every corner
@@ -58,8 +59,13 @@ def write_atomic(path, text):
 
 
 def sfb_core(devices):
-    """The devices of an SFB cell's core: the SFB load in place of the plain one."""
-    return dict(devices, load=devices["sfb_load"])
+    """The devices of an SFB cell's core: the SFB load and pairs in place of the plain ones."""
+    return dict(devices, load=devices["sfb_load"], diffpair=devices["sfb_diffpair"])
+
+
+def v_sw_of(cand, l):
+    """V_SW for a pair of length l (m): MARGIN x its worst 4 n U_T over the slope study."""
+    return swing.choose_vsw([e["4nUT"] for e in cand if e["L"] == l], MARGIN)
 
 
 def main(out_root=None):
@@ -84,21 +90,37 @@ def main(out_root=None):
         f"[{min(e['n'] for e in cand):.3f}, {max(e['n'] for e in cand):.3f}]")
 
     worst = {l: max(e["4nUT"] for e in cand if e["L"] == spice.grid(l)) for l in DP_L_CAND}
-    dp_l = next(l for l in DP_L_CAND if worst[l] <= (1 + N_TOL) * worst[DP_L_CAND[-1]])
+    fol_l = next(l for l in DP_L_CAND if worst[l] <= (1 + N_TOL) * worst[DP_L_CAND[-1]])
     ok_tail = [l for l in TAIL_L_CAND
                if all(v == v and v >= VBN_MIN for v in vbn_dev[l].values())]
     tail_l = max(ok_tail) if ok_tail else min(TAIL_L_CAND)
-    log(f"diffpair L={dp_l}u (worst 4nUT {worst[dp_l] * 1e3:.1f} mV), tail L={tail_l}u")
-    slope_used = [e for e in cand if e["L"] == spice.grid(dp_l)]
-
-    # 2. swing ------------------------------------------------------------
-    v_sw = swing.choose_vsw([e["4nUT"] for e in slope_used], MARGIN)
-    devices = {
-        "diffpair": {"w": spice.grid(DP_W), "l": spice.grid(dp_l)},
+    base = {
         "load": dict(LOAD),
         "tail": {"w": spice.grid(TAIL_W), "l": spice.grid(tail_l)},
-        "sfb_follower": {"w": spice.grid(DP_W), "l": spice.grid(dp_l)},
+        "sfb_follower": {"w": spice.grid(FOL_W), "l": spice.grid(fol_l)},
+        # provisional until the SFB core is sized below: only the plain pairs are studied first
+        "sfb_load": dict(LOAD), "sfb_tail": {"w": spice.grid(TAIL_W), "l": spice.grid(tail_l)},
     }
+
+    # 2. the plain pairs' length: the largest worst margin over 4 n U_T at the hot points, each
+    #    length at its own V_SW (sizing/headroom.py) ----------------------------------------
+    def pair(l):
+        return {"w": spice.grid(DP_W), "l": spice.grid(l)}
+
+    def plain_study(l):
+        dev = dict(base, diffpair=pair(l), sfb_diffpair=pair(l))
+        sw = headroom.swings(dev, v_sw_of(cand, spice.grid(l)), I_SS, tag=f"headroom_dp{l}")
+        return headroom.margins(sw, cand, spice.grid(l), ("buf", "mux2"), ("load",))
+
+    dp_l, plain_margins = headroom.choose(DP_L_CAND, plain_study)
+    log(f"diffpair {DP_W}/{dp_l}u: worst margin over 4nUT "
+        + ", ".join(f"L={l} {headroom.worst(m) * 1e3:+.0f} mV" for l, m in plain_margins.items())
+        + f"; follower L={fol_l}u, tail L={tail_l}u")
+    slope_used = [e for e in cand if e["L"] == spice.grid(dp_l)]
+
+    # 3. swing ------------------------------------------------------------
+    v_sw = v_sw_of(cand, spice.grid(dp_l))
+    devices = dict(base, diffpair=pair(dp_l))
     gains = sfb.follower_gain(devices["sfb_follower"], I_SS, 1.25 * v_sw, VDDS)
     g_min = min(gains.values())
     v_swc = swing.choose_vsw([v_sw / g_min], 1.0)
@@ -110,10 +132,21 @@ def main(out_root=None):
     vbp = swing.vbp_replica(devices["load"], I_SS, [v_sw], VDDS)[v_sw]
     l_sfb, study = swing.sfb_load(devices["load"], I_SS, vbp, v_swc)
     devices["sfb_load"] = {"w": devices["load"]["w"], "l": l_sfb}
+
+    # 4. the SFB cores' pairs: they swing V_SW_sfb_core, so their own length (the output swing's
+    #    worst margin over the receiving plain pair's 4 n U_T at the hot points)
+    def sfb_study(l):
+        sw = headroom.swings(dict(devices, sfb_diffpair=pair(l)), v_sw, I_SS, headroom.HOT, tag=f"headroom_sdp{l}")
+        return headroom.margins(sw, cand, spice.grid(dp_l), ("sfb",))
+
+    sdp_l, sfb_margins = headroom.choose(DP_L_CAND, sfb_study)
+    devices["sfb_diffpair"] = pair(sdp_l)
+    log(f"sfb_diffpair {DP_W}/{sdp_l}u: worst margin "
+        + ", ".join(f"L={l} {headroom.worst(m) * 1e3:+.0f} mV" for l, m in sfb_margins.items()))
     log(f"VBP tt_27_vdd1.2 = {vbp['tt_27_vdd1.2']:.3f} V; SFB core load L={l_sfb / spice.UM:.2f}u drops "
         + ", ".join(f"{c} {v * 1e3:.0f}" for c, v in study["corners"]["L"].items()) + " mV (27 C)")
 
-    # 3. C_M, gamma_I, SFB tail -----------------------------------------------
+    # 5. C_M, gamma_I, SFB tail -----------------------------------------------
     cm = sfb.core_cap(sfb_core(devices), I_SS, I_SS, v_sw, vbp["tt_27_vdd1.2"], vdd=1.2, c_l=C_L_X1)
     c_m = 0.5 * (cm["high"] + cm["low"])
     gam = [{"C_L": cl, "gamma_C": c_m / cl,
@@ -133,7 +166,7 @@ def main(out_root=None):
         f" X1 @ C_L={C_L_X1 * 1e15:g} fF: gamma_I={g1:.3f}, I_B={i_b1 * 1e9:.2f} nA,"
         f" sfb tail unit W={w_unit}u")
 
-    # 4. in-cell VBN and DC check; the SFB tail unit sits at a higher Vds than
+    # 6. in-cell VBN and DC check; the SFB tail unit sits at a higher Vds than
     #    the core tail (DIBL), so its W is rescaled once from the in-cell I_B.
     for it in range(3):
         ch = verify.chain(sfb_core(devices), I_SS, vbp, VDDS)
@@ -163,6 +196,16 @@ def main(out_root=None):
                         f"Vds={TAIL_VDS} V, Vsb=0, W={DP_W}u",
         "slope_candidates": cand,
         "devices": devices,
+        "headroom": {
+            "points": {"hot": [headroom.key(p) for p in headroom.HOT], "cold": [headroom.key(p) for p in headroom.COLD]},
+            "V_SW": {f"{l:g}": v_sw_of(cand, spice.grid(l)) for l in DP_L_CAND},
+            "diffpair": {f"{l:g}": {headroom.key(p): v for p, v in m.items()} for l, m in plain_margins.items()},
+            "sfb_diffpair": {f"{l:g}": {headroom.key(p): v for p, v in m.items()} for l, m in sfb_margins.items()},
+            "note": "margin (V) of the smallest swing over 4 n U_T of the plain pair's length at each hot "
+                    "point (corner_temp_vdd_x<fraction of I_SS>), per candidate length (um); diffpair: plain "
+                    "buffer chain and MUX2 at that length's V_SW; sfb_diffpair: stscl_buf_sfb1's outputs "
+                    "(sizing/headroom.py)",
+        },
         "bias": {
             "VBN": {k.replace("_vdd1.2", ""): r["VBN"] for k, r in ch.items()
                     if k.endswith("_vdd1.2")},

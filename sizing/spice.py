@@ -15,6 +15,7 @@ import numpy as np
 REPO = Path(__file__).resolve().parents[1]
 BUILD = REPO / "build" / "sizing"
 CORNERS = ("tt", "ss", "ff")
+MIXED = ("sf", "fs")   # the kit's mixed corners (slow NMOS fast PMOS, and the reverse)
 TEMPS = (-40, 27, 125)
 UM = 1e-6
 
@@ -36,8 +37,8 @@ def _prepare():
 
 def header(corner, title="sizing deck"):
     """Deck header: title + corner library of the low-voltage MOS devices."""
-    if corner not in CORNERS:
-        raise ValueError(corner)
+    if corner not in CORNERS + MIXED:
+        raise ValueError(f"corner {corner!r}: the kit's mos corners are {CORNERS + MIXED}")
     return f"* {title}\n.lib cornerMOSlv.lib mos_{corner}\n"
 
 

@@ -17,14 +17,26 @@ def _um(v):
     return f"{v * 1e6:.4g}u"
 
 
-def sfb_values(n):
-    (fw, fl), (tw, tl), (lw, ll) = device("sfb_follower"), device("sfb_tail"), device("sfb_load")
-    return dict(core_values(), n=n, fol_w=_um(fw), fol_l=_um(fl), sfb_tail_w_total=_um(tw * n), sfb_tail_l=_um(tl),
-                sfb_load_w=_um(lw), sfb_load_l=_um(ll))
+def _device(devices):
+    """(w, l) of a sizing role: from `devices` (sizing.json's "devices" form) or the committed sizing."""
+    if devices is None:
+        return device
+    return lambda role: (devices[role]["w"], devices[role]["l"])
 
 
-def core_values():
-    (tw, tl), (dw, dl), (lw, ll) = device("tail"), device("diffpair"), device("load")
+def sfb_values(n, devices=None):
+    """CDL values of an SFB cell: its core's pairs are "sfb_diffpair" (sfb_dp_w / sfb_dp_l), its
+    loads "sfb_load"; a DFF's master keeps the plain core's (dp_w, load_w)."""
+    dev = _device(devices)
+    (fw, fl), (tw, tl), (lw, ll) = dev("sfb_follower"), dev("sfb_tail"), dev("sfb_load")
+    sw, sl = dev("sfb_diffpair")
+    return dict(core_values(devices), n=n, fol_w=_um(fw), fol_l=_um(fl), sfb_tail_w_total=_um(tw * n),
+                sfb_tail_l=_um(tl), sfb_load_w=_um(lw), sfb_load_l=_um(ll), sfb_dp_w=_um(sw), sfb_dp_l=_um(sl))
+
+
+def core_values(devices=None):
+    dev = _device(devices)
+    (tw, tl), (dw, dl), (lw, ll) = dev("tail"), dev("diffpair"), dev("load")
     return dict(tail_half_w=_um(tw / 2), tail_l=_um(tl), dp_w=_um(dw), dp_l=_um(dl),
                 load_w=_um(lw), load_l=_um(ll))
 
@@ -44,9 +56,10 @@ class Cell:
     def canvas(self):
         return self.draw()[0]
 
-    def netlist(self):
+    def netlist(self, values=None):
+        """The hand-written CDL with its values (`values`: another sizing's, e.g. a candidate's)."""
         with open(os.path.join(ROOT, "cdl", "cells", self.cdl)) as f:
-            return f.read().format(**self.values)
+            return f.read().format(**(values or self.values))
 
 
 def cells():

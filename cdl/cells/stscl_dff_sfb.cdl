@@ -4,6 +4,7 @@
 * M / M_N; slave latch: transparent while CK is high, input M / M_N, output Y / Y_N, buffered to Q / Q_N.
 * Each latch: tail (two halves in parallel), clock pair, track pair on X1, cross-coupled
 * hold pair on X2, bulk-drain PMOS loads on VBP.
+* the slave's pairs are the SFB core's (sfb_diffpair, shorter: it swings V_SW_sfb_core), the master's the plain ones
 .SUBCKT stscl_dff_sfb{n} CK CK_N D D_N Q Q_N VBN VBP VDD VSS
 MTAIL1 T VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
 MTAIL2 T VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
@@ -17,12 +18,12 @@ MP M_N VBP VDD M_N sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
 MP_N M VBP VDD M sg13_lv_pmos w={load_w} l={load_l} ng=1 m=1
 MSTAIL1 ST VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
 MSTAIL2 ST VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
-MSCK SX1 CK ST VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MSCK_N SX2 CK_N ST VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MSD Y_N M SX1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MSD_N Y M_N SX1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MSH Y_N Y SX2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MSH_N Y Y_N SX2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MSCK SX1 CK ST VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MSCK_N SX2 CK_N ST VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MSD Y_N M SX1 VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MSD_N Y M_N SX1 VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MSH Y_N Y SX2 VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MSH_N Y Y_N SX2 VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
 * the slave's loads are the SFB core's (sfb_load, longer): it swings V_SW_sfb_core on the one VBP
 MSP Y_N VBP VDD Y_N sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1
 MSP_N Y VBP VDD Y sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1

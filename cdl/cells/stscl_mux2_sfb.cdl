@@ -1,15 +1,16 @@
 * stscl_mux2_sfb{n}: Z = S ? B : A, written by hand from the circuit; SFB outputs at drive {n}.
 * Tail (two halves in parallel) -> select pair (S, S_N; each split in two halves as the
 * tail, one per half of the cell) -> data pairs: B on X1 (S high), A on X2 (S_N high).
+* the core's pairs are the SFB core's (sfb_diffpair, shorter: it swings V_SW_sfb_core)
 .SUBCKT stscl_mux2_sfb{n} A A_N B B_N S S_N Z Z_N VBN VBP VDD VSS
 MTAIL1 T VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
 MTAIL2 T VBN VSS VSS sg13_lv_nmos w={tail_half_w} l={tail_l} ng=1 m=1
-MS X1 S T VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MS_N X2 S_N T VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MB D B X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MB_N D_N B_N X1 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MA D A X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
-MA_N D_N A_N X2 VSS sg13_lv_nmos w={dp_w} l={dp_l} ng=1 m=1
+MS X1 S T VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MS_N X2 S_N T VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MB D B X1 VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MB_N D_N B_N X1 VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MA D A X2 VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
+MA_N D_N A_N X2 VSS sg13_lv_nmos w={sfb_dp_w} l={sfb_dp_l} ng=1 m=1
 * the loads are the SFB core's (sfb_load, longer): the core swings V_SW_sfb_core on the one VBP
 MP D VBP VDD D sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1
 MP_N D_N VBP VDD D_N sg13_lv_pmos w={sfb_load_w} l={sfb_load_l} ng=1 m=1

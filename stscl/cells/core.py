@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import row
 from ..canvas import Canvas
-from ..mosrow import Segment
+from ..mosrow import Segment, gate_pad
 from ..pins import D, D_N, VBN
 from ..primitives import load_pair, tail
 from ..rules import R
@@ -24,6 +24,13 @@ def load_role(n=0):
     return "sfb_load" if n else "load"
 
 
+def pair_role(role="load"):
+    """The sizing role of a core's switch pairs beside loads of `role`: an SFB core swings
+    V_SW_sfb_core, so its pairs are the shorter "sfb_diffpair" (V_GS above that swing at the hot
+    fast corner); a plain core's "diffpair"."""
+    return "sfb_diffpair" if role == "sfb_load" else "diffpair"
+
+
 def load(width, role="load"):
     """The load pair (sizing role `role`) centred in a cell `width` wide, on the VDD rail.
     Returns (canvas, drain x, drain y)."""
@@ -36,14 +43,31 @@ def load(width, role="load"):
     return c.without_pins(), pin[0], pin[1]
 
 
-def left_column(gate_net, drain_y):
-    """Half tail + one switch device in one upright row, the switch drain at drain_y."""
+def left_column(gate_net, drain_y, role="load"):
+    """Half tail + one switch device (beside loads of `role`) in one upright row, the switch
+    drain at drain_y."""
     wt, lt = device("tail")
-    wd, ld = device("diffpair")
+    wd, ld = device(pair_role(role))
     half_tail = tail.segment(tail.Tail(wt / 2, lt, 1)).renamed({D: S})   # the tail primitive, halved
     col = Column("nmos", [half_tail, Segment(wd, ld, [gate_net], [S, D])])
     right = row.side_keepouts()["N+ Activ"][0] + round(wd * 1e9)
     return col.place(right, 2, drain_y)
+
+
+def vbn_line(c, x, pad_y):
+    """The Metal2 line at x joining a lower-half VBN pad (at pad_y), its mirror image and both
+    VBN tracks: from the lower of pad and track to their mirror images."""
+    low = min(pad_y, row.bias_track_y(VBN))
+    m2_line(c, x, low, x, row.cell_h() - low)
+
+
+def _clear_below(col, k, line_y):
+    """How far gate k's pad moves down (a negative shift) to keep M1.b below the Metal1 drain
+    line centred on line_y (a short gate's pad reaches past its gate toward the drain strip)."""
+    x1, x2, _ = col.row.gates[k]
+    gy = col.trans * db.Point((x1 + x2) // 2, 0)
+    room = line_y - R.M1_a // 2 - R.M1_b - gate_pad() // 2 - gy.y
+    return min(0, room)
 
 
 def well_width(role="load"):
@@ -55,9 +79,9 @@ def lower_half(gate_net, width, role="load"):
     """Everything of the lower half that its mirror image repeats. Returns (canvas, points)."""
     c = Canvas()
     _, drain_x, drain_y = load(width, role)
-    col = left_column(gate_net, drain_y)
+    col = left_column(gate_net, drain_y, role)
     vbn = col.pad(0, -1)
-    gate = col.pad(1, +1)
+    gate = col.pad(1, +1, _clear_below(col, 1, drain_y))
     c.add(col.canvas())
     vss_x, vss_y = col.strip_xy(0)
     riser(c, vss_x, 0, vss_y)                      # tail source into the VSS rail
@@ -81,7 +105,7 @@ def core(width, gate_net, gate_net_n, role="load"):
     top = row.cell_h()
     m2_line(c, pts["s"][0], pts["s"][1], pts["s"][0], top - pts["s"][1])
     vx, vy = pts["vbn"]
-    m2_line(c, vx, vy, vx, top - vy)
+    vbn_line(c, vx, vy)
     for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN)):
         via2(c, vx, y)
     return c, pts

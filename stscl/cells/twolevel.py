@@ -18,16 +18,16 @@ from ..pins import D, VBN
 from ..rules import R
 from ..primitives import tail
 from ..sizing_data import device
-from .core import load, load_role, well_width
-from .frame import Column, frame, m2_island, m2_line, riser, stub, via1, via2
+from .core import load, load_role, pair_role, vbn_line, well_width
+from .frame import Column, frame, m2_line, riser, stub, via1, via2
 
 X1, X2, T = "X1", "X2", "T"
 X_TRACK = 5   # Metal3 track of X1 (X2 on its mirror)
 
 
-def data_column(drain_y, shift=0):
+def data_column(drain_y, shift=0, role="load"):
     """[X1] B [D] A [X2], upright, D at drain_y: the X2 strip M1.e clear of the VDD rail."""
-    wd, ld = device("diffpair")
+    wd, ld = device(pair_role(role))
     col = Column("nmos", [Segment(wd, ld, ["B", "A"], [X1, D, X2])])
     pitch = col.row.strips[2][0] - col.row.strips[1][0]
     _, landing = via_pad()
@@ -36,10 +36,10 @@ def data_column(drain_y, shift=0):
     return col.place(row.side_keepouts()["N+ Activ"][0] + shift + round(wd * 1e9), 1, y)
 
 
-def select_column(left):
+def select_column(left, role="load"):
     """[VSS] tail [T] S [X1], upright, its Activ from x=left, VSS strip on the rail keep-out."""
     wt, lt = device("tail")
-    wd, ld = device("diffpair")
+    wd, ld = device(pair_role(role))
     half_tail = tail.segment(tail.Tail(wt / 2, lt, 1)).renamed({D: T})   # the tail primitive, halved
     col = Column("nmos", [half_tail, Segment(wd, ld, ["S"], [T, X1])])
     m1_bottom = row.rail_w() // 2 + R.M1_e + R.M1_a // 2
@@ -53,7 +53,7 @@ def lower_half(w, select="S", shift=0, tied=(), role="load"):
     _, drain_x, drain_y = load(w, role)
     site = row.site_w()
     # data column on the left
-    dc = data_column(drain_y, shift)
+    dc = data_column(drain_y, shift, role)
     d_x, d_y = dc.strip_xy(1)
     line = db.Box(d_x, min(d_y, drain_y) - R.M1_a // 2, drain_x, max(d_y, drain_y) + R.M1_a - R.M1_a // 2)
     pads = _data_pads(dc, line)
@@ -72,7 +72,7 @@ def lower_half(w, select="S", shift=0, tied=(), role="load"):
             via1(c, *p)
     # select column on the right
     left = w // 2 + well_width(role) // 2 + R.NW_d
-    sc = select_column(left)
+    sc = select_column(left, role)
     tail_pad = sc.pad(0, +1)
     s_pad = sc.pad(1, -1)
     c.add(sc.canvas())
@@ -90,10 +90,10 @@ def lower_half(w, select="S", shift=0, tied=(), role="load"):
     c.box("Metal1", sx1_x, sx1_y - R.M1_a // 2, right_x, sx1_y + R.M1_a - R.M1_a // 2)
     y3 = X_TRACK * row.metal3_pitch()
     via1(c, right_x, sx1_y)
-    m2_island(c, right_x, (sx1_y + y3) // 2)
+    m2_line(c, right_x, sx1_y, right_x, y3, centred=True)   # Via1 to Via2, Mn.d in area
     via2(c, right_x, y3)
     return c, dict(edge_x=edge_x, x1_y=x1_y, x2=(x2_x, x2_y), t=(t_x, t_y), y3=y3, right_x=right_x,
-                   select=(s_stub.center().x, s_stub.bottom, s_stub.top),
+                   select=(round(s_pad[0] / site) * site, s_stub.bottom, s_stub.top),  # its grid line
                    vbn=tail_pad, pads=pads, drain=(drain_x, drain_y),
                    band=(_data_stub_right(pads[0][0]) + R.Mn_b, s_stub.left - R.Mn_b))
 
@@ -173,8 +173,7 @@ def _body(w, select, shift, tied, complement, role):
     via2(c, x2x, top - p["y3"])
     m3_line(c, x2x, p["right_x"], top - p["y3"])
     # VBN: the tail pads' line joins the two VBN tracks
-    vx, vy = p["vbn"]
-    m2_line(c, vx, vy, vx, top - vy)
+    vbn_line(c, *p["vbn"])
     # T: the select pair's sources, both halves
     m2_line(c, p["t"][0], p["t"][1], p["t"][0], top - p["t"][1])
     return c, p
