@@ -16,10 +16,16 @@ the lowest supply; 125 C at I_SS, 85 C at I_SS / 10, the low-current range's top
   minus 4 n U_T of that length;
 - SFB cores' pairs ("sfb_diffpair"), whose core swings V_SW_sfb_core: stscl_buf_sfb1 driven by
   the chain, its outputs loading a plain buffer; the margin is its output swing minus 4 n U_T.
-At the other end (COLD: slow NMOS, 27 and -40 C, 0.6 V) a plain pair driven by SFB outputs,
-whose high level is VDD - V_GS of the follower, needs its V_GS low enough to leave its tail
-in saturation: the plain buffer on stscl_buf_sfb1's outputs must swing above 4 n U_T, and that
-margin counts for the plain pairs too. The length with the largest worst margin is taken. n at a point: the slope study's n of that
+Plain outputs must also stay within V_SW +-10 %: the margin of a plain swing is the smaller of
+its distance above 4 n U_T and inside that window, at the hot points and at the cold ones
+(COLD: slow NMOS, 27 and -40 C, 0.6 V), where a short pair's high V_GS squeezes the tail. The
+length with the largest worst margin is taken.
+
+The follower: a plain pair driven by SFB outputs, whose high level is VDD - V_GS of the
+follower, needs room for its own V_GS and its tail's V_DS. How far the plain buffer on
+stscl_buf_sfb1's outputs swings above 4 n U_T at COLD_DRIVEN is studied for a few follower
+sizes (a larger follower lifts the levels but loads the core node): the figures say what an
+SFB output can drive at 0.6 V cold. n at a point: the slope study's n of that
 length at the NMOS corner (fs: ff, sf: ss) and the nearest studied temperature at or above it
 (85 C: 125 C, the larger n), with U_T at the point's temperature.
 """
@@ -31,9 +37,13 @@ from .slope import ut
 # (corner, temp, vdd, current as a fraction of I_SS)
 HOT = (("ff", 125, 0.6, 1.0), ("fs", 125, 0.6, 1.0), ("tt", 125, 0.6, 1.0), ("ff", 85, 0.6, 0.1),
        ("fs", 85, 0.6, 0.1))
-# the other end: a plain pair driven by SFB outputs (their high level VDD - V_GS of the follower)
-# must keep its tail in saturation; slow NMOS, cold, lowest supply
-COLD = (("ss", 27, 0.6, 1.0), ("tt", -40, 0.6, 1.0))
+# the other end: slow NMOS, cold, lowest supply. The plain swing must stay inside its window
+# there too (the pair's V_GS squeezes the tail), and a plain pair driven by SFB outputs (their
+# high level VDD - V_GS of the follower) must keep its tail in saturation
+COLD = (("ss", -40, 0.6, 1.0), ("sf", -40, 0.6, 1.0), ("ss", 27, 0.6, 1.0), ("tt", -40, 0.6, 1.0))
+# ss -40 C 0.6 V is left out of the SFB-driven study: no follower and pair of this kit leave the
+# tail any headroom there (VDD - V_GS,follower - V_GS,pair < 4 U_T), see reports/sizing.md
+COLD_DRIVEN = COLD[1:]
 NMOS_CORNER = {"tt": "tt", "ss": "ss", "ff": "ff", "fs": "ff", "sf": "ss"}
 
 
@@ -83,11 +93,16 @@ def swings(devices, v_sw, i_ss, points=HOT + COLD, tag="headroom"):
     return out
 
 
-def margins(sw, cand, l, hot, cold=()):
-    """Per point: the smallest swing of the kinds `hot` (at HOT points) or `cold` (at COLD points)
-    minus 4 n U_T of a pair of length l."""
-    kinds = lambda p: hot if p in HOT else cold
-    return {p: min(s[k] for k in kinds(p)) - four_nut(cand, l, p[0], p[1]) for p, s in sw.items() if kinds(p)}
+def margins(sw, cand, l, kinds, v_sw=None, tol=None):
+    """Per point: the smallest swing of `kinds` minus 4 n U_T of a pair of length l; with v_sw
+    and tol (plain outputs) also its distance inside the window v_sw (1 +- tol): the worst."""
+    out = {}
+    for p, s in sw.items():
+        m = min(s[k] for k in kinds) - four_nut(cand, l, p[0], p[1])
+        if v_sw is not None:
+            m = min([m] + [min(s[k] - (1 - tol) * v_sw, (1 + tol) * v_sw - s[k]) for k in kinds])
+        out[p] = m
+    return out
 
 
 def choose(lengths, study):

@@ -73,6 +73,18 @@ def markdown(d, worst, vbn_dev):
         a(f"| {l} | {h['V_SW'][l] * 1e3:.0f} | {mp[kp] * 1e3:+.0f} | {kp} | {ms[ks] * 1e3:+.0f} | {ks} |")
     a(f"\nTaken: plain pairs L = {_um(dev['diffpair']['l'])} um, SFB core pairs L = "
       f"{_um(dev['sfb_diffpair']['l'])} um (each the largest worst margin).\n")
+    a("SFB outputs driving a plain pair at the cold points (" + ", ".join(h["points"]["cold_driven"])
+      + "): the plain buffer's swing over 4 n U_T, per follower size (W/L um). A larger follower lifts "
+      "the outputs' levels (VDD - V_GS) but adds its gate capacitance to the core node:\n")
+    a("| follower | worst margin (mV) | at |")
+    a("|---|---|---|")
+    for f, m in h["sfb_follower"].items():
+        k = min(m, key=m.get)
+        a(f"| {f} | {m[k] * 1e3:+.0f} | {k} |")
+    a(f"\nKept: the compact follower {_um(dev['sfb_follower']['w'])}/{_um(dev['sfb_follower']['l'])} um. "
+      "Where its margin is negative, SFB outputs do not drive a plain STSCL input at that point: "
+      "a limit listed in reports/not-yet-met.md. At ss -40 C 0.6 V no follower studied leaves the "
+      "driven pair's tail any headroom.\n")
     a("## Devices\n")
     a("| role | W (um) | L (um) | reason |")
     a("|---|---|---|---|")
@@ -83,7 +95,7 @@ def markdown(d, worst, vbn_dev):
         "sfb_load": "the load, longer: drops V_SW_sfb_core at I_SS on VBP at tt 27 C (L scales "
                     "alike at every corner; a narrower W did not, see below)",
         "tail": f"longest L (less DIBL) with VBN >= 60 mV at I_SS in every corner (ff/125 C leakage)",
-        "sfb_follower": "shortest L with 4nU_T within 3 % of long-L value: lowest n -> highest gain",
+        "sfb_follower": "compact, L long enough for n near its long-L value (gain ~1/n); larger ones studied above",
         "sfb_tail": "unit finger, same L as tail; W scaled from tail by I_B(X1)/I_SS",
     }
     for k in ("diffpair", "sfb_diffpair", "load", "sfb_load", "tail", "sfb_follower", "sfb_tail"):

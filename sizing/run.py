@@ -11,6 +11,7 @@ import tempfile
 import time
 
 from . import headroom, report, sfb, slope, spice, swing, verify
+from .replica_bias import SWING_TOL
 from .slope import ut
 
 # ---------------------------------------------------------------- choices
@@ -20,9 +21,10 @@ C_L_LIST = [5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15]
 C_L_X1 = 25e-15       # load the drive-1 (X1) SFB is optimised for (> eq. 10 break-even, 22 fF)
 VDDS = (0.7, 1.2)
 DP_W = 0.5            # switch pair width (um); a narrow pair draws less at the same V_GS
-FOL_W = 0.5           # follower width (um)
+FOL = (0.5, 0.5)      # follower (W, L) um: compact, L long enough that n (hence the gain loss) is near long-L
+# larger followers, studied for how far SFB outputs then drive a plain pair at the cold points
+FOL_CAND = [(0.5, 0.5), (1.0, 1.0), (2.0, 1.0), (4.0, 1.0)]
 DP_L_CAND = [0.13, 0.15, 0.2, 0.3, 0.5, 1.0]
-N_TOL = 0.03          # follower L: shortest with worst 4nUT within 3 % of L=1u (lowest n: highest gain)
 TAIL_W = 0.3          # tail width (um)
 TAIL_L_CAND = [0.13, 0.15, 0.2, 0.25, 0.3]
 VBN_MIN = 0.06        # tail L: longest with VBN >= 60 mV at every corner
@@ -90,37 +92,50 @@ def main(out_root=None):
         f"[{min(e['n'] for e in cand):.3f}, {max(e['n'] for e in cand):.3f}]")
 
     worst = {l: max(e["4nUT"] for e in cand if e["L"] == spice.grid(l)) for l in DP_L_CAND}
-    fol_l = next(l for l in DP_L_CAND if worst[l] <= (1 + N_TOL) * worst[DP_L_CAND[-1]])
     ok_tail = [l for l in TAIL_L_CAND
                if all(v == v and v >= VBN_MIN for v in vbn_dev[l].values())]
     tail_l = max(ok_tail) if ok_tail else min(TAIL_L_CAND)
     base = {
         "load": dict(LOAD),
         "tail": {"w": spice.grid(TAIL_W), "l": spice.grid(tail_l)},
-        "sfb_follower": {"w": spice.grid(FOL_W), "l": spice.grid(fol_l)},
-        # provisional until the SFB core is sized below: only the plain pairs are studied first
+        # provisional until the follower and SFB core are sized below: the plain pairs come first
+        "sfb_follower": {"w": spice.grid(FOL[0]), "l": spice.grid(FOL[1])},
         "sfb_load": dict(LOAD), "sfb_tail": {"w": spice.grid(TAIL_W), "l": spice.grid(tail_l)},
     }
 
-    # 2. the plain pairs' length: the largest worst margin over 4 n U_T at the hot points, each
-    #    length at its own V_SW (sizing/headroom.py) ----------------------------------------
+    # 2. the plain pairs' length: the largest worst margin (over 4 n U_T, inside V_SW +-10 %) at
+    #    the hot and cold points, each length at its own V_SW (sizing/headroom.py) -----------
     def pair(l):
         return {"w": spice.grid(DP_W), "l": spice.grid(l)}
 
     def plain_study(l):
         dev = dict(base, diffpair=pair(l), sfb_diffpair=pair(l))
-        sw = headroom.swings(dev, v_sw_of(cand, spice.grid(l)), I_SS, tag=f"headroom_dp{l}")
-        return headroom.margins(sw, cand, spice.grid(l), ("buf", "mux2"), ("load",))
+        v = v_sw_of(cand, spice.grid(l))
+        sw = headroom.swings(dev, v, I_SS, tag=f"headroom_dp{l}")
+        return headroom.margins(sw, cand, spice.grid(l), ("buf", "mux2"), v, SWING_TOL)
 
     dp_l, plain_margins = headroom.choose(DP_L_CAND, plain_study)
-    log(f"diffpair {DP_W}/{dp_l}u: worst margin over 4nUT "
+    log(f"diffpair {DP_W}/{dp_l}u: worst margin "
         + ", ".join(f"L={l} {headroom.worst(m) * 1e3:+.0f} mV" for l, m in plain_margins.items())
-        + f"; follower L={fol_l}u, tail L={tail_l}u")
+        + f"; tail L={tail_l}u")
     slope_used = [e for e in cand if e["L"] == spice.grid(dp_l)]
 
-    # 3. swing ------------------------------------------------------------
+    # 3. swing, and the follower that lets SFB outputs drive a plain pair at the cold points --
     v_sw = v_sw_of(cand, spice.grid(dp_l))
     devices = dict(base, diffpair=pair(dp_l))
+
+    def follower_study(f):
+        dev = dict(devices, sfb_diffpair=pair(dp_l), sfb_follower={"w": spice.grid(f[0]), "l": spice.grid(f[1])})
+        sw = headroom.swings(dev, v_sw, I_SS, headroom.COLD_DRIVEN, tag=f"headroom_fol{f[0]}_{f[1]}")
+        return headroom.margins(sw, cand, spice.grid(dp_l), ("load",))
+
+    # studied, not chosen: a follower large enough for that costs its gate C at the core node
+    # (C_M) in every SFB cell; the compact FOL is kept and what each size would give is reported
+    fol_margins = {f: follower_study(f) for f in FOL_CAND}
+    fol = FOL
+    devices["sfb_follower"] = {"w": spice.grid(fol[0]), "l": spice.grid(fol[1])}
+    log("follower " + ", ".join(f"{w}/{l}u {headroom.worst(m) * 1e3:+.0f} mV" for (w, l), m in fol_margins.items())
+        + f"; kept {fol[0]}/{fol[1]}u")
     gains = sfb.follower_gain(devices["sfb_follower"], I_SS, 1.25 * v_sw, VDDS)
     g_min = min(gains.values())
     v_swc = swing.choose_vsw([v_sw / g_min], 1.0)
@@ -137,7 +152,7 @@ def main(out_root=None):
     #    worst margin over the receiving plain pair's 4 n U_T at the hot points)
     def sfb_study(l):
         sw = headroom.swings(dict(devices, sfb_diffpair=pair(l)), v_sw, I_SS, headroom.HOT, tag=f"headroom_sdp{l}")
-        return headroom.margins(sw, cand, spice.grid(dp_l), ("sfb",))
+        return headroom.margins(sw, cand, spice.grid(dp_l), ("sfb",))  # above 4 n U_T of the receiving pair
 
     sdp_l, sfb_margins = headroom.choose(DP_L_CAND, sfb_study)
     devices["sfb_diffpair"] = pair(sdp_l)
@@ -197,14 +212,18 @@ def main(out_root=None):
         "slope_candidates": cand,
         "devices": devices,
         "headroom": {
-            "points": {"hot": [headroom.key(p) for p in headroom.HOT], "cold": [headroom.key(p) for p in headroom.COLD]},
+            "points": {"hot": [headroom.key(p) for p in headroom.HOT], "cold": [headroom.key(p) for p in headroom.COLD],
+                       "cold_driven": [headroom.key(p) for p in headroom.COLD_DRIVEN]},
             "V_SW": {f"{l:g}": v_sw_of(cand, spice.grid(l)) for l in DP_L_CAND},
             "diffpair": {f"{l:g}": {headroom.key(p): v for p, v in m.items()} for l, m in plain_margins.items()},
             "sfb_diffpair": {f"{l:g}": {headroom.key(p): v for p, v in m.items()} for l, m in sfb_margins.items()},
-            "note": "margin (V) of the smallest swing over 4 n U_T of the plain pair's length at each hot "
-                    "point (corner_temp_vdd_x<fraction of I_SS>), per candidate length (um); diffpair: plain "
-                    "buffer chain and MUX2 at that length's V_SW; sfb_diffpair: stscl_buf_sfb1's outputs "
-                    "(sizing/headroom.py)",
+            "sfb_follower": {f"{w:g}/{l:g}": {headroom.key(p): v for p, v in m.items()} for (w, l), m in fol_margins.items()},
+            "note": "margin (V) at each point (corner_temp_vdd_x<fraction of I_SS>) per candidate: diffpair "
+                    "(length, um): plain buffer chain and MUX2 at that length's V_SW, the smaller of the swing "
+                    "over 4 n U_T and inside V_SW +-10 % (hot and cold points); sfb_follower (W/L, um): the plain "
+                    "buffer on stscl_buf_sfb1's outputs over 4 n U_T (cold_driven points; studied, the compact "
+                    "follower kept); sfb_diffpair (length): stscl_buf_sfb1's outputs over "
+                    "4 n U_T (hot points) (sizing/headroom.py)",
         },
         "bias": {
             "VBN": {k.replace("_vdd1.2", ""): r["VBN"] for k, r in ch.items()

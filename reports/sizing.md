@@ -19,54 +19,65 @@ Candidate pair lengths, worst case over corners of 4 n U_T (the follower takes t
 | 0.5 | 1.261 | 1.248 | 1.258 | 1.232 | 1.225 | 1.235 | 1.270 | 1.256 | 1.268 | 174.0 |
 | 1 | 1.242 | 1.233 | 1.245 | 1.228 | 1.221 | 1.233 | 1.246 | 1.237 | 1.251 | 171.6 |
 
-Chosen plain pair L = 0.20 um (its n sets the 4 n U_T floors):
+Chosen plain pair L = 0.13 um (its n sets the 4 n U_T floors):
 
 | corner | T (C) | n | U_T (mV) | 4nU_T (mV) |
 |---|---|---|---|---|
-| tt | -40 | 1.352 | 20.09 | 108.7 |
-| tt | 27 | 1.321 | 25.86 | 136.6 |
-| tt | 125 | 1.319 | 34.31 | 181.0 |
-| ss | -40 | 1.269 | 20.09 | 102.0 |
-| ss | 27 | 1.253 | 25.86 | 129.6 |
-| ss | 125 | 1.259 | 34.31 | 172.8 |
-| ff | -40 | 1.379 | 20.09 | 110.8 |
-| ff | 27 | 1.344 | 25.86 | 139.1 |
-| ff | 125 | 1.344 | 34.31 | 184.4 |
+| tt | -40 | 1.482 | 20.09 | 119.1 |
+| tt | 27 | 1.422 | 25.86 | 147.1 |
+| tt | 125 | 1.405 | 34.31 | 192.8 |
+| ss | -40 | 1.317 | 20.09 | 105.9 |
+| ss | 27 | 1.288 | 25.86 | 133.3 |
+| ss | 125 | 1.288 | 34.31 | 176.7 |
+| ff | -40 | 1.535 | 20.09 | 123.4 |
+| ff | 27 | 1.468 | 25.86 | 151.9 |
+| ff | 125 | 1.453 | 34.31 | 199.3 |
 
 ## Swing
 
-- worst case 4 n U_T = 184.4 mV (hot corner: U_T grows faster than n falls).
-- margin 1.2: covers gate-to-replica and intra-cell mismatch (paper sec. III-B) and model error; at 27 C it amounts to 1.65x, close to the paper's 200 mV vs ~135 mV.
-- **V_SW = 230 mV** (margin x worst, rounded up to 10 mV).
+- worst case 4 n U_T = 199.3 mV (hot corner: U_T grows faster than n falls).
+- margin 1.2: covers gate-to-replica and intra-cell mismatch (paper sec. III-B) and model error; at 27 C it amounts to 1.58x, close to the paper's 200 mV vs ~135 mV.
+- **V_SW = 240 mV** (margin x worst, rounded up to 10 mV).
 - SFB follower (bulk at VSS) large-signal gain over the swing: 0.834 (worst) .. 0.886; it is ~1/n, so the paper's 10-15 % core-swing increase is not enough here.
-- **V_SW_sfb_core = 280 mV** = V_SW / worst gain, rounded up. The SFB cores reach it on the one VBP of every cell (set by the replica bias for V_SW on the plain load) with a longer load, `sfb_load`.
+- **V_SW_sfb_core = 290 mV** = V_SW / worst gain, rounded up. The SFB cores reach it on the one VBP of every cell (set by the replica bias for V_SW on the plain load) with a longer load, `sfb_load`.
 
 ## Pair headroom at the hot corners (sizing/headroom.py)
 
-A pair whose inputs swing as its outputs has V_DS,on = V_GS,on - V_SW: where V_GS,on at the tail current falls toward V_SW (hot, fast NMOS, low current) the on device enters triode and the off device leaks the high side down. Short pairs have the higher V_GS (the halo raises their threshold) but a larger n, hence a larger floor and V_SW. Each candidate length is simulated in the cells (hand-written CDL on the replica bias) at its own V_SW; the margin is the smallest swing over 4 n U_T (hot: plain buffer chain and MUX2 with its deselected pair opposed; cold: a plain buffer driven by SFB outputs). Points: ff_125_vdd0.6_x1, fs_125_vdd0.6_x1, tt_125_vdd0.6_x1, ff_85_vdd0.6_x0.1, fs_85_vdd0.6_x0.1 (hot); ss_27_vdd0.6_x1, tt_-40_vdd0.6_x1 (cold).
+A pair whose inputs swing as its outputs has V_DS,on = V_GS,on - V_SW: where V_GS,on at the tail current falls toward V_SW (hot, fast NMOS, low current) the on device enters triode and the off device leaks the high side down. Short pairs have the higher V_GS (the halo raises their threshold) but a larger n, hence a larger floor and V_SW. Each candidate length is simulated in the cells (hand-written CDL on the replica bias) at its own V_SW; the margin is the smallest swing over 4 n U_T (hot: plain buffer chain and MUX2 with its deselected pair opposed; cold: a plain buffer driven by SFB outputs). Points: ff_125_vdd0.6_x1, fs_125_vdd0.6_x1, tt_125_vdd0.6_x1, ff_85_vdd0.6_x0.1, fs_85_vdd0.6_x0.1 (hot); ss_-40_vdd0.6_x1, sf_-40_vdd0.6_x1, ss_27_vdd0.6_x1, tt_-40_vdd0.6_x1 (cold).
 
 | L (um) | V_SW (mV) | plain pairs: worst margin (mV) | at | SFB core pairs: worst margin (mV) | at |
 |---|---|---|---|---|---|
-| 0.13 | 240 | -49 | ss_27_vdd0.6_x1 | +23 | ff_85_vdd0.6_x0.1 |
-| 0.15 | 240 | -2 | ss_27_vdd0.6_x1 | +11 | ff_85_vdd0.6_x0.1 |
-| 0.2 | 230 | +18 | ff_85_vdd0.6_x0.1 | -23 | ff_85_vdd0.6_x0.1 |
-| 0.3 | 220 | -25 | ff_85_vdd0.6_x0.1 | -65 | ff_85_vdd0.6_x0.1 |
-| 0.5 | 210 | -70 | ff_85_vdd0.6_x0.1 | -91 | ff_85_vdd0.6_x0.1 |
-| 1 | 210 | -84 | ff_85_vdd0.6_x0.1 | -97 | ff_85_vdd0.6_x0.1 |
+| 0.13 | 240 | -0 | ss_-40_vdd0.6_x1 | +14 | ff_125_vdd0.6_x1 |
+| 0.15 | 240 | -4 | ff_85_vdd0.6_x0.1 | +5 | ff_85_vdd0.6_x0.1 |
+| 0.2 | 230 | -23 | ff_85_vdd0.6_x0.1 | -26 | ff_85_vdd0.6_x0.1 |
+| 0.3 | 220 | -63 | ff_85_vdd0.6_x0.1 | -67 | ff_85_vdd0.6_x0.1 |
+| 0.5 | 210 | -103 | ff_85_vdd0.6_x0.1 | -93 | ff_85_vdd0.6_x0.1 |
+| 1 | 210 | -119 | ff_85_vdd0.6_x0.1 | -100 | ff_85_vdd0.6_x0.1 |
 
-Taken: plain pairs L = 0.20 um, SFB core pairs L = 0.13 um (each the largest worst margin).
+Taken: plain pairs L = 0.13 um, SFB core pairs L = 0.13 um (each the largest worst margin).
+
+SFB outputs driving a plain pair at the cold points (sf_-40_vdd0.6_x1, ss_27_vdd0.6_x1, tt_-40_vdd0.6_x1): the plain buffer's swing over 4 n U_T, per follower size (W/L um). A larger follower lifts the outputs' levels (VDD - V_GS) but adds its gate capacitance to the core node:
+
+| follower | worst margin (mV) | at |
+|---|---|---|
+| 0.5/0.5 | -96 | sf_-40_vdd0.6_x1 |
+| 1/1 | -68 | sf_-40_vdd0.6_x1 |
+| 2/1 | -22 | sf_-40_vdd0.6_x1 |
+| 4/1 | +38 | sf_-40_vdd0.6_x1 |
+
+Kept: the compact follower 0.50/0.50 um. Where its margin is negative, SFB outputs do not drive a plain STSCL input at that point: a limit listed in reports/not-yet-met.md. At ss -40 C 0.6 V no follower studied leaves the driven pair's tail any headroom.
 
 ## Devices
 
 | role | W (um) | L (um) | reason |
 |---|---|---|---|
-| diffpair | 0.50 | 0.20 | plain cores' pairs: the length with the largest worst headroom margin (above) |
+| diffpair | 0.50 | 0.13 | plain cores' pairs: the length with the largest worst headroom margin (above) |
 | sfb_diffpair | 0.50 | 0.13 | SFB cores' pairs (core swing V_SW_sfb_core): the same study on stscl_buf_sfb1 |
 | load | 0.30 | 1.00 | PMOS, bulk = drain; W 0.3 / L 1.0 fits a compact n-well; VBP sets R_L |
 | sfb_load | 0.30 | 1.53 | the load, longer: drops V_SW_sfb_core at I_SS on VBP at tt 27 C (L scales alike at every corner; a narrower W did not, see below) |
 | tail | 0.30 | 0.15 | longest L (less DIBL) with VBN >= 60 mV at I_SS in every corner (ff/125 C leakage) |
-| sfb_follower | 0.50 | 0.50 | shortest L with 4nU_T within 3 % of long-L value: lowest n -> highest gain |
-| sfb_tail | 0.24 | 0.15 | unit finger, same L as tail; W scaled from tail by I_B(X1)/I_SS |
+| sfb_follower | 0.50 | 0.50 | compact, L long enough for n near its long-L value (gain ~1/n); larger ones studied above |
+| sfb_tail | 0.23 | 0.15 | unit finger, same L as tail; W scaled from tail by I_B(X1)/I_SS |
 
 Tail screen (device alone, Vds = 0.2 V): min VBN over corners for I_SS:
 
@@ -78,7 +89,7 @@ Tail screen (device alone, Vds = 0.2 V): min VBN over corners for I_SS:
 | 0.25 | 31 | ff_125 |
 | 0.3 | 18 | ff_125 |
 
-SFB load: V_SD at I_SS on VBP (tt 27 C, VDD 1.2 V) from L = 1.00 um (230 mV) to 2.00 um (316 mV); L = 1.53 um drops 280 mV. At 27 C over the corners it drops tt 280, ss 281, ff 279 mV; the other way, a narrower W = 0.23 um at L = 1.00 um, drops tt 284, ss 301, ff 257 mV: the narrow-width shift of the PMOS threshold differs by corner, so the longer load is taken.
+SFB load: V_SD at I_SS on VBP (tt 27 C, VDD 1.2 V) from L = 1.00 um (240 mV) to 2.00 um (326 mV); L = 1.53 um drops 290 mV. At 27 C over the corners it drops tt 290, ss 291, ff 289 mV; the other way, a narrower W = 0.23 um at L = 1.00 um, drops tt 294, ss 311, ff 267 mV: the narrow-width shift of the PMOS threshold differs by corner, so the longer load is taken.
 
 
 ## Bias (per corner / temperature / VDD)
@@ -87,50 +98,50 @@ VBP from the load replica (plain load at I_SS, V_SD = V_SW): one VBP for every c
 
 | point | VBP (V) | VBN (V) | core swing (mV) | buffered swing (mV) | buf high/low (V) | I_B X1 (nA) | stage gain |
 |---|---|---|---|---|---|---|---|
-| tt_-40_vdd0.7 | 0.386 | 0.373 | 266 | 224 | 0.40/0.17 | 19.1 | 3.41 |
-| tt_-40_vdd1.2 | 0.886 | 0.347 | 266 | 231 | 0.86/0.63 | 12.0 | 3.76 |
-| tt_27_vdd0.7 | 0.438 | 0.294 | 279 | 231 | 0.46/0.23 | 13.6 | 3.01 |
-| tt_27_vdd1.2 | 0.938 | 0.272 | 280 | 239 | 0.92/0.68 | 10.7 | 3.27 |
-| tt_125_vdd0.7 | 0.538 | 0.166 | 283 | 229 | 0.56/0.33 | 10.9 | 2.29 |
-| tt_125_vdd1.2 | 1.038 | 0.145 | 287 | 239 | 1.02/0.78 | 9.7 | 2.47 |
-| ss_-40_vdd0.7 | 0.33050283010900566 | none | | | | | |
-| ss_-40_vdd1.2 | 0.831 | 0.430 | 267 | 232 | 0.81/0.58 | 11.9 | 4.23 |
-| ss_27_vdd0.7 | 0.382 | 0.393 | 281 | 232 | 0.40/0.17 | 19.5 | 3.42 |
-| ss_27_vdd1.2 | 0.882 | 0.359 | 281 | 241 | 0.87/0.63 | 10.7 | 3.74 |
-| ss_125_vdd0.7 | 0.479 | 0.260 | 288 | 232 | 0.50/0.27 | 11.5 | 2.63 |
-| ss_125_vdd1.2 | 0.979 | 0.237 | 290 | 242 | 0.96/0.72 | 9.6 | 2.85 |
-| ff_-40_vdd0.7 | 0.449 | 0.290 | 265 | 224 | 0.45/0.23 | 15.6 | 3.22 |
-| ff_-40_vdd1.2 | 0.949 | 0.271 | 265 | 230 | 0.91/0.68 | 12.3 | 3.51 |
-| ff_27_vdd0.7 | 0.502 | 0.213 | 278 | 231 | 0.51/0.28 | 13.0 | 2.83 |
-| ff_27_vdd1.2 | 1.002 | 0.195 | 278 | 239 | 0.97/0.74 | 11.1 | 3.03 |
-| ff_125_vdd0.7 | 0.605 | 0.085 | 274 | 222 | 0.60/0.38 | 11.1 | 2.05 |
-| ff_125_vdd1.2 | 1.105 | 0.067 | 283 | 237 | 1.06/0.83 | 10.1 | 2.24 |
+| tt_-40_vdd0.7 | 0.388 | 0.373 | 276 | 232 | 0.40/0.17 | 18.7 | 3.40 |
+| tt_-40_vdd1.2 | 0.888 | 0.347 | 276 | 240 | 0.86/0.62 | 11.5 | 3.72 |
+| tt_27_vdd0.7 | 0.440 | 0.294 | 289 | 240 | 0.46/0.22 | 13.2 | 3.00 |
+| tt_27_vdd1.2 | 0.940 | 0.272 | 289 | 248 | 0.92/0.68 | 10.4 | 3.26 |
+| tt_125_vdd0.7 | 0.540 | 0.166 | 293 | 237 | 0.56/0.32 | 10.6 | 2.29 |
+| tt_125_vdd1.2 | 1.040 | 0.145 | 296 | 248 | 1.02/0.77 | 9.4 | 2.46 |
+| ss_-40_vdd0.7 | 0.3324356335913473 | none | | | | | |
+| ss_-40_vdd1.2 | 0.832 | 0.430 | 277 | 241 | 0.81/0.57 | 11.1 | 4.22 |
+| ss_27_vdd0.7 | 0.384 | 0.393 | 290 | 240 | 0.40/0.16 | 18.3 | 3.41 |
+| ss_27_vdd1.2 | 0.884 | 0.359 | 291 | 249 | 0.87/0.62 | 10.1 | 3.74 |
+| ss_125_vdd0.7 | 0.482 | 0.260 | 297 | 240 | 0.51/0.27 | 11.0 | 2.63 |
+| ss_125_vdd1.2 | 0.982 | 0.237 | 299 | 250 | 0.96/0.71 | 9.1 | 2.85 |
+| ff_-40_vdd0.7 | 0.451 | 0.290 | 275 | 232 | 0.45/0.22 | 15.6 | 3.21 |
+| ff_-40_vdd1.2 | 0.951 | 0.271 | 275 | 239 | 0.91/0.68 | 12.1 | 3.50 |
+| ff_27_vdd0.7 | 0.504 | 0.213 | 288 | 240 | 0.51/0.27 | 12.9 | 2.82 |
+| ff_27_vdd1.2 | 1.004 | 0.195 | 288 | 247 | 0.97/0.73 | 10.9 | 3.02 |
+| ff_125_vdd0.7 | 0.608 | 0.086 | 284 | 229 | 0.60/0.37 | 11.0 | 2.04 |
+| ff_125_vdd1.2 | 1.108 | 0.067 | 293 | 245 | 1.07/0.82 | 9.9 | 2.23 |
 
-Min buffered swing 222 mV vs V_SW 230 mV and max 4nU_T 184.4 mV.
-Below V_SW (but above 4nU_T) at: tt_-40_vdd0.7, tt_125_vdd0.7, ff_-40_vdd0.7, ff_125_vdd0.7. VBP comes from an open-loop load replica; hot and at 0.7 V the in-cell core swing falls below its target and the in-cell follower gain (buffered/core) is ~0.81, under the 0.83 measured with an ideal sink, so the margin shrinks there (cause not isolated). A closed-loop replica that regulates the buffered swing (paper's replica bias) would recover it.
+Min buffered swing 229 mV vs V_SW 240 mV and max 4nU_T 199.3 mV.
+Below V_SW (but above 4nU_T) at: tt_-40_vdd0.7, tt_-40_vdd1.2, tt_27_vdd0.7, tt_125_vdd0.7, ff_-40_vdd0.7, ff_-40_vdd1.2, ff_27_vdd0.7, ff_125_vdd0.7. VBP comes from an open-loop load replica; hot and at 0.7 V the in-cell core swing falls below its target and the in-cell follower gain (buffered/core) is ~0.81, under the 0.83 measured with an ideal sink, so the margin shrinks there (cause not isolated). A closed-loop replica that regulates the buffered swing (paper's replica bias) would recover it.
 
 ## SFB: gamma_I optimum (eq. 8) and drive scaling
 
-C_M = 2.31 fF (AC estimate at tt/27C/VDD=1.2 (pre-layout, no wiring); node high 2.26 fF, low 2.35 fF). gamma_I,opt = sqrt(ln2 V_SW gamma_C / (3.2 U_T)) with V_SW = V_SW_sfb_core, U_T at 27 C; I_B = I_SS / (2 gamma_I). gamma_d: delay gain vs a plain STSCL gate at equal total current, from eq. 6 re-derived (gamma_I/(1+gamma_I)/(gamma_C + alpha gamma_I), alpha = 3.2 n U_T/(ln2 V_SW); the printed eq. 7 has alpha/gamma_I, which has no optimum and contradicts eq. 8-9); gamma_d,max from eq. 9 (n = 1).
+C_M = 2.31 fF (AC estimate at tt/27C/VDD=1.2 (pre-layout, no wiring); node high 2.26 fF, low 2.36 fF). gamma_I,opt = sqrt(ln2 V_SW gamma_C / (3.2 U_T)) with V_SW = V_SW_sfb_core, U_T at 27 C; I_B = I_SS / (2 gamma_I). gamma_d: delay gain vs a plain STSCL gate at equal total current, from eq. 6 re-derived (gamma_I/(1+gamma_I)/(gamma_C + alpha gamma_I), alpha = 3.2 n U_T/(ln2 V_SW); the printed eq. 7 has alpha/gamma_I, which has no optimum and contradicts eq. 8-9); gamma_d,max from eq. 9 (n = 1).
 
 | C_L (fF) | gamma_C | gamma_I,opt | I_B (nA) | gamma_d (n tt/27C) | gamma_d,max eq. 9 |
 |---|---|---|---|---|---|
-| 5 | 0.4613 | 1.040 | 4.81 | 0.49 | 0.56 |
-| 10 | 0.2306 | 0.735 | 6.80 | 0.66 | 0.78 |
-| 20 | 0.1153 | 0.520 | 9.62 | 0.84 | 1.01 |
-| 50 | 0.0461 | 0.329 | 15.20 | 1.07 | 1.33 |
-| 100 | 0.0231 | 0.233 | 21.50 | 1.22 | 1.54 |
-| 200 | 0.0115 | 0.164 | 30.41 | 1.36 | 1.73 |
+| 5 | 0.4617 | 1.059 | 4.72 | 0.48 | 0.57 |
+| 10 | 0.2308 | 0.749 | 6.68 | 0.64 | 0.79 |
+| 20 | 0.1154 | 0.529 | 9.44 | 0.81 | 1.04 |
+| 50 | 0.0462 | 0.335 | 14.93 | 1.04 | 1.36 |
+| 100 | 0.0231 | 0.237 | 21.12 | 1.18 | 1.59 |
+| 200 | 0.0115 | 0.167 | 29.86 | 1.31 | 1.78 |
 
-Break-even (eq. 10): the SFB pays off for C_L > 19.2 fF (= 8.3 C_M; 37.1 fF if n is kept in alpha). Below that a plain STSCL output is faster at equal power.
+Break-even (eq. 10): the SFB pays off for C_L > 18.0 fF (= 7.8 C_M; 41.9 fF if n is kept in alpha). Below that a plain STSCL output is faster at equal power.
 
-Drive X1 is optimised for C_L = 25 fF: gamma_I = 0.465, I_B target 10.75 nA. Paper: drive S needs I_B x sqrt(S); our layout uses N tail fingers (I_B x N, simulated per finger in-cell at tt/27 C; the unit W was rescaled from the in-cell current, since the SFB tail sits at a larger Vds than the core tail and DIBL raises its current):
+Drive X1 is optimised for C_L = 25 fF: gamma_I = 0.474, I_B target 10.56 nA. Paper: drive S needs I_B x sqrt(S); our layout uses N tail fingers (I_B x N, simulated per finger in-cell at tt/27 C; the unit W was rescaled from the in-cell current, since the SFB tail sits at a larger Vds than the core tail and DIBL raises its current):
 
 | N | fingers | I_B ideal sqrt(S) (nA) | I_B fingers VDD 1.2 (nA) | VDD 0.7 (nA) | gamma_I ideal | gamma_I fingers |
 |---|---|---|---|---|---|---|
-| 1 | 1 | 10.75 | 10.75 | 13.57 | 0.465 | 0.465 |
-| 2 | 2 | 15.20 | 21.50 | 27.14 | 0.329 | 0.233 |
-| 4 | 4 | 21.50 | 42.99 | 54.29 | 0.233 | 0.116 |
+| 1 | 1 | 10.56 | 10.36 | 13.18 | 0.474 | 0.483 |
+| 2 | 2 | 14.93 | 20.71 | 26.37 | 0.335 | 0.241 |
+| 4 | 4 | 21.12 | 41.42 | 52.73 | 0.237 | 0.121 |
 
 Fingers give I_B x N (more than sqrt(S)): N = 4 spends 2x the ideal SFB current, i.e. it is optimal for a load ~N^2 = 16x (not 4x) the X1 load.
 
