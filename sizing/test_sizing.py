@@ -112,3 +112,23 @@ def test_sfb_load_drops_the_sfb_core_swing_at_every_corner(data):
     assert dev["sfb_load"]["w"] == dev["load"]["w"] and dev["sfb_load"]["l"] > dev["load"]["l"]
     for c, v in b["sfb_load_corners"]["L"].items():
         assert v == pytest.approx(data["V_SW_sfb_core"], rel=0.05), c
+
+
+def test_pairs_have_the_largest_worst_headroom(data):
+    """The plain and SFB-core pairs are the candidates with the largest worst margin of the
+    headroom study (sizing/headroom.py), and V_SW is the margin rule's at the plain length."""
+    h = data["headroom"]
+    for role in ("diffpair", "sfb_diffpair"):
+        worst = {float(l): min(m.values()) for l, m in h[role].items()}
+        best = max(worst, key=worst.get)
+        assert data["devices"][role]["l"] == pytest.approx(best * 1e-6), (role, worst)
+    assert data["V_SW"] == pytest.approx(h["V_SW"][f"{data['devices']['diffpair']['l'] * 1e6:g}"])
+
+
+def test_the_hot_and_cold_points_are_studied(data):
+    pts = data["headroom"]["points"]
+    assert any(p.startswith("ff_125_vdd0.6") for p in pts["hot"])
+    assert any(p.startswith("ss_-40_vdd0.6") for p in pts["cold"])
+    for role in ("diffpair", "sfb_diffpair"):
+        for m in data["headroom"][role].values():
+            assert set(m) >= set(pts["hot"])
