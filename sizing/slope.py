@@ -35,10 +35,12 @@ def vgs_at(vgs, ids, i_target):
     return float(np.interp(np.log(i_target), lid, vgs))
 
 
-def sweep(devices, vds=0.2, vmin=-0.2, vmax=0.7, step=0.002, tag="slope"):
-    """Id(Vgs) of NMOS devices [(w, l), ...] at every corner and temperature.
+def sweep(devices, vds=0.2, vmin=-0.2, vmax=0.7, step=0.002, tag="slope",
+          corners=spice.CORNERS, temps=spice.TEMPS):
+    """Id(Vgs) of NMOS devices [(w, l), ...] at every corner and temperature
+    (by default the sizing study's: spice.CORNERS x spice.TEMPS).
 
-    One ngspice process per corner (temperatures looped inside), the three
+    One ngspice process per corner (temperatures looped inside), the
     corners run two at a time.  Returns {(corner, temp): (vgs, [Id per dev])}.
     """
     def header(c):
@@ -51,10 +53,10 @@ def sweep(devices, vds=0.2, vmin=-0.2, vmax=0.7, step=0.002, tag="slope"):
         return (f"dc vg {vmin} {vmax} {step}\nwrdata {tag}_{c}_{t}.txt "
                 + " ".join(f"i(vd{k})" for k in range(len(devices))) + "\n")
 
-    spice.run_corners(tag, header, per_temp)
+    spice.run_corners(tag, header, per_temp, corners=corners, temps=temps)
     out = {}
-    for c in spice.CORNERS:
-        for t in spice.TEMPS:
+    for c in corners:
+        for t in temps:
             tab = spice.table(f"{tag}_{c}_{t}.txt")
             cols = list(tab.values())
             out[(c, t)] = (cols[0], [-x for x in cols[1:]])

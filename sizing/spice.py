@@ -14,7 +14,8 @@ import numpy as np
 
 REPO = Path(__file__).resolve().parents[1]
 BUILD = REPO / "build" / "sizing"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff")               # the sizing study's corners
+ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")  # every mos_<corner> of cornerMOSlv.lib
 TEMPS = (-40, 27, 125)
 UM = 1e-6
 
@@ -36,7 +37,7 @@ def _prepare():
 
 def header(corner, title="sizing deck"):
     """Deck header: title + corner library of the low-voltage MOS devices."""
-    if corner not in CORNERS:
+    if corner not in ALL_CORNERS:
         raise ValueError(corner)
     return f"* {title}\n.lib cornerMOSlv.lib mos_{corner}\n"
 
@@ -68,16 +69,16 @@ def run_many(jobs, workers=2):
         return list(ex.map(lambda j: run(*j), jobs))
 
 
-def run_corners(tag, header, per_temp, workers=2):
+def run_corners(tag, header, per_temp, workers=2, corners=CORNERS, temps=TEMPS):
     """One deck per corner, temperatures looped inside its .control block.
 
     header(c) gives the netlist part, per_temp(c, t) the control lines run
     after `option temp=t`.  Decks are named <tag>_<corner>.
     """
     jobs = []
-    for c in CORNERS:
+    for c in corners:
         d = header(c) + ".control\n" + WR
-        for t in TEMPS:
+        for t in temps:
             d += f"option temp={t}\n" + per_temp(c, t)
         jobs.append((f"{tag}_{c}", d + ".endc\n.end\n"))
     return run_many(jobs, workers)
