@@ -14,8 +14,9 @@ Bench (one ngspice deck per cell, corner and supply, under build/postlayout/):
   1, on the same bias); stscl_to_cmos's Y drives C_Y (as sizing/converters.py);
 - vectors: every input combination (binary order); latch and DFF: SEQUENCES below (transparency,
   hold, data stable one vector before and changed one vector after each clock edge, both clock
-  edges with both data values). Each vector is held STEP and sampled at its end (STEP - 10 ns);
-  the model runs on the same vectors with step_ns = STEP.
+  edges with both data values; D toggles both ways while each value is held). Each vector is held
+  STEP (at sizing.json's I_SS; step_for(i_ss) scales it with 1 / I_SS) and sampled at its end
+  (STEP - 10 ns); the model runs on the same vectors with step_ns = STEP.
 Checks per vector:
 - function: sign(Z - Z_N) (stscl_to_cmos: Y > VDD/2) equals the model's Z. Where the model
   gives x (a latch before its first capture: ngspice starts it from a DC point that may be
@@ -38,6 +39,7 @@ from dataclasses import dataclass, field
 from flow.extraction import extracted_netlist
 from flow.runner import write_atomic
 from sizing.converters import C_Y, FULL
+from sizing.limits import four_nut
 from sizing.replica_bias import SWING_TOL, limits, sizing
 from stscl import cell_registry
 from verify import pex_crosscheck, subckt, verilog_sim
@@ -51,7 +53,7 @@ BUILD = os.path.join(ROOT, "build", "postlayout")
 REPORT = os.path.join(ROOT, "reports", "postlayout.md")
 CORNERS = (("tt", 27), ("ss", 125))
 VDDS = (0.7, 1.2)
-STEP = 4e-6             # each vector held 4 us (10 nA into ~12 fF: tau ~0.25-0.4 us)
+STEP = 4e-6             # each vector held 4 us at sizing.json's I_SS (10 nA into ~12 fF: tau ~0.25-0.4 us)
 EDGE = 100e-9           # input ramps
 SAMPLE_BEFORE = 10e-9   # sample this long before the next vector
 SETTLE_V = 5e-3         # largest move of a sample over the last quarter of its vector
@@ -65,17 +67,21 @@ LOAD_NAME = "postlayout_load_buf"
 SEQUENCES = {
     "dlatch": [({"CK": 1, "D": 0}, "transparent"), ({"D": 1}, "transparent: Q follows D"),
                ({"D": 0}, "transparent: Q follows D"), ({"D": 1}, "D set up one vector before the falling edge"),
-               ({"CK": 0}, "falling edge: hold 1"), ({"D": 0}, "D changed after the edge: Q holds"),
-               ({"D": 1}, "holding"), ({"D": 0}, "D set up before the rising edge"),
+               ({"CK": 0}, "falling edge: hold 1"), ({"D": 0}, "D changed after the edge: Q holds 1"),
+               ({"D": 1}, "holding 1: D toggles back"), ({"D": 0}, "holding 1: D toggles; set up before the rising edge"),
                ({"CK": 1}, "rising edge: transparent, Q = 0"), ({"D": 1}, "transparent"),
                ({"D": 0}, "D set up before the falling edge"), ({"CK": 0}, "falling edge: hold 0"),
-               ({"D": 1}, "D changed after the edge: Q holds"), ({"CK": 1}, "rising edge: Q = 1")],
+               ({"D": 1}, "D changed after the edge: Q holds 0"), ({"D": 0}, "holding 0: D toggles back"),
+               ({"D": 1}, "holding 0: D toggles; set up before the rising edge"), ({"CK": 1}, "rising edge: Q = 1")],
     "dff": [({"CK": 0, "D": 0}, "master transparent"), ({"CK": 1}, "rising edge: Q = 0"),
-            ({"D": 1}, "D changed after the rising edge: Q holds"), ({"CK": 0}, "falling edge: Q holds"),
-            ({"D": 0}, "master tracks D"), ({"D": 1}, "D set up one vector before the rising edge"),
-            ({"CK": 1}, "rising edge: Q = 1"), ({"D": 0}, "D changed after the rising edge: Q holds"),
-            ({"CK": 0}, "falling edge: Q holds"), ({"CK": 1}, "rising edge: Q = 0"),
-            ({"D": 1}, "D set up"), ({"CK": 0}, "falling edge: Q holds"), ({"CK": 1}, "rising edge: Q = 1")],
+            ({"D": 1}, "D changed after the rising edge: Q holds 0"), ({"D": 0}, "CK high, D toggles back: Q holds 0"),
+            ({"CK": 0}, "falling edge: Q holds 0"), ({"D": 1}, "CK low, master tracks D: Q holds 0"),
+            ({"D": 0}, "CK low, D toggles back: Q holds 0"), ({"D": 1}, "D set up one vector before the rising edge"),
+            ({"CK": 1}, "rising edge: Q = 1"), ({"D": 0}, "D changed after the rising edge: Q holds 1"),
+            ({"D": 1}, "CK high, D toggles back: Q holds 1"), ({"CK": 0}, "falling edge: Q holds 1"),
+            ({"D": 0}, "CK low, master tracks D: Q holds 1"), ({"D": 1}, "CK low, D toggles back: Q holds 1"),
+            ({"D": 0}, "D set up"), ({"CK": 1}, "rising edge: Q = 0"), ({"D": 1}, "D set up"),
+            ({"CK": 0}, "falling edge: Q holds 0"), ({"CK": 1}, "rising edge: Q = 1")],
 }
 
 
@@ -150,6 +156,8 @@ class Point:
     swing_min: float = 0.0              # V (diff outputs) or worst rail distance (Y, V)
     seconds: float = 0.0
     caps: dict = field(default_factory=dict)
+    i_ss: float = None                  # the bias cell's reference current (None: sizing.json's I_SS)
+    step: float = STEP                  # how long each vector was held
 
     @property
     def ok(self):
@@ -159,19 +167,27 @@ class Point:
         return f"{self.cell} {self.corner} {self.temp} C {self.vdd} V"
 
 
-def _pwl(levels, v_of):
+def step_for(i_ss=None):
+    """How long each vector is held: STEP at sizing.json's I_SS, scaled with 1 / I_SS (the
+    outputs slew and settle with I_SS / C)."""
+    i0 = sizing()["I_SS"]
+    return STEP * i0 / (i0 if i_ss is None else i_ss)
+
+
+def _pwl(levels, v_of, step=STEP):
     pts = [f"0 {v_of(levels[0])}"]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            t = k * STEP
+            t = k * step
             pts.append(f"{t:.9g} {v_of(levels[k - 1])} {t + EDGE:.9g} {v_of(levels[k])}")
     return "pwl(" + " ".join(pts) + ")"
 
 
-def deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net):
-    """One ngspice deck: the cell on the extracted bias, its vectors, its loads, the samples."""
+def deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net, i_ss=None, step=STEP):
+    """One ngspice deck: the cell on the extracted bias (fed i_ss, default sizing.json's I_SS),
+    its vectors (each held `step`), its loads, the samples."""
     s = sizing()
-    v_sw, i_ss = s["V_SW"], s["I_SS"]
+    v_sw, i_ss = s["V_SW"], (s["I_SS"] if i_ss is None else i_ss)
     ports = subckt.ports(open(cell_net).read(), name)
     nodes = {p: p.lower() for p in ports}
     nodes.update(VDD="vdd", VSS="0", VBN="vbn", VBP="vbp")
@@ -189,7 +205,7 @@ def deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net):
             v_of = lambda b: f"{vdd * b:.6f}"
         else:
             v_of = lambda b: f"{vdd - v_sw * (1 - b):.6f}"
-        d.append(f"v_{p.lower()} {nodes[p]} 0 {_pwl(levels, v_of)}")
+        d.append(f"v_{p.lower()} {nodes[p]} 0 {_pwl(levels, v_of, step)}")
     d.append(f"XDUT {' '.join(nodes[p] for p in ports)} {name}")
     meas, lets = [], []
     for k, (o, on) in enumerate(output_pairs(name)):
@@ -202,32 +218,35 @@ def deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net):
             lets.append(f"let d_{o.lower()} = v({nodes[o]})")
             sig = f"d_{o.lower()}"
         for i in range(len(steps)):
-            t = (i + 1) * STEP - SAMPLE_BEFORE
+            t = (i + 1) * step - SAMPLE_BEFORE
             meas.append(f"meas tran s{i}_{o.lower()} find {sig} at={t:.9g}")
-            meas.append(f"meas tran e{i}_{o.lower()} find {sig} at={t - STEP / 4:.9g}")
-    d += [".control", f"tran {STEP / 200:.6g} {len(steps) * STEP:.9g}"] + lets + meas + [".endc", ".end", ""]
+            meas.append(f"meas tran e{i}_{o.lower()} find {sig} at={t - step / 4:.9g}")
+    d += [".control", f"tran {step / 200:.6g} {len(steps) * step:.9g}"] + lets + meas + [".endc", ".end", ""]
     return "\n".join(d)
 
 
 def simulate_point(name, corner, temp, vdd, cell_net=None, bias_net=None, load_net=None, model_dir=None,
-                   run_dir=None, tag=""):
-    """Run one cell at one corner and supply; returns a checked Point."""
+                   run_dir=None, tag="", i_ss=None, step=None, timeout=120):
+    """Run one cell at one corner and supply, the bias fed i_ss (default sizing.json's I_SS),
+    each vector held step (default step_for(i_ss)); returns a checked Point."""
     t0 = time.time()
+    step = step_for(i_ss) if step is None else step
     vecs, what = stimulus(name)
     steps = verilog_sim.vectors(verilog_sim.ports(name)[0], vecs)
-    model = verilog_sim.simulate(name, vecs, step_ns=STEP * 1e9, model_dir=model_dir)
+    model = verilog_sim.simulate(name, vecs, step_ns=step * 1e9, model_dir=model_dir)
     cell_net = cell_net or extracted_netlist(name)
     bias_net = bias_net or extracted_netlist("stscl_bias")
     load_net = load_net or extracted_netlist(LOAD)
-    text = deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net)
+    text = deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net, i_ss, step)
     # one folder per point: ngspice_deck.run rewrites .spiceinit in its folder, which a parallel run
     # in the same folder could read half-written
     run_dir = run_dir or os.path.join(BUILD, name, f"{corner}_{temp}_{vdd}")
-    out = ngspice(text, run_dir, f"{name}{tag}_{corner}_{temp}_{vdd}")
+    out = ngspice(text, run_dir, f"{name}{tag}_{corner}_{temp}_{vdd}", timeout=timeout)
     outs = [o for o, _ in output_pairs(name)]
     samples = [{o: value(out, f"s{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
     early = [{o: value(out, f"e{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
-    p = Point(name, corner, temp, vdd, outs, samples, early, model, what, seconds=time.time() - t0)
+    p = Point(name, corner, temp, vdd, outs, samples, early, model, what, seconds=time.time() - t0,
+              i_ss=i_ss, step=step)
     p.caps = output_caps(cell_net, name)
     check(p)
     return p
@@ -235,8 +254,8 @@ def simulate_point(name, corner, temp, vdd, cell_net=None, bias_net=None, load_n
 
 def check(p):
     """Fill p.failures and p.swing_min (see the module docstring)."""
-    four_nut, v_sw = limits()
-    floor4 = four_nut[(p.corner, p.temp)]
+    _, v_sw = limits()
+    floor4 = four_nut(p.corner, p.temp, p.i_ss)
     k = kind(p.cell)
     bad, swings = [], []
     for i, (smp, early, mod) in enumerate(zip(p.samples, p.early, p.model)):
@@ -273,12 +292,12 @@ def check(p):
     return bad
 
 
-def _point_or_error(name, corner, temp, vdd):
+def _point_or_error(name, corner, temp, vdd, **kw):
     """simulate_point; a tool failure (ngspice error, timeout, extraction) is a failed point."""
     try:
-        return simulate_point(name, corner, temp, vdd)
+        return simulate_point(name, corner, temp, vdd, **kw)
     except Exception as e:      # reported, never passed over: the point fails with the message
-        p = Point(name, corner, temp, vdd, [], [], [], [], [])
+        p = Point(name, corner, temp, vdd, [], [], [], [], [], i_ss=kw.get("i_ss"))
         p.failures = [f"tool: {type(e).__name__}: {e}"]
         p.swing_min = float("nan")
         return p
@@ -288,28 +307,38 @@ def jobs_for(names):
     return [(n, c, t, v) for n in names for c, t in CORNERS for v in VDDS]
 
 
-def run(names=None, jobs=2, progress=True):
-    """Every (cell, corner, supply) point, `jobs` ngspice processes at a time. Returns [Point]."""
-    names = names or logic_cells()
-    t0 = time.time()
-    # extract first (each once; extracted_netlist rebuilds only what is stale)
+def extract(names, jobs=2):
+    """The extracted netlists of names, the bias and the load (each once; extracted_netlist
+    rebuilds only what is stale)."""
     with ThreadPoolExecutor(jobs) as pool:
         list(pool.map(extracted_netlist, ["stscl_bias", LOAD] + [n for n in names if n != LOAD]))
-    todo = jobs_for(names)
-    out = []
+
+
+def run_points(todo, jobs=2, progress=True, **kw):
+    """Each (cell, corner, temp, vdd[, {simulate_point keywords}]) of todo, `jobs` ngspice processes
+    at a time, in todo's order; a progress line per point. Returns [Point]."""
+    t0 = time.time()
+    todo = [tuple(j) if len(j) == 5 else tuple(j) + ({},) for j in todo]
+    out = [None] * len(todo)
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {pool.submit(_point_or_error, *j): j for j in todo}
+        futures = {pool.submit(_point_or_error, *j[:4], **kw, **j[4]): k for k, j in enumerate(todo)}
         for i, f in enumerate(as_completed(futures), 1):
             p = f.result()
-            out.append(p)
+            out[futures[f]] = p
             if progress:
-                print(f"[{i}/{len(todo)}] {p.tag():36s} {'pass' if p.ok else 'FAIL'}  swing min "
+                cur = "" if p.i_ss is None else f" {p.i_ss * 1e9:g} nA"
+                print(f"[{i}/{len(todo)}] {p.tag() + cur:42s} {'pass' if p.ok else 'FAIL'}  swing min "
                       f"{_swing(p)}  {p.seconds:.1f} s" + ("" if p.ok else f"  {p.failures[0]}"), flush=True)
-    order = {j: k for k, j in enumerate(todo)}
-    out.sort(key=lambda p: order[(p.cell, p.corner, p.temp, p.vdd)])
     if progress:
         print(f"{sum(p.ok for p in out)} of {len(out)} points pass ({time.time() - t0:.0f} s)", flush=True)
     return out
+
+
+def run(names=None, jobs=2, progress=True):
+    """Every (cell, corner, supply) point, `jobs` ngspice processes at a time. Returns [Point]."""
+    names = names or logic_cells()
+    extract(names, jobs)
+    return run_points(jobs_for(names), jobs, progress)
 
 
 def _swing(p):

@@ -96,6 +96,45 @@ def test_sequences_cover_both_edges_setup_and_hold(name):
         assert len(follows) >= 2
 
 
+def hold_toggles(name, vecs=None):
+    """{(held Q, CK level): {D directions}} of the D changes (CK unchanged) while the model's Q
+    holds, for the latch (CK low) and the DFF (either CK level: each vector that is no rising edge)."""
+    vecs = vecs if vecs is not None else pl.stimulus(name)[0]
+    steps = [{k: int(v) for k, v in st.items()} for st in verilog_sim.vectors(verilog_sim.ports(name)[0], vecs)]
+    model = verilog_sim.simulate(name, vecs, step_ns=pl.STEP * 1e9)
+    out = {}
+    for i in range(1, len(steps)):
+        a, b = steps[i - 1], steps[i]
+        holding = b["CK"] == 0 if "dlatch" in name else True
+        if b["CK"] == a["CK"] and b["D"] != a["D"] and holding and model[i]["Q"] == model[i - 1]["Q"] != "x":
+            out.setdefault((model[i]["Q"], b["CK"]), set()).add((a["D"], b["D"]))
+    return out
+
+
+def hold_toggle_gaps(name, vecs=None):
+    """What the sequence misses: D must toggle both ways while Q holds 0 and while it holds 1 (the
+    DFF: in both CK phases)."""
+    got = hold_toggles(name, vecs)
+    levels = (0,) if "dlatch" in name else (0, 1)
+    return [f"Q holding {q}, CK {ck}: D never goes {d0}->{d1}" for q in (0, 1) for ck in levels
+            for d0, d1 in ((0, 1), (1, 0)) if (d0, d1) not in got.get((q, ck), set())]
+
+
+@pytest.mark.parametrize("name", [n for n in pl.logic_cells() if pl.sequence(n)])
+def test_d_toggles_both_ways_while_each_value_is_held(name):
+    assert not hold_toggle_gaps(name)
+
+
+@pytest.mark.parametrize("name", ["stscl_dlatch", "stscl_dff"])
+def test_a_sequence_without_hold_toggles_fails_the_coverage_check(name):
+    """The damaged copy: the sequence before this change (D changed once after each edge)."""
+    old = {"stscl_dlatch": [{"CK": 1, "D": 0}, {"D": 1}, {"D": 0}, {"D": 1}, {"CK": 0}, {"D": 0}, {"D": 1},
+                            {"D": 0}, {"CK": 1}, {"D": 1}, {"D": 0}, {"CK": 0}, {"D": 1}, {"CK": 1}],
+           "stscl_dff": [{"CK": 0, "D": 0}, {"CK": 1}, {"D": 1}, {"CK": 0}, {"D": 0}, {"D": 1}, {"CK": 1},
+                         {"D": 0}, {"CK": 0}, {"CK": 1}, {"D": 1}, {"CK": 0}, {"CK": 1}]}[name]
+    assert hold_toggle_gaps(name, old)
+
+
 # --- each check fails when it should
 
 def _damaged_netlist(name, edit, tag):

@@ -48,14 +48,14 @@ be at, at worst).
 | stscl_and2 | tt 27 C 1.2 V | Z 0.93+9.46=10.39 fF, Z_N 0.89+9.46=10.35 fF | match | 217.0 mV | 4 |
 | stscl_and2 | ss 125 C 0.7 V | Z 0.93+9.46=10.39 fF, Z_N 0.89+9.46=10.35 fF | match | 210.8 mV | 4 |
 | stscl_and2 | ss 125 C 1.2 V | Z 0.93+9.46=10.39 fF, Z_N 0.89+9.46=10.35 fF | match | 214.3 mV | 4 |
-| stscl_dlatch | tt 27 C 0.7 V | Q 1.94+9.46=11.40 fF, Q_N 1.76+9.46=11.22 fF | match | 216.1 mV | 14 |
-| stscl_dlatch | tt 27 C 1.2 V | Q 1.94+9.46=11.40 fF, Q_N 1.76+9.46=11.22 fF | match | 217.0 mV | 14 |
-| stscl_dlatch | ss 125 C 0.7 V | Q 1.94+9.46=11.40 fF, Q_N 1.76+9.46=11.22 fF | match | 208.3 mV | 14 |
-| stscl_dlatch | ss 125 C 1.2 V | Q 1.94+9.46=11.40 fF, Q_N 1.76+9.46=11.22 fF | match | 214.0 mV | 14 |
-| stscl_dff | tt 27 C 0.7 V | Q 2.00+9.46=11.46 fF, Q_N 1.80+9.46=11.26 fF | match | 216.0 mV | 13 |
-| stscl_dff | tt 27 C 1.2 V | Q 2.00+9.46=11.46 fF, Q_N 1.80+9.46=11.26 fF | match | 217.0 mV | 13 |
-| stscl_dff | ss 125 C 0.7 V | Q 2.00+9.46=11.46 fF, Q_N 1.80+9.46=11.26 fF | match | 208.7 mV | 13 |
-| stscl_dff | ss 125 C 1.2 V | Q 2.00+9.46=11.46 fF, Q_N 1.80+9.46=11.26 fF | match | 214.1 mV | 13 |
+| stscl_dlatch | tt 27 C 0.7 V | Q 1.94+9.46=11.40 fF, Q_N 1.76+9.46=11.22 fF | match | 216.1 mV | 16 |
+| stscl_dlatch | tt 27 C 1.2 V | Q 1.94+9.46=11.40 fF, Q_N 1.76+9.46=11.22 fF | match | 217.0 mV | 16 |
+| stscl_dlatch | ss 125 C 0.7 V | Q 1.94+9.46=11.40 fF, Q_N 1.76+9.46=11.22 fF | match | 208.3 mV | 16 |
+| stscl_dlatch | ss 125 C 1.2 V | Q 1.94+9.46=11.40 fF, Q_N 1.76+9.46=11.22 fF | match | 214.0 mV | 16 |
+| stscl_dff | tt 27 C 0.7 V | Q 2.00+9.46=11.46 fF, Q_N 1.80+9.46=11.26 fF | match | 216.0 mV | 19 |
+| stscl_dff | tt 27 C 1.2 V | Q 2.00+9.46=11.46 fF, Q_N 1.80+9.46=11.26 fF | match | 217.0 mV | 19 |
+| stscl_dff | ss 125 C 0.7 V | Q 2.00+9.46=11.46 fF, Q_N 1.80+9.46=11.26 fF | match | 208.7 mV | 19 |
+| stscl_dff | ss 125 C 1.2 V | Q 2.00+9.46=11.46 fF, Q_N 1.80+9.46=11.26 fF | match | 214.1 mV | 19 |
 | stscl_mux2_sfb1 | tt 27 C 0.7 V | Z 1.40+0.00=1.40 fF, Z_N 1.40+0.00=1.40 fF | match | 216.4 mV | 8 |
 | stscl_mux2_sfb1 | tt 27 C 1.2 V | Z 1.40+0.00=1.40 fF, Z_N 1.40+0.00=1.40 fF | match | 230.0 mV | 8 |
 | stscl_mux2_sfb1 | ss 125 C 0.7 V | Z 1.40+0.00=1.40 fF, Z_N 1.40+0.00=1.40 fF | match | 191.3 mV | 8 |
@@ -92,30 +92,30 @@ be at, at worst).
 | stscl_and2_sfb4 | tt 27 C 1.2 V | Z 1.70+0.00=1.70 fF, Z_N 1.74+0.00=1.74 fF | match | 230.2 mV | 4 |
 | stscl_and2_sfb4 | ss 125 C 0.7 V | Z 1.70+0.00=1.70 fF, Z_N 1.74+0.00=1.74 fF | match | 197.6 mV | 4 |
 | stscl_and2_sfb4 | ss 125 C 1.2 V | Z 1.70+0.00=1.70 fF, Z_N 1.74+0.00=1.74 fF | match | 227.2 mV | 4 |
-| stscl_dlatch_sfb1 | tt 27 C 0.7 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 217.4 mV | 14 |
-| stscl_dlatch_sfb1 | tt 27 C 1.2 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 230.5 mV | 14 |
-| stscl_dlatch_sfb1 | ss 125 C 0.7 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 197.2 mV | 14 |
-| stscl_dlatch_sfb1 | ss 125 C 1.2 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 228.7 mV | 14 |
-| stscl_dlatch_sfb2 | tt 27 C 0.7 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 217.3 mV | 14 |
-| stscl_dlatch_sfb2 | tt 27 C 1.2 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 230.6 mV | 14 |
-| stscl_dlatch_sfb2 | ss 125 C 0.7 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 197.1 mV | 14 |
-| stscl_dlatch_sfb2 | ss 125 C 1.2 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 228.8 mV | 14 |
-| stscl_dlatch_sfb4 | tt 27 C 0.7 V | Q 1.70+0.00=1.70 fF, Q_N 1.70+0.00=1.70 fF | match | 217.2 mV | 14 |
-| stscl_dlatch_sfb4 | tt 27 C 1.2 V | Q 1.70+0.00=1.70 fF, Q_N 1.70+0.00=1.70 fF | match | 230.5 mV | 14 |
-| stscl_dlatch_sfb4 | ss 125 C 0.7 V | Q 1.70+0.00=1.70 fF, Q_N 1.70+0.00=1.70 fF | match | 196.9 mV | 14 |
-| stscl_dlatch_sfb4 | ss 125 C 1.2 V | Q 1.70+0.00=1.70 fF, Q_N 1.70+0.00=1.70 fF | match | 228.8 mV | 14 |
-| stscl_dff_sfb1 | tt 27 C 0.7 V | Q 1.50+0.00=1.50 fF, Q_N 1.49+0.00=1.49 fF | match | 217.5 mV | 13 |
-| stscl_dff_sfb1 | tt 27 C 1.2 V | Q 1.50+0.00=1.50 fF, Q_N 1.49+0.00=1.49 fF | match | 230.5 mV | 13 |
-| stscl_dff_sfb1 | ss 125 C 0.7 V | Q 1.50+0.00=1.50 fF, Q_N 1.49+0.00=1.49 fF | match | 198.6 mV | 13 |
-| stscl_dff_sfb1 | ss 125 C 1.2 V | Q 1.50+0.00=1.50 fF, Q_N 1.49+0.00=1.49 fF | match | 229.2 mV | 13 |
-| stscl_dff_sfb2 | tt 27 C 0.7 V | Q 1.49+0.00=1.49 fF, Q_N 1.48+0.00=1.48 fF | match | 217.4 mV | 13 |
-| stscl_dff_sfb2 | tt 27 C 1.2 V | Q 1.49+0.00=1.49 fF, Q_N 1.48+0.00=1.48 fF | match | 230.6 mV | 13 |
-| stscl_dff_sfb2 | ss 125 C 0.7 V | Q 1.49+0.00=1.49 fF, Q_N 1.48+0.00=1.48 fF | match | 198.6 mV | 13 |
-| stscl_dff_sfb2 | ss 125 C 1.2 V | Q 1.49+0.00=1.49 fF, Q_N 1.48+0.00=1.48 fF | match | 229.3 mV | 13 |
-| stscl_dff_sfb4 | tt 27 C 0.7 V | Q 1.80+0.00=1.80 fF, Q_N 1.79+0.00=1.79 fF | match | 217.2 mV | 13 |
-| stscl_dff_sfb4 | tt 27 C 1.2 V | Q 1.80+0.00=1.80 fF, Q_N 1.79+0.00=1.79 fF | match | 230.5 mV | 13 |
-| stscl_dff_sfb4 | ss 125 C 0.7 V | Q 1.80+0.00=1.80 fF, Q_N 1.79+0.00=1.79 fF | match | 198.4 mV | 13 |
-| stscl_dff_sfb4 | ss 125 C 1.2 V | Q 1.80+0.00=1.80 fF, Q_N 1.79+0.00=1.79 fF | match | 229.3 mV | 13 |
+| stscl_dlatch_sfb1 | tt 27 C 0.7 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 217.4 mV | 16 |
+| stscl_dlatch_sfb1 | tt 27 C 1.2 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 230.5 mV | 16 |
+| stscl_dlatch_sfb1 | ss 125 C 0.7 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 197.2 mV | 16 |
+| stscl_dlatch_sfb1 | ss 125 C 1.2 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 228.7 mV | 16 |
+| stscl_dlatch_sfb2 | tt 27 C 0.7 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 217.3 mV | 16 |
+| stscl_dlatch_sfb2 | tt 27 C 1.2 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 230.6 mV | 16 |
+| stscl_dlatch_sfb2 | ss 125 C 0.7 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 197.1 mV | 16 |
+| stscl_dlatch_sfb2 | ss 125 C 1.2 V | Q 1.40+0.00=1.40 fF, Q_N 1.40+0.00=1.40 fF | match | 228.8 mV | 16 |
+| stscl_dlatch_sfb4 | tt 27 C 0.7 V | Q 1.70+0.00=1.70 fF, Q_N 1.70+0.00=1.70 fF | match | 217.2 mV | 16 |
+| stscl_dlatch_sfb4 | tt 27 C 1.2 V | Q 1.70+0.00=1.70 fF, Q_N 1.70+0.00=1.70 fF | match | 230.5 mV | 16 |
+| stscl_dlatch_sfb4 | ss 125 C 0.7 V | Q 1.70+0.00=1.70 fF, Q_N 1.70+0.00=1.70 fF | match | 196.9 mV | 16 |
+| stscl_dlatch_sfb4 | ss 125 C 1.2 V | Q 1.70+0.00=1.70 fF, Q_N 1.70+0.00=1.70 fF | match | 228.8 mV | 16 |
+| stscl_dff_sfb1 | tt 27 C 0.7 V | Q 1.50+0.00=1.50 fF, Q_N 1.49+0.00=1.49 fF | match | 217.5 mV | 19 |
+| stscl_dff_sfb1 | tt 27 C 1.2 V | Q 1.50+0.00=1.50 fF, Q_N 1.49+0.00=1.49 fF | match | 230.5 mV | 19 |
+| stscl_dff_sfb1 | ss 125 C 0.7 V | Q 1.50+0.00=1.50 fF, Q_N 1.49+0.00=1.49 fF | match | 198.6 mV | 19 |
+| stscl_dff_sfb1 | ss 125 C 1.2 V | Q 1.50+0.00=1.50 fF, Q_N 1.49+0.00=1.49 fF | match | 229.2 mV | 19 |
+| stscl_dff_sfb2 | tt 27 C 0.7 V | Q 1.49+0.00=1.49 fF, Q_N 1.48+0.00=1.48 fF | match | 217.4 mV | 19 |
+| stscl_dff_sfb2 | tt 27 C 1.2 V | Q 1.49+0.00=1.49 fF, Q_N 1.48+0.00=1.48 fF | match | 230.6 mV | 19 |
+| stscl_dff_sfb2 | ss 125 C 0.7 V | Q 1.49+0.00=1.49 fF, Q_N 1.48+0.00=1.48 fF | match | 198.6 mV | 19 |
+| stscl_dff_sfb2 | ss 125 C 1.2 V | Q 1.49+0.00=1.49 fF, Q_N 1.48+0.00=1.48 fF | match | 229.3 mV | 19 |
+| stscl_dff_sfb4 | tt 27 C 0.7 V | Q 1.80+0.00=1.80 fF, Q_N 1.79+0.00=1.79 fF | match | 217.2 mV | 19 |
+| stscl_dff_sfb4 | tt 27 C 1.2 V | Q 1.80+0.00=1.80 fF, Q_N 1.79+0.00=1.79 fF | match | 230.5 mV | 19 |
+| stscl_dff_sfb4 | ss 125 C 0.7 V | Q 1.80+0.00=1.80 fF, Q_N 1.79+0.00=1.79 fF | match | 198.4 mV | 19 |
+| stscl_dff_sfb4 | ss 125 C 1.2 V | Q 1.80+0.00=1.80 fF, Q_N 1.79+0.00=1.79 fF | match | 229.3 mV | 19 |
 | stscl_to_cmos | tt 27 C 0.7 V | Y 0.40+0.00=0.40 fF | match | Y 0.0 mV off its rail at worst | 2 |
 | stscl_to_cmos | tt 27 C 1.2 V | Y 0.40+0.00=0.40 fF | match | Y 0.0 mV off its rail at worst | 2 |
 | stscl_to_cmos | ss 125 C 0.7 V | Y 0.40+0.00=0.40 fF | match | Y 0.0 mV off its rail at worst | 2 |
@@ -125,6 +125,6 @@ be at, at worst).
 | stscl_from_cmos | ss 125 C 0.7 V | Z 0.71+9.46=10.16 fF, Z_N 0.80+9.46=10.26 fF | match | 224.6 mV | 2 |
 | stscl_from_cmos | ss 125 C 1.2 V | Z 0.71+9.46=10.16 fF, Z_N 0.80+9.46=10.26 fF | match | 223.7 mV | 2 |
 
-104 of 104 cell/corner points pass; 47 s on two ngspice workers.
+104 of 104 cell/corner points pass; 13 s on two ngspice workers.
 
 Failures: none
