@@ -68,9 +68,15 @@ extract: $(VENV)
 # --- post-extraction check: build/extract/<cell>/<cell>_sim.spice (made by `make extract`'s flow if
 #     missing or stale) of every logic cell + the extracted stscl_bias, ngspice at tt 27 C / ss 125 C,
 #     VDD 0.7 / 1.2 V, against views/verilog models (Icarus) -> reports/postlayout.md
-.PHONY: postlayout faults
+.PHONY: postlayout faults pvt
 postlayout: $(VENV)
 	$(PY) -m flow.postlayout
+
+# --- PVT grid: the same bench (extracted cells on the extracted bias, Verilog models) over tt/ss/ff/sf/fs x
+#     VDD 0.6/0.7/1.2 V, at I_SS 10 nA (-40/27/125 C) and 1 nA (-40/27/85/125 C); 4nU_T from sizing/limits.py
+#     (cached in build/limits) -> reports/pvt.md, the pvt rows of reports/not-yet-met.md, build/pvt/*.png
+pvt: $(VENV)
+	$(PY) -m flow.pvt $(if $(JOBS),--jobs $(JOBS))
 
 # --- the four named layout faults: damaged copies under build/faults/ through kit DRC + NW.b1, kit LVS,
 #     Magic + netgen and the post-extraction simulation -> reports/faults.md
