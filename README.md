@@ -97,12 +97,33 @@ test over tt/ss/ff, -40/27/125 C, 0.7/1.2 V and its fan-out; `make converters`
 | `make verilog-models`, `make verilog` | Verilog models (`views/verilog/`, specify blocks, complementary pins; INV = BUF crossed, NAND2 = AND2 with Z / Z_N exchanged) and their delays from our ngspice runs | `views/verilog/stscl_delays.vh` |
 | `make postlayout` | every logic cell's extracted netlist on the extracted replica bias, tt 27 C and ss 125 C, 0.7 and 1.2 V, against its Verilog model run in Icarus, with the swing spec | `reports/postlayout.md` |
 | `make faults` | the four named layout faults, each through every check | `reports/faults.md` |
+| `make pvt` | the same bench over corners tt/ss/ff/sf/fs x VDD 0.6/0.7/1.2 V, at I_SS 10 nA (-40/27/125 C) and 1 nA (-40/27/85/125 C; vectors held 10x longer), every logic cell at every drive and both converters; 4 n U_T of each corner and temperature from `sizing/limits.py`; `--jobs N` (default: the core count) | `reports/pvt.md`, the `pvt` rows of `reports/not-yet-met.md`, `build/pvt/margins_*.png` |
 
 SFB cores: every cell shares the one VBP of the replica bias (V_SW on the plain load); a
 core with SFB outputs swings V_SW_sfb_core (260 mV) on a longer load (`sfb_load` in
 `sizing/sizing.json`, chosen by `make sizing`), so that the followers' gain of about 0.8
 still leaves more than 4 n U_T on the outputs. Its wells are wider: the SFB cells are one
 site wider than before.
+
+## Figures not yet met
+
+`reports/not-yet-met.md` is the one list of figures not yet met (a corner that fails, a limit not
+reached, a view not written): figure, where measured, what is missing, issue. `make test` prints it
+at its end (`conftest.py`); no test is skipped or xfailed instead. The PVT grid's failing points are
+rows there (written by `make pvt`); `tests/test_pvt.py` fails on a failing point not listed and on a
+listed point that passes, and checks that `reports/pvt.md` is the report of a full `make pvt` run
+of the current extracted cells, sizing and models (it records their sha256).
+
+`make test` and the PVT grid: the full grid (2730 points) took 1460 s on 2 workers pinned to 2
+cores, too much beside the ~24 min `make test` already takes of CI's 60 min on 2 cores; so
+`tests/test_pvt.py` runs every cell at the grid's worst corners only (442 points, about 11 min on 2
+cores), chosen from the measured margins: for every cell and current, the column (corner,
+temperature, VDD) of its lowest margin over 4 n U_T and of its lowest margin among the points it
+passes. Today: at 10 nA ff 125 C 0.6/0.7/1.2 V, tt 125 C 0.6/0.7 V, sf 125 C 0.7 V, tt -40 C 0.6 V
+(stscl_to_cmos, whose margin is the same at every 0.6 V point); at 1 nA fs 125 C 0.6 V, ff 125 C
+0.6 V, sf 125 C 0.7/1.2 V, ss 125 C 0.6/1.2 V, tt 125 C 1.2 V, tt 85 C 0.7 V, ff 85 C 1.2 V, sf 85 C
+0.7 V. A test keeps that list equal to what the current `reports/pvt.md` gives (update it after a
+`make pvt` that moves it).
 
 ## Notes
 
