@@ -126,10 +126,28 @@ def inputs_hash(files=None, bench=None):
 
 # --- the list of figures not yet met
 
+KINDS = ("tool", "function", "swing", "settled")      # most telling first
+
+
+def _kind(f):
+    if f.startswith("tool:"):
+        return "tool"
+    if "not settled" in f:
+        return "settled"
+    return next((k for k in ("function", "swing") if f": {k}:" in f), "other")
+
+
+def what_fails(p):
+    """The kinds of check a point fails (tool, function, swing, settled) and the first failure of
+    the most telling kind, with how many failures there are."""
+    kinds = sorted({_kind(f) for f in p.failures}, key=lambda k: KINDS.index(k) if k in KINDS else len(KINDS))
+    first = next(f for f in p.failures if _kind(f) == kinds[0])
+    return f"{', '.join(kinds)} ({len(p.failures)} failed checks); e.g. {first}"
+
+
 def list_rows(pts):
     """not-yet-met rows of the failed points."""
-    return [(figure(key(p)), "make pvt (flow/pvt.py): reports/pvt.md", p.failures[0] + (
-        f" (+{len(p.failures) - 1} more)" if len(p.failures) > 1 else ""), ISSUE) for p in pts if not p.ok]
+    return [(figure(key(p)), "make pvt (flow/pvt.py): reports/pvt.md", what_fails(p), ISSUE) for p in pts if not p.ok]
 
 
 def list_disagreements(pts, listed=None):

@@ -95,7 +95,7 @@ def report(pts, seconds, jobs, digest):
         lines.append(f"| {n} | " + " | ".join(row) + " |")
     failed = [p for p in pts if not p.ok]
     lines += ["", f"## Failed points ({len(failed)})", ""]
-    lines += [f"- {pvt.figure(pvt.key(p))}: {p.failures[0]}" for p in failed] or ["none"]
+    lines += [f"- {pvt.figure(pvt.key(p))}: {pvt.what_fails(p)}" for p in failed] or ["none"]
     per = seconds * jobs / max(1, len(pts))
     lines += ["", f"{sum(p.ok for p in pts)} of {len(pts)} points pass; {seconds:.0f} s on {jobs} ngspice workers "
               f"({per:.1f} worker-seconds per point).", ""]

@@ -217,6 +217,12 @@ def test_entries_are_margins_or_fail():
     assert pvt_report.entry(_pt("stscl_to_cmos", 0.7, vdd=0.7), 0.130) == f"{pvt.FULL * 700:+.0f}"
 
 
+def test_a_failure_is_named_by_its_most_telling_kind():
+    p = _pt("stscl_dff", 0.2, ok=False)
+    p.failures = ["vector 1 (x): swing: |Q - Q_N| = 1 mV below 4nU_T", "vector 5 (y): function: Q = 0 but the model gives 1"]
+    assert pvt.what_fails(p).startswith("function, swing (2 failed checks); e.g. vector 5")
+
+
 def test_highest_passing_temperature():
     pts = []
     for t, ok in ((-40, True), (27, True), (85, False), (125, True)):
