@@ -25,7 +25,10 @@ Checks per vector:
   replica-bias spec, sizing/replica_bias.py); SFB outputs above 4 n U_T of the corner and
   temperature; stscl_from_cmos above max(V_SW (1 - SWING_TOL), 4 n U_T) (its spec in
   sizing/converters.py); stscl_to_cmos Y within FULL of the rail it should be at;
-- settled: the sample moves by at most SETTLE_V over the last quarter of the vector.
+- settled: the sample moves by at most SETTLE_V over the last quarter of the vector;
+- SFB cells, what they drive: the plain stscl_buf on each output pair (its load) must work:
+  its output equals the model's, within V_SW +-SWING_TOL and above 4 n U_T, settled (an SFB
+  output's high level is VDD - V_GS of the follower: the driven pair's tail needs room below it).
 """
 import argparse
 import itertools
@@ -158,6 +161,8 @@ class Point:
     caps: dict = field(default_factory=dict)
     i_ss: float = None                  # the bias cell's reference current (None: sizing.json's I_SS)
     step: float = STEP                  # how long each vector was held
+    driven: list = None                 # SFB cells: per vector {out: |Z - Z_N| of the plain buffer it drives}
+    driven_early: list = None           # the same, STEP/4 earlier
 
     @property
     def ok(self):
@@ -213,6 +218,12 @@ def deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net, i_ss=None
             lets.append(f"let d_{o.lower()} = v({nodes[o]}) - v({nodes[on]})")
             d.append(f"XLOAD{k} {nodes[o]} {nodes[on]} l{k} l{k}_n vbn vbp vdd 0 {LOAD_NAME}")
             sig = f"d_{o.lower()}"
+            if kind(name) == "sfb":     # the plain buffer an SFB output drives must work too
+                lets.append(f"let g_{o.lower()} = v(l{k}) - v(l{k}_n)")
+                for i in range(len(steps)):
+                    t = (i + 1) * step - SAMPLE_BEFORE
+                    meas.append(f"meas tran t{i}_{o.lower()} find g_{o.lower()} at={t:.9g}")
+                    meas.append(f"meas tran u{i}_{o.lower()} find g_{o.lower()} at={t - step / 4:.9g}")
         else:
             d.append(f"cload{k} {nodes[o]} 0 {C_Y}")
             lets.append(f"let d_{o.lower()} = v({nodes[o]})")
@@ -247,6 +258,9 @@ def simulate_point(name, corner, temp, vdd, cell_net=None, bias_net=None, load_n
     early = [{o: value(out, f"e{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
     p = Point(name, corner, temp, vdd, outs, samples, early, model, what, seconds=time.time() - t0,
               i_ss=i_ss, step=step)
+    if kind(name) == "sfb":
+        p.driven = [{o: value(out, f"t{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
+        p.driven_early = [{o: value(out, f"u{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
     p.caps = output_caps(cell_net, name)
     check(p)
     return p
@@ -287,9 +301,33 @@ def check(p):
                     bad.append(f"{at}: swing: |{o} - {o}_N| = {sw * 1e3:.1f} mV below 4nU_T {floor4 * 1e3:.1f} mV")
             if mod[o] != "x" and got != mod[o]:
                 bad.append(f"{at}: function: {o} = {got} (ngspice, {v * 1e3:+.1f} mV) but the Verilog model gives {mod[o]}")
+    if p.driven is not None:
+        swings += _check_driven(p, floor4, v_sw, bad)
     p.failures = bad
     p.swing_min = min(swings)
     return bad
+
+
+def _check_driven(p, floor4, v_sw, bad):
+    """An SFB cell's outputs must drive a plain STSCL input: the plain buffer on each output pair
+    (its load) gives the model's value, within V_SW +-SWING_TOL and above 4 n U_T, settled.
+    Returns its swings."""
+    swings = []
+    for i, (smp, early, mod) in enumerate(zip(p.driven, p.driven_early, p.model)):
+        at = f"vector {i} ({p.what[i]}): the stscl_buf {{o}} drives"
+        for o in p.outputs:
+            if mod[o] == "x":
+                continue
+            v, sw = smp[o], abs(smp[o])
+            swings.append(sw)
+            if abs(v - early[o]) > SETTLE_V:
+                bad.append(f"{at.format(o=o)}: not settled ({early[o] * 1e3:.1f} -> {v * 1e3:.1f} mV over the last quarter)")
+            if abs(sw - v_sw) > SWING_TOL * v_sw or sw < floor4:
+                bad.append(f"{at.format(o=o)}: swing: {sw * 1e3:.1f} mV outside V_SW {v_sw * 1e3:.0f} mV "
+                           f"+-{SWING_TOL:.0%} or below 4nU_T {floor4 * 1e3:.1f} mV")
+            if int(v > 0) != mod[o]:
+                bad.append(f"{at.format(o=o)}: function: {int(v > 0)} ({v * 1e3:+.1f} mV) but the Verilog model gives {mod[o]}")
+    return swings
 
 
 def _point_or_error(name, corner, temp, vdd, **kw):

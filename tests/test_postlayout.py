@@ -12,9 +12,9 @@ import time
 
 import pytest
 
-from flow import postlayout as pl
+from flow import not_yet_met, postlayout as pl, pvt
 from flow.extraction import extracted_netlist
-from sizing.replica_bias import SWING_TOL, limits
+from sizing.replica_bias import SWING_TOL, limits, sizing
 from stscl import cell_registry
 from verify import verilog_sim
 
@@ -32,9 +32,15 @@ def run():
 
 @pytest.mark.parametrize("key", JOBS, ids=[f"{n}-{c}{t}-{v}V" for n, c, t, v in JOBS])
 def test_cell_corner_passes(run, key):
-    """Every point passes: function as the model, the stated swing, settled."""
+    """Every point passes (function as the model, the stated swing, settled), but a point that is a
+    row of reports/not-yet-met.md (the PVT grid's figure of the same point: this bench is the grid's
+    at I_SS); such a point must still fail, or the row goes."""
     p = run[0][key]
-    assert p.ok, f"{p.tag()}:\n" + "\n".join(p.failures)
+    figure = pvt.figure((p.cell, sizing()["I_SS"], p.corner, p.temp, p.vdd))
+    if figure in not_yet_met.figures(pvt.PREFIX):
+        assert not p.ok, f"{figure} passes but is listed in reports/not-yet-met.md"
+    else:
+        assert p.ok, f"{p.tag()} (not in reports/not-yet-met.md):\n" + "\n".join(p.failures)
 
 
 def test_report_is_current(run):

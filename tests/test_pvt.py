@@ -7,17 +7,19 @@ to fail on a damaged copy.
 Which points run here: the full grid (2730 points: 26 cells x (45 at 10 nA + 60 at 1 nA)) took
 1460 s on 2 workers pinned to 2 cores (`taskset -c 0,1`, 0.53 s a point), which with the ~24 min
 `make test` already takes leaves too little of CI's 60 min on 2 cores. So this module runs every
-cell at the worst corners only (TEST_COLUMNS, 17 of 105 columns, 442 points), chosen from the
+cell at the worst corners only (TEST_COLUMNS, 15 of 105 columns, 390 points), chosen from the
 measured margins of reports/pvt.md by worst_columns(): for every cell and current, the column of
 its lowest margin over 4 n U_T (where it fails worst or is closest to failing) and the column of its
 lowest margin among the points it passes (the next to fail on a regression). Today:
-- 10 nA: ff 125 C 0.6 V (the lowest margin of 24 of 26 cells), ff 125 C 0.7 / 1.2 V, tt 125 C
-  0.6 / 0.7 V, sf 125 C 0.7 V (hot: 4 n U_T is largest and the fast/leaky NMOS loads the swing),
-  tt -40 C 0.6 V (stscl_to_cmos: its margin is VDD-limited, the same at every 0.6 V point; the
-  first in grid order, also the slowest-settling temperature);
-- 1 nA: fs 125 C 0.6 V (lowest for 16 cells), ff 125 C 0.6 V (the latches and DFFs), sf 125 C
-  0.7 / 1.2 V (stscl_to_cmos), ss 125 C 0.6 / 1.2 V, tt 125 C 1.2 V, and the 85 C columns where
-  cells pass closest to the limit: tt 85 C 0.7 V, ff 85 C 1.2 V, sf 85 C 0.7 V.
+- 10 nA: ff 125 C 0.6 V (the plain cells' lowest: the hot fast corner at the lowest supply), ff
+  125 C 0.7 V (the SFB two-level cells' lowest passing), ff 125 C 1.2 V (stscl_from_cmos), ss and
+  sf -40 C 0.6 V (the SFB cells: the plain buffer they drive has no headroom below their outputs'
+  level there), tt -40 C 0.6 V (stscl_to_cmos: its margin is VDD-limited, the same at every 0.6 V
+  point; the first in grid order);
+- 1 nA: ff 125 C 0.6 / 0.7 / 1.2 V (plain cells, stscl_from_cmos, the latches' lowest passing),
+  fs 125 C 0.6 / 0.7 V (the SFB latches, stscl_to_cmos, and2), sf 125 C 1.2 V (stscl_to_cmos), ss
+  -40 C 0.6 V (the SFB cells' driven buffer), tt 125 C 0.7 V and ff 85 C 0.7 V (the SFB cells'
+  lowest passing).
 test_the_test_corners_are_the_worst_of_the_grid keeps the list equal to worst_columns() of the
 current report; the full grid runs in `make pvt`, whose report test_report_is_of_a_full_run_...
 checks is current.
@@ -39,11 +41,11 @@ WORK = os.path.join(pvt.BUILD, "test")
 # The worst corners (see the module docstring): (I_SS, corner, temp, VDD) columns of the grid, every
 # cell at each. worst_columns(reports/pvt.md) must equal this list (test below).
 TEST_COLUMNS = [
-    (1e-08, "tt", -40, 0.6), (1e-08, "tt", 125, 0.6), (1e-08, "tt", 125, 0.7), (1e-08, "ff", 125, 0.6),
-    (1e-08, "ff", 125, 0.7), (1e-08, "ff", 125, 1.2), (1e-08, "sf", 125, 0.7),
-    (1e-09, "tt", 85, 0.7), (1e-09, "tt", 125, 1.2), (1e-09, "ss", 125, 0.6), (1e-09, "ss", 125, 1.2),
-    (1e-09, "ff", 85, 1.2), (1e-09, "ff", 125, 0.6), (1e-09, "sf", 85, 0.7), (1e-09, "sf", 125, 0.7),
-    (1e-09, "sf", 125, 1.2), (1e-09, "fs", 125, 0.6)]
+    (1e-08, "tt", -40, 0.6), (1e-08, "ss", -40, 0.6), (1e-08, "ff", 125, 0.6), (1e-08, "ff", 125, 0.7),
+    (1e-08, "ff", 125, 1.2), (1e-08, "sf", -40, 0.6),
+    (1e-09, "tt", 125, 0.7), (1e-09, "ss", -40, 0.6), (1e-09, "ff", 85, 0.7), (1e-09, "ff", 125, 0.6),
+    (1e-09, "ff", 125, 0.7), (1e-09, "ff", 125, 1.2), (1e-09, "sf", 125, 1.2), (1e-09, "fs", 125, 0.6),
+    (1e-09, "fs", 125, 0.7)]
 TEST_GRID = [j for j in pvt.points() if pvt.key(j)[1:] in TEST_COLUMNS]
 
 
@@ -262,12 +264,13 @@ def test_limits_follow_the_device_size():
     """Another diffpair size: sizing.json's slope entries are not used, ngspice gives other values,
     under another cache key."""
     s = sizing()
-    s["devices"]["diffpair"] = dict(s["devices"]["diffpair"], l=0.13e-6)
+    other = 0.5e-6 if abs(s["devices"]["diffpair"]["l"] - 0.5e-6) > 1e-12 else 0.2e-6   # a candidate not taken
+    s["devices"]["diffpair"] = dict(s["devices"]["diffpair"], l=other)
     assert not limits.committed(s)
     assert limits.key(limits.device(s), s["I_SS"]) != limits.key(limits.device(), s["I_SS"])
     short = limits.table(["tt"], [27], s=s)[("tt", 27)]
     cand = next(e["4nUT"] for e in s["slope_candidates"] if (e["corner"], e["temp"]) == ("tt", 27)
-                and abs(e["L"] - 0.13e-6) < 1e-12 and abs(e["W"] - s["devices"]["diffpair"]["w"]) < 1e-12)
+                and abs(e["L"] - other) < 1e-12 and abs(e["W"] - s["devices"]["diffpair"]["w"]) < 1e-12)
     assert short == pytest.approx(cand, rel=limits.AGREE)
     assert abs(short - limits.four_nut("tt", 27)) > 0.01
 

@@ -100,10 +100,33 @@ test over tt/ss/ff, -40/27/125 C, 0.7/1.2 V and its fan-out; `make converters`
 | `make pvt` | the same bench over corners tt/ss/ff/sf/fs x VDD 0.6/0.7/1.2 V, at I_SS 10 nA (-40/27/125 C) and 1 nA (-40/27/85/125 C; vectors held 10x longer), every logic cell at every drive and both converters; 4 n U_T of each corner and temperature from `sizing/limits.py`; `--jobs N` (default: the core count) | `reports/pvt.md`, the `pvt` rows of `reports/not-yet-met.md`, `build/pvt/margins_*.png` |
 
 SFB cores: every cell shares the one VBP of the replica bias (V_SW on the plain load); a
-core with SFB outputs swings V_SW_sfb_core (260 mV) on a longer load (`sfb_load` in
+core with SFB outputs swings V_SW_sfb_core (290 mV) on a longer load (`sfb_load` in
 `sizing/sizing.json`, chosen by `make sizing`), so that the followers' gain of about 0.8
 still leaves more than 4 n U_T on the outputs. Its wells are wider: the SFB cells are one
-site wider than before.
+site wider than the plain ones.
+
+Switch pairs (issue 10): a pair whose inputs swing as its outputs has V_DS,on = V_GS,on - V_SW,
+so where V_GS,on at the tail current falls toward V_SW (hot, fast NMOS, 1 nA) the on device goes
+into triode and the off device leaks the high side down. `make sizing` tries each pair length in
+the cells (`sizing/headroom.py`: the hand-written CDL on the replica bias, each length at its own
+V_SW) at the hot points and at the cold slow ones, where a short pair's high V_GS squeezes the
+tail, and takes the length with the largest worst margin (over 4 n U_T, and inside V_SW +-10 %
+for plain outputs): 0.5/0.13 um for the plain pairs and for the SFB cores' own (`sfb_diffpair`),
+V_SW 240 mV (the margin rule on that length's n). Against the old 0.5/0.5 um pair at V_SW 210 mV:
+the same cell areas, about 7 % more delay (stscl_buf 144.5 -> 154.4 ns at tt 27 C 1.2 V 10 fF,
+stscl_buf_sfb1 88.2 -> 103.5 ns, `views/verilog/stscl_delays.vh`) and the same current; at
+10 nA the PVT grid's cells' own outputs went from 1017 to 1151 of 1170 points passing.
+
+What an SFB output drives: `make postlayout` and `make pvt` also check the plain stscl_buf on
+each SFB output pair (its load). An SFB output's high level is VDD - V_GS of the follower, so the
+pair it drives sits lower and its tail has less V_DS: at 0.6-0.7 V cold and slow there is no
+room (`reports/sizing.md` shows the follower sizes that would make room and what they cost), and
+elsewhere the driven buffer's tail draws less than the replica's, so its swing falls below
+V_SW - 10 % (the tail's V_DS dependence of issue 11). These points are rows of
+`reports/not-yet-met.md`.
+
+Operating range: `reports/pvt.md` states, per corner, the highest temperature at which every cell
+passes at 1 nA, and lists every failing point; nothing outside the passing points is claimed.
 
 ## Figures not yet met
 
@@ -116,14 +139,13 @@ of the current extracted cells, sizing and models (it records their sha256).
 
 `make test` and the PVT grid: the full grid (2730 points) took 1460 s on 2 workers pinned to 2
 cores, too much beside the ~24 min `make test` already takes of CI's 60 min on 2 cores; so
-`tests/test_pvt.py` runs every cell at the grid's worst corners only (442 points, about 11 min on 2
-cores), chosen from the measured margins: for every cell and current, the column (corner,
-temperature, VDD) of its lowest margin over 4 n U_T and of its lowest margin among the points it
-passes. Today: at 10 nA ff 125 C 0.6/0.7/1.2 V, tt 125 C 0.6/0.7 V, sf 125 C 0.7 V, tt -40 C 0.6 V
-(stscl_to_cmos, whose margin is the same at every 0.6 V point); at 1 nA fs 125 C 0.6 V, ff 125 C
-0.6 V, sf 125 C 0.7/1.2 V, ss 125 C 0.6/1.2 V, tt 125 C 1.2 V, tt 85 C 0.7 V, ff 85 C 1.2 V, sf 85 C
-0.7 V. A test keeps that list equal to what the current `reports/pvt.md` gives (update it after a
-`make pvt` that moves it).
+`tests/test_pvt.py` runs every cell at the grid's worst corners only (390 points), chosen from the
+measured margins: for every cell and current, the column (corner, temperature, VDD) of its lowest
+margin over 4 n U_T and of its lowest margin among the points it passes. Today: at 10 nA ff 125 C
+0.6/0.7/1.2 V, ss and sf -40 C 0.6 V, tt -40 C 0.6 V (stscl_to_cmos, whose margin is the same at
+every 0.6 V point); at 1 nA ff 125 C 0.6/0.7/1.2 V, fs 125 C 0.6/0.7 V, sf 125 C 1.2 V, ss -40 C
+0.6 V, tt 125 C 0.7 V, ff 85 C 0.7 V (the reasons: `tests/test_pvt.py`). A test keeps that list
+equal to what the current `reports/pvt.md` gives (update it after a `make pvt` that moves it).
 
 ## Notes
 

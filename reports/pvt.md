@@ -4,7 +4,7 @@
 drive) and both converters, extracted, on the extracted replica bias fed I_SS, over corners
 tt/ss/ff/sf/fs x VDD 0.6/0.7/1.2 V, against the Verilog models.
 Each vector held 4 us x 10 nA / I_SS. Pass: function equal to the model; plain outputs
-within V_SW 210 mV +-10% and above 4 n U_T, SFB outputs above 4 n U_T (of that
+within V_SW 240 mV +-10% and above 4 n U_T, SFB outputs above 4 n U_T (of that
 corner, temperature and I_SS: sizing/limits.py); stscl_from_cmos above V_SW (1 - 10 %) and 4 n U_T;
 stscl_to_cmos Y within 10% of its rail; every sample settled.
 
@@ -12,1013 +12,1089 @@ Entries: the margin in mV of the smallest output swing over 4 n U_T (stscl_to_cm
 stays inside its rail spec); FAIL: the point fails a check (its first failure is listed below and
 in reports/not-yet-met.md), with its margin where there is one.
 
-Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `5ee73645bc8848e79124270654a732b12bfc2d870a63f89987c2c28115bbd3ab`
+Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `e8913b1fbb32021c1d48b0cb05e0027064b9f239d5d9cebaa7561e414ecc6ba8`
 
 ## I_SS = 10 nA
 
-1017 of 1170 points pass.
+794 of 1170 points pass.
 
-4 n U_T (mV): tt -40 C 101.3, 27 C 129.1, 125 C 172.6; ss -40 C 99.0, 27 C 126.7, 125 C 169.6; ff -40 C 102.0, 27 C 130.0, 125 C 174.0; sf -40 C 100.2, 27 C 127.9, 125 C 171.0; fs -40 C 101.7, 27 C 129.5, 125 C 173.3
+4 n U_T (mV): tt -40 C 119.1, 27 C 147.1, 125 C 192.8; ss -40 C 105.9, 27 C 133.3, 125 C 176.7; ff -40 C 123.4, 27 C 151.9, 125 C 199.3; sf -40 C 112.4, 27 C 140.0, 125 C 184.6; fs -40 C 121.2, 27 C 149.4, 125 C 196.0
 
 ### 10 nA, tt
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +118 | +118 | +118 | +90 | +90 | +90 | +34 | +37 | +44 |
-| stscl_buf_sfb1 | +110 | +113 | +122 | +86 | +90 | +103 | FAIL -5 | +10 | +49 |
-| stscl_buf_sfb2 | +110 | +113 | +122 | +86 | +90 | +103 | FAIL -4 | +10 | +49 |
-| stscl_buf_sfb4 | +110 | +113 | +122 | +86 | +90 | +103 | FAIL -5 | +10 | +49 |
-| stscl_mux2 | +115 | +116 | +116 | +87 | +87 | +88 | FAIL +9 | +18 | +35 |
-| stscl_xor2 | +115 | +116 | +116 | +87 | +87 | +88 | FAIL +9 | +18 | +35 |
-| stscl_and2 | +115 | +116 | +116 | +87 | +87 | +88 | +18 | +24 | +37 |
-| stscl_dlatch | +115 | +116 | +116 | +87 | +87 | +88 | FAIL +3 | FAIL +14 | +35 |
-| stscl_dff | +115 | +115 | +116 | +87 | +87 | +88 | FAIL +3 | FAIL +15 | +35 |
-| stscl_mux2_sfb1 | +108 | +111 | +120 | +83 | +87 | +101 | FAIL -49 | FAIL -26 | +32 |
-| stscl_mux2_sfb2 | +108 | +111 | +120 | +83 | +87 | +101 | FAIL -49 | FAIL -26 | +32 |
-| stscl_mux2_sfb4 | +108 | +111 | +120 | +82 | +87 | +101 | FAIL -49 | FAIL -26 | +32 |
-| stscl_xor2_sfb1 | +108 | +111 | +120 | +83 | +87 | +101 | FAIL -49 | FAIL -26 | +32 |
-| stscl_xor2_sfb2 | +108 | +111 | +120 | +83 | +87 | +101 | FAIL -49 | FAIL -26 | +32 |
-| stscl_xor2_sfb4 | +108 | +111 | +120 | +82 | +87 | +101 | FAIL -49 | FAIL -26 | +32 |
-| stscl_and2_sfb1 | +108 | +111 | +121 | +84 | +88 | +101 | FAIL -32 | FAIL -12 | +37 |
-| stscl_and2_sfb2 | +108 | +111 | +121 | +84 | +88 | +101 | FAIL -32 | FAIL -12 | +38 |
-| stscl_and2_sfb4 | +108 | +111 | +120 | +83 | +88 | +101 | FAIL -32 | FAIL -12 | +38 |
-| stscl_dlatch_sfb1 | +108 | +111 | +121 | +84 | +88 | +101 | FAIL -51 | FAIL -23 | +38 |
-| stscl_dlatch_sfb2 | +108 | +111 | +121 | +84 | +88 | +101 | FAIL -51 | FAIL -23 | +38 |
-| stscl_dlatch_sfb4 | +108 | +111 | +120 | +84 | +88 | +101 | FAIL -51 | FAIL -23 | +38 |
-| stscl_dff_sfb1 | +108 | +111 | +120 | +84 | +88 | +101 | FAIL -51 | FAIL -22 | +39 |
-| stscl_dff_sfb2 | +108 | +111 | +120 | +84 | +88 | +101 | FAIL -51 | FAIL -22 | +39 |
-| stscl_dff_sfb4 | +108 | +110 | +120 | +84 | +88 | +101 | FAIL -51 | FAIL -22 | +39 |
+| stscl_buf | +132 | +131 | +131 | +102 | +102 | +102 | +51 | +51 | +53 |
+| stscl_buf_sfb1 | FAIL +11 | FAIL +86 | +100 | FAIL +67 | +70 | +77 | +39 | +38 | +39 |
+| stscl_buf_sfb2 | FAIL -24 | FAIL +81 | +99 | FAIL +62 | FAIL +67 | +75 | +36 | +36 | +37 |
+| stscl_buf_sfb4 | FAIL -61 | FAIL +74 | FAIL +97 | FAIL +55 | FAIL +64 | +73 | +32 | +32 | +35 |
+| stscl_mux2 | +128 | +127 | +128 | +97 | +97 | +99 | +41 | +42 | +46 |
+| stscl_xor2 | +128 | +127 | +128 | +97 | +97 | +99 | +41 | +42 | +46 |
+| stscl_and2 | +128 | +127 | +128 | +97 | +97 | +99 | +42 | +43 | +46 |
+| stscl_dlatch | +128 | +127 | +128 | +97 | +97 | +99 | +40 | +42 | +45 |
+| stscl_dff | +128 | +127 | +128 | +97 | +97 | +99 | +40 | +42 | +45 |
+| stscl_mux2_sfb1 | FAIL +9 | FAIL +86 | +100 | FAIL +67 | +70 | +77 | +26 | +34 | +39 |
+| stscl_mux2_sfb2 | FAIL -26 | FAIL +81 | +99 | FAIL +62 | FAIL +67 | +75 | +26 | +34 | +37 |
+| stscl_mux2_sfb4 | FAIL -62 | FAIL +74 | FAIL +97 | FAIL +55 | FAIL +64 | +73 | +26 | +31 | +34 |
+| stscl_xor2_sfb1 | FAIL +9 | FAIL +86 | +100 | FAIL +67 | +70 | +77 | +26 | +34 | +39 |
+| stscl_xor2_sfb2 | FAIL -26 | FAIL +81 | +99 | FAIL +62 | FAIL +67 | +75 | +26 | +34 | +37 |
+| stscl_xor2_sfb4 | FAIL -62 | FAIL +74 | FAIL +97 | FAIL +55 | FAIL +64 | +73 | +26 | +31 | +34 |
+| stscl_and2_sfb1 | FAIL +10 | FAIL +86 | +100 | FAIL +67 | +70 | +77 | +30 | +37 | +39 |
+| stscl_and2_sfb2 | FAIL -25 | FAIL +81 | +99 | FAIL +62 | FAIL +67 | +75 | +30 | +34 | +37 |
+| stscl_and2_sfb4 | FAIL -62 | FAIL +74 | FAIL +97 | FAIL +55 | FAIL +64 | +73 | +30 | +31 | +34 |
+| stscl_dlatch_sfb1 | FAIL +10 | FAIL +86 | +100 | FAIL +67 | +70 | +77 | +30 | +38 | +39 |
+| stscl_dlatch_sfb2 | FAIL -25 | FAIL +81 | +99 | FAIL +62 | FAIL +67 | +75 | +30 | +35 | +37 |
+| stscl_dlatch_sfb4 | FAIL -61 | FAIL +74 | FAIL +97 | FAIL +55 | FAIL +64 | +73 | +30 | +31 | +35 |
+| stscl_dff_sfb1 | FAIL +10 | FAIL +86 | +100 | FAIL +67 | +70 | +77 | +30 | +38 | +39 |
+| stscl_dff_sfb2 | FAIL -26 | FAIL +81 | +99 | FAIL +62 | FAIL +67 | +75 | +31 | +35 | +37 |
+| stscl_dff_sfb4 | FAIL -62 | FAIL +74 | FAIL +97 | FAIL +55 | FAIL +64 | +73 | +31 | +32 | +35 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
-| stscl_from_cmos | +118 | +118 | +118 | +91 | +91 | +91 | +56 | +53 | +49 |
+| stscl_from_cmos | +133 | +131 | +131 | +103 | +103 | +103 | +56 | +55 | +56 |
 
 ### 10 nA, ss
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +123 | +123 | +123 | +95 | +95 | +96 | +48 | +49 | +51 |
-| stscl_buf_sfb1 | +114 | +117 | +127 | +94 | +97 | +109 | +32 | +40 | +64 |
-| stscl_buf_sfb2 | +113 | +117 | +127 | +93 | +97 | +109 | +32 | +40 | +65 |
-| stscl_buf_sfb4 | +111 | +117 | +126 | +92 | +97 | +108 | +32 | +40 | +65 |
-| stscl_mux2 | +120 | +120 | +121 | +91 | +92 | +93 | +36 | +39 | +44 |
-| stscl_xor2 | +120 | +120 | +121 | +91 | +92 | +93 | +36 | +39 | +44 |
-| stscl_and2 | +120 | +120 | +121 | +91 | +92 | +93 | +39 | +41 | +45 |
-| stscl_dlatch | +120 | +120 | +121 | +91 | +92 | +93 | +36 | +39 | +44 |
-| stscl_dff | +119 | +120 | +121 | +91 | +92 | +93 | +36 | +39 | +45 |
-| stscl_mux2_sfb1 | +112 | +115 | +125 | +90 | +94 | +106 | +10 | +22 | +55 |
-| stscl_mux2_sfb2 | +111 | +115 | +125 | +90 | +94 | +106 | +10 | +22 | +56 |
-| stscl_mux2_sfb4 | +109 | +114 | +125 | +89 | +94 | +106 | +9 | +22 | +56 |
-| stscl_xor2_sfb1 | +112 | +115 | +125 | +90 | +94 | +106 | +10 | +22 | +55 |
-| stscl_xor2_sfb2 | +111 | +115 | +125 | +90 | +94 | +106 | +10 | +22 | +56 |
-| stscl_xor2_sfb4 | +109 | +114 | +125 | +89 | +94 | +106 | +9 | +22 | +56 |
-| stscl_and2_sfb1 | +112 | +115 | +125 | +91 | +94 | +106 | +18 | +28 | +57 |
-| stscl_and2_sfb2 | +111 | +115 | +125 | +90 | +94 | +106 | +18 | +28 | +58 |
-| stscl_and2_sfb4 | +109 | +114 | +125 | +90 | +94 | +106 | +18 | +28 | +58 |
-| stscl_dlatch_sfb1 | +112 | +115 | +125 | +91 | +95 | +107 | +16 | +28 | +59 |
-| stscl_dlatch_sfb2 | +111 | +115 | +125 | +91 | +94 | +107 | +16 | +28 | +59 |
-| stscl_dlatch_sfb4 | +109 | +114 | +125 | +90 | +94 | +106 | +15 | +27 | +59 |
-| stscl_dff_sfb1 | +111 | +115 | +125 | +91 | +94 | +106 | +18 | +29 | +60 |
-| stscl_dff_sfb2 | +111 | +114 | +125 | +90 | +94 | +106 | +17 | +29 | +60 |
-| stscl_dff_sfb4 | +109 | +114 | +125 | +90 | +94 | +106 | +17 | +29 | +60 |
+| stscl_buf | FAIL +157 | +146 | +145 | +121 | +118 | +118 | +72 | +72 | +73 |
+| stscl_buf_sfb1 | FAIL -105 | FAIL -79 | FAIL +104 | FAIL -31 | FAIL +64 | +83 | +45 | +47 | +51 |
+| stscl_buf_sfb2 | FAIL -105 | FAIL -91 | FAIL +102 | FAIL -69 | FAIL +54 | FAIL +81 | +41 | +43 | +48 |
+| stscl_buf_sfb4 | FAIL -106 | FAIL -98 | FAIL +100 | FAIL -97 | FAIL +40 | FAIL +78 | FAIL +35 | FAIL +39 | +46 |
+| stscl_mux2 | +153 | +142 | +143 | +116 | +113 | +115 | +64 | +65 | +67 |
+| stscl_xor2 | FAIL +153 | +142 | +143 | +116 | +113 | +115 | +64 | +65 | +67 |
+| stscl_and2 | +153 | +142 | +143 | +116 | +113 | +115 | +65 | +65 | +67 |
+| stscl_dlatch | FAIL +153 | +142 | +143 | +116 | +114 | +115 | +64 | +65 | +67 |
+| stscl_dff | +154 | +142 | +143 | +115 | +113 | +115 | +64 | +65 | +67 |
+| stscl_mux2_sfb1 | FAIL -105 | FAIL -80 | FAIL +104 | FAIL -33 | FAIL +63 | +83 | +45 | +46 | +51 |
+| stscl_mux2_sfb2 | FAIL -105 | FAIL -92 | FAIL +102 | FAIL -71 | FAIL +54 | FAIL +81 | +40 | +42 | +48 |
+| stscl_mux2_sfb4 | FAIL -106 | FAIL -98 | FAIL +100 | FAIL -98 | FAIL +39 | FAIL +78 | FAIL +34 | FAIL +38 | +45 |
+| stscl_xor2_sfb1 | FAIL -105 | FAIL -80 | FAIL +104 | FAIL -33 | FAIL +63 | +83 | +45 | +46 | +51 |
+| stscl_xor2_sfb2 | FAIL -105 | FAIL -92 | FAIL +102 | FAIL -71 | FAIL +54 | FAIL +81 | +40 | +42 | +48 |
+| stscl_xor2_sfb4 | FAIL -106 | FAIL -98 | FAIL +100 | FAIL -98 | FAIL +39 | FAIL +78 | FAIL +34 | FAIL +38 | +45 |
+| stscl_and2_sfb1 | FAIL -105 | FAIL -80 | FAIL +104 | FAIL -32 | FAIL +63 | +83 | +45 | +46 | +51 |
+| stscl_and2_sfb2 | FAIL -105 | FAIL -92 | FAIL +102 | FAIL -70 | FAIL +54 | FAIL +81 | +40 | +42 | +48 |
+| stscl_and2_sfb4 | FAIL -106 | FAIL -98 | FAIL +100 | FAIL -98 | FAIL +40 | FAIL +78 | FAIL +34 | FAIL +38 | +45 |
+| stscl_dlatch_sfb1 | FAIL -105 | FAIL -80 | FAIL +104 | FAIL -32 | FAIL +63 | +83 | +45 | +46 | +51 |
+| stscl_dlatch_sfb2 | FAIL -105 | FAIL -92 | FAIL +102 | FAIL -70 | FAIL +54 | FAIL +81 | +40 | +43 | +48 |
+| stscl_dlatch_sfb4 | FAIL -106 | FAIL -98 | FAIL +100 | FAIL -98 | FAIL +40 | FAIL +78 | FAIL +34 | FAIL +38 | +46 |
+| stscl_dff_sfb1 | FAIL -105 | FAIL -80 | FAIL +104 | FAIL -33 | FAIL +63 | +83 | +45 | +46 | +51 |
+| stscl_dff_sfb2 | FAIL -105 | FAIL -92 | FAIL +102 | FAIL -71 | FAIL +54 | FAIL +81 | +40 | +43 | +48 |
+| stscl_dff_sfb4 | FAIL -106 | FAIL -98 | FAIL +100 | FAIL -98 | FAIL +39 | FAIL +78 | FAIL +34 | FAIL +38 | +46 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
-| stscl_from_cmos | +123 | +123 | +123 | +96 | +96 | +96 | +56 | +55 | +54 |
+| stscl_from_cmos | FAIL +157 | +146 | +145 | +121 | +119 | +119 | +74 | +74 | +74 |
 
 ### 10 nA, ff
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +115 | +115 | +115 | +85 | +86 | +87 | FAIL +2 | +16 | +36 |
-| stscl_buf_sfb1 | +107 | +110 | +119 | +78 | +83 | +98 | FAIL -76 | FAIL -44 | +27 |
-| stscl_buf_sfb2 | +107 | +110 | +119 | +78 | +83 | +98 | FAIL -76 | FAIL -43 | +27 |
-| stscl_buf_sfb4 | +107 | +110 | +119 | +78 | +83 | +98 | FAIL -76 | FAIL -43 | +28 |
-| stscl_mux2 | +113 | +113 | +113 | +81 | +82 | +84 | FAIL -46 | FAIL -22 | +21 |
-| stscl_xor2 | +113 | +113 | +113 | +81 | +82 | +84 | FAIL -46 | FAIL -22 | +21 |
-| stscl_and2 | +113 | +113 | +113 | +82 | +83 | +84 | FAIL -28 | FAIL -8 | +26 |
-| stscl_dlatch | +113 | +113 | +113 | +81 | +82 | +84 | FAIL -88 | FAIL -41 | +19 |
-| stscl_dff | +113 | +113 | +113 | +81 | +83 | +84 | FAIL -99 | FAIL -45 | +19 |
-| stscl_mux2_sfb1 | +106 | +108 | +118 | +68 | +76 | +95 | FAIL -128 | FAIL -99 | FAIL -3 |
-| stscl_mux2_sfb2 | +106 | +108 | +118 | +68 | +76 | +95 | FAIL -128 | FAIL -99 | FAIL -2 |
-| stscl_mux2_sfb4 | +105 | +108 | +118 | +68 | +76 | +96 | FAIL -128 | FAIL -99 | FAIL -2 |
-| stscl_xor2_sfb1 | +106 | +108 | +118 | +68 | +76 | +95 | FAIL -128 | FAIL -99 | FAIL -3 |
-| stscl_xor2_sfb2 | +106 | +108 | +118 | +68 | +76 | +95 | FAIL -128 | FAIL -99 | FAIL -2 |
-| stscl_xor2_sfb4 | +105 | +108 | +118 | +68 | +76 | +96 | FAIL -128 | FAIL -99 | FAIL -2 |
-| stscl_and2_sfb1 | +106 | +108 | +118 | +72 | +79 | +96 | FAIL -112 | FAIL -80 | +8 |
-| stscl_and2_sfb2 | +106 | +108 | +118 | +72 | +78 | +96 | FAIL -112 | FAIL -80 | +8 |
-| stscl_and2_sfb4 | +106 | +108 | +118 | +72 | +78 | +96 | FAIL -112 | FAIL -80 | +9 |
-| stscl_dlatch_sfb1 | +106 | +108 | +118 | +72 | +78 | +96 | FAIL -125 | FAIL -75 | +3 |
-| stscl_dlatch_sfb2 | +106 | +108 | +118 | +72 | +78 | +96 | FAIL -125 | FAIL -75 | +4 |
-| stscl_dlatch_sfb4 | +106 | +108 | +118 | +72 | +78 | +96 | FAIL -125 | FAIL -75 | +4 |
-| stscl_dff_sfb1 | +106 | +108 | +118 | +73 | +79 | +96 | FAIL -142 | FAIL -98 | +4 |
-| stscl_dff_sfb2 | +106 | +108 | +118 | +72 | +79 | +97 | FAIL -142 | FAIL -98 | +4 |
-| stscl_dff_sfb4 | +105 | +108 | +118 | +72 | +79 | +97 | FAIL -142 | FAIL -98 | +4 |
+| stscl_buf | +124 | +123 | +123 | +94 | +94 | +94 | +37 | +38 | +41 |
+| stscl_buf_sfb1 | FAIL +92 | +95 | +101 | +74 | +74 | +77 | +15 | +24 | +34 |
+| stscl_buf_sfb2 | FAIL +89 | FAIL +92 | +100 | +71 | +71 | +75 | +16 | +25 | +32 |
+| stscl_buf_sfb4 | FAIL +85 | FAIL +90 | +98 | +68 | +69 | +73 | +17 | +25 | +30 |
+| stscl_mux2 | +120 | +120 | +121 | +89 | +89 | +91 | +22 | +26 | +34 |
+| stscl_xor2 | +120 | +120 | +121 | +89 | +89 | +91 | +22 | +26 | +34 |
+| stscl_and2 | +120 | +120 | +121 | +89 | +89 | +91 | +26 | +29 | +34 |
+| stscl_dlatch | +120 | +120 | +121 | +89 | +89 | +91 | +19 | +24 | +33 |
+| stscl_dff | +120 | +120 | +121 | +89 | +89 | +91 | +19 | +24 | +33 |
+| stscl_mux2_sfb1 | FAIL +92 | +94 | +101 | +73 | +74 | +77 | FAIL -12 | +2 | +33 |
+| stscl_mux2_sfb2 | FAIL +89 | FAIL +92 | +100 | +70 | +71 | +75 | FAIL -11 | +3 | +31 |
+| stscl_mux2_sfb4 | FAIL +84 | FAIL +90 | +98 | +67 | +68 | +73 | FAIL -11 | +3 | +29 |
+| stscl_xor2_sfb1 | FAIL +92 | +94 | +101 | +73 | +74 | +77 | FAIL -12 | +2 | +33 |
+| stscl_xor2_sfb2 | FAIL +89 | FAIL +92 | +100 | +70 | +71 | +75 | FAIL -11 | +3 | +31 |
+| stscl_xor2_sfb4 | FAIL +84 | FAIL +90 | +98 | +67 | +68 | +73 | FAIL -11 | +3 | +29 |
+| stscl_and2_sfb1 | FAIL +92 | +94 | +101 | +73 | +74 | +77 | FAIL -2 | +10 | +33 |
+| stscl_and2_sfb2 | FAIL +89 | FAIL +92 | +100 | +70 | +71 | +75 | FAIL -1 | +11 | +31 |
+| stscl_and2_sfb4 | FAIL +84 | FAIL +90 | +98 | +67 | +68 | +73 | FAIL -1 | +11 | +30 |
+| stscl_dlatch_sfb1 | FAIL +92 | +94 | +101 | +73 | +74 | +77 | FAIL -8 | +7 | +33 |
+| stscl_dlatch_sfb2 | FAIL +89 | FAIL +92 | +100 | +71 | +71 | +75 | FAIL -7 | +8 | +31 |
+| stscl_dlatch_sfb4 | FAIL +84 | FAIL +90 | +98 | +68 | +68 | +73 | FAIL -6 | +8 | +30 |
+| stscl_dff_sfb1 | FAIL +92 | +94 | +101 | +73 | +74 | +77 | FAIL -8 | +7 | +33 |
+| stscl_dff_sfb2 | FAIL +88 | FAIL +92 | +100 | +71 | +71 | +75 | FAIL -7 | +7 | +31 |
+| stscl_dff_sfb4 | FAIL +84 | FAIL +90 | +98 | +68 | +68 | +73 | FAIL -7 | +8 | +30 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
-| stscl_from_cmos | +115 | +115 | +115 | +87 | +87 | +87 | +69 | +62 | +47 |
+| stscl_from_cmos | +124 | +124 | +124 | +94 | +94 | +95 | +46 | +46 | +45 |
 
 ### 10 nA, sf
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +118 | +118 | +118 | +90 | +90 | +90 | +39 | +40 | +44 |
-| stscl_buf_sfb1 | +110 | +112 | +121 | +87 | +91 | +102 | +17 | +26 | +54 |
-| stscl_buf_sfb2 | +109 | +112 | +121 | +87 | +91 | +103 | +17 | +26 | +54 |
-| stscl_buf_sfb4 | +109 | +112 | +121 | +87 | +91 | +102 | +16 | +26 | +54 |
-| stscl_mux2 | +115 | +115 | +116 | +86 | +86 | +87 | +23 | +27 | +36 |
-| stscl_xor2 | +115 | +115 | +116 | +86 | +86 | +87 | +23 | +27 | +36 |
-| stscl_and2 | +115 | +115 | +116 | +86 | +86 | +87 | +28 | +31 | +37 |
-| stscl_dlatch | +115 | +115 | +116 | +86 | +86 | +87 | +20 | +26 | +36 |
-| stscl_dff | +115 | +115 | +116 | +86 | +86 | +87 | +20 | +26 | +36 |
-| stscl_mux2_sfb1 | +107 | +110 | +119 | +85 | +88 | +100 | FAIL -13 | +2 | +43 |
-| stscl_mux2_sfb2 | +107 | +110 | +119 | +84 | +88 | +100 | FAIL -13 | +2 | +43 |
-| stscl_mux2_sfb4 | +106 | +109 | +119 | +84 | +88 | +100 | FAIL -14 | +2 | +43 |
-| stscl_xor2_sfb1 | +107 | +110 | +119 | +85 | +88 | +100 | FAIL -13 | +2 | +43 |
-| stscl_xor2_sfb2 | +107 | +110 | +119 | +84 | +88 | +100 | FAIL -13 | +2 | +43 |
-| stscl_xor2_sfb4 | +106 | +109 | +119 | +84 | +88 | +100 | FAIL -14 | +2 | +43 |
-| stscl_and2_sfb1 | +107 | +110 | +119 | +85 | +89 | +100 | FAIL -2 | +11 | +46 |
-| stscl_and2_sfb2 | +107 | +110 | +119 | +85 | +88 | +100 | FAIL -2 | +11 | +46 |
-| stscl_and2_sfb4 | +107 | +109 | +119 | +84 | +88 | +100 | FAIL -2 | +11 | +46 |
-| stscl_dlatch_sfb1 | +107 | +110 | +119 | +85 | +89 | +100 | FAIL -9 | +7 | +47 |
-| stscl_dlatch_sfb2 | +107 | +110 | +119 | +85 | +89 | +101 | FAIL -9 | +7 | +47 |
-| stscl_dlatch_sfb4 | +106 | +109 | +119 | +85 | +88 | +100 | FAIL -9 | +7 | +47 |
-| stscl_dff_sfb1 | +107 | +110 | +119 | +85 | +89 | +100 | FAIL -9 | +8 | +47 |
-| stscl_dff_sfb2 | +107 | +109 | +119 | +85 | +89 | +100 | FAIL -9 | +8 | +48 |
-| stscl_dff_sfb4 | +106 | +109 | +119 | +85 | +88 | +100 | FAIL -9 | +7 | +48 |
+| stscl_buf | +140 | +135 | +135 | +107 | +107 | +107 | +57 | +57 | +58 |
+| stscl_buf_sfb1 | FAIL -100 | FAIL +51 | FAIL +100 | FAIL +50 | FAIL +68 | +78 | +38 | +39 | +41 |
+| stscl_buf_sfb2 | FAIL -105 | FAIL +26 | FAIL +98 | FAIL +34 | FAIL +63 | FAIL +75 | +35 | +35 | +39 |
+| stscl_buf_sfb4 | FAIL -108 | FAIL -6 | FAIL +96 | FAIL +12 | FAIL +59 | FAIL +73 | FAIL +31 | +32 | +37 |
+| stscl_mux2 | +135 | +131 | +132 | +102 | +102 | +103 | +49 | +50 | +52 |
+| stscl_xor2 | +135 | +131 | +132 | +102 | +102 | +103 | +49 | +50 | +52 |
+| stscl_and2 | +135 | +131 | +132 | +102 | +102 | +103 | +49 | +50 | +52 |
+| stscl_dlatch | +135 | +131 | +132 | +102 | +102 | +103 | +48 | +49 | +52 |
+| stscl_dff | +135 | +131 | +132 | +102 | +102 | +103 | +48 | +49 | +52 |
+| stscl_mux2_sfb1 | FAIL -100 | FAIL +50 | FAIL +100 | FAIL +49 | FAIL +67 | +77 | +37 | +38 | +41 |
+| stscl_mux2_sfb2 | FAIL -105 | FAIL +25 | FAIL +98 | FAIL +33 | FAIL +63 | FAIL +75 | +34 | +35 | +39 |
+| stscl_mux2_sfb4 | FAIL -108 | FAIL -8 | FAIL +96 | FAIL +11 | FAIL +58 | FAIL +73 | FAIL +30 | FAIL +31 | +36 |
+| stscl_xor2_sfb1 | FAIL -100 | FAIL +50 | FAIL +100 | FAIL +49 | FAIL +67 | +77 | +37 | +38 | +41 |
+| stscl_xor2_sfb2 | FAIL -105 | FAIL +25 | FAIL +98 | FAIL +33 | FAIL +63 | FAIL +75 | +34 | +35 | +39 |
+| stscl_xor2_sfb4 | FAIL -108 | FAIL -8 | FAIL +96 | FAIL +11 | FAIL +58 | FAIL +73 | FAIL +30 | FAIL +31 | +36 |
+| stscl_and2_sfb1 | FAIL -100 | FAIL +50 | FAIL +100 | FAIL +49 | FAIL +67 | +77 | +38 | +38 | +41 |
+| stscl_and2_sfb2 | FAIL -105 | FAIL +26 | FAIL +98 | FAIL +34 | FAIL +63 | FAIL +75 | +34 | +35 | +39 |
+| stscl_and2_sfb4 | FAIL -108 | FAIL -7 | FAIL +96 | FAIL +11 | FAIL +59 | FAIL +73 | FAIL +30 | FAIL +31 | +36 |
+| stscl_dlatch_sfb1 | FAIL -100 | FAIL +50 | FAIL +100 | FAIL +50 | FAIL +67 | +78 | +38 | +38 | +41 |
+| stscl_dlatch_sfb2 | FAIL -105 | FAIL +26 | FAIL +98 | FAIL +34 | FAIL +63 | FAIL +75 | +34 | +35 | +39 |
+| stscl_dlatch_sfb4 | FAIL -108 | FAIL -7 | FAIL +96 | FAIL +11 | FAIL +59 | FAIL +73 | FAIL +30 | +31 | +36 |
+| stscl_dff_sfb1 | FAIL -100 | FAIL +50 | FAIL +100 | FAIL +49 | FAIL +67 | +77 | +38 | +38 | +41 |
+| stscl_dff_sfb2 | FAIL -105 | FAIL +25 | FAIL +98 | FAIL +33 | FAIL +63 | FAIL +75 | +34 | +35 | +39 |
+| stscl_dff_sfb4 | FAIL -108 | FAIL -8 | FAIL +96 | FAIL +11 | FAIL +58 | FAIL +73 | FAIL +30 | +31 | +36 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
-| stscl_from_cmos | +118 | +118 | +118 | +90 | +90 | +90 | +50 | +48 | +47 |
+| stscl_from_cmos | +140 | +135 | +135 | +108 | +107 | +107 | +60 | +60 | +60 |
 
 ### 10 nA, fs
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +119 | +119 | +119 | +92 | +92 | +92 | +23 | +32 | +44 |
-| stscl_buf_sfb1 | +112 | +115 | +124 | +86 | +90 | +104 | FAIL -42 | FAIL -16 | +41 |
-| stscl_buf_sfb2 | +112 | +115 | +124 | +86 | +90 | +105 | FAIL -42 | FAIL -16 | +41 |
-| stscl_buf_sfb4 | +112 | +114 | +124 | +86 | +90 | +105 | FAIL -42 | FAIL -15 | +42 |
-| stscl_mux2 | +117 | +117 | +117 | +89 | +89 | +89 | FAIL -16 | FAIL +1 | +32 |
-| stscl_xor2 | +117 | +117 | +117 | +89 | +89 | +89 | FAIL -16 | FAIL +1 | +32 |
-| stscl_and2 | +117 | +117 | +117 | +89 | +89 | +89 | FAIL -2 | FAIL +13 | +36 |
-| stscl_dlatch | +117 | +117 | +117 | +89 | +89 | +89 | FAIL -30 | FAIL -6 | +32 |
-| stscl_dff | +117 | +117 | +117 | +89 | +89 | +89 | FAIL -30 | FAIL -5 | +33 |
-| stscl_mux2_sfb1 | +110 | +113 | +123 | +80 | +86 | +102 | FAIL -99 | FAIL -67 | +17 |
-| stscl_mux2_sfb2 | +110 | +113 | +123 | +80 | +85 | +102 | FAIL -99 | FAIL -67 | +17 |
-| stscl_mux2_sfb4 | +110 | +113 | +123 | +80 | +85 | +102 | FAIL -99 | FAIL -67 | +17 |
-| stscl_xor2_sfb1 | +110 | +113 | +123 | +80 | +86 | +102 | FAIL -99 | FAIL -67 | +17 |
-| stscl_xor2_sfb2 | +110 | +113 | +123 | +80 | +85 | +102 | FAIL -99 | FAIL -67 | +17 |
-| stscl_xor2_sfb4 | +110 | +113 | +123 | +80 | +85 | +102 | FAIL -99 | FAIL -67 | +17 |
-| stscl_and2_sfb1 | +110 | +113 | +123 | +82 | +87 | +102 | FAIL -79 | FAIL -48 | +25 |
-| stscl_and2_sfb2 | +110 | +113 | +123 | +82 | +87 | +102 | FAIL -79 | FAIL -48 | +26 |
-| stscl_and2_sfb4 | +110 | +113 | +123 | +82 | +87 | +102 | FAIL -79 | FAIL -48 | +26 |
-| stscl_dlatch_sfb1 | +110 | +113 | +123 | +82 | +87 | +103 | FAIL -69 | FAIL -82 | +24 |
-| stscl_dlatch_sfb2 | +110 | +113 | +123 | +82 | +87 | +103 | FAIL -69 | FAIL -82 | +24 |
-| stscl_dlatch_sfb4 | +110 | +113 | +123 | +82 | +87 | +103 | FAIL -69 | FAIL -82 | +24 |
-| stscl_dff_sfb1 | +110 | +113 | +123 | +83 | +88 | +103 | FAIL -84 | FAIL -81 | +26 |
-| stscl_dff_sfb2 | +110 | +113 | +123 | +83 | +88 | +103 | FAIL -84 | FAIL -81 | +26 |
-| stscl_dff_sfb4 | +110 | +113 | +123 | +83 | +88 | +103 | FAIL -84 | FAIL -81 | +26 |
+| stscl_buf | +131 | +131 | +130 | +102 | +102 | +102 | +49 | +50 | +52 |
+| stscl_buf_sfb1 | FAIL +83 | +95 | +104 | +75 | +76 | +81 | +31 | +39 | +42 |
+| stscl_buf_sfb2 | FAIL +72 | FAIL +92 | +103 | +72 | +73 | +79 | +32 | +40 | +40 |
+| stscl_buf_sfb4 | FAIL +57 | FAIL +90 | +101 | +68 | +70 | +77 | +32 | +37 | +38 |
+| stscl_mux2 | +127 | +127 | +128 | +97 | +97 | +99 | +37 | +39 | +45 |
+| stscl_xor2 | +127 | +127 | +128 | +97 | +97 | +99 | +37 | +39 | +45 |
+| stscl_and2 | +127 | +127 | +128 | +97 | +97 | +99 | +40 | +41 | +45 |
+| stscl_dlatch | +127 | +127 | +128 | +97 | +97 | +99 | +36 | +39 | +44 |
+| stscl_dff | +127 | +127 | +128 | +97 | +97 | +99 | +36 | +39 | +44 |
+| stscl_mux2_sfb1 | FAIL +82 | +95 | +104 | +75 | +76 | +81 | +10 | +22 | +41 |
+| stscl_mux2_sfb2 | FAIL +72 | FAIL +92 | +103 | +72 | +73 | +79 | +11 | +22 | +39 |
+| stscl_mux2_sfb4 | FAIL +56 | FAIL +89 | +101 | +68 | +70 | +77 | +11 | +22 | +37 |
+| stscl_xor2_sfb1 | FAIL +82 | +95 | +104 | +75 | +76 | +81 | +10 | +22 | +41 |
+| stscl_xor2_sfb2 | FAIL +72 | FAIL +92 | +103 | +72 | +73 | +79 | +11 | +22 | +39 |
+| stscl_xor2_sfb4 | FAIL +56 | FAIL +89 | +101 | +68 | +70 | +77 | +11 | +22 | +37 |
+| stscl_and2_sfb1 | FAIL +82 | +95 | +104 | +75 | +76 | +81 | +18 | +27 | +41 |
+| stscl_and2_sfb2 | FAIL +72 | FAIL +92 | +103 | +72 | +73 | +79 | +18 | +28 | +39 |
+| stscl_and2_sfb4 | FAIL +56 | FAIL +89 | +101 | +68 | +70 | +77 | +18 | +28 | +37 |
+| stscl_dlatch_sfb1 | FAIL +82 | +95 | +104 | +75 | +76 | +81 | +16 | +27 | +41 |
+| stscl_dlatch_sfb2 | FAIL +72 | FAIL +92 | +103 | +72 | +73 | +79 | +17 | +28 | +39 |
+| stscl_dlatch_sfb4 | FAIL +56 | FAIL +89 | +101 | +68 | +70 | +77 | +17 | +28 | +37 |
+| stscl_dff_sfb1 | FAIL +82 | +95 | +104 | +75 | +76 | +81 | +17 | +28 | +41 |
+| stscl_dff_sfb2 | FAIL +71 | FAIL +92 | +103 | +72 | +73 | +79 | +18 | +29 | +39 |
+| stscl_dff_sfb4 | FAIL +56 | FAIL +89 | +101 | +68 | +70 | +77 | +18 | +29 | +37 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
-| stscl_from_cmos | +119 | +119 | +119 | +93 | +93 | +92 | +70 | +64 | +52 |
+| stscl_from_cmos | +131 | +131 | +131 | +103 | +103 | +103 | +56 | +56 | +56 |
 
 ## I_SS = 1 nA
 
-1065 of 1560 points pass.
+1212 of 1560 points pass.
 
-4 n U_T (mV): tt -40 C 100.9, 27 C 129.3, 85 C 155.2, 125 C 174.3; ss -40 C 98.5, 27 C 126.7, 85 C 152.2, 125 C 170.8; ff -40 C 101.7, 27 C 130.2, 85 C 156.5, 125 C 176.0; sf -40 C 99.7, 27 C 128.0, 85 C 153.6, 125 C 172.5; fs -40 C 101.3, 27 C 129.8, 85 C 155.8, 125 C 175.2
+4 n U_T (mV): tt -40 C 119.2, 27 C 148.1, 85 C 175.6, 125 C 197.3; ss -40 C 105.6, 27 C 133.8, 85 C 159.8, 125 C 179.4; ff -40 C 123.7, 27 C 153.2, 85 C 182.0, 125 C 205.6; sf -40 C 112.4, 27 C 140.9, 85 C 167.5, 125 C 188.1; fs -40 C 121.5, 27 C 150.7, 85 C 178.7, 125 C 201.2
 
 ### 1 nA, tt
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 85 C 0.6 V | 85 C 0.7 V | 85 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +116 | +116 | +116 | +85 | +85 | +86 | +39 | +46 | +56 | FAIL -48 | FAIL -17 | +28 |
-| stscl_buf_sfb1 | +105 | +107 | +114 | +73 | +78 | +91 | FAIL -18 | +5 | +54 | FAIL -129 | FAIL -100 | +5 |
-| stscl_buf_sfb2 | +105 | +107 | +115 | +73 | +78 | +91 | FAIL -18 | +6 | +54 | FAIL -129 | FAIL -99 | +5 |
-| stscl_buf_sfb4 | +105 | +107 | +115 | +73 | +78 | +92 | FAIL -18 | +6 | +54 | FAIL -129 | FAIL -99 | +6 |
-| stscl_mux2 | +114 | +114 | +115 | +80 | +82 | +84 | FAIL +6 | FAIL +22 | +49 | FAIL -109 | FAIL -73 | FAIL +8 |
-| stscl_xor2 | +114 | +114 | +114 | +80 | +82 | +84 | FAIL +6 | FAIL +22 | +49 | FAIL -109 | FAIL -73 | FAIL +8 |
-| stscl_and2 | +114 | +114 | +115 | +82 | +83 | +84 | FAIL +19 | FAIL +31 | +51 | FAIL -89 | FAIL -52 | +16 |
-| stscl_dlatch | +114 | +114 | +115 | +80 | +82 | +84 | FAIL -6 | FAIL +16 | +48 | FAIL -152 | FAIL -94 | FAIL +3 |
-| stscl_dff | +114 | +114 | +114 | +80 | +82 | +84 | FAIL -9 | FAIL +14 | +49 | FAIL -164 | FAIL -123 | FAIL +2 |
-| stscl_mux2_sfb1 | +104 | +106 | +113 | +61 | +70 | +89 | FAIL -73 | FAIL -42 | +36 | FAIL -158 | FAIL -143 | FAIL -35 |
-| stscl_mux2_sfb2 | +104 | +106 | +113 | +61 | +70 | +89 | FAIL -73 | FAIL -42 | +37 | FAIL -158 | FAIL -143 | FAIL -34 |
-| stscl_mux2_sfb4 | +104 | +106 | +113 | +61 | +70 | +89 | FAIL -73 | FAIL -42 | +37 | FAIL -158 | FAIL -143 | FAIL -34 |
-| stscl_xor2_sfb1 | +104 | +106 | +113 | +61 | +70 | +89 | FAIL -73 | FAIL -42 | +36 | FAIL -158 | FAIL -143 | FAIL -35 |
-| stscl_xor2_sfb2 | +104 | +106 | +113 | +61 | +70 | +89 | FAIL -73 | FAIL -42 | +37 | FAIL -158 | FAIL -143 | FAIL -34 |
-| stscl_xor2_sfb4 | +104 | +106 | +113 | +61 | +70 | +89 | FAIL -73 | FAIL -42 | +37 | FAIL -158 | FAIL -143 | FAIL -34 |
-| stscl_and2_sfb1 | +104 | +106 | +113 | +66 | +73 | +89 | FAIL -53 | FAIL -23 | +43 | FAIL -150 | FAIL -130 | FAIL -19 |
-| stscl_and2_sfb2 | +104 | +106 | +113 | +66 | +73 | +90 | FAIL -53 | FAIL -23 | +43 | FAIL -150 | FAIL -130 | FAIL -19 |
-| stscl_and2_sfb4 | +104 | +106 | +114 | +66 | +73 | +90 | FAIL -53 | FAIL -23 | +44 | FAIL -150 | FAIL -130 | FAIL -19 |
-| stscl_dlatch_sfb1 | +104 | +106 | +113 | +65 | +73 | +90 | FAIL -56 | FAIL -47 | +42 | FAIL -163 | FAIL -152 | FAIL -35 |
-| stscl_dlatch_sfb2 | +104 | +106 | +113 | +65 | +73 | +90 | FAIL -56 | FAIL -47 | +42 | FAIL -163 | FAIL -152 | FAIL -35 |
-| stscl_dlatch_sfb4 | +104 | +106 | +114 | +65 | +73 | +90 | FAIL -55 | FAIL -47 | +42 | FAIL -163 | FAIL -152 | FAIL -34 |
-| stscl_dff_sfb1 | +104 | +106 | +113 | +66 | +73 | +90 | FAIL -64 | FAIL -51 | +42 | FAIL -170 | FAIL -162 | FAIL -38 |
-| stscl_dff_sfb2 | +104 | +106 | +113 | +66 | +73 | +90 | FAIL -63 | FAIL -51 | +42 | FAIL -170 | FAIL -162 | FAIL -38 |
-| stscl_dff_sfb4 | +104 | +106 | +113 | +66 | +73 | +90 | FAIL -63 | FAIL -51 | +43 | FAIL -170 | FAIL -162 | FAIL -37 |
-| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | +58 | +68 | +114 |
-| stscl_from_cmos | +116 | +116 | +116 | +87 | +87 | +87 | +73 | +68 | +60 | +72 | +64 | +44 |
+| stscl_buf | +127 | +127 | +127 | +96 | +96 | +96 | +63 | +63 | +65 | +29 | +32 | +37 |
+| stscl_buf_sfb1 | +97 | +100 | +107 | +79 | +79 | +81 | +46 | +52 | +56 | FAIL -5 | +6 | +32 |
+| stscl_buf_sfb2 | FAIL +94 | +98 | +106 | +76 | +77 | +80 | +47 | +53 | +54 | FAIL -3 | +8 | +31 |
+| stscl_buf_sfb4 | FAIL +90 | FAIL +96 | +104 | +74 | +74 | +78 | +47 | +53 | +53 | FAIL -2 | +9 | +30 |
+| stscl_mux2 | +124 | +124 | +125 | +92 | +92 | +93 | +55 | +57 | +60 | FAIL +11 | FAIL +18 | +30 |
+| stscl_xor2 | +124 | +124 | +125 | +92 | +92 | +93 | +55 | +57 | +60 | FAIL +11 | FAIL +18 | +30 |
+| stscl_and2 | +124 | +124 | +125 | +92 | +93 | +93 | +57 | +58 | +61 | FAIL +17 | +22 | +31 |
+| stscl_dlatch | +124 | +124 | +125 | +92 | +92 | +93 | +54 | +56 | +60 | FAIL +4 | FAIL +13 | +29 |
+| stscl_dff | +124 | +124 | +125 | +92 | +92 | +93 | +53 | +56 | +60 | FAIL +2 | FAIL +12 | +29 |
+| stscl_mux2_sfb1 | +97 | +100 | +107 | +78 | +79 | +81 | +31 | +40 | +55 | FAIL -39 | FAIL -21 | +22 |
+| stscl_mux2_sfb2 | FAIL +94 | +98 | +106 | +76 | +76 | +80 | +31 | +40 | +54 | FAIL -38 | FAIL -20 | +23 |
+| stscl_mux2_sfb4 | FAIL +89 | FAIL +96 | +104 | +73 | +74 | +78 | +31 | +41 | +52 | FAIL -37 | FAIL -19 | +23 |
+| stscl_xor2_sfb1 | +97 | +100 | +107 | +78 | +79 | +81 | +31 | +40 | +55 | FAIL -39 | FAIL -21 | +22 |
+| stscl_xor2_sfb2 | FAIL +94 | +98 | +106 | +76 | +76 | +80 | +31 | +40 | +54 | FAIL -38 | FAIL -20 | +23 |
+| stscl_xor2_sfb4 | FAIL +89 | FAIL +96 | +104 | +73 | +74 | +78 | +31 | +41 | +52 | FAIL -37 | FAIL -19 | +23 |
+| stscl_and2_sfb1 | +97 | +100 | +107 | +79 | +79 | +81 | +37 | +44 | +55 | FAIL -25 | FAIL -10 | +25 |
+| stscl_and2_sfb2 | FAIL +94 | +98 | +106 | +76 | +76 | +80 | +37 | +45 | +54 | FAIL -24 | FAIL -9 | +26 |
+| stscl_and2_sfb4 | FAIL +90 | FAIL +96 | +104 | +73 | +74 | +78 | +37 | +45 | +53 | FAIL -23 | FAIL -9 | +26 |
+| stscl_dlatch_sfb1 | +97 | +100 | +107 | +79 | +79 | +81 | +35 | +44 | +56 | FAIL -41 | FAIL -19 | +25 |
+| stscl_dlatch_sfb2 | FAIL +94 | +98 | +106 | +76 | +76 | +80 | +35 | +44 | +54 | FAIL -40 | FAIL -18 | +26 |
+| stscl_dlatch_sfb4 | FAIL +90 | FAIL +96 | +104 | +74 | +74 | +78 | +36 | +44 | +53 | FAIL -39 | FAIL -18 | +26 |
+| stscl_dff_sfb1 | +97 | +100 | +107 | +79 | +79 | +81 | +35 | +44 | +56 | FAIL -45 | FAIL -22 | +25 |
+| stscl_dff_sfb2 | FAIL +94 | +98 | +106 | +76 | +76 | +80 | +35 | +44 | +54 | FAIL -45 | FAIL -21 | +25 |
+| stscl_dff_sfb4 | FAIL +89 | FAIL +96 | +104 | +74 | +74 | +78 | +35 | +44 | +53 | FAIL -44 | FAIL -20 | +26 |
+| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | +58 | +69 | +115 |
+| stscl_from_cmos | +128 | +127 | +127 | +97 | +97 | +97 | +67 | +67 | +67 | +41 | +41 | +41 |
 
 ### 1 nA, ss
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 85 C 0.6 V | 85 C 0.7 V | 85 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +121 | +121 | +121 | +91 | +91 | +92 | +60 | +61 | +64 | +21 | +29 | +41 |
-| stscl_buf_sfb1 | +110 | +112 | +119 | +84 | +87 | +97 | +39 | +47 | +69 | FAIL -36 | FAIL -13 | +34 |
-| stscl_buf_sfb2 | +110 | +112 | +119 | +84 | +87 | +98 | +39 | +47 | +69 | FAIL -36 | FAIL -13 | +35 |
-| stscl_buf_sfb4 | +110 | +112 | +119 | +84 | +87 | +98 | +39 | +48 | +70 | FAIL -36 | FAIL -13 | +35 |
-| stscl_mux2 | +118 | +118 | +119 | +88 | +89 | +89 | +48 | +52 | +60 | FAIL -16 | FAIL +1 | +31 |
-| stscl_xor2 | +118 | +118 | +119 | +88 | +89 | +89 | +48 | +52 | +60 | FAIL -16 | FAIL +1 | +31 |
-| stscl_and2 | +118 | +118 | +119 | +89 | +89 | +89 | +52 | +55 | +60 | FAIL -1 | FAIL +12 | +34 |
-| stscl_dlatch | +118 | +118 | +119 | +88 | +89 | +89 | +47 | +52 | +60 | FAIL -32 | FAIL -8 | +30 |
-| stscl_dff | +118 | +118 | +119 | +88 | +89 | +89 | +48 | +52 | +60 | FAIL -35 | FAIL -9 | +30 |
-| stscl_mux2_sfb1 | +108 | +110 | +118 | +81 | +85 | +95 | +13 | +28 | +62 | FAIL -91 | FAIL -62 | +15 |
-| stscl_mux2_sfb2 | +108 | +110 | +118 | +81 | +85 | +96 | +14 | +28 | +63 | FAIL -91 | FAIL -62 | +16 |
-| stscl_mux2_sfb4 | +108 | +110 | +118 | +81 | +85 | +96 | +14 | +28 | +63 | FAIL -91 | FAIL -62 | +16 |
-| stscl_xor2_sfb1 | +108 | +110 | +118 | +81 | +84 | +95 | +13 | +28 | +62 | FAIL -91 | FAIL -62 | +15 |
-| stscl_xor2_sfb2 | +108 | +110 | +118 | +81 | +85 | +96 | +14 | +28 | +63 | FAIL -91 | FAIL -62 | +16 |
-| stscl_xor2_sfb4 | +108 | +110 | +118 | +80 | +85 | +96 | +14 | +28 | +63 | FAIL -91 | FAIL -62 | +16 |
-| stscl_and2_sfb1 | +108 | +110 | +118 | +82 | +85 | +96 | +24 | +36 | +64 | FAIL -71 | FAIL -44 | +23 |
-| stscl_and2_sfb2 | +108 | +110 | +118 | +82 | +85 | +96 | +24 | +36 | +65 | FAIL -71 | FAIL -43 | +23 |
-| stscl_and2_sfb4 | +108 | +110 | +118 | +82 | +85 | +96 | +24 | +36 | +65 | FAIL -71 | FAIL -43 | +23 |
-| stscl_dlatch_sfb1 | +108 | +110 | +118 | +82 | +85 | +96 | +19 | +33 | +65 | FAIL -68 | FAIL -78 | +20 |
-| stscl_dlatch_sfb2 | +108 | +110 | +118 | +82 | +85 | +96 | +19 | +33 | +65 | FAIL -68 | FAIL -78 | +21 |
-| stscl_dlatch_sfb4 | +108 | +110 | +118 | +82 | +85 | +96 | +19 | +34 | +66 | FAIL -68 | FAIL -78 | +21 |
-| stscl_dff_sfb1 | +108 | +110 | +118 | +82 | +85 | +96 | +20 | +34 | +65 | FAIL -85 | FAIL -84 | +21 |
-| stscl_dff_sfb2 | +108 | +110 | +118 | +82 | +85 | +96 | +20 | +34 | +66 | FAIL -84 | FAIL -84 | +21 |
-| stscl_dff_sfb4 | +108 | +110 | +118 | +82 | +85 | +96 | +20 | +34 | +66 | FAIL -84 | FAIL -84 | +22 |
+| stscl_buf | +145 | +143 | +143 | +114 | +113 | +113 | +84 | +84 | +85 | +59 | +60 | +61 |
+| stscl_buf_sfb1 | FAIL -46 | FAIL +95 | +114 | FAIL +81 | +84 | +91 | +67 | +67 | +69 | +39 | +44 | +51 |
+| stscl_buf_sfb2 | FAIL -74 | FAIL +87 | +113 | FAIL +76 | FAIL +81 | +89 | +64 | +64 | +67 | +40 | +45 | +49 |
+| stscl_buf_sfb4 | FAIL -88 | FAIL +74 | +111 | FAIL +71 | FAIL +78 | +88 | +61 | +61 | +66 | +40 | +45 | +47 |
+| stscl_mux2 | +142 | +140 | +141 | +109 | +110 | +111 | +79 | +80 | +81 | +52 | +53 | +56 |
+| stscl_xor2 | +142 | +140 | +141 | +109 | +110 | +111 | +79 | +80 | +81 | +52 | +53 | +56 |
+| stscl_and2 | +142 | +140 | +141 | +109 | +110 | +111 | +79 | +80 | +81 | +53 | +54 | +57 |
+| stscl_dlatch | +142 | +140 | +141 | +109 | +110 | +111 | +79 | +80 | +81 | +51 | +53 | +56 |
+| stscl_dff | +141 | +140 | +141 | +109 | +109 | +111 | +79 | +79 | +81 | +51 | +53 | +56 |
+| stscl_mux2_sfb1 | FAIL -48 | FAIL +94 | +114 | FAIL +81 | +84 | +91 | +66 | +66 | +69 | +29 | +36 | +50 |
+| stscl_mux2_sfb2 | FAIL -75 | FAIL +86 | +113 | FAIL +76 | FAIL +81 | +89 | +63 | +64 | +67 | +30 | +37 | +49 |
+| stscl_mux2_sfb4 | FAIL -89 | FAIL +74 | +111 | FAIL +70 | FAIL +78 | +88 | +60 | +61 | +65 | +30 | +37 | +47 |
+| stscl_xor2_sfb1 | FAIL -48 | FAIL +94 | +114 | FAIL +81 | +84 | +91 | +66 | +66 | +69 | +29 | +36 | +50 |
+| stscl_xor2_sfb2 | FAIL -75 | FAIL +86 | +113 | FAIL +76 | FAIL +81 | +89 | +63 | +64 | +67 | +30 | +37 | +49 |
+| stscl_xor2_sfb4 | FAIL -89 | FAIL +74 | +111 | FAIL +70 | FAIL +78 | +88 | +60 | +61 | +65 | +30 | +37 | +47 |
+| stscl_and2_sfb1 | FAIL -47 | FAIL +94 | +114 | FAIL +81 | +84 | +91 | +66 | +66 | +69 | +32 | +38 | +50 |
+| stscl_and2_sfb2 | FAIL -74 | FAIL +86 | +113 | FAIL +76 | FAIL +81 | +89 | +63 | +64 | +67 | +33 | +39 | +49 |
+| stscl_and2_sfb4 | FAIL -89 | FAIL +74 | +111 | FAIL +70 | FAIL +78 | +88 | +60 | +61 | +65 | +33 | +39 | +47 |
+| stscl_dlatch_sfb1 | FAIL -48 | FAIL +95 | +114 | FAIL +81 | +84 | +91 | +66 | +67 | +69 | +32 | +38 | +50 |
+| stscl_dlatch_sfb2 | FAIL -74 | FAIL +86 | +113 | FAIL +76 | FAIL +81 | +89 | +63 | +64 | +67 | +32 | +39 | +49 |
+| stscl_dlatch_sfb4 | FAIL -89 | FAIL +74 | +111 | FAIL +70 | FAIL +78 | +88 | +60 | +61 | +65 | +33 | +39 | +47 |
+| stscl_dff_sfb1 | FAIL -48 | FAIL +94 | +114 | FAIL +81 | +84 | +91 | +66 | +67 | +69 | +32 | +38 | +50 |
+| stscl_dff_sfb2 | FAIL -75 | FAIL +86 | +113 | FAIL +76 | FAIL +81 | +89 | +63 | +64 | +67 | +32 | +39 | +49 |
+| stscl_dff_sfb4 | FAIL -89 | FAIL +74 | +111 | FAIL +70 | FAIL +78 | +88 | +60 | +61 | +65 | +32 | +39 | +47 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
-| stscl_from_cmos | +121 | +121 | +121 | +92 | +92 | +92 | +68 | +67 | +65 | +57 | +53 | +46 |
+| stscl_from_cmos | +145 | +143 | +143 | +114 | +114 | +114 | +85 | +85 | +86 | +62 | +63 | +63 |
 
 ### 1 nA, ff
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 85 C 0.6 V | 85 C 0.7 V | 85 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +112 | +112 | +112 | +76 | +78 | +82 | FAIL -17 | FAIL +12 | +48 | FAIL -77 | FAIL -42 | +21 |
-| stscl_buf_sfb1 | +102 | +104 | +111 | +47 | +59 | +84 | FAIL -107 | FAIL -71 | +31 | FAIL -148 | FAIL -127 | FAIL -11 |
-| stscl_buf_sfb2 | +102 | +104 | +112 | +47 | +59 | +84 | FAIL -107 | FAIL -71 | +31 | FAIL -148 | FAIL -127 | FAIL -11 |
-| stscl_buf_sfb4 | +102 | +104 | +112 | +47 | +59 | +84 | FAIL -107 | FAIL -71 | +31 | FAIL -148 | FAIL -127 | FAIL -10 |
-| stscl_mux2 | +111 | +111 | +111 | +60 | +67 | +79 | FAIL -77 | FAIL -37 | +33 | FAIL -132 | FAIL -102 | FAIL -4 |
-| stscl_xor2 | +111 | +111 | +111 | +60 | +67 | +79 | FAIL -77 | FAIL -37 | +33 | FAIL -132 | FAIL -102 | FAIL -4 |
-| stscl_and2 | +111 | +111 | +111 | +67 | +72 | +80 | FAIL -55 | FAIL -18 | +39 | FAIL -115 | FAIL -81 | FAIL +5 |
-| stscl_dlatch | +111 | +111 | +111 | FAIL +58 | +66 | +79 | FAIL -115 | FAIL -87 | FAIL +30 | FAIL -166 | FAIL -151 | FAIL -15 |
-| stscl_dff | +111 | +111 | +111 | FAIL +58 | +66 | +79 | FAIL -138 | FAIL -123 | FAIL +29 | FAIL -172 | FAIL -165 | FAIL -17 |
-| stscl_mux2_sfb1 | +100 | +103 | +111 | +11 | +32 | +77 | FAIL -137 | FAIL -118 | FAIL -3 | FAIL -166 | FAIL -157 | FAIL -58 |
-| stscl_mux2_sfb2 | +100 | +103 | +111 | +11 | +32 | +77 | FAIL -137 | FAIL -118 | FAIL -3 | FAIL -166 | FAIL -157 | FAIL -58 |
-| stscl_mux2_sfb4 | +100 | +103 | +111 | +11 | +32 | +78 | FAIL -137 | FAIL -118 | FAIL -2 | FAIL -166 | FAIL -157 | FAIL -58 |
-| stscl_xor2_sfb1 | +100 | +103 | +111 | +11 | +32 | +77 | FAIL -137 | FAIL -118 | FAIL -3 | FAIL -166 | FAIL -157 | FAIL -58 |
-| stscl_xor2_sfb2 | +100 | +103 | +111 | +11 | +32 | +77 | FAIL -137 | FAIL -118 | FAIL -3 | FAIL -166 | FAIL -157 | FAIL -58 |
-| stscl_xor2_sfb4 | +100 | +103 | +111 | +11 | +32 | +78 | FAIL -137 | FAIL -118 | FAIL -2 | FAIL -166 | FAIL -157 | FAIL -58 |
-| stscl_and2_sfb1 | +101 | +103 | +111 | +26 | +43 | +80 | FAIL -129 | FAIL -103 | +10 | FAIL -162 | FAIL -149 | FAIL -41 |
-| stscl_and2_sfb2 | +101 | +103 | +111 | +26 | +44 | +80 | FAIL -129 | FAIL -103 | +11 | FAIL -162 | FAIL -149 | FAIL -40 |
-| stscl_and2_sfb4 | +101 | +103 | +111 | +26 | +44 | +80 | FAIL -129 | FAIL -103 | +11 | FAIL -162 | FAIL -149 | FAIL -40 |
-| stscl_dlatch_sfb1 | +101 | +103 | +111 | +16 | +38 | +80 | FAIL -144 | FAIL -123 | +2 | FAIL -170 | FAIL -165 | FAIL -68 |
-| stscl_dlatch_sfb2 | +101 | +103 | +111 | +17 | +38 | +80 | FAIL -144 | FAIL -123 | +2 | FAIL -170 | FAIL -165 | FAIL -68 |
-| stscl_dlatch_sfb4 | +101 | +103 | +111 | +17 | +38 | +80 | FAIL -144 | FAIL -123 | +2 | FAIL -170 | FAIL -164 | FAIL -68 |
-| stscl_dff_sfb1 | +101 | +103 | +111 | +15 | +38 | +80 | FAIL -150 | FAIL -139 | FAIL -1 | FAIL -175 | FAIL -171 | FAIL -77 |
-| stscl_dff_sfb2 | +101 | +103 | +111 | +15 | +38 | +80 | FAIL -150 | FAIL -139 | FAIL -0 | FAIL -175 | FAIL -171 | FAIL -77 |
-| stscl_dff_sfb4 | +101 | +103 | +111 | +15 | +38 | +80 | FAIL -150 | FAIL -139 | FAIL -0 | FAIL -175 | FAIL -171 | FAIL -76 |
-| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +48 | +60 | +94 | FAIL +57 | FAIL +64 | FAIL +7 |
-| stscl_from_cmos | +112 | +112 | +112 | +87 | +86 | +83 | +89 | +79 | +59 | +76 | +69 | +44 |
+| stscl_buf | +120 | +120 | +120 | +86 | +87 | +87 | +46 | +49 | +53 | +13 | +18 | +26 |
+| stscl_buf_sfb1 | +101 | +102 | +105 | +75 | +79 | +78 | +17 | +28 | +49 | FAIL -27 | FAIL -13 | +23 |
+| stscl_buf_sfb2 | +100 | +100 | +104 | +75 | +77 | +77 | +18 | +29 | +48 | FAIL -24 | FAIL -10 | +22 |
+| stscl_buf_sfb4 | +98 | +98 | +103 | +75 | +75 | +75 | +19 | +30 | +47 | FAIL -22 | FAIL -9 | +21 |
+| stscl_mux2 | +117 | +117 | +118 | +82 | +83 | +85 | FAIL +31 | +37 | +48 | FAIL -10 | FAIL -1 | +17 |
+| stscl_xor2 | +117 | +117 | +118 | +82 | +83 | +85 | FAIL +31 | +37 | +48 | FAIL -10 | FAIL -1 | +17 |
+| stscl_and2 | +117 | +117 | +118 | +83 | +84 | +85 | +36 | +41 | +49 | FAIL -2 | FAIL +5 | +19 |
+| stscl_dlatch | +117 | +117 | +118 | +82 | +83 | +85 | FAIL +26 | FAIL +33 | +47 | FAIL -23 | FAIL -10 | +15 |
+| stscl_dff | +117 | +117 | +118 | +82 | +83 | +85 | FAIL +24 | FAIL +33 | +47 | FAIL -27 | FAIL -12 | +15 |
+| stscl_mux2_sfb1 | +101 | +102 | +105 | +67 | +73 | +78 | FAIL -17 | +1 | +44 | FAIL -69 | FAIL -48 | +8 |
+| stscl_mux2_sfb2 | +99 | +100 | +104 | +67 | +73 | +77 | FAIL -16 | +2 | +45 | FAIL -68 | FAIL -47 | +8 |
+| stscl_mux2_sfb4 | +98 | +98 | +103 | +67 | +73 | +75 | FAIL -16 | +2 | +45 | FAIL -67 | FAIL -46 | +9 |
+| stscl_xor2_sfb1 | +101 | +102 | +105 | +67 | +73 | +78 | FAIL -17 | +1 | +44 | FAIL -69 | FAIL -48 | +8 |
+| stscl_xor2_sfb2 | +99 | +100 | +104 | +67 | +73 | +77 | FAIL -16 | +2 | +45 | FAIL -68 | FAIL -47 | +8 |
+| stscl_xor2_sfb4 | +98 | +98 | +103 | +67 | +73 | +75 | FAIL -16 | +2 | +45 | FAIL -67 | FAIL -46 | +9 |
+| stscl_and2_sfb1 | +101 | +102 | +105 | +70 | +75 | +78 | FAIL -3 | +12 | +47 | FAIL -52 | FAIL -34 | +12 |
+| stscl_and2_sfb2 | +99 | +100 | +104 | +70 | +75 | +77 | FAIL -2 | +13 | +47 | FAIL -50 | FAIL -32 | +13 |
+| stscl_and2_sfb4 | +98 | +98 | +103 | +70 | +75 | +75 | FAIL -1 | +14 | +46 | FAIL -49 | FAIL -32 | +14 |
+| stscl_dlatch_sfb1 | +101 | +102 | +105 | +70 | +75 | +78 | FAIL -15 | +5 | +48 | FAIL -82 | FAIL -51 | +11 |
+| stscl_dlatch_sfb2 | +99 | +100 | +104 | +70 | +75 | +77 | FAIL -14 | +6 | +47 | FAIL -81 | FAIL -50 | +12 |
+| stscl_dlatch_sfb4 | +98 | +98 | +103 | +70 | +75 | +75 | FAIL -14 | +7 | +46 | FAIL -80 | FAIL -49 | +13 |
+| stscl_dff_sfb1 | +101 | +102 | +105 | +69 | +75 | +78 | FAIL -19 | +3 | +47 | FAIL -94 | FAIL -58 | +10 |
+| stscl_dff_sfb2 | +99 | +100 | +104 | +70 | +75 | +77 | FAIL -19 | +4 | +47 | FAIL -93 | FAIL -57 | +11 |
+| stscl_dff_sfb4 | +98 | +98 | +103 | +70 | +75 | +75 | FAIL -18 | +4 | +46 | FAIL -93 | FAIL -56 | +12 |
+| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +49 | +61 | +96 | FAIL +57 | FAIL +63 | FAIL -1 |
+| stscl_from_cmos | +120 | +120 | +120 | +88 | +88 | +88 | +57 | +57 | +56 | +32 | +31 | +31 |
 
 ### 1 nA, sf
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 85 C 0.6 V | 85 C 0.7 V | 85 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +116 | +116 | +115 | +85 | +85 | +86 | +49 | +52 | +56 | FAIL -1 | FAIL +9 | +28 |
-| stscl_buf_sfb1 | +106 | +108 | +115 | +78 | +81 | +92 | +19 | +31 | +60 | FAIL -61 | FAIL -38 | +19 |
-| stscl_buf_sfb2 | +106 | +108 | +115 | +78 | +82 | +92 | +19 | +31 | +61 | FAIL -60 | FAIL -38 | +19 |
-| stscl_buf_sfb4 | +106 | +108 | +115 | +78 | +82 | +93 | +19 | +31 | +61 | FAIL -60 | FAIL -38 | +20 |
-| stscl_mux2 | +113 | +113 | +114 | +82 | +83 | +84 | FAIL +31 | +39 | +52 | FAIL -41 | FAIL -23 | FAIL +16 |
-| stscl_xor2 | +113 | +113 | +114 | +82 | +83 | +84 | FAIL +31 | +39 | +52 | FAIL -41 | FAIL -23 | FAIL +16 |
-| stscl_and2 | +113 | +114 | +114 | +83 | +83 | +84 | +38 | +44 | +53 | FAIL -26 | FAIL -11 | +20 |
-| stscl_dlatch | +113 | +113 | +114 | +82 | +83 | +84 | FAIL +27 | +36 | +51 | FAIL -90 | FAIL -49 | FAIL +12 |
-| stscl_dff | +113 | +113 | +114 | +82 | +83 | +84 | FAIL +26 | +36 | +51 | FAIL -124 | FAIL -61 | FAIL +11 |
-| stscl_mux2_sfb1 | +104 | +106 | +113 | +72 | +77 | +90 | FAIL -19 | +1 | +50 | FAIL -113 | FAIL -90 | FAIL -6 |
-| stscl_mux2_sfb2 | +104 | +106 | +113 | +72 | +77 | +91 | FAIL -19 | +1 | +51 | FAIL -113 | FAIL -90 | FAIL -6 |
-| stscl_mux2_sfb4 | +104 | +106 | +114 | +72 | +77 | +91 | FAIL -19 | +2 | +51 | FAIL -113 | FAIL -90 | FAIL -5 |
-| stscl_xor2_sfb1 | +104 | +106 | +113 | +72 | +77 | +90 | FAIL -19 | +1 | +50 | FAIL -113 | FAIL -90 | FAIL -6 |
-| stscl_xor2_sfb2 | +104 | +106 | +113 | +72 | +77 | +91 | FAIL -19 | +1 | +51 | FAIL -113 | FAIL -90 | FAIL -6 |
-| stscl_xor2_sfb4 | +104 | +106 | +114 | +72 | +77 | +91 | FAIL -19 | +2 | +51 | FAIL -113 | FAIL -90 | FAIL -5 |
-| stscl_and2_sfb1 | +105 | +107 | +113 | +74 | +79 | +91 | FAIL -4 | +14 | +54 | FAIL -95 | FAIL -71 | +4 |
-| stscl_and2_sfb2 | +105 | +107 | +114 | +74 | +79 | +91 | FAIL -4 | +14 | +54 | FAIL -95 | FAIL -71 | +4 |
-| stscl_and2_sfb4 | +105 | +107 | +114 | +74 | +79 | +91 | FAIL -4 | +14 | +54 | FAIL -95 | FAIL -71 | +4 |
-| stscl_dlatch_sfb1 | +105 | +107 | +113 | +74 | +79 | +91 | FAIL -17 | +6 | +54 | FAIL -120 | FAIL -77 | FAIL -3 |
-| stscl_dlatch_sfb2 | +105 | +107 | +114 | +74 | +79 | +91 | FAIL -17 | +6 | +54 | FAIL -120 | FAIL -77 | FAIL -2 |
-| stscl_dlatch_sfb4 | +104 | +106 | +114 | +74 | +79 | +91 | FAIL -17 | +6 | +54 | FAIL -120 | FAIL -77 | FAIL -2 |
-| stscl_dff_sfb1 | +104 | +106 | +113 | +74 | +79 | +91 | FAIL -20 | +5 | +54 | FAIL -151 | FAIL -107 | FAIL -6 |
-| stscl_dff_sfb2 | +104 | +106 | +113 | +74 | +79 | +91 | FAIL -20 | +5 | +54 | FAIL -151 | FAIL -107 | FAIL -5 |
-| stscl_dff_sfb4 | +104 | +106 | +114 | +74 | +79 | +91 | FAIL -20 | +5 | +54 | FAIL -151 | FAIL -107 | FAIL -5 |
-| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | +37 | +35 | FAIL -212 |
-| stscl_from_cmos | +116 | +116 | +116 | +86 | +86 | +86 | +63 | +61 | +59 | +42 | +40 | +35 |
+| stscl_buf | +133 | +132 | +132 | +101 | +101 | +101 | +69 | +69 | +70 | +30 | +32 | +39 |
+| stscl_buf_sfb1 | FAIL +78 | FAIL +98 | +108 | +78 | +79 | +83 | +58 | +57 | +58 | FAIL +13 | FAIL +20 | +31 |
+| stscl_buf_sfb2 | FAIL +63 | FAIL +95 | +107 | FAIL +75 | +76 | +82 | +55 | +55 | +57 | FAIL +14 | FAIL +21 | +29 |
+| stscl_buf_sfb4 | FAIL +42 | FAIL +93 | +105 | FAIL +72 | FAIL +74 | +80 | +53 | +53 | +55 | FAIL +15 | FAIL +21 | FAIL +28 |
+| stscl_mux2 | +129 | +129 | +130 | +97 | +98 | +99 | +64 | +64 | +67 | FAIL +21 | FAIL +25 | +34 |
+| stscl_xor2 | +129 | +129 | +130 | +97 | +98 | +99 | +64 | +64 | +67 | FAIL +21 | FAIL +25 | +34 |
+| stscl_and2 | +129 | +129 | +130 | +97 | +98 | +99 | +64 | +65 | +67 | FAIL +23 | FAIL +26 | +34 |
+| stscl_dlatch | +129 | +129 | +130 | +97 | +98 | +99 | +63 | +64 | +66 | FAIL +17 | FAIL +21 | +32 |
+| stscl_dff | +129 | +129 | +130 | +97 | +97 | +99 | +63 | +64 | +66 | FAIL +15 | FAIL +21 | +32 |
+| stscl_mux2_sfb1 | FAIL +77 | FAIL +98 | +108 | +78 | +79 | +83 | +52 | +57 | +58 | FAIL -1 | FAIL +8 | +30 |
+| stscl_mux2_sfb2 | FAIL +62 | FAIL +95 | +107 | FAIL +75 | +76 | +82 | +52 | +55 | +57 | FAIL -0 | FAIL +9 | +29 |
+| stscl_mux2_sfb4 | FAIL +41 | FAIL +92 | +105 | FAIL +72 | FAIL +74 | +80 | +52 | +52 | +55 | FAIL +0 | FAIL +9 | FAIL +27 |
+| stscl_xor2_sfb1 | FAIL +77 | FAIL +98 | +108 | +78 | +79 | +83 | +52 | +57 | +58 | FAIL -1 | FAIL +8 | +30 |
+| stscl_xor2_sfb2 | FAIL +62 | FAIL +95 | +107 | FAIL +75 | +76 | +82 | +52 | +55 | +57 | FAIL -0 | FAIL +9 | +29 |
+| stscl_xor2_sfb4 | FAIL +41 | FAIL +92 | +105 | FAIL +72 | FAIL +74 | +80 | +52 | +52 | +55 | FAIL +0 | FAIL +9 | FAIL +27 |
+| stscl_and2_sfb1 | FAIL +78 | FAIL +98 | +108 | +78 | +79 | +83 | +54 | +57 | +58 | FAIL +4 | FAIL +12 | +30 |
+| stscl_and2_sfb2 | FAIL +63 | FAIL +95 | +107 | FAIL +75 | +76 | +82 | +55 | +55 | +57 | FAIL +5 | FAIL +13 | +29 |
+| stscl_and2_sfb4 | FAIL +41 | FAIL +92 | +105 | FAIL +72 | FAIL +74 | +80 | +52 | +52 | +55 | FAIL +6 | FAIL +13 | FAIL +27 |
+| stscl_dlatch_sfb1 | FAIL +78 | FAIL +98 | +108 | +78 | +79 | +83 | +54 | +57 | +58 | FAIL -1 | FAIL +9 | +30 |
+| stscl_dlatch_sfb2 | FAIL +63 | FAIL +95 | +107 | FAIL +75 | +76 | +82 | +55 | +55 | +57 | FAIL +1 | FAIL +10 | +29 |
+| stscl_dlatch_sfb4 | FAIL +41 | FAIL +92 | +105 | FAIL +72 | FAIL +74 | +80 | +52 | +52 | +55 | FAIL +1 | FAIL +11 | FAIL +27 |
+| stscl_dff_sfb1 | FAIL +77 | FAIL +98 | +108 | +78 | +79 | +83 | +54 | +57 | +58 | FAIL -4 | FAIL +7 | +30 |
+| stscl_dff_sfb2 | FAIL +62 | FAIL +95 | +107 | FAIL +75 | +76 | +82 | +54 | +55 | +57 | FAIL -3 | FAIL +8 | +29 |
+| stscl_dff_sfb4 | FAIL +40 | FAIL +92 | +105 | FAIL +72 | FAIL +74 | +80 | +52 | +52 | +55 | FAIL -2 | FAIL +8 | FAIL +27 |
+| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | +40 | +39 | FAIL -266 |
+| stscl_from_cmos | +133 | +132 | +132 | +102 | +102 | +102 | +71 | +71 | +72 | +34 | +36 | +41 |
 
 ### 1 nA, fs
 
 | cell | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 85 C 0.6 V | 85 C 0.7 V | 85 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | +117 | +117 | +117 | +84 | +85 | +87 | FAIL +11 | FAIL +32 | +56 | FAIL -100 | FAIL -57 | +26 |
-| stscl_buf_sfb1 | +105 | +108 | +115 | +64 | +72 | +90 | FAIL -79 | FAIL -39 | +44 | FAIL -155 | FAIL -137 | FAIL -9 |
-| stscl_buf_sfb2 | +105 | +108 | +115 | +64 | +72 | +90 | FAIL -79 | FAIL -39 | +44 | FAIL -155 | FAIL -137 | FAIL -9 |
-| stscl_buf_sfb4 | +105 | +108 | +115 | +65 | +72 | +91 | FAIL -79 | FAIL -39 | +44 | FAIL -155 | FAIL -137 | FAIL -9 |
-| stscl_mux2 | +115 | +115 | +116 | +75 | +79 | +85 | FAIL -44 | FAIL -9 | +44 | FAIL -145 | FAIL -118 | FAIL -0 |
-| stscl_xor2 | +115 | +115 | +116 | +75 | +79 | +85 | FAIL -44 | FAIL -9 | +44 | FAIL -145 | FAIL -118 | FAIL -0 |
-| stscl_and2 | +115 | +115 | +116 | +79 | +81 | +85 | FAIL -23 | FAIL +7 | +48 | FAIL -132 | FAIL -98 | FAIL +10 |
-| stscl_dlatch | +115 | +115 | +116 | +75 | +79 | +85 | FAIL -101 | FAIL -27 | +43 | FAIL -165 | FAIL -151 | FAIL -8 |
-| stscl_dff | +115 | +115 | +116 | +76 | +80 | +85 | FAIL -98 | FAIL -31 | +43 | FAIL -171 | FAIL -163 | FAIL -9 |
-| stscl_mux2_sfb1 | +104 | +107 | +114 | +43 | +56 | +86 | FAIL -122 | FAIL -94 | +17 | FAIL -168 | FAIL -161 | FAIL -58 |
-| stscl_mux2_sfb2 | +104 | +107 | +114 | +43 | +56 | +86 | FAIL -122 | FAIL -94 | +17 | FAIL -168 | FAIL -161 | FAIL -58 |
-| stscl_mux2_sfb4 | +104 | +107 | +114 | +43 | +56 | +87 | FAIL -122 | FAIL -94 | +17 | FAIL -168 | FAIL -161 | FAIL -58 |
-| stscl_xor2_sfb1 | +104 | +107 | +114 | +43 | +56 | +86 | FAIL -122 | FAIL -94 | +17 | FAIL -168 | FAIL -161 | FAIL -58 |
-| stscl_xor2_sfb2 | +104 | +107 | +114 | +43 | +56 | +86 | FAIL -122 | FAIL -94 | +17 | FAIL -168 | FAIL -161 | FAIL -58 |
-| stscl_xor2_sfb4 | +104 | +107 | +114 | +43 | +56 | +87 | FAIL -122 | FAIL -94 | +17 | FAIL -168 | FAIL -161 | FAIL -58 |
-| stscl_and2_sfb1 | +105 | +107 | +114 | +52 | +63 | +88 | FAIL -109 | FAIL -75 | +27 | FAIL -165 | FAIL -155 | FAIL -40 |
-| stscl_and2_sfb2 | +105 | +107 | +114 | +52 | +63 | +88 | FAIL -109 | FAIL -75 | +28 | FAIL -165 | FAIL -155 | FAIL -40 |
-| stscl_and2_sfb4 | +104 | +107 | +114 | +52 | +63 | +88 | FAIL -109 | FAIL -75 | +28 | FAIL -165 | FAIL -155 | FAIL -39 |
-| stscl_dlatch_sfb1 | +105 | +107 | +114 | +49 | +61 | +88 | FAIL -125 | FAIL -75 | +23 | FAIL -169 | FAIL -164 | FAIL -69 |
-| stscl_dlatch_sfb2 | +104 | +107 | +114 | +49 | +61 | +88 | FAIL -125 | FAIL -75 | +24 | FAIL -169 | FAIL -164 | FAIL -68 |
-| stscl_dlatch_sfb4 | +104 | +107 | +114 | +49 | +61 | +88 | FAIL -125 | FAIL -74 | +24 | FAIL -169 | FAIL -164 | FAIL -68 |
-| stscl_dff_sfb1 | +104 | +107 | +114 | +50 | +63 | +88 | FAIL -136 | FAIL -89 | +24 | FAIL -174 | FAIL -170 | FAIL -72 |
-| stscl_dff_sfb2 | +104 | +107 | +114 | +50 | +63 | +88 | FAIL -136 | FAIL -89 | +24 | FAIL -174 | FAIL -170 | FAIL -71 |
-| stscl_dff_sfb4 | +104 | +107 | +114 | +50 | +63 | +89 | FAIL -136 | FAIL -89 | +25 | FAIL -174 | FAIL -170 | FAIL -71 |
-| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | FAIL -185 | +51 | +118 |
-| stscl_from_cmos | +117 | +117 | +117 | +90 | +89 | +88 | +90 | +81 | +64 | +93 | +84 | +51 |
+| stscl_buf | +127 | +127 | +127 | +95 | +95 | +96 | +60 | +61 | +64 | +26 | +30 | +38 |
+| stscl_buf_sfb1 | +103 | +104 | +110 | +84 | +83 | +83 | +34 | +43 | +57 | FAIL -20 | FAIL -5 | +31 |
+| stscl_buf_sfb2 | +101 | +103 | +108 | +81 | +81 | +82 | +35 | +44 | +56 | FAIL -18 | FAIL -3 | +32 |
+| stscl_buf_sfb4 | +99 | +101 | +107 | +79 | +79 | +81 | +36 | +44 | +55 | FAIL -17 | FAIL -2 | +32 |
+| stscl_mux2 | +124 | +124 | +125 | +91 | +92 | +93 | +47 | +51 | +59 | FAIL -1 | FAIL +10 | +29 |
+| stscl_xor2 | +124 | +124 | +125 | +91 | +92 | +93 | +47 | +51 | +59 | FAIL -1 | FAIL +10 | +29 |
+| stscl_and2 | +124 | +124 | +125 | +92 | +92 | +93 | +51 | +54 | +59 | FAIL +9 | +17 | +31 |
+| stscl_dlatch | +124 | +124 | +125 | +91 | +92 | +93 | +45 | +50 | +59 | FAIL -10 | FAIL +4 | +28 |
+| stscl_dff | +124 | +124 | +125 | +91 | +92 | +93 | +45 | +50 | +59 | FAIL -11 | FAIL +4 | +28 |
+| stscl_mux2_sfb1 | +103 | +104 | +110 | +79 | +83 | +83 | +7 | +22 | +57 | FAIL -68 | FAIL -44 | +16 |
+| stscl_mux2_sfb2 | +101 | +103 | +108 | +79 | +81 | +82 | +8 | +23 | +56 | FAIL -68 | FAIL -43 | +17 |
+| stscl_mux2_sfb4 | +99 | +101 | +107 | +79 | +79 | +81 | +8 | +23 | +54 | FAIL -67 | FAIL -43 | +17 |
+| stscl_xor2_sfb1 | +103 | +104 | +110 | +79 | +83 | +83 | +7 | +22 | +57 | FAIL -68 | FAIL -44 | +16 |
+| stscl_xor2_sfb2 | +101 | +103 | +108 | +79 | +81 | +82 | +8 | +23 | +56 | FAIL -68 | FAIL -43 | +17 |
+| stscl_xor2_sfb4 | +99 | +101 | +107 | +79 | +79 | +81 | +8 | +23 | +54 | FAIL -67 | FAIL -43 | +17 |
+| stscl_and2_sfb1 | +103 | +104 | +110 | +81 | +83 | +83 | +18 | +30 | +57 | FAIL -49 | FAIL -29 | +21 |
+| stscl_and2_sfb2 | +101 | +103 | +108 | +81 | +81 | +82 | +19 | +31 | +56 | FAIL -48 | FAIL -27 | +22 |
+| stscl_and2_sfb4 | +99 | +101 | +107 | +79 | +79 | +81 | +19 | +31 | +54 | FAIL -48 | FAIL -27 | +22 |
+| stscl_dlatch_sfb1 | +103 | +104 | +110 | +81 | +83 | +83 | +13 | +28 | +57 | FAIL -84 | FAIL -46 | +20 |
+| stscl_dlatch_sfb2 | +101 | +103 | +108 | +81 | +81 | +82 | +13 | +28 | +56 | FAIL -83 | FAIL -45 | +21 |
+| stscl_dlatch_sfb4 | +99 | +101 | +107 | +79 | +79 | +81 | +14 | +29 | +54 | FAIL -83 | FAIL -45 | +22 |
+| stscl_dff_sfb1 | +103 | +104 | +110 | +81 | +83 | +83 | +13 | +28 | +57 | FAIL -88 | FAIL -48 | +20 |
+| stscl_dff_sfb2 | +101 | +103 | +108 | +81 | +81 | +82 | +13 | +28 | +56 | FAIL -88 | FAIL -47 | +21 |
+| stscl_dff_sfb4 | +99 | +101 | +107 | +79 | +79 | +81 | +14 | +29 | +54 | FAIL -88 | FAIL -46 | +22 |
+| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | +1 | +60 | +118 |
+| stscl_from_cmos | +127 | +127 | +127 | +96 | +96 | +96 | +68 | +67 | +66 | +47 | +46 | +43 |
 
 Highest temperature at which every cell passes at every supply (and at every lower grid
-temperature), at 1 nA: tt 27 C, ss 85 C, ff -40 C, sf 27 C, fs 27 C.
+temperature), at 1 nA: tt none, ss none, ff 27 C, sf none, fs 85 C.
 
 ## Lowest margin per cell
 
 | cell | 10 nA: lowest (mV) | at | 1 nA: lowest (mV) | at |
 |---|---|---|---|---|
-| stscl_buf | +2 | ff 125 C 0.6 V | -100 | fs 125 C 0.6 V |
-| stscl_buf_sfb1 | -76 | ff 125 C 0.6 V | -155 | fs 125 C 0.6 V |
-| stscl_buf_sfb2 | -76 | ff 125 C 0.6 V | -155 | fs 125 C 0.6 V |
-| stscl_buf_sfb4 | -76 | ff 125 C 0.6 V | -155 | fs 125 C 0.6 V |
-| stscl_mux2 | -46 | ff 125 C 0.6 V | -145 | fs 125 C 0.6 V |
-| stscl_xor2 | -46 | ff 125 C 0.6 V | -145 | fs 125 C 0.6 V |
-| stscl_and2 | -28 | ff 125 C 0.6 V | -132 | fs 125 C 0.6 V |
-| stscl_dlatch | -88 | ff 125 C 0.6 V | -166 | ff 125 C 0.6 V |
-| stscl_dff | -99 | ff 125 C 0.6 V | -172 | ff 125 C 0.6 V |
-| stscl_mux2_sfb1 | -128 | ff 125 C 0.6 V | -168 | fs 125 C 0.6 V |
-| stscl_mux2_sfb2 | -128 | ff 125 C 0.6 V | -168 | fs 125 C 0.6 V |
-| stscl_mux2_sfb4 | -128 | ff 125 C 0.6 V | -168 | fs 125 C 0.6 V |
-| stscl_xor2_sfb1 | -128 | ff 125 C 0.6 V | -168 | fs 125 C 0.6 V |
-| stscl_xor2_sfb2 | -128 | ff 125 C 0.6 V | -168 | fs 125 C 0.6 V |
-| stscl_xor2_sfb4 | -128 | ff 125 C 0.6 V | -168 | fs 125 C 0.6 V |
-| stscl_and2_sfb1 | -112 | ff 125 C 0.6 V | -165 | fs 125 C 0.6 V |
-| stscl_and2_sfb2 | -112 | ff 125 C 0.6 V | -165 | fs 125 C 0.6 V |
-| stscl_and2_sfb4 | -112 | ff 125 C 0.6 V | -165 | fs 125 C 0.6 V |
-| stscl_dlatch_sfb1 | -125 | ff 125 C 0.6 V | -170 | ff 125 C 0.6 V |
-| stscl_dlatch_sfb2 | -125 | ff 125 C 0.6 V | -170 | ff 125 C 0.6 V |
-| stscl_dlatch_sfb4 | -125 | ff 125 C 0.6 V | -170 | ff 125 C 0.6 V |
-| stscl_dff_sfb1 | -142 | ff 125 C 0.6 V | -175 | ff 125 C 0.6 V |
-| stscl_dff_sfb2 | -142 | ff 125 C 0.6 V | -175 | ff 125 C 0.6 V |
-| stscl_dff_sfb4 | -142 | ff 125 C 0.6 V | -175 | ff 125 C 0.6 V |
-| stscl_to_cmos | +60 | ff 125 C 0.6 V | -212 | sf 125 C 1.2 V |
-| stscl_from_cmos | +47 | ff 125 C 1.2 V | +35 | sf 125 C 1.2 V |
+| stscl_buf | +37 | ff 125 C 0.6 V | +13 | ff 125 C 0.6 V |
+| stscl_buf_sfb1 | -105 | ss -40 C 0.6 V | -46 | ss -40 C 0.6 V |
+| stscl_buf_sfb2 | -105 | ss -40 C 0.6 V | -74 | ss -40 C 0.6 V |
+| stscl_buf_sfb4 | -108 | sf -40 C 0.6 V | -88 | ss -40 C 0.6 V |
+| stscl_mux2 | +22 | ff 125 C 0.6 V | -10 | ff 125 C 0.6 V |
+| stscl_xor2 | +22 | ff 125 C 0.6 V | -10 | ff 125 C 0.6 V |
+| stscl_and2 | +26 | ff 125 C 0.6 V | -2 | ff 125 C 0.6 V |
+| stscl_dlatch | +19 | ff 125 C 0.6 V | -23 | ff 125 C 0.6 V |
+| stscl_dff | +19 | ff 125 C 0.6 V | -27 | ff 125 C 0.6 V |
+| stscl_mux2_sfb1 | -105 | ss -40 C 0.6 V | -69 | ff 125 C 0.6 V |
+| stscl_mux2_sfb2 | -105 | ss -40 C 0.6 V | -75 | ss -40 C 0.6 V |
+| stscl_mux2_sfb4 | -108 | sf -40 C 0.6 V | -89 | ss -40 C 0.6 V |
+| stscl_xor2_sfb1 | -105 | ss -40 C 0.6 V | -69 | ff 125 C 0.6 V |
+| stscl_xor2_sfb2 | -105 | ss -40 C 0.6 V | -75 | ss -40 C 0.6 V |
+| stscl_xor2_sfb4 | -108 | sf -40 C 0.6 V | -89 | ss -40 C 0.6 V |
+| stscl_and2_sfb1 | -105 | ss -40 C 0.6 V | -52 | ff 125 C 0.6 V |
+| stscl_and2_sfb2 | -105 | ss -40 C 0.6 V | -74 | ss -40 C 0.6 V |
+| stscl_and2_sfb4 | -108 | sf -40 C 0.6 V | -89 | ss -40 C 0.6 V |
+| stscl_dlatch_sfb1 | -105 | ss -40 C 0.6 V | -84 | fs 125 C 0.6 V |
+| stscl_dlatch_sfb2 | -105 | ss -40 C 0.6 V | -83 | fs 125 C 0.6 V |
+| stscl_dlatch_sfb4 | -108 | sf -40 C 0.6 V | -89 | ss -40 C 0.6 V |
+| stscl_dff_sfb1 | -105 | ss -40 C 0.6 V | -94 | ff 125 C 0.6 V |
+| stscl_dff_sfb2 | -105 | sf -40 C 0.6 V | -93 | ff 125 C 0.6 V |
+| stscl_dff_sfb4 | -108 | sf -40 C 0.6 V | -93 | ff 125 C 0.6 V |
+| stscl_to_cmos | +60 | ff 125 C 0.6 V | -266 | sf 125 C 1.2 V |
+| stscl_from_cmos | +45 | ff 125 C 1.2 V | +31 | ff 125 C 0.7 V |
 
-## Failed points (648)
+## Failed points (724)
 
-- pvt stscl_buf 10 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 176.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf_sfb1 10 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 168.0 mV below 4nU_T 172.6 mV
-- pvt stscl_buf_sfb1 10 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 97.9 mV below 4nU_T 174.0 mV
-- pvt stscl_buf_sfb1 10 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 130.4 mV below 4nU_T 174.0 mV
-- pvt stscl_buf_sfb1 10 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 131.2 mV below 4nU_T 173.3 mV
-- pvt stscl_buf_sfb1 10 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 157.6 mV below 4nU_T 173.3 mV
-- pvt stscl_buf_sfb2 10 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 168.1 mV below 4nU_T 172.6 mV
-- pvt stscl_buf_sfb2 10 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 98.0 mV below 4nU_T 174.0 mV
-- pvt stscl_buf_sfb2 10 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 130.6 mV below 4nU_T 174.0 mV
-- pvt stscl_buf_sfb2 10 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 131.3 mV below 4nU_T 173.3 mV
-- pvt stscl_buf_sfb2 10 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 157.7 mV below 4nU_T 173.3 mV
-- pvt stscl_buf_sfb4 10 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 168.0 mV below 4nU_T 172.6 mV
-- pvt stscl_buf_sfb4 10 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 98.0 mV below 4nU_T 174.0 mV
-- pvt stscl_buf_sfb4 10 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 130.6 mV below 4nU_T 174.0 mV
-- pvt stscl_buf_sfb4 10 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 131.3 mV below 4nU_T 173.3 mV
-- pvt stscl_buf_sfb4 10 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 157.8 mV below 4nU_T 173.3 mV
-- pvt stscl_mux2 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 181.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 10 nA ff 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 148.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 10 nA ff 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 169.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 10 nA fs 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 174.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 10 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 188.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 181.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 10 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 128.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 10 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 152.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 10 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 157.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 10 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 174.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 10 nA ff 125 C 0.6 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 178.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 169.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 10 nA fs 125 C 0.6 V: swing (3 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 174.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 10 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 188.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 175.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 10 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 186.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 10 nA ff 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 139.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 10 nA ff 125 C 0.7 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 163.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 10 nA fs 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 173.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 10 nA fs 125 C 0.7 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 188.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 10 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 186.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 10 nA tt 125 C 0.7 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 187.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 10 nA ff 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 116.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 10 nA ff 125 C 0.7 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 151.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 10 nA fs 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 167.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 10 nA fs 125 C 0.7 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 186.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2_sfb1 10 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 142.9 mV below 4nU_T 172.6 mV
-- pvt stscl_mux2_sfb1 10 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 162.2 mV below 4nU_T 172.6 mV
-- pvt stscl_mux2_sfb1 10 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 64.1 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb1 10 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 96.7 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb1 10 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 171.4 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb1 10 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 171.0 mV below 4nU_T 171.0 mV
-- pvt stscl_mux2_sfb1 10 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 96.5 mV below 4nU_T 173.3 mV
-- pvt stscl_mux2_sfb1 10 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 127.6 mV below 4nU_T 173.3 mV
-- pvt stscl_mux2_sfb2 10 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 143.0 mV below 4nU_T 172.6 mV
-- pvt stscl_mux2_sfb2 10 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 162.3 mV below 4nU_T 172.6 mV
-- pvt stscl_mux2_sfb2 10 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 64.1 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb2 10 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 96.8 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb2 10 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 171.7 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb2 10 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 171.0 mV below 4nU_T 171.0 mV
-- pvt stscl_mux2_sfb2 10 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 96.5 mV below 4nU_T 173.3 mV
-- pvt stscl_mux2_sfb2 10 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 127.7 mV below 4nU_T 173.3 mV
-- pvt stscl_mux2_sfb4 10 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 142.9 mV below 4nU_T 172.6 mV
-- pvt stscl_mux2_sfb4 10 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 162.3 mV below 4nU_T 172.6 mV
-- pvt stscl_mux2_sfb4 10 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 64.1 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb4 10 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 96.8 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb4 10 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 171.8 mV below 4nU_T 174.0 mV
-- pvt stscl_mux2_sfb4 10 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 170.9 mV below 4nU_T 171.0 mV
-- pvt stscl_mux2_sfb4 10 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 96.5 mV below 4nU_T 173.3 mV
-- pvt stscl_mux2_sfb4 10 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 127.7 mV below 4nU_T 173.3 mV
-- pvt stscl_xor2_sfb1 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 123.9 mV below 4nU_T 172.6 mV
-- pvt stscl_xor2_sfb1 10 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 146.2 mV below 4nU_T 172.6 mV
-- pvt stscl_xor2_sfb1 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 45.8 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb1 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 74.7 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb1 10 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 171.4 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb1 10 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 157.7 mV below 4nU_T 171.0 mV
-- pvt stscl_xor2_sfb1 10 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 74.2 mV below 4nU_T 173.3 mV
-- pvt stscl_xor2_sfb1 10 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 106.1 mV below 4nU_T 173.3 mV
-- pvt stscl_xor2_sfb2 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 123.9 mV below 4nU_T 172.6 mV
-- pvt stscl_xor2_sfb2 10 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 146.3 mV below 4nU_T 172.6 mV
-- pvt stscl_xor2_sfb2 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 45.8 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb2 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 74.8 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb2 10 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 171.7 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb2 10 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 157.7 mV below 4nU_T 171.0 mV
-- pvt stscl_xor2_sfb2 10 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 74.2 mV below 4nU_T 173.3 mV
-- pvt stscl_xor2_sfb2 10 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 106.1 mV below 4nU_T 173.3 mV
-- pvt stscl_xor2_sfb4 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 123.9 mV below 4nU_T 172.6 mV
-- pvt stscl_xor2_sfb4 10 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 146.3 mV below 4nU_T 172.6 mV
-- pvt stscl_xor2_sfb4 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 45.8 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb4 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 74.8 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb4 10 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 171.8 mV below 4nU_T 174.0 mV
-- pvt stscl_xor2_sfb4 10 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 157.5 mV below 4nU_T 171.0 mV
-- pvt stscl_xor2_sfb4 10 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 74.2 mV below 4nU_T 173.3 mV
-- pvt stscl_xor2_sfb4 10 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 106.1 mV below 4nU_T 173.3 mV
-- pvt stscl_and2_sfb1 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 170.4 mV below 4nU_T 172.6 mV
-- pvt stscl_and2_sfb1 10 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 163.8 mV below 4nU_T 172.6 mV
-- pvt stscl_and2_sfb1 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 100.8 mV below 4nU_T 174.0 mV
-- pvt stscl_and2_sfb1 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 133.3 mV below 4nU_T 174.0 mV
-- pvt stscl_and2_sfb1 10 nA sf 125 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 169.0 mV below 4nU_T 171.0 mV
-- pvt stscl_and2_sfb1 10 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 134.0 mV below 4nU_T 173.3 mV
-- pvt stscl_and2_sfb1 10 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 160.2 mV below 4nU_T 173.3 mV
-- pvt stscl_and2_sfb2 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 170.5 mV below 4nU_T 172.6 mV
-- pvt stscl_and2_sfb2 10 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 163.9 mV below 4nU_T 172.6 mV
-- pvt stscl_and2_sfb2 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 100.9 mV below 4nU_T 174.0 mV
-- pvt stscl_and2_sfb2 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 133.5 mV below 4nU_T 174.0 mV
-- pvt stscl_and2_sfb2 10 nA sf 125 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 169.0 mV below 4nU_T 171.0 mV
-- pvt stscl_and2_sfb2 10 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 134.1 mV below 4nU_T 173.3 mV
-- pvt stscl_and2_sfb2 10 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 160.4 mV below 4nU_T 173.3 mV
-- pvt stscl_and2_sfb4 10 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 170.4 mV below 4nU_T 172.6 mV
-- pvt stscl_and2_sfb4 10 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 163.8 mV below 4nU_T 172.6 mV
-- pvt stscl_and2_sfb4 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 100.9 mV below 4nU_T 174.0 mV
-- pvt stscl_and2_sfb4 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 133.5 mV below 4nU_T 174.0 mV
-- pvt stscl_and2_sfb4 10 nA sf 125 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 168.8 mV below 4nU_T 171.0 mV
-- pvt stscl_and2_sfb4 10 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 134.1 mV below 4nU_T 173.3 mV
-- pvt stscl_and2_sfb4 10 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 160.4 mV below 4nU_T 173.3 mV
-- pvt stscl_dlatch_sfb1 10 nA tt 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 155.5 mV below 4nU_T 172.6 mV
-- pvt stscl_dlatch_sfb1 10 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 149.7 mV below 4nU_T 172.6 mV
-- pvt stscl_dlatch_sfb1 10 nA ff 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -49.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 10 nA ff 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -98.7 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 10 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 162.2 mV below 4nU_T 171.0 mV
-- pvt stscl_dlatch_sfb1 10 nA fs 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -104.1 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 10 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 142.2 mV below 4nU_T 173.3 mV
-- pvt stscl_dlatch_sfb2 10 nA tt 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 155.5 mV below 4nU_T 172.6 mV
-- pvt stscl_dlatch_sfb2 10 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 149.8 mV below 4nU_T 172.6 mV
-- pvt stscl_dlatch_sfb2 10 nA ff 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -49.3 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 10 nA ff 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -98.8 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 10 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 162.2 mV below 4nU_T 171.0 mV
-- pvt stscl_dlatch_sfb2 10 nA fs 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -104.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 10 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 142.4 mV below 4nU_T 173.3 mV
-- pvt stscl_dlatch_sfb4 10 nA tt 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 155.4 mV below 4nU_T 172.6 mV
-- pvt stscl_dlatch_sfb4 10 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 149.7 mV below 4nU_T 172.6 mV
-- pvt stscl_dlatch_sfb4 10 nA ff 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -49.3 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 10 nA ff 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -98.8 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 10 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 162.1 mV below 4nU_T 171.0 mV
-- pvt stscl_dlatch_sfb4 10 nA fs 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -104.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 10 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 142.4 mV below 4nU_T 173.3 mV
-- pvt stscl_dff_sfb1 10 nA tt 125 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 152.9 mV below 4nU_T 172.6 mV
-- pvt stscl_dff_sfb1 10 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 168.6 mV below 4nU_T 172.6 mV
-- pvt stscl_dff_sfb1 10 nA ff 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +31.9 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 10 nA ff 125 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +84.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 10 nA sf 125 C 0.6 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 162.3 mV below 4nU_T 171.0 mV
-- pvt stscl_dff_sfb1 10 nA fs 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +100.6 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 10 nA fs 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 140.4 mV below 4nU_T 173.3 mV
-- pvt stscl_dff_sfb2 10 nA tt 125 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 152.9 mV below 4nU_T 172.6 mV
-- pvt stscl_dff_sfb2 10 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 168.8 mV below 4nU_T 172.6 mV
-- pvt stscl_dff_sfb2 10 nA ff 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +31.9 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 10 nA ff 125 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +84.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 10 nA sf 125 C 0.6 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 162.3 mV below 4nU_T 171.0 mV
-- pvt stscl_dff_sfb2 10 nA fs 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +100.6 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 10 nA fs 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 140.5 mV below 4nU_T 173.3 mV
-- pvt stscl_dff_sfb4 10 nA tt 125 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 152.9 mV below 4nU_T 172.6 mV
-- pvt stscl_dff_sfb4 10 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 168.7 mV below 4nU_T 172.6 mV
-- pvt stscl_dff_sfb4 10 nA ff 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +31.9 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 10 nA ff 125 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +84.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 10 nA sf 125 C 0.6 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 162.2 mV below 4nU_T 171.0 mV
-- pvt stscl_dff_sfb4 10 nA fs 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +100.6 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 10 nA fs 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 140.5 mV below 4nU_T 173.3 mV
-- pvt stscl_buf 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 125.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 157.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 139.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA ff 85 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 168.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 98.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 133.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 171.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 181.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA fs 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 167.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA fs 85 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 187.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 75.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 118.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_buf_sfb1 1 nA tt 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 136.7 mV below 4nU_T 155.2 mV
-- pvt stscl_buf_sfb1 1 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 44.8 mV below 4nU_T 174.3 mV
-- pvt stscl_buf_sfb1 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 74.7 mV below 4nU_T 174.3 mV
-- pvt stscl_buf_sfb1 1 nA ss 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 135.1 mV below 4nU_T 170.8 mV
-- pvt stscl_buf_sfb1 1 nA ss 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 157.6 mV below 4nU_T 170.8 mV
-- pvt stscl_buf_sfb1 1 nA ff 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 49.8 mV below 4nU_T 156.5 mV
-- pvt stscl_buf_sfb1 1 nA ff 85 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 85.3 mV below 4nU_T 156.5 mV
-- pvt stscl_buf_sfb1 1 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 28.0 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb1 1 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 49.2 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb1 1 nA ff 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 164.7 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb1 1 nA sf 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 112.0 mV below 4nU_T 172.5 mV
-- pvt stscl_buf_sfb1 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 134.4 mV below 4nU_T 172.5 mV
-- pvt stscl_buf_sfb1 1 nA fs 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 77.2 mV below 4nU_T 155.8 mV
-- pvt stscl_buf_sfb1 1 nA fs 85 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 116.6 mV below 4nU_T 155.8 mV
-- pvt stscl_buf_sfb1 1 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 19.9 mV below 4nU_T 175.2 mV
-- pvt stscl_buf_sfb1 1 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 38.3 mV below 4nU_T 175.2 mV
-- pvt stscl_buf_sfb1 1 nA fs 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 165.7 mV below 4nU_T 175.2 mV
-- pvt stscl_buf_sfb2 1 nA tt 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 136.9 mV below 4nU_T 155.2 mV
-- pvt stscl_buf_sfb2 1 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 44.9 mV below 4nU_T 174.3 mV
-- pvt stscl_buf_sfb2 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 74.8 mV below 4nU_T 174.3 mV
-- pvt stscl_buf_sfb2 1 nA ss 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 135.3 mV below 4nU_T 170.8 mV
-- pvt stscl_buf_sfb2 1 nA ss 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 157.8 mV below 4nU_T 170.8 mV
-- pvt stscl_buf_sfb2 1 nA ff 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 49.8 mV below 4nU_T 156.5 mV
-- pvt stscl_buf_sfb2 1 nA ff 85 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 85.4 mV below 4nU_T 156.5 mV
-- pvt stscl_buf_sfb2 1 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 28.0 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb2 1 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 49.3 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb2 1 nA ff 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 165.2 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb2 1 nA sf 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 112.2 mV below 4nU_T 172.5 mV
-- pvt stscl_buf_sfb2 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 134.7 mV below 4nU_T 172.5 mV
-- pvt stscl_buf_sfb2 1 nA fs 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 77.2 mV below 4nU_T 155.8 mV
-- pvt stscl_buf_sfb2 1 nA fs 85 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 116.7 mV below 4nU_T 155.8 mV
-- pvt stscl_buf_sfb2 1 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 20.0 mV below 4nU_T 175.2 mV
-- pvt stscl_buf_sfb2 1 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 38.4 mV below 4nU_T 175.2 mV
-- pvt stscl_buf_sfb2 1 nA fs 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 166.1 mV below 4nU_T 175.2 mV
-- pvt stscl_buf_sfb4 1 nA tt 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 136.9 mV below 4nU_T 155.2 mV
-- pvt stscl_buf_sfb4 1 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 44.9 mV below 4nU_T 174.3 mV
-- pvt stscl_buf_sfb4 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 74.9 mV below 4nU_T 174.3 mV
-- pvt stscl_buf_sfb4 1 nA ss 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 135.3 mV below 4nU_T 170.8 mV
-- pvt stscl_buf_sfb4 1 nA ss 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 158.0 mV below 4nU_T 170.8 mV
-- pvt stscl_buf_sfb4 1 nA ff 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 49.8 mV below 4nU_T 156.5 mV
-- pvt stscl_buf_sfb4 1 nA ff 85 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 85.5 mV below 4nU_T 156.5 mV
-- pvt stscl_buf_sfb4 1 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 28.0 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb4 1 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 49.3 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb4 1 nA ff 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 165.5 mV below 4nU_T 176.0 mV
-- pvt stscl_buf_sfb4 1 nA sf 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 112.3 mV below 4nU_T 172.5 mV
-- pvt stscl_buf_sfb4 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 134.8 mV below 4nU_T 172.5 mV
-- pvt stscl_buf_sfb4 1 nA fs 85 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 77.3 mV below 4nU_T 155.8 mV
-- pvt stscl_buf_sfb4 1 nA fs 85 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 116.8 mV below 4nU_T 155.8 mV
-- pvt stscl_buf_sfb4 1 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 20.0 mV below 4nU_T 175.2 mV
-- pvt stscl_buf_sfb4 1 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 38.4 mV below 4nU_T 175.2 mV
-- pvt stscl_buf_sfb4 1 nA fs 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 166.5 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2 1 nA tt 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 175.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA tt 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 187.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA tt 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 86.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA tt 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 123.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA tt 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 182.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA ss 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 171.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA ss 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 184.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA ff 85 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 102.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA ff 85 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 139.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA ff 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 62.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA ff 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 96.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA ff 125 C 1.2 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 183.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 184.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA sf 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 148.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA sf 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 163.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 188.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA fs 85 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 134.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA fs 85 C 0.7 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 163.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA fs 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 43.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 78.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2 1 nA fs 125 C 1.2 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 187.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA tt 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 161.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA tt 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 176.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 64.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 100.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA tt 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 182.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA ss 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 155.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 171.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 79.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA ff 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 119.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 44.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 74.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 171.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 184.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 131.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 149.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 188.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA fs 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 111.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA fs 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 146.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 30.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 57.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_xor2 1 nA fs 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 175.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA tt 85 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 176.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA tt 85 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 188.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 127.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 159.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA ss 125 C 0.6 V: swing (3 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 172.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA ss 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 185.3 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 140.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA ff 85 C 0.7 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 169.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 100.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 135.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA ff 125 C 1.2 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 183.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA sf 125 C 0.6 V: swing (7 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 172.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA sf 125 C 0.7 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 182.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA fs 85 C 0.6 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 168.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA fs 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 188.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 76.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 119.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_and2 1 nA fs 125 C 1.2 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 187.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA tt 85 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 170.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA tt 85 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 185.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA tt 125 C 0.6 V: function, swing (36 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -22.6 mV) but the Verilog model gives 1
-- pvt stscl_dlatch 1 nA tt 125 C 0.7 V: function, swing (36 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -80.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch 1 nA tt 125 C 1.2 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 177.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA ss 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 167.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA ss 125 C 0.7 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 182.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA ff 27 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 188.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA ff 85 C 0.6 V: function, swing (36 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -41.5 mV) but the Verilog model gives 1
-- pvt stscl_dlatch 1 nA ff 85 C 0.7 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 124.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA ff 85 C 1.2 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 186.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA ff 125 C 0.6 V: function, swing (36 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -10.1 mV) but the Verilog model gives 1
-- pvt stscl_dlatch 1 nA ff 125 C 0.7 V: function, swing (36 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -25.1 mV) but the Verilog model gives 1
-- pvt stscl_dlatch 1 nA ff 125 C 1.2 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 179.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 180.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA sf 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 129.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA sf 125 C 0.7 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 151.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 184.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA fs 85 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 124.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA fs 85 C 0.7 V: swing (24 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 158.4 mV outside V_SW 210 mV +-10%
-- pvt stscl_dlatch 1 nA fs 125 C 0.6 V: function, swing (36 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -10.5 mV) but the Verilog model gives 1
-- pvt stscl_dlatch 1 nA fs 125 C 0.7 V: function, swing (36 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -23.7 mV) but the Verilog model gives 1
-- pvt stscl_dlatch 1 nA fs 125 C 1.2 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 185.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA tt 85 C 0.6 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 163.2 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA tt 85 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 181.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA tt 125 C 0.6 V: function, swing (44 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +13.7 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA tt 125 C 0.7 V: function, swing (44 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +63.7 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA tt 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 187.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA ss 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 157.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA ss 125 C 0.7 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 178.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA ff 27 C 0.6 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 187.8 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA ff 85 C 0.6 V: function, swing (44 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +29.2 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA ff 85 C 0.7 V: function, swing, settled (47 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +33.5 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA ff 85 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 185.5 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA ff 125 C 0.6 V: function, swing (44 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +4.2 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA ff 125 C 0.7 V: function, swing (44 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +15.5 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA ff 125 C 1.2 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 172.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA sf 85 C 0.6 V: swing (14 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 189.0 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA sf 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 97.1 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA sf 125 C 0.7 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 131.9 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA sf 125 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 183.7 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA fs 85 C 0.6 V: function, swing, settled (48 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +70.4 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA fs 85 C 0.7 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 147.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_dff 1 nA fs 125 C 0.6 V: function, swing (44 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +4.3 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA fs 125 C 0.7 V: function, swing (44 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +14.8 mV) but the Verilog model gives 0
-- pvt stscl_dff 1 nA fs 125 C 1.2 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 181.6 mV outside V_SW 210 mV +-10%
-- pvt stscl_mux2_sfb1 1 nA tt 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 103.2 mV below 4nU_T 155.2 mV
-- pvt stscl_mux2_sfb1 1 nA tt 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 132.6 mV below 4nU_T 155.2 mV
-- pvt stscl_mux2_sfb1 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 24.8 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb1 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 45.1 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb1 1 nA tt 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 156.6 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb1 1 nA ss 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 101.3 mV below 4nU_T 170.8 mV
-- pvt stscl_mux2_sfb1 1 nA ss 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 129.0 mV below 4nU_T 170.8 mV
-- pvt stscl_mux2_sfb1 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 28.0 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb1 1 nA ff 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 53.8 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb1 1 nA ff 85 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 153.6 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb1 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 14.8 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb1 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 27.6 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb1 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 137.5 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb1 1 nA sf 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 150.5 mV below 4nU_T 153.6 mV
-- pvt stscl_mux2_sfb1 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 78.7 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb1 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 103.1 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb1 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 166.5 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb1 1 nA fs 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 47.2 mV below 4nU_T 155.8 mV
-- pvt stscl_mux2_sfb1 1 nA fs 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 81.3 mV below 4nU_T 155.8 mV
-- pvt stscl_mux2_sfb1 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 10.3 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2_sfb1 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 20.8 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2_sfb1 1 nA fs 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 137.1 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2_sfb2 1 nA tt 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 103.3 mV below 4nU_T 155.2 mV
-- pvt stscl_mux2_sfb2 1 nA tt 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 132.7 mV below 4nU_T 155.2 mV
-- pvt stscl_mux2_sfb2 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 24.8 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb2 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 45.2 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb2 1 nA tt 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 156.9 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb2 1 nA ss 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 101.4 mV below 4nU_T 170.8 mV
-- pvt stscl_mux2_sfb2 1 nA ss 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 129.1 mV below 4nU_T 170.8 mV
-- pvt stscl_mux2_sfb2 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 28.0 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb2 1 nA ff 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 53.8 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb2 1 nA ff 85 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 153.9 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb2 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 14.8 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb2 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 27.6 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb2 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 137.9 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb2 1 nA sf 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 150.6 mV below 4nU_T 153.6 mV
-- pvt stscl_mux2_sfb2 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 78.8 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb2 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 103.3 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 166.8 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb2 1 nA fs 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 47.2 mV below 4nU_T 155.8 mV
-- pvt stscl_mux2_sfb2 1 nA fs 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 81.4 mV below 4nU_T 155.8 mV
-- pvt stscl_mux2_sfb2 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 10.4 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2_sfb2 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 20.8 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2_sfb2 1 nA fs 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 137.4 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2_sfb4 1 nA tt 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 103.3 mV below 4nU_T 155.2 mV
-- pvt stscl_mux2_sfb4 1 nA tt 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 132.8 mV below 4nU_T 155.2 mV
-- pvt stscl_mux2_sfb4 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 24.8 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb4 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 45.2 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb4 1 nA tt 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 157.2 mV below 4nU_T 174.3 mV
-- pvt stscl_mux2_sfb4 1 nA ss 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 101.4 mV below 4nU_T 170.8 mV
-- pvt stscl_mux2_sfb4 1 nA ss 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 129.2 mV below 4nU_T 170.8 mV
-- pvt stscl_mux2_sfb4 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 28.0 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb4 1 nA ff 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 53.9 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb4 1 nA ff 85 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 154.2 mV below 4nU_T 156.5 mV
-- pvt stscl_mux2_sfb4 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 14.8 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb4 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 27.6 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb4 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 138.2 mV below 4nU_T 176.0 mV
-- pvt stscl_mux2_sfb4 1 nA sf 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 150.7 mV below 4nU_T 153.6 mV
-- pvt stscl_mux2_sfb4 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 78.8 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb4 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 103.4 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb4 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 167.1 mV below 4nU_T 172.5 mV
-- pvt stscl_mux2_sfb4 1 nA fs 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 47.2 mV below 4nU_T 155.8 mV
-- pvt stscl_mux2_sfb4 1 nA fs 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 81.5 mV below 4nU_T 155.8 mV
-- pvt stscl_mux2_sfb4 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 10.4 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2_sfb4 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 20.8 mV below 4nU_T 175.2 mV
-- pvt stscl_mux2_sfb4 1 nA fs 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 137.8 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb1 1 nA tt 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 82.3 mV below 4nU_T 155.2 mV
-- pvt stscl_xor2_sfb1 1 nA tt 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 113.1 mV below 4nU_T 155.2 mV
-- pvt stscl_xor2_sfb1 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 16.7 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb1 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 31.6 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb1 1 nA tt 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 139.6 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb1 1 nA ss 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 79.7 mV below 4nU_T 170.8 mV
-- pvt stscl_xor2_sfb1 1 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 108.4 mV below 4nU_T 170.8 mV
-- pvt stscl_xor2_sfb1 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 19.1 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb1 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 38.7 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb1 1 nA ff 85 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 153.6 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb1 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 9.8 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb1 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 18.6 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb1 1 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 117.9 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb1 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 134.4 mV below 4nU_T 153.6 mV
-- pvt stscl_xor2_sfb1 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 59.4 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb1 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 82.5 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb1 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 166.5 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb1 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 33.4 mV below 4nU_T 155.8 mV
-- pvt stscl_xor2_sfb1 1 nA fs 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 61.8 mV below 4nU_T 155.8 mV
-- pvt stscl_xor2_sfb1 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 6.8 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb1 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 13.9 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb1 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 116.9 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb2 1 nA tt 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 82.4 mV below 4nU_T 155.2 mV
-- pvt stscl_xor2_sfb2 1 nA tt 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 113.2 mV below 4nU_T 155.2 mV
-- pvt stscl_xor2_sfb2 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 16.8 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb2 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 31.7 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb2 1 nA tt 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 139.9 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb2 1 nA ss 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 79.7 mV below 4nU_T 170.8 mV
-- pvt stscl_xor2_sfb2 1 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 108.5 mV below 4nU_T 170.8 mV
-- pvt stscl_xor2_sfb2 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 19.1 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb2 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 38.7 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb2 1 nA ff 85 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 153.9 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb2 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 9.8 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb2 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 18.6 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb2 1 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 118.2 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb2 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 134.5 mV below 4nU_T 153.6 mV
-- pvt stscl_xor2_sfb2 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 59.4 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb2 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 82.6 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 166.8 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb2 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 33.4 mV below 4nU_T 155.8 mV
-- pvt stscl_xor2_sfb2 1 nA fs 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 61.9 mV below 4nU_T 155.8 mV
-- pvt stscl_xor2_sfb2 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 6.8 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb2 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 14.0 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb2 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 117.1 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb4 1 nA tt 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 82.4 mV below 4nU_T 155.2 mV
-- pvt stscl_xor2_sfb4 1 nA tt 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 113.3 mV below 4nU_T 155.2 mV
-- pvt stscl_xor2_sfb4 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 16.8 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb4 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 31.7 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb4 1 nA tt 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 140.2 mV below 4nU_T 174.3 mV
-- pvt stscl_xor2_sfb4 1 nA ss 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 79.8 mV below 4nU_T 170.8 mV
-- pvt stscl_xor2_sfb4 1 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 108.6 mV below 4nU_T 170.8 mV
-- pvt stscl_xor2_sfb4 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 19.1 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb4 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 38.7 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb4 1 nA ff 85 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 154.2 mV below 4nU_T 156.5 mV
-- pvt stscl_xor2_sfb4 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 9.8 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb4 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 18.7 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb4 1 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 118.4 mV below 4nU_T 176.0 mV
-- pvt stscl_xor2_sfb4 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 134.5 mV below 4nU_T 153.6 mV
-- pvt stscl_xor2_sfb4 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 59.5 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb4 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 82.7 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb4 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 167.1 mV below 4nU_T 172.5 mV
-- pvt stscl_xor2_sfb4 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 33.4 mV below 4nU_T 155.8 mV
-- pvt stscl_xor2_sfb4 1 nA fs 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 61.9 mV below 4nU_T 155.8 mV
-- pvt stscl_xor2_sfb4 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 6.8 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb4 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 14.0 mV below 4nU_T 175.2 mV
-- pvt stscl_xor2_sfb4 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 117.4 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb1 1 nA tt 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 137.8 mV below 4nU_T 155.2 mV
-- pvt stscl_and2_sfb1 1 nA tt 85 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 133.8 mV below 4nU_T 155.2 mV
-- pvt stscl_and2_sfb1 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 45.6 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb1 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 75.8 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb1 1 nA tt 125 C 1.2 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 158.4 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb1 1 nA ss 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 136.7 mV below 4nU_T 170.8 mV
-- pvt stscl_and2_sfb1 1 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 159.2 mV below 4nU_T 170.8 mV
-- pvt stscl_and2_sfb1 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 50.4 mV below 4nU_T 156.5 mV
-- pvt stscl_and2_sfb1 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 86.2 mV below 4nU_T 156.5 mV
-- pvt stscl_and2_sfb1 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 28.7 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb1 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 50.3 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb1 1 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 166.5 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb1 1 nA sf 85 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 152.2 mV below 4nU_T 153.6 mV
-- pvt stscl_and2_sfb1 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 113.4 mV below 4nU_T 172.5 mV
-- pvt stscl_and2_sfb1 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 135.9 mV below 4nU_T 172.5 mV
-- pvt stscl_and2_sfb1 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 78.0 mV below 4nU_T 155.8 mV
-- pvt stscl_and2_sfb1 1 nA fs 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 117.6 mV below 4nU_T 155.8 mV
-- pvt stscl_and2_sfb1 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 20.4 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb1 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 39.0 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb1 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 167.4 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb2 1 nA tt 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 137.9 mV below 4nU_T 155.2 mV
-- pvt stscl_and2_sfb2 1 nA tt 85 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 133.9 mV below 4nU_T 155.2 mV
-- pvt stscl_and2_sfb2 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 45.6 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb2 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 75.9 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb2 1 nA tt 125 C 1.2 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 158.7 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb2 1 nA ss 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 136.9 mV below 4nU_T 170.8 mV
-- pvt stscl_and2_sfb2 1 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 159.4 mV below 4nU_T 170.8 mV
-- pvt stscl_and2_sfb2 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 50.4 mV below 4nU_T 156.5 mV
-- pvt stscl_and2_sfb2 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 86.3 mV below 4nU_T 156.5 mV
-- pvt stscl_and2_sfb2 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 28.7 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb2 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 50.4 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb2 1 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 167.0 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb2 1 nA sf 85 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 152.2 mV below 4nU_T 153.6 mV
-- pvt stscl_and2_sfb2 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 113.6 mV below 4nU_T 172.5 mV
-- pvt stscl_and2_sfb2 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 136.2 mV below 4nU_T 172.5 mV
-- pvt stscl_and2_sfb2 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 78.0 mV below 4nU_T 155.8 mV
-- pvt stscl_and2_sfb2 1 nA fs 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 117.7 mV below 4nU_T 155.8 mV
-- pvt stscl_and2_sfb2 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 20.4 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb2 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 39.1 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb2 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 167.8 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb4 1 nA tt 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 138.0 mV below 4nU_T 155.2 mV
-- pvt stscl_and2_sfb4 1 nA tt 85 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 134.0 mV below 4nU_T 155.2 mV
-- pvt stscl_and2_sfb4 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 45.6 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb4 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 76.0 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb4 1 nA tt 125 C 1.2 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 159.1 mV below 4nU_T 174.3 mV
-- pvt stscl_and2_sfb4 1 nA ss 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 137.0 mV below 4nU_T 170.8 mV
-- pvt stscl_and2_sfb4 1 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 159.6 mV below 4nU_T 170.8 mV
-- pvt stscl_and2_sfb4 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 50.5 mV below 4nU_T 156.5 mV
-- pvt stscl_and2_sfb4 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 86.4 mV below 4nU_T 156.5 mV
-- pvt stscl_and2_sfb4 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 28.8 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb4 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 50.5 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb4 1 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 167.4 mV below 4nU_T 176.0 mV
-- pvt stscl_and2_sfb4 1 nA sf 85 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 152.3 mV below 4nU_T 153.6 mV
-- pvt stscl_and2_sfb4 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 113.7 mV below 4nU_T 172.5 mV
-- pvt stscl_and2_sfb4 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 136.4 mV below 4nU_T 172.5 mV
-- pvt stscl_and2_sfb4 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 78.1 mV below 4nU_T 155.8 mV
-- pvt stscl_and2_sfb4 1 nA fs 85 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 117.8 mV below 4nU_T 155.8 mV
-- pvt stscl_and2_sfb4 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 20.4 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb4 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 39.1 mV below 4nU_T 175.2 mV
-- pvt stscl_and2_sfb4 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 168.2 mV below 4nU_T 175.2 mV
-- pvt stscl_dlatch_sfb1 1 nA tt 85 C 0.6 V: function, swing, settled (26 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -99.3 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA tt 85 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 144.6 mV below 4nU_T 155.2 mV
-- pvt stscl_dlatch_sfb1 1 nA tt 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -10.8 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA tt 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -22.5 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA tt 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 167.3 mV below 4nU_T 174.3 mV
-- pvt stscl_dlatch_sfb1 1 nA ss 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -103.1 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA ss 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 140.3 mV below 4nU_T 170.8 mV
-- pvt stscl_dlatch_sfb1 1 nA ff 85 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -12.7 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA ff 85 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -33.1 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA ff 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -6.4 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA ff 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -11.5 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA ff 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 148.0 mV below 4nU_T 176.0 mV
-- pvt stscl_dlatch_sfb1 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 136.4 mV below 4nU_T 153.6 mV
-- pvt stscl_dlatch_sfb1 1 nA sf 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -52.0 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA sf 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -95.4 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 169.8 mV below 4nU_T 172.5 mV
-- pvt stscl_dlatch_sfb1 1 nA fs 85 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -31.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA fs 85 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -81.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -6.0 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -11.0 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA fs 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 149.9 mV below 4nU_T 175.2 mV
-- pvt stscl_dlatch_sfb2 1 nA tt 85 C 0.6 V: function, swing, settled (26 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -99.6 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA tt 85 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 144.8 mV below 4nU_T 155.2 mV
-- pvt stscl_dlatch_sfb2 1 nA tt 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -10.8 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA tt 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -22.5 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA tt 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 167.7 mV below 4nU_T 174.3 mV
-- pvt stscl_dlatch_sfb2 1 nA ss 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -103.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA ss 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 140.5 mV below 4nU_T 170.8 mV
-- pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -12.7 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -33.1 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA ff 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -6.4 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA ff 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -11.5 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA ff 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 148.4 mV below 4nU_T 176.0 mV
-- pvt stscl_dlatch_sfb2 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 136.5 mV below 4nU_T 153.6 mV
-- pvt stscl_dlatch_sfb2 1 nA sf 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -52.1 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA sf 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -95.5 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 170.1 mV below 4nU_T 172.5 mV
-- pvt stscl_dlatch_sfb2 1 nA fs 85 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -31.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA fs 85 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -81.3 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -6.0 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -11.0 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb2 1 nA fs 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 150.3 mV below 4nU_T 175.2 mV
-- pvt stscl_dlatch_sfb4 1 nA tt 85 C 0.6 V: function, swing, settled (26 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -100.0 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA tt 85 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 144.9 mV below 4nU_T 155.2 mV
-- pvt stscl_dlatch_sfb4 1 nA tt 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -10.8 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA tt 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -22.6 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA tt 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 168.0 mV below 4nU_T 174.3 mV
-- pvt stscl_dlatch_sfb4 1 nA ss 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -103.3 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA ss 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 140.6 mV below 4nU_T 170.8 mV
-- pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -12.8 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -33.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA ff 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -6.4 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA ff 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -11.5 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA ff 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 148.8 mV below 4nU_T 176.0 mV
-- pvt stscl_dlatch_sfb4 1 nA sf 85 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 136.5 mV below 4nU_T 153.6 mV
-- pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -52.1 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -95.6 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 170.4 mV below 4nU_T 172.5 mV
-- pvt stscl_dlatch_sfb4 1 nA fs 85 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -31.2 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA fs 85 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -81.4 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA fs 125 C 0.6 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -6.0 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA fs 125 C 0.7 V: function, swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -11.0 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb4 1 nA fs 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 150.6 mV below 4nU_T 175.2 mV
-- pvt stscl_dff_sfb1 1 nA tt 85 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +97.5 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA tt 85 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 137.6 mV below 4nU_T 155.2 mV
-- pvt stscl_dff_sfb1 1 nA tt 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +4.7 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA tt 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +24.3 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA tt 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 161.5 mV below 4nU_T 174.3 mV
-- pvt stscl_dff_sfb1 1 nA ss 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +92.5 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA ss 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 132.9 mV below 4nU_T 170.8 mV
-- pvt stscl_dff_sfb1 1 nA ff 85 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +9.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA ff 85 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +17.3 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA ff 85 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 155.8 mV below 4nU_T 156.5 mV
-- pvt stscl_dff_sfb1 1 nA ff 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +1.3 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA ff 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +5.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA ff 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 135.5 mV below 4nU_T 176.0 mV
-- pvt stscl_dff_sfb1 1 nA sf 85 C 0.6 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 151.0 mV below 4nU_T 153.6 mV
-- pvt stscl_dff_sfb1 1 nA sf 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +21.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA sf 125 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +65.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA sf 125 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 166.9 mV below 4nU_T 172.5 mV
-- pvt stscl_dff_sfb1 1 nA fs 85 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +20.8 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA fs 85 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +68.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA fs 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +1.4 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA fs 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +5.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA fs 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 143.4 mV below 4nU_T 175.2 mV
-- pvt stscl_dff_sfb2 1 nA tt 85 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +97.6 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA tt 85 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 137.7 mV below 4nU_T 155.2 mV
-- pvt stscl_dff_sfb2 1 nA tt 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +4.7 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA tt 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +24.3 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA tt 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 161.9 mV below 4nU_T 174.3 mV
-- pvt stscl_dff_sfb2 1 nA ss 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +92.6 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA ss 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 133.0 mV below 4nU_T 170.8 mV
-- pvt stscl_dff_sfb2 1 nA ff 85 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +9.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA ff 85 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +17.4 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA ff 85 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 156.1 mV below 4nU_T 156.5 mV
-- pvt stscl_dff_sfb2 1 nA ff 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +1.3 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA ff 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +5.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA ff 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 135.9 mV below 4nU_T 176.0 mV
-- pvt stscl_dff_sfb2 1 nA sf 85 C 0.6 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 151.1 mV below 4nU_T 153.6 mV
-- pvt stscl_dff_sfb2 1 nA sf 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +21.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA sf 125 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +65.2 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA sf 125 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 167.3 mV below 4nU_T 172.5 mV
-- pvt stscl_dff_sfb2 1 nA fs 85 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +20.8 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA fs 85 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +68.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA fs 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +1.4 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA fs 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +5.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA fs 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 143.8 mV below 4nU_T 175.2 mV
-- pvt stscl_dff_sfb4 1 nA tt 85 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +97.7 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA tt 85 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 137.8 mV below 4nU_T 155.2 mV
-- pvt stscl_dff_sfb4 1 nA tt 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +4.7 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA tt 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +24.4 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA tt 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 162.2 mV below 4nU_T 174.3 mV
-- pvt stscl_dff_sfb4 1 nA ss 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +92.6 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA ss 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 133.1 mV below 4nU_T 170.8 mV
-- pvt stscl_dff_sfb4 1 nA ff 85 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +9.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA ff 85 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +17.4 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA ff 85 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 156.5 mV below 4nU_T 156.5 mV
-- pvt stscl_dff_sfb4 1 nA ff 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +1.3 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA ff 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +5.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA ff 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 136.2 mV below 4nU_T 176.0 mV
-- pvt stscl_dff_sfb4 1 nA sf 85 C 0.6 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 151.2 mV below 4nU_T 153.6 mV
-- pvt stscl_dff_sfb4 1 nA sf 125 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +21.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA sf 125 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +65.3 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA sf 125 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 167.6 mV below 4nU_T 172.5 mV
-- pvt stscl_dff_sfb4 1 nA fs 85 C 0.6 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +20.8 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA fs 85 C 0.7 V: function, swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +68.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA fs 125 C 0.6 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +1.4 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA fs 125 C 0.7 V: function, swing (26 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): function: Q = 1 (ngspice, +5.0 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA fs 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 144.1 mV below 4nU_T 175.2 mV
-- pvt stscl_to_cmos 1 nA ff 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +597.2 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA ff 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +693.7 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA ff 125 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1087.4 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA sf 125 C 1.2 V: function, swing (2 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +868.2 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA fs 125 C 0.6 V: function, swing (2 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +354.9 mV) but the Verilog model gives 0
+- pvt stscl_buf 10 nA ss -40 C 0.6 V: swing (1 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 264.1 mV outside V_SW 240 mV +-10%
+- pvt stscl_buf_sfb1 10 nA tt -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 130.5 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_buf_sfb1 10 nA tt -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 205.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_buf_sfb1 10 nA tt 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 214.2 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_buf_sfb1 10 nA ss -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.9 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb1 10 nA ss -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 26.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb1 10 nA ss -40 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 210.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb1 10 nA ss 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 103.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_buf_sfb1 10 nA ss 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 196.9 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_buf_sfb1 10 nA ff -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_buf_sfb1 10 nA sf -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 12.7 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb1 10 nA sf -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 163.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb1 10 nA sf -40 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 212.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb1 10 nA sf 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 190.0 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_buf_sfb1 10 nA sf 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 207.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_buf_sfb1 10 nA fs -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 203.9 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_buf_sfb2 10 nA tt -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 95.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_buf_sfb2 10 nA tt -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 200.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_buf_sfb2 10 nA tt 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 209.1 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_buf_sfb2 10 nA tt 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 214.4 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_buf_sfb2 10 nA ss -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.5 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb2 10 nA ss -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 14.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb2 10 nA ss -40 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 208.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb2 10 nA ss 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 64.5 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_buf_sfb2 10 nA ss 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 187.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_buf_sfb2 10 nA ss 27 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_buf_sfb2 10 nA ff -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 212.0 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_buf_sfb2 10 nA ff -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_buf_sfb2 10 nA sf -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 7.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb2 10 nA sf -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 139.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb2 10 nA sf -40 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb2 10 nA sf 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 174.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_buf_sfb2 10 nA sf 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 203.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_buf_sfb2 10 nA sf 27 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_buf_sfb2 10 nA fs -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 193.3 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_buf_sfb2 10 nA fs -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 213.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_buf_sfb4 10 nA tt -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 59.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_buf_sfb4 10 nA tt -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 193.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_buf_sfb4 10 nA tt -40 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_buf_sfb4 10 nA tt 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 202.5 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_buf_sfb4 10 nA tt 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_buf_sfb4 10 nA ss -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb4 10 nA ss -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 8.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb4 10 nA ss -40 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 206.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_buf_sfb4 10 nA ss 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 36.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_buf_sfb4 10 nA ss 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 173.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_buf_sfb4 10 nA ss 27 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 211.6 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_buf_sfb4 10 nA ss 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 211.6 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_buf_sfb4 10 nA ss 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.5 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_buf_sfb4 10 nA ff -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_buf_sfb4 10 nA ff -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 213.3 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_buf_sfb4 10 nA sf -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 4.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb4 10 nA sf -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 106.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb4 10 nA sf -40 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 208.6 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb4 10 nA sf 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 152.1 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_buf_sfb4 10 nA sf 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 198.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_buf_sfb4 10 nA sf 27 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 213.2 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_buf_sfb4 10 nA sf 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_buf_sfb4 10 nA fs -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 178.1 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_buf_sfb4 10 nA fs -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 210.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_xor2 10 nA ss -40 C 0.6 V: settled (1 failed checks); e.g. vector 2 (A=1 B=0): Z not settled (265.1 -> 259.7 mV over the last quarter)
+- pvt stscl_dlatch 10 nA ss -40 C 0.6 V: settled (1 failed checks); e.g. vector 15 (rising edge: Q = 1): Q not settled (265.3 -> 260.2 mV over the last quarter)
+- pvt stscl_mux2_sfb1 10 nA tt -40 C 0.6 V: swing, settled (10 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 130.5 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_mux2_sfb1 10 nA tt -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 205.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_mux2_sfb1 10 nA tt 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 214.2 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_mux2_sfb1 10 nA ss -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 0.9 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb1 10 nA ss -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 26.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb1 10 nA ss -40 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 210.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb1 10 nA ss 27 C 0.6 V: swing, settled (10 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 103.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_mux2_sfb1 10 nA ss 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 196.9 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_mux2_sfb1 10 nA ff -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_mux2_sfb1 10 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 199.2 mV below 4nU_T 199.3 mV
+- pvt stscl_mux2_sfb1 10 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 12.7 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb1 10 nA sf -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 163.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb1 10 nA sf -40 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 212.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb1 10 nA sf 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 189.9 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_mux2_sfb1 10 nA sf 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_mux2_sfb1 10 nA fs -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 203.9 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_mux2_sfb2 10 nA tt -40 C 0.6 V: swing, settled (11 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 95.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_mux2_sfb2 10 nA tt -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 200.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_mux2_sfb2 10 nA tt 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 209.0 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_mux2_sfb2 10 nA tt 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 214.4 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_mux2_sfb2 10 nA ss -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 0.5 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb2 10 nA ss -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 14.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb2 10 nA ss -40 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 208.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb2 10 nA ss 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 64.5 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_mux2_sfb2 10 nA ss 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 187.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_mux2_sfb2 10 nA ss 27 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_mux2_sfb2 10 nA ff -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 212.0 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_mux2_sfb2 10 nA ff -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_mux2_sfb2 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 188.2 mV below 4nU_T 199.3 mV
+- pvt stscl_mux2_sfb2 10 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 7.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb2 10 nA sf -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 139.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb2 10 nA sf -40 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb2 10 nA sf 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 174.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_mux2_sfb2 10 nA sf 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 203.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_mux2_sfb2 10 nA sf 27 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_mux2_sfb2 10 nA fs -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 193.3 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_mux2_sfb2 10 nA fs -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 213.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_mux2_sfb4 10 nA tt -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 59.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_mux2_sfb4 10 nA tt -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 193.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_mux2_sfb4 10 nA tt -40 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_mux2_sfb4 10 nA tt 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 202.4 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_mux2_sfb4 10 nA tt 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.0 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_mux2_sfb4 10 nA ss -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 0.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb4 10 nA ss -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 8.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb4 10 nA ss -40 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 206.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_mux2_sfb4 10 nA ss 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 36.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_mux2_sfb4 10 nA ss 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 173.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_mux2_sfb4 10 nA ss 27 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.6 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_mux2_sfb4 10 nA ss 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.3 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_mux2_sfb4 10 nA ss 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_mux2_sfb4 10 nA ff -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_mux2_sfb4 10 nA ff -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 213.3 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_mux2_sfb4 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 188.5 mV below 4nU_T 199.3 mV
+- pvt stscl_mux2_sfb4 10 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 4.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb4 10 nA sf -40 C 0.7 V: swing, settled (9 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 106.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb4 10 nA sf -40 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 208.6 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb4 10 nA sf 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 152.1 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_mux2_sfb4 10 nA sf 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 198.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_mux2_sfb4 10 nA sf 27 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 213.2 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_mux2_sfb4 10 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.0 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_mux2_sfb4 10 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): the stscl_buf Z drives: swing: 215.8 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_mux2_sfb4 10 nA fs -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 178.1 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_mux2_sfb4 10 nA fs -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 210.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_xor2_sfb1 10 nA tt -40 C 0.6 V: swing, settled (6 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 130.3 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_xor2_sfb1 10 nA tt -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 205.1 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_xor2_sfb1 10 nA tt 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_xor2_sfb1 10 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 0.9 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb1 10 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 26.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb1 10 nA ss -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb1 10 nA ss 27 C 0.6 V: swing, settled (6 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 102.7 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_xor2_sfb1 10 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 196.8 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_xor2_sfb1 10 nA ff -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_xor2_sfb1 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 187.4 mV below 4nU_T 199.3 mV
+- pvt stscl_xor2_sfb1 10 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 12.7 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb1 10 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 163.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb1 10 nA sf -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb1 10 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 189.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_xor2_sfb1 10 nA sf 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 207.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_xor2_sfb1 10 nA fs -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 203.8 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_xor2_sfb2 10 nA tt -40 C 0.6 V: swing, settled (6 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 95.6 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_xor2_sfb2 10 nA tt -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 200.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_xor2_sfb2 10 nA tt 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.9 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_xor2_sfb2 10 nA tt 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.3 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_xor2_sfb2 10 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 0.5 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb2 10 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 14.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb2 10 nA ss -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb2 10 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 64.0 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_xor2_sfb2 10 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 187.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_xor2_sfb2 10 nA ss 27 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.0 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_xor2_sfb2 10 nA ff -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.0 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_xor2_sfb2 10 nA ff -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.6 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_xor2_sfb2 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 188.2 mV below 4nU_T 199.3 mV
+- pvt stscl_xor2_sfb2 10 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 7.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb2 10 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 138.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb2 10 nA sf -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb2 10 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 174.0 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_xor2_sfb2 10 nA sf 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 203.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_xor2_sfb2 10 nA sf 27 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_xor2_sfb2 10 nA fs -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 193.2 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_xor2_sfb2 10 nA fs -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_xor2_sfb4 10 nA tt -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 58.7 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_xor2_sfb4 10 nA tt -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 193.3 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_xor2_sfb4 10 nA tt -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_xor2_sfb4 10 nA tt 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 202.2 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_xor2_sfb4 10 nA tt 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.9 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_xor2_sfb4 10 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 0.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb4 10 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 8.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb4 10 nA ss -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 206.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_xor2_sfb4 10 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 36.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_xor2_sfb4 10 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 173.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_xor2_sfb4 10 nA ss 27 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.6 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_xor2_sfb4 10 nA ss 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.7 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_xor2_sfb4 10 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.0 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_xor2_sfb4 10 nA ff -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 207.8 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_xor2_sfb4 10 nA ff -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.3 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_xor2_sfb4 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 188.5 mV below 4nU_T 199.3 mV
+- pvt stscl_xor2_sfb4 10 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 4.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb4 10 nA sf -40 C 0.7 V: swing, settled (6 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 106.7 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb4 10 nA sf -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.6 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb4 10 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 151.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_xor2_sfb4 10 nA sf 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 198.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_xor2_sfb4 10 nA sf 27 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.2 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_xor2_sfb4 10 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.3 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_xor2_sfb4 10 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.8 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_xor2_sfb4 10 nA fs -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 178.0 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_xor2_sfb4 10 nA fs -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_and2_sfb1 10 nA tt -40 C 0.6 V: swing, settled (5 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 130.7 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_and2_sfb1 10 nA tt -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 205.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_and2_sfb1 10 nA tt 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.3 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_and2_sfb1 10 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 0.9 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb1 10 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 26.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb1 10 nA ss -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb1 10 nA ss 27 C 0.6 V: swing, settled (5 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 103.7 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_and2_sfb1 10 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 197.0 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_and2_sfb1 10 nA ff -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_and2_sfb1 10 nA ff 125 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 197.3 mV below 4nU_T 199.3 mV
+- pvt stscl_and2_sfb1 10 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 12.8 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb1 10 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 163.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb1 10 nA sf -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb1 10 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 190.1 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_and2_sfb1 10 nA sf 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 207.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_and2_sfb1 10 nA fs -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 203.9 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_and2_sfb2 10 nA tt -40 C 0.6 V: swing, settled (5 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 96.1 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_and2_sfb2 10 nA tt -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 200.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_and2_sfb2 10 nA tt 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 209.2 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_and2_sfb2 10 nA tt 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.5 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_and2_sfb2 10 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 0.5 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb2 10 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 14.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb2 10 nA ss -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb2 10 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 64.8 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_and2_sfb2 10 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 187.5 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_and2_sfb2 10 nA ss 27 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_and2_sfb2 10 nA ff -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.0 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_and2_sfb2 10 nA ff -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_and2_sfb2 10 nA ff 125 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 198.3 mV below 4nU_T 199.3 mV
+- pvt stscl_and2_sfb2 10 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 7.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb2 10 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 139.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb2 10 nA sf -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb2 10 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 174.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_and2_sfb2 10 nA sf 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 203.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_and2_sfb2 10 nA sf 27 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_and2_sfb2 10 nA fs -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 193.4 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_and2_sfb2 10 nA fs -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_and2_sfb4 10 nA tt -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 59.1 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_and2_sfb4 10 nA tt -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 193.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_and2_sfb4 10 nA tt -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_and2_sfb4 10 nA tt 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 202.6 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_and2_sfb4 10 nA tt 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_and2_sfb4 10 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 0.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb4 10 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 8.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb4 10 nA ss -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 206.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_and2_sfb4 10 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 36.6 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_and2_sfb4 10 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 173.5 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_and2_sfb4 10 nA ss 27 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.6 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_and2_sfb4 10 nA ss 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.8 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_and2_sfb4 10 nA ss 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_and2_sfb4 10 nA ff -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_and2_sfb4 10 nA ff -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.3 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_and2_sfb4 10 nA ff 125 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 198.7 mV below 4nU_T 199.3 mV
+- pvt stscl_and2_sfb4 10 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 4.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb4 10 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 107.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb4 10 nA sf -40 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.6 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb4 10 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 152.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_and2_sfb4 10 nA sf 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 198.8 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_and2_sfb4 10 nA sf 27 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.3 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_and2_sfb4 10 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_and2_sfb4 10 nA sf 125 C 0.7 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): the stscl_buf Z drives: swing: 215.9 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_and2_sfb4 10 nA fs -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 178.2 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_and2_sfb4 10 nA fs -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dlatch_sfb1 10 nA tt -40 C 0.6 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 130.5 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dlatch_sfb1 10 nA tt -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 205.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dlatch_sfb1 10 nA tt 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 214.2 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dlatch_sfb1 10 nA ss -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 0.9 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb1 10 nA ss -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 26.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb1 10 nA ss -40 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 210.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb1 10 nA ss 27 C 0.6 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 103.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dlatch_sfb1 10 nA ss 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 196.9 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dlatch_sfb1 10 nA ff -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dlatch_sfb1 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 191.8 mV below 4nU_T 199.3 mV
+- pvt stscl_dlatch_sfb1 10 nA sf -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 12.7 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb1 10 nA sf -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 163.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb1 10 nA sf -40 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 212.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb1 10 nA sf 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 189.9 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dlatch_sfb1 10 nA sf 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dlatch_sfb1 10 nA fs -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 203.9 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dlatch_sfb2 10 nA tt -40 C 0.6 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 95.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dlatch_sfb2 10 nA tt -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 200.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dlatch_sfb2 10 nA tt 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 209.1 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dlatch_sfb2 10 nA tt 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 214.4 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dlatch_sfb2 10 nA ss -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 0.5 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb2 10 nA ss -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 14.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb2 10 nA ss -40 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 208.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb2 10 nA ss 27 C 0.6 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 64.5 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dlatch_sfb2 10 nA ss 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 187.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dlatch_sfb2 10 nA ss 27 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dlatch_sfb2 10 nA ff -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 212.0 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dlatch_sfb2 10 nA ff -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dlatch_sfb2 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 192.7 mV below 4nU_T 199.3 mV
+- pvt stscl_dlatch_sfb2 10 nA sf -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 7.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb2 10 nA sf -40 C 0.7 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 139.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb2 10 nA sf -40 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb2 10 nA sf 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 174.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dlatch_sfb2 10 nA sf 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 203.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dlatch_sfb2 10 nA sf 27 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dlatch_sfb2 10 nA fs -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 193.3 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dlatch_sfb2 10 nA fs -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 213.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dlatch_sfb4 10 nA tt -40 C 0.6 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 59.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dlatch_sfb4 10 nA tt -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 193.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dlatch_sfb4 10 nA tt -40 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dlatch_sfb4 10 nA tt 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 202.5 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dlatch_sfb4 10 nA tt 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.0 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dlatch_sfb4 10 nA ss -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 0.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb4 10 nA ss -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 8.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb4 10 nA ss -40 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 206.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dlatch_sfb4 10 nA ss 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 36.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dlatch_sfb4 10 nA ss 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 173.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dlatch_sfb4 10 nA ss 27 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.6 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dlatch_sfb4 10 nA ss 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.5 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_dlatch_sfb4 10 nA ss 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.5 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_dlatch_sfb4 10 nA ff -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dlatch_sfb4 10 nA ff -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 213.3 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dlatch_sfb4 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 193.0 mV below 4nU_T 199.3 mV
+- pvt stscl_dlatch_sfb4 10 nA sf -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 4.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb4 10 nA sf -40 C 0.7 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 106.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb4 10 nA sf -40 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 208.6 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb4 10 nA sf 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 152.1 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dlatch_sfb4 10 nA sf 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 198.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dlatch_sfb4 10 nA sf 27 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 213.2 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dlatch_sfb4 10 nA sf 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.3 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_dlatch_sfb4 10 nA fs -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 178.1 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dlatch_sfb4 10 nA fs -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 210.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dff_sfb1 10 nA tt -40 C 0.6 V: swing, settled (22 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 129.5 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dff_sfb1 10 nA tt -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 205.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dff_sfb1 10 nA tt 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 214.2 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dff_sfb1 10 nA ss -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 0.9 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb1 10 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 26.7 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb1 10 nA ss -40 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb1 10 nA ss 27 C 0.6 V: swing, settled (21 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 103.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb1 10 nA ss 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 196.9 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb1 10 nA ff -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.4 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dff_sfb1 10 nA ff 125 C 0.6 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 191.1 mV below 4nU_T 199.3 mV
+- pvt stscl_dff_sfb1 10 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 12.8 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb1 10 nA sf -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 163.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb1 10 nA sf -40 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 212.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb1 10 nA sf 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 190.0 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dff_sfb1 10 nA sf 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 207.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dff_sfb1 10 nA fs -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 203.9 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dff_sfb2 10 nA tt -40 C 0.6 V: swing, settled (21 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 95.8 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dff_sfb2 10 nA tt -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 200.2 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dff_sfb2 10 nA tt 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 209.1 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dff_sfb2 10 nA tt 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 214.4 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dff_sfb2 10 nA ss -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 0.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb2 10 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 14.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb2 10 nA ss -40 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 208.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb2 10 nA ss 27 C 0.6 V: swing, settled (22 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 63.6 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb2 10 nA ss 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 187.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb2 10 nA ss 27 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb2 10 nA ff -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 212.0 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dff_sfb2 10 nA ff -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dff_sfb2 10 nA ff 125 C 0.6 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 192.0 mV below 4nU_T 199.3 mV
+- pvt stscl_dff_sfb2 10 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 7.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb2 10 nA sf -40 C 0.7 V: swing, settled (21 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 139.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb2 10 nA sf -40 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb2 10 nA sf 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 174.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dff_sfb2 10 nA sf 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 203.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dff_sfb2 10 nA sf 27 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dff_sfb2 10 nA fs -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 193.4 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dff_sfb2 10 nA fs -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 213.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dff_sfb4 10 nA tt -40 C 0.6 V: swing, settled (21 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 59.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dff_sfb4 10 nA tt -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 193.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dff_sfb4 10 nA tt -40 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
+- pvt stscl_dff_sfb4 10 nA tt 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 202.5 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dff_sfb4 10 nA tt 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 147.1 mV
+- pvt stscl_dff_sfb4 10 nA ss -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 0.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb4 10 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 8.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb4 10 nA ss -40 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 206.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
+- pvt stscl_dff_sfb4 10 nA ss 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 36.5 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb4 10 nA ss 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 173.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb4 10 nA ss 27 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 211.6 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb4 10 nA ss 125 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 211.5 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_dff_sfb4 10 nA ss 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.5 mV outside V_SW 240 mV +-10% or below 4nU_T 176.7 mV
+- pvt stscl_dff_sfb4 10 nA ff -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dff_sfb4 10 nA ff -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 213.3 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
+- pvt stscl_dff_sfb4 10 nA ff 125 C 0.6 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 192.3 mV below 4nU_T 199.3 mV
+- pvt stscl_dff_sfb4 10 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 4.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb4 10 nA sf -40 C 0.7 V: swing, settled (21 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 106.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb4 10 nA sf -40 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 208.6 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb4 10 nA sf 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 152.1 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dff_sfb4 10 nA sf 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 198.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dff_sfb4 10 nA sf 27 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 213.2 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
+- pvt stscl_dff_sfb4 10 nA sf 125 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.2 mV outside V_SW 240 mV +-10% or below 4nU_T 184.6 mV
+- pvt stscl_dff_sfb4 10 nA fs -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 178.1 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_dff_sfb4 10 nA fs -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.7 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
+- pvt stscl_from_cmos 10 nA ss -40 C 0.6 V: settled (1 failed checks); e.g. vector 1 (A=1): Z not settled (268.5 -> 263.1 mV over the last quarter)
+- pvt stscl_buf_sfb1 1 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 192.6 mV below 4nU_T 197.3 mV
+- pvt stscl_buf_sfb1 1 nA ss -40 C 0.6 V: swing, settled (3 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 61.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_buf_sfb1 1 nA ss -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 200.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_buf_sfb1 1 nA ss 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 214.8 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_buf_sfb1 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 179.1 mV below 4nU_T 205.6 mV
+- pvt stscl_buf_sfb1 1 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 192.7 mV below 4nU_T 205.6 mV
+- pvt stscl_buf_sfb1 1 nA sf -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 190.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb1 1 nA sf -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb1 1 nA sf 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 211.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_buf_sfb1 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 213.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_buf_sfb1 1 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 181.0 mV below 4nU_T 201.2 mV
+- pvt stscl_buf_sfb1 1 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 196.1 mV below 4nU_T 201.2 mV
+- pvt stscl_buf_sfb2 1 nA tt -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 213.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_buf_sfb2 1 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 194.6 mV below 4nU_T 197.3 mV
+- pvt stscl_buf_sfb2 1 nA ss -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 32.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_buf_sfb2 1 nA ss -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 192.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_buf_sfb2 1 nA ss 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 210.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_buf_sfb2 1 nA ss 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_buf_sfb2 1 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 182.0 mV below 4nU_T 205.6 mV
+- pvt stscl_buf_sfb2 1 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 195.3 mV below 4nU_T 205.6 mV
+- pvt stscl_buf_sfb2 1 nA sf -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 175.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb2 1 nA sf -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb2 1 nA sf 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_buf_sfb2 1 nA sf 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 210.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_buf_sfb2 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 212.0 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_buf_sfb2 1 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 183.1 mV below 4nU_T 201.2 mV
+- pvt stscl_buf_sfb2 1 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 198.1 mV below 4nU_T 201.2 mV
+- pvt stscl_buf_sfb4 1 nA tt -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 208.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_buf_sfb4 1 nA tt -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_buf_sfb4 1 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 195.6 mV below 4nU_T 197.3 mV
+- pvt stscl_buf_sfb4 1 nA ss -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 17.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_buf_sfb4 1 nA ss -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 180.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_buf_sfb4 1 nA ss 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 204.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_buf_sfb4 1 nA ss 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 212.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_buf_sfb4 1 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 183.5 mV below 4nU_T 205.6 mV
+- pvt stscl_buf_sfb4 1 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 196.6 mV below 4nU_T 205.6 mV
+- pvt stscl_buf_sfb4 1 nA sf -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 154.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb4 1 nA sf -40 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 205.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_buf_sfb4 1 nA sf 27 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 212.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_buf_sfb4 1 nA sf 27 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 214.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_buf_sfb4 1 nA sf 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 208.3 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_buf_sfb4 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 210.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_buf_sfb4 1 nA sf 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 215.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_buf_sfb4 1 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 184.2 mV below 4nU_T 201.2 mV
+- pvt stscl_buf_sfb4 1 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 199.1 mV below 4nU_T 201.2 mV
+- pvt stscl_mux2 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 208.2 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 214.9 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 212.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA ff 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 206.9 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA ff 125 C 0.7 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 213.9 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 213.9 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 212.7 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA fs 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 213.2 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 211.1 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 208.2 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 214.9 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 212.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 195.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 204.4 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 209.1 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 212.7 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 200.7 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 211.1 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA tt 125 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 214.4 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA ff 125 C 0.6 V: swing (3 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 207.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA ff 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 214.3 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA sf 125 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 213.1 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA sf 125 C 0.7 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 214.0 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA fs 125 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 214.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA tt 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 215.0 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 210.3 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 207.8 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 215.5 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA ff 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 201.7 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA ff 125 C 0.7 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 210.7 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA sf 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 212.3 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 4 (falling edge: hold 1): swing: |Q - Q_N| = 214.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA fs 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 210.8 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 205.4 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA tt 125 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 210.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA tt 125 C 0.7 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 209.3 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA ff 85 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 214.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA ff 85 C 0.7 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 214.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA ff 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 192.5 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA ff 125 C 0.7 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 204.7 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA sf 125 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 208.9 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA sf 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 213.5 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA fs 125 C 0.6 V: swing (26 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 205.5 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 214.2 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2_sfb1 1 nA tt 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 174.2 mV below 4nU_T 197.3 mV
+- pvt stscl_mux2_sfb1 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 188.9 mV below 4nU_T 197.3 mV
+- pvt stscl_mux2_sfb1 1 nA ss -40 C 0.6 V: swing, settled (11 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 61.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_mux2_sfb1 1 nA ss -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 200.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_mux2_sfb1 1 nA ss 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 214.8 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_mux2_sfb1 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 179.7 mV below 4nU_T 182.0 mV
+- pvt stscl_mux2_sfb1 1 nA ff 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 155.5 mV below 4nU_T 205.6 mV
+- pvt stscl_mux2_sfb1 1 nA ff 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 173.2 mV below 4nU_T 205.6 mV
+- pvt stscl_mux2_sfb1 1 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 190.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb1 1 nA sf -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb1 1 nA sf 125 C 0.6 V: swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 186.9 mV below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb1 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 212.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb1 1 nA fs 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 153.7 mV below 4nU_T 201.2 mV
+- pvt stscl_mux2_sfb1 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 174.3 mV below 4nU_T 201.2 mV
+- pvt stscl_mux2_sfb2 1 nA tt -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 213.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_mux2_sfb2 1 nA tt 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 175.5 mV below 4nU_T 197.3 mV
+- pvt stscl_mux2_sfb2 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 190.1 mV below 4nU_T 197.3 mV
+- pvt stscl_mux2_sfb2 1 nA ss -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 32.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_mux2_sfb2 1 nA ss -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 192.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_mux2_sfb2 1 nA ss 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 210.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_mux2_sfb2 1 nA ss 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_mux2_sfb2 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 180.8 mV below 4nU_T 182.0 mV
+- pvt stscl_mux2_sfb2 1 nA ff 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 157.3 mV below 4nU_T 205.6 mV
+- pvt stscl_mux2_sfb2 1 nA ff 125 C 0.7 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 174.9 mV below 4nU_T 205.6 mV
+- pvt stscl_mux2_sfb2 1 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 175.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb2 1 nA sf -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb2 1 nA sf 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_mux2_sfb2 1 nA sf 125 C 0.6 V: swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 188.0 mV below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb2 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb2 1 nA fs 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 154.8 mV below 4nU_T 201.2 mV
+- pvt stscl_mux2_sfb2 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 175.5 mV below 4nU_T 201.2 mV
+- pvt stscl_mux2_sfb4 1 nA tt -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 208.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_mux2_sfb4 1 nA tt -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_mux2_sfb4 1 nA tt 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 176.2 mV below 4nU_T 197.3 mV
+- pvt stscl_mux2_sfb4 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 190.7 mV below 4nU_T 197.3 mV
+- pvt stscl_mux2_sfb4 1 nA ss -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 17.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_mux2_sfb4 1 nA ss -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 180.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_mux2_sfb4 1 nA ss 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 204.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_mux2_sfb4 1 nA ss 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 212.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_mux2_sfb4 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 181.4 mV below 4nU_T 182.0 mV
+- pvt stscl_mux2_sfb4 1 nA ff 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 158.1 mV below 4nU_T 205.6 mV
+- pvt stscl_mux2_sfb4 1 nA ff 125 C 0.7 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 175.8 mV below 4nU_T 205.6 mV
+- pvt stscl_mux2_sfb4 1 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 154.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb4 1 nA sf -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 205.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb4 1 nA sf 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 212.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_mux2_sfb4 1 nA sf 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 214.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_mux2_sfb4 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb4 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 209.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb4 1 nA sf 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb4 1 nA fs 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 155.3 mV below 4nU_T 201.2 mV
+- pvt stscl_mux2_sfb4 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 176.1 mV below 4nU_T 201.2 mV
+- pvt stscl_xor2_sfb1 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 158.8 mV below 4nU_T 197.3 mV
+- pvt stscl_xor2_sfb1 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 176.5 mV below 4nU_T 197.3 mV
+- pvt stscl_xor2_sfb1 1 nA ss -40 C 0.6 V: swing, settled (6 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 61.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_xor2_sfb1 1 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 200.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_xor2_sfb1 1 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.7 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_xor2_sfb1 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 165.1 mV below 4nU_T 182.0 mV
+- pvt stscl_xor2_sfb1 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 136.9 mV below 4nU_T 205.6 mV
+- pvt stscl_xor2_sfb1 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 157.5 mV below 4nU_T 205.6 mV
+- pvt stscl_xor2_sfb1 1 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 190.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb1 1 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb1 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 186.9 mV below 4nU_T 188.1 mV
+- pvt stscl_xor2_sfb1 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_xor2_sfb1 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 132.7 mV below 4nU_T 201.2 mV
+- pvt stscl_xor2_sfb1 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 157.0 mV below 4nU_T 201.2 mV
+- pvt stscl_xor2_sfb2 1 nA tt -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_xor2_sfb2 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 159.7 mV below 4nU_T 197.3 mV
+- pvt stscl_xor2_sfb2 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 177.5 mV below 4nU_T 197.3 mV
+- pvt stscl_xor2_sfb2 1 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 32.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_xor2_sfb2 1 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 192.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_xor2_sfb2 1 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_xor2_sfb2 1 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.1 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_xor2_sfb2 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 165.8 mV below 4nU_T 182.0 mV
+- pvt stscl_xor2_sfb2 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 138.0 mV below 4nU_T 205.6 mV
+- pvt stscl_xor2_sfb2 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 158.8 mV below 4nU_T 205.6 mV
+- pvt stscl_xor2_sfb2 1 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 175.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb2 1 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb2 1 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_xor2_sfb2 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 188.0 mV below 4nU_T 188.1 mV
+- pvt stscl_xor2_sfb2 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_xor2_sfb2 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 133.4 mV below 4nU_T 201.2 mV
+- pvt stscl_xor2_sfb2 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 157.9 mV below 4nU_T 201.2 mV
+- pvt stscl_xor2_sfb4 1 nA tt -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_xor2_sfb4 1 nA tt -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_xor2_sfb4 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 160.2 mV below 4nU_T 197.3 mV
+- pvt stscl_xor2_sfb4 1 nA tt 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 178.0 mV below 4nU_T 197.3 mV
+- pvt stscl_xor2_sfb4 1 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 17.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_xor2_sfb4 1 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 179.9 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_xor2_sfb4 1 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 204.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_xor2_sfb4 1 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_xor2_sfb4 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 166.2 mV below 4nU_T 182.0 mV
+- pvt stscl_xor2_sfb4 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 138.6 mV below 4nU_T 205.6 mV
+- pvt stscl_xor2_sfb4 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 159.4 mV below 4nU_T 205.6 mV
+- pvt stscl_xor2_sfb4 1 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 154.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb4 1 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 204.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_xor2_sfb4 1 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_xor2_sfb4 1 nA sf 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_xor2_sfb4 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 205.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_xor2_sfb4 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_xor2_sfb4 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.3 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_xor2_sfb4 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 133.7 mV below 4nU_T 201.2 mV
+- pvt stscl_xor2_sfb4 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 158.3 mV below 4nU_T 201.2 mV
+- pvt stscl_and2_sfb1 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 194.4 mV below 4nU_T 197.3 mV
+- pvt stscl_and2_sfb1 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 191.7 mV below 4nU_T 197.3 mV
+- pvt stscl_and2_sfb1 1 nA ss -40 C 0.6 V: swing, settled (5 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 61.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_and2_sfb1 1 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 200.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_and2_sfb1 1 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.9 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_and2_sfb1 1 nA ff 85 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 179.0 mV below 4nU_T 182.0 mV
+- pvt stscl_and2_sfb1 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 181.0 mV below 4nU_T 205.6 mV
+- pvt stscl_and2_sfb1 1 nA ff 125 C 0.7 V: swing (5 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 194.7 mV below 4nU_T 205.6 mV
+- pvt stscl_and2_sfb1 1 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 190.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb1 1 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb1 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_and2_sfb1 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_and2_sfb1 1 nA fs 125 C 0.6 V: swing (5 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 183.0 mV below 4nU_T 201.2 mV
+- pvt stscl_and2_sfb1 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 198.1 mV below 4nU_T 201.2 mV
+- pvt stscl_and2_sfb2 1 nA tt -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 213.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_and2_sfb2 1 nA tt 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 196.6 mV below 4nU_T 197.3 mV
+- pvt stscl_and2_sfb2 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 193.0 mV below 4nU_T 197.3 mV
+- pvt stscl_and2_sfb2 1 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 32.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_and2_sfb2 1 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 192.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_and2_sfb2 1 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_and2_sfb2 1 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_and2_sfb2 1 nA ff 85 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 180.1 mV below 4nU_T 182.0 mV
+- pvt stscl_and2_sfb2 1 nA ff 125 C 0.6 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 184.1 mV below 4nU_T 205.6 mV
+- pvt stscl_and2_sfb2 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 197.3 mV below 4nU_T 205.6 mV
+- pvt stscl_and2_sfb2 1 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 175.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb2 1 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb2 1 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.8 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_and2_sfb2 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.4 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_and2_sfb2 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_and2_sfb2 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 185.2 mV below 4nU_T 201.2 mV
+- pvt stscl_and2_sfb2 1 nA fs 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 200.2 mV below 4nU_T 201.2 mV
+- pvt stscl_and2_sfb4 1 nA tt -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_and2_sfb4 1 nA tt -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 215.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_and2_sfb4 1 nA tt 125 C 0.6 V: swing (3 failed checks); e.g. vector 1 (A=0 B=1): swing: |Z - Z_N| = 195.6 mV below 4nU_T 197.3 mV
+- pvt stscl_and2_sfb4 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 193.6 mV below 4nU_T 197.3 mV
+- pvt stscl_and2_sfb4 1 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 17.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_and2_sfb4 1 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 180.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_and2_sfb4 1 nA ss 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 204.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_and2_sfb4 1 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_and2_sfb4 1 nA ff 85 C 0.6 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 180.7 mV below 4nU_T 182.0 mV
+- pvt stscl_and2_sfb4 1 nA ff 125 C 0.6 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 185.6 mV below 4nU_T 205.6 mV
+- pvt stscl_and2_sfb4 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 198.7 mV below 4nU_T 205.6 mV
+- pvt stscl_and2_sfb4 1 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 154.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb4 1 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 205.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb4 1 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 212.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_and2_sfb4 1 nA sf 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_and2_sfb4 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_and2_sfb4 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.3 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_and2_sfb4 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 216.0 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_and2_sfb4 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 186.3 mV below 4nU_T 201.2 mV
+- pvt stscl_and2_sfb4 1 nA fs 125 C 0.7 V: swing (3 failed checks); e.g. vector 1 (A=0 B=1): swing: |Z - Z_N| = 199.1 mV below 4nU_T 201.2 mV
+- pvt stscl_dlatch_sfb1 1 nA tt 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 181.0 mV below 4nU_T 197.3 mV
+- pvt stscl_dlatch_sfb1 1 nA tt 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 195.1 mV below 4nU_T 197.3 mV
+- pvt stscl_dlatch_sfb1 1 nA ss -40 C 0.6 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 61.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dlatch_sfb1 1 nA ss -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 200.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dlatch_sfb1 1 nA ss 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 214.8 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dlatch_sfb1 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 166.9 mV below 4nU_T 182.0 mV
+- pvt stscl_dlatch_sfb1 1 nA ff 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 162.0 mV below 4nU_T 205.6 mV
+- pvt stscl_dlatch_sfb1 1 nA ff 125 C 0.7 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 180.2 mV below 4nU_T 205.6 mV
+- pvt stscl_dlatch_sfb1 1 nA sf -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 190.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb1 1 nA sf -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb1 1 nA sf 125 C 0.6 V: swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 187.5 mV below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb1 1 nA sf 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 213.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 164.1 mV below 4nU_T 201.2 mV
+- pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 184.1 mV below 4nU_T 201.2 mV
+- pvt stscl_dlatch_sfb2 1 nA tt -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 213.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_dlatch_sfb2 1 nA tt 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 182.6 mV below 4nU_T 197.3 mV
+- pvt stscl_dlatch_sfb2 1 nA tt 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 196.5 mV below 4nU_T 197.3 mV
+- pvt stscl_dlatch_sfb2 1 nA ss -40 C 0.6 V: swing, settled (20 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 32.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dlatch_sfb2 1 nA ss -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 192.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dlatch_sfb2 1 nA ss 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 210.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dlatch_sfb2 1 nA ss 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 167.7 mV below 4nU_T 182.0 mV
+- pvt stscl_dlatch_sfb2 1 nA ff 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 164.0 mV below 4nU_T 205.6 mV
+- pvt stscl_dlatch_sfb2 1 nA ff 125 C 0.7 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 182.2 mV below 4nU_T 205.6 mV
+- pvt stscl_dlatch_sfb2 1 nA sf -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 175.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb2 1 nA sf -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb2 1 nA sf 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_dlatch_sfb2 1 nA sf 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 209.4 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb2 1 nA sf 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.5 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 165.5 mV below 4nU_T 201.2 mV
+- pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 185.6 mV below 4nU_T 201.2 mV
+- pvt stscl_dlatch_sfb4 1 nA tt -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 208.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_dlatch_sfb4 1 nA tt -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_dlatch_sfb4 1 nA tt 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 183.4 mV below 4nU_T 197.3 mV
+- pvt stscl_dlatch_sfb4 1 nA tt 125 C 0.7 V: swing (12 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 197.3 mV below 4nU_T 197.3 mV
+- pvt stscl_dlatch_sfb4 1 nA ss -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 17.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dlatch_sfb4 1 nA ss -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 180.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dlatch_sfb4 1 nA ss 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 204.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dlatch_sfb4 1 nA ss 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 212.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.6 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 168.2 mV below 4nU_T 182.0 mV
+- pvt stscl_dlatch_sfb4 1 nA ff 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 165.0 mV below 4nU_T 205.6 mV
+- pvt stscl_dlatch_sfb4 1 nA ff 125 C 0.7 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 183.2 mV below 4nU_T 205.6 mV
+- pvt stscl_dlatch_sfb4 1 nA sf -40 C 0.6 V: swing, settled (23 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 154.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb4 1 nA sf -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 205.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dlatch_sfb4 1 nA sf 27 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 212.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_dlatch_sfb4 1 nA sf 27 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 214.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.5 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 209.5 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb4 1 nA sf 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb4 1 nA fs 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 166.2 mV below 4nU_T 201.2 mV
+- pvt stscl_dlatch_sfb4 1 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 186.4 mV below 4nU_T 201.2 mV
+- pvt stscl_dff_sfb1 1 nA tt 125 C 0.6 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 173.3 mV below 4nU_T 197.3 mV
+- pvt stscl_dff_sfb1 1 nA tt 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 190.1 mV below 4nU_T 197.3 mV
+- pvt stscl_dff_sfb1 1 nA ss -40 C 0.6 V: swing, settled (21 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 61.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dff_sfb1 1 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 200.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dff_sfb1 1 nA ss 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 214.8 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dff_sfb1 1 nA ff 85 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 180.8 mV below 4nU_T 182.0 mV
+- pvt stscl_dff_sfb1 1 nA ff 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 146.4 mV below 4nU_T 205.6 mV
+- pvt stscl_dff_sfb1 1 nA ff 125 C 0.7 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 169.5 mV below 4nU_T 205.6 mV
+- pvt stscl_dff_sfb1 1 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 190.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb1 1 nA sf -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb1 1 nA sf 125 C 0.6 V: swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 184.1 mV below 4nU_T 188.1 mV
+- pvt stscl_dff_sfb1 1 nA sf 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 212.4 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dff_sfb1 1 nA fs 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 155.8 mV below 4nU_T 201.2 mV
+- pvt stscl_dff_sfb1 1 nA fs 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 179.3 mV below 4nU_T 201.2 mV
+- pvt stscl_dff_sfb2 1 nA tt -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 213.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_dff_sfb2 1 nA tt 125 C 0.6 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 174.6 mV below 4nU_T 197.3 mV
+- pvt stscl_dff_sfb2 1 nA tt 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 191.4 mV below 4nU_T 197.3 mV
+- pvt stscl_dff_sfb2 1 nA ss -40 C 0.6 V: swing, settled (21 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 32.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dff_sfb2 1 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 192.2 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dff_sfb2 1 nA ss 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dff_sfb2 1 nA ss 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dff_sfb2 1 nA ff 85 C 0.6 V: swing (14 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 182.0 mV below 4nU_T 182.0 mV
+- pvt stscl_dff_sfb2 1 nA ff 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 147.8 mV below 4nU_T 205.6 mV
+- pvt stscl_dff_sfb2 1 nA ff 125 C 0.7 V: swing (26 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 171.1 mV below 4nU_T 205.6 mV
+- pvt stscl_dff_sfb2 1 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 175.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb2 1 nA sf -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 207.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb2 1 nA sf 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_dff_sfb2 1 nA sf 125 C 0.6 V: swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 185.1 mV below 4nU_T 188.1 mV
+- pvt stscl_dff_sfb2 1 nA sf 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.7 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dff_sfb2 1 nA fs 125 C 0.6 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 157.0 mV below 4nU_T 201.2 mV
+- pvt stscl_dff_sfb2 1 nA fs 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 180.6 mV below 4nU_T 201.2 mV
+- pvt stscl_dff_sfb4 1 nA tt -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 208.9 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_dff_sfb4 1 nA tt -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.2 mV
+- pvt stscl_dff_sfb4 1 nA tt 125 C 0.6 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 175.3 mV below 4nU_T 197.3 mV
+- pvt stscl_dff_sfb4 1 nA tt 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 192.0 mV below 4nU_T 197.3 mV
+- pvt stscl_dff_sfb4 1 nA ss -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 17.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dff_sfb4 1 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 180.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dff_sfb4 1 nA ss 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 204.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dff_sfb4 1 nA ss 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 212.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.8 mV
+- pvt stscl_dff_sfb4 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 179.4 mV below 4nU_T 182.0 mV
+- pvt stscl_dff_sfb4 1 nA ff 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 148.5 mV below 4nU_T 205.6 mV
+- pvt stscl_dff_sfb4 1 nA ff 125 C 0.7 V: swing (26 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 171.9 mV below 4nU_T 205.6 mV
+- pvt stscl_dff_sfb4 1 nA sf -40 C 0.6 V: swing, settled (22 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 154.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb4 1 nA sf -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 205.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb4 1 nA sf 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 212.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_dff_sfb4 1 nA sf 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 214.6 mV outside V_SW 240 mV +-10% or below 4nU_T 140.9 mV
+- pvt stscl_dff_sfb4 1 nA sf 125 C 0.6 V: swing (23 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 185.7 mV below 4nU_T 188.1 mV
+- pvt stscl_dff_sfb4 1 nA sf 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 208.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dff_sfb4 1 nA sf 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 215.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dff_sfb4 1 nA fs 125 C 0.6 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 157.5 mV below 4nU_T 201.2 mV
+- pvt stscl_dff_sfb4 1 nA fs 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 181.3 mV below 4nU_T 201.2 mV
+- pvt stscl_to_cmos 1 nA ff 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +596.9 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA ff 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +693.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA ff 125 C 1.2 V: function, swing (2 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1079.3 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA sf 125 C 1.2 V: function, swing (2 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +813.8 mV) but the Verilog model gives 0
 
-2082 of 2730 points pass; 412 s on 8 ngspice workers (1.2 worker-seconds per point).
+2006 of 2730 points pass; 563 s on 6 ngspice workers (1.2 worker-seconds per point).
