@@ -73,6 +73,35 @@ def fill_nwell_rows():
     return b.bottom, b.top
 
 
+def _fill_1():
+    layout = db.Layout()
+    layout.read(kit_gds())
+    cell = layout.cell("sg13g2_fill_1")
+    bnd = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    return layout, cell, bnd
+
+
+@lru_cache(maxsize=1)
+def fill_nwell_reach():
+    """How far the kit filler's NWell reaches past its side edges, nm: a lone filler's well is
+    its cell width plus twice this (sg13g2_fill_1: 0.48 + 2 x 0.24 um), never under NW.a."""
+    layout, cell, bnd = _fill_1()
+    b = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).bbox()
+    return max(bnd.left - b.left, b.right - bnd.right)
+
+
+@lru_cache(maxsize=1)
+def fill_vss_psd():
+    """The kit filler's pSD strip along its VSS edge, nm: (reach past the side edges, reach
+    past the VSS edge, reach into the cell). Every kit cell carries one (its ptap row); a
+    neighbour's strip merges with it so that a lone filler's (0.62 x 0.36 um) meets pSD.k."""
+    layout, cell, bnd = _fill_1()
+    strips = [p.bbox() for p in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["pSD"]))).merged().each()
+              if p.bbox().bottom < bnd.bottom]
+    b = strips[0]
+    return max(bnd.left - b.left, b.right - bnd.right), bnd.bottom - b.bottom, b.top - bnd.bottom
+
+
 @lru_cache(maxsize=1)
 def nwell_from_vss():
     """Smallest distance, nm, from a kit cell's VSS edge (y = 0) to its NWell: (distance, cell)."""
@@ -93,5 +122,8 @@ if __name__ == "__main__":
         print(f"{layer:8s} {reach / 1000:+.3f} um  ({cell})")
     for layer, (reach, cell) in vss_reaches().items():
         print(f"{layer:8s} {reach / 1000:+.3f} um past the VSS edge ({cell})")
+    print(f"sg13g2_fill_1: NWell {fill_nwell_reach() / 1000:+.3f} um past its side edges, "
+          "VSS pSD strip (side reach, below, above the VSS edge) "
+          + ", ".join(f"{v / 1000:.3f}" for v in fill_vss_psd()) + " um")
     d, cell = nwell_from_vss()
     print(f"NWell from the VSS edge: {d / 1000:.3f} um ({cell})")

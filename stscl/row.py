@@ -103,3 +103,51 @@ def vss_keepouts():
 def tap_reach():
     """How far our tap's ptap row may reach past the VSS edge: as far as the kit's does."""
     return kit_edges.vss_reaches()["Activ"][0], kit_edges.vss_reaches()["pSD"][0]
+
+
+def fill_well_reach():
+    """How far our tap and fill cells' VDD well reaches past their side edges: as far as the
+    kit filler's (kit_edges.fill_nwell_reach()), so that a lone one-site filler of ours is
+    NW.a wide and wells of neighbouring tap, fill and kit cells overlap."""
+    return kit_edges.fill_nwell_reach()
+
+
+def vss_psd_strip():
+    """pSD along each VSS edge of every cell of ours, nm: (reach past the side edges, reach past
+    the VSS edge, reach into the cell), the kit filler's strip, so that a lone kit filler (or
+    one of ours) between our cells merges with its neighbours' strips (pSD.k)."""
+    return kit_edges.fill_vss_psd()
+
+
+def vdd_well_edge_band():
+    """Where a VDD well of ours that comes nearer than vdd_well_margin() to a side edge must
+    reach that edge: (bottom, top) of the lower row's kit filler well profile, nm from the VSS
+    edge; its mirror image in the upper row. Reaching the edge over a band that crosses the
+    VDD rail line (inside both rows' profiles), NW.a high, a neighbour's well -- a kit cell's,
+    or a kit filler's that has no tie -- overlaps it and is one well with it."""
+    return kit_edges.fill_nwell_rows()
+
+
+def vdd_well_margin():
+    """A VDD well of ours that does not reach a side edge keeps this far from it: a kit
+    filler's well beside it has no tie (another net): NW.b1 + the kit's NWell reach."""
+    return R.NW_b1 + kit_reach("NWell")
+
+
+def edge_rules():
+    """The edge rules every cell of ours keeps (docs/row-architecture.md, 'Edges beside
+    fillers'), nm: (what, value, where it comes from)."""
+    side, below, above = vss_psd_strip()
+    bottom, top = vdd_well_edge_band()
+    return [
+        ("VDD NWell of a tap / fill cell: reach past the side edges", fill_well_reach(),
+         "kit filler sg13g2_fill_1 NWell reach; lone one-site well >= NW.a"),
+        ("VDD NWell of a tap / fill cell: rows (lower row; mirrored above)", (bottom, top),
+         "kit filler sg13g2_fill_1 NWell"),
+        ("other VDD NWell: either reach the edge across the VDD rail line, NW.a high, or keep",
+         vdd_well_margin(), "NW.b1 + kit NWell reach (a kit filler's well has no tie)"),
+        ("pSD strip along each VSS edge, every cell: reach past the side edges", side,
+         "kit filler sg13g2_fill_1 pSD; lone strip merges (pSD.k)"),
+        ("pSD strip along each VSS edge: past the VSS edge / into the cell", (below, above),
+         "kit filler sg13g2_fill_1 pSD"),
+    ]

@@ -140,18 +140,22 @@ def vss_reach(layer):
     return {"Metal1": row.rail_w() // 2, "Activ": activ, "pSD": psd, "Cont": activ - R.Cnt_c}.get(layer, 0)
 
 
+FILL_WELLS = [n for n, c in CELLS.items() if not c.logic and n != "stscl_bias"]
+
+
 @pytest.mark.parametrize("name", list(CELLS))
 def test_cell_stays_inside_its_boundary(name):
     """Only the rails (and the tap's ptap rows, as the kit's) reach past the top and bottom
-    edges; past the side edges only pSD, no further than the kit's own cells reach (the
-    keep-outs of docs/row-architecture.md assume no more): what a neighbour relies on."""
+    edges; past the side edges only the pSD strips along the VSS edges and the tap and fill
+    cells' VDD well, each as far as the kit filler's (the keep-outs of docs/row-architecture.md
+    assume no more): what a neighbour relies on."""
     canvas = CELLS[name].canvas()
     bnd = canvas.regions["prBoundary"].bbox()
     for layer, region in canvas.regions.items():
         if layer == "prBoundary" or region.is_empty() or layer.endswith((".pin", ".text")):
             continue
         b = region.bbox()
-        side = row.kit_reach(layer) if layer == "pSD" else 0
+        side = {"pSD": row.vss_psd_strip()[0], "NWell": row.fill_well_reach() if name in FILL_WELLS else 0}.get(layer, 0)
         assert b.left >= bnd.left - side and b.right <= bnd.right + side, f"{name}: {layer} past a side edge"
         v = vss_reach(layer)
         assert b.bottom >= bnd.bottom - v and b.top <= bnd.top + v, f"{name}: {layer} too far past a VSS edge"

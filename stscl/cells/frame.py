@@ -9,7 +9,7 @@ from .. import kit_edges
 from ..canvas import Canvas
 from ..mosrow import FingerRow, riser, track_reach, via1
 from ..pins import VBN, VBP, VDD, VSS
-from ..row import bias_track_y, cell_h, rail_w, row_h, site_w
+from ..row import bias_track_y, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip
 from ..rules import R, snap_up, um
 
 
@@ -22,6 +22,7 @@ def frame(width, bias=True):
         rail = db.Box(0, y - half, width, y + half)
         c.box("Metal1", rail.left, rail.bottom, rail.right, rail.top)
         c.pin("Metal1", net, rail)
+    vss_psd(c, width)
     inset = R.Mn_b // 2
     tracks = ((VBN, bias_track_y(VBN)), (VBP, bias_track_y(VBP)), (VBN, cell_h() - bias_track_y(VBN)))
     for net, y in tracks if bias else ():
@@ -31,12 +32,22 @@ def frame(width, bias=True):
     return c
 
 
+def vss_psd(c, width):
+    """pSD along both VSS edges across the whole cell, the kit filler's strip (row.vss_psd_strip()):
+    a lone kit filler between two of our cells then merges its strip with ours (pSD.k). It stays
+    inside the VSS keep-outs (N+ Activ, NMOS gates) that the kit's own ptap rows set."""
+    side, below, above = vss_psd_strip()
+    c.box("pSD", -side, -below, width + side, above)
+    c.box("pSD", -side, cell_h() - above, width + side, cell_h() + below)
+
+
 def vdd_well(c, width):
-    """The VDD NWell of tap and fill cells: across the cell, with the kit filler's profile in
-    the lower row and its mirror image in the upper, so that kit wells reaching in, and tap
-    and fill cells in a run, join one well."""
-    bottom = kit_edges.fill_nwell_rows()[0]
-    c.box("NWell", 0, bottom, width, cell_h() - bottom)
+    """The VDD NWell of tap and fill cells: the kit filler's profile in the lower row and its
+    mirror image in the upper, reaching past both side edges as the kit filler's does, so that
+    kit wells reaching in, and tap and fill cells in a run, join one well, and a lone one-site
+    fill or tap cell between two logic cells is at least NW.a wide."""
+    bottom, reach = kit_edges.fill_nwell_rows()[0], fill_well_reach()
+    c.box("NWell", -reach, bottom, width + reach, cell_h() - bottom)
 
 
 def site_centres(width):

@@ -20,7 +20,7 @@ from ..canvas import Canvas
 from ..mosrow import FingerRow, Segment, gate_pad
 from ..pins import D, VBN, VDD, VSS
 from ..primitives import tail, taps
-from ..rules import R
+from ..rules import R, RuleError
 from .frame import Column, frame, m2_line, riser, stub, via1, via2
 
 NAME = "stscl_to_cmos"
@@ -54,6 +54,22 @@ def vdd_zone(c, x1, x2):
     first = (left + right) // 2 - (n - 1) * pitch // 2
     for k in range(n):
         c.centred("Cont", first + k * pitch, y, R.Cnt_a, R.Cnt_a)
+
+
+def edge_bridge(c, half, well_left):
+    """The VDD well comes nearer than row.vdd_well_margin() to the left edge: it reaches that
+    edge (docs/row-architecture.md, 'Edges beside fillers') in a band across the VDD rail line,
+    NW.d clear of the column's N+ Activ below it and of its mirror image above, so that a
+    neighbour's well there (a kit filler's has no tie) overlaps it and is one well with it."""
+    if well_left >= row.vdd_well_margin():
+        return
+    col = half.regions["Activ"] & db.Region(db.Box(0, 0, well_left, row.row_h()))
+    bottom = col.bbox().top + R.NW_d
+    top = row.cell_h() - bottom
+    lo, hi = row.vdd_well_edge_band()
+    if not (bottom < row.row_h() < top and top - bottom >= R.NW_a and bottom < hi and top > row.cell_h() - hi):
+        raise RuleError("NW.a", f"no room for the VDD well's edge band ({bottom}..{top} nm)")
+    c.box("NWell", 0, bottom, well_left, top)
 
 
 def psd(c, act, across, along):
@@ -177,6 +193,7 @@ def draw():
     c.add(half)
     c.add(half.transformed(mirror))
     vdd_zone(c, pts["well_left"], w)
+    edge_bridge(c, half, pts["well_left"])
     # S and VBN join the halves on Metal2; VBN meets both bias tracks; W crosses to MNY's gate
     for key in ("s", "vbn", "w_pad"):
         x, y = pts[key]
