@@ -103,6 +103,17 @@ def fill_vss_psd():
 
 
 @lru_cache(maxsize=1)
+def fill_well_psd():
+    """The kit filler's pSD band over its VDD well (no Activ under it), nm: (bottom, top from
+    its VSS edge, reach past the side edges). Kit cells' own pSD beside it merges with it, or
+    keeps pSD.b from it: a cell that continues the filler's well continues this band too."""
+    layout, cell, bnd = _fill_1()
+    b = [p.bbox() for p in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["pSD"]))).merged().each()
+         if p.bbox().bottom > bnd.bottom][0]
+    return b.bottom - bnd.bottom, b.top - bnd.bottom, max(bnd.left - b.left, b.right - bnd.right)
+
+
+@lru_cache(maxsize=1)
 def nwell_from_vss():
     """Smallest distance, nm, from a kit cell's VSS edge (y = 0) to its NWell: (distance, cell)."""
     layout = db.Layout()
@@ -125,5 +136,8 @@ if __name__ == "__main__":
     print(f"sg13g2_fill_1: NWell {fill_nwell_reach() / 1000:+.3f} um past its side edges, "
           "VSS pSD strip (side reach, below, above the VSS edge) "
           + ", ".join(f"{v / 1000:.3f}" for v in fill_vss_psd()) + " um")
+    lo, hi, reach = fill_well_psd()
+    print(f"sg13g2_fill_1: pSD over its well {lo / 1000:.3f}..{hi / 1000:.3f} um from the VSS edge, "
+          f"{reach / 1000:+.3f} um past its side edges")
     d, cell = nwell_from_vss()
     print(f"NWell from the VSS edge: {d / 1000:.3f} um ({cell})")

@@ -119,18 +119,26 @@ def vss_psd_strip():
     return kit_edges.fill_vss_psd()
 
 
+def well_psd():
+    """The pSD band every VDD well of ours carries where it meets a side edge with the kit
+    filler's profile (tap, fill, the converters' VDD zones), nm: (bottom, top from the VSS edge,
+    reach past the edge); the kit filler's own, so that a kit cell's pSD beside it merges with
+    it as with the kit's filler, never a pSD.b gap (a one-site fill between two kit cells)."""
+    return kit_edges.fill_well_psd()
+
+
 def vdd_well_edge_band():
     """Where a VDD well of ours that comes nearer than vdd_well_margin() to a side edge must
     reach that edge: (bottom, top) of the lower row's kit filler well profile, nm from the VSS
     edge; its mirror image in the upper row. Reaching the edge over a band that crosses the
     VDD rail line (inside both rows' profiles), NW.a high, a neighbour's well -- a kit cell's,
-    or a kit filler's that has no tie -- overlaps it and is one well with it."""
+    or a fill cell's that has no tie -- overlaps it and is one well with it."""
     return kit_edges.fill_nwell_rows()
 
 
 def vdd_well_margin():
-    """A VDD well of ours that does not reach a side edge keeps this far from it: a kit
-    filler's well beside it has no tie (another net): NW.b1 + the kit's NWell reach."""
+    """A VDD well of ours that does not reach a side edge keeps this far from it: a fill
+    cell's well beside it has no tie (another net): NW.b1 + the kit's NWell reach."""
     return R.NW_b1 + kit_reach("NWell")
 
 
@@ -145,7 +153,11 @@ def edge_rules():
         ("VDD NWell of a tap / fill cell: rows (lower row; mirrored above)", (bottom, top),
          "kit filler sg13g2_fill_1 NWell"),
         ("other VDD NWell: either reach the edge across the VDD rail line, NW.a high, or keep",
-         vdd_well_margin(), "NW.b1 + kit NWell reach (a kit filler's well has no tie)"),
+         vdd_well_margin(), "NW.b1 + kit NWell reach (a fill cell's well has no tie)"),
+        ("VDD NWell at a side edge (tap, fill, converters): pSD band over it, rows (lower row; mirrored above)",
+         well_psd()[:2], "kit filler sg13g2_fill_1 pSD over its well; kit pSD beside it merges (pSD.b)"),
+        ("VDD NWell at a side edge: that pSD band's reach past the edge", well_psd()[2],
+         "kit filler sg13g2_fill_1 pSD"),
         ("pSD strip along each VSS edge, every cell: reach past the side edges", side,
          "kit filler sg13g2_fill_1 pSD; lone strip merges (pSD.k)"),
         ("pSD strip along each VSS edge: past the VSS edge / into the cell", (below, above),

@@ -9,7 +9,7 @@ from .. import kit_edges
 from ..canvas import Canvas
 from ..mosrow import FingerRow, riser, track_reach, via1
 from ..pins import VBN, VBP, VDD, VSS
-from ..row import bias_track_y, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip
+from ..row import bias_track_y, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip, well_psd
 from ..rules import R, snap_up, um
 
 
@@ -48,6 +48,16 @@ def vdd_well(c, width):
     fill or tap cell between two logic cells is at least NW.a wide."""
     bottom, reach = kit_edges.fill_nwell_rows()[0], fill_well_reach()
     c.box("NWell", -reach, bottom, width + reach, cell_h() - bottom)
+    well_psd_band(c, 0, width, left=True)
+
+
+def well_psd_band(c, x1, x2, left=False):
+    """The kit filler's pSD band over the VDD well from x1 to the right edge x2 (and past the
+    left edge too if `left`), in the lower row and mirrored in the upper (row.well_psd())."""
+    lo, hi, reach = well_psd()
+    x1 = x1 - reach if left else x1
+    c.box("pSD", x1, lo, x2 + reach, hi)
+    c.box("pSD", x1, cell_h() - hi, x2 + reach, cell_h() - lo)
 
 
 def site_centres(width):

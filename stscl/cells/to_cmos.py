@@ -21,7 +21,7 @@ from ..mosrow import FingerRow, Segment, gate_pad
 from ..pins import D, VBN, VDD, VSS
 from ..primitives import tail, taps
 from ..rules import R, RuleError
-from .frame import Column, frame, m2_line, riser, stub, via1, via2
+from .frame import Column, frame, m2_line, riser, stub, via1, via2, well_psd_band
 
 NAME = "stscl_to_cmos"
 U = 1e-6
@@ -45,8 +45,10 @@ def well_bottom():
 
 
 def vdd_zone(c, x1, x2):
-    """The VDD NWell from x1 to x2 (the kit filler's profile) and its ntap under the VDD rail."""
+    """The VDD NWell from x1 to the right edge x2 (the kit filler's profile), its ntap under the
+    VDD rail, and the kit filler's pSD band over it (row.well_psd()), past the edge as the kit's."""
     c.box("NWell", x1, well_bottom(), x2, row.cell_h() - well_bottom())
+    well_psd_band(c, x1, x2)
     h, y = taps.activ_height(), row.row_h()
     left, right = x1 + R.NW_e, x2 - R.NW_e
     c.box("Activ", left, y - h // 2, right, y + h - h // 2)
