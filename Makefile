@@ -51,7 +51,8 @@ signoff: $(VENV)
 cells: $(VENV)
 	$(PY) -m flow.cell_signoff
 
-# --- abutment array: every cell beside itself, each other and kit cells -> build/abutment/ ; kit DRC, NW.b1
+# --- abutment arrays: stscl/cells/ + the kit's sg13g2_stdcell GDS/LEF -> build/abutment/{kit,ours,gaps}/ ;
+#     every edge profile of ours beside every kit cell edge, every other profile and every filler; kit DRC, NW.b1
 abutment: $(VENV)
 	$(PY) -m flow.abutment
 
@@ -91,9 +92,11 @@ verilog: $(VENV)
 verilog-models: $(VENV)
 	$(PY) -m flow.verilog_models views/verilog
 
-# --- docs: real geometry (our load pair, kit cells) -> docs/row-architecture.png
+# --- docs: real geometry (our load pair, kit cells) -> docs/row-architecture.png; stscl/row.py,
+#     stscl/kit_edges.py -> the tables of docs/row-architecture.md
 docs: $(VENV)
 	$(PY) -m flow.row_picture docs/row-architecture.png
+	$(PY) -m flow.row_doc docs/row-architecture.md
 
 # --- reports: load pair vs the rule bound, cell areas vs the well floor and kit peers
 reports: $(VENV)

@@ -78,12 +78,13 @@ each with a hand-written CDL in `cdl/cells/`:
 | `stscl_from_cmos` | sg13g2_stdcell levels to STSCL: Z = A (issue 4) | 16 sites, 7.68 x 7.56 um |
 | `stscl_bias` | replica bias: VBN from the reference current I_SS fed into VBN, VBP so that a load drops V_SW = VDD - VREF (issue 4) | 28 sites, 13.44 x 7.56 um |
 | `stscl_tap` | ptap rows on the VSS rails, ntap and VDD well on the VDD rail | 2 sites |
-| `stscl_fill_1` / `_2` / `_4` | rails and the VDD well only | 1, 2, 4 sites |
+| `stscl_fill_1` / `_2` / `_4` | rails, the VDD well and pSD only (the kit filler's profile) | 1, 2, 4 sites |
 
-`make cells` signs each off between two tap cells; `make abutment` builds and checks the
-abutment array (every cell beside itself in both orientations, beside every other cell and
-beside sg13g2_inv_1, buf_1, mux2_1, dfrbp_1, fill_1 and dlhq_1 on both sides, rows stacked and
-flipped); `make kit-xor` compares every cell with every kit cell; `reports/cell-area.md` holds
+`make cells` signs each off between two tap cells; `make abutment` builds and checks three
+abutment arrays (docs/row-architecture.md, 'Abutment check'): every edge profile of ours, in all
+four orientations, beside every edge of every sg13g2_stdcell cell in both rows, beside every
+other profile of ours, and beside every filler (ours and the kit's fill, decap, tie and antenna
+cells) in one-site and wider gaps, rows stacked; `make kit-xor` compares every cell with every kit cell; `reports/cell-area.md` holds
 the areas against the well floor and the nearest kit cells, `reports/cell-signoff.md` one
 sign-off line per cell. `make replica-bias` (`reports/replica-bias.md`) is the bias cell's DC
 test over tt/ss/ff, -40/27/125 C, 0.7/1.2 V and its fan-out; `make converters`
