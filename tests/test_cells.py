@@ -52,25 +52,110 @@ def test_every_cell_module_is_registered():
 
 
 @pytest.fixture(scope="session")
-def array(tmp_path_factory):
-    path, _ = abutment.build(str(tmp_path_factory.mktemp("abut") / "stscl_abutment.gds"))
-    return path
+def arrays(tmp_path_factory):
+    return abutment.build(str(tmp_path_factory.mktemp("abut")))
 
 
-def test_abutment_array_clean(array):
-    drc, nwb1 = abutment.check(array)
-    print(f"abutment array: kit DRC {drc.total} ({drc.summary()}), NW.b1 {nwb1}")
-    assert drc.total == 0 and nwb1 == 0
+def test_abutment_arrays_clean(arrays):
+    bad = {}
+    for name, (drc, nwb1) in abutment.check(arrays).items():
+        print(f"abutment array {name}: kit DRC {drc.total} ({drc.summary()}), NW.b1 {nwb1}")
+        if drc.total or nwb1:
+            bad[name] = (drc.summary(), nwb1)
+    assert not bad
 
 
-def test_abutment_array_covers_every_pairing():
-    groups = abutment.groups()
-    logic = [c.name for c in CELLS.values() if c.logic]
-    pairs = {tuple(n for n, _ in g) for g in groups}
-    for name in logic:
-        assert [(name, "R0"), (name, "MY")] in groups
-        for kit in abutment.KIT_NEIGHBOURS:
-            assert ("kit:" + kit, name) in pairs and (name, "kit:" + kit) in pairs
+def test_abutment_enumerates_the_whole_kit():
+    """Every macro of the kit's LEF is a cell of its GDS and is in the enumeration; every
+    filler-like cell (LEF CLASS CORE SPACER / ANTENNACELL, the tie cells) is a gap type."""
+    lef = abutment.kit_lef_cells()
+    assert set(abutment.kit_cells()) == set(lef) and len(lef) >= 80
+    fillers = {n for n, cls in lef.items() if "SPACER" in cls or "ANTENNA" in cls} | \
+        {n for n in lef if n.startswith("sg13g2_tie")}
+    assert fillers == set(abutment.kit_fillers())
+    in_gaps = {n for g in abutment.gap_types() for kind, n, _ in g if kind == "kit"}
+    assert in_gaps == fillers
+    kit_edges_needed = {e for (_, e, _) in abutment.kit_needs()}
+    assert kit_edges_needed == {abutment.kit_key(n, s) for n in lef for s in "LR"}
+
+
+def test_abutment_enumerates_every_cell_of_ours():
+    """Every cell of ours, in all four orientations, has its edge profiles among the needs;
+    every fill and tap cell is a gap type."""
+    assert set(abutment.ours()) == set(CELLS)
+    placed = {(n, o) for v in abutment.profiles().values() for n, o in v}
+    assert placed == {(n, o) for n in CELLS for o in abutment.ORIENTS}
+    fillers = {n for n, c in CELLS.items() if n.startswith("stscl_fill") or n == abutment.TAP}
+    assert {n for g in abutment.gap_types() for kind, n, _ in g if kind == "ours"} == fillers
+    keys = set(abutment.profiles())
+    assert {p for pq in abutment.ours_needs() for p in pq} == keys
+    assert {p for p, _, _ in abutment.gaps_needs()} == keys
+    assert {p for p, _, _ in abutment.kit_needs()} == set(abutment.profiles(abutment.kit_profile_layers()))
+
+
+def test_abutment_arrays_cover_every_need(arrays):
+    for name, (path, bands) in arrays.items():
+        _, needs, covered = abutment.BUILDERS[name]
+        assert needs() <= covered(bands), name
+
+
+def test_abutment_coverage_check_sees_a_dropped_cell(arrays):
+    """Take one kit cell, or one cell of ours, out of an array: the coverage check says so."""
+    _, bands = arrays["kit"]
+    gone = abutment.Bands()
+    gone.rows = [[i for i in r if "sg13g2_nand2_1" not in i.names] for r in bands.rows]
+    assert abutment.kit_needs() - abutment.kit_covered(gone)
+    _, bands = arrays["ours"]
+    gone.rows = [[i for i in r if i.names[0] != "stscl_to_cmos"] for r in bands.rows]
+    assert abutment.ours_needs() - abutment.ours_covered(gone)
+
+
+FINDINGS = {
+    # a filler's untied well (our fill cells have no ntap) beside stscl_to_cmos's VDD well,
+    # which stopped 1.42 um short of its left edge
+    "NW.b1": (lambda: _patched("stscl_to_cmos", "to_cmos", "edge_bridge", lambda *a: None),
+              ("stscl_buf", "stscl_fill_1", "stscl_to_cmos")),
+    # stscl_fill_1 alone between two logic cells, its well no wider than the cell
+    "NW.a": (lambda: _patched("stscl_fill_1", "frame", "fill_well_reach", lambda: 0),
+             ("stscl_buf", "stscl_fill_1", "stscl_buf")),
+    # a lone sg13g2_fill_1 between two logic cells that draw no pSD at their VSS edges
+    "pSD.k": (lambda: _patched("stscl_buf", "frame", "vss_psd", lambda *a: None),
+              ("stscl_buf", "kit:sg13g2_fill_1", "stscl_buf")),
+}
+
+
+def _patched(cell, module, attr, fake):
+    """The cell's canvas drawn with module.attr replaced: a damaged copy (the fix reverted)."""
+    import importlib
+    mod = importlib.import_module(f"stscl.cells.{module}")
+    mp = pytest.MonkeyPatch()
+    mp.setattr(mod, attr, fake)
+    try:
+        return {cell: CELLS[cell].canvas()}
+    finally:
+        mp.undo()
+
+
+def _row(names):
+    return abutment.bands_of(*[abutment.kit_item(n[4:], n[4:], False) if n.startswith("kit:")
+                               else abutment.our_item(n, "R0") for n in names])
+
+
+@pytest.mark.parametrize("rule", list(FINDINGS))
+def test_abutment_check_catches_each_finding(tmp_path, rule):
+    """Each of the three hidden-placement findings, rebuilt with its fix reverted in a copy of
+    the cell, fails the array's checks by that rule; the same row with the cells as drawn is clean."""
+    damage, names = FINDINGS[rule]
+    bands = _row(names)
+    got = {}
+    for case, canvases in (("damaged", damage()), ("drawn", None)):
+        path = abutment.write(bands, str(tmp_path / case / "t.gds"), "t", canvases)
+        got[case] = abutment.check_one(path, "t")
+    drc, nwb1 = got["damaged"]
+    found = drc.counts.get(rule, 0) + (nwb1 if rule == "NW.b1" else 0)
+    assert found, f"{rule} not caught: {drc.summary()}, NW.b1 {nwb1}"
+    drc, nwb1 = got["drawn"]
+    assert drc.total == 0 and nwb1 == 0, drc.summary()
 
 
 def test_nwb1_in_the_array_catches_a_well_too_close_to_the_edge(tmp_path):
@@ -159,6 +244,54 @@ def test_cell_stays_inside_its_boundary(name):
         assert b.left >= bnd.left - side and b.right <= bnd.right + side, f"{name}: {layer} past a side edge"
         v = vss_reach(layer)
         assert b.bottom >= bnd.bottom - v and b.top <= bnd.top + v, f"{name}: {layer} too far past a VSS edge"
+
+
+def edge_rule_errors(name, canvas):
+    """docs/row-architecture.md, 'Edges beside fillers' (row.edge_rules()): the kit filler's pSD
+    strip along both VSS edges across the whole cell; the tap and fill cells' VDD well past both
+    side edges as the kit filler's; any other VDD well (one that crosses the VDD rail line:
+    load wells keep NW.b1 / 2 from it) either keeps row.vdd_well_margin() from a side edge
+    or reaches it across the VDD rail line, NW.a high."""
+    errors = []
+    w, h, mid = canvas.regions["prBoundary"].bbox().width(), row.cell_h(), row.row_h()
+    side, below, above = row.vss_psd_strip()
+    psd = canvas.regions["pSD"].merged()
+    for y1, y2 in ((-below, above), (h - above, h + below)):
+        if not (db.Region(db.Box(-side, y1, w + side, y2)) - psd).is_empty():
+            errors.append(f"pSD strip at y {y1}..{y2}")
+    vdd = canvas.regions["NWell"].merged().interacting(db.Region(db.Box(0, mid - 1, w, mid + 1)))
+    if name in FILL_WELLS:
+        lo, reach = row.vdd_well_edge_band()[0], row.fill_well_reach()
+        if not (db.Region(db.Box(-reach, lo, w + reach, h - lo)) - vdd).is_empty():
+            errors.append("fill / tap VDD well short of the kit filler's")
+    lo, hi, reach = row.well_psd()
+    well_lo = row.vdd_well_edge_band()[0]
+    for edge, out in ((0, -1), (w, 1)):
+        inner = db.Box(min(edge, edge - out), well_lo, max(edge, edge - out), h - well_lo)
+        if (db.Region(inner) - vdd).is_empty():        # a VDD well at the edge with the filler's profile
+            for y1, y2 in ((lo, hi), (h - hi, h - lo)):
+                strip = db.Region(db.Box(min(edge - out, edge + out * reach), y1, max(edge - out, edge + out * reach), y2))
+                if not (strip - psd).is_empty():
+                    errors.append(f"no pSD band over the VDD well at x = {edge}, y {y1}..{y2}")
+    band = db.Region(db.Box(0, mid - R.NW_a // 2, 1, mid + R.NW_a - R.NW_a // 2))
+    for edge in (0, w):
+        near = vdd.interacting(db.Region(db.Box(edge - row.vdd_well_margin() + 1, 0,
+                                                edge + row.vdd_well_margin() - 1, h)))
+        if not near.is_empty() and not (band.moved(edge - (1 if edge else 0), 0) - vdd).is_empty():
+            errors.append(f"VDD well near x = {edge} does not reach it")
+    return errors
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_cell_keeps_the_edge_rules(name):
+    assert edge_rule_errors(name, CELLS[name].canvas()) == []
+
+
+@pytest.mark.parametrize("rule", list(FINDINGS))
+def test_edge_rules_see_each_fix_reverted(rule):
+    """The cell of each finding, drawn with its fix reverted, breaks an edge rule."""
+    (name, canvas), = FINDINGS[rule][0]().items()
+    assert edge_rule_errors(name, canvas)
 
 
 def test_library_gds_holds_every_cell(tmp_path):

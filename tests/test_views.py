@@ -34,3 +34,19 @@ def test_load_pair_fits_the_row_frame():
     assert row.row_h() - wells.top >= row.vss_keepout_for_wells()
     width = 2 * row.load_well_margin() + wells.width()
     assert -(-width // row.site_w()) * row.site_w() == 14 * row.site_w()
+
+
+def test_row_architecture_tables_are_current():
+    """docs/row-architecture.md's tables (kit reaches, keep-outs, edge rules) are what
+    flow/row_doc.py makes from stscl/row.py and stscl/kit_edges.py now."""
+    from flow import row_doc
+    text = committed("docs", "row-architecture.md")
+    assert text == row_doc.render(text)
+
+
+def test_row_architecture_tables_check_sees_a_stale_number():
+    from flow import row_doc
+    text = committed("docs", "row-architecture.md")
+    stale = text.replace("| pSD strip along each VSS edge, every cell: reach past the side edges | 0.07 um",
+                         "| pSD strip along each VSS edge, every cell: reach past the side edges | 0.05 um")
+    assert stale != text and row_doc.render(stale) != stale

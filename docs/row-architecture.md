@@ -54,22 +54,26 @@ is clean: our cell beside our cell in either orientation (each side keeps half o
 same-layer spacing), and beside any sg13g2_stdcell cell. Kit reaches were measured over
 every cell of the kit GDS (excluding the rails and their tap rows, which abut by design):
 
+<!-- table:kit-reach -->
 | kit layer | reach past its cell edge | cell |
 |---|---|---|
-| NWell | +0.30 um | sg13g2_dlhq_1 (and others; most reach 0.24) |
+| NWell | +0.30 um | sg13g2_dlhq_1 |
 | pSD | +0.30 um | sg13g2_ebufn_2 |
-| Activ | -0.11 um (inside) | sg13g2_nand2b_2 |
+| Activ | -0.11 um | sg13g2_nand2b_2 |
 | GatPoly | -0.105 um | sg13g2_and2_1 |
 | Metal1 | -0.105 um | sg13g2_and2_1 |
+<!-- /table -->
 
+<!-- table:side -->
 | our shape | keep-out from a side edge | rule |
 |---|---|---|
-| load NWell (a net other than VDD) | **2.10 um** | NW.b1 (1.80) + kit NWell reach (0.30) |
-| N+ Activ | 0.61 um | kit NWell reach + NW.d (0.31); kit pSD reach + pSD.d |
-| NMOS gate | 0.60 um | kit pSD reach + pSD.j (0.30) |
-| GatPoly | 0.09 um | half of Gat.b (our own mirror image) |
-| Metal1 other than the rails | 0.09 um | half of M1.b |
-| Metal2 / Metal3 other than bias pins | 0.105 um | half of Mn.b |
+| load NWell (not VDD) | 2.10 um | NW.b1 + kit NWell reach |
+| N+ Activ | 0.61 um | kit NWell reach + NW.d; kit pSD reach + pSD.d |
+| NMOS gate | 0.60 um | kit pSD reach + pSD.j |
+| GatPoly | 0.09 um | Gat.b, half to our own mirror |
+| Metal1 (not rails) | 0.09 um | M1.b, half to our own mirror |
+| Metal2/Metal3 (not bias pins) | 0.105 um | Mn.b, half to our own mirror |
+<!-- /table -->
 
 `row.side_keepouts()` holds this table; later cells read it from there.
 
@@ -82,11 +86,13 @@ A kit cell's ptap row reaches past its VSS edge into the row beyond: Activ 0.15 
 0.18 um (sg13g2_xor2_1, measured: `python -m stscl.kit_edges`). Our tap cell's ptap rows reach
 exactly as far and no further. So, from our top and bottom edges (`row.vss_keepouts()`):
 
+<!-- table:vss -->
 | our shape | keep-out from a VSS edge | rule |
 |---|---|---|
-| N+ Activ | 0.36 um | kit pSD reach + pSD.d |
-| NMOS gate | 0.48 um | kit pSD reach + pSD.j |
-| load NWell | 0.205 um | NW.b1 - 1.595 um (the nearest kit NWell from its VSS edge) |
+| N+ Activ | 0.36 um | kit pSD reach past VSS + pSD.d |
+| NMOS gate | 0.48 um | kit pSD reach past VSS + pSD.j |
+| load NWell | 0.205 um | NW.b1 - kit NWell distance from VSS |
+<!-- /table -->
 
 - Rows are mirrored about the shared rails. The nearest foreign NWell across a VSS edge is a
   kit cell's, measured at 1.595 um from its VSS edge (sg13g2_dlhq_1): a load well keeps
@@ -125,8 +131,86 @@ The tap cell `stscl_tap` (2 sites) holds a ptap row under each VSS rail, one con
 on the site centres as the kit's own (so that mirrored rows share contact spots), and an
 ntap under the VDD rail in a VDD NWell. Tap and fill cells carry the kit filler's NWell
 profile (sg13g2_fill_1: 1.75 um from the VSS edge to the VDD edge, mirrored in the upper row)
-across their whole width, so that kit wells reaching in from either side join it and runs of
-tap and fill cells make one well (a narrower band left NW.b notches in the abutment array).
+across their whole width and as far past their side edges as the kit filler's, so that kit
+wells reaching in from either side join it, runs of tap and fill cells make one well (a
+narrower band left NW.b notches in the abutment array), and a lone one-site fill cell is
+NW.a wide (next section).
+
+## Edges beside fillers
+
+Kit fillers (sg13g2_fill_*, decap_*, tiehi/tielo, antennanp) and ours (stscl_fill_*, stscl_tap)
+may stand alone in a one-site or wider gap between two of our cells, or between one of ours
+and a kit cell. Our fill cells' NWell has **no tie** (no ntap): to the kit deck and to our
+NW.b1 check it is a well of its own net unless it overlaps a tied well. (The kit's fillers,
+in this kit, tie theirs: an ntap contact under the VDD rail; every one of the 84 kit cells
+does. The rule below holds for any untied neighbour well.) A kit filler's pSD strip along
+the VSS edge (0.62 x 0.36 um) is below pSD.k unless it merges with a neighbour's. So every
+cell of ours keeps four edge rules (`row.edge_rules()`):
+
+- **A VDD NWell of ours that comes nearer to a side edge than NW.b1 + the kit's NWell reach
+  reaches that edge**, over a band that crosses the VDD rail line (inside both rows' filler
+  profiles) at least NW.a high, so that a neighbour's well there (a fill cell's untied one
+  included) overlaps it and is one well with it. `stscl_to_cmos` is the one cell whose VDD
+  well (its PMOS mirrors and inverter) stopped 1.42 um short of its left edge: it now
+  reaches the edge in a band NW.d clear of the input column's N+ Activ above and below.
+  `stscl_from_cmos`'s VDD well reaches its right edge with the whole profile and keeps
+  more than the margin from its left.
+- **The VDD wells of tap and fill cells reach past their side edges as the kit filler's
+  do**, so a lone `stscl_fill_1` between two logic cells is 0.48 + 2 x 0.24 = 0.96 um wide
+  (NW.a 0.62), and its well meets any well reaching in from a neighbour. Our logic cells'
+  side keep-outs already allow for the kit's larger NWell reach (0.30 um).
+- **Where a VDD well of ours meets a side edge with the kit filler's profile (tap and fill
+  cells, the converters' VDD zones), it carries the kit filler's pSD band over the well**
+  (1.76-3.60 um from the VSS edge, mirrored above, 0.07 um past the edge). Kit cells' pSD
+  reaches up to 0.30 um past their edges and stops anywhere short of it: beside the kit's
+  own filler it merges with this band; beside a bare well it can be less than pSD.b from
+  another kit cell's across a one-site fill of ours, or from a converter's PMOS pSD (both
+  seen in the abutment arrays).
+- **Every cell of ours carries the kit filler's pSD strip along both VSS edges**, across its
+  whole width and as far past its side edges as the kit's, so that a lone kit filler's strip
+  merges with its neighbours' (pSD.k). The strip lies inside the VSS keep-outs (N+ Activ
+  0.36, NMOS gate 0.48 um from a VSS edge) that a kit row's ptap pSD across the edge sets
+  anyway, and it reaches past the VSS edge no further than a kit ptap row's.
+
+<!-- table:edges -->
+| edge rule | value | from |
+|---|---|---|
+| VDD NWell of a tap / fill cell: reach past the side edges | 0.24 um | kit filler sg13g2_fill_1 NWell reach; lone one-site well >= NW.a |
+| VDD NWell of a tap / fill cell: rows (lower row; mirrored above) | 1.75 um / 4.17 um | kit filler sg13g2_fill_1 NWell |
+| other VDD NWell: either reach the edge across the VDD rail line, NW.a high, or keep | 2.10 um | NW.b1 + kit NWell reach (a fill cell's well has no tie) |
+| VDD NWell at a side edge (tap, fill, converters): pSD band over it, rows (lower row; mirrored above) | 1.76 um / 3.60 um | kit filler sg13g2_fill_1 pSD over its well; kit pSD beside it merges (pSD.b) |
+| VDD NWell at a side edge: that pSD band's reach past the edge | 0.07 um | kit filler sg13g2_fill_1 pSD |
+| pSD strip along each VSS edge, every cell: reach past the side edges | 0.07 um | kit filler sg13g2_fill_1 pSD; lone strip merges (pSD.k) |
+| pSD strip along each VSS edge: past the VSS edge / into the cell | 0.18 um / 0.18 um | kit filler sg13g2_fill_1 pSD |
+<!-- /table -->
+
+`tests/test_cells.py` checks each drawn cell against these rules; `tests/test_views.py`
+that these tables are what `python -m flow.row_doc` (run by `make docs`) makes from code.
+
+## Abutment check
+
+`make abutment` (`flow/abutment.py`, in `make test` through `tests/test_cells.py`) builds three
+arrays as a placer would put cells (site grid, even row pairs, kit cells R0 below and MX above
+or both mirrored, a tap cell starting and ending every double row and wherever LU.b needs one) and runs
+the kit DRC (full) and our NW.b1 check on each, the three in parallel:
+
+- **kit**: every *edge profile* of ours beside every edge of every kit cell (all of the kit
+  GDS, which the LEF's macro list must equal), in the lower and in the upper row, the upper
+  row's kit cell chosen on its own among the cells of the lower one's width.
+- **ours**: every pair of our edge profiles side by side.
+- **gaps**: every gap type (each filler of ours and of the kit, alone, in each flip; a one-site
+  filler of ours beside the kit's; two alike) with one of our profiles on one side and one of
+  ours, or a kit cell, on the other.
+
+An edge profile is what a cell draws within NW.b1 + kit NWell reach (2.10 um) of a side edge,
+in one of the four orientations (R0, MY, MX, R180; the right edge of a cell is the left edge
+of its mirror image). No rule acts across an edge farther than NW.b1, and no neighbour reaches
+farther in than the kit's NWell, so two edges with the same profile abut everything alike and
+one of them stands for all; for the kit array the profile holds the layers the kit draws near
+its edges (front end, Cont, Metal1). Across a filler our two edges are independent (each
+keep-out keeps half its rule or more), so each side of each gap type is covered separately.
+The check fails if a need is left uncovered; a test compares the enumeration with the kit's
+GDS and LEF and with our cell registry.
 
 ## Signal pins
 
