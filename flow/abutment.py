@@ -16,12 +16,15 @@ everything alike, and one of them stands for all. The kit is taken whole: each e
 of its cells (all 84 of the GDS / LEF, both sides, in the lower row and in the upper) meets
 each of our profiles; for the kit arrays the profile holds the layers the kit draws near its
 edges (front end, Cont, Metal1: its Metal2 lies farther inside than any Metal2 rule, checked
-in `kit_profile_layers`). Across a filler our two edges are independent: each of our
-keep-outs keeps at least half of its rule, so each side of each gap type is covered with one
-of ours and with a kit cell on the other side.
+in `kit_profile_layers`). Across a filler our two edges are independent (each of our
+keep-outs keeps at least half of its rule) but for the net of an untied fill well of ours,
+which only its neighbours can tie: so each side of each gap type is covered with a kit cell
+on the other side and with one of ours -- for gaps holding an untied well, both one of ours
+with a well at that edge and one with none.
 
-Taps: a tap cell starts every double row and one follows whenever a run of ours would
-otherwise leave a transistor more than LU.b from a ptap (kit cells are not counted as taps).
+Taps: a tap cell starts and ends every double row, and one comes in whenever a run would
+otherwise leave a transistor more than LU.b from a ptap (every kit cell, fillers included,
+holds a contacted ptap row of its own: kit_tapped()).
 """
 import argparse
 import os
@@ -34,7 +37,7 @@ from functools import lru_cache
 import klayout.db as db
 
 from stscl import cell_registry, gds, kit_edges, row
-from stscl.layers import LAYERS, index
+from stscl.layers import LAYERS
 from stscl.rules import R
 
 BUILD = os.path.join(cell_registry.ROOT, "build", "abutment")
@@ -120,6 +123,15 @@ def kit_regions(name):
             out[(info.layer, info.datatype)] = r
     bnd = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
     return out, bnd
+
+
+@lru_cache(maxsize=None)
+def kit_tapped(name):
+    """Does the kit cell hold a ptap (contacted P+ Activ outside NWell) of its own?"""
+    regs, _ = kit_regions(name)
+    get = lambda n: regs.get(LAYERS[n], db.Region())
+    ptap = (get("Activ") & get("pSD")) - get("NWell")
+    return not ptap.interacting(get("Cont")).is_empty()
 
 
 def kit_width(name):
@@ -240,15 +252,15 @@ class Bands:
 
     def add(self, item):
         """Append an item (a new double row when this one is full); a tap cell first when
-        the run since the last ptap (a tap cell, or a kit cell other than a filler: the
-        kit's are self-tapped) would get longer than run_limit()."""
+        the run since the last ptap (a tap cell, or a kit cell: the kit's are self-tapped,
+        fillers too, kit_tapped()) would get longer than run_limit()."""
         if sum(i.width for i in self.rows[-1]) + item.width > BAND:
             self.new_row()
         if item.kind == "ours" and item.names[0] != TAP and self.run + item.width > run_limit():
             self.rows[-1].append(our_item(TAP, "R0"))
             self.run = 0
         self.rows[-1].append(item)
-        tapped = item.names[0] == TAP or (item.kind == "kit" and not set(item.names) & set(kit_fillers()))
+        tapped = item.names[0] == TAP or (item.kind == "kit" and all(kit_tapped(n) for n in item.names))
         self.run = 0 if tapped else self.run + item.width
 
     def close(self):
@@ -481,11 +493,51 @@ def _gap_items(g):
     return [our_item(n, o) if kind == "ours" else kit_item(n, n, o == "MY") for kind, n, o in g]
 
 
+OTHERS = ("ours-bare", "ours-well", "kit")
+
+
+@lru_cache(maxsize=None)
+def well_at(name, orient, side):
+    """Does our cell, placed in orient, have NWell within a filler's well reach of its left
+    ('L') or right ('R') edge (so that a filler's well there meets it)?"""
+    regs = _oriented(name, orient)
+    well = regs.get("NWell", db.Region())
+    if side == "R":
+        well = well.transformed(db.Trans(db.Trans.M90, our_width(name), 0))
+    return not well.interacting(db.Region(db.Box(-window(), -window(), row.fill_well_reach(),
+                                                 row.cell_h() + window()))).is_empty()
+
+
+def other_kind(item, side):
+    """What a gap sees of the cell on its far side: a kit cell, or one of ours with or without
+    a well at the edge it turns to the gap ('L' / 'R'). A filler's own well has a net only
+    through its neighbours, so both kinds are needed on the far side."""
+    if item.kind == "kit":
+        return "kit"
+    return "ours-well" if well_at(item.names[0], item.orients[0], side) else "ours-bare"
+
+
+def untied(g):
+    """Does the gap hold a well with no tie of its own (a fill cell of ours; the kit's fillers
+    and our tap tie theirs)? Then its well's net comes from the far side: both kinds of ours."""
+    return any(k == "ours" and n != TAP for k, n, _ in g)
+
+
+def others(g):
+    return OTHERS if untied(g) else ("ours", "kit")
+
+
+def far_kind(g, item, side):
+    """What gap g sees of the cell beyond it (others(g))."""
+    k = other_kind(item, side)
+    return k if untied(g) or k == "kit" else "ours"
+
+
 def gaps_needs():
     """(our left-edge profile, the gap as seen from that edge, what is on the gap's other side:
-    'ours' or 'kit'). One of ours left of gap g, its right edge the profile p, is the mirror
-    image of (p, mirror(g)): the gap is named as seen from our cell on its right."""
-    return {(p, g, other) for p in profiles() for g in gap_types() for other in ("ours", "kit")}
+    others(gap)). One of ours left of gap g, its right edge the profile p, is the mirror image
+    of (p, mirror(g)): the gap is named as seen from our cell on its right."""
+    return {(p, g, other) for p in profiles() for g in gap_types() for other in others(g)}
 
 
 def _gap_runs(r):
@@ -510,9 +562,9 @@ def _gap_cover(r, runs):
         if getattr(left, "gap_id", None) is not None or getattr(right, "gap_id", None) is not None:
             continue
         if left.kind == "ours":
-            out.add((left.right_key(), mirror(g), right.kind))
+            out.add((left.right_key(), mirror(g), far_kind(g, right, "L")))
         if right.kind == "ours":
-            out.add((right.left_key(), canon(g), left.kind))
+            out.add((right.left_key(), canon(g), far_kind(g, left, "R")))
     return out
 
 
@@ -535,50 +587,84 @@ def _place_gap(b, g):
 
 
 def build_gaps():
-    """our cell, a gap, then alternately one of ours or a kit cell (with a second gap after
-    it), each gap type chosen for what is still needed on its left, each cell of ours for
-    what is still needed on its left."""
+    """A chain A gap B gap C ... of our cells, each gap chosen for what is still needed with
+    the cell before it (our edge on its left, the far side's kind on its right) and after it,
+    each next cell for what is still needed; a kit cell with a gap on each side (A gap K gap
+    B) wherever a need has a kit cell on the far side. When a step adds nothing, the first
+    need left is built outright."""
     need = gaps_needs()
-    open_g = defaultdict(int)
-    for _, g, o in need:
-        open_g[(g, o)] += 1
     cands = [(n, o) for n in ours() for o in ORIENTS]
     kits = [n for n in kit_cells() if n not in kit_fillers()]   # self-tapped
     widest = max(sum(i.width for i in _gap_items(g)) for g in gap_types())
     b = Bands()
-    other_kit, kit_i = False, 0
+    kit_i = 0
 
-    def ours_after(g, other):
-        anywhere = {p for (p, _, _) in need}
-        c = max(cands, key=lambda c: ((our_key(*c), canon(g), other) in need,
-                                      our_key(c[0], MIRROR[c[1]]) in anywhere, -our_width(c[0])))
-        b.add(our_item(*c))
-
-    while need:
+    def room():
         if b.last.kind != "ours":
             b.add(our_item(*narrowest(cands)))
-        if sum(i.width for i in b.rows[-1]) + 2 * widest + 2 * WIDEST > BAND or b.run + widest + WIDEST > run_limit():
+        if sum(i.width for i in b.rows[-1]) + 3 * widest + 3 * WIDEST > BAND or \
+                b.run + widest + WIDEST > run_limit():
             prev = b.last
             b.restart()
             if prev.names[0] != TAP:
                 b.add(our_item(prev.names[0], prev.orients[0]))
-        rk = b.last.right_key()
-        other = "kit" if other_kit else "ours"
-        g = max(gap_types(), key=lambda g: ((rk, mirror(g), other) in need, open_g[(canon(g), other)]))
-        _place_gap(b, g)
-        if other_kit:
-            name = kits[kit_i % len(kits)]
-            kit_i += 1
-            b.add(kit_item(name, name, kit_i % 2 == 0))
-            g = max(gap_types(), key=lambda g: open_g[(canon(g), "kit")])
-            _place_gap(b, g)
-        ours_after(g, other)
-        other_kit = not other_kit
+
+    def settle():
         r = b.rows[-1]
         got = _gap_cover(r, _gap_runs(r)[-3:]) & need
-        for p, gg, o in got:
-            open_g[(gg, o)] -= 1
-        need -= got
+        need.difference_update(got)
+        return got
+
+    def next_kit():
+        nonlocal kit_i
+        kit_i += 1
+        name = kits[kit_i % len(kits)]
+        return kit_item(name, name, kit_i % 2 == 0)
+
+    while need:
+        room()
+        a = b.last
+        rk = a.right_key()
+        by_gap = defaultdict(set)          # gap -> left keys still needed after it, beyond A
+        for p, g, k in need:
+            if k == far_kind(g, a, "R"):
+                by_gap[g].add(p)
+        a_side = {(g, k) for p, g, k in need if p == rk}      # (mirror(gap), far kind) for A
+        kit_b = any(k == "kit" for _, _, k in need)
+
+        def gap_score(g):
+            return (any((mirror(g), k) in a_side for k in ("ours", "ours-bare", "ours-well")),
+                    len(by_gap[canon(g)]) > 0, len(by_gap[canon(g)]))
+        g = max(gap_types(), key=gap_score)
+        if gap_score(g)[:2] == (False, False) and ((mirror(g), "kit") in a_side or kit_b):
+            # A's edge wants a kit cell beyond a gap, or only kit needs are left for B
+            g = max(gap_types(), key=lambda g: (mirror(g), "kit") in a_side)
+            _place_gap(b, g)
+            b.add(next_kit())
+            g2 = max(gap_types(), key=lambda g: sum(1 for p, gg, k in need if gg == canon(g) and k == "kit"))
+            _place_gap(b, g2)
+            c = max(cands, key=lambda c: ((our_key(*c), canon(g2), "kit") in need, -our_width(c[0])))
+            b.add(our_item(*c))
+        elif gap_score(g)[:2] != (False, False):
+            _place_gap(b, g)
+            want = by_gap[canon(g)]
+            mg = mirror(g)
+            c = max(cands, key=lambda c: ((our_key(*c) in want) + ((rk, mg, far_kind(mg, our_item(*c), "L")) in need),
+                                          -our_width(c[0])))
+            b.add(our_item(*c))
+        if settle():
+            continue
+        # nothing new: build the first need left outright -- A of its kind, the gap, B
+        p, gg, kind = min(need)
+        b.restart()
+        if kind == "kit":
+            b.add(next_kit())
+        else:
+            b.add(our_item(*narrowest([c for c in cands if far_kind(gg, our_item(*c), "R") == kind])))
+        _place_gap(b, gg)
+        b.add(our_item(*narrowest(profiles()[p])))
+        if not settle():
+            raise RuntimeError(f"abutment gaps: cannot build {gg} with {kind}")
     return b
 
 

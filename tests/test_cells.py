@@ -3,6 +3,7 @@ against its hand-written CDL); the abutment array clean; no cell equal to a kit 
 within 15 % of the well floor; and the faults each check must catch."""
 import os
 import pkgutil
+from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
@@ -121,6 +122,10 @@ FINDINGS = {
     # a lone sg13g2_fill_1 between two logic cells that draw no pSD at their VSS edges
     "pSD.k": (lambda: _patched("stscl_buf", "frame", "vss_psd", lambda *a: None),
               ("stscl_buf", "kit:sg13g2_fill_1", "stscl_buf")),
+    # found by the new arrays: a one-site fill of ours with no pSD band over its well between
+    # two kit cells whose pSD reaches past their edges
+    "pSD.b": (lambda: _patched("stscl_fill_1", "frame", "well_psd_band", lambda *a, **k: None),
+              ("kit:sg13g2_a21o_2", "stscl_fill_1", "kit:sg13g2_a21oi_1")),
 }
 
 
@@ -147,10 +152,10 @@ def test_abutment_check_catches_each_finding(tmp_path, rule):
     the cell, fails the array's checks by that rule; the same row with the cells as drawn is clean."""
     damage, names = FINDINGS[rule]
     bands = _row(names)
-    got = {}
-    for case, canvases in (("damaged", damage()), ("drawn", None)):
-        path = abutment.write(bands, str(tmp_path / case / "t.gds"), "t", canvases)
-        got[case] = abutment.check_one(path, "t")
+    paths = {case: abutment.write(bands, str(tmp_path / case / "t.gds"), "t", canvases)
+             for case, canvases in (("damaged", damage()), ("drawn", None))}
+    with ThreadPoolExecutor(2) as pool:
+        got = dict(zip(paths, pool.map(lambda p: abutment.check_one(p, "t"), paths.values())))
     drc, nwb1 = got["damaged"]
     found = drc.counts.get(rule, 0) + (nwb1 if rule == "NW.b1" else 0)
     assert found, f"{rule} not caught: {drc.summary()}, NW.b1 {nwb1}"

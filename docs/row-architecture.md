@@ -199,8 +199,10 @@ the kit DRC (full) and our NW.b1 check on each, the three in parallel:
   row's kit cell chosen on its own among the cells of the lower one's width.
 - **ours**: every pair of our edge profiles side by side.
 - **gaps**: every gap type (each filler of ours and of the kit, alone, in each flip; a one-site
-  filler of ours beside the kit's; two alike) with one of our profiles on one side and one of
-  ours, or a kit cell, on the other.
+  filler of ours beside the kit's; two alike) with each of our profiles on one side and, on the
+  other, one of ours or a kit cell. A fill cell of ours has no tie, so its well's net comes
+  from its neighbours: for gaps holding one, the far side is taken both as one of ours with a
+  well at that edge (tap, fill, a converter's VDD zone) and as one with none (a logic cell).
 
 An edge profile is what a cell draws within NW.b1 + kit NWell reach (2.10 um) of a side edge,
 in one of the four orientations (R0, MY, MX, R180; the right edge of a cell is the left edge
@@ -208,7 +210,9 @@ of its mirror image). No rule acts across an edge farther than NW.b1, and no nei
 farther in than the kit's NWell, so two edges with the same profile abut everything alike and
 one of them stands for all; for the kit array the profile holds the layers the kit draws near
 its edges (front end, Cont, Metal1). Across a filler our two edges are independent (each
-keep-out keeps half its rule or more), so each side of each gap type is covered separately.
+keep-out keeps half its rule or more) but for the net of an untied fill well, which the far
+side's kind stands for, so each side of each gap type is covered separately. Every kit cell,
+fillers included, holds a contacted ptap row, so it counts as a tap for LU.b.
 The check fails if a need is left uncovered; a test compares the enumeration with the kit's
 GDS and LEF and with our cell registry.
 
