@@ -171,8 +171,12 @@ def test_buf_load_well_junction_cap_by_hand(extracted):
     layout.read(os.path.join(os.path.dirname(r.extraction.pex), "stscl_buf.gds"))
     wells = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).merged()
     boxes = sorted((p.bbox().width() / 1e3, p.bbox().height() / 1e3) for p in wells.each() if p.is_box())
-    # two load wells as drawn (reports/load-pair-wells.md) and the two tap cells' VDD wells
-    assert boxes == [(0.96, 4.06), (0.96, 4.06), (2.34, 1.48), (2.34, 1.48)], boxes
+    # two load wells as drawn (reports/load-pair-wells.md) and the two tap cells' VDD wells,
+    # which reach past the tap's side edges as the kit filler's (row.fill_well_reach())
+    from stscl import row
+    from stscl.cells import tap
+    tap_well = (tap.width() + 2 * row.fill_well_reach()) / 1e3
+    assert boxes == sorted([(tap_well, 4.06)] * 2 + [(2.34, 1.48)] * 2), boxes
     w, h = 2.34, 1.48
     # diodes.lib, subckt ddnwpsub at xd=0: doutcaparea_mod cj 70.13e-18 F/um2, cjsw 471.3008e-18 F/um;
     # doutcapcorner_mod cjsw 389.8354e-18 F/um x pj 14.4
