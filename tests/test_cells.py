@@ -84,8 +84,9 @@ def test_abutment_enumerates_every_cell_of_ours():
     """Every cell of ours, in all four orientations, has its edge profiles among the needs;
     every fill and tap cell is a gap type."""
     assert set(abutment.ours()) == set(CELLS)
+    four = {"R0", "MY", "MX", "R180"}      # the legal placements on an even row pair
     placed = {(n, o) for v in abutment.profiles().values() for n, o in v}
-    assert placed == {(n, o) for n in CELLS for o in abutment.ORIENTS}
+    assert placed == {(n, o) for n in CELLS for o in four}
     fillers = {n for n, c in CELLS.items() if n.startswith("stscl_fill") or n == abutment.TAP}
     assert {n for g in abutment.gap_types() for kind, n, _ in g if kind == "ours"} == fillers
     keys = set(abutment.profiles())
@@ -306,3 +307,22 @@ def test_library_gds_holds_every_cell(tmp_path):
     layout.read(path)
     assert {c.name for c in layout.top_cells()} == set(CELLS)
     assert not os.path.exists(path + ".part.gds")
+
+
+@pytest.mark.parametrize("damage", ["kit cell", "cell of ours", "orientation"])
+def test_enumeration_tests_see_what_is_dropped(monkeypatch, damage):
+    """The enumeration tests fail when the arrays' enumeration leaves out a kit cell, one of
+    our cells or an orientation."""
+    if damage == "kit cell":
+        full = abutment.kit_cells()
+        monkeypatch.setattr(abutment, "kit_cells", lambda: [n for n in full if n != "sg13g2_xor2_1"])
+        test = test_abutment_enumerates_the_whole_kit
+    elif damage == "cell of ours":
+        fewer = {n: c for n, c in abutment.ours().items() if n != "stscl_bias"}
+        monkeypatch.setattr(abutment, "ours", lambda: fewer)
+        test = test_abutment_enumerates_every_cell_of_ours
+    else:
+        monkeypatch.setattr(abutment, "ORIENTS", ("R0", "MY", "MX"))
+        test = test_abutment_enumerates_every_cell_of_ours
+    with pytest.raises(AssertionError):
+        test()
