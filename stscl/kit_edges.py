@@ -73,6 +73,46 @@ def fill_nwell_rows():
     return b.bottom, b.top
 
 
+def _fill_1():
+    layout = db.Layout()
+    layout.read(kit_gds())
+    cell = layout.cell("sg13g2_fill_1")
+    bnd = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    return layout, cell, bnd
+
+
+@lru_cache(maxsize=1)
+def fill_nwell_reach():
+    """How far the kit filler's NWell reaches past its side edges, nm: a lone filler's well is
+    its cell width plus twice this (sg13g2_fill_1: 0.48 + 2 x 0.24 um), never under NW.a."""
+    layout, cell, bnd = _fill_1()
+    b = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).bbox()
+    return max(bnd.left - b.left, b.right - bnd.right)
+
+
+@lru_cache(maxsize=1)
+def fill_vss_psd():
+    """The kit filler's pSD strip along its VSS edge, nm: (reach past the side edges, reach
+    past the VSS edge, reach into the cell). Every kit cell carries one (its ptap row); a
+    neighbour's strip merges with it so that a lone filler's (0.62 x 0.36 um) meets pSD.k."""
+    layout, cell, bnd = _fill_1()
+    strips = [p.bbox() for p in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["pSD"]))).merged().each()
+              if p.bbox().bottom < bnd.bottom]
+    b = strips[0]
+    return max(bnd.left - b.left, b.right - bnd.right), bnd.bottom - b.bottom, b.top - bnd.bottom
+
+
+@lru_cache(maxsize=1)
+def fill_well_psd():
+    """The kit filler's pSD band over its VDD well (no Activ under it), nm: (bottom, top from
+    its VSS edge, reach past the side edges). Kit cells' own pSD beside it merges with it, or
+    keeps pSD.b from it: a cell that continues the filler's well continues this band too."""
+    layout, cell, bnd = _fill_1()
+    b = [p.bbox() for p in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["pSD"]))).merged().each()
+         if p.bbox().bottom > bnd.bottom][0]
+    return b.bottom - bnd.bottom, b.top - bnd.bottom, max(bnd.left - b.left, b.right - bnd.right)
+
+
 @lru_cache(maxsize=1)
 def nwell_from_vss():
     """Smallest distance, nm, from a kit cell's VSS edge (y = 0) to its NWell: (distance, cell)."""
@@ -93,5 +133,11 @@ if __name__ == "__main__":
         print(f"{layer:8s} {reach / 1000:+.3f} um  ({cell})")
     for layer, (reach, cell) in vss_reaches().items():
         print(f"{layer:8s} {reach / 1000:+.3f} um past the VSS edge ({cell})")
+    print(f"sg13g2_fill_1: NWell {fill_nwell_reach() / 1000:+.3f} um past its side edges, "
+          "VSS pSD strip (side reach, below, above the VSS edge) "
+          + ", ".join(f"{v / 1000:.3f}" for v in fill_vss_psd()) + " um")
+    lo, hi, reach = fill_well_psd()
+    print(f"sg13g2_fill_1: pSD over its well {lo / 1000:.3f}..{hi / 1000:.3f} um from the VSS edge, "
+          f"{reach / 1000:+.3f} um past its side edges")
     d, cell = nwell_from_vss()
     print(f"NWell from the VSS edge: {d / 1000:.3f} um ({cell})")
