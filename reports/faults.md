@@ -72,7 +72,7 @@ Damage: Cont 160x160 nm removed at (960, 1320) nm.
 | check | verdict | message |
 |---|---|---|
 | kit DRC + NW.b1 | passes | - |
-| kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/tail_cont/lvs/kit_lvs.log); layout M$3 drain on $4 alone (no other terminal, no pin) |
+| kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/tail_cont/lvs/kit_lvs.log); layout M$3 drain on $3 alone (no other terminal, no pin) |
 | Magic + netgen | **caught** | netgen: Netlists do not match.; sg13_lv_nmos (4) \|sg13_lv_nmos (4->3) **Mismatch**; Number of devices: 6 **Mismatch** \|Number of devices: 5 **Mismatch**; Number of nets: 10 **Mismatch** \|Number of nets: 9 **Mismatch** (build/faults/tail_cont/extract/netgen/netgen.out) |
 | post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 0 (A=0): swing: \|Z - Z_N\| = 139.3 mV outside V_SW 240 mV +-10% (+3 more); tt 27 C 1.2 V: vector 0 (A=0): swing: \|Z - Z_N\| = 133.7 mV outside V_SW 240 mV +-10% (+3 more); ss 125 C 0.7 V: vector 0 (A=0): swing: \|Z - Z_N\| = 128.9 mV outside V_SW 240 mV +-10% (+3 more); ss 125 C 1.2 V: vector 0 (A=0): swing: \|Z - Z_N\| = 123.1 mV outside V_SW 240 mV +-10% (+3 more) |
 
@@ -80,4 +80,4 @@ The extraction flow (flow.extraction.extracted_netlist) stops at netgen here: it
 simulation netlist for a layout that does not match its CDL. The simulation row is the
 damaged extracted netlist simulated anyway (build/faults/<fault>/<cell>_sim.spice).
 
-78 s. Problems: none (every fault caught by the checks named above; every undamaged cell clean)
+86 s. Problems: none (every fault caught by the checks named above; every undamaged cell clean)

@@ -98,7 +98,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_mux2_sfb2 10 nA ff -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 188.2 mV below 4nU_T 199.3 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 7.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
-| pvt stscl_mux2_sfb2 10 nA sf -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 139.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
+| pvt stscl_mux2_sfb2 10 nA sf -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 139.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA sf -40 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA sf 27 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 174.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA sf 27 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 203.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV | 10 |

@@ -125,7 +125,7 @@ be at, at worst).
 | stscl_from_cmos | ss 125 C 0.7 V | Z 0.74+9.46=10.20 fF, Z_N 0.84+9.46=10.30 fF | match | 250.9 mV | 2 |
 | stscl_from_cmos | ss 125 C 1.2 V | Z 0.74+9.46=10.20 fF, Z_N 0.84+9.46=10.30 fF | match | 251.1 mV | 2 |
 
-86 of 104 cell/corner points pass; 14 s on two ngspice workers.
+86 of 104 cell/corner points pass; 22 s on two ngspice workers.
 
 Failures (per point; the whole list: `python -m flow.postlayout` prints every one):
 

@@ -12,7 +12,7 @@ Entries: the margin in mV of the smallest output swing over 4 n U_T (stscl_to_cm
 stays inside its rail spec); FAIL: the point fails a check (its first failure is listed below and
 in reports/not-yet-met.md), with its margin where there is one.
 
-Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `e8913b1fbb32021c1d48b0cb05e0027064b9f239d5d9cebaa7561e414ecc6ba8`
+Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `3b4bc3294d8b6f12e55e8e6af305dd85d968e6e66eeeca474d112bcf6aab9e57`
 
 ## I_SS = 10 nA
 
@@ -464,7 +464,7 @@ temperature), at 1 nA: tt none, ss none, ff 27 C, sf none, fs 85 C.
 - pvt stscl_mux2_sfb2 10 nA ff -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 215.7 mV outside V_SW 240 mV +-10% or below 4nU_T 123.4 mV
 - pvt stscl_mux2_sfb2 10 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 188.2 mV below 4nU_T 199.3 mV
 - pvt stscl_mux2_sfb2 10 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 7.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
-- pvt stscl_mux2_sfb2 10 nA sf -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 139.1 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_mux2_sfb2 10 nA sf -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 139.0 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_mux2_sfb2 10 nA sf -40 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 210.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_mux2_sfb2 10 nA sf 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 174.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
 - pvt stscl_mux2_sfb2 10 nA sf 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 203.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
@@ -1097,4 +1097,4 @@ temperature), at 1 nA: tt none, ss none, ff 27 C, sf none, fs 85 C.
 - pvt stscl_to_cmos 1 nA ff 125 C 1.2 V: function, swing (2 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1079.3 mV) but the Verilog model gives 0
 - pvt stscl_to_cmos 1 nA sf 125 C 1.2 V: function, swing (2 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +813.8 mV) but the Verilog model gives 0
 
-2006 of 2730 points pass; 563 s on 6 ngspice workers (1.2 worker-seconds per point).
+2006 of 2730 points pass; 569 s on 6 ngspice workers (1.3 worker-seconds per point).
