@@ -228,3 +228,22 @@ def test_check_verdicts_on_points_that_miss_the_spec():
     assert not pl.check(_point("stscl_dlatch", [{"Q": 0.0}, {"Q": ok}], [{"Q": "x"}, {"Q": 1}]))
     assert any("model gives x" in f for f in pl.check(_point("stscl_dlatch", [{"Q": ok}, {"Q": ok}],
                                                                 [{"Q": 1}, {"Q": "x"}])))
+
+
+def test_check_verdicts_on_what_an_sfb_output_drives():
+    """The plain buffer an SFB output drives: in its band and right passes; outside the band, below
+    4 n U_T, of the wrong value or unsettled fails, each named as what the SFB output drives."""
+    four_nut, v_sw = limits()
+    f4 = four_nut[("ss", 125)]
+
+    def sfb(driven, model=1, early=None):
+        p = _point("stscl_buf_sfb1", [{"Z": f4 + 0.02}], [{"Z": model}])
+        p.driven, p.driven_early = [{"Z": driven}], [{"Z": driven if early is None else early}]
+        return pl.check(p)
+
+    assert not sfb(v_sw)
+    for bad, words in ((v_sw * (1 - SWING_TOL) - 1e-3, "swing"), (v_sw * (1 + SWING_TOL) + 1e-3, "swing"),
+                       (f4 - 1e-3, "swing")):
+        assert any("drives: swing" in f for f in sfb(bad)), (bad, words)
+    assert any("drives: function" in f for f in sfb(-v_sw))
+    assert any("drives: not settled" in f for f in sfb(v_sw, early=v_sw - pl.SETTLE_V - 1e-4))
