@@ -113,13 +113,33 @@ def input_files(names=None):
     return nets + [os.path.join(ROOT, "sizing", "sizing.json")] + models
 
 
+def canonical(path):
+    """A file's content as hashed: an extracted netlist (.spice) with its element names dropped, the
+    two nodes of a C or R in order, and its lines sorted, since Magic numbers, orders and orients the
+    same elements differently from run to run (C0 VDD Z in one checkout is C13 Z VDD in another);
+    every other file as it is."""
+    with open(path, "rb") as f:
+        data = f.read()
+    if not path.endswith(".spice"):
+        return data
+    lines = []
+    for line in data.decode().splitlines():
+        parts = line.split()
+        if parts and parts[0][0].upper() in "CRXMD" and not line.startswith("*"):
+            kind, parts = parts[0][0].upper(), parts[1:]
+            if kind in "CR" and len(parts) == 3:        # a two-terminal element: either node first
+                parts = sorted(parts[:2]) + parts[2:]
+        lines.append(" ".join(parts))
+    return "\n".join(sorted(lines)).encode()
+
+
 def inputs_hash(files=None, bench=None):
-    """sha256 over the input files (by path relative to the repository, and content) and the bench."""
+    """sha256 over the input files (by path relative to the repository, and canonical content) and
+    the bench."""
     h = hashlib.sha256()
     for path in files or input_files():
         h.update(os.path.relpath(path, ROOT).encode() + b"\0")
-        with open(path, "rb") as f:
-            h.update(f.read() + b"\0")
+        h.update(canonical(path) + b"\0")
     h.update((bench if bench is not None else bench_text()).encode())
     return h.hexdigest()
 

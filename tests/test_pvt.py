@@ -287,3 +287,17 @@ def test_the_list_is_printed(tmp_path):
 def pytest_generate_tests(metafunc):
     if "key" in metafunc.fixturenames:
         metafunc.parametrize("key", [pvt.key(j) for j in TEST_GRID], ids=_ids(TEST_GRID))
+
+
+def test_the_inputs_hash_sees_the_netlist_not_magics_numbering(tmp_path):
+    """Magic names, orders and orients the same capacitors differently from run to run: the hash
+    takes the netlist as a set of elements, and still sees a changed value or node."""
+    a = tmp_path / "a_sim.spice"
+    a.write_text(".subckt x A B VDD\nC0 A VDD 0.1f\nC1 B A 0.2f\nX0 A B VDD VDD sg13_lv_pmos w=0.3u\n.ends\n")
+    b = tmp_path / "b_sim.spice"
+    b.write_text(".subckt x A B VDD\nC0 A B 0.2f\nX7 A B VDD VDD sg13_lv_pmos w=0.3u\nC5 VDD A 0.1f\n.ends\n")
+    assert pvt.canonical(str(a)) == pvt.canonical(str(b))
+    for damaged in ("C5 VDD A 0.11f", "C5 VDD B 0.1f"):
+        b.write_text(b.read_text().replace("C5 VDD A 0.1f", damaged))
+        assert pvt.canonical(str(a)) != pvt.canonical(str(b)), damaged
+        b.write_text(b.read_text().replace(damaged, "C5 VDD A 0.1f"))

@@ -12,7 +12,7 @@ Entries: the margin in mV of the smallest output swing over 4 n U_T (stscl_to_cm
 stays inside its rail spec); FAIL: the point fails a check (its first failure is listed below and
 in reports/not-yet-met.md), with its margin where there is one.
 
-Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `3b4bc3294d8b6f12e55e8e6af305dd85d968e6e66eeeca474d112bcf6aab9e57`
+Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `69737642e52b019c892a65c5f6fac54496840a2de4a22797af62bca18c8038c5`
 
 ## I_SS = 10 nA
 
@@ -1097,4 +1097,4 @@ temperature), at 1 nA: tt none, ss none, ff 27 C, sf none, fs 85 C.
 - pvt stscl_to_cmos 1 nA ff 125 C 1.2 V: function, swing (2 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1079.3 mV) but the Verilog model gives 0
 - pvt stscl_to_cmos 1 nA sf 125 C 1.2 V: function, swing (2 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +813.8 mV) but the Verilog model gives 0
 
-2006 of 2730 points pass; 569 s on 6 ngspice workers (1.3 worker-seconds per point).
+2006 of 2730 points pass; 480 s on 8 ngspice workers (1.4 worker-seconds per point).
