@@ -243,7 +243,10 @@ class Outcome:
 
 def dangling(cir, top):
     """Nets of the kit's extracted layout netlist that only one device terminal touches and no
-    port carries: a cut wire shows as one ("M$5 bulk on $4 alone")."""
+    port carries: a cut wire shows as one. Told by the device's model, size and its other nets'
+    names (inner nets as "inner"), never by KLayout's numbering (M$5, $4), which changes from
+    run to run, and source and drain as one role: "layout sg13_lv_pmos L=1u W=0.3u (gate VBP,
+    source/drain VDD, source/drain Z_N) bulk alone on its net"."""
     if not os.path.exists(cir):
         return ""
     text = re.sub(r"\n\+", " ", open(cir).read())
@@ -251,13 +254,17 @@ def dangling(cir, top):
     uses, where = {}, {}
     for line in text.splitlines():
         if line.startswith("M"):
-            name, *nets = line.split()[:5]
-            for role, n in zip(("drain", "gate", "source", "bulk"), nets):
+            _, *nets = line.split()[:5]
+            model, size = line.split()[5], " ".join(p for p in line.split()[6:] if p[:2] in ("L=", "W="))
+            # source and drain are the same to an extractor (either may come first): one role
+            roles = ("source/drain", "gate", "source/drain", "bulk")
+            for k, (role, n) in enumerate(zip(roles, nets)):
                 uses[n] = uses.get(n, 0) + 1
-                where.setdefault(n, []).append(f"{name} {role}")
+                others = ", ".join(sorted(f"{r} {m if m in ports else 'inner'}"
+                                          for j, (r, m) in enumerate(zip(roles, nets)) if j != k))
+                where.setdefault(n, []).append(f"{model} {size} ({others}) {role}")
     alone = [n for n, k in uses.items() if k == 1 and n not in ports]
-    return "; ".join(f"layout {where[n][0]} on {n.replace(chr(92), '')} alone (no other terminal, no pin)"
-                     for n in alone)
+    return "; ".join(sorted(f"layout {where[n][0]} alone on its net (no other terminal, no pin)" for n in alone))
 
 
 def _cell(text):

@@ -27,7 +27,7 @@ Damage: Metal1 160x190 nm cut at (2690, 2165) nm.
 | check | verdict | message |
 |---|---|---|
 | kit DRC + NW.b1 | passes | - |
-| kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/load_tie/lvs/kit_lvs.log); layout M$5 bulk on $3 alone (no other terminal, no pin) |
+| kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/load_tie/lvs/kit_lvs.log); layout sg13_lv_pmos L=1u W=0.3u (gate VBP, source/drain VDD, source/drain Z_N) bulk alone on its net (no other terminal, no pin) |
 | Magic + netgen | **caught** | netgen: Netlists do not match.; Number of nets: 10 **Mismatch** \|Number of nets: 9 **Mismatch** (build/faults/load_tie/extract/netgen/netgen.out); junction C step: stscl_buf: NWell on w_630_280# holds a PMOS whose drain is not its bulk |
 | post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 1 (A=1): swing: \|Z - Z_N\| = 369.7 mV outside V_SW 240 mV +-10%; tt 27 C 1.2 V: vector 1 (A=1): swing: \|Z - Z_N\| = 417.9 mV outside V_SW 240 mV +-10%; ss 125 C 0.7 V: vector 1 (A=1): swing: \|Z - Z_N\| = 358.3 mV outside V_SW 240 mV +-10%; ss 125 C 1.2 V: vector 1 (A=1): swing: \|Z - Z_N\| = 411.3 mV outside V_SW 240 mV +-10% |
 
@@ -72,7 +72,7 @@ Damage: Cont 160x160 nm removed at (960, 1320) nm.
 | check | verdict | message |
 |---|---|---|
 | kit DRC + NW.b1 | passes | - |
-| kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/tail_cont/lvs/kit_lvs.log); layout M$3 drain on $3 alone (no other terminal, no pin) |
+| kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/tail_cont/lvs/kit_lvs.log); layout sg13_lv_nmos L=0.15u W=0.15u (bulk VSS, gate VBN, source/drain inner) source/drain alone on its net (no other terminal, no pin) |
 | Magic + netgen | **caught** | netgen: Netlists do not match.; sg13_lv_nmos (4) \|sg13_lv_nmos (4->3) **Mismatch**; Number of devices: 6 **Mismatch** \|Number of devices: 5 **Mismatch**; Number of nets: 10 **Mismatch** \|Number of nets: 9 **Mismatch** (build/faults/tail_cont/extract/netgen/netgen.out) |
 | post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 0 (A=0): swing: \|Z - Z_N\| = 139.3 mV outside V_SW 240 mV +-10% (+3 more); tt 27 C 1.2 V: vector 0 (A=0): swing: \|Z - Z_N\| = 133.7 mV outside V_SW 240 mV +-10% (+3 more); ss 125 C 0.7 V: vector 0 (A=0): swing: \|Z - Z_N\| = 128.9 mV outside V_SW 240 mV +-10% (+3 more); ss 125 C 1.2 V: vector 0 (A=0): swing: \|Z - Z_N\| = 123.1 mV outside V_SW 240 mV +-10% (+3 more) |
 
@@ -80,4 +80,4 @@ The extraction flow (flow.extraction.extracted_netlist) stops at netgen here: it
 simulation netlist for a layout that does not match its CDL. The simulation row is the
 damaged extracted netlist simulated anyway (build/faults/<fault>/<cell>_sim.spice).
 
-86 s. Problems: none (every fault caught by the checks named above; every undamaged cell clean)
+91 s. Problems: none (every fault caught by the checks named above; every undamaged cell clean)
