@@ -46,7 +46,7 @@ def _sim_fails_everywhere(results, key, word):
 
 def test_load_bulk_drain_short_removed(results):
     c = _caught(results, "load_tie")
-    assert "bulk on" in c["kit LVS"] and "alone" in c["kit LVS"]        # the load's bulk net dangles
+    assert "sg13_lv_pmos" in c["kit LVS"] and "bulk alone" in c["kit LVS"]        # the load's bulk net dangles
     assert "Netlists do not match" in c["Magic + netgen"]
     assert "drain is not its bulk" in c["Magic + netgen"]                # the junction-C step's own check
     _sim_fails_everywhere(results, "load_tie", "outside V_SW")            # the stated swing is broken
@@ -70,7 +70,7 @@ def test_xor2_one_branch_crossed(results):
 
 def test_tail_source_contact_removed(results):
     c = _caught(results, "tail_cont")
-    assert "alone" in c["kit LVS"]                                       # the tail's source strip floats
+    assert "sg13_lv_nmos" in c["kit LVS"] and "alone" in c["kit LVS"]  # the tail's source strip floats
     assert "Number of devices" in c["Magic + netgen"] or "Number of nets" in c["Magic + netgen"]
     _sim_fails_everywhere(results, "tail_cont", "outside V_SW")           # half the tail current
 
