@@ -9,6 +9,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
+.PHONY: lef lef-bench
 .PHONY: all setup sizing replica-bias converters primitives signoff cells abutment kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
 
 all: setup primitives
@@ -114,12 +115,18 @@ faults: $(VENV)
 	$(PY) -m flow.faults
 
 # --- views: stscl/row.py -> views/lef/stscl_site.lef; the Verilog models and their delays (make verilog-models,
-#     make verilog); the Liberty files (make liberty); the datasheets (make datasheets)
-views: $(VENV) verilog-models verilog
+#     make verilog); the cell LEF (make lef); the Liberty files (make liberty); the datasheets (make datasheets)
+views: $(VENV) verilog-models verilog lef
 	$(PY) -m flow.site_lef views/lef/stscl_site.lef
 	$(PY) -m flow.liberty $(if $(JOBS),--jobs $(JOBS))
 	$(PY) -m flow.toggle_rate --if-stale $(if $(JOBS),--jobs $(JOBS))
 	$(PY) -m flow.datasheet
+
+# --- lef: build/library/nimble_tail.gds (made by flow.build if missing), stscl/cell_registry.py, cdl/cells/ (ports),
+#     views/verilog/<cell>.v (directions), stscl/row.py (site) -> views/lef/nimble_tail.lef (CLASS CORE on SITE stscl_dh),
+#     views/lef/nimble_tail_block.lef (the same macros, CLASS BLOCK): flow/lef_abstract.py reads, flow/lef_write.py writes
+lef: $(VENV)
+	$(PY) -m flow.lef
 
 # --- liberty: build/extract/<cell>/<cell>_sim.spice (made if missing or stale) of every logic cell and stscl_bias,
 #     ngspice at the five corners (flow/liberty_char.py on flow/liberty_bench.py, one open ngspice session per task,

@@ -1,0 +1,201 @@
+"""A cell's abstract (what its LEF macro holds), read from its drawn layout: size, pins, OBS, antenna.
+
+Every position comes from the layout (build/library/nimble_tail.gds) and from stscl/row.py; no
+number of today's drawings is typed here.
+
+- SIZE: the cell's prBoundary.
+- pins: each pin shape (Metal1/2/3 pin datatype) named by the net label inside it. Supply nets
+  (VDD, VSS) keep their whole rail; a bias net (VBN, VBP) gets a window of about 1 um on each of its
+  Metal3 strips, where the router reaches it (no Metal2 or Metal4 of the cell near it), and the rest
+  of the strip goes to the OBS; every other net keeps its drawn pin shapes.
+- OBS: Metal1 as one rectangle per band between rails (the bounding box of the cell's own Metal1
+  there, clear of the rails); Metal2..Metal4 the drawn metal minus the pins, gaps narrower than a
+  wire and its two spacings closed, cut into rectangles.
+- ANTENNAGATEAREA of an input: the GatPoly over Activ on the pin's net (connected through GatPoly,
+  Cont, Metal1..Metal4 and Via1..Via3).
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from stscl import row
+from stscl.layers import LAYERS
+from stscl.pins import VBN, VBP, VDD, VSS
+from stscl.rules import R
+
+SUPPLIES = {VDD: "POWER", VSS: "GROUND"}
+BIASES = (VBN, VBP)
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+VIAS = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3"}     # the cut below each metal
+BOUNDARY = "prBoundary"
+
+
+def bias_window_w():
+    """About 1 um: two sites, so that a Metal2 (or Metal4) track of the site pitch crosses it with a
+    via's whole enclosure inside, wherever the tracks start."""
+    return 2 * row.site_w()
+
+
+def obs_close():
+    """Gaps of the same layer narrower than this are closed in an OBS: no wire passes through them
+    (a wire and a spacing on each side)."""
+    return R.Mn_a + 2 * R.Mn_b
+
+
+@dataclass
+class Abstract:
+    name: str
+    size: db.Box                                   # the prBoundary, nm
+    pins: dict = field(default_factory=dict)       # net -> [(metal, db.Box)]
+    obs: dict = field(default_factory=dict)        # metal -> [db.Box]
+    gate_area: dict = field(default_factory=dict)  # net -> um2 of gate on the net
+    split: dict = field(default_factory=dict)      # net -> number of pieces its pin shapes form in the cell
+
+
+def layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def region(cell, name):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layer(layout, name))).merged()
+
+
+def pin_shapes(cell):
+    """{net: [(metal, box)]}: each pin shape with the net label that lies on it."""
+    layout, out = cell.layout(), {}
+    for metal in METALS:
+        if f"{metal}.pin" not in LAYERS:
+            continue
+        texts = [s.text for s in cell.shapes(layer(layout, f"{metal}.text")).each() if s.is_text()]
+        for shape in cell.shapes(layer(layout, f"{metal}.pin")).each():
+            box = shape.bbox()
+            names = {t.string for t in texts if box.contains(db.Point(t.x, t.y))}
+            if len(names) != 1:
+                raise ValueError(f"{cell.name}: {metal} pin shape {box} carries labels {sorted(names)} (one expected)")
+            out.setdefault(names.pop(), []).append((metal, box))
+    return out
+
+
+def connectivity(cell):
+    """A LayoutToNetlist of the cell's conductors: GatPoly, Cont, Metal1..Metal4 and their vias."""
+    layout = cell.layout()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    names = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+    layers = {n: l2n.make_layer(layer(layout, n), n) for n in names}
+    for n in names:
+        l2n.connect(layers[n])
+    for a, b in zip(names, names[1:]):
+        l2n.connect(layers[a], layers[b])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def net_at(l2n, layers, metal, box):
+    return l2n.probe_net(layers[metal], db.Point(box.center().x, box.center().y))
+
+
+def gate_area(l2n, layers, activ, net):
+    """um2 of GatPoly over Activ on the net."""
+    poly = l2n.shapes_of_net(net, layers["GatPoly"], True)
+    return (poly & activ).area() * (l2n.internal_layout().dbu ** 2) if net else 0.0
+
+
+def rail_boxes(pins):
+    return [b for net in SUPPLIES for m, b in pins.get(net, []) if m == "Metal1"]
+
+
+def window(strip, clear):
+    """A bias_window_w() window of the strip, on a site, nearest the strip's middle among those
+    whose surroundings (the window grown by a wire and a spacing on each side) hold nothing of
+    `clear` (the cell's Metal2 and Metal4: then a Via2 from Metal2 and a Via3 from Metal4 both reach
+    it); if no place is clear, the one with the least of it."""
+    w, site = bias_window_w(), row.site_w()
+    reach = R.Mn_a + R.Mn_b
+    mid = strip.center().x
+    best = None
+    x = -(-strip.left // site) * site
+    while x + w <= strip.right:
+        win = db.Box(x, strip.bottom, x + w, strip.top)
+        blocked = (clear & db.Region(win.enlarged(reach, reach))).area()
+        key = (blocked, abs(win.center().x - mid), x)
+        best = min(best, (key, win)) if best else (key, win)
+        x += site
+    if best is None:
+        raise ValueError(f"bias strip {strip} is shorter than a {w} nm window")
+    return best[1]
+
+
+def to_boxes(reg):
+    """A region as rectangles (horizontal slabs of its merged polygons)."""
+    out = []
+    for poly in reg.merged().each():
+        for trap in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            out.append(trap.bbox())
+    return sorted(out, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def closed(reg, gap):
+    """Gaps narrower than `gap` filled (size up by half, merge, size back)."""
+    h = gap // 2
+    return reg.sized(h).merged().sized(-h)
+
+
+def metal1_obs(metal1, rails, size):
+    """One rectangle per band between rails: the bounding box of the band's Metal1, clear of the rails."""
+    out = []
+    edges = sorted({b.bottom for b in rails} | {b.top for b in rails} | {size.bottom, size.top})
+    rail_r = db.Region(rails)
+    for lo, hi in zip(edges, edges[1:]):
+        band = db.Box(size.left, lo, size.right, hi)
+        if (rail_r & db.Region(band)).area() == band.area():
+            continue                    # the band is a rail
+        inside = (metal1 - rail_r) & db.Region(band)
+        if not inside.is_empty():
+            out.append(inside.bbox() & band)
+    return out
+
+
+def read(cell):
+    """The Abstract of a drawn cell."""
+    layout = cell.layout()
+    size = region(cell, BOUNDARY).bbox()
+    pins = pin_shapes(cell)
+    metal = {m: region(cell, m) for m in METALS}
+    rails = rail_boxes(pins)
+    out = Abstract(cell.name, size)
+    l2n, layers = connectivity(cell)
+    activ = db.Region(cell.begin_shapes_rec(layer(layout, "Activ")))
+    clear = metal["Metal2"] + metal["Metal4"]
+    for net, shapes in sorted(pins.items()):
+        kept = []
+        for m, box in shapes:
+            if net in BIASES and m == "Metal3":
+                win = window(box, clear)
+                kept.append((m, win))
+            else:
+                kept.append((m, box))
+        out.pins[net] = kept
+        nets = {net_at(l2n, layers, m, b).cluster_id for m, b in shapes if net_at(l2n, layers, m, b)}
+        out.split[net] = len(nets)
+        if net not in SUPPLIES and net not in BIASES:
+            seen, area = set(), 0.0
+            for m, b in shapes:
+                n = net_at(l2n, layers, m, b)
+                if n and n.cluster_id not in seen:
+                    seen.add(n.cluster_id)
+                    area += gate_area(l2n, layers, activ, n)
+            out.gate_area[net] = area
+    pin_r = {m: db.Region() for m in METALS}
+    for shapes in out.pins.values():
+        for m, b in shapes:
+            pin_r[m].insert(b)
+    m1 = metal1_obs(metal["Metal1"] - pin_r["Metal1"], rails, size)
+    if m1:
+        out.obs["Metal1"] = m1
+    for m in METALS[1:]:
+        rest = metal[m] - pin_r[m]
+        if rest.is_empty():
+            continue
+        out.obs[m] = to_boxes(closed(rest, obs_close()) - pin_r[m])
+    return out
