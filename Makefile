@@ -128,6 +128,12 @@ views: $(VENV) verilog-models verilog lef
 lef: $(VENV)
 	$(PY) -m flow.lef
 
+# --- lef-bench: views/lef/nimble_tail.lef + the kit's sg13g2_tech.lef / sg13g2_stdcell.lef in OpenROAD, one instance of each
+#     master on an even row, the detailed router's pin_access timed per master (a benchmark, not a test; the aim: under 2 s)
+#     -> reports/lef-pin-access.md, the "lef pin access " rows of reports/not-yet-met.md; runs in build/lef_bench/<master>/
+lef-bench: $(VENV)
+	$(PY) -m flow.lef_bench $(if $(JOBS),--jobs $(JOBS))
+
 # --- liberty: build/extract/<cell>/<cell>_sim.spice (made if missing or stale) of every logic cell and stscl_bias,
 #     ngspice at the five corners (flow/liberty_char.py on flow/liberty_bench.py, one open ngspice session per task,
 #     --jobs at a time), written with liberty-parser (flow/liberty_write.py), each recording the sha256 of its inputs

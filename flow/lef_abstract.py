@@ -156,6 +156,29 @@ def metal1_obs(metal1, rails, size):
     return out
 
 
+def signal_port(l2n, layers, shapes, nets):
+    """A signal pin: its drawn pin shapes and, on each layer above them (up to Metal4), the pieces of
+    its net's metal that lie over them (the metal of a via stack on the pin shape), so that no metal
+    of the pin's own net is an OBS over it: a via on the pin shape lands on the pin."""
+    lowest = min(METALS.index(m) for m, _ in shapes)
+    port = {m: db.Region() for m in METALS[lowest:]}
+    for m, b in shapes:
+        port[m].insert(b)
+    footprint = db.Region([b for _, b in shapes])
+    for n in nets:
+        for m in METALS[lowest + 1:]:
+            port[m].insert(l2n.shapes_of_net(n, layers[m], True).merged().interacting(footprint))
+    return [(m, b) for m in port for b in to_boxes(port[m])]
+
+
+def obs_region(rest, pins):
+    """An OBS of a layer: the drawn metal `rest` (no pin) with its gaps closed (obs_close()), the
+    closing kept a spacing (Mn.b) away from the pins, so that a pin is never walled in by a fill of
+    the abstract's own making."""
+    fill = closed(rest, obs_close()) - rest - pins.sized(R.Mn_b)
+    return (rest + fill).merged()
+
+
 def read(cell):
     """The Abstract of a drawn cell."""
     layout = cell.layout()
@@ -168,24 +191,19 @@ def read(cell):
     activ = db.Region(cell.begin_shapes_rec(layer(layout, "Activ")))
     clear = metal["Metal2"] + metal["Metal4"]
     for net, shapes in sorted(pins.items()):
-        kept = []
-        for m, box in shapes:
-            if net in BIASES and m == "Metal3":
-                win = window(box, clear)
-                kept.append((m, win))
-            else:
-                kept.append((m, box))
-        out.pins[net] = kept
-        nets = {net_at(l2n, layers, m, b).cluster_id for m, b in shapes if net_at(l2n, layers, m, b)}
+        nets = {}
+        for m, b in shapes:
+            n = net_at(l2n, layers, m, b)
+            if n:
+                nets[n.cluster_id] = n
         out.split[net] = len(nets)
-        if net not in SUPPLIES and net not in BIASES:
-            seen, area = set(), 0.0
-            for m, b in shapes:
-                n = net_at(l2n, layers, m, b)
-                if n and n.cluster_id not in seen:
-                    seen.add(n.cluster_id)
-                    area += gate_area(l2n, layers, activ, n)
-            out.gate_area[net] = area
+        if net in SUPPLIES:
+            out.pins[net] = list(shapes)
+        elif net in BIASES:
+            out.pins[net] = [(m, window(b, clear) if m == "Metal3" else b) for m, b in shapes]
+        else:
+            out.pins[net] = signal_port(l2n, layers, shapes, nets.values())
+            out.gate_area[net] = sum(gate_area(l2n, layers, activ, n) for n in nets.values())
     pin_r = {m: db.Region() for m in METALS}
     for shapes in out.pins.values():
         for m, b in shapes:
@@ -197,5 +215,5 @@ def read(cell):
         rest = metal[m] - pin_r[m]
         if rest.is_empty():
             continue
-        out.obs[m] = to_boxes(closed(rest, obs_close()) - pin_r[m])
+        out.obs[m] = to_boxes(obs_region(rest, pin_r[m]))
     return out
