@@ -10,7 +10,8 @@ number of today's drawings is typed here.
   of the strip goes to the OBS; every other net keeps its drawn pin shapes.
 - OBS: Metal1 as one rectangle per band between rails (the bounding box of the cell's own Metal1
   there, clear of the rails); Metal2..Metal4 the drawn metal minus the pins, gaps narrower than a
-  wire and its two spacings closed, cut into rectangles.
+  wire and its two spacings closed (not within a spacing of a pin), cut into rectangles, each of
+  which covers drawn metal (a rectangle of closing alone is left out).
 - ANTENNAGATEAREA of an input: the GatPoly over Activ on the pin's net (connected through GatPoly,
   Cont, Metal1..Metal4 and Via1..Via3).
 """
@@ -215,5 +216,5 @@ def read(cell):
         rest = metal[m] - pin_r[m]
         if rest.is_empty():
             continue
-        out.obs[m] = to_boxes(obs_region(rest, pin_r[m]))
+        out.obs[m] = [b for b in to_boxes(obs_region(rest, pin_r[m])) if not (rest & db.Region(b)).is_empty()]
     return out

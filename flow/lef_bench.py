@@ -12,6 +12,7 @@ none). A pin with no access point fails the bench (exit 1); a master over AIM_S 
   python -m flow.lef_bench [--jobs N] [master ...]   -> reports/lef-pin-access.md, build/lef_bench/<master>/
 """
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -125,7 +126,16 @@ def misses(results):
             for r in results if r["seconds"] >= AIM_S]
 
 
-def report(results):
+def lef_sha(path=LEF):
+    return hashlib.sha256(open(path, "rb").read()).hexdigest()
+
+
+def recorded_sha(text):
+    m = re.search(r"LEF sha256: ([0-9a-f]{64})", text)
+    return m.group(1) if m else None
+
+
+def report(results, lef_path=LEF):
     worst = max(results, key=lambda r: r["seconds"])
     total = sum(r["seconds"] for r in results)
     lines = ["# Pin access of the cell LEF (make lef-bench)", "",
@@ -134,6 +144,7 @@ def report(results):
              f"row), with the kit's tech and stdcell LEF and tracks from the tech LEF. Aim: under {AIM_S:g} s a master.",
              f"Access points per pin: those the router kept in odb (dbMPin getPinAccess); generated / valid: the",
              f"router's own counts for the master (all its pins, the rails too).", "",
+             f"LEF sha256: {lef_sha(lef_path)}", "",
              f"{len(results)} masters, {total:.2f} s in all; slowest {worst['master']} {worst['seconds']:.2f} s; "
              f"{len(misses(results))} over the aim.", "",
              "| master | seconds | access points per pin | generated | valid planar / via | pins with none |",
@@ -161,7 +172,8 @@ def parse(text):
 def failures(results):
     """Pins with no access point (a failure of the bench, never a row)."""
     return [(r["master"], p) for r in results for p, n in signal_aps(r).items() if n == 0] + \
-           [(r["master"], "#stdCellPinNoAp") for r in results if r.get("stats", {}).get("stdCellPinNoAp", r.get("none", 0))]
+           [(r["master"], "(the router's count of pins with none)") for r in results
+            if r.get("stats", {}).get("stdCellPinNoAp", r.get("none", 0))]
 
 
 def main(argv=None):
@@ -177,10 +189,10 @@ def main(argv=None):
         print(f"{r['master']:20s} {r['seconds']:6.3f} s (openroad {r['wall']:5.2f} s)  "
               + " ".join(f"{p}:{n}" for p, n in r["aps"].items()), flush=True)
     bad = failures(results)
-    if args.masters:
-        print("a subset: reports/lef-pin-access.md not written")
+    if args.masters or os.path.abspath(args.lef) != os.path.abspath(LEF):
+        print("a subset or another LEF: reports/lef-pin-access.md not written")
     else:
-        write_atomic(REPORT, report(results))
+        write_atomic(REPORT, report(results, args.lef))
         not_yet_met.replace(PREFIX, misses(results))
         print(f"{REPORT}: {len(results)} masters, {len(misses(results))} over {AIM_S:g} s")
     for master, pin in bad:

@@ -29,9 +29,9 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` + `library_cells.py` + `pcell.py` (the KLayout library `nimble_tail`) |
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
-| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet` |
-| `views/` | committed LEF (the SITE today), the Verilog models and the Liberty files (`views/lib/`) |
+| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), LEF against GDS (`lef_vs_gds.py`) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`) |
+| `views/` | committed LEF (the SITE, the cell LEF in its CORE and BLOCK forms), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate |
 | `tests/` | tests; `tests/cases/` inputs we wrote |
@@ -302,6 +302,79 @@ the kit netlist, sizing.json, the module and its bench), re-simulates stscl_buf 
 (within 1 %), re-runs sg13g2_buf_1 at both steps for the convergence claim, and checks the routed-block
 row; each check is also run on a damaged copy (a netlist C, the recorded digest, a reported di/dt, a
 16 ps step, the reported quartered-step di/dt, the list without the row) and must fail there.
+
+## LEF (issue 12)
+
+`make lef` (`python -m flow.lef`; `make views` runs it too) writes two files from
+`build/library/nimble_tail.gds` (built by `flow.build` if missing) and the registry
+(`stscl/cell_registry.py`: every logic cell at every drive, stscl_bias, both converters, stscl_tap,
+stscl_fill_1/2/4), never typed by hand:
+
+- `views/lef/nimble_tail.lef`: CLASS CORE macros on SITE stscl_dh (0.48 x 7.56, declared in the
+  file) for a block flow that places them with `initialize_floorplan -additional_sites stscl_dh`;
+  the fill cells CLASS CORE SPACER (as the kit's fillers), stscl_tap CLASS CORE WELLTAP (the kit has no
+  tap cell; WELLTAP is LEF's class for one); FOREIGN, ORIGIN 0 0, SIZE = the prBoundary, SYMMETRY X Y.
+- `views/lef/nimble_tail_block.lef`: the same macros as CLASS BLOCK (the tiler's form, placed FIRM on
+  even rows), from the same generator; it declares the SITE too.
+
+What a macro is made of (`flow/lef_abstract.py`, every position read from the layout and
+`stscl/row.py`, none typed):
+- Ports and their order from the hand-written CDL's `.SUBCKT` line (a fill cell's: its Verilog
+  module's), DIRECTION from `views/verilog/<cell>.v`. VDD USE POWER, VSS USE GROUND, both SHAPE
+  ABUTMENT on their Metal1 rails (the drawn rail pin shapes).
+- A signal pin: its drawn pin shapes (Metal2 pin datatype, named by the label on them) and the
+  metal of its own net that lies over them on the layers above (the via stack on the pin shape, up to
+  Metal4), so that no metal of the pin's own net is an OBS over it: without it stscl_xor2_sfb1's A
+  (a 0.28 x 0.40 um stub under its own Metal3 jog) got no access point at all (OpenROAD DRT-0073).
+- VBN / VBP: a 0.96 um window (two sites: a Metal2 or Metal4 track of the 0.48 um pitch crosses it with
+  a via's whole enclosure inside) on each of their Metal3 strips, on a site, the nearest to the strip's
+  middle among those with no Metal2 or Metal4 of the cell within a wire and a spacing (so a Via2 from
+  Metal2 and a Via3 from Metal4 both reach it); the rest of the strip is OBS. USE SIGNAL: LEF has no
+  USE BIAS (OpenROAD's LEF reader rejects the file: LEFPARS-1, ODB-0292, tested in
+  `tests/test_lef.py`); ANALOG is accepted but changes nothing for the router (a net's type comes from
+  the netlist: a bias net between stscl_bias and stscl_buf routed the same with either), and pdngen
+  takes only POWER / GROUND pins. So the bias nets route as ordinary nets; keep them dont_touch.
+- OBS: Metal1 one rectangle per band between rails (the bounding box of the cell's own Metal1 there,
+  clear of the rails: 2 a cell); Metal2..Metal4 the drawn metal minus the pins, gaps narrower than a
+  wire and two spacings closed (never within a spacing of a pin), cut into rectangles, each covering
+  drawn metal (5-60 a layer and cell). Cut layers carry no OBS (their metals do).
+- ANTENNAGATEAREA of each input: the GatPoly over Activ on the pin's net (KLayout LayoutToNetlist over
+  GatPoly, Cont, Metal1..Metal4, Via1..Via3): 0.065 um2 per pair gate, 0.13 on a pin that drives two.
+  No ANTENNADIFFAREA on outputs yet.
+
+What the LEF cannot yet give because of today's drawings is in `reports/not-yet-met.md` (rows
+"lef view ..."): the SFB outputs' pin shapes off the tech LEF's Metal2 tracks, Metal2-Metal4 inside the
+rail bands, VBP's strip on the VDD rail, the DFFs' horizontal Metal4. The row redraw (branch `row`)
+changes the drawings and owns the check of those rules; the generator takes every position from the
+layout and `stscl/row.py`, so `make lef` then simply regenerates both files.
+
+The text is written by `flow/lef_write.py`, not by OpenROAD's odb (`odb.write_macro_lef`, tried
+first): odb's LEF writer (26Q2) writes no FOREIGN, no SHAPE and no ORIGIN 0 0, which these macros
+need (KLayout's LEF reader links a macro to its GDS by FOREIGN; the rails are SHAPE ABUTMENT as the
+kit's). Both readers read the files back in the tests: KLayout's (`LEFDEFReaderConfiguration`, pin names
+as shape properties) for the LEF-vs-GDS check, OpenROAD's `read_lef` for a clean load.
+
+`tests/test_lef.py` (1 s): the committed files equal the regenerated ones; the SITE, each macro's CLASS,
+SIZE on the site grid, FOREIGN / ORIGIN / SYMMETRY, pins with the Verilog's DIRECTION and the USE above,
+bias windows 0.96 um wide; `verify/lef_vs_gds.py` on both files: SIZE = prBoundary, every pin rectangle on
+drawn metal of its layer on the net that carries the pin's label, every OBS over drawn metal, every piece
+of drawn Metal1..Metal4 under a pin or an OBS; OpenROAD reads both with no warning. Each check fails on a
+damaged copy made in the test: a committed file one rectangle stale, a pin moved one Metal2 track, a pin
+shrunk to a square where no Metal2 is drawn, a Metal2 OBS rectangle deleted, an OBS over nothing and a
+SIZE one site wide, USE BIAS.
+
+Pin access (`make lef-bench`, `python -m flow.lef_bench [--jobs N]`; a benchmark, not a test): for each
+master one OpenROAD run with the kit's `sg13g2_tech.lef`, `sg13g2_stdcell.lef` and our LEF, one instance
+placed FIRM, R0 on the first stscl_dh row (an even CoreSite row), `make_tracks`, the detailed router's
+`pin_access` timed alone (one thread). `reports/lef-pin-access.md` (with the sha256 of the LEF it
+measured) holds per master the seconds, the access points per pin the router kept, its own
+generated / valid counts and pins with none. Measured (`taskset -c 6,7 make lef-bench JOBS=2`): every pin
+of the 31 masters has an access point; 0.01 s (fill, tap), 0.07-0.84 s (the other cells but the DFFs),
+the DFFs 0.86-1.56 s (slowest stscl_dff_sfb4, 1.56 s in three runs), 14 s for all; none over the aim of 2 s. A
+master over it would be a row "lef pin access <master>" of `reports/not-yet-met.md`; a pin with none fails
+the bench. `tests/test_lef.py` keeps those rows equal to what the committed report gives, checks the
+report is of the committed LEF and lists every master and pin with an access point (each on a damaged
+copy too).
 
 ## Figures not yet met
 

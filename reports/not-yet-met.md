@@ -615,3 +615,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_from_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.9 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 215.2 mV below V_SW (1 - 10%) | 10 |
 | supply current routed block VDD: STSCL part against CMOS part | make proof-supply (flow/proof_supply.py): reports/proof-supply.md | no routed block yet (issue 13): I_pp and di/dt of the block's VDD as a whole, its STSCL part against its CMOS part, beside the cells' figures | 14 |
+| lef view signal pins on the Metal2 tracks | views/lef/nimble_tail.lef (make lef: flow/lef_abstract.py takes today's drawn pin shapes and metal) | the SFB outputs (Z / Z_N of stscl_mux2 / xor2 / and2 _sfb1/2/4, Q / Q_N of stscl_dlatch / dff _sfb1/2/4: 15 cells) are drawn where no Metal2 track of the tech LEF (0.48 um pitch) runs inside them with a whole wire; their LEF pins are those shapes. The row redraw (branch row) puts them on the tracks; make lef then regenerates | 12 |
+| lef view Metal2-Metal5 clear of the rail bands | views/lef/nimble_tail.lef (make lef: flow/lef_abstract.py takes today's drawn pin shapes and metal) | every logic cell draws Metal2 and Metal3 (stscl_dff*, stscl_xor2_sfb*: Metal4 too) inside the 0.44 um rail bands, where the kit-style PDN drops its Metal2-Metal4 via stacks under a strap; the LEF carries that metal as pins / OBS there (row redraw: branch row) | 12 |
+| lef view VBP off the VDD rail | views/lef/nimble_tail.lef (make lef: flow/lef_abstract.py takes today's drawn pin shapes and metal) | VBP's Metal3 strip is drawn on the VDD rail (y = 3.78 um: stscl/row.py bias_track_y), under the PDN's via stacks; its 0.96 um LEF window lies on it (row redraw: branch row) | 12 |
+| lef view Metal4 vertical only | views/lef/nimble_tail.lef (make lef: flow/lef_abstract.py takes today's drawn pin shapes and metal) | stscl_dff and stscl_dff_sfb1/2/4 draw horizontal Metal4 runs (the tech LEF's Metal4 is vertical): the LEF carries them as Metal4 OBS across the cell (row redraw: branch row) | 12 |
