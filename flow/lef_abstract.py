@@ -4,30 +4,30 @@ Every position comes from the layout (build/library/nimble_tail.gds) and from st
 number of today's drawings is typed here.
 
 - SIZE: the cell's prBoundary.
-- pins: each pin shape (Metal1/2/3 pin datatype) named by the net label inside it. Supply nets
+- pins: each pin shape (a metal's pin datatype) named by the net label inside it. Supply nets
   (VDD, VSS) keep their whole rail; a bias net (VBN, VBP) gets a window of about 1 um on each of its
-  Metal3 strips, where the router reaches it (no Metal2 or Metal4 of the cell near it), and the rest
-  of the strip goes to the OBS; every other net keeps its drawn pin shapes.
+  strips (Metal3 tracks today), where the router reaches it (no metal of the layers below and above
+  near it), and the rest of the strip goes to the OBS; a signal net keeps its drawn pin shapes and
+  its own metal over them (signal_port).
 - OBS: Metal1 as one rectangle per band between rails (the bounding box of the cell's own Metal1
-  there, clear of the rails); Metal2..Metal4 the drawn metal minus the pins, gaps narrower than a
+  there, clear of the rails); the metals above the drawn metal minus the pins, gaps narrower than a
   wire and its two spacings closed (not within a spacing of a pin), cut into rectangles, each of
   which covers drawn metal (a rectangle of closing alone is left out).
 - ANTENNAGATEAREA of an input: the GatPoly over Activ on the pin's net (connected through GatPoly,
-  Cont, Metal1..Metal4 and Via1..Via3).
+  Cont, the metals and their vias).
 """
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from stscl import row
-from stscl.layers import LAYERS
+from stscl.layers import LAYERS, conductors, metals
 from stscl.pins import VBN, VBP, VDD, VSS
 from stscl.rules import R
 
 SUPPLIES = {VDD: "POWER", VSS: "GROUND"}
 BIASES = (VBN, VBP)
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-VIAS = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3"}     # the cut below each metal
+METALS = metals()
 BOUNDARY = "prBoundary"
 
 
@@ -79,10 +79,10 @@ def pin_shapes(cell):
 
 
 def connectivity(cell):
-    """A LayoutToNetlist of the cell's conductors: GatPoly, Cont, Metal1..Metal4 and their vias."""
+    """A LayoutToNetlist of the cell's conductors (stscl.layers.conductors(): GatPoly, Cont, the metals and their vias)."""
     layout = cell.layout()
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    names = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+    names = conductors()
     layers = {n: l2n.make_layer(layer(layout, n), n) for n in names}
     for n in names:
         l2n.connect(layers[n])
@@ -107,24 +107,36 @@ def rail_boxes(pins):
 
 
 def window(strip, clear):
-    """A bias_window_w() window of the strip, on a site, nearest the strip's middle among those
-    whose surroundings (the window grown by a wire and a spacing on each side) hold nothing of
-    `clear` (the cell's Metal2 and Metal4: then a Via2 from Metal2 and a Via3 from Metal4 both reach
-    it); if no place is clear, the one with the least of it."""
+    """A bias_window_w() window along the strip (a Metal3 track today), on a site, nearest the strip's
+    middle among those whose surroundings (the window grown by a wire and a spacing on each side) hold
+    nothing of `clear` (the cell's metal on the layers below and above the strip's: then a via from
+    either reaches it); if no place is clear, the one with the least of it."""
     w, site = bias_window_w(), row.site_w()
     reach = R.Mn_a + R.Mn_b
-    mid = strip.center().x
+    along_x = strip.width() >= strip.height()
+    lo, hi = (strip.left, strip.right) if along_x else (strip.bottom, strip.top)
+    mid = (lo + hi) // 2
     best = None
-    x = -(-strip.left // site) * site
-    while x + w <= strip.right:
-        win = db.Box(x, strip.bottom, x + w, strip.top)
+    p = -(-lo // site) * site
+    while p + w <= hi:
+        win = db.Box(p, strip.bottom, p + w, strip.top) if along_x else db.Box(strip.left, p, strip.right, p + w)
         blocked = (clear & db.Region(win.enlarged(reach, reach))).area()
-        key = (blocked, abs(win.center().x - mid), x)
+        key = (blocked, abs((2 * p + w) // 2 - mid), p)
         best = min(best, (key, win)) if best else (key, win)
-        x += site
+        p += site
     if best is None:
         raise ValueError(f"bias strip {strip} is shorter than a {w} nm window")
     return best[1]
+
+
+def neighbours(metal_regions, m):
+    """The drawn metal of the layers just below and above metal m."""
+    k = METALS.index(m)
+    out = db.Region()
+    for j in (k - 1, k + 1):
+        if 0 <= j < len(METALS):
+            out += metal_regions[METALS[j]]
+    return out
 
 
 def to_boxes(reg):
@@ -158,7 +170,7 @@ def metal1_obs(metal1, rails, size):
 
 
 def signal_port(l2n, layers, shapes, nets):
-    """A signal pin: its drawn pin shapes and, on each layer above them (up to Metal4), the pieces of
+    """A signal pin: its drawn pin shapes and, on each metal above them, the pieces of
     its net's metal that lie over them (the metal of a via stack on the pin shape), so that no metal
     of the pin's own net is an OBS over it: a via on the pin shape lands on the pin."""
     lowest = min(METALS.index(m) for m, _ in shapes)
@@ -190,7 +202,6 @@ def read(cell):
     out = Abstract(cell.name, size)
     l2n, layers = connectivity(cell)
     activ = db.Region(cell.begin_shapes_rec(layer(layout, "Activ")))
-    clear = metal["Metal2"] + metal["Metal4"]
     for net, shapes in sorted(pins.items()):
         nets = {}
         for m, b in shapes:
@@ -201,7 +212,7 @@ def read(cell):
         if net in SUPPLIES:
             out.pins[net] = list(shapes)
         elif net in BIASES:
-            out.pins[net] = [(m, window(b, clear) if m == "Metal3" else b) for m, b in shapes]
+            out.pins[net] = [(m, b if m == METALS[0] else window(b, neighbours(metal, m))) for m, b in shapes]
         else:
             out.pins[net] = signal_port(l2n, layers, shapes, nets.values())
             out.gate_area[net] = sum(gate_area(l2n, layers, activ, n) for n in nets.values())

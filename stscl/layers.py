@@ -31,3 +31,19 @@ KEEP_FROM_KIT = ("Activ", "GatPoly", "Cont", "Metal1")
 def index(layout, name):
     layer, datatype = LAYERS[name]
     return layout.layer(layer, datatype)
+
+
+def metals():
+    """The metal layers this library draws, bottom up (Metal1, Metal2, ...)."""
+    return sorted((n for n in LAYERS if n.startswith("Metal") and n[5:].isdigit()), key=lambda n: int(n[5:]))
+
+
+def conductors():
+    """What connects a net inside a cell, bottom up: GatPoly, Cont, Metal1, then each Via<n> with its Metal<n+1>."""
+    out = ["GatPoly", "Cont"]
+    for m in metals():
+        k = int(m[5:])
+        if k > 1:
+            out.append(f"Via{k - 1}")
+        out.append(m)
+    return tuple(out)

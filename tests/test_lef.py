@@ -250,3 +250,22 @@ def test_pin_access_checks_see_a_pin_with_none_and_a_stale_report(tmp_path):
     assert none != text and lef_bench.failures(lef_bench.parse(none)) == [("stscl_buf", "A")]
     other = write(tmp_path, "other.lef", committed("core") + "\n")
     assert lef_bench.recorded_sha(text) != lef_bench.lef_sha(other)
+
+
+# --- the generator takes positions from the drawing ------------------------------------------------------
+
+def test_the_bias_windows_follow_a_moved_track(monkeypatch):
+    """The row redraw moves VBP off the VDD rail: draw stscl_buf with its VBP strip two Metal3 tracks
+    up and the abstract's VBP window sits on the moved strip (nothing in the generator holds a y)."""
+    from stscl import gds
+    from stscl.cells import buf, frame
+    moved = {"VBN": row.bias_track_y("VBN"), "VBP": row.row_h() + 2 * row.metal3_pitch()}
+    monkeypatch.setattr(row, "bias_track_y", lambda net: moved[net])
+    monkeypatch.setattr(frame, "bias_track_y", lambda net: moved[net])
+    layout = gds.new_layout()
+    cell = layout.create_cell(buf.NAME)
+    buf.draw()[0].write(cell)
+    ab = lef.lef_abstract.read(cell)
+    assert [b.center().y for _, b in ab.pins["VBP"]] == [moved["VBP"]]
+    assert sorted(b.center().y for _, b in ab.pins["VBN"]) == [moved["VBN"], row.cell_h() - moved["VBN"]]
+    assert all(b.width() == lef.lef_abstract.bias_window_w() for _, b in ab.pins["VBP"])

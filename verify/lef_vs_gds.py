@@ -3,10 +3,10 @@
 For every macro:
 - SIZE (the reader's OUTLINE) equals the cell's prBoundary;
 - every pin rectangle lies on drawn metal of its layer that belongs to the net carrying the pin's
-  name as a label (the net through GatPoly, Cont, Metal1..Metal4 and Via1..Via3, a KLayout
-  LayoutToNetlist of the GDS cell; labels on the metals' text layers);
+  name as a label (the net through GatPoly, Cont, the metals and their vias: stscl.layers.conductors(),
+  a KLayout LayoutToNetlist of the GDS cell; labels on the metals' text layers);
 - every OBS rectangle covers drawn metal of its layer;
-- every piece of drawn Metal1..Metal4 lies under a pin or an OBS of its layer.
+- every piece of drawn metal (Metal1..Metal4 today: stscl.layers.metals()) lies under a pin or an OBS of its layer.
 
   python -m verify.lef_vs_gds views/lef/nimble_tail.lef [build/library/nimble_tail.gds]
 """
@@ -14,10 +14,10 @@ import sys
 
 import klayout.db as db
 
-from stscl.layers import LAYERS
+from stscl.layers import LAYERS, conductors, metals
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+METALS = metals()
+CONDUCTORS = conductors()
 PIN_PROP = "pin"
 
 
