@@ -106,11 +106,11 @@ def rail_boxes(pins):
     return [b for net in SUPPLIES for m, b in pins.get(net, []) if m == "Metal1"]
 
 
-def window(strip, clear):
-    """A bias_window_w() window along the strip (a Metal3 track today), on a site, nearest the strip's
-    middle among those whose surroundings (the window grown by a wire and a spacing on each side) hold
-    nothing of `clear` (the cell's metal on the layers below and above the strip's: then a via from
-    either reaches it); if no place is clear, the one with the least of it."""
+def window(strip, below, above):
+    """A bias_window_w() window along the strip (a Metal3 track today), on a site: of the places where
+    the cell's metal of the layers below and above (`below`, `above`) keeps clear of the window grown
+    by a wire and a spacing (then a via from that layer reaches it), one clear on both sides, else on
+    one, else the least covered; among those the nearest the strip's middle."""
     w, site = bias_window_w(), row.site_w()
     reach = R.Mn_a + R.Mn_b
     along_x = strip.width() >= strip.height()
@@ -120,8 +120,9 @@ def window(strip, clear):
     p = -(-lo // site) * site
     while p + w <= hi:
         win = db.Box(p, strip.bottom, p + w, strip.top) if along_x else db.Box(strip.left, p, strip.right, p + w)
-        blocked = (clear & db.Region(win.enlarged(reach, reach))).area()
-        key = (blocked, abs((2 * p + w) // 2 - mid), p)
+        zone = db.Region(win.enlarged(reach, reach))
+        covered = [(layer & zone).area() for layer in (below, above)]
+        key = (sum(1 for a in covered if a), min(covered), abs((2 * p + w) // 2 - mid), p)
         best = min(best, (key, win)) if best else (key, win)
         p += site
     if best is None:
@@ -130,13 +131,9 @@ def window(strip, clear):
 
 
 def neighbours(metal_regions, m):
-    """The drawn metal of the layers just below and above metal m."""
+    """The drawn metal of the layers just below and just above metal m (empty where there is none)."""
     k = METALS.index(m)
-    out = db.Region()
-    for j in (k - 1, k + 1):
-        if 0 <= j < len(METALS):
-            out += metal_regions[METALS[j]]
-    return out
+    return tuple(metal_regions[METALS[j]] if 0 <= j < len(METALS) else db.Region() for j in (k - 1, k + 1))
 
 
 def to_boxes(reg):
@@ -212,7 +209,7 @@ def read(cell):
         if net in SUPPLIES:
             out.pins[net] = list(shapes)
         elif net in BIASES:
-            out.pins[net] = [(m, b if m == METALS[0] else window(b, neighbours(metal, m))) for m, b in shapes]
+            out.pins[net] = [(m, b if m == METALS[0] else window(b, *neighbours(metal, m))) for m, b in shapes]
         else:
             out.pins[net] = signal_port(l2n, layers, shapes, nets.values())
             out.gate_area[net] = sum(gate_area(l2n, layers, activ, n) for n in nets.values())

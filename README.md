@@ -327,9 +327,10 @@ What a macro is made of (`flow/lef_abstract.py`, every position read from the la
   Metal4), so that no metal of the pin's own net is an OBS over it: without it stscl_xor2_sfb1's A
   (a 0.28 x 0.40 um stub under its own Metal3 jog) got no access point at all (OpenROAD DRT-0073).
 - VBN / VBP: a 0.96 um window (two sites: a Metal2 or Metal4 track of the 0.48 um pitch crosses it with
-  a via's whole enclosure inside) on each of their Metal3 strips, on a site, the nearest to the strip's
-  middle among those with no Metal2 or Metal4 of the cell within a wire and a spacing (so a Via2 from
-  Metal2 and a Via3 from Metal4 both reach it); the rest of the strip is OBS. USE SIGNAL: LEF has no
+  a via's whole enclosure inside) on each of their Metal3 strips, on a site: where the cell's Metal2 and
+  Metal4 both keep a wire and a spacing clear of it (then a Via2 from Metal2 and a Via3 from Metal4 both
+  reach it), else where one of them does, the nearest to the strip's middle; today 58 of the 93 windows
+  are clear of both, all 93 of one. The rest of the strip is OBS. USE SIGNAL: LEF has no
   USE BIAS (OpenROAD's LEF reader rejects the file: LEFPARS-1, ODB-0292, tested in
   `tests/test_lef.py`); ANALOG is accepted but changes nothing for the router (a net's type comes from
   the netlist: a bias net between stscl_bias and stscl_buf routed the same with either), and pdngen
@@ -369,8 +370,9 @@ placed FIRM, R0 on the first stscl_dh row (an even CoreSite row), `make_tracks`,
 `pin_access` timed alone (one thread). `reports/lef-pin-access.md` (with the sha256 of the LEF it
 measured) holds per master the seconds, the access points per pin the router kept, its own
 generated / valid counts and pins with none. Measured (`taskset -c 6,7 make lef-bench JOBS=2`): every pin
-of the 31 masters has an access point; 0.01 s (fill, tap), 0.07-0.84 s (the other cells but the DFFs),
-the DFFs 0.86-1.56 s (slowest stscl_dff_sfb4, 1.56 s in three runs), 14 s for all; none over the aim of 2 s. A
+of the 31 masters has an access point; 0.01 s (fill, tap), 0.07-0.83 s (the other cells but the DFFs),
+the DFFs 0.86-1.59 s (slowest stscl_dff_sfb4: 1.56-1.59 s in four runs), 14 s for all; none over the aim of
+2 s. A
 master over it would be a row "lef pin access <master>" of `reports/not-yet-met.md`; a pin with none fails
 the bench. `tests/test_lef.py` keeps those rows equal to what the committed report gives, checks the
 report is of the committed LEF and lists every master and pin with an access point (each on a damaged
