@@ -19,8 +19,10 @@ LEFS = {form: os.path.join(lef.OUT, name) for form, name in lef.FILES.items()}
 
 
 @pytest.fixture(scope="module")
-def gds():
-    return lef.library_gds()
+def gds(tmp_path_factory):
+    """The library drawn now from today's sources (1 s), never a build/ left from older ones."""
+    from flow.build import build_library
+    return build_library(str(tmp_path_factory.mktemp("lef") / "nimble_tail.gds"))
 
 
 @pytest.fixture(scope="module")

@@ -306,7 +306,7 @@ row; each check is also run on a damaged copy (a netlist C, the recorded digest,
 ## LEF (issue 12)
 
 `make lef` (`python -m flow.lef`; `make views` runs it too) writes two files from
-`build/library/nimble_tail.gds` (built by `flow.build` if missing) and the registry
+`build/library/nimble_tail.gds` (built by `flow.build` if missing: run `make` after changing a drawing) and the registry
 (`stscl/cell_registry.py`: every logic cell at every drive, stscl_bias, both converters, stscl_tap,
 stscl_fill_1/2/4), never typed by hand:
 
@@ -355,7 +355,7 @@ need (KLayout's LEF reader links a macro to its GDS by FOREIGN; the rails are SH
 kit's). Both readers read the files back in the tests: KLayout's (`LEFDEFReaderConfiguration`, pin names
 as shape properties) for the LEF-vs-GDS check, OpenROAD's `read_lef` for a clean load.
 
-`tests/test_lef.py` (1 s): the committed files equal the regenerated ones; the SITE, each macro's CLASS,
+`tests/test_lef.py` (2 s): the committed files equal those regenerated from the library drawn afresh (1 s); the SITE, each macro's CLASS,
 SIZE on the site grid, FOREIGN / ORIGIN / SYMMETRY, pins with the Verilog's DIRECTION and the USE above,
 bias windows 0.96 um wide; `verify/lef_vs_gds.py` on both files: SIZE = prBoundary, every pin rectangle on
 drawn metal of its layer on the net that carries the pin's label, every OBS over drawn metal, every piece
