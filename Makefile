@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
-.PHONY: lef lef-bench
+.PHONY: lef lef-bench block
 .PHONY: all setup sizing replica-bias converters primitives signoff cells abutment kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
 
 all: setup primitives
@@ -181,6 +181,14 @@ docs: $(VENV)
 reports: $(VENV)
 	$(PY) -m flow.well_report reports/load-pair-wells.md
 	$(PY) -m flow.area_report reports/cell-area.md
+
+# --- block (issue 13): block/nimble_block.v (every cell of ours beside sg13g2_stdcell), block/nimble_block.sdc,
+#     block/config.mk (+ dont_touch.tcl, taps.tcl), views/lef/nimble_tail.lef, views/lib/nimble_tail_typ_1p20V_25C.lib,
+#     build/library/nimble_tail.gds -> OpenROAD-flow-scripts (platform ihp-sg13g2, the kit's PDN recipe) in build/block/orfs;
+#     block/checks.tcl, verify/pdn_overlap.py, the kit's run_drc.py (full) + NW.b1 and run_lvs.py on the merged GDS
+#     -> reports/block.md, the "block " rows of reports/not-yet-met.md
+block: $(VENV)
+	$(PY) -m flow.block $(if $(JOBS),--jobs $(JOBS))
 
 # --- every check (tests/, verify/, sizing/): rules, parameters, KLayout library, sign-off
 test: $(VENV) $(KPEX)

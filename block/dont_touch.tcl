@@ -3,6 +3,12 @@
 # The converters' CMOS pins (stscl_from_cmos A, stscl_to_cmos Y) sit on CMOS nets: those stay the
 # resizer's and CTS's (the clock reaches stscl_from_cmos through the kit's clock tree).
 set cmos_pins {stscl_from_cmos/A stscl_to_cmos/Y}
+
+# supplies first: a dont_touch instance takes no new connection, and the kit's pdn.tcl makes its
+# global connections later (the same rules as here)
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
 set n_nets 0
 set n_insts 0
 foreach inst [get_cells *] {

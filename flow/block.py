@@ -40,7 +40,7 @@ TOP = "nimble_block"
 PREFIX = "block "
 RESULTS = os.path.join(ORFS, "results", "ihp-sg13g2", TOP, "base")
 LOGS = os.path.join(ORFS, "logs", "ihp-sg13g2", TOP, "base")
-INPUTS = ("views/lef/stscl_site.lef", "views/lef/nimble_tail.lef", "views/lib/nimble_tail_typ_1p20V_25C.lib")
+INPUTS = ("views/lef/nimble_tail.lef", "views/lib/nimble_tail_typ_1p20V_25C.lib")
 
 
 class BlockError(RuntimeError):
@@ -109,13 +109,22 @@ def stage_seconds():
     return out
 
 
+def timing_figures():
+    """Setup / hold worst slack (ns) and slew / capacitance violations from OpenSTA in the flow's
+    final report (our Liberty beside the kit's, typical 1.20 V)."""
+    import json
+    d = json.load(open(os.path.join(LOGS, "6_report.json")))
+    return {k: d[f"finish__timing__{k}"] for k in ("setup__ws", "hold__ws", "drv__max_slew", "drv__max_cap",
+                                                     "drv__setup_violation_count", "drv__hold_violation_count")}
+
+
 def route_figures():
     """Router violations, routed wirelength (um) and pin-access time (s) from the route stage's log."""
     text = open(os.path.join(LOGS, "5_2_route.log")).read()
     viol = re.findall(r"Number of violations = (\d+)", text)
     wl = re.findall(r"Total wire length = ([\d.]+) um", text)
-    pa = re.search(r"#scanned instances\s*=.*?\n(?:.*\n)*?.*?Complete pin access\..*?\n", text)
-    pa_t = re.search(r"\[INFO DRT-0267\] cpu time = ([\d:]+), elapsed time = ([\d:]+)", text)
+    # the first timing line after "Complete pin access." is the pin-access step's
+    pa_t = re.search(r"Complete pin access\.\s*\n\[INFO DRT-0267\] cpu time = ([\d:]+), elapsed time = ([\d:]+)", text)
     if not viol or not wl:
         raise BlockError("the route log states no violation count or wirelength")
     secs = None
@@ -189,7 +198,7 @@ class Result:
     seconds: dict
 
 
-def evaluate(checks, overlaps, route, drc, nwb1, lvs):
+def evaluate(checks, overlaps, route, timing, drc, nwb1, lvs):
     c = checks.get
     viol, wl, pa = route
     problems = []
@@ -205,6 +214,12 @@ def evaluate(checks, overlaps, route, drc, nwb1, lvs):
             problems.append((f"power grid {net}", " ".join(c(f"power_grid_{net}"))[:200]))
     if viol:
         problems.append(("router", f"{viol} detailed-router violations"))
+    t = timing
+    if t["setup__ws"] < 0 or t["hold__ws"] < 0:
+        problems.append(("timing", f"OpenSTA worst slack setup {t['setup__ws']:.0f} ns, hold {t['hold__ws']:.0f} ns"))
+    if t["drv__max_slew"] or t["drv__max_cap"]:
+        problems.append(("slew and load limits", f"OpenSTA: {t['drv__max_slew']} max-slew and {t['drv__max_cap']} "
+                         "max-capacitance violations"))
     if overlaps:
         problems.append(("PDN over our cells", f"{len(overlaps)} PDN shapes on or within spacing of our cells' "
                          f"metal of another net, e.g. {overlaps[0]}"))
@@ -215,10 +230,13 @@ def evaluate(checks, overlaps, route, drc, nwb1, lvs):
     figures = {
         "die (um)": " x ".join(c("die_um")), "core (um)": " x ".join(c("core_um")),
         "utilisation": f"{float(c('utilisation')[0]) * 100:.1f} %",
-        "our cells": c("cells_ours")[0], "kit cells": c("cells_kit")[0],
+        "our cells (logic; taps and fill)": f"{c('cells_ours')[0]}; {c('cells_ours_tap_fill')[0]}",
+        "kit cells (logic; fill)": f"{c('cells_kit')[0]}; {c('cells_kit_fill')[0]}",
         "our / kit cell area (um2)": f"{float(c('area_ours_um2')[0]):.0f} / {float(c('area_kit_um2')[0]):.0f}",
         "routed wirelength (um)": f"{wl:.0f}", "router violations": str(viol),
         "pin access (s)": "n/a" if pa is None else str(pa),
+        "worst slack setup / hold (ns, typical 1.20 V, 100 kHz)": f"{t['setup__ws']:.0f} / {t['hold__ws']:.0f}",
+        "max-slew / max-capacitance violations": f"{t['drv__max_slew']} / {t['drv__max_cap']}",
         "check_placement": c("check_placement")[0], "our cells off a row pair": c("rows_off_pair")[0],
         "antenna violations": c("antenna_violations")[0],
         "power grid VDD / VSS": f"{c('power_grid_VDD')[0]} / {c('power_grid_VSS')[0]}",
@@ -251,7 +269,7 @@ def rows(problems):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    ap.add_argument("--jobs", type=int, default=2, help="threads of the OpenROAD stages (default 2: CI's cores)")
     ap.add_argument("--no-write", action="store_true", help="write nothing outside build/")
     args = ap.parse_args(argv)
     from verify import pdn_overlap
@@ -269,6 +287,7 @@ def main(argv=None):
     say("checks (placement, row pairs, antennas, power grid, write_cdl) ...")
     checks = run_checks()
     route = route_figures()
+    timing = timing_figures()
     seconds["checks"] = time.time() - t
     t = time.time()
     say("PDN shapes against our cells' metal ...")
@@ -282,9 +301,10 @@ def main(argv=None):
     seconds["kit DRC + NW.b1"] = time.time() - t
     t = time.time()
     say("kit LVS ...")
-    lvs = run_kit_lvs(gds, lvs_netlist(os.path.join(BUILD, "checks")), TOP, os.path.join(BUILD, "lvs"))
+    # flat: our cells' two VSS rails meet only through the block's power grid (as in any placement)
+    lvs = run_kit_lvs(gds, lvs_netlist(os.path.join(BUILD, "checks")), TOP, os.path.join(BUILD, "lvs"), mode="flat")
     seconds["kit LVS"] = time.time() - t
-    figures, problems = evaluate(checks, overlaps, route, drc, nwb1, lvs)
+    figures, problems = evaluate(checks, overlaps, route, timing, drc, nwb1, lvs)
     result = Result(figures, problems, seconds)
     text = render(result)
     write_atomic(os.path.join(BUILD, "block.md"), text)

@@ -14,7 +14,9 @@ class LvsResult:
     log: str
 
 
-def run_kit_lvs(gds, netlist_text, topcell, run_dir):
+def run_kit_lvs(gds, netlist_text, topcell, run_dir, mode="deep"):
+    """mode: the deck's run mode: "deep" (cells compared as cells) or "flat" (a block whose cells
+    meet their neighbours' rails only through the power grid above them, e.g. two VSS rails)."""
     run_dir = os.path.abspath(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)  # no verdict is ever read from an old run
     os.makedirs(run_dir, exist_ok=True)
@@ -22,7 +24,7 @@ def run_kit_lvs(gds, netlist_text, topcell, run_dir):
     with open(cdl, "w") as f:
         f.write(netlist_text)
     cmd = [kit_python(), kit_script("lvs"), f"--layout={os.path.abspath(gds)}", f"--netlist={cdl}",
-           f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
+           f"--topcell={topcell}", f"--run_dir={run_dir}", f"--run_mode={mode}"]
     proc = run_logged(cmd, run_dir, "kit_lvs")
     text = proc.stdout + proc.stderr
     return LvsResult(*verdict(text), os.path.join(run_dir, "kit_lvs.log"))

@@ -1,0 +1,127 @@
+"""The routed block (issue 13): block/nimble_block.v uses every cell of ours beside kit cells; `make
+block`'s flow runs (OpenROAD-flow-scripts, the kit's PDN recipe, then every check); what it finds
+not met is exactly the "block " rows of the one list, and the committed report is what it gives.
+Each check of our own (row pairs, PDN over our metal) is shown failing on a damaged copy."""
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from flow import block, not_yet_met
+from stscl import cell_registry
+
+NETLIST = os.path.join(cell_registry.ROOT, "block", "nimble_block.v")
+
+
+def masters(text):
+    return set(re.findall(r"^\s*(stscl_\w+|sg13g2_\w+)\s+\w+\s*\(", text, re.M))
+
+
+def missing_cells(text):
+    """Cells of ours the netlist does not use (stscl_tap: placed by block/taps.tcl)."""
+    return {c.name for c in cell_registry.cells()} - masters(text) - {"stscl_tap"}
+
+
+def test_netlist_uses_every_cell_of_ours_and_kit_cells():
+    text = open(NETLIST).read()
+    assert not missing_cells(text)
+    assert {"sg13g2_buf_1", "sg13g2_dfrbp_1"} <= masters(text)
+
+
+def test_netlist_check_sees_a_cell_dropped():
+    text = open(NETLIST).read()
+    assert missing_cells(re.sub(r"^\s*stscl_xor2_sfb2 .*$", "", text, flags=re.M)) == {"stscl_xor2_sfb2"}
+
+
+@pytest.fixture(scope="module")
+def run():
+    """The whole flow once, writing nothing outside build/ (about 4 min on 2 cores)."""
+    assert block.main(["--no-write"]) == 0
+    return open(os.path.join(block.BUILD, "block.md")).read()
+
+
+def figures(text):
+    """The report's figure table (not its table of step times)."""
+    text = text.split("| step |")[0]
+    return {m.group(1): m.group(2) for m in re.finditer(r"^\| ([^|]+?) \| ([^|]*?) \|$", text, re.M)
+            if m.group(1) != "figure"}
+
+
+def not_met(text):
+    return sorted(re.findall(r"^- ([^:]+):", text, re.M))
+
+
+def test_every_tap_and_our_cell_is_placed(run):
+    logic, tap_fill = figures(run)["our cells (logic; taps and fill)"].split("; ")
+    assert int(logic) == len(masters_of_ours(open(NETLIST).read()))
+    assert int(tap_fill) > 3                       # the three fill cells and the taps
+
+
+def masters_of_ours(text):
+    return [m for m in re.findall(r"^\s*(stscl_\w+)\s+\w+\s*\(", text, re.M) if "fill" not in m]
+
+
+def test_checks_that_must_hold_today(run):
+    f = figures(run)
+    assert f["check_placement"] == "OK"
+    assert f["our cells off a row pair"] == "0"
+    assert f["antenna violations"] == "0"
+    assert f["power grid VDD / VSS"] == "OK / OK"
+
+
+def test_what_is_not_met_is_the_block_rows_of_the_one_list(run):
+    listed = sorted(r[0][len(block.PREFIX):] for r in not_yet_met.rows() if r[0].startswith(block.PREFIX))
+    assert listed == not_met(run)
+
+
+def test_committed_report_is_what_the_flow_gives(run):
+    committed = open(block.REPORT).read()
+    skip = ("routed wirelength (um)", "pin access (s)", "worst slack setup / hold (ns, typical 1.20 V, 100 kHz)")
+    now, then = figures(run), figures(committed)
+    assert {k: v for k, v in now.items() if k not in skip} == {k: v for k, v in then.items() if k not in skip}
+    assert not_met(committed) == not_met(run)
+
+
+def run_checks_tcl(tmp_path, odb):
+    out = tmp_path / "checks"
+    out.mkdir()
+    cdl = out / "nimble_tail.cdl"
+    cdl.write_text(block.our_cdl())
+    env = dict(os.environ, NB_ODB=str(odb), NB_OUT=str(out), NB_CDL=f"{block.kit_cdl()} {cdl}")
+    subprocess.run(["openroad", "-no_init", "-exit", os.path.join(cell_registry.ROOT, "block", "checks.tcl")],
+                   env=env, check=True, capture_output=True, timeout=300)
+    return {l.split()[0]: l.split()[1:] for l in (out / "checks.txt").read_text().splitlines()}
+
+
+def test_row_pair_check_sees_a_cell_on_an_odd_row(run, tmp_path):
+    """One of our cells moved up one kit row (VDD where its VSS rail should be)."""
+    damaged = tmp_path / "odd_row.odb"
+    script = tmp_path / "move.tcl"
+    script.write_text(f"""read_db {os.path.join(block.RESULTS, '6_final.odb')}
+set inst [[ord::get_db_block] findInst u_c0_buf]
+set loc [$inst getLocation]
+$inst setLocation [lindex $loc 0] [expr {{[lindex $loc 1] + 3780}}]
+write_db {damaged}
+""")
+    subprocess.run(["openroad", "-no_init", "-exit", str(script)], check=True, capture_output=True, timeout=300)
+    got = run_checks_tcl(tmp_path, damaged)
+    assert got["rows_off_pair"][0] == "1" and "u_c0_buf(stscl_buf)" in got["rows_off_pair"][1]
+
+
+def test_pdn_overlap_check_sees_a_stack_on_a_signal(run, tmp_path):
+    """A PDN VDD box dropped on the Metal2 of one of our cells' signal nets."""
+    from verify import pdn_overlap
+    src = os.path.join(block.BUILD, "checks")
+    dst = tmp_path / "checks"
+    shutil.copytree(src, dst)
+    inst, master, trans = next(p for p in pdn_overlap.read_placement(src) if p[1] == "stscl_buf")
+    metal = pdn_overlap.metal_by_net(block.library_gds(), master)
+    box = metal[("Metal2", "A")].transformed(trans).bbox()
+    with open(dst / "pdn_shapes.txt", "a") as f:
+        f.write(f"VDD Metal2 {box.left} {box.bottom} {box.right} {box.top}\n")
+    before = set(pdn_overlap.check(block.library_gds(), src))
+    after = set(pdn_overlap.check(block.library_gds(), str(dst)))
+    new = after - before
+    assert len(new) == 1 and f"{inst} (stscl_buf) Metal2 A" in new.pop()

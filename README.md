@@ -378,6 +378,47 @@ the bench. `tests/test_lef.py` keeps those rows equal to what the committed repo
 report is of the committed LEF and lists every master and pin with an access point (each on a damaged
 copy too).
 
+## A routed block (issue 13)
+
+`make block` (`flow/block.py`) runs `block/nimble_block.v` through OpenROAD-flow-scripts on the
+kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a customer's block would:
+- **The block:** a hand-written gate-level netlist that uses every cell of ours (every drive, the
+  replica bias, both converters, one of each fill width) beside sg13g2_stdcell cells. A CMOS clock,
+  data and select come in through `sg13g2_buf_1` and `stscl_from_cmos`. Four chains (plain, SFB 1 / 2 / 4)
+  run buffer, mux2, xor2, and2, latch and DFF, and `sg13g2_dfrbp_1` flip-flops read each chain's end
+  through `stscl_to_cmos`. `tests/test_block.py` keeps it using every cell of `stscl/cell_registry.py`.
+- **The flow:**
+  - Our CLASS CORE LEF and its double-height SITE go in as `ADDITIONAL_SITES`; the placer puts our
+    cells on the `stscl_dh` rows, which lie on the even kit rows.
+  - The kit's own `pdn.tcl` lays the power grid (Metal1 followpins, TopMetal1/2 straps, via stacks),
+    with no placement blockage.
+  - `block/taps.tcl` puts a `stscl_tap` on every double row at the LU.b pitch, after the kit's `cut_rows`.
+  - The kit's fill cells fill the single rows (its decaps are left out: they break M1.b, kit-notes).
+  - `block/dont_touch.tcl` marks every STSCL net and our logic cells `dont_touch`, after connecting
+    the supplies. The kit's clock tree is built on the CMOS clock net only (`CTS_ARGS -clk_nets clk_b`).
+  - The detailed router stops after 10 iterations (`DETAILED_ROUTE_END_ITERATION`). What it has not
+    fixed is counted as router violations.
+- **The checks** (`block/checks.tcl` in OpenROAD on `6_final.odb`):
+  - check_placement;
+  - every one of our cells with its bottom on an even row (the detailed placer does not check
+    multi-height rails);
+  - check_antennas;
+  - check_power_grid on VDD and VSS;
+  - the PDN's own shapes against our cells' drawn metal of every other net (`verify/pdn_overlap.py`:
+    the router does not see inside our cells);
+  - OpenSTA's worst slack and slew / capacitance limits with our Liberty beside the kit's (typical 1.20 V).
+- **Sign-off on the merged GDS** (the flow's `6_final.gds`):
+  - the kit's `run_drc.py --no_density` (full) and our NW.b1 check;
+  - the kit's `run_lvs.py` (flat: our cells' two VSS rails meet only through the grid) against
+    `write_cdl`'s netlist of the routed block with our hand-written CDL and the kit's.
+- **Output:** `reports/block.md` (size, utilisation, cell counts, wirelength, router violations,
+  pin-access time, every check, each step's time); what is not met is a `block ` row of the one list.
+- **Time:** about 2.5 min on 2 cores (ORFS about 1 min, the merged DRC about 75 s, LVS about 10 s).
+
+Today the block routes with zero router violations and passes check_placement, antennas and the power
+grid, but the kit's PDN via stacks land on our cells' bias and signal metal near the rails (VBP lies on
+the VDD rail): merged DRC and LVS fail, and each of these is a row until the row redraw lands.
+
 ## Figures not yet met
 
 `reports/not-yet-met.md` is the one list of figures not yet met (a corner that fails, a limit not

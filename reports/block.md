@@ -1,0 +1,63 @@
+# nimble_block: our cells in a routed block beside sg13g2_stdcell
+
+Made by `make block` (flow/block.py): block/nimble_block.v through OpenROAD-flow-scripts
+(platform ihp-sg13g2, the kit's PDN recipe, no placement blockage), then the checks of
+block/checks.tcl, the PDN overlap check, the kit's run_drc.py (full) and our NW.b1 check on
+the merged GDS, and the kit's run_lvs.py against the routed netlist (write_cdl) with our
+hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.md.
+
+| figure | value |
+|---|---|
+| die (um) | 170.0 x 170.0 |
+| core (um) | 124.8 x 124.74 |
+| utilisation | 17.8 % |
+| our cells (logic; taps and fill) | 32; 83 |
+| kit cells (logic; fill) | 20; 3423 |
+| our / kit cell area (um2) | 2406 / 370 |
+| routed wirelength (um) | 3199 |
+| router violations | 0 |
+| pin access (s) | 10 |
+| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 341 |
+| max-slew / max-capacitance violations | 4 / 0 |
+| check_placement | OK |
+| our cells off a row pair | 0 |
+| antenna violations | 0 |
+| power grid VDD / VSS | OK / OK |
+| PDN shapes over our cells' other nets | 15 |
+| kit DRC (full, --no_density) | 23 (M2.b:8, M3.b:2, M3.c1:3, M4.b:4, V2.a:6) |
+| NW.b1 | 0 |
+| kit LVS | MISMATCH (Comparison mode: FAIL (netlists do not match).) |
+
+| step | time (s) |
+|---|---|
+| OpenROAD-flow-scripts (all stages) | 60 |
+|   1_1_yosys_canonicalize | 0 |
+|   1_2_yosys | 0 |
+|   1_synth | 0 |
+|   2_1_floorplan | 0 |
+|   2_2_floorplan_macro | 0 |
+|   2_3_floorplan_tapcell | 0 |
+|   2_4_floorplan_pdn | 0 |
+|   3_1_place_gp_skip_io | 0 |
+|   3_2_place_iop | 0 |
+|   3_3_place_gp | 0 |
+|   3_4_place_resized | 0 |
+|   3_5_place_dp | 0 |
+|   4_1_cts | 3 |
+|   5_1_grt | 11 |
+|   5_2_route | 20 |
+|   5_3_fillcell | 0 |
+|   6_1_fill | 0 |
+|   6_1_merge | 2 |
+|   6_report | 2 |
+| checks | 0 |
+| PDN overlap check | 0 |
+| kit DRC + NW.b1 | 72 |
+| kit LVS | 8 |
+
+Not met:
+
+- slew and load limits: OpenSTA: 4 max-slew and 0 max-capacitance violations
+- PDN over our cells: 15 PDN shapes on or within spacing of our cells' metal of another net, e.g. u_c0_dff (stscl_dff) Metal2 <unnamed 7>: PDN VDD box (73040,71675;74880,71965)
+- merged DRC: kit run_drc.py (full): 23 (M2.b:8, M3.b:2, M3.c1:3, M4.b:4, V2.a:6); NW.b1 0
+- merged LVS: kit run_lvs.py: Comparison mode: FAIL (netlists do not match).
