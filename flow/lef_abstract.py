@@ -13,6 +13,10 @@ number of today's drawings is typed here.
   there, clear of the rails); the metals above the drawn metal minus the pins, gaps narrower than a
   wire and its two spacings closed (not within a spacing of a pin), cut into rectangles, each of
   which covers drawn metal (a rectangle of closing alone is left out).
+- OBS on the cut layers: each drawn via of the cell (Via1..) that lies on a pin shape of the metal
+  below or above it, so that the router never drops a via of its own partly over one of ours there
+  (two offset cuts are one cut of the wrong size: V2.a, M3.c1). Every other via lies under metal
+  OBS, where the router puts no via anyway (and more cut OBS slows its pin access).
 - ANTENNAGATEAREA of an input: the GatPoly over Activ on the pin's net (connected through GatPoly,
   Cont, the metals and their vias).
 """
@@ -21,7 +25,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from stscl import row
-from stscl.layers import LAYERS, conductors, metals
+from stscl.layers import LAYERS, conductors, cuts, metals
 from stscl.pins import VBN, VBP, VDD, VSS
 from stscl.rules import R
 
@@ -225,4 +229,10 @@ def read(cell):
         if rest.is_empty():
             continue
         out.obs[m] = [b for b in to_boxes(obs_region(rest, pin_r[m])) if not (rest & db.Region(b)).is_empty()]
+    for v in cuts():
+        k = int(v[3:])                                   # Via<k> joins Metal<k> and Metal<k+1>
+        on_pins = pin_r.get(f"Metal{k}", db.Region()) + pin_r.get(f"Metal{k + 1}", db.Region())
+        drawn = region(cell, v).interacting(on_pins)
+        if not drawn.is_empty():
+            out.obs[v] = to_boxes(drawn)
     return out

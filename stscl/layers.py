@@ -38,6 +38,11 @@ def metals():
     return sorted((n for n in LAYERS if n.startswith("Metal") and n[5:].isdigit()), key=lambda n: int(n[5:]))
 
 
+def cuts():
+    """The via (cut) layers this library draws, bottom up (Via1, Via2, ...)."""
+    return sorted((n for n in LAYERS if n.startswith("Via") and n[3:].isdigit()), key=lambda n: int(n[3:]))
+
+
 def conductors():
     """What connects a net inside a cell, bottom up: GatPoly, Cont, Metal1, then each Via<n> with its Metal<n+1>."""
     out = ["GatPoly", "Cont"]

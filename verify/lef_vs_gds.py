@@ -6,7 +6,8 @@ For every macro:
   name as a label (the net through GatPoly, Cont, the metals and their vias: stscl.layers.conductors(),
   a KLayout LayoutToNetlist of the GDS cell; labels on the metals' text layers);
 - every OBS rectangle covers drawn metal of its layer;
-- every piece of drawn metal (Metal1..Metal4 today: stscl.layers.metals()) lies under a pin or an OBS of its layer.
+- every piece of drawn metal (stscl.layers.metals()) lies under a pin or an OBS of its layer, and every
+  drawn via (stscl.layers.cuts()) on a pin shape under an OBS of its cut layer.
 
   python -m verify.lef_vs_gds views/lef/nimble_tail.lef [build/library/nimble_tail.gds]
 """
@@ -14,9 +15,10 @@ import sys
 
 import klayout.db as db
 
-from stscl.layers import LAYERS, conductors, metals
+from stscl.layers import LAYERS, conductors, cuts, metals
 
 METALS = metals()
+CUTS = cuts()     # OBS only: every drawn via of a cell
 CONDUCTORS = conductors()
 PIN_PROP = "pin"
 
@@ -49,6 +51,7 @@ def macro(layout, name):
     for m in METALS:
         for s in cell.shapes(names[f"{m}.PIN"]).each() if f"{m}.PIN" in names else ():
             out["pins"].setdefault(s.property(PIN_PROP), {}).setdefault(m, []).append(s.bbox())
+    for m in METALS + CUTS:
         for s in cell.shapes(names[f"{m}.OBS"]).each() if f"{m}.OBS" in names else ():
             out["obs"].setdefault(m, []).append(s.bbox())
     return out
@@ -60,7 +63,7 @@ class Drawn:
     def __init__(self, cell):
         layout = cell.layout()
         idx = {n: layout.layer(*LAYERS[n]) for n in LAYERS}
-        self.metal = {m: db.Region(cell.begin_shapes_rec(idx[m])).merged() for m in METALS}
+        self.metal = {m: db.Region(cell.begin_shapes_rec(idx[m])).merged() for m in METALS + CUTS}
         self.boundary = db.Region(cell.begin_shapes_rec(idx["prBoundary"])).bbox()
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {n: self.l2n.make_layer(idx[n], n) for n in CONDUCTORS}
@@ -91,7 +94,7 @@ def check_macro(view, drawn, name):
     problems = []
     if view["size"] != drawn.boundary:
         problems.append(f"{name}: SIZE {view['size']} is not the prBoundary {drawn.boundary}")
-    covered = {m: db.Region() for m in METALS}
+    covered = {m: db.Region() for m in METALS + CUTS}
     for net, by_layer in sorted(view["pins"].items()):
         if net not in drawn.labels:
             problems.append(f"{name}: pin {net} names no labelled net of the layout")
@@ -109,8 +112,13 @@ def check_macro(view, drawn, name):
             covered[m].insert(b)
             if (db.Region(b) & drawn.metal[m]).is_empty():
                 problems.append(f"{name}: OBS {m} {b} covers no drawn {m}")
-    for m in METALS:
+    for m in METALS + CUTS:
         bare = drawn.metal[m] - covered[m]
+        if m in CUTS:          # a via matters to the router only where it lies on a pin shape
+            k = int(m[3:])
+            pins = db.Region([b for by in view["pins"].values() for l in (f"Metal{k}", f"Metal{k + 1}")
+                              for b in by.get(l, [])])
+            bare = bare.interacting(pins)
         if not bare.is_empty():
             problems.append(f"{name}: drawn {m} under no pin or OBS: {bare.count()} pieces, first {bare.bbox()}")
     return problems
