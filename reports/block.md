@@ -14,23 +14,23 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 | our cells (logic; taps and fill) | 32; 83 |
 | kit cells (logic; fill) | 20; 3423 |
 | our / kit cell area (um2) | 2406 / 370 |
-| routed wirelength (um) | 3199 |
+| routed wirelength (um) | 3191 |
 | router violations | 0 |
 | pin access (s) | 10 |
-| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 341 |
+| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 342 |
 | max-slew / max-capacitance violations | 4 / 0 |
 | check_placement | OK |
 | our cells off a row pair | 0 |
 | antenna violations | 0 |
 | power grid VDD / VSS | OK / OK |
 | PDN shapes over our cells' other nets | 15 |
-| kit DRC (full, --no_density) | 23 (M2.b:8, M3.b:2, M3.c1:3, M4.b:4, V2.a:6) |
+| kit DRC (full, --no_density) | 14 (M2.b:8, M3.b:2, M4.b:4) |
 | NW.b1 | 0 |
 | kit LVS | MISMATCH (Comparison mode: FAIL (netlists do not match).) |
 
 | step | time (s) |
 |---|---|
-| OpenROAD-flow-scripts (all stages) | 60 |
+| OpenROAD-flow-scripts (all stages) | 64 |
 |   1_1_yosys_canonicalize | 0 |
 |   1_2_yosys | 0 |
 |   1_synth | 0 |
@@ -40,24 +40,24 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 |   2_4_floorplan_pdn | 0 |
 |   3_1_place_gp_skip_io | 0 |
 |   3_2_place_iop | 0 |
-|   3_3_place_gp | 0 |
+|   3_3_place_gp | 1 |
 |   3_4_place_resized | 0 |
 |   3_5_place_dp | 0 |
 |   4_1_cts | 3 |
 |   5_1_grt | 11 |
-|   5_2_route | 20 |
+|   5_2_route | 21 |
 |   5_3_fillcell | 0 |
 |   6_1_fill | 0 |
-|   6_1_merge | 2 |
+|   6_1_merge | 3 |
 |   6_report | 2 |
 | checks | 0 |
 | PDN overlap check | 0 |
-| kit DRC + NW.b1 | 72 |
+| kit DRC + NW.b1 | 81 |
 | kit LVS | 8 |
 
 Not met:
 
 - slew and load limits: OpenSTA: 4 max-slew and 0 max-capacitance violations
 - PDN over our cells: 15 PDN shapes on or within spacing of our cells' metal of another net, e.g. u_c0_dff (stscl_dff) Metal2 <unnamed 7>: PDN VDD box (73040,71675;74880,71965)
-- merged DRC: kit run_drc.py (full): 23 (M2.b:8, M3.b:2, M3.c1:3, M4.b:4, V2.a:6); NW.b1 0
+- merged DRC: kit run_drc.py (full): 14 (M2.b:8, M3.b:2, M4.b:4); NW.b1 0
 - merged LVS: kit run_lvs.py: Comparison mode: FAIL (netlists do not match).

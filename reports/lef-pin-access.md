@@ -6,40 +6,40 @@ row), with the kit's tech and stdcell LEF and tracks from the tech LEF. Aim: und
 Access points per pin: those the router kept in odb (dbMPin getPinAccess); generated / valid: the
 router's own counts for the master (all its pins, the rails too).
 
-LEF sha256: f7cb58ab7cc8e6ba867b1e00f4529d8579f5d54c74fab848e362b4332d7ec979
+LEF sha256: cae28ecf45f93232c2d7e029da0d5be4e103229ae623237aca5abbbaecaefdce
 
-31 masters, 14.32 s in all; slowest stscl_dff_sfb4 1.59 s; 0 over the aim.
+31 masters, 23.48 s in all; slowest stscl_dff_sfb1 3.00 s; 1 over the aim.
 
 | master | seconds | access points per pin | generated | valid planar / via | pins with none |
 |---|---|---|---|---|---|
-| stscl_buf | 0.083 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 27 | 19 / 21 | 0 |
-| stscl_buf_sfb1 | 0.176 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 27 / 21 | 0 |
-| stscl_buf_sfb2 | 0.164 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 27 / 21 | 0 |
-| stscl_buf_sfb4 | 0.157 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 24 / 21 | 0 |
-| stscl_mux2 | 0.242 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 33 / 29 | 0 |
-| stscl_xor2 | 0.604 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 59 | 40 / 41 | 0 |
-| stscl_and2 | 0.203 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 39 | 31 / 21 | 0 |
-| stscl_dlatch | 0.330 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 36 / 28 | 0 |
-| stscl_dff | 1.054 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 66 | 39 / 31 | 0 |
-| stscl_mux2_sfb1 | 0.832 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 86 | 60 / 52 | 0 |
-| stscl_mux2_sfb2 | 0.481 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 61 | 46 / 39 | 0 |
-| stscl_mux2_sfb4 | 0.549 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 81 | 66 / 53 | 0 |
-| stscl_xor2_sfb1 | 0.513 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 53 | 41 / 30 | 0 |
-| stscl_xor2_sfb2 | 0.587 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 37 / 37 | 0 |
-| stscl_xor2_sfb4 | 0.758 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 69 | 57 / 51 | 0 |
-| stscl_and2_sfb1 | 0.616 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 73 | 53 / 36 | 0 |
-| stscl_and2_sfb2 | 0.443 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 51 | 39 / 33 | 0 |
-| stscl_and2_sfb4 | 0.526 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 71 | 59 / 47 | 0 |
-| stscl_dlatch_sfb1 | 0.573 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 64 | 48 / 34 | 0 |
-| stscl_dlatch_sfb2 | 0.510 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 51 | 40 / 33 | 0 |
-| stscl_dlatch_sfb4 | 0.592 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 71 | 60 / 47 | 0 |
-| stscl_dff_sfb1 | 1.326 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 72 | 47 / 21 | 0 |
-| stscl_dff_sfb2 | 0.859 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 45 / 18 | 0 |
-| stscl_dff_sfb4 | 1.590 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 88 | 65 / 22 | 0 |
-| stscl_to_cmos | 0.071 | A:1 A_N:1 Y:1 VBN:1 VBP:1 VDD:1 VSS:1 | 24 | 16 / 17 | 0 |
-| stscl_from_cmos | 0.190 | A:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 36 | 29 / 30 | 0 |
-| stscl_bias | 0.252 | VBN:1 VBP:1 VREF:1 VDD:1 VSS:1 | 32 | 26 / 26 | 0 |
-| stscl_tap | 0.009 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_1 | 0.008 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_2 | 0.011 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_4 | 0.008 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_buf | 0.090 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 27 | 19 / 21 | 0 |
+| stscl_buf_sfb1 | 0.193 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 27 / 21 | 0 |
+| stscl_buf_sfb2 | 0.187 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 27 / 21 | 0 |
+| stscl_buf_sfb4 | 0.176 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 24 / 21 | 0 |
+| stscl_mux2 | 0.285 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 33 / 29 | 0 |
+| stscl_xor2 | 0.699 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 59 | 40 / 41 | 0 |
+| stscl_and2 | 0.236 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 39 | 31 / 21 | 0 |
+| stscl_dlatch | 0.398 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 36 / 27 | 0 |
+| stscl_dff | 1.233 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 66 | 39 / 30 | 0 |
+| stscl_mux2_sfb1 | 1.073 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 86 | 60 / 52 | 0 |
+| stscl_mux2_sfb2 | 1.152 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 61 | 46 / 39 | 0 |
+| stscl_mux2_sfb4 | 1.133 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 81 | 66 / 53 | 0 |
+| stscl_xor2_sfb1 | 0.755 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 53 | 41 / 29 | 0 |
+| stscl_xor2_sfb2 | 0.675 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 37 / 37 | 0 |
+| stscl_xor2_sfb4 | 0.889 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 69 | 57 / 51 | 0 |
+| stscl_and2_sfb1 | 0.712 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 73 | 53 / 36 | 0 |
+| stscl_and2_sfb2 | 1.019 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 51 | 39 / 33 | 0 |
+| stscl_and2_sfb4 | 1.198 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 71 | 59 / 47 | 0 |
+| stscl_dlatch_sfb1 | 1.311 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 64 | 48 / 34 | 0 |
+| stscl_dlatch_sfb2 | 1.185 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 51 | 40 / 33 | 0 |
+| stscl_dlatch_sfb4 | 1.352 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 71 | 60 / 47 | 0 |
+| stscl_dff_sfb1 | 2.995 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 72 | 47 / 21 | 0 |
+| stscl_dff_sfb2 | 1.965 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 45 / 18 | 0 |
+| stscl_dff_sfb4 | 1.906 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 88 | 65 / 22 | 0 |
+| stscl_to_cmos | 0.080 | A:1 A_N:1 Y:1 VBN:1 VBP:1 VDD:1 VSS:1 | 24 | 16 / 17 | 0 |
+| stscl_from_cmos | 0.218 | A:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 36 | 29 / 30 | 0 |
+| stscl_bias | 0.312 | VBN:1 VBP:1 VREF:1 VDD:1 VSS:1 | 32 | 26 / 26 | 0 |
+| stscl_tap | 0.010 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_1 | 0.011 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_2 | 0.012 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_4 | 0.015 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |

@@ -619,7 +619,8 @@ figures fails on a point missing here and on a listed point that now passes.
 | lef view Metal2-Metal5 clear of the rail bands | views/lef/nimble_tail.lef (make lef: flow/lef_abstract.py takes today's drawn pin shapes and metal) | every logic cell draws Metal2 and Metal3 (stscl_dff*, stscl_xor2_sfb*: Metal4 too) inside the 0.44 um rail bands, where the kit-style PDN drops its Metal2-Metal4 via stacks under a strap; the LEF carries that metal as pins / OBS there (row redraw: branch row) | 12 |
 | lef view VBP off the VDD rail | views/lef/nimble_tail.lef (make lef: flow/lef_abstract.py takes today's drawn pin shapes and metal) | VBP's Metal3 strip is drawn on the VDD rail (y = 3.78 um: stscl/row.py bias_track_y), under the PDN's via stacks; its 0.96 um LEF window lies on it (row redraw: branch row) | 12 |
 | lef view Metal4 vertical only | views/lef/nimble_tail.lef (make lef: flow/lef_abstract.py takes today's drawn pin shapes and metal) | stscl_dff and stscl_dff_sfb1/2/4 draw horizontal Metal4 runs (the tech LEF's Metal4 is vertical): the LEF carries them as Metal4 OBS across the cell (row redraw: branch row) | 12 |
+| lef pin access stscl_dff_sfb1 | make lef-bench (flow/lef_bench.py): reports/lef-pin-access.md | pin_access 3.00 s, not under 2 s | 12 |
 | block slew and load limits | make block (flow/block.py): reports/block.md | OpenSTA: 4 max-slew and 0 max-capacitance violations | 13 |
 | block PDN over our cells | make block (flow/block.py): reports/block.md | 15 PDN shapes on or within spacing of our cells' metal of another net, e.g. u_c0_dff (stscl_dff) Metal2 <unnamed 7>: PDN VDD box (73040,71675;74880,71965) | 13 |
-| block merged DRC | make block (flow/block.py): reports/block.md | kit run_drc.py (full): 23 (M2.b:8, M3.b:2, M3.c1:3, M4.b:4, V2.a:6); NW.b1 0 | 13 |
+| block merged DRC | make block (flow/block.py): reports/block.md | kit run_drc.py (full): 14 (M2.b:8, M3.b:2, M4.b:4); NW.b1 0 | 13 |
 | block merged LVS | make block (flow/block.py): reports/block.md | kit run_lvs.py: Comparison mode: FAIL (netlists do not match). | 13 |
