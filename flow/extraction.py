@@ -16,11 +16,15 @@ extracted_netlist(cell_name) -> str: absolute path of build/extract/<cell>/<cell
 sg13_lv_pmos w= l= ad= as= pd= ps=` (the kit's subcircuits: .lib cornerMOSlv.lib mos_<corner>)
 and whose C lines are parasitic and junction capacitors. It is (re)built when missing or older
 than any source it depends on, and only if netgen matches the layout to the CDL (else ToolError).
+cell_name may also name an SFB cell drawn with another count of follower tail units,
+<cell>_sfb<drive>_u<units> (stscl.cell_registry.sfb_cell; gamma_I = 1 / units): extracted and
+compared with its CDL (the family's, its tail units filled in) the same way.
 """
 import argparse
 import fcntl
 import glob
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -71,13 +75,23 @@ class Result:
         return f"| {self.name} | {cs}{extra} | {r} | {verdict} | {self.seconds:.1f} s |"
 
 
+# an SFB cell drawn with another count of follower tail units than its drive's sized one
+# (stscl.cell_registry.sfb_cell: the gamma_I variants of the ring-oscillator study, flow/proof_ring.py)
+VARIANT = re.compile(r"(stscl_[a-z0-9]+?)_sfb(\d+)_u(\d+)")
+
+
 def cell_by_name(name):
     for c in cell_registry.cells():
         if c.name == name:
             if not c.lvs:
                 raise ToolError(f"{name} has no netlist to extract against (lvs=False)")
             return c
-    raise ToolError(f"no cell {name} in stscl.cell_registry")
+    m = VARIANT.fullmatch(name)
+    if m and m[1] in cell_registry.SFB_FAMILIES:
+        cell = cell_registry.sfb_cell(m[1], int(m[2]), int(m[3]))
+        if cell.name == name:
+            return cell
+    raise ToolError(f"no cell {name} in stscl.cell_registry (nor an SFB variant <cell>_sfb<drive>_u<units>)")
 
 
 def run_cell(cell, out_root=BUILD):
