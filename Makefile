@@ -69,7 +69,7 @@ extract: $(VENV)
 # --- post-extraction check: build/extract/<cell>/<cell>_sim.spice (made by `make extract`'s flow if
 #     missing or stale) of every logic cell + the extracted stscl_bias, ngspice at tt 27 C / ss 125 C,
 #     VDD 0.7 / 1.2 V, against views/verilog models (Icarus) -> reports/postlayout.md
-.PHONY: postlayout faults pvt tail-current output-cap pdp supply-delay proof-supply
+.PHONY: postlayout faults pvt tail-current output-cap pdp supply-delay proof-supply proof-ring
 postlayout: $(VENV)
 	$(PY) -m flow.postlayout
 
@@ -107,6 +107,15 @@ supply-delay: $(VENV)
 #     step -> reports/proof-supply.md, the "supply current " row of reports/not-yet-met.md, build/proof_supply/<cell>.png
 proof-supply: $(VENV)
 	$(PY) -m flow.proof_supply $(if $(JOBS),--jobs $(JOBS))
+
+# --- the ring-oscillator proof (issue 14): build/extract/stscl_mux2_sim.spice, stscl_mux2_sfb1{_u10,_u3,}_sim.spice (the
+#     SFB variants drawn with 10 / 3 / 2 tail units per follower: gamma_I 0.1 / 0.33 / 0.5) and stscl_bias_sim.spice (made if
+#     missing or stale), eight-stage rings of MUX2-as-buffer stages (flow/proof_ring.py ring_netlist: the extracted cells today,
+#     the tiler's block later), C_L 10-1000 fF per node, 1 and 10 nA per stage, tt 27 C 0.7 V: stage delay, gamma_d beside
+#     eqs. 7 / 9 (C_M and n from flow/output_cap.py, sizing/slope.py), energy per transition against ln2 VDD V_SW C_L
+#     -> reports/proof-ring.md, the "proof ring " rows of reports/not-yet-met.md, build/proof_ring/{gamma_d,stage_delay,energy}.png
+proof-ring: $(VENV)
+	$(PY) -m flow.proof_ring $(if $(JOBS),--jobs $(JOBS))
 
 # --- the four named layout faults: damaged copies under build/faults/ through kit DRC + NW.b1, kit LVS,
 #     Magic + netgen and the post-extraction simulation -> reports/faults.md
