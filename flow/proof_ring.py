@@ -572,12 +572,35 @@ def report(res, cm, own, n, digest=None, seconds=None):
     return "\n".join(lines)
 
 
+def eq6_delays(units, i_total, c_l, c_m, n):
+    """Eq. 6's stage delays at equal total current: plain ln2 C_L V_SW / I_SS; SFB (1 + gamma_I) / I_SS
+    (ln2 C_M V_SW / gamma_I + 3.2 n U_T C_L)."""
+    v_sw = sizing()["V_SW"]
+    if units is None:
+        return math.log(2) * c_l * v_sw / i_total
+    g = gamma_i(units)
+    return (1 + g) / i_total * (math.log(2) * c_m * v_sw / g + 3.2 * n * slope.ut(TEMP) * c_l)
+
+
+def eq6_against(res, cm, n, units, i_total, c_l):
+    """'cell: measured / eq. 6 (with n = 1)' of one point."""
+    r = res[(units, i_total, c_l)]
+    if not r["oscillates"]:
+        return f"{cell_name(units)}: {STILL}"
+    if units is None:
+        return f"{cell_name(units)} {r['t_d'] / eq6_delays(None, i_total, c_l, 0, 0):.2f} x eq. 6"
+    a = eq6_delays(units, i_total, c_l, cm[units], n[(i_total, units)])
+    b = eq6_delays(units, i_total, c_l, cm[units], 1.0)
+    return f"{cell_name(units)} {r['t_d'] / a:.2f} x eq. 6 ({r['t_d'] / b:.2f} x with n = 1)"
+
+
 def notes(res, cm, own, n):
     """The report's reading of its tables: which eq. 7, which delay, why measured and computed differ."""
     s = sizing()
     osc = {p: r for p, r in res.items() if r["oscillates"]}
     sfb = [r for (u, _, _), r in osc.items() if u is not None]
     worst = max(sfb, key=lambda r: r["slew_fall"] / r["slew_rise"]) if sfb else None
+    late = max(sfb, key=lambda r: r["off_fall"] / r["t_d"]) if sfb else None
     big = max(C_LS)
     n_lo, n_hi = min(n.values()), max(n.values())
     lim = {u: 1 / (alpha(n[(I_TOTALS[-1], u)]) * (1 + gamma_i(u))) for u in UNITS}
@@ -598,15 +621,17 @@ def notes(res, cm, own, n):
            f"{slope.ut(TEMP) * 1e3:.2f} mV; V_SW {s['V_SW'] * 1e3:.0f} mV.", "",
            "**Which delay.** Around the ring the stage delays of any one measure add up to the period (each "
            "stage's output crossing is the next one's input crossing), so the differential and the single-ended "
-           f"delays both average to T / {2 * STAGES}; the period's t_d is the figure used for gamma_d. A following "
-           "stage is a differential pair: its current splits by the difference of its inputs, so the pair's zero "
-           "crossing is where it switches, and the period is the sum of these switchings. What the zero crossing "
-           "hides is the single-ended picture: the 'falling leg - zero' column is how long after the pair's zero "
-           "crossing the falling leg reaches the middle of its swing (the rising leg's beside it), and the leg "
-           "transition times show the SFB's falling edge slewing on I_B / C_L" +
-           (f" (at its worst {worst['slew_fall'] / worst['slew_rise']:.1f} x its rising edge)" if worst else "") +
-           ". While a leg is still that far from its level the next pair has not switched its whole tail, which is "
-           "why the ring's period, not a zero crossing in a single-stage bench, is what gamma_d is taken from.", "",
+           f"delays both average to T / {2 * STAGES}, and the period's t_d is the figure used for gamma_d. What the "
+           "zero crossing hides is each leg: the leg transition times show the SFB's falling edge slewing on "
+           "I_B / C_L" + (f" (at its worst {worst['slew_fall'] / worst['slew_rise']:.1f} x its rising edge)" if worst
+                          else "") +
+           ", and the 'falling leg - zero' column how long after the pair's zero crossing the falling leg reaches "
+           "the middle of its swing" + (f": up to {late['off_fall'] / late['t_d']:.2f} t_d" if late else "") +
+           ", i.e. after the next stage has already switched. The following stage is a differential pair: its "
+           "current moves with the difference of its inputs, which the fast (rising) leg carries through zero, so "
+           "it is the differential crossing it sees, not the slow leg's middle (the period, the sum of the stages' "
+           "differential delays, shows it); a single-ended delay taken on the falling leg alone would overstate "
+           "the stage delay by that lag.", "",
            "**Measured against eqs. 7 and 9.** Compared, not required to match. The differences: (1) C_L in the "
            "equations is the bank only; each node also carries the next stage's input C and the cell's own output "
            f"C (plain {own[None] * 1e15:.1f} fF, SFB {min(own[u] for u in UNITS) * 1e15:.1f}-"
@@ -620,7 +645,8 @@ def notes(res, cm, own, n):
            f"{I_TOTALS[-1] * 1e9:g} nA the measured gamma_d is " +
            ", ".join(f"{'-' if meas[u] is None else f'{meas[u]:.2f}'} (gamma_I {_g(u)})" for u in UNITS) +
            "; eq. 7's large-C_L limit 1 / (alpha (1 + gamma_I)) gives " +
-           ", ".join(f"{lim[u]:.2f}" for u in UNITS) + ".", ""]
+           ", ".join(f"{lim[u]:.2f}" for u in UNITS) + ". Eq. 6's two delays against the measured ones there: "
+           + "; ".join(eq6_against(res, cm, n, u, I_TOTALS[-1], big) for u in (None,) + UNITS) + ".", ""]
     if still:
         def drift(u, i):
             rs = [r for (uu, ii, _), r in res.items() if (uu or 0) == u and ii == i and not r["oscillates"]]
@@ -648,13 +674,13 @@ def table(text, heading):
 def reported_gammas(text):
     """{(units, I, C_L): gamma_d} of the report's gamma_d table."""
     by_g = {_g(u): u for u in UNITS}
-    return {(by_g[r["gamma_I"]], float(r["I_total (nA)"]) * 1e-9, float(r["C_L (fF)"]) * 1e-15):
+    return {(by_g[r["gamma_I"]], float(r["I_total (nA)"] + "e-9"), float(r["C_L (fF)"] + "e-15")):
             None if r["gamma_d"] == STILL else float(r["gamma_d"]) for r in table(text, "gamma_d")}
 
 
 def reported_delays(text):
     """{(cell, I, C_L): row} of the report's stage delay table."""
-    return {(r["stage"], float(r["I_total (nA)"]) * 1e-9, float(r["C_L (fF)"]) * 1e-15): r
+    return {(r["stage"], float(r["I_total (nA)"] + "e-9"), float(r["C_L (fF)"] + "e-15")): r
             for r in table(text, "Stage delay")}
 
 
