@@ -30,7 +30,7 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
 | `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet` |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `proof_ring` (the ring-oscillator proof) |
 | `views/` | committed LEF (the SITE today), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate |
@@ -221,6 +221,7 @@ same bench gives a swing of 0.90 +- 0.02 of DC, and the check fails at a rate 25
 | `make pdp` | energy per transition (VDD x the cell's whole current x measured delay) of the extracted buffer, plain and SFB at every drive, C_L 10/30/100/300 fF, tt 27 C 0.7 V, over ln2 VDD V_SW C_L on the external C and on external + own C; above 1.2 from 30 fF up is a row of the list (issue 11) | `reports/pdp.md` |
 | `make supply-delay` | the extracted stscl_buf's delay at 10 fF over VDD 0.5-1.2 V at tt/ss/ff 27 C on the extracted bias (the paper's supply insensitivity: at tt, a spread of at most 5 %, issue 11) | `reports/supply-delay.md`, its row of `reports/not-yet-met.md` |
 | `make proof-supply` | peak-to-peak supply current and largest di/dt of the extracted buffer, MUX2 and latch (plain and SFB1) at 0.7 / 1.2 V beside sg13g2_buf_1 / mux2_1 / dlhq_1 at 1.2 V, 250 kHz (issue 14; below) | `reports/proof-supply.md`, `build/proof_supply/<cell>.png` |
+| `make proof-ring` | eight-stage rings of extracted MUX2-as-buffer stages, plain and SFB at gamma_I 0.1 / 0.33 / 0.5, C_L 10-1000 fF per node, 1 and 10 nA per stage at equal total current, tt 27 C 0.7 V: stage delay, gamma_d beside eqs. 7 / 9, energy per transition against ln2 VDD V_SW C_L (issue 14; below) | `reports/proof-ring.md`, the `proof ring` rows of `reports/not-yet-met.md`, `build/proof_ring/*.png` |
 | `make faults` | the four named layout faults, each through every check | `reports/faults.md` |
 | `make pvt` | the same bench over corners tt/ss/ff/sf/fs x VDD 0.6/0.7/1.2 V, at I_SS 10 nA (-40/27/125 C) and 1 nA (-40/27/85/125 C; vectors held 10x longer), every logic cell at every drive and both converters; 4 n U_T of each corner and temperature from `sizing/limits.py`; `--jobs N` (default: the core count) | `reports/pvt.md`, the `pvt` rows of `reports/not-yet-met.md`, `build/pvt/margins_*.png` |
 
@@ -302,6 +303,67 @@ the kit netlist, sizing.json, the module and its bench), re-simulates stscl_buf 
 (within 1 %), re-runs sg13g2_buf_1 at both steps for the convergence claim, and checks the routed-block
 row; each check is also run on a damaged copy (a netlist C, the recorded digest, a reported di/dt, a
 16 ps step, the reported quartered-step di/dt, the list without the row) and must fail there.
+
+## Ring-oscillator proof (issue 14)
+
+`make proof-ring` (`python -m flow.proof_ring [--jobs N]`) runs 40 rings: eight stscl_mux2 stages used as
+buffers (S held low so that Z = A, B held; stage 1 takes the last stage's pair crossed, the inversion,
+no extra cell), plain and with SFB outputs drawn with 10, 3 and 2 tail units per follower (gamma_I 0.1,
+0.33, 0.5: `stscl_mux2_sfb1_u10`, `_u3` and the sized `stscl_mux2_sfb1`), a capacitor bank of 10, 30,
+100, 300 and 1000 fF on each leg of every stage's output, at 1 and 10 nA per stage, on the extracted
+stscl_bias (flow.proof_supply's bench), tt 27 C, VDD 0.7 V. Measured: 582 s wall with
+`taskset -c 2,3,4 make proof-ring JOBS=3` (half of it sharing one core with other jobs; an earlier run
+of the same rings took 471 s), within the aim of 15 min on 4 cores.
+- **The ring is assembled from the extracted cells**, instanced eight times (`ring_netlist()`, the one
+  function that makes it, to be switched to the tiled ring's extracted block); there is no tiler yet
+  (issue 13), so "proof ring on the tiled ring's extracted netlist" is a row of `reports/not-yet-met.md`.
+- The gamma_I variants are drawn, not scaled: `flow.extraction.extracted_netlist("stscl_mux2_sfb1_u10")`
+  builds `stscl.cell_registry.sfb_cell("stscl_mux2", 1, 10)` (the cell module's `draw(n, units)`, the
+  drawing behind the KLayout library's `units`), extracts it like every cell and matches it with netgen
+  against the family's CDL with its units filled in (both variants match uniquely).
+- Equal total current: the plain stage draws its reference current, an SFB stage (1 + units) times it,
+  so the bias is fed I_total / (1 + units); the ring's measured current per stage is within 4 % of
+  I_total (the report's I column; its PDP ratio is gamma_d at the measured currents).
+- S and B are held by one more cell of the ring's kind (a tie on its own supply, its inputs at plain
+  levels): an SFB ring swings at its followers' levels (VDD - V_GS), and S held by a source at plain
+  levels lifts the select pair's common source above the data pair's, so the stage passes B (such a
+  ring stood still).
+- Per ring: the period T (two periods after three), t_d = T / 16 (the figure for gamma_d); per stage and
+  edge the differential and single-ended delays (both average to T / 16 around the ring), each leg's
+  middle crossing against its pair's zero crossing and the legs' 20-80 % times; the VDD charge per
+  period and E = VDD I t_d (a stage switching at its full rate) against ln2 VDD V_SW C_L on the bank's C
+  and on the bank's C plus the cell's own output C (`flow.pdp`). Beside gamma_d: eq. 7 re-derived from
+  eq. 6 (the printed one has alpha / gamma_I where eq. 6 gives alpha gamma_I; the re-derived form is the
+  one whose optimum is eqs. 8-9), the printed one, and eq. 9, with C_M the SFB core node's C
+  (`flow.output_cap`, 16.8-18.2 fF) and n the follower's slope factor at its I_B (`sizing.slope`, 1.25).
+
+Measured (`reports/proof-ring.md`), gamma_d at 10 nA per stage (at 1 nA within 0.1 of it, gamma_I 0.1 aside):
+
+| gamma_I | 10 fF | 30 fF | 100 fF | 300 fF | 1000 fF |
+|---|---|---|---|---|---|
+| 0.1 | 0.114 | 0.204 | 0.464 | 0.836 | 1.378 |
+| 0.33 | 0.316 | 0.508 | 0.814 | 1.210 | 1.601 |
+| 0.5 | 0.407 | 0.593 | 0.878 | 1.235 | 1.510 |
+
+The SFB stage is slower than the plain one at equal current up to 100 fF and faster from 300 fF
+(gamma_I 0.33 / 0.5); issue 11's aim (faster from 100 fF) is not met: six rows of the list. Eq. 7 runs
+below the measurement (1.02-1.13 at 1000 fF): there the plain stage is 1.12 x eq. 6's delay (its node's
+own C and the next input) and the SFB 0.76-0.92 x (0.93-1.09 x with n = 1: a follower's source
+conductance is I_B / U_T); the report lists the other differences. The SFB's falling leg slews (up to
+3.4 x its rising edge) and crosses its middle up to 1.43 t_d after the pair's zero crossing, after the
+next stage has switched: the next stage, a differential pair, sees the zero crossing. Energy: the plain
+stage is 1.01-1.10 x ln2 VDD V_SW C on bank + own C; the SFB stages 0.71-0.83 x ln2 VDD V_SW C_L at
+1000 fF (below the plain floor, as `reports/pdp.md` found for the buffer). At 1 nA the gamma_I 0.1 ring
+(its bias fed 91 pA) stands still at every bank: its current falls from 1.04 to 0.10 nA per stage after
+the start and the legs lose their swing; not yet explained (five rows of the list).
+
+`tests/test_proof_ring.py` (26-39 s on 2 cores) checks that the report records the sha256 of today's
+inputs (the five extracted netlists in canonical form, sizing.json, the flow, flow/output_cap.py,
+sizing/slope.py and the bench), re-simulates the plain and the gamma_I 0.5 ring at 10 nA 10 fF against
+the report (within 1 %: period, delays, leg times, current, gamma_d), checks that the `proof ring` rows of
+the list are those the report's gamma_d table gives, and that the re-derived eq. 7 peaks at eqs. 8 / 9
+while the printed one does not; each check is also run on a damaged copy (a netlist C, the digest, a
+reported t_d and gamma_d, the list without the tiled ring's row, a gamma_d moved across 1) and must fail.
 
 ## Figures not yet met
 
