@@ -276,6 +276,18 @@ def test_extracted_netlist_interface():
         extraction.extracted_netlist("stscl_nope")
 
 
+def test_sfb_variants_by_name():
+    """<cell>_sfb<drive>_u<units> names an SFB cell drawn with that many follower tail units (the ring
+    proof's gamma_I variants); the sized count has no such name, nor has a family without SFB cells."""
+    cell = extraction.cell_by_name("stscl_mux2_sfb1_u10")
+    assert cell.name == "stscl_mux2_sfb1_u10" and cell.values["units"] == 10
+    assert "{tail:MFT Z_N {units}}" in open(os.path.join(cell_registry.ROOT, "cdl", "cells", cell.cdl)).read()
+    assert len(re.findall(r"(?m)^MFT\d+_\d+ ", cell.netlist())) == 10 * cell.values["tail"].series
+    for bad in ("stscl_mux2_sfb1_u2", "stscl_bias_sfb1_u3", "stscl_mux2_sfb1_u"):
+        with pytest.raises(ToolError, match="no cell"):
+            extraction.cell_by_name(bad)
+
+
 # klayout-pex cross-check
 
 def test_kpex_crosscheck_on_buf(extracted):
