@@ -320,7 +320,10 @@ of the same rings took 471 s), within the aim of 15 min on 4 cores.
 - The gamma_I variants are drawn, not scaled: `flow.extraction.extracted_netlist("stscl_mux2_sfb1_u10")`
   builds `stscl.cell_registry.sfb_cell("stscl_mux2", 1, 10)` (the cell module's `draw(n, units)`, the
   drawing behind the KLayout library's `units`), extracts it like every cell and matches it with netgen
-  against the family's CDL with its units filled in (both variants match uniquely).
+  against the family's CDL with its units filled in (both variants match uniquely). Signed off once by hand
+  like every cell (`flow.cell_signoff.signoff(stscl.cell_registry.sfb_cell("stscl_mux2", 1, units))`: between
+  tap cells, kit DRC main + maximal, NW.b1, kit LVS): `_u10` (23.52 x 7.56 um) and `_u3` (10.08 x 7.56 um)
+  DRC 0, NW.b1 0, LVS match; this is not part of `make cells` or `make test`.
 - Equal total current: the plain stage draws its reference current, an SFB stage (1 + units) times it,
   so the bias is fed I_total / (1 + units); the ring's measured current per stage is within 4 % of
   I_total (the report's I column; its PDP ratio is gamma_d at the measured currents).
