@@ -624,3 +624,15 @@ figures fails on a point missing here and on a listed point that now passes.
 | block PDN over our cells | make block (flow/block.py): reports/block.md | 15 PDN shapes on or within spacing of our cells' metal of another net, e.g. u_c0_dff (stscl_dff) Metal2 <unnamed 7>: PDN VDD box (73040,71675;74880,71965) | 13 |
 | block merged DRC | make block (flow/block.py): reports/block.md | kit run_drc.py (full): 14 (M2.b:8, M3.b:2, M4.b:4); NW.b1 0 | 13 |
 | block merged LVS | make block (flow/block.py): reports/block.md | kit run_lvs.py: Comparison mode: FAIL (netlists do not match). | 13 |
+| proof ring on the tiled ring's extracted netlist | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | no tiler yet (issue 13): the ring is assembled from the extracted cells (ring_netlist()), not extracted as one tiled block with its wiring | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.786, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.841, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.464, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.836, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.814, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.878, aim above 1 from 100 fF | 11 |
