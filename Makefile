@@ -69,7 +69,7 @@ extract: $(VENV)
 # --- post-extraction check: build/extract/<cell>/<cell>_sim.spice (made by `make extract`'s flow if
 #     missing or stale) of every logic cell + the extracted stscl_bias, ngspice at tt 27 C / ss 125 C,
 #     VDD 0.7 / 1.2 V, against views/verilog models (Icarus) -> reports/postlayout.md
-.PHONY: postlayout faults pvt tail-current output-cap pdp supply-delay proof-supply
+.PHONY: postlayout faults damage pvt tail-current output-cap pdp supply-delay proof-supply
 postlayout: $(VENV)
 	$(PY) -m flow.postlayout
 
@@ -112,6 +112,14 @@ proof-supply: $(VENV)
 #     Magic + netgen and the post-extraction simulation -> reports/faults.md
 faults: $(VENV)
 	$(PY) -m flow.faults
+
+# --- the seeded random damage suite: stscl/ (every cell of stscl/cell_registry.py) + cdl/cells/ -> damaged copies
+#     (a cut removed, a shape moved below its spacing rule, pin labels swapped or moved off their shapes, and the named
+#     forms) batched in build/damage/{geometry,labels}/ through kit DRC + NW.b1, kit LVS, the label check
+#     (verify/labels.py), the rail DC test, Magic + netgen on what those pass -> reports/damage.md (default seed only);
+#     exit 1 if a damage escapes without a proof that it is harmless (verify/connectivity.py)
+damage: $(VENV)
+	$(PY) -m flow.damage $(if $(SEED),--seed $(SEED)) $(if $(JOBS),--jobs $(JOBS))
 
 # --- views: stscl/row.py -> views/lef/stscl_site.lef; the Verilog models and their delays (make verilog-models,
 #     make verilog); the Liberty files (make liberty); the datasheets (make datasheets)

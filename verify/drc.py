@@ -1,6 +1,7 @@
 """The kit's DRC, full run (main and maximal decks), never --table: violations by rule."""
 import glob
 import os
+import re
 import shutil
 import xml.etree.ElementTree as ET
 from collections import Counter
@@ -20,6 +21,19 @@ class DrcResult:
 
     def summary(self):
         return ", ".join(f"{r}:{n}" for r, n in sorted(self.counts.items())) or "clean"
+
+
+def items_lyrdb(path):
+    """[(category, [(x, y) um, ...])] of every violation in a KLayout report database: the
+    points of its marker (polygon, box or edge pair), for mapping a violation to a place."""
+    out = []
+    root = ET.parse(path).getroot()
+    for item in root.iter("item"):
+        cat = item.findtext("category", "").strip().strip("'")
+        text = " ".join(v.text or "" for v in item.iter("value"))
+        pts = [(float(x), float(y)) for x, y in re.findall(r"(-?\d+(?:\.\d*)?),(-?\d+(?:\.\d*)?)", text)]
+        out.append((cat, pts))
+    return out
 
 
 def count_lyrdb(path):

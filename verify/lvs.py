@@ -37,3 +37,61 @@ def verdict(text):
     if "PASS (netlists match)" in outcome and "Congratulations! Netlists match" in text:
         return True, outcome
     return False, outcome
+
+
+@dataclass
+class Finding:
+    """One thing the kit LVS's cross-reference (its .lvsdb) does not match: a device, net or pin
+    pair that is not matched, or a schematic top-level port whose matched layout net carries
+    another name (what the kit deck's flag_missing_ports fails on). layout / schematic: names
+    ("" if that side is missing); points: where its layout side lies (um; devices' origins)."""
+    what: str
+    layout: str
+    schematic: str
+    points: list
+
+    def text(self):
+        return f"{self.what} {self.layout or '-'} / {self.schematic or '-'}"
+
+
+def _layout_points(net):
+    pts = []
+    for t in net.each_terminal():
+        d = t.device()
+        pts.append((d.trans.disp.x, d.trans.disp.y))
+    return pts
+
+
+def findings(lvsdb, ports):
+    """[Finding] of the kit LVS database at lvsdb; ports: the schematic top circuit's port names."""
+    import klayout.db as kdb
+    X = kdb.NetlistCrossReference
+    ok = (X.Match, X.MatchWithWarning)
+    ports = {p.upper() for p in ports}
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(lvsdb)
+    xref = lvs.xref()
+    out = []
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            if dp.status() not in ok:
+                a, b = dp.first(), dp.second()
+                out.append(Finding("device", a.expanded_name() if a else "", b.expanded_name() if b else "",
+                                   [(a.trans.disp.x, a.trans.disp.y)] if a else []))
+        for np_ in xref.each_net_pair(cp):
+            a, b = np_.first(), np_.second()
+            la, sb = (a.expanded_name() if a else ""), (b.expanded_name() if b else "")
+            pts = _layout_points(a) if a else []
+            if np_.status() not in ok:
+                out.append(Finding("net", la, sb, pts))
+            elif b and sb.upper() in ports and {n.upper() for n in (a.name or "").split(",")} != {sb.upper()}:
+                out.append(Finding("port named otherwise", la, sb, pts))
+        for pp in xref.each_pin_pair(cp):
+            if pp.status() not in ok:
+                a, b = pp.first(), pp.second()
+                out.append(Finding("pin", a.name() if a else "", b.name() if b else "", []))
+        for sp in xref.each_subcircuit_pair(cp):
+            if sp.status() not in ok:
+                a, b = sp.first(), sp.second()
+                out.append(Finding("subcircuit", a.expanded_name() if a else "", b.expanded_name() if b else "", []))
+    return out

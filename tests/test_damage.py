@@ -1,0 +1,148 @@
+"""The seeded random damage suite (flow/damage.py) at the default seed: every damage is caught by
+a check or proved harmless in code, the named forms by the checks they must fail, every good copy
+passes; dropping the label check or the LVS steps lets damages escape and fails the suite; the
+batched kit LVS says of a copy what the kit LVS of that copy alone says; the harmless proof can
+fail; the committed report is what the suite gives today.
+  PYTHONPATH=. build/venv/bin/python -m pytest tests/test_damage.py -q   (about 1 min on 2 cores)
+"""
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as db
+import pytest
+
+from flow import damage, faults
+from flow.cell_signoff import between_taps
+from stscl import gds
+from verify import connectivity
+from verify.lvs import run_kit_lvs
+
+pytestmark = pytest.mark.signoff
+CHECKS = damage.CHECKS
+
+
+@pytest.fixture(scope="module")
+def outcomes():
+    t0 = time.time()
+    out = damage.run(damage.SEED, jobs=2)
+    print(f"damage suite: {len(out)} copies in {time.time() - t0:.0f} s")
+    return out
+
+
+def _of(outcomes, kind=None, named=None):
+    return [o for o in outcomes.values() if (kind is None or o.copy.kind == kind)
+            and (named is None or o.copy.named == named)]
+
+
+def test_the_suite_passes(outcomes):
+    assert damage.verdicts(outcomes) == []
+
+
+def test_every_cell_has_each_kind_it_can_have(outcomes):
+    """Every cell of the registry is damaged; a kind is missing only where the cell has no target
+    (no Cont in a fill cell, no signal pin in a tap or fill cell)."""
+    random = [o for o in outcomes.values() if o.copy.kind in damage.KINDS and not o.copy.named]
+    for name, cell in damage.CELLS.items():
+        kinds = {o.copy.kind for o in random if o.copy.cell == name}
+        missing = set(damage.KINDS) - kinds
+        if cell.lvs:
+            assert not missing, (name, missing)
+        else:
+            assert missing <= {"contact", "signal_shift"}, (name, missing)
+    assert {o.copy.cell for o in _of(outcomes, "good")} == set(damage.CELLS)
+
+
+def test_good_copies_pass_every_check(outcomes):
+    for o in _of(outcomes, "good"):
+        assert o.caught == {}, (o.copy.cell, o.caught)
+        assert "kit DRC + NW.b1" in o.ran and "label check" in o.ran
+        assert ("kit LVS" in o.ran) == damage.CELLS[o.copy.cell].lvs
+
+
+@pytest.mark.parametrize("form", damage.NAMED, ids=lambda f: f.key)
+def test_named_form_is_caught_by_its_checks(outcomes, form):
+    (o,) = _of(outcomes, named=form.key)
+    assert set(form.expect) <= set(o.caught), (form.key, o.caught)
+    assert not set(form.miss) & set(o.caught), (form.key, o.caught)
+
+
+def test_the_supply_label_off_its_rail_is_caught_only_by_the_label_check(outcomes):
+    """VSS labelled on both rails: the kit LVS still names the net and passes; the label check fails."""
+    (o,) = _of(outcomes, named="buf_vss_off")
+    assert set(o.caught) == {"label check"}
+    assert "kit LVS" in o.ran
+
+
+def test_dropping_the_label_check_lets_damages_escape(outcomes):
+    bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c != "label check"))
+    assert any("buf_vss_off" in b for b in bad)
+    assert any(" supply_shift escapes" in b for b in bad)
+
+
+def test_dropping_the_lvs_steps_lets_damages_escape(outcomes):
+    """Without the kit LVS and Magic + netgen (the two LVS steps: Magic + netgen runs on what the
+    others pass, so it would stand in for the kit LVS) swapped labels and removed contacts escape."""
+    bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c not in ("kit LVS", "Magic + netgen")))
+    assert any("mux2_swap" in b for b in bad) and any("tail_cont" in b for b in bad)
+    assert any(" label_swap escapes" in b for b in bad) and any(" contact escapes" in b for b in bad)
+
+
+def test_dropping_drc_lets_a_spacing_cut_escape(outcomes):
+    bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c != "kit DRC + NW.b1"))
+    assert any("spacing_cut" in b for b in bad)
+
+
+def test_batched_lvs_agrees_with_the_kit_lvs_of_each_copy_alone(outcomes, tmp_path):
+    """The copies the batch attribution is least obvious for, each through the kit LVS alone
+    against its cell's CDL: the same verdict as the batch gave it."""
+    picks = [o for o in outcomes.values() if o.copy.named in ("mux2_swap", "mux2_s_off", "buf_vss_off", "tail_cont")]
+    picks += [next(o for o in _of(outcomes, kind) if damage.CELLS[o.copy.cell].lvs and not o.copy.named)
+              for kind in ("label_swap", "supply_shift", "good")]
+
+    def alone(o):
+        c = o.copy
+        path = gds.write(between_taps(c.canvas), c.cell, str(tmp_path / c.key / f"{c.cell}.gds"))
+        return run_kit_lvs(path, damage.CELLS[c.cell].netlist(), c.cell, str(tmp_path / c.key / "lvs")).match
+
+    with ThreadPoolExecutor(2) as pool:
+        got = list(pool.map(alone, picks))
+    for o, match in zip(picks, got):
+        assert match == ("kit LVS" not in o.caught), (o.copy.key, o.copy.what, o.caught)
+
+
+def test_harmless_proof_fails_on_a_cut_node():
+    """verify/connectivity.py: the only contact of the tail source removed splits a net; one of the
+    tap's contacts on a rail keeps every net."""
+    good = damage.CELLS["stscl_buf"].canvas()
+    cut = damage.CELLS["stscl_buf"].canvas()
+    faults.remove_tail_contact(cut)
+    same, why = connectivity.same_nets(good, cut)
+    assert not same and "split" in why
+    tap = damage.CELLS["stscl_tap"].canvas()
+    one = damage.CELLS["stscl_tap"].canvas()
+    conts = damage._sorted_polys(one.regions["Cont"])
+    one.regions["Cont"] = one.regions["Cont"].merged() - db.Region(conts[0])
+    assert connectivity.same_nets(tap, one)[0]
+    moved = damage.CELLS["stscl_buf"].canvas()
+    damage.spacing_one_below(moved)
+    assert not connectivity.same_nets(good, moved)[0]      # a moved shape is never "the same shapes"
+
+
+def test_damage_is_seeded_and_on_copies():
+    """The same seed draws the same damages, another seed others; every damaged copy differs from
+    its cell's drawing, which the damage leaves as it was."""
+    before = {n: c.canvas() for n, c in damage.CELLS.items()}
+    got = damage.copies(damage.SEED)
+    a = [(c.key, c.cell, c.kind, c.what) for c in got]
+    assert a == [(c.key, c.cell, c.kind, c.what) for c in damage.copies(damage.SEED)]
+    assert a != [(c.key, c.cell, c.kind, c.what) for c in damage.copies(damage.SEED + 1)]
+    for c in got:
+        assert faults.same_canvas(c.canvas, before[c.cell]) == (c.kind == "good"), (c.key, c.what)
+    for n, c in damage.CELLS.items():
+        assert faults.same_canvas(before[n], c.canvas()), n
+
+
+def test_report_is_current(outcomes):
+    rows = lambda text: [l for l in text.splitlines() if l.startswith("| ") or l.startswith("Seed")]
+    with open(damage.REPORT) as f:
+        assert rows(f.read()) == rows(damage.report(outcomes))

@@ -1,0 +1,52 @@
+"""Label-on-shape check of a cell's layout: every net label names the shape it sits on.
+
+LVS reads a net's name from its labels, so it cannot see a label that slid off its shape when
+the same net is labelled elsewhere (VSS on both rails, VBN on both tracks, a DFF's second VDD):
+the net keeps its name. This check looks at each label itself:
+
+  on shape   a label on <metal>.text lies on a drawn <metal> shape and on a <metal>.pin shape
+  on rail    a supply or bias label (VDD, VSS on Metal1; VBN, VBP on Metal3) lies on its own
+             layer at a y the row architecture gives that net (stscl/row.py: VSS rails at 0 and
+             the cell height, VDD at the row height, the bias tracks of row.bias_track_y)
+
+  problems(canvas) -> [message]      (empty: every label is where it belongs)
+"""
+import klayout.db as db
+
+from stscl import row
+from stscl.pins import VBN, VBP, VDD, VSS
+
+SUPPLY_LAYER = {VDD: "Metal1", VSS: "Metal1", VBN: "Metal3", VBP: "Metal3"}
+
+
+def rail_ys():
+    """{net: the y (nm, cell frame) of every rail or track the row architecture gives it}."""
+    h = row.cell_h()
+    vbn = row.bias_track_y(VBN)
+    return {VSS: {0, h}, VDD: {row.row_h()}, VBN: {vbn, h - vbn}, VBP: {row.bias_track_y(VBP)}}
+
+
+def _on(region, x, y):
+    return not region.interacting(db.Region(db.Box(x, y, x, y).enlarged(1, 1))).is_empty()
+
+
+def problems(canvas):
+    ys = rail_ys()
+    out = []
+    merged = {}
+    for layer, text, x, y in canvas.labels:
+        metal = layer.split(".")[0]
+        if metal not in merged:
+            merged[metal] = (canvas.regions[metal].merged(), canvas.regions[f"{metal}.pin"].merged())
+        drawn, pin = merged[metal]
+        where = f"label {text} on {layer} at ({x}, {y})"
+        if not _on(drawn, x, y):
+            out.append(f"{where} is on no {metal} shape")
+        elif not _on(pin, x, y):
+            out.append(f"{where} is on no {metal}.pin shape")
+        if text in SUPPLY_LAYER:
+            if metal != SUPPLY_LAYER[text]:
+                out.append(f"{where}: {text} is drawn on {SUPPLY_LAYER[text]}")
+            elif y not in ys[text]:
+                out.append(f"{where} is not on a {text} rail or track (y {sorted(ys[text])})")
+    return out

@@ -29,8 +29,8 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` + `library_cells.py` + `pcell.py` (the KLayout library `nimble_tail`) |
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
-| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet` |
+| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet` |
 | `views/` | committed LEF (the SITE today), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate |
@@ -222,6 +222,7 @@ same bench gives a swing of 0.90 +- 0.02 of DC, and the check fails at a rate 25
 | `make supply-delay` | the extracted stscl_buf's delay at 10 fF over VDD 0.5-1.2 V at tt/ss/ff 27 C on the extracted bias (the paper's supply insensitivity: at tt, a spread of at most 5 %, issue 11) | `reports/supply-delay.md`, its row of `reports/not-yet-met.md` |
 | `make proof-supply` | peak-to-peak supply current and largest di/dt of the extracted buffer, MUX2 and latch (plain and SFB1) at 0.7 / 1.2 V beside sg13g2_buf_1 / mux2_1 / dlhq_1 at 1.2 V, 250 kHz (issue 14; below) | `reports/proof-supply.md`, `build/proof_supply/<cell>.png` |
 | `make faults` | the four named layout faults, each through every check | `reports/faults.md` |
+| `make damage` | the seeded random damage suite over every cell (issue 15; below) | `reports/damage.md` |
 | `make pvt` | the same bench over corners tt/ss/ff/sf/fs x VDD 0.6/0.7/1.2 V, at I_SS 10 nA (-40/27/125 C) and 1 nA (-40/27/85/125 C; vectors held 10x longer), every logic cell at every drive and both converters; 4 n U_T of each corner and temperature from `sizing/limits.py`; `--jobs N` (default: the core count) | `reports/pvt.md`, the `pvt` rows of `reports/not-yet-met.md`, `build/pvt/margins_*.png` |
 
 Tail units (issue 11): every tail of the library, the replica bias's VBN diode included, is whole
@@ -302,6 +303,32 @@ the kit netlist, sizing.json, the module and its bench), re-simulates stscl_buf 
 (within 1 %), re-runs sg13g2_buf_1 at both steps for the convergence claim, and checks the routed-block
 row; each check is also run on a damaged copy (a netlist C, the recorded digest, a reported di/dt, a
 16 ps step, the reported quartered-step di/dt, the list without the row) and must fail there.
+
+## The damage suite (issue 15)
+
+`make damage` (`python -m flow.damage [--seed N] [--jobs N]`; `tests/test_damage.py` runs it at the
+default seed in `make test`) damages copies of every cell of `stscl/cell_registry.py` (build/damage/;
+the sources are never touched), from a seed: one Cont or Via removed, one shape of a random layer
+moved toward its nearest neighbour to a random gap below that layer's spacing rule (the kit names
+of `stscl/rules.py`), two pin labels of different nets swapped, one signal pin label and one supply
+or bias pin label moved off its shape; and the named forms (a spacing cut one grid step under M1.b,
+the only contact of a node removed, an inner node cut, MUX2's inputs swapped, a signal label and a
+supply label off their shapes). Every copy goes through the kit DRC (full) + NW.b1, the kit LVS
+against its hand-written CDL, the label check and (tap, fill) the rail DC test, batched: all copies
+of a batch between tap cells, placed apart in one GDS, one kit DRC run and one kit LVS run (the
+CDL's top instantiates each copy's subckt renamed to its key, the layout's labels carry the same
+prefix; each unmatched device, net and pin of the `.lvsdb`, and each top port whose layout net
+carries another name, mapped back to its copy by name or place). Magic + netgen runs on what those
+pass. A damage no check catches fails the suite unless `verify/connectivity.py` proves it harmless
+(the copy's shapes form the same nets as the good cell's: a removed cut that was one of several).
+185 copies in about 40 s on 2 cores. `reports/damage.md`: the counts per kind and check, the
+named forms, every escape with its reason.
+
+The label check (`verify/labels.py`, `tests/test_labels.py` over every cell) was added for this
+suite: LVS names a net from any of its labels, so a VSS label moved off the bottom rail while the
+top rail still says VSS (or a DFF's second VDD, a second VBN track) passes the kit LVS; the check
+wants every label on a drawn shape and a pin shape of its layer, and VDD / VSS / VBN / VBP on the
+rails and tracks the row architecture gives them (`stscl/row.py`).
 
 ## Figures not yet met
 
