@@ -2,11 +2,14 @@
 the sources are never touched) through the sign-off checks, each damage recorded with the checks
 that caught it; a damage no check catches fails, unless it is proved harmless in code.
 
-  python -m flow.damage [--seed N] [--jobs N]   -> reports/damage.md (only at the default seed);
+  python -m flow.damage [--seed N] [--jobs N] [--per-kind N]
+                                                -> reports/damage.md (only at the default seed and
+                                                   per-kind);
                                                    exit 1 if a damage escapes unproven or a good
                                                    cell fails a check
 
-Kinds of damage (KINDS), one of each per cell where the cell has a target, drawn from the seed:
+Kinds of damage (KINDS), PER_KIND of each per cell where the cell has that many targets, drawn
+from the seed:
   contact        one Cont / Via1 / Via2 / Via3 removed (a random layer the cell has, a random cut)
   spacing        one shape of a random layer moved toward its nearest neighbour on that layer
                  (the nearest of the four directions) to a random gap below the layer's spacing
@@ -21,8 +24,8 @@ data pairs, flow/faults.py), a signal label off its shape, a supply label off it
 same net is labelled on the other rail.
 
 Checks (CHECKS), batched: every copy between two tap cells (flow.cell_signoff.between_taps), placed
-apart in one GDS per batch (GEOMETRY: good cells, contact and spacing damages; LABELS: the label
-damages), its labels prefixed with its key (VSS, the substrate all copies share, left as is):
+apart in one GDS per batch (geometry: good cells, contact and spacing damages; labels: the label
+damages; for the kit LVS each split into batches of at most LVS_BATCH copies), its labels prefixed with its key (VSS, the substrate all copies share, left as is):
   kit DRC + NW.b1   one kit run_drc.py (full, --no_density) and one verify/nwb1.drc run per
                     batch; each violation mapped to the copy it lies on
   kit LVS           one kit run_lvs.py (deep) per batch of the copies that have a CDL, against a
@@ -67,6 +70,7 @@ ROOT = cell_registry.ROOT
 BUILD = os.path.join(ROOT, "build", "damage")
 REPORT = os.path.join(ROOT, "reports", "damage.md")
 SEED = 15                       # issue 15: CI as the library's sign-off
+PER_KIND = 3                    # damages of each kind per cell
 CELLS = {c.name: c for c in cell_registry.cells()}
 
 KINDS = {
@@ -85,6 +89,7 @@ SPACING = {"Activ": "Act_b", "GatPoly": "Gat_b", "Cont": "Cnt_b", "Metal1": "M1_
 GAP = 5000                      # nm between copies in a batch: past every rule's reach but LU's
 ROW_W = 200000                  # nm: a batch row's length before the next row
 LABEL_STEP = 100                # nm: a shifted label tries spots this far apart
+LVS_BATCH = 80                  # copies at most in one kit LVS run (its time grows faster than its size)
 
 
 class NoTarget(Exception):
@@ -264,6 +269,37 @@ NAMED = [
     Named("buf_vss_off", "stscl_buf", "supply_shift", "the VSS label of the bottom rail moved off it "
           "(VSS still labelled on the top rail)", label_off(VSS, 0), ("label check",), ("kit LVS",)),
 ]
+
+
+def vbn_track_cut(canvas, rng):
+    """Every Via2 on the upper VBN track removed: the track keeps its VBN label, off the net."""
+    _, _, x, y = max((l for l in canvas.labels if l[1] == VBN), key=lambda l: l[3])
+    track = canvas.regions["Metal3"].merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+    vias = canvas.regions["Via2"].merged()
+    cut = vias.interacting(track)
+    if cut.is_empty():
+        raise NoTarget("no Via2 on the upper VBN track")
+    canvas.regions["Via2"] = vias - cut
+    return f"the {cut.count()} Via2 of the VBN track at y {y} removed (its label stays)"
+
+
+def tap_untied(canvas, rng):
+    """The tap's ntap contact(s) removed: the ntap and the VDD well float."""
+    y = next(y for _, t, _, y in canvas.labels if t == VDD)
+    box = canvas.regions["prBoundary"].bbox()
+    conts = canvas.regions["Cont"].merged()
+    cut = conts.interacting(db.Region(db.Box(box.left, y - 1, box.right, y + 1)))
+    canvas.regions["Cont"] = conts - cut
+    return f"the {cut.count()} Cont of the ntap under the VDD rail removed"
+
+
+NAMED += [
+    Named("vbn_track_cut", "stscl_buf", "contact", "a bias track cut from its twin (an escape of the "
+          "random contact damage, seed 15: the label check's one-net rule added for it)", vbn_track_cut,
+          ("label check",), ("kit LVS",)),
+    Named("tap_untied", "stscl_tap", "contact", "the tap's ntap untied (an escape of the random contact "
+          "damage, seed 15: the rail DC test's tie rule added for it)", tap_untied, ("rail DC",)),
+]
 GEOMETRY_KINDS = ("contact", "spacing")
 
 
@@ -283,26 +319,37 @@ class Copy:
         return "labels" if self.kind not in ("good",) + GEOMETRY_KINDS else "geometry"
 
 
-def copies(seed=SEED):
-    """Every good cell, one damage of each kind per cell (where it has a target), and NAMED.
-    The same seed gives the same copies; each copy draws its cell afresh (the source untouched)."""
+def copies(seed=SEED, per_kind=PER_KIND):
+    """Every good cell, `per_kind` damages of each kind per cell (fewer where the cell has fewer
+    distinct targets), and NAMED. The same seed gives the same copies; each copy draws its cell
+    afresh (the source untouched)."""
     out = [Copy(f"G{i:02d}", name, "good", "", cell.canvas()) for i, (name, cell) in enumerate(CELLS.items())]
     n = 0
     for name, cell in CELLS.items():
         for kind, fn in RANDOM.items():
-            rng = random.Random(f"{seed}:{name}:{kind}")
-            canvas = cell.canvas()
-            try:
-                what = fn(canvas, rng)
-            except NoTarget:
-                continue
-            n += 1
-            out.append(Copy(f"D{n:03d}", name, kind, what, canvas))
+            seen = set()
+            for rep in range(per_kind):
+                rng = random.Random(f"{seed}:{name}:{kind}:{rep}")
+                canvas = cell.canvas()
+                try:
+                    what = fn(canvas, rng)
+                except NoTarget:
+                    break
+                if what in seen:
+                    continue
+                seen.add(what)
+                n += 1
+                out.append(Copy(f"D{n:03d}", name, kind, what, canvas))
     for i, f in enumerate(NAMED):
         canvas = CELLS[f.cell].canvas()
         what = f.damage(canvas, random.Random(f"{seed}:{f.key}"))
         out.append(Copy(f"N{i:02d}", f.cell, f.kind, what, canvas, named=f.key))
     return out
+
+
+def same_shapes(a, b):
+    """The two canvases draw the same shapes on every layer (their labels aside)."""
+    return all((a.regions[k].merged() ^ b.regions[k].merged()).is_empty() for k in a.regions)
 
 
 def framed(copy):
@@ -371,15 +418,18 @@ class Batch:
     ports: list = field(default_factory=list)
 
 
-def write_batch(name, batch, out):
+def write_batch(name, batch, out, lvs=False):
+    """The batch's GDS (every copy: for the DRC) or, lvs=True, its GDS of the copies that have a
+    CDL and the CDL of their top."""
     d = os.path.join(out, name)
     big, boxes = place(batch)
-    drc_gds = gds.write(big, f"damage_{name}", os.path.join(d, f"damage_{name}.gds"))
+    top = f"damage_{name}"
+    if not lvs:
+        return Batch(name, batch, boxes, gds.write(big, top, os.path.join(d, f"{top}.gds")))
     with_lvs = [c for c in batch if CELLS[c.cell].lvs]
     lvs_big, _ = place_at(with_lvs, boxes)
-    lvs_gds = gds.write(lvs_big, f"damage_{name}", os.path.join(d, "lvs_layout", f"damage_{name}.gds"))
-    cdl, ports = batch_cdl(with_lvs, f"damage_{name}")
-    return Batch(name, batch, boxes, drc_gds, lvs_gds, cdl, ports)
+    cdl, ports = batch_cdl(with_lvs, top)
+    return Batch(name, with_lvs, boxes, "", gds.write(lvs_big, top, os.path.join(d, f"{top}.gds")), cdl, ports)
 
 
 def place_at(batch, boxes):
@@ -449,7 +499,8 @@ def magic_netgen(cp, out):
 @dataclass
 class Outcome:
     copy: Copy
-    caught: dict = field(default_factory=dict)      # check -> message
+    caught: dict = field(default_factory=dict)      # check -> message (the first few findings)
+    found: dict = field(default_factory=dict)       # check -> every finding
     harmless: str = ""                              # the computed proof, or ""
     ran: tuple = ()                                 # the checks run on it (each once per batch run)
 
@@ -462,7 +513,7 @@ def _short(msgs, n=3):
     return "; ".join(msgs[:n]) + (f" (+{len(msgs) - n} more)" if len(msgs) > n else "")
 
 
-def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True):
+def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True, per_kind=PER_KIND):
     """{key: Outcome} of every copy, and the batch tool verdicts."""
     t0 = time.time()
 
@@ -470,18 +521,30 @@ def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True):
         if progress:
             print(f"[damage {time.time() - t0:5.0f} s] {msg}", flush=True)
 
-    all_copies = copies(seed)
+    all_copies = copies(seed, per_kind)
     say(f"{len(all_copies)} copies drawn (seed {seed}): " + ", ".join(
         f"{k} {sum(c.kind == k for c in all_copies)}" for k in ("good",) + tuple(KINDS)))
-    batches = [write_batch(name, [c for c in all_copies if c.batch == name], out) for name in ("geometry", "labels")]
-    say("batches written: " + ", ".join(f"{b.name} {len(b.copies)} copies ({os.path.relpath(b.drc_gds, ROOT)})"
-                                        for b in batches))
+    good = {c.cell: c for c in all_copies if c.kind == "good"}
+    # a copy with its good cell's shapes (a label damage) shares that cell's DRC run
+    shared = {c.key: good[c.cell].key for c in all_copies
+              if c.kind != "good" and same_shapes(c.canvas, good[c.cell].canvas)}
+    drc = [write_batch("shapes", [c for c in all_copies if c.key not in shared], out)]
+    lvs = []
+    for name in ("geometry", "labels"):
+        mine = [c for c in all_copies if c.batch == name]
+        parts = -(-len(mine) // LVS_BATCH)
+        lvs += [write_batch(f"{name}_lvs{k + 1}", mine[k::parts], out, lvs=True) for k in range(parts)]
+    say(f"batches written: DRC {len(drc[0].copies)} copies of distinct shapes ({len(shared)} others share "
+        "their good cell's shapes and its DRC run); LVS " + ", ".join(f"{b.name} {len(b.copies)}" for b in lvs)
+        + f" (under {os.path.relpath(out, ROOT)})")
     outcomes = {c.key: Outcome(c) for c in all_copies}
     tasks = []
     if "kit DRC + NW.b1" in checks:
-        tasks += [("kit DRC + NW.b1", run_drc, b) for b in batches] + [("kit DRC + NW.b1", run_nw, b) for b in batches]
+        tasks += [("kit DRC + NW.b1", run_drc, b) for b in drc]
     if "kit LVS" in checks:
-        tasks += [("kit LVS", run_lvs, b) for b in batches]
+        tasks += [("kit LVS", run_lvs, b) for b in lvs]
+    if "kit DRC + NW.b1" in checks:
+        tasks += [("kit DRC + NW.b1", run_nw, b) for b in drc]
 
     def one(task):
         check, fn, b = task
@@ -503,6 +566,11 @@ def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True):
                 outcomes[c.key].ran += (check,)
     for (k, check), msgs in found.items():
         outcomes[k].caught[check] = _short(msgs)
+    if "kit DRC + NW.b1" in checks:
+        for k, g in shared.items():
+            outcomes[k].ran += ("kit DRC + NW.b1",)
+            if "kit DRC + NW.b1" in outcomes[g].caught:
+                outcomes[k].caught["kit DRC + NW.b1"] = "its good cell's shapes: " + outcomes[g].caught["kit DRC + NW.b1"]
     if [m for m in lost_all if not m.startswith("kit LVS")]:
         raise ToolError("violations that lie on no copy: " + "; ".join(lost_all[:5]))
     if lost_all:
@@ -513,12 +581,12 @@ def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True):
             p = labels.problems(c.canvas)
             o.ran += ("label check",)
             if p:
-                o.caught["label check"] = _short(p)
+                o.caught["label check"], o.found["label check"] = _short(p), p
         if "rail DC" in checks and not CELLS[c.cell].lvs:
             p = rail_dc.problems(c.canvas)
             o.ran += ("rail DC",)
             if p:
-                o.caught["rail DC"] = _short(p)
+                o.caught["rail DC"], o.found["rail DC"] = _short(p), p
     say("label check and rail DC run on every copy")
     escapes = [o for o in outcomes.values() if o.copy.kind != "good" and not o.caught]
     for o in escapes:
@@ -578,7 +646,7 @@ def report(outcomes, seed=SEED):
              "(verify/labels.py), the rail DC test of the cells with no devices (verify/rail_dc.py), and",
              "Magic + netgen on what all of those pass. A damage no check catches fails the suite unless",
              "verify/connectivity.py proves it harmless.", "",
-             f"Seed {seed}; {len(CELLS)} cells; {len(damaged)} random damages, {len(NAMED)} named.", "",
+             f"Seed {seed}, {PER_KIND} damages of each kind per cell (fewer where a cell has fewer targets); {len(CELLS)} cells; {len(damaged)} random damages, {len(NAMED)} named.", "",
              "## Random damages: caught by each check", "",
              "| kind | damages | " + " | ".join(CHECKS) + " | caught | proved harmless | escapes |",
              "|---|---|" + "---|" * (len(CHECKS) + 3)]
@@ -595,6 +663,14 @@ def report(outcomes, seed=SEED):
               "| check | damages only it catches |", "|---|---|"]
     for k in CHECKS:
         lines.append(f"| {k} | {sum(set(o.caught) == {k} for o in damaged)} |")
+    lines += ["", "## The rules added with this suite", "",
+              "Damages that one rule alone catches (no other check fails on the copy, no other rule of",
+              "its check): without the rule they would escape.", "",
+              "| check | rule | damages only it catches |", "|---|---|---|"]
+    for check, rule, words in ADDED_RULES:
+        alone = [o for o in damaged if set(o.caught) == {check}
+                 and all(any(w in m for w in words) for m in o.found.get(check, []))]
+        lines.append(f"| {check} | {rule} | {len(alone)} |")
     lines += ["", "## Named forms", "", "| form | cell | damage | must fail | " + " | ".join(CHECKS) + " |",
               "|---|---|---|---|" + "---|" * len(CHECKS)]
     for o in outcomes.values():
@@ -614,6 +690,14 @@ def report(outcomes, seed=SEED):
     return "\n".join(lines)
 
 
+ADDED_RULES = (
+    ("label check", "on shape: a label on a drawn shape and a pin shape of its layer", ("on no ",)),
+    ("label check", "on rail: VDD / VSS / VBN / VBP on their layer, rail or track", ("rail or track", "is drawn on")),
+    ("label check", "one net: the labels of one name (VSS aside) on one net of the cell", ("nets not joined",)),
+    ("rail DC", "ties: every tap strip tied to its rail, every tap cell's well to VDD", ("tied to no", "holds no ntap")),
+)
+
+
 def _verdict(o, check):
     if check in o.caught:
         return "**caught**"
@@ -628,11 +712,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--seed", type=int, default=SEED)
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--per-kind", type=int, default=PER_KIND, help="damages of each kind per cell")
     args = ap.parse_args(argv)
     t0 = time.time()
-    outcomes = run(args.seed, args.jobs)
+    outcomes = run(args.seed, args.jobs, per_kind=args.per_kind)
     bad = verdicts(outcomes)
-    if args.seed == SEED:
+    if args.seed == SEED and args.per_kind == PER_KIND:
         write_atomic(REPORT, report(outcomes, args.seed))
         print(f"wrote {REPORT}")
     for b in bad:

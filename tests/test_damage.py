@@ -66,6 +66,17 @@ def test_named_form_is_caught_by_its_checks(outcomes, form):
     assert not set(form.miss) & set(o.caught), (form.key, o.caught)
 
 
+def test_only_label_damages_share_their_good_cells_drc(outcomes):
+    """A copy skips the DRC batch only when it draws its good cell's shapes on every layer: every
+    label damage does, no contact or spacing damage does."""
+    for o in outcomes.values():
+        c = o.copy
+        if c.kind == "good":
+            continue
+        same = damage.same_shapes(c.canvas, damage.CELLS[c.cell].canvas())
+        assert same == (c.batch == "labels"), (c.key, c.kind, c.what)
+
+
 def test_the_supply_label_off_its_rail_is_caught_only_by_the_label_check(outcomes):
     """VSS labelled on both rails: the kit LVS still names the net and passes; the label check fails."""
     (o,) = _of(outcomes, named="buf_vss_off")
@@ -85,6 +96,17 @@ def test_dropping_the_lvs_steps_lets_damages_escape(outcomes):
     bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c not in ("kit LVS", "Magic + netgen")))
     assert any("mux2_swap" in b for b in bad) and any("tail_cont" in b for b in bad)
     assert any(" label_swap escapes" in b for b in bad) and any(" contact escapes" in b for b in bad)
+
+
+def test_dropping_the_rules_added_for_the_escapes_lets_them_escape(outcomes):
+    """The two escapes of the random contact damage this suite found (a VBN track cut from its twin,
+    an untied tap) are caught by the rules added for them and by nothing else."""
+    (vbn,) = _of(outcomes, named="vbn_track_cut")
+    assert set(vbn.caught) == {"label check"} and "nets not joined" in vbn.caught["label check"]
+    (tap,) = _of(outcomes, named="tap_untied")
+    assert set(tap.caught) == {"rail DC"} and "tied to no VDD" in tap.caught["rail DC"]
+    bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c not in ("label check", "rail DC")))
+    assert any("vbn_track_cut" in b for b in bad) and any("tap_untied" in b for b in bad)
 
 
 def test_dropping_drc_lets_a_spacing_cut_escape(outcomes):

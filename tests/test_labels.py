@@ -69,3 +69,23 @@ def test_a_bias_label_on_the_wrong_layer_fails():
 def test_the_sources_are_untouched():
     for name in ("stscl_buf", "stscl_mux2", "stscl_fill_2"):
         assert problems(CELLS[name].canvas()) == []
+
+
+def test_a_bias_track_cut_from_its_twin_fails():
+    """Every Via2 on the upper VBN track of stscl_buf removed: the track still carries its VBN label
+    (and LVS names the net from the lower track), but it no longer reaches the cell's VBN."""
+    c = CELLS["stscl_buf"].canvas()
+    assert problems(c) == []
+    _, _, x, y = max((l for l in c.labels if l[1] == "VBN"), key=lambda l: l[3])
+    track = c.regions["Metal3"].merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+    c.regions["Via2"] = c.regions["Via2"].merged() - c.regions["Via2"].merged().interacting(track)
+    assert any(m.startswith("labels VBN") and "2 nets" in m for m in problems(c)), problems(c)
+
+
+def test_the_two_vss_rails_may_stay_apart():
+    """VSS's rails are joined by the substrate, not in the cell: not a split net."""
+    c = CELLS["stscl_buf"].canvas()
+    from verify import connectivity
+    rails = [l for l in c.labels if l[1] == "VSS"]
+    nets = connectivity.nets(c)
+    assert len(rails) == 2 and problems(c) == [] and len(nets) > 2

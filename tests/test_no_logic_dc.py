@@ -54,3 +54,26 @@ def test_rail_dc_catches_a_bridge_and_a_cut_rail():
     cut = c.transformed(db.Trans())
     cut.regions["Metal1"] -= db.Region(db.Box(box.left + 150, -1000, box.left + 250, 1000))   # off the label
     assert any("does not cross" in m for m in problems(cut))
+
+
+def test_rail_dc_catches_an_untied_tap():
+    """The tap's ntap has one contact: removed, the ntap and the VDD well float (no device, so no
+    LVS sees it); one of a ptap row's contacts removed, the row is still tied."""
+    c = CELLS["stscl_tap"].canvas()
+    conts = c.regions["Cont"].merged()
+    vdd_y = next(y for _, t, _, y in c.labels if t == "VDD")
+    ntap = conts.interacting(db.Region(db.Box(0, vdd_y - 1, c.regions["prBoundary"].bbox().right, vdd_y + 1)))
+    assert ntap.count() == 1
+    untied = c.transformed(db.Trans())
+    untied.regions["Cont"] = conts - ntap
+    got = problems(untied)
+    assert any("ntap strip" in m and "tied to no VDD" in m for m in got), got
+    assert any("holds no ntap tied to VDD" in m for m in got), got
+    one_less = c.transformed(db.Trans())
+    ptap_row = conts.interacting(db.Region(db.Box(0, -1, c.regions["prBoundary"].bbox().right, 1)))
+    assert ptap_row.count() >= 2
+    one_less.regions["Cont"] = conts - db.Region(next(ptap_row.each()))
+    assert problems(one_less) == []
+    bare = c.transformed(db.Trans())
+    bare.regions["Cont"] = conts - ptap_row
+    assert any("ptap strip" in m and "tied to no VSS" in m for m in problems(bare))

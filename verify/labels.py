@@ -8,12 +8,17 @@ the net keeps its name. This check looks at each label itself:
   on rail    a supply or bias label (VDD, VSS on Metal1; VBN, VBP on Metal3) lies on its own
              layer at a y the row architecture gives that net (stscl/row.py: VSS rails at 0 and
              the cell height, VDD at the row height, the bias tracks of row.bias_track_y)
+  one net    the labels of one name lie on one net of the cell's own conductors
+             (verify/connectivity.py): a second VBN track cut from the first still carries its
+             label, and LVS, which names the net from the other one, passes. VSS is the one
+             exception: its two rails are joined through the substrate (the tap cells' ptaps)
 
   problems(canvas) -> [message]      (empty: every label is where it belongs)
 """
 import klayout.db as db
 
 from stscl import row
+from verify import connectivity
 from stscl.pins import VBN, VBP, VDD, VSS
 
 SUPPLY_LAYER = {VDD: "Metal1", VSS: "Metal1", VBN: "Metal3", VBP: "Metal3"}
@@ -49,4 +54,21 @@ def problems(canvas):
                 out.append(f"{where}: {text} is drawn on {SUPPLY_LAYER[text]}")
             elif y not in ys[text]:
                 out.append(f"{where} is not on a {text} rail or track (y {sorted(ys[text])})")
+    out += split_nets(canvas)
     return out
+
+
+def split_nets(canvas):
+    """Label names (VSS aside) whose labels lie on more than one net of the cell."""
+    nets = list(connectivity.nets(canvas))
+    shapes = connectivity.conductors(canvas)
+    net_of = {s: i for i, n in enumerate(nets) for s in n}
+    where = {}
+    for layer, text, x, y in canvas.labels:
+        metal = layer.split(".")[0]
+        spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+        for p in shapes.get(metal, []):
+            if p.bbox().enlarged(1, 1).contains(db.Point(x, y)) and not db.Region(p).interacting(spot).is_empty():
+                where.setdefault(text, {})[net_of[(metal, str(p))]] = (x, y)
+    return [f"labels {text} at {sorted(found.values())} lie on {len(found)} nets not joined in the cell"
+            for text, found in sorted(where.items()) if len(found) > 1 and text != VSS]

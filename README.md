@@ -313,7 +313,7 @@ moved toward its nearest neighbour to a random gap below that layer's spacing ru
 of `stscl/rules.py`), two pin labels of different nets swapped, one signal pin label and one supply
 or bias pin label moved off its shape; and the named forms (a spacing cut one grid step under M1.b,
 the only contact of a node removed, an inner node cut, MUX2's inputs swapped, a signal label and a
-supply label off their shapes). Every copy goes through the kit DRC (full) + NW.b1, the kit LVS
+supply label off their shapes, and the two escapes the suite found, below). Every copy goes through the kit DRC (full) + NW.b1, the kit LVS
 against its hand-written CDL, the label check and (tap, fill) the rail DC test, batched: all copies
 of a batch between tap cells, placed apart in one GDS, one kit DRC run and one kit LVS run (the
 CDL's top instantiates each copy's subckt renamed to its key, the layout's labels carry the same
@@ -321,14 +321,22 @@ prefix; each unmatched device, net and pin of the `.lvsdb`, and each top port wh
 carries another name, mapped back to its copy by name or place). Magic + netgen runs on what those
 pass. A damage no check catches fails the suite unless `verify/connectivity.py` proves it harmless
 (the copy's shapes form the same nets as the good cell's: a removed cut that was one of several).
-185 copies in about 40 s on 2 cores. `reports/damage.md`: the counts per kind and check, the
-named forms, every escape with its reason.
+Seed 15: 455 copies (31 good, 416 random damages, 8 named) in 85 s on 2 cores (`taskset -c 0,1`,
+the machine loaded by other jobs). `reports/damage.md`: the counts per kind and check, the named
+forms, every escape with its reason.
 
 The label check (`verify/labels.py`, `tests/test_labels.py` over every cell) was added for this
 suite: LVS names a net from any of its labels, so a VSS label moved off the bottom rail while the
 top rail still says VSS (or a DFF's second VDD, a second VBN track) passes the kit LVS; the check
 wants every label on a drawn shape and a pin shape of its layer, and VDD / VSS / VBN / VBP on the
 rails and tracks the row architecture gives them (`stscl/row.py`).
+
+Two random contact damages escaped every check at first, and each got a rule: a Via2 removed
+under a VBN track cut that track from its twin (it keeps its VBN label; LVS names the net from the
+other track and passes): the label check now wants the labels of one name on one net of the cell
+(`verify/connectivity.py`; VSS aside, whose rails the substrate joins); the tap's one ntap contact
+removed left its ntap and well floating (no device, so no LVS): the rail DC test now wants every
+tap strip tied to its rail and every well of a tap cell to VDD. Both are named forms of the suite.
 
 ## Figures not yet met
 

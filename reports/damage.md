@@ -8,17 +8,17 @@ drawn and how the checks are batched). Damaged copies of every cell of the regis
 Magic + netgen on what all of those pass. A damage no check catches fails the suite unless
 verify/connectivity.py proves it harmless.
 
-Seed 15; 31 cells; 148 random damages, 6 named.
+Seed 15, 3 damages of each kind per cell (fewer where a cell has fewer targets); 31 cells; 416 random damages, 8 named.
 
 ## Random damages: caught by each check
 
 | kind | damages | kit DRC + NW.b1 | kit LVS | label check | rail DC | Magic + netgen | caught | proved harmless | escapes |
 |---|---|---|---|---|---|---|---|---|---|
-| contact | 28 | 0 | 27 | 0 | 0 | 0 | 27 | 1 | 0 |
-| spacing | 31 | 31 | 21 | 4 | 2 | 0 | 31 | 0 | 0 |
-| label_swap | 31 | 0 | 27 | 21 | 0 | 0 | 31 | 0 | 0 |
-| signal_shift | 27 | 0 | 25 | 27 | 0 | 0 | 27 | 0 | 0 |
-| supply_shift | 31 | 0 | 4 | 31 | 4 | 0 | 31 | 0 | 0 |
+| contact | 83 | 0 | 76 | 8 | 1 | 0 | 81 | 2 | 0 |
+| spacing | 93 | 93 | 53 | 21 | 8 | 0 | 93 | 0 | 0 |
+| label_swap | 89 | 0 | 79 | 66 | 3 | 0 | 89 | 0 | 0 |
+| signal_shift | 70 | 0 | 67 | 70 | 0 | 0 | 70 | 0 | 0 |
+| supply_shift | 81 | 0 | 9 | 81 | 9 | 0 | 81 | 0 | 0 |
 
 A check counts a damage when it fails on that copy; a copy may fail several. No target: stscl_tap signal_shift, stscl_fill_1 contact, stscl_fill_1 signal_shift, stscl_fill_2 contact, stscl_fill_2 signal_shift, stscl_fill_4 contact, stscl_fill_4 signal_shift.
 
@@ -26,11 +26,23 @@ A check counts a damage when it fails on that copy; a copy may fail several. No 
 
 | check | damages only it catches |
 |---|---|
-| kit DRC + NW.b1 | 6 |
-| kit LVS | 37 |
-| label check | 29 |
-| rail DC | 0 |
+| kit DRC + NW.b1 | 22 |
+| kit LVS | 95 |
+| label check | 77 |
+| rail DC | 1 |
 | Magic + netgen | 0 |
+
+## The rules added with this suite
+
+Damages that one rule alone catches (no other check fails on the copy, no other rule of
+its check): without the rule they would escape.
+
+| check | rule | damages only it catches |
+|---|---|---|
+| label check | on shape: a label on a drawn shape and a pin shape of its layer | 3 |
+| label check | on rail: VDD / VSS / VBN / VBP on their layer, rail or track | 7 |
+| label check | one net: the labels of one name (VSS aside) on one net of the cell | 4 |
+| rail DC | ties: every tap strip tied to its rail, every tap cell's well to VDD | 1 |
 
 ## Named forms
 
@@ -42,6 +54,8 @@ A check counts a damage when it fails on that copy; a copy may fail several. No 
 | mux2_swap | stscl_mux2 | pin texts S<->B and S_N<->B_N exchanged | kit LVS | passes | **caught** | passes | - | - |
 | mux2_s_off | stscl_mux2 | label S (Metal2.text) moved from (4415, 1910) to (4615, 1910), off its shape | kit LVS, label check | passes | **caught** | **caught** | - | - |
 | buf_vss_off | stscl_buf | label VSS (Metal1.text) moved from (3360, 0) to (3360, 300), off its shape | label check | passes | passes | **caught** | - | - |
+| vbn_track_cut | stscl_buf | the 1 Via2 of the VBN track at y 6300 removed (its label stays) | label check | passes | passes | **caught** | - | - |
+| tap_untied | stscl_tap | the 1 Cont of the ntap under the VDD rail removed | rail DC | passes | - | passes | **caught** | - |
 
 ## Escapes
 
@@ -49,6 +63,7 @@ Every random damage no check caught, with its computed reason.
 
 | copy | cell | kind | damage | reason |
 |---|---|---|---|---|
-| D136 | stscl_tap | contact | Cont 160x160 nm at (240, 7560) removed (1 of 5) | connectivity unchanged: 3 nets, each with the same shapes (1 shape(s) removed) |
+| D384 | stscl_tap | contact | Cont 160x160 nm at (720, 7560) removed (1 of 5) | connectivity unchanged: 3 nets, each with the same shapes (1 shape(s) removed) |
+| D385 | stscl_tap | contact | Cont 160x160 nm at (240, 7560) removed (1 of 5) | connectivity unchanged: 3 nets, each with the same shapes (1 shape(s) removed) |
 
 Problems: none (every good copy clean, every named form caught by its checks, every other damage caught or proved harmless)
