@@ -41,7 +41,9 @@ damages; for the kit LVS each split into batches of at most LVS_BATCH copies), i
                     above all pass
 A damage none of them catches is proved harmless only by verify/connectivity.py: a removed cut
 whose copy groups every remaining shape into the same nets as the good cell (it was one of several
-joining the same shapes). Any other escape fails.
+joining the same shapes). Any other escape fails: a moved shape is never harmless, since the move
+is checked to leave it below its spacing rule to a neighbour (a separation check at the rule), so
+the kit DRC must flag it; a label damage changes what a net is called.
 """
 import argparse
 import os
@@ -156,6 +158,8 @@ def move_toward_neighbour(canvas, layer, poly, target):
     moved = poly.moved(dx * step, dy * step)
     if not (db.Region(moved) & others).is_empty():
         raise AssertionError("the moved shape overlaps its neighbour")
+    if db.Region(moved).separation_check(others, spacing(layer)).is_empty():
+        raise AssertionError(f"the moved {layer} shape still keeps {SPACING[layer]} to every neighbour")
     canvas.regions[layer] = others + db.Region(moved)
     b = poly.bbox()
     rule = SPACING[layer].replace("_", ".")

@@ -168,3 +168,15 @@ def test_report_is_current(outcomes):
     rows = lambda text: [l for l in text.splitlines() if l.startswith("| ") or l.startswith("Seed")]
     with open(damage.REPORT) as f:
         assert rows(f.read()) == rows(damage.report(outcomes))
+
+
+def test_a_move_is_checked_to_end_below_the_rule():
+    """move_toward_neighbour checks its own result: asked to stop at the rule, it refuses; one
+    grid step below, the separation check at the rule finds the pair."""
+    c = damage.CELLS["stscl_buf"].canvas()
+    m1 = c.regions["Metal1"].merged()
+    poly = next(p for p in damage._sorted_polys(m1)
+                if (n := damage.nearest(p, m1 - db.Region(p), 4 * damage.R.M1_b)) and n[0] > damage.R.M1_b)
+    with pytest.raises(AssertionError, match="still keeps"):
+        damage.move_toward_neighbour(c, "Metal1", poly, damage.R.M1_b)
+    assert "moved" in damage.move_toward_neighbour(c, "Metal1", poly, damage.R.M1_b - damage.R.grid)

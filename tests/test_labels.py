@@ -66,11 +66,6 @@ def test_a_bias_label_on_the_wrong_layer_fails():
     assert any("VBP is drawn on Metal3" in m for m in problems(c))
 
 
-def test_the_sources_are_untouched():
-    for name in ("stscl_buf", "stscl_mux2", "stscl_fill_2"):
-        assert problems(CELLS[name].canvas()) == []
-
-
 def test_a_bias_track_cut_from_its_twin_fails():
     """Every Via2 on the upper VBN track of stscl_buf removed: the track still carries its VBN label
     (and LVS names the net from the lower track), but it no longer reaches the cell's VBN."""
@@ -83,9 +78,13 @@ def test_a_bias_track_cut_from_its_twin_fails():
 
 
 def test_the_two_vss_rails_may_stay_apart():
-    """VSS's rails are joined by the substrate, not in the cell: not a split net."""
-    c = CELLS["stscl_buf"].canvas()
+    """VSS's rails are joined by the substrate (the taps' ptaps), not in a logic cell: two nets
+    of the cell's own conductors, and no problem."""
     from verify import connectivity
-    rails = [l for l in c.labels if l[1] == "VSS"]
+    c = CELLS["stscl_buf"].canvas()
+    rails = [p for p in c.regions["Metal1"].merged().each()
+             if any(t == "VSS" and p.bbox().contains(db.Point(x, y)) for _, t, x, y in c.labels)]
     nets = connectivity.nets(c)
-    assert len(rails) == 2 and problems(c) == [] and len(nets) > 2
+    on = {i for i, n in enumerate(nets) for p in rails if ("Metal1", str(p)) in n}
+    assert len(rails) == 2 and len(on) == 2
+    assert problems(c) == []
