@@ -321,6 +321,11 @@ prefix; each unmatched device, net and pin of the `.lvsdb`, and each top port wh
 carries another name, mapped back to its copy by name or place). Magic + netgen runs on what those
 pass. A damage no check catches fails the suite unless `verify/connectivity.py` proves it harmless
 (the copy's shapes form the same nets as the good cell's: a removed cut that was one of several).
+The kit's `.lvsdb` is read with KLayout's own `LayoutVsSchematic` / `NetlistCrossReference`
+(klayout.db, the kit's tool), the kit DRC's `.lyrdb` markers as XML, and every geometric step
+(sweeps, separation checks, XORs) is a klayout.db `Region` operation; `verify/connectivity.py` groups
+merged polygons by overlap (a union-find, as `verify/rail_dc.py` does) because the proof compares
+nets as sets of shapes, not as device terminals.
 Seed 15: 455 copies (31 good, 416 random damages, 8 named) in 85 s on 2 cores (`taskset -c 0,1`,
 the machine loaded by other jobs). `reports/damage.md`: the counts per kind and check, the named
 forms, every escape with its reason.
