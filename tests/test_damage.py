@@ -180,3 +180,14 @@ def test_a_move_is_checked_to_end_below_the_rule():
     with pytest.raises(AssertionError, match="still keeps"):
         damage.move_toward_neighbour(c, "Metal1", poly, damage.R.M1_b)
     assert "moved" in damage.move_toward_neighbour(c, "Metal1", poly, damage.R.M1_b - damage.R.grid)
+
+
+def test_the_magic_netgen_step_passes_a_good_copy_and_fails_a_cut_one(outcomes, tmp_path):
+    """The step the suite runs on what every batch check passes (none at seed 15): it works and
+    can fail."""
+    good = next(o.copy for o in _of(outcomes, "good") if o.copy.cell == "stscl_buf")
+    (cut,) = _of(outcomes, named="tail_cont")
+    with ThreadPoolExecutor(2) as pool:
+        g, c = pool.map(lambda cp: damage.magic_netgen(cp, str(tmp_path)), (good, cut.copy))
+    assert g.match, g.verdict
+    assert not c.match, c.verdict
