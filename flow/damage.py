@@ -21,22 +21,28 @@ and the named, deliberate form of each (NAMED), with the checks that must catch 
 one grid step below its rule, the only contact of a node removed and an inner node cut (the load's
 bulk-drain tie) from flow/faults.py, two inputs of an asymmetric cell swapped (MUX2's select and
 data pairs, flow/faults.py), a signal label off its shape, a supply label off its rail while the
-same net is labelled on the other rail.
+same net is labelled on the other rail; and the two escapes the random damage found at seed 15,
+each with the rule added to catch it (a VBN track cut from its twin, an untied tap).
 
 Checks (CHECKS), batched: every copy between two tap cells (flow.cell_signoff.between_taps), placed
-apart in one GDS per batch (geometry: good cells, contact and spacing damages; labels: the label
-damages; for the kit LVS each split into batches of at most LVS_BATCH copies), its labels prefixed with its key (VSS, the substrate all copies share, left as is):
-  kit DRC + NW.b1   one kit run_drc.py (full, --no_density) and one verify/nwb1.drc run per
-                    batch; each violation mapped to the copy it lies on
+apart in one GDS per batch, its labels prefixed with its key (VSS, the substrate all copies share,
+left as is). For the kit LVS the copies that have a CDL go in batches of at most LVS_BATCH
+(geometry: good cells, contact and spacing damages; labels: the label damages).
+  kit DRC + NW.b1   one kit run_drc.py (full, --no_density) and one verify/nwb1.drc run over
+                    every copy of distinct shapes; each violation mapped to the copy it lies on.
+                    A copy that draws its good cell's shapes on every layer (same_shapes: a label
+                    damage) has that cell's verdict (a run of all 243 label copies of seed 15
+                    found no violation: the kit decks read no text)
   kit LVS           one kit run_lvs.py (deep) per batch of the copies that have a CDL, against a
                     CDL whose top instantiates each copy's hand-written subckt renamed to its key;
                     each unmatched device / net / pin of the .lvsdb, and each top port whose layout
                     net carries another name (the kit deck's flag_missing_ports), mapped to its copy
                     by name or by place
   label check       verify/labels.py on each copy: every label on its shape and pin, supply and
-                    bias labels on their rails (LVS cannot see a label off its shape when the net is
-                    labelled elsewhere)
-  rail DC           verify/rail_dc.py on the copies of cells with no devices (tap, fill)
+                    bias labels on their rails, the labels of one name on one net (LVS cannot see
+                    a label off its shape, or on a piece cut off, when the net is labelled elsewhere)
+  rail DC           verify/rail_dc.py on the copies of cells with no devices (tap, fill): rails
+                    apart and across, tap strips and the tap's well tied
   Magic + netgen    Magic extraction + netgen against the CDL, run only on a damage the checks
                     above all pass
 A damage none of them catches is proved harmless only by verify/connectivity.py: a removed cut
@@ -423,54 +429,43 @@ class Batch:
 
 
 def write_batch(name, batch, out, lvs=False):
-    """The batch's GDS (every copy: for the DRC) or, lvs=True, its GDS of the copies that have a
-    CDL and the CDL of their top."""
-    d = os.path.join(out, name)
+    """The batch's GDS of every copy (for the DRC) or, lvs=True, of the copies that have a CDL,
+    with the CDL of their top."""
+    if lvs:
+        batch = [c for c in batch if CELLS[c.cell].lvs]
     big, boxes = place(batch)
     top = f"damage_{name}"
+    path = gds.write(big, top, os.path.join(out, name, f"{top}.gds"))
     if not lvs:
-        return Batch(name, batch, boxes, gds.write(big, top, os.path.join(d, f"{top}.gds")))
-    with_lvs = [c for c in batch if CELLS[c.cell].lvs]
-    lvs_big, _ = place_at(with_lvs, boxes)
-    cdl, ports = batch_cdl(with_lvs, top)
-    return Batch(name, with_lvs, boxes, "", gds.write(lvs_big, top, os.path.join(d, f"{top}.gds")), cdl, ports)
+        return Batch(name, batch, boxes, path)
+    cdl, ports = batch_cdl(batch, top)
+    return Batch(name, batch, boxes, "", path, cdl, ports)
 
 
-def place_at(batch, boxes):
-    big = Canvas()
-    for cp in batch:
-        c = framed(cp)
-        b = c.regions["prBoundary"].bbox()
-        big.add(c.moved(boxes[cp.key].left - b.left, boxes[cp.key].bottom - b.bottom))
-    return big, boxes
+def _on_copies(items, boxes, what):
+    """({key: [finding]}, [category on no copy]) of lyrdb items [(category, points)]."""
+    got, lost = {}, []
+    for cat, pts in items:
+        keys = _where(pts, boxes)
+        for k in keys:
+            got.setdefault(k, []).append(what(cat))
+        if not keys:
+            lost.append(cat)
+    return got, lost
 
 
 def run_drc(b):
     top = f"damage_{b.name}"
-    run = os.path.join(os.path.dirname(b.drc_gds), "drc")
-    res = run_kit_drc(b.drc_gds, top, run)
-    got, lost = {}, []
-    for cat, pts in items_lyrdb(res.reports[0]):
-        keys = _where(pts, b.boxes)
-        for k in keys:
-            got.setdefault(k, []).append(f"kit {cat}")
-        if not keys:
-            lost.append(cat)
-    return got, lost, res.total
+    res = run_kit_drc(b.drc_gds, top, os.path.join(os.path.dirname(b.drc_gds), "drc"))
+    return (*_on_copies(items_lyrdb(res.reports[0]), b.boxes, lambda cat: f"kit {cat}"), res.total)
 
 
 def run_nw(b):
     top = f"damage_{b.name}"
     run = os.path.join(os.path.dirname(b.drc_gds), "nwb1")
     n = run_nwb1(b.drc_gds, top, run)
-    got, lost = {}, []
-    for cat, pts in items_lyrdb(os.path.join(run, f"{top}_nwb1.lyrdb")):
-        keys = _where(pts, b.boxes)
-        for k in keys:
-            got.setdefault(k, []).append("NW.b1 (gate-aware)")
-        if not keys:
-            lost.append(cat)
-    return got, lost, n
+    items = items_lyrdb(os.path.join(run, f"{top}_nwb1.lyrdb"))
+    return (*_on_copies(items, b.boxes, lambda cat: "NW.b1 (gate-aware)"), n)
 
 
 def run_lvs(b):
@@ -646,7 +641,8 @@ def report(outcomes, seed=SEED):
              "`python -m flow.damage` (flow/damage.py, `make damage`; its docstring says how each damage is",
              "drawn and how the checks are batched). Damaged copies of every cell of the registry",
              "(build/damage/; the sources are untouched), each between two tap cells, through the kit DRC",
-             "(full) with our NW.b1 check, the kit LVS against the hand-written CDL, our label check",
+             "(full) with our NW.b1 check (a label damage, which draws its good cell's shapes, has that",
+             "cell's verdict), the kit LVS against the hand-written CDL, our label check",
              "(verify/labels.py), the rail DC test of the cells with no devices (verify/rail_dc.py), and",
              "Magic + netgen on what all of those pass. A damage no check catches fails the suite unless",
              "verify/connectivity.py proves it harmless.", "",
