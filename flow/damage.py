@@ -8,6 +8,8 @@ that caught it; a damage no check catches fails, unless it is proved harmless in
                                                    exit 1 if a damage escapes unproven or a good
                                                    cell fails a check
 
+The damages are drawn by flow/damage_draw.py, batched and run by flow/damage_batch.py.
+
 Kinds of damage (KINDS), PER_KIND of each per cell where the cell has that many targets, drawn
 from the seed:
   contact        one Cont / Via1 / Via2 / Via3 removed (a random layer the cell has, a random cut)
@@ -51,6 +53,7 @@ joining the same shapes). Any other escape fails: a moved shape is never harmles
 is checked to leave it below its spacing rule to a neighbour (a separation check at the rule), so
 the kit DRC must flag it; a label damage changes what a net is called.
 """
+
 import argparse
 import os
 import random
@@ -59,19 +62,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
-from flow import faults
-from flow.cell_signoff import between_taps
+from flow.damage_batch import (CELLS, LVS_BATCH, Copy, magic_netgen, run_drc, run_lvs, run_nw, same_shapes,
+                               write_batch)
+from flow.damage_draw import NAMED, RANDOM, NoTarget
 from flow.runner import write_atomic
-from stscl import cell_registry, gds, row
-from stscl.canvas import Canvas
-from stscl.pins import VBN, VBP, VDD, VSS
-from stscl.rules import R
-from verify import connectivity, labels, magic_extract, netgen_lvs, rail_dc, subckt
-from verify.drc import items_lyrdb, run_kit_drc
-from verify.lvs import findings, run_kit_lvs
-from verify.nwb1 import run_nwb1
+from stscl import cell_registry
+from verify import connectivity, labels, rail_dc
 from verify.tools import ToolError
 
 ROOT = cell_registry.ROOT
@@ -79,7 +75,6 @@ BUILD = os.path.join(ROOT, "build", "damage")
 REPORT = os.path.join(ROOT, "reports", "damage.md")
 SEED = 15                       # issue 15: CI as the library's sign-off
 PER_KIND = 3                    # damages of each kind per cell
-CELLS = {c.name: c for c in cell_registry.cells()}
 
 KINDS = {
     "contact": "one Cont or Via removed",
@@ -89,245 +84,9 @@ KINDS = {
     "supply_shift": "a supply or bias pin label (VDD, VSS, VBN, VBP) moved off its shape",
 }
 CHECKS = ("kit DRC + NW.b1", "kit LVS", "label check", "rail DC", "Magic + netgen")
-SUPPLIES = (VDD, VSS, VBN, VBP)
-CUTS = ("Cont", "Via1", "Via2", "Via3")
-SPACING = {"Activ": "Act_b", "GatPoly": "Gat_b", "Cont": "Cnt_b", "Metal1": "M1_b", "Via1": "V1_b",
-           "Metal2": "Mn_b", "Via2": "Vn_b", "Metal3": "Mn_b", "Via3": "Vn_b", "Metal4": "Mn_b",
-           "NWell": "NW_b", "pSD": "pSD_b"}
-GAP = 5000                      # nm between copies in a batch: past every rule's reach but LU's
-ROW_W = 200000                  # nm: a batch row's length before the next row
-LABEL_STEP = 100                # nm: a shifted label tries spots this far apart
-LVS_BATCH = 80                  # copies at most in one kit LVS run (its time grows faster than its size)
-
-
-class NoTarget(Exception):
-    """The cell has nothing this kind of damage can hit (no signal pin in a fill cell)."""
-
-
-def spacing(layer):
-    return getattr(R, SPACING[layer])
-
-
-def _sorted_polys(region):
-    return sorted(region.merged().each(), key=lambda p: (p.bbox().left, p.bbox().bottom, str(p)))
-
-
-# --- the damage -------------------------------------------------------------------------------
-
-def remove_cut(canvas, rng):
-    layers = [l for l in CUTS if not canvas.regions[l].is_empty()]
-    if not layers:
-        raise NoTarget("no Cont or Via")
-    layer = rng.choice(layers)
-    polys = _sorted_polys(canvas.regions[layer])
-    p = rng.choice(polys)
-    canvas.regions[layer] = canvas.regions[layer].merged() - db.Region(p)
-    b = p.bbox()
-    return f"{layer} {b.width()}x{b.height()} nm at ({b.center().x}, {b.center().y}) removed (1 of {len(polys)})"
-
-
-DIRECTIONS = ((1, 0, "right"), (-1, 0, "left"), (0, 1, "up"), (0, -1, "down"))
-
-
-def gap(poly, others, dx, dy, reach):
-    """How far (nm, on the grid) poly moves along (dx, dy) before it overlaps others; None if
-    nothing is within reach."""
-    def hits(d):
-        swept = db.Region(poly.minkowski_sum(db.Edge(0, 0, dx * d, dy * d), False))
-        return not (swept & others).is_empty()
-    g = R.grid
-    if not hits(reach):
-        return None
-    lo, hi = 0, reach // g            # hits(lo * g) false, hits(hi * g) true
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        lo, hi = (lo, mid) if hits(mid * g) else (mid, hi)
-    return lo * g
-
-
-def nearest(poly, others, reach):
-    """(gap, dx, dy, direction name) of the nearest neighbour of poly along x or y, or None."""
-    found = [(g, dx, dy, name) for dx, dy, name in DIRECTIONS
-             if (g := gap(poly, others, dx, dy, reach)) is not None]
-    return min(found) if found else None
-
-
-def move_toward_neighbour(canvas, layer, poly, target):
-    """Move poly (a merged shape of layer) toward its nearest neighbour, leaving `target` nm."""
-    region = canvas.regions[layer].merged()
-    others = region - db.Region(poly)
-    near = nearest(poly, others, row.cell_h())
-    if near is None or near[0] <= target:
-        raise NoTarget(f"no {layer} neighbour to move toward")
-    g, dx, dy, name = near
-    step = g - target
-    moved = poly.moved(dx * step, dy * step)
-    if not (db.Region(moved) & others).is_empty():
-        raise AssertionError("the moved shape overlaps its neighbour")
-    if db.Region(moved).separation_check(others, spacing(layer)).is_empty():
-        raise AssertionError(f"the moved {layer} shape still keeps {SPACING[layer]} to every neighbour")
-    canvas.regions[layer] = others + db.Region(moved)
-    b = poly.bbox()
-    rule = SPACING[layer].replace("_", ".")
-    return (f"{layer} {b.width()}x{b.height()} nm at ({b.center().x}, {b.center().y}) moved {step} nm {name}: "
-            f"{target} nm from its neighbour ({rule} {spacing(layer)} nm)")
-
-
-def move_random_shape(canvas, rng):
-    layers = [l for l in SPACING if canvas.regions[l].merged().count() >= 2]
-    if not layers:
-        raise NoTarget("no layer with two shapes")
-    layer = rng.choice(layers)
-    rule = spacing(layer)
-    target = rng.randrange(1, rule // R.grid) * R.grid
-    polys = _sorted_polys(canvas.regions[layer])
-    rng.shuffle(polys)
-    for p in polys:
-        try:
-            return move_toward_neighbour(canvas, layer, p, target)
-        except NoTarget:
-            continue
-    raise NoTarget(f"no {layer} shape has a neighbour")
-
-
-def swap_labels(canvas, rng):
-    texts = sorted({t for _, t, _, _ in canvas.labels})
-    a, b = rng.sample(texts, 2)
-    ia = rng.choice([i for i, l in enumerate(canvas.labels) if l[1] == a])
-    ib = rng.choice([i for i, l in enumerate(canvas.labels) if l[1] == b])
-    la, lb = canvas.labels[ia], canvas.labels[ib]
-    canvas.labels[ia] = (la[0], b, la[2], la[3])
-    canvas.labels[ib] = (lb[0], a, lb[2], lb[3])
-    return f"labels {a} ({la[0]} at ({la[2]}, {la[3]})) and {b} ({lb[0]} at ({lb[2]}, {lb[3]})) swapped"
-
-
-def off_shape(canvas, index, rng):
-    """Move label `index` to the nearest spot (LABEL_STEP apart, inside the cell) on no shape of
-    its metal: drawn or pin."""
-    layer, text, x, y = canvas.labels[index]
-    metal = layer.split(".")[0]
-    taken = canvas.regions[metal].merged() + canvas.regions[f"{metal}.pin"].merged()
-    box = canvas.regions["prBoundary"].bbox()
-    dirs = list(DIRECTIONS)
-    rng.shuffle(dirs)
-    for k in range(1, box.height() // LABEL_STEP):
-        for dx, dy, _ in dirs:
-            nx, ny = x + dx * k * LABEL_STEP, y + dy * k * LABEL_STEP
-            spot = db.Region(db.Box(nx - 1, ny - 1, nx + 1, ny + 1))
-            if box.contains(db.Point(nx, ny)) and taken.interacting(spot).is_empty():
-                canvas.labels[index] = (layer, text, nx, ny)
-                return f"label {text} ({layer}) moved from ({x}, {y}) to ({nx}, {ny}), off its shape"
-    raise NoTarget(f"no spot off the {metal} shapes near label {text}")
-
-
-def shift_label(canvas, rng, supply):
-    picks = [i for i, l in enumerate(canvas.labels) if (l[1] in SUPPLIES) == supply]
-    if not picks:
-        raise NoTarget("no " + ("supply" if supply else "signal") + " label")
-    return off_shape(canvas, rng.choice(picks), rng)
-
-
-RANDOM = {"contact": remove_cut, "spacing": move_random_shape, "label_swap": swap_labels,
-          "signal_shift": lambda c, rng: shift_label(c, rng, False),
-          "supply_shift": lambda c, rng: shift_label(c, rng, True)}
-
-
-# --- the named, deliberate forms ----------------------------------------------------------------
-
-def spacing_one_below(canvas, layer="Metal1"):
-    """The layer's closest pair of shapes brought one grid step below the spacing rule."""
-    region = canvas.regions[layer].merged()
-    best = None
-    for p in _sorted_polys(region):
-        near = nearest(p, region - db.Region(p), 2 * spacing(layer))
-        if near and (best is None or near[0] < best[0]):
-            best = (near[0], p)
-    if best is None:
-        raise NoTarget(f"no two {layer} shapes within reach")
-    return move_toward_neighbour(canvas, layer, best[1], spacing(layer) - R.grid)
-
-
-def label_off(text, which=0):
-    def damage(canvas, rng):
-        picks = sorted((i for i, l in enumerate(canvas.labels) if l[1] == text), key=lambda i: canvas.labels[i][3])
-        return off_shape(canvas, picks[which], rng)
-    return damage
-
-
-@dataclass
-class Named:
-    key: str
-    cell: str
-    kind: str
-    what: str
-    damage: object          # (canvas, rng) -> description
-    expect: tuple           # the checks that must catch it
-    miss: tuple = ()        # checks shown NOT to see it (why the catching check is needed)
-
-
-NAMED = [
-    Named("spacing_cut", "stscl_buf", "spacing", "a spacing cut below its rule: the closest two Metal1 "
-          "shapes one grid step under M1.b", lambda c, rng: spacing_one_below(c), ("kit DRC + NW.b1",)),
-    Named("tail_cont", "stscl_buf", "contact", "the only contact of a node removed (flow/faults.py "
-          "tail_cont: the tail source strip's Cont)", lambda c, rng: faults.remove_tail_contact(c), ("kit LVS",)),
-    Named("load_tie", "stscl_buf", "contact", "an inner node cut (flow/faults.py load_tie: the Metal1 from "
-          "the Z_N load's ntap to its drain)", lambda c, rng: faults.cut_load_tie(c), ("kit LVS",)),
-    Named("mux2_swap", "stscl_mux2", "label_swap", "two inputs of an asymmetric cell swapped (flow/faults.py "
-          "mux2_swap: S<->B, S_N<->B_N)", lambda c, rng: faults.swap_mux2_pairs(c), ("kit LVS",)),
-    Named("mux2_s_off", "stscl_mux2", "signal_shift", "the select label S moved off its shape",
-          label_off("S"), ("kit LVS", "label check")),
-    Named("buf_vss_off", "stscl_buf", "supply_shift", "the VSS label of the bottom rail moved off it "
-          "(VSS still labelled on the top rail)", label_off(VSS, 0), ("label check",), ("kit LVS",)),
-]
-
-
-def vbn_track_cut(canvas, rng):
-    """Every Via2 on the upper VBN track removed: the track keeps its VBN label, off the net."""
-    _, _, x, y = max((l for l in canvas.labels if l[1] == VBN), key=lambda l: l[3])
-    track = canvas.regions["Metal3"].merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
-    vias = canvas.regions["Via2"].merged()
-    cut = vias.interacting(track)
-    if cut.is_empty():
-        raise NoTarget("no Via2 on the upper VBN track")
-    canvas.regions["Via2"] = vias - cut
-    return f"the {cut.count()} Via2 of the VBN track at y {y} removed (its label stays)"
-
-
-def tap_untied(canvas, rng):
-    """The tap's ntap contact(s) removed: the ntap and the VDD well float."""
-    y = next(y for _, t, _, y in canvas.labels if t == VDD)
-    box = canvas.regions["prBoundary"].bbox()
-    conts = canvas.regions["Cont"].merged()
-    cut = conts.interacting(db.Region(db.Box(box.left, y - 1, box.right, y + 1)))
-    canvas.regions["Cont"] = conts - cut
-    return f"the {cut.count()} Cont of the ntap under the VDD rail removed"
-
-
-NAMED += [
-    Named("vbn_track_cut", "stscl_buf", "contact", "a bias track cut from its twin (an escape of the "
-          "random contact damage, seed 15: the label check's one-net rule added for it)", vbn_track_cut,
-          ("label check",), ("kit LVS",)),
-    Named("tap_untied", "stscl_tap", "contact", "the tap's ntap untied (an escape of the random contact "
-          "damage, seed 15: the rail DC test's tie rule added for it)", tap_untied, ("rail DC",)),
-]
-GEOMETRY_KINDS = ("contact", "spacing")
 
 
 # --- the copies -----------------------------------------------------------------------------------
-
-@dataclass
-class Copy:
-    key: str                # short, unique: its cell name in the batch, its nets' prefix
-    cell: str
-    kind: str               # "good", a KINDS key
-    what: str               # the damage ("" for a good copy)
-    canvas: object          # the damaged cell (the registry's drawing, edited)
-    named: str = ""         # NAMED key, or ""
-
-    @property
-    def batch(self):
-        return "labels" if self.kind not in ("good",) + GEOMETRY_KINDS else "geometry"
-
 
 def copies(seed=SEED, per_kind=PER_KIND):
     """Every good cell, `per_kind` damages of each kind per cell (fewer where the cell has fewer
@@ -356,143 +115,6 @@ def copies(seed=SEED, per_kind=PER_KIND):
         out.append(Copy(f"N{i:02d}", f.cell, f.kind, what, canvas, named=f.key))
     return out
 
-
-def same_shapes(a, b):
-    """The two canvases draw the same shapes on every layer (their labels aside)."""
-    return all((a.regions[k].merged() ^ b.regions[k].merged()).is_empty() for k in a.regions)
-
-
-def framed(copy):
-    """The copy between taps, its labels prefixed with its key (VSS: the shared substrate)."""
-    c = between_taps(copy.canvas)
-    c.labels = [(l, t if t == VSS else f"{copy.key}.{t}", x, y) for l, t, x, y in c.labels]
-    return c
-
-
-def place(batch):
-    """One canvas holding every copy of the batch, GAP apart; {key: its box}."""
-    big, boxes = Canvas(), {}
-    x = y = 0
-    for cp in batch:
-        c = framed(cp)
-        b = c.regions["prBoundary"].bbox()
-        if x and x + b.width() > ROW_W:
-            x, y = 0, y + row.cell_h() + GAP
-        big.add(c.moved(x - b.left, y - b.bottom))
-        boxes[cp.key] = db.Box(x, y, x + b.width(), y + b.height())
-        x += b.width() + GAP
-    return big, boxes
-
-
-def batch_cdl(batch, top):
-    """Each copy's hand-written CDL, its subckt renamed to its key; the top instantiates each on
-    nets named <key>.<port> (VSS shared)."""
-    texts, inst, ports = [], [], [VSS]
-    for cp in batch:
-        cell = CELLS[cp.cell]
-        text = cell.netlist()
-        names = subckt.ports(text, cp.cell)
-        text = text.replace(f".SUBCKT {cp.cell} ", f".SUBCKT {cp.key} ", 1)
-        if subckt.ports(text, cp.key) != names:
-            raise ToolError(f"cannot rename the subckt of {cp.cell}")
-        texts.append(text)
-        nets = [p if p == VSS else f"{cp.key}.{p}" for p in names]
-        ports += [p for p in nets if p != VSS]
-        inst.append(f"X{cp.key} " + " ".join(nets) + f" {cp.key}")
-    head = [f".SUBCKT {top} {VSS}"] + [f"+ {p}" for p in ports[1:]]
-    return "\n".join(texts + head + inst + [".ENDS", ""]), ports
-
-
-# --- running the checks ---------------------------------------------------------------------------
-
-def _where(points_um, boxes):
-    keys = set()
-    for x, y in points_um:
-        p = db.Point(round(x * 1000), round(y * 1000))
-        keys |= {k for k, b in boxes.items() if b.enlarged(1000, 1000).contains(p)}
-    return keys
-
-
-def _prefixes(name, keys):
-    return {n.split(".")[0].upper() for n in name.split(",") if "." in n} & keys
-
-
-@dataclass
-class Batch:
-    name: str
-    copies: list
-    boxes: dict
-    drc_gds: str
-    lvs_gds: str = ""
-    cdl: str = ""
-    ports: list = field(default_factory=list)
-
-
-def write_batch(name, batch, out, lvs=False):
-    """The batch's GDS of every copy (for the DRC) or, lvs=True, of the copies that have a CDL,
-    with the CDL of their top."""
-    if lvs:
-        batch = [c for c in batch if CELLS[c.cell].lvs]
-    big, boxes = place(batch)
-    top = f"damage_{name}"
-    path = gds.write(big, top, os.path.join(out, name, f"{top}.gds"))
-    if not lvs:
-        return Batch(name, batch, boxes, path)
-    cdl, ports = batch_cdl(batch, top)
-    return Batch(name, batch, boxes, "", path, cdl, ports)
-
-
-def _on_copies(items, boxes, what):
-    """({key: [finding]}, [category on no copy]) of lyrdb items [(category, points)]."""
-    got, lost = {}, []
-    for cat, pts in items:
-        keys = _where(pts, boxes)
-        for k in keys:
-            got.setdefault(k, []).append(what(cat))
-        if not keys:
-            lost.append(cat)
-    return got, lost
-
-
-def run_drc(b):
-    top = f"damage_{b.name}"
-    res = run_kit_drc(b.drc_gds, top, os.path.join(os.path.dirname(b.drc_gds), "drc"))
-    return (*_on_copies(items_lyrdb(res.reports[0]), b.boxes, lambda cat: f"kit {cat}"), res.total)
-
-
-def run_nw(b):
-    top = f"damage_{b.name}"
-    run = os.path.join(os.path.dirname(b.drc_gds), "nwb1")
-    n = run_nwb1(b.drc_gds, top, run)
-    items = items_lyrdb(os.path.join(run, f"{top}_nwb1.lyrdb"))
-    return (*_on_copies(items, b.boxes, lambda cat: "NW.b1 (gate-aware)"), n)
-
-
-def run_lvs(b):
-    top = f"damage_{b.name}"
-    run = os.path.join(os.path.dirname(b.lvs_gds), "lvs")
-    res = run_kit_lvs(b.lvs_gds, b.cdl, top, run)
-    keys = {c.key for c in b.copies}
-    got, lost = {}, []
-    for f in findings(os.path.join(run, f"{top}.lvsdb"), b.ports):
-        owners = _prefixes(f.schematic, keys) or _prefixes(f.layout, keys) or _where(f.points, b.boxes)
-        for k in owners:
-            got.setdefault(k, []).append(f.text())
-        if not owners:
-            lost.append(f.text())
-    if not res.match and not got:
-        raise ToolError(f"kit LVS of batch {b.name} fails ({res.verdict}) but no finding maps to a copy: {lost}")
-    if res.match and got:
-        raise ToolError(f"kit LVS of batch {b.name} passes but its cross-reference holds findings: {got}")
-    return got, lost, res.verdict
-
-
-def magic_netgen(cp, out):
-    """Magic + netgen of one copy (between taps, under its cell's name) against its CDL."""
-    d = os.path.join(out, "magic", cp.key)
-    path = gds.write(between_taps(cp.canvas), cp.cell, os.path.join(d, cp.cell + ".gds"))
-    ex = magic_extract.extract(path, cp.cell, os.path.join(d, "extract"))
-    return netgen_lvs.run_netgen(ex.lvs, CELLS[cp.cell].netlist(), cp.cell, os.path.join(d, "netgen"))
 
 
 @dataclass
@@ -728,3 +350,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+

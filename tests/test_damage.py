@@ -11,9 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from flow import damage, faults
+from flow import damage, damage_batch, damage_draw, faults
 from flow.cell_signoff import between_taps
 from stscl import gds
+from stscl.rules import R
 from verify import connectivity
 from verify.lvs import run_kit_lvs
 
@@ -73,7 +74,7 @@ def test_only_label_damages_share_their_good_cells_drc(outcomes):
         c = o.copy
         if c.kind == "good":
             continue
-        same = damage.same_shapes(c.canvas, damage.CELLS[c.cell].canvas())
+        same = damage_batch.same_shapes(c.canvas, damage.CELLS[c.cell].canvas())
         assert same == (c.batch == "labels"), (c.key, c.kind, c.what)
 
 
@@ -142,11 +143,11 @@ def test_harmless_proof_fails_on_a_cut_node():
     assert not same and "split" in why
     tap = damage.CELLS["stscl_tap"].canvas()
     one = damage.CELLS["stscl_tap"].canvas()
-    conts = damage._sorted_polys(one.regions["Cont"])
+    conts = damage_draw.sorted_polys(one.regions["Cont"])
     one.regions["Cont"] = one.regions["Cont"].merged() - db.Region(conts[0])
     assert connectivity.same_nets(tap, one)[0]
     moved = damage.CELLS["stscl_buf"].canvas()
-    damage.spacing_one_below(moved)
+    damage_draw.spacing_one_below(moved)
     assert not connectivity.same_nets(good, moved)[0]      # a moved shape is never "the same shapes"
 
 
@@ -175,11 +176,11 @@ def test_a_move_is_checked_to_end_below_the_rule():
     grid step below, the separation check at the rule finds the pair."""
     c = damage.CELLS["stscl_buf"].canvas()
     m1 = c.regions["Metal1"].merged()
-    poly = next(p for p in damage._sorted_polys(m1)
-                if (n := damage.nearest(p, m1 - db.Region(p), 4 * damage.R.M1_b)) and n[0] > damage.R.M1_b)
+    poly = next(p for p in damage_draw.sorted_polys(m1)
+                if (n := damage_draw.nearest(p, m1 - db.Region(p), 4 * R.M1_b)) and n[0] > R.M1_b)
     with pytest.raises(AssertionError, match="still keeps"):
-        damage.move_toward_neighbour(c, "Metal1", poly, damage.R.M1_b)
-    assert "moved" in damage.move_toward_neighbour(c, "Metal1", poly, damage.R.M1_b - damage.R.grid)
+        damage_draw.move_toward_neighbour(c, "Metal1", poly, R.M1_b)
+    assert "moved" in damage_draw.move_toward_neighbour(c, "Metal1", poly, R.M1_b - R.grid)
 
 
 def test_the_magic_netgen_step_passes_a_good_copy_and_fails_a_cut_one(outcomes, tmp_path):
@@ -188,6 +189,6 @@ def test_the_magic_netgen_step_passes_a_good_copy_and_fails_a_cut_one(outcomes, 
     good = next(o.copy for o in _of(outcomes, "good") if o.copy.cell == "stscl_buf")
     (cut,) = _of(outcomes, named="tail_cont")
     with ThreadPoolExecutor(2) as pool:
-        g, c = pool.map(lambda cp: damage.magic_netgen(cp, str(tmp_path)), (good, cut.copy))
+        g, c = pool.map(lambda cp: damage_batch.magic_netgen(cp, str(tmp_path)), (good, cut.copy))
     assert g.match, g.verdict
     assert not c.match, c.verdict

@@ -30,7 +30,7 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
 | `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet` |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet` |
 | `views/` | committed LEF (the SITE today), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate |

@@ -3,7 +3,8 @@
 `python -m flow.damage` (flow/damage.py, `make damage`; its docstring says how each damage is
 drawn and how the checks are batched). Damaged copies of every cell of the registry
 (build/damage/; the sources are untouched), each between two tap cells, through the kit DRC
-(full) with our NW.b1 check, the kit LVS against the hand-written CDL, our label check
+(full) with our NW.b1 check (a label damage, which draws its good cell's shapes, has that
+cell's verdict), the kit LVS against the hand-written CDL, our label check
 (verify/labels.py), the rail DC test of the cells with no devices (verify/rail_dc.py), and
 Magic + netgen on what all of those pass. A damage no check catches fails the suite unless
 verify/connectivity.py proves it harmless.
