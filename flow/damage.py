@@ -2,7 +2,7 @@
 the sources are never touched) through the sign-off checks, each damage recorded with the checks
 that caught it; a damage no check catches fails, unless it is proved harmless in code.
 
-  python -m flow.damage [--seed N] [--jobs N] [--per-kind N]
+  python -m flow.damage [--seed N] [--jobs N] [--per-kind N] [--without CHECK ...]
                                                 -> reports/damage.md (only at the default seed and
                                                    per-kind);
                                                    exit 1 if a damage escapes unproven or a good
@@ -335,11 +335,14 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=SEED)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--per-kind", type=int, default=PER_KIND, help="damages of each kind per cell")
+    ap.add_argument("--without", action="append", default=[], choices=CHECKS,
+                    help="leave a check out (to see what escapes without it; no report is written)")
     args = ap.parse_args(argv)
+    checks = tuple(c for c in CHECKS if c not in args.without)
     t0 = time.time()
-    outcomes = run(args.seed, args.jobs, per_kind=args.per_kind)
-    bad = verdicts(outcomes)
-    if args.seed == SEED and args.per_kind == PER_KIND:
+    outcomes = run(args.seed, args.jobs, checks=checks, per_kind=args.per_kind)
+    bad = verdicts(outcomes, checks)
+    if args.seed == SEED and args.per_kind == PER_KIND and checks == CHECKS:
         write_atomic(REPORT, report(outcomes, args.seed))
         print(f"wrote {REPORT}")
     for b in bad:

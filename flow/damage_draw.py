@@ -118,7 +118,9 @@ def swap_labels(canvas, rng):
     a, b = rng.sample(texts, 2)
     ia = rng.choice([i for i, l in enumerate(canvas.labels) if l[1] == a])
     ib = rng.choice([i for i, l in enumerate(canvas.labels) if l[1] == b])
+    ia, ib = sorted((ia, ib))           # one description per swap, whichever label was drawn first
     la, lb = canvas.labels[ia], canvas.labels[ib]
+    a, b = la[1], lb[1]
     canvas.labels[ia] = (la[0], b, la[2], la[3])
     canvas.labels[ib] = (lb[0], a, lb[2], lb[3])
     return f"labels {a} ({la[0]} at ({la[2]}, {la[3]})) and {b} ({lb[0]} at ({lb[2]}, {lb[3]})) swapped"

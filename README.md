@@ -326,9 +326,11 @@ The kit's `.lvsdb` is read with KLayout's own `LayoutVsSchematic` / `NetlistCros
 (sweeps, separation checks, XORs) is a klayout.db `Region` operation; `verify/connectivity.py` groups
 merged polygons by overlap (a union-find, as `verify/rail_dc.py` does) because the proof compares
 nets as sets of shapes, not as device terminals.
-Seed 15: 455 copies (31 good, 416 random damages, 8 named) in 85 s on 2 cores (`taskset -c 0,1`,
-the machine loaded by other jobs). `reports/damage.md`: the counts per kind and check, the named
-forms, every escape with its reason.
+Seed 15: 451 copies (31 good, 412 random damages, 8 named), no problem, in 81-115 s on 2 cores
+(`taskset -c 0,1`, the machine loaded by other jobs). `reports/damage.md`: the counts per kind and
+check, the named forms, every escape with its reason. `--without CHECK` leaves a check out (no
+report written): `--without "label check"` fails with 78 escapes (62 supply labels off their shapes,
+fill cells' VDD / VSS swapped, a DFF's CK label off one of its two shapes, the VBN tracks cut).
 
 The label check (`verify/labels.py`, `tests/test_labels.py` over every cell) was added for this
 suite: LVS names a net from any of its labels, so a VSS label moved off the bottom rail while the

@@ -9,7 +9,7 @@ cell's verdict), the kit LVS against the hand-written CDL, our label check
 Magic + netgen on what all of those pass. A damage no check catches fails the suite unless
 verify/connectivity.py proves it harmless.
 
-Seed 15, 3 damages of each kind per cell (fewer where a cell has fewer targets); 31 cells; 416 random damages, 8 named.
+Seed 15, 3 damages of each kind per cell (fewer where a cell has fewer targets); 31 cells; 412 random damages, 8 named.
 
 ## Random damages: caught by each check
 
@@ -17,7 +17,7 @@ Seed 15, 3 damages of each kind per cell (fewer where a cell has fewer targets);
 |---|---|---|---|---|---|---|---|---|---|
 | contact | 83 | 0 | 76 | 8 | 1 | 0 | 81 | 2 | 0 |
 | spacing | 93 | 93 | 53 | 21 | 8 | 0 | 93 | 0 | 0 |
-| label_swap | 89 | 0 | 79 | 66 | 3 | 0 | 89 | 0 | 0 |
+| label_swap | 85 | 0 | 79 | 62 | 2 | 0 | 85 | 0 | 0 |
 | signal_shift | 70 | 0 | 67 | 70 | 0 | 0 | 70 | 0 | 0 |
 | supply_shift | 81 | 0 | 9 | 81 | 9 | 0 | 81 | 0 | 0 |
 
@@ -29,7 +29,7 @@ A check counts a damage when it fails on that copy; a copy may fail several. No 
 |---|---|
 | kit DRC + NW.b1 | 22 |
 | kit LVS | 95 |
-| label check | 77 |
+| label check | 74 |
 | rail DC | 1 |
 | Magic + netgen | 0 |
 
@@ -41,7 +41,7 @@ its check): without the rule they would escape.
 | check | rule | damages only it catches |
 |---|---|---|
 | label check | on shape: a label on a drawn shape and a pin shape of its layer | 3 |
-| label check | on rail: VDD / VSS / VBN / VBP on their layer, rail or track | 7 |
+| label check | on rail: VDD / VSS / VBN / VBP on their layer, rail or track | 4 |
 | label check | one net: the labels of one name (VSS aside) on one net of the cell | 4 |
 | rail DC | ties: every tap strip tied to its rail, every tap cell's well to VDD | 1 |
 
