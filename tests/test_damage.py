@@ -151,13 +151,13 @@ def test_harmless_proof_fails_on_a_cut_node():
     assert not connectivity.same_nets(good, moved)[0]      # a moved shape is never "the same shapes"
 
 
-def test_damage_is_seeded_and_on_copies():
-    """The same seed draws the same damages, another seed others; every damaged copy differs from
-    its cell's drawing, which the damage leaves as it was."""
+def test_damage_is_seeded_and_on_copies(outcomes):
+    """The same seed draws the same damages (as the suite's run drew), another seed others; every
+    damaged copy differs from its cell's drawing, which the damage leaves as it was."""
     before = {n: c.canvas() for n, c in damage.CELLS.items()}
     got = damage.copies(damage.SEED)
     a = [(c.key, c.cell, c.kind, c.what) for c in got]
-    assert a == [(c.key, c.cell, c.kind, c.what) for c in damage.copies(damage.SEED)]
+    assert a == [(o.copy.key, o.copy.cell, o.copy.kind, o.copy.what) for o in outcomes.values()]
     assert a != [(c.key, c.cell, c.kind, c.what) for c in damage.copies(damage.SEED + 1)]
     for c in got:
         assert faults.same_canvas(c.canvas, before[c.cell]) == (c.kind == "good"), (c.key, c.what)
