@@ -29,15 +29,13 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` + `library_cells.py` + `pcell.py` (the KLayout library `nimble_tail`) |
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
-| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), LEF against GDS (`lef_vs_gds.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`) |
+| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`), LEF against GDS (`lef_vs_gds.py`), PDN shapes against our cells' metal in a block (`pdn_overlap.py`) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `proof_ring` (the ring-oscillator proof) |
 | `views/` | committed LEF (the SITE, the cell LEF in its CORE and BLOCK forms), the Verilog models and the Liberty files (`views/lib/`) |
-| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `proof_ring` (the ring-oscillator proof) |
-| `views/` | committed LEF (the SITE today), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
-| `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate |
+| `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate, LEF pin access, damage suite, routed block, ring proof, and the one list of figures not yet met |
 | `tests/` | tests; `tests/cases/` inputs we wrote |
+| `block/` | the routed block: its gate-level netlist, SDC, OpenROAD-flow-scripts config and hooks (`make block`) |
 
 `make sizing`, `make primitives`, `make signoff`, `make views`, `make docs`, `make reports`:
 see the Makefile, which names each target's inputs and outputs.
@@ -226,6 +224,7 @@ same bench gives a swing of 0.90 +- 0.02 of DC, and the check fails at a rate 25
 | `make proof-supply` | peak-to-peak supply current and largest di/dt of the extracted buffer, MUX2 and latch (plain and SFB1) at 0.7 / 1.2 V beside sg13g2_buf_1 / mux2_1 / dlhq_1 at 1.2 V, 250 kHz (issue 14; below) | `reports/proof-supply.md`, `build/proof_supply/<cell>.png` |
 | `make proof-ring` | eight-stage rings of extracted MUX2-as-buffer stages, plain and SFB at gamma_I 0.1 / 0.33 / 0.5, C_L 10-1000 fF per node, 1 and 10 nA per stage at equal total current, tt 27 C 0.7 V: stage delay, gamma_d beside eqs. 7 / 9, energy per transition against ln2 VDD V_SW C_L (issue 14; below) | `reports/proof-ring.md`, the `proof ring` rows of `reports/not-yet-met.md`, `build/proof_ring/*.png` |
 | `make faults` | the four named layout faults, each through every check | `reports/faults.md` |
+| `make damage` | the seeded random damage suite over every cell (issue 15; below) | `reports/damage.md` |
 | `make pvt` | the same bench over corners tt/ss/ff/sf/fs x VDD 0.6/0.7/1.2 V, at I_SS 10 nA (-40/27/125 C) and 1 nA (-40/27/85/125 C; vectors held 10x longer), every logic cell at every drive and both converters; 4 n U_T of each corner and temperature from `sizing/limits.py`; `--jobs N` (default: the core count) | `reports/pvt.md`, the `pvt` rows of `reports/not-yet-met.md`, `build/pvt/margins_*.png` |
 
 Tail units (issue 11): every tail of the library, the replica bias's VBN diode included, is whole
@@ -485,6 +484,46 @@ the report (within 1 %: period, delays, leg times, current, gamma_d), checks tha
 the list are those the report's gamma_d table gives, and that the re-derived eq. 7 peaks at eqs. 8 / 9
 while the printed one does not; each check is also run on a damaged copy (a netlist C, the digest, a
 reported t_d and gamma_d, the list without the tiled ring's row, a gamma_d moved across 1) and must fail.
+## The damage suite (issue 15)
+
+`make damage` (`python -m flow.damage [--seed N] [--jobs N]`; `tests/test_damage.py` runs it at the
+default seed in `make test`) damages copies of every cell of `stscl/cell_registry.py` (build/damage/;
+the sources are never touched), from a seed: one Cont or Via removed, one shape of a random layer
+moved toward its nearest neighbour to a random gap below that layer's spacing rule (the kit names
+of `stscl/rules.py`), two pin labels of different nets swapped, one signal pin label and one supply
+or bias pin label moved off its shape; and the named forms (a spacing cut one grid step under M1.b,
+the only contact of a node removed, an inner node cut, MUX2's inputs swapped, a signal label and a
+supply label off their shapes, and the two escapes the suite found, below). Every copy goes through the kit DRC (full) + NW.b1, the kit LVS
+against its hand-written CDL, the label check and (tap, fill) the rail DC test, batched: all copies
+of a batch between tap cells, placed apart in one GDS, one kit DRC run and one kit LVS run (the
+CDL's top instantiates each copy's subckt renamed to its key, the layout's labels carry the same
+prefix; each unmatched device, net and pin of the `.lvsdb`, and each top port whose layout net
+carries another name, mapped back to its copy by name or place). Magic + netgen runs on what those
+pass. A damage no check catches fails the suite unless `verify/connectivity.py` proves it harmless
+(the copy's shapes form the same nets as the good cell's: a removed cut that was one of several).
+The kit's `.lvsdb` is read with KLayout's own `LayoutVsSchematic` / `NetlistCrossReference`
+(klayout.db, the kit's tool), the kit DRC's `.lyrdb` markers as XML, and every geometric step
+(sweeps, separation checks, XORs) is a klayout.db `Region` operation; `verify/connectivity.py` groups
+merged polygons by overlap (a union-find, as `verify/rail_dc.py` does) because the proof compares
+nets as sets of shapes, not as device terminals.
+Seed 15: 451 copies (31 good, 412 random damages, 8 named), no problem, in 81-115 s on 2 cores
+(`taskset -c 0,1`, the machine loaded by other jobs). `reports/damage.md`: the counts per kind and
+check, the named forms, every escape with its reason. `--without CHECK` leaves a check out (no
+report written): `--without "label check"` fails with 78 escapes (62 supply labels off their shapes,
+fill cells' VDD / VSS swapped, a DFF's CK label off one of its two shapes, the VBN tracks cut).
+
+The label check (`verify/labels.py`, `tests/test_labels.py` over every cell) was added for this
+suite: LVS names a net from any of its labels, so a VSS label moved off the bottom rail while the
+top rail still says VSS (or a DFF's second VDD, a second VBN track) passes the kit LVS; the check
+wants every label on a drawn shape and a pin shape of its layer, and VDD / VSS / VBN / VBP on the
+rails and tracks the row architecture gives them (`stscl/row.py`).
+
+Two random contact damages escaped every check at first, and each got a rule: a Via2 removed
+under a VBN track cut that track from its twin (it keeps its VBN label; LVS names the net from the
+other track and passes): the label check now wants the labels of one name on one net of the cell
+(`verify/connectivity.py`; VSS aside, whose rails the substrate joins); the tap's one ntap contact
+removed left its ntap and well floating (no device, so no LVS): the rail DC test now wants every
+tap strip tied to its rail and every well of a tap cell to VDD. Both are named forms of the suite.
 
 ## Figures not yet met
 
