@@ -4,9 +4,10 @@ Finer than LVS, which sees only device terminals: two layouts with the same shap
 connectivity only if every shape sits in a net with the same other shapes. Used to prove a removed
 contact harmless: it was one of several joining the same shapes, so every net keeps every shape.
 
-Conductors (merged polygons): source/drain Activ (Activ minus GatPoly), GatPoly, Cont, Metal1-4,
-Via1-3 and NWell; joined where they overlap: Activ / GatPoly - Cont - Metal1 - Via1 - Metal2 -
-Via2 - Metal3 - Via3 - Metal4, and NWell - the N+ Activ (not under pSD) inside it (a well tap).
+Conductors (merged polygons): source/drain Activ (Activ minus GatPoly), GatPoly, Cont, every metal
+and via the library draws (stscl.layers.metals(), cuts()) and NWell; joined where they overlap:
+Activ / GatPoly - Cont - Metal1 - Via1 - Metal2 - Via2 - ... up the stack, and NWell - the N+ Activ
+(not under pSD) inside it (a well tap).
 
   nets(canvas) -> frozenset of nets, each a frozenset of (layer, polygon text)
   same_nets(good, damaged) -> (bool, message): every shape of the damaged layout is in a net with
@@ -14,7 +15,18 @@ Via2 - Metal3 - Via3 - Metal4, and NWell - the N+ Activ (not under pSD) inside i
 """
 import klayout.db as db
 
-STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+from stscl.layers import metals
+
+
+def _stack():
+    """Cont, Metal1, then each Via<n> with its Metal<n+1>, as far up as the library draws."""
+    out = ["Cont", "Metal1"]
+    for m in metals()[1:]:
+        out += [f"Via{int(m[5:]) - 1}", m]
+    return tuple(out)
+
+
+STACK = _stack()
 JOINS = [("SD", "Cont"), ("GatPoly", "Cont")] + list(zip(STACK, STACK[1:])) + [("NWell", "NTAP")]
 
 
