@@ -308,7 +308,8 @@ def main(argv=None):
     result = Result(figures, problems, seconds)
     text = render(result)
     write_atomic(os.path.join(BUILD, "block.md"), text)
-    print(text)
+    say(f"written {os.path.relpath(os.path.join(BUILD, 'block.md'), ROOT)}" + (f" and {os.path.relpath(REPORT, ROOT)}"
+        if not args.no_write else "") + f"; {len(problems)} not met" + "".join(f"\n  - {f}: {m}" for f, m in problems))
     if not args.no_write:
         write_atomic(REPORT, text)
         not_yet_met.replace(PREFIX, rows(problems))

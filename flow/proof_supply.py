@@ -116,8 +116,9 @@ PREFIX = "supply current "      # the rows of reports/not-yet-met.md this flow o
 ISSUE = 14
 ROUTED = (f"{PREFIX}routed block VDD: STSCL part against CMOS part",
           "make proof-supply (flow/proof_supply.py): reports/proof-supply.md",
-          "no routed block yet (issue 13): I_pp and di/dt of the block's VDD as a whole, its STSCL part "
-          "against its CMOS part, beside the cells' figures", ISSUE)
+          "not measured: the routed block (make block, reports/block.md) is not yet extracted and simulated: "
+          "I_pp and di/dt of the block's VDD as a whole, its STSCL part against its CMOS part, beside the "
+          "cells' figures", ISSUE)
 
 # stimulus per family, in periods: our pin -> (the kit's pin, waveform); a waveform is
 # ("toggle", first rise, period) (high for half its period) or ("hold", level)
@@ -622,8 +623,8 @@ def report(res, digest=None):
     bad = failures(res)
     lines += ["", "Failures of the study (swing, settling, convergence): " + ("; ".join(bad) or "none"), "",
               "## Not measured here", "",
-              "The same figures for a routed block's VDD as a whole, its STSCL part against its CMOS part: there is "
-              "no routed block yet (issue 13); a row of reports/not-yet-met.md.", "",
+              "The same figures for a routed block's VDD as a whole, its STSCL part against its CMOS part: the routed "
+              "block (make block) is not yet extracted and simulated; a row of reports/not-yet-met.md.", "",
               f"Plots (not committed): build/proof_supply/<cell>.png, |I| of ours at each supply and of the kit "
               "cell on one time axis over the measured cycle, and around one input edge.", ""]
     return "\n".join(lines)
