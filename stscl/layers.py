@@ -20,6 +20,8 @@ LAYERS = {
     "NWell": (31, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
     "prBoundary": (189, 4),
 }
 

@@ -17,6 +17,7 @@ import klayout.db as db
 from . import kitdev
 from .canvas import Canvas
 from .rules import R, snap_up
+from .rules import um as R_um
 
 
 @dataclass
@@ -66,6 +67,21 @@ def riser(canvas, x, y1, y2):
 def track_reach():
     """How far a Metal2 track runs past its outermost via's centre (Vn.c1 end enclosure)."""
     return R.V1_a // 2 + R.Vn_c1
+
+
+def m2_towards(c, x, y_via, y_end):
+    """A vertical Metal2 line at x from a Via1 at y_via to y_end (a via there too, or a pin's
+    end), Mn.d in area, grown only towards y_end (away from y_via's side), so that a via next
+    to a supply band keeps the band clear."""
+    r, h = track_reach(), R.Mn_a // 2
+    min_len = snap_up(-(-int(round(R_um("Mn_d") * 1e6)) // R.Mn_a))
+    if y_end >= y_via:
+        lo = y_via - r
+        hi = max(y_end + r, lo + min_len)
+    else:
+        hi = y_via + r
+        lo = min(y_end - r, hi - min_len)
+    c.box("Metal2", x - h, lo, x + R.Mn_a - h, hi)
 
 
 def track_width():

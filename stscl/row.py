@@ -76,17 +76,31 @@ def vss_keepout_for_wells():
 
 
 def bias_track_y(net):
-    """y (nm, cell frame) of the Metal3 bias pin tracks, on the tech LEF's Metal3 grid:
-    VBP over the VDD rail (its mirror image is itself), VBN three Metal3 tracks up from
-    the bottom VSS rail (under MX it moves to the mirror track, 2*ROW_H - y)."""
-    pitch = metal3_pitch()
-    return {"VBP": row_h(), "VBN": 3 * pitch}[net]
+    """y (nm, cell frame) of the lower row's Metal3 bias pin track, on the tech LEF's Metal3
+    grid and clear of the supply bands (a PDN via stack may land on any rail): VBN three Metal3
+    tracks up from the bottom VSS rail, VBP on the free track nearest below the VDD rail, where
+    the loads' gate comes out of the rail gap. Each has its mirror image in the upper row
+    (2*ROW_H - y), so that a cell is the same under MX."""
+    if net == "VBN":
+        return 3 * metal3_pitch()
+    return max(t for t in free_metal3_tracks() if t < row_h())
 
 
-def metal3_pitch():
-    text = open(os.path.join(os.path.dirname(kit_lef()), "sg13g2_tech.lef")).read()
-    m = re.search(r"LAYER Metal3\b.*?PITCH\s+([\d.]+)", text, re.S)
-    return to_nm(float(m.group(1)))
+def bias_tracks():
+    """(net, y) of every bias track of a logic cell: each lower track and its mirror image."""
+    return [(net, y) for net in ("VBN", "VBP") for y in (bias_track_y(net), cell_h() - bias_track_y(net))]
+
+
+def pin_tracks(y, upper=None):
+    """The two neighbouring Metal3 track centres a signal pin near y spans: tracks of the tech
+    LEF clear of the supply bands, no bias track on or between them, in the same row as y (or
+    as `upper` says), the pair that needs the shortest pin from y."""
+    bias = {t for _, t in bias_tracks()}
+    upper = y > row_h() if upper is None else upper
+    tracks = [t for t in free_metal3_tracks() if (t > row_h()) == upper]
+    pairs = [(a, b) for a, b in zip(tracks, tracks[1:])
+             if b - a == metal3_pitch() and a not in bias and b not in bias]
+    return min(pairs, key=lambda p: (max(p[1], y) - min(p[0], y), abs((p[0] + p[1]) / 2 - y)))
 
 
 def vss_keepouts():
@@ -163,3 +177,72 @@ def edge_rules():
         ("pSD strip along each VSS edge: past the VSS edge / into the cell", (below, above),
          "kit filler sg13g2_fill_1 pSD"),
     ]
+
+
+# --- what the kit's PDN recipe drops on our rails, and the router's tracks (issue 12) ---
+
+def tech_lef():
+    return os.path.join(os.path.dirname(kit_lef()), "sg13g2_tech.lef")
+
+
+@lru_cache(maxsize=None)
+def _tech_layer(layer):
+    text = open(tech_lef()).read()
+    m = re.search(rf"LAYER {layer}\b(.*?)END {layer}\b", text, re.S)
+    body = m.group(1)
+    return (re.search(r"DIRECTION\s+(\w+)", body).group(1),
+            to_nm(float(re.search(r"PITCH\s+([\d.]+)", body).group(1))),
+            to_nm(float(re.search(r"OFFSET\s+([\d.]+)", body).group(1))))
+
+
+def metal3_pitch():
+    return _tech_layer("Metal3")[1]
+
+
+def metal2_pitch():
+    """The tech LEF's vertical Metal2 track pitch (0.48 um, offset 0): signal pins lie on it."""
+    return _tech_layer("Metal2")[1]
+
+
+def metal3_tracks():
+    """y (nm) of the tech LEF's Metal3 track centres inside a cell (offset 0, pitch 0.42 um):
+    7.56 um is a whole number of pitches, so a cell's tracks are tracks in every row, and MX
+    maps each onto its mirror track."""
+    _, pitch, offset = _tech_layer("Metal3")
+    return [offset + k * pitch for k in range((cell_h() - offset) // pitch + 1)]
+
+
+# the metal layers a PDN via stack (Via1..Via5 under a TopMetal1 strap on a Metal1 rail) pads
+STACK_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+
+
+def stack_spacing(metal):
+    """The same-layer spacing a cell's shape keeps from a via stack's pad on `metal`: Mn.b
+    (Metal2-Metal5 share the Mn rules in this kit)."""
+    assert metal in STACK_METALS
+    return R.Mn_b
+
+
+def supply_bands(metal="Metal2"):
+    """The bands (y1, y2, rail net), nm, where the kit PDN recipe may drop a via stack on our
+    rails (a TopMetal1 strap at any x crossing a Metal1 followpin: Via1..Via5 with Metal2..Metal5
+    pads the rail's width) widened by `metal`'s own spacing: no cell shape of that metal in them."""
+    half, space = rail_w() // 2, stack_spacing(metal)
+    return [(y - half - space, y + half + space, net)
+            for y, net in ((0, "VSS"), (row_h(), "VDD"), (cell_h(), "VSS"))]
+
+
+def in_band(y1, y2, metal="Metal2"):
+    """Whether a shape spanning y1..y2 on `metal` reaches into a supply band."""
+    return any(y1 < b2 and y2 > b1 for b1, b2, _ in supply_bands(metal))
+
+
+def track_half_width():
+    """Half of a Metal3 wire on a track (Mn.a)."""
+    return R.Mn_a // 2
+
+
+def free_metal3_tracks():
+    """Metal3 track centres whose minimum-width wire keeps out of every supply band."""
+    h = track_half_width()
+    return [y for y in metal3_tracks() if not in_band(y - h, y + R.Mn_a - h, "Metal3")]

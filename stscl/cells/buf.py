@@ -7,7 +7,7 @@ from .. import row
 from ..pins import D, D_N
 from .core import core, load_role
 from . import sfb, twolevel
-from .frame import frame, stub, via1
+from .frame import frame, pin_stub, via1
 
 NAME = "stscl_buf"
 
@@ -60,7 +60,7 @@ def draw(n=0, units=None):
     gx, gy = pts["gate"]
     grid = round(gx / site) * site
     for net, y in (("A", gy), ("A_N", top - gy)):
-        stub(c, net, gx, y, y + (1 if y < top // 2 else -1) * site * 2, grid)
+        pin_stub(c, net, gx, y, grid)
     dx, dy = pts["d"]
     ox = grid + site
     if n:
@@ -70,5 +70,5 @@ def draw(n=0, units=None):
         return c, {}
     for net, y in (("Z_N", dy), ("Z", top - dy)):
         via1(c, ox, y)
-        stub(c, net, ox, y, y + (1 if y < top // 2 else -1) * site * 2, ox)
+        pin_stub(c, net, ox, y, ox)
     return c, {D: "Z_N", D_N: "Z"}

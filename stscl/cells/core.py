@@ -15,7 +15,7 @@ from ..pins import D, D_N, VBN
 from ..primitives import load_pair, tail
 from ..rules import R
 from ..sizing_data import device, tail_unit
-from .frame import Column, m2_line, riser, via1
+from .frame import Column, cross_vdd, m2_line, riser, via1
 
 S = "S"
 
@@ -79,10 +79,11 @@ def above_tail():
 
 
 def vbn_line(c, x, pad_y):
-    """The Metal2 line at x joining a lower-half VBN pad (at pad_y), its mirror image and both
-    VBN tracks: from the lower of pad and track to their mirror images."""
+    """The line at x joining a lower-half VBN pad (at pad_y), its mirror image and both VBN
+    tracks: Metal2 from the lower of pad and track up to a GatPoly jumper under the VDD rail's
+    supply band, and on from it to their mirror images (frame.cross_vdd)."""
     low = min(pad_y, row.bias_track_y(VBN))
-    m2_line(c, x, low, x, row.cell_h() - low)
+    cross_vdd(c, x, low, row.cell_h() - low)
 
 
 def _clear_below(col, k, line_y):
@@ -174,7 +175,7 @@ def core(width, gate_net, gate_net_n, role="load", vbn_join=True, after=(), pair
     c.add(half)
     c.add(half.transformed(db.Trans(db.Trans.M0, 0, row.cell_h()), {gate_net: gate_net_n, D: D_N}))
     top = row.cell_h()
-    m2_line(c, pts["s"][0], pts["s"][1], pts["s"][0], top - pts["s"][1])
+    cross_vdd(c, pts["s"][0], pts["s"][1], top - pts["s"][1])
     if vbn_join:
         vbn_line(c, *pts["vbn"])
     return c, pts

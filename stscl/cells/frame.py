@@ -7,9 +7,9 @@ import klayout.db as db
 
 from .. import kit_edges
 from ..canvas import Canvas
-from ..mosrow import FingerRow, riser, track_reach, via1
+from ..mosrow import FingerRow, m2_towards, riser, track_reach, via1
 from ..pins import VBN, VBP, VDD, VSS
-from ..row import bias_track_y, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip, well_psd
+from ..row import bias_tracks, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip, well_psd
 from ..rules import R, snap_up, um
 
 
@@ -24,8 +24,7 @@ def frame(width, bias=True):
         c.pin("Metal1", net, rail)
     vss_psd(c, width)
     inset = R.Mn_b // 2
-    tracks = ((VBN, bias_track_y(VBN)), (VBP, bias_track_y(VBP)), (VBN, cell_h() - bias_track_y(VBN)))
-    for net, y in tracks if bias else ():
+    for net, y in bias_tracks() if bias else ():
         track = db.Box(inset, y - R.Mn_a // 2, width - inset, y + R.Mn_a - R.Mn_a // 2)
         c.box("Metal3", track.left, track.bottom, track.right, track.top)
         c.pin("Metal3", net, track)
@@ -103,10 +102,23 @@ def stub(c, net, x, y1, y2, grid_x=None):
     x1, x2 = x - R.Mn_a // 2, x + R.Mn_a - R.Mn_a // 2
     if grid_x is not None:
         x1, x2 = min(x1, grid_x - R.Mn_a // 2), max(x2, grid_x + R.Mn_a - R.Mn_a // 2)
-    box = db.Box(x1, lo - track_reach(), x2, hi + track_reach())
+    lo, hi = lo - track_reach(), hi + track_reach()
+    short = snap_up(-(-int(round(um("Mn_d") * 1e6)) // (x2 - x1))) - (hi - lo)   # Mn.d: grow both ends
+    if short > 0:
+        lo, hi = lo - snap_up(-(-short // 2)), hi + snap_up(-(-short // 2))
+    box = db.Box(x1, lo, x2, hi)
     c.box("Metal2", box.left, box.bottom, box.right, box.top)
     c.pin("Metal2", net, box)
     return box
+
+
+def pin_stub(c, net, x, y, grid_x=None):
+    """A signal pin from a via at (x, y): a Metal2 stub over the two Metal3 tracks nearest y that
+    a router may come in on (row.pin_tracks: clear of the supply bands and the bias tracks),
+    widened to cover the Metal2 grid line grid_x."""
+    from ..row import pin_tracks
+    t1, t2 = pin_tracks(y)
+    return stub(c, net, x, min(y, t1), max(y, t2), grid_x)
 
 
 def m2_line(c, x1, y1, x2, y2, layer="Metal2", centred=False):
@@ -142,8 +154,39 @@ def m2_island(c, x, y):
     c.centred("Metal2", x, y, w, max(w, snap_up(-(-int(round(um("Mn_d") * 1e6)) // w))))
 
 
+def jumper_y():
+    """Centres (lower, upper) of the contacts of a GatPoly jumper under the VDD rail: their Metal1
+    M1.e clear of the rail, their Via1's Metal2 then clear of the VDD supply band (row.supply_bands)."""
+    from ..mosrow import gate_pad
+    off = rail_w() // 2 + R.M1_e + gate_pad() // 2
+    return row_h() - off, row_h() + off
+
+
+def contact_via(c, x, y):
+    """GatPoly pad, Cont, Metal1 pad and Via1 at (x, y): one end of a GatPoly jumper."""
+    from ..mosrow import gate_pad
+    side = gate_pad()
+    c.centred("GatPoly", x, y, side, side)
+    c.centred("Cont", x, y, R.Cnt_a, R.Cnt_a)
+    via1(c, x, y, alone=True)
+
+
+def cross_vdd(c, x, y1, y2):
+    """Join (x, y1) in the lower row to (x, y2) in the upper without metal in the VDD supply band:
+    Metal2 to a contact below the rail, a GatPoly jumper under it (nanoamp currents: its
+    resistance is of no account), Metal2 on from a contact above. The Via1s at y1 and y2 are
+    the caller's."""
+    lo, hi = jumper_y()
+    m2_towards(c, x, lo, y1)
+    m2_towards(c, x, hi, y2)
+    for y in (lo, hi):
+        contact_via(c, x, y)
+    c.box("GatPoly", x - R.Gat_a // 2, lo, x + R.Gat_a - R.Gat_a // 2, hi)
+
+
 def via2(c, x, y):
     c.centred("Via2", x, y, R.Vn_a, R.Vn_a)
 
 
-__all__ = ["frame", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser"]
+__all__ = ["frame", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser", "cross_vdd", "pin_stub",
+           "jumper_y", "contact_via", "m2_towards"]

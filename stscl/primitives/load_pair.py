@@ -14,7 +14,7 @@ import klayout.db as db
 
 from .. import kitdev
 from ..canvas import Canvas
-from ..mosrow import gate_pad, riser, via1
+from ..mosrow import gate_pad, m2_towards, riser, via1
 from ..pins import D, D_N, VBP, VDD
 from ..row import load_well_gap, rail_w
 from ..rules import R
@@ -86,18 +86,26 @@ def draw(p):
     for net, sign in ((D, 1), (D_N, -1)):
         y1, y2 = sorted((sign * (g["act"].bottom + dy), sign * act_top))
         c.pin("Metal1", net, db.Box(g["drain_x"] - R.M1_a // 2, y1, g["drain_x"] + R.M1_a // 2, y2))
-    # one gate line across the gap, its contact above the rail, up to VBP on Metal3
+    # one gate line across the gap, a contact on it above and below the rail, each up (down) to
+    # its row's VBP track on Metal3, clear of the rail's supply band (row.bias_track_y)
     x1, x2 = g["gate"]
     gx, side, pad_y = (x1 + x2) // 2, gate_pad(), vbp_pad_y()
     c.box("GatPoly", x1, act_top, x2, -act_top)
-    c.centred("GatPoly", gx, pad_y, side, side)
-    c.centred("Cont", gx, pad_y, R.Cnt_a, R.Cnt_a)
-    c.centred("Metal1", gx, pad_y, side, side)
-    via1(c, gx, pad_y)
-    m2 = db.Box(gx - R.Mn_a // 2, -R.V1_a // 2 - R.Vn_c1, gx + R.Mn_a - R.Mn_a // 2, pad_y + R.V1_a // 2 + R.Vn_c1)
-    c.box("Metal2", m2.left, m2.bottom, m2.right, m2.top)
-    c.centred("Via2", gx, 0, R.Vn_a, R.Vn_a)
-    vbp = db.Box(span.left, -R.Mn_a // 2, span.right, R.Mn_a - R.Mn_a // 2)
-    c.box("Metal3", vbp.left, vbp.bottom, vbp.right, vbp.top)
-    c.pin("Metal3", VBP, vbp)
+    track = vbp_track_y()
+    for sign in (1, -1):
+        c.centred("GatPoly", gx, sign * pad_y, side, side)
+        c.centred("Cont", gx, sign * pad_y, R.Cnt_a, R.Cnt_a)
+        c.centred("Metal1", gx, sign * pad_y, side, side)
+        via1(c, gx, sign * pad_y)
+        m2_towards(c, gx, sign * pad_y, sign * track)
+        c.centred("Via2", gx, sign * track, R.Vn_a, R.Vn_a)
+        vbp = db.Box(span.left, sign * track - R.Mn_a // 2, span.right, sign * track + R.Mn_a - R.Mn_a // 2)
+        c.box("Metal3", vbp.left, vbp.bottom, vbp.right, vbp.top)
+        c.pin("Metal3", VBP, vbp)
     return c
+
+
+def vbp_track_y():
+    """The VBP tracks' distance from the rail line: the row's (row.bias_track_y), mirrored above."""
+    from ..row import bias_track_y, row_h
+    return row_h() - bias_track_y(VBP)

@@ -1,0 +1,100 @@
+"""Each signal net's extracted capacitance to VBN and to VBP, per cell (issue 12's redraw must not
+raise it: an input edge coupled into the bias nodes moves every cell on them).
+
+Reads Magic's netlists with parasitic C, build/extract/<cell>/<cell>.spice (`make extract`), sums
+the C lines between each net and VBN, VBP. Named nets (the cell's ports: A, Z_N, ...) are listed
+one by one; the cell's internal nets (the tail node, the two-level nodes, ...) as their sum, since
+Magic names them by position. With --before DIR (another build/extract, e.g. main's) each figure
+is printed before -> after, and a row is marked where after exceeds before.
+
+  python -m flow.bias_coupling [--before DIR] [--out reports/bias-coupling.md] [cell ...]
+"""
+import argparse
+import os
+import sys
+from collections import defaultdict
+
+from flow.extraction import BUILD
+from flow.runner import write_atomic
+from stscl import cell_registry
+
+BIAS = ("VBN", "VBP")
+SUPPLY = ("VDD", "VSS")
+INTERNAL = "internal (sum)"
+
+
+def _value(text):
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+    text = text.strip()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def coupling(spice):
+    """{net: {VBN: F, VBP: F}} from one Magic netlist's C lines (internal nets under INTERNAL)."""
+    out = defaultdict(lambda: {b: 0.0 for b in BIAS})
+    ports = set()
+    with open(spice) as f:
+        for line in f:
+            w = line.split()
+            if not w:
+                continue
+            if w[0].lower() == ".subckt":
+                ports = set(w[2:])
+            if not w[0].upper().startswith("C") or len(w) < 4:
+                continue
+            a, b, v = w[1], w[2], _value(w[3])
+            for bias, other in ((a, b), (b, a)):
+                if bias in BIAS and other not in BIAS + SUPPLY:
+                    out[other if other in ports else INTERNAL][bias] += v
+    return dict(out)
+
+
+def table(root, names):
+    return {n: coupling(os.path.join(root, n, f"{n}.spice")) for n in names
+            if os.path.exists(os.path.join(root, n, f"{n}.spice"))}
+
+
+def report(after, before=None):
+    lines = ["| cell | net | C to VBN, fF | C to VBP, fF |", "|---|---|---|---|"]
+    worse = 0
+    for cell, nets in after.items():
+        for net in sorted(nets, key=lambda n: (n == INTERNAL, n)):
+            cols = []
+            for b in BIAS:
+                a = nets[net][b] * 1e15
+                if before is None:
+                    cols.append(f"{a:.3f}")
+                    continue
+                was = before.get(cell, {}).get(net, {}).get(b)
+                if was is None:
+                    cols.append(f"(none) -> {a:.3f}")
+                    continue
+                up = a > was * 1e15 + 5e-4
+                worse += up
+                cols.append(f"{was * 1e15:.3f} -> {a:.3f}" + (" **up**" if up else ""))
+            lines.append(f"| {cell} | {net} | {cols[0]} | {cols[1]} |")
+    return "\n".join(lines) + "\n", worse
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--before", help="another build/extract folder (e.g. main's) to compare with")
+    ap.add_argument("--out", help="also write the table to this file")
+    ap.add_argument("names", nargs="*")
+    args = ap.parse_args(argv)
+    names = args.names or [c.name for c in cell_registry.cells() if c.lvs]
+    after = table(BUILD, names)
+    before = table(args.before, names) if args.before else None
+    text, worse = report(after, before)
+    print(text)
+    if before is not None:
+        print(f"{worse} figure(s) larger than before")
+    if args.out:
+        write_atomic(args.out, text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
