@@ -91,16 +91,17 @@ def bias_tracks():
     return [(net, y) for net in ("VBN", "VBP") for y in (bias_track_y(net), cell_h() - bias_track_y(net))]
 
 
-def pin_tracks(y, upper=None):
-    """The two neighbouring Metal3 track centres a signal pin near y spans: tracks of the tech
-    LEF clear of the supply bands, no bias track on or between them, in the same row as y (or
-    as `upper` says), the pair that needs the shortest pin from y."""
+def pin_tracks(y, toward=0, upper=None):
+    """The two Metal3 track centres a signal pin from a via at y spans: tracks of the tech LEF
+    clear of the supply bands and no bias track, in the same row as y (or as `upper` says),
+    both at or below y (toward < 0), at or above it (toward > 0) or either; the pair that needs
+    the shortest pin, neighbours first."""
     bias = {t for _, t in bias_tracks()}
     upper = y > row_h() if upper is None else upper
-    tracks = [t for t in free_metal3_tracks() if (t > row_h()) == upper]
-    pairs = [(a, b) for a, b in zip(tracks, tracks[1:])
-             if b - a == metal3_pitch() and a not in bias and b not in bias]
-    return min(pairs, key=lambda p: (max(p[1], y) - min(p[0], y), abs((p[0] + p[1]) / 2 - y)))
+    tracks = [t for t in free_metal3_tracks() if (t > row_h()) == upper and t not in bias]
+    pairs = [(a, b) for i, a in enumerate(tracks) for b in tracks[i + 1:]
+             if (toward >= 0 or b <= y) and (toward <= 0 or a >= y)]
+    return min(pairs, key=lambda p: (max(p[1], y) - min(p[0], y), p[1] - p[0]))
 
 
 def vss_keepouts():

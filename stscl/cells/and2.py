@@ -39,6 +39,7 @@ def draw(n=0, units=None):
     m2_line(c, u1[0], u1[1], u1[0], mid)
     via1(c, u1[0], mid)
     tie_to_vss(c, p)
+    twolevel.join_vbn(c, p)
     return c, {}
 
 

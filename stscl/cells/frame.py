@@ -112,12 +112,12 @@ def stub(c, net, x, y1, y2, grid_x=None):
     return box
 
 
-def pin_stub(c, net, x, y, grid_x=None):
+def pin_stub(c, net, x, y, grid_x=None, toward=0):
     """A signal pin from a via at (x, y): a Metal2 stub over the two Metal3 tracks nearest y that
-    a router may come in on (row.pin_tracks: clear of the supply bands and the bias tracks),
-    widened to cover the Metal2 grid line grid_x."""
+    a router may come in on (row.pin_tracks: clear of the supply bands and the bias tracks; both
+    below y, toward < 0, or above, toward > 0), widened to cover the Metal2 grid line grid_x."""
     from ..row import pin_tracks
-    t1, t2 = pin_tracks(y)
+    t1, t2 = pin_tracks(y, toward)
     return stub(c, net, x, min(y, t1), max(y, t2), grid_x)
 
 
@@ -162,15 +162,6 @@ def jumper_y():
     return row_h() - off, row_h() + off
 
 
-def contact_via(c, x, y):
-    """GatPoly pad, Cont, Metal1 pad and Via1 at (x, y): one end of a GatPoly jumper."""
-    from ..mosrow import gate_pad
-    side = gate_pad()
-    c.centred("GatPoly", x, y, side, side)
-    c.centred("Cont", x, y, R.Cnt_a, R.Cnt_a)
-    via1(c, x, y, alone=True)
-
-
 def cross_vdd(c, x, y1, y2):
     """Join (x, y1) in the lower row to (x, y2) in the upper without metal in the VDD supply band:
     Metal2 to a contact below the rail, a GatPoly jumper under it (nanoamp currents: its
@@ -180,7 +171,20 @@ def cross_vdd(c, x, y1, y2):
     m2_towards(c, x, lo, y1)
     m2_towards(c, x, hi, y2)
     for y in (lo, hi):
-        contact_via(c, x, y)
+        via1(c, x, y, alone=True)
+    poly_jumper(c, x)
+
+
+def poly_jumper(c, x):
+    """A GatPoly line at x under the VDD rail's supply band, contacted to a Metal1 pad at each
+    end (jumper_y); the Via1s, if any, are the caller's."""
+    from ..mosrow import gate_pad
+    lo, hi = jumper_y()
+    side = gate_pad()
+    for y in (lo, hi):
+        c.centred("GatPoly", x, y, side, side)
+        c.centred("Cont", x, y, R.Cnt_a, R.Cnt_a)
+        c.centred("Metal1", x, y, side, side)
     c.box("GatPoly", x - R.Gat_a // 2, lo, x + R.Gat_a - R.Gat_a // 2, hi)
 
 
@@ -189,4 +193,4 @@ def via2(c, x, y):
 
 
 __all__ = ["frame", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser", "cross_vdd", "pin_stub",
-           "jumper_y", "contact_via", "m2_towards"]
+           "jumper_y", "poly_jumper", "m2_towards"]

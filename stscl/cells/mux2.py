@@ -6,7 +6,7 @@ from .. import row
 from ..rules import R
 from . import twolevel
 from .core import load_role
-from .frame import stub
+from .frame import pin_stub
 
 NAME = "stscl_mux2"
 
@@ -21,13 +21,17 @@ width = twolevel.width
 def draw(n=0, units=None):
     """The plain cell (n = 0) or its SFB variant at drive n, `units` tail units per follower
     (None: sizing's)."""
-    c, p = twolevel.core(width(n, units), offset=twolevel.offset(n, units), role=load_role(n), n=n, units=units)
-    site = row.site_w()
-    reach = row.row_h() - R.Mn_b // 2 - R.V1_a // 2 - R.Vn_c1  # a stub stops short of its mirror
+    c, p = twolevel.core(width(n, units), offset=twolevel.offset(n, units), tied=(1,), role=load_role(n), n=n, units=units)
+    site, top = row.site_w(), row.cell_h()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site
-    for (x, y), net, y2 in ((g0, "B", twolevel.down_to(g0[1])), (g1, "A", min(g1[1] + 2 * site, reach)),
-                            (u0, "B_N", row.cell_h() - twolevel.down_to(row.cell_h() - u0[1])), (u1, "A_N", max(u1[1] - 2 * site, 2 * row.row_h() - reach))):
-        stub(c, net, x, y, y2, grid)
-    twolevel.finish(c, p, n)
+    # B (the outer data gates) on their pads' grid line, away from the rail; A (the inner ones)
+    # a site over, in Metal1 from their pads; the outputs a site further (twolevel.output_pins)
+    for (x, y), net in ((g0, "B"), (u0, "B_N")):
+        pin_stub(c, net, x, y, grid, toward=-1 if y < top // 2 else 1)
+    for (x, y), net in ((g1, "A"), (u1, "A_N")):
+        twolevel.jog(c, x, y, grid + site)
+        pin_stub(c, net, grid + site, y, grid + site)
+    twolevel.finish(c, p, n, 2)
+    twolevel.join_vbn(c, p)
     return c, {}

@@ -18,8 +18,8 @@ from ..mosrow import Segment, gate_pad, via_pad
 from ..pins import D, VBN
 from ..rules import R
 from ..sizing_data import device
-from .core import load, load_role, pair_role, vbn_line, well_width
-from .frame import Column, frame, m2_line, riser, stub, via1, via2
+from .core import load, load_role, pair_role, vbn_join, well_width
+from .frame import Column, cross_vdd, frame, jumper_y, m2_line, pin_stub, poly_jumper, riser, stub, via1, via2
 
 X1, X2, T = "X1", "X2", "T"
 X_TRACK = 5   # Metal3 track of X1 (X2 on its mirror)
@@ -29,11 +29,12 @@ def data_column(drain_y, shift=0, role="load"):
     """[X1] B [D] A [X2], upright, D at drain_y: the X2 strip M1.e clear of the VDD rail."""
     wd, ld = device(pair_role(role))
     col = Column("nmos", [Segment(wd, ld, ["B", "A"], [X1, D, X2])])
-    pitch = col.row.strips[2][0] - col.row.strips[1][0]
-    _, landing = via_pad()
-    x2_limit = row.row_h() - row.rail_w() // 2 - R.M1_e - (landing - 2 * (R.V1_c1 - R.V1_c)) // 2
-    y = min(drain_y, x2_limit - pitch)
-    return col.place(row.side_keepouts()["N+ Activ"][0] + shift + round(wd * 1e9), 1, y)
+    right = row.side_keepouts()["N+ Activ"][0] + shift + round(wd * 1e9)
+    col.place(right, 1, drain_y)
+    # the X2 strip's Activ Gat.d below the GatPoly pad of the jumper that takes X2 under the rail
+    limit = jumper_y()[0] - gate_pad() // 2 - R.Gat_d
+    over = col.canvas().regions["Activ"].bbox().top - limit
+    return col.place(right, 1, drain_y - max(0, over))
 
 
 def select_column(left, role="load"):
@@ -82,10 +83,11 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     # data column on the left
     dc = data_column(drain_y, shift, role)
     d_x, d_y = dc.strip_xy(1)
-    line = db.Box(d_x, min(d_y, drain_y) - R.M1_a // 2, drain_x, max(d_y, drain_y) + R.M1_a - R.M1_a // 2)
+    line = db.Box(d_x, d_y - R.M1_a // 2, drain_x, d_y + R.M1_a - R.M1_a // 2)
     pads = _data_pads(dc, line)
     c.add(dc.canvas())
     c.box("Metal1", line.left, line.bottom, line.right, line.top)
+    riser(c, drain_x, min(d_y, drain_y), max(d_y, drain_y))   # onto the load's drain strip
     # X1 strip: Metal1 out to the left edge, Via1 onto the X1 line; X2: Via1 on its strip
     x1_x, x1_y = dc.strip_xy(0)
     edge_x = max(row.side_keepouts()["Metal1 (not rails)"][0] + gate_pad() // 2,
@@ -93,7 +95,6 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     c.box("Metal1", edge_x, x1_y - R.M1_a // 2, x1_x, x1_y + R.M1_a - R.M1_a // 2)
     via1(c, edge_x, x1_y, alone=True)
     x2_x, x2_y = dc.strip_xy(2)
-    via1(c, x2_x, x2_y, along_x=True)
     for k, p in enumerate(pads):
         if k not in tied:
             via1(c, *p)
@@ -106,7 +107,7 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     (_, ty), vbn, band = half_tail(c, t_x, before)
     riser(c, t_x, ty, t_y)
     via1(c, *s_pad)
-    s_stub = stub(c, select, s_pad[0], s_pad[1], s_pad[1] + 2 * site, round(s_pad[0] / site) * site)  # up: the band below
+    s_stub = pin_stub(c, select, s_pad[0], s_pad[1], round(s_pad[0] / site) * site, toward=1)  # up: the band below
     via1(c, t_x, t_y)
     # select X1 out to the right, up to the X1 track, across to the left edge line
     sx1_x, sx1_y = sc.strip_xy(1)
@@ -118,7 +119,7 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     via2(c, right_x, y3)
     return c, dict(edge_x=edge_x, x1_y=x1_y, x2=(x2_x, x2_y), t=(t_x, t_y), y3=y3, right_x=right_x,
                    select=(round(s_pad[0] / site) * site, s_stub.bottom, s_stub.top),  # its grid line
-                   vbn=vbn, pads=pads, drain=(drain_x, drain_y), band=band)
+                   vbn=vbn, pads=pads, drain=(drain_x, d_y), band=band)   # on the drain line
 
 
 def stub_floor():
@@ -205,20 +206,32 @@ def _body(w, select, shift, tied, complement, role, before=()):
     top = row.cell_h()
     c.add(half)
     c.add(half.transformed(db.Trans(db.Trans.M0, 0, top), {select: complement.get(select, select + "_N")}))
-    # X1: the data strips join on the left edge line, the select drain comes on its track
-    m2_line(c, p["edge_x"], p["x1_y"], p["edge_x"], top - p["x1_y"])
+    # X1: the data strips join on the left edge line (a GatPoly jumper under the VDD rail), the
+    # select drain comes on its track
+    cross_vdd(c, p["edge_x"], p["x1_y"], top - p["x1_y"])
+    m2_line(c, p["edge_x"], p["x1_y"], p["edge_x"], p["y3"])
     via2(c, p["edge_x"], p["y3"])
     m3_line(c, p["edge_x"], p["right_x"], p["y3"])
-    # X2: the data strips join on their own line, which rises to the mirrored track
+    # X2: the strips meet in Metal1 the contacts of a jumper under the rail; the upper strip's
+    # line rises to the mirrored track
     x2x, x2y = p["x2"]
-    m2_line(c, x2x, x2y, x2x, top - p["y3"])
+    lo, hi = jumper_y()
+    for y1, y2 in ((x2y, lo), (hi, top - x2y)):
+        c.box("Metal1", x2x - gate_pad() // 2, y1, x2x + gate_pad() - gate_pad() // 2, y2)
+    poly_jumper(c, x2x)
+    via1(c, x2x, top - x2y, along_x=True)
+    m2_line(c, x2x, top - x2y, x2x, top - p["y3"])
     via2(c, x2x, top - p["y3"])
     m3_line(c, x2x, p["right_x"], top - p["y3"])
-    # VBN: the tail pads' line joins the two VBN tracks
-    vbn_line(c, *p["vbn"])
     # T: the select pair's sources, both halves
-    m2_line(c, p["t"][0], p["t"][1], p["t"][0], top - p["t"][1])
+    cross_vdd(c, p["t"][0], p["t"][1], top - p["t"][1])
     return c, p
+
+
+def join_vbn(c, p):
+    """The two VBN tracks joined where a line and its jumper find room among what the cell has
+    drawn (its pins included): call it last."""
+    vbn_join(c, c.regions["prBoundary"].bbox().width(), p["vbn"][1], p["vbn"][0])
 
 
 def variant(name, n=0):
@@ -275,25 +288,34 @@ def d_point(p):
     return max(x, _data_stub_right(p["pads"][0][0]) + R.Mn_b + R.Mn_a // 2), p["drain"][1]
 
 
-def finish(c, p, n):
-    """Plain cells (n = 0): the output pins; SFB cells: the followers left of the core."""
+def finish(c, p, n, sites=1):
+    """Plain cells (n = 0): the output pins (`sites` right of the pads); SFB cells: the followers
+    left of the core."""
     if n:
         from . import sfb
         sfb.draw_left(c, n, d_point(p), p["band"])
     else:
-        output_pins(c, p)
+        output_pins(c, p, sites=sites)
 
 
-def output_pins(c, p, names=("Z", "Z_N")):
-    """Z_N on the lower drain line, Z on its mirror: Metal2 stubs one site right of the pads."""
+def output_pins(c, p, names=("Z", "Z_N"), sites=1):
+    """Z_N on the lower drain line, Z on its mirror: Metal2 pins `sites` right of the pads."""
     site, top = row.site_w(), row.cell_h()
-    ox = round(p["pads"][0][0] / site) * site + site
+    ox = round(p["pads"][0][0] / site) * site + sites * site
     dy = p["drain"][1]
     z, z_n = names
-    for net, y, y2 in ((z_n, dy, dy + 2 * site), (z, top - dy, top - dy - 2 * site)):
+    _, pad = via_pad()
+    for net, y in ((z_n, dy), (z, top - dy)):
         via1(c, ox, y)
-        stub(c, net, ox, y, y2, ox)
+        c.box("Metal1", ox, y - pad // 2, p["drain"][0], y + pad - pad // 2)   # no notch to the load's strip
+        pin_stub(c, net, ox, y, ox)
     return ox
+
+
+def jog(c, x, y, x2):
+    """A gate pad at (x, y) out to a Via1 at (x2, y) in Metal1: a pin a site over."""
+    c.box("Metal1", min(x, x2), y - R.M1_a // 2, max(x, x2), y + R.M1_a - R.M1_a // 2)
+    via1(c, x2, y)
 
 
 def mirrored(p):

@@ -31,4 +31,5 @@ def draw(n=0, units=None):
     twolevel.finish(c, p, n)
     twolevel.m2_m3_route(c, g1, ox + site, u0, *A_TRACKS, net="A", over=bool(n))
     twolevel.m2_m3_route(c, g0, ox + 2 * site, u1, *A_N_TRACKS, net="A_N", over=bool(n))
+    twolevel.join_vbn(c, p)
     return c, {}
