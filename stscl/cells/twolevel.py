@@ -14,7 +14,7 @@ import klayout.db as db
 
 from .. import row
 from ..canvas import Canvas
-from ..mosrow import Segment, gate_pad, via_pad
+from ..mosrow import Segment, gate_pad, m2_towards, via_pad
 from ..pins import D, VBN
 from ..rules import R
 from ..sizing_data import device
@@ -288,34 +288,72 @@ def d_point(p):
     return max(x, _data_stub_right(p["pads"][0][0]) + R.Mn_b + R.Mn_a // 2), p["drain"][1]
 
 
-def finish(c, p, n, sites=1):
-    """Plain cells (n = 0): the output pins (`sites` right of the pads); SFB cells: the followers
-    left of the core."""
+def finish(c, p, n, sites=1, z_sites=None):
+    """Plain cells (n = 0): the output pins (Z_N `sites` right of the pads, Z `z_sites`, else as
+    many); SFB cells: the followers left of the core."""
     if n:
         from . import sfb
         sfb.draw_left(c, n, d_point(p), p["band"])
     else:
-        output_pins(c, p, sites=sites)
+        output_pins(c, p, sites=sites, z_sites=z_sites)
 
 
-def output_pins(c, p, names=("Z", "Z_N"), sites=1):
-    """Z_N on the lower drain line, Z on its mirror: Metal2 pins `sites` right of the pads."""
+def output_pins(c, p, names=("Z", "Z_N"), sites=1, z_sites=None):
+    """Z_N on the lower drain line, Z on its mirror: Metal2 pins `sites` (Z: `z_sites`, else as
+    many) right of the pads, each Via1's landing long along the line."""
     site, top = row.site_w(), row.cell_h()
-    ox = round(p["pads"][0][0] / site) * site + sites * site
+    grid = round(p["pads"][0][0] / site) * site
     dy = p["drain"][1]
     z, z_n = names
-    _, pad = via_pad()
-    for net, y in ((z_n, dy), (z, top - dy)):
-        via1(c, ox, y)
-        c.box("Metal1", ox, y - pad // 2, p["drain"][0], y + pad - pad // 2)   # no notch to the load's strip
+    landing, _ = via_pad()
+    for net, y, k in ((z_n, dy, sites), (z, top - dy, z_sites or sites)):
+        ox = grid + k * site
+        via1(c, ox, y, along_x=True)
+        c.box("Metal1", ox, y - landing // 2, p["drain"][0], y + landing - landing // 2)   # no notch to the load's strip
         pin_stub(c, net, ox, y, ox)
-    return ox
+    return grid + sites * site
 
 
-def jog(c, x, y, x2):
-    """A gate pad at (x, y) out to a Via1 at (x2, y) in Metal1: a pin a site over."""
+def cross_up(c, pad, x, upper):
+    """Join a lower-half gate pad to a point `upper` = (x_u, y_u) of the upper half through a GatPoly
+    jumper at x under the VDD rail: Metal1 from the pad across (M1.b under the jumper contacts'
+    row) to x, then up onto the jumper's lower contact, a Via1 on its upper contact and
+    Metal2 up to y_u, Via1 there (at x; `upper` None: the caller's)."""
+    from .frame import jumper_y
+    lo, hi = jumper_y()
+    px, py = pad
+    h = R.M1_a // 2
+    bar = lo - gate_pad() // 2 - R.M1_b - h    # as high as M1.b under the row of jumper contacts
+    c.box("Metal1", min(px, x), bar - h, max(px, x) + h, bar + R.M1_a - h)
+    riser(c, x, bar - h, lo)
+    poly_jumper(c, x)
+    via1(c, x, hi, alone=True)
+    if upper is not None:
+        m2_towards(c, x, hi, upper[1])
+        via1(c, x, upper[1], along_x=True)
+
+
+def cross_down(c, pad, x, lower):
+    """The mirror image of cross_up: an upper-half gate pad to a point `lower` (x, y) of the lower
+    half, Metal1 from the pad across at its own height to x, down onto the jumper's upper
+    contact, Via1 on the lower contact and Metal2 down to y (Via1 there)."""
+    from .frame import jumper_y
+    lo, hi = jumper_y()
+    px, py = pad
+    h = R.M1_a // 2
+    c.box("Metal1", min(px, x), py - h, max(px, x) + h, py + R.M1_a - h)
+    riser(c, x, hi, py + h)
+    poly_jumper(c, x)
+    via1(c, x, lo, alone=True)
+    m2_towards(c, x, lo, lower[1])
+    via1(c, x, lower[1], along_x=True)
+
+
+def jog(c, x, y, x2, via=True):
+    """A gate pad at (x, y) out to (x2, y) in Metal1, a Via1 there (via: a pin a site over)."""
     c.box("Metal1", min(x, x2), y - R.M1_a // 2, max(x, x2), y + R.M1_a - R.M1_a // 2)
-    via1(c, x2, y)
+    if via:
+        via1(c, x2, y)
 
 
 def mirrored(p):
