@@ -96,8 +96,9 @@ class Column:
         return self.row.canvas.transformed(self.trans)
 
 
-def stub(c, net, x, y1, y2, grid_x=None):
-    """A Metal2 pin stub from y1 to y2 at x, widened to cover the Metal2 grid line grid_x."""
+def stub(c, net, x, y1, y2, grid_x=None, pin=True):
+    """A Metal2 pin stub from y1 to y2 at x, widened to cover the Metal2 grid line grid_x
+    (pin False: the same Metal2, no pin: a wire inside a larger cell)."""
     lo, hi = sorted((y1, y2))
     x1, x2 = x - R.Mn_a // 2, x + R.Mn_a - R.Mn_a // 2
     if grid_x is not None:
@@ -108,17 +109,18 @@ def stub(c, net, x, y1, y2, grid_x=None):
         lo, hi = lo - snap_up(-(-short // 2)), hi + snap_up(-(-short // 2))
     box = db.Box(x1, lo, x2, hi)
     c.box("Metal2", box.left, box.bottom, box.right, box.top)
-    c.pin("Metal2", net, box)
+    if pin:
+        c.pin("Metal2", net, box)
     return box
 
 
-def pin_stub(c, net, x, y, grid_x=None, toward=0):
+def pin_stub(c, net, x, y, grid_x=None, toward=0, pin=True):
     """A signal pin from a via at (x, y): a Metal2 stub over the two Metal3 tracks nearest y that
     a router may come in on (row.pin_tracks: clear of the supply bands and the bias tracks; both
     below y, toward < 0, or above, toward > 0), widened to cover the Metal2 grid line grid_x."""
     from ..row import pin_tracks
     t1, t2 = pin_tracks(y, toward)
-    return stub(c, net, x, min(y, t1), max(y, t2), grid_x)
+    return stub(c, net, x, min(y, t1), max(y, t2), grid_x, pin)
 
 
 def m2_line(c, x1, y1, x2, y2, layer="Metal2", centred=False):
