@@ -50,14 +50,14 @@ def latch(w, n=0, clock=("CK", "CK_N"), inputs=True, outputs=True, offset=0, uni
     pins = outputs and not n
     qn_x = twolevel.d_point(p)[0]
     q_x = qn_x + site
-    twolevel.cross_down(c, u1, qn_x, (qn_x, drain_y))
+    twolevel.cross_down(c, u1, qn_x, (qn_x, twolevel.line_via_y(drain_y)))
     twolevel.cross_up(c, g1, q_x, (q_x, top - drain_y))
     _, landing = via_pad()
     c.box("Metal1", q_x, top - drain_y - landing // 2, drain_x, top - drain_y + landing - landing // 2)  # no notch
-    for net, x, y in (("Q_N", qn_x, drain_y), ("Q", q_x, top - drain_y)):
+    for net, x, y in (("Q_N", qn_x, twolevel.line_via_y(drain_y)), ("Q", q_x, top - drain_y)):
         pin_stub(c, net, x, y, x, pin=pins)
     if n:
         from . import sfb
-        sfb.draw_left(c, n, (qn_x, drain_y), p["band"], ("Q", "Q_N"))
+        sfb.draw_left(c, n, (qn_x, twolevel.line_via_y(drain_y)), p["band"], ("Q", "Q_N"))
     return c, dict(q=(q_x, top - drain_y), q_n=(qn_x, drain_y), d=(g0[0], g0[1], u0[1], grid),
                    select=p["select"], vbn=p["vbn"])

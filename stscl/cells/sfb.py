@@ -13,7 +13,7 @@ import klayout.db as db
 
 from .. import row
 from ..canvas import Canvas
-from ..mosrow import gate_pad
+from ..mosrow import gate_pad, m2_towards, track_reach
 from ..pins import D, D_N, G, G_N, VBN, VSS
 from ..primitives import sfb_pair
 from ..primitives.sfb_pair import DRIVES
@@ -22,7 +22,7 @@ from ..sizing_data import device
 from .frame import Column, island_w, m2_island, m2_line, m3_wire, riser, stub, via1, via2
 
 Z, Z_N = "Z", "Z_N"
-D_TRACK = 7   # Metal3 track of the D wire (tech LEF pitch): between VBN and VBP, mirrored for D_N
+D_TRACK = 6   # Metal3 track of the D wire (tech LEF pitch): between VBN and VBP, mirrored for D_N
 
 
 def units_of(n, units=None):
@@ -73,16 +73,17 @@ def draw(c, width, n, d_wire, band):
     m2_line(lower, min(xs), jy, max(xs), jy)
     lower.box("Metal1", zx, zy - R.M1_a // 2, x_out, zy + R.M1_a - R.M1_a // 2)   # the strip out to the site line
     via1(lower, x_out, zy)
-    stub(lower, Z_N, x_out, jy, zy)
-    # D: up on Metal2, across on Metal3, down on Metal2 to the follower gate
+    stub(lower, Z_N, x_out, jy + track_reach() - R.Mn_a // 2, zy)   # from the joining line's bottom edge
+    # D: up on Metal2, across on Metal3, down on Metal2 to the follower gate (its pad M1.e under
+    # the rail, the Metal2 then clear of the VDD supply band)
     fx, fy = fpads[0]
     y3 = D_TRACK * row.metal3_pitch()
-    m2_line(lower, d_wire[0], d_wire[1], d_wire[0], y3)
+    m2_line(lower, d_wire[0], d_wire[1], d_wire[0], y3, centred=True)
     via2(lower, d_wire[0], y3)
     lower.box("Metal3", d_wire[0] - R.V1_a // 2 - R.Vn_c1, y3 - R.Mn_a // 2,
               fx + R.V1_a // 2 + R.Vn_c1, y3 + R.Mn_a - R.Mn_a // 2)
     via2(lower, fx, y3)
-    m2_line(lower, fx, y3, fx, fy)
+    m2_towards(lower, fx, fy, y3)
     via1(lower, fx, fy)
     c.add(lower)
     c.add(lower.transformed(db.Trans(db.Trans.M0, 0, top), {Z_N: Z}))

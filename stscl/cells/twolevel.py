@@ -16,7 +16,7 @@ from .. import row
 from ..canvas import Canvas
 from ..mosrow import Segment, gate_pad, m2_towards, via_pad
 from ..pins import D, VBN
-from ..rules import R
+from ..rules import R, snap_up, um
 from ..sizing_data import device
 from .core import load, load_role, pair_role, vbn_join, well_width
 from .frame import Column, cross_vdd, frame, jumper_y, m2_line, pin_stub, poly_jumper, riser, stub, via1, via2
@@ -30,11 +30,7 @@ def data_column(drain_y, shift=0, role="load"):
     wd, ld = device(pair_role(role))
     col = Column("nmos", [Segment(wd, ld, ["B", "A"], [X1, D, X2])])
     right = row.side_keepouts()["N+ Activ"][0] + shift + round(wd * 1e9)
-    col.place(right, 1, drain_y)
-    # the X2 strip's Activ Gat.d below the GatPoly pad of the jumper that takes X2 under the rail
-    limit = jumper_y()[0] - gate_pad() // 2 - R.Gat_d
-    over = col.canvas().regions["Activ"].bbox().top - limit
-    return col.place(right, 1, drain_y - max(0, over))
+    return col.place(right, 1, drain_y)
 
 
 def select_column(left, role="load"):
@@ -88,10 +84,9 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     c.add(dc.canvas())
     c.box("Metal1", line.left, line.bottom, line.right, line.top)
     riser(c, drain_x, min(d_y, drain_y), max(d_y, drain_y))   # onto the load's drain strip
-    # X1 strip: Metal1 out to the left edge, Via1 onto the X1 line; X2: Via1 on its strip
+    # X1 strip: Metal1 out to the left edge, Via1 onto the X1 line
     x1_x, x1_y = dc.strip_xy(0)
-    edge_x = max(row.side_keepouts()["Metal1 (not rails)"][0] + gate_pad() // 2,
-                 row.side_keepouts()["Metal2/Metal3 (not bias pins)"][0] + R.V1_a // 2 + R.Vn_c1)
+    edge_x = edge_line()
     c.box("Metal1", edge_x, x1_y - R.M1_a // 2, x1_x, x1_y + R.M1_a - R.M1_a // 2)
     via1(c, edge_x, x1_y, alone=True)
     x2_x, x2_y = dc.strip_xy(2)
@@ -119,7 +114,8 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     via2(c, right_x, y3)
     return c, dict(edge_x=edge_x, x1_y=x1_y, x2=(x2_x, x2_y), t=(t_x, t_y), y3=y3, right_x=right_x,
                    select=(round(s_pad[0] / site) * site, s_stub.bottom, s_stub.top),  # its grid line
-                   vbn=vbn, pads=pads, drain=(drain_x, d_y), band=band)   # on the drain line
+                   vbn=vbn, pads=pads, drain=(drain_x, d_y), band=band,   # on the drain line
+                   column=dc.canvas().regions["Activ"].bbox())
 
 
 def stub_floor():
@@ -212,13 +208,14 @@ def _body(w, select, shift, tied, complement, role, before=()):
     m2_line(c, p["edge_x"], p["x1_y"], p["edge_x"], p["y3"])
     via2(c, p["edge_x"], p["y3"])
     m3_line(c, p["edge_x"], p["right_x"], p["y3"])
-    # X2: the strips meet in Metal1 the contacts of a jumper under the rail; the upper strip's
-    # line rises to the mirrored track
+    # X2: the two data columns' X2 strips face each other across the rail: their Activ runs on
+    # under it (N+ diffusion, no gate: nanoamps make its resistance of no account); the upper
+    # strip's line rises to the mirrored track
     x2x, x2y = p["x2"]
-    lo, hi = jumper_y()
-    for y1, y2 in ((x2y, lo), (hi, top - x2y)):
-        c.box("Metal1", x2x - gate_pad() // 2, y1, x2x + gate_pad() - gate_pad() // 2, y2)
-    poly_jumper(c, x2x)
+    act = p["column"]
+    c.box("Activ", act.left, act.top, act.right, top - act.top)
+    h = snap_up(-(-int(round(um("M1_d") * 1e6)) // act.width())) // 2   # the lower strip's Metal1: M1.d
+    c.box("Metal1", act.left, x2y - h, act.right, x2y + h)
     via1(c, x2x, top - x2y, along_x=True)
     m2_line(c, x2x, top - x2y, x2x, top - p["y3"])
     via2(c, x2x, top - p["y3"])
@@ -277,7 +274,18 @@ def offset(n=0, units=None):
     t_x = select_column(w // 2 + well_width(role) // 2 + R.NW_d, role).strip_xy(0)[0]
     r = _tail_row(follower_tails(n, units))
     need = row.side_keepouts()["N+ Activ"][0] - (t_x - r.strips[-1][0] + r.active.left)
-    return site * max(sfb_offset() // site, -(-need // site))
+    # the X1 jumper (at the core's edge line) Gat.b clear of the follower column's gates
+    from .sfb import follower_column
+    wf, _ = device("sfb_follower")
+    gates = follower_column().place(row.side_keepouts()["N+ Activ"][0] + round(wf * 1e9), 1, row.row_h())
+    jumper = gates.canvas().regions["GatPoly"].bbox().right + R.Gat_b + gate_pad() // 2 - edge_line()
+    return site * max(sfb_offset() // site, -(-need // site), -(-jumper // site))
+
+
+def edge_line():
+    """x of the X1 line in a core's frame: Metal1 and Metal2 side keep-outs from its left edge."""
+    return max(row.side_keepouts()["Metal1 (not rails)"][0] + gate_pad() // 2,
+               row.side_keepouts()["Metal2/Metal3 (not bias pins)"][0] + R.V1_a // 2 + R.Vn_c1)
 
 
 def d_point(p):
@@ -285,7 +293,7 @@ def d_point(p):
     of their stubs: the Z_N pin of the plain cells, the followers' feed in the SFB ones."""
     site = row.site_w()
     x = round(p["pads"][0][0] / site) * site + site
-    return max(x, _data_stub_right(p["pads"][0][0]) + R.Mn_b + R.Mn_a // 2), p["drain"][1]
+    return max(x, _data_stub_right(p["pads"][0][0]) + R.Mn_b + R.Mn_a // 2), line_via_y(p["drain"][1])
 
 
 def finish(c, p, n, sites=1, z_sites=None):
@@ -306,7 +314,7 @@ def output_pins(c, p, names=("Z", "Z_N"), sites=1, z_sites=None):
     dy = p["drain"][1]
     z, z_n = names
     landing, _ = via_pad()
-    for net, y, k in ((z_n, dy, sites), (z, top - dy, z_sites or sites)):
+    for net, y, k in ((z_n, line_via_y(dy), sites), (z, top - line_via_y(dy), z_sites or sites)):
         ox = grid + k * site
         via1(c, ox, y, along_x=True)
         c.box("Metal1", ox, y - landing // 2, p["drain"][0], y + landing - landing // 2)   # no notch to the load's strip
@@ -340,13 +348,20 @@ def cross_down(c, pad, x, lower):
     from .frame import jumper_y
     lo, hi = jumper_y()
     px, py = pad
-    h = R.M1_a // 2
+    h, g = R.M1_a // 2, gate_pad() // 2
     c.box("Metal1", min(px, x), py - h, max(px, x) + h, py + R.M1_a - h)
-    riser(c, x, hi, py + h)
+    c.box("Metal1", x - g, hi, x + g, py + R.M1_a - h)   # the contact's width up to the bar: no notch
     poly_jumper(c, x)
     via1(c, x, lo, alone=True)
     m2_towards(c, x, lo, lower[1])
     via1(c, x, lower[1], along_x=True)
+
+
+def line_via_y(y):
+    """Where a Via1 sits on the lower drain line centred on y: its landing (along the line) flush
+    with the line's top edge, so that a wire above keeps M1.b from the line, not from the landing."""
+    landing, _ = via_pad()
+    return y - (landing - R.M1_a) // 2
 
 
 def jog(c, x, y, x2, via=True):
