@@ -91,17 +91,19 @@ def bias_tracks():
     return [(net, y) for net in ("VBN", "VBP") for y in (bias_track_y(net), cell_h() - bias_track_y(net))]
 
 
-def pin_tracks(y, toward=0, upper=None):
+def pin_tracks(y, toward=0, upper=None, floor=0):
     """The two Metal3 track centres a signal pin from a via at y spans: tracks of the tech LEF
     clear of the supply bands and no bias track, in the same row as y (or as `upper` says),
-    both at or below y (toward < 0), at or above it (toward > 0) or either; the pair that needs
-    the shortest pin, neighbours first."""
+    at least `floor` from the nearer VSS edge (a track centre, nm), both at or below y
+    (toward < 0), at or above it (toward > 0) or either (and either if that way has no pair);
+    the pair that needs the shortest pin, neighbours first."""
     bias = {t for _, t in bias_tracks()}
     upper = y > row_h() if upper is None else upper
-    tracks = [t for t in free_metal3_tracks() if (t > row_h()) == upper and t not in bias]
-    pairs = [(a, b) for i, a in enumerate(tracks) for b in tracks[i + 1:]
-             if (toward >= 0 or b <= y) and (toward <= 0 or a >= y)]
-    return min(pairs, key=lambda p: (max(p[1], y) - min(p[0], y), p[1] - p[0]))
+    tracks = [t for t in free_metal3_tracks() if (t > row_h()) == upper and t not in bias
+              and min(t, cell_h() - t) >= floor]
+    pairs = [(a, b) for i, a in enumerate(tracks) for b in tracks[i + 1:]]
+    way = [(a, b) for a, b in pairs if (toward >= 0 or b <= y) and (toward <= 0 or a >= y)]
+    return min(way or pairs, key=lambda p: (max(p[1], y) - min(p[0], y), p[1] - p[0]))
 
 
 def vss_keepouts():

@@ -12,6 +12,7 @@ from ..mosrow import riser, track_reach
 from . import twolevel
 from .core import load_role
 from .frame import m2_line, pin_stub, via1
+from ..rules import R
 
 NAME = "stscl_and2"
 
@@ -31,23 +32,38 @@ def draw(n=0, units=None):
     site = row.site_w()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site
-    pin_stub(c, "A", g0[0], g0[1], grid, toward=-1)
-    pin_stub(c, "A_N", u0[0], u0[1], grid, toward=1)
+    floor = twolevel.stub_floor() if n else 0   # SFB: over the follower tails' islands
+    pin_stub(c, "A", g0[0], g0[1], grid, toward=-1, floor=floor)
+    pin_stub(c, "A_N", u0[0], u0[1], grid, toward=1, floor=floor)
     twolevel.finish(c, p, n, 2)
     # upper X2 gate: up (down) in Metal1 into the VDD rail
     riser(c, u1[0], row.row_h(), u1[1])
-    tie_to_vss(c, g1, grid + site)
+    tie_to_vss(c, g1, grid + site, p["band"] if n else None)
     twolevel.join_vbn(c, p)
     return c, {}
 
 
-def tie_to_vss(c, pad, x):
+def tie_to_vss(c, pad, x, band=None):
     """The lower X2 gate (the 0-terminal's off device) to VSS: Metal1 from its pad across to x
     (a site right), Via1, Metal2 down to just above the VSS rail's supply band, Via1 onto a
-    Metal1 riser into the rail."""
+    Metal1 riser into the rail. An SFB cell's band row (band) holds the follower tails' strips
+    there: the Metal2 turns, Mn.b over their islands, to the nearest VSS strip of the row on
+    the left and lands on it."""
+    from .core import band_strips
+    from .frame import island_w
     gx, gy = pad
-    y_v = max(b for _, b, net in row.supply_bands("Metal2") if b < row.row_h()) + track_reach()
     twolevel.jog(c, gx, gy, x)
-    m2_line(c, x, y_v, x, gy)
-    via1(c, x, y_v, alone=True)
-    riser(c, x, 0, y_v)
+    if band is None:
+        y_v = max(b for _, b, net in row.supply_bands("Metal2") if b < row.row_h()) + track_reach()
+        m2_line(c, x, y_v, x, gy)
+        via1(c, x, y_v, alone=True)
+        riser(c, x, 0, y_v)
+        return
+    sx, sy = max((s for s in band_strips(band, "VSS") if s[0] < x), key=lambda s: s[0])
+    floor = max(b for _, b, net in row.supply_bands("Metal2") if b < row.row_h())
+    sy = max(sy, floor + track_reach())                     # the via's Metal2 clear of the VSS band
+    y_j = max(sy, floor + island_w() // 2) + island_w() // 2 + R.Mn_b + R.Mn_a // 2   # over the islands
+    m2_line(c, x, y_j + track_reach() - R.Mn_a // 2, x, gy)   # its end flush with the turn's bottom edge
+    m2_line(c, sx, y_j, x, y_j)
+    m2_line(c, sx, sy, sx, y_j)
+    via1(c, sx, sy)

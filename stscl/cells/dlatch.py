@@ -44,11 +44,12 @@ def latch(w, n=0, clock=("CK", "CK_N"), inputs=True, outputs=True, offset=0, uni
     site, top = row.site_w(), row.cell_h()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site
+    floor = twolevel.stub_floor() if n else 0   # SFB: over the follower tails' islands
     for net, (x, y), toward in (("D", g0, -1), ("D_N", u0, 1)):
-        pin_stub(c, net, x, y, grid, toward=toward, pin=inputs)
+        pin_stub(c, net, x, y, grid, toward=toward, pin=inputs, floor=floor)
     drain_x, drain_y = p["drain"]
     pins = outputs and not n
-    qn_x = twolevel.d_point(p)[0]
+    qn_x = twolevel.d_point(p, 1)[0]
     q_x = qn_x + site
     twolevel.cross_down(c, u1, qn_x, (qn_x, twolevel.line_via_y(drain_y)))
     twolevel.cross_up(c, g1, q_x, (q_x, top - drain_y))

@@ -114,12 +114,13 @@ def stub(c, net, x, y1, y2, grid_x=None, pin=True):
     return box
 
 
-def pin_stub(c, net, x, y, grid_x=None, toward=0, pin=True):
+def pin_stub(c, net, x, y, grid_x=None, toward=0, pin=True, floor=0):
     """A signal pin from a via at (x, y): a Metal2 stub over the two Metal3 tracks nearest y that
     a router may come in on (row.pin_tracks: clear of the supply bands and the bias tracks; both
-    below y, toward < 0, or above, toward > 0), widened to cover the Metal2 grid line grid_x."""
+    below y, toward < 0, or above, toward > 0; track centres `floor` or more from the nearer VSS
+    edge), widened to cover the Metal2 grid line grid_x."""
     from ..row import pin_tracks
-    t1, t2 = pin_tracks(y, toward)
+    t1, t2 = pin_tracks(y, toward, floor=floor)
     return stub(c, net, x, min(y, t1), max(y, t2), grid_x, pin)
 
 

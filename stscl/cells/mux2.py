@@ -25,10 +25,11 @@ def draw(n=0, units=None):
     site, top = row.site_w(), row.cell_h()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site
+    floor = twolevel.stub_floor() if n else 0   # SFB: over the follower tails' islands
     # B (the outer data gates) on their pads' grid line, away from the rail; A (the inner ones)
     # a site over, in Metal1 from their pads; the outputs a site further (twolevel.output_pins)
     for (x, y), net in ((g0, "B"), (u0, "B_N")):
-        pin_stub(c, net, x, y, grid, toward=-1 if y < top // 2 else 1)
+        pin_stub(c, net, x, y, grid, toward=-1 if y < top // 2 else 1, floor=floor)
     for (x, y), net in ((g1, "A"), (u1, "A_N")):
         twolevel.jog(c, x, y, grid + site)
         pin_stub(c, net, grid + site, y, grid + site)

@@ -107,12 +107,13 @@ def row_lift(r):
                keep["NMOS gate"][0] - channel.bottom)
 
 
-def draw_left(c, n, d_point, band, names=(Z, Z_N)):
+def draw_left(c, n, d_point, band, names=(Z, Z_N), upper_x=None):
     """SFB outputs for a core moved right of them (the two-level cells): the follower column
     at the left edge, its pads towards the edge; the follower tails, in the band row of the
     core's half tail (band: that row, twolevel.half_tail), their Z_N strips joined on a Metal3
     wire at strip height that runs to the Z_N pin beside the follower column. d_point: a Via1
-    spot on the core's lower drain line D."""
+    spot on the core's lower drain line D; its mirror image on the upper drain line D_N, or
+    (upper_x) the point at that x there, its own feed line."""
     from .core import band_strips
     if n not in DRIVES:
         raise ValueError(f"SFB drive {n}: drives are {DRIVES}")
@@ -124,16 +125,13 @@ def draw_left(c, n, d_point, band, names=(Z, Z_N)):
     lower = Canvas()
     fx, fy = fpads[0]
     # D: Via1 on the drain line, up to its Metal3 track, across, down to the follower gate
-    y3 = (D_TRACK - 1) * row.metal3_pitch()
-    via1(lower, *d_point)
-    m2_line(lower, d_point[0], d_point[1], d_point[0], y3, centred=True)
-    m3_wire(lower, d_point[0], fx, y3)
-    m2_line(lower, fx, y3, fx, fy)
-    via1(lower, fx, fy)
+    y3 = D_TRACK * row.metal3_pitch()
+    feed = _feed(d_point, (fx, fy), y3)
     # the follower tails' Z_N strips (each with its Via1) up to Metal3
     zs = band_strips(band, Z_N)
+    floor = max(b for _, b, _ in row.supply_bands("Metal2") if b < mid)   # the VSS rail's supply band
     for x, y in zs:
-        lower.centred("Metal2", x, y, _island_w(), island_w())
+        lower.centred("Metal2", x, max(y, floor + island_w() // 2), _island_w(), island_w())
     # Z_N: a Metal3 wire at strip height to the pin, which rises to the follower's Z_N strip
     zx, zy = col.strip_xy(0)
     x_pin = fx + gate_pad() // 2 + R.M1_b + _landing()[0] // 2
@@ -144,9 +142,33 @@ def draw_left(c, n, d_point, band, names=(Z, Z_N)):
     for x, y in zs:
         via2(lower, x, y)
     via1(lower, x_pin, zy)
-    stub(lower, names[1], x_pin, jy, zy)
+    # the Z_N line from the band up to the follower's strip; its pin: the part below the
+    # follower feed's Metal2, widened over the nearest Metal2 track (row.metal2_pitch)
+    h, grid_x = R.Mn_a // 2, round(x_pin / row.metal2_pitch()) * row.metal2_pitch()
+    lower.box("Metal2", x_pin - h, floor, x_pin + R.Mn_a - h, zy + track_reach())
+    lower.centred("Metal2", x_pin, max(jy, floor + R.Mn_a // 2), R.Vn_a + 2 * R.Vn_c1, R.Mn_a)   # the Via2's ends
+    pin = db.Box(min(grid_x, x_pin) - h, floor, max(grid_x, x_pin) + R.Mn_a - h, y3 - track_reach() - R.Mn_b)
+    lower.box("Metal2", pin.left, pin.bottom, pin.right, pin.top)
+    lower.pin("Metal2", names[1], pin)
+    mirror = db.Trans(db.Trans.M0, 0, top)
     c.add(lower)
-    c.add(lower.transformed(db.Trans(db.Trans.M0, 0, top), {names[1]: names[0]}))
+    c.add(feed)
+    c.add(lower.transformed(mirror, {names[1]: names[0]}))
+    upper = feed if upper_x is None else _feed((upper_x, d_point[1]), (fx, fy), y3)
+    c.add(upper.transformed(mirror))
+
+
+def _feed(d_point, pad, y3):
+    """D: Via1 on the drain line at d_point, up to its Metal3 track y3, across, down to the
+    follower gate's pad (lower half; the upper is its mirror image)."""
+    (dx, dy), (fx, fy) = d_point, pad
+    f = Canvas()
+    via1(f, dx, dy, along_x=True)
+    m2_line(f, dx, dy, dx, y3, centred=True)
+    m3_wire(f, dx, fx, y3)
+    m2_line(f, fx, y3, fx, fy)
+    via1(f, fx, fy)
+    return f
 
 
 def _landing():

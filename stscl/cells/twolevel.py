@@ -288,20 +288,26 @@ def edge_line():
                row.side_keepouts()["Metal2/Metal3 (not bias pins)"][0] + R.V1_a // 2 + R.Vn_c1)
 
 
-def d_point(p):
-    """The Via1 spot on the lower drain line one site right of the data pads, Mn.b clear
-    of their stubs: the Z_N pin of the plain cells, the followers' feed in the SFB ones."""
+def d_point(p, sites=2):
+    """The Via1 spot on the lower drain line `sites` right of the data pads, Mn.b clear of
+    their stubs: the Z_N pin of the plain cells, the followers' feed in the SFB ones (a site
+    right of the pads is the inner data pin's or a jumper's line)."""
     site = row.site_w()
-    x = round(p["pads"][0][0] / site) * site + site
+    x = round(p["pads"][0][0] / site) * site + sites * site
     return max(x, _data_stub_right(p["pads"][0][0]) + R.Mn_b + R.Mn_a // 2), line_via_y(p["drain"][1])
 
 
-def finish(c, p, n, sites=1, z_sites=None):
+def finish(c, p, n, sites=2, z_sites=None):
     """Plain cells (n = 0): the output pins (Z_N `sites` right of the pads, Z `z_sites`, else as
-    many); SFB cells: the followers left of the core."""
+    many); SFB cells: the followers left of the core, fed from those spots."""
     if n:
         from . import sfb
-        sfb.draw_left(c, n, d_point(p), p["band"])
+        x, y = d_point(p, sites)
+        xu = d_point(p, z_sites or sites)[0]
+        landing, top = via_pad()[0], row.cell_h()
+        for xx, yy in ((x, y), (xu, top - y)):   # no notch to the load's strip
+            c.box("Metal1", xx, yy - landing // 2, p["drain"][0], yy + landing - landing // 2)
+        sfb.draw_left(c, n, (x, y), p["band"], upper_x=None if xu == x else xu)
     else:
         output_pins(c, p, sites=sites, z_sites=z_sites)
 
@@ -332,8 +338,9 @@ def cross_up(c, pad, x, upper):
     px, py = pad
     h = R.M1_a // 2
     bar = lo - gate_pad() // 2 - R.M1_b - h    # as high as M1.b under the row of jumper contacts
-    c.box("Metal1", min(px, x), bar - h, max(px, x) + h, bar + R.M1_a - h)
-    riser(c, x, bar - h, lo)
+    # the riser on the contact's left edge: M1.b from whatever lies right of x below the contacts
+    c.box("Metal1", min(px, x), bar - h, x - gate_pad() // 2 + R.M1_a, bar + R.M1_a - h)
+    c.box("Metal1", x - gate_pad() // 2, bar - h, x - gate_pad() // 2 + R.M1_a, lo)
     poly_jumper(c, x)
     via1(c, x, hi, alone=True)
     if upper is not None:

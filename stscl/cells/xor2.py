@@ -32,11 +32,12 @@ def draw(n=0, units=None):
     site, top = row.site_w(), row.cell_h()
     g0, g1, u0, u1 = twolevel.mirrored(p)
     grid = round(g0[0] / site) * site
-    pin_stub(c, "A_N", g0[0], g0[1], grid, toward=-1)
-    pin_stub(c, "A", u0[0], u0[1], grid, toward=1)
+    floor = twolevel.stub_floor() if n else 0   # SFB: over the follower tails' islands
+    pin_stub(c, "A_N", g0[0], g0[1], grid, toward=-1, floor=floor)
+    pin_stub(c, "A", u0[0], u0[1], grid, toward=1, floor=floor)
     # A: lower inner pad -> jumper two sites right -> Metal2 up past the load's drain metal to the
     # upper pin's outer track, Metal3 back onto the pin
-    track = row.pin_tracks(u0[1], toward=1)[1]
+    track = row.pin_tracks(u0[1], toward=1, floor=floor)[1]
     twolevel.cross_up(c, g1, grid + 2 * site, None)
     m2_towards(c, grid + 2 * site, jumper_y()[1], track)
     m3_wire(c, u0[0], grid + 2 * site, track)
