@@ -1,21 +1,23 @@
 """stscl_dff: master-slave D flip-flop, rising edge of CK: two latches side by side, the
 master transparent while CK is low (its track pair selected by CK_N), the slave while CK
-is high. Master Q / Q_N feed the slave's data pads over Metal3; the two copies of each
-clock pin join over Metal3 and Metal4.
+is high. The slave is drawn mirrored about the VDD rail (MX), so that every wire between the
+latches stays in one row and none crosses the VDD rail's supply band: master Q (upper drain
+line) meets the slave's D pad, now in the upper row; master Q_N the slave's D_N in the lower;
+each clock the same net's select stub of the slave in its own row. The four wires run on
+Metal5 (a via stack at each end onto the Metal2 lines), two Metal levels over the Metal3 bias
+tracks they pass; the clocks step on vertical Metal4 to their own Metal5 track.
 
 Pins: D, D_N, CK, CK_N (differential clock); Q, Q_N; VBN, VBP; VDD, VSS.
 """
+import klayout.db as db
+
 from .. import row
-from ..pins import VBN, VBP
-from ..rules import R, grid
+from ..mosrow import m2_towards, track_reach
+from ..rules import R, snap_up, um
 from . import dlatch, twolevel
-from .frame import m2_line, m3_wire, via2
+from .frame import via2
 
 NAME = "stscl_dff"
-# Metal3 tracks (tech LEF pitch): master Q / Q_N to the slave's data pads, and where the
-# clocks land on the slave's select stubs; Metal4 tracks of the clocks' long legs
-Q_TRACK, Q_N_TRACK = 4, 14
-CK_M4_Y = 17   # the CK leg's Metal4 track; CK_N's runs at the cell's bottom (_m4_floor)
 
 
 def name(n=0):
@@ -30,54 +32,63 @@ def draw(n=0, units=None):
     """The plain DFF (n = 0) or its variant whose slave has SFB outputs at drive n, `units`
     tail units per follower (None: sizing's)."""
     wm, top = dlatch.width(), row.cell_h()
-    pitch, site = row.metal3_pitch(), row.site_w()
+    site = row.site_w()
     master, m = dlatch.latch(wm, clock=("CK_N", "CK"), outputs=False)
     slave, s = dlatch.latch(dlatch.width(n, units), n, clock=("CK", "CK_N"), inputs=False, units=units)
     c = master
-    c.add(slave.moved(wm, 0))
+    c.add(slave.transformed(db.Trans(db.Trans.M0, wm, top)))
     # bias tracks run on across the latches' boundary
-    for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN), row.bias_track_y(VBP)):
+    for _, y in row.bias_tracks():
         c.box("Metal3", wm - R.Mn_b, y - R.Mn_a // 2, wm + R.Mn_b, y + R.Mn_a - R.Mn_a // 2)
-    sd_x, sd_lo, sd_hi, _ = s["d"]
-    sd_x += wm
-    yq, yqn = Q_TRACK * pitch, Q_N_TRACK * pitch
-    # master Q down to its track, across to the slave's lower data line (D); Q_N likewise up
-    _join(c, m["q"][0], m["q"][1], yq, sd_x, sd_lo)
-    _join(c, m["q_n"][0], m["q_n"][2], yqn, sd_x, top - sd_lo)
-    # clocks: the master's upper select stub (CK) joins the slave's lower one, the master's
-    # lower (CK_N) the slave's upper: a Metal4 L from the master's stub to beside the
-    # slave's, Metal3 onto it
-    xs, lo, hi = m["select"]
-    ss = s["select"][0] + wm
-    _clock(c, (xs, top - hi), CK_M4_Y * pitch, ss - site, yq, (ss, lo))
-    _clock(c, (xs, lo), _m4_floor(), ss + site, yqn, (ss, top - lo))
+    lower, upper = _tracks()
+    # master Q_N (lower drain line) -> the slave's D_N pad line (lower after MX)
+    qn_x, qn_y = m["q_n"]
+    d_x, d_lo, d_hi, _ = s["d"]
+    d_x += wm
+    m2_towards(c, qn_x, qn_y, lower[1])
+    m2_towards(c, d_x, d_lo, lower[1])
+    _metal5(c, qn_x, d_x, lower[1], lower[1])
+    # master Q (upper drain line) -> the slave's D pad line (upper after MX)
+    q_x, q_y = m["q"]
+    m2_towards(c, q_x, q_y, upper[1])
+    m2_towards(c, d_x, top - d_lo, upper[1])
+    _metal5(c, q_x, d_x, upper[1], upper[1])
+    # clocks: each master select stub to the slave's stub of the same net, in its row
+    xs = m["select"][0]
+    xss = s["select"][0] + wm
+    _metal5(c, xs, xss, lower[1], lower[0])           # CK_N, lower row
+    _metal5(c, xs, xss, upper[1], upper[0])           # CK, upper row
+    twolevel.join_vbn(c, m)
     return c, {}
 
 
-def _m4_floor():
-    """The lowest Metal4 wire's y: its half width and Mn.b / 2 above the cell's bottom edge."""
-    return R.Mn_b // 2 + R.Mn_a // 2 + R.Vn_c1
+def _tracks():
+    """The Metal3 / Metal5 track pairs (lower row, upper row) of the wires between the latches:
+    the tracks the data and select pins span that are neither a bias track nor next to a
+    band's via landing (row.pin_tracks), outermost first: (away from the rail, towards it) in
+    the lower row as the select stubs span them; the upper row's their mirror images."""
+    pitch = row.metal3_pitch()
+    a = row.pin_tracks(row.bias_track_y("VBN") + pitch, toward=1)   # the pair above VBN
+    low = (a[0] - 2 * pitch, a[0])     # clock's own Metal5 track two pitches down (clear of VBN's)
+    return low, tuple(row.cell_h() - y for y in low)
 
 
-def _join(c, x1, y1, y3, x2, y2):
-    """Metal2 from (x1, y1) to a Metal3 track y3, across to x2, Metal2 on to (x2, y2)."""
-    m2_line(c, x1, y1, x1, y3)
-    m3_wire(c, x1, x2, y3)
-    m2_line(c, x2, y3, x2, y2)
+def _metal5(c, x1, x2, y3, y5):
+    """Via stacks at (x1, y3) and (x2, y3) from Metal2 up to Metal5 (Via2..Via4, Metal3 pads
+    along x, Metal4 pads upright, Metal4 running on to y5 if it differs), a Metal5 wire at y5."""
+    h, r = R.Mn_a // 2, R.Vn_a // 2 + R.Vn_c1
+    side = _pad_len()
+    for x in (x1, x2):
+        via2(c, x, y3)
+        c.centred("Metal3", x, y3, side, R.Mn_a)
+        c.centred("Via3", x, y3, R.Vn_a, R.Vn_a)
+        lo, hi = min(y3, y5) - r, max(y3, y5) + r
+        grow = max(0, side - (hi - lo))
+        c.box("Metal4", x - h, lo - grow // 2, x + R.Mn_a - h, hi + grow - grow // 2)
+        c.centred("Via4", x, y5, R.Vn_a, R.Vn_a)
+    c.box("Metal5", min(x1, x2) - r, y5 - h, max(x1, x2) + r, y5 + R.Mn_a - h)
 
 
-def _clock(c, start, y4, x4, y_in, end):
-    """From a stub point up (down) on Metal2 to y4, Via2 + Via3, Metal4 across to x4 and on
-    to y_in, Via3, Metal3 across to the other stub's x, Via2 onto that stub."""
-    (x1, y1), (x2, y2) = start, end
-    r, h = R.V1_a // 2 + R.Vn_c1, R.Mn_a // 2
-    m2_line(c, x1, y1, x1, y4)
-    via2(c, x1, y4)
-    m2_line(c, x1 - grid(), y4, x1 + grid(), y4, layer="Metal3", centred=True)  # grown along x
-    for x, y in ((x1, y4), (x4, y_in)):
-        c.centred("Via3", x, y, R.Vn_a, R.Vn_a)
-    c.box("Metal4", min(x1, x4) - r, y4 - h, max(x1, x4) + r, y4 + R.Mn_a - h)
-    c.box("Metal4", x4 - h, min(y4, y_in) - r, x4 + R.Mn_a - h, max(y4, y_in) + r)
-    m2_line(c, x4, y_in, x2, y_in, layer="Metal3", centred=True)
-    via2(c, x2, y_in)
-    m2_line(c, x2, y_in, x2, y2)
+def _pad_len():
+    """A Metal3 / Metal4 via pad Mn.a wide: long enough for Mn.d."""
+    return snap_up(-(-int(round(um("Mn_d") * 1e6)) // R.Mn_a))
