@@ -6,8 +6,6 @@ renamed.
 Lower half:  column, bottom to top:  S | switch (A) | D
              band:  [S] unit stack (VBN) [VSS], its S strip under the column's, VBN on the track
 """
-import os
-
 import klayout.db as db
 
 from .. import row
@@ -88,17 +86,11 @@ def vbn_line(c, x, pad_y):
     cross_vdd(c, x, low, row.cell_h() - low)
 
 
-def _why(x, what):
-    import os
-    if os.environ.get("STSCL_DEBUG"):
-        print("vbn_join: x", x, "blocked by", what)
-
-
-def vbn_join(c, width, pad_y, near=0):
+def vbn_join(c, width, pad_y, near=0, wells=False):
     """Join the two VBN tracks at the quarter-site line nearest x = `near` where a Metal2 line from the lower track's Via2 (or a lower VBN pad at pad_y)
     to a GatPoly jumper under the VDD rail, and on to the mirror images, keeps its spacing rules
     to what the canvas holds already: Mn.b for Metal2, Gat.b / Gat.d / M1.b / Cnt.b for the
-    jumper's contacts. Returns x."""
+    jumper's contacts, and off every NWell (wells True: a VDD well may lie under it). Returns x."""
     from .frame import jumper_y
     from ..mosrow import gate_pad, track_reach
     low, top = min(pad_y, row.bias_track_y(VBN)), row.cell_h()
@@ -115,27 +107,21 @@ def vbn_join(c, width, pad_y, near=0):
     for x in sorted(range(site, width - site + 1, step), key=lambda x: (abs(x - near), x)):
         m2 = db.Region(db.Box(x - h, low - r, x + h, lo + r)) + db.Region(db.Box(x - h, hi - r, x + h, top - low + r))
         if not (obstacles & m2.sized(R.Mn_b)).is_empty():
-            _why(x, "Metal2")
             continue
         pads = db.Region(db.Box(x - g, lo - g, x + g, lo + g)) + db.Region(db.Box(x - g, hi - g, x + g, hi + g))
         line = db.Region(db.Box(x - R.Gat_a // 2, lo, x + R.Gat_a // 2, hi)) + pads
         if not (c.regions["GatPoly"].merged() & line.sized(R.Gat_b)).is_empty():
-            _why(x, "GatPoly")
             continue
         if not (c.regions["Activ"].merged() & line.sized(R.Gat_d)).is_empty():
-            _why(x, "Activ")
             continue
         if not (c.regions["Metal1"].merged() & pads.sized(R.M1_b)).is_empty():
-            _why(x, "Metal1")
             continue
-        if not (c.regions["NWell"].merged() & line).is_empty():
+        if not wells and not (c.regions["NWell"].merged() & line).is_empty():   # wells: a VDD well may lie under
             continue
         for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN)):
             via2(c, x, y)
         vbn_line(c, x, pad_y)
         return x
-    if os.environ.get("STSCL_DEBUG"):
-        return None
     raise ValueError("no site line has room for the VBN join")
 
 

@@ -22,7 +22,8 @@ from ..mosrow import FingerRow, Segment, gate_pad
 from ..pins import VBN, VDD, VSS
 from ..primitives import taps
 from ..rules import R, RuleError
-from .frame import Column, frame, m2_line, riser, stub, via1, well_psd_band
+from .core import vbn_join
+from .frame import Column, cross_vdd, frame, m2_line, pin_stub, riser, stub, via1, well_psd_band
 
 NAME = "stscl_to_cmos"
 U = 1e-6
@@ -46,18 +47,27 @@ def well_bottom():
     return kit_edges.fill_nwell_rows()[0]
 
 
-def vdd_zone(c, x1, x2):
+def vdd_zone(c, x1, x2, cuts=()):
     """The VDD NWell from x1 to the right edge x2 (the kit filler's profile), its ntap under the
-    VDD rail, and the kit filler's pSD band over it (row.well_psd()), past the edge as the kit's."""
+    VDD rail, and the kit filler's pSD band over it (row.well_psd()), past the edge as the kit's.
+    cuts: x of GatPoly jumpers under the rail: the ntap stops Gat.d short of each (no gate)."""
     c.box("NWell", x1, well_bottom(), x2, row.cell_h() - well_bottom())
     well_psd_band(c, x1, x2)
     h, y = taps.activ_height(), row.row_h()
     left, right = x1 + R.NW_e, x2 - R.NW_e
-    c.box("Activ", left, y - h // 2, right, y + h - h // 2)
+    tap = db.Region(db.Box(left, y - h // 2, right, y + h - h // 2))
+    gap = R.Gat_a // 2 + R.Gat_d
+    for x in cuts:
+        tap -= db.Region(db.Box(x - gap, y - h, x + gap, y + h))
+    c.region("Activ", tap)
     n, pitch = taps.contacts(right - left), R.Cnt_a + R.Cnt_b
     first = (left + right) // 2 - (n - 1) * pitch // 2
+    inside = tap.sized(-R.Cnt_c)
     for k in range(n):
-        c.centred("Cont", first + k * pitch, y, R.Cnt_a, R.Cnt_a)
+        cont = db.Box(first + k * pitch - R.Cnt_a // 2, y - R.Cnt_a // 2, first + k * pitch + R.Cnt_a - R.Cnt_a // 2,
+                      y + R.Cnt_a - R.Cnt_a // 2)
+        if (db.Region(cont) - inside).is_empty():
+            c.box("Cont", cont.left, cont.bottom, cont.right, cont.top)
 
 
 def edge_bridge(c, half, well_left):
@@ -204,13 +214,13 @@ def draw():
     mirror = db.Trans(db.Trans.M0, 0, top)
     c.add(half)
     c.add(half.transformed(mirror))
-    vdd_zone(c, pts["well_left"], w)
     edge_bridge(c, half, pts["well_left"])
-    # S and VBN join the halves on Metal2 (the half tails' VBN pads are on the bias tracks);
-    # W crosses to MNY's gate
-    for key in ("s", "vbn", "w_pad"):
+    # S joins the halves, W crosses to MNY's gate: Metal2 and a GatPoly jumper under the VDD
+    # rail's supply band; VBN's tracks join where a line and its jumper find room (the half
+    # tails' VBN pads are on the bias tracks); the well's ntap stops short of each jumper
+    for key in ("s", "w_pad"):
         x, y = pts[key]
-        m2_line(c, x, y, x, top - y)
+        cross_vdd(c, x, y, top - y)
     # the W diode (lower half only): MNW's gate pad up to the W line (in the upper half MNY's
     # gate is W, on the Metal2 line)
     riser(c, pts["w_pad"][0], pts["w_pad"][1], pts["w_y"])
@@ -224,8 +234,10 @@ def draw():
     gx_a, gy_a = pts["gate"]
     grid = round(gx_a / site) * site
     for net, y in (("A", gy_a), ("A_N", top - gy_a)):
-        stub(c, net, gx_a, y, y + (1 if y < top // 2 else -1) * 2 * site, grid)
+        pin_stub(c, net, gx_a, y, grid)
     yy = top - oy
     via1(c, ox, yy)
-    stub(c, "Y", ox, yy, yy + 2 * site, round(ox / site) * site)
+    pin_stub(c, "Y", ox, yy, round(ox / site) * site)
+    x_vbn = vbn_join(c, w, pts["vbn"][1], pts["vbn"][0], wells=True)
+    vdd_zone(c, pts["well_left"], w, cuts=(pts["s"][0], pts["w_pad"][0], x_vbn))
     return c, {}
