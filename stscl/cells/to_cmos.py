@@ -21,7 +21,7 @@ from ..canvas import Canvas
 from ..mosrow import FingerRow, Segment, gate_pad
 from ..pins import VBN, VDD, VSS
 from ..primitives import taps
-from ..rules import R, RuleError
+from ..rules import R, RuleError, snap_up, um
 from .core import vbn_join
 from .frame import Column, cross_vdd, frame, m2_line, pin_stub, riser, stub, via1, well_psd_band
 
@@ -59,6 +59,8 @@ def vdd_zone(c, x1, x2, cuts=()):
     gap = R.Gat_a // 2 + R.Gat_d
     for x in cuts:
         tap -= db.Region(db.Box(x - gap, y - h, x + gap, y + h))
+    shortest = max(R.Act_a, snap_up(-(-int(round(um("Act_d") * 1e6)) // h)))   # Act.a, Act.d
+    tap = db.Region([p for p in tap.each() if p.bbox().width() >= shortest])
     c.region("Activ", tap)
     n, pitch = taps.contacts(right - left), R.Cnt_a + R.Cnt_b
     first = (left + right) // 2 - (n - 1) * pitch // 2
