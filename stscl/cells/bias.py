@@ -14,8 +14,10 @@ Two buffer cores side by side, each in its own 14-site zone:
 Each PMOS keeps its bulk on its drain, as in every cell, so no VDD well is needed.
 
 Pins: VBN (bias out; I_SS in), VBP (bias out), VREF (VDD - V_SW in), VDD, VSS.
-VBN is on both VBN tracks. VBP is on the VBP track over the replica only, because the
-amplifier's mirror gate line runs on Metal3 at the same height.
+VBN is on both VBN tracks. VBP is on both VBP tracks over the replica only, because the
+amplifier's mirror gate line (its loads' gate strips) runs on Metal3 at the same heights.
+Nothing crosses the VDD rail's supply band above Metal1: the replica's S and VBN lines on
+GatPoly jumpers (core.core), each load pair's gate strips joined through its own gate.
 """
 import klayout.db as db
 
@@ -25,13 +27,14 @@ from ..pins import VBN, VBP
 from ..rules import R
 from .buf import core_width
 from .core import core
-from .frame import frame, m2_line, m3_wire, stub, via1, via2
+from ..mosrow import m2_towards, riser
+from .frame import frame, jumper_y, m2_line, m3_wire, pin_stub, via1, via2
 from .sfb import place_tail_row, row_lift
 
 NAME = "stscl_bias"
 VREF = "VREF"
 R_TRACK = 6       # Metal3 track of R (lower row)
-VBP_TRACK = 11    # Metal3 track of the amplifier output's way back (upper row)
+VBP_TRACK = 13    # Metal3 track of the amplifier output's way back (upper row)
 VREF_TRACK = 12   # Metal3 track joining the two A_N pads (upper row)
 
 
@@ -50,14 +53,17 @@ def draw():
     q = {k: (v[0] + zone, v[1]) for k, v in ap.items() if k != "band"}   # the amplifier's points
     gx, gy = p["gate"]
     dx, dy = p["drain"]
-    # replica: A on VDD
-    m2_line(c, gx, gy, gx, mid)
-    via1(c, gx, mid)
+    # replica: A on VDD: Metal2 up to a Via1 M1.e under the rail (its Metal2 clear of the VDD
+    # supply band), a Metal1 riser on into the rail
+    lo, _ = jumper_y()
+    m2_towards(c, gx, lo, gy)
+    via1(c, gx, lo, alone=True)
+    riser(c, gx, lo, mid)
     # VREF: both A_N pads on one Metal3 track; the pin on the replica's pad
     y_ref = VREF_TRACK * row.metal3_pitch()
     for x, y in (p["gate"], q["gate"]):
         m2_line(c, x, top - y, x, y_ref)
-    stub(c, VREF, gx, top - gy, y_ref, round(gx / row.site_w()) * row.site_w())
+    pin_stub(c, VREF, gx, top - gy, round(gx / row.site_w()) * row.site_w())
     m3_wire(c, gx, q["gate"][0], y_ref)
     # R: the replica's lower drain line, one site left of the VBN line, to the amplifier's A pad
     y_r, rx = R_TRACK * row.metal3_pitch(), p["vbn"][0] - row.site_w()
@@ -65,18 +71,20 @@ def draw():
     m2_line(c, rx, dy, rx, y_r, centred=True)
     m2_line(c, q["gate"][0], q["gate"][1], q["gate"][0], y_r)
     m3_wire(c, rx, q["gate"][0], y_r)
-    # X: the amplifier's lower drain up to its mirror gate line (Metal3 over the rail)
+    # X: the amplifier's lower drain up onto its loads' lower gate strip (Metal3, the mirror
+    # gate line)
     xx, xy = q["drain"]
+    y_x = row.bias_track_y(VBP)
     via1(c, xx, xy)
-    m2_line(c, xx, xy, xx, mid)
-    via2(c, xx, mid)
-    # VBP: the amplifier's upper drain, back over its track to the replica's VBP track
-    y_vbp, x_back = VBP_TRACK * row.metal3_pitch(), _vbp_drop_x(zone)
+    m2_line(c, xx, xy, xx, y_x, centred=True)
+    via2(c, xx, y_x)
+    # VBP: the amplifier's upper drain up to its track, across to the replica loads' gate line,
+    # down onto their upper VBP strip
+    y_vbp, x_back = VBP_TRACK * row.metal3_pitch(), p["vbp"][0]
     via1(c, xx, top - xy)
     m2_line(c, xx, top - xy, xx, y_vbp, centred=True)
     m3_wire(c, x_back, xx, y_vbp)
-    m2_line(c, x_back, y_vbp, x_back, mid)
-    via2(c, x_back, mid)
+    m2_line(c, x_back, top - y_x, x_back, y_vbp)
     _diode(c, zone)
     return c, {}
 
@@ -86,7 +94,8 @@ def _tracks(c, zone):
     inset = R.Mn_b // 2
     for net, y, x2 in ((VBN, row.bias_track_y(VBN), width() - inset),
                        (VBN, row.cell_h() - row.bias_track_y(VBN), width() - inset),
-                       (VBP, row.bias_track_y(VBP), zone)):
+                       (VBP, row.bias_track_y(VBP), zone),
+                       (VBP, row.cell_h() - row.bias_track_y(VBP), zone)):
         box = db.Box(inset, y - R.Mn_a // 2, x2, y + R.Mn_a - R.Mn_a // 2)
         c.box("Metal3", box.left, box.bottom, box.right, box.top)
         c.pin("Metal3", net, box)

@@ -181,7 +181,9 @@ def lower_half(gate_net, width, role="load", after=(), pair=None):
     riser(c, s_x, ty, s_y)                         # the tail's drain up to the switch's source
     via1(c, s_x, s_y)
     via1(c, *gate)
-    return c, dict(s=(s_x, s_y), vbn=vbn, gate=gate, drain=(drain_x, drain_y), d=(d_x, d_y), band=band)
+    vbp_x = load(width, role)[0].regions["Via2"].bbox().center().x    # the loads' gate line
+    return c, dict(s=(s_x, s_y), vbn=vbn, gate=gate, drain=(drain_x, drain_y), d=(d_x, d_y), band=band,
+                   vbp=(vbp_x, row.bias_track_y("VBP")))
 
 
 def band_strips(band, net):
