@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup sizing replica-bias converters primitives signoff cells abutment kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
+.PHONY: all setup sizing replica-bias converters primitives signoff cells abutment row-check bias-coupling kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
 
 all: setup primitives
 
@@ -55,6 +55,17 @@ cells: $(VENV)
 #     every edge profile of ours beside every kit cell edge, every other profile and every filler; kit DRC, NW.b1
 abutment: $(VENV)
 	$(PY) -m flow.abutment
+
+# --- row check: build/library/nimble_tail.gds -> no Metal2-Metal5 in a rail's PDN via-stack band, bias pins on
+#     free Metal3 tracks, no horizontal Metal4, signal pins on Metal2 tracks over two free Metal3 tracks
+#     (verify/row_pdn.py; also in make test: tests/test_row_pdn.py)
+row-check: primitives
+	$(PY) -m verify.row_pdn
+
+# --- bias coupling: build/extract/<cell>/<cell>.spice (make extract) -> each signal net's extracted C to VBN and
+#     VBP, printed (BEFORE=<another build/extract, e.g. main's>: before -> after, larger figures marked)
+bias-coupling: $(VENV)
+	$(PY) -m flow.bias_coupling $(if $(BEFORE),--before $(BEFORE))
 
 # --- no cell equal to a kit cell: XOR of Activ, GatPoly, Metal1 against sg13g2_stdcell
 kit-xor: $(VENV)

@@ -127,22 +127,10 @@ def swap_mux2_pairs(canvas):
 
 def xor2_drawn(crossed):
     """stscl_xor2 (drive 0) as stscl/cells/xor2.py draws it, or with the X2 branch's pair
-    crossed: A routed to the upper (Z side) X2 pad and A_N to the lower (Z_N side) one; the
-    Metal2 / Metal3 geometry is the same wires, joined to the other pin."""
-    from stscl.cells import twolevel, xor2
-    c, p = twolevel.core(xor2.width(0), select="B", offset=twolevel.offset(0))
-    site = row.site_w()
-    g0, g1, u0, u1 = twolevel.mirrored(p)
-    ox = round(g0[0] / site) * site + site
-    twolevel.finish(c, p, 0)
-    (a_lo, a_hi), (an_lo, an_hi) = xor2.A_TRACKS, xor2.A_N_TRACKS
-    if not crossed:
-        twolevel.m2_m3_route(c, g1, ox + site, u0, a_lo, a_hi, net="A")
-        twolevel.m2_m3_route(c, g0, ox + 2 * site, u1, an_lo, an_hi, net="A_N")
-    else:
-        twolevel.m2_m3_route(c, u1, ox + site, u0, an_hi, a_hi, net="A")
-        twolevel.m2_m3_route(c, g0, ox + 2 * site, g1, an_lo, a_lo, net="A_N")
-    return c
+    crossed: its lower (Z_N side) pad on A_N and its upper (Z side) pad on A, each joined on
+    Metal2 to the outer pad of its row that carries that pin (no jumper under the rail)."""
+    from stscl.cells import xor2
+    return xor2.drawing(0, crossed=crossed)[0]
 
 
 def same_canvas(a, b):

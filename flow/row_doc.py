@@ -68,7 +68,33 @@ def band():
     ])
 
 
-TABLES = {"kit-reach": kit_reach, "side": side, "vss": vss, "edges": edges, "band": band}
+def pdn():
+    """The supply bands a PDN via stack may take, the router's tracks, the bias and pin tracks."""
+    from stscl.cells.frame import jumper_y
+    bands = row.supply_bands("Metal2")
+    bias = dict()
+    for net, y in row.bias_tracks():
+        bias.setdefault(net, []).append(y)
+    pins = [t for t in row.free_metal3_tracks() if t not in {y for ys in bias.values() for y in ys}]
+
+    def ys(values):
+        return ", ".join(_um(v).replace(" um", "") for v in values) + " um"
+    return _table(("row geometry (cell frame)", "value", "from"), [
+        ("rails (Metal1), centred on y = 0, 3.78, 7.56", _um(row.rail_w()), "kit sg13g2_inv_1 VDD port"),
+        ("supply bands: no Metal2-Metal5 (bottom VSS, VDD, top VSS)",
+         " ; ".join(f"{_um(a)} to {_um(b)}" for a, b, _ in bands),
+         "the rail widened by Mn.b (Metal2-Metal5 share the Mn rules): a PDN via stack's pads"),
+        ("Metal3 tracks", f"pitch {_um(row.metal3_pitch())}, offset 0", "tech LEF sg13g2_tech.lef"),
+        ("Metal3 tracks clear of the bands", ys(row.free_metal3_tracks()), "a minimum-width wire outside every band"),
+        ("VBN tracks", ys(sorted(bias["VBN"])), "three pitches up from the bottom rail; its mirror image"),
+        ("VBP tracks", ys(sorted(bias["VBP"])), "the free track nearest under the VDD rail; its mirror image"),
+        ("signal pin tracks (a pin spans two)", ys(pins), "free tracks no bias track uses"),
+        ("Metal2 tracks (signal pins on them)", f"x = k * {_um(row.metal2_pitch())}", "tech LEF sg13g2_tech.lef"),
+        ("GatPoly jumper contacts under the VDD rail", ys(jumper_y()), "M1.e from the rail; their Via1's Metal2 then clear of the band"),
+    ])
+
+
+TABLES = {"kit-reach": kit_reach, "side": side, "vss": vss, "edges": edges, "band": band, "pdn": pdn}
 
 
 def render(text):

@@ -87,10 +87,11 @@ def vbn_line(c, x, pad_y):
 
 
 def vbn_join(c, width, pad_y, near=0, wells=False):
-    """Join the two VBN tracks at the quarter-site line nearest x = `near` where a Metal2 line from the lower track's Via2 (or a lower VBN pad at pad_y)
+    """Join the two VBN tracks at a quarter-site line where a Metal2 line from the lower track's Via2 (or a lower VBN pad at pad_y)
     to a GatPoly jumper under the VDD rail, and on to the mirror images, keeps its spacing rules
     to what the canvas holds already: Mn.b for Metal2, Gat.b / Gat.d / M1.b / Cnt.b for the
-    jumper's contacts, and off every NWell (wells True: a VDD well may lie under it). Returns x."""
+    jumper's contacts, and off every NWell (wells True: a VDD well may lie under it); of those
+    the line farthest from other nets' Metal2, then the nearest to x = `near`. Returns x."""
     from .frame import jumper_y
     from ..mosrow import gate_pad, track_reach
     low, top = min(pad_y, row.bias_track_y(VBN)), row.cell_h()
@@ -104,7 +105,8 @@ def vbn_join(c, width, pad_y, near=0, wells=False):
     m2_all = c.regions["Metal2"].merged()
     obstacles = m2_all - m2_all.interacting(c.regions["Via2"].merged().interacting(tracks))
     step = site // 4   # off the site lines too: an inner wire, not a pin
-    for x in sorted(range(site, width - site + 1, step), key=lambda x: (abs(x - near), x)):
+    found = []
+    for x in range(site, width - site + 1, step):
         m2 = db.Region(db.Box(x - h, low - r, x + h, lo + r)) + db.Region(db.Box(x - h, hi - r, x + h, top - low + r))
         if not (obstacles & m2.sized(R.Mn_b)).is_empty():
             continue
@@ -118,11 +120,18 @@ def vbn_join(c, width, pad_y, near=0, wells=False):
             continue
         if not wells and not (c.regions["NWell"].merged() & line).is_empty():   # wells: a VDD well may lie under
             continue
-        for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN)):
-            via2(c, x, y)
-        vbn_line(c, x, pad_y)
-        return x
-    raise ValueError("no site line has room for the VBN join")
+        found.append(x)
+    if not found:
+        raise ValueError("no site line has room for the VBN join")
+    # of the lines with room, the one farthest from other nets' Metal2 over its span (coupling
+    # into VBN), then the nearest to `near`
+    span = db.Region(db.Box(-width, low, 2 * width, top - low))
+    edges = [b for p in (obstacles & span).each() for b in (p.bbox().left, p.bbox().right)]
+    x = max(found, key=lambda x: (min([abs(x - e) for e in edges] + [width]), -abs(x - near)))
+    for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN)):
+        via2(c, x, y)
+    vbn_line(c, x, pad_y)
+    return x
 
 
 def _clear_below(col, k, line_y):

@@ -22,7 +22,8 @@ from ..sizing_data import device
 from .frame import Column, island_w, m2_island, m2_line, m3_wire, riser, stub, via1, via2
 
 Z, Z_N = "Z", "Z_N"
-D_TRACK = 6   # Metal3 track of the D wire (tech LEF pitch): between VBN and VBP, mirrored for D_N
+D_TRACK = 5   # Metal3 track of the D wire (tech LEF pitch): two pitches from VBN and VBP, mirrored for D_N
+FEED_TRACK = 6   # and of the two-level cells' (their X1 wire runs on D_TRACK)
 
 
 def units_of(n, units=None):
@@ -125,7 +126,7 @@ def draw_left(c, n, d_point, band, names=(Z, Z_N), upper_x=None):
     lower = Canvas()
     fx, fy = fpads[0]
     # D: Via1 on the drain line, up to its Metal3 track, across, down to the follower gate
-    y3 = D_TRACK * row.metal3_pitch()
+    y3 = FEED_TRACK * row.metal3_pitch()
     feed = _feed(d_point, (fx, fy), y3)
     # the follower tails' Z_N strips (each with its Via1) up to Metal3
     zs = band_strips(band, Z_N)

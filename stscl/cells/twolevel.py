@@ -371,6 +371,14 @@ def line_via_y(y):
     return y - (landing - R.M1_a) // 2
 
 
+def cross_pair(c, g0, g1, u0, u1, grid):
+    """Each row's inner pad on its outer pad's net (a Metal2 line on the pads' grid line between
+    them): the XOR2's X2 branch crossed, the fault flow/faults.py draws."""
+    for (x, y), (_, y2) in ((g0, g1), (u0, u1)):
+        via1(c, x, y2)
+        m2_line(c, grid, y, grid, y2)
+
+
 def jog(c, x, y, x2, via=True):
     """A gate pad at (x, y) out to (x2, y) in Metal1, a Via1 there (via: a pin a site over)."""
     c.box("Metal1", min(x, x2), y - R.M1_a // 2, max(x, x2), y + R.M1_a - R.M1_a // 2)

@@ -106,19 +106,72 @@ exactly as far and no further. So, from our top and bottom edges (`row.vss_keepo
   upper) is beside, not between, them: the side keep-out covers it.
 - Metal1 beside the rails keeps M1.e (0.22 um) from them, since a rail is wider than 0.3 um.
 
+## Supply bands: what a block's PDN drops on our rails
+
+The kit's PDN recipe ($FLOW_HOME/platforms/ihp-sg13g2/pdn.tcl) puts Metal1 followpins on every
+rail, TopMetal1 straps 2.2 um wide every 75.6 um, and `add_pdn_connect -layers {Metal1 TopMetal1}`
+drops a via stack (Via1..Via5, Metal2..Metal5 pads 2.2 um x the rail's 0.44 um) wherever a strap
+crosses a rail. A strap may cross any cell at any x. So in each **supply band** (the rail's y
+extent widened on each side by the layer's own spacing, Mn.b for Metal2-Metal5) a cell draws no
+Metal2, Metal3, Metal4 or Metal5 across its whole width; the router never sees the stacks'
+pads, and neither does check_power_grid, so the cells must keep the bands free themselves.
+What crosses a rail crosses it below Metal2:
+
+- **A GatPoly jumper under the VDD rail**: Metal2 down to a contact M1.e below the rail, GatPoly
+  across, a contact M1.e above it (the table's jumper heights), Metal2 on (`frame.cross_vdd`).
+  The tail node S, the two-level cores' X1 and T, the VBN join, the latch's hold gates, the
+  XOR's inputs and the converters' inner nets cross so; the jumper keeps Gat.b / Gat.d /
+  M1.b clear of the columns, off every load well (`core.vbn_join` finds a line for VBN that
+  does), and where it passes a VDD well's ntap (the converters) the ntap stops Gat.d short of
+  it. At nanoamps the poly's resistance is of no account.
+- **N+ diffusion**: the two-level cores' data columns face each other across the rail with their
+  X2 strips, and their Activ simply runs on under it (as the SFB followers' VDD strip did).
+- **The loads' own gate**: one GatPoly line across the rail gap carries VBP between the rows.
+- **The DFF's slave is drawn mirrored (MX)**, so every wire between master and slave stays in
+  its own row; they run on Metal5 (a via stack at each end), two levels over the Metal3 bias
+  tracks they pass, the clocks stepping to their own Metal5 track on vertical Metal4. No cell
+  draws horizontal Metal4 (the straps' and the router's Metal4 runs vertically).
+
+`verify/row_pdn.py` checks every cell of the registry for all of this (`tests/test_row_pdn.py`,
+in `make test`; `python -m verify.row_pdn` on the built library).
+
+<!-- table:pdn -->
+| row geometry (cell frame) | value | from |
+|---|---|---|
+| rails (Metal1), centred on y = 0, 3.78, 7.56 | 0.44 um | kit sg13g2_inv_1 VDD port |
+| supply bands: no Metal2-Metal5 (bottom VSS, VDD, top VSS) | -0.43 um to 0.43 um ; 3.35 um to 4.21 um ; 7.13 um to 7.99 um | the rail widened by Mn.b (Metal2-Metal5 share the Mn rules): a PDN via stack's pads |
+| Metal3 tracks | pitch 0.42 um, offset 0 | tech LEF sg13g2_tech.lef |
+| Metal3 tracks clear of the bands | 0.84, 1.26, 1.68, 2.10, 2.52, 2.94, 4.62, 5.04, 5.46, 5.88, 6.30, 6.72 um | a minimum-width wire outside every band |
+| VBN tracks | 1.26, 6.30 um | three pitches up from the bottom rail; its mirror image |
+| VBP tracks | 2.94, 4.62 um | the free track nearest under the VDD rail; its mirror image |
+| signal pin tracks (a pin spans two) | 0.84, 1.68, 2.10, 2.52, 5.04, 5.46, 5.88, 6.72 um | free tracks no bias track uses |
+| Metal2 tracks (signal pins on them) | x = k * 0.48 um | tech LEF sg13g2_tech.lef |
+| GatPoly jumper contacts under the VDD rail | 3.19, 4.37 um | M1.e from the rail; their Via1's Metal2 then clear of the band |
+<!-- /table -->
+
 ## Bias tracks (VBN, VBP)
 
-- On Metal3, never on the shared Metal1 rails; on the tech LEF's Metal3 grid (pitch 0.42, offset 0).
-- **VBP at y = 3.78 um** (over the VDD rail, where the loads are; track 9). Under MX it maps onto itself.
-- **VBN at y = 1.26 um and y = 6.30 um** (tracks 3 and 15, each other's mirror image): every
-  logic cell draws both and joins them inside the cell, so a cell is the same under MX.
+- On Metal3, never on the shared Metal1 rails and never in a supply band; on the tech LEF's
+  Metal3 grid (pitch 0.42, offset 0; 7.56 um is 18 pitches, so a cell's tracks are tracks in
+  every row of a block and MX maps each onto its mirror track).
+- **VBN on tracks 3 and 15** (1.26 / 6.30 um), each other's mirror image: every logic cell draws
+  both and joins them inside the cell (a Metal2 line and a GatPoly jumper under the VDD rail),
+  so a cell is the same under MX.
+- **VBP on tracks 7 and 11** (2.94 / 4.62 um), the free tracks nearest the VDD rail, where the
+  loads' gate line comes out of the rail gap: a contact on the gate line M1.e below the rail and
+  one above, each through Via1 and Via2 onto its row's track. The gate line itself joins them.
+  (It used to lie on the VDD rail, inside the via stack's Metal3 pad.)
 - Both are **pins inset from the cell's side edges** (they stop at the Metal3 half-spacing
   keep-out), not abutting strips: the router joins them as ordinary nets. Abutting strips
   were measured (kit-notes) to break the detailed router (DRT-0206) and, under MX flips, to
   short VBN to VBP; inset pins cannot short under any flip. One replica-bias cell drives a
-  VBN/VBP net per block region (issue 4 states how many cells).
+  VBN/VBP net per block region (issue 4 states how many cells); it draws VBP on both tracks
+  over its replica only.
 - ORFS's make_tracks.tcl uses a 0.48 um Metal3 pitch; a block with our cells uses the tech
   LEF's 0.42 um tracks, on which both bias tracks lie in every row.
+- Input and internal wires are kept off the bias tracks where the drawing allows (a pin spans
+  the free tracks beside them, not under them), since an edge coupled into VBN or VBP moves
+  every cell on the net: `make bias-coupling` lists each net's extracted C to VBN and VBP.
 
 ## The band of tail units
 
@@ -244,8 +297,20 @@ GDS and LEF and with our cell registry.
 
 ## Signal pins
 
-Signal pins (A, A_N, B, B_N, S, S_N, D, D_N, CK, CK_N, Z, Z_N) are Metal2 vertical stubs on
-the tech LEF's Metal2 grid (pitch 0.48, offset 0), i.e. at x = k * 0.48 um inside the cell
-(k = 1 ... width/0.48 - 1), spanning y = 1.68 to 5.88 um (between the VBN track and its mirror
-track, clear of both), so that pins are reached from Metal3 in any orientation. Metal1 is
-for the cell's own wiring and the rails.
+Signal pins (A, A_N, B, B_N, S, S_N, D, D_N, CK, CK_N, Z, Z_N, Q, Q_N, the converters' A, Y and
+the bias cell's VREF) are Metal2 stubs on the tech LEF's Metal2 tracks (vertical, pitch 0.48,
+offset 0: x = k * 0.48 um, Mn.a wide over the track line), each **spanning two Metal3 track
+centres** of its own row with a via's end enclosure, chosen by `row.pin_tracks` from the
+signal pin tracks of the table above: clear of the supply bands and **not a bias track**, so
+that a router can come in on Metal3 at either of two heights in any orientation of the cell
+(a cell under MX has its pin's mirror tracks, which are again signal pin tracks). A pin may
+pass under a bias track between its two tracks (the outer data pins of the two-level cells
+span 0.84 and 1.68 um across VBN's 1.26, as they did before), but never uses one, and never
+reaches into a band. Why not stubs across the VDD rail (the old 1.68 - 5.88 um): that crosses
+the VDD band. Why two tracks and not one: one Metal3 track over a pin is often taken by a
+neighbour's wire at that x (the two-level cells' X1 wire runs on 2.10 um); with two the
+router still has one. A cell's own inner Metal3 wires (X1/X2, the SFB feed, the converters'
+A/AN) may cross a pin's track of another net; the pin's other track stays free.
+Metal1 is for the cell's own wiring and the rails. In the SFB variants the pins of the outer
+data pads stay Mn.b over the follower tails' islands (`twolevel.stub_floor`), and the outputs'
+pins are the Z_N / Z lines beside the follower column, widened over the nearest Metal2 track.

@@ -15,19 +15,19 @@ band along a VSS rail (flow/area_report.py), rounded to sites; aim: within 15 %.
 | stscl_and2 | 6.72 x 7.56 | 50.80 | 50.80 | wells | 0 % | sg13g2_and2_1 | 9.07 | 5.6x |
 | stscl_dlatch | 6.72 x 7.56 | 50.80 | 50.80 | wells | 0 % | sg13g2_dlhq_1 | 30.84 | 1.6x |
 | stscl_dff | 13.44 x 7.56 | 101.61 | 101.61 | wells, wells | 0 % | sg13g2_dfrbp_1 | 52.62 | 1.9x |
-| stscl_mux2_sfb1 | 8.16 x 7.56 | 61.69 | 58.06 | tail units 3 | 6 % | sg13g2_mux2_1 | 18.14 | 3.4x |
+| stscl_mux2_sfb1 | 8.64 x 7.56 | 65.32 | 58.06 | tail units 3 | 12 % | sg13g2_mux2_1 | 18.14 | 3.6x |
 | stscl_mux2_sfb2 | 10.08 x 7.56 | 76.20 | 72.58 | tail units 4 | 5 % | sg13g2_mux2_1 | 18.14 | 4.2x |
 | stscl_mux2_sfb4 | 12.00 x 7.56 | 90.72 | 87.09 | tail units 5 | 4 % | sg13g2_mux2_1 | 18.14 | 5.0x |
-| stscl_xor2_sfb1 | 8.16 x 7.56 | 61.69 | 58.06 | tail units 3 | 6 % | sg13g2_xor2_1 | 14.52 | 4.2x |
+| stscl_xor2_sfb1 | 8.64 x 7.56 | 65.32 | 58.06 | tail units 3 | 12 % | sg13g2_xor2_1 | 14.52 | 4.5x |
 | stscl_xor2_sfb2 | 10.08 x 7.56 | 76.20 | 72.58 | tail units 4 | 5 % | sg13g2_xor2_1 | 14.52 | 5.2x |
 | stscl_xor2_sfb4 | 12.00 x 7.56 | 90.72 | 87.09 | tail units 5 | 4 % | sg13g2_xor2_1 | 14.52 | 6.2x |
-| stscl_and2_sfb1 | 8.16 x 7.56 | 61.69 | 58.06 | tail units 3 | 6 % | sg13g2_and2_1 | 9.07 | 6.8x |
+| stscl_and2_sfb1 | 8.64 x 7.56 | 65.32 | 58.06 | tail units 3 | 12 % | sg13g2_and2_1 | 9.07 | 7.2x |
 | stscl_and2_sfb2 | 10.08 x 7.56 | 76.20 | 72.58 | tail units 4 | 5 % | sg13g2_and2_1 | 9.07 | 8.4x |
 | stscl_and2_sfb4 | 12.00 x 7.56 | 90.72 | 87.09 | tail units 5 | 4 % | sg13g2_and2_1 | 9.07 | 10.0x |
-| stscl_dlatch_sfb1 | 8.16 x 7.56 | 61.69 | 58.06 | tail units 3 | 6 % | sg13g2_dlhq_1 | 30.84 | 2.0x |
+| stscl_dlatch_sfb1 | 8.64 x 7.56 | 65.32 | 58.06 | tail units 3 | 12 % | sg13g2_dlhq_1 | 30.84 | 2.1x |
 | stscl_dlatch_sfb2 | 10.08 x 7.56 | 76.20 | 72.58 | tail units 4 | 5 % | sg13g2_dlhq_1 | 30.84 | 2.5x |
 | stscl_dlatch_sfb4 | 12.00 x 7.56 | 90.72 | 87.09 | tail units 5 | 4 % | sg13g2_dlhq_1 | 30.84 | 2.9x |
-| stscl_dff_sfb1 | 14.88 x 7.56 | 112.49 | 108.86 | wells, tail units 3 | 3 % | sg13g2_dfrbp_1 | 52.62 | 2.1x |
+| stscl_dff_sfb1 | 15.36 x 7.56 | 116.12 | 108.86 | wells, tail units 3 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.2x |
 | stscl_dff_sfb2 | 16.80 x 7.56 | 127.01 | 123.38 | wells, tail units 4 | 3 % | sg13g2_dfrbp_1 | 52.62 | 2.4x |
 | stscl_dff_sfb4 | 18.72 x 7.56 | 141.52 | 137.89 | wells, tail units 5 | 3 % | sg13g2_dfrbp_1 | 52.62 | 2.7x |
 | stscl_to_cmos | 8.64 x 7.56 | 65.32 | - | - | - | sg13g2_buf_1 | 7.26 | 9.0x |
