@@ -61,9 +61,12 @@ def main(out):
         ax.add_patch(Rectangle((-bnd.width() / 1e3, (y - row.rail_w() / 2) / 1e3),
                                (width + 2 * bnd.width()) / 1e3, row.rail_w() / 1e3, color="#4a78c8", alpha=0.9))
         ax.text(width / 2e3, y / 1e3, net, ha="center", va="center", color="white", weight="bold")
-    for y, net in ((row.bias_track_y("VBP"), "VBP (Metal3)"), (row.bias_track_y("VBN"), "VBN (Metal3)")):
+    for y1, y2, _ in row.supply_bands("Metal2"):    # no Metal2-Metal5 of ours: a PDN via stack may land there
+        ax.add_patch(Rectangle((0, y1 / 1e3), width / 1e3, (y2 - y1) / 1e3, fill=False, hatch="//", ec="red", lw=0.8))
+    ax.text(0.1, (row.row_h() + row.rail_w()) / 1e3 + 0.05, "supply band: no Metal2-5", color="red", fontsize=8)
+    for net, y in row.bias_tracks():
         ax.plot([0.5, (width - 500) / 1e3], [y / 1e3] * 2, c="orange", lw=3)
-        ax.text(width / 2e3 + 0.9, y / 1e3 + 0.08, net, color="darkorange")
+        ax.text(width / 2e3 + 0.9, y / 1e3 + 0.08, f"{net} (Metal3)", color="darkorange")
     ax.set_xlim(-bnd.width() / 1e3 - 0.2, (width + bnd.width()) / 1e3 + 0.2)
     ax.set_ylim(-0.5, 2 * h / 1e3 + 0.5)
     ax.set_aspect("equal")

@@ -4,7 +4,8 @@
 
 *Drawn by `make docs` (flow/row_picture.py) from real geometry: our load pair (the cell's
 widest-spaced part) in a 14-site frame, and the kit cell whose NWell reaches furthest past
-its edge, sg13g2_dlhq_1, abutting on both sides in both rows, the upper row mirrored.*
+its edge, sg13g2_dlhq_1, abutting on both sides in both rows, the upper row mirrored; the
+bias tracks, and hatched the supply bands where a block's PDN may drop a via stack on a rail.*
 
 Every number below comes from code: the kit's rule file by rule name (`stscl/rules.py`),
 the kit's LEF (`stscl/row.py`), or a measurement of the kit's GDS (`stscl/kit_edges.py`,
