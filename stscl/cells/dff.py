@@ -13,9 +13,9 @@ import klayout.db as db
 
 from .. import row
 from ..mosrow import m2_towards, track_reach
-from ..rules import R, snap_up, um
+from ..rules import R
 from . import dlatch, twolevel
-from .frame import via2
+from .frame import metal5_wire
 
 NAME = "stscl_dff"
 
@@ -47,17 +47,17 @@ def draw(n=0, units=None):
     d_x += wm
     m2_towards(c, qn_x, qn_y, lower[1])
     m2_towards(c, d_x, d_lo, lower[1])
-    _metal5(c, qn_x, d_x, lower[1], lower[1])
+    metal5_wire(c, qn_x, d_x, lower[1], lower[1])
     # master Q (upper drain line) -> the slave's D pad line (upper after MX)
     q_x, q_y = m["q"]
     m2_towards(c, q_x, q_y, upper[1])
     m2_towards(c, d_x, top - d_lo, upper[1])
-    _metal5(c, q_x, d_x, upper[1], upper[1])
+    metal5_wire(c, q_x, d_x, upper[1], upper[1])
     # clocks: each master select stub to the slave's stub of the same net, in its row
     xs = m["select"][0]
     xss = s["select"][0] + wm
-    _metal5(c, xs, xss, lower[1], lower[0])           # CK_N, lower row
-    _metal5(c, xs, xss, upper[1], upper[0])           # CK, upper row
+    metal5_wire(c, xs, xss, lower[1], lower[0])           # CK_N, lower row
+    metal5_wire(c, xs, xss, upper[1], upper[0])           # CK, upper row
     twolevel.join_vbn(c, m)
     return c, {}
 
@@ -71,24 +71,3 @@ def _tracks():
     a = row.pin_tracks(row.bias_track_y("VBN") + pitch, toward=1)   # the pair above VBN
     low = (a[0] - 2 * pitch, a[0])     # clock's own Metal5 track two pitches down (clear of VBN's)
     return low, tuple(row.cell_h() - y for y in low)
-
-
-def _metal5(c, x1, x2, y3, y5):
-    """Via stacks at (x1, y3) and (x2, y3) from Metal2 up to Metal5 (Via2..Via4, Metal3 pads
-    along x, Metal4 pads upright, Metal4 running on to y5 if it differs), a Metal5 wire at y5."""
-    h, r = R.Mn_a // 2, R.Vn_a // 2 + R.Vn_c1
-    side = _pad_len()
-    for x in (x1, x2):
-        via2(c, x, y3)
-        c.centred("Metal3", x, y3, side, R.Mn_a)
-        c.centred("Via3", x, y3, R.Vn_a, R.Vn_a)
-        lo, hi = min(y3, y5) - r, max(y3, y5) + r
-        grow = max(0, side - (hi - lo))
-        c.box("Metal4", x - h, lo - grow // 2, x + R.Mn_a - h, hi + grow - grow // 2)
-        c.centred("Via4", x, y5, R.Vn_a, R.Vn_a)
-    c.box("Metal5", min(x1, x2) - r, y5 - h, max(x1, x2) + r, y5 + R.Mn_a - h)
-
-
-def _pad_len():
-    """A Metal3 / Metal4 via pad Mn.a wide: long enough for Mn.d."""
-    return snap_up(-(-int(round(um("Mn_d") * 1e6)) // R.Mn_a))

@@ -191,9 +191,30 @@ def poly_jumper(c, x):
     c.box("GatPoly", x - R.Gat_a // 2, lo, x + R.Gat_a - R.Gat_a // 2, hi)
 
 
+def metal5_wire(c, x1, x2, y3, y5=None):
+    """A wire on Metal5 at y5 (else y3) from x1 to x2, each end a via stack onto a Via2 at y3
+    (Via2..Via4; its Metal3 pad Mn.a wide along x and its Metal4 pad upright, each Mn.d in area
+    and reaching from its via towards the other end; Metal4 running on to y5 if it differs).
+    Two Metal levels over the Metal3 bias tracks it passes, so little of an edge on it couples
+    into them."""
+    y5 = y3 if y5 is None else y5
+    h, r = R.Mn_a // 2, R.Vn_a // 2 + R.Vn_c1
+    side = snap_up(-(-int(round(um("Mn_d") * 1e6)) // R.Mn_a))
+    for x, toward in ((x1, 1 if x2 >= x1 else -1), (x2, 1 if x1 > x2 else -1)):
+        via2(c, x, y3)
+        a, b = x - toward * r, x - toward * r + toward * side
+        c.box("Metal3", min(a, b), y3 - h, max(a, b), y3 + R.Mn_a - h)
+        c.centred("Via3", x, y3, R.Vn_a, R.Vn_a)
+        lo, hi = min(y3, y5) - r, max(y3, y5) + r
+        grow = max(0, side - (hi - lo))
+        c.box("Metal4", x - h, lo - grow // 2, x + R.Mn_a - h, hi + grow - grow // 2)
+        c.centred("Via4", x, y5, R.Vn_a, R.Vn_a)
+    c.box("Metal5", min(x1, x2) - r, y5 - h, max(x1, x2) + r, y5 + R.Mn_a - h)
+
+
 def via2(c, x, y):
     c.centred("Via2", x, y, R.Vn_a, R.Vn_a)
 
 
 __all__ = ["frame", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser", "cross_vdd", "pin_stub",
-           "jumper_y", "poly_jumper", "m2_towards"]
+           "jumper_y", "poly_jumper", "m2_towards", "metal5_wire"]

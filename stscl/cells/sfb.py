@@ -19,7 +19,7 @@ from ..primitives import sfb_pair
 from ..primitives.sfb_pair import DRIVES
 from ..rules import R, snap_up, um
 from ..sizing_data import device
-from .frame import Column, island_w, m2_island, m2_line, m3_wire, riser, stub, via1, via2
+from .frame import Column, island_w, m2_island, m2_line, m3_wire, metal5_wire, riser, stub, via1, via2
 
 Z, Z_N = "Z", "Z_N"
 D_TRACK = 5   # Metal3 track of the D wire (tech LEF pitch): two pitches from VBN and VBP, mirrored for D_N
@@ -160,13 +160,14 @@ def draw_left(c, n, d_point, band, names=(Z, Z_N), upper_x=None):
 
 
 def _feed(d_point, pad, y3):
-    """D: Via1 on the drain line at d_point, up to its Metal3 track y3, across, down to the
-    follower gate's pad (lower half; the upper is its mirror image)."""
+    """D: Via1 on the drain line at d_point, up to its track y3, across on Metal5 (two levels
+    over the VBP track next to it: the core's output swings fully), down to the follower gate's
+    pad (lower half; the upper is its mirror image)."""
     (dx, dy), (fx, fy) = d_point, pad
     f = Canvas()
     via1(f, dx, dy, along_x=True)
     m2_line(f, dx, dy, dx, y3, centred=True)
-    m3_wire(f, dx, fx, y3)
+    metal5_wire(f, dx, fx, y3)
     m2_line(f, fx, y3, fx, fy)
     via1(f, fx, fy)
     return f
