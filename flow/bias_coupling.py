@@ -82,6 +82,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--before", help="another build/extract folder (e.g. main's) to compare with")
     ap.add_argument("--out", help="also write the table to this file")
+    ap.add_argument("--before-name", help="what --before is, for the written file's header")
     ap.add_argument("names", nargs="*")
     args = ap.parse_args(argv)
     names = args.names or [c.name for c in cell_registry.cells() if c.lvs]
@@ -92,7 +93,12 @@ def main(argv=None):
     if before is not None:
         print(f"{worse} figure(s) larger than before")
     if args.out:
-        write_atomic(args.out, text)
+        head = ("# Signal nets' extracted C to the bias nets\n\nWritten by `python -m flow.bias_coupling` (`make "
+                "bias-coupling`) from Magic's netlists with parasitic C (build/extract/<cell>/<cell>.spice, `make "
+                "extract`): each named net's C lines to VBN and to VBP summed, the cell's internal nets as one sum"
+                + (f"; before: {args.before_name or args.before}, after: this tree, **up** where after exceeds before "
+                   f"by more than 0.0005 fF ({worse} figures)" if before is not None else "") + ".\n\n")
+        write_atomic(args.out, head + text)
     return 0
 
 

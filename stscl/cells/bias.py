@@ -35,7 +35,7 @@ NAME = "stscl_bias"
 VREF = "VREF"
 R_TRACK = 6       # Metal3 track of R (lower row)
 VBP_TRACK = 13    # Metal3 track of the amplifier output's way back (upper row)
-VREF_TRACK = 12   # Metal3 track joining the two A_N pads (upper row)
+VREF_TRACK = 16   # Metal3 track joining the two A_N pads (upper row): two pitches from the VBP wires
 
 
 def width():
