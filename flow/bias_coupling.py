@@ -7,9 +7,14 @@ one by one; the cell's internal nets (the tail node, the two-level nodes, ...) a
 Magic names them by position. With --before DIR (another build/extract, e.g. main's) each figure
 is printed before -> after, and a row is marked where after exceeds before.
 
-  python -m flow.bias_coupling [--before DIR] [--out reports/bias-coupling.md] [cell ...]
+  python -m flow.bias_coupling [--before DIR] [--out reports/bias-coupling.md] [--not-yet-met] [cell ...]
+
+The baseline (main's figures before the row redraw) is tests/cases/bias_coupling_main.json; with
+--not-yet-met every cell with a net above it is a row of reports/not-yet-met.md (tests/
+test_bias_coupling.py keeps the two equal).
 """
 import argparse
+import json
 import os
 import sys
 from collections import defaultdict
@@ -56,6 +61,40 @@ def table(root, names):
             if os.path.exists(os.path.join(root, n, f"{n}.spice"))}
 
 
+BASELINE = os.path.join(cell_registry.ROOT, "tests", "cases", "bias_coupling_main.json")
+SLACK = 5e-19   # F: what Magic's rounding moves a figure by (its C lines carry 0.00001 fF)
+PREFIX = "bias coupling "
+
+
+def load_baseline(path=BASELINE):
+    """{cell: {net: {VBN: F, VBP: F}}} measured on main before the row redraw (issue 12), the
+    figures no signal net may exceed."""
+    with open(path) as f:
+        return json.load(f)
+
+
+def misses(after, before):
+    """{cell: [(net, bias, before F, after F)]} where a net's C to a bias net grew past SLACK."""
+    out = {}
+    for cell, nets in after.items():
+        for net, c in nets.items():
+            for b in BIAS:
+                was = before.get(cell, {}).get(net, {}).get(b)
+                if was is not None and c[b] > was + SLACK:
+                    out.setdefault(cell, []).append((net, b, was, c[b]))
+    return out
+
+
+def not_yet_met_rows(found):
+    """One row of reports/not-yet-met.md per cell with a net whose C to VBN or VBP grew."""
+    rows = []
+    for cell, bad in found.items():
+        what = "; ".join(f"{net} to {b} {was * 1e15:.3f} -> {now * 1e15:.3f} fF" for net, b, was, now in bad)
+        rows.append((f"{PREFIX}{cell}", "make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md",
+                     f"no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): {what}", 12))
+    return rows
+
+
 def report(after, before=None):
     lines = ["| cell | net | C to VBN, fF | C to VBP, fF |", "|---|---|---|---|"]
     worse = 0
@@ -83,11 +122,20 @@ def main(argv=None):
     ap.add_argument("--before", help="another build/extract folder (e.g. main's) to compare with")
     ap.add_argument("--out", help="also write the table to this file")
     ap.add_argument("--before-name", help="what --before is, for the written file's header")
+    ap.add_argument("--save-baseline", help="write the --before figures to this JSON file (the baseline)")
+    ap.add_argument("--not-yet-met", action="store_true",
+                    help="rewrite the 'bias coupling' rows of reports/not-yet-met.md against the baseline")
     ap.add_argument("names", nargs="*")
     args = ap.parse_args(argv)
     names = args.names or [c.name for c in cell_registry.cells() if c.lvs]
     after = table(BUILD, names)
     before = table(args.before, names) if args.before else None
+    if args.save_baseline:
+        with open(args.save_baseline, "w") as f:
+            json.dump(before, f, indent=1, sort_keys=True)
+    if args.not_yet_met:
+        from flow import not_yet_met
+        not_yet_met.replace(PREFIX, not_yet_met_rows(misses(after, load_baseline())))
     text, worse = report(after, before)
     print(text)
     if before is not None:

@@ -29,7 +29,7 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` + `library_cells.py` + `pcell.py` (the KLayout library `nimble_tail`) |
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
-| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`) |
+| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), the row check for a block's PDN and router (`row_pdn.py`) |
 | `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet` |
 | `views/` | committed LEF (the SITE today), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
@@ -69,11 +69,11 @@ each with a hand-written CDL in `cdl/cells/`:
 | `stscl_mux2` | Z = S ? B : A | 14 sites |
 | `stscl_xor2` | Z = A ^ B | 14 sites |
 | `stscl_and2` | Z = A & B (NAND2: Z / Z_N exchanged) | 14 sites |
-| `stscl_{mux2,xor2,and2}_sfb1` / `_sfb2` / `_sfb4` | the same with SFB outputs | 17 / 21 / 25 sites (8.16 / 10.08 / 12.00 um) |
+| `stscl_{mux2,xor2,and2}_sfb1` / `_sfb2` / `_sfb4` | the same with SFB outputs | 18 / 21 / 25 sites (8.64 / 10.08 / 12.00 um) |
 | `stscl_dlatch` | D latch, transparent while CK is high (issue 4) | 14 sites |
-| `stscl_dlatch_sfb1` / `_sfb2` / `_sfb4` | the latch with SFB outputs | 17 / 21 / 25 sites |
+| `stscl_dlatch_sfb1` / `_sfb2` / `_sfb4` | the latch with SFB outputs | 18 / 21 / 25 sites |
 | `stscl_dff` | master-slave D flip-flop, rising edge of CK (issue 4) | 28 sites, 13.44 x 7.56 um |
-| `stscl_dff_sfb1` / `_sfb2` / `_sfb4` | the DFF, its slave with SFB outputs | 31 / 35 / 39 sites |
+| `stscl_dff_sfb1` / `_sfb2` / `_sfb4` | the DFF, its slave with SFB outputs | 32 / 35 / 39 sites |
 | `stscl_to_cmos` | STSCL to sg13g2_stdcell levels: Y = A, full swing (issue 4) | 18 sites, 8.64 x 7.56 um |
 | `stscl_from_cmos` | sg13g2_stdcell levels to STSCL: Z = A (issue 4) | 16 sites, 7.68 x 7.56 um |
 | `stscl_bias` | replica bias: VBN from the reference current I_SS fed into VBN, VBP so that a load drops V_SW = VDD - VREF (issue 4) | 28 sites, 13.44 x 7.56 um |
@@ -82,7 +82,13 @@ each with a hand-written CDL in `cdl/cells/`:
 
 `make cells` signs each off between two tap cells (and `tests/test_magic_drc.py` runs Magic's DRC
 with the kit's rule set on each, `verify/magic_drc.py`: zero on every cell, as on the kit's own
-libraries); `make abutment` builds and checks three
+libraries); `make row-check` (`verify/row_pdn.py`, in `make test` through `tests/test_row_pdn.py`)
+checks that every cell leaves the rails' PDN via-stack bands free of Metal2-Metal5, keeps its bias
+pins on free Metal3 tracks, draws no horizontal Metal4 and puts every signal pin on a Metal2 track
+over two free Metal3 tracks (docs/row-architecture.md, 'Supply bands'); `make bias-coupling`
+lists each signal net's extracted C to VBN and VBP against main's before that redraw
+(`reports/bias-coupling.md`; the cells above it are rows of `reports/not-yet-met.md`,
+`tests/test_bias_coupling.py`); `make abutment` builds and checks three
 abutment arrays (docs/row-architecture.md, 'Abutment check'): every edge profile of ours, in all
 four orientations, beside every edge of every sg13g2_stdcell cell in both rows, beside every
 other profile of ours, and beside every filler (ours and the kit's fill, decap, tie and antenna
