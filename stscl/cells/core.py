@@ -15,7 +15,7 @@ from ..pins import D, D_N, VBN
 from ..primitives import load_pair, tail
 from ..rules import R
 from ..sizing_data import device, tail_unit
-from .frame import Column, m2_line, riser, via1
+from .frame import Column, cross_vdd, m2_line, riser, via1, via2
 
 S = "S"
 
@@ -79,10 +79,59 @@ def above_tail():
 
 
 def vbn_line(c, x, pad_y):
-    """The Metal2 line at x joining a lower-half VBN pad (at pad_y), its mirror image and both
-    VBN tracks: from the lower of pad and track to their mirror images."""
+    """The line at x joining a lower-half VBN pad (at pad_y), its mirror image and both VBN
+    tracks: Metal2 from the lower of pad and track up to a GatPoly jumper under the VDD rail's
+    supply band, and on from it to their mirror images (frame.cross_vdd)."""
     low = min(pad_y, row.bias_track_y(VBN))
-    m2_line(c, x, low, x, row.cell_h() - low)
+    cross_vdd(c, x, low, row.cell_h() - low)
+
+
+def vbn_join(c, width, pad_y, near=0, wells=False):
+    """Join the two VBN tracks at a quarter-site line where a Metal2 line from the lower track's Via2 (or a lower VBN pad at pad_y)
+    to a GatPoly jumper under the VDD rail, and on to the mirror images, keeps its spacing rules
+    to what the canvas holds already: Mn.b for Metal2, Gat.b / Gat.d / M1.b / Cnt.b for the
+    jumper's contacts, and off every NWell (wells True: a VDD well may lie under it); of those
+    the line farthest from other nets' Metal2, then the nearest to x = `near`. Returns x."""
+    from .frame import jumper_y
+    from ..mosrow import gate_pad, track_reach
+    low, top = min(pad_y, row.bias_track_y(VBN)), row.cell_h()
+    lo, hi = jumper_y()
+    site = row.site_w()
+    r, h, g = track_reach(), R.Mn_a // 2, gate_pad() // 2
+    # VBN's own Metal2 (on a Via2 of a VBN track) is no obstacle
+    tracks = db.Region()
+    for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN)):
+        tracks.insert(db.Box(-width, y - 1, 2 * width, y + 1))
+    m2_all = c.regions["Metal2"].merged()
+    obstacles = m2_all - m2_all.interacting(c.regions["Via2"].merged().interacting(tracks))
+    step = site // 4   # off the site lines too: an inner wire, not a pin
+    found = []
+    for x in range(site, width - site + 1, step):
+        m2 = db.Region(db.Box(x - h, low - r, x + h, lo + r)) + db.Region(db.Box(x - h, hi - r, x + h, top - low + r))
+        if not (obstacles & m2.sized(R.Mn_b)).is_empty():
+            continue
+        pads = db.Region(db.Box(x - g, lo - g, x + g, lo + g)) + db.Region(db.Box(x - g, hi - g, x + g, hi + g))
+        line = db.Region(db.Box(x - R.Gat_a // 2, lo, x + R.Gat_a // 2, hi)) + pads
+        if not (c.regions["GatPoly"].merged() & line.sized(R.Gat_b)).is_empty():
+            continue
+        if not (c.regions["Activ"].merged() & line.sized(R.Gat_d)).is_empty():
+            continue
+        if not (c.regions["Metal1"].merged() & pads.sized(R.M1_b)).is_empty():
+            continue
+        if not wells and not (c.regions["NWell"].merged() & line).is_empty():   # wells: a VDD well may lie under
+            continue
+        found.append(x)
+    if not found:
+        raise ValueError("no site line has room for the VBN join")
+    # of the lines with room, the one farthest from other nets' Metal2 over its span (coupling
+    # into VBN), then the nearest to `near`
+    span = db.Region(db.Box(-width, low, 2 * width, top - low))
+    edges = [b for p in (obstacles & span).each() for b in (p.bbox().left, p.bbox().right)]
+    x = max(found, key=lambda x: (min([abs(x - e) for e in edges] + [width]), -abs(x - near)))
+    for y in (row.bias_track_y(VBN), top - row.bias_track_y(VBN)):
+        via2(c, x, y)
+    vbn_line(c, x, pad_y)
+    return x
 
 
 def _clear_below(col, k, line_y):
@@ -141,7 +190,9 @@ def lower_half(gate_net, width, role="load", after=(), pair=None):
     riser(c, s_x, ty, s_y)                         # the tail's drain up to the switch's source
     via1(c, s_x, s_y)
     via1(c, *gate)
-    return c, dict(s=(s_x, s_y), vbn=vbn, gate=gate, drain=(drain_x, drain_y), d=(d_x, d_y), band=band)
+    vbp_x = load(width, role)[0].regions["Via2"].bbox().center().x    # the loads' gate line
+    return c, dict(s=(s_x, s_y), vbn=vbn, gate=gate, drain=(drain_x, drain_y), d=(d_x, d_y), band=band,
+                   vbp=(vbp_x, row.bias_track_y("VBP")))
 
 
 def band_strips(band, net):
@@ -174,7 +225,7 @@ def core(width, gate_net, gate_net_n, role="load", vbn_join=True, after=(), pair
     c.add(half)
     c.add(half.transformed(db.Trans(db.Trans.M0, 0, row.cell_h()), {gate_net: gate_net_n, D: D_N}))
     top = row.cell_h()
-    m2_line(c, pts["s"][0], pts["s"][1], pts["s"][0], top - pts["s"][1])
+    cross_vdd(c, pts["s"][0], pts["s"][1], top - pts["s"][1])
     if vbn_join:
         vbn_line(c, *pts["vbn"])
     return c, pts

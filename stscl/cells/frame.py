@@ -7,9 +7,9 @@ import klayout.db as db
 
 from .. import kit_edges
 from ..canvas import Canvas
-from ..mosrow import FingerRow, riser, track_reach, via1
+from ..mosrow import FingerRow, m2_towards, riser, track_reach, via1
 from ..pins import VBN, VBP, VDD, VSS
-from ..row import bias_track_y, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip, well_psd
+from ..row import bias_tracks, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip, well_psd
 from ..rules import R, snap_up, um
 
 
@@ -24,8 +24,7 @@ def frame(width, bias=True):
         c.pin("Metal1", net, rail)
     vss_psd(c, width)
     inset = R.Mn_b // 2
-    tracks = ((VBN, bias_track_y(VBN)), (VBP, bias_track_y(VBP)), (VBN, cell_h() - bias_track_y(VBN)))
-    for net, y in tracks if bias else ():
+    for net, y in bias_tracks() if bias else ():
         track = db.Box(inset, y - R.Mn_a // 2, width - inset, y + R.Mn_a - R.Mn_a // 2)
         c.box("Metal3", track.left, track.bottom, track.right, track.top)
         c.pin("Metal3", net, track)
@@ -97,16 +96,32 @@ class Column:
         return self.row.canvas.transformed(self.trans)
 
 
-def stub(c, net, x, y1, y2, grid_x=None):
-    """A Metal2 pin stub from y1 to y2 at x, widened to cover the Metal2 grid line grid_x."""
+def stub(c, net, x, y1, y2, grid_x=None, pin=True):
+    """A Metal2 pin stub from y1 to y2 at x, widened to cover the Metal2 grid line grid_x
+    (pin False: the same Metal2, no pin: a wire inside a larger cell)."""
     lo, hi = sorted((y1, y2))
     x1, x2 = x - R.Mn_a // 2, x + R.Mn_a - R.Mn_a // 2
     if grid_x is not None:
         x1, x2 = min(x1, grid_x - R.Mn_a // 2), max(x2, grid_x + R.Mn_a - R.Mn_a // 2)
-    box = db.Box(x1, lo - track_reach(), x2, hi + track_reach())
+    lo, hi = lo - track_reach(), hi + track_reach()
+    short = snap_up(-(-int(round(um("Mn_d") * 1e6)) // (x2 - x1))) - (hi - lo)   # Mn.d: grow both ends
+    if short > 0:
+        lo, hi = lo - snap_up(-(-short // 2)), hi + snap_up(-(-short // 2))
+    box = db.Box(x1, lo, x2, hi)
     c.box("Metal2", box.left, box.bottom, box.right, box.top)
-    c.pin("Metal2", net, box)
+    if pin:
+        c.pin("Metal2", net, box)
     return box
+
+
+def pin_stub(c, net, x, y, grid_x=None, toward=0, pin=True, floor=0):
+    """A signal pin from a via at (x, y): a Metal2 stub over the two Metal3 tracks nearest y that
+    a router may come in on (row.pin_tracks: clear of the supply bands and the bias tracks; both
+    below y, toward < 0, or above, toward > 0; track centres `floor` or more from the nearer VSS
+    edge), widened to cover the Metal2 grid line grid_x."""
+    from ..row import pin_tracks
+    t1, t2 = pin_tracks(y, toward, floor=floor)
+    return stub(c, net, x, min(y, t1), max(y, t2), grid_x, pin)
 
 
 def m2_line(c, x1, y1, x2, y2, layer="Metal2", centred=False):
@@ -142,8 +157,64 @@ def m2_island(c, x, y):
     c.centred("Metal2", x, y, w, max(w, snap_up(-(-int(round(um("Mn_d") * 1e6)) // w))))
 
 
+def jumper_y():
+    """Centres (lower, upper) of the contacts of a GatPoly jumper under the VDD rail: their Metal1
+    M1.e clear of the rail, their Via1's Metal2 then clear of the VDD supply band (row.supply_bands)."""
+    from ..mosrow import gate_pad
+    off = rail_w() // 2 + R.M1_e + gate_pad() // 2
+    return row_h() - off, row_h() + off
+
+
+def cross_vdd(c, x, y1, y2):
+    """Join (x, y1) in the lower row to (x, y2) in the upper without metal in the VDD supply band:
+    Metal2 to a contact below the rail, a GatPoly jumper under it (nanoamp currents: its
+    resistance is of no account), Metal2 on from a contact above. The Via1s at y1 and y2 are
+    the caller's."""
+    lo, hi = jumper_y()
+    m2_towards(c, x, lo, y1)
+    m2_towards(c, x, hi, y2)
+    for y in (lo, hi):
+        via1(c, x, y, alone=True)
+    poly_jumper(c, x)
+
+
+def poly_jumper(c, x):
+    """A GatPoly line at x under the VDD rail's supply band, contacted to a Metal1 pad at each
+    end (jumper_y); the Via1s, if any, are the caller's."""
+    from ..mosrow import gate_pad
+    lo, hi = jumper_y()
+    side = gate_pad()
+    for y in (lo, hi):
+        c.centred("GatPoly", x, y, side, side)
+        c.centred("Cont", x, y, R.Cnt_a, R.Cnt_a)
+        c.centred("Metal1", x, y, side, side)
+    c.box("GatPoly", x - R.Gat_a // 2, lo, x + R.Gat_a - R.Gat_a // 2, hi)
+
+
+def metal5_wire(c, x1, x2, y3, y5=None):
+    """A wire on Metal5 at y5 (else y3) from x1 to x2, each end a via stack onto a Via2 at y3
+    (Via2..Via4; its Metal3 pad Mn.a wide along x and its Metal4 pad upright, each Mn.d in area
+    and reaching from its via towards the other end; Metal4 running on to y5 if it differs).
+    Two Metal levels over the Metal3 bias tracks it passes, so little of an edge on it couples
+    into them."""
+    y5 = y3 if y5 is None else y5
+    h, r = R.Mn_a // 2, R.Vn_a // 2 + R.Vn_c1
+    side = snap_up(-(-int(round(um("Mn_d") * 1e6)) // R.Mn_a))
+    for x, toward in ((x1, 1 if x2 >= x1 else -1), (x2, 1 if x1 > x2 else -1)):
+        via2(c, x, y3)
+        a, b = x - toward * r, x - toward * r + toward * side
+        c.box("Metal3", min(a, b), y3 - h, max(a, b), y3 + R.Mn_a - h)
+        c.centred("Via3", x, y3, R.Vn_a, R.Vn_a)
+        lo, hi = min(y3, y5) - r, max(y3, y5) + r
+        grow = max(0, side - (hi - lo))
+        c.box("Metal4", x - h, lo - grow // 2, x + R.Mn_a - h, hi + grow - grow // 2)
+        c.centred("Via4", x, y5, R.Vn_a, R.Vn_a)
+    c.box("Metal5", min(x1, x2) - r, y5 - h, max(x1, x2) + r, y5 + R.Mn_a - h)
+
+
 def via2(c, x, y):
     c.centred("Via2", x, y, R.Vn_a, R.Vn_a)
 
 
-__all__ = ["frame", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser"]
+__all__ = ["frame", "Column", "stub", "m2_line", "m2_island", "m3_wire", "via1", "via2", "riser", "cross_vdd", "pin_stub",
+           "jumper_y", "poly_jumper", "m2_towards", "metal5_wire"]

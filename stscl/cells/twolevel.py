@@ -14,12 +14,12 @@ import klayout.db as db
 
 from .. import row
 from ..canvas import Canvas
-from ..mosrow import Segment, gate_pad, via_pad
+from ..mosrow import Segment, gate_pad, m2_towards, via_pad
 from ..pins import D, VBN
-from ..rules import R
+from ..rules import R, snap_up, um
 from ..sizing_data import device
-from .core import load, load_role, pair_role, vbn_line, well_width
-from .frame import Column, frame, m2_line, riser, stub, via1, via2
+from .core import load, load_role, pair_role, vbn_join, well_width
+from .frame import Column, cross_vdd, frame, jumper_y, m2_line, pin_stub, poly_jumper, riser, stub, via1, via2
 
 X1, X2, T = "X1", "X2", "T"
 X_TRACK = 5   # Metal3 track of X1 (X2 on its mirror)
@@ -29,11 +29,8 @@ def data_column(drain_y, shift=0, role="load"):
     """[X1] B [D] A [X2], upright, D at drain_y: the X2 strip M1.e clear of the VDD rail."""
     wd, ld = device(pair_role(role))
     col = Column("nmos", [Segment(wd, ld, ["B", "A"], [X1, D, X2])])
-    pitch = col.row.strips[2][0] - col.row.strips[1][0]
-    _, landing = via_pad()
-    x2_limit = row.row_h() - row.rail_w() // 2 - R.M1_e - (landing - 2 * (R.V1_c1 - R.V1_c)) // 2
-    y = min(drain_y, x2_limit - pitch)
-    return col.place(row.side_keepouts()["N+ Activ"][0] + shift + round(wd * 1e9), 1, y)
+    right = row.side_keepouts()["N+ Activ"][0] + shift + round(wd * 1e9)
+    return col.place(right, 1, drain_y)
 
 
 def select_column(left, role="load"):
@@ -82,18 +79,17 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     # data column on the left
     dc = data_column(drain_y, shift, role)
     d_x, d_y = dc.strip_xy(1)
-    line = db.Box(d_x, min(d_y, drain_y) - R.M1_a // 2, drain_x, max(d_y, drain_y) + R.M1_a - R.M1_a // 2)
+    line = db.Box(d_x, d_y - R.M1_a // 2, drain_x, d_y + R.M1_a - R.M1_a // 2)
     pads = _data_pads(dc, line)
     c.add(dc.canvas())
     c.box("Metal1", line.left, line.bottom, line.right, line.top)
-    # X1 strip: Metal1 out to the left edge, Via1 onto the X1 line; X2: Via1 on its strip
+    riser(c, drain_x, min(d_y, drain_y), max(d_y, drain_y))   # onto the load's drain strip
+    # X1 strip: Metal1 out to the left edge, Via1 onto the X1 line
     x1_x, x1_y = dc.strip_xy(0)
-    edge_x = max(row.side_keepouts()["Metal1 (not rails)"][0] + gate_pad() // 2,
-                 row.side_keepouts()["Metal2/Metal3 (not bias pins)"][0] + R.V1_a // 2 + R.Vn_c1)
+    edge_x = edge_line()
     c.box("Metal1", edge_x, x1_y - R.M1_a // 2, x1_x, x1_y + R.M1_a - R.M1_a // 2)
     via1(c, edge_x, x1_y, alone=True)
     x2_x, x2_y = dc.strip_xy(2)
-    via1(c, x2_x, x2_y, along_x=True)
     for k, p in enumerate(pads):
         if k not in tied:
             via1(c, *p)
@@ -106,7 +102,7 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     (_, ty), vbn, band = half_tail(c, t_x, before)
     riser(c, t_x, ty, t_y)
     via1(c, *s_pad)
-    s_stub = stub(c, select, s_pad[0], s_pad[1], s_pad[1] + 2 * site, round(s_pad[0] / site) * site)  # up: the band below
+    s_stub = pin_stub(c, select, s_pad[0], s_pad[1], round(s_pad[0] / site) * site, toward=1)  # up: the band below
     via1(c, t_x, t_y)
     # select X1 out to the right, up to the X1 track, across to the left edge line
     sx1_x, sx1_y = sc.strip_xy(1)
@@ -118,7 +114,8 @@ def lower_half(w, select="S", shift=0, tied=(), role="load", before=()):
     via2(c, right_x, y3)
     return c, dict(edge_x=edge_x, x1_y=x1_y, x2=(x2_x, x2_y), t=(t_x, t_y), y3=y3, right_x=right_x,
                    select=(round(s_pad[0] / site) * site, s_stub.bottom, s_stub.top),  # its grid line
-                   vbn=vbn, pads=pads, drain=(drain_x, drain_y), band=band)
+                   vbn=vbn, pads=pads, drain=(drain_x, d_y), band=band,   # on the drain line
+                   column=dc.canvas().regions["Activ"].bbox())
 
 
 def stub_floor():
@@ -205,20 +202,33 @@ def _body(w, select, shift, tied, complement, role, before=()):
     top = row.cell_h()
     c.add(half)
     c.add(half.transformed(db.Trans(db.Trans.M0, 0, top), {select: complement.get(select, select + "_N")}))
-    # X1: the data strips join on the left edge line, the select drain comes on its track
-    m2_line(c, p["edge_x"], p["x1_y"], p["edge_x"], top - p["x1_y"])
+    # X1: the data strips join on the left edge line (a GatPoly jumper under the VDD rail), the
+    # select drain comes on its track
+    cross_vdd(c, p["edge_x"], p["x1_y"], top - p["x1_y"])
+    m2_line(c, p["edge_x"], p["x1_y"], p["edge_x"], p["y3"])
     via2(c, p["edge_x"], p["y3"])
     m3_line(c, p["edge_x"], p["right_x"], p["y3"])
-    # X2: the data strips join on their own line, which rises to the mirrored track
+    # X2: the two data columns' X2 strips face each other across the rail: their Activ runs on
+    # under it (N+ diffusion, no gate: nanoamps make its resistance of no account); the upper
+    # strip's line rises to the mirrored track
     x2x, x2y = p["x2"]
-    m2_line(c, x2x, x2y, x2x, top - p["y3"])
+    act = p["column"]
+    c.box("Activ", act.left, act.top, act.right, top - act.top)
+    h = snap_up(-(-int(round(um("M1_d") * 1e6)) // act.width())) // 2   # the lower strip's Metal1: M1.d
+    c.box("Metal1", act.left, x2y - h, act.right, x2y + h)
+    via1(c, x2x, top - x2y, along_x=True)
+    m2_line(c, x2x, top - x2y, x2x, top - p["y3"])
     via2(c, x2x, top - p["y3"])
     m3_line(c, x2x, p["right_x"], top - p["y3"])
-    # VBN: the tail pads' line joins the two VBN tracks
-    vbn_line(c, *p["vbn"])
     # T: the select pair's sources, both halves
-    m2_line(c, p["t"][0], p["t"][1], p["t"][0], top - p["t"][1])
+    cross_vdd(c, p["t"][0], p["t"][1], top - p["t"][1])
     return c, p
+
+
+def join_vbn(c, p):
+    """The two VBN tracks joined where a line and its jumper find room among what the cell has
+    drawn (its pins included): call it last."""
+    vbn_join(c, c.regions["prBoundary"].bbox().width(), p["vbn"][1], p["vbn"][0])
 
 
 def variant(name, n=0):
@@ -264,36 +274,116 @@ def offset(n=0, units=None):
     t_x = select_column(w // 2 + well_width(role) // 2 + R.NW_d, role).strip_xy(0)[0]
     r = _tail_row(follower_tails(n, units))
     need = row.side_keepouts()["N+ Activ"][0] - (t_x - r.strips[-1][0] + r.active.left)
-    return site * max(sfb_offset() // site, -(-need // site))
+    # the X1 jumper (at the core's edge line) Gat.b clear of the follower column's gates
+    from .sfb import follower_column
+    wf, _ = device("sfb_follower")
+    gates = follower_column().place(row.side_keepouts()["N+ Activ"][0] + round(wf * 1e9), 1, row.row_h())
+    jumper = gates.canvas().regions["GatPoly"].bbox().right + R.Gat_b + gate_pad() // 2 - edge_line()
+    return site * max(sfb_offset() // site, -(-need // site), -(-jumper // site))
 
 
-def d_point(p):
-    """The Via1 spot on the lower drain line one site right of the data pads, Mn.b clear
-    of their stubs: the Z_N pin of the plain cells, the followers' feed in the SFB ones."""
+def edge_line():
+    """x of the X1 line in a core's frame: Metal1 and Metal2 side keep-outs from its left edge."""
+    return max(row.side_keepouts()["Metal1 (not rails)"][0] + gate_pad() // 2,
+               row.side_keepouts()["Metal2/Metal3 (not bias pins)"][0] + R.V1_a // 2 + R.Vn_c1)
+
+
+def d_point(p, sites=2):
+    """The Via1 spot on the lower drain line `sites` right of the data pads, Mn.b clear of
+    their stubs: the Z_N pin of the plain cells, the followers' feed in the SFB ones (a site
+    right of the pads is the inner data pin's or a jumper's line)."""
     site = row.site_w()
-    x = round(p["pads"][0][0] / site) * site + site
-    return max(x, _data_stub_right(p["pads"][0][0]) + R.Mn_b + R.Mn_a // 2), p["drain"][1]
+    x = round(p["pads"][0][0] / site) * site + sites * site
+    return max(x, _data_stub_right(p["pads"][0][0]) + R.Mn_b + R.Mn_a // 2), line_via_y(p["drain"][1])
 
 
-def finish(c, p, n):
-    """Plain cells (n = 0): the output pins; SFB cells: the followers left of the core."""
+def finish(c, p, n, sites=2, z_sites=None):
+    """Plain cells (n = 0): the output pins (Z_N `sites` right of the pads, Z `z_sites`, else as
+    many); SFB cells: the followers left of the core, fed from those spots."""
     if n:
         from . import sfb
-        sfb.draw_left(c, n, d_point(p), p["band"])
+        x, y = d_point(p, sites)
+        xu = d_point(p, z_sites or sites)[0]
+        landing, top = via_pad()[0], row.cell_h()
+        for xx, yy in ((x, y), (xu, top - y)):   # no notch to the load's strip
+            c.box("Metal1", xx, yy - landing // 2, p["drain"][0], yy + landing - landing // 2)
+        sfb.draw_left(c, n, (x, y), p["band"], upper_x=None if xu == x else xu)
     else:
-        output_pins(c, p)
+        output_pins(c, p, sites=sites, z_sites=z_sites)
 
 
-def output_pins(c, p, names=("Z", "Z_N")):
-    """Z_N on the lower drain line, Z on its mirror: Metal2 stubs one site right of the pads."""
+def output_pins(c, p, names=("Z", "Z_N"), sites=1, z_sites=None):
+    """Z_N on the lower drain line, Z on its mirror: Metal2 pins `sites` (Z: `z_sites`, else as
+    many) right of the pads, each Via1's landing long along the line."""
     site, top = row.site_w(), row.cell_h()
-    ox = round(p["pads"][0][0] / site) * site + site
+    grid = round(p["pads"][0][0] / site) * site
     dy = p["drain"][1]
     z, z_n = names
-    for net, y, y2 in ((z_n, dy, dy + 2 * site), (z, top - dy, top - dy - 2 * site)):
-        via1(c, ox, y)
-        stub(c, net, ox, y, y2, ox)
-    return ox
+    landing, _ = via_pad()
+    for net, y, k in ((z_n, line_via_y(dy), sites), (z, top - line_via_y(dy), z_sites or sites)):
+        ox = grid + k * site
+        via1(c, ox, y, along_x=True)
+        c.box("Metal1", ox, y - landing // 2, p["drain"][0], y + landing - landing // 2)   # no notch to the load's strip
+        pin_stub(c, net, ox, y, ox)
+    return grid + sites * site
+
+
+def cross_up(c, pad, x, upper):
+    """Join a lower-half gate pad to a point `upper` = (x_u, y_u) of the upper half through a GatPoly
+    jumper at x under the VDD rail: Metal1 from the pad across (M1.b under the jumper contacts'
+    row) to x, then up onto the jumper's lower contact, a Via1 on its upper contact and
+    Metal2 up to y_u, Via1 there (at x; `upper` None: the caller's)."""
+    from .frame import jumper_y
+    lo, hi = jumper_y()
+    px, py = pad
+    h = R.M1_a // 2
+    bar = lo - gate_pad() // 2 - R.M1_b - h    # as high as M1.b under the row of jumper contacts
+    # the riser on the contact's left edge: M1.b from whatever lies right of x below the contacts
+    c.box("Metal1", min(px, x), bar - h, x - gate_pad() // 2 + R.M1_a, bar + R.M1_a - h)
+    c.box("Metal1", x - gate_pad() // 2, bar - h, x - gate_pad() // 2 + R.M1_a, lo)
+    poly_jumper(c, x)
+    via1(c, x, hi, alone=True)
+    if upper is not None:
+        m2_towards(c, x, hi, upper[1])
+        via1(c, x, upper[1], along_x=True)
+
+
+def cross_down(c, pad, x, lower):
+    """The mirror image of cross_up: an upper-half gate pad to a point `lower` (x, y) of the lower
+    half, Metal1 from the pad across at its own height to x, down onto the jumper's upper
+    contact, Via1 on the lower contact and Metal2 down to y (Via1 there)."""
+    from .frame import jumper_y
+    lo, hi = jumper_y()
+    px, py = pad
+    h, g = R.M1_a // 2, gate_pad() // 2
+    c.box("Metal1", min(px, x), py - h, max(px, x) + h, py + R.M1_a - h)
+    c.box("Metal1", x - g, hi, x + g, py + R.M1_a - h)   # the contact's width up to the bar: no notch
+    poly_jumper(c, x)
+    via1(c, x, lo, alone=True)
+    m2_towards(c, x, lo, lower[1])
+    via1(c, x, lower[1], along_x=True)
+
+
+def line_via_y(y):
+    """Where a Via1 sits on the lower drain line centred on y: its landing (along the line) flush
+    with the line's top edge, so that a wire above keeps M1.b from the line, not from the landing."""
+    landing, _ = via_pad()
+    return y - (landing - R.M1_a) // 2
+
+
+def cross_pair(c, g0, g1, u0, u1, grid):
+    """Each row's inner pad on its outer pad's net (a Metal2 line on the pads' grid line between
+    them): the XOR2's X2 branch crossed, the fault flow/faults.py draws."""
+    for (x, y), (_, y2) in ((g0, g1), (u0, u1)):
+        via1(c, x, y2)
+        m2_line(c, grid, y, grid, y2)
+
+
+def jog(c, x, y, x2, via=True):
+    """A gate pad at (x, y) out to (x2, y) in Metal1, a Via1 there (via: a pin a site over)."""
+    c.box("Metal1", min(x, x2), y - R.M1_a // 2, max(x, x2), y + R.M1_a - R.M1_a // 2)
+    if via:
+        via1(c, x2, y)
 
 
 def mirrored(p):
