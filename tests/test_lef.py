@@ -257,17 +257,19 @@ def test_pin_access_checks_see_a_pin_with_none_and_a_stale_report(tmp_path):
 # --- the generator takes positions from the drawing ------------------------------------------------------
 
 def test_the_bias_windows_follow_a_moved_track(monkeypatch):
-    """The row redraw moves VBP off the VDD rail: draw stscl_buf with its VBP strip two Metal3 tracks
-    up and the abstract's VBP window sits on the moved strip (nothing in the generator holds a y)."""
+    """Draw stscl_buf with its VBP strips two Metal3 tracks further from the VDD rail: the abstract's
+    VBP windows sit on the moved strips (nothing in the generator holds a y)."""
     from stscl import gds
     from stscl.cells import buf, frame
-    moved = {"VBN": row.bias_track_y("VBN"), "VBP": row.row_h() + 2 * row.metal3_pitch()}
-    monkeypatch.setattr(row, "bias_track_y", lambda net: moved[net])
-    monkeypatch.setattr(frame, "bias_track_y", lambda net: moved[net])
+    step = 2 * row.metal3_pitch()
+    original = row.bias_tracks()
+    moved = [(net, y - step if y < row.row_h() else y + step) if net == "VBP" else (net, y) for net, y in original]
+    monkeypatch.setattr(row, "bias_tracks", lambda: moved)
+    monkeypatch.setattr(frame, "bias_tracks", lambda: moved)
     layout = gds.new_layout()
     cell = layout.create_cell(buf.NAME)
     buf.draw()[0].write(cell)
     ab = lef.lef_abstract.read(cell)
-    assert [b.center().y for _, b in ab.pins["VBP"]] == [moved["VBP"]]
-    assert sorted(b.center().y for _, b in ab.pins["VBN"]) == [moved["VBN"], row.cell_h() - moved["VBN"]]
+    assert sorted(b.center().y for _, b in ab.pins["VBP"]) == sorted(y for n, y in moved if n == "VBP")
+    assert sorted(b.center().y for _, b in ab.pins["VBN"]) == sorted(y for n, y in original if n == "VBN")
     assert all(b.width() == lef.lef_abstract.bias_window_w() for _, b in ab.pins["VBP"])

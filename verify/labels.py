@@ -26,9 +26,10 @@ SUPPLY_LAYER = {VDD: "Metal1", VSS: "Metal1", VBN: "Metal3", VBP: "Metal3"}
 
 def rail_ys():
     """{net: the y (nm, cell frame) of every rail or track the row architecture gives it}."""
-    h = row.cell_h()
-    vbn = row.bias_track_y(VBN)
-    return {VSS: {0, h}, VDD: {row.row_h()}, VBN: {vbn, h - vbn}, VBP: {row.bias_track_y(VBP)}}
+    out = {VSS: {0, row.cell_h()}, VDD: {row.row_h()}, VBN: set(), VBP: set()}
+    for net, y in row.bias_tracks():
+        out[net].add(y)
+    return out
 
 
 def _on(region, x, y):

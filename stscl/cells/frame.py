@@ -9,12 +9,15 @@ from .. import kit_edges
 from ..canvas import Canvas
 from ..mosrow import FingerRow, m2_towards, riser, track_reach, via1
 from ..pins import VBN, VBP, VDD, VSS
-from ..row import bias_tracks, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip, well_psd
+from ..row import bias_track_y, bias_tracks, cell_h, fill_well_reach, rail_w, row_h, site_w, vss_psd_strip, well_psd
 from ..rules import R, snap_up, um
 
 
-def frame(width, bias=True):
-    """Boundary, rails with their pins, and (for logic cells) the Metal3 bias tracks with theirs."""
+def frame(width, bias=True, single=()):
+    """Boundary, rails with their pins, and (for logic cells) the Metal3 bias tracks with theirs.
+    `single`: bias nets that no device of the cell uses (stscl_to_cmos's VBP), drawn on their lower
+    track only: a pin drawn as two unjoined strips is an open in a block, since a router takes a pin's
+    rectangles as joined inside the cell and passes the net through it (verify/labels.py, one net)."""
     c = Canvas()
     c.box("prBoundary", 0, 0, width, cell_h())
     half = rail_w() // 2
@@ -25,6 +28,8 @@ def frame(width, bias=True):
     vss_psd(c, width)
     inset = R.Mn_b // 2
     for net, y in bias_tracks() if bias else ():
+        if net in single and y != bias_track_y(net):
+            continue
         track = db.Box(inset, y - R.Mn_a // 2, width - inset, y + R.Mn_a - R.Mn_a // 2)
         c.box("Metal3", track.left, track.bottom, track.right, track.top)
         c.pin("Metal3", net, track)

@@ -5,7 +5,7 @@ Circuit (cdl/cells/stscl_to_cmos.cdl): a differential pair MA / MA_N (gates A, A
 (X1) and MP2 (X2); mirrors MP1O (X1 -> W) and MP2O (X2 -> YB); an NMOS mirror MNW (diode
 on W) / MNY (W -> YB); an output inverter MIP / MIN (YB -> Y). No bulk-drain load: all PMOS
 sit in one VDD NWell (ntap under the VDD rail) that reaches the right edge with the kit
-filler's profile; the VBP track is the frame's only, for rows to line up.
+filler's profile; VBP is a pin only (no device uses it), on its lower track alone: one piece.
 
 Lower half, left to right (the upper is its mirror image, A -> A_N, X1 -> X2, W -> YB):
   column  S | MA (A) | X1;  in the band under it, as the core's: [S] unit [VSS] unit [S]
@@ -211,7 +211,7 @@ def width():
 
 def draw():
     w, top, site = width(), row.cell_h(), row.site_w()
-    c = frame(w)
+    c = frame(w, single=("VBP",))   # no device on VBP: its pin on one track, one piece
     half, pts = lower_half()
     mirror = db.Trans(db.Trans.M0, 0, top)
     c.add(half)
