@@ -9,8 +9,8 @@ OpenROAD-flow-scripts on platform ihp-sg13g2 (the kit's PDN recipe), then every 
        check_power_grid on VDD and VSS, the PDN's shapes, the schematic by write_cdl)
     -> build/block/pdn_overlap.txt (no PDN shape on or too near our cells' metal of another net)
     -> build/block/drc/, nwb1/ (the kit's run_drc.py --no_density, full; our NW.b1 check, merged GDS)
-    -> build/block/lvs/ (the kit's run_lvs.py: merged GDS against the routed netlist with our
-       hand-written CDL and the kit's CDL)
+    -> build/block/lvs/ (the kit's run_lvs.py, flat: the merged GDS with the block's own pin labels
+       only, against the routed netlist with our hand-written CDL and the kit's CDL)
     -> reports/block.md, the "block " rows of reports/not-yet-met.md
 
   python -m flow.block [--jobs N] [--no-write]
@@ -183,6 +183,27 @@ def run_checks():
     return Checks(values)
 
 
+def lvs_layout(gds, out):
+    """A copy of the merged GDS whose only labels are the block's own (its pins): the kit's LVS in flat
+    mode names a net from every label it passes, so a cell's pin labels would rename the block's nets
+    ("A|clk") and its top-level ports would be missing. Each cell's labels were checked by its own
+    sign-off (make cells, verify/labels.py); here they only name nets. Returns out."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.cell(TOP)
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for li in layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(li).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(li).erase(shape)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+    return out
+
+
 def lvs_netlist(checks_dir):
     """The kit's CDL, ours, then the routed block's top (write_cdl): one file for run_lvs.py."""
     top = open(os.path.join(checks_dir, "nimble_block_top.cdl")).read()
@@ -301,8 +322,10 @@ def main(argv=None):
     seconds["kit DRC + NW.b1"] = time.time() - t
     t = time.time()
     say("kit LVS ...")
-    # flat: our cells' two VSS rails meet only through the block's power grid (as in any placement)
-    lvs = run_kit_lvs(gds, lvs_netlist(os.path.join(BUILD, "checks")), TOP, os.path.join(BUILD, "lvs"), mode="flat")
+    # flat: our cells' two VSS rails meet only through the block's power grid (as in any placement);
+    # on a copy that keeps the block's own pin labels only (lvs_layout)
+    lvs = run_kit_lvs(lvs_layout(gds, os.path.join(BUILD, "lvs_input", f"{TOP}.gds")),
+                      lvs_netlist(os.path.join(BUILD, "checks")), TOP, os.path.join(BUILD, "lvs"), mode="flat")
     seconds["kit LVS"] = time.time() - t
     figures, problems = evaluate(checks, overlaps, route, timing, drc, nwb1, lvs)
     result = Result(figures, problems, seconds)

@@ -10,8 +10,8 @@ number of today's drawings is typed here.
   near it), and the rest of the strip goes to the OBS; a signal net keeps its drawn pin shapes and
   its own metal over them (signal_port).
 - OBS: Metal1 as one rectangle per band between rails (the bounding box of the cell's own Metal1
-  there, clear of the rails); the metals above the drawn metal minus the pins, gaps narrower than a
-  wire and its two spacings closed (not within a spacing of a pin), cut into rectangles, each of
+  there, clear of the rails); the metals above the drawn metal minus the pins, gaps that may hold no
+  whole routing track closed (obs_close()) (not within a spacing of a pin), cut into rectangles, each of
   which covers drawn metal (a rectangle of closing alone is left out).
 - OBS on the cut layers: each drawn via of the cell (Via1..) that lies on a pin shape of the metal
   below or above it, so that the router never drops a via of its own partly over one of ours there
@@ -42,9 +42,12 @@ def bias_window_w():
 
 
 def obs_close():
-    """Gaps of the same layer narrower than this are closed in an OBS: no wire passes through them
-    (a wire and a spacing on each side)."""
-    return R.Mn_a + 2 * R.Mn_b
+    """Gaps of the same layer narrower than this are closed in an OBS: a gap is left open only where it
+    holds a whole routing track wherever the tracks fall (a wire, a spacing on each side and one
+    track pitch, the site's: the tech LEF's Metal2 / Metal4 pitch, Metal3's is less). A narrower slot
+    may hold no track at all, and the detailed router spends its pin-access time trying them
+    (stscl_dff_sfb2: 2.1 s with slots from a wire and two spacings, 0.56 s with these; make lef-bench)."""
+    return R.Mn_a + 2 * R.Mn_b + row.site_w()
 
 
 @dataclass

@@ -125,3 +125,28 @@ def test_pdn_overlap_check_sees_a_stack_on_a_signal(run, tmp_path):
     after = set(pdn_overlap.check(block.library_gds(), str(dst)))
     new = after - before
     assert len(new) == 1 and f"{inst} (stscl_buf) Metal2 A" in new.pop()
+
+
+def test_block_lvs_sees_two_pins_swapped(run, tmp_path):
+    """The block's LVS input (its own pin labels only) with clk and din exchanged: a mismatch."""
+    import klayout.db as db
+    from verify.lvs import run_kit_lvs
+    gds = block.lvs_layout(os.path.join(block.RESULTS, "6_final.gds"), str(tmp_path / "nimble_block.gds"))
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.cell(block.TOP)
+    assert all(not s.is_text() for c in layout.each_cell() if c.cell_index() != top.cell_index()
+               for li in layout.layer_indexes() for s in c.shapes(li).each())
+    swapped = 0
+    for li in layout.layer_indexes():
+        for shape in top.shapes(li).each():
+            if shape.is_text() and shape.text.string in ("clk", "din"):
+                t = shape.text
+                t.string = {"clk": "din", "din": "clk"}[t.string]
+                shape.text = t
+                swapped += 1
+    assert swapped == 2
+    layout.write(gds)
+    lvs = run_kit_lvs(gds, block.lvs_netlist(os.path.join(block.BUILD, "checks")), block.TOP,
+                      str(tmp_path / "lvs"), mode="flat")
+    assert not lvs.match

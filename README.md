@@ -418,15 +418,21 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
   - OpenSTA's worst slack and slew / capacitance limits with our Liberty beside the kit's (typical 1.20 V).
 - **Sign-off on the merged GDS** (the flow's `6_final.gds`):
   - the kit's `run_drc.py --no_density` (full) and our NW.b1 check;
-  - the kit's `run_lvs.py` (flat: our cells' two VSS rails meet only through the grid) against
-    `write_cdl`'s netlist of the routed block with our hand-written CDL and the kit's.
+  - the kit's `run_lvs.py` against `write_cdl`'s netlist of the routed block with our hand-written
+    CDL and the kit's. It runs flat, because our cells' two VSS rails meet only through the grid. It
+    reads a copy of the merged GDS that keeps only the block's own pin labels: flat, the deck names a
+    net from every cell label it passes (`A|clk`), and the block's ports would go missing. Each cell's
+    labels are checked by its own sign-off and `verify/labels.py`. `tests/test_block.py` shows this
+    LVS failing when two of the block's pins (clk, din) are exchanged.
 - **Output:** `reports/block.md` (size, utilisation, cell counts, wirelength, router violations,
   pin-access time, every check, each step's time); what is not met is a `block ` row of the one list.
 - **Time:** about 2.5 min on 2 cores (ORFS about 1 min, the merged DRC about 75 s, LVS about 10 s).
 
-Today the block routes with zero router violations and passes check_placement, antennas and the power
-grid, but the kit's PDN via stacks land on our cells' bias and signal metal near the rails (VBP lies on
-the VDD rail): merged DRC and LVS fail, and each of these is a row until the row redraw lands.
+With the PDN-clean row (docs/row-architecture.md: the supply bands free of Metal2-Metal5, VBP on
+tracks 7 and 11), the block passes every check: see `reports/block.md`. The one `block ` row is
+OpenSTA's slew limit: `stscl_to_cmos`'s output edge (about 27 ns) is slower than the kit flip-flop's
+D pin allows (2.5 ns).
+
 ## Ring-oscillator proof (issue 14)
 
 `make proof-ring` (`python -m flow.proof_ring [--jobs N]`) runs 40 rings: eight stscl_mux2 stages used as

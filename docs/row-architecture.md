@@ -162,6 +162,10 @@ in `make test`; `python -m verify.row_pdn` on the built library).
   loads' gate line comes out of the rail gap: a contact on the gate line M1.e below the rail and
   one above, each through Via1 and Via2 onto its row's track. The gate line itself joins them.
   (It used to lie on the VDD rail, inside the via stack's Metal3 pad.)
+  `stscl_to_cmos` has no load (no device on VBP): it draws VBP on track 7 only, as a pin, because
+  a pin drawn as two strips that nothing joins is an open in a block: the router takes a pin's
+  rectangles as joined inside the cell and may pass the net through them (`verify/labels.py`,
+  "one net", fails on such a cell).
 - Both are **pins inset from the cell's side edges** (they stop at the Metal3 half-spacing
   keep-out), not abutting strips: the router joins them as ordinary nets. Abutting strips
   were measured (kit-notes) to break the detailed router (DRT-0206) and, under MX flips, to

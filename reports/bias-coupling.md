@@ -1,6 +1,6 @@
 # Signal nets' extracted C to the bias nets
 
-Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's netlists with parasitic C (build/extract/<cell>/<cell>.spice, `make extract`): each named net's C lines to VBN and to VBP summed, the cell's internal nets as one sum; before: main at accb238, after: this tree, **up** where after exceeds before by more than 0.0005 fF (200 figures).
+Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's netlists with parasitic C (build/extract/<cell>/<cell>.spice, `make extract`): each named net's C lines to VBN and to VBP summed, the cell's internal nets as one sum; before: main at accb238, after: this tree, **up** where after exceeds before by more than 0.0005 fF (198 figures).
 
 | cell | net | C to VBN, fF | C to VBP, fF |
 |---|---|---|---|
@@ -157,7 +157,7 @@ Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's ne
 | stscl_dff_sfb1 | D_N | 0.031 -> 0.033 **up** | 0.001 -> 0.002 **up** |
 | stscl_dff_sfb1 | Q | 0.288 -> 0.355 **up** | 0.003 -> 0.016 **up** |
 | stscl_dff_sfb1 | Q_N | 0.288 -> 0.355 **up** | 0.003 -> 0.016 **up** |
-| stscl_dff_sfb1 | internal (sum) | 5.308 -> 3.898 | 2.359 -> 3.780 **up** |
+| stscl_dff_sfb1 | internal (sum) | 5.308 -> 3.898 | 2.359 -> 3.781 **up** |
 | stscl_dff_sfb2 | CK | 1.019 -> 0.612 | 0.064 -> 0.024 |
 | stscl_dff_sfb2 | CK_N | 0.957 -> 0.612 | 0.045 -> 0.024 |
 | stscl_dff_sfb2 | D | 0.031 -> 0.033 **up** | 0.001 -> 0.002 **up** |
@@ -173,9 +173,9 @@ Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's ne
 | stscl_dff_sfb4 | Q_N | 0.685 -> 0.767 **up** | 0.003 -> 0.019 **up** |
 | stscl_dff_sfb4 | internal (sum) | 6.970 -> 3.095 | 2.645 -> 3.831 **up** |
 | stscl_to_cmos | A | 0.099 -> 0.045 | 0.004 -> 0.006 **up** |
-| stscl_to_cmos | A_N | 0.099 -> 0.045 | 0.004 -> 0.006 **up** |
-| stscl_to_cmos | Y | 0.034 -> 0.014 | 0.002 -> 0.007 **up** |
-| stscl_to_cmos | internal (sum) | 1.534 -> 1.597 **up** | 0.088 -> 0.160 **up** |
+| stscl_to_cmos | A_N | 0.099 -> 0.045 | 0.004 -> 0.002 |
+| stscl_to_cmos | Y | 0.034 -> 0.014 | 0.002 -> 0.002 |
+| stscl_to_cmos | internal (sum) | 1.534 -> 1.602 **up** | 0.088 -> 0.092 **up** |
 | stscl_from_cmos | A | 1.177 -> 1.157 | 0.122 -> 0.206 **up** |
 | stscl_from_cmos | Z | 0.289 -> 0.228 | 0.152 -> 0.155 **up** |
 | stscl_from_cmos | Z_N | 0.289 -> 0.228 | 0.149 -> 0.155 **up** |

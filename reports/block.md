@@ -10,27 +10,27 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 |---|---|
 | die (um) | 170.0 x 170.0 |
 | core (um) | 124.8 x 124.74 |
-| utilisation | 17.8 % |
+| utilisation | 17.9 % |
 | our cells (logic; taps and fill) | 32; 83 |
-| kit cells (logic; fill) | 20; 3423 |
-| our / kit cell area (um2) | 2406 / 370 |
-| routed wirelength (um) | 3191 |
+| kit cells (logic; fill) | 20; 3414 |
+| our / kit cell area (um2) | 2424 / 370 |
+| routed wirelength (um) | 3284 |
 | router violations | 0 |
-| pin access (s) | 10 |
-| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 342 |
+| pin access (s) | 9 |
+| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 349 |
 | max-slew / max-capacitance violations | 4 / 0 |
 | check_placement | OK |
 | our cells off a row pair | 0 |
 | antenna violations | 0 |
 | power grid VDD / VSS | OK / OK |
-| PDN shapes over our cells' other nets | 15 |
-| kit DRC (full, --no_density) | 14 (M2.b:8, M3.b:2, M4.b:4) |
+| PDN shapes over our cells' other nets | 0 |
+| kit DRC (full, --no_density) | 0 (clean) |
 | NW.b1 | 0 |
-| kit LVS | MISMATCH (Comparison mode: FAIL (netlists do not match).) |
+| kit LVS | match |
 
 | step | time (s) |
 |---|---|
-| OpenROAD-flow-scripts (all stages) | 64 |
+| OpenROAD-flow-scripts (all stages) | 60 |
 |   1_1_yosys_canonicalize | 0 |
 |   1_2_yosys | 0 |
 |   1_synth | 0 |
@@ -40,24 +40,21 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 |   2_4_floorplan_pdn | 0 |
 |   3_1_place_gp_skip_io | 0 |
 |   3_2_place_iop | 0 |
-|   3_3_place_gp | 1 |
+|   3_3_place_gp | 0 |
 |   3_4_place_resized | 0 |
 |   3_5_place_dp | 0 |
 |   4_1_cts | 3 |
-|   5_1_grt | 11 |
-|   5_2_route | 21 |
+|   5_1_grt | 10 |
+|   5_2_route | 20 |
 |   5_3_fillcell | 0 |
 |   6_1_fill | 0 |
-|   6_1_merge | 3 |
+|   6_1_merge | 2 |
 |   6_report | 2 |
 | checks | 0 |
 | PDN overlap check | 0 |
-| kit DRC + NW.b1 | 81 |
-| kit LVS | 8 |
+| kit DRC + NW.b1 | 69 |
+| kit LVS | 7 |
 
 Not met:
 
 - slew and load limits: OpenSTA: 4 max-slew and 0 max-capacitance violations
-- PDN over our cells: 15 PDN shapes on or within spacing of our cells' metal of another net, e.g. u_c0_dff (stscl_dff) Metal2 <unnamed 7>: PDN VDD box (73040,71675;74880,71965)
-- merged DRC: kit run_drc.py (full): 14 (M2.b:8, M3.b:2, M4.b:4); NW.b1 0
-- merged LVS: kit run_lvs.py: Comparison mode: FAIL (netlists do not match).

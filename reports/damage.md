@@ -9,17 +9,17 @@ cell's verdict), the kit LVS against the hand-written CDL, our label check
 Magic + netgen on what all of those pass. A damage no check catches fails the suite unless
 verify/connectivity.py proves it harmless.
 
-Seed 15, 3 damages of each kind per cell (fewer where a cell has fewer targets); 31 cells; 412 random damages, 8 named.
+Seed 15, 3 damages of each kind per cell (fewer where a cell has fewer targets); 31 cells; 413 random damages, 8 named.
 
 ## Random damages: caught by each check
 
 | kind | damages | kit DRC + NW.b1 | kit LVS | label check | rail DC | Magic + netgen | caught | proved harmless | escapes |
 |---|---|---|---|---|---|---|---|---|---|
-| contact | 83 | 0 | 76 | 8 | 1 | 0 | 81 | 2 | 0 |
-| spacing | 93 | 93 | 53 | 21 | 8 | 0 | 93 | 0 | 0 |
+| contact | 83 | 0 | 73 | 16 | 1 | 0 | 81 | 2 | 0 |
+| spacing | 93 | 93 | 59 | 21 | 8 | 0 | 93 | 0 | 0 |
 | label_swap | 85 | 0 | 79 | 62 | 2 | 0 | 85 | 0 | 0 |
 | signal_shift | 70 | 0 | 67 | 70 | 0 | 0 | 70 | 0 | 0 |
-| supply_shift | 81 | 0 | 9 | 81 | 9 | 0 | 81 | 0 | 0 |
+| supply_shift | 82 | 0 | 0 | 82 | 9 | 0 | 82 | 0 | 0 |
 
 A check counts a damage when it fails on that copy; a copy may fail several. No target: stscl_tap signal_shift, stscl_fill_1 contact, stscl_fill_1 signal_shift, stscl_fill_2 contact, stscl_fill_2 signal_shift, stscl_fill_4 contact, stscl_fill_4 signal_shift.
 
@@ -27,9 +27,9 @@ A check counts a damage when it fails on that copy; a copy may fail several. No 
 
 | check | damages only it catches |
 |---|---|
-| kit DRC + NW.b1 | 22 |
-| kit LVS | 95 |
-| label check | 74 |
+| kit DRC + NW.b1 | 17 |
+| kit LVS | 87 |
+| label check | 87 |
 | rail DC | 1 |
 | Magic + netgen | 0 |
 
@@ -42,7 +42,7 @@ its check): without the rule they would escape.
 |---|---|---|
 | label check | on shape: a label on a drawn shape and a pin shape of its layer | 3 |
 | label check | on rail: VDD / VSS / VBN / VBP on their layer, rail or track | 4 |
-| label check | one net: the labels of one name (VSS aside) on one net of the cell | 4 |
+| label check | one net: the labels of one name (VSS aside) on one net of the cell | 7 |
 | rail DC | ties: every tap strip tied to its rail, every tap cell's well to VDD | 1 |
 
 ## Named forms
@@ -53,7 +53,7 @@ its check): without the rule they would escape.
 | tail_cont | stscl_buf | Cont 160x160 nm removed at (2770, 570) nm | kit LVS | passes | **caught** | passes | - | - |
 | load_tie | stscl_buf | Metal1 160x190 nm cut at (2690, 2165) nm | kit LVS | passes | **caught** | passes | - | - |
 | mux2_swap | stscl_mux2 | pin texts S<->B and S_N<->B_N exchanged | kit LVS | passes | **caught** | passes | - | - |
-| mux2_s_off | stscl_mux2 | label S (Metal2.text) moved from (4415, 1910) to (4615, 1910), off its shape | kit LVS, label check | passes | **caught** | **caught** | - | - |
+| mux2_s_off | stscl_mux2 | label S (Metal2.text) moved from (4415, 1765) to (4615, 1765), off its shape | kit LVS, label check | passes | **caught** | **caught** | - | - |
 | buf_vss_off | stscl_buf | label VSS (Metal1.text) moved from (3360, 0) to (3360, 300), off its shape | label check | passes | passes | **caught** | - | - |
 | vbn_track_cut | stscl_buf | the 1 Via2 of the VBN track at y 6300 removed (its label stays) | label check | passes | passes | **caught** | - | - |
 | tap_untied | stscl_tap | the 1 Cont of the ntap under the VDD rail removed | rail DC | passes | - | passes | **caught** | - |
@@ -64,7 +64,7 @@ Every random damage no check caught, with its computed reason.
 
 | copy | cell | kind | damage | reason |
 |---|---|---|---|---|
-| D384 | stscl_tap | contact | Cont 160x160 nm at (720, 7560) removed (1 of 5) | connectivity unchanged: 3 nets, each with the same shapes (1 shape(s) removed) |
-| D385 | stscl_tap | contact | Cont 160x160 nm at (240, 7560) removed (1 of 5) | connectivity unchanged: 3 nets, each with the same shapes (1 shape(s) removed) |
+| D385 | stscl_tap | contact | Cont 160x160 nm at (720, 7560) removed (1 of 5) | connectivity unchanged: 3 nets, each with the same shapes (1 shape(s) removed) |
+| D386 | stscl_tap | contact | Cont 160x160 nm at (240, 7560) removed (1 of 5) | connectivity unchanged: 3 nets, each with the same shapes (1 shape(s) removed) |
 
 Problems: none (every good copy clean, every named form caught by its checks, every other damage caught or proved harmless)

@@ -80,4 +80,4 @@ The extraction flow (flow.extraction.extracted_netlist) stops at netgen here: it
 simulation netlist for a layout that does not match its CDL. The simulation row is the
 damaged extracted netlist simulated anyway (build/faults/<fault>/<cell>_sim.spice).
 
-78 s. Problems: none (every fault caught by the checks named above; every undamaged cell clean)
+93 s. Problems: none (every fault caught by the checks named above; every undamaged cell clean)

@@ -6,40 +6,40 @@ row), with the kit's tech and stdcell LEF and tracks from the tech LEF. Aim: und
 Access points per pin: those the router kept in odb (dbMPin getPinAccess); generated / valid: the
 router's own counts for the master (all its pins, the rails too).
 
-LEF sha256: cae28ecf45f93232c2d7e029da0d5be4e103229ae623237aca5abbbaecaefdce
+LEF sha256: 14beaf35dd99c5afec7e218d42dbd48dbdf0a6502ef9e152f61b70ca297c7693
 
-31 masters, 23.48 s in all; slowest stscl_dff_sfb1 3.00 s; 1 over the aim.
+31 masters, 6.46 s in all; slowest stscl_dff_sfb2 0.52 s; 0 over the aim.
 
 | master | seconds | access points per pin | generated | valid planar / via | pins with none |
 |---|---|---|---|---|---|
-| stscl_buf | 0.090 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 27 | 19 / 21 | 0 |
-| stscl_buf_sfb1 | 0.193 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 27 / 21 | 0 |
-| stscl_buf_sfb2 | 0.187 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 27 / 21 | 0 |
-| stscl_buf_sfb4 | 0.176 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 33 | 24 / 21 | 0 |
-| stscl_mux2 | 0.285 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 33 / 29 | 0 |
-| stscl_xor2 | 0.699 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 59 | 40 / 41 | 0 |
-| stscl_and2 | 0.236 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 39 | 31 / 21 | 0 |
-| stscl_dlatch | 0.398 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 36 / 27 | 0 |
-| stscl_dff | 1.233 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 66 | 39 / 30 | 0 |
-| stscl_mux2_sfb1 | 1.073 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 86 | 60 / 52 | 0 |
-| stscl_mux2_sfb2 | 1.152 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 61 | 46 / 39 | 0 |
-| stscl_mux2_sfb4 | 1.133 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 81 | 66 / 53 | 0 |
-| stscl_xor2_sfb1 | 0.755 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 53 | 41 / 29 | 0 |
-| stscl_xor2_sfb2 | 0.675 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 49 | 37 / 37 | 0 |
-| stscl_xor2_sfb4 | 0.889 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 69 | 57 / 51 | 0 |
-| stscl_and2_sfb1 | 0.712 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 73 | 53 / 36 | 0 |
-| stscl_and2_sfb2 | 1.019 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 51 | 39 / 33 | 0 |
-| stscl_and2_sfb4 | 1.198 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 71 | 59 / 47 | 0 |
-| stscl_dlatch_sfb1 | 1.311 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 64 | 48 / 34 | 0 |
-| stscl_dlatch_sfb2 | 1.185 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 51 | 40 / 33 | 0 |
-| stscl_dlatch_sfb4 | 1.352 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 71 | 60 / 47 | 0 |
-| stscl_dff_sfb1 | 2.995 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 72 | 47 / 21 | 0 |
-| stscl_dff_sfb2 | 1.965 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 45 / 18 | 0 |
-| stscl_dff_sfb4 | 1.906 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 88 | 65 / 22 | 0 |
-| stscl_to_cmos | 0.080 | A:1 A_N:1 Y:1 VBN:1 VBP:1 VDD:1 VSS:1 | 24 | 16 / 17 | 0 |
-| stscl_from_cmos | 0.218 | A:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 36 | 29 / 30 | 0 |
-| stscl_bias | 0.312 | VBN:1 VBP:1 VREF:1 VDD:1 VSS:1 | 32 | 26 / 26 | 0 |
+| stscl_buf | 0.121 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 32 | 24 / 24 | 0 |
+| stscl_buf_sfb1 | 0.185 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 6 | 0 |
+| stscl_buf_sfb2 | 0.159 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 12 | 0 |
+| stscl_buf_sfb4 | 0.150 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 6 | 0 |
+| stscl_mux2 | 0.229 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 40 / 2 | 0 |
+| stscl_xor2 | 0.244 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 45 | 37 / 5 | 0 |
+| stscl_and2 | 0.203 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 34 / 2 | 0 |
+| stscl_dlatch | 0.227 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 34 / 2 | 0 |
+| stscl_dff | 0.467 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 66 | 42 / 8 | 0 |
+| stscl_mux2_sfb1 | 0.240 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
+| stscl_mux2_sfb2 | 0.215 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
+| stscl_mux2_sfb4 | 0.200 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
+| stscl_xor2_sfb1 | 0.274 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 33 / 4 | 0 |
+| stscl_xor2_sfb2 | 0.264 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 30 / 4 | 0 |
+| stscl_xor2_sfb4 | 0.220 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 30 / 6 | 0 |
+| stscl_and2_sfb1 | 0.218 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
+| stscl_and2_sfb2 | 0.201 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 29 / 0 | 0 |
+| stscl_and2_sfb4 | 0.177 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 29 / 0 | 0 |
+| stscl_dlatch_sfb1 | 0.213 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
+| stscl_dlatch_sfb2 | 0.217 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
+| stscl_dlatch_sfb4 | 0.176 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 2 | 0 |
+| stscl_dff_sfb1 | 0.472 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 44 / 7 | 0 |
+| stscl_dff_sfb2 | 0.523 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 46 / 9 | 0 |
+| stscl_dff_sfb4 | 0.423 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 44 / 9 | 0 |
+| stscl_to_cmos | 0.076 | A:1 A_N:1 Y:1 VBN:1 VBP:1 VDD:1 VSS:1 | 27 | 19 / 19 | 0 |
+| stscl_from_cmos | 0.230 | A:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 39 | 31 / 22 | 0 |
+| stscl_bias | 0.099 | VBN:1 VBP:1 VREF:1 VDD:1 VSS:1 | 23 | 12 / 5 | 0 |
 | stscl_tap | 0.010 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_1 | 0.011 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_2 | 0.012 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_4 | 0.015 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_1 | 0.009 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_2 | 0.010 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_4 | 0.009 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |

@@ -9,6 +9,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | tail stscl_buf_sfb1 follower tail on Z | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -67.7 .. +6.6 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -67.7 %), not within +-10 % | 11 |
 | tail stscl_buf_sfb2 follower tail on Z | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -75.6 .. +6.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -75.6 %), not within +-10 % | 11 |
 | tail stscl_buf_sfb4 follower tail on Z | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -80.4 .. +6.4 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -80.4 %), not within +-10 % | 11 |
+| tail stscl_dff tail (CK CK_N) #2 | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -22.5 .. +7.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -22.5 %), not within +-10 % | 11 |
 | tail stscl_mux2_sfb1 tail (S S_N) | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -10.3 .. +7.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -10.3 %), not within +-10 % | 11 |
 | tail stscl_mux2_sfb1 follower tail on Z | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -64.9 .. +6.6 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -64.9 %), not within +-10 % | 11 |
 | tail stscl_mux2_sfb2 tail (S S_N) | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -10.3 .. +7.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -10.3 %), not within +-10 % | 11 |
@@ -33,35 +34,49 @@ figures fails on a point missing here and on a listed point that now passes.
 | tail stscl_dlatch_sfb2 follower tail on Q | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -73.1 .. +6.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -73.1 %), not within +-10 % | 11 |
 | tail stscl_dlatch_sfb4 follower tail on Q | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -78.2 .. +6.4 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -78.2 %), not within +-10 % | 11 |
 | tail stscl_dlatch_sfb4 tail (CK CK_N) | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -10.3 .. +7.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -10.3 %), not within +-10 % | 11 |
-| tail stscl_dff_sfb1 tail (CK CK_N) #2 | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -10.3 .. +7.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -10.3 %), not within +-10 % | 11 |
 | tail stscl_dff_sfb1 follower tail on Q | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -65.0 .. +6.6 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -65.0 %), not within +-10 % | 11 |
+| tail stscl_dff_sfb1 tail (CK CK_N) #2 | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -10.3 .. +7.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -10.3 %), not within +-10 % | 11 |
 | tail stscl_dff_sfb2 follower tail on Q | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -73.2 .. +6.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -73.2 %), not within +-10 % | 11 |
 | tail stscl_dff_sfb2 tail (CK CK_N) #2 | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -10.3 .. +7.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -10.3 %), not within +-10 % | 11 |
 | tail stscl_dff_sfb4 tail (CK CK_N) #2 | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -10.3 .. +7.5 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -10.3 %), not within +-10 % | 11 |
 | tail stscl_dff_sfb4 follower tail on Q | make tail-current (flow/tail_current.py): reports/tail-current.md | tail current -78.3 .. +6.4 % of stated over VDD 0.5-1.2 V at tt/ss/ff 27 C (worst ss 0.5 V -78.3 %), not within +-10 % | 11 |
-| output C stscl_buf Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.37 fF on the output (wire 1.04, junction 9.46, device 1.88), aim at most 5 fF | 11 |
-| output C stscl_buf Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 11.85 fF on the output (wire 1.04, junction 9.46, device 1.35), aim at most 5 fF | 11 |
-| output C stscl_mux2 Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 15.46 fF on the output (wire 0.99, junction 9.46, device 5.02), aim at most 5 fF | 11 |
-| output C stscl_mux2 Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.09 fF on the output (wire 0.97, junction 9.46, device 1.67), aim at most 5 fF | 11 |
-| output C stscl_xor2 Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 13.01 fF on the output (wire 1.19, junction 9.46, device 2.37), aim at most 5 fF | 11 |
+| output C stscl_buf Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.20 fF on the output (wire 0.86, junction 9.46, device 1.88), aim at most 5 fF | 11 |
+| output C stscl_buf Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 11.67 fF on the output (wire 0.86, junction 9.46, device 1.35), aim at most 5 fF | 11 |
+| output C stscl_mux2 Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 16.21 fF on the output (wire 0.97, junction 9.46, device 5.79), aim at most 5 fF | 11 |
+| output C stscl_mux2 Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.08 fF on the output (wire 0.96, junction 9.46, device 1.67), aim at most 5 fF | 11 |
+| output C stscl_xor2 Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.95 fF on the output (wire 1.04, junction 9.46, device 2.45), aim at most 5 fF | 11 |
 | output C stscl_xor2 Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.27 fF on the output (wire 1.10, junction 9.46, device 1.71), aim at most 5 fF | 11 |
-| output C stscl_and2 Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 15.54 fF on the output (wire 0.99, junction 9.46, device 5.09), aim at most 5 fF | 11 |
-| output C stscl_and2 Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.07 fF on the output (wire 0.96, junction 9.46, device 1.65), aim at most 5 fF | 11 |
-| output C stscl_dlatch Q | make output-cap (flow/output_cap.py): reports/output-cap.md | 16.22 fF on the output (wire 2.02, junction 9.46, device 4.74), aim at most 5 fF | 11 |
-| output C stscl_dlatch Q_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 13.52 fF on the output (wire 1.78, junction 9.46, device 2.28), aim at most 5 fF | 11 |
-| output C stscl_dff Q | make output-cap (flow/output_cap.py): reports/output-cap.md | 17.09 fF on the output (wire 2.07, junction 9.46, device 5.57), aim at most 5 fF | 11 |
-| output C stscl_dff Q_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 13.16 fF on the output (wire 1.82, junction 9.46, device 1.89), aim at most 5 fF | 11 |
-| output C stscl_from_cmos Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.23 fF on the output (wire 0.95, junction 9.46, device 1.83), aim at most 5 fF | 11 |
-| output C stscl_from_cmos Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 11.85 fF on the output (wire 1.06, junction 9.46, device 1.33), aim at most 5 fF | 11 |
-| pdp stscl_buf 30 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.53 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
-| pdp stscl_buf 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.22 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
+| output C stscl_and2 Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 16.05 fF on the output (wire 0.81, junction 9.46, device 5.78), aim at most 5 fF | 11 |
+| output C stscl_and2 Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.07 fF on the output (wire 0.97, junction 9.46, device 1.65), aim at most 5 fF | 11 |
+| output C stscl_dlatch Q | make output-cap (flow/output_cap.py): reports/output-cap.md | 17.19 fF on the output (wire 2.03, junction 9.46, device 5.71), aim at most 5 fF | 11 |
+| output C stscl_dlatch Q_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 13.75 fF on the output (wire 2.01, junction 9.46, device 2.29), aim at most 5 fF | 11 |
+| output C stscl_dff Q | make output-cap (flow/output_cap.py): reports/output-cap.md | 17.73 fF on the output (wire 2.06, junction 9.46, device 6.21), aim at most 5 fF | 11 |
+| output C stscl_dff Q_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 13.50 fF on the output (wire 2.04, junction 9.46, device 2.01), aim at most 5 fF | 11 |
+| output C stscl_from_cmos Z | make output-cap (flow/output_cap.py): reports/output-cap.md | 12.20 fF on the output (wire 0.87, junction 9.46, device 1.87), aim at most 5 fF | 11 |
+| output C stscl_from_cmos Z_N | make output-cap (flow/output_cap.py): reports/output-cap.md | 11.67 fF on the output (wire 0.88, junction 9.46, device 1.33), aim at most 5 fF | 11 |
+| pdp stscl_buf 30 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.52 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
+| pdp stscl_buf 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.21 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | pdp stscl_buf_sfb1 30 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 2.75 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
-| pdp stscl_buf_sfb1 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.41 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
+| pdp stscl_buf_sfb1 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.42 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | pdp stscl_buf_sfb2 30 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 3.22 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | pdp stscl_buf_sfb2 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.58 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
-| pdp stscl_buf_sfb4 30 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 3.78 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
+| pdp stscl_buf_sfb4 30 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 3.79 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | pdp stscl_buf_sfb4 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.74 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
-| supply delay stscl_buf 10 fF | make supply-delay (flow/supply_delay.py): reports/supply-delay.md | delay 382.9 .. 418.8 ns over VDD 0.5-1.2 V (tt 27 C): spread 9.4 %, aim at most 5 % | 11 |
+| supply delay stscl_buf 10 fF | make supply-delay (flow/supply_delay.py): reports/supply-delay.md | delay 377.4 .. 412.8 ns over VDD 0.5-1.2 V (tt 27 C): spread 9.4 %, aim at most 5 % | 11 |
+| supply current routed block VDD: STSCL part against CMOS part | make proof-supply (flow/proof_supply.py): reports/proof-supply.md | not measured: the routed block (make block, reports/block.md) is not yet extracted and simulated: I_pp and di/dt of the block's VDD as a whole, its STSCL part against its CMOS part, beside the cells' figures | 14 |
+| proof ring on the tiled ring's extracted netlist | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | no tiler yet (issue 13): the ring is assembled from the extracted cells (ring_netlist()), not extracted as one tiled block with its wiring | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.769, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.825, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.448, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.816, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.793, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.857, aim above 1 from 100 fF | 11 |
+| block slew and load limits | make block (flow/block.py): reports/block.md | OpenSTA: 4 max-slew and 0 max-capacitance violations | 13 |
 | pvt stscl_buf_sfb1 10 nA tt -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 83.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 14.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
@@ -109,7 +124,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_mux2_sfb2 10 nA ss 27 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 46.9 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA ss 27 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 195.3 mV below 4nU_T 199.3 mV | 10 |
-| pvt stscl_mux2_sfb2 10 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 194.2 mV below 4nU_T 199.3 mV | 10 |
+| pvt stscl_mux2_sfb2 10 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 194.1 mV below 4nU_T 199.3 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 4.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA sf -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 130.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_mux2_sfb2 10 nA sf 27 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 177.1 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV | 10 |
@@ -173,7 +188,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_and2_sfb2 10 nA ss 27 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.5 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV | 10 |
 | pvt stscl_and2_sfb2 10 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 199.0 mV below 4nU_T 199.3 mV | 10 |
 | pvt stscl_and2_sfb2 10 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 4.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
-| pvt stscl_and2_sfb2 10 nA sf -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 130.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
+| pvt stscl_and2_sfb2 10 nA sf -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 130.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_and2_sfb2 10 nA sf 27 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 177.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV | 10 |
 | pvt stscl_and2_sfb2 10 nA fs -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 191.0 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV | 10 |
 | pvt stscl_and2_sfb4 10 nA tt -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 47.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV | 10 |
@@ -232,7 +247,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dff_sfb2 10 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 0.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
 | pvt stscl_dff_sfb2 10 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 10.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
 | pvt stscl_dff_sfb2 10 nA ss 27 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 47.0 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV | 10 |
-| pvt stscl_dff_sfb2 10 nA ss 27 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 211.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV | 10 |
+| pvt stscl_dff_sfb2 10 nA ss 27 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 211.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV | 10 |
 | pvt stscl_dff_sfb2 10 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: \|Q - Q_N\| = 196.3 mV below 4nU_T 199.3 mV | 10 |
 | pvt stscl_dff_sfb2 10 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: \|Q - Q_N\| = 197.2 mV below 4nU_T 199.3 mV | 10 |
 | pvt stscl_dff_sfb2 10 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 4.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
@@ -245,9 +260,9 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dff_sfb4 10 nA ss 27 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 36.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV | 10 |
 | pvt stscl_dff_sfb4 10 nA ss 27 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 204.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV | 10 |
 | pvt stscl_dff_sfb4 10 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: \|Q - Q_N\| = 196.6 mV below 4nU_T 199.3 mV | 10 |
-| pvt stscl_dff_sfb4 10 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: \|Q - Q_N\| = 197.5 mV below 4nU_T 199.3 mV | 10 |
+| pvt stscl_dff_sfb4 10 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: \|Q - Q_N\| = 197.4 mV below 4nU_T 199.3 mV | 10 |
 | pvt stscl_dff_sfb4 10 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 3.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
-| pvt stscl_dff_sfb4 10 nA sf -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 114.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
+| pvt stscl_dff_sfb4 10 nA sf -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing, settled (19 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 114.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_dff_sfb4 10 nA sf 27 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 165.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV | 10 |
 | pvt stscl_dff_sfb4 10 nA fs -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 181.4 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV | 10 |
 | pvt stscl_buf 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 181.8 mV outside V_SW 240 mV +-10% | 10 |
@@ -292,12 +307,12 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_buf_sfb4 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 211.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_buf_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 153.6 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_buf_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 173.3 mV below 4nU_T 201.2 mV | 10 |
-| pvt stscl_mux2 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 207.7 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_mux2 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 207.8 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_mux2 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 213.2 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_mux2 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 208.6 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_mux2 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 214.1 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_mux2 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 169.9 mV outside V_SW 240 mV +-10% | 10 |
-| pvt stscl_mux2 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 176.2 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_mux2 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 176.3 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_mux2 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 192.3 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_mux2 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 206.3 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_mux2 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 208.1 mV outside V_SW 240 mV +-10% | 10 |
@@ -313,19 +328,19 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_xor2 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 186.3 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_xor2 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 201.3 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_xor2 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 203.6 mV outside V_SW 240 mV +-10% | 10 |
-| pvt stscl_xor2 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 209.0 mV outside V_SW 240 mV +-10% | 10 |
-| pvt stscl_xor2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 170.6 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_xor2 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 209.1 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_xor2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 170.5 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_xor2 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 185.9 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 208.3 mV outside V_SW 240 mV +-10% | 10 |
-| pvt stscl_and2 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 213.4 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_and2 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 213.5 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 209.7 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 214.9 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 183.6 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 187.7 mV outside V_SW 240 mV +-10% | 10 |
-| pvt stscl_and2 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 197.4 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_and2 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 197.5 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 210.6 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 211.8 mV outside V_SW 240 mV +-10% | 10 |
-| pvt stscl_and2 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 214.7 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_and2 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 214.8 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 213.1 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_and2 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (3 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 202.3 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dlatch 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 202.9 mV outside V_SW 240 mV +-10% | 10 |
@@ -335,7 +350,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dlatch 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 145.5 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dlatch 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 157.7 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dlatch 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 187.1 mV outside V_SW 240 mV +-10% | 10 |
-| pvt stscl_dlatch 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 203.8 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_dlatch 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 203.9 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dlatch 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 206.4 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dlatch 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 212.1 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dlatch 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 179.9 mV outside V_SW 240 mV +-10% | 10 |
@@ -347,7 +362,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dff 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 204.9 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dff 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 109.1 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dff 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 129.8 mV outside V_SW 240 mV +-10% | 10 |
-| pvt stscl_dff 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 176.9 mV outside V_SW 240 mV +-10% | 10 |
+| pvt stscl_dff 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 177.0 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dff 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 198.9 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dff 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 202.4 mV outside V_SW 240 mV +-10% | 10 |
 | pvt stscl_dff 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 209.9 mV outside V_SW 240 mV +-10% | 10 |
@@ -365,7 +380,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_mux2_sfb1 1 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 191.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_mux2_sfb1 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 186.8 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_mux2_sfb1 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
-| pvt stscl_mux2_sfb1 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
+| pvt stscl_mux2_sfb1 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_mux2_sfb1 1 nA fs 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 176.7 mV below 4nU_T 178.7 mV | 10 |
 | pvt stscl_mux2_sfb1 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 115.1 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_mux2_sfb1 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 138.5 mV below 4nU_T 201.2 mV | 10 |
@@ -383,8 +398,8 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_mux2_sfb2 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 187.6 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_mux2_sfb2 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_mux2_sfb2 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
-| pvt stscl_mux2_sfb2 1 nA fs 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 177.0 mV below 4nU_T 178.7 mV | 10 |
-| pvt stscl_mux2_sfb2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 115.5 mV below 4nU_T 201.2 mV | 10 |
+| pvt stscl_mux2_sfb2 1 nA fs 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 176.9 mV below 4nU_T 178.7 mV | 10 |
+| pvt stscl_mux2_sfb2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 115.4 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_mux2_sfb2 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 138.9 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_mux2_sfb2 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 192.0 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_mux2_sfb4 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 164.8 mV below 4nU_T 197.3 mV | 10 |
@@ -397,14 +412,14 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_mux2_sfb4 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 146.5 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_mux2_sfb4 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 187.8 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_mux2_sfb4 1 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 167.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
-| pvt stscl_mux2_sfb4 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 187.9 mV below 4nU_T 188.1 mV | 10 |
+| pvt stscl_mux2_sfb4 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 188.0 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_mux2_sfb4 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_mux2_sfb4 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_mux2_sfb4 1 nA fs 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 177.1 mV below 4nU_T 178.7 mV | 10 |
 | pvt stscl_mux2_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 115.6 mV below 4nU_T 201.2 mV | 10 |
-| pvt stscl_mux2_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 139.2 mV below 4nU_T 201.2 mV | 10 |
+| pvt stscl_mux2_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: \|Z - Z_N\| = 139.1 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_mux2_sfb4 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: \|Z - Z_N\| = 192.3 mV below 4nU_T 201.2 mV | 10 |
-| pvt stscl_xor2_sfb1 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 144.8 mV below 4nU_T 197.3 mV | 10 |
+| pvt stscl_xor2_sfb1 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 144.7 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_xor2_sfb1 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 162.5 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_xor2_sfb1 1 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 34.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_xor2_sfb1 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 141.0 mV below 4nU_T 182.0 mV | 10 |
@@ -447,11 +462,11 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_xor2_sfb4 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 130.3 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_xor2_sfb4 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 178.6 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_xor2_sfb4 1 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 167.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
-| pvt stscl_xor2_sfb4 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 187.9 mV below 4nU_T 188.1 mV | 10 |
+| pvt stscl_xor2_sfb4 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 188.0 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_xor2_sfb4 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 206.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_xor2_sfb4 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_xor2_sfb4 1 nA fs 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 177.2 mV below 4nU_T 178.7 mV | 10 |
-| pvt stscl_xor2_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 92.0 mV below 4nU_T 201.2 mV | 10 |
+| pvt stscl_xor2_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 91.9 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_xor2_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 115.6 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_xor2_sfb4 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 192.3 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_and2_sfb1 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 189.5 mV below 4nU_T 197.3 mV | 10 |
@@ -473,7 +488,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_and2_sfb2 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 182.1 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_and2_sfb2 1 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 23.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_and2_sfb2 1 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
-| pvt stscl_and2_sfb2 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 164.2 mV below 4nU_T 182.0 mV | 10 |
+| pvt stscl_and2_sfb2 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 164.1 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_and2_sfb2 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 181.9 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_and2_sfb2 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 156.1 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_and2_sfb2 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 167.2 mV below 4nU_T 205.6 mV | 10 |
@@ -489,7 +504,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_and2_sfb4 1 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 18.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_and2_sfb4 1 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_and2_sfb4 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: \|Z - Z_N\| = 164.4 mV below 4nU_T 182.0 mV | 10 |
-| pvt stscl_and2_sfb4 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: \|Z - Z_N\| = 177.8 mV below 4nU_T 182.0 mV | 10 |
+| pvt stscl_and2_sfb4 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: \|Z - Z_N\| = 177.7 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_and2_sfb4 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 157.7 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_and2_sfb4 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 168.6 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_and2_sfb4 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 199.2 mV below 4nU_T 205.6 mV | 10 |
@@ -498,7 +513,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_and2_sfb4 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.4 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_and2_sfb4 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.3 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_and2_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 155.5 mV below 4nU_T 201.2 mV | 10 |
-| pvt stscl_and2_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 175.4 mV below 4nU_T 201.2 mV | 10 |
+| pvt stscl_and2_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: \|Z - Z_N\| = 175.3 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_dlatch_sfb1 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 170.0 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_dlatch_sfb1 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 184.7 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_dlatch_sfb1 1 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 34.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
@@ -511,23 +526,23 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dlatch_sfb1 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 186.4 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dlatch_sfb1 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dlatch_sfb1 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
-| pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.6 mV) but the Verilog model gives 1 | 10 |
-| pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing, settled (40 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 147.5 mV below 4nU_T 201.2 mV | 10 |
+| pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.5 mV) but the Verilog model gives 1 | 10 |
+| pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing, settled (40 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 147.4 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_dlatch_sfb1 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 194.3 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 170.7 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 185.5 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 23.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 214.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 169.9 mV below 4nU_T 182.0 mV | 10 |
-| pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 160.2 mV below 4nU_T 182.0 mV | 10 |
+| pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 160.1 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing, settled (36 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 118.6 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 136.6 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 187.2 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 178.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 187.2 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
-| pvt stscl_dlatch_sfb2 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
-| pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.8 mV) but the Verilog model gives 1 | 10 |
+| pvt stscl_dlatch_sfb2 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
+| pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.7 mV) but the Verilog model gives 1 | 10 |
 | pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing, settled (40 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 148.0 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_dlatch_sfb2 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 194.8 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 171.2 mV below 4nU_T 197.3 mV | 10 |
@@ -535,12 +550,12 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dlatch_sfb4 1 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 18.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 208.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 170.2 mV below 4nU_T 182.0 mV | 10 |
-| pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 160.4 mV below 4nU_T 182.0 mV | 10 |
+| pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 160.3 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing, settled (36 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 119.3 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 137.4 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 0 (transparent): swing: \|Q - Q_N\| = 187.7 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 167.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
-| pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 187.5 mV below 4nU_T 188.1 mV | 10 |
+| pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: \|Q - Q_N\| = 187.6 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.7 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dlatch_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.8 mV) but the Verilog model gives 1 | 10 |
@@ -552,30 +567,30 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dff_sfb1 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 151.7 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_dff_sfb1 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 173.4 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_dff_sfb1 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +39.8 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_dff_sfb1 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (59 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +80.1 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_dff_sfb1 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 166.4 mV below 4nU_T 205.6 mV | 10 |
+| pvt stscl_dff_sfb1 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +79.7 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb1 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 166.5 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dff_sfb1 1 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 191.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_dff_sfb1 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 186.3 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dff_sfb1 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 206.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dff_sfb1 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
-| pvt stscl_dff_sfb1 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.1 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_dff_sfb1 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +118.3 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb1 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +84.9 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb1 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +116.1 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_dff_sfb1 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: \|Q - Q_N\| = 192.7 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 155.0 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 174.0 mV below 4nU_T 197.3 mV | 10 |
-| pvt stscl_dff_sfb2 1 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 23.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
+| pvt stscl_dff_sfb2 1 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 23.5 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (30 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 152.0 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 173.9 mV below 4nU_T 182.0 mV | 10 |
-| pvt stscl_dff_sfb2 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +40.1 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_dff_sfb2 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +80.4 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb2 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +40.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb2 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +80.0 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_dff_sfb2 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 167.2 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 178.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 187.0 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 206.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dff_sfb2 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
-| pvt stscl_dff_sfb2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.2 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_dff_sfb2 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +117.7 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb2 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.1 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb2 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +115.5 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_dff_sfb2 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: \|Q - Q_N\| = 193.1 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_dff_sfb4 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 155.3 mV below 4nU_T 197.3 mV | 10 |
 | pvt stscl_dff_sfb4 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 174.4 mV below 4nU_T 197.3 mV | 10 |
@@ -583,15 +598,15 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dff_sfb4 1 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 208.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV | 10 |
 | pvt stscl_dff_sfb4 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (26 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 152.2 mV below 4nU_T 182.0 mV | 10 |
 | pvt stscl_dff_sfb4 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 174.1 mV below 4nU_T 182.0 mV | 10 |
-| pvt stscl_dff_sfb4 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +40.2 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_dff_sfb4 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +80.5 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb4 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +40.1 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb4 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +79.9 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_dff_sfb4 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 167.6 mV below 4nU_T 205.6 mV | 10 |
 | pvt stscl_dff_sfb4 1 nA sf -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 167.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV | 10 |
 | pvt stscl_dff_sfb4 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (32 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: \|Q - Q_N\| = 187.4 mV below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dff_sfb4 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 206.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
 | pvt stscl_dff_sfb4 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV | 10 |
-| pvt stscl_dff_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.3 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_dff_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +117.1 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.1 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_dff_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +114.3 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_dff_sfb4 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: \|Q - Q_N\| = 193.4 mV below 4nU_T 201.2 mV | 10 |
 | pvt stscl_to_cmos 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.4 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_to_cmos 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +699.3 mV) but the Verilog model gives 0 | 10 |
@@ -614,48 +629,30 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_from_cmos 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.5 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.9 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 215.2 mV below V_SW (1 - 10%) | 10 |
-| supply current routed block VDD: STSCL part against CMOS part | make proof-supply (flow/proof_supply.py): reports/proof-supply.md | no routed block yet (issue 13): I_pp and di/dt of the block's VDD as a whole, its STSCL part against its CMOS part, beside the cells' figures | 14 |
-| lef pin access stscl_dff_sfb1 | make lef-bench (flow/lef_bench.py): reports/lef-pin-access.md | pin_access 3.00 s, not under 2 s | 12 |
-| block slew and load limits | make block (flow/block.py): reports/block.md | OpenSTA: 4 max-slew and 0 max-capacitance violations | 13 |
-| block PDN over our cells | make block (flow/block.py): reports/block.md | 15 PDN shapes on or within spacing of our cells' metal of another net, e.g. u_c0_dff (stscl_dff) Metal2 <unnamed 7>: PDN VDD box (73040,71675;74880,71965) | 13 |
-| block merged DRC | make block (flow/block.py): reports/block.md | kit run_drc.py (full): 14 (M2.b:8, M3.b:2, M4.b:4); NW.b1 0 | 13 |
-| block merged LVS | make block (flow/block.py): reports/block.md | kit run_lvs.py: Comparison mode: FAIL (netlists do not match). | 13 |
-| proof ring on the tiled ring's extracted netlist | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | no tiler yet (issue 13): the ring is assembled from the extracted cells (ring_netlist()), not extracted as one tiled block with its wiring | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.786, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.841, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.464, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.836, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.814, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.878, aim above 1 from 100 fF | 11 |
-| bias coupling stscl_buf | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 0.088 -> 0.133 fF; internal (sum) to VBP 0.029 -> 0.045 fF; A to VBN 0.038 -> 0.039 fF; Z_N to VBP 0.152 -> 0.159 fF; Z to VBP 0.154 -> 0.159 fF; A_N to VBN 0.038 -> 0.039 fF | 12 |
+| bias coupling stscl_buf | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 0.088 -> 0.133 fF; internal (sum) to VBP 0.029 -> 0.045 fF; Z to VBP 0.154 -> 0.159 fF; A_N to VBN 0.038 -> 0.039 fF; A to VBN 0.038 -> 0.039 fF; Z_N to VBP 0.152 -> 0.159 fF | 12 |
 | bias coupling stscl_buf_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.047 -> 1.341 fF; internal (sum) to VBP 0.973 -> 1.077 fF; Z to VBP 0.014 -> 0.026 fF; Z_N to VBP 0.014 -> 0.026 fF | 12 |
-| bias coupling stscl_buf_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.166 -> 1.520 fF; internal (sum) to VBP 1.093 -> 1.203 fF; Z_N to VBP 0.028 -> 0.044 fF; Z to VBP 0.029 -> 0.044 fF | 12 |
-| bias coupling stscl_buf_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.251 -> 1.675 fF; internal (sum) to VBP 1.214 -> 1.329 fF; Z to VBP 0.034 -> 0.050 fF; Z_N to VBP 0.033 -> 0.050 fF | 12 |
-| bias coupling stscl_mux2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.015 -> 0.037 fF; internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.408 -> 0.953 fF; A_N to VBN 0.000 -> 0.001 fF; A_N to VBP 0.017 -> 0.036 fF; Z_N to VBP 0.155 -> 0.159 fF; S to VBP 0.002 -> 0.004 fF; S_N to VBP 0.002 -> 0.004 fF | 12 |
-| bias coupling stscl_xor2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.127 -> 0.178 fF; B to VBP 0.002 -> 0.004 fF; internal (sum) to VBN 0.829 -> 1.874 fF; internal (sum) to VBP 0.323 -> 0.923 fF; Z_N to VBP 0.141 -> 0.158 fF; B_N to VBP 0.002 -> 0.004 fF; Z to VBP 0.140 -> 0.149 fF | 12 |
-| bias coupling stscl_and2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.022 -> 1.874 fF; internal (sum) to VBP 0.400 -> 0.956 fF; B to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.154 -> 0.159 fF; B_N to VBP 0.002 -> 0.004 fF | 12 |
-| bias coupling stscl_dlatch | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.340 -> 0.923 fF; CK_N to VBP 0.002 -> 0.004 fF; CK to VBP 0.002 -> 0.004 fF | 12 |
-| bias coupling stscl_dff | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.424 -> 2.457 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF | 12 |
-| bias coupling stscl_mux2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): B to VBP 0.002 -> 0.002 fF; S_N to VBP 0.002 -> 0.005 fF; A to VBP 0.024 -> 0.030 fF; S to VBP 0.002 -> 0.005 fF; internal (sum) to VBN 1.708 -> 2.543 fF; internal (sum) to VBP 0.993 -> 2.076 fF; B_N to VBP 0.002 -> 0.003 fF; Z_N to VBN 0.287 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF | 12 |
-| bias coupling stscl_mux2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.133 -> 2.100 fF; B_N to VBP 0.001 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; Z_N to VBN 0.464 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; B to VBP 0.001 -> 0.002 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; S_N to VBP 0.002 -> 0.005 fF; A to VBP 0.021 -> 0.030 fF | 12 |
-| bias coupling stscl_mux2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.274 -> 2.121 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; S_N to VBP 0.002 -> 0.005 fF; S to VBP 0.002 -> 0.005 fF; B to VBP 0.001 -> 0.002 fF; A to VBP 0.021 -> 0.030 fF; Z_N to VBN 0.685 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; B_N to VBP 0.001 -> 0.003 fF | 12 |
-| bias coupling stscl_xor2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.530 -> 2.445 fF; internal (sum) to VBP 0.903 -> 2.025 fF; Z to VBN 0.298 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.299 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; A to VBP 0.117 -> 0.173 fF; B_N to VBP 0.002 -> 0.005 fF; B to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_xor2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.711 -> 1.733 fF; internal (sum) to VBP 1.038 -> 2.049 fF; B_N to VBP 0.002 -> 0.005 fF; A to VBP 0.122 -> 0.174 fF; Z_N to VBN 0.470 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; Z to VBN 0.469 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; B to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_xor2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.178 -> 2.071 fF; A to VBP 0.122 -> 0.174 fF; Z to VBN 0.686 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.686 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_and2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.715 -> 2.541 fF; internal (sum) to VBP 0.990 -> 2.076 fF; B to VBP 0.002 -> 0.005 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; A_N to VBP 0.002 -> 0.003 fF; Z_N to VBN 0.280 -> 0.328 fF; Z_N to VBP 0.003 -> 0.014 fF; B_N to VBP 0.002 -> 0.005 fF; A to VBP 0.002 -> 0.002 fF | 12 |
-| bias coupling stscl_and2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.130 -> 2.100 fF; B_N to VBP 0.002 -> 0.005 fF; A to VBP 0.001 -> 0.002 fF; Z_N to VBN 0.459 -> 0.547 fF; Z_N to VBP 0.003 -> 0.019 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; A_N to VBP 0.001 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_and2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.271 -> 2.122 fF; Z_N to VBN 0.680 -> 0.749 fF; Z_N to VBP 0.003 -> 0.017 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; A to VBP 0.001 -> 0.002 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.018 fF; A_N to VBP 0.001 -> 0.003 fF | 12 |
-| bias coupling stscl_dlatch_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.748 -> 2.548 fF; internal (sum) to VBP 1.283 -> 2.242 fF; Q_N to VBN 0.287 -> 0.348 fF; Q_N to VBP 0.003 -> 0.014 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.002 -> 0.002 fF; D_N to VBP 0.002 -> 0.002 fF; CK to VBP 0.002 -> 0.005 fF; Q to VBN 0.287 -> 0.348 fF; Q to VBP 0.003 -> 0.014 fF | 12 |
-| bias coupling stscl_dlatch_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Q to VBN 0.464 -> 0.559 fF; Q to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.433 -> 2.267 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q_N to VBN 0.464 -> 0.559 fF; Q_N to VBP 0.003 -> 0.019 fF; CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_dlatch_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.574 -> 2.288 fF; CK to VBP 0.002 -> 0.005 fF; Q to VBN 0.685 -> 0.760 fF; Q to VBP 0.003 -> 0.017 fF; Q_N to VBN 0.685 -> 0.760 fF; Q_N to VBP 0.003 -> 0.017 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF | 12 |
-| bias coupling stscl_dff_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.359 -> 3.780 fF; Q to VBN 0.288 -> 0.355 fF; Q to VBP 0.003 -> 0.016 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q_N to VBN 0.288 -> 0.355 fF; Q_N to VBP 0.003 -> 0.016 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF | 12 |
-| bias coupling stscl_dff_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.506 -> 3.807 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.564 fF; Q to VBP 0.003 -> 0.021 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; Q_N to VBN 0.464 -> 0.564 fF; Q_N to VBP 0.003 -> 0.021 fF | 12 |
-| bias coupling stscl_dff_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.645 -> 3.831 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.767 fF; Q to VBP 0.003 -> 0.019 fF; Q_N to VBN 0.685 -> 0.767 fF; Q_N to VBP 0.003 -> 0.019 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF | 12 |
-| bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.534 -> 1.597 fF; internal (sum) to VBP 0.088 -> 0.160 fF; A to VBP 0.004 -> 0.006 fF; A_N to VBP 0.004 -> 0.006 fF; Y to VBP 0.002 -> 0.007 fF | 12 |
+| bias coupling stscl_buf_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.166 -> 1.520 fF; internal (sum) to VBP 1.093 -> 1.203 fF; Z to VBP 0.029 -> 0.044 fF; Z_N to VBP 0.028 -> 0.044 fF | 12 |
+| bias coupling stscl_buf_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.251 -> 1.675 fF; internal (sum) to VBP 1.214 -> 1.329 fF; Z_N to VBP 0.033 -> 0.050 fF; Z to VBP 0.034 -> 0.050 fF | 12 |
+| bias coupling stscl_mux2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.408 -> 0.953 fF; S_N to VBP 0.002 -> 0.004 fF; A to VBP 0.015 -> 0.037 fF; A_N to VBN 0.000 -> 0.001 fF; A_N to VBP 0.017 -> 0.036 fF; Z_N to VBP 0.155 -> 0.159 fF; S to VBP 0.002 -> 0.004 fF | 12 |
+| bias coupling stscl_xor2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 0.829 -> 1.874 fF; internal (sum) to VBP 0.323 -> 0.923 fF; Z_N to VBP 0.141 -> 0.158 fF; B_N to VBP 0.002 -> 0.004 fF; Z to VBP 0.140 -> 0.149 fF; A to VBP 0.127 -> 0.178 fF; B to VBP 0.002 -> 0.004 fF | 12 |
+| bias coupling stscl_and2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): B to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.154 -> 0.159 fF; internal (sum) to VBN 1.022 -> 1.874 fF; internal (sum) to VBP 0.400 -> 0.956 fF; B_N to VBP 0.002 -> 0.004 fF | 12 |
+| bias coupling stscl_dlatch | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.340 -> 0.923 fF; CK to VBP 0.002 -> 0.004 fF; CK_N to VBP 0.002 -> 0.004 fF | 12 |
+| bias coupling stscl_dff | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.424 -> 2.457 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF | 12 |
+| bias coupling stscl_mux2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.708 -> 2.543 fF; internal (sum) to VBP 0.993 -> 2.076 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; S to VBP 0.002 -> 0.005 fF; B to VBP 0.002 -> 0.002 fF; S_N to VBP 0.002 -> 0.005 fF; A to VBP 0.024 -> 0.030 fF; Z_N to VBN 0.287 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; B_N to VBP 0.002 -> 0.003 fF | 12 |
+| bias coupling stscl_mux2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.133 -> 2.100 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; S_N to VBP 0.002 -> 0.005 fF; B_N to VBP 0.001 -> 0.003 fF; A to VBP 0.021 -> 0.030 fF; B to VBP 0.001 -> 0.002 fF; S to VBP 0.002 -> 0.005 fF; Z_N to VBN 0.464 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF | 12 |
+| bias coupling stscl_mux2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.274 -> 2.121 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.685 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; B_N to VBP 0.001 -> 0.003 fF; S_N to VBP 0.002 -> 0.005 fF; S to VBP 0.002 -> 0.005 fF; B to VBP 0.001 -> 0.002 fF; A to VBP 0.021 -> 0.030 fF | 12 |
+| bias coupling stscl_xor2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.530 -> 2.445 fF; internal (sum) to VBP 0.903 -> 2.025 fF; A to VBP 0.117 -> 0.173 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.298 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; B to VBP 0.002 -> 0.005 fF; Z_N to VBN 0.299 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF | 12 |
+| bias coupling stscl_xor2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.711 -> 1.733 fF; internal (sum) to VBP 1.038 -> 2.049 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; A to VBP 0.122 -> 0.174 fF; Z_N to VBN 0.470 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; Z to VBN 0.469 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF | 12 |
+| bias coupling stscl_xor2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.178 -> 2.071 fF; Z_N to VBN 0.686 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; B to VBP 0.002 -> 0.005 fF; Z to VBN 0.686 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; B_N to VBP 0.002 -> 0.005 fF; A to VBP 0.122 -> 0.174 fF | 12 |
+| bias coupling stscl_and2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.002 -> 0.002 fF; internal (sum) to VBN 1.715 -> 2.541 fF; internal (sum) to VBP 0.990 -> 2.076 fF; B to VBP 0.002 -> 0.005 fF; A_N to VBP 0.002 -> 0.003 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.280 -> 0.328 fF; Z_N to VBP 0.003 -> 0.014 fF; B_N to VBP 0.002 -> 0.005 fF | 12 |
+| bias coupling stscl_and2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.130 -> 2.100 fF; A to VBP 0.001 -> 0.002 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; B to VBP 0.002 -> 0.005 fF; A_N to VBP 0.001 -> 0.003 fF; B_N to VBP 0.002 -> 0.005 fF; Z_N to VBN 0.459 -> 0.547 fF; Z_N to VBP 0.003 -> 0.019 fF | 12 |
+| bias coupling stscl_and2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.271 -> 2.122 fF; A_N to VBP 0.001 -> 0.003 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.018 fF; Z_N to VBN 0.680 -> 0.749 fF; Z_N to VBP 0.003 -> 0.017 fF; A to VBP 0.001 -> 0.002 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF | 12 |
+| bias coupling stscl_dlatch_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.748 -> 2.548 fF; internal (sum) to VBP 1.283 -> 2.242 fF; D to VBP 0.002 -> 0.002 fF; D_N to VBP 0.002 -> 0.002 fF; CK to VBP 0.002 -> 0.005 fF; Q to VBN 0.287 -> 0.348 fF; Q to VBP 0.003 -> 0.014 fF; Q_N to VBN 0.287 -> 0.348 fF; Q_N to VBP 0.003 -> 0.014 fF; CK_N to VBP 0.002 -> 0.005 fF | 12 |
+| bias coupling stscl_dlatch_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.433 -> 2.267 fF; CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; Q to VBN 0.464 -> 0.559 fF; Q to VBP 0.003 -> 0.019 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q_N to VBN 0.464 -> 0.559 fF; Q_N to VBP 0.003 -> 0.019 fF | 12 |
+| bias coupling stscl_dlatch_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.574 -> 2.288 fF; Q to VBN 0.685 -> 0.760 fF; Q to VBP 0.003 -> 0.017 fF; Q_N to VBN 0.685 -> 0.760 fF; Q_N to VBP 0.003 -> 0.017 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; CK to VBP 0.002 -> 0.005 fF | 12 |
+| bias coupling stscl_dff_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.359 -> 3.781 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q_N to VBN 0.288 -> 0.355 fF; Q_N to VBP 0.003 -> 0.016 fF; Q to VBN 0.288 -> 0.355 fF; Q to VBP 0.003 -> 0.016 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF | 12 |
+| bias coupling stscl_dff_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.506 -> 3.807 fF; Q_N to VBN 0.464 -> 0.564 fF; Q_N to VBP 0.003 -> 0.021 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.564 fF; Q to VBP 0.003 -> 0.021 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF | 12 |
+| bias coupling stscl_dff_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.645 -> 3.831 fF; Q_N to VBN 0.685 -> 0.767 fF; Q_N to VBP 0.003 -> 0.019 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.767 fF; Q to VBP 0.003 -> 0.019 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF | 12 |
+| bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.534 -> 1.602 fF; internal (sum) to VBP 0.088 -> 0.092 fF; A to VBP 0.004 -> 0.006 fF | 12 |
 | bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; A to VBP 0.122 -> 0.206 fF | 12 |
 | bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF; VREF to VBN 0.359 -> 1.655 fF | 12 |

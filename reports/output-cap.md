@@ -4,92 +4,92 @@ Written by `python -m flow.output_cap` (`make output-cap`). Extracted netlists (
 
 | cell | node | level (V) | wire (fF) | junction (fF) | device (fF) | total (fF) |
 |---|---|---|---|---|---|---|
-| stscl_buf | Z | 0.454 | 1.04 | 9.46 | 1.88 | 12.37 |
-| stscl_buf | Z_N | 0.700 | 1.04 | 9.46 | 1.35 | 11.85 |
-| stscl_buf_sfb1 | Z | 0.217 | 0.68 | 0.00 | - | 0.68 |
-| stscl_buf_sfb1 | Z_N | 0.470 | 0.68 | 0.00 | - | 0.68 |
-| stscl_buf_sfb1 | core node (follower to Z) | 0.404 | 1.89 | 10.01 | 3.29 | 15.19 |
-| stscl_buf_sfb1 | core node (follower to Z_N) | 0.700 | 1.88 | 10.01 | 2.27 | 14.15 |
-| stscl_buf_sfb2 | Z | 0.206 | 1.03 | 0.00 | - | 1.03 |
-| stscl_buf_sfb2 | Z_N | 0.459 | 1.03 | 0.00 | - | 1.03 |
-| stscl_buf_sfb2 | core node (follower to Z) | 0.404 | 2.09 | 10.01 | 3.32 | 15.42 |
-| stscl_buf_sfb2 | core node (follower to Z_N) | 0.700 | 2.08 | 10.01 | 2.26 | 14.35 |
-| stscl_buf_sfb4 | Z | 0.198 | 1.05 | 0.00 | - | 1.05 |
-| stscl_buf_sfb4 | Z_N | 0.451 | 1.05 | 0.00 | - | 1.05 |
-| stscl_buf_sfb4 | core node (follower to Z) | 0.404 | 2.28 | 10.01 | 3.35 | 15.64 |
-| stscl_buf_sfb4 | core node (follower to Z_N) | 0.700 | 2.26 | 10.01 | 2.26 | 14.53 |
-| stscl_mux2 | Z | 0.454 | 0.99 | 9.46 | 5.02 | 15.46 |
-| stscl_mux2 | Z_N | 0.700 | 0.97 | 9.46 | 1.67 | 12.09 |
-| stscl_xor2 | Z | 0.455 | 1.19 | 9.46 | 2.37 | 13.01 |
+| stscl_buf | Z | 0.454 | 0.86 | 9.46 | 1.88 | 12.20 |
+| stscl_buf | Z_N | 0.700 | 0.86 | 9.46 | 1.35 | 11.67 |
+| stscl_buf_sfb1 | Z | 0.217 | 0.72 | 0.00 | - | 0.72 |
+| stscl_buf_sfb1 | Z_N | 0.470 | 0.72 | 0.00 | - | 0.72 |
+| stscl_buf_sfb1 | core node (follower to Z) | 0.404 | 2.01 | 10.01 | 3.27 | 15.29 |
+| stscl_buf_sfb1 | core node (follower to Z_N) | 0.700 | 2.01 | 10.01 | 2.23 | 14.25 |
+| stscl_buf_sfb2 | Z | 0.206 | 1.07 | 0.00 | - | 1.07 |
+| stscl_buf_sfb2 | Z_N | 0.459 | 1.07 | 0.00 | - | 1.07 |
+| stscl_buf_sfb2 | core node (follower to Z) | 0.404 | 2.23 | 10.01 | 3.31 | 15.55 |
+| stscl_buf_sfb2 | core node (follower to Z_N) | 0.700 | 2.23 | 10.01 | 2.23 | 14.47 |
+| stscl_buf_sfb4 | Z | 0.198 | 1.09 | 0.00 | - | 1.09 |
+| stscl_buf_sfb4 | Z_N | 0.451 | 1.09 | 0.00 | - | 1.09 |
+| stscl_buf_sfb4 | core node (follower to Z) | 0.404 | 2.46 | 10.01 | 3.34 | 15.80 |
+| stscl_buf_sfb4 | core node (follower to Z_N) | 0.700 | 2.46 | 10.01 | 2.22 | 14.69 |
+| stscl_mux2 | Z | 0.454 | 0.97 | 9.46 | 5.79 | 16.21 |
+| stscl_mux2 | Z_N | 0.700 | 0.96 | 9.46 | 1.67 | 12.08 |
+| stscl_xor2 | Z | 0.455 | 1.04 | 9.46 | 2.45 | 12.95 |
 | stscl_xor2 | Z_N | 0.699 | 1.10 | 9.46 | 1.71 | 12.27 |
-| stscl_and2 | Z | 0.454 | 0.99 | 9.46 | 5.09 | 15.54 |
-| stscl_and2 | Z_N | 0.700 | 0.96 | 9.46 | 1.65 | 12.07 |
-| stscl_dlatch | Q | 0.454 | 2.02 | 9.46 | 4.74 | 16.22 |
-| stscl_dlatch | Q_N | 0.700 | 1.78 | 9.46 | 2.28 | 13.52 |
-| stscl_dff | Q | 0.454 | 2.07 | 9.46 | 5.57 | 17.09 |
-| stscl_dff | Q_N | 0.700 | 1.82 | 9.46 | 1.89 | 13.16 |
-| stscl_mux2_sfb1 | Z | 0.218 | 1.13 | 0.00 | - | 1.13 |
-| stscl_mux2_sfb1 | Z_N | 0.470 | 1.13 | 0.00 | - | 1.13 |
-| stscl_mux2_sfb1 | core node (follower to Z) | 0.405 | 2.01 | 10.01 | 6.96 | 18.98 |
-| stscl_mux2_sfb1 | core node (follower to Z_N) | 0.700 | 2.10 | 10.01 | 2.48 | 14.59 |
-| stscl_mux2_sfb2 | Z | 0.206 | 1.23 | 0.00 | - | 1.23 |
-| stscl_mux2_sfb2 | Z_N | 0.459 | 1.23 | 0.00 | - | 1.23 |
-| stscl_mux2_sfb2 | core node (follower to Z) | 0.405 | 2.12 | 10.01 | 6.88 | 19.01 |
-| stscl_mux2_sfb2 | core node (follower to Z_N) | 0.700 | 2.20 | 10.01 | 2.52 | 14.73 |
-| stscl_mux2_sfb4 | Z | 0.199 | 1.60 | 0.00 | - | 1.60 |
-| stscl_mux2_sfb4 | Z_N | 0.451 | 1.60 | 0.00 | - | 1.60 |
-| stscl_mux2_sfb4 | core node (follower to Z) | 0.405 | 2.34 | 10.01 | 6.89 | 19.24 |
-| stscl_mux2_sfb4 | core node (follower to Z_N) | 0.700 | 2.42 | 10.01 | 2.48 | 14.91 |
+| stscl_and2 | Z | 0.454 | 0.81 | 9.46 | 5.78 | 16.05 |
+| stscl_and2 | Z_N | 0.700 | 0.97 | 9.46 | 1.65 | 12.07 |
+| stscl_dlatch | Q | 0.454 | 2.03 | 9.46 | 5.71 | 17.19 |
+| stscl_dlatch | Q_N | 0.700 | 2.01 | 9.46 | 2.29 | 13.75 |
+| stscl_dff | Q | 0.454 | 2.06 | 9.46 | 6.21 | 17.73 |
+| stscl_dff | Q_N | 0.700 | 2.04 | 9.46 | 2.01 | 13.50 |
+| stscl_mux2_sfb1 | Z | 0.218 | 1.11 | 0.00 | - | 1.11 |
+| stscl_mux2_sfb1 | Z_N | 0.470 | 1.11 | 0.00 | - | 1.11 |
+| stscl_mux2_sfb1 | core node (follower to Z) | 0.405 | 2.50 | 10.01 | 7.74 | 20.25 |
+| stscl_mux2_sfb1 | core node (follower to Z_N) | 0.700 | 2.49 | 10.01 | 2.48 | 14.99 |
+| stscl_mux2_sfb2 | Z | 0.206 | 1.29 | 0.00 | - | 1.29 |
+| stscl_mux2_sfb2 | Z_N | 0.459 | 1.29 | 0.00 | - | 1.29 |
+| stscl_mux2_sfb2 | core node (follower to Z) | 0.405 | 2.54 | 10.01 | 7.78 | 20.32 |
+| stscl_mux2_sfb2 | core node (follower to Z_N) | 0.700 | 2.53 | 10.01 | 2.53 | 15.07 |
+| stscl_mux2_sfb4 | Z | 0.199 | 1.69 | 0.00 | - | 1.69 |
+| stscl_mux2_sfb4 | Z_N | 0.451 | 1.69 | 0.00 | - | 1.69 |
+| stscl_mux2_sfb4 | core node (follower to Z) | 0.405 | 2.72 | 10.01 | 7.67 | 20.40 |
+| stscl_mux2_sfb4 | core node (follower to Z_N) | 0.700 | 2.71 | 10.01 | 2.48 | 15.20 |
 | stscl_xor2_sfb1 | Z | 0.218 | 1.11 | 0.00 | - | 1.11 |
 | stscl_xor2_sfb1 | Z_N | 0.469 | 1.11 | 0.00 | - | 1.11 |
-| stscl_xor2_sfb1 | core node (follower to Z) | 0.405 | 2.05 | 10.01 | 3.43 | 15.49 |
-| stscl_xor2_sfb1 | core node (follower to Z_N) | 0.699 | 2.25 | 10.01 | 2.34 | 14.60 |
-| stscl_xor2_sfb2 | Z | 0.207 | 1.23 | 0.00 | - | 1.23 |
-| stscl_xor2_sfb2 | Z_N | 0.458 | 1.23 | 0.00 | - | 1.23 |
-| stscl_xor2_sfb2 | core node (follower to Z) | 0.405 | 2.17 | 10.01 | 3.52 | 15.70 |
-| stscl_xor2_sfb2 | core node (follower to Z_N) | 0.699 | 2.36 | 10.01 | 2.42 | 14.79 |
-| stscl_xor2_sfb4 | Z | 0.199 | 1.60 | 0.00 | - | 1.60 |
-| stscl_xor2_sfb4 | Z_N | 0.451 | 1.60 | 0.00 | - | 1.60 |
-| stscl_xor2_sfb4 | core node (follower to Z) | 0.405 | 2.39 | 10.01 | 3.52 | 15.92 |
-| stscl_xor2_sfb4 | core node (follower to Z_N) | 0.699 | 2.58 | 10.01 | 2.38 | 14.97 |
-| stscl_and2_sfb1 | Z | 0.217 | 1.13 | 0.00 | - | 1.13 |
-| stscl_and2_sfb1 | Z_N | 0.470 | 1.19 | 0.00 | - | 1.19 |
-| stscl_and2_sfb1 | core node (follower to Z) | 0.404 | 2.01 | 10.01 | 7.01 | 19.03 |
-| stscl_and2_sfb1 | core node (follower to Z_N) | 0.700 | 2.18 | 10.01 | 2.47 | 14.66 |
-| stscl_and2_sfb2 | Z | 0.206 | 1.23 | 0.00 | - | 1.23 |
-| stscl_and2_sfb2 | Z_N | 0.459 | 1.27 | 0.00 | - | 1.27 |
-| stscl_and2_sfb2 | core node (follower to Z) | 0.404 | 2.13 | 10.01 | 6.96 | 19.09 |
-| stscl_and2_sfb2 | core node (follower to Z_N) | 0.700 | 2.26 | 10.01 | 2.51 | 14.78 |
-| stscl_and2_sfb4 | Z | 0.198 | 1.60 | 0.00 | - | 1.60 |
-| stscl_and2_sfb4 | Z_N | 0.451 | 1.63 | 0.00 | - | 1.63 |
-| stscl_and2_sfb4 | core node (follower to Z) | 0.404 | 2.34 | 10.01 | 6.97 | 19.32 |
-| stscl_and2_sfb4 | core node (follower to Z_N) | 0.700 | 2.48 | 10.01 | 2.47 | 14.96 |
-| stscl_dlatch_sfb1 | Q | 0.217 | 1.13 | 0.00 | - | 1.13 |
-| stscl_dlatch_sfb1 | Q_N | 0.470 | 1.13 | 0.00 | - | 1.13 |
-| stscl_dlatch_sfb1 | core node (follower to Q) | 0.405 | 3.27 | 10.01 | 5.97 | 19.25 |
-| stscl_dlatch_sfb1 | core node (follower to Q_N) | 0.700 | 3.30 | 10.01 | 3.12 | 16.43 |
-| stscl_dlatch_sfb2 | Q | 0.206 | 1.23 | 0.00 | - | 1.23 |
-| stscl_dlatch_sfb2 | Q_N | 0.459 | 1.23 | 0.00 | - | 1.23 |
-| stscl_dlatch_sfb2 | core node (follower to Q) | 0.405 | 3.36 | 10.01 | 6.13 | 19.51 |
-| stscl_dlatch_sfb2 | core node (follower to Q_N) | 0.700 | 3.36 | 10.01 | 3.16 | 16.54 |
-| stscl_dlatch_sfb4 | Q | 0.198 | 1.60 | 0.00 | - | 1.60 |
-| stscl_dlatch_sfb4 | Q_N | 0.451 | 1.60 | 0.00 | - | 1.60 |
-| stscl_dlatch_sfb4 | core node (follower to Q) | 0.405 | 3.58 | 10.01 | 6.15 | 19.74 |
-| stscl_dlatch_sfb4 | core node (follower to Q_N) | 0.700 | 3.58 | 10.01 | 3.12 | 16.71 |
-| stscl_dff_sfb1 | Q | 0.217 | 1.20 | 0.00 | - | 1.20 |
-| stscl_dff_sfb1 | Q_N | 0.470 | 1.19 | 0.00 | - | 1.19 |
-| stscl_dff_sfb1 | core node (follower to Q) | 0.404 | 3.36 | 10.01 | 7.54 | 20.92 |
-| stscl_dff_sfb1 | core node (follower to Q_N) | 0.700 | 3.39 | 10.01 | 2.77 | 16.17 |
+| stscl_xor2_sfb1 | core node (follower to Z) | 0.405 | 2.55 | 10.01 | 3.86 | 16.42 |
+| stscl_xor2_sfb1 | core node (follower to Z_N) | 0.699 | 2.64 | 10.01 | 2.45 | 15.10 |
+| stscl_xor2_sfb2 | Z | 0.207 | 1.29 | 0.00 | - | 1.29 |
+| stscl_xor2_sfb2 | Z_N | 0.458 | 1.29 | 0.00 | - | 1.29 |
+| stscl_xor2_sfb2 | core node (follower to Z) | 0.405 | 2.58 | 10.01 | 3.86 | 16.46 |
+| stscl_xor2_sfb2 | core node (follower to Z_N) | 0.699 | 2.67 | 10.01 | 2.53 | 15.22 |
+| stscl_xor2_sfb4 | Z | 0.199 | 1.70 | 0.00 | - | 1.70 |
+| stscl_xor2_sfb4 | Z_N | 0.451 | 1.69 | 0.00 | - | 1.69 |
+| stscl_xor2_sfb4 | core node (follower to Z) | 0.405 | 2.77 | 10.01 | 3.82 | 16.60 |
+| stscl_xor2_sfb4 | core node (follower to Z_N) | 0.699 | 2.86 | 10.01 | 2.48 | 15.35 |
+| stscl_and2_sfb1 | Z | 0.217 | 1.10 | 0.00 | - | 1.10 |
+| stscl_and2_sfb1 | Z_N | 0.470 | 1.31 | 0.00 | - | 1.31 |
+| stscl_and2_sfb1 | core node (follower to Z) | 0.404 | 2.34 | 10.01 | 7.75 | 20.10 |
+| stscl_and2_sfb1 | core node (follower to Z_N) | 0.700 | 2.51 | 10.01 | 2.46 | 14.98 |
+| stscl_and2_sfb2 | Z | 0.206 | 1.29 | 0.00 | - | 1.29 |
+| stscl_and2_sfb2 | Z_N | 0.459 | 1.43 | 0.00 | - | 1.43 |
+| stscl_and2_sfb2 | core node (follower to Z) | 0.404 | 2.37 | 10.01 | 7.78 | 20.16 |
+| stscl_and2_sfb2 | core node (follower to Z_N) | 0.700 | 2.54 | 10.01 | 2.51 | 15.06 |
+| stscl_and2_sfb4 | Z | 0.198 | 1.69 | 0.00 | - | 1.69 |
+| stscl_and2_sfb4 | Z_N | 0.451 | 1.83 | 0.00 | - | 1.83 |
+| stscl_and2_sfb4 | core node (follower to Z) | 0.404 | 2.56 | 10.01 | 7.67 | 20.24 |
+| stscl_and2_sfb4 | core node (follower to Z_N) | 0.700 | 2.72 | 10.01 | 2.46 | 15.20 |
+| stscl_dlatch_sfb1 | Q | 0.217 | 1.11 | 0.00 | - | 1.11 |
+| stscl_dlatch_sfb1 | Q_N | 0.470 | 1.11 | 0.00 | - | 1.11 |
+| stscl_dlatch_sfb1 | core node (follower to Q) | 0.405 | 3.59 | 10.01 | 7.34 | 20.94 |
+| stscl_dlatch_sfb1 | core node (follower to Q_N) | 0.700 | 3.52 | 10.01 | 3.11 | 16.64 |
+| stscl_dlatch_sfb2 | Q | 0.206 | 1.29 | 0.00 | - | 1.29 |
+| stscl_dlatch_sfb2 | Q_N | 0.459 | 1.29 | 0.00 | - | 1.29 |
+| stscl_dlatch_sfb2 | core node (follower to Q) | 0.405 | 3.62 | 10.01 | 7.33 | 20.96 |
+| stscl_dlatch_sfb2 | core node (follower to Q_N) | 0.700 | 3.55 | 10.01 | 3.16 | 16.73 |
+| stscl_dlatch_sfb4 | Q | 0.198 | 1.70 | 0.00 | - | 1.70 |
+| stscl_dlatch_sfb4 | Q_N | 0.451 | 1.70 | 0.00 | - | 1.70 |
+| stscl_dlatch_sfb4 | core node (follower to Q) | 0.405 | 3.81 | 10.01 | 7.28 | 21.10 |
+| stscl_dlatch_sfb4 | core node (follower to Q_N) | 0.700 | 3.74 | 10.01 | 3.11 | 16.86 |
+| stscl_dff_sfb1 | Q | 0.217 | 1.15 | 0.00 | - | 1.15 |
+| stscl_dff_sfb1 | Q_N | 0.470 | 1.15 | 0.00 | - | 1.15 |
+| stscl_dff_sfb1 | core node (follower to Q_N) | 0.700 | 3.72 | 10.01 | 2.86 | 16.59 |
+| stscl_dff_sfb1 | core node (follower to Q) | 0.404 | 3.79 | 10.01 | 8.26 | 22.06 |
 | stscl_dff_sfb2 | Q | 0.206 | 1.33 | 0.00 | - | 1.33 |
-| stscl_dff_sfb2 | Q_N | 0.459 | 1.32 | 0.00 | - | 1.32 |
-| stscl_dff_sfb2 | core node (follower to Q) | 0.404 | 3.50 | 10.01 | 7.45 | 20.96 |
-| stscl_dff_sfb2 | core node (follower to Q_N) | 0.700 | 3.49 | 10.01 | 2.81 | 16.32 |
-| stscl_dff_sfb4 | Q | 0.198 | 1.73 | 0.00 | - | 1.73 |
-| stscl_dff_sfb4 | Q_N | 0.451 | 1.72 | 0.00 | - | 1.72 |
-| stscl_dff_sfb4 | core node (follower to Q) | 0.404 | 3.76 | 10.01 | 7.46 | 21.24 |
-| stscl_dff_sfb4 | core node (follower to Q_N) | 0.700 | 3.76 | 10.01 | 2.77 | 16.54 |
-| stscl_from_cmos | Z | 0.453 | 0.95 | 9.46 | 1.83 | 12.23 |
-| stscl_from_cmos | Z_N | 0.700 | 1.06 | 9.46 | 1.33 | 11.85 |
+| stscl_dff_sfb2 | Q_N | 0.459 | 1.33 | 0.00 | - | 1.33 |
+| stscl_dff_sfb2 | core node (follower to Q_N) | 0.700 | 3.83 | 10.01 | 2.91 | 16.75 |
+| stscl_dff_sfb2 | core node (follower to Q) | 0.404 | 3.90 | 10.01 | 8.29 | 22.20 |
+| stscl_dff_sfb4 | Q | 0.198 | 1.75 | 0.00 | - | 1.75 |
+| stscl_dff_sfb4 | Q_N | 0.451 | 1.75 | 0.00 | - | 1.75 |
+| stscl_dff_sfb4 | core node (follower to Q_N) | 0.700 | 4.12 | 10.01 | 2.86 | 16.99 |
+| stscl_dff_sfb4 | core node (follower to Q) | 0.404 | 4.18 | 10.01 | 8.19 | 22.38 |
+| stscl_from_cmos | Z | 0.453 | 0.87 | 9.46 | 1.87 | 12.20 |
+| stscl_from_cmos | Z_N | 0.700 | 0.88 | 9.46 | 1.33 | 11.67 |
 
 ## The junction model
 

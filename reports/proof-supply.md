@@ -1,6 +1,6 @@
 # Supply current beside the kit's CMOS
 
-Written by `python -m flow.proof_supply` (`make proof-supply`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the kit's netlist, sizing.json, flow/proof_supply.py and the bench): `72143b2d48b4fbb3a9cf3ea273e7f06ea969cfd63110593cf584390f8a4fbaf8`
+Written by `python -m flow.proof_supply` (`make proof-supply`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the kit's netlist, sizing.json, flow/proof_supply.py and the bench): `7ecccee5bd88a4ed2b715dcc6ba2afd63958d1f7d29da65b3f4e6b56a6e62dd9`
 
 Each extracted STSCL cell on the extracted stscl_bias fed I_SS = 10 nA (V_SW = 240 mV) at VDD 0.7 and 1.2 V, beside the nearest sg13g2_stdcell cell (its own netlist, a schematic one: no wiring C) at 1.2 V, tt 27 C, the same stimulus at 250 kHz (period 4 us: buffer A, MUX2 S with A = 0 and B = 1, latch CK with D at half the rate and changing while CK is low), 10 fF on every output (each leg of ours). Every output reaches full swing before each input edge (checked). I is the current of the cell's own VDD source; its inputs are ideal sources, so their charge is not in I (their peak is beside). The bias cell has a source of its own; its current moves a little as the cell switches (through VBN / VBP): its I_pp and di/dt, and those of cell and bias on one VDD, are in the table of ours.
 
@@ -10,29 +10,29 @@ Input edges are raised cosines: ours 1 ns (fast against the cell, the worst for 
 
 | ours | kit | I_pp 0.7 V | I_pp 1.2 V | di/dt 0.7 V | di/dt 1.2 V | I_pp own 0.7 V | I_pp own 1.2 V | di/dt own 0.7 V | di/dt own 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | sg13g2_buf_1 | 1.61e+05 | 1.5e+05 | 2.73e+06 | 2.51e+06 | 2.92e+05 | 2.89e+05 | 2.24e+08 | 1.96e+08 |
-| stscl_buf_sfb1 | sg13g2_buf_1 | 5.15e+04 | 4.9e+04 | 1.45e+06 | 1.41e+06 | 6.57e+04 | 6.19e+04 | 7.86e+07 | 8.25e+07 |
-| stscl_mux2 | sg13g2_mux2_1 | 1.69e+05 | 1.67e+05 | 1.41e+06 | 1.39e+06 | 2.41e+05 | 2.31e+05 | 1.31e+08 | 1.25e+08 |
-| stscl_mux2_sfb1 | sg13g2_mux2_1 | 4.92e+04 | 4.54e+04 | 1.17e+06 | 1.14e+06 | 4.92e+04 | 4.54e+04 | 7.12e+07 | 6.46e+07 |
-| stscl_dlatch | sg13g2_dlhq_1 | 1.64e+05 | 1.54e+05 | 2.18e+06 | 2.12e+06 | 2.78e+05 | 2.63e+05 | 2.04e+08 | 1.82e+08 |
-| stscl_dlatch_sfb1 | sg13g2_dlhq_1 | 4.49e+04 | 4.47e+04 | 6.28e+05 | 6.01e+05 | 5.59e+04 | 5.13e+04 | 5.51e+07 | 5.09e+07 |
+| stscl_buf | sg13g2_buf_1 | 1.14e+05 | 1.04e+05 | 1.83e+06 | 1.64e+06 | 2.96e+05 | 2.92e+05 | 1.41e+08 | 1.23e+08 |
+| stscl_buf_sfb1 | sg13g2_buf_1 | 5.24e+04 | 4.97e+04 | 1.54e+06 | 1.49e+06 | 6.6e+04 | 6.21e+04 | 8.37e+07 | 7.41e+07 |
+| stscl_mux2 | sg13g2_mux2_1 | 1.99e+04 | 1.99e+04 | 2.49e+05 | 2.49e+05 | 1.54e+05 | 1.48e+05 | 3.67e+07 | 3.54e+07 |
+| stscl_mux2_sfb1 | sg13g2_mux2_1 | 4.57e+04 | 4.43e+04 | 6.79e+05 | 6.92e+05 | 4.79e+04 | 4.44e+04 | 5.65e+07 | 5.35e+07 |
+| stscl_dlatch | sg13g2_dlhq_1 | 2.34e+04 | 2.34e+04 | 3.57e+05 | 3.58e+05 | 1.59e+05 | 1.54e+05 | 5.01e+07 | 4.86e+07 |
+| stscl_dlatch_sfb1 | sg13g2_dlhq_1 | 5.54e+04 | 5.1e+04 | 1.25e+06 | 1.19e+06 | 5.54e+04 | 5.1e+04 | 1.05e+08 | 9.13e+07 |
 
 ## Ours
 
 | cell | VDD (V) | I mean (nA) | I_pp (nA) | di/dt (A/s) | I_pp own (nA) | di/dt own (A/s) | I_pp in an edge (nA) | inputs' peak (nA) | bias I_pp (nA) | bias di/dt (A/s) | I_pp cell + bias (nA) | di/dt cell + bias (A/s) | swing before an edge, min (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | 0.7 | 10.05 | 1.424 | 4.08 | 0.7838 | 0.04967 | 1.424 | 477 | 0.128 | 0.2764 | 1.397 | 3.944 | 243 |
-| stscl_buf | 1.2 | 10.56 | 1.53 | 4.434 | 0.7933 | 0.05667 | 1.53 | 475.4 | 0.1395 | 0.2965 | 1.498 | 4.286 | 244 |
-| stscl_buf_sfb1 | 0.7 | 30.03 | 4.454 | 7.652 | 3.486 | 0.1417 | 2.605 | 473.7 | 0.3885 | 0.972 | 4.178 | 7.296 | 252 |
-| stscl_buf_sfb1 | 1.2 | 31.64 | 4.673 | 7.921 | 3.703 | 0.1349 | 2.77 | 472 | 0.4126 | 1.046 | 4.386 | 7.522 | 258 |
-| stscl_mux2 | 0.7 | 10 | 1.36 | 3.861 | 0.9559 | 0.04161 | 1.12 | 478.8 | 0.3901 | 0.496 | 1.489 | 4.357 | 239 |
-| stscl_mux2 | 1.2 | 10.54 | 1.382 | 3.923 | 0.9985 | 0.04342 | 1.146 | 477.3 | 0.4338 | 0.5163 | 1.513 | 4.439 | 241 |
-| stscl_mux2_sfb1 | 0.7 | 30 | 4.68 | 4.63 | 4.68 | 0.07637 | 1.276 | 482.3 | 0.5722 | 0.5513 | 4.518 | 4.574 | 250 |
-| stscl_mux2_sfb1 | 1.2 | 31.62 | 5.071 | 4.771 | 5.071 | 0.08418 | 1.348 | 481 | 0.6122 | 0.565 | 4.906 | 4.715 | 256 |
-| stscl_dlatch | 0.7 | 10 | 1.51 | 3.425 | 0.8905 | 0.03662 | 1.032 | 479.1 | 0.4253 | 0.7178 | 1.793 | 3.845 | 238 |
-| stscl_dlatch | 1.2 | 10.54 | 1.603 | 3.51 | 0.9414 | 0.04098 | 1.054 | 477.7 | 0.4756 | 0.7566 | 1.967 | 3.929 | 241 |
-| stscl_dlatch_sfb1 | 0.7 | 29.99 | 5.51 | 11.88 | 4.425 | 0.1353 | 3.941 | 482.8 | 0.6286 | 1.156 | 6.027 | 12.95 | 247 |
-| stscl_dlatch_sfb1 | 1.2 | 31.62 | 5.533 | 12.41 | 4.823 | 0.1465 | 4.126 | 481.5 | 0.6842 | 1.245 | 6.046 | 13.56 | 255 |
+| stscl_buf | 0.7 | 10.05 | 2.007 | 6.09 | 0.7747 | 0.07872 | 2.007 | 407.7 | 0.1138 | 0.2354 | 2.017 | 6.088 | 243 |
+| stscl_buf | 1.2 | 10.56 | 2.195 | 6.775 | 0.7839 | 0.0906 | 2.195 | 405.9 | 0.1238 | 0.2513 | 2.204 | 6.76 | 244 |
+| stscl_buf_sfb1 | 0.7 | 30.03 | 4.371 | 7.231 | 3.474 | 0.1329 | 2.822 | 409.3 | 0.3111 | 0.7981 | 4.139 | 6.981 | 252 |
+| stscl_buf_sfb1 | 1.2 | 31.64 | 4.607 | 7.469 | 3.689 | 0.1502 | 2.995 | 407.5 | 0.3304 | 0.8599 | 4.362 | 7.166 | 258 |
+| stscl_mux2 | 0.7 | 10 | 11.57 | 21.85 | 1.496 | 0.1481 | 6.939 | 409.2 | 0.6252 | 1.063 | 12.02 | 22.88 | 239 |
+| stscl_mux2 | 1.2 | 10.54 | 11.54 | 21.87 | 1.555 | 0.1536 | 7.025 | 407.6 | 0.6218 | 0.9732 | 11.94 | 22.81 | 241 |
+| stscl_mux2_sfb1 | 0.7 | 30 | 5.04 | 8.009 | 4.802 | 0.09619 | 2.599 | 410.8 | 0.5207 | 1.25 | 5.297 | 9.051 | 249 |
+| stscl_mux2_sfb1 | 1.2 | 31.62 | 5.2 | 7.861 | 5.187 | 0.1017 | 2.592 | 409.2 | 0.4841 | 1.181 | 5.459 | 8.842 | 255 |
+| stscl_dlatch | 0.7 | 10 | 10.57 | 20.86 | 1.559 | 0.1487 | 6.463 | 416.9 | 0.5208 | 0.627 | 10.72 | 21.42 | 238 |
+| stscl_dlatch | 1.2 | 10.54 | 10.56 | 20.82 | 1.611 | 0.1532 | 6.45 | 415 | 0.5652 | 0.5746 | 10.66 | 21.26 | 241 |
+| stscl_dlatch_sfb1 | 0.7 | 29.99 | 4.469 | 5.969 | 4.469 | 0.07076 | 1.733 | 410.9 | 0.3852 | 0.8088 | 4.631 | 6.283 | 246 |
+| stscl_dlatch_sfb1 | 1.2 | 31.62 | 4.848 | 6.25 | 4.848 | 0.08166 | 1.746 | 409.3 | 0.3908 | 0.857 | 5.007 | 6.562 | 255 |
 
 ## The kit's
 
@@ -48,18 +48,18 @@ Each figure again with every step divided by 4 (ours 2.5 ps in the windows and 0
 
 | cell | VDD (V) | di/dt (A/s) | at step / 4 | change | I_pp (A) | at step / 4 | change | di/dt own (A/s) | at step / 4 | change |
 |---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | 0.7 | 4.08 | 4.05 | 0.73% | 1.424e-09 | 1.424e-09 | 0.01% | 0.04967 | 0.04981 | 0.27% |
-| stscl_buf | 1.2 | 4.434 | 4.406 | 0.65% | 1.53e-09 | 1.53e-09 | 0.01% | 0.05667 | 0.05684 | 0.30% |
-| stscl_buf_sfb1 | 0.7 | 7.652 | 7.7 | 0.62% | 4.454e-09 | 4.453e-09 | 0.01% | 0.1417 | 0.1423 | 0.44% |
-| stscl_buf_sfb1 | 1.2 | 7.921 | 7.967 | 0.57% | 4.673e-09 | 4.673e-09 | 0.01% | 0.1349 | 0.1355 | 0.49% |
-| stscl_mux2 | 0.7 | 3.861 | 3.85 | 0.27% | 1.36e-09 | 1.36e-09 | 0.00% | 0.04161 | 0.04161 | 0.00% |
-| stscl_mux2 | 1.2 | 3.923 | 3.913 | 0.25% | 1.382e-09 | 1.382e-09 | 0.02% | 0.04342 | 0.04342 | 0.00% |
-| stscl_mux2_sfb1 | 0.7 | 4.63 | 4.585 | 0.99% | 4.68e-09 | 4.68e-09 | 0.01% | 0.07637 | 0.0766 | 0.30% |
-| stscl_mux2_sfb1 | 1.2 | 4.771 | 4.723 | 1.01% | 5.071e-09 | 5.07e-09 | 0.01% | 0.08418 | 0.08448 | 0.35% |
-| stscl_dlatch | 0.7 | 3.425 | 3.44 | 0.42% | 1.51e-09 | 1.51e-09 | 0.02% | 0.03662 | 0.03668 | 0.16% |
-| stscl_dlatch | 1.2 | 3.51 | 3.525 | 0.42% | 1.603e-09 | 1.603e-09 | 0.00% | 0.04098 | 0.04104 | 0.15% |
-| stscl_dlatch_sfb1 | 0.7 | 11.88 | 11.81 | 0.54% | 5.51e-09 | 5.51e-09 | 0.01% | 0.1353 | 0.1354 | 0.01% |
-| stscl_dlatch_sfb1 | 1.2 | 12.41 | 12.33 | 0.69% | 5.533e-09 | 5.533e-09 | 0.01% | 0.1465 | 0.1466 | 0.05% |
+| stscl_buf | 0.7 | 6.09 | 6.046 | 0.74% | 2.007e-09 | 2.008e-09 | 0.02% | 0.07872 | 0.07879 | 0.09% |
+| stscl_buf | 1.2 | 6.775 | 6.719 | 0.83% | 2.195e-09 | 2.196e-09 | 0.03% | 0.0906 | 0.09072 | 0.13% |
+| stscl_buf_sfb1 | 0.7 | 7.231 | 7.177 | 0.76% | 4.371e-09 | 4.371e-09 | 0.00% | 0.1329 | 0.133 | 0.01% |
+| stscl_buf_sfb1 | 1.2 | 7.469 | 7.412 | 0.76% | 4.607e-09 | 4.607e-09 | 0.00% | 0.1502 | 0.1502 | 0.01% |
+| stscl_mux2 | 0.7 | 21.85 | 21.55 | 1.41% | 1.157e-08 | 1.157e-08 | 0.01% | 0.1481 | 0.1481 | 0.00% |
+| stscl_mux2 | 1.2 | 21.87 | 21.57 | 1.39% | 1.154e-08 | 1.154e-08 | 0.01% | 0.1536 | 0.1536 | 0.00% |
+| stscl_mux2_sfb1 | 0.7 | 8.009 | 7.965 | 0.55% | 5.04e-09 | 5.041e-09 | 0.01% | 0.09619 | 0.09619 | 0.00% |
+| stscl_mux2_sfb1 | 1.2 | 7.861 | 7.819 | 0.53% | 5.2e-09 | 5.2e-09 | 0.00% | 0.1017 | 0.1017 | 0.00% |
+| stscl_dlatch | 0.7 | 20.86 | 20.58 | 1.38% | 1.057e-08 | 1.057e-08 | 0.00% | 0.1487 | 0.1487 | 0.00% |
+| stscl_dlatch | 1.2 | 20.82 | 20.54 | 1.33% | 1.056e-08 | 1.056e-08 | 0.00% | 0.1532 | 0.1532 | 0.00% |
+| stscl_dlatch_sfb1 | 0.7 | 5.969 | 5.954 | 0.25% | 4.469e-09 | 4.469e-09 | 0.01% | 0.07076 | 0.07113 | 0.51% |
+| stscl_dlatch_sfb1 | 1.2 | 6.25 | 6.241 | 0.15% | 4.848e-09 | 4.847e-09 | 0.02% | 0.08166 | 0.08224 | 0.70% |
 | sg13g2_buf_1 | 1.2 | 1.113e+07 | 1.121e+07 | 0.72% | 0.0002292 | 0.0002291 | 0.04% | - | - | - |
 | sg13g2_mux2_1 | 1.2 | 5.437e+06 | 5.52e+06 | 1.51% | 0.0002302 | 0.0002301 | 0.05% | - | - | - |
 | sg13g2_dlhq_1 | 1.2 | 7.454e+06 | 7.47e+06 | 0.21% | 0.0002474 | 0.0002474 | 0.01% | - | - | - |
@@ -70,13 +70,13 @@ stscl_buf at 0.7 V again with its input edges 10 times longer: what an edge coup
 
 | input edge (ns) | I_pp (nA) | di/dt (A/s) | I_pp in an edge (nA) | di/dt in an edge (A/s) | I_pp own (nA) | di/dt own (A/s) |
 |---|---|---|---|---|---|---|
-| 1 | 1.424 | 4.08 | 1.424 | 4.08 | 0.7838 | 0.04967 |
-| 10 | 0.8666 | 0.2222 | 0.6747 | 0.2222 | 0.7825 | 0.05344 |
+| 1 | 2.007 | 6.09 | 2.007 | 6.09 | 0.7747 | 0.07872 |
+| 10 | 1.511 | 0.5536 | 1.511 | 0.5536 | 0.7732 | 0.09156 |
 
 Failures of the study (swing, settling, convergence): none
 
 ## Not measured here
 
-The same figures for a routed block's VDD as a whole, its STSCL part against its CMOS part: there is no routed block yet (issue 13); a row of reports/not-yet-met.md.
+The same figures for a routed block's VDD as a whole, its STSCL part against its CMOS part: the routed block (make block) is not yet extracted and simulated; a row of reports/not-yet-met.md.
 
 Plots (not committed): build/proof_supply/<cell>.png, |I| of ours at each supply and of the kit cell on one time axis over the measured cycle, and around one input edge.

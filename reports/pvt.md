@@ -12,7 +12,7 @@ Entries: the margin in mV of the smallest output swing over 4 n U_T (stscl_to_cm
 stays inside its rail spec); FAIL: the point fails a check (its first failure is listed below and
 in reports/not-yet-met.md), with its margin where there is one.
 
-Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `6d9e54020279e8d5519293cf621ce1af2f1b94063bac928d5be572fbfff1b81e`
+Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `a40633ce5b3218597be50375ffcb244805a37af001d9d2b16aeedab20d892a54`
 
 ## I_SS = 10 nA
 
@@ -33,7 +33,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_and2 | +127 | +127 | +127 | +97 | +97 | +98 | +41 | +42 | +44 |
 | stscl_dlatch | +127 | +127 | +127 | +97 | +97 | +98 | +39 | +40 | +44 |
 | stscl_dff | +126 | +127 | +127 | +97 | +97 | +98 | +39 | +40 | +44 |
-| stscl_mux2_sfb1 | FAIL -37 | +108 | +124 | +85 | +92 | +96 | +31 | +38 | +48 |
+| stscl_mux2_sfb1 | FAIL -38 | +108 | +124 | +85 | +92 | +96 | +31 | +38 | +48 |
 | stscl_mux2_sfb2 | FAIL -60 | +104 | +124 | +81 | +92 | +96 | +32 | +38 | +48 |
 | stscl_mux2_sfb4 | FAIL -73 | +100 | +123 | +78 | +91 | +96 | +32 | +39 | +48 |
 | stscl_xor2_sfb1 | FAIL -38 | +108 | +124 | +85 | +92 | +96 | +31 | +38 | +48 |
@@ -64,20 +64,20 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_and2 | +142 | +142 | +143 | +114 | +114 | +115 | +65 | +65 | +66 |
 | stscl_dlatch | +142 | +142 | +143 | +114 | +114 | +115 | +65 | +65 | +66 |
 | stscl_dff | +142 | +142 | +143 | +114 | +114 | +115 | +65 | +65 | +66 |
-| stscl_mux2_sfb1 | FAIL -105 | FAIL -91 | +137 | FAIL -68 | +86 | +111 | +61 | +64 | +67 |
+| stscl_mux2_sfb1 | FAIL -105 | FAIL -91 | +137 | FAIL -69 | +86 | +111 | +61 | +64 | +67 |
 | stscl_mux2_sfb2 | FAIL -106 | FAIL -96 | +137 | FAIL -87 | FAIL +77 | +111 | +60 | +64 | +67 |
 | stscl_mux2_sfb4 | FAIL -106 | FAIL -98 | +137 | FAIL -98 | FAIL +70 | +111 | +58 | +63 | +67 |
-| stscl_xor2_sfb1 | FAIL -105 | FAIL -91 | +137 | FAIL -68 | +86 | +111 | +61 | +64 | +67 |
-| stscl_xor2_sfb2 | FAIL -106 | FAIL -96 | +137 | FAIL -87 | FAIL +77 | +111 | +60 | +64 | +67 |
+| stscl_xor2_sfb1 | FAIL -105 | FAIL -91 | +137 | FAIL -69 | +86 | +111 | +61 | +64 | +67 |
+| stscl_xor2_sfb2 | FAIL -106 | FAIL -96 | +137 | FAIL -88 | FAIL +77 | +111 | +60 | +64 | +67 |
 | stscl_xor2_sfb4 | FAIL -106 | FAIL -98 | +137 | FAIL -98 | FAIL +70 | +111 | +58 | +63 | +67 |
 | stscl_and2_sfb1 | FAIL -105 | FAIL -91 | +137 | FAIL -68 | +86 | +111 | +61 | +64 | +67 |
 | stscl_and2_sfb2 | FAIL -106 | FAIL -96 | +137 | FAIL -87 | FAIL +78 | +111 | +60 | +64 | +67 |
-| stscl_and2_sfb4 | FAIL -106 | FAIL -98 | +137 | FAIL -97 | FAIL +70 | +111 | +58 | +63 | +67 |
+| stscl_and2_sfb4 | FAIL -106 | FAIL -98 | +137 | FAIL -98 | FAIL +70 | +111 | +58 | +63 | +67 |
 | stscl_dlatch_sfb1 | FAIL -105 | FAIL -91 | +137 | FAIL -68 | +86 | +111 | +61 | +64 | +67 |
 | stscl_dlatch_sfb2 | FAIL -106 | FAIL -96 | +137 | FAIL -87 | FAIL +78 | +111 | +60 | +64 | +67 |
 | stscl_dlatch_sfb4 | FAIL -106 | FAIL -98 | +137 | FAIL -97 | FAIL +70 | +111 | +58 | +63 | +67 |
-| stscl_dff_sfb1 | FAIL -105 | FAIL -91 | +137 | FAIL -69 | +86 | +111 | +61 | +64 | +67 |
-| stscl_dff_sfb2 | FAIL -106 | FAIL -96 | +137 | FAIL -88 | FAIL +77 | +111 | +60 | +64 | +67 |
+| stscl_dff_sfb1 | FAIL -105 | FAIL -91 | +137 | FAIL -68 | +86 | +111 | +61 | +64 | +67 |
+| stscl_dff_sfb2 | FAIL -106 | FAIL -96 | +137 | FAIL -87 | FAIL +77 | +111 | +60 | +64 | +67 |
 | stscl_dff_sfb4 | FAIL -106 | FAIL -98 | +137 | FAIL -98 | FAIL +70 | +111 | +58 | +63 | +67 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
 | stscl_from_cmos | +144 | +143 | +143 | +116 | +116 | +116 | +71 | +71 | +71 |
@@ -126,21 +126,21 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_and2 | +132 | +132 | +132 | +103 | +103 | +103 | +50 | +50 | +51 |
 | stscl_dlatch | +132 | +132 | +132 | +103 | +103 | +103 | +49 | +49 | +51 |
 | stscl_dff | +132 | +132 | +132 | +102 | +103 | +103 | +48 | +49 | +51 |
-| stscl_mux2_sfb1 | FAIL -107 | FAIL +38 | +128 | FAIL +50 | +94 | +101 | +50 | +51 | +53 |
+| stscl_mux2_sfb1 | FAIL -107 | FAIL +37 | +128 | FAIL +50 | +94 | +101 | +50 | +51 | +53 |
 | stscl_mux2_sfb2 | FAIL -108 | FAIL +17 | +128 | FAIL +36 | +93 | +101 | +49 | +51 | +53 |
 | stscl_mux2_sfb4 | FAIL -109 | FAIL +0 | +128 | FAIL +24 | +91 | +100 | +49 | +51 | +53 |
-| stscl_xor2_sfb1 | FAIL -107 | FAIL +38 | +128 | FAIL +50 | +94 | +101 | +50 | +51 | +53 |
-| stscl_xor2_sfb2 | FAIL -108 | FAIL +17 | +128 | FAIL +36 | +92 | +101 | +49 | +51 | +53 |
+| stscl_xor2_sfb1 | FAIL -107 | FAIL +37 | +128 | FAIL +50 | +94 | +101 | +50 | +51 | +53 |
+| stscl_xor2_sfb2 | FAIL -108 | FAIL +17 | +128 | FAIL +36 | +93 | +101 | +49 | +51 | +53 |
 | stscl_xor2_sfb4 | FAIL -109 | FAIL +0 | +128 | FAIL +24 | +91 | +100 | +49 | +51 | +53 |
-| stscl_and2_sfb1 | FAIL -107 | FAIL +38 | +128 | FAIL +51 | +94 | +101 | +50 | +51 | +53 |
+| stscl_and2_sfb1 | FAIL -107 | FAIL +38 | +128 | FAIL +50 | +94 | +101 | +50 | +51 | +53 |
 | stscl_and2_sfb2 | FAIL -108 | FAIL +17 | +128 | FAIL +36 | +93 | +101 | +50 | +51 | +53 |
-| stscl_and2_sfb4 | FAIL -109 | FAIL +1 | +128 | FAIL +24 | +91 | +100 | +49 | +51 | +53 |
+| stscl_and2_sfb4 | FAIL -109 | FAIL +0 | +128 | FAIL +24 | +91 | +100 | +49 | +51 | +53 |
 | stscl_dlatch_sfb1 | FAIL -107 | FAIL +38 | +128 | FAIL +51 | +94 | +101 | +50 | +51 | +54 |
 | stscl_dlatch_sfb2 | FAIL -108 | FAIL +17 | +128 | FAIL +36 | +93 | +101 | +50 | +51 | +53 |
 | stscl_dlatch_sfb4 | FAIL -109 | FAIL +1 | +128 | FAIL +25 | +91 | +100 | +49 | +51 | +53 |
 | stscl_dff_sfb1 | FAIL -107 | FAIL +37 | +128 | FAIL +50 | +94 | +101 | +50 | +51 | +54 |
-| stscl_dff_sfb2 | FAIL -108 | FAIL +17 | +128 | FAIL +36 | +92 | +101 | +50 | +51 | +53 |
-| stscl_dff_sfb4 | FAIL -109 | FAIL +0 | +128 | FAIL +24 | +91 | +100 | +49 | +51 | +53 |
+| stscl_dff_sfb2 | FAIL -108 | FAIL +16 | +128 | FAIL +36 | +93 | +101 | +50 | +51 | +53 |
+| stscl_dff_sfb4 | FAIL -109 | FAIL -0 | +128 | FAIL +24 | +91 | +100 | +49 | +51 | +53 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
 | stscl_from_cmos | +133 | +133 | +133 | +105 | +105 | +105 | +57 | +57 | +57 |
 
@@ -165,7 +165,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_xor2_sfb4 | FAIL +59 | +117 | +123 | +90 | +93 | +96 | +11 | +22 | +47 |
 | stscl_and2_sfb1 | FAIL +81 | +118 | +123 | +91 | +93 | +96 | +20 | +29 | +47 |
 | stscl_and2_sfb2 | FAIL +69 | +118 | +123 | +90 | +93 | +96 | +21 | +29 | +47 |
-| stscl_and2_sfb4 | FAIL +60 | +117 | +123 | +90 | +93 | +96 | +21 | +29 | +47 |
+| stscl_and2_sfb4 | FAIL +59 | +117 | +123 | +90 | +93 | +96 | +21 | +29 | +47 |
 | stscl_dlatch_sfb1 | FAIL +81 | +118 | +123 | +91 | +93 | +96 | +17 | +28 | +47 |
 | stscl_dlatch_sfb2 | FAIL +69 | +118 | +123 | +90 | +93 | +96 | +18 | +28 | +47 |
 | stscl_dlatch_sfb4 | FAIL +59 | +117 | +123 | +90 | +93 | +96 | +18 | +28 | +47 |
@@ -198,9 +198,9 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_mux2_sfb2 | +113 | +119 | +122 | +90 | +90 | +92 | +32 | +41 | +61 | FAIL -52 | FAIL -34 | +11 |
 | stscl_mux2_sfb4 | +111 | +119 | +122 | +90 | +90 | +92 | +32 | +42 | +61 | FAIL -52 | FAIL -34 | +12 |
 | stscl_xor2_sfb1 | +115 | +119 | +122 | +90 | +91 | +92 | +32 | +41 | +62 | FAIL -53 | FAIL -35 | +11 |
-| stscl_xor2_sfb2 | +113 | +119 | +122 | +90 | +90 | +92 | +32 | +41 | +61 | FAIL -52 | FAIL -34 | +11 |
+| stscl_xor2_sfb2 | +113 | +119 | +122 | +90 | +90 | +92 | +32 | +41 | +61 | FAIL -52 | FAIL -35 | +11 |
 | stscl_xor2_sfb4 | +111 | +119 | +122 | +90 | +90 | +92 | +32 | +42 | +61 | FAIL -52 | FAIL -34 | +12 |
-| stscl_and2_sfb1 | +115 | +120 | +122 | +90 | +91 | +92 | +40 | +47 | +62 | FAIL -36 | FAIL -21 | +16 |
+| stscl_and2_sfb1 | +115 | +120 | +122 | +90 | +91 | +92 | +40 | +47 | +62 | FAIL -36 | FAIL -21 | +15 |
 | stscl_and2_sfb2 | +113 | +119 | +122 | +90 | +90 | +92 | +40 | +47 | +62 | FAIL -35 | FAIL -20 | +16 |
 | stscl_and2_sfb4 | +111 | +119 | +122 | +90 | +90 | +92 | +40 | +48 | +61 | FAIL -35 | FAIL -20 | +16 |
 | stscl_dlatch_sfb1 | +115 | +120 | +122 | +90 | +91 | +92 | +37 | +46 | +62 | FAIL -66 | FAIL -39 | +13 |
@@ -223,7 +223,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_mux2 | +140 | +140 | +140 | +110 | +110 | +110 | +79 | +80 | +80 | +50 | +52 | +54 |
 | stscl_xor2 | +140 | +140 | +140 | +110 | +110 | +110 | +79 | +80 | +80 | +50 | +52 | +54 |
 | stscl_and2 | +140 | +140 | +140 | +110 | +110 | +110 | +79 | +80 | +80 | +52 | +53 | +55 |
-| stscl_dlatch | +140 | +140 | +140 | +110 | +110 | +110 | +79 | +80 | +80 | +49 | +51 | +54 |
+| stscl_dlatch | +140 | +140 | +140 | +110 | +110 | +110 | +79 | +79 | +80 | +49 | +51 | +54 |
 | stscl_dff | +140 | +140 | +140 | +110 | +110 | +110 | +79 | +79 | +80 | +49 | +51 | +54 |
 | stscl_mux2_sfb1 | FAIL -72 | +115 | +137 | +100 | +105 | +108 | +78 | +79 | +81 | +34 | +39 | +53 |
 | stscl_mux2_sfb2 | FAIL -83 | FAIL +108 | +137 | +98 | +105 | +108 | +78 | +79 | +80 | +34 | +40 | +53 |
@@ -231,8 +231,8 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_xor2_sfb1 | FAIL -72 | +115 | +137 | +100 | +105 | +108 | +78 | +79 | +81 | +34 | +39 | +53 |
 | stscl_xor2_sfb2 | FAIL -83 | FAIL +108 | +137 | +98 | +105 | +108 | +78 | +79 | +80 | +34 | +40 | +53 |
 | stscl_xor2_sfb4 | FAIL -88 | FAIL +102 | +137 | +96 | +105 | +108 | +78 | +78 | +80 | +35 | +40 | +53 |
-| stscl_and2_sfb1 | FAIL -71 | +115 | +137 | +100 | +105 | +108 | +78 | +79 | +81 | +38 | +42 | +53 |
-| stscl_and2_sfb2 | FAIL -82 | FAIL +108 | +137 | +98 | +105 | +108 | +78 | +79 | +80 | +38 | +43 | +54 |
+| stscl_and2_sfb1 | FAIL -72 | +115 | +137 | +100 | +105 | +108 | +78 | +79 | +81 | +38 | +42 | +53 |
+| stscl_and2_sfb2 | FAIL -83 | FAIL +108 | +137 | +98 | +105 | +108 | +78 | +79 | +80 | +38 | +43 | +54 |
 | stscl_and2_sfb4 | FAIL -88 | FAIL +102 | +137 | +96 | +105 | +108 | +78 | +78 | +80 | +38 | +43 | +54 |
 | stscl_dlatch_sfb1 | FAIL -71 | +115 | +137 | +100 | +105 | +108 | +78 | +79 | +81 | +37 | +42 | +54 |
 | stscl_dlatch_sfb2 | FAIL -82 | FAIL +108 | +137 | +98 | +105 | +108 | +78 | +79 | +80 | +37 | +42 | +55 |
@@ -257,20 +257,20 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_dlatch | +117 | +117 | +117 | +80 | +82 | +84 | FAIL +7 | FAIL +17 | +38 | FAIL -94 | FAIL -74 | FAIL -31 |
 | stscl_dff | +117 | +117 | +117 | +80 | +81 | +84 | FAIL +2 | FAIL +14 | +37 | FAIL -120 | FAIL -91 | FAIL -35 |
 | stscl_mux2_sfb1 | +112 | +113 | +116 | +71 | +77 | +84 | FAIL -41 | FAIL -21 | +32 | FAIL -93 | FAIL -77 | FAIL -28 |
-| stscl_mux2_sfb2 | +112 | +113 | +116 | +71 | +77 | +84 | FAIL -41 | FAIL -21 | +33 | FAIL -91 | FAIL -76 | FAIL -27 |
+| stscl_mux2_sfb2 | +112 | +113 | +116 | +71 | +77 | +84 | FAIL -41 | FAIL -21 | +33 | FAIL -91 | FAIL -76 | FAIL -28 |
 | stscl_mux2_sfb4 | +112 | +113 | +116 | +71 | +77 | +84 | FAIL -41 | FAIL -21 | +33 | FAIL -90 | FAIL -75 | FAIL -27 |
 | stscl_xor2_sfb1 | +112 | +113 | +116 | +71 | +77 | +84 | FAIL -41 | FAIL -21 | +32 | FAIL -93 | FAIL -77 | FAIL -28 |
-| stscl_xor2_sfb2 | +112 | +113 | +116 | +71 | +77 | +84 | FAIL -41 | FAIL -21 | +33 | FAIL -91 | FAIL -76 | FAIL -27 |
+| stscl_xor2_sfb2 | +112 | +113 | +116 | +71 | +77 | +84 | FAIL -41 | FAIL -21 | +33 | FAIL -91 | FAIL -76 | FAIL -28 |
 | stscl_xor2_sfb4 | +112 | +113 | +116 | +71 | +77 | +84 | FAIL -41 | FAIL -21 | +33 | FAIL -90 | FAIL -75 | FAIL -27 |
 | stscl_and2_sfb1 | +112 | +113 | +116 | +75 | +80 | +84 | FAIL -22 | FAIL -5 | +38 | FAIL -77 | FAIL -64 | FAIL -22 |
-| stscl_and2_sfb2 | +112 | +113 | +116 | +76 | +80 | +84 | FAIL -22 | FAIL -4 | +38 | FAIL -76 | FAIL -62 | FAIL -21 |
-| stscl_and2_sfb4 | +112 | +114 | +116 | +76 | +80 | +84 | FAIL -22 | FAIL -4 | +39 | FAIL -75 | FAIL -61 | FAIL -20 |
+| stscl_and2_sfb2 | +112 | +113 | +116 | +76 | +80 | +84 | FAIL -22 | FAIL -5 | +38 | FAIL -76 | FAIL -62 | FAIL -21 |
+| stscl_and2_sfb4 | +112 | +114 | +116 | +76 | +80 | +84 | FAIL -22 | FAIL -4 | +39 | FAIL -75 | FAIL -61 | FAIL -21 |
 | stscl_dlatch_sfb1 | +112 | +113 | +116 | +75 | +80 | +85 | FAIL -50 | FAIL -22 | +36 | FAIL -163 | FAIL -110 | FAIL -33 |
 | stscl_dlatch_sfb2 | +112 | +114 | +116 | +75 | +80 | +84 | FAIL -50 | FAIL -22 | +37 | FAIL -163 | FAIL -109 | FAIL -32 |
-| stscl_dlatch_sfb4 | +112 | +114 | +116 | +75 | +80 | +84 | FAIL -50 | FAIL -22 | +37 | FAIL -163 | FAIL -109 | FAIL -31 |
-| stscl_dff_sfb1 | +112 | +113 | +116 | +75 | +80 | +85 | FAIL -67 | FAIL -32 | +35 | FAIL -166 | FAIL -126 | FAIL -45 |
-| stscl_dff_sfb2 | +112 | +113 | +116 | +75 | +80 | +84 | FAIL -67 | FAIL -32 | +35 | FAIL -166 | FAIL -125 | FAIL -44 |
-| stscl_dff_sfb4 | +112 | +113 | +116 | +75 | +80 | +84 | FAIL -67 | FAIL -32 | +35 | FAIL -165 | FAIL -125 | FAIL -43 |
+| stscl_dlatch_sfb4 | +112 | +114 | +116 | +75 | +80 | +84 | FAIL -50 | FAIL -22 | +37 | FAIL -162 | FAIL -109 | FAIL -31 |
+| stscl_dff_sfb1 | +112 | +113 | +116 | +75 | +80 | +85 | FAIL -67 | FAIL -32 | +35 | FAIL -166 | FAIL -126 | FAIL -44 |
+| stscl_dff_sfb2 | +112 | +113 | +116 | +75 | +80 | +84 | FAIL -67 | FAIL -32 | +35 | FAIL -166 | FAIL -126 | FAIL -44 |
+| stscl_dff_sfb4 | +112 | +113 | +116 | +75 | +80 | +84 | FAIL -67 | FAIL -32 | +35 | FAIL -166 | FAIL -126 | FAIL -43 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | FAIL +60 | FAIL +70 | FAIL +119 | FAIL +60 | FAIL +70 | FAIL +120 |
 | stscl_from_cmos | +118 | +118 | +118 | +87 | +87 | +86 | +55 | +53 | +50 | FAIL -5 | FAIL -5 | FAIL -5 |
 
@@ -285,7 +285,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_mux2 | +129 | +130 | +130 | +98 | +98 | +99 | +63 | +64 | +65 | FAIL +13 | FAIL +16 | FAIL +21 |
 | stscl_xor2 | +129 | +130 | +130 | +98 | +98 | +99 | +63 | +64 | +65 | FAIL +13 | FAIL +16 | FAIL +21 |
 | stscl_and2 | +129 | +130 | +130 | +98 | +98 | +99 | +64 | +64 | +65 | FAIL +15 | FAIL +17 | FAIL +21 |
-| stscl_dlatch | +130 | +130 | +130 | +98 | +98 | +99 | +62 | +63 | +65 | FAIL +7 | FAIL +11 | FAIL +18 |
+| stscl_dlatch | +129 | +130 | +130 | +98 | +98 | +99 | +62 | +63 | +65 | FAIL +7 | FAIL +11 | FAIL +18 |
 | stscl_dff | +129 | +129 | +130 | +98 | +98 | +98 | +62 | +63 | +65 | FAIL +5 | FAIL +9 | FAIL +18 |
 | stscl_mux2_sfb1 | FAIL +78 | +123 | +127 | +94 | +95 | +97 | +59 | +63 | +66 | FAIL -1 | FAIL +6 | FAIL +23 |
 | stscl_mux2_sfb2 | FAIL +65 | +122 | +127 | +94 | +95 | +97 | +59 | +64 | +66 | FAIL -1 | FAIL +7 | FAIL +23 |
@@ -325,14 +325,14 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_xor2_sfb2 | +117 | +118 | +122 | +86 | +89 | +91 | FAIL -2 | +14 | +53 | FAIL -109 | FAIL -86 | FAIL -9 |
 | stscl_xor2_sfb4 | +117 | +118 | +122 | +86 | +89 | +91 | FAIL -2 | +14 | +54 | FAIL -109 | FAIL -86 | FAIL -9 |
 | stscl_and2_sfb1 | +117 | +118 | +122 | +88 | +90 | +92 | +13 | +26 | +57 | FAIL -88 | FAIL -65 | FAIL -0 |
-| stscl_and2_sfb2 | +117 | +118 | +122 | +88 | +90 | +91 | +13 | +26 | +57 | FAIL -88 | FAIL -64 | +0 |
+| stscl_and2_sfb2 | +117 | +118 | +122 | +88 | +90 | +91 | +13 | +26 | +57 | FAIL -88 | FAIL -65 | +0 |
 | stscl_and2_sfb4 | +117 | +118 | +122 | +88 | +90 | +91 | +13 | +26 | +57 | FAIL -88 | FAIL -64 | +1 |
-| stscl_dlatch_sfb1 | +117 | +118 | +122 | +88 | +91 | +92 | +3 | +20 | +57 | FAIL -96 | FAIL -198 | FAIL -7 |
-| stscl_dlatch_sfb2 | +117 | +118 | +122 | +88 | +90 | +91 | +3 | +20 | +57 | FAIL -95 | FAIL -193 | FAIL -6 |
-| stscl_dlatch_sfb4 | +117 | +118 | +122 | +88 | +90 | +91 | +3 | +21 | +58 | FAIL -95 | FAIL -190 | FAIL -6 |
-| stscl_dff_sfb1 | +117 | +118 | +122 | +88 | +91 | +92 | +1 | +19 | +57 | FAIL -116 | FAIL -83 | FAIL -9 |
-| stscl_dff_sfb2 | +117 | +118 | +122 | +88 | +90 | +91 | +1 | +20 | +57 | FAIL -116 | FAIL -83 | FAIL -8 |
-| stscl_dff_sfb4 | +117 | +118 | +122 | +88 | +90 | +91 | +1 | +20 | +58 | FAIL -116 | FAIL -84 | FAIL -8 |
+| stscl_dlatch_sfb1 | +117 | +118 | +122 | +88 | +91 | +92 | +3 | +20 | +57 | FAIL -96 | FAIL -192 | FAIL -7 |
+| stscl_dlatch_sfb2 | +117 | +118 | +122 | +88 | +90 | +91 | +3 | +20 | +57 | FAIL -95 | FAIL -190 | FAIL -6 |
+| stscl_dlatch_sfb4 | +117 | +118 | +122 | +88 | +90 | +91 | +3 | +21 | +58 | FAIL -95 | FAIL -188 | FAIL -6 |
+| stscl_dff_sfb1 | +117 | +118 | +122 | +88 | +91 | +92 | +1 | +19 | +57 | FAIL -116 | FAIL -85 | FAIL -9 |
+| stscl_dff_sfb2 | +117 | +118 | +122 | +88 | +90 | +91 | +1 | +20 | +57 | FAIL -116 | FAIL -86 | FAIL -8 |
+| stscl_dff_sfb4 | +117 | +118 | +122 | +88 | +90 | +91 | +1 | +20 | +58 | FAIL -116 | FAIL -87 | FAIL -8 |
 | stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | FAIL +60 | FAIL +70 | FAIL +120 |
 | stscl_from_cmos | +124 | +124 | +124 | +94 | +94 | +93 | +67 | +66 | +63 | +47 | +45 | +38 |
 
@@ -361,12 +361,12 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 | stscl_and2_sfb1 | -107 | sf -40 C 0.6 V | -88 | fs 125 C 0.6 V |
 | stscl_and2_sfb2 | -108 | sf -40 C 0.6 V | -88 | fs 125 C 0.6 V |
 | stscl_and2_sfb4 | -109 | sf -40 C 0.6 V | -88 | ss -40 C 0.6 V |
-| stscl_dlatch_sfb1 | -107 | sf -40 C 0.6 V | -198 | fs 125 C 0.7 V |
-| stscl_dlatch_sfb2 | -108 | sf -40 C 0.6 V | -193 | fs 125 C 0.7 V |
-| stscl_dlatch_sfb4 | -109 | sf -40 C 0.6 V | -190 | fs 125 C 0.7 V |
+| stscl_dlatch_sfb1 | -107 | sf -40 C 0.6 V | -192 | fs 125 C 0.7 V |
+| stscl_dlatch_sfb2 | -108 | sf -40 C 0.6 V | -190 | fs 125 C 0.7 V |
+| stscl_dlatch_sfb4 | -109 | sf -40 C 0.6 V | -188 | fs 125 C 0.7 V |
 | stscl_dff_sfb1 | -107 | sf -40 C 0.6 V | -166 | ff 125 C 0.6 V |
 | stscl_dff_sfb2 | -108 | sf -40 C 0.6 V | -166 | ff 125 C 0.6 V |
-| stscl_dff_sfb4 | -109 | sf -40 C 0.6 V | -165 | ff 125 C 0.6 V |
+| stscl_dff_sfb4 | -109 | sf -40 C 0.6 V | -166 | ff 125 C 0.6 V |
 | stscl_to_cmos | +60 | ff 125 C 0.6 V | +54 | sf 125 C 0.6 V |
 | stscl_from_cmos | +41 | ff 125 C 1.2 V | -5 | ff 125 C 0.6 V |
 
@@ -419,7 +419,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_mux2_sfb2 10 nA ss 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 46.9 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
 - pvt stscl_mux2_sfb2 10 nA ss 27 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
 - pvt stscl_mux2_sfb2 10 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 195.3 mV below 4nU_T 199.3 mV
-- pvt stscl_mux2_sfb2 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 194.2 mV below 4nU_T 199.3 mV
+- pvt stscl_mux2_sfb2 10 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 194.1 mV below 4nU_T 199.3 mV
 - pvt stscl_mux2_sfb2 10 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 4.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_mux2_sfb2 10 nA sf -40 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 130.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_mux2_sfb2 10 nA sf 27 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 177.1 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
@@ -483,7 +483,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_and2_sfb2 10 nA ss 27 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.5 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
 - pvt stscl_and2_sfb2 10 nA ff 125 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 199.0 mV below 4nU_T 199.3 mV
 - pvt stscl_and2_sfb2 10 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 4.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
-- pvt stscl_and2_sfb2 10 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 130.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_and2_sfb2 10 nA sf -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 130.9 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_and2_sfb2 10 nA sf 27 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 177.5 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
 - pvt stscl_and2_sfb2 10 nA fs -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 191.0 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
 - pvt stscl_and2_sfb4 10 nA tt -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 47.0 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
@@ -542,7 +542,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dff_sfb2 10 nA ss -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 0.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
 - pvt stscl_dff_sfb2 10 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 10.3 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
 - pvt stscl_dff_sfb2 10 nA ss 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 47.0 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
-- pvt stscl_dff_sfb2 10 nA ss 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 211.3 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
+- pvt stscl_dff_sfb2 10 nA ss 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 211.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
 - pvt stscl_dff_sfb2 10 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 196.3 mV below 4nU_T 199.3 mV
 - pvt stscl_dff_sfb2 10 nA ff 125 C 0.7 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 197.2 mV below 4nU_T 199.3 mV
 - pvt stscl_dff_sfb2 10 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 4.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
@@ -555,9 +555,9 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dff_sfb4 10 nA ss 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 36.4 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
 - pvt stscl_dff_sfb4 10 nA ss 27 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 204.2 mV outside V_SW 240 mV +-10% or below 4nU_T 133.3 mV
 - pvt stscl_dff_sfb4 10 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 2 (D changed after the rising edge: Q holds 0): swing: |Q - Q_N| = 196.6 mV below 4nU_T 199.3 mV
-- pvt stscl_dff_sfb4 10 nA ff 125 C 0.7 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 197.5 mV below 4nU_T 199.3 mV
+- pvt stscl_dff_sfb4 10 nA ff 125 C 0.7 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 197.4 mV below 4nU_T 199.3 mV
 - pvt stscl_dff_sfb4 10 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 3.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
-- pvt stscl_dff_sfb4 10 nA sf -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 114.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
+- pvt stscl_dff_sfb4 10 nA sf -40 C 0.7 V: swing, settled (19 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 114.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_dff_sfb4 10 nA sf 27 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 165.4 mV outside V_SW 240 mV +-10% or below 4nU_T 140.0 mV
 - pvt stscl_dff_sfb4 10 nA fs -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 181.4 mV outside V_SW 240 mV +-10% or below 4nU_T 121.2 mV
 - pvt stscl_buf 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 181.8 mV outside V_SW 240 mV +-10%
@@ -602,12 +602,12 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_buf_sfb4 1 nA sf 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 211.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_buf_sfb4 1 nA fs 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 153.6 mV below 4nU_T 201.2 mV
 - pvt stscl_buf_sfb4 1 nA fs 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 173.3 mV below 4nU_T 201.2 mV
-- pvt stscl_mux2 1 nA tt 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 207.7 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA tt 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 207.8 mV outside V_SW 240 mV +-10%
 - pvt stscl_mux2 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 213.2 mV outside V_SW 240 mV +-10%
 - pvt stscl_mux2 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 208.6 mV outside V_SW 240 mV +-10%
 - pvt stscl_mux2 1 nA ff 85 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 214.1 mV outside V_SW 240 mV +-10%
 - pvt stscl_mux2 1 nA ff 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 169.9 mV outside V_SW 240 mV +-10%
-- pvt stscl_mux2 1 nA ff 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 176.2 mV outside V_SW 240 mV +-10%
+- pvt stscl_mux2 1 nA ff 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 176.3 mV outside V_SW 240 mV +-10%
 - pvt stscl_mux2 1 nA ff 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 192.3 mV outside V_SW 240 mV +-10%
 - pvt stscl_mux2 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 206.3 mV outside V_SW 240 mV +-10%
 - pvt stscl_mux2 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 208.1 mV outside V_SW 240 mV +-10%
@@ -623,19 +623,19 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_xor2 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 186.3 mV outside V_SW 240 mV +-10%
 - pvt stscl_xor2 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 201.3 mV outside V_SW 240 mV +-10%
 - pvt stscl_xor2 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 203.6 mV outside V_SW 240 mV +-10%
-- pvt stscl_xor2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 209.0 mV outside V_SW 240 mV +-10%
-- pvt stscl_xor2 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 170.6 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 209.1 mV outside V_SW 240 mV +-10%
+- pvt stscl_xor2 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 170.5 mV outside V_SW 240 mV +-10%
 - pvt stscl_xor2 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 185.9 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA tt 125 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 208.3 mV outside V_SW 240 mV +-10%
-- pvt stscl_and2 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 213.4 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 213.5 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA ff 85 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 209.7 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA ff 85 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 214.9 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 183.6 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 187.7 mV outside V_SW 240 mV +-10%
-- pvt stscl_and2 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 197.4 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 197.5 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA sf 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 210.6 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 211.8 mV outside V_SW 240 mV +-10%
-- pvt stscl_and2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 214.7 mV outside V_SW 240 mV +-10%
+- pvt stscl_and2 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 214.8 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA fs 125 C 0.6 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 213.1 mV outside V_SW 240 mV +-10%
 - pvt stscl_and2 1 nA fs 125 C 0.7 V: swing (3 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 202.3 mV outside V_SW 240 mV +-10%
 - pvt stscl_dlatch 1 nA tt 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 202.9 mV outside V_SW 240 mV +-10%
@@ -645,7 +645,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dlatch 1 nA ff 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 145.5 mV outside V_SW 240 mV +-10%
 - pvt stscl_dlatch 1 nA ff 125 C 0.7 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 157.7 mV outside V_SW 240 mV +-10%
 - pvt stscl_dlatch 1 nA ff 125 C 1.2 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 187.1 mV outside V_SW 240 mV +-10%
-- pvt stscl_dlatch 1 nA sf 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 203.8 mV outside V_SW 240 mV +-10%
+- pvt stscl_dlatch 1 nA sf 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 203.9 mV outside V_SW 240 mV +-10%
 - pvt stscl_dlatch 1 nA sf 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 206.4 mV outside V_SW 240 mV +-10%
 - pvt stscl_dlatch 1 nA sf 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 212.1 mV outside V_SW 240 mV +-10%
 - pvt stscl_dlatch 1 nA fs 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 179.9 mV outside V_SW 240 mV +-10%
@@ -657,7 +657,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dff 1 nA ff 85 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 204.9 mV outside V_SW 240 mV +-10%
 - pvt stscl_dff 1 nA ff 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 109.1 mV outside V_SW 240 mV +-10%
 - pvt stscl_dff 1 nA ff 125 C 0.7 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 129.8 mV outside V_SW 240 mV +-10%
-- pvt stscl_dff 1 nA ff 125 C 1.2 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 176.9 mV outside V_SW 240 mV +-10%
+- pvt stscl_dff 1 nA ff 125 C 1.2 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 177.0 mV outside V_SW 240 mV +-10%
 - pvt stscl_dff 1 nA sf 125 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 198.9 mV outside V_SW 240 mV +-10%
 - pvt stscl_dff 1 nA sf 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 202.4 mV outside V_SW 240 mV +-10%
 - pvt stscl_dff 1 nA sf 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 209.9 mV outside V_SW 240 mV +-10%
@@ -675,7 +675,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_mux2_sfb1 1 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 191.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_mux2_sfb1 1 nA sf 125 C 0.6 V: swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 186.8 mV below 4nU_T 188.1 mV
 - pvt stscl_mux2_sfb1 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
-- pvt stscl_mux2_sfb1 1 nA sf 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb1 1 nA sf 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_mux2_sfb1 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 176.7 mV below 4nU_T 178.7 mV
 - pvt stscl_mux2_sfb1 1 nA fs 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 115.1 mV below 4nU_T 201.2 mV
 - pvt stscl_mux2_sfb1 1 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 138.5 mV below 4nU_T 201.2 mV
@@ -693,8 +693,8 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_mux2_sfb2 1 nA sf 125 C 0.6 V: swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 187.6 mV below 4nU_T 188.1 mV
 - pvt stscl_mux2_sfb2 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_mux2_sfb2 1 nA sf 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
-- pvt stscl_mux2_sfb2 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 177.0 mV below 4nU_T 178.7 mV
-- pvt stscl_mux2_sfb2 1 nA fs 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 115.5 mV below 4nU_T 201.2 mV
+- pvt stscl_mux2_sfb2 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 176.9 mV below 4nU_T 178.7 mV
+- pvt stscl_mux2_sfb2 1 nA fs 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 115.4 mV below 4nU_T 201.2 mV
 - pvt stscl_mux2_sfb2 1 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 138.9 mV below 4nU_T 201.2 mV
 - pvt stscl_mux2_sfb2 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 192.0 mV below 4nU_T 201.2 mV
 - pvt stscl_mux2_sfb4 1 nA tt 125 C 0.6 V: swing (12 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 164.8 mV below 4nU_T 197.3 mV
@@ -707,14 +707,14 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_mux2_sfb4 1 nA ff 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 146.5 mV below 4nU_T 205.6 mV
 - pvt stscl_mux2_sfb4 1 nA ff 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 187.8 mV below 4nU_T 205.6 mV
 - pvt stscl_mux2_sfb4 1 nA sf -40 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 167.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
-- pvt stscl_mux2_sfb4 1 nA sf 125 C 0.6 V: swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 187.9 mV below 4nU_T 188.1 mV
+- pvt stscl_mux2_sfb4 1 nA sf 125 C 0.6 V: swing (12 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 188.0 mV below 4nU_T 188.1 mV
 - pvt stscl_mux2_sfb4 1 nA sf 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 207.6 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_mux2_sfb4 1 nA sf 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0 S=0): the stscl_buf Z drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_mux2_sfb4 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 177.1 mV below 4nU_T 178.7 mV
 - pvt stscl_mux2_sfb4 1 nA fs 125 C 0.6 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 115.6 mV below 4nU_T 201.2 mV
-- pvt stscl_mux2_sfb4 1 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 139.2 mV below 4nU_T 201.2 mV
+- pvt stscl_mux2_sfb4 1 nA fs 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (A=0 B=0 S=0): swing: |Z - Z_N| = 139.1 mV below 4nU_T 201.2 mV
 - pvt stscl_mux2_sfb4 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 2 (A=0 B=1 S=0): swing: |Z - Z_N| = 192.3 mV below 4nU_T 201.2 mV
-- pvt stscl_xor2_sfb1 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 144.8 mV below 4nU_T 197.3 mV
+- pvt stscl_xor2_sfb1 1 nA tt 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 144.7 mV below 4nU_T 197.3 mV
 - pvt stscl_xor2_sfb1 1 nA tt 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 162.5 mV below 4nU_T 197.3 mV
 - pvt stscl_xor2_sfb1 1 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 34.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_xor2_sfb1 1 nA ff 85 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 141.0 mV below 4nU_T 182.0 mV
@@ -757,11 +757,11 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_xor2_sfb4 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 130.3 mV below 4nU_T 205.6 mV
 - pvt stscl_xor2_sfb4 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 178.6 mV below 4nU_T 205.6 mV
 - pvt stscl_xor2_sfb4 1 nA sf -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 167.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
-- pvt stscl_xor2_sfb4 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 187.9 mV below 4nU_T 188.1 mV
+- pvt stscl_xor2_sfb4 1 nA sf 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 188.0 mV below 4nU_T 188.1 mV
 - pvt stscl_xor2_sfb4 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 206.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_xor2_sfb4 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 210.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_xor2_sfb4 1 nA fs 85 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 177.2 mV below 4nU_T 178.7 mV
-- pvt stscl_xor2_sfb4 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 92.0 mV below 4nU_T 201.2 mV
+- pvt stscl_xor2_sfb4 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 91.9 mV below 4nU_T 201.2 mV
 - pvt stscl_xor2_sfb4 1 nA fs 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 115.6 mV below 4nU_T 201.2 mV
 - pvt stscl_xor2_sfb4 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 192.3 mV below 4nU_T 201.2 mV
 - pvt stscl_and2_sfb1 1 nA tt 125 C 0.6 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 189.5 mV below 4nU_T 197.3 mV
@@ -783,7 +783,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_and2_sfb2 1 nA tt 125 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 182.1 mV below 4nU_T 197.3 mV
 - pvt stscl_and2_sfb2 1 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 23.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_and2_sfb2 1 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
-- pvt stscl_and2_sfb2 1 nA ff 85 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 164.2 mV below 4nU_T 182.0 mV
+- pvt stscl_and2_sfb2 1 nA ff 85 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 164.1 mV below 4nU_T 182.0 mV
 - pvt stscl_and2_sfb2 1 nA ff 85 C 0.7 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 181.9 mV below 4nU_T 182.0 mV
 - pvt stscl_and2_sfb2 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 156.1 mV below 4nU_T 205.6 mV
 - pvt stscl_and2_sfb2 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 167.2 mV below 4nU_T 205.6 mV
@@ -799,7 +799,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_and2_sfb4 1 nA ss -40 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 18.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_and2_sfb4 1 nA ss -40 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_and2_sfb4 1 nA ff 85 C 0.6 V: swing (2 failed checks); e.g. vector 2 (A=1 B=0): swing: |Z - Z_N| = 164.4 mV below 4nU_T 182.0 mV
-- pvt stscl_and2_sfb4 1 nA ff 85 C 0.7 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 177.8 mV below 4nU_T 182.0 mV
+- pvt stscl_and2_sfb4 1 nA ff 85 C 0.7 V: swing (1 failed checks); e.g. vector 3 (A=1 B=1): swing: |Z - Z_N| = 177.7 mV below 4nU_T 182.0 mV
 - pvt stscl_and2_sfb4 1 nA ff 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 157.7 mV below 4nU_T 205.6 mV
 - pvt stscl_and2_sfb4 1 nA ff 125 C 0.7 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 168.6 mV below 4nU_T 205.6 mV
 - pvt stscl_and2_sfb4 1 nA ff 125 C 1.2 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 199.2 mV below 4nU_T 205.6 mV
@@ -808,7 +808,7 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_and2_sfb4 1 nA sf 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 208.4 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_and2_sfb4 1 nA sf 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0 B=0): the stscl_buf Z drives: swing: 211.3 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_and2_sfb4 1 nA fs 125 C 0.6 V: swing (8 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 155.5 mV below 4nU_T 201.2 mV
-- pvt stscl_and2_sfb4 1 nA fs 125 C 0.7 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 175.4 mV below 4nU_T 201.2 mV
+- pvt stscl_and2_sfb4 1 nA fs 125 C 0.7 V: swing (6 failed checks); e.g. vector 0 (A=0 B=0): swing: |Z - Z_N| = 175.3 mV below 4nU_T 201.2 mV
 - pvt stscl_dlatch_sfb1 1 nA tt 125 C 0.6 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 170.0 mV below 4nU_T 197.3 mV
 - pvt stscl_dlatch_sfb1 1 nA tt 125 C 0.7 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 184.7 mV below 4nU_T 197.3 mV
 - pvt stscl_dlatch_sfb1 1 nA ss -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 34.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
@@ -821,23 +821,23 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dlatch_sfb1 1 nA sf 125 C 0.6 V: swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 186.4 mV below 4nU_T 188.1 mV
 - pvt stscl_dlatch_sfb1 1 nA sf 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_dlatch_sfb1 1 nA sf 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
-- pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.6 V: function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.6 mV) but the Verilog model gives 1
-- pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.7 V: swing, settled (40 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 147.5 mV below 4nU_T 201.2 mV
+- pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.6 V: function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.5 mV) but the Verilog model gives 1
+- pvt stscl_dlatch_sfb1 1 nA fs 125 C 0.7 V: swing, settled (40 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 147.4 mV below 4nU_T 201.2 mV
 - pvt stscl_dlatch_sfb1 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 194.3 mV below 4nU_T 201.2 mV
 - pvt stscl_dlatch_sfb2 1 nA tt 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 170.7 mV below 4nU_T 197.3 mV
 - pvt stscl_dlatch_sfb2 1 nA tt 125 C 0.7 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 185.5 mV below 4nU_T 197.3 mV
 - pvt stscl_dlatch_sfb2 1 nA ss -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 23.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_dlatch_sfb2 1 nA ss -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 214.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 169.9 mV below 4nU_T 182.0 mV
-- pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 160.2 mV below 4nU_T 182.0 mV
+- pvt stscl_dlatch_sfb2 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 160.1 mV below 4nU_T 182.0 mV
 - pvt stscl_dlatch_sfb2 1 nA ff 125 C 0.6 V: swing, settled (36 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 118.6 mV below 4nU_T 205.6 mV
 - pvt stscl_dlatch_sfb2 1 nA ff 125 C 0.7 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 136.6 mV below 4nU_T 205.6 mV
 - pvt stscl_dlatch_sfb2 1 nA ff 125 C 1.2 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 187.2 mV below 4nU_T 205.6 mV
 - pvt stscl_dlatch_sfb2 1 nA sf -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 178.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_dlatch_sfb2 1 nA sf 125 C 0.6 V: swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 187.2 mV below 4nU_T 188.1 mV
 - pvt stscl_dlatch_sfb2 1 nA sf 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
-- pvt stscl_dlatch_sfb2 1 nA sf 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
-- pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.6 V: function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.8 mV) but the Verilog model gives 1
+- pvt stscl_dlatch_sfb2 1 nA sf 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.2 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.6 V: function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.7 mV) but the Verilog model gives 1
 - pvt stscl_dlatch_sfb2 1 nA fs 125 C 0.7 V: swing, settled (40 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 148.0 mV below 4nU_T 201.2 mV
 - pvt stscl_dlatch_sfb2 1 nA fs 125 C 1.2 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 194.8 mV below 4nU_T 201.2 mV
 - pvt stscl_dlatch_sfb4 1 nA tt 125 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 171.2 mV below 4nU_T 197.3 mV
@@ -845,12 +845,12 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dlatch_sfb4 1 nA ss -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 18.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_dlatch_sfb4 1 nA ss -40 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 208.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.6 V: swing (20 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 170.2 mV below 4nU_T 182.0 mV
-- pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 160.4 mV below 4nU_T 182.0 mV
+- pvt stscl_dlatch_sfb4 1 nA ff 85 C 0.7 V: swing (4 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 160.3 mV below 4nU_T 182.0 mV
 - pvt stscl_dlatch_sfb4 1 nA ff 125 C 0.6 V: swing, settled (36 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 119.3 mV below 4nU_T 205.6 mV
 - pvt stscl_dlatch_sfb4 1 nA ff 125 C 0.7 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 137.4 mV below 4nU_T 205.6 mV
 - pvt stscl_dlatch_sfb4 1 nA ff 125 C 1.2 V: swing (32 failed checks); e.g. vector 0 (transparent): swing: |Q - Q_N| = 187.7 mV below 4nU_T 205.6 mV
 - pvt stscl_dlatch_sfb4 1 nA sf -40 C 0.6 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 167.4 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
-- pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.6 V: swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 187.5 mV below 4nU_T 188.1 mV
+- pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.6 V: swing (20 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): swing: |Q - Q_N| = 187.6 mV below 4nU_T 188.1 mV
 - pvt stscl_dlatch_sfb4 1 nA sf 125 C 0.7 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 207.7 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_dlatch_sfb4 1 nA sf 125 C 1.2 V: swing (16 failed checks); e.g. vector 0 (transparent): the stscl_buf Q drives: swing: 211.1 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_dlatch_sfb4 1 nA fs 125 C 0.6 V: function, swing, settled (52 failed checks); e.g. vector 5 (D changed after the edge: Q holds 1): function: Q = 0 (ngspice, -105.8 mV) but the Verilog model gives 1
@@ -862,30 +862,30 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dff_sfb1 1 nA ff 85 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 151.7 mV below 4nU_T 182.0 mV
 - pvt stscl_dff_sfb1 1 nA ff 85 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 173.4 mV below 4nU_T 182.0 mV
 - pvt stscl_dff_sfb1 1 nA ff 125 C 0.6 V: function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +39.8 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA ff 125 C 0.7 V: function, swing, settled (59 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +80.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA ff 125 C 1.2 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 166.4 mV below 4nU_T 205.6 mV
+- pvt stscl_dff_sfb1 1 nA ff 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +79.7 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb1 1 nA ff 125 C 1.2 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 166.5 mV below 4nU_T 205.6 mV
 - pvt stscl_dff_sfb1 1 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 191.3 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_dff_sfb1 1 nA sf 125 C 0.6 V: swing (32 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 186.3 mV below 4nU_T 188.1 mV
 - pvt stscl_dff_sfb1 1 nA sf 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 206.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_dff_sfb1 1 nA sf 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
-- pvt stscl_dff_sfb1 1 nA fs 125 C 0.6 V: function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb1 1 nA fs 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +118.3 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb1 1 nA fs 125 C 0.6 V: function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +84.9 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb1 1 nA fs 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +116.1 mV) but the Verilog model gives 0
 - pvt stscl_dff_sfb1 1 nA fs 125 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 192.7 mV below 4nU_T 201.2 mV
 - pvt stscl_dff_sfb2 1 nA tt 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 155.0 mV below 4nU_T 197.3 mV
 - pvt stscl_dff_sfb2 1 nA tt 125 C 0.7 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 174.0 mV below 4nU_T 197.3 mV
-- pvt stscl_dff_sfb2 1 nA ss -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 23.6 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
+- pvt stscl_dff_sfb2 1 nA ss -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 23.5 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_dff_sfb2 1 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 214.1 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_dff_sfb2 1 nA ff 85 C 0.6 V: swing (30 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 152.0 mV below 4nU_T 182.0 mV
 - pvt stscl_dff_sfb2 1 nA ff 85 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 173.9 mV below 4nU_T 182.0 mV
-- pvt stscl_dff_sfb2 1 nA ff 125 C 0.6 V: function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +40.1 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA ff 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +80.4 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb2 1 nA ff 125 C 0.6 V: function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +40.0 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb2 1 nA ff 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +80.0 mV) but the Verilog model gives 0
 - pvt stscl_dff_sfb2 1 nA ff 125 C 1.2 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 167.2 mV below 4nU_T 205.6 mV
 - pvt stscl_dff_sfb2 1 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 178.2 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_dff_sfb2 1 nA sf 125 C 0.6 V: swing (32 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 187.0 mV below 4nU_T 188.1 mV
 - pvt stscl_dff_sfb2 1 nA sf 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 206.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_dff_sfb2 1 nA sf 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
-- pvt stscl_dff_sfb2 1 nA fs 125 C 0.6 V: function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.2 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb2 1 nA fs 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +117.7 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb2 1 nA fs 125 C 0.6 V: function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.1 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb2 1 nA fs 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +115.5 mV) but the Verilog model gives 0
 - pvt stscl_dff_sfb2 1 nA fs 125 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 193.1 mV below 4nU_T 201.2 mV
 - pvt stscl_dff_sfb4 1 nA tt 125 C 0.6 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 155.3 mV below 4nU_T 197.3 mV
 - pvt stscl_dff_sfb4 1 nA tt 125 C 0.7 V: swing (23 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 174.4 mV below 4nU_T 197.3 mV
@@ -893,15 +893,15 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dff_sfb4 1 nA ss -40 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 208.0 mV outside V_SW 240 mV +-10% or below 4nU_T 105.6 mV
 - pvt stscl_dff_sfb4 1 nA ff 85 C 0.6 V: swing (26 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 152.2 mV below 4nU_T 182.0 mV
 - pvt stscl_dff_sfb4 1 nA ff 85 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 174.1 mV below 4nU_T 182.0 mV
-- pvt stscl_dff_sfb4 1 nA ff 125 C 0.6 V: function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +40.2 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA ff 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +80.5 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb4 1 nA ff 125 C 0.6 V: function, swing (46 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +40.1 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb4 1 nA ff 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +79.9 mV) but the Verilog model gives 0
 - pvt stscl_dff_sfb4 1 nA ff 125 C 1.2 V: swing (36 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 167.6 mV below 4nU_T 205.6 mV
 - pvt stscl_dff_sfb4 1 nA sf -40 C 0.6 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 167.5 mV outside V_SW 240 mV +-10% or below 4nU_T 112.4 mV
 - pvt stscl_dff_sfb4 1 nA sf 125 C 0.6 V: swing (32 failed checks); e.g. vector 1 (rising edge: Q = 0): swing: |Q - Q_N| = 187.4 mV below 4nU_T 188.1 mV
 - pvt stscl_dff_sfb4 1 nA sf 125 C 0.7 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 206.8 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
 - pvt stscl_dff_sfb4 1 nA sf 125 C 1.2 V: swing (18 failed checks); e.g. vector 1 (rising edge: Q = 0): the stscl_buf Q drives: swing: 210.9 mV outside V_SW 240 mV +-10% or below 4nU_T 188.1 mV
-- pvt stscl_dff_sfb4 1 nA fs 125 C 0.6 V: function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.3 mV) but the Verilog model gives 0
-- pvt stscl_dff_sfb4 1 nA fs 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +117.1 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb4 1 nA fs 125 C 0.6 V: function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.1 mV) but the Verilog model gives 0
+- pvt stscl_dff_sfb4 1 nA fs 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +114.3 mV) but the Verilog model gives 0
 - pvt stscl_dff_sfb4 1 nA fs 125 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 193.4 mV below 4nU_T 201.2 mV
 - pvt stscl_to_cmos 1 nA tt 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.4 mV) but the Verilog model gives 0
 - pvt stscl_to_cmos 1 nA tt 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +699.3 mV) but the Verilog model gives 0
@@ -925,4 +925,4 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_from_cmos 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 213.9 mV below V_SW (1 - 10%)
 - pvt stscl_from_cmos 1 nA sf 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 215.2 mV below V_SW (1 - 10%)
 
-2178 of 2730 points pass; 1004 s on 4 ngspice workers (1.5 worker-seconds per point).
+2178 of 2730 points pass; 472 s on 6 ngspice workers (1.0 worker-seconds per point).

@@ -12,14 +12,14 @@ Liberty function: Z = `A&B`, Z_N = `!(A&B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.60 | 1.59 |  |
-| A_N | input | 1.50 | 1.49 |  |
-| B | input | 1.58 | 1.58 |  |
-| B_N | input | 1.57 | 1.57 |  |
+| A | input | 1.67 | 1.66 |  |
+| A_N | input | 1.53 | 1.52 |  |
+| B | input | 1.40 | 1.41 |  |
+| B_N | input | 1.40 | 1.40 |  |
 | Z | output |  |  | 200 |
 | Z_N | output |  |  | 200 |
-| VBN | bias input | 7.25 | 7.21 |  |
-| VBP | bias input | 8.04 | 8.05 |  |
+| VBN | bias input | 8.59 | 8.53 |  |
+| VBP | bias input | 8.76 | 8.75 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 244.8 mV | 245.3 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 522 kHz (set by swing) | 552 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 535 kHz (set by swing) | 565 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 9.99 nA | 10.53 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 242.6 / 235.0 ns | 225.7 / 222.0 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 316.5 / 314.2 ns | 297.3 / 295.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 236.1 / 228.7 ns | 219.7 / 216.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 313.2 / 310.6 ns | 293.6 / 290.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 50.80 um2 (6.72 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `B` toggled (held: A=1), bracket 521 .. 527 kHz at 0.7 V, 550 .. 556 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `B` toggled (held: A=1), bracket 532 .. 538 kHz at 0.7 V, 562 .. 568 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -53,13 +53,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 242.6 / 235.0 | 309.8 / 300.2 | 555.1 / 541.8 | 1275.9 / 1253.8 | 3795.1 / 3753.4 |
-| 1.2 V (input 462.2 ns) | 225.7 / 222.0 | 287.5 / 282.8 | 518.9 / 512.0 | 1203.6 / 1191.0 | 3596.8 / 3567.5 |
+| 0.7 V (input 481.2 ns) | 236.1 / 228.7 | 301.3 / 291.8 | 547.0 / 533.7 | 1266.8 / 1245.4 | 3787.7 / 3745.3 |
+| 1.2 V (input 452.8 ns) | 219.7 / 216.1 | 279.6 / 275.1 | 510.9 / 504.2 | 1195.1 / 1182.7 | 3589.0 / 3559.6 |
 
 | B -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 316.5 / 314.2 | 390.1 / 387.8 | 640.2 / 637.7 | 1364.6 / 1360.2 | 3884.5 / 3872.5 |
-| 1.2 V (input 462.2 ns) | 297.3 / 295.1 | 367.1 / 364.9 | 604.6 / 602.3 | 1293.7 / 1289.9 | 3688.1 / 3678.0 |
+| 0.7 V (input 481.2 ns) | 313.2 / 310.6 | 386.9 / 384.3 | 637.0 / 634.3 | 1361.3 / 1356.9 | 3882.1 / 3869.9 |
+| 1.2 V (input 452.8 ns) | 293.6 / 290.9 | 363.4 / 360.8 | 600.8 / 598.3 | 1289.8 / 1286.0 | 3684.9 / 3674.8 |
 
 ![delay versus load](../../build/datasheets/stscl_and2_delay.png)
 

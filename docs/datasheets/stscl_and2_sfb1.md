@@ -12,14 +12,14 @@ Liberty function: Z = `A&B`, Z_N = `!(A&B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.84 | 1.84 |  |
-| A_N | input | 1.75 | 1.74 |  |
-| B | input | 1.58 | 1.59 |  |
-| B_N | input | 1.58 | 1.58 |  |
+| A | input | 1.61 | 1.61 |  |
+| A_N | input | 1.58 | 1.57 |  |
+| B | input | 1.41 | 1.41 |  |
+| B_N | input | 1.41 | 1.41 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 18.15 | 17.83 |  |
-| VBP | bias input | 11.53 | 11.48 |  |
+| VBN | bias input | 20.33 | 19.90 |  |
+| VBP | bias input | 14.22 | 14.06 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -29,15 +29,15 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
-| DC output swing, one stscl_buf on the output | 251.9 mV | 257.4 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 425 kHz (set by swing) | 463 kHz (set by swing) | `reports/toggle-rate.md` |
+| DC output swing, one stscl_buf on the output | 251.7 mV | 257.3 mV | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 395 kHz (set by swing) | 420 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 29.96 nA | 31.60 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 310.0 / 299.8 ns | 286.0 / 281.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 393.9 / 389.9 ns | 370.0 / 366.0 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| area | 61.69 um2 (8.16 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
+| delay A -> Z, rise / fall, fan-out 1 | 318.4 / 304.7 ns | 292.8 / 286.2 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 405.9 / 402.2 ns | 380.8 / 376.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| area | 65.32 um2 (8.64 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (held: B=1), bracket 424 .. 429 kHz at 0.7 V, 462 .. 467 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `B` toggled (held: A=1), bracket 393 .. 397 kHz at 0.7 V, 420 .. 424 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -45,8 +45,8 @@ Stated: I_SS = 10.00 nA (`sizing/sizing.json`) per two tail units; measured erro
 
 | tail | units | stated (nA) | tt 27 C, VDD 0.5-1.2 V | ss 27 C | ff 27 C | -40 C | 125 C | within +-10 % at 27 C |
 |---|---|---|---|---|---|---|---|---|
-| tail (B B_N) | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.4 .. +7.5 % | -23.1 .. +5.7 % | -4.4 .. +12.6 % | **no** |
 | follower tail on Z_N | 2 | 10.00 | -0.7 .. +6.4 % | -3.3 .. +4.5 % | +1.9 .. +8.4 % | -5.4 .. +6.7 % | +0.2 .. +13.8 % | yes |
+| tail (B B_N) | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.4 .. +7.5 % | -23.1 .. +5.7 % | -4.4 .. +12.6 % | **no** |
 | follower tail on Z | 2 | 10.00 | -23.4 .. +4.4 % | -65.0 .. +2.3 % | -6.3 .. +6.6 % | -95.1 .. +4.8 % | -13.0 .. +12.1 % | **no** |
 
 ## Delay versus load
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 310.0 / 299.8 | 353.1 / 342.7 | 557.0 / 541.1 | 949.2 / 920.6 | 1630.0 / 1582.9 |
-| 1.2 V (input 462.2 ns) | 286.0 / 281.7 | 327.6 / 322.9 | 522.9 / 515.1 | 892.8 / 877.2 | 1536.0 / 1505.9 |
+| 0.7 V (input 481.2 ns) | 318.4 / 304.7 | 361.3 / 347.6 | 568.8 / 548.6 | 970.6 / 934.0 | 1662.4 / 1602.4 |
+| 1.2 V (input 452.8 ns) | 292.8 / 286.2 | 334.4 / 327.4 | 532.7 / 522.2 | 910.7 / 890.2 | 1564.3 / 1525.4 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 393.9 / 389.9 | 431.9 / 428.2 | 628.8 / 628.0 | 1015.5 / 1017.2 | 1687.3 / 1686.8 |
-| 1.2 V (input 462.2 ns) | 370.0 / 366.0 | 407.0 / 403.3 | 598.3 / 597.2 | 966.2 / 967.7 | 1605.7 / 1605.4 |
+| 0.7 V (input 481.2 ns) | 405.9 / 402.2 | 443.5 / 440.3 | 644.1 / 643.3 | 1040.2 / 1041.8 | 1721.6 / 1722.1 |
+| 1.2 V (input 452.8 ns) | 380.8 / 376.9 | 417.6 / 414.0 | 612.4 / 611.3 | 989.0 / 990.8 | 1638.7 / 1640.1 |
 
 ![delay versus load](../../build/datasheets/stscl_and2_sfb1_delay.png)
 
@@ -75,7 +75,7 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 |---|---|---|---|---|
 | 1 nA, 0.6 V | 234 | 238 | 216 | FAIL 161 |
 | 1 nA, 0.7 V | 239 | 239 | 223 | FAIL 176 |
-| 1 nA, 1.2 V | 241 | 240 | 238 | 213 |
+| 1 nA, 1.2 V | 241 | 240 | 238 | 212 |
 | 10 nA, 0.6 V | FAIL 82 | 232 |  | 229 |
 | 10 nA, 0.7 V | 227 | 239 |  | 235 |
 | 10 nA, 1.2 V | 243 | 243 |  | 241 |

@@ -12,14 +12,14 @@ Liberty function: Z = `A&B`, Z_N = `!(A&B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.72 | 1.72 |  |
-| A_N | input | 1.66 | 1.65 |  |
-| B | input | 1.58 | 1.59 |  |
-| B_N | input | 1.58 | 1.58 |  |
+| A | input | 1.61 | 1.60 |  |
+| A_N | input | 1.58 | 1.56 |  |
+| B | input | 1.41 | 1.41 |  |
+| B_N | input | 1.40 | 1.41 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 23.79 | 23.45 |  |
-| VBP | bias input | 12.02 | 11.97 |  |
+| VBN | bias input | 24.23 | 23.87 |  |
+| VBP | bias input | 14.45 | 14.29 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.9 mV | 257.4 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 409 kHz (set by swing) | 435 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 394 kHz (set by swing) | 419 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 39.89 nA | 42.11 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 308.8 / 298.3 ns | 284.5 / 280.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 389.9 / 386.8 ns | 366.2 / 363.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 318.2 / 304.3 ns | 292.3 / 285.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 404.5 / 400.5 ns | 379.7 / 375.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 76.20 um2 (10.08 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `B` toggled (held: A=1), bracket 406 .. 411 kHz at 0.7 V, 433 .. 438 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `B` toggled (held: A=1), bracket 393 .. 397 kHz at 0.7 V, 415 .. 420 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 308.8 / 298.3 | 331.4 / 321.2 | 464.5 / 451.8 | 793.2 / 769.1 | 1379.9 / 1337.2 |
-| 1.2 V (input 462.2 ns) | 284.5 / 280.1 | 306.2 / 301.8 | 434.7 / 428.8 | 746.0 / 733.3 | 1295.5 / 1270.0 |
+| 0.7 V (input 481.2 ns) | 318.2 / 304.3 | 340.5 / 327.1 | 475.0 / 459.1 | 810.8 / 781.6 | 1408.9 / 1356.3 |
+| 1.2 V (input 452.8 ns) | 292.3 / 285.5 | 314.0 / 307.4 | 443.7 / 435.8 | 760.8 / 745.3 | 1320.4 / 1288.7 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 389.9 / 386.8 | 410.3 / 407.7 | 537.6 / 535.8 | 861.4 / 860.9 | 1441.9 / 1440.7 |
-| 1.2 V (input 462.2 ns) | 366.2 / 363.1 | 385.7 / 383.1 | 510.6 / 508.6 | 819.7 / 819.1 | 1368.8 / 1368.0 |
+| 0.7 V (input 481.2 ns) | 404.5 / 400.5 | 424.5 / 421.2 | 551.9 / 550.3 | 881.3 / 882.8 | 1472.1 / 1475.4 |
+| 1.2 V (input 452.8 ns) | 379.7 / 375.5 | 398.9 / 395.3 | 523.8 / 521.8 | 838.3 / 839.8 | 1397.0 / 1401.3 |
 
 ![delay versus load](../../build/datasheets/stscl_and2_sfb2_delay.png)
 

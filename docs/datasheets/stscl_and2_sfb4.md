@@ -12,14 +12,14 @@ Liberty function: Z = `A&B`, Z_N = `!(A&B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.72 | 1.72 |  |
-| A_N | input | 1.65 | 1.64 |  |
-| B | input | 1.58 | 1.59 |  |
-| B_N | input | 1.58 | 1.58 |  |
+| A | input | 1.61 | 1.60 |  |
+| A_N | input | 1.58 | 1.56 |  |
+| B | input | 1.41 | 1.41 |  |
+| B_N | input | 1.40 | 1.41 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 29.62 | 29.25 |  |
-| VBP | bias input | 12.51 | 12.46 |  |
+| VBN | bias input | 29.28 | 28.92 |  |
+| VBP | bias input | 14.69 | 14.53 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.9 mV | 257.5 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 405 kHz (set by swing) | 430 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 390 kHz (set by swing) | 415 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 49.80 nA | 52.61 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 309.8 / 299.1 ns | 285.3 / 280.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 391.1 / 388.0 ns | 367.3 / 364.2 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 319.6 / 305.5 ns | 293.4 / 286.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 405.0 / 401.5 ns | 380.2 / 376.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 90.72 um2 (12.00 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `B` toggled (held: A=1), bracket 402 .. 406 kHz at 0.7 V, 429 .. 433 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `B` toggled (held: A=1), bracket 389 .. 393 kHz at 0.7 V, 411 .. 415 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 309.8 / 299.1 | 324.8 / 314.4 | 416.9 / 405.8 | 696.1 / 675.8 | 1231.2 / 1193.6 |
-| 1.2 V (input 462.2 ns) | 285.3 / 280.7 | 299.6 / 295.2 | 389.1 / 384.2 | 655.1 / 644.7 | 1156.1 / 1134.6 |
+| 0.7 V (input 481.2 ns) | 319.6 / 305.5 | 334.2 / 320.6 | 426.8 / 412.7 | 711.5 / 686.9 | 1257.0 / 1210.9 |
+| 1.2 V (input 452.8 ns) | 293.4 / 286.5 | 307.6 / 301.0 | 397.6 / 390.7 | 668.1 / 655.3 | 1178.2 / 1151.4 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 391.1 / 388.0 | 404.8 / 402.2 | 492.5 / 490.3 | 765.3 / 764.5 | 1293.6 / 1293.4 |
-| 1.2 V (input 462.2 ns) | 367.3 / 364.2 | 380.4 / 377.8 | 466.5 / 464.2 | 728.5 / 727.5 | 1228.5 / 1228.4 |
+| 0.7 V (input 481.2 ns) | 405.0 / 401.5 | 418.6 / 415.6 | 505.7 / 503.8 | 782.8 / 783.5 | 1320.5 / 1323.3 |
+| 1.2 V (input 452.8 ns) | 380.2 / 376.4 | 393.1 / 389.8 | 478.8 / 476.5 | 744.6 / 745.1 | 1253.5 / 1257.0 |
 
 ![delay versus load](../../build/datasheets/stscl_and2_sfb4_delay.png)
 

@@ -12,12 +12,12 @@ Liberty function: Z = `A`, Z_N = `!(A)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.82 | 1.81 |  |
-| A_N | input | 1.81 | 1.81 |  |
+| A | input | 1.54 | 1.53 |  |
+| A_N | input | 1.53 | 1.52 |  |
 | Z | output |  |  | 200 |
 | Z_N | output |  |  | 200 |
-| VBN | bias input | 6.51 | 6.49 |  |
-| VBP | bias input | 7.63 | 7.65 |  |
+| VBN | bias input | 6.58 | 6.56 |  |
+| VBP | bias input | 8.04 | 8.05 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -28,13 +28,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 246.1 mV | 246.2 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 588 kHz (set by swing) | 619 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 612 kHz (set by swing) | 645 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 10.03 nA | 10.55 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 247.6 / 247.6 ns | 233.4 / 233.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 241.0 / 241.0 ns | 227.3 / 227.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 50.80 um2 (6.72 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (nothing held), bracket 587 .. 593 kHz at 0.7 V, 613 .. 620 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `A` toggled (nothing held), bracket 606 .. 613 kHz at 0.7 V, 640 .. 647 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -50,8 +50,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 247.6 / 247.6 | 316.2 / 316.2 | 557.5 / 557.5 | 1275.5 / 1275.5 | 3774.4 / 3774.4 |
-| 1.2 V (input 462.2 ns) | 233.4 / 233.4 | 298.1 / 298.1 | 527.2 / 527.2 | 1211.1 / 1211.1 | 3590.3 / 3590.3 |
+| 0.7 V (input 481.2 ns) | 241.0 / 241.0 | 309.0 / 309.0 | 550.4 / 550.4 | 1268.1 / 1268.1 | 3767.6 / 3767.6 |
+| 1.2 V (input 452.8 ns) | 227.3 / 227.3 | 291.1 / 291.1 | 520.3 / 520.3 | 1204.4 / 1204.4 | 3583.8 / 3583.8 |
 
 ![delay versus load](../../build/datasheets/stscl_buf_delay.png)
 

@@ -12,12 +12,12 @@ Liberty function: Z = `A`, Z_N = `!(A)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.91 | 1.91 |  |
-| A_N | input | 1.91 | 1.90 |  |
+| A | input | 1.63 | 1.63 |  |
+| A_N | input | 1.63 | 1.63 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 16.04 | 15.89 |  |
-| VBP | bias input | 12.05 | 12.08 |  |
+| VBN | bias input | 17.22 | 17.07 |  |
+| VBP | bias input | 12.70 | 12.73 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -28,13 +28,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 252.9 mV | 258.1 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 457 kHz (set by swing) | 484 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 456 kHz (set by swing) | 483 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 30.00 nA | 31.62 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 313.6 / 313.6 ns | 294.5 / 294.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 311.8 / 311.8 ns | 292.8 / 292.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 58.06 um2 (7.68 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (nothing held), bracket 453 .. 457 kHz at 0.7 V, 483 .. 488 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `A` toggled (nothing held), bracket 453 .. 457 kHz at 0.7 V, 478 .. 483 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -52,8 +52,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 313.6 / 313.6 | 350.8 / 350.8 | 545.4 / 545.3 | 922.6 / 922.3 | 1578.5 / 1578.0 |
-| 1.2 V (input 462.2 ns) | 294.5 / 294.6 | 330.4 / 330.4 | 519.5 / 519.4 | 879.8 / 879.5 | 1502.0 / 1501.4 |
+| 0.7 V (input 481.2 ns) | 311.8 / 311.8 | 349.3 / 349.3 | 544.2 / 544.2 | 921.9 / 921.9 | 1577.8 / 1577.8 |
+| 1.2 V (input 452.8 ns) | 292.8 / 292.8 | 329.0 / 329.0 | 518.6 / 518.6 | 879.0 / 879.0 | 1501.3 / 1501.3 |
 
 ![delay versus load](../../build/datasheets/stscl_buf_sfb1_delay.png)
 

@@ -12,12 +12,12 @@ Liberty function: Z = `A`, Z_N = `!(A)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.90 | 1.90 |  |
-| A_N | input | 1.90 | 1.89 |  |
+| A | input | 1.63 | 1.62 |  |
+| A_N | input | 1.63 | 1.62 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 20.73 | 20.54 |  |
-| VBP | bias input | 12.57 | 12.60 |  |
+| VBN | bias input | 22.13 | 21.95 |  |
+| VBP | bias input | 13.30 | 13.33 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -28,13 +28,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 253.1 mV | 258.3 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 452 kHz (set by swing) | 478 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 449 kHz (set by swing) | 476 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 39.93 nA | 42.13 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 312.6 / 312.6 ns | 293.5 / 293.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 311.3 / 311.3 ns | 292.3 / 292.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 72.58 um2 (9.60 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (nothing held), bracket 448 .. 453 kHz at 0.7 V, 478 .. 483 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `A` toggled (nothing held), bracket 448 .. 453 kHz at 0.7 V, 473 .. 478 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -52,8 +52,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 312.6 / 312.6 | 333.1 / 333.1 | 459.7 / 459.7 | 774.9 / 774.6 | 1337.4 / 1336.9 |
-| 1.2 V (input 462.2 ns) | 293.5 / 293.5 | 313.1 / 313.1 | 436.6 / 436.6 | 739.4 / 739.1 | 1270.9 / 1270.4 |
+| 0.7 V (input 481.2 ns) | 311.3 / 311.3 | 332.0 / 332.0 | 458.9 / 458.9 | 774.9 / 774.9 | 1338.0 / 1338.0 |
+| 1.2 V (input 452.8 ns) | 292.3 / 292.3 | 312.0 / 312.0 | 436.0 / 436.0 | 739.3 / 739.3 | 1271.3 / 1271.3 |
 
 ![delay versus load](../../build/datasheets/stscl_buf_sfb2_delay.png)
 

@@ -12,12 +12,12 @@ Liberty function: Z = `A`, Z_N = `!(A)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.89 | 1.89 |  |
-| A_N | input | 1.89 | 1.89 |  |
+| A | input | 1.62 | 1.62 |  |
+| A_N | input | 1.62 | 1.62 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 25.09 | 24.85 |  |
-| VBP | bias input | 13.04 | 13.08 |  |
+| VBN | bias input | 26.75 | 26.52 |  |
+| VBP | bias input | 13.84 | 13.88 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -28,13 +28,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 253.1 mV | 258.4 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 447 kHz (set by swing) | 473 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 443 kHz (set by swing) | 470 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 49.83 nA | 52.63 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 313.3 / 313.4 ns | 294.1 / 294.2 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 312.7 / 312.7 ns | 293.6 / 293.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 87.09 um2 (11.52 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (nothing held), bracket 443 .. 448 kHz at 0.7 V, 473 .. 478 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `A` toggled (nothing held), bracket 443 .. 448 kHz at 0.7 V, 467 .. 473 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -52,8 +52,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 313.3 / 313.4 | 327.0 / 327.0 | 414.5 / 414.5 | 682.7 / 682.5 | 1195.7 / 1195.2 |
-| 1.2 V (input 462.2 ns) | 294.1 / 294.2 | 307.1 / 307.1 | 392.7 / 392.7 | 651.4 / 651.2 | 1137.0 / 1136.7 |
+| 0.7 V (input 481.2 ns) | 312.7 / 312.7 | 326.4 / 326.4 | 414.1 / 414.1 | 683.2 / 683.2 | 1197.2 / 1197.2 |
+| 1.2 V (input 452.8 ns) | 293.6 / 293.6 | 306.5 / 306.5 | 392.5 / 392.5 | 651.8 / 651.8 | 1138.4 / 1138.4 |
 
 ![delay versus load](../../build/datasheets/stscl_buf_sfb4_delay.png)
 

@@ -12,14 +12,14 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| CK | input | 5.04 | 5.14 |  |
-| CK_N | input | 4.97 | 5.10 |  |
-| D | input | 1.42 | 1.41 |  |
-| D_N | input | 1.42 | 1.41 |  |
+| CK | input | 4.14 | 4.25 |  |
+| CK_N | input | 4.06 | 4.21 |  |
+| D | input | 1.66 | 1.66 |  |
+| D_N | input | 1.54 | 1.53 |  |
 | Q | output |  |  | 200 |
 | Q_N | output |  |  | 200 |
-| VBN | bias input | 24.09 | 23.74 |  |
-| VBP | bias input | 19.65 | 19.38 |  |
+| VBN | bias input | 19.63 | 19.02 |  |
+| VBP | bias input | 21.66 | 20.89 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,13 +30,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 244.5 mV | 245.1 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 878 kHz (set by swing) | 932 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 874 kHz (set by swing) | 928 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 19.98 nA | 21.07 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay CK -> Q, rise / fall, fan-out 1 | 348.3 / 345.4 ns | 328.6 / 325.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay CK -> Q, rise / fall, fan-out 1 | 351.3 / 353.4 ns | 331.1 / 332.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 101.61 um2 (13.44 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `CK` toggled (in toggle connection, D on Q_N: Q toggles at half this rate), bracket 876 .. 886 kHz at 0.7 V, 925 .. 935 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `CK` toggled (in toggle connection, D on Q_N: Q toggles at half this rate), bracket 867 .. 876 kHz at 0.7 V, 925 .. 935 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -45,7 +45,7 @@ Stated: I_SS = 10.00 nA (`sizing/sizing.json`) per two tail units; measured erro
 | tail | units | stated (nA) | tt 27 C, VDD 0.5-1.2 V | ss 27 C | ff 27 C | -40 C | 125 C | within +-10 % at 27 C |
 |---|---|---|---|---|---|---|---|---|
 | tail (CK CK_N) #1 | 2 | 10.00 | -4.2 .. +5.4 % | -10.0 .. +3.3 % | -0.9 .. +7.5 % | -22.6 .. +5.7 % | -3.8 .. +12.8 % | yes |
-| tail (CK CK_N) #2 | 2 | 10.00 | -4.2 .. +5.4 % | -10.0 .. +3.3 % | -0.9 .. +7.5 % | -22.6 .. +5.1 % | -3.8 .. +12.8 % | yes |
+| tail (CK CK_N) #2 | 2 | 10.00 | -4.2 .. +5.4 % | -22.5 .. +3.3 % | -0.9 .. +7.5 % | -22.6 .. +5.7 % | -6.0 .. +12.8 % | **no** |
 
 ## Delay versus load
 
@@ -53,8 +53,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 348.3 / 345.4 | 424.2 / 421.0 | 674.3 / 670.7 | 1401.0 / 1396.5 | 3918.6 / 3910.7 |
-| 1.2 V (input 462.2 ns) | 328.6 / 325.7 | 399.1 / 395.9 | 638.0 / 634.2 | 1330.2 / 1325.3 | 3724.9 / 3717.0 |
+| 0.7 V (input 481.2 ns) | 351.3 / 353.4 | 425.4 / 427.3 | 676.6 / 678.1 | 1403.0 / 1404.0 | 3921.0 / 3919.6 |
+| 1.2 V (input 452.8 ns) | 331.1 / 332.8 | 401.3 / 402.9 | 639.8 / 641.0 | 1331.5 / 1332.3 | 3726.2 / 3725.1 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_delay.png)
 

@@ -12,14 +12,14 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| CK | input | 5.13 | 5.26 |  |
-| CK_N | input | 5.03 | 5.17 |  |
-| D | input | 1.42 | 1.41 |  |
-| D_N | input | 1.42 | 1.41 |  |
+| CK | input | 4.27 | 4.40 |  |
+| CK_N | input | 4.16 | 4.33 |  |
+| D | input | 1.66 | 1.65 |  |
+| D_N | input | 1.54 | 1.53 |  |
 | Q | output |  |  | 500 |
 | Q_N | output |  |  | 500 |
-| VBN | bias input | 36.62 | 36.24 |  |
-| VBP | bias input | 22.88 | 22.70 |  |
+| VBN | bias input | 31.39 | 30.71 |  |
+| VBP | bias input | 27.00 | 26.41 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,13 +30,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.9 mV | 257.5 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 562 kHz (set by toggling) | 368 kHz (set by toggling) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 568 kHz (set by toggling) | 376 kHz (set by settling) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 39.95 nA | 42.13 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay CK -> Q, rise / fall, fan-out 1 | 447.6 / 465.0 ns | 421.8 / 438.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| area | 112.49 um2 (14.88 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
+| delay CK -> Q, rise / fall, fan-out 1 | 455.7 / 465.7 ns | 429.1 / 438.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| area | 116.12 um2 (15.36 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `CK` toggled (in toggle connection, D on Q_N: Q toggles at half this rate), bracket 562 .. 568 kHz at 0.7 V, 368 .. 372 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `CK` toggled (in toggle connection, D on Q_N: Q toggles at half this rate), bracket 568 .. 574 kHz at 0.7 V, 376 .. 381 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -45,9 +45,9 @@ Stated: I_SS = 10.00 nA (`sizing/sizing.json`) per two tail units; measured erro
 | tail | units | stated (nA) | tt 27 C, VDD 0.5-1.2 V | ss 27 C | ff 27 C | -40 C | 125 C | within +-10 % at 27 C |
 |---|---|---|---|---|---|---|---|---|
 | tail (CK CK_N) #1 | 2 | 10.00 | -4.2 .. +5.4 % | -10.0 .. +3.3 % | -0.9 .. +7.5 % | -22.6 .. +5.7 % | -3.8 .. +12.8 % | yes |
-| tail (CK CK_N) #2 | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.4 .. +7.5 % | -23.9 .. +5.7 % | -4.4 .. +12.6 % | **no** |
-| follower tail on Q | 2 | 10.00 | -23.4 .. +4.4 % | -65.0 .. +2.3 % | -6.3 .. +6.6 % | -95.1 .. +4.8 % | -13.0 .. +12.1 % | **no** |
-| follower tail on Q_N | 2 | 10.00 | -0.7 .. +6.4 % | -3.3 .. +4.5 % | +1.9 .. +8.4 % | -6.7 .. +6.7 % | +0.2 .. +13.8 % | yes |
+| follower tail on Q | 2 | 10.00 | -23.4 .. +4.4 % | -65.0 .. +2.3 % | -6.3 .. +6.6 % | -65.7 .. +4.8 % | -13.0 .. +12.1 % | **no** |
+| tail (CK CK_N) #2 | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.4 .. +7.5 % | -57.7 .. +5.7 % | -4.4 .. +12.6 % | **no** |
+| follower tail on Q_N | 2 | 10.00 | -0.7 .. +6.4 % | -3.3 .. +4.5 % | +1.9 .. +8.4 % | -8.3 .. +6.7 % | -1.1 .. +13.8 % | yes |
 
 ## Delay versus load
 
@@ -55,8 +55,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 447.6 / 465.0 | 482.1 / 498.9 | 677.8 / 693.6 | 1090.3 / 1108.1 | 1762.8 / 1792.8 |
-| 1.2 V (input 462.2 ns) | 421.8 / 438.5 | 454.9 / 470.9 | 646.0 / 661.7 | 1039.7 / 1057.7 | 1702.6 / 1715.2 |
+| 0.7 V (input 481.2 ns) | 455.7 / 465.7 | 489.6 / 499.2 | 686.6 / 694.3 | 1106.6 / 1114.1 | 1801.1 / 1806.7 |
+| 1.2 V (input 452.8 ns) | 429.1 / 438.5 | 461.6 / 470.5 | 654.2 / 661.5 | 1055.4 / 1062.5 | 1702.1 / 1707.8 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_sfb1_delay.png)
 

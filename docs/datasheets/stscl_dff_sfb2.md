@@ -12,14 +12,14 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| CK | input | 5.30 | 5.42 |  |
-| CK_N | input | 5.19 | 5.33 |  |
-| D | input | 1.42 | 1.41 |  |
-| D_N | input | 1.42 | 1.41 |  |
+| CK | input | 4.44 | 4.56 |  |
+| CK_N | input | 4.32 | 4.49 |  |
+| D | input | 1.66 | 1.65 |  |
+| D_N | input | 1.54 | 1.53 |  |
 | Q | output |  |  | 500 |
 | Q_N | output |  |  | 500 |
-| VBN | bias input | 44.43 | 44.03 |  |
-| VBP | bias input | 23.41 | 23.22 |  |
+| VBN | bias input | 34.82 | 34.23 |  |
+| VBP | bias input | 27.25 | 26.66 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,13 +30,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 252.0 mV | 257.6 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 504 kHz (set by settling) | 244 kHz (set by toggling) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 510 kHz (set by toggling) | 260 kHz (set by toggling) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 49.88 nA | 52.64 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay CK -> Q, rise / fall, fan-out 1 | 442.6 / 460.2 ns | 417.0 / 433.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay CK -> Q, rise / fall, fan-out 1 | 456.5 / 466.7 ns | 430.1 / 439.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 127.01 um2 (16.80 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `CK` toggled (in toggle connection, D on Q_N: Q toggles at half this rate), bracket 504 .. 510 kHz at 0.7 V, 244 .. 247 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `CK` toggled (in toggle connection, D on Q_N: Q toggles at half this rate), bracket 510 .. 515 kHz at 0.7 V, 260 .. 263 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -45,8 +45,8 @@ Stated: I_SS = 10.00 nA (`sizing/sizing.json`) per two tail units; measured erro
 | tail | units | stated (nA) | tt 27 C, VDD 0.5-1.2 V | ss 27 C | ff 27 C | -40 C | 125 C | within +-10 % at 27 C |
 |---|---|---|---|---|---|---|---|---|
 | tail (CK CK_N) #1 | 2 | 10.00 | -4.2 .. +5.4 % | -10.0 .. +3.3 % | -0.9 .. +7.5 % | -22.6 .. +5.7 % | -3.8 .. +12.8 % | yes |
-| follower tail on Q_N | 3 | 15.00 | -0.9 .. +6.3 % | -3.5 .. +4.4 % | +1.7 .. +8.4 % | -8.9 .. +6.6 % | -1.7 .. +13.7 % | yes |
 | follower tail on Q | 3 | 15.00 | -30.0 .. +4.3 % | -73.2 .. +2.2 % | -8.0 .. +6.5 % | -73.7 .. +4.7 % | -16.9 .. +12.0 % | **no** |
+| follower tail on Q_N | 3 | 15.00 | -0.9 .. +6.3 % | -3.5 .. +4.4 % | +1.7 .. +8.4 % | -8.9 .. +6.6 % | -1.4 .. +13.7 % | yes |
 | tail (CK CK_N) #2 | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.4 .. +7.5 % | -57.7 .. +5.7 % | -4.4 .. +12.6 % | **no** |
 
 ## Delay versus load
@@ -55,8 +55,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 442.6 / 460.2 | 461.8 / 479.2 | 582.0 / 597.8 | 923.2 / 940.1 | 1527.9 / 1527.4 |
-| 1.2 V (input 462.2 ns) | 417.0 / 433.9 | 435.2 / 451.8 | 553.2 / 568.7 | 881.0 / 897.7 | 1464.0 / 1458.7 |
+| 0.7 V (input 481.2 ns) | 456.5 / 466.7 | 475.5 / 485.6 | 594.4 / 603.0 | 940.7 / 948.5 | 1539.0 / 1545.5 |
+| 1.2 V (input 452.8 ns) | 430.1 / 439.6 | 448.0 / 457.4 | 564.9 / 572.9 | 897.7 / 905.0 | 1469.4 / 1476.4 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_sfb2_delay.png)
 

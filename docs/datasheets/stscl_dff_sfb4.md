@@ -12,14 +12,14 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| CK | input | 5.48 | 5.60 |  |
-| CK_N | input | 5.36 | 5.50 |  |
-| D | input | 1.42 | 1.41 |  |
-| D_N | input | 1.42 | 1.41 |  |
+| CK | input | 4.66 | 4.78 |  |
+| CK_N | input | 4.54 | 4.71 |  |
+| D | input | 1.66 | 1.65 |  |
+| D_N | input | 1.53 | 1.53 |  |
 | Q | output |  |  | 500 |
 | Q_N | output |  |  | 500 |
-| VBN | bias input | 52.48 | 52.07 |  |
-| VBP | bias input | 23.90 | 23.71 |  |
+| VBN | bias input | 39.91 | 39.31 |  |
+| VBP | bias input | 27.51 | 26.91 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,13 +30,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 252.1 mV | 257.7 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 457 kHz (set by settling) | 110 kHz (set by toggling) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 467 kHz (set by toggling) | 119 kHz (set by toggling) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 59.79 nA | 63.15 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay CK -> Q, rise / fall, fan-out 1 | 444.9 / 462.7 ns | 419.2 / 436.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay CK -> Q, rise / fall, fan-out 1 | 459.4 / 470.0 ns | 432.8 / 442.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 141.52 um2 (18.72 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `CK` toggled (in toggle connection, D on Q_N: Q toggles at half this rate), bracket 457 .. 462 kHz at 0.7 V, 110 .. 111 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `CK` toggled (in toggle connection, D on Q_N: Q toggles at half this rate), bracket 467 .. 473 kHz at 0.7 V, 119 .. 121 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -46,8 +46,8 @@ Stated: I_SS = 10.00 nA (`sizing/sizing.json`) per two tail units; measured erro
 |---|---|---|---|---|---|---|---|---|
 | tail (CK CK_N) #1 | 2 | 10.00 | -4.2 .. +5.4 % | -10.0 .. +3.3 % | -0.9 .. +7.5 % | -22.6 .. +5.7 % | -3.8 .. +12.8 % | yes |
 | tail (CK CK_N) #2 | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.4 .. +7.5 % | -23.9 .. +5.7 % | -4.4 .. +12.6 % | **no** |
+| follower tail on Q_N | 4 | 20.00 | -1.1 .. +6.3 % | -3.7 .. +4.4 % | +1.6 .. +8.3 % | -7.2 .. +6.6 % | -0.3 .. +13.6 % | yes |
 | follower tail on Q | 4 | 20.00 | -35.5 .. +4.2 % | -78.3 .. +2.1 % | -9.6 .. +6.4 % | -97.5 .. +4.7 % | -20.6 .. +11.9 % | **no** |
-| follower tail on Q_N | 4 | 20.00 | -2.5 .. +6.3 % | -3.7 .. +4.4 % | +1.6 .. +8.3 % | -7.2 .. +6.6 % | -0.3 .. +13.6 % | yes |
 
 ## Delay versus load
 
@@ -55,8 +55,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 444.9 / 462.7 | 458.3 / 475.8 | 538.5 / 554.8 | 821.8 / 838.4 | 1392.7 / 1409.2 |
-| 1.2 V (input 462.2 ns) | 419.2 / 436.3 | 431.7 / 448.5 | 510.6 / 526.5 | 783.8 / 800.2 | 1294.8 / 1312.7 |
+| 0.7 V (input 481.2 ns) | 459.4 / 470.0 | 472.6 / 483.1 | 551.4 / 561.0 | 838.1 / 846.5 | 1386.2 / 1394.2 |
+| 1.2 V (input 452.8 ns) | 432.8 / 442.7 | 445.2 / 455.0 | 522.7 / 531.6 | 799.3 / 807.2 | 1321.9 / 1330.1 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_sfb4_delay.png)
 

@@ -12,14 +12,14 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| CK | input | 1.45 | 1.48 |  |
-| CK_N | input | 1.40 | 1.45 |  |
-| D | input | 1.44 | 1.44 |  |
-| D_N | input | 1.45 | 1.44 |  |
+| CK | input | 1.26 | 1.29 |  |
+| CK_N | input | 1.21 | 1.26 |  |
+| D | input | 1.53 | 1.52 |  |
+| D_N | input | 1.49 | 1.49 |  |
 | Q | output |  |  | 200 |
 | Q_N | output |  |  | 200 |
-| VBN | bias input | 8.49 | 8.17 |  |
-| VBP | bias input | 9.76 | 9.62 |  |
+| VBN | bias input | 10.27 | 9.85 |  |
+| VBP | bias input | 10.62 | 10.27 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 245.4 mV | 245.8 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 487 kHz (set by swing) | 514 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 485 kHz (set by swing) | 513 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 9.99 nA | 10.53 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay CK -> Q, rise / fall, fan-out 1 | 340.2 / 336.9 ns | 320.4 / 317.2 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay D -> Q, rise / fall, fan-out 1 | 279.5 / 279.3 ns | 262.2 / 262.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay CK -> Q, rise / fall, fan-out 1 | 342.8 / 345.0 ns | 322.5 / 324.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay D -> Q, rise / fall, fan-out 1 | 279.7 / 279.9 ns | 262.6 / 262.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 50.80 um2 (6.72 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `D` toggled (held: CK=1), bracket 483 .. 488 kHz at 0.7 V, 510 .. 515 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `D` toggled (held: CK=1), bracket 483 .. 488 kHz at 0.7 V, 510 .. 515 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -53,13 +53,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 340.2 / 336.9 | 414.8 / 411.4 | 666.8 / 663.2 | 1392.9 / 1389.2 | 3908.5 / 3904.5 |
-| 1.2 V (input 462.2 ns) | 320.4 / 317.2 | 391.2 / 387.9 | 630.4 / 627.0 | 1322.0 / 1318.2 | 3714.3 / 3710.3 |
+| 0.7 V (input 481.2 ns) | 342.8 / 345.0 | 417.1 / 419.3 | 668.6 / 670.8 | 1394.2 / 1396.5 | 3911.1 / 3913.0 |
+| 1.2 V (input 452.8 ns) | 322.5 / 324.6 | 393.0 / 395.1 | 631.7 / 633.8 | 1322.7 / 1324.9 | 3716.1 / 3718.0 |
 
 | D -> Q | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 279.5 / 279.3 | 350.3 / 349.8 | 594.5 / 593.6 | 1312.8 / 1311.5 | 3827.6 / 3825.5 |
-| 1.2 V (input 462.2 ns) | 262.2 / 262.1 | 328.4 / 328.2 | 559.4 / 558.7 | 1242.2 / 1241.3 | 3631.1 / 3629.6 |
+| 0.7 V (input 481.2 ns) | 279.7 / 279.9 | 350.1 / 350.4 | 594.3 / 594.9 | 1311.1 / 1312.7 | 3827.3 / 3828.2 |
+| 1.2 V (input 452.8 ns) | 262.6 / 262.7 | 328.3 / 328.6 | 559.3 / 559.9 | 1241.5 / 1242.3 | 3630.7 / 3631.5 |
 
 ![delay versus load](../../build/datasheets/stscl_dlatch_delay.png)
 

@@ -12,14 +12,14 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| CK | input | 1.41 | 1.45 |  |
-| CK_N | input | 1.34 | 1.40 |  |
-| D | input | 1.66 | 1.66 |  |
-| D_N | input | 1.68 | 1.68 |  |
+| CK | input | 1.22 | 1.26 |  |
+| CK_N | input | 1.15 | 1.20 |  |
+| D | input | 1.59 | 1.59 |  |
+| D_N | input | 1.58 | 1.57 |  |
 | Q | output |  |  | 500 |
 | Q_N | output |  |  | 500 |
-| VBN | bias input | 19.59 | 19.26 |  |
-| VBP | bias input | 13.03 | 12.98 |  |
+| VBN | bias input | 22.16 | 21.71 |  |
+| VBP | bias input | 15.94 | 15.76 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 252.4 mV | 257.9 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 360 kHz (set by swing) | 385 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 355 kHz (set by swing) | 379 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 29.96 nA | 31.60 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay CK -> Q, rise / fall, fan-out 1 | 438.6 / 455.7 ns | 413.0 / 429.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay D -> Q, rise / fall, fan-out 1 | 367.9 / 372.0 ns | 342.9 / 345.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| area | 61.69 um2 (8.16 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
+| delay CK -> Q, rise / fall, fan-out 1 | 444.6 / 455.2 ns | 418.4 / 428.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay D -> Q, rise / fall, fan-out 1 | 372.8 / 375.7 ns | 347.5 / 349.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| area | 65.32 um2 (8.64 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `D` toggled (held: CK=1), bracket 357 .. 360 kHz at 0.7 V, 385 .. 389 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `D` toggled (held: CK=1), bracket 353 .. 357 kHz at 0.7 V, 376 .. 381 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -45,8 +45,8 @@ Stated: I_SS = 10.00 nA (`sizing/sizing.json`) per two tail units; measured erro
 
 | tail | units | stated (nA) | tt 27 C, VDD 0.5-1.2 V | ss 27 C | ff 27 C | -40 C | 125 C | within +-10 % at 27 C |
 |---|---|---|---|---|---|---|---|---|
-| tail (CK CK_N) | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.4 .. +7.5 % | -23.1 .. +5.7 % | -4.3 .. +12.6 % | **no** |
 | follower tail on Q_N | 2 | 10.00 | -0.7 .. +6.4 % | -3.3 .. +4.5 % | +1.9 .. +8.4 % | -5.4 .. +6.7 % | +0.2 .. +13.8 % | yes |
+| tail (CK CK_N) | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.4 .. +7.5 % | -23.1 .. +5.7 % | -4.3 .. +12.6 % | **no** |
 | follower tail on Q | 2 | 10.00 | -23.2 .. +4.4 % | -64.9 .. +2.3 % | -6.3 .. +6.6 % | -95.1 .. +4.8 % | -12.8 .. +12.1 % | **no** |
 
 ## Delay versus load
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 438.6 / 455.7 | 473.0 / 489.4 | 669.3 / 684.4 | 1081.8 / 1099.0 | 1763.4 / 1801.1 |
-| 1.2 V (input 462.2 ns) | 413.0 / 429.3 | 446.1 / 461.6 | 637.4 / 651.9 | 1031.1 / 1047.8 | 1672.3 / 1686.3 |
+| 0.7 V (input 481.2 ns) | 444.6 / 455.2 | 478.7 / 488.8 | 676.6 / 684.7 | 1094.7 / 1103.0 | 1788.1 / 1776.9 |
+| 1.2 V (input 452.8 ns) | 418.4 / 428.5 | 451.1 / 460.6 | 644.2 / 652.0 | 1043.3 / 1051.4 | 1707.8 / 1695.6 |
 
 | D -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 367.9 / 372.0 | 404.8 / 408.4 | 610.5 / 613.9 | 1034.5 / 1038.7 | 1745.7 / 1748.8 |
-| 1.2 V (input 462.2 ns) | 342.9 / 345.9 | 378.8 / 381.3 | 578.8 / 581.3 | 983.9 / 987.5 | 1661.5 / 1664.6 |
+| 0.7 V (input 481.2 ns) | 372.8 / 375.7 | 409.3 / 411.7 | 616.7 / 618.0 | 1046.0 / 1046.7 | 1761.3 / 1760.0 |
+| 1.2 V (input 452.8 ns) | 347.5 / 349.5 | 382.9 / 384.6 | 584.6 / 585.3 | 994.8 / 994.9 | 1676.2 / 1675.4 |
 
 ![delay versus load](../../build/datasheets/stscl_dlatch_sfb1_delay.png)
 

@@ -12,14 +12,14 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| CK | input | 1.42 | 1.45 |  |
-| CK_N | input | 1.34 | 1.40 |  |
-| D | input | 1.58 | 1.58 |  |
-| D_N | input | 1.59 | 1.59 |  |
+| CK | input | 1.23 | 1.26 |  |
+| CK_N | input | 1.15 | 1.20 |  |
+| D | input | 1.59 | 1.58 |  |
+| D_N | input | 1.57 | 1.57 |  |
 | Q | output |  |  | 500 |
 | Q_N | output |  |  | 500 |
-| VBN | bias input | 25.23 | 24.87 |  |
-| VBP | bias input | 13.56 | 13.51 |  |
+| VBN | bias input | 25.51 | 25.14 |  |
+| VBP | bias input | 16.18 | 15.99 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 252.5 mV | 258.0 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 360 kHz (set by swing) | 384 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 353 kHz (set by swing) | 377 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 39.89 nA | 42.11 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay CK -> Q, rise / fall, fan-out 1 | 432.6 / 449.8 ns | 407.4 / 423.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay D -> Q, rise / fall, fan-out 1 | 366.2 / 370.5 ns | 341.3 / 344.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay CK -> Q, rise / fall, fan-out 1 | 443.9 / 454.5 ns | 417.9 / 428.0 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay D -> Q, rise / fall, fan-out 1 | 373.7 / 376.6 ns | 348.3 / 350.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 76.20 um2 (10.08 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `D` toggled (held: CK=1), bracket 357 .. 360 kHz at 0.7 V, 381 .. 385 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `D` toggled (held: CK=1), bracket 353 .. 357 kHz at 0.7 V, 376 .. 381 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 432.6 / 449.8 | 451.9 / 468.8 | 572.6 / 587.7 | 913.6 / 929.5 | 1501.9 / 1535.5 |
-| 1.2 V (input 462.2 ns) | 407.4 / 423.7 | 425.6 / 441.6 | 543.9 / 558.3 | 871.3 / 886.5 | 1453.8 / 1471.4 |
+| 0.7 V (input 481.2 ns) | 443.9 / 454.5 | 463.0 / 473.4 | 583.2 / 591.9 | 927.8 / 935.9 | 1522.7 / 1530.5 |
+| 1.2 V (input 452.8 ns) | 417.9 / 428.0 | 436.0 / 445.8 | 553.9 / 562.2 | 884.8 / 892.5 | 1473.8 / 1460.9 |
 
 | D -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 366.2 / 370.5 | 385.6 / 389.7 | 512.1 / 515.6 | 862.9 / 866.5 | 1491.9 / 1495.0 |
-| 1.2 V (input 462.2 ns) | 341.3 / 344.4 | 359.8 / 362.7 | 483.6 / 486.1 | 820.6 / 823.4 | 1416.2 / 1419.9 |
+| 0.7 V (input 481.2 ns) | 373.7 / 376.6 | 392.9 / 395.6 | 519.8 / 521.6 | 875.1 / 875.9 | 1509.5 / 1509.1 |
+| 1.2 V (input 452.8 ns) | 348.3 / 350.4 | 366.6 / 368.5 | 490.9 / 492.1 | 832.2 / 832.5 | 1433.9 / 1433.6 |
 
 ![delay versus load](../../build/datasheets/stscl_dlatch_sfb2_delay.png)
 

@@ -12,14 +12,14 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| CK | input | 1.42 | 1.45 |  |
-| CK_N | input | 1.34 | 1.40 |  |
-| D | input | 1.57 | 1.57 |  |
-| D_N | input | 1.59 | 1.58 |  |
+| CK | input | 1.23 | 1.25 |  |
+| CK_N | input | 1.15 | 1.20 |  |
+| D | input | 1.59 | 1.58 |  |
+| D_N | input | 1.57 | 1.57 |  |
 | Q | output |  |  | 500 |
 | Q_N | output |  |  | 500 |
-| VBN | bias input | 31.04 | 30.66 |  |
-| VBP | bias input | 14.05 | 13.99 |  |
+| VBN | bias input | 30.55 | 30.18 |  |
+| VBP | bias input | 16.43 | 16.24 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 252.6 mV | 258.1 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 357 kHz (set by swing) | 381 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 350 kHz (set by swing) | 374 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 49.80 nA | 52.61 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay CK -> Q, rise / fall, fan-out 1 | 433.8 / 451.1 ns | 408.5 / 424.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay D -> Q, rise / fall, fan-out 1 | 367.4 / 371.7 ns | 342.4 / 345.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay CK -> Q, rise / fall, fan-out 1 | 444.5 / 455.1 ns | 418.5 / 428.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay D -> Q, rise / fall, fan-out 1 | 375.3 / 378.2 ns | 349.8 / 351.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 90.72 um2 (12.00 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `D` toggled (held: CK=1), bracket 357 .. 360 kHz at 0.7 V, 381 .. 385 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `D` toggled (held: CK=1), bracket 349 .. 353 kHz at 0.7 V, 372 .. 376 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 433.8 / 451.1 | 447.2 / 464.2 | 528.0 / 543.6 | 811.2 / 826.8 | 1362.1 / 1363.8 |
-| 1.2 V (input 462.2 ns) | 408.5 / 424.9 | 421.1 / 437.2 | 500.4 / 515.2 | 773.2 / 788.0 | 1282.3 / 1323.2 |
+| 0.7 V (input 481.2 ns) | 444.5 / 455.1 | 457.8 / 468.2 | 538.0 / 547.2 | 823.7 / 831.8 | 1399.1 / 1406.4 |
+| 1.2 V (input 452.8 ns) | 418.5 / 428.6 | 431.0 / 440.9 | 509.7 / 518.5 | 784.9 / 792.7 | 1302.6 / 1310.5 |
 
 | D -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 367.4 / 371.7 | 380.5 / 384.7 | 464.6 / 468.4 | 756.6 / 760.1 | 1332.8 / 1336.3 |
-| 1.2 V (input 462.2 ns) | 342.4 / 345.5 | 354.7 / 357.6 | 437.2 / 439.9 | 719.2 / 721.8 | 1265.5 / 1269.0 |
+| 0.7 V (input 481.2 ns) | 375.3 / 378.2 | 388.2 / 391.0 | 472.2 / 474.4 | 767.6 / 768.7 | 1349.2 / 1349.3 |
+| 1.2 V (input 452.8 ns) | 349.8 / 351.9 | 361.9 / 363.9 | 444.4 / 445.9 | 729.6 / 730.1 | 1281.6 / 1281.5 |
 
 ![delay versus load](../../build/datasheets/stscl_dlatch_sfb4_delay.png)
 

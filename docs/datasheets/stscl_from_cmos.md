@@ -12,11 +12,11 @@ Liberty function: Z = `A`, Z_N = `!(A)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 4.31 | 4.22 |  |
+| A | input | 3.97 | 3.97 |  |
 | Z | output |  |  | 200 |
 | Z_N | output |  |  | 200 |
-| VBN | bias input | 8.60 | 8.57 |  |
-| VBP | bias input | 7.72 | 7.74 |  |
+| VBN | bias input | 8.69 | 8.66 |  |
+| VBP | bias input | 8.25 | 8.27 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -27,13 +27,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 246.7 mV | 246.7 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 575 kHz (set by swing) | 592 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 595 kHz (set by swing) | 610 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 10.04 nA | 10.56 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 275.9 / 261.7 ns | 277.5 / 261.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 269.3 / 261.1 ns | 269.8 / 262.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 58.06 um2 (7.68 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (nothing held), bracket 574 .. 581 kHz at 0.7 V, 587 .. 593 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V; the CMOS A: stscl_to_cmos's Y on it, 21.7 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `A` toggled (nothing held), bracket 593 .. 600 kHz at 0.7 V, 606 .. 613 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V; the CMOS A: stscl_to_cmos's Y on it, 21.1 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -49,8 +49,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 21.7 ns) | 275.9 / 261.7 | 348.2 / 333.4 | 600.7 / 585.0 | 1318.6 / 1302.4 | 3829.7 / 3813.3 |
-| 1.2 V (input 22.7 ns) | 277.5 / 261.8 | 347.7 / 330.5 | 589.7 / 570.5 | 1274.9 / 1253.8 | 3663.6 / 3642.6 |
+| 0.7 V (input 21.1 ns) | 269.3 / 261.1 | 341.4 / 332.9 | 593.6 / 584.4 | 1311.4 / 1301.7 | 3822.4 / 3811.4 |
+| 1.2 V (input 22.4 ns) | 269.8 / 262.5 | 339.6 / 331.3 | 580.5 / 571.4 | 1265.2 / 1255.4 | 3653.8 / 3643.8 |
 
 ![delay versus load](../../build/datasheets/stscl_from_cmos_delay.png)
 

@@ -12,16 +12,16 @@ Liberty function: Z = `(S&B)|(!S&A)`, Z_N = `!((S&B)|(!S&A))`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.83 | 1.83 |  |
-| A_N | input | 1.84 | 1.83 |  |
-| B | input | 1.48 | 1.47 |  |
-| B_N | input | 1.47 | 1.49 |  |
-| S | input | 1.51 | 1.52 |  |
-| S_N | input | 1.50 | 1.51 |  |
+| A | input | 1.90 | 1.89 |  |
+| A_N | input | 1.90 | 1.89 |  |
+| B | input | 1.51 | 1.51 |  |
+| B_N | input | 1.53 | 1.52 |  |
+| S | input | 1.31 | 1.32 |  |
+| S_N | input | 1.31 | 1.31 |  |
 | Z | output |  |  | 200 |
 | Z_N | output |  |  | 200 |
-| VBN | bias input | 8.52 | 8.21 |  |
-| VBP | bias input | 8.79 | 8.63 |  |
+| VBN | bias input | 10.26 | 9.85 |  |
+| VBP | bias input | 10.33 | 9.98 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -32,15 +32,15 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 244.4 mV | 245.0 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 523 kHz (set by swing) | 552 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 531 kHz (set by swing) | 561 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 9.99 nA | 10.53 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 246.1 / 238.0 ns | 229.0 / 224.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 235.6 / 243.3 ns | 226.4 / 222.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay S -> Z, rise / fall, fan-out 1 | 315.8 / 316.9 ns | 296.8 / 297.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 233.7 / 240.9 ns | 221.2 / 224.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 237.2 / 230.1 ns | 220.9 / 217.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay S -> Z, rise / fall, fan-out 1 | 313.9 / 315.2 ns | 294.3 / 295.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 50.80 um2 (6.72 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `S` toggled (held: A=0, B=1), bracket 521 .. 527 kHz at 0.7 V, 550 .. 556 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `S` toggled (held: A=0, B=1), bracket 527 .. 532 kHz at 0.7 V, 556 .. 562 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -56,18 +56,18 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 246.1 / 238.0 | 314.0 / 303.9 | 559.5 / 545.3 | 1280.9 / 1258.3 | 3800.3 / 3756.5 |
-| 1.2 V (input 462.2 ns) | 229.0 / 224.9 | 291.5 / 286.6 | 523.1 / 515.5 | 1208.2 / 1194.7 | 3601.7 / 3570.8 |
+| 0.7 V (input 481.2 ns) | 233.7 / 240.9 | 297.7 / 307.1 | 539.7 / 552.9 | 1251.2 / 1273.5 | 3751.2 / 3793.6 |
+| 1.2 V (input 452.8 ns) | 221.2 / 224.3 | 281.1 / 285.4 | 510.4 / 517.1 | 1189.0 / 1201.4 | 3566.0 / 3595.5 |
 
 | B -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 235.6 / 243.3 | 301.0 / 310.5 | 542.3 / 555.9 | 1253.9 / 1276.9 | 3753.0 / 3796.3 |
-| 1.2 V (input 462.2 ns) | 226.4 / 222.6 | 288.4 / 283.5 | 519.8 / 512.8 | 1204.4 / 1191.9 | 3597.6 / 3568.4 |
+| 0.7 V (input 481.2 ns) | 237.2 / 230.1 | 302.6 / 293.4 | 548.4 / 535.3 | 1268.1 / 1246.9 | 3789.1 / 3746.7 |
+| 1.2 V (input 452.8 ns) | 220.9 / 217.6 | 281.0 / 276.6 | 512.4 / 505.8 | 1196.7 / 1184.3 | 3590.6 / 3561.2 |
 
 | S -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 315.8 / 316.9 | 389.6 / 390.4 | 639.8 / 640.2 | 1363.3 / 1363.5 | 3879.2 / 3879.3 |
-| 1.2 V (input 462.2 ns) | 296.8 / 297.9 | 366.8 / 367.7 | 604.5 / 604.9 | 1293.1 / 1293.2 | 3684.0 / 3684.0 |
+| 0.7 V (input 481.2 ns) | 313.9 / 315.2 | 387.8 / 388.8 | 638.1 / 638.6 | 1361.8 / 1361.8 | 3878.6 / 3878.6 |
+| 1.2 V (input 452.8 ns) | 294.3 / 295.7 | 364.3 / 365.5 | 602.1 / 602.7 | 1290.7 / 1290.9 | 3682.6 / 3682.6 |
 
 ![delay versus load](../../build/datasheets/stscl_mux2_delay.png)
 

@@ -12,16 +12,16 @@ Liberty function: Z = `(S&B)|(!S&A)`, Z_N = `!((S&B)|(!S&A))`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.82 | 1.82 |  |
-| A_N | input | 1.84 | 1.83 |  |
-| B | input | 1.71 | 1.71 |  |
-| B_N | input | 1.70 | 1.71 |  |
-| S | input | 1.50 | 1.50 |  |
-| S_N | input | 1.50 | 1.50 |  |
+| A | input | 2.04 | 2.04 |  |
+| A_N | input | 2.07 | 2.06 |  |
+| B | input | 1.55 | 1.55 |  |
+| B_N | input | 1.55 | 1.55 |  |
+| S | input | 1.30 | 1.31 |  |
+| S_N | input | 1.30 | 1.30 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 19.57 | 19.25 |  |
-| VBP | bias input | 12.19 | 12.13 |  |
+| VBN | bias input | 22.17 | 21.72 |  |
+| VBP | bias input | 15.73 | 15.54 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -32,15 +32,15 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.3 mV | 257.0 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 412 kHz (set by swing) | 437 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 393 kHz (set by swing) | 417 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 29.96 nA | 31.60 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 324.6 / 301.6 ns | 295.9 / 283.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 297.7 / 317.8 ns | 280.0 / 291.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay S -> Z, rise / fall, fan-out 1 | 413.5 / 416.6 ns | 388.8 / 392.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| area | 61.69 um2 (8.16 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
+| delay A -> Z, rise / fall, fan-out 1 | 330.0 / 311.5 ns | 302.6 / 293.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 305.9 / 323.5 ns | 287.5 / 296.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay S -> Z, rise / fall, fan-out 1 | 416.4 / 418.0 ns | 390.7 / 392.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| area | 65.32 um2 (8.64 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `S` toggled (held: A=0, B=1), bracket 411 .. 415 kHz at 0.7 V, 433 .. 438 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `S` toggled (held: A=0, B=1), bracket 389 .. 393 kHz at 0.7 V, 415 .. 420 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -48,8 +48,8 @@ Stated: I_SS = 10.00 nA (`sizing/sizing.json`) per two tail units; measured erro
 
 | tail | units | stated (nA) | tt 27 C, VDD 0.5-1.2 V | ss 27 C | ff 27 C | -40 C | 125 C | within +-10 % at 27 C |
 |---|---|---|---|---|---|---|---|---|
-| tail (S S_N) | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.3 .. +7.5 % | -23.1 .. +5.7 % | -4.3 .. +12.6 % | **no** |
 | follower tail on Z_N | 2 | 10.00 | -0.7 .. +6.4 % | -3.3 .. +4.5 % | +1.9 .. +8.4 % | -5.4 .. +6.7 % | +0.1 .. +13.7 % | yes |
+| tail (S S_N) | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.3 .. +7.5 % | -23.1 .. +5.7 % | -4.3 .. +12.6 % | **no** |
 | follower tail on Z | 2 | 10.00 | -23.2 .. +4.4 % | -64.9 .. +2.3 % | -6.2 .. +6.6 % | -95.1 .. +4.8 % | -12.6 .. +12.1 % | **no** |
 
 ## Delay versus load
@@ -58,18 +58,18 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 324.6 / 301.6 | 365.2 / 343.4 | 572.4 / 541.0 | 978.2 / 923.0 | 1677.3 / 1595.1 |
-| 1.2 V (input 462.2 ns) | 295.9 / 283.4 | 335.6 / 323.6 | 533.5 / 515.1 | 915.5 / 877.4 | 1577.7 / 1507.5 |
+| 0.7 V (input 481.2 ns) | 330.0 / 311.5 | 371.1 / 353.4 | 581.5 / 553.8 | 993.3 / 941.4 | 1697.0 / 1614.9 |
+| 1.2 V (input 452.8 ns) | 302.6 / 293.1 | 342.6 / 333.3 | 543.4 / 527.6 | 930.9 / 896.8 | 1597.3 / 1533.6 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 297.7 / 317.8 | 340.8 / 360.2 | 538.6 / 568.0 | 918.6 / 972.2 | 1586.2 / 1670.4 |
-| 1.2 V (input 462.2 ns) | 280.0 / 291.1 | 321.2 / 332.3 | 512.7 / 531.1 | 873.6 / 912.1 | 1501.7 / 1573.8 |
+| 0.7 V (input 481.2 ns) | 305.9 / 323.5 | 348.5 / 365.6 | 549.0 / 575.8 | 935.9 / 986.8 | 1608.9 / 1691.0 |
+| 1.2 V (input 452.8 ns) | 287.5 / 296.5 | 328.4 / 337.4 | 522.8 / 538.1 | 891.4 / 924.7 | 1528.4 / 1591.5 |
 
 | S -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 413.5 / 416.6 | 450.4 / 453.0 | 651.7 / 652.4 | 1052.6 / 1051.0 | 1737.0 / 1733.2 |
-| 1.2 V (input 462.2 ns) | 388.8 / 392.1 | 424.7 / 427.5 | 620.4 / 621.4 | 1002.3 / 1001.0 | 1657.3 / 1654.1 |
+| 0.7 V (input 481.2 ns) | 416.4 / 418.0 | 453.4 / 454.4 | 656.3 / 656.5 | 1061.6 / 1061.4 | 1751.2 / 1751.0 |
+| 1.2 V (input 452.8 ns) | 390.7 / 392.7 | 426.8 / 428.2 | 624.3 / 624.7 | 1010.5 / 1009.9 | 1670.3 / 1669.2 |
 
 ![delay versus load](../../build/datasheets/stscl_mux2_sfb1_delay.png)
 
@@ -84,7 +84,7 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 | 1 nA, 0.6 V | 234 | 238 | 208 | FAIL 144 |
 | 1 nA, 0.7 V | 238 | 239 | 217 | FAIL 162 |
 | 1 nA, 1.2 V | 241 | 240 | 238 | 208 |
-| 10 nA, 0.6 V | FAIL 82 | 232 |  | 224 |
+| 10 nA, 0.6 V | FAIL 81 | 232 |  | 224 |
 | 10 nA, 0.7 V | 227 | 239 |  | 231 |
 | 10 nA, 1.2 V | 243 | 243 |  | 241 |
 

@@ -12,16 +12,16 @@ Liberty function: Z = `(S&B)|(!S&A)`, Z_N = `!((S&B)|(!S&A))`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.71 | 1.71 |  |
-| A_N | input | 1.72 | 1.72 |  |
-| B | input | 1.62 | 1.62 |  |
-| B_N | input | 1.61 | 1.62 |  |
-| S | input | 1.50 | 1.50 |  |
-| S_N | input | 1.50 | 1.50 |  |
+| A | input | 2.03 | 2.04 |  |
+| A_N | input | 2.06 | 2.06 |  |
+| B | input | 1.55 | 1.54 |  |
+| B_N | input | 1.54 | 1.54 |  |
+| S | input | 1.30 | 1.31 |  |
+| S_N | input | 1.30 | 1.30 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 25.21 | 24.86 |  |
-| VBP | bias input | 12.67 | 12.61 |  |
+| VBN | bias input | 25.52 | 25.15 |  |
+| VBP | bias input | 15.97 | 15.78 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -32,15 +32,15 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.4 mV | 257.1 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 410 kHz (set by swing) | 435 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 391 kHz (set by swing) | 416 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 39.89 nA | 42.11 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 321.3 / 298.3 ns | 292.9 / 280.2 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 296.5 / 317.4 ns | 278.6 / 290.2 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay S -> Z, rise / fall, fan-out 1 | 410.5 / 412.8 ns | 386.0 / 388.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 329.9 / 311.1 ns | 302.3 / 292.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 305.7 / 323.8 ns | 287.0 / 296.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay S -> Z, rise / fall, fan-out 1 | 414.8 / 416.8 ns | 389.5 / 391.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 76.20 um2 (10.08 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `S` toggled (held: A=0, B=1), bracket 406 .. 411 kHz at 0.7 V, 433 .. 438 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `S` toggled (held: A=0, B=1), bracket 389 .. 393 kHz at 0.7 V, 415 .. 420 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -58,18 +58,18 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 321.3 / 298.3 | 342.9 / 321.1 | 476.5 / 451.3 | 815.5 / 769.9 | 1422.3 / 1344.5 |
-| 1.2 V (input 462.2 ns) | 292.9 / 280.2 | 314.1 / 301.8 | 443.3 / 428.6 | 763.5 / 733.2 | 1332.8 / 1271.1 |
+| 0.7 V (input 481.2 ns) | 329.9 / 311.1 | 351.3 / 333.5 | 486.1 / 464.3 | 829.9 / 787.6 | 1442.6 / 1365.4 |
+| 1.2 V (input 452.8 ns) | 302.3 / 292.5 | 323.2 / 313.9 | 453.2 / 441.1 | 777.4 / 751.1 | 1351.2 / 1296.0 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 296.5 / 317.4 | 319.4 / 339.5 | 449.6 / 473.7 | 767.1 / 811.3 | 1338.4 / 1416.1 |
-| 1.2 V (input 462.2 ns) | 278.6 / 290.2 | 300.3 / 311.7 | 426.9 / 441.4 | 730.7 / 760.6 | 1266.8 / 1327.9 |
+| 0.7 V (input 481.2 ns) | 305.7 / 323.8 | 328.3 / 345.7 | 459.6 / 480.8 | 782.6 / 823.4 | 1360.5 / 1434.7 |
+| 1.2 V (input 452.8 ns) | 287.0 / 296.4 | 308.6 / 317.8 | 436.5 / 448.2 | 746.1 / 771.3 | 1290.9 / 1343.8 |
 
 | S -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 410.5 / 412.8 | 430.8 / 432.4 | 557.7 / 559.0 | 891.3 / 891.1 | 1490.4 / 1487.8 |
-| 1.2 V (input 462.2 ns) | 386.0 / 388.4 | 405.3 / 407.1 | 530.0 / 531.3 | 849.2 / 849.1 | 1416.9 / 1414.4 |
+| 0.7 V (input 481.2 ns) | 414.8 / 416.8 | 435.1 / 436.5 | 562.6 / 563.3 | 899.2 / 898.8 | 1507.4 / 1501.1 |
+| 1.2 V (input 452.8 ns) | 389.5 / 391.8 | 408.8 / 410.6 | 534.0 / 535.0 | 856.3 / 855.8 | 1429.1 / 1426.2 |
 
 ![delay versus load](../../build/datasheets/stscl_mux2_sfb2_delay.png)
 

@@ -12,16 +12,16 @@ Liberty function: Z = `(S&B)|(!S&A)`, Z_N = `!((S&B)|(!S&A))`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.71 | 1.71 |  |
-| A_N | input | 1.72 | 1.72 |  |
-| B | input | 1.62 | 1.61 |  |
-| B_N | input | 1.61 | 1.61 |  |
-| S | input | 1.50 | 1.50 |  |
-| S_N | input | 1.50 | 1.50 |  |
+| A | input | 2.03 | 2.04 |  |
+| A_N | input | 2.06 | 2.06 |  |
+| B | input | 1.55 | 1.54 |  |
+| B_N | input | 1.54 | 1.54 |  |
+| S | input | 1.30 | 1.31 |  |
+| S_N | input | 1.30 | 1.30 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 31.02 | 30.65 |  |
-| VBP | bias input | 13.16 | 13.10 |  |
+| VBN | bias input | 30.56 | 30.19 |  |
+| VBP | bias input | 16.22 | 16.02 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -32,15 +32,15 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.5 mV | 257.2 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 406 kHz (set by swing) | 431 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 387 kHz (set by swing) | 412 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 49.80 nA | 52.61 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 322.4 / 299.1 ns | 293.8 / 280.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 297.3 / 318.6 ns | 279.2 / 291.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay S -> Z, rise / fall, fan-out 1 | 411.7 / 414.0 ns | 387.1 / 389.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 330.9 / 312.0 ns | 303.2 / 293.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 306.9 / 325.3 ns | 288.1 / 297.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay S -> Z, rise / fall, fan-out 1 | 415.7 / 417.4 ns | 390.3 / 392.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 90.72 um2 (12.00 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `S` toggled (held: A=0, B=1), bracket 402 .. 406 kHz at 0.7 V, 429 .. 433 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `S` toggled (held: A=0, B=1), bracket 385 .. 389 kHz at 0.7 V, 411 .. 415 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -58,18 +58,18 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 322.4 / 299.1 | 336.6 / 314.3 | 428.3 / 405.3 | 714.4 / 676.1 | 1267.9 / 1198.3 |
-| 1.2 V (input 462.2 ns) | 293.8 / 280.8 | 307.7 / 295.2 | 397.1 / 383.9 | 669.2 / 644.7 | 1187.5 / 1135.1 |
+| 0.7 V (input 481.2 ns) | 330.9 / 312.0 | 345.0 / 326.9 | 437.0 / 417.7 | 727.1 / 692.3 | 1285.7 / 1218.7 |
+| 1.2 V (input 452.8 ns) | 303.2 / 293.3 | 316.9 / 307.4 | 406.4 / 395.9 | 681.7 / 660.7 | 1204.1 / 1158.1 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 297.3 / 318.6 | 312.5 / 333.1 | 403.6 / 425.5 | 673.7 / 710.8 | 1193.3 / 1262.1 |
-| 1.2 V (input 462.2 ns) | 279.2 / 291.1 | 293.6 / 305.3 | 382.2 / 395.2 | 642.4 / 666.6 | 1131.3 / 1183.1 |
+| 0.7 V (input 481.2 ns) | 306.9 / 325.3 | 321.9 / 339.7 | 413.2 / 432.2 | 687.6 / 721.6 | 1213.9 / 1279.0 |
+| 1.2 V (input 452.8 ns) | 288.1 / 297.6 | 302.3 / 311.6 | 391.3 / 401.7 | 656.1 / 676.3 | 1153.1 / 1197.6 |
 
 | S -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 411.7 / 414.0 | 425.7 / 427.3 | 512.0 / 513.4 | 791.6 / 791.9 | 1337.2 / 1334.9 |
-| 1.2 V (input 462.2 ns) | 387.1 / 389.5 | 400.4 / 402.1 | 485.4 / 486.8 | 754.0 / 754.5 | 1271.6 / 1269.5 |
+| 0.7 V (input 481.2 ns) | 415.7 / 417.4 | 429.8 / 430.8 | 516.3 / 516.9 | 798.0 / 798.1 | 1347.4 / 1346.4 |
+| 1.2 V (input 452.8 ns) | 390.3 / 392.4 | 403.6 / 405.0 | 488.9 / 489.8 | 759.7 / 759.8 | 1281.1 / 1279.5 |
 
 ![delay versus load](../../build/datasheets/stscl_mux2_sfb4_delay.png)
 

@@ -12,11 +12,11 @@ Liberty function: Y = `A`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.94 | 1.90 |  |
-| A_N | input | 1.93 | 1.90 |  |
+| A | input | 1.81 | 1.78 |  |
+| A_N | input | 1.80 | 1.76 |  |
 | Y | output |  |  | 300 |
-| VBN | bias input | 9.18 | 8.98 |  |
-| VBP | bias input | 0.61 | 0.61 |  |
+| VBN | bias input | 9.39 | 9.19 |  |
+| VBP | bias input | 0.64 | 0.64 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -27,13 +27,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing of Y around VDD/2 (C_Y on Y) | 350.0 mV | 600.0 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 3850 kHz (set by swing) | 3920 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 3820 kHz (set by swing) | 3890 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 33.08 nA | 42.50 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Y, rise / fall, fan-out 1 | 133.8 / 162.3 ns | 100.3 / 163.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Y, rise / fall, fan-out 1 | 135.2 / 161.3 ns | 101.4 / 161.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 65.32 um2 (8.64 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (nothing held), bracket 3820 .. 3860 kHz at 0.7 V, 3910 .. 3950 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input (Y: C_Y = 5 fF, sizing/converters.py).
+Toggle rate: `A` toggled (nothing held), bracket 3780 .. 3820 kHz at 0.7 V, 3860 .. 3910 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input (Y: C_Y = 5 fF, sizing/converters.py).
 
 ## Tail current
 
@@ -49,8 +49,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Y | 1 fF | 5 fF | 20 fF | 80 fF | 300 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 126.9 / 154.6 | 133.8 / 162.3 | 144.3 / 175.5 | 159.8 / 191.3 | 181.1 / 214.0 |
-| 1.2 V (input 462.2 ns) | 100.1 / 162.7 | 100.3 / 163.1 | 101.8 / 165.5 | 106.7 / 168.3 | 115.4 / 179.6 |
+| 0.7 V (input 481.2 ns) | 128.2 / 153.5 | 135.2 / 161.3 | 145.6 / 174.5 | 161.1 / 190.4 | 182.3 / 213.2 |
+| 1.2 V (input 452.8 ns) | 101.3 / 161.5 | 101.4 / 161.9 | 102.8 / 164.3 | 107.9 / 167.1 | 116.3 / 177.1 |
 
 ![delay versus load](../../build/datasheets/stscl_to_cmos_delay.png)
 

@@ -12,14 +12,14 @@ Liberty function: Z = `A^B`, Z_N = `!(A^B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 4.07 | 4.06 |  |
-| A_N | input | 4.44 | 4.43 |  |
-| B | input | 1.51 | 1.52 |  |
-| B_N | input | 1.50 | 1.51 |  |
+| A | input | 3.92 | 3.91 |  |
+| A_N | input | 3.53 | 3.52 |  |
+| B | input | 1.31 | 1.32 |  |
+| B_N | input | 1.32 | 1.32 |  |
 | Z | output |  |  | 200 |
 | Z_N | output |  |  | 200 |
-| VBN | bias input | 7.33 | 7.28 |  |
-| VBP | bias input | 8.41 | 8.41 |  |
+| VBN | bias input | 8.83 | 8.76 |  |
+| VBP | bias input | 8.79 | 8.77 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 244.4 mV | 245.0 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 514 kHz (set by swing) | 543 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 528 kHz (set by swing) | 558 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 9.99 nA | 10.53 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 232.7 / 230.8 ns | 219.8 / 218.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 321.2 / 323.2 ns | 302.0 / 303.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 227.6 / 227.0 ns | 215.0 / 214.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 316.4 / 317.4 ns | 296.6 / 297.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 50.80 um2 (6.72 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `B` toggled (held: A=0), bracket 510 .. 515 kHz at 0.7 V, 538 .. 544 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `B` toggled (held: A=0), bracket 527 .. 532 kHz at 0.7 V, 556 .. 562 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -53,13 +53,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 232.7 / 230.8 | 297.3 / 294.4 | 540.4 / 536.5 | 1255.4 / 1249.1 | 3768.4 / 3756.0 |
-| 1.2 V (input 462.2 ns) | 219.8 / 218.1 | 279.9 / 277.3 | 510.4 / 507.0 | 1192.3 / 1187.6 | 3579.7 / 3570.6 |
+| 0.7 V (input 481.2 ns) | 227.6 / 227.0 | 290.1 / 289.2 | 532.5 / 532.0 | 1245.6 / 1245.4 | 3756.3 / 3756.0 |
+| 1.2 V (input 452.8 ns) | 215.0 / 214.6 | 273.3 / 272.6 | 502.9 / 502.5 | 1183.4 / 1183.2 | 3569.1 / 3568.9 |
 
 | B -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 321.2 / 323.2 | 395.1 / 396.7 | 645.6 / 646.5 | 1369.5 / 1370.0 | 3886.0 / 3886.2 |
-| 1.2 V (input 462.2 ns) | 302.0 / 303.8 | 372.1 / 373.6 | 610.0 / 610.8 | 1299.0 / 1299.4 | 3690.6 / 3690.7 |
+| 0.7 V (input 481.2 ns) | 316.4 / 317.4 | 390.3 / 391.1 | 640.5 / 641.0 | 1364.2 / 1364.2 | 3881.0 / 3881.0 |
+| 1.2 V (input 452.8 ns) | 296.6 / 297.9 | 366.7 / 367.7 | 604.4 / 604.9 | 1293.0 / 1293.2 | 3684.9 / 3684.9 |
 
 ![delay versus load](../../build/datasheets/stscl_xor2_delay.png)
 

@@ -12,14 +12,14 @@ Liberty function: Z = `A^B`, Z_N = `!(A^B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 3.97 | 3.97 |  |
-| A_N | input | 4.17 | 4.15 |  |
-| B | input | 1.50 | 1.51 |  |
-| B_N | input | 1.50 | 1.50 |  |
+| A | input | 4.02 | 4.01 |  |
+| A_N | input | 3.53 | 3.53 |  |
+| B | input | 1.30 | 1.31 |  |
+| B_N | input | 1.31 | 1.31 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 18.47 | 18.14 |  |
-| VBP | bias input | 11.81 | 11.75 |  |
+| VBN | bias input | 20.49 | 20.01 |  |
+| VBP | bias input | 14.25 | 14.03 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.3 mV | 257.0 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 407 kHz (set by swing) | 432 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 391 kHz (set by swing) | 415 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 29.97 nA | 31.60 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 299.5 / 293.8 ns | 281.3 / 276.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 417.8 / 421.6 ns | 392.9 / 396.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| area | 61.69 um2 (8.16 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
+| delay A -> Z, rise / fall, fan-out 1 | 302.1 / 302.2 ns | 283.9 / 284.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 420.2 / 420.6 ns | 394.4 / 395.2 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| area | 65.32 um2 (8.64 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `B` toggled (held: A=0), bracket 406 .. 411 kHz at 0.7 V, 429 .. 433 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `B` toggled (held: A=0), bracket 389 .. 393 kHz at 0.7 V, 415 .. 420 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -45,8 +45,8 @@ Stated: I_SS = 10.00 nA (`sizing/sizing.json`) per two tail units; measured erro
 
 | tail | units | stated (nA) | tt 27 C, VDD 0.5-1.2 V | ss 27 C | ff 27 C | -40 C | 125 C | within +-10 % at 27 C |
 |---|---|---|---|---|---|---|---|---|
-| tail (B B_N) | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.3 .. +7.5 % | -23.1 .. +5.7 % | -4.3 .. +12.7 % | **no** |
 | follower tail on Z_N | 2 | 10.00 | -0.7 .. +6.4 % | -3.3 .. +4.5 % | +1.9 .. +8.4 % | -5.4 .. +6.7 % | +0.1 .. +13.7 % | yes |
+| tail (B B_N) | 2 | 10.00 | -4.4 .. +5.4 % | -10.3 .. +3.3 % | -1.3 .. +7.5 % | -23.1 .. +5.7 % | -4.3 .. +12.7 % | **no** |
 | follower tail on Z | 2 | 10.00 | -22.9 .. +4.4 % | -64.7 .. +2.3 % | -6.1 .. +6.6 % | -95.1 .. +4.8 % | -12.2 .. +12.1 % | **no** |
 
 ## Delay versus load
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 299.5 / 293.8 | 340.9 / 336.7 | 536.5 / 535.8 | 921.1 / 917.0 | 1603.0 / 1581.1 |
-| 1.2 V (input 462.2 ns) | 281.3 / 276.3 | 321.0 / 317.4 | 510.5 / 510.7 | 876.7 / 875.0 | 1522.8 / 1505.7 |
+| 0.7 V (input 481.2 ns) | 302.1 / 302.2 | 345.1 / 345.1 | 545.3 / 545.5 | 933.4 / 934.0 | 1610.4 / 1612.3 |
+| 1.2 V (input 452.8 ns) | 283.9 / 284.1 | 325.2 / 325.4 | 519.3 / 519.8 | 889.7 / 890.7 | 1532.7 / 1535.3 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 417.8 / 421.6 | 454.4 / 457.9 | 655.7 / 658.1 | 1058.2 / 1059.4 | 1743.8 / 1744.0 |
-| 1.2 V (input 462.2 ns) | 392.9 / 396.8 | 428.5 / 432.1 | 624.2 / 626.9 | 1007.7 / 1009.0 | 1664.7 / 1665.1 |
+| 0.7 V (input 481.2 ns) | 420.2 / 420.6 | 457.0 / 456.9 | 659.1 / 660.1 | 1064.1 / 1068.4 | 1752.7 / 1762.0 |
+| 1.2 V (input 452.8 ns) | 394.4 / 395.2 | 430.2 / 430.6 | 627.0 / 628.1 | 1012.8 / 1016.7 | 1672.1 / 1680.0 |
 
 ![delay versus load](../../build/datasheets/stscl_xor2_sfb1_delay.png)
 

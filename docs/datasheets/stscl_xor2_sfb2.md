@@ -12,14 +12,14 @@ Liberty function: Z = `A^B`, Z_N = `!(A^B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 4.00 | 3.99 |  |
-| A_N | input | 4.19 | 4.17 |  |
-| B | input | 1.50 | 1.51 |  |
-| B_N | input | 1.50 | 1.50 |  |
+| A | input | 4.01 | 4.00 |  |
+| A_N | input | 3.53 | 3.52 |  |
+| B | input | 1.30 | 1.31 |  |
+| B_N | input | 1.30 | 1.31 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 24.05 | 23.69 |  |
-| VBP | bias input | 12.30 | 12.24 |  |
+| VBN | bias input | 24.29 | 23.90 |  |
+| VBP | bias input | 14.48 | 14.26 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.4 mV | 257.1 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 405 kHz (set by swing) | 430 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 389 kHz (set by swing) | 413 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 39.89 nA | 42.11 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 296.5 / 290.5 ns | 278.4 / 273.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 415.7 / 418.4 ns | 390.9 / 393.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 301.8 / 301.8 ns | 283.4 / 283.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 418.6 / 419.5 ns | 393.1 / 394.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 76.20 um2 (10.08 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `B` toggled (held: A=0), bracket 402 .. 406 kHz at 0.7 V, 429 .. 433 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `B` toggled (held: A=0), bracket 389 .. 393 kHz at 0.7 V, 411 .. 415 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 296.5 / 290.5 | 319.3 / 313.9 | 448.4 / 446.0 | 768.9 / 765.4 | 1354.3 / 1335.9 |
-| 1.2 V (input 462.2 ns) | 278.4 / 273.1 | 300.0 / 295.2 | 425.4 / 423.8 | 732.2 / 730.7 | 1283.4 / 1270.5 |
+| 0.7 V (input 481.2 ns) | 301.8 / 301.8 | 324.7 / 324.7 | 455.9 / 456.2 | 779.6 / 780.0 | 1361.1 / 1362.5 |
+| 1.2 V (input 452.8 ns) | 283.4 / 283.5 | 305.2 / 305.4 | 432.9 / 433.4 | 743.5 / 744.4 | 1292.7 / 1294.6 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 415.7 / 418.4 | 435.9 / 437.9 | 562.5 / 564.8 | 897.1 / 899.4 | 1498.6 / 1500.0 |
-| 1.2 V (input 462.2 ns) | 390.9 / 393.7 | 410.2 / 412.3 | 534.5 / 536.9 | 854.8 / 857.1 | 1425.0 / 1426.4 |
+| 0.7 V (input 481.2 ns) | 418.6 / 419.5 | 438.9 / 439.1 | 565.7 / 566.3 | 901.8 / 904.4 | 1505.6 / 1511.1 |
+| 1.2 V (input 452.8 ns) | 393.1 / 394.3 | 412.4 / 413.0 | 537.0 / 537.8 | 858.8 / 861.2 | 1431.4 / 1436.1 |
 
 ![delay versus load](../../build/datasheets/stscl_xor2_sfb2_delay.png)
 
@@ -74,7 +74,7 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
 | 1 nA, 0.6 V | 232 | 238 | 208 | FAIL 145 |
-| 1 nA, 0.7 V | 238 | 238 | 217 | FAIL 163 |
+| 1 nA, 0.7 V | 238 | 238 | 217 | FAIL 162 |
 | 1 nA, 1.2 V | 241 | 240 | 237 | 208 |
 | 10 nA, 0.6 V | FAIL 59 | 228 |  | 225 |
 | 10 nA, 0.7 V | 223 | 239 |  | 231 |

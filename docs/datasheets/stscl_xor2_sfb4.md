@@ -12,14 +12,14 @@ Liberty function: Z = `A^B`, Z_N = `!(A^B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 4.00 | 3.99 |  |
-| A_N | input | 4.19 | 4.17 |  |
-| B | input | 1.50 | 1.51 |  |
-| B_N | input | 1.50 | 1.50 |  |
+| A | input | 4.01 | 4.00 |  |
+| A_N | input | 3.53 | 3.52 |  |
+| B | input | 1.30 | 1.31 |  |
+| B_N | input | 1.30 | 1.31 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
-| VBN | bias input | 29.84 | 29.47 |  |
-| VBP | bias input | 12.79 | 12.72 |  |
+| VBN | bias input | 29.33 | 28.94 |  |
+| VBP | bias input | 14.72 | 14.50 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -30,14 +30,14 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing, one stscl_buf on the output | 251.5 mV | 257.2 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 401 kHz (set by swing) | 426 kHz (set by swing) | `reports/toggle-rate.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 385 kHz (set by swing) | 409 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 49.80 nA | 52.61 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 297.3 / 291.1 ns | 279.0 / 273.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 416.9 / 419.5 ns | 392.0 / 394.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 303.0 / 303.1 ns | 284.4 / 284.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 419.6 / 420.0 ns | 394.0 / 394.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 90.72 um2 (12.00 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `B` toggled (held: A=0), bracket 397 .. 402 kHz at 0.7 V, 424 .. 429 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 491.0 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `B` toggled (held: A=0), bracket 385 .. 389 kHz at 0.7 V, 406 .. 411 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -55,13 +55,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 297.3 / 291.1 | 312.5 / 306.7 | 402.8 / 399.5 | 673.9 / 671.6 | 1204.5 / 1191.7 |
-| 1.2 V (input 462.2 ns) | 279.0 / 273.6 | 293.3 / 288.2 | 381.2 / 378.6 | 642.3 / 641.5 | 1142.9 / 1134.2 |
+| 0.7 V (input 481.2 ns) | 303.0 / 303.1 | 318.1 / 318.2 | 409.6 / 409.9 | 684.3 / 684.6 | 1213.4 / 1214.3 |
+| 1.2 V (input 452.8 ns) | 284.4 / 284.5 | 298.8 / 299.0 | 387.9 / 388.4 | 653.0 / 653.7 | 1153.5 / 1154.9 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 491.0 ns) | 416.9 / 419.5 | 430.9 / 432.8 | 516.9 / 519.0 | 797.0 / 799.4 | 1344.6 / 1346.0 |
-| 1.2 V (input 462.2 ns) | 392.0 / 394.8 | 405.3 / 407.3 | 490.0 / 492.2 | 759.2 / 761.7 | 1278.8 / 1280.3 |
+| 0.7 V (input 481.2 ns) | 419.6 / 420.0 | 433.6 / 433.4 | 519.7 / 519.6 | 800.8 / 802.8 | 1349.7 / 1355.3 |
+| 1.2 V (input 452.8 ns) | 394.0 / 394.9 | 407.3 / 407.5 | 492.1 / 492.3 | 762.4 / 764.3 | 1283.4 / 1288.1 |
 
 ![delay versus load](../../build/datasheets/stscl_xor2_sfb4_delay.png)
 

@@ -80,7 +80,7 @@ The PVT grid adds tt/ss/ff/sf/fs (`.lib cornerMOSlv.lib mos_<corner>`) over its 
 |---|---|---|
 | `views/lib/*.lib` | 5 | timing and power for static timing analysis and synthesis (NLDM tables, setup / hold, leakage), one file per corner |
 | `views/verilog/*.v` | 31 | behavioural models with specify delays (`stscl_delays.vh`) for logic simulation (Icarus: `-I views/verilog -gspecify`) |
-| `views/lef/*.lef` | 1 | the placement SITE of the row |
+| `views/lef/*.lef` | 3 | the placement SITE of the row |
 | `cdl/cells/*.cdl` | 16 | the hand-written schematics, LVS reference of each cell |
 
 Layout (GDS) and the extracted netlists are built, not committed: `make` writes `build/library/nimble_tail.gds`, `make extract` `build/extract/<cell>/<cell>_sim.spice`; `pymacros/nimble_tail.lym` registers the KLayout library `nimble_tail` (README).
