@@ -15,6 +15,7 @@ test_bias_coupling.py keeps the two equal).
 """
 import argparse
 import json
+from decimal import Decimal
 import os
 import sys
 from collections import defaultdict
@@ -29,16 +30,19 @@ INTERNAL = "internal (sum)"
 
 
 def _value(text):
-    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+    """A C line's value, exact (Decimal, F): sums of exact values do not depend on the order of the lines,
+    which Magic writes differently in another checkout (a float sum of 3.7805 fF printed 3.780 in one and
+    3.781 in another)."""
+    scale = {"f": Decimal("1e-15"), "a": Decimal("1e-18"), "p": Decimal("1e-12"), "n": Decimal("1e-9")}
     text = text.strip()
     if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
+        return Decimal(text[:-1]) * scale[text[-1]]
+    return Decimal(text)
 
 
 def coupling(spice):
     """{net: {VBN: F, VBP: F}} from one Magic netlist's C lines (internal nets under INTERNAL)."""
-    out = defaultdict(lambda: {b: 0.0 for b in BIAS})
+    out = defaultdict(lambda: {b: Decimal(0) for b in BIAS})
     ports = set()
     with open(spice) as f:
         for line in f:
@@ -53,7 +57,7 @@ def coupling(spice):
             for bias, other in ((a, b), (b, a)):
                 if bias in BIAS and other not in BIAS + SUPPLY:
                     out[other if other in ports else INTERNAL][bias] += v
-    return dict(out)
+    return {net: {b: float(c[b]) for b in BIAS} for net, c in sorted(out.items())}
 
 
 def table(root, names):
@@ -89,7 +93,7 @@ def not_yet_met_rows(found):
     """One row of reports/not-yet-met.md per cell with a net whose C to VBN or VBP grew."""
     rows = []
     for cell, bad in found.items():
-        what = "; ".join(f"{net} to {b} {was * 1e15:.3f} -> {now * 1e15:.3f} fF" for net, b, was, now in bad)
+        what = "; ".join(f"{net} to {b} {was * 1e15:.3f} -> {now * 1e15:.3f} fF" for net, b, was, now in sorted(bad))
         rows.append((f"{PREFIX}{cell}", "make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md",
                      f"no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): {what}", 12))
     return rows

@@ -63,8 +63,8 @@ Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's ne
 | stscl_dff | internal (sum) | 4.127 -> 3.342 | 1.424 -> 2.457 **up** |
 | stscl_mux2_sfb1 | A | 0.013 -> 0.003 | 0.024 -> 0.030 **up** |
 | stscl_mux2_sfb1 | A_N | 0.004 -> 0.004 | 0.036 -> 0.029 |
-| stscl_mux2_sfb1 | B | 0.108 -> 0.041 | 0.002 -> 0.002 **up** |
-| stscl_mux2_sfb1 | B_N | 0.108 -> 0.042 | 0.002 -> 0.003 **up** |
+| stscl_mux2_sfb1 | B | 0.108 -> 0.041 | 0.001 -> 0.002 **up** |
+| stscl_mux2_sfb1 | B_N | 0.108 -> 0.042 | 0.001 -> 0.003 **up** |
 | stscl_mux2_sfb1 | S | 0.268 -> 0.101 | 0.002 -> 0.005 **up** |
 | stscl_mux2_sfb1 | S_N | 0.268 -> 0.101 | 0.002 -> 0.005 **up** |
 | stscl_mux2_sfb1 | Z | 0.287 -> 0.348 **up** | 0.003 -> 0.014 **up** |
@@ -109,7 +109,7 @@ Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's ne
 | stscl_xor2_sfb4 | Z | 0.686 -> 0.760 **up** | 0.003 -> 0.017 **up** |
 | stscl_xor2_sfb4 | Z_N | 0.686 -> 0.760 **up** | 0.003 -> 0.017 **up** |
 | stscl_xor2_sfb4 | internal (sum) | 1.859 -> 1.611 | 1.178 -> 2.071 **up** |
-| stscl_and2_sfb1 | A | 0.098 -> 0.040 | 0.002 -> 0.002 **up** |
+| stscl_and2_sfb1 | A | 0.098 -> 0.040 | 0.001 -> 0.002 **up** |
 | stscl_and2_sfb1 | A_N | 0.108 -> 0.042 | 0.002 -> 0.003 **up** |
 | stscl_and2_sfb1 | B | 0.268 -> 0.101 | 0.002 -> 0.005 **up** |
 | stscl_and2_sfb1 | B_N | 0.268 -> 0.101 | 0.002 -> 0.005 **up** |
@@ -155,9 +155,9 @@ Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's ne
 | stscl_dff_sfb1 | CK_N | 0.945 -> 0.604 | 0.045 -> 0.024 |
 | stscl_dff_sfb1 | D | 0.031 -> 0.033 **up** | 0.001 -> 0.002 **up** |
 | stscl_dff_sfb1 | D_N | 0.031 -> 0.033 **up** | 0.001 -> 0.002 **up** |
-| stscl_dff_sfb1 | Q | 0.288 -> 0.355 **up** | 0.003 -> 0.016 **up** |
+| stscl_dff_sfb1 | Q | 0.288 -> 0.355 **up** | 0.003 -> 0.015 **up** |
 | stscl_dff_sfb1 | Q_N | 0.288 -> 0.355 **up** | 0.003 -> 0.016 **up** |
-| stscl_dff_sfb1 | internal (sum) | 5.308 -> 3.898 | 2.359 -> 3.781 **up** |
+| stscl_dff_sfb1 | internal (sum) | 5.308 -> 3.897 | 2.359 -> 3.780 **up** |
 | stscl_dff_sfb2 | CK | 1.019 -> 0.612 | 0.064 -> 0.024 |
 | stscl_dff_sfb2 | CK_N | 0.957 -> 0.612 | 0.045 -> 0.024 |
 | stscl_dff_sfb2 | D | 0.031 -> 0.033 **up** | 0.001 -> 0.002 **up** |

@@ -629,30 +629,30 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_from_cmos 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.5 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.9 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 215.2 mV below V_SW (1 - 10%) | 10 |
-| bias coupling stscl_buf | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 0.088 -> 0.133 fF; internal (sum) to VBP 0.029 -> 0.045 fF; Z to VBP 0.154 -> 0.159 fF; A_N to VBN 0.038 -> 0.039 fF; A to VBN 0.038 -> 0.039 fF; Z_N to VBP 0.152 -> 0.159 fF | 12 |
-| bias coupling stscl_buf_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.047 -> 1.341 fF; internal (sum) to VBP 0.973 -> 1.077 fF; Z to VBP 0.014 -> 0.026 fF; Z_N to VBP 0.014 -> 0.026 fF | 12 |
-| bias coupling stscl_buf_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.166 -> 1.520 fF; internal (sum) to VBP 1.093 -> 1.203 fF; Z to VBP 0.029 -> 0.044 fF; Z_N to VBP 0.028 -> 0.044 fF | 12 |
-| bias coupling stscl_buf_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.251 -> 1.675 fF; internal (sum) to VBP 1.214 -> 1.329 fF; Z_N to VBP 0.033 -> 0.050 fF; Z to VBP 0.034 -> 0.050 fF | 12 |
-| bias coupling stscl_mux2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.408 -> 0.953 fF; S_N to VBP 0.002 -> 0.004 fF; A to VBP 0.015 -> 0.037 fF; A_N to VBN 0.000 -> 0.001 fF; A_N to VBP 0.017 -> 0.036 fF; Z_N to VBP 0.155 -> 0.159 fF; S to VBP 0.002 -> 0.004 fF | 12 |
-| bias coupling stscl_xor2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 0.829 -> 1.874 fF; internal (sum) to VBP 0.323 -> 0.923 fF; Z_N to VBP 0.141 -> 0.158 fF; B_N to VBP 0.002 -> 0.004 fF; Z to VBP 0.140 -> 0.149 fF; A to VBP 0.127 -> 0.178 fF; B to VBP 0.002 -> 0.004 fF | 12 |
-| bias coupling stscl_and2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): B to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.154 -> 0.159 fF; internal (sum) to VBN 1.022 -> 1.874 fF; internal (sum) to VBP 0.400 -> 0.956 fF; B_N to VBP 0.002 -> 0.004 fF | 12 |
-| bias coupling stscl_dlatch | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.340 -> 0.923 fF; CK to VBP 0.002 -> 0.004 fF; CK_N to VBP 0.002 -> 0.004 fF | 12 |
-| bias coupling stscl_dff | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.424 -> 2.457 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF | 12 |
-| bias coupling stscl_mux2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.708 -> 2.543 fF; internal (sum) to VBP 0.993 -> 2.076 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; S to VBP 0.002 -> 0.005 fF; B to VBP 0.002 -> 0.002 fF; S_N to VBP 0.002 -> 0.005 fF; A to VBP 0.024 -> 0.030 fF; Z_N to VBN 0.287 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; B_N to VBP 0.002 -> 0.003 fF | 12 |
-| bias coupling stscl_mux2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.133 -> 2.100 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; S_N to VBP 0.002 -> 0.005 fF; B_N to VBP 0.001 -> 0.003 fF; A to VBP 0.021 -> 0.030 fF; B to VBP 0.001 -> 0.002 fF; S to VBP 0.002 -> 0.005 fF; Z_N to VBN 0.464 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF | 12 |
-| bias coupling stscl_mux2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.274 -> 2.121 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.685 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; B_N to VBP 0.001 -> 0.003 fF; S_N to VBP 0.002 -> 0.005 fF; S to VBP 0.002 -> 0.005 fF; B to VBP 0.001 -> 0.002 fF; A to VBP 0.021 -> 0.030 fF | 12 |
-| bias coupling stscl_xor2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.530 -> 2.445 fF; internal (sum) to VBP 0.903 -> 2.025 fF; A to VBP 0.117 -> 0.173 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.298 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; B to VBP 0.002 -> 0.005 fF; Z_N to VBN 0.299 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF | 12 |
-| bias coupling stscl_xor2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.711 -> 1.733 fF; internal (sum) to VBP 1.038 -> 2.049 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; A to VBP 0.122 -> 0.174 fF; Z_N to VBN 0.470 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; Z to VBN 0.469 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF | 12 |
-| bias coupling stscl_xor2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.178 -> 2.071 fF; Z_N to VBN 0.686 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; B to VBP 0.002 -> 0.005 fF; Z to VBN 0.686 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; B_N to VBP 0.002 -> 0.005 fF; A to VBP 0.122 -> 0.174 fF | 12 |
-| bias coupling stscl_and2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.002 -> 0.002 fF; internal (sum) to VBN 1.715 -> 2.541 fF; internal (sum) to VBP 0.990 -> 2.076 fF; B to VBP 0.002 -> 0.005 fF; A_N to VBP 0.002 -> 0.003 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.280 -> 0.328 fF; Z_N to VBP 0.003 -> 0.014 fF; B_N to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_and2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.130 -> 2.100 fF; A to VBP 0.001 -> 0.002 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; B to VBP 0.002 -> 0.005 fF; A_N to VBP 0.001 -> 0.003 fF; B_N to VBP 0.002 -> 0.005 fF; Z_N to VBN 0.459 -> 0.547 fF; Z_N to VBP 0.003 -> 0.019 fF | 12 |
-| bias coupling stscl_and2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.271 -> 2.122 fF; A_N to VBP 0.001 -> 0.003 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.018 fF; Z_N to VBN 0.680 -> 0.749 fF; Z_N to VBP 0.003 -> 0.017 fF; A to VBP 0.001 -> 0.002 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_dlatch_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.748 -> 2.548 fF; internal (sum) to VBP 1.283 -> 2.242 fF; D to VBP 0.002 -> 0.002 fF; D_N to VBP 0.002 -> 0.002 fF; CK to VBP 0.002 -> 0.005 fF; Q to VBN 0.287 -> 0.348 fF; Q to VBP 0.003 -> 0.014 fF; Q_N to VBN 0.287 -> 0.348 fF; Q_N to VBP 0.003 -> 0.014 fF; CK_N to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_dlatch_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.433 -> 2.267 fF; CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; Q to VBN 0.464 -> 0.559 fF; Q to VBP 0.003 -> 0.019 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q_N to VBN 0.464 -> 0.559 fF; Q_N to VBP 0.003 -> 0.019 fF | 12 |
-| bias coupling stscl_dlatch_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 1.574 -> 2.288 fF; Q to VBN 0.685 -> 0.760 fF; Q to VBP 0.003 -> 0.017 fF; Q_N to VBN 0.685 -> 0.760 fF; Q_N to VBP 0.003 -> 0.017 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; CK to VBP 0.002 -> 0.005 fF | 12 |
-| bias coupling stscl_dff_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.359 -> 3.781 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q_N to VBN 0.288 -> 0.355 fF; Q_N to VBP 0.003 -> 0.016 fF; Q to VBN 0.288 -> 0.355 fF; Q to VBP 0.003 -> 0.016 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF | 12 |
-| bias coupling stscl_dff_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.506 -> 3.807 fF; Q_N to VBN 0.464 -> 0.564 fF; Q_N to VBP 0.003 -> 0.021 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.564 fF; Q to VBP 0.003 -> 0.021 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF | 12 |
-| bias coupling stscl_dff_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBP 2.645 -> 3.831 fF; Q_N to VBN 0.685 -> 0.767 fF; Q_N to VBP 0.003 -> 0.019 fF; D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.767 fF; Q to VBP 0.003 -> 0.019 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF | 12 |
-| bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.534 -> 1.602 fF; internal (sum) to VBP 0.088 -> 0.092 fF; A to VBP 0.004 -> 0.006 fF | 12 |
-| bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; A to VBP 0.122 -> 0.206 fF | 12 |
-| bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF; VREF to VBN 0.359 -> 1.655 fF | 12 |
+| bias coupling stscl_buf | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBN 0.038 -> 0.039 fF; A_N to VBN 0.038 -> 0.039 fF; Z to VBP 0.154 -> 0.159 fF; Z_N to VBP 0.152 -> 0.159 fF; internal (sum) to VBN 0.088 -> 0.133 fF; internal (sum) to VBP 0.029 -> 0.045 fF | 12 |
+| bias coupling stscl_buf_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.014 -> 0.026 fF; Z_N to VBP 0.014 -> 0.026 fF; internal (sum) to VBN 1.047 -> 1.341 fF; internal (sum) to VBP 0.973 -> 1.077 fF | 12 |
+| bias coupling stscl_buf_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.029 -> 0.044 fF; Z_N to VBP 0.028 -> 0.044 fF; internal (sum) to VBN 1.166 -> 1.520 fF; internal (sum) to VBP 1.093 -> 1.203 fF | 12 |
+| bias coupling stscl_buf_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.034 -> 0.050 fF; Z_N to VBP 0.033 -> 0.050 fF; internal (sum) to VBN 1.251 -> 1.675 fF; internal (sum) to VBP 1.214 -> 1.329 fF | 12 |
+| bias coupling stscl_mux2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.015 -> 0.037 fF; A_N to VBN 0.000 -> 0.001 fF; A_N to VBP 0.017 -> 0.036 fF; S to VBP 0.002 -> 0.004 fF; S_N to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.155 -> 0.159 fF; internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.408 -> 0.953 fF | 12 |
+| bias coupling stscl_xor2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.127 -> 0.178 fF; B to VBP 0.002 -> 0.004 fF; B_N to VBP 0.002 -> 0.004 fF; Z to VBP 0.140 -> 0.149 fF; Z_N to VBP 0.141 -> 0.158 fF; internal (sum) to VBN 0.829 -> 1.874 fF; internal (sum) to VBP 0.323 -> 0.923 fF | 12 |
+| bias coupling stscl_and2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): B to VBP 0.002 -> 0.004 fF; B_N to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.154 -> 0.159 fF; internal (sum) to VBN 1.022 -> 1.874 fF; internal (sum) to VBP 0.400 -> 0.956 fF | 12 |
+| bias coupling stscl_dlatch | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.004 fF; CK_N to VBP 0.002 -> 0.004 fF; internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.340 -> 0.923 fF | 12 |
+| bias coupling stscl_dff | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; internal (sum) to VBP 1.424 -> 2.457 fF | 12 |
+| bias coupling stscl_mux2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.024 -> 0.030 fF; B to VBP 0.002 -> 0.002 fF; B_N to VBP 0.002 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.287 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.708 -> 2.543 fF; internal (sum) to VBP 0.993 -> 2.076 fF | 12 |
+| bias coupling stscl_mux2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.021 -> 0.030 fF; B to VBP 0.001 -> 0.002 fF; B_N to VBP 0.001 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.464 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.133 -> 2.100 fF | 12 |
+| bias coupling stscl_mux2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.021 -> 0.030 fF; B to VBP 0.001 -> 0.002 fF; B_N to VBP 0.001 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.685 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.274 -> 2.121 fF | 12 |
+| bias coupling stscl_xor2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.117 -> 0.173 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.298 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.299 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.530 -> 2.445 fF; internal (sum) to VBP 0.903 -> 2.025 fF | 12 |
+| bias coupling stscl_xor2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.174 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.469 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.470 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBN 1.711 -> 1.733 fF; internal (sum) to VBP 1.038 -> 2.049 fF | 12 |
+| bias coupling stscl_xor2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.174 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.686 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.686 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.178 -> 2.071 fF | 12 |
+| bias coupling stscl_and2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.002 -> 0.002 fF; A_N to VBP 0.002 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.280 -> 0.328 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.715 -> 2.541 fF; internal (sum) to VBP 0.990 -> 2.076 fF | 12 |
+| bias coupling stscl_and2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.001 -> 0.002 fF; A_N to VBP 0.001 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.459 -> 0.547 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.130 -> 2.100 fF | 12 |
+| bias coupling stscl_and2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.001 -> 0.002 fF; A_N to VBP 0.001 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.018 fF; Z_N to VBN 0.680 -> 0.749 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.271 -> 2.122 fF | 12 |
+| bias coupling stscl_dlatch_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.002 -> 0.002 fF; D_N to VBP 0.002 -> 0.002 fF; Q to VBN 0.287 -> 0.348 fF; Q to VBP 0.003 -> 0.014 fF; Q_N to VBN 0.287 -> 0.348 fF; Q_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.748 -> 2.548 fF; internal (sum) to VBP 1.283 -> 2.242 fF | 12 |
+| bias coupling stscl_dlatch_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.559 fF; Q to VBP 0.003 -> 0.019 fF; Q_N to VBN 0.464 -> 0.559 fF; Q_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.433 -> 2.267 fF | 12 |
+| bias coupling stscl_dlatch_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.760 fF; Q to VBP 0.003 -> 0.017 fF; Q_N to VBN 0.685 -> 0.760 fF; Q_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.574 -> 2.288 fF | 12 |
+| bias coupling stscl_dff_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.288 -> 0.355 fF; Q to VBP 0.003 -> 0.015 fF; Q_N to VBN 0.288 -> 0.355 fF; Q_N to VBP 0.003 -> 0.016 fF; internal (sum) to VBP 2.359 -> 3.780 fF | 12 |
+| bias coupling stscl_dff_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.564 fF; Q to VBP 0.003 -> 0.021 fF; Q_N to VBN 0.464 -> 0.564 fF; Q_N to VBP 0.003 -> 0.021 fF; internal (sum) to VBP 2.506 -> 3.807 fF | 12 |
+| bias coupling stscl_dff_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.767 fF; Q to VBP 0.003 -> 0.019 fF; Q_N to VBN 0.685 -> 0.767 fF; Q_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 2.645 -> 3.831 fF | 12 |
+| bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.004 -> 0.006 fF; internal (sum) to VBN 1.534 -> 1.602 fF; internal (sum) to VBP 0.088 -> 0.092 fF | 12 |
+| bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
+| bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
