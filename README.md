@@ -378,10 +378,10 @@ master one OpenROAD run with the kit's `sg13g2_tech.lef`, `sg13g2_stdcell.lef` a
 placed FIRM, R0 on the first stscl_dh row (an even CoreSite row), `make_tracks`, the detailed router's
 `pin_access` timed alone (one thread). `reports/lef-pin-access.md` (with the sha256 of the LEF it
 measured) holds per master the seconds, the access points per pin the router kept, its own
-generated / valid counts and pins with none. Measured (`taskset -c 6,7 make lef-bench JOBS=2`): every pin
-of the 31 masters has an access point; 0.01 s (fill, tap), 0.07-0.83 s (the other cells but the DFFs),
-the DFFs 0.86-1.59 s (slowest stscl_dff_sfb4: 1.56-1.59 s in four runs), 14 s for all; none over the aim of
-2 s. A
+generated / valid counts and pins with none. Measured on the PDN-clean row (`taskset -c 0 python -m
+flow.lef_bench --jobs 1`): every pin of the 31 masters has an access point; slowest stscl_dff_sfb2
+0.52 s, 6.5 s for all 31; none over the aim of 2 s. With OBS gaps closed only below a wire and its two
+spacings (not a whole track pitch more: `lef_abstract.obs_close()`) the DFFs took 1.9-2.1 s. A
 master over it would be a row "lef pin access <master>" of `reports/not-yet-met.md`; a pin with none fails
 the bench. `tests/test_lef.py` keeps those rows equal to what the committed report gives, checks the
 report is of the committed LEF and lists every master and pin with an access point (each on a damaged
