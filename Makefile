@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
-.PHONY: lef lef-bench block
+.PHONY: lef lef-bench block liberty-resim
 .PHONY: all setup sizing replica-bias converters primitives signoff cells abutment row-check bias-coupling kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
 
 all: setup primitives
@@ -143,10 +143,11 @@ damage: $(VENV)
 	$(PY) -m flow.damage $(if $(SEED),--seed $(SEED)) $(if $(JOBS),--jobs $(JOBS))
 
 # --- views: stscl/row.py -> views/lef/stscl_site.lef; the Verilog models and their delays (make verilog-models,
-#     make verilog); the cell LEF (make lef); the Liberty files (make liberty); the datasheets (make datasheets)
+#     make verilog); the cell LEF (make lef); the Liberty files (make liberty) and their re-simulated arcs (make liberty-resim); the datasheets (make datasheets)
 views: $(VENV) verilog-models verilog lef
 	$(PY) -m flow.site_lef views/lef/stscl_site.lef
 	$(PY) -m flow.liberty $(if $(JOBS),--jobs $(JOBS))
+	$(PY) -m flow.liberty_resim $(if $(JOBS),--jobs $(JOBS))
 	$(PY) -m flow.toggle_rate --if-stale $(if $(JOBS),--jobs $(JOBS))
 	$(PY) -m flow.datasheet
 
@@ -168,6 +169,11 @@ lef-bench: $(VENV)
 #     (flow/liberty_inputs.py) -> views/lib/nimble_tail_<corner>.lib; per-task results in build/liberty/results/
 liberty: $(VENV)
 	$(PY) -m flow.liberty $(if $(JOBS),--jobs $(JOBS))
+
+# --- liberty-resim: views/lib + build/extract (made if missing or stale): one arc per logic cell re-simulated with
+#     the extracted stscl_bias (flow/liberty_resim.py) -> the "liberty resim " rows of reports/not-yet-met.md
+liberty-resim: $(VENV)
+	$(PY) -m flow.liberty_resim $(if $(JOBS),--jobs $(JOBS))
 
 # --- liberty-bench: the wall time of the whole characterisation (the aim: at most 10 min on 8 cores); writes nothing
 #     under views/ (results in build/liberty/bench/)

@@ -170,8 +170,12 @@ each and times `tests/cases/liberty_check.v` (every logic family between a CMOS 
 output, `tests/cases/liberty_check.tcl`) with no warning; the recorded inputs hash equals today's
 (else: run `make liberty`); one arc per cell (at corner k mod 5 for the k-th cell), re-simulated
 with an independent bench (the extracted stscl_bias in the deck, ngspice's own `meas`) at a point
-between the table's indices, lands within 10 % of the table interpolated as STA does. Each check
-also runs on a damaged copy and must fail there.
+between the table's indices (`flow/liberty_resim.py`, `make liberty-resim`), lands within 10 % of the
+table interpolated as STA does, or is a `liberty resim ` row of the one list: the test fails on an arc
+off its table that is not listed and on a listed one that is met. Today one arc is listed: stscl_mux2
+A -> Z fall at fast 0.70 V 125 C, 328 ns against 367 ns (-10.7 %) with the real bias; its rise is
++5.7 %, the other corners of the mux2 within 8 %. Each check also runs on a damaged copy and must fail
+there.
 
 ## Datasheets (issue 12)
 
