@@ -29,7 +29,7 @@ from dataclasses import dataclass, field
 from flow import not_yet_met
 from flow.runner import write_atomic
 from stscl import cell_registry
-from stscl.rules import R, kit_root
+from stscl.rules import kit_root
 
 ROOT = cell_registry.ROOT
 BUILD = os.path.join(ROOT, "build", "block")

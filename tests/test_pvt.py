@@ -5,7 +5,7 @@ listed ones; 4 n U_T (sizing/limits.py) agrees with sizing.json; and each of the
 to fail on a damaged copy.
 
 Which points run here: the full grid (2730 points: 26 cells x (45 at 10 nA + 60 at 1 nA)) took
-1460 s on 2 workers pinned to 2 cores (`taskset -c 0,1`, 0.53 s a point), which with the ~24 min
+1460 s on 2 workers pinned to 2 cores (`taskset -c 0,1`, 0.53 s a point), which with the 36 min
 `make test` already takes leaves too little of CI's 60 min on 2 cores. So this module runs every
 cell at the worst corners only (TEST_COLUMNS, 16 of 105 columns, 416 points), chosen from the
 measured margins of reports/pvt.md by worst_columns(): for every cell and current, the column of

@@ -16,13 +16,13 @@ from functools import lru_cache
 
 import klayout.db as db
 
-from stscl.layers import LAYERS
+from stscl.layers import LAYERS, cuts, metals
 from stscl.rules import R
 
-# our metal stack up to the PDN's via stacks (Metal5 and Via4 by the kit's GDS numbers, kit-notes)
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-VIAS = ("Via1", "Via2", "Via3", "Via4")
-GDS = dict(LAYERS, Metal5=(67, 0), Via4=(66, 0), **{"Metal4.text": (50, 25), "Metal5.text": (67, 25)})
+# our metal stack, as far up as the library draws (the PDN's via stacks reach Metal5 and beyond)
+METALS = tuple(metals())
+VIAS = tuple(cuts())
+GDS = LAYERS
 ORIENT = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180, "R270": db.Trans.R270,
           "MX": db.Trans.M0, "MY": db.Trans.M90, "MXR90": db.Trans.M45, "MYR90": db.Trans.M135}
 

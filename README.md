@@ -551,7 +551,8 @@ listed point that passes, and checks that `reports/pvt.md` is the report of a fu
 of the current extracted cells, sizing and models (it records their sha256).
 
 `make test` and the PVT grid: the full grid (2730 points) took 1460 s on 2 workers pinned to 2
-cores, too much beside the ~24 min `make test` already takes of CI's 60 min on 2 cores; so
+cores, too much beside the 36 min `make test` takes of CI's 60 min on 2 cores (measured on the landed
+commit: `taskset -c 2,3 bash .ci/run` in a fresh clone, 36 min 18 s with set-up); so
 `tests/test_pvt.py` runs every cell at the grid's worst corners only (416 points), chosen from the
 measured margins: for every cell and current, the column (corner, temperature, VDD) of its lowest
 margin over 4 n U_T and of its lowest margin among the points it passes. Today: at 10 nA ff 125 C
