@@ -11,8 +11,10 @@ sizing.json's I_SS, VREF = VDD - V_SW: flow.static_bench's bias), its VDD throug
 cell's own supply current), each input pin driven by an ideal PWL ramp: STSCL pins between VDD - V_SW
 and VDD, the complement pin the mirror of its true pin; a CMOS pin between 0 and VDD. Every output
 carries the same load C to VSS. A ramp of slew s (20-80 %) lasts s / 0.6 (0-100 %).
-The bias cell is left out of the transient (it is static: its VBN / VBP do not move with one cell's
-switching); tests/test_liberty.py re-simulates one arc per cell with the extracted bias in the deck.
+The bias cell is left out of the transient: an edge kicks the real bias's VBN / VBP through the cell's C
+by a few mV only (stscl_mux2 A -> Z at ff 125 C 0.7 V, 134 ns / 11 fF: VBN +2.7 / -0.9 mV, VBP -1.5 /
++0.9 mV; its delays 1-2 % shorter than with ideal sources); flow/liberty_resim.py (make liberty-resim,
+tests/test_liberty.py) re-simulates one arc per cell with the extracted bias in the deck.
 
 Read off a Wave (signals: the differential Z - Z_N of a pair, Y - VDD/2 of a CMOS output):
 - delay: from the input's 50 % point (the zero crossing of A - A_N; VDD/2 of a CMOS pin) to the

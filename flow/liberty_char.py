@@ -5,10 +5,10 @@
 
 What each cell gets (table indices: SLEWS x LOADS, chosen per pin / output kind, see below):
 - combinational cells (buf, mux2, xor2, and2 and their SFB drives, the two converters): per true
-  input P an arc task: P (with its complement) ramps up and down in one sensitising state of the
-  other inputs: the state of the largest delay at the table's centre point when there are several
-  (xor2's A with B = 0 or 1, mux2's A with B = 0 or 1 ...); delay, transition and energy of every
-  output at every (slew, load);
+  input P an arc task: P (with its complement) ramps up and down in every sensitising state of the
+  other inputs (xor2's A with B = 0 and with B = 1, mux2's A with S = 0 and B = 0 or 1 ...); delay,
+  transition and energy of every output at every (slew, load), each output edge's table point from
+  the state of the largest delay there (worst_over_states);
 - latch: its D -> Q arc (CK high), its CK -> Q arc (the opening edge, CK rising, D set while CK is
   low), setup and hold of D against the closing edge (CK falling);
 - DFF: CK -> Q (CK rising), setup and hold of D against CK rising;
@@ -142,7 +142,7 @@ def tasks(cells, corner_names):
             out.append(Task(cell, corner, "static", 0.05 * n))
             if k == "comb":
                 ins = true_inputs(cell)
-                out += [Task(cell, corner, f"arc:{p}", n * (1 + 0.2 * len(sensitising(cell, p, ins)))) for p in ins]
+                out += [Task(cell, corner, f"arc:{p}", n * len(sensitising(cell, p, ins))) for p in ins]
             elif k in ("latch", "dff"):
                 if k == "latch":
                     out.append(Task(cell, corner, "arc:D", n))
@@ -265,27 +265,44 @@ def table_task(bench, related, state, runner, slews, loads):
             "pin_charge": {p: {e: float(np.median(v)) for e, v in d.items()} for p, d in charges.items()}}
 
 
+def worst_over_states(per_state):
+    """One arc result from the arc's result in each sensitising state (table_task's, same indices): each
+    output edge's table point (delay, transition, energy) from the state of the largest delay there,
+    since the user may hold the other inputs in any of them; which state that is ("state_of": its index
+    in "states"); the input pin charge the median over the states; every state's own result kept
+    ("by_state")."""
+    first = per_state[0]
+    tables = {}
+    for o, edges in first["tables"].items():
+        for edge in edges:
+            delays = np.array([r["tables"][o][edge]["delay"] for r in per_state], dtype=float)
+            pick = np.argmax(delays, axis=0)        # [slew][load] -> state index
+            t = {q: [[per_state[pick[i][j]]["tables"][o][edge][q][i][j] for j in range(pick.shape[1])]
+                     for i in range(pick.shape[0])] for q in ("delay", "transition", "energy", "swing")}
+            t["state_of"] = pick.tolist()
+            tables.setdefault(o, {})[edge] = t
+    charge = {}
+    for r in per_state:
+        for p, d in r["pin_charge"].items():
+            for e, q in d.items():
+                charge.setdefault(p, {}).setdefault(e, []).append(q)
+    return {"related": first["related"], "states": [r["state"] for r in per_state], "slews": first["slews"],
+            "loads": first["loads"], "tables": tables,
+            "pin_charge": {p: {e: float(np.median(v)) for e, v in d.items()} for p, d in charge.items()},
+            "by_state": per_state}
+
+
 def arc_task(bench, pin):
+    """The arc's table in every sensitising state of the other inputs (latch D: CK high), merged point by
+    point into the worst (worst_over_states): at ff 125 C 0.7 V the mux2's A -> Z rise is slowest with
+    B = 0 and its fall with B = 1 (the deselected branch's inner node follows Z or Z_N): 9 % apart at
+    134 ns / 11 fF, 2.7x at 10 us / 2 fF."""
     cell = bench.cell
     slews, loads = slews_for(cell, pin), loads_for(cell)
-    k = kind(cell)
-    if k == "latch":           # D -> Q while transparent
-        states = [{"CK": 1}]
-    else:
-        states = sensitising(cell, pin, bench.pins.inputs)
-    mid = (slews[len(slews) // 2], loads[len(loads) // 2])
-    spread = {}
-    if len(states) > 1:         # the state of the largest delay at the centre point
-        for s in states:
-            wave, ev = retrying(lambda k: comb_run(bench, pin, s, *mid, k))
-            res, _ = measure_point(wave, ev, bench.pins.outputs)
-            spread[repr(s)] = max(v["delay"] for edges in res.values() for v in edges.values())
-        state = max(states, key=lambda s: spread[repr(s)])
-    else:
-        state = states[0]
-    out = table_task(bench, pin, state, lambda b, s, c, k: comb_run(b, pin, state, s, c, k), slews, loads)
-    out["state_delays"] = spread
-    return out
+    states = [{"CK": 1}] if kind(cell) == "latch" else sensitising(cell, pin, bench.pins.inputs)
+    per_state = [table_task(bench, pin, s, lambda b, sl, c, k, s=s: comb_run(b, pin, s, sl, c, k), slews, loads)
+                 for s in states]
+    return worst_over_states(per_state)
 
 
 def ckq_task(bench):

@@ -1,9 +1,11 @@
 """One arc per logic cell re-simulated from its extracted netlist, against its Liberty table (issue 12:
 "one arc per cell re-simulated ... lands within 10 % of its table value"): an independent bench (the
 extracted stscl_bias in the deck, ngspice's own measure, a point between the table's indices), cell k
-of the registry at corner k mod 5 so that every file gets cells. An arc off its table by more than
-TOLERANCE is a row of reports/not-yet-met.md ("liberty resim <cell> <corner> <edge>"); tests/test_liberty.py
-re-runs it and fails on a miss not listed and on a listed arc that is met.
+of the registry at corner k mod 5 so that every file gets cells; a combinational arc in every
+sensitising state of the other inputs, each edge's worst (what the table holds: flow.liberty_char's
+worst_over_states). An arc off its table by more than TOLERANCE is a row of reports/not-yet-met.md
+("liberty resim <cell> <corner> <edge>"); tests/test_liberty.py re-runs it and fails on a miss not
+listed and on a listed arc that is met.
 
   python -m flow.liberty_resim [--jobs N]   -> the "liberty resim " rows of reports/not-yet-met.md
 """
@@ -55,10 +57,19 @@ def probe_point(slews, loads):
     return float(np.sqrt(slews[1] * slews[2])), float(np.sqrt(loads[1] * loads[2]))
 
 
-def resim_deck(cell, corner, slew, load, related):
+def states_of(cell, related):
+    """The states {other input: bit} the arc is re-simulated in: a combinational cell's every sensitising
+    state (the table holds the worst of them, point by point); latch D: CK high; DFF: none."""
+    k = lc.kind(cell)
+    if k == "comb":
+        return lc.sensitising(cell, related, lb.Pins(cell, open(extracted_netlist(cell)).read()).inputs)
+    return [{"CK": 1}] if k == "latch" else [{}]
+
+
+def resim_deck(cell, corner, slew, load, related, state):
     """The extracted cell on the extracted stscl_bias (flow.static_bench), its `related` pair ramping
-    (slew 20-80 %) up then down (DFF: a CK pulse sets Q = 0, D rises, CK rises, D falls, CK rises;
-    latch D arc: CK held high), C `load` on every output leg; ngspice measures the crossings."""
+    (slew 20-80 %) up then down, the other inputs held at `state` (DFF: a CK pulse sets Q = 0, D rises,
+    CK rises, D falls, CK rises), C `load` on every output leg; ngspice measures the crossings."""
     c = lb.corners()[corner]
     text = open(extracted_netlist(cell)).read()
     k = lc.kind(cell)
@@ -86,11 +97,8 @@ def resim_deck(cell, corner, slew, load, related):
         t_meas, rise_in, t_end = 4 * h, 2, 5 * h
     else:
         drive = {related: ([(h, 1), (2 * h, 0)], 0)}
-        if k == "latch":
-            drive["CK"] = ([], 1)
-        else:
-            for p, b in lc.sensitising(cell, related, pins.inputs)[0].items():
-                drive[p] = ([], b)
+        for p, b in state.items():
+            drive[p] = ([], b)
         t_meas, rise_in, t_end = h, 1, 3 * h
     drop = {f"v_{p.lower()}" for p in drive} | {f"v_{pins.pair[p].lower()}" for p in drive if p in pins.pair}
     d = [l for l in d if l.split()[0] not in drop]
@@ -115,16 +123,28 @@ def resim_deck(cell, corner, slew, load, related):
     return "\n".join(d)
 
 
-def resimulate(cell, corner, slew, load):
-    """{edge of the output: delay} of the cell's re-simulated arc at one point."""
+def resimulate_state(cell, corner, slew, load, state, run_name):
+    """{edge of the output: delay} of the cell's re-simulated arc at one point in one state."""
     related, _ = arc_of(cell)
-    out = ngspice(resim_deck(cell, corner, slew, load, related),
-                  os.path.join(ROOT, "build", "liberty", "resim", cell), f"{cell}_{corner}", timeout=600)
+    out = ngspice(resim_deck(cell, corner, slew, load, related, state),
+                  os.path.join(ROOT, "build", "liberty", "resim", cell), run_name, timeout=600)
     first = "rise" if value(out, "vafter") > 0 else "fall"
     res = {first: value(out, "tout") - value(out, "tin")}
     if lc.kind(cell) != "dff":
         res["fall" if first == "rise" else "rise"] = value(out, "tout2") - value(out, "tin2")
     return res
+
+
+def worst(per_state):
+    """{edge: the largest delay over the states} (what the table holds: flow.liberty_char.worst_over_states)."""
+    return {e: max(r[e] for r in per_state) for e in per_state[0]}
+
+
+def resimulate(cell, corner, slew, load):
+    """{edge of the output: delay} of the cell's re-simulated arc at one point: the worst over its states."""
+    related, _ = arc_of(cell)
+    return worst([resimulate_state(cell, corner, slew, load, st, f"{cell}_{corner}_{k}")
+                  for k, st in enumerate(states_of(cell, related))])
 
 
 def resim_misses(lib, cell, got, s, c, by_edge=False):

@@ -139,6 +139,55 @@ def test_a_stale_file_is_told(tmp_path, libs, current_hash):
     assert lw.recorded_hash(lib) != current_hash                     # a file of other inputs
 
 
+# ---------------------------------------------------------------- the worst sensitising state
+# (flow/liberty_char.py worst_over_states: a combinational arc is measured in every sensitising state of the
+# other inputs and each output edge's table point is the state of the largest delay there; at ff 125 C 0.7 V
+# the mux2's A -> Z rise is slowest with B = 0 and its fall with B = 1)
+def below_a_state(merged):
+    """Table points of a merged arc result that are not the slowest of its states' own measured points
+    (a smaller delay than some state's, or a delay and transition that are no one state's pair):
+    [(output, edge, i, j)]."""
+    bad = []
+    for o, edges in merged["tables"].items():
+        for edge, t in edges.items():
+            for i, row in enumerate(t["delay"]):
+                for j, d in enumerate(row):
+                    own = [(r["tables"][o][edge]["delay"][i][j], r["tables"][o][edge]["transition"][i][j])
+                           for r in merged["by_state"]]
+                    if d < max(x for x, _ in own) or (d, t["transition"][i][j]) not in own:
+                        bad.append((o, edge, i, j))
+    return bad
+
+
+@pytest.fixture(scope="module")
+def mux2_states():
+    """The mux2's A -> Z tables at fast_0p70V_125C in its two sensitising states (B = 0, B = 1; S = 0), as
+    flow.liberty_char.table_task measured them (tests/cases/liberty_states_mux2_ff125.json)."""
+    import json
+    return json.load(open(os.path.join(CASES, "liberty_states_mux2_ff125.json")))["by_state"]
+
+
+def test_each_table_point_is_the_slowest_sensitising_state(mux2_states):
+    merged = lc.worst_over_states(mux2_states)
+    assert below_a_state(merged) == []
+    picked = {e: {k for row in merged["tables"]["Z"][e]["state_of"] for k in row} for e in ("rise", "fall")}
+    assert picked["rise"] != picked["fall"]         # the case holds two states that each are the worst of one edge
+
+
+def test_the_worst_state_check_fails_on_one_state_only(mux2_states):
+    import copy
+    merged = lc.worst_over_states(mux2_states)
+    for k in range(len(mux2_states)):       # the tables of one state (as the state of the largest delay at the
+        one = copy.deepcopy(merged)         # centre point gave before): some edge is another state's slower
+        one["tables"] = copy.deepcopy(mux2_states[k]["tables"])
+        assert below_a_state(one)
+    mixed = copy.deepcopy(merged)           # the delay of one state, the transition of the other
+    t = mixed["tables"]["Z"]["rise"]
+    other = mux2_states[1 - t["state_of"][0][0]]["tables"]["Z"]["rise"]
+    t["transition"][0][0] = other["transition"][0][0]
+    assert below_a_state(mixed) == [("Z", "rise", 0, 0)]
+
+
 # ---------------------------------------------------------------- one arc per cell, re-simulated
 # (flow/liberty_resim.py: the bench, the arcs, the misses; a miss is a "liberty resim " row of the one list)
 @pytest.fixture(scope="module")

@@ -139,7 +139,10 @@ end. `make liberty-bench` runs the same characterisation and writes nothing unde
   Delay between the zero crossings of the input pair and the output pair (each leg's 50 % point when
   the legs are symmetric), transition 20-80 % of the pair's difference; CMOS pins at VDD/2, 20-80 %.
 - `flow/liberty_char.py`: what is measured. NLDM delay and transition over input slew x load for
-  every arc (the sensitising state of the largest delay), CK -> Q of latch and DFF, setup / hold of D
+  every arc, in every sensitising state of the other inputs, each output edge's table point from the
+  state of the largest delay there (a user may hold the other inputs either way: at ff 125 C 0.7 V the
+  mux2's A -> Z rise is slowest with B = 0, its fall with B = 1, where the deselected branch's inner
+  node follows Z or Z_N), CK -> Q of latch and DFF, setup / hold of D
   (a 10 % push-out of CK -> Q or D -> Q; the latch's hold: a glitch of at most 10 % of the swing),
   input pin C (the charge of an edge), VBN / VBP pin C (AC), leakage = VDD x the cell's whole current
   (the mean over its input states), internal energy per transition = VDD x the charge beyond the
