@@ -147,15 +147,19 @@ def resimulate(cell, corner, slew, load):
                   for k, st in enumerate(states_of(cell, related))])
 
 
+def compared(lib, cell, got, s, c):
+    """[(edge, simulated, table)] of the arc's re-simulated delays against the table (interpolated at
+    slew s, load c)."""
+    related, out = arc_of(cell)
+    return [(edge, d, interpolate(*table_of(lib, cell, out, related, edge), s, c)) for edge, d in got.items()]
+
+
 def resim_misses(lib, cell, got, s, c, by_edge=False):
-    """The arc's re-simulated delays against the table (interpolated at slew s, load c); by_edge:
-    [(edge, message)]."""
+    """The arc's re-simulated delays off the table by more than TOLERANCE; by_edge: [(edge, message)]."""
     related, out = arc_of(cell)
     bad = []
-    for edge, d in got.items():
-        want = interpolate(*table_of(lib, cell, out, related, edge), s, c)
-        scale = max(abs(want), 1e-12)
-        if abs(d - want) > TOLERANCE * scale:
+    for edge, d, want in compared(lib, cell, got, s, c):
+        if abs(d - want) > TOLERANCE * max(abs(want), 1e-12):
             text = f"{cell} {related}->{out} {edge}: simulated {d * 1e9:.1f} ns, table {want * 1e9:.1f} ns"
             bad.append((edge, text) if by_edge else text)
     return bad
@@ -208,7 +212,11 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     args = ap.parse_args(argv)
     libs = read_libs()
-    found = misses(libs, run(libs, args.jobs))
+    resimulated = run(libs, args.jobs)
+    for cell, (corner, sl, c, got) in resimulated.items():      # every arc: simulated against the table
+        print(f"{cell} {corner} " + ", ".join(f"{e} {d * 1e9:.1f} ns / {w * 1e9:.1f} ns ({d / w - 1:+.1%})"
+                                              for e, d, w in compared(libs[corner], cell, got, sl, c)))
+    found = misses(libs, resimulated)
     not_yet_met.replace(PREFIX, rows(found))
     for f, w in found:
         print(f"{f}: {w}")

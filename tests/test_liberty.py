@@ -2,9 +2,10 @@
 liberty-parser, OpenSTA reads it and times a small netlist of our cells with no warning, it records the
 sha256 of the inputs it was made from and they are today's, and one arc per cell re-simulated from the
 extracted netlist (flow/liberty_resim.py: an independent bench, the extracted stscl_bias in the deck,
-ngspice's own measure, a point between the table's indices) lands within 10 % of the table's value,
-interpolated as STA does, or is a "liberty resim " row of the one list. Each check is also run on a
-damaged copy and must fail there.
+ngspice's own measure, a point between the table's indices, every sensitising state, each edge's worst)
+lands within 10 % of the table's value, interpolated as STA does, or is a "liberty resim " row of the one
+list; each table point of a combinational arc is the slowest of its sensitising states' (a measured case).
+Each check is also run on a damaged copy and must fail there.
 """
 import os
 import re

@@ -164,7 +164,9 @@ end. `make liberty-bench` runs the same characterisation and writes nothing unde
   the canonical form of `flow/pvt.py` since Magic orders elements differently between checkouts,
   sizing/sizing.json, the bench sources and the cells' areas) in its `comment`.
 
-Characterisation time (measured): 520 tasks (26 logic cells x 5 corners, 104 a corner) took
+Characterisation time (measured before every sensitising state was measured; not re-measured since: a
+two-state arc now takes 50 runs instead of 27, stscl_mux2's A at fast 0.70 V 125 C 10.5 s on one core):
+520 tasks (26 logic cells x 5 corners, 104 a corner) took
 1456 s wall (24.3 min) on 2 ngspice sessions pinned to 2 cores (`taskset -c 4,5 make liberty JOBS=2`);
 `make liberty-bench` prints the same figure for any `JOBS` (the aim: at most 10 min on 8 cores).
 
@@ -173,12 +175,38 @@ each and times `tests/cases/liberty_check.v` (every logic family between a CMOS 
 output, `tests/cases/liberty_check.tcl`) with no warning; the recorded inputs hash equals today's
 (else: run `make liberty`); one arc per cell (at corner k mod 5 for the k-th cell), re-simulated
 with an independent bench (the extracted stscl_bias in the deck, ngspice's own `meas`) at a point
-between the table's indices (`flow/liberty_resim.py`, `make liberty-resim`), lands within 10 % of the
-table interpolated as STA does, or is a `liberty resim ` row of the one list: the test fails on an arc
-off its table that is not listed and on a listed one that is met. Today one arc is listed: stscl_mux2
-A -> Z fall at fast 0.70 V 125 C, 328 ns against 367 ns (-10.7 %) with the real bias; its rise is
-+5.7 %, the other corners of the mux2 within 8 %. Each check also runs on a damaged copy and must fail
-there.
+between the table's indices, in every sensitising state of the other inputs, each edge's worst (what the
+table holds) (`flow/liberty_resim.py`, `make liberty-resim`, which prints every arc against its table),
+lands within 10 % of the table interpolated as STA does, or is a `liberty resim ` row of the one list:
+the test fails on an arc off its table that is not listed and on a listed one that is met; and each
+table point of a combinational arc is the slowest of its states' own (a measured case,
+`tests/cases/liberty_states_mux2_ff125.json`). Each check also runs on a damaged copy and must fail
+there. Today no arc is listed. Against the committed tables (`make liberty-resim`, 146 s wall on one
+core, 2 sessions; 34 decks) the 26 arcs lie within -8.0 % (stscl_to_cmos fall) and +6.5 % (stscl_mux2_sfb1
+fall at fast 0.70 V 125 C, its table still one state's); against the tables of the worst state
+(`flow.liberty_char.run_task` on the eight arcs of the plan with two states) the four mux2 arcs it raises
+come to -3.1 % (stscl_mux2, both edges), -3.2 % (sfb1 fall), -4.7 % (sfb2 fall) and -4.5 % (sfb4 fall).
+**The committed `views/lib` files are not yet re-characterised with the worst state**: `make liberty`
+(then `make liberty-resim`, `make datasheets`) regenerates them; on those eight A -> Z arcs (one corner each) the worst state
+raises the mux2 family's tables at some points by up to 2.69x (stscl_mux2 A -> Z rise at fast 0.70 V 125 C, 10 us / 2 fF) and
+2.38x (stscl_mux2_sfb1 fall, same corner), 1.22x / 1.18x (sfb2 at typ 0.70 V, sfb4 at typ 1.20 V), the
+xor2s' by at most 1 %.
+
+The row this replaced, stscl_mux2 A -> Z fall at fast 0.70 V 125 C (328 ns against 367 ns, -10.7 %),
+was the two benches holding B differently: the re-simulation B = 0, the table B = 1 (the old rule, one
+state per arc, "the largest delay at the centre point", where both states tie at 494.6 ns, the rise's
+worst in one and the fall's in the other). Measured at the check's point (134 ns, 11 fF; `flow.liberty_resim.resim_deck` as it is, and with
+its XBIAS / iref replaced by ideal VBN / VBP sources at `flow.liberty_bench.bias_point`'s values; the
+Liberty bench: `flow.liberty_char.comb_run` on `flow.liberty_bench.CellBench`), rise / fall:
+re-simulation with the real bias B = 0 355.7 / 328.0 ns, B = 1 328.0 / 355.6 ns; the same with VBN / VBP
+ideal sources 363.1 / 331.7 and 331.7 / 363.0 ns; the Liberty bench 363.2 / 332.1 and 332.2 / 363.2 ns.
+At this corner the deselected branch's inner node (issue 10's sneak path) follows Z or Z_N by B and
+offsets the output pair: 9 % between the states here, 2.7x at 10 us / 2 fF (468 against 174 ns rise),
+so the old rise table was optimistic. The real bias is not the cause: an edge kicks its VBN by +2.7 /
+-0.9 mV and VBP by -1.5 / +0.9 mV through the cell's C, and the delays come out 1-2 % shorter than with
+ideal sources (without the mux2's extracted C to VBN / VBP: 360.5 / 333.5 ns; with 1 pF on each:
+362.7 / 331.4 ns; without its C to VBP only, the net whose C doubled in the PDN-clean redraw:
+351.7 / 326.7 ns).
 
 ## Datasheets (issue 12)
 
