@@ -81,7 +81,7 @@ extract: $(VENV)
 # --- post-extraction check: build/extract/<cell>/<cell>_sim.spice (made by `make extract`'s flow if
 #     missing or stale) of every logic cell + the extracted stscl_bias, ngspice at tt 27 C / ss 125 C,
 #     VDD 0.7 / 1.2 V, against views/verilog models (Icarus) -> reports/postlayout.md
-.PHONY: postlayout faults damage pvt tail-current output-cap pdp supply-delay proof-supply proof-ring
+.PHONY: postlayout faults damage pvt tail-current output-cap pdp supply-delay proof-supply block-supply proof-ring
 postlayout: $(VENV)
 	$(PY) -m flow.postlayout
 
@@ -116,9 +116,19 @@ supply-delay: $(VENV)
 # --- supply current beside the kit (issue 14): build/extract/stscl_{buf,mux2,dlatch}{,_sfb1}_sim.spice (made if missing or
 #     stale) on the extracted stscl_bias at VDD 0.7 / 1.2 V beside the kit's sg13g2_buf_1 / mux2_1 / dlhq_1 (its own netlist
 #     under $PDK_ROOT, 1.2 V), 250 kHz, tt 27 C: I_pp and di/dt of each cell's own VDD source, each again at a quarter of the
-#     step -> reports/proof-supply.md, the "supply current " row of reports/not-yet-met.md, build/proof_supply/<cell>.png
+#     step -> reports/proof-supply.md (its routed block's section, make block-supply's, kept), build/proof_supply/<cell>.png
 proof-supply: $(VENV)
 	$(PY) -m flow.proof_supply $(if $(JOBS),--jobs $(JOBS))
+
+# --- supply current of the routed block (issue 14): build/block/checks/nimble_block_top.cdl (write_cdl) and
+#     build/block/orfs/.../6_final.spef (OpenRCX) of `make block` (routed by `python -m flow.block --no-write` if
+#     missing), build/extract/<cell>/<cell>_sim.spice of our cells in it, the kit's sg13g2_stdcell netlist: the
+#     block at 1.2 V, tt 27 C, clk / din / sel at proof-supply's rate, our cells' VDD pins on one source and the
+#     kit cells' on another (flow/block_spice.py), CMOS windows at 2 ps and again at a quarter of the step
+#     -> the routed block's section of reports/proof-supply.md, the "supply current routed block" rows of
+#     reports/not-yet-met.md, build/block_supply/block.png
+block-supply: $(VENV)
+	$(PY) -m flow.block_supply $(if $(JOBS),--jobs $(JOBS))
 
 # --- the ring-oscillator proof (issue 14): build/extract/stscl_mux2_sim.spice, stscl_mux2_sfb1{_u10,_u3,}_sim.spice (the
 #     SFB variants drawn with 10 / 3 / 2 tail units per follower: gamma_I 0.1 / 0.33 / 0.5) and stscl_bias_sim.spice (made if

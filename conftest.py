@@ -2,10 +2,22 @@
 time: a stage is a test module) and the one list of figures not yet met (reports/not-yet-met.md,
 flow/not_yet_met.py)."""
 import collections
+import os
+
+import pytest
 
 _seconds = collections.defaultdict(float)     # stage (test module) -> setup + call + teardown time
 _tests = collections.Counter()                # stage -> tests run
 _failed = collections.Counter()               # stage -> tests failed or errored
+
+
+@pytest.fixture(scope="session")
+def routed_block():
+    """make block's flow once a session, writing nothing outside build/ (about 4 min on 2 cores): its
+    build/block/block.md. tests/test_block.py checks it; tests/test_block_supply.py builds its netlist."""
+    from flow import block
+    assert block.main(["--no-write"]) == 0
+    return open(os.path.join(block.BUILD, "block.md")).read()
 
 
 def pytest_runtest_logreport(report):

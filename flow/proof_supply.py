@@ -3,7 +3,7 @@ current and the largest di/dt of the extracted STSCL buffer, MUX2 and latch (pla
 outputs), each beside the nearest sg13g2_stdcell cell switching at the same rate.
 
   python -m flow.proof_supply [--jobs N]      (make proof-supply)
-      -> reports/proof-supply.md, the "supply current " rows of reports/not-yet-met.md,
+      -> reports/proof-supply.md (its routed block's section, written by flow/block_supply.py, kept as it is),
          build/proof_supply/<cell>.png (the two currents on one time axis, log current)
 
 Bench (one ngspice deck per point, tt 27 C):
@@ -54,7 +54,6 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
-from flow import not_yet_met
 from flow.extraction import extracted_netlist
 from flow.pvt import canonical
 from flow.runner import jobs_parser, save_figure, write_atomic
@@ -112,13 +111,9 @@ QUIET = 1e-3                    # the kit cell has settled by its window's end: 
 REFINE = 4                      # the convergence run: every step / REFINE
 CONVERGED = 0.02                # a figure moves by at most this when the steps are quartered
 TIMEOUT = 1800
-PREFIX = "supply current "      # the rows of reports/not-yet-met.md this flow owns
-ISSUE = 14
-ROUTED = (f"{PREFIX}routed block VDD: STSCL part against CMOS part",
-          "make proof-supply (flow/proof_supply.py): reports/proof-supply.md",
-          "not measured: the routed block (make block, reports/block.md) is not yet extracted and simulated: "
-          "I_pp and di/dt of the block's VDD as a whole, its STSCL part against its CMOS part, beside the "
-          "cells' figures", ISSUE)
+# the routed block's section of the report: written by flow/block_supply.py (make block-supply), kept as it is
+# when this flow rewrites the rest
+BLOCK_HEADING = "## The routed block's VDD: STSCL part against CMOS part"
 
 # stimulus per family, in periods: our pin -> (the kit's pin, waveform); a waveform is
 # ("toggle", first rise, period) (high for half its period) or ("hold", level)
@@ -191,10 +186,13 @@ def grid_source(edges, steps, t_end, refine=1):
     """A PWL source on a resistor, 0 V throughout, with a vertex every steps.fine / refine from each edge
     through steps.window: every vertex is a breakpoint of ngspice's step control, so that no step inside
     a window is longer."""
-    fine = steps.fine / refine
-    n = int(round(steps.window / fine))
-    times = sorted({round((e + k * fine) / fine * GRID_SNAP) for e in edges for k in range(n + 1)
-                    if e + k * fine < t_end})
+    return window_grid([(e, e + steps.window) for e in edges], steps.fine / refine, t_end)
+
+
+def window_grid(windows, fine, t_end):
+    """grid_source over windows [(start, end)] of any length, a vertex every `fine` from each start."""
+    times = sorted({round((a + k * fine) / fine * GRID_SNAP) for a, b in windows
+                    for k in range(int(round((b - a) / fine)) + 1) if a + k * fine < t_end})
     pts = [f"{t * fine / GRID_SNAP:.9e} 0" for t in times]
     lines = [" ".join(pts[k:k + 100]) for k in range(0, len(pts), 100)]
     return ["vgrid grid 0 pwl(0 0 " + "\n+ ".join(lines) + ")", "rgrid grid 0 1"]
@@ -534,7 +532,8 @@ def _ratio(a, b):
     return f"{a / b:.3g}"
 
 
-def report(res, digest=None):
+def report(res, digest=None, existing=None):
+    """The report; its routed block's section is kept from existing (the report as it stands)."""
     s = sizing()
     lines = ["# Supply current beside the kit's CMOS", "",
              "Written by `python -m flow.proof_supply` (`make proof-supply`; the bench is its docstring). "
@@ -622,12 +621,22 @@ def report(res, digest=None):
                      f"{_e(r['own']['didt'])} |")
     bad = failures(res)
     lines += ["", "Failures of the study (swing, settling, convergence): " + ("; ".join(bad) or "none"), "",
-              "## Not measured here", "",
-              "The same figures for a routed block's VDD as a whole, its STSCL part against its CMOS part: the routed "
-              "block (make block) is not yet extracted and simulated; a row of reports/not-yet-met.md.", "",
               f"Plots (not committed): build/proof_supply/<cell>.png, |I| of ours at each supply and of the kit "
               "cell on one time axis over the measured cycle, and around one input edge.", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + [block_section(existing)])
+
+
+def block_section(text):
+    """The routed block's section of a report (from BLOCK_HEADING to its end), or what stands in for it."""
+    if text and BLOCK_HEADING in text:
+        return BLOCK_HEADING + text.split(BLOCK_HEADING, 1)[1]
+    return "\n".join([BLOCK_HEADING, "", "Not measured yet: `make block-supply` (flow/block_supply.py) writes this "
+                      "section; until it has, a row of reports/not-yet-met.md.", ""])
+
+
+def with_block_section(text, section):
+    """The report with its routed block's section replaced by section."""
+    return text.split(BLOCK_HEADING, 1)[0] + section
 
 
 def reported(text):
@@ -691,11 +700,11 @@ def main(argv=None):
     t_start = time.time()
     res = run(a.jobs)
     bad = failures(res)
-    write_atomic(REPORT, report(res))
-    not_yet_met.replace(PREFIX, [ROUTED])
+    text = report(res, existing=open(REPORT).read() if os.path.exists(REPORT) else None)
+    write_atomic(REPORT, text)
     plots = [plot(res, o, k, os.path.join(BUILD, f"{o}.png")) for o, k in PAIRS]
-    print(report(res))
-    print(f"wrote {REPORT}, the {PREFIX!r} row of {not_yet_met.PATH}, {len(plots)} plots in "
+    print(text)
+    print(f"wrote {REPORT} (its routed block's section kept), {len(plots)} plots in "
           f"{os.path.relpath(BUILD, ROOT)}/ ({time.time() - t_start:.0f} s)")
     if bad:
         print("the study is not valid: " + "; ".join(bad), file=sys.stderr)

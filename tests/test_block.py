@@ -36,10 +36,9 @@ def test_netlist_check_sees_a_cell_dropped():
 
 
 @pytest.fixture(scope="module")
-def run():
-    """The whole flow once, writing nothing outside build/ (about 4 min on 2 cores)."""
-    assert block.main(["--no-write"]) == 0
-    return open(os.path.join(block.BUILD, "block.md")).read()
+def run(routed_block):
+    """The whole flow once a session, writing nothing outside build/ (about 4 min on 2 cores; conftest.py)."""
+    return routed_block
 
 
 def figures(text):

@@ -1,8 +1,8 @@
 """Supply current beside the kit (flow/proof_supply.py, `make proof-supply`, issue 14): reports/proof-supply.md
 is the report of today's inputs (the sha256 it records), one cheap point re-simulated lands within RESIM_TOL
 of the report, the convergence claim holds (the kit buffer's di/dt re-run at the step and at a quarter of
-it), and the routed block is a row of reports/not-yet-met.md. Each check is also run on a damaged copy
-and must fail there. The whole study runs only in `make proof-supply`.
+it), and the routed block's section (flow/block_supply.py's) is kept. Each check is also run on a damaged
+copy and must fail there. The whole study runs only in `make proof-supply`.
 
   PYTHONPATH=. build/venv/bin/python -m pytest tests/test_proof_supply.py -q
 """
@@ -11,7 +11,7 @@ import re
 
 import pytest
 
-from flow import not_yet_met, proof_supply as ps
+from flow import proof_supply as ps
 
 WORK = os.path.join(ps.BUILD, "test")
 POINT = ("stscl_buf", 0.7)          # the cheapest of ours (one period a cycle, 14 devices)
@@ -127,9 +127,12 @@ def test_the_kit_di_dt_is_converged(text, kit_runs):
     assert any("re-run" in p for p in problems) and any("beyond" in p for p in problems)
 
 
-# ---------------------------------------------------------------- the routed block
-def test_the_routed_block_is_listed(tmp_path):
-    assert ps.ROUTED[0] in not_yet_met.figures(ps.PREFIX)
-    damaged = tmp_path / "not-yet-met.md"
-    damaged.write_text(not_yet_met.render([r for r in not_yet_met.rows() if r[0] != ps.ROUTED[0]]))
-    assert ps.ROUTED[0] not in not_yet_met.figures(ps.PREFIX, str(damaged))
+# ---------------------------------------------------------------- the routed block's section
+def test_the_routed_block_section_is_kept(text):
+    """flow/block_supply.py writes the routed block's section (tests/test_block_supply.py); this flow's
+    report() keeps it as it stands, and puts a placeholder where there is none."""
+    section = ps.block_section(text)
+    assert section.startswith(ps.BLOCK_HEADING) and "Not measured yet" not in section
+    assert ps.block_section(ps.with_block_section(text, section)) == section
+    # damage: a report without the section: the placeholder, not the measured section
+    assert "Not measured yet" in ps.block_section(text.split(ps.BLOCK_HEADING)[0])
