@@ -21,12 +21,19 @@ sel from ideal sources with raised-cosine edges KIT_EDGE long (flow.proof_supply
 flow.proof_supply (every STSCL output pair checked at full swing before each clock edge): STIMULI, din
 changing after the rising clock edge, sel after the falling one; C_L on each q output.
 
-Time step: a survey run first (ngspice's own step control, at most COARSE) finds where the CMOS part switches
-in the measured cycle (|dI/dt| of vcmos above EVENT of its largest, and each input edge); each such event,
-padded by PAD_BEFORE / PAD_AFTER, is a window. Then the measured runs: a breakpoint every FINE inside the
-windows (flow.proof_supply.window_grid), at most COARSE between, and again with every step / REFINE; the
-claim: each part's di/dt and I_pp within CONVERGED. Every window must end quiet (the CMOS part's current
-within QUIET of its peak from where it started).
+Time step: a survey run first (ngspice's own step control, at most COARSE; a breakpoint every SURVEY_FINE
+through each input edge) finds where the CMOS part switches in the measured cycle (|dI/dt| of vcmos above
+EVENT of its largest, and each input edge); each such event, padded by PAD_BEFORE / PAD_AFTER, is a window.
+Then the measured runs: a breakpoint every FINE inside the windows and through every input edge of the run
+(flow.proof_supply.window_grid), at most COARSE between (the figures reported), and again at CHECK, every step
+x REFINE: from there the step quartered, the claim: each part's di/dt and I_pp within CONVERGED. (Quartering
+the reported step instead, a run at 0.5 ps and 2.5 ns, would have taken over an hour of one core: 4 x 10.6 ns
+of windows at 0.5 ps, about 29000 points at 0.1-0.2 s each.) A run whose deck is unchanged since its table was
+written is not run again (build/block_supply/<run>/). Every window must end quiet (the CMOS part's current at its end
+within QUIET of its peak). Two things the block needed that the single cells did not: the breakpoints
+through every input edge (stepping into an edge from COARSE away, ngspice stopped with "timestep too small"
+at a node inside stscl_bias), and METHOD = gear (on trap, ngspice's default, the parts' currents rang from
+one 10 ns step to the next, 0.7 / 1.5 uA in the STSCL part, a numerical I_pp larger than the real one).
 
 Figures over the last stimulus cycle (after SETTLE_CYCLES), as flow.proof_supply computes them: I_pp = max -
 min; di/dt = the largest slope on the grid. The STSCL part also "own": its current outside each CMOS window
@@ -47,7 +54,7 @@ from flow import block, block_spice, not_yet_met
 from flow import proof_supply as ps
 from flow.extraction import extracted_netlist
 from flow.pvt import canonical
-from flow.runner import jobs_parser, save_figure, write_atomic
+from flow.runner import jobs_parser, write_atomic
 from sizing.converters import FULL, kit_spice
 from sizing.replica_bias import SWING_TOL, sizing
 from verify.ngspice_deck import run as ngspice, value
@@ -76,11 +83,12 @@ PAD_AFTER = 0.5e-9              # ... and ends this long after its last
 QUIET = ps.QUIET                # the CMOS part has settled by a window's end
 COUPLED_AFTER = ps.COUPLED_AFTER
 REFINE, CONVERGED = ps.REFINE, ps.CONVERGED
+CHECK = 1 / REFINE              # the convergence run: every step x REFINE (the reported figures are the finer)
 SAMPLE_BEFORE = ps.SAMPLE_BEFORE    # outputs sampled this long before each clock edge
 PAIRS = (("Z", "Z_N"), ("Q", "Q_N"))        # our cells' differential outputs
 CMOS_OUTS = ("X", "Q", "Y")                 # a CMOS output pin (the kit's X / Q, our stscl_to_cmos's Y)
 LUMPED = False                  # True: each routed net one node (block_spice.netlist)
-METHOD = ""                     # ngspice's integration method option, "" its default
+METHOD = "gear"                 # ngspice: trap (its default) rang point to point on the 10 ns steps (0.7 / 1.5 uA)
 TIMEOUT = 4 * 3600
 PREFIX = "supply current routed block"      # the rows of reports/not-yet-met.md this flow owns
 ISSUE = 14
@@ -161,8 +169,13 @@ def deck(b, windows=(), refine=1, op=False, fine=None):
 
 
 def simulate(b, run_dir, windows=(), refine=1, fine=None):
-    ngspice(deck(b, windows, refine, fine=fine), run_dir, "block", timeout=TIMEOUT)
-    return ps.read_table(os.path.join(run_dir, "wave.txt"))
+    """The run's table; not run again when run_dir holds the table of this very deck (written after it)."""
+    text = deck(b, windows, refine, fine=fine)
+    table, cir = os.path.join(run_dir, "wave.txt"), os.path.join(run_dir, "block.cir")
+    if not (os.path.exists(table) and os.path.exists(cir) and open(cir).read() == text
+            and os.path.getmtime(table) >= os.path.getmtime(cir)):
+        ngspice(text, run_dir, "block", timeout=TIMEOUT)
+    return ps.read_table(table)
 
 
 def operating_point(b, run_dir=None):
@@ -234,21 +247,21 @@ def measure(b, windows, refine=1, run_dir=None):
     res["swing_min"], res["swing_where"] = min(swings)
     res["rail_miss"] = max(min(abs(v), abs(VDD - v)) / VDD for *_, n in cmos for v in np.interp(clocks, t, w[f"v({n})"]))
     peak = res["cmos"]["peak"]
-    res["quiet"] = max(abs(np.interp(z, t, cur["cmos"])) for _, z in windows) / peak
+    res["quiet"], res["quiet_at"] = max((abs(np.interp(z, t, cur["cmos"])) / peak, z) for _, z in windows)
     res["t"], res["i"] = t, cur
     return res
 
 
 def run(jobs, b=None, progress=True):
-    """(block, windows, {refine: measure's result}) at the step and at the step / REFINE."""
+    """(block, windows, {refine: measure's result, "op": operating_point's}) at the step and at CHECK."""
     b = b or routed()
     t_start = time.time()
     windows = survey(b)
     if progress:
         print(f"block-supply: {len(windows)} CMOS windows, {sum(z - a for a, z in windows) * 1e9:.1f} ns in all "
-              f"({time.time() - t_start:.0f} s); the runs at the step and at step / {REFINE}", flush=True)
+              f"({time.time() - t_start:.0f} s); the runs at the step and at step x {REFINE}", flush=True)
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as ex:
-        futs = {r: ex.submit(measure, b, windows, r) for r in (REFINE, 1)}
+        futs = {r: ex.submit(measure, b, windows, r) for r in (1, CHECK)}
         res = {r: f.result() for r, f in futs.items()}
     res["op"] = operating_point(b)
     if progress:
@@ -267,20 +280,22 @@ FIGS = (("stscl", "pp"), ("stscl", "didt"), ("cmos", "pp"), ("cmos", "didt"), ("
 def failures(res):
     """What makes the study invalid: an STSCL output short of full swing or a CMOS one off its rail before a
     clock edge, a CMOS window not quiet at its end, a figure not converged."""
-    r, fine = res[1], res[REFINE]
+    r, coarse = res[1], res[CHECK]
     bad = []
     v_sw = sizing()["V_SW"]
     if r["swing_min"] < (1 - SWING_TOL) * v_sw:
         bad.append(("swing", f"{r['swing_where']}: |Z - Z_N| {r['swing_min'] * 1e3:.0f} mV before a clock edge, short "
-                    f"of (1 - {SWING_TOL}) V_SW"))
+                    f"of (1 - {SWING_TOL}) V_SW, at a {1 / PERIOD / 1e3:g} kHz clock (the block is timed at 100 kHz, "
+                    f"block/nimble_block.sdc)"))
     if r["rail_miss"] > FULL:
         bad.append(("rail", f"a CMOS output {r['rail_miss']:.2f} VDD from its rail before a clock edge"))
     if r["quiet"] > QUIET:
-        bad.append(("settling", f"the CMOS part's current at a window's end {r['quiet']:.2g} of its peak"))
-    for part, fig in FIGS:
-        if not ps.converged(r[part][fig], fine[part][fig]):
-            bad.append((f"convergence {part} {fig}", f"{part} {fig} moves {change(r[part][fig], fine[part][fig]):.1%} "
-                        f"when the step is quartered"))
+        bad.append(("settling", f"the CMOS part's current at a window's end {r['quiet']:.2g} of its peak (at "
+                    f"{r['quiet_at'] * 1e6:.4g} us), above {QUIET:g}: that window is too short"))
+    moved = [f"{part} {fig} {change(coarse[part][fig], r[part][fig]):.1%}" for part, fig in FIGS
+             if not ps.converged(coarse[part][fig], r[part][fig])]
+    if moved:
+        bad.append(("convergence", f"from every step x {REFINE} to the step, beyond {CONVERGED:.0%}: " + ", ".join(moved)))
     return bad
 
 
@@ -294,7 +309,7 @@ def rows(bad):
 def bench_text():
     return repr(dict(corner=CORNER, temp=TEMP, vdd=VDD, period=PERIOD, edge=KIT_EDGE, c_l=C_L, stimuli=STIMULI,
                      held=HELD, settle=SETTLE_CYCLES, offset=ps.OFFSET, coarse=COARSE, fine=FINE, event=EVENT,
-                     pad=(PAD_BEFORE, PAD_AFTER), quiet=QUIET, coupled=COUPLED_AFTER, refine=REFINE,
+                     pad=(PAD_BEFORE, PAD_AFTER), quiet=QUIET, coupled=COUPLED_AFTER, refine=REFINE, check=CHECK,
                      converged=CONVERGED, sample=SAMPLE_BEFORE, tol=ps.TOLERANCES, sizing=sizing()))
 
 
@@ -335,8 +350,7 @@ def recorded_hash(text):
 
 # ------------------------------------------------------------------------------ the report section
 
-def _e(x):
-    return f"{x:.4g}"
+_e = ps._e
 
 
 OP_COLUMN = "I at the operating point (nA)"
@@ -346,7 +360,7 @@ PART_NAMES = {"stscl": "STSCL part", "cmos": "CMOS part", "block": "block (both)
 def section(b, windows, res, digest=None):
     """The routed block's section of reports/proof-supply.md."""
     s = sizing()
-    r, fine = res[1], res[REFINE]
+    r, coarse = res[1], res[CHECK]
     ours = [i for i in b.instances if i.part == "stscl"]
     kit = [i for i in b.instances if i.part == "cmos"]
     ground, coupling = block_spice.wiring_c(b)
@@ -378,16 +392,19 @@ def section(b, windows, res, digest=None):
              f"Time step: a survey run on ngspice's own step control (at most {COARSE * 1e9:g} ns) finds where "
              f"the CMOS part switches; {len(windows)} windows in the measured cycle "
              f"({sum(z - a for a, z in windows) * 1e9:.1f} ns in all), each run at a breakpoint every "
-             f"{FINE * 1e12:g} ps, at most {COARSE * 1e9:g} ns between, and again with every step / {REFINE}. "
+             f"{FINE * 1e12:g} ps, at most {COARSE * 1e9:g} ns between; and again with every step x {REFINE} "
+             f"({FINE * REFINE * 1e12:g} ps, {COARSE * REFINE * 1e9:g} ns): from there the step quartered gives the "
+             f"figures reported, the claim that none moves by more than {CONVERGED:.0%}. Gear integration and "
+             f"breakpoints through every input edge (the docstring says why). "
              f"ngspice {ps.TOLERANCES}. STSCL part, own: its current outside each window and "
              f"{COUPLED_AFTER * 1e9:g} ns after it (what the CMOS edges couple in, through the routing's coupling C "
              f"and our converters' inputs, flows while they move; stscl_to_cmos's own output edges fall in the "
              f"windows too). The CMOS part switches inside its windows: its figures are whole.", "",
-             f"| part | instances | {OP_COLUMN} | I mean (uA) | I_pp (A) | di/dt (A/s) | I_pp at step / 4 (A) | "
-             "di/dt at step / 4 (A/s) |", "|---|---|---|---|---|---|---|---|"]
+             f"| part | instances | {OP_COLUMN} | I mean (uA) | I_pp (A) | di/dt (A/s) | I_pp at step x {REFINE} (A) | "
+             f"di/dt at step x {REFINE} (A/s) |", "|---|---|---|---|---|---|---|---|"]
     count = {"stscl": len(ours), "cmos": len(kit), "block": len(b.instances), "stscl_own": len(ours)}
     for part in ("stscl", "cmos", "block", "stscl_own"):
-        a, z = r[part], fine[part]
+        a, z = r[part], coarse[part]
         op = _e(res["op"][part] * 1e9) if part in res["op"] else "-"
         lines.append(f"| {PART_NAMES[part]} | {count[part]} | {op} | {_e(a['mean'] * 1e6)} | {_e(a['pp'])} | "
                      f"{_e(a['didt'])} | {_e(z['pp'])} | {_e(z['didt'])} |")
@@ -445,26 +462,18 @@ def plot(res, path):
     floor = 1e-12
     i_c = r["i"]["cmos"]
     m = (t >= t0) & (t <= t1)
-    k = int(np.argmax(np.abs(np.diff(i_c[m]) / np.diff(t[m]))))
-    e = t[m][k]
+    dt = np.diff(t[m])
+    slope = np.where(dt > 0, np.abs(np.diff(i_c[m])) / np.where(dt > 0, dt, 1), 0)   # (a breakpoint repeats a time)
+    e = t[m][int(np.argmax(slope))]
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(10, 3.8))
     for part in ("stscl", "cmos"):
         i = r["i"][part]
         ax1.plot((t[m] - t0) * 1e6, np.maximum(np.abs(i[m]), floor), lw=0.8, label=PART_NAMES[part])
         z = (t >= e - 1e-9) & (t <= e + 2e-9)
         ax2.plot((t[z] - e) * 1e9, np.maximum(np.abs(i[z]), floor), lw=0.8, label=PART_NAMES[part])
-    for ax in (ax1, ax2):
-        ax.set_yscale("log")
-        ax.set_ylabel("|I(VDD)| (A)")
-        ax.grid(True, which="major", lw=0.3)
-    ax1.set_xlabel(f"time in the measured cycle (us), clock {1 / PERIOD / 1e3:g} kHz")
-    ax2.set_xlabel("time from the CMOS part's largest di/dt (ns)")
-    ax1.set_title(f"nimble_block, routed: VDD {VDD:g} V, {CORNER} {TEMP} C", fontsize=9)
-    ax2.set_title("around that edge", fontsize=9)
-    ax1.legend(fontsize=7)
-    path = save_figure(fig, path)
-    plt.close(fig)
-    return path
+    return ps.finish_plot(fig, (ax1, ax2), (f"time in the measured cycle (us), clock {1 / PERIOD / 1e3:g} kHz",
+                                            "time from the CMOS part's largest di/dt (ns)"),
+                          (f"nimble_block, routed: VDD {VDD:g} V, {CORNER} {TEMP} C", "around that edge"), path)
 
 
 def main(argv=None):

@@ -232,6 +232,7 @@ same bench gives a swing of 0.90 +- 0.02 of DC, and the check fails at a rate 25
 | `make pdp` | energy per transition (VDD x the cell's whole current x measured delay) of the extracted buffer, plain and SFB at every drive, C_L 10/30/100/300 fF, tt 27 C 0.7 V, over ln2 VDD V_SW C_L on the external C and on external + own C; above 1.2 from 30 fF up is a row of the list (issue 11) | `reports/pdp.md` |
 | `make supply-delay` | the extracted stscl_buf's delay at 10 fF over VDD 0.5-1.2 V at tt/ss/ff 27 C on the extracted bias (the paper's supply insensitivity: at tt, a spread of at most 5 %, issue 11) | `reports/supply-delay.md`, its row of `reports/not-yet-met.md` |
 | `make proof-supply` | peak-to-peak supply current and largest di/dt of the extracted buffer, MUX2 and latch (plain and SFB1) at 0.7 / 1.2 V beside sg13g2_buf_1 / mux2_1 / dlhq_1 at 1.2 V, 250 kHz (issue 14; below) | `reports/proof-supply.md`, `build/proof_supply/<cell>.png` |
+| `make block-supply` | the same figures for the routed block's VDD, its STSCL part (our cells, the bias) against its CMOS part (the kit cells), on the extracted cells and the routing's OpenRCX parasitics (issue 14; below) | the routed block's section of `reports/proof-supply.md`, `build/block_supply/block.png` |
 | `make proof-ring` | eight-stage rings of extracted MUX2-as-buffer stages, plain and SFB at gamma_I 0.1 / 0.33 / 0.5, C_L 10-1000 fF per node, 1 and 10 nA per stage at equal total current, tt 27 C 0.7 V: stage delay, gamma_d beside eqs. 7 / 9, energy per transition against ln2 VDD V_SW C_L (issue 14; below) | `reports/proof-ring.md`, the `proof ring` rows of `reports/not-yet-met.md`, `build/proof_ring/*.png` |
 | `make faults` | the four named layout faults, each through every check | `reports/faults.md` |
 | `make damage` | the seeded random damage suite over every cell (issue 15; below) | `reports/damage.md` |
@@ -308,13 +309,69 @@ Measured (`reports/proof-supply.md`):
 | stscl_dlatch_sfb1 | sg13g2_dlhq_1 | 247 uA, 7.45e6 A/s | 5.51 nA, 11.9 A/s | 4.49e4 / 4.47e4 | 6.28e5 / 6.01e5 | 5.51e7 / 5.09e7 |
 
 The mean is not where ours wins at this rate: 10.0-10.6 nA (plain) and 30.0-31.6 nA (SFB1) against
-5.5-8.4 nA for the kit cells at 250 kHz. The routed block's VDD (STSCL part against CMOS part) is a row
-of `reports/not-yet-met.md` (no routed block yet, issue 13). `tests/test_proof_supply.py` (24 s on one
+5.5-8.4 nA for the kit cells at 250 kHz. `tests/test_proof_supply.py` (24 s on one
 core) checks that the report records the sha256 of today's inputs (extracted netlists in canonical form,
 the kit netlist, sizing.json, the module and its bench), re-simulates stscl_buf at 0.7 V against it
-(within 1 %), re-runs sg13g2_buf_1 at both steps for the convergence claim, and checks the routed-block
-row; each check is also run on a damaged copy (a netlist C, the recorded digest, a reported di/dt, a
-16 ps step, the reported quartered-step di/dt, the list without the row) and must fail there.
+(within 1 %), re-runs sg13g2_buf_1 at both steps for the convergence claim, and checks that the routed
+block's section (below) is kept when the report is rewritten; each check is also run on a damaged copy (a
+netlist C, the recorded digest, a reported di/dt, a 16 ps step, the reported quartered-step di/dt, a report
+without the section) and must fail there.
+
+### The routed block's VDD: STSCL part against CMOS part
+
+`make block-supply` (`python -m flow.block_supply [--jobs N]`) simulates the routed block of `make block`
+(below; routed by `python -m flow.block --no-write` if `build/block` holds none) and writes the section
+"The routed block's VDD" of `reports/proof-supply.md` (`make proof-supply` keeps it as it stands):
+- **The netlist** (`flow/block_spice.py`): the instances and nets of `write_cdl`'s netlist (the one the kit
+  LVS matched), our cells as their Magic-extracted netlists, the kit cells (the flow's input, clock-tree,
+  output and wire buffers and the flip-flops) as the kit's own netlists, `stscl_tap` left out (no device).
+  The routing's parasitics from OpenRCX (`flow/spef.py` reads `6_final.spef`, which ORFS's final stage
+  writes with the platform's `rcx_patterns.rules`): each net's resistors, its C to ground and to the nets
+  beside it, every instance pin on its own node of its net. OpenRCX rather than Magic on the merged GDS:
+  the platform has its rules, it extracts the routing only (what the cells' netlists lack), and it names
+  every node by instance and pin, so the split by part needs no layout tracing.
+- **The two parts:** every VDD pin of ours on one source (the bias and its reference current I_SS
+  included), every kit cell's on another, both at 1.2 V (the block's one supply: the kit cells' core
+  supply; our cells share the rails); the supply grid itself ideal.
+- **Driven** as the cells are (`make proof-supply`): clk, din, sel from ideal sources with 100 ps
+  raised-cosine edges at 250 kHz (din after the rising clock edge, sel after the falling one), rst_n high,
+  10 fF on each q, tt 27 C; every STSCL output pair is checked at full swing and every CMOS output at its
+  rail before each clock edge.
+- **Time step:** a survey run on ngspice's own step control finds where the CMOS part switches; those
+  windows run at a breakpoint every 2 ps (at most 10 ns between), the figures reported, and everything
+  again at four times the step (8 ps, 40 ns): from there the step quartered, each part's I_pp and di/dt
+  must move by at most 2 %. (Quartering the reported step instead would have taken over an hour of one
+  core: about 29000 points at 0.1-0.2 s each.) A run whose deck has not changed since its table was
+  written is not run again. Two things the block needed that the
+  single cells did not: breakpoints through every input edge in every run (stepping into an edge from
+  10 ns away, ngspice stopped with "timestep too small" at a node inside stscl_bias), and Gear
+  integration (on trap, ngspice's default, both parts' currents rang from one 10 ns step to the next:
+  0.7 / 1.5 uA in the STSCL part, a numerical I_pp larger than its real one).
+- **Own against coupled:** the STSCL part again outside each CMOS window and 4 ns after it.
+
+Measured (`reports/proof-supply.md`; the survey 895 s, the run at the step about 29 min and the one at
+4x the step about 11 min of CPU on cores 4-5 of a shared machine; a rerun with the tables in place 26 s):
+the STSCL part (32 instances of ours) draws 1.22 uA on average, I_pp 78.6 uA and di/dt 2.3e6 A/s, but
+its own current (outside the CMOS windows) only 4.2 uA peak-to-peak and 168 A/s: the rest is what the
+CMOS edges couple in (up to 53 uA inside a window). The CMOS part (20 kit instances) draws 0.115 uA on
+average, I_pp 820 uA and di/dt 2.5e7 A/s. CMOS over STSCL: I_pp 10.4x, di/dt 10.7x; over the STSCL part's
+own current 194x and 1.5e5x. The study is not yet valid on three counts, each a `supply current routed
+block` row of the one list: at 250 kHz one STSCL pair (u_c3_xor) is still switching at a clock edge (the
+block is timed at 100 kHz); the two windows the survey found after stscl_to_cmos's slow output edges
+(the kit buffers on c0_y switching) end with 1.2 % of the CMOS peak still flowing; and from 4x the step
+to the step the di/dt of each part moves by 8-9 % (the own di/dt, on the 10 / 40 ns grid, 55 %), not
+within 2 %. What is left: the study at the block's 100 kHz, longer windows after those edges, and the
+step quartered once more.
+
+`tests/test_block_supply.py` checks, on the block routed once per `make test` session (conftest.py's
+`routed_block`, shared with `tests/test_block.py`), that the section records the sha256 of today's inputs
+(the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the modules and
+the bench), that the deck puts every kit cell's VDD on the CMOS source and every one of ours on the STSCL
+source, that the deck's DC operating point gives each part's current as reported (re-simulated, within 1 %),
+that the reported ratios are the reported figures' ratios, and that the section's failures are exactly the
+`supply current routed block` rows of the one list. Each is also run on a damaged copy (a SPEF
+capacitance, the recorded digest, a kit cell's VDD on the STSCL source, in the deck and re-simulated, a
+ratio 5 % off, a row added) and must fail there.
 
 ## LEF (issue 12)
 

@@ -63,7 +63,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | pdp stscl_buf_sfb4 30 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 3.79 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | pdp stscl_buf_sfb4 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.74 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | supply delay stscl_buf 10 fF | make supply-delay (flow/supply_delay.py): reports/supply-delay.md | delay 377.4 .. 412.8 ns over VDD 0.5-1.2 V (tt 27 C): spread 9.4 %, aim at most 5 % | 11 |
-| supply current routed block VDD: STSCL part against CMOS part | make proof-supply (flow/proof_supply.py): reports/proof-supply.md | not measured: the routed block (make block, reports/block.md) is not yet extracted and simulated: I_pp and di/dt of the block's VDD as a whole, its STSCL part against its CMOS part, beside the cells' figures | 14 |
 | proof ring on the tiled ring's extracted netlist | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | no tiler yet (issue 13): the ring is assembled from the extracted cells (ring_netlist()), not extracted as one tiled block with its wiring | 14 |
 | proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
 | proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
@@ -657,3 +656,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
 | bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
 | liberty resim stscl_mux2 fast_0p70V_125C fall | make liberty-resim (flow/liberty_resim.py) on views/lib | stscl_mux2 A->Z fall: simulated 328.0 ns, table 367.1 ns: not within 10% of the table | 12 |
+| supply current routed block swing | make block-supply (flow/block_supply.py): reports/proof-supply.md | u_c3_xor Z/Z_N: \|Z - Z_N\| 5 mV before a clock edge, short of (1 - 0.1) V_SW, at a 250 kHz clock (the block is timed at 100 kHz, block/nimble_block.sdc) | 14 |
+| supply current routed block settling | make block-supply (flow/block_supply.py): reports/proof-supply.md | the CMOS part's current at a window's end 0.012 of its peak (at 10.49 us), above 0.001: that window is too short | 14 |
+| supply current routed block convergence | make block-supply (flow/block_supply.py): reports/proof-supply.md | from every step x 4 to the step, beyond 2%: stscl didt 8.7%, cmos didt 8.3%, block didt 8.5%, stscl_own didt 55.2% | 14 |
