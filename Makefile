@@ -124,7 +124,8 @@ proof-supply: $(VENV)
 #     build/block/orfs/.../6_final.spef (OpenRCX) of `make block` (routed by `python -m flow.block --no-write` if
 #     missing), build/extract/<cell>/<cell>_sim.spice of our cells in it, the kit's sg13g2_stdcell netlist: the
 #     block at 1.2 V, tt 27 C, clk / din / sel at proof-supply's rate, our cells' VDD pins on one source and the
-#     kit cells' on another (flow/block_spice.py), CMOS windows at 2 ps and again at a quarter of the step
+#     kit cells' on another (flow/block_spice.py), CMOS windows at 2 ps and again at four times the step (runs whose
+#     deck is unchanged are not run again: build/block_supply/<run>/)
 #     -> the routed block's section of reports/proof-supply.md, the "supply current routed block" rows of
 #     reports/not-yet-met.md, build/block_supply/block.png
 block-supply: $(VENV)
