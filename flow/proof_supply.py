@@ -681,15 +681,21 @@ def plot(res, ours, kit, path):
         ax1.plot((r["t"][m] - t0) * 1e6, np.maximum(np.abs(r["i"][m]), floor), lw=0.8, label=label)
         z = (r["t"] >= e - 0.5e-9) & (r["t"] <= e + OURS.window)
         ax2.plot((r["t"][z] - e) * 1e9, np.maximum(np.abs(r["i"][z]), floor), lw=0.8, label=label)
-    for ax in (ax1, ax2):
+    return finish_plot(fig, (ax1, ax2), (f"time in the measured cycle (us), {RATE / 1e3:g} kHz",
+                                         "time from an input edge (ns)"),
+                       (f"{ours} beside {kit}: one cycle", "around an input edge"), path)
+
+
+def finish_plot(fig, axes, xlabels, titles, path):
+    """Two panels of |I(VDD)| on a log axis: labelled, titled, the first with the legend; saved, closed."""
+    import matplotlib.pyplot as plt
+    for ax, xlabel, title in zip(axes, xlabels, titles):
         ax.set_yscale("log")
         ax.set_ylabel("|I(VDD)| (A)")
         ax.grid(True, which="major", lw=0.3)
-    ax1.set_xlabel(f"time in the measured cycle (us), {RATE / 1e3:g} kHz")
-    ax2.set_xlabel("time from an input edge (ns)")
-    ax1.set_title(f"{ours} beside {kit}: one cycle", fontsize=9)
-    ax2.set_title("around an input edge", fontsize=9)
-    ax1.legend(fontsize=7)
+        ax.set_xlabel(xlabel)
+        ax.set_title(title, fontsize=9)
+    axes[0].legend(fontsize=7)
     path = save_figure(fig, path)
     plt.close(fig)
     return path

@@ -1,6 +1,6 @@
 # Supply current beside the kit's CMOS
 
-Written by `python -m flow.proof_supply` (`make proof-supply`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the kit's netlist, sizing.json, flow/proof_supply.py and the bench): `7ecccee5bd88a4ed2b715dcc6ba2afd63958d1f7d29da65b3f4e6b56a6e62dd9`
+Written by `python -m flow.proof_supply` (`make proof-supply`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the kit's netlist, sizing.json, flow/proof_supply.py and the bench): `853f149150325d7c0236ab1d60fd0d829d2e577ce99f8748e09f30e9f352547d`
 
 Each extracted STSCL cell on the extracted stscl_bias fed I_SS = 10 nA (V_SW = 240 mV) at VDD 0.7 and 1.2 V, beside the nearest sg13g2_stdcell cell (its own netlist, a schematic one: no wiring C) at 1.2 V, tt 27 C, the same stimulus at 250 kHz (period 4 us: buffer A, MUX2 S with A = 0 and B = 1, latch CK with D at half the rate and changing while CK is low), 10 fF on every output (each leg of ours). Every output reaches full swing before each input edge (checked). I is the current of the cell's own VDD source; its inputs are ideal sources, so their charge is not in I (their peak is beside). The bias cell has a source of its own; its current moves a little as the cell switches (through VBN / VBP): its I_pp and di/dt, and those of cell and bias on one VDD, are in the table of ours.
 
@@ -48,7 +48,7 @@ Each figure again with every step divided by 4 (ours 2.5 ps in the windows and 0
 
 | cell | VDD (V) | di/dt (A/s) | at step / 4 | change | I_pp (A) | at step / 4 | change | di/dt own (A/s) | at step / 4 | change |
 |---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | 0.7 | 6.09 | 6.046 | 0.74% | 2.007e-09 | 2.008e-09 | 0.02% | 0.07872 | 0.07879 | 0.09% |
+| stscl_buf | 0.7 | 6.09 | 6.046 | 0.74% | 2.007e-09 | 2.008e-09 | 0.02% | 0.07872 | 0.0788 | 0.10% |
 | stscl_buf | 1.2 | 6.775 | 6.719 | 0.83% | 2.195e-09 | 2.196e-09 | 0.03% | 0.0906 | 0.09072 | 0.13% |
 | stscl_buf_sfb1 | 0.7 | 7.231 | 7.177 | 0.76% | 4.371e-09 | 4.371e-09 | 0.00% | 0.1329 | 0.133 | 0.01% |
 | stscl_buf_sfb1 | 1.2 | 7.469 | 7.412 | 0.76% | 4.607e-09 | 4.607e-09 | 0.00% | 0.1502 | 0.1502 | 0.01% |
@@ -75,11 +75,8 @@ stscl_buf at 0.7 V again with its input edges 10 times longer: what an edge coup
 
 Failures of the study (swing, settling, convergence): none
 
-## Not measured here
-
-The same figures for a routed block's VDD as a whole, its STSCL part against its CMOS part: the routed block (make block) is not yet extracted and simulated; a row of reports/not-yet-met.md.
-
 Plots (not committed): build/proof_supply/<cell>.png, |I| of ours at each supply and of the kit cell on one time axis over the measured cycle, and around one input edge.
+
 ## The routed block's VDD: STSCL part against CMOS part
 
 Written by `python -m flow.block_supply` (`make block-supply`; the bench is its docstring). Inputs (sha256 of the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the flow's modules and the bench): `5d2116d8bfaaf75cad7fa4cb88be8cc108e6eeca0d577cb35f2e0888dcb64764`
