@@ -178,9 +178,10 @@ def simulate(b, run_dir, windows=(), refine=1, fine=None):
     return ps.read_table(table)
 
 
-def operating_point(b, run_dir=None):
-    """{stscl, cmos, block: the current drawn from VDD (A)} at the DC operating point (the inputs as at t = 0)."""
-    out = ngspice(deck(b, op=True), run_dir or os.path.join(BUILD, "op"), "block", timeout=TIMEOUT)
+def operating_point(b, run_dir=None, text=None):
+    """{stscl, cmos, block: the current drawn from VDD (A)} at the DC operating point (the inputs as at t = 0)
+    of deck(b, op=True), or of the op deck text given."""
+    out = ngspice(text or deck(b, op=True), run_dir or os.path.join(BUILD, "op"), "block", timeout=TIMEOUT)
     got = {part: -value(out, f"i(v{part})") for part in ("stscl", "cmos")}
     return dict(got, block=got["stscl"] + got["cmos"])
 

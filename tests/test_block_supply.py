@@ -97,13 +97,12 @@ def op_problems(report_text, got):
 def test_the_operating_point_is_reported(text, routed):
     got = bsu.operating_point(routed, os.path.join(WORK, "op"))
     assert op_problems(text, got) == []
-    # damage: one kit cell's VDD on the STSCL source (its quiescent current moves to the other part)
+    # damage: one kit flip-flop's VDD on the STSCL source (its quiescent current moves to the other part)
     kit = max((i for i in routed.instances if i.part == "cmos"), key=lambda i: i.master)
-    kit.part = "stscl"
-    try:
-        moved = bsu.operating_point(routed, os.path.join(WORK, "op_damaged"))
-    finally:
-        kit.part = "cmos"
+    deck = bsu.deck(routed, op=True)
+    line = next(l for l in deck.splitlines() if l.startswith(f"X{kit.name} "))
+    damaged = deck.replace(line, line.replace(block_spice.SUPPLY["cmos"], block_spice.SUPPLY["stscl"]))
+    moved = bsu.operating_point(routed, os.path.join(WORK, "op_damaged"), damaged)
     assert any(p.startswith("cmos") for p in op_problems(text, moved))
 
 

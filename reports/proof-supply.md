@@ -79,7 +79,7 @@ Plots (not committed): build/proof_supply/<cell>.png, |I| of ours at each supply
 
 ## The routed block's VDD: STSCL part against CMOS part
 
-Written by `python -m flow.block_supply` (`make block-supply`; the bench is its docstring). Inputs (sha256 of the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the flow's modules and the bench): `5d2116d8bfaaf75cad7fa4cb88be8cc108e6eeca0d577cb35f2e0888dcb64764`
+Written by `python -m flow.block_supply` (`make block-supply`; the bench is its docstring). Inputs (sha256 of the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the flow's modules and the bench): `8b8f33e19da393c85df17a90cbee5ae5af53bbb1a515d6e76a1ff2e8ec7721a1`
 
 The routed block of `make block` (reports/block.md) as one netlist (flow/block_spice.py): its 52 instances as write_cdl wrote them for the kit LVS, 32 of ours as their Magic-extracted netlists, 20 of the kit (sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbp_1: the input, clock-tree and output buffers the flow put in, and the flip-flops) as the kit's own netlists; left out, no device: stscl_tap x 80. The routing between them as OpenRCX extracted it (the platform's rules; `make block` writes 6_final.spef): 85 nets, 372 resistors, 297 fF to ground and 47 fF between nets (the largest sum of a net's resistors times its C: 47 ps, VBN), each net its RC network as extracted. The STSCL part is every instance of ours (stscl_bias and its reference current I_SS = 10 nA into VBN included) on one VDD source, the CMOS part every kit instance on another; both at 1.2 V (the block's one supply: its kit cells' core supply, our cells on the same rails), the grid between them ideal. VREF = VDD - V_SW from a source of its own, rst_n held high, clk, din and sel from ideal sources (their charge is not in I; their peak is below) with 100 ps raised-cosine edges, the clock at 250 kHz (the cells' rate above; the block is timed at 100 kHz, block/nimble_block.sdc), din changing 0.1 periods after the rising clock edge, sel as long after the falling one, 10 fF on each q; tt 27 C. The measured cycle: 2 clock periods after 1 such cycle(s).
 
