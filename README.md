@@ -363,7 +363,8 @@ to the step the di/dt of each part moves by 8-9 % (the own di/dt, on the 10 / 40
 within 2 %. What is left: the study at the block's 100 kHz, longer windows after those edges, and the
 step quartered once more.
 
-`tests/test_block_supply.py` checks, on the block routed once per `make test` session (conftest.py's
+`tests/test_block_supply.py` (287 s alone on cores 4-5, of which about 257 s route the block: about 30 s
+in `make test`, where the routing is shared) checks, on the block routed once per session (conftest.py's
 `routed_block`, shared with `tests/test_block.py`), that the section records the sha256 of today's inputs
 (the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the modules and
 the bench), that the deck puts every kit cell's VDD on the CMOS source and every one of ours on the STSCL
