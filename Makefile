@@ -44,11 +44,14 @@ converters: $(VENV)
 primitives: $(VENV)
 	$(PY) -m flow.build
 
-# --- sign-off: kit run_drc.py (full), our NW.b1 check, kit run_lvs.py vs cdl/ -> one line each
+# --- sign-off: kit run_drc.py (full), our NW.b1 check, kit run_lvs.py vs cdl/ -> one line each (every primitive in its
+#     frame, 40 um apart in one GDS: one run of each check, build/primitives/batch/; --each: each alone)
 signoff: $(VENV)
 	$(PY) -m flow.signoff
 
-# --- cells: stscl/cells/ + cdl/cells/ -> build/cells/<name>/ ; each between tap cells: kit DRC, NW.b1, kit LVS
+# --- cells: stscl/cells/ + cdl/cells/ -> build/cells/batch/ (every cell between tap cells, 40 um apart in one GDS:
+#     one kit DRC, NW.b1 and kit LVS run, each finding mapped to its cell: flow/batch_signoff.py), reports/cell-signoff.md
+#     (`python -m flow.cell_signoff --each`: each cell alone in build/cells/<name>/)
 cells: $(VENV)
 	$(PY) -m flow.cell_signoff
 

@@ -51,6 +51,7 @@ SKIP_DT = (2, 25)       # pin and text datatypes
 TEXT = (63, 0)          # the kit's TEXT layer
 RECOG_DIODE = (99, 31)  # the antenna cell's diode recognition layer
 ARRAYS = ("kit", "ours", "gaps")
+PART_ROWS = 80          # double rows per kit DRC run of an array at most (parts())
 
 
 def window():
@@ -676,57 +677,82 @@ BUILDERS = {"kit": (build_kit, kit_needs, kit_covered), "ours": (build_ours, our
 
 def write(bands, path, top_name, canvases=None):
     """The bands as a GDS; canvases: {name: canvas} drawn instead of our cells (a damaged copy)."""
-    canvases = canvases or {}
+    return write_apart({top_name: (bands, canvases)}, path, top_name, 0)[0]
+
+
+def write_apart(entries, path, top_name, gap, flat=False):
+    """{key: (bands, canvases)} in one GDS, each above the one before with `gap` (nm) between
+    (canvases as in write(); each entry's own copies of the cells it redraws) -> (path, {key: Box}).
+    flat: the top cell flattened, so that a DRC marker lies where the violation is in the top (in
+    deep mode the kit DRC reports a violation inside a cell in that cell's frame)."""
     layout = gds.new_layout()
     top = layout.create_cell(top_name)
     made = {}
 
-    def cell(kind, name):
-        if (kind, name) not in made:
-            c = layout.create_cell(name)
+    def cell(kind, name, canvases, key):
+        mine = kind == "ours" and name in canvases
+        if (kind, name, mine and key) not in made:
+            c = layout.create_cell(f"{name}_{key}" if mine else name)
             if kind == "ours":
                 canvases.get(name, ours()[name]).write(c)
             else:
                 c.copy_tree(kit_layout().cell(name))  # a copy in the test layout, never committed
-            made[(kind, name)] = c
-        return made[(kind, name)]
+            made[(kind, name, mine and key)] = c
+        return made[(kind, name, mine and key)]
 
     def place(c, x, y, w, h, orient):
         t = {"R0": db.Trans(x, y), "MY": db.Trans(db.Trans.M90, x + w, y),
              "MX": db.Trans(db.Trans.M0, x, y + h), "R180": db.Trans(db.Trans.R180, x + w, y + h)}[orient]
         top.insert(db.CellInstArray(c.cell_index(), t))
 
-    for k, items in enumerate(bands.rows):
-        y, x = k * row.cell_h(), 0
-        for it in items:
-            w = it.width
-            if it.kind == "ours":
-                place(cell("ours", it.names[0]), x, y, w, row.cell_h(), it.orients[0])
-            else:
-                place(cell("kit", it.names[0]), x, y, w, row.row_h(), it.orients[0])
-                place(cell("kit", it.names[1]), x, y + row.row_h(), w, row.row_h(), it.orients[1])
-            x += w
+    boxes, y0 = {}, 0
+    for key, (bands, canvases) in entries.items():
+        canvases = canvases or {}
+        for k, items in enumerate(bands.rows):
+            y, x = y0 + k * row.cell_h(), 0
+            for it in items:
+                w = it.width
+                if it.kind == "ours":
+                    place(cell("ours", it.names[0], canvases, key), x, y, w, row.cell_h(), it.orients[0])
+                else:
+                    place(cell("kit", it.names[0], canvases, key), x, y, w, row.row_h(), it.orients[0])
+                    place(cell("kit", it.names[1], canvases, key), x, y + row.row_h(), w, row.row_h(), it.orients[1])
+                x += w
+        height = len(bands.rows) * row.cell_h()
+        boxes[key] = db.Box(0, y0, max(sum(i.width for i in r) for r in bands.rows), y0 + height)
+        y0 += height + gap
+    if flat:
+        top.flatten(True)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path + ".part.gds")
     os.replace(path + ".part.gds", path)
-    return path
+    return path, boxes
 
 
 def top_name(which):
     return f"stscl_abutment_{which}"
 
 
-def build(out_dir=BUILD, which=ARRAYS):
-    """Build the arrays; returns {name: (path, bands)}; raises if one misses a need."""
-    out = {}
-    for w in which:
-        make, needs, covered = BUILDERS[w]
-        bands = make().close()
-        missing = needs() - covered(bands)
-        if missing:
-            raise RuntimeError(f"abutment array {w}: {len(missing)} abutments not covered")
-        out[w] = (write(bands, os.path.join(out_dir, w, top_name(w) + ".gds"), top_name(w)), bands)
-    return out
+def build_one(w, out_dir=BUILD):
+    """Build array w; returns (path, bands); raises if it misses a need."""
+    make, needs, covered = BUILDERS[w]
+    bands = make().close()
+    missing = needs() - covered(bands)
+    if missing:
+        raise RuntimeError(f"abutment array {w}: {len(missing)} abutments not covered")
+    return write(bands, os.path.join(out_dir, w, top_name(w) + ".gds"), top_name(w)), bands
+
+
+def build(out_dir=BUILD, which=ARRAYS, jobs=None):
+    """Build the arrays, `jobs` processes side by side (the builders are plain Python); returns
+    {name: (path, bands)}."""
+    from concurrent.futures import ProcessPoolExecutor
+    from flow.runner import default_jobs
+    jobs = min(len(which), jobs or default_jobs())
+    if jobs < 2:
+        return {w: build_one(w, out_dir) for w in which}
+    with ProcessPoolExecutor(jobs) as pool:
+        return dict(zip(which, pool.map(build_one, which, [out_dir] * len(which))))
 
 
 def bands_of(*items):
@@ -745,11 +771,45 @@ def check_one(path, top):
     return run_kit_drc(path, top, os.path.join(run_dir, "drc")), run_nwb1(path, top, os.path.join(run_dir, "nwb1"))
 
 
-def check(arrays):
-    """{name: (DrcResult, NW.b1 count)}, the arrays checked in parallel."""
-    with ThreadPoolExecutor(len(arrays)) as pool:
-        futs = {w: pool.submit(check_one, p, top_name(w)) for w, (p, _) in arrays.items()}
-        return {w: f.result() for w, f in futs.items()}
+def parts(bands, n=None):
+    """The bands cut into runs of at most n double rows (PART_ROWS), of about equal length, each run
+    also holding the last row of the run before it: every two stacked double rows lie together in one run, and every row with
+    all of its side neighbours. No rule reaches from one double row past the next (7.56 um) but
+    LU.a / LU.b, which each double row meets on its own (a tap cell starts and ends it, and comes
+    in wherever a run of cells would be longer than run_limit()); a run holds a subset of the
+    array's shapes, so it can only lose ties (more LU and NW.b1 findings), never a violation
+    between two shapes it holds."""
+    stacked = max(len(bands.rows) - 1, 1)          # pairs of stacked double rows
+    k = -(-stacked // (n or PART_ROWS))             # runs
+    step = -(-stacked // k)                         # of about equal length
+    out = []
+    for start in range(0, stacked, step):
+        b = Bands()
+        b.rows = bands.rows[start:start + step + 1]
+        out.append(b)
+    return out
+
+
+def check(arrays, jobs=None):
+    """{name: (DrcResult, NW.b1 count)}: every part of every array (parts(), written beside the
+    array as part<k>/) through the kit DRC and NW.b1, `jobs` runs at a time, the largest first;
+    an array's counts are its parts' summed (a violation in a row two parts share counts twice)."""
+    from flow.runner import default_jobs
+    from verify.drc import DrcResult
+    tasks = []
+    for w, (path, bands) in arrays.items():
+        for k, b in enumerate(parts(bands)):
+            p = write(b, os.path.join(os.path.dirname(path), f"part{k:02d}", top_name(w) + ".gds"), top_name(w))
+            tasks.append((size(b)[3], w, p))
+    tasks.sort(key=lambda t: -t[0])
+    with ThreadPoolExecutor(jobs or default_jobs()) as pool:
+        got = list(pool.map(lambda t: check_one(t[2], top_name(t[1])), tasks))
+    out = {w: (DrcResult(), 0) for w in arrays}
+    for (_, w, _), (drc, nwb1) in zip(tasks, got):
+        out[w][0].counts.update(drc.counts)
+        out[w][0].reports.extend(drc.reports)
+        out[w] = (out[w][0], out[w][1] + nwb1)
+    return out
 
 
 def size(bands):

@@ -1,9 +1,11 @@
-"""The batches of the damage suite (flow/damage.py): its copies placed apart in one GDS, each
-between two tap cells with its labels prefixed by its key; one kit DRC, NW.b1 or kit LVS run of a
-batch and its findings mapped back to the copies they lie on.
+"""The batches of the damage suite (flow/damage.py), also the batched sign-off's (flow/batch_signoff.py):
+copies placed apart in one GDS, each in its frame (between two tap cells) with its labels prefixed by
+its key; one kit DRC, NW.b1 or kit LVS run of a batch and its findings mapped back to the copies they
+lie on.
 
-  write_batch(name, copies, out[, lvs]) -> Batch; run_drc / run_nw / run_lvs(Batch) ->
-  ({copy key: [finding]}, [finding on no copy], summary); magic_netgen(copy, out) for one copy
+  write_batch(name, copies, out[, lvs, prefix, gap]) -> Batch; run_drc / run_nw / run_lvs(Batch) ->
+  ({copy key: [finding]}, [finding on no copy], summary); owners(finding, Batch): the copies an LVS
+  finding lies on; magic_netgen(copy, out) for one copy
 """
 import os
 from dataclasses import dataclass, field
@@ -11,7 +13,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from flow.cell_signoff import between_taps
-from stscl import cell_registry, gds, row
+from stscl import cell_registry, gds
 from stscl.canvas import Canvas
 from stscl.pins import VSS
 from verify import magic_extract, netgen_lvs, subckt
@@ -35,10 +37,30 @@ class Copy:
     what: str               # the damage ("" for a good copy)
     canvas: object          # the damaged cell (the registry's drawing, edited)
     named: str = ""         # NAMED key, or ""
+    frame: object = None    # canvas -> its sign-off frame (None: between two tap cells)
+    cdl: str = ""           # its hand-written CDL ("": the registry cell's; a registry cell with none: no LVS)
 
     @property
     def batch(self):
         return "labels" if self.kind not in ("good",) + GEOMETRY_KINDS else "geometry"
+
+    @property
+    def lvs(self):
+        return bool(self.cdl) or (self.cell in CELLS and CELLS[self.cell].lvs)
+
+    def netlist(self):
+        return self.cdl or CELLS[self.cell].netlist()
+
+    def framed(self):
+        """The copy in its sign-off frame, as the per-cell path signs it off (drawn on a copy of its
+        canvas: a primitive's frame adds to the canvas it is given)."""
+        return (self.frame or between_taps)(self.canvas.moved(0, 0))
+
+
+def extent(canvas):
+    """A canvas's box: its boundary, or (a primitive, which draws none) all its shapes."""
+    b = canvas.regions["prBoundary"].bbox()
+    return canvas.bbox() if b.empty() else b
 
 
 
@@ -48,24 +70,24 @@ def same_shapes(a, b):
 
 
 def framed(copy):
-    """The copy between taps, its labels prefixed with its key (VSS: the shared substrate)."""
-    c = between_taps(copy.canvas)
+    """The copy in its frame, its labels prefixed with its key (VSS: the shared substrate)."""
+    c = copy.framed()
     c.labels = [(l, t if t == VSS else f"{copy.key}.{t}", x, y) for l, t, x, y in c.labels]
     return c
 
 
-def place(batch):
-    """One canvas holding every copy of the batch, GAP apart; {key: its box}."""
+def place(batch, gap=GAP):
+    """One canvas holding every copy of the batch, `gap` apart; {key: its box}."""
     big, boxes = Canvas(), {}
-    x = y = 0
+    x = y = high = 0
     for cp in batch:
         c = framed(cp)
-        b = c.regions["prBoundary"].bbox()
+        b = extent(c)
         if x and x + b.width() > ROW_W:
-            x, y = 0, y + row.cell_h() + GAP
+            x, y, high = 0, y + high + gap, 0
         big.add(c.moved(x - b.left, y - b.bottom))
         boxes[cp.key] = db.Box(x, y, x + b.width(), y + b.height())
-        x += b.width() + GAP
+        x, high = x + b.width() + gap, max(high, b.height())
     return big, boxes
 
 
@@ -74,8 +96,7 @@ def batch_cdl(batch, top):
     nets named <key>.<port> (VSS shared)."""
     texts, inst, ports = [], [], [VSS]
     for cp in batch:
-        cell = CELLS[cp.cell]
-        text = cell.netlist()
+        text = cp.netlist()
         names = subckt.ports(text, cp.cell)
         text = text.replace(f".SUBCKT {cp.cell} ", f".SUBCKT {cp.key} ", 1)
         if subckt.ports(text, cp.key) != names:
@@ -105,6 +126,7 @@ def _prefixes(name, keys):
 @dataclass
 class Batch:
     name: str
+    top: str                # its GDS's top cell
     copies: list
     boxes: dict
     drc_gds: str
@@ -113,21 +135,21 @@ class Batch:
     ports: list = field(default_factory=list)
 
 
-def write_batch(name, batch, out, lvs=False):
-    """The batch's GDS of every copy (for the DRC) or, lvs=True, of the copies that have a CDL,
-    with the CDL of their top."""
+def write_batch(name, batch, out, lvs=False, prefix="damage", gap=GAP):
+    """The batch's GDS (top cell <prefix>_<name>) of every copy (for the DRC) or, lvs=True, of the
+    copies that have a CDL, with the CDL of their top; the copies `gap` apart."""
     if lvs:
-        batch = [c for c in batch if CELLS[c.cell].lvs]
-    big, boxes = place(batch)
-    top = f"damage_{name}"
+        batch = [c for c in batch if c.lvs]
+    big, boxes = place(batch, gap)
+    top = f"{prefix}_{name}"
     path = gds.write(big, top, os.path.join(out, name, f"{top}.gds"))
     if not lvs:
-        return Batch(name, batch, boxes, path)
+        return Batch(name, top, batch, boxes, path)
     cdl, ports = batch_cdl(batch, top)
-    return Batch(name, batch, boxes, "", path, cdl, ports)
+    return Batch(name, top, batch, boxes, "", path, cdl, ports)
 
 
-def _on_copies(items, boxes, what):
+def on_copies(items, boxes, what):
     """({key: [finding]}, [category on no copy]) of lyrdb items [(category, points)]."""
     got, lost = {}, []
     for cat, pts in items:
@@ -140,30 +162,36 @@ def _on_copies(items, boxes, what):
 
 
 def run_drc(b):
-    top = f"damage_{b.name}"
+    top = b.top
     res = run_kit_drc(b.drc_gds, top, os.path.join(os.path.dirname(b.drc_gds), "drc"))
-    return (*_on_copies(items_lyrdb(res.reports[0]), b.boxes, lambda cat: f"kit {cat}"), res.total)
+    return (*on_copies(items_lyrdb(res.reports[0]), b.boxes, lambda cat: f"kit {cat}"), res.total)
 
 
 def run_nw(b):
-    top = f"damage_{b.name}"
+    top = b.top
     run = os.path.join(os.path.dirname(b.drc_gds), "nwb1")
     n = run_nwb1(b.drc_gds, top, run)
     items = items_lyrdb(os.path.join(run, f"{top}_nwb1.lyrdb"))
-    return (*_on_copies(items, b.boxes, lambda cat: "NW.b1 (gate-aware)"), n)
+    return (*on_copies(items, b.boxes, lambda cat: "NW.b1 (gate-aware)"), n)
+
+
+def owners(f, b):
+    """The copies an LVS finding f (verify.lvs.Finding) of batch b lies on: by the key prefix of its
+    schematic or layout name, else by place."""
+    keys = {c.key for c in b.copies}
+    return _prefixes(f.schematic, keys) or _prefixes(f.layout, keys) or _where(f.points, b.boxes)
 
 
 def run_lvs(b):
-    top = f"damage_{b.name}"
+    top = b.top
     run = os.path.join(os.path.dirname(b.lvs_gds), "lvs")
     res = run_kit_lvs(b.lvs_gds, b.cdl, top, run)
-    keys = {c.key for c in b.copies}
     got, lost = {}, []
     for f in findings(os.path.join(run, f"{top}.lvsdb"), b.ports):
-        owners = _prefixes(f.schematic, keys) or _prefixes(f.layout, keys) or _where(f.points, b.boxes)
-        for k in owners:
+        on = owners(f, b)
+        for k in on:
             got.setdefault(k, []).append(f.text())
-        if not owners:
+        if not on:
             lost.append(f.text())
     if not res.match and not got:
         raise ToolError(f"kit LVS of batch {b.name} fails ({res.verdict}) but no finding maps to a copy: {lost}")

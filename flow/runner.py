@@ -42,8 +42,13 @@ def check(name, path, box, netlist):
     return Signoff(name, box.width() / 1e3, box.height() / 1e3, drc, nwb1, lvs)
 
 
+def cores():
+    """The cores this process may run on (taskset's, a CI machine's)."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+
+
 def default_jobs():
-    return max(1, min(4, os.cpu_count() or 1))
+    return max(1, min(4, cores()))
 
 
 def parallel(fn, items, jobs=None):
@@ -58,15 +63,22 @@ def write_atomic(path, text):
     os.replace(path + ".part", path)
 
 
-def main(doc, items, fn, argv=None, on_results=None):
-    """CLI: [--jobs N] [name ...] -> one line per item, a count, exit 1 if any is not clean."""
-    ap = argparse.ArgumentParser(description=doc)
+def main(doc, items, fn, argv=None, on_results=None, batch=None):
+    """CLI: [--jobs N] [--each] [name ...] -> one line per item, a count, exit 1 if any is not clean.
+    batch: (items, jobs) -> {name: Signoff}, every item in one run of each check (flow/batch_signoff.py);
+    --each (or no batch): fn on each item alone."""
+    ap = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--jobs", type=int, default=default_jobs())
+    if batch:
+        ap.add_argument("--each", action="store_true", help="each item alone (one run of each check per item)")
     ap.add_argument("names", nargs="*")
     args = ap.parse_args(argv)
     todo = [i for i in items if not args.names or i.name in args.names]
     t0 = time.time()
-    results = parallel(fn, todo, args.jobs)
+    if batch and not args.each:
+        results = list(batch(todo, args.jobs).values())
+    else:
+        results = parallel(fn, todo, args.jobs)
     for r in results:
         print(r.line(), flush=True)
     if on_results:

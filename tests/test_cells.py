@@ -3,12 +3,11 @@ against its hand-written CDL); the abutment array clean; no cell equal to a kit 
 within 15 % of the well floor; and the faults each check must catch."""
 import os
 import pkgutil
-from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
 
-from flow import runner, abutment, area_report, cell_signoff, kit_xor
+from flow import runner, abutment, area_report, cell_signoff, faults, kit_xor
 from stscl import cell_registry, cells, gds, row
 from stscl.rules import R
 from verify.lvs import run_kit_lvs
@@ -19,12 +18,48 @@ CELLS = {c.name: c for c in cell_registry.cells()}
 CASES = os.path.join(cell_registry.ROOT, "tests", "cases", "lvs_cells")
 
 
+def _wells_closer(canvas):
+    """The closest two NWells (the loads' wells, nets Z and Z_N) one grid step under NW.b1, which the
+    kit deck does not see on a bulk-drain load and our check does."""
+    from flow.damage_draw import nearest, sorted_polys
+    wells = canvas.regions["NWell"].merged()
+    gap, dx, dy, p = min((n[0], n[1], n[2], p) for p in sorted_polys(wells)
+                         if (n := nearest(p, wells - db.Region(p), row.cell_h())))
+    step = gap - (R.NW_b1 - R.grid)
+    canvas.regions["NWell"] = wells - db.Region(p) + db.Region(p.moved(dx * step, dy * step))
+    return f"an NWell moved {step} nm toward its neighbour: {R.NW_b1 - R.grid} nm apart"
+
+
+def _damaged():
+    """Damaged copies signed off in the cells' own batch (flow/batch_signoff.py), each breaking one
+    check: what the batch finds on each must be what that copy alone gives, and nothing of it may
+    land on another copy (every cell of the batch stays clean: test_cell_clean_alone)."""
+    from flow import damage_batch, damage_draw
+    out = {}
+    for key, cell, damage, fails in (
+            ("XDRC", "stscl_buf", damage_draw.spacing_one_below, "drc"),                       # M1.b
+            ("XNWB", "stscl_mux2", _wells_closer, "nwb1"),                                      # NW.b1
+            ("XLVS", "stscl_mux2", faults.swap_mux2_pairs, "lvs"),                              # labels
+            ("XCUT", "stscl_buf", faults.remove_tail_contact, "lvs")):                          # a node's contact
+        canvas = CELLS[cell].canvas()
+        what = damage(canvas)
+        out[key] = (damage_batch.Copy(key, cell, "damaged", what, canvas), fails)
+    return out
+
+
+DAMAGED = {}
+
+
 @pytest.fixture(scope="session")
 def results():
-    found = {r.name: r for r in runner.parallel(cell_signoff.signoff, CELLS.values())}
+    """Every cell signed off in one batch (flow/batch_signoff.py), with the damaged copies of
+    _damaged() placed in the same batch."""
+    DAMAGED.update(_damaged())
+    found = cell_signoff.batched(CELLS.values(), os.path.join(cell_signoff.BUILD, "test_batch"),
+                                 extra=[c for c, _ in DAMAGED.values()])
     print()
-    for r in found.values():
-        print(r.line())
+    for key, r in found.items():
+        print(r.line() if key in CELLS else f"damaged copy {key} ({DAMAGED[key][0].what}): {r.line()}")
     return found
 
 
@@ -34,6 +69,31 @@ def test_cell_clean_alone(results, name):
     assert r.drc.total == 0, f"{name}: kit DRC {r.drc.summary()}"
     assert r.nwb1 == 0, f"{name}: {r.nwb1} gate-aware NW.b1 errors"
     assert r.lvs is None or r.lvs.match, f"{name}: LVS {r.lvs.verdict} (see {r.lvs.log})"
+
+
+@pytest.fixture(scope="session")
+def damaged_alone(results, tmp_path_factory):
+    """{key: Signoff} of each damaged copy alone between taps, the per-cell path, in parallel."""
+    from flow import batch_signoff
+    out = str(tmp_path_factory.mktemp("alone"))
+    return dict(zip(DAMAGED, runner.parallel(lambda c: batch_signoff.check_alone(c, out),
+                                             [c for c, _ in DAMAGED.values()])))
+
+
+@pytest.mark.parametrize("key", ["XDRC", "XNWB", "XLVS", "XCUT"])
+def test_batched_verdict_is_the_verdict_alone(results, damaged_alone, key):
+    """A damaged copy in the cells' batch: the batch finds what it breaks (a Metal1 gap under M1.b,
+    two load wells under NW.b1, MUX2's select and data labels swapped, the tail's only contact removed),
+    on that copy only (every cell in the batch stays clean, the good stscl_buf and stscl_mux2 among
+    them; the batch's LVS findings lie on the two LVS damages alone), and the same as the three
+    checks on the copy alone (cell_signoff.signoff's path)."""
+    copy, fails = DAMAGED[key]
+    got, alone = results[key], damaged_alone[key]
+    assert {"drc": got.drc.total > 0, "nwb1": got.nwb1 > 0, "lvs": not got.lvs.match}[fails], got.line()
+    assert ("in the batch" in got.lvs.verdict) == (fails == "lvs"), got.lvs.verdict   # LVS findings on it alone
+    assert all(results[n].clean for n in CELLS), [results[n].line() for n in CELLS if not results[n].clean]
+    assert (got.drc.counts, got.nwb1, got.lvs.match) == (alone.drc.counts, alone.nwb1, alone.lvs.match), \
+        (got.line(), alone.line())
 
 
 def test_signoff_report_is_current(results):
@@ -101,6 +161,35 @@ def test_abutment_arrays_cover_every_need(arrays):
         assert needs() <= covered(bands), name
 
 
+def _lost_in_parts(bands, parts):
+    """What the parts of an array (abutment.parts) lose of it: rows, and pairs of stacked rows
+    that no part holds together."""
+    rows = lambda b: {id(r) for r in b.rows}
+    stacked = lambda b: {(id(r), id(q)) for r, q in zip(b.rows, b.rows[1:])}
+    held_rows = set().union(*map(rows, parts))
+    held_pairs = set().union(*map(stacked, parts))
+    return (rows(bands) - held_rows) | (stacked(bands) - held_pairs)
+
+
+def test_abutment_parts_keep_every_need_and_every_stacked_pair(arrays):
+    """The arrays are checked in parts (abutment.parts, each a run of the kit DRC and NW.b1):
+    every need is covered within one part, every two stacked double rows lie in one part; a cut
+    with no shared row loses stacked pairs (what this test would see)."""
+    for name, (path, bands) in arrays.items():
+        _, needs, covered = abutment.BUILDERS[name]
+        parts = abutment.parts(bands)
+        assert needs() <= set().union(*map(covered, parts)), name
+        assert not _lost_in_parts(bands, parts), name
+        assert len(parts) > 1 or len(bands.rows) <= abutment.PART_ROWS + 1, name
+    bands = arrays["kit"][1]
+    cut = []
+    for start in range(0, len(bands.rows), abutment.PART_ROWS):
+        part = abutment.Bands()
+        part.rows = bands.rows[start:start + abutment.PART_ROWS]
+        cut.append(part)
+    assert len(cut) > 1 and _lost_in_parts(bands, cut)
+
+
 def test_abutment_coverage_check_sees_a_dropped_cell(arrays):
     """Take one kit cell, or one cell of ours, out of an array: the coverage check says so."""
     _, bands = arrays["kit"]
@@ -147,21 +236,40 @@ def _row(names):
                                else abutment.our_item(n, "R0") for n in names])
 
 
+@pytest.fixture(scope="session")
+def findings_checked(tmp_path_factory):
+    """{(rule, "damaged" / "drawn"): (kit DRC findings by rule, NW.b1 findings)} of each finding's
+    row, with its fix reverted and as drawn: all rows in one GDS (flat: every marker where it lies),
+    2 x LU.b apart (flow/batch_signoff.py's APART), one kit DRC and one NW.b1 run, each finding
+    mapped to its row."""
+    from collections import Counter
+    from flow.batch_signoff import APART
+    from flow.damage_batch import on_copies
+    from verify.drc import items_lyrdb
+    rows = {}
+    for rule, (damage, names) in FINDINGS.items():
+        rows[(rule, "damaged")] = (_row(names), damage())
+        rows[(rule, "drawn")] = (_row(names), None)
+    keys = {k: f"R{i}" for i, k in enumerate(rows)}
+    out = tmp_path_factory.mktemp("findings")
+    path, boxes = abutment.write_apart({keys[k]: v for k, v in rows.items()}, str(out / "t.gds"), "t", APART,
+                                       flat=True)
+    drc, nwb1 = abutment.check_one(path, "t")
+    got, lost = on_copies(items_lyrdb(drc.reports[0]), boxes, lambda cat: cat)
+    nw, nw_lost = on_copies(items_lyrdb(str(out / "nwb1" / "t_nwb1.lyrdb")), boxes, lambda cat: cat)
+    assert not lost and not nw_lost and sum(map(len, nw.values())) == nwb1
+    return {k: (Counter(got.get(keys[k], [])), len(nw.get(keys[k], []))) for k in rows}
+
+
 @pytest.mark.parametrize("rule", list(FINDINGS))
-def test_abutment_check_catches_each_finding(tmp_path, rule):
-    """Each of the three hidden-placement findings, rebuilt with its fix reverted in a copy of
-    the cell, fails the array's checks by that rule; the same row with the cells as drawn is clean."""
-    damage, names = FINDINGS[rule]
-    bands = _row(names)
-    paths = {case: abutment.write(bands, str(tmp_path / case / "t.gds"), "t", canvases)
-             for case, canvases in (("damaged", damage()), ("drawn", None))}
-    with ThreadPoolExecutor(2) as pool:
-        got = dict(zip(paths, pool.map(lambda p: abutment.check_one(p, "t"), paths.values())))
-    drc, nwb1 = got["damaged"]
-    found = drc.counts.get(rule, 0) + (nwb1 if rule == "NW.b1" else 0)
-    assert found, f"{rule} not caught: {drc.summary()}, NW.b1 {nwb1}"
-    drc, nwb1 = got["drawn"]
-    assert drc.total == 0 and nwb1 == 0, drc.summary()
+def test_abutment_check_catches_each_finding(findings_checked, rule):
+    """Each of the hidden-placement findings, rebuilt with its fix reverted in a copy of the cell,
+    fails the array's checks by that rule; the same row with the cells as drawn is clean."""
+    drc, nwb1 = findings_checked[(rule, "damaged")]
+    found = drc.get(rule, 0) + (nwb1 if rule == "NW.b1" else 0)
+    assert found, f"{rule} not caught: {dict(drc)}, NW.b1 {nwb1}"
+    drc, nwb1 = findings_checked[(rule, "drawn")]
+    assert not drc and nwb1 == 0, dict(drc)
 
 
 def test_nwb1_in_the_array_catches_a_well_too_close_to_the_edge(tmp_path):

@@ -5,7 +5,7 @@ import os
 import klayout.db as db
 import pytest
 
-from flow import runner, signoff as so
+from flow import signoff as so
 from stscl import gds, registry
 from stscl.sizing_data import follower_units
 from verify.drc import run_kit_drc
@@ -19,7 +19,9 @@ CASES = os.path.join(registry.ROOT, "tests", "cases", "lvs")
 
 @pytest.fixture(scope="session")
 def results():
-    found = {r.name: r for r in runner.parallel(so.signoff, PRIMS.values())}
+    """Every primitive in its frame, signed off in one batch (flow/batch_signoff.py, whose findings
+    land on the copy they lie on and give each copy's verdict alone: tests/test_cells.py)."""
+    found = so.batched(PRIMS.values(), os.path.join(so.BUILD, "test_batch"))
     print()
     for r in found.values():
         print(r.line())

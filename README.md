@@ -30,7 +30,7 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
 | `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`), LEF against GDS (`lef_vs_gds.py`), PDN shapes against our cells' metal in a block (`pdn_overlap.py`), the row check for a block's PDN and router (`row_pdn.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `proof_ring` (the ring-oscillator proof), `bias_coupling` (each net's extracted C to VBN / VBP) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff` (both batched: `batch_signoff`), `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `proof_ring` (the ring-oscillator proof), `bias_coupling` (each net's extracted C to VBN / VBP) |
 | `views/` | committed LEF (the SITE, the cell LEF in its CORE and BLOCK forms), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate, LEF pin access, damage suite, routed block, ring proof, and the one list of figures not yet met |
@@ -53,7 +53,8 @@ see the Makefile, which names each target's inputs and outputs.
 In KLayout each primitive is a PCell of the library `nimble_tail` (see "The KLayout library").
 
 Sign-off (`make signoff`, and in `make test`): each primitive in its frame (a ptap strip
-where it has NMOS; a probe device for a tap) through the kit's `run_drc.py --no_density`
+where it has NMOS; a probe device for a tap), all in one batch as the cells are (below;
+`--each`: each alone), through the kit's `run_drc.py --no_density`
 (main and maximal decks; never `--table`), our gate-aware NW.b1 check, and the kit's
 `run_lvs.py` against the hand-written CDL, whose verdict is read from its log (it exits 0
 on a mismatch).
@@ -81,9 +82,19 @@ each with a hand-written CDL in `cdl/cells/`:
 | `stscl_tap` | ptap rows on the VSS rails, ntap and VDD well on the VDD rail | 2 sites |
 | `stscl_fill_1` / `_2` / `_4` | rails, the VDD well and pSD only (the kit filler's profile) | 1, 2, 4 sites |
 
-`make cells` signs each off between two tap cells (and `tests/test_magic_drc.py` runs Magic's DRC
-with the kit's rule set on each, `verify/magic_drc.py`: zero on every cell, as on the kit's own
-libraries); `make row-check` (`verify/row_pdn.py`, in `make test` through `tests/test_row_pdn.py`)
+`make cells` signs each off between two tap cells, all in one batch (`flow/batch_signoff.py`, as the
+damage suite batches its copies): each cell with its two tap cells 2 x LU.b (40 um) from the next in
+one GDS, one kit DRC run (full: main and maximal decks), one NW.b1 run and one kit LVS run against a
+CDL whose top instantiates each cell's hand-written subckt, each violation and each LVS finding mapped
+back to the cell it lies on (`--each`: each cell alone, the same lines). 40 um because LU.a / LU.b
+(20 um) is the longest reach of any rule of those decks on the layers a cell draws (density is off):
+no rule sees two cells, and a cell's own taps are the only ones its transistors see.
+`tests/test_cells.py` signs the cells off in one batch with four damaged copies in it (a Metal1 gap
+one grid step under M1.b, two load wells one grid step under NW.b1, MUX2's select and data labels swapped, the tail's
+only contact removed): each damage is found on its copy and on no other (every cell of the batch
+stays clean), and each copy's batched verdict (DRC counts by rule, NW.b1, LVS) equals that of the
+copy alone. `tests/test_magic_drc.py` runs Magic's DRC with the kit's rule set on each cell
+(`verify/magic_drc.py`: zero on every cell, as on the kit's own libraries). `make row-check` (`verify/row_pdn.py`, in `make test` through `tests/test_row_pdn.py`)
 checks that every cell leaves the rails' PDN via-stack bands free of Metal2-Metal5, keeps its bias
 pins on free Metal3 tracks, draws no horizontal Metal4 and puts every signal pin on a Metal2 track
 over two free Metal3 tracks (docs/row-architecture.md, 'Supply bands'); `make bias-coupling`
@@ -93,7 +104,9 @@ lists each signal net's extracted C to VBN and VBP against main's before that re
 abutment arrays (docs/row-architecture.md, 'Abutment check'): every edge profile of ours, in all
 four orientations, beside every edge of every sg13g2_stdcell cell in both rows, beside every
 other profile of ours, and beside every filler (ours and the kit's fill, decap, tie and antenna
-cells) in one-site and wider gaps, rows stacked; `make kit-xor` compares every cell with every kit cell; `reports/cell-area.md` holds
+cells) in one-site and wider gaps, rows stacked (each array built in a process of its own, and checked
+in parts of at most 80 double rows that share a row with the part before, as many runs at a time as
+there are cores: `abutment.parts`, docs/row-architecture.md); `make kit-xor` compares every cell with every kit cell; `reports/cell-area.md` holds
 the areas against the well floor and the nearest kit cells, `reports/cell-signoff.md` one
 sign-off line per cell. `make replica-bias` (`reports/replica-bias.md`) is the bias cell's DC
 test over tt/ss/ff, -40/27/125 C, 0.7/1.2 V and its fan-out. Its replica amplifier has a pair of

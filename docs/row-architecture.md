@@ -276,7 +276,7 @@ that these tables are what `python -m flow.row_doc` (run by `make docs`) makes f
 `make abutment` (`flow/abutment.py`, in `make test` through `tests/test_cells.py`) builds three
 arrays as a placer would put cells (site grid, even row pairs, kit cells R0 below and MX above
 or both mirrored, a tap cell starting and ending every double row and wherever LU.b needs one) and runs
-the kit DRC (full) and our NW.b1 check on each, the three in parallel:
+the kit DRC (full) and our NW.b1 check on each, in parts run side by side (below):
 
 - **kit**: every *edge profile* of ours beside every edge of every kit cell (all of the kit
   GDS, which the LEF's macro list must equal), in the lower and in the upper row, the upper
@@ -299,6 +299,19 @@ side's kind stands for, so each side of each gap type is covered separately. Eve
 fillers included, holds a contacted ptap row, so it counts as a tap for LU.b.
 The check fails if a need is left uncovered; a test compares the enumeration with the kit's
 GDS and LEF and with our cell registry.
+
+Each array is checked in parts (`abutment.parts`: runs of at most `PART_ROWS` double rows of
+about equal length, each also holding the last row of the run before it), one kit DRC and one
+NW.b1 run each, as many at a time as there are cores, the largest first. Every two stacked
+double rows lie together in one part, and every row with all its side neighbours, so every need
+is covered within one part (a test checks both, and that a cut sharing no row loses stacked
+pairs). No rule reaches from one double row past the next (7.56 um) but LU.a / LU.b, which each
+double row meets on its own; a part holds a subset of the array's shapes, so it can only lose
+ties (more LU and NW.b1 findings), never a violation between two shapes it holds. The parts do
+not make less work (each run has its own start-up, about 90 s for a part of the kit array; 79 of
+its double rows took 83 s in the main deck and 307 s in the maximal one), they share it between
+the cores and keep every run far below the tools' 900 s time-out, which the kit array's single
+run reached on 2 loaded cores.
 
 ## Signal pins
 

@@ -2,7 +2,9 @@
 
 `python -m flow.cell_signoff` (`make cells`): each cell between two tap cells through the kit's
 run_drc.py (main and maximal decks, --no_density), our gate-aware NW.b1 check and the kit's
-run_lvs.py against its hand-written CDL.
+run_lvs.py against its hand-written CDL; the cells 2 x LU.b apart in one GDS, one run of each
+check, each finding mapped back to its cell (flow/batch_signoff.py; `--each`: each cell alone,
+the same lines).
 
 ```
 stscl_buf                  6.72 x  7.56 um   50.80 um2  DRC 0 (clean)  NW.b1 0  LVS match
