@@ -1,6 +1,8 @@
 """Level 3: cells. Each clean alone between tap cells (kit DRC full run, our NW.b1, kit LVS
-against its hand-written CDL); the abutment array clean; no cell equal to a kit cell; area
-within 15 % of the well floor; and the faults each check must catch."""
+against its hand-written CDL), all signed off in one batch (flow/batch_signoff.py) with damaged
+copies beside them whose findings land on them alone and equal each copy's verdict alone; the
+abutment arrays clean (checked in parts); no cell equal to a kit cell; area within 15 % of the
+well floor; and the faults each check must catch."""
 import os
 import pkgutil
 
