@@ -564,8 +564,15 @@ listed point that passes, and checks that `reports/pvt.md` is the report of a fu
 of the current extracted cells, sizing and models (it records their sha256).
 
 `make test` and the PVT grid: the full grid (2730 points) took 1460 s on 2 workers pinned to 2
-cores, too much beside the 36 min `make test` takes of CI's 60 min on 2 cores (measured on the landed
-commit: `taskset -c 2,3 bash .ci/run` in a fresh clone, 36 min 18 s with set-up); so
+cores, too much beside what `make test` takes of CI's 60 min on 2 cores: 36 min 18 s with set-up on
+an earlier commit (`taskset -c 2,3 bash .ci/run` in a fresh clone), and 65 min 17 s on commit fb1b34b
+(`CI=true taskset -c 6,7 bash .ci/run` in a fresh clone, every test passing) with the other six cores
+loaded by other jobs (load average 12-15 on 8 cores), under which every simulation stage took 1.5-2.4
+times its earlier time (`tests/test_pvt.py` 447 s, was 200-270 s; `tests/test_block.py` 344 s, was 145 s).
+Its slowest stage, `tests/test_cells.py`, took 1379 s there; on the same two cores and load it took
+1890 s before the batched sign-off and failed (the kit array's one DRC run reached the 900 s time-out);
+now the cells' sign-off is one batch (40-87 s, was 679 s one cell at a time), the finding rows one run
+(27-29 s, was 147 s) and the abutment arrays' kit DRC seven parts two at a time (1167 s, clean); so
 `tests/test_pvt.py` runs every cell at the grid's worst corners only (416 points), chosen from the
 measured margins: for every cell and current, the column (corner, temperature, VDD) of its lowest
 margin over 4 n U_T and of its lowest margin among the points it passes. Today: at 10 nA ff 125 C
