@@ -3,7 +3,9 @@
 Circuit (cdl/cells/stscl_to_cmos.cdl): a differential pair MA / MA_N (gates A, A_N) on the
 2x the cell tail (four tail units, gates VBN) into PMOS diodes MP1
 (X1) and MP2 (X2); mirrors MP1O (X1 -> W) and MP2O (X2 -> YB); an NMOS mirror MNW (diode
-on W) / MNY (W -> YB); an output inverter MIP / MIN (YB -> Y). No bulk-drain load: all PMOS
+on W) / MNY (W -> YB); three inverters YB -> Y1 -> Y2 -> Y: MIP1 / MIN1 long-L and small on the
+slow node YB (little crowbar current while the tail current swings it), MIP2 / MIN2 and MIP3 /
+MIN3 short-L, so that Y's edge meets a kit input's max_transition. No bulk-drain load: all PMOS
 sit in one VDD NWell (ntap under the VDD rail) that reaches the right edge with the kit
 filler's profile; VBP is a pin only (no device uses it), on its lower track alone: one piece.
 
@@ -11,7 +13,9 @@ Lower half, left to right (the upper is its mirror image, A -> A_N, X1 -> X2, W 
   column  S | MA (A) | X1;  in the band under it, as the core's: [S] unit [VSS] unit [S]
   in the well:  X1 | MP1 | VDD | MP1O | W      below the well, in the band right of the
   half tail:  VSS | MNW | W
-The inverter (upper half only) sits right of them, its gate on YB.
+The inverters (upper half only) sit right of them: the first as two rows along x (its 1 um gates
+on one GatPoly line through one pad between the NMOS below the well and the PMOS in it, as a kit
+inverter's), the two others as upright columns (inverter()).
 Pins: A, A_N; Y; VBN, VBP; VDD, VSS.
 """
 import klayout.db as db
@@ -33,7 +37,8 @@ TAIL_UNITS = 2
 PAIR = (0.5 * U, 0.5 * U)
 P_MIRROR = (1.0 * U, 0.13 * U)
 N_MIRROR = (0.3 * U, 1.0 * U)
-INV_P, INV_N = (0.3 * U, 0.13 * U), (0.15 * U, 0.13 * U)
+INV_P, INV_N = (0.3 * U, 0.13 * U), (0.15 * U, 0.13 * U)      # the second and third inverters
+SLOW_P, SLOW_N = (0.3 * U, 1.0 * U), (0.15 * U, 1.0 * U)       # the first, on YB
 S, X1, W = "S", "X1", "W"
 
 
@@ -192,19 +197,69 @@ def lower_half():
     return c, pts
 
 
-def _inverter_at(lower):
-    """The inverter right of the mirrors: its gate riser M1.b right of the YB riser, its
-    pads Gat.d clear of the mirror rows' Activ."""
-    inv, _, _ = inverter(0, "YB", "Y")
-    m1_left, pad_left = (inv.regions[k].bbox().left for k in ("Metal1", "GatPoly"))
-    right = max(max(lower["w_x"], lower["w_drain"]) + R.M1_a // 2 + R.M1_b - m1_left,
-                lower["right"] + R.Gat_d - pad_left)
-    return inverter(right, "YB", "Y"), right
+def slow_inverter(lower):
+    """The first inverter (YB -> Y1) right of the mirrors, in the lower half's coordinates (drawn
+    mirrored into the upper half): an NMOS row below the VDD well (NW.d) and a PMOS row in it
+    (NW.c), their gates centred on one x and joined through one contact pad between the rows
+    (each row's own pad rules: Cnt.e from its Activ, M1.b from its strips). The NMOS strips sit
+    M1.b under the YB line (lower["w_y"]), which runs straight into the pad. Sources: VSS strip
+    to the VSS rail, VDD strip to the VDD rail (left strips); drains (right strips) on one riser.
+    Returns (canvas, the pad centre, the drain riser's x, the rows' Activ right edge)."""
+    c = Canvas()
+    n = FingerRow("nmos", [Segment(*SLOW_N, ["YB"], [VSS, "Y1"])])
+    p = FingerRow("pmos", [Segment(*SLOW_P, ["YB"], [VDD, "Y1"])])
+    line_bottom = lower["w_y"] - R.M1_a // 2
+    ndy = min(well_bottom() - R.NW_d - n.active.top,
+              line_bottom - R.M1_b - max(b.top for _, _, b in n.strips))
+    pad_y = n.pad_y(1) + ndy
+    pdy = max(well_bottom() + R.NW_c - p.active.bottom, pad_y - p.pad_y(-1))
+    centre = lambda r: sum(r.gates[0][:2]) // 2
+    # the NMOS's left strip at x0: Act.b right of the mirrors' Activ, M1.b right of their W risers
+    x0 = max(lower["right"] + R.Act_b - n.active.left,
+             max(lower["w_x"], lower["w_drain"]) + R.M1_a // 2 + R.M1_b + R.M1_a // 2)
+    pdx = x0 + centre(n) - centre(p)
+    gx, _ = n.gate_pad(0, 1, pad_y - ndy)
+    p.gate_pad(0, -1, pad_y - pdy)
+    c.add(n.canvas.moved(x0, ndy))
+    c.add(p.canvas.moved(pdx, pdy))
+    pact = p.active.moved(pdx, pdy)
+    psd(c, pact, R.pSD_c, R.pSD_i)
+    (vs, _, nvb), (nd, _, ndb) = n.strips
+    (ps, _, pvb), (pd, _, pdb) = p.strips
+    riser(c, vs + x0, 0, ndy + nvb.center().y)                           # VSS
+    riser(c, ps + pdx, pdy + pvb.center().y, row.row_h())               # VDD
+    dx = (nd + x0 + pd + pdx) // 2
+    riser(c, dx, ndy + ndb.center().y, pdy + pdb.center().y)            # Y1
+    return c, (gx + x0, pad_y), dx, max(n.active.right + x0, pact.right)
+
+
+def _right_of(c, inv):
+    """`right` (inverter()'s Activ right edge) that puts the column inverter inv (drawn at
+    right = 0) right of canvas c: M1.b between Metal1, Gat.d from c's Activ to its GatPoly,
+    Act.b between Activ."""
+    lim = lambda a, b, gap: c.regions[a].bbox().right + gap - inv.regions[b].bbox().left
+    return max(lim("Metal1", "Metal1", R.M1_b), lim("Activ", "GatPoly", R.Gat_d), lim("GatPoly", "Activ", R.Gat_d),
+               lim("Activ", "Activ", R.Act_b), lim("GatPoly", "GatPoly", R.Gat_b))
+
+
+def output_stage(lower):
+    """The three inverters YB -> Y1 -> Y2 -> Y in the lower half's coordinates (to be mirrored),
+    left to right. Returns (canvas, the right edge of their Activ, Y's drain point)."""
+    c, (gx1, gy1), d1, right1 = slow_inverter(lower)
+    hline(c, lower["w_x"], gx1, lower["w_y"])                            # YB from the mirrors to the pad
+    for gate, out in (("Y1", "Y2"), ("Y2", "Y")):
+        inv = inverter(0, gate, out)[0]
+        right = _right_of(c, inv)
+        inv, (gx, gy), (ox, oy) = inverter(right, gate, out)
+        c.add(inv)
+        hline(c, d1, gx, gy1)                                              # the previous drain to this gate riser
+        d1, gy1 = ox, oy
+    return c, right, (ox, oy)
 
 
 def width():
     lower = lower_half()[1]
-    _, right = _inverter_at(lower)
+    _, right, _ = output_stage(lower)
     need = max(right + row.side_keepouts()["N+ Activ"][0], right + R.NW_c)
     return row.site_w() * -(-need // row.site_w())
 
@@ -226,12 +281,11 @@ def draw():
     # the W diode (lower half only): MNW's gate pad up to the W line (in the upper half MNY's
     # gate is W, on the Metal2 line)
     riser(c, pts["w_pad"][0], pts["w_pad"][1], pts["w_y"])
-    # the inverter in the upper half, its gate on YB
-    (inv, (gx, gy), (ox, oy)), _ = _inverter_at(pts)
+    # the inverters in the upper half, the first's gate on YB; their pSD one with the mirror row's
+    inv, _, (ox, oy) = output_stage(pts)
     c.add(inv.transformed(mirror))
-    p = inv.regions["pSD"].bbox()                                  # one pSD with the mirror row's
-    c.box("pSD", pts["psd_right"], top - p.bottom, p.left, top - p.top)
-    hline(c, pts["w_x"], gx, top - pts["w_y"])                    # YB on its line to the inverter's gate riser
+    p = inv.regions["pSD"].bbox()
+    c.box("pSD", pts["psd_right"], top - p.bottom, p.right, top - p.top)
     # pins: A, A_N on the switch gates' Metal2 as the buffer's, Y on the inverter's drains
     gx_a, gy_a = pts["gate"]
     grid = round(gx_a / site) * site
