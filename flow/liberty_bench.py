@@ -235,6 +235,31 @@ class Wave:
             raise ToolError(f"{self.pins.cell} {self.corner.name}: {out} switched but no clean crossing")
         return {"rise": bool(rise), "delay": tc - e.cross, "transition": abs(t80 - t20), "swing": float(hi - lo)}
 
+    def coarse_edges(self, events, samples):
+        """Spans [t0, t1] that hold a measured output edge (an output switching after one of `events`)
+        with fewer than `samples` time points between its 20 % and 80 % crossings: from the last sample
+        before the edge's 20 % level to the first past its 80 % level, where the edge must lie."""
+        spans = []
+        for e in events:
+            t0, t1 = self.window(e)
+            for out in self.pins.outputs:
+                v = self.sig[out]
+                before, after = self.at(out, t0), self.at(out, t1)
+                if np.sign(before) == np.sign(after):
+                    continue
+                s = 1 if after > before else -1
+                lo, hi = before + 0.2 * (after - before), before + 0.8 * (after - before)
+                k = np.nonzero((self.t >= t0) & (self.t <= t1))[0]
+                past_hi = k[s * (v[k] - hi) >= 0]
+                if not len(past_hi):
+                    continue
+                i1 = past_hi[0]
+                below_lo = k[(k < i1) & (s * (v[k] - lo) <= 0)]
+                i0 = below_lo[-1] if len(below_lo) else k[0]
+                if i1 - i0 - 1 < samples:
+                    spans.append((float(self.t[i0]), float(self.t[i1])))
+        return spans
+
     def _integral(self, y, t0, t1):
         k = (self.t >= t0) & (self.t <= t1)
         return float(np.trapezoid(y[k], self.t[k]))

@@ -183,3 +183,28 @@ def test_the_rows_check_sees_a_miss_not_listed_and_a_listed_arc_that_is_met(libs
     assert rs.disagreements([f for f, _ in rs.misses(libs, bent)], listed())
     met = [f for f, _ in rs.misses(libs, resimulated)]
     assert rs.disagreements(met, listed() + [f"{rs.PREFIX}{cell} {corner} rise"])
+
+
+# ---------------------------------------------------------------- a sharp CMOS edge inside a slow ramp
+# (flow/liberty_char.py SHARP: stscl_to_cmos's Y flips within about a ns inside an input ramp of up to 17 us;
+# runs are repeated with time points forced over the edge until it holds SHARP_SAMPLES of them)
+@pytest.fixture(scope="module")
+def sharp_bench(tmp_path_factory):
+    corner = lb.corners()["typ_1p20V_25C"]
+    run_dir = tmp_path_factory.mktemp("sharp")
+    bias = lb.bias_point(corner, str(run_dir))
+    with lb.CellBench("stscl_to_cmos", corner, bias, str(run_dir / "bench")) as bench:
+        yield bench
+
+
+def test_a_sharp_edge_is_resolved_where_the_coarse_run_misses_it(sharp_bench, monkeypatch):
+    slew, load = lc.CONVERTER_SLEWS[-1], lc.CMOS_LOADS[0]        # the slowest ramp, the lightest load
+    wave, ev = lc.comb_run(sharp_bench, "A", {}, slew, load)
+    assert wave.coarse_edges(ev, lc.SHARP_SAMPLES) == []
+    for e in ev:
+        r = wave.response(e, "Y")
+        inside = sum(1 for t in wave.t if e.t < t and abs(t - (e.cross + r["delay"])) < r["transition"] / 2)
+        assert inside >= lc.SHARP_SAMPLES // 2, f"{inside} time points over Y's edge"
+    monkeypatch.setattr(lc, "REFINE_PASSES", 0)                  # the coarse run alone: the check must fail
+    with pytest.raises(lb.ToolError, match="still under"):
+        lc.comb_run(sharp_bench, "A", {}, slew, load)

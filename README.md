@@ -75,7 +75,7 @@ each with a hand-written CDL in `cdl/cells/`:
 | `stscl_dlatch_sfb1` / `_sfb2` / `_sfb4` | the latch with SFB outputs | 18 / 21 / 25 sites |
 | `stscl_dff` | master-slave D flip-flop, rising edge of CK (issue 4) | 28 sites, 13.44 x 7.56 um |
 | `stscl_dff_sfb1` / `_sfb2` / `_sfb4` | the DFF, its slave with SFB outputs | 32 / 35 / 39 sites |
-| `stscl_to_cmos` | STSCL to sg13g2_stdcell levels: Y = A, full swing (issue 4) | 18 sites, 8.64 x 7.56 um |
+| `stscl_to_cmos` | STSCL to sg13g2_stdcell levels: Y = A, full swing, an edge a kit input accepts (issues 4, 13) | 24 sites, 11.52 x 7.56 um |
 | `stscl_from_cmos` | sg13g2_stdcell levels to STSCL: Z = A (issue 4) | 16 sites, 7.68 x 7.56 um |
 | `stscl_bias` | replica bias: VBN from the reference current I_SS fed into VBN, VBP so that a load drops V_SW = VDD - VREF (issue 4) | 28 sites, 13.44 x 7.56 um |
 | `stscl_tap` | ptap rows on the VSS rails, ntap and VDD well on the VDD rail | 2 sites |
@@ -144,6 +144,10 @@ end. `make liberty-bench` runs the same characterisation and writes nothing unde
   input pin C (the charge of an edge), VBN / VBP pin C (AC), leakage = VDD x the cell's whole current
   (the mean over its input states), internal energy per transition = VDD x the charge beyond the
   static current: about zero, since an STSCL tail draws the same current whatever it switches.
+  stscl_to_cmos's Y flips within about a ns inside an input ramp of up to 17 us (`SHARP`): each of
+  its runs is repeated with 40 more time points forced over the span between the coarse samples
+  that hold the edge until 10 lie inside its 20-80 % (two or three runs a point; a run that does not
+  get there is an error, `tests/test_liberty.py` shows it on the coarse run alone).
 - `flow/liberty_write.py`: the files, built with **liberty-parser** (PyPI `liberty-parser`, pinned in
   `requirements.txt`: a maintained Liberty reader and writer, `liberty.types.Group` / `Attribute`, so
   no Liberty text is templated by hand; each file is parsed back before it is written). OpenSTA
@@ -249,7 +253,9 @@ tail is two units, one in each half's band along its VSS rail (docs/row-architec
 band of tail units"); an SFB cell's followers have `units` units each (gamma_I = 1 / units: 2, 3,
 4 for drive 1, 2, 4, the paper's sqrt(N) in whole units) in the same rows, which is what widens
 the SFB cells (reports/cell-area.md); stscl_to_cmos keeps its 2x tail (four units: with two, Y
-stayed high at ff 125 C 0.7 V) and grew from 10 to 18 sites. Below 0.6 V an SFB output's low level
+stayed high at ff 125 C 0.7 V) and grew from 10 to 18 sites, then to 24 with its three-inverter
+output stage (YB -> Y1 -> Y2 -> Y: a long-L small first inverter on the slow node YB, two short-L
+ones after it), which gives Y an edge of about 1 ns instead of about 27 ns (`reports/converters.md`). Below 0.6 V an SFB output's low level
 leaves its follower tail no V_DS: those points are rows of `reports/not-yet-met.md`.
 
 SFB cores: every cell shares the one VBP of the replica bias (V_SW on the plain load); a

@@ -30,7 +30,7 @@ band along a VSS rail (flow/area_report.py), rounded to sites; aim: within 15 %.
 | stscl_dff_sfb1 | 15.36 x 7.56 | 116.12 | 108.86 | wells, tail units 3 | 7 % | sg13g2_dfrbp_1 | 52.62 | 2.2x |
 | stscl_dff_sfb2 | 16.80 x 7.56 | 127.01 | 123.38 | wells, tail units 4 | 3 % | sg13g2_dfrbp_1 | 52.62 | 2.4x |
 | stscl_dff_sfb4 | 18.72 x 7.56 | 141.52 | 137.89 | wells, tail units 5 | 3 % | sg13g2_dfrbp_1 | 52.62 | 2.7x |
-| stscl_to_cmos | 8.64 x 7.56 | 65.32 | - | - | - | sg13g2_buf_1 | 7.26 | 9.0x |
+| stscl_to_cmos | 11.52 x 7.56 | 87.09 | - | - | - | sg13g2_buf_1 | 7.26 | 12.0x |
 | stscl_from_cmos | 7.68 x 7.56 | 58.06 | 50.80 | wells | 14 % | sg13g2_buf_1 | 7.26 | 8.0x |
 | stscl_bias | 13.44 x 7.56 | 101.61 | 101.61 | wells, wells | 0 % | - | - | - |
 | stscl_tap | 0.96 x 7.56 | 7.26 | - | - | - | - | - | - |
