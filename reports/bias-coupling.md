@@ -172,10 +172,10 @@ Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's ne
 | stscl_dff_sfb4 | Q | 0.685 -> 0.767 **up** | 0.003 -> 0.019 **up** |
 | stscl_dff_sfb4 | Q_N | 0.685 -> 0.767 **up** | 0.003 -> 0.019 **up** |
 | stscl_dff_sfb4 | internal (sum) | 6.970 -> 3.095 | 2.645 -> 3.831 **up** |
-| stscl_to_cmos | A | 0.099 -> 0.045 | 0.004 -> 0.006 **up** |
-| stscl_to_cmos | A_N | 0.099 -> 0.045 | 0.004 -> 0.002 |
-| stscl_to_cmos | Y | 0.034 -> 0.014 | 0.002 -> 0.002 |
-| stscl_to_cmos | internal (sum) | 1.534 -> 1.602 **up** | 0.088 -> 0.092 **up** |
+| stscl_to_cmos | A | 0.099 -> 0.029 | 0.004 -> 0.006 **up** |
+| stscl_to_cmos | A_N | 0.099 -> 0.029 | 0.004 -> 0.002 |
+| stscl_to_cmos | Y | 0.034 -> 0.023 | 0.002 -> 0.001 |
+| stscl_to_cmos | internal (sum) | 1.534 -> 1.543 **up** | 0.088 -> 0.103 **up** |
 | stscl_from_cmos | A | 1.177 -> 1.157 | 0.122 -> 0.206 **up** |
 | stscl_from_cmos | Z | 0.289 -> 0.228 | 0.152 -> 0.155 **up** |
 | stscl_from_cmos | Z_N | 0.289 -> 0.228 | 0.149 -> 0.155 **up** |
