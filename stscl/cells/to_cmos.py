@@ -204,7 +204,7 @@ def slow_inverter(lower):
     (each row's own pad rules: Cnt.e from its Activ, M1.b from its strips). The NMOS strips sit
     M1.b under the YB line (lower["w_y"]), which runs straight into the pad. Sources: VSS strip
     to the VSS rail, VDD strip to the VDD rail (left strips); drains (right strips) on one riser.
-    Returns (canvas, the pad centre, the drain riser's x, the rows' Activ right edge)."""
+    Returns (canvas, the pad centre, the drain riser's x)."""
     c = Canvas()
     n = FingerRow("nmos", [Segment(*SLOW_N, ["YB"], [VSS, "Y1"])])
     p = FingerRow("pmos", [Segment(*SLOW_P, ["YB"], [VDD, "Y1"])])
@@ -230,7 +230,7 @@ def slow_inverter(lower):
     riser(c, ps + pdx, pdy + pvb.center().y, row.row_h())               # VDD
     dx = (nd + x0 + pd + pdx) // 2
     riser(c, dx, ndy + ndb.center().y, pdy + pdb.center().y)            # Y1
-    return c, (gx + x0, pad_y), dx, max(n.active.right + x0, pact.right)
+    return c, (gx + x0, pad_y), dx
 
 
 def _right_of(c, inv):
@@ -245,12 +245,12 @@ def _right_of(c, inv):
 def output_stage(lower):
     """The three inverters YB -> Y1 -> Y2 -> Y in the lower half's coordinates (to be mirrored),
     left to right. Returns (canvas, the right edge of their Activ, Y's drain point)."""
-    c, (gx1, gy1), d1, right1 = slow_inverter(lower)
+    c, (gx1, gy1), d1 = slow_inverter(lower)
     hline(c, lower["w_x"], gx1, lower["w_y"])                            # YB from the mirrors to the pad
     for gate, out in (("Y1", "Y2"), ("Y2", "Y")):
         inv = inverter(0, gate, out)[0]
         right = _right_of(c, inv)
-        inv, (gx, gy), (ox, oy) = inverter(right, gate, out)
+        inv, (gx, _), (ox, oy) = inverter(right, gate, out)
         c.add(inv)
         hline(c, d1, gx, gy1)                                              # the previous drain to this gate riser
         d1, gy1 = ox, oy
