@@ -10,15 +10,15 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 |---|---|
 | die (um) | 170.0 x 170.0 |
 | core (um) | 124.8 x 124.74 |
-| utilisation | 17.9 % |
+| utilisation | 18.4 % |
 | our cells (logic; taps and fill) | 32; 83 |
-| kit cells (logic; fill) | 20; 3414 |
-| our / kit cell area (um2) | 2424 / 370 |
-| routed wirelength (um) | 3284 |
+| kit cells (logic; fill) | 18; 3399 |
+| our / kit cell area (um2) | 2511 / 356 |
+| routed wirelength (um) | 3027 |
 | router violations | 0 |
-| pin access (s) | 9 |
-| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 349 |
-| max-slew / max-capacitance violations | 4 / 0 |
+| pin access (s) | 16 |
+| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 311 |
+| max-slew / max-capacitance violations | 0 / 0 |
 | check_placement | OK |
 | our cells off a row pair | 0 |
 | antenna violations | 0 |
@@ -30,31 +30,29 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 
 | step | time (s) |
 |---|---|
-| OpenROAD-flow-scripts (all stages) | 60 |
+| OpenROAD-flow-scripts (all stages) | 119 |
 |   1_1_yosys_canonicalize | 0 |
 |   1_2_yosys | 0 |
-|   1_synth | 0 |
-|   2_1_floorplan | 0 |
-|   2_2_floorplan_macro | 0 |
-|   2_3_floorplan_tapcell | 0 |
-|   2_4_floorplan_pdn | 0 |
-|   3_1_place_gp_skip_io | 0 |
-|   3_2_place_iop | 0 |
-|   3_3_place_gp | 0 |
-|   3_4_place_resized | 0 |
-|   3_5_place_dp | 0 |
-|   4_1_cts | 3 |
-|   5_1_grt | 10 |
-|   5_2_route | 20 |
-|   5_3_fillcell | 0 |
-|   6_1_fill | 0 |
-|   6_1_merge | 2 |
-|   6_report | 2 |
-| checks | 0 |
+|   1_synth | 1 |
+|   2_1_floorplan | 1 |
+|   2_2_floorplan_macro | 1 |
+|   2_3_floorplan_tapcell | 1 |
+|   2_4_floorplan_pdn | 1 |
+|   3_1_place_gp_skip_io | 1 |
+|   3_2_place_iop | 1 |
+|   3_3_place_gp | 1 |
+|   3_4_place_resized | 1 |
+|   3_5_place_dp | 1 |
+|   4_1_cts | 4 |
+|   5_1_grt | 23 |
+|   5_2_route | 28 |
+|   5_3_fillcell | 1 |
+|   6_1_fill | 1 |
+|   6_1_merge | 4 |
+|   6_report | 3 |
+| checks | 1 |
 | PDN overlap check | 0 |
-| kit DRC + NW.b1 | 69 |
-| kit LVS | 7 |
+| kit DRC + NW.b1 | 262 |
+| kit LVS | 33 |
 
-Not met:
-
-- slew and load limits: OpenSTA: 4 max-slew and 0 max-capacitance violations
+Every check is met.

@@ -76,7 +76,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.816, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.793, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.857, aim above 1 from 100 fF | 11 |
-| block slew and load limits | make block (flow/block.py): reports/block.md | OpenSTA: 4 max-slew and 0 max-capacitance violations | 13 |
 | pvt stscl_buf_sfb1 10 nA tt -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 83.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 14.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
