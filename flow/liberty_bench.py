@@ -237,8 +237,10 @@ class Wave:
 
     def coarse_edges(self, events, samples):
         """Spans [t0, t1] that hold a measured output edge (an output switching after one of `events`)
-        with fewer than `samples` time points between its 20 % and 80 % crossings: from the last sample
-        before the edge's 20 % level to the first past its 80 % level, where the edge must lie."""
+        with a step between its 20 % and 80 % crossings longer than a `samples`-th of their distance: from
+        the last sample before the edge's 20 % level to the first past its 80 % level, where the edge
+        must lie. (A count of points would pass an edge that has moved partly out of the points forced
+        around it in the run before: a few ns of difference in a slow node's integration.)"""
         spans = []
         for e in events:
             t0, t1 = self.window(e)
@@ -256,7 +258,10 @@ class Wave:
                 i1 = past_hi[0]
                 below_lo = k[(k < i1) & (s * (v[k] - lo) <= 0)]
                 i0 = below_lo[-1] if len(below_lo) else k[0]
-                if i1 - i0 - 1 < samples:
+                t20 = self.crossing(v, t0, t1, lo, s > 0)
+                t80 = self.crossing(v, t0, t1, hi, s > 0)
+                step = float(np.max(np.diff(self.t[i0:i1 + 1])))
+                if t20 is None or t80 is None or step * samples > abs(t80 - t20):
                     spans.append((float(self.t[i0]), float(self.t[i1])))
         return spans
 

@@ -26,7 +26,8 @@ longest hold / STEPS, crossings on a local cubic (about 1 % against a 1000-point
 stscl_to_cmos (a CMOS output that flips within ns inside a slow input ramp) FINE times both, and its
 input slews are CONVERTER_SLEWS (its delay turns from flat to falling with the slew); its output edge
 (about 1 ns inside a ramp of up to 17 us) is SHARP: the run is repeated with SHARP_POINTS more time points
-over the span between the coarse samples that hold the edge until SHARP_SAMPLES lie inside its 20-80 %.
+over the span between the coarse samples that hold the edge until no step inside its 20-80 % is longer
+than 1 / SHARP_SAMPLES of it.
 Input pin C: the charge an input source delivers over an edge's window / its level change (the
 median over the arc task's runs, rise and fall apart).
 """
@@ -65,8 +66,8 @@ BREAKS = 16             # forced time points over an event's ramp + 4 tau (the c
 STEPS = 25              # ngspice's largest step: the longest hold / STEPS
 FINE = {"stscl_to_cmos": 6}   # x BREAKS and STEPS: a CMOS output flips within ns inside the input's ramp
 SHARP = {"stscl_to_cmos"}     # a CMOS output whose edge (about 1 ns) is far shorter than the input's ramp: after
-SHARP_SAMPLES = 10            # each run, an edge with fewer time points than this between its 20 and 80 %
-SHARP_POINTS = 40             # crossings gets this many over the span where it lies (ngspice drops points
+SHARP_SAMPLES = 10            # each run, an edge with a step longer than 1 / this of its 20-80 % time
+SHARP_POINTS = 40             # gets this many points over the span where it lies (ngspice drops points
 REFINE_PASSES = 6             # nearer than tmax x 5e-5: 100 over a 0.6 ns span were), and the run is repeated
 RETRIES = 2             # a run that has not settled is repeated with twice the hold
 
@@ -193,8 +194,8 @@ def transient(bench, start, events, load, tstop):
         bench.session.cmd("alter @vbreak[pwl] = [ 0 0 " + " ".join(f"{t:.9g} 0" for t in pts) + f" {tstop * 1.01:.9g} 0 ]")
         wave = bench.run(start, events, load, tstop, tmax)
     if bench.cell in SHARP and wave.coarse_edges([e for e in events if e.fine], SHARP_SAMPLES):
-        raise ToolError(f"{bench.cell} {bench.corner.name}: an output edge is still under {SHARP_SAMPLES} time "
-                        f"points after {REFINE_PASSES} refinements (load {load:.3g} F, events {events})")
+        raise ToolError(f"{bench.cell} {bench.corner.name}: an output edge still has a step over 1/{SHARP_SAMPLES} "
+                        f"of it after {REFINE_PASSES} refinements (load {load:.3g} F, events {events})")
     return wave
 
 

@@ -206,5 +206,5 @@ def test_a_sharp_edge_is_resolved_where_the_coarse_run_misses_it(sharp_bench, mo
         inside = sum(1 for t in wave.t if e.t < t and abs(t - (e.cross + r["delay"])) < r["transition"] / 2)
         assert inside >= lc.SHARP_SAMPLES // 2, f"{inside} time points over Y's edge"
     monkeypatch.setattr(lc, "REFINE_PASSES", 0)                  # the coarse run alone: the check must fail
-    with pytest.raises(lb.ToolError, match="still under"):
+    with pytest.raises(lb.ToolError, match="still has a step"):
         lc.comb_run(sharp_bench, "A", {}, slew, load)

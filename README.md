@@ -146,8 +146,10 @@ end. `make liberty-bench` runs the same characterisation and writes nothing unde
   static current: about zero, since an STSCL tail draws the same current whatever it switches.
   stscl_to_cmos's Y flips within about a ns inside an input ramp of up to 17 us (`SHARP`): each of
   its runs is repeated with 40 more time points forced over the span between the coarse samples
-  that hold the edge until 10 lie inside its 20-80 % (two or three runs a point; a run that does not
-  get there is an error, `tests/test_liberty.py` shows it on the coarse run alone).
+  that hold the edge until no step inside its 20-80 % is longer than a tenth of it (two to four runs
+  a point; a run that does not get there is an error, `tests/test_liberty.py` shows it on the coarse
+  run alone). `python -m flow.liberty --cell stscl_to_cmos` redoes that cell's tasks alone and writes
+  every file with the other cells' results of the last whole run (build/liberty/results).
 - `flow/liberty_write.py`: the files, built with **liberty-parser** (PyPI `liberty-parser`, pinned in
   `requirements.txt`: a maintained Liberty reader and writer, `liberty.types.Group` / `Attribute`, so
   no Liberty text is templated by hand; each file is parsed back before it is written). OpenSTA
@@ -439,9 +441,10 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
 - **Time:** about 2.5 min on 2 cores (ORFS about 1 min, the merged DRC about 75 s, LVS about 10 s).
 
 With the PDN-clean row (docs/row-architecture.md: the supply bands free of Metal2-Metal5, VBP on
-tracks 7 and 11), the block passes every check: see `reports/block.md`. The one `block ` row is
-OpenSTA's slew limit: `stscl_to_cmos`'s output edge (about 27 ns) is slower than the kit flip-flop's
-D pin allows (2.5 ns).
+tracks 7 and 11), the block passes every check: see `reports/block.md`. OpenSTA's slew limit at the
+kit flip-flops' D pins (2.5 ns) is met since `stscl_to_cmos` drives Y through three inverters (its
+edge about 0.2-1.2 ns at typical 1.2 V from 1 to 20 fF, was about 27 ns): 0 max-slew violations,
+was 4; no `block ` row is left.
 
 ## Ring-oscillator proof (issue 14)
 
