@@ -170,6 +170,9 @@ end. `make liberty-bench` runs the same characterisation and writes nothing unde
 Characterisation time (measured): 520 tasks (26 logic cells x 5 corners, 104 a corner) took
 1456 s wall (24.3 min) on 2 ngspice sessions pinned to 2 cores (`taskset -c 4,5 make liberty JOBS=2`);
 `make liberty-bench` prints the same figure for any `JOBS` (the aim: at most 10 min on 8 cores).
+That was before stscl_to_cmos's edge was resolved (`SHARP`): its arc task now takes 115-138 runs a
+corner instead of 45 (150-220 s each on a loaded machine; the whole run took 4238 s there, sharing
+its 2 cores with other jobs: not a benchmark).
 
 `tests/test_liberty.py`: each file parses back (every cell, every arc from both legs); OpenSTA reads
 each and times `tests/cases/liberty_check.v` (every logic family between a CMOS input and a CMOS
