@@ -628,7 +628,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_from_cmos 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.5 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.9 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 215.2 mV below V_SW (1 - 10%) | 10 |
-| liberty resim stscl_mux2 fast_0p70V_125C fall | make liberty-resim (flow/liberty_resim.py) on views/lib | stscl_mux2 A->Z fall: simulated 328.0 ns, table 367.1 ns: not within 10% of the table | 12 |
 | bias coupling stscl_buf | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBN 0.038 -> 0.039 fF; A_N to VBN 0.038 -> 0.039 fF; Z to VBP 0.154 -> 0.159 fF; Z_N to VBP 0.152 -> 0.159 fF; internal (sum) to VBN 0.088 -> 0.133 fF; internal (sum) to VBP 0.029 -> 0.045 fF | 12 |
 | bias coupling stscl_buf_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.014 -> 0.026 fF; Z_N to VBP 0.014 -> 0.026 fF; internal (sum) to VBN 1.047 -> 1.341 fF; internal (sum) to VBP 0.973 -> 1.077 fF | 12 |
 | bias coupling stscl_buf_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.029 -> 0.044 fF; Z_N to VBP 0.028 -> 0.044 fF; internal (sum) to VBN 1.166 -> 1.520 fF; internal (sum) to VBP 1.093 -> 1.203 fF | 12 |
@@ -656,3 +655,4 @@ figures fails on a point missing here and on a listed point that now passes.
 | bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.004 -> 0.006 fF; internal (sum) to VBN 1.534 -> 1.543 fF; internal (sum) to VBP 0.088 -> 0.103 fF | 12 |
 | bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
 | bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
+| liberty resim stscl_mux2 fast_0p70V_125C fall | make liberty-resim (flow/liberty_resim.py) on views/lib | stscl_mux2 A->Z fall: simulated 328.0 ns, table 367.1 ns: not within 10% of the table | 12 |
