@@ -29,7 +29,7 @@ stscl_dlatch_sfb4         12.00 x  7.56 um   90.72 um2  DRC 0 (clean)  NW.b1 0  
 stscl_dff_sfb1            15.36 x  7.56 um  116.12 um2  DRC 0 (clean)  NW.b1 0  LVS match
 stscl_dff_sfb2            16.80 x  7.56 um  127.01 um2  DRC 0 (clean)  NW.b1 0  LVS match
 stscl_dff_sfb4            18.72 x  7.56 um  141.52 um2  DRC 0 (clean)  NW.b1 0  LVS match
-stscl_to_cmos              8.64 x  7.56 um   65.32 um2  DRC 0 (clean)  NW.b1 0  LVS match
+stscl_to_cmos             11.52 x  7.56 um   87.09 um2  DRC 0 (clean)  NW.b1 0  LVS match
 stscl_from_cmos            7.68 x  7.56 um   58.06 um2  DRC 0 (clean)  NW.b1 0  LVS match
 stscl_bias                13.44 x  7.56 um  101.61 um2  DRC 0 (clean)  NW.b1 0  LVS match
 stscl_tap                  0.96 x  7.56 um    7.26 um2  DRC 0 (clean)  NW.b1 0  LVS n/a (no devices; ties proven in the cells' frames)
