@@ -6,40 +6,40 @@ row), with the kit's tech and stdcell LEF and tracks from the tech LEF. Aim: und
 Access points per pin: those the router kept in odb (dbMPin getPinAccess); generated / valid: the
 router's own counts for the master (all its pins, the rails too).
 
-LEF sha256: 14beaf35dd99c5afec7e218d42dbd48dbdf0a6502ef9e152f61b70ca297c7693
+LEF sha256: a92c45b772a4321fc3271e577b6134d932f5d75e2cc88d24cfe052b6493452a0
 
-31 masters, 6.46 s in all; slowest stscl_dff_sfb2 0.52 s; 0 over the aim.
+31 masters, 12.25 s in all; slowest stscl_dff_sfb1 1.00 s; 0 over the aim.
 
 | master | seconds | access points per pin | generated | valid planar / via | pins with none |
 |---|---|---|---|---|---|
-| stscl_buf | 0.121 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 32 | 24 / 24 | 0 |
-| stscl_buf_sfb1 | 0.185 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 6 | 0 |
-| stscl_buf_sfb2 | 0.159 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 12 | 0 |
-| stscl_buf_sfb4 | 0.150 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 6 | 0 |
-| stscl_mux2 | 0.229 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 40 / 2 | 0 |
-| stscl_xor2 | 0.244 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 45 | 37 / 5 | 0 |
-| stscl_and2 | 0.203 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 34 / 2 | 0 |
-| stscl_dlatch | 0.227 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 34 / 2 | 0 |
-| stscl_dff | 0.467 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 66 | 42 / 8 | 0 |
-| stscl_mux2_sfb1 | 0.240 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
-| stscl_mux2_sfb2 | 0.215 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
-| stscl_mux2_sfb4 | 0.200 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
-| stscl_xor2_sfb1 | 0.274 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 33 / 4 | 0 |
-| stscl_xor2_sfb2 | 0.264 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 30 / 4 | 0 |
-| stscl_xor2_sfb4 | 0.220 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 30 / 6 | 0 |
-| stscl_and2_sfb1 | 0.218 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
-| stscl_and2_sfb2 | 0.201 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 29 / 0 | 0 |
-| stscl_and2_sfb4 | 0.177 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 29 / 0 | 0 |
-| stscl_dlatch_sfb1 | 0.213 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
-| stscl_dlatch_sfb2 | 0.217 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
-| stscl_dlatch_sfb4 | 0.176 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 2 | 0 |
-| stscl_dff_sfb1 | 0.472 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 44 / 7 | 0 |
-| stscl_dff_sfb2 | 0.523 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 46 / 9 | 0 |
-| stscl_dff_sfb4 | 0.423 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 44 / 9 | 0 |
-| stscl_to_cmos | 0.076 | A:1 A_N:1 Y:1 VBN:1 VBP:1 VDD:1 VSS:1 | 27 | 19 / 19 | 0 |
-| stscl_from_cmos | 0.230 | A:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 39 | 31 / 22 | 0 |
-| stscl_bias | 0.099 | VBN:1 VBP:1 VREF:1 VDD:1 VSS:1 | 23 | 12 / 5 | 0 |
-| stscl_tap | 0.010 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_1 | 0.009 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_2 | 0.010 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
-| stscl_fill_4 | 0.009 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_buf | 0.233 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 32 | 24 / 24 | 0 |
+| stscl_buf_sfb1 | 0.430 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 6 | 0 |
+| stscl_buf_sfb2 | 0.308 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 12 | 0 |
+| stscl_buf_sfb4 | 0.282 | A:1 A_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 38 | 30 / 6 | 0 |
+| stscl_mux2 | 0.411 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 40 / 2 | 0 |
+| stscl_xor2 | 0.426 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 45 | 37 / 5 | 0 |
+| stscl_and2 | 0.364 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 34 / 2 | 0 |
+| stscl_dlatch | 0.404 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 34 / 2 | 0 |
+| stscl_dff | 0.921 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 66 | 42 / 8 | 0 |
+| stscl_mux2_sfb1 | 0.428 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
+| stscl_mux2_sfb2 | 0.374 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
+| stscl_mux2_sfb4 | 0.345 | A:1 A_N:1 B:1 B_N:1 S:1 S_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 48 | 38 / 0 | 0 |
+| stscl_xor2_sfb1 | 0.471 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 33 / 4 | 0 |
+| stscl_xor2_sfb2 | 0.589 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 30 / 4 | 0 |
+| stscl_xor2_sfb4 | 0.387 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 44 | 30 / 6 | 0 |
+| stscl_and2_sfb1 | 0.565 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
+| stscl_and2_sfb2 | 0.346 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 29 / 0 | 0 |
+| stscl_and2_sfb4 | 0.317 | A:1 A_N:1 B:1 B_N:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 29 / 0 | 0 |
+| stscl_dlatch_sfb1 | 0.475 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
+| stscl_dlatch_sfb2 | 0.384 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 0 | 0 |
+| stscl_dlatch_sfb4 | 0.326 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 42 | 32 / 2 | 0 |
+| stscl_dff_sfb1 | 0.996 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 44 / 7 | 0 |
+| stscl_dff_sfb2 | 0.905 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 46 / 9 | 0 |
+| stscl_dff_sfb4 | 0.810 | CK:1 CK_N:1 D:1 D_N:1 Q:1 Q_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 68 | 44 / 9 | 0 |
+| stscl_to_cmos | 0.132 | A:1 A_N:1 Y:1 VBN:1 VBP:1 VDD:1 VSS:1 | 28 | 20 / 20 | 0 |
+| stscl_from_cmos | 0.395 | A:1 Z:1 Z_N:1 VBN:1 VBP:1 VDD:1 VSS:1 | 39 | 31 / 22 | 0 |
+| stscl_bias | 0.166 | VBN:1 VBP:1 VREF:1 VDD:1 VSS:1 | 23 | 12 / 5 | 0 |
+| stscl_tap | 0.015 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_1 | 0.016 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_2 | 0.016 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
+| stscl_fill_4 | 0.014 | VDD:1 VSS:1 | 0 | 0 / 0 | 0 |
