@@ -116,15 +116,15 @@ be at, at worst).
 | stscl_dff_sfb4 | tt 27 C 1.2 V | Q 1.75+0.00=1.75 fF, Q_N 1.75+0.00=1.75 fF | match | 242.8 mV | 19 |
 | stscl_dff_sfb4 | ss 125 C 0.7 V | Q 1.75+0.00=1.75 fF, Q_N 1.75+0.00=1.75 fF | match | 240.0 mV | 19 |
 | stscl_dff_sfb4 | ss 125 C 1.2 V | Q 1.75+0.00=1.75 fF, Q_N 1.75+0.00=1.75 fF | match | 243.6 mV | 19 |
-| stscl_to_cmos | tt 27 C 0.7 V | Y 0.36+0.00=0.36 fF | match | Y 0.0 mV off its rail at worst | 2 |
-| stscl_to_cmos | tt 27 C 1.2 V | Y 0.36+0.00=0.36 fF | match | Y 0.0 mV off its rail at worst | 2 |
-| stscl_to_cmos | ss 125 C 0.7 V | Y 0.36+0.00=0.36 fF | match | Y 0.0 mV off its rail at worst | 2 |
-| stscl_to_cmos | ss 125 C 1.2 V | Y 0.36+0.00=0.36 fF | match | Y 0.0 mV off its rail at worst | 2 |
+| stscl_to_cmos | tt 27 C 0.7 V | Y 0.33+0.00=0.33 fF | match | Y 0.0 mV off its rail at worst | 2 |
+| stscl_to_cmos | tt 27 C 1.2 V | Y 0.33+0.00=0.33 fF | match | Y 0.0 mV off its rail at worst | 2 |
+| stscl_to_cmos | ss 125 C 0.7 V | Y 0.33+0.00=0.33 fF | match | Y 0.0 mV off its rail at worst | 2 |
+| stscl_to_cmos | ss 125 C 1.2 V | Y 0.33+0.00=0.33 fF | match | Y 0.0 mV off its rail at worst | 2 |
 | stscl_from_cmos | tt 27 C 0.7 V | Z 0.87+9.46=10.33 fF, Z_N 0.88+9.46=10.34 fF | match | 246.7 mV | 2 |
 | stscl_from_cmos | tt 27 C 1.2 V | Z 0.87+9.46=10.33 fF, Z_N 0.88+9.46=10.34 fF | match | 246.7 mV | 2 |
 | stscl_from_cmos | ss 125 C 0.7 V | Z 0.87+9.46=10.33 fF, Z_N 0.88+9.46=10.34 fF | match | 247.9 mV | 2 |
 | stscl_from_cmos | ss 125 C 1.2 V | Z 0.87+9.46=10.33 fF, Z_N 0.88+9.46=10.34 fF | match | 247.8 mV | 2 |
 
-104 of 104 cell/corner points pass; 19 s on two ngspice workers.
+104 of 104 cell/corner points pass; 126 s on two ngspice workers.
 
 Failures: none
