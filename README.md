@@ -76,7 +76,7 @@ each with a hand-written CDL in `cdl/cells/`:
 | `stscl_dlatch_sfb1` / `_sfb2` / `_sfb4` | the latch with SFB outputs | 18 / 21 / 25 sites |
 | `stscl_dff` | master-slave D flip-flop, rising edge of CK (issue 4) | 28 sites, 13.44 x 7.56 um |
 | `stscl_dff_sfb1` / `_sfb2` / `_sfb4` | the DFF, its slave with SFB outputs | 32 / 35 / 39 sites |
-| `stscl_to_cmos` | STSCL to sg13g2_stdcell levels: Y = A, full swing (issue 4) | 18 sites, 8.64 x 7.56 um |
+| `stscl_to_cmos` | STSCL to sg13g2_stdcell levels: Y = A, full swing, an edge a kit input accepts (issues 4, 13) | 24 sites, 11.52 x 7.56 um |
 | `stscl_from_cmos` | sg13g2_stdcell levels to STSCL: Z = A (issue 4) | 16 sites, 7.68 x 7.56 um |
 | `stscl_bias` | replica bias: VBN from the reference current I_SS fed into VBN, VBP so that a load drops V_SW = VDD - VREF (issue 4) | 28 sites, 13.44 x 7.56 um |
 | `stscl_tap` | ptap rows on the VSS rails, ntap and VDD well on the VDD rail | 2 sites |
@@ -160,6 +160,12 @@ end. `make liberty-bench` runs the same characterisation and writes nothing unde
   input pin C (the charge of an edge), VBN / VBP pin C (AC), leakage = VDD x the cell's whole current
   (the mean over its input states), internal energy per transition = VDD x the charge beyond the
   static current: about zero, since an STSCL tail draws the same current whatever it switches.
+  stscl_to_cmos's Y flips within about a ns inside an input ramp of up to 17 us (`SHARP`): each of
+  its runs is repeated with 40 more time points forced over the span between the coarse samples
+  that hold the edge until no step inside its 20-80 % is longer than a tenth of it (two to four runs
+  a point; a run that does not get there is an error, `tests/test_liberty.py` shows it on the coarse
+  run alone). `python -m flow.liberty --cell stscl_to_cmos` redoes that cell's tasks alone and writes
+  every file with the other cells' results of the last whole run (build/liberty/results).
 - `flow/liberty_write.py`: the files, built with **liberty-parser** (PyPI `liberty-parser`, pinned in
   `requirements.txt`: a maintained Liberty reader and writer, `liberty.types.Group` / `Attribute`, so
   no Liberty text is templated by hand; each file is parsed back before it is written). OpenSTA
@@ -182,6 +188,9 @@ two-state arc now takes 50 runs instead of 27, stscl_mux2's A at fast 0.70 V 125
 520 tasks (26 logic cells x 5 corners, 104 a corner) took
 1456 s wall (24.3 min) on 2 ngspice sessions pinned to 2 cores (`taskset -c 4,5 make liberty JOBS=2`);
 `make liberty-bench` prints the same figure for any `JOBS` (the aim: at most 10 min on 8 cores).
+That was before stscl_to_cmos's edge was resolved (`SHARP`): its arc task now takes 115-138 runs a
+corner instead of 45 (150-220 s each on a loaded machine; the whole run took 4238 s there, sharing
+its 2 cores with other jobs: not a benchmark).
 
 `tests/test_liberty.py`: each file parses back (every cell, every arc from both legs); OpenSTA reads
 each and times `tests/cases/liberty_check.v` (every logic family between a CMOS input and a CMOS
@@ -294,7 +303,9 @@ tail is two units, one in each half's band along its VSS rail (docs/row-architec
 band of tail units"); an SFB cell's followers have `units` units each (gamma_I = 1 / units: 2, 3,
 4 for drive 1, 2, 4, the paper's sqrt(N) in whole units) in the same rows, which is what widens
 the SFB cells (reports/cell-area.md); stscl_to_cmos keeps its 2x tail (four units: with two, Y
-stayed high at ff 125 C 0.7 V) and grew from 10 to 18 sites. Below 0.6 V an SFB output's low level
+stayed high at ff 125 C 0.7 V) and grew from 10 to 18 sites, then to 24 with its three-inverter
+output stage (YB -> Y1 -> Y2 -> Y: a long-L small first inverter on the slow node YB, two short-L
+ones after it), which gives Y an edge of about 1 ns instead of about 27 ns (`reports/converters.md`). Below 0.6 V an SFB output's low level
 leaves its follower tail no V_DS: those points are rows of `reports/not-yet-met.md`.
 
 SFB cores: every cell shares the one VBP of the replica bias (V_SW on the plain load); a
@@ -535,9 +546,10 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
 - **Time:** about 2.5 min on 2 cores (ORFS about 1 min, the merged DRC about 75 s, LVS about 10 s).
 
 With the PDN-clean row (docs/row-architecture.md: the supply bands free of Metal2-Metal5, VBP on
-tracks 7 and 11), the block passes every check: see `reports/block.md`. The one `block ` row is
-OpenSTA's slew limit: `stscl_to_cmos`'s output edge (about 27 ns) is slower than the kit flip-flop's
-D pin allows (2.5 ns).
+tracks 7 and 11), the block passes every check: see `reports/block.md`. OpenSTA's slew limit at the
+kit flip-flops' D pins (2.5 ns) is met since `stscl_to_cmos` drives Y through three inverters (its
+edge about 0.2-1.2 ns at typical 1.2 V from 1 to 20 fF, was about 27 ns): 0 max-slew violations,
+was 4; no `block ` row is left.
 
 ## Ring-oscillator proof (issue 14)
 

@@ -75,7 +75,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.816, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.793, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.857, aim above 1 from 100 fF | 11 |
-| block slew and load limits | make block (flow/block.py): reports/block.md | OpenSTA: 4 max-slew and 0 max-capacitance violations | 13 |
 | pvt stscl_buf_sfb1 10 nA tt -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 83.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 14.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
@@ -652,7 +651,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | bias coupling stscl_dff_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.288 -> 0.355 fF; Q to VBP 0.003 -> 0.015 fF; Q_N to VBN 0.288 -> 0.355 fF; Q_N to VBP 0.003 -> 0.016 fF; internal (sum) to VBP 2.359 -> 3.780 fF | 12 |
 | bias coupling stscl_dff_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.564 fF; Q to VBP 0.003 -> 0.021 fF; Q_N to VBN 0.464 -> 0.564 fF; Q_N to VBP 0.003 -> 0.021 fF; internal (sum) to VBP 2.506 -> 3.807 fF | 12 |
 | bias coupling stscl_dff_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.767 fF; Q to VBP 0.003 -> 0.019 fF; Q_N to VBN 0.685 -> 0.767 fF; Q_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 2.645 -> 3.831 fF | 12 |
-| bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.004 -> 0.006 fF; internal (sum) to VBN 1.534 -> 1.602 fF; internal (sum) to VBP 0.088 -> 0.092 fF | 12 |
+| bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.004 -> 0.006 fF; internal (sum) to VBN 1.534 -> 1.543 fF; internal (sum) to VBP 0.088 -> 0.103 fF | 12 |
 | bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
 | bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
 | supply current routed block swing | make block-supply (flow/block_supply.py): reports/proof-supply.md | u_c3_xor Z/Z_N: \|Z - Z_N\| 5 mV before a clock edge, short of (1 - 0.1) V_SW, at a 250 kHz clock (the block is timed at 100 kHz, block/nimble_block.sdc) | 14 |
