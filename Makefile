@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
-.PHONY: lef lef-bench block liberty-resim
+.PHONY: lef lef-bench block tiles liberty-resim
 .PHONY: all setup sizing replica-bias converters primitives signoff cells abutment row-check bias-coupling kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
 
 all: setup primitives
@@ -223,6 +223,16 @@ reports: $(VENV)
 #     -> reports/block.md, the "block " rows of reports/not-yet-met.md
 block: $(VENV)
 	$(PY) -m flow.block $(if $(JOBS),--jobs $(JOBS))
+
+# --- tiles (issue 13): tiles/nimble_tiles.v (an eight-stage stscl_mux2 ring, a four-stage stscl_dff divider, the replica
+#     bias, both converters, kit cells), the tiler's plan (flow/tiles.py PLAN), views/lef/nimble_tail_block.lef (CLASS BLOCK),
+#     views/lib/nimble_tail_typ_1p20V_25C.lib, build/library/nimble_tail.gds -> build/tiles/placement.tcl (every macro of ours
+#     FIRM on an even row pair, abutted, stscl_tap at the LU.b pitch) -> OpenROAD-flow-scripts (tiles/config.mk: the kit's
+#     PDN recipe, kit cells placed, everything routed) in build/tiles/orfs; block/checks.tcl, the placement against the
+#     tiler's, verify/pdn_overlap.py, the kit's run_drc.py (full) + NW.b1 and run_lvs.py on the merged GDS (flow/orfs_run.py)
+#     -> reports/tiles.md, the "tiles " rows of reports/not-yet-met.md
+tiles: $(VENV)
+	$(PY) -m flow.tiles $(if $(JOBS),--jobs $(JOBS))
 
 # --- every check (tests/, verify/, sizing/): rules, parameters, KLayout library, sign-off
 test: $(VENV) $(KPEX)

@@ -1,10 +1,11 @@
-# nimble_block checks on the routed, filled database (OpenROAD): run by flow/block.py as
+# Checks on a routed, filled database (OpenROAD), of nimble_block (make block) and nimble_tiles (make tiles):
+# run by flow/orfs_run.py as
 #   openroad -exit block/checks.tcl   with NB_ODB (6_final.odb), NB_OUT (a folder), NB_CDL (CDL masters)
-# Writes $NB_OUT/checks.txt, one "key value..." line per figure, and $NB_OUT/nimble_block.cdl
+# Writes $NB_OUT/checks.txt, one "key value..." line per figure, and $NB_OUT/<top>_top.cdl
 # (write_cdl: the schematic of the routed netlist, for the kit LVS).
 read_db $::env(NB_ODB)
 set out [open [file join $::env(NB_OUT) checks.txt] w]
-proc say {args} { puts $::out [join $args " "]; puts "nimble_block: [join $args { }]" }
+proc say {args} { puts $::out [join $args " "]; puts "checks: [join $args { }]" }
 
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
@@ -23,9 +24,15 @@ foreach row [$block getRows] {
   if {[[$row getSite] getName] eq "CoreSite"} { lappend row_y [lindex [$row getOrigin] 1] }
 }
 set row_y [lsort -integer -unique $row_y]
+set row_x {}
+foreach row [$block getRows] {
+  if {[[$row getSite] getName] eq "CoreSite"} { lappend row_x [lindex [$row getOrigin] 0] }
+}
+# the rows' origin (the lowest row's y, the leftmost row's x) and the database unit: the tiler's frame
+say rows_origin_dbu [lindex [lsort -integer $row_x] 0] [lindex $row_y 0] $dbu
 set y0 [lindex $row_y 0]
 set pitch [expr {[lindex $row_y 1] - $y0}]
-set ours 0; set kit 0; set ours_phys 0; set kit_phys 0; set odd {}; set area_ours 0; set area_kit 0
+set ours 0; set kit 0; set ours_phys 0; set kit_phys 0; set odd {}; set area_ours 0; set area_kit 0; set loose {}
 foreach inst [$block getInsts] {
   set m [$inst getMaster]
   set a [expr {[$m getWidth] * double([$m getHeight]) / ($dbu * $dbu)}]
@@ -38,6 +45,7 @@ foreach inst [$block getInsts] {
     if {$k != round($k) || (round($k) % 2) != 0 || [$m getHeight] != 2 * $pitch} {
       lappend odd "[$inst getName]([$m getName])@[expr {$y / double($dbu)}]"
     }
+    if {[$inst getPlacementStatus] ne "FIRM"} { lappend loose "[$inst getName]([$inst getPlacementStatus])" }
   } elseif {$phys} {
     incr kit_phys
   } else {
@@ -53,6 +61,8 @@ say area_ours_um2 $area_ours
 say area_kit_um2 $area_kit
 say utilisation [expr {($area_ours + $area_kit) * $dbu * $dbu / ([$core dx] * double([$core dy]))}]
 say rows_off_pair [llength $odd] {*}$odd
+# the tiler places every one of ours FIRM (make tiles); the block's placer leaves them PLACED
+say ours_not_firm [llength $loose] {*}[lrange $loose 0 9]
 
 # --- antennas and the power grid (the kit's recipe: every VDD / VSS shape reaches the grid)
 set ant [check_antennas -verbose]
@@ -97,5 +107,5 @@ foreach inst [$block getInsts] {
 close $pl
 
 # --- the schematic of the routed netlist for LVS, pin order from the CDL masters
-write_cdl -masters $::env(NB_CDL) [file join $::env(NB_OUT) nimble_block_top.cdl]
+write_cdl -masters $::env(NB_CDL) [file join $::env(NB_OUT) [$block getName]_top.cdl]
 close $out

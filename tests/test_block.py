@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from flow import block, not_yet_met
+from flow import block, not_yet_met, orfs_run
 from stscl import cell_registry
 
 NETLIST = os.path.join(cell_registry.ROOT, "block", "nimble_block.v")
@@ -42,19 +42,8 @@ def run():
     return open(os.path.join(block.BUILD, "block.md")).read()
 
 
-def figures(text):
-    """The report's figure table (not its table of step times)."""
-    text = text.split("| step |")[0]
-    return {m.group(1): m.group(2) for m in re.finditer(r"^\| ([^|]+?) \| ([^|]*?) \|$", text, re.M)
-            if m.group(1) != "figure"}
-
-
-def not_met(text):
-    return sorted(re.findall(r"^- ([^:]+):", text, re.M))
-
-
 def test_every_tap_and_our_cell_is_placed(run):
-    logic, tap_fill = figures(run)["our cells (logic; taps and fill)"].split("; ")
+    logic, tap_fill = orfs_run.read_figures(run)["our cells (logic; taps and fill)"].split("; ")
     assert int(logic) == len(masters_of_ours(open(NETLIST).read()))
     assert int(tap_fill) > 3                       # the three fill cells and the taps
 
@@ -64,7 +53,7 @@ def masters_of_ours(text):
 
 
 def test_checks_that_must_hold_today(run):
-    f = figures(run)
+    f = orfs_run.read_figures(run)
     assert f["check_placement"] == "OK"
     assert f["our cells off a row pair"] == "0"
     assert f["antenna violations"] == "0"
@@ -73,26 +62,19 @@ def test_checks_that_must_hold_today(run):
 
 def test_what_is_not_met_is_the_block_rows_of_the_one_list(run):
     listed = sorted(r[0][len(block.PREFIX):] for r in not_yet_met.rows() if r[0].startswith(block.PREFIX))
-    assert listed == not_met(run)
+    assert listed == orfs_run.read_not_met(run)
 
 
 def test_committed_report_is_what_the_flow_gives(run):
     committed = open(block.REPORT).read()
     skip = ("routed wirelength (um)", "pin access (s)", "worst slack setup / hold (ns, typical 1.20 V, 100 kHz)")
-    now, then = figures(run), figures(committed)
+    now, then = orfs_run.read_figures(run), orfs_run.read_figures(committed)
     assert {k: v for k, v in now.items() if k not in skip} == {k: v for k, v in then.items() if k not in skip}
-    assert not_met(committed) == not_met(run)
+    assert orfs_run.read_not_met(committed) == orfs_run.read_not_met(run)
 
 
 def run_checks_tcl(tmp_path, odb):
-    out = tmp_path / "checks"
-    out.mkdir()
-    cdl = out / "nimble_tail.cdl"
-    cdl.write_text(block.our_cdl())
-    env = dict(os.environ, NB_ODB=str(odb), NB_OUT=str(out), NB_CDL=f"{block.kit_cdl()} {cdl}")
-    subprocess.run(["openroad", "-no_init", "-exit", os.path.join(cell_registry.ROOT, "block", "checks.tcl")],
-                   env=env, check=True, capture_output=True, timeout=300)
-    return {l.split()[0]: l.split()[1:] for l in (out / "checks.txt").read_text().splitlines()}
+    return orfs_run.run_checks_tcl(str(odb), str(tmp_path / "checks")).values
 
 
 def test_row_pair_check_sees_a_cell_on_an_odd_row(run, tmp_path):

@@ -30,12 +30,13 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
 | `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`), LEF against GDS (`lef_vs_gds.py`), PDN shapes against our cells' metal in a block (`pdn_overlap.py`), the row check for a block's PDN and router (`row_pdn.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `proof_ring` (the ring-oscillator proof), `bias_coupling` (each net's extracted C to VBN / VBP) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff`, `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `tiles` (the tiler; its set-up in `tiles/`), `orfs_run` (what both run through OpenROAD-flow-scripts and sign off), `proof_ring` (the ring-oscillator proof), `bias_coupling` (each net's extracted C to VBN / VBP) |
 | `views/` | committed LEF (the SITE, the cell LEF in its CORE and BLOCK forms), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate, LEF pin access, damage suite, routed block, ring proof, and the one list of figures not yet met |
 | `tests/` | tests; `tests/cases/` inputs we wrote |
-| `block/` | the routed block: its gate-level netlist, SDC, OpenROAD-flow-scripts config and hooks (`make block`) |
+| `block/` | the routed block: its gate-level netlist, SDC, OpenROAD-flow-scripts config and hooks (`make block`); `block/checks.tcl` serves `make tiles` too |
+| `tiles/` | the tiler's block: its gate-level netlist, SDC, OpenROAD-flow-scripts config and row cut (`make tiles`) |
 
 `make sizing`, `make primitives`, `make signoff`, `make views`, `make docs`, `make reports`:
 see the Makefile, which names each target's inputs and outputs.
@@ -436,6 +437,46 @@ With the PDN-clean row (docs/row-architecture.md: the supply bands free of Metal
 tracks 7 and 11), the block passes every check: see `reports/block.md`. The one `block ` row is
 OpenSTA's slew limit: `stscl_to_cmos`'s output edge (about 27 ns) is slower than the kit flip-flop's
 D pin allows (2.5 ns).
+
+## The tiler (issue 13)
+
+`make tiles` (`flow/tiles.py`) is our own placer for a block of our cells as CLASS BLOCK macros
+(`views/lef/nimble_tail_block.lef`), beside kit cells that OpenROAD places; OpenROAD routes what does not abut:
+- **The block:** `tiles/nimble_tiles.v`, hand-written: an eight-stage ring oscillator of `stscl_mux2` stages used as
+  buffers (S held low so Z = A; stage 1 takes stage 8's pair crossed, as `flow/proof_ring.py`'s ring), S / B held by
+  `stscl_from_cmos` on the kit's `sg13g2_tielo`, a four-stage divider of `stscl_dff` in toggle connection (D <- Q_N,
+  each clocked by the previous stage, the first by the ring), `stscl_to_cmos` and `sg13g2_buf_1` to the pin
+  `div_out`, and the replica bias `stscl_bias` (I_SS into pin VBN, VREF a pin). The switchable capacitor bank of
+  the proof is not drawn yet: the flow counts the ring's nodes no bank cell (`stscl_capbank*`) is on, and says so
+  in the row `tiles capacitor bank`.
+- **The tiler:** `PLAN` lists the row pairs bottom up, each with our instances left to right; `tile()` abuts them
+  from the core's left edge, a `stscl_tap` before the first, after the last and wherever a run would pass
+  `flow.abutment.run_limit()` (LU.b), and writes `build/tiles/placement.tcl`: every macro R0, FIRM, its bottom on an
+  even kit row (a VSS / VDD / VSS pair), in the frame of the core's rows read back from the design. ORFS sources it as
+  `MACRO_PLACEMENT_TCL` (`tiles/config.mk`); a plan that leaves an instance of ours out, or places one twice, is an error.
+- **The flow** (the machinery of `make block`, shared in `flow/orfs_run.py`): the kit's own PDN recipe, unchanged;
+  the rows are cut under our macros with no halo (`tiles/taps.tcl`), so the kit rows' Metal1 followpins end on our
+  macros' rails, which abut each other (pdngen stops followpins at CLASS BLOCK macros; with the default 2.4 um halo
+  they stopped short and `check_power_grid` found the macros unconnected). The STSCL nets are dont_touch
+  (`block/dont_touch.tcl`).
+- **The checks:** `block/checks.tcl` as for the block (check_placement, our cells on even row pairs, now also
+  every one of ours FIRM, antennas, power grid), the placement in the routed database against the tiler's
+  (`placement_problems()`), no two of our cells overlapping (`overlaps()`), the PDN overlap check, the kit's
+  `run_drc.py --no_density` (full) and our NW.b1 check on the merged GDS, and the kit's `run_lvs.py` (flat, the
+  block's own pin labels only) against `write_cdl`'s netlist with our hand-written CDL and the kit's.
+- **Output:** `reports/tiles.md`; what is not met is a `tiles ` row of the one list. Today (`taskset -c 0,1 make tiles
+  JOBS=2`, 180-212 s: ORFS about 85 s, the merged DRC 70-100 s, LVS 10 s): tiled region 56.64 x 30.24 um (4 row
+  pairs), 15 macros of ours and 9 taps, 2 kit cells, 1018 um routed, 0 router violations, pin access 1-2 s, kit DRC
+  0, NW.b1 0, LVS match, every check met but the capacitor bank (16 of 16 ring nodes without one: the one `tiles ` row).
+  Two runs gave the same DEF (md5).
+
+`tests/test_tiles.py` (222 s on 2 cores, `taskset -c 0,1`): the netlist holds every ring stage and DFF, the plan
+abuts every run between taps within LU.b, the routed placement is the tiler's (every one of ours FIRM, on an even
+row pair, no overlap), the committed report is what the flow gives and its misses are the `tiles ` rows; each check
+fails on a damaged copy: a stage moved to an odd row (the row-pair check and the placement check), a stage left
+PLACED (the FIRM check), two ring nets exchanged on one stage of the LVS netlist (a mismatch), a stage moved one
+site into its neighbour (the overlap check), an instance left out of the plan, a bank cell on one node (the bank
+count drops by that node's two legs).
 
 ## Ring-oscillator proof (issue 14)
 
