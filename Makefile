@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
-.PHONY: lef lef-bench block tiles liberty-resim
+.PHONY: lef lef-bench block tiles tiles-extract liberty-resim
 .PHONY: all setup sizing replica-bias converters primitives signoff cells abutment row-check bias-coupling kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
 
 all: setup primitives
@@ -120,10 +120,11 @@ supply-delay: $(VENV)
 proof-supply: $(VENV)
 	$(PY) -m flow.proof_supply $(if $(JOBS),--jobs $(JOBS))
 
-# --- the ring-oscillator proof (issue 14): build/extract/stscl_mux2_sim.spice, stscl_mux2_sfb1{_u10,_u3,}_sim.spice (the
-#     SFB variants drawn with 10 / 3 / 2 tail units per follower: gamma_I 0.1 / 0.33 / 0.5) and stscl_bias_sim.spice (made if
-#     missing or stale), eight-stage rings of MUX2-as-buffer stages (flow/proof_ring.py ring_netlist: the extracted cells today,
-#     the tiler's block later), C_L 10-1000 fF per node, 1 and 10 nA per stage, tt 27 C 0.7 V: stage delay, gamma_d beside
+# --- the ring-oscillator proof (issue 14): build/tiles/extract/nimble_tiles_sim.spice (the tiled ring, make tiles-extract),
+#     build/extract/stscl_mux2_sfb1{_u10,_u3,}_sim.spice (the SFB variants drawn with 10 / 3 / 2 tail units per follower:
+#     gamma_I 0.1 / 0.33 / 0.5), stscl_mux2_sim.spice and stscl_bias_sim.spice (made if missing or stale), eight-stage rings of
+#     MUX2-as-buffer stages (flow/proof_ring.py ring_netlist: the plain ring the tiled block's, the SFB rings their extracted
+#     cells instanced), C_L 10-1000 fF per node, 1 and 10 nA per stage, tt 27 C 0.7 V: stage delay, gamma_d beside
 #     eqs. 7 / 9 (C_M and n from flow/output_cap.py, sizing/slope.py), energy per transition against ln2 VDD V_SW C_L
 #     -> reports/proof-ring.md, the "proof ring " rows of reports/not-yet-met.md, build/proof_ring/{gamma_d,stage_delay,energy}.png
 proof-ring: $(VENV)
@@ -233,6 +234,13 @@ block: $(VENV)
 #     -> reports/tiles.md, the "tiles " rows of reports/not-yet-met.md
 tiles: $(VENV)
 	$(PY) -m flow.tiles $(if $(JOBS),--jobs $(JOBS))
+
+# --- tiles-extract: build/tiles (make tiles: its merged GDS, placement and routed netlist; the tiler, ORFS and the checks
+#     are run if missing) -> build/tiles/extract/nimble_tiles_sim.spice (flow/tiles_extraction.py: Magic on the flattened
+#     merged GDS labelled from the placement, netgen against the routed netlist, the load wells' junction C, the ring
+#     stages' supply on VRING): the plain ring of make proof-ring
+tiles-extract: $(VENV)
+	$(PY) -m flow.tiles_extraction
 
 # --- every check (tests/, verify/, sizing/): rules, parameters, KLayout library, sign-off
 test: $(VENV) $(KPEX)

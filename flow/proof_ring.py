@@ -9,10 +9,10 @@ The ring (ring_netlist(), the one place its netlist is made): STAGES stscl_mux2 
 variant) used as buffers: S held low (Z = S ? B : A passes A), B held, each stage's Z / Z_N onto the
 next one's A / A_N; the first stage takes the last one's pair crossed (A <- Z_N, A_N <- Z): the
 inversion that makes it oscillate, no extra cell (the paper's rings). The capacitor bank: C_L from
-each leg of every stage's output to VSS. Today the stages are the extracted cells
-(build/extract/<cell>/<cell>_sim.spice) instanced STAGES times; when the tiler exists (issue 13) the
-ring's netlist is the tiled ring's extracted block, switched in ring_netlist() alone (a row of
-reports/not-yet-met.md until then).
+each leg of every stage's output to VSS. The plain ring is the tiled block's (make tiles: its extracted
+netlist, flow.tiles_extraction, with its wiring, its own replica bias and S / B hold, the divider on its
+last stage); the SFB rings are their extracted cells (build/extract/<cell>/<cell>_sim.spice) instanced
+STAGES times (not tiled: a row of reports/not-yet-met.md).
 
 The bench (flow.proof_supply's: the extracted stscl_bias fed I_SS from its own supply, VREF = VDD -
 V_SW; flow.proof_supply.read_table reads the waveforms), tt 27 C, VDD 0.7 V; the ring's cells on their
@@ -26,7 +26,7 @@ and extracted like every cell (flow.extraction.extracted_netlist, netgen against
 Started by a short differential current kick into the first stage's output; the ring runs
 SETTLE_PERIODS periods before MEASURED periods are measured. The run's length comes from an estimate
 of the period; a run too short for them is run again EXTEND times longer. Every step at most
-STEPS_PER_DELAY-th of the estimated stage delay.
+STEPS_PER_DELAY-th of the estimated stage delay (the tiled ring's STEPS_PER_DELAY_TILED-th).
 
 Measured (measure()):
 - the period T between rising differential zero crossings of the last stage's output (the mean over
@@ -66,7 +66,7 @@ from verify.ngspice_deck import run as ngspice
 ROOT = cell_registry.ROOT
 BUILD = os.path.join(ROOT, "build", "proof_ring")
 REPORT = os.path.join(ROOT, "reports", "proof-ring.md")
-SOURCES = ("flow/proof_ring.py", "flow/output_cap.py", "sizing/slope.py")
+SOURCES = ("flow/proof_ring.py", "flow/output_cap.py", "sizing/slope.py", "flow/tiles_extraction.py")
 
 FAMILY, DRIVE = "stscl_mux2", 1
 UNITS = (10, 3, 2)              # tail units per follower: gamma_I = 1 / units = 0.1, 0.33, 0.5
@@ -78,6 +78,8 @@ SETTLE_PERIODS = 3              # periods run before those measured
 MEASURED = 2                    # periods measured
 EXTEND = 3                      # a run too short is run again this many times longer
 STEPS_PER_DELAY = 30            # the longest step: the estimated stage delay / this
+STEPS_PER_DELAY_TILED = 300     # ... for the tiled ring: at 30 its transient failed at 10 nA 1000 fF (ngspice: "timestep
+                                # too small" after 12 us, on a select pair's source); at 300 it runs
 KICK = 3                        # the start: a differential current of KICK x I_TOTAL into stage 1's pair ...
 KICK_CHARGE = 1                 # ... for as long as it takes to move V_SW (C_L + OWN_C_GUESS) this many times
 OWN_C_GUESS = 25e-15            # F on a node beside the bank (the estimate of the period only)
@@ -90,10 +92,12 @@ ISSUE = 14
 AIM_ISSUE = 11
 TIMEOUT = 1800
 STILL = "no oscillation"        # the report's entry for a ring that stood still
-TILED = (f"{PREFIX}on the tiled ring's extracted netlist",
+TILED = (f"{PREFIX}SFB rings on tiled rings' extracted netlists",
          "make proof-ring (flow/proof_ring.py): reports/proof-ring.md",
-         "no tiler yet (issue 13): the ring is assembled from the extracted cells (ring_netlist()), not "
-         "extracted as one tiled block with its wiring", ISSUE)
+         "the plain ring is the tiled block's extraction (make tiles, flow/tiles_extraction.py); the SFB rings "
+         "(gamma_I 0.1 / 0.33 / 0.5) are still assembled from their extracted cells, without wiring (the tiler tiles "
+         "the plain ring only; the _u10 / _u3 variants are not in the library's LEF and GDS), so gamma_d sets a "
+         "routed plain ring against unrouted SFB rings", ISSUE)
 
 
 def gamma_i(units):
@@ -111,24 +115,57 @@ def i_ref(i_total, units):
     return i_total if units is None else i_total / (1 + units)
 
 
+def tiled(units):
+    """The plain ring is the tiled block's (make tiles); the SFB rings are assembled from extracted cells."""
+    return units is None
+
+
 def ring_netlist(units, c_l):
-    """(netlist lines, {stage output leg: node}): the ring of STAGES stages with C_L on every leg,
-    the cells on VDD node vring, VBN / VBP nodes vbn / vbp, S and B held low by the outputs of a tie
-    cell (tie(): held_lo / held_hi). The one function that makes the ring: the tiler's extracted
-    block (issue 13) replaces the cell instances here."""
-    name = cell_name(units)
-    text = open(extracted_netlist(name)).read()
-    ports = subckt.ports(text, name)
-    lines, legs = [text], {}
+    """(netlist lines, {stage output leg: node}): the ring of STAGES stages with C_L on every leg, the
+    ring's cells on VDD node vring, VBN / VBP nodes vbn / vbp. The one function that makes the ring.
+
+    Plain (tiled(None)): the tiled block's extracted netlist (flow.tiles_extraction: make tiles' merged GDS,
+    Magic, netgen-matched to its routed netlist, the load wells' junction C): its eight stscl_mux2 stages
+    with their routed wiring, S / B held by its own stscl_from_cmos on the kit's tie cell, its own replica
+    bias (fed I_SS at vbn, VREF at vref), the divider on the last stage. Only the ring stages' devices draw
+    from vring (VRING); the rest of the block is on vblock (deck()).
+    SFB: the extracted cell instanced STAGES times, S and B held low by the outputs of a tie cell (tie():
+    held_lo / held_hi), the bias cell apart (deck())."""
+    lines, legs = [], {}
+    if tiled(units):
+        from flow import tiles_extraction as te
+        text = open(te.extracted_netlist()).read()
+        conn = dict(VDD="vblock", VRING="vring", VSS="0", VBN="vbn", VREF="vref", div_out="div_out",
+                    **{n: n for n in te.RING_NODES})
+        lines += [text, f"XTILES {' '.join(conn[p] for p in subckt.ports(text, te.TOP))} {te.TOP}"]
+    else:
+        name = cell_name(units)
+        text = open(extracted_netlist(name)).read()
+        ports = subckt.ports(text, name)
+        lines.append(text)
     for k in range(1, STAGES + 1):
-        prev = STAGES if k == 1 else k - 1
-        a, a_n = (f"n{prev}_n", f"n{prev}") if k == 1 else (f"n{prev}", f"n{prev}_n")   # stage 1 crossed
-        conn = dict(A=a, A_N=a_n, B="held_lo", B_N="held_hi", S="held_lo", S_N="held_hi", Z=f"n{k}",
-                    Z_N=f"n{k}_n", VBN="vbn", VBP="vbp", VDD="vring", VSS="0")
-        lines.append(f"X{k} {' '.join(conn[p] for p in ports)} {name}")
+        if not tiled(units):
+            prev = STAGES if k == 1 else k - 1
+            a, a_n = (f"n{prev}_n", f"n{prev}") if k == 1 else (f"n{prev}", f"n{prev}_n")   # stage 1 crossed
+            conn = dict(A=a, A_N=a_n, B="held_lo", B_N="held_hi", S="held_lo", S_N="held_hi", Z=f"n{k}",
+                        Z_N=f"n{k}_n", VBN="vbn", VBP="vbp", VDD="vring", VSS="0")
+            lines.append(f"X{k} {' '.join(conn[p] for p in ports)} {name}")
         lines += [f"cl{k} n{k} 0 {c_l:.6g}", f"cl{k}_n n{k}_n 0 {c_l:.6g}"]
         legs[(k, "Z")], legs[(k, "Z_N")] = f"n{k}", f"n{k}_n"
     return lines, legs
+
+
+def tiled_node_c():
+    """'a-b fF; ...': the least and largest C the tiled block's netlist puts on a ring node (Magic's C lines: the
+    stage's own output wiring and load well's junction C, the routed wire, couplings; the gates on the node are in
+    their devices)."""
+    from flow import tiles_extraction
+    from verify.pex_crosscheck import magic_caps, total
+    caps = magic_caps(tiles_extraction.extracted_netlist())
+    cs = [total(caps, n) for n in tiles_extraction.RING_NODES]
+    own = magic_caps(extracted_netlist(FAMILY))
+    cell = [total(own, n) for n in ("Z", "Z_N")]
+    return f"{min(cs):.1f}-{max(cs):.1f} fF; on the separately extracted cell's output {min(cell):.1f}-{max(cell):.1f} fF"
 
 
 def tie(units, vdd):
@@ -164,14 +201,20 @@ def deck(units, i_total, c_l, t_stop, t_d, vdd=None):
     lo = vdd - s["V_SW"]
     ring, legs = ring_netlist(units, c_l)
     kick = KICK_CHARGE * s["V_SW"] * (c_l + OWN_C_GUESS) / (KICK * i_total)
-    d = [f"* ring oscillator: {cell_name(units)} x {STAGES}, {i_total * 1e9:g} nA per stage, C_L {c_l * 1e15:g} fF",
-         f".lib cornerMOSlv.lib mos_{CORNER}", f".include {extracted_netlist('stscl_bias')}", *ring,
-         f".option temp={TEMP}", f"vring vring 0 {vdd}", f"vbias vbias 0 {vdd}",
-         f"iref vbias vbn {i_ref(i_total, units):.6g}", f"vref vref 0 {lo:.6f}", "XBIAS vbn vbp vref vbias 0 stscl_bias",
-         *tie(units, vdd), f"ikick n1_n n1 pulse(0 {KICK * i_total:.6g} 0 {kick / 100:.6g} {kick / 100:.6g} "
-                           f"{kick:.6g} {10 * t_stop:.6g})"]
+    # the tiled block holds its own replica bias and S / B hold, on its own supply vblock
+    own = ([f"vblock vblock 0 {vdd}"] if tiled(units) else
+           [f".include {extracted_netlist('stscl_bias')}", "XBIAS vbn vbp vref vbias 0 stscl_bias", *tie(units, vdd)])
+    d = [f"* ring oscillator: {cell_name(units)} x {STAGES}{' (tiled)' if tiled(units) else ''}, "
+         f"{i_total * 1e9:g} nA per stage, C_L {c_l * 1e15:g} fF",
+         f".lib cornerMOSlv.lib mos_{CORNER}", *ring,
+         # the tiled block (its metal fill and wiring: about 3000 nodes, 14000 C) solves in minutes with KLU, in
+         # hours with ngspice's default sparse solver
+         f".option temp={TEMP}" + (" klu" if tiled(units) else ""), f"vring vring 0 {vdd}", f"vbias vbias 0 {vdd}",
+         f"iref vbias vbn {i_ref(i_total, units):.6g}", f"vref vref 0 {lo:.6f}", *own,
+         f"ikick n1_n n1 pulse(0 {KICK * i_total:.6g} 0 {kick / 100:.6g} {kick / 100:.6g} "
+         f"{kick:.6g} {10 * t_stop:.6g})"]
     vecs = ["i(vring)"] + [f"v({n})" for n in legs.values()]
-    tmax = t_d / STEPS_PER_DELAY
+    tmax = t_d / (STEPS_PER_DELAY_TILED if tiled(units) else STEPS_PER_DELAY)
     d += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {tmax:.6g} {t_stop:.6g} 0 {tmax:.6g}",
           f"wrdata wave.txt {' '.join(vecs)}", ".endc", ".end", ""]
     return "\n".join(d), legs
@@ -384,6 +427,8 @@ def points():
 
 def run(jobs, progress=True):
     """({(units, I, C_L): measure()}, {units: C_M}, {units: own C}, {(I, units): n})."""
+    from flow import tiles_extraction
+    tiles_extraction.extracted_netlist()
     for u in (None,) + UNITS:
         extracted_netlist(cell_name(u))
     extracted_netlist("stscl_bias")
@@ -444,13 +489,15 @@ def misses(gammas):
 def bench_text():
     return repr(dict(family=FAMILY, drive=DRIVE, units=UNITS, stages=STAGES, i_totals=I_TOTALS, c_ls=C_LS,
                      corner=CORNER, temp=TEMP, vdd=VDD, settle=SETTLE_PERIODS, measured=MEASURED, extend=EXTEND,
-                     steps=STEPS_PER_DELAY, kick=(KICK, KICK_CHARGE), own_guess=OWN_C_GUESS, n_guess=N_GUESS, mid=MID, slew=SLEW,
+                     steps=(STEPS_PER_DELAY, STEPS_PER_DELAY_TILED), kick=(KICK, KICK_CHARGE), own_guess=OWN_C_GUESS, n_guess=N_GUESS, mid=MID, slew=SLEW,
                      aim=AIM_FROM, sizing=sizing()))
 
 
 def input_files():
+    from flow import tiles_extraction
     out = [(os.path.relpath(extracted_netlist(c), ROOT), extracted_netlist(c))
            for c in [cell_name(u) for u in (None,) + UNITS] + ["stscl_bias"]]
+    out.append((os.path.relpath(tiles_extraction.extracted_netlist(), ROOT), tiles_extraction.extracted_netlist()))
     out.append(("sizing/sizing.json", os.path.join(ROOT, "sizing", "sizing.json")))
     return out + [(src, os.path.join(ROOT, src)) for src in SOURCES]
 
@@ -460,8 +507,8 @@ def inputs_hash(files=None, bench=None):
     return ps.inputs_hash(files or input_files(), bench if bench is not None else bench_text())
 
 
-HASH_LINE = ("Inputs (sha256 of the extracted netlists, sizing.json, flow/proof_ring.py, flow/output_cap.py, "
-             "sizing/slope.py and the bench): ")
+HASH_LINE = ("Inputs (sha256 of the extracted netlists, the tiled block's among them, sizing.json, flow/proof_ring.py, "
+             "flow/output_cap.py, sizing/slope.py, flow/tiles_extraction.py and the bench): ")
 
 
 def recorded_hash(text):
@@ -480,16 +527,22 @@ def report(res, cm, own, n, digest=None, seconds=None):
              "Written by `python -m flow.proof_ring` (`make proof-ring`; the bench is its docstring). "
              f"{HASH_LINE}`{digest or inputs_hash()}`", "",
              f"Rings of {STAGES} extracted {FAMILY} stages used as buffers (S held low, B held; the first stage "
-             "takes the last one's pair crossed: the inversion), plain and with SFB outputs (drive "
+             "takes the last one's pair crossed: the inversion), plain (the tiled ring) and with SFB outputs (drive "
              f"{DRIVE}, drawn with {', '.join(str(u) for u in UNITS)} tail units per follower: gamma_I = "
              f"{', '.join(_g(u) for u in UNITS)}; cells {', '.join(cell_name(u) for u in UNITS)}, each extracted "
              "and matched by netgen to the family's CDL), on the extracted stscl_bias, "
              f"{CORNER} {TEMP} C, VDD {VDD} V, at a total current per stage of "
              f"{' and '.join(f'{i * 1e9:g}' for i in I_TOTALS)} nA (the bias fed I_total / (1 + units) for an SFB "
-             f"ring, I_total for the plain one). C_L: the capacitor bank on each leg of every stage's output. "
-             f"**The ring is assembled from the extracted cells, not extracted as one tiled block** (there is no "
-             f"tiler yet, issue 13: a row of reports/not-yet-met.md); its netlist is made in one function, "
-             f"flow.proof_ring.ring_netlist, to be switched to the tiled ring's extracted block.", ""]
+             f"ring, I_total for the plain one). C_L: the capacitor bank on each leg of every stage's output (ideal "
+             f"capacitors: the drawn bank is not yet tiled). **The plain ring is the tiled block's extracted netlist** "
+             f"(make tiles' merged GDS, flow.tiles_extraction: Magic, netgen-matched to the routed netlist, the load "
+             f"wells' junction C): its stages with their routed wiring (C lines on a ring node "
+             f"{tiled_node_c()}), S / B held by its own "
+             f"stscl_from_cmos on the kit's tie cell, its own replica bias, "
+             f"and the divider's first stscl_dff clocked by the last stage; only the stages' devices draw from the "
+             f"measured supply (ngspice with KLU). **The SFB rings are assembled from their extracted cells**, without "
+             f"wiring (not tiled: a row of reports/not-yet-met.md), on the extracted stscl_bias. The netlists are made "
+             f"in one function, flow.proof_ring.ring_netlist.", ""]
     if seconds is not None:
         lines += [f"Run time of the study: {seconds:.0f} s wall.", ""]
     lines += ["## Stage delay", "",

@@ -265,6 +265,11 @@ def main(argv=None):
     moved = placement_problems(tiles, placed, (x0, y0), site_dbu, row.row_h() * dbu // 1000)
     crossed = overlaps(placed, widths, site_dbu, 2 * row.row_h() * dbu // 1000)
     seconds["placement against the tiler's"] = time.time() - t
+    t = time.time()
+    say("extraction labels (Magic, netgen with the ring's nodes as pins) ...")
+    from flow import tiles_labels
+    labels = tiles_labels.check()
+    seconds["extraction labels"] = time.time() - t
     problems = orfs_run.check_problems(r.checks, r.route, r.overlaps, r.drc, r.nwb1, r.lvs)
     if moved:
         problems.append(("placement is the tiler's", f"{len(moved)}: " + "; ".join(moved[:5])))
@@ -273,6 +278,8 @@ def main(argv=None):
                          + "; ".join(f"{a} / {b}" for a, b in crossed[:5])))
     if r.checks.get("ours_not_firm")[:1] != ["0"]:
         problems.append(("FIRM", " ".join(r.checks.get("ours_not_firm"))))
+    if not labels.match:
+        problems.append(("extraction labels", f"netgen, the ring's nodes as pins: {labels.verdict}"))
     bare = unbanked(open(NETLIST).read())
     if bare:
         problems.append(("capacitor bank", f"{len(bare)} of the ring's {len(RING_NODES)} nodes carry no switchable "
@@ -287,6 +294,7 @@ def main(argv=None):
     figures["placement differing from the tiler's"] = str(len(moved))
     figures["pairs of our cells overlapping"] = str(len(crossed))
     figures["ring nodes without a capacitor bank"] = str(len(bare))
+    figures["extraction labels (netgen, ring nodes as pins)"] = "match" if labels.match else "MISMATCH"
     text = orfs_run.render("nimble_tiles: our cells tiled as macros beside sg13g2_stdcell", INTRO, figures,
                            seconds, problems)
     orfs_run.publish(DESIGN, text, REPORT, PREFIX, rows(problems), problems, args.no_write, say)

@@ -17,7 +17,7 @@ import pytest
 from flow import not_yet_met, proof_ring as pr
 
 WORK = os.path.join(pr.BUILD, "test")
-I_TOTAL, C_L = 10e-9, 10e-15        # the cheapest rings (about 12 s plain, 30 s SFB on one core)
+I_TOTAL, C_L = 10e-9, 10e-15        # the cheapest rings (the tiled plain one about 4 min, SFB 30 s, on one core)
 SFB_UNITS = 2                       # gamma_I 0.5: the sized stscl_mux2_sfb1
 # as tests/test_proof_supply.py: the report prints 4-5 significant digits; a re-run of the same deck on the
 # same ngspice gives the same numbers: 1 % leaves room for another build of ngspice, not for another bench

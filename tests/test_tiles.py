@@ -141,3 +141,40 @@ def test_lvs_sees_two_ring_nets_exchanged(run, tmp_path):
     gds = os.path.join(tiles.BUILD, "lvs_input", f"{tiles.TOP}.gds")
     lvs = run_kit_lvs(gds, "\n".join(lines) + "\n", tiles.TOP, str(tmp_path / "lvs"), mode="flat")
     assert not lvs.match
+
+
+def test_tiled_extraction_matches_and_feeds_only_the_ring_from_vring(run, tmp_path):
+    """flow/tiles_extraction.py on the flow's merged GDS: netgen matches it to the routed netlist, its ports are
+    the block's and the ring's nodes, VRING feeds each ring node's load and nothing else; the flow's label check
+    (flow/tiles_labels.py) matched. Damaged: the labels n3 and n6 exchanged in the extraction GDS (the label
+    check, the ring's nodes as pins: a mismatch); the ring's boxes one row pair up when the supply is split (the
+    divider's loads on VRING: the supply check fails)."""
+    import klayout.db as db
+    from flow import tiles_extraction as te, tiles_labels
+    from verify import subckt
+    sim = te.build()
+    text = open(sim).read()
+    assert subckt.ports(text, te.TOP) == te.PORTS
+    assert te.ring_supply_problems(text) == []
+    # damage: two ring labels exchanged
+    layout = db.Layout()
+    layout.read(os.path.join(te.OUT, f"{te.TOP}.gds"))
+    top = layout.cell(te.TOP)
+    swapped = 0
+    for li in layout.layer_indexes():
+        for shape in top.shapes(li).each():
+            if shape.is_text() and shape.text.string in ("n3", "n6"):
+                t = shape.text
+                t.string = {"n3": "n6", "n6": "n3"}[t.string]
+                shape.text = t
+                swapped += 1
+    assert swapped >= 2
+    damaged = str(tmp_path / f"{te.TOP}.gds")
+    layout.write(damaged)
+    assert orfs_run.read_figures(run)["extraction labels (netgen, ring nodes as pins)"] == "match"
+    assert not tiles_labels.ring_pin_lvs(damaged, str(tmp_path / "lvs")).match
+    # damage: the ring's boxes moved one row pair up
+    pex, ext = os.path.join(te.OUT, f"{te.TOP}.spice"), os.path.join(te.OUT, "magic", f"{te.TOP}.ext")
+    boxes = [b.moved(0, 2 * row.row_h()) for b in te.ring_boxes()]
+    split, _ = te.split_ring_supply(open(pex).read(), ext, boxes)
+    assert te.ring_supply_problems(split)

@@ -463,20 +463,25 @@ D pin allows (2.5 ns).
   every one of ours FIRM, antennas, power grid), the placement in the routed database against the tiler's
   (`placement_problems()`), no two of our cells overlapping (`overlaps()`), the PDN overlap check, the kit's
   `run_drc.py --no_density` (full) and our NW.b1 check on the merged GDS, and the kit's `run_lvs.py` (flat, the
-  block's own pin labels only) against `write_cdl`'s netlist with our hand-written CDL and the kit's.
+  block's own pin labels only) against `write_cdl`'s netlist with our hand-written CDL and the kit's; the labels
+  of the extraction copy (`flow/tiles_labels.py`: Magic, netgen with the ring's nodes as pins).
 - **Output:** `reports/tiles.md`; what is not met is a `tiles ` row of the one list. Today (`taskset -c 0,1 make tiles
   JOBS=2`, 180-212 s: ORFS about 85 s, the merged DRC 70-100 s, LVS 10 s): tiled region 56.64 x 30.24 um (4 row
   pairs), 15 macros of ours and 9 taps, 2 kit cells, 1018 um routed, 0 router violations, pin access 1-2 s, kit DRC
-  0, NW.b1 0, LVS match, every check met but the capacitor bank (16 of 16 ring nodes without one: the one `tiles ` row).
+  0, NW.b1 0, LVS match, the extraction labels match, every check met but the capacitor bank (16 of 16 ring nodes
+  without one: the one `tiles ` row).
   Two runs gave the same DEF (md5).
 
-`tests/test_tiles.py` (222 s on 2 cores, `taskset -c 0,1`): the netlist holds every ring stage and DFF, the plan
+`tests/test_tiles.py` (155-222 s on 2 cores, `taskset -c 0,1`): the netlist holds every ring stage and DFF, the plan
 abuts every run between taps within LU.b, the routed placement is the tiler's (every one of ours FIRM, on an even
 row pair, no overlap), the committed report is what the flow gives and its misses are the `tiles ` rows; each check
 fails on a damaged copy: a stage moved to an odd row (the row-pair check and the placement check), a stage left
 PLACED (the FIRM check), two ring nets exchanged on one stage of the LVS netlist (a mismatch), a stage moved one
 site into its neighbour (the overlap check), an instance left out of the plan, a bank cell on one node (the bank
-count drops by that node's two legs).
+count drops by that node's two legs); and the tiled extraction (below): netgen matches, VRING feeds each ring
+node's load and nothing else, and fails on damaged copies (the labels n3 / n6 exchanged: the label check, which
+compares the ring's nodes as pins, `flow/tiles_labels.py`, run by `make tiles`; the ring's boxes a row pair up: the
+supply check).
 
 ## Ring-oscillator proof (issue 14)
 
@@ -485,12 +490,28 @@ buffers (S held low so that Z = A, B held; stage 1 takes the last stage's pair c
 no extra cell), plain and with SFB outputs drawn with 10, 3 and 2 tail units per follower (gamma_I 0.1,
 0.33, 0.5: `stscl_mux2_sfb1_u10`, `_u3` and the sized `stscl_mux2_sfb1`), a capacitor bank of 10, 30,
 100, 300 and 1000 fF on each leg of every stage's output, at 1 and 10 nA per stage, on the extracted
-stscl_bias (flow.proof_supply's bench), tt 27 C, VDD 0.7 V. Measured: 582 s wall with
-`taskset -c 2,3,4 make proof-ring JOBS=3` (half of it sharing one core with other jobs; an earlier run
-of the same rings took 471 s), within the aim of 15 min on 4 cores.
-- **The ring is assembled from the extracted cells**, instanced eight times (`ring_netlist()`, the one
-  function that makes it, to be switched to the tiled ring's extracted block); there is no tiler yet
-  (issue 13), so "proof ring on the tiled ring's extracted netlist" is a row of `reports/not-yet-met.md`.
+stscl_bias (flow.proof_supply's bench), tt 27 C, VDD 0.7 V. Measured: 2247 s wall, 72.6 CPU min with
+`taskset -c 0,1 make proof-ring JOBS=2` (582 s with `JOBS=3` before the plain ring was the tiled one: its
+ten points now take 3-8 min each); the aim of 15 min on 4 cores is not met (about 18 min of CPU per core
+on 4): the row "ring proof wall time".
+- **The plain ring is the tiled ring's extracted netlist** (`ring_netlist()`, the one function that makes the rings):
+  `make tiles-extract` (`flow/tiles_extraction.py`) flattens `make tiles`' merged GDS, puts one label per net on
+  each of our instances' pins (from the placement, the LEF and `tiles/nimble_tiles.v`; `make tiles` checks those
+  labels: netgen with the ring's nodes as pins, `flow/tiles_labels.py`), extracts it with Magic as
+  every cell (cthresh 0), matches it with netgen against the routed netlist (`write_cdl`) with our CDL and the kit's,
+  adds the load wells' junction C and moves the VDD terminal of the devices inside the ring's stages to a node of
+  its own, VRING (the netlist has no wire R: this only names whose supply current the proof counts; a check wants
+  VRING on each ring node's load and nothing else). The kit fill cells' dummy GatPoly and uncontacted Activ are
+  left out of that copy: Magic made each a node with no DC path (2635), and ngspice's transient failed. The ring
+  then runs with its own routed wiring (C lines on a ring node 12.4-18.3 fF against 10.4 fF on the separately
+  extracted cell's output), its own replica bias and S / B hold (`stscl_from_cmos` on the kit's tie cell), the
+  divider's first DFF on its last stage, ngspice with KLU and a step of at most t_d / 300 (at t_d / 30 the
+  transient failed at 10 nA 1000 fF, "timestep too small").
+- **The SFB rings are still assembled from their extracted cells** (instanced eight times, on the extracted
+  `stscl_bias`, S / B held by a tie cell of their kind): the tiler tiles the plain ring only (the `_u10` / `_u3`
+  variants are not in the library's LEF / GDS), so gamma_d sets a routed plain ring against unrouted SFB rings:
+  the row "proof ring SFB rings on tiled rings' extracted netlists" of `reports/not-yet-met.md`. The capacitor bank
+  is ideal capacitors (the drawn bank is not yet there: the row "tiles capacitor bank").
 - The gamma_I variants are drawn, not scaled: `flow.extraction.extracted_netlist("stscl_mux2_sfb1_u10")`
   builds `stscl.cell_registry.sfb_cell("stscl_mux2", 1, 10)` (the cell module's `draw(n, units)`, the
   drawing behind the KLayout library's `units`), extracts it like every cell and matches it with netgen
@@ -512,35 +533,41 @@ of the same rings took 471 s), within the aim of 15 min on 4 cores.
   and on the bank's C plus the cell's own output C (`flow.pdp`). Beside gamma_d: eq. 7 re-derived from
   eq. 6 (the printed one has alpha / gamma_I where eq. 6 gives alpha gamma_I; the re-derived form is the
   one whose optimum is eqs. 8-9), the printed one, and eq. 9, with C_M the SFB core node's C
-  (`flow.output_cap`, 16.8-18.2 fF) and n the follower's slope factor at its I_B (`sizing.slope`, 1.25).
+  (`flow.output_cap`, 17.6-18.6 fF) and n the follower's slope factor at its I_B (`sizing.slope`, 1.25).
 
 Measured (`reports/proof-ring.md`), gamma_d at 10 nA per stage (at 1 nA within 0.1 of it, gamma_I 0.1 aside):
 
 | gamma_I | 10 fF | 30 fF | 100 fF | 300 fF | 1000 fF |
 |---|---|---|---|---|---|
-| 0.1 | 0.114 | 0.204 | 0.464 | 0.836 | 1.378 |
-| 0.33 | 0.316 | 0.508 | 0.814 | 1.210 | 1.601 |
-| 0.5 | 0.407 | 0.593 | 0.878 | 1.235 | 1.510 |
+| 0.1 | 0.127 | 0.213 | 0.464 | 0.826 | 1.363 |
+| 0.33 | 0.353 | 0.531 | 0.821 | 1.206 | 1.597 |
+| 0.5 | 0.456 | 0.624 | 0.888 | 1.234 | 1.508 |
+
+(The plain ring tiled: its t_d 0.4 % longer at 1000 fF than the assembled cells' ring, 17 % at 10 fF,
+where its wiring weighs most; gamma_d at 10 fF rose from 0.114-0.407 to 0.127-0.456.)
 
 The SFB stage is slower than the plain one at equal current up to 100 fF and faster from 300 fF
 (gamma_I 0.33 / 0.5); issue 11's aim (faster from 100 fF) is not met: six rows of the list. Eq. 7 runs
-below the measurement (1.02-1.13 at 1000 fF): there the plain stage is 1.12 x eq. 6's delay (its node's
-own C and the next input) and the SFB 0.76-0.92 x (0.93-1.09 x with n = 1: a follower's source
+below the measurement (1.02-1.13 at 1000 fF): there the plain stage is 1.13 x eq. 6's delay (its node's
+own C, its wiring and the next input) and the SFB 0.76-0.93 x (0.93-1.10 x with n = 1: a follower's source
 conductance is I_B / U_T); the report lists the other differences. The SFB's falling leg slews (up to
-3.4 x its rising edge) and crosses its middle up to 1.43 t_d after the pair's zero crossing, after the
+3.4 x its rising edge) and crosses its middle up to 1.42 t_d after the pair's zero crossing, after the
 next stage has switched: the next stage, a differential pair, sees the zero crossing. Energy: the plain
-stage is 1.01-1.10 x ln2 VDD V_SW C on bank + own C; the SFB stages 0.71-0.83 x ln2 VDD V_SW C_L at
+stage is 1.08-1.14 x ln2 VDD V_SW C on bank + the cell's own C (the tiled ring's wiring is not in that
+floor); the SFB stages 0.71-0.84 x ln2 VDD V_SW C_L at
 1000 fF (below the plain floor, as `reports/pdp.md` found for the buffer). At 1 nA the gamma_I 0.1 ring
 (its bias fed 91 pA) stands still at every bank: its current falls from 1.04 to 0.10 nA per stage after
 the start and the legs lose their swing; not yet explained (five rows of the list).
 
-`tests/test_proof_ring.py` (26-39 s on 2 cores) checks that the report records the sha256 of today's
-inputs (the five extracted netlists in canonical form, sizing.json, the flow, flow/output_cap.py,
-sizing/slope.py and the bench), re-simulates the plain and the gamma_I 0.5 ring at 10 nA 10 fF against
+`tests/test_proof_ring.py` (276 s on 2 cores, `taskset -c 0,1`: the tiled plain ring's 10 nA 10 fF run is
+most of it; 26-39 s with the assembled ring; when build/tiles is missing, the tiler, ORFS and its checks run
+first, about 90 s) checks that the report records the sha256 of today's inputs (the six extracted netlists,
+the tiled block's among them, in canonical form, sizing.json, the flow, flow/output_cap.py, sizing/slope.py,
+flow/tiles_extraction.py and the bench), re-simulates the plain and the gamma_I 0.5 ring at 10 nA 10 fF against
 the report (within 1 %: period, delays, leg times, current, gamma_d), checks that the `proof ring` rows of
 the list are those the report's gamma_d table gives, and that the re-derived eq. 7 peaks at eqs. 8 / 9
 while the printed one does not; each check is also run on a damaged copy (a netlist C, the digest, a
-reported t_d and gamma_d, the list without the tiled ring's row, a gamma_d moved across 1) and must fail.
+reported t_d and gamma_d, the list without the SFB rings' tiling row, a gamma_d moved across 1) and must fail.
 ## The damage suite (issue 15)
 
 `make damage` (`python -m flow.damage [--seed N] [--jobs N]`; `tests/test_damage.py` runs it at the
@@ -593,7 +620,9 @@ of the current extracted cells, sizing and models (it records their sha256).
 
 `make test` and the PVT grid: the full grid (2730 points) took 1460 s on 2 workers pinned to 2
 cores, too much beside the 36 min `make test` takes of CI's 60 min on 2 cores (measured on the landed
-commit: `taskset -c 2,3 bash .ci/run` in a fresh clone, 36 min 18 s with set-up); so
+commit: `taskset -c 2,3 bash .ci/run` in a fresh clone, 36 min 18 s with set-up; the tiler's branch adds
+`tests/test_tiles.py`, about 4 min, and makes `tests/test_proof_ring.py` about 4 min longer, 1.5 min more when
+it runs the tiler first: an estimate of 45-50 min, not measured as a whole); so
 `tests/test_pvt.py` runs every cell at the grid's worst corners only (416 points), chosen from the
 measured margins: for every cell and current, the column (corner, temperature, VDD) of its lowest
 margin over 4 n U_T and of its lowest margin among the points it passes. Today: at 10 nA ff 125 C

@@ -64,18 +64,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | pdp stscl_buf_sfb4 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.74 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | supply delay stscl_buf 10 fF | make supply-delay (flow/supply_delay.py): reports/supply-delay.md | delay 377.4 .. 412.8 ns over VDD 0.5-1.2 V (tt 27 C): spread 9.4 %, aim at most 5 % | 11 |
 | supply current routed block VDD: STSCL part against CMOS part | make proof-supply (flow/proof_supply.py): reports/proof-supply.md | not measured: the routed block (make block, reports/block.md) is not yet extracted and simulated: I_pp and di/dt of the block's VDD as a whole, its STSCL part against its CMOS part, beside the cells' figures | 14 |
-| proof ring on the tiled ring's extracted netlist | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | no tiler yet (issue 13): the ring is assembled from the extracted cells (ring_netlist()), not extracted as one tiled block with its wiring | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.769, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.825, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.448, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.816, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.793, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.857, aim above 1 from 100 fF | 11 |
 | block slew and load limits | make block (flow/block.py): reports/block.md | OpenSTA: 4 max-slew and 0 max-capacitance violations | 13 |
 | pvt stscl_buf_sfb1 10 nA tt -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 83.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
@@ -657,4 +645,17 @@ figures fails on a point missing here and on a listed point that now passes.
 | bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
 | bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
 | liberty resim stscl_mux2 fast_0p70V_125C fall | make liberty-resim (flow/liberty_resim.py) on views/lib | stscl_mux2 A->Z fall: simulated 328.0 ns, table 367.1 ns: not within 10% of the table | 12 |
+| proof ring SFB rings on tiled rings' extracted netlists | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the plain ring is the tiled block's extraction (make tiles, flow/tiles_extraction.py); the SFB rings (gamma_I 0.1 / 0.33 / 0.5) are still assembled from their extracted cells, without wiring (the tiler tiles the plain ring only; the _u10 / _u3 variants are not in the library's LEF and GDS), so gamma_d sets a routed plain ring against unrouted SFB rings | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.795, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.853, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.464, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.826, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.821, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.888, aim above 1 from 100 fF | 11 |
+| ring proof wall time | make proof-ring (taskset -c 0,1, JOBS=2): 2247 s wall, 72.6 CPU min | the aim: 15 min on 4 cores; with the plain ring the tiled block's extracted netlist (its ten points 3-8 min each: ngspice KLU, a step of t_d / 300) the study needs about 18 CPU min per core on 4; not measured on 4 cores | 14 |
 | tiles capacitor bank | make tiles (flow/tiles.py): reports/tiles.md | 16 of the ring's 16 nodes carry no switchable capacitor bank (stscl_capbank*, the proof's 10-1000 fF per leg): not drawn yet | 13 |

@@ -1,10 +1,10 @@
 # Ring-oscillator proof: gamma_d against C_L, energy per transition against its floor
 
-Written by `python -m flow.proof_ring` (`make proof-ring`; the bench is its docstring). Inputs (sha256 of the extracted netlists, sizing.json, flow/proof_ring.py, flow/output_cap.py, sizing/slope.py and the bench): `bb58dcb06331c06e531b69d27c1c098ea44b428919650d589585173e6b9330d9`
+Written by `python -m flow.proof_ring` (`make proof-ring`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the tiled block's among them, sizing.json, flow/proof_ring.py, flow/output_cap.py, sizing/slope.py, flow/tiles_extraction.py and the bench): `0db414336afdd6afff9374bd210230041c589e5e0664f3ce13007ea800131607`
 
-Rings of 8 extracted stscl_mux2 stages used as buffers (S held low, B held; the first stage takes the last one's pair crossed: the inversion), plain and with SFB outputs (drive 1, drawn with 10, 3, 2 tail units per follower: gamma_I = 0.1, 0.33, 0.5; cells stscl_mux2_sfb1_u10, stscl_mux2_sfb1_u3, stscl_mux2_sfb1, each extracted and matched by netgen to the family's CDL), on the extracted stscl_bias, tt 27 C, VDD 0.7 V, at a total current per stage of 1 and 10 nA (the bias fed I_total / (1 + units) for an SFB ring, I_total for the plain one). C_L: the capacitor bank on each leg of every stage's output. **The ring is assembled from the extracted cells, not extracted as one tiled block** (there is no tiler yet, issue 13: a row of reports/not-yet-met.md); its netlist is made in one function, flow.proof_ring.ring_netlist, to be switched to the tiled ring's extracted block.
+Rings of 8 extracted stscl_mux2 stages used as buffers (S held low, B held; the first stage takes the last one's pair crossed: the inversion), plain (the tiled ring) and with SFB outputs (drive 1, drawn with 10, 3, 2 tail units per follower: gamma_I = 0.1, 0.33, 0.5; cells stscl_mux2_sfb1_u10, stscl_mux2_sfb1_u3, stscl_mux2_sfb1, each extracted and matched by netgen to the family's CDL), on the extracted stscl_bias, tt 27 C, VDD 0.7 V, at a total current per stage of 1 and 10 nA (the bias fed I_total / (1 + units) for an SFB ring, I_total for the plain one). C_L: the capacitor bank on each leg of every stage's output (ideal capacitors: the drawn bank is not yet tiled). **The plain ring is the tiled block's extracted netlist** (make tiles' merged GDS, flow.tiles_extraction: Magic, netgen-matched to the routed netlist, the load wells' junction C): its stages with their routed wiring (C lines on a ring node 12.4-18.3 fF; on the separately extracted cell's output 10.4-10.4 fF), S / B held by its own stscl_from_cmos on the kit's tie cell, its own replica bias, and the divider's first stscl_dff clocked by the last stage; only the stages' devices draw from the measured supply (ngspice with KLU). **The SFB rings are assembled from their extracted cells**, without wiring (not tiled: a row of reports/not-yet-met.md), on the extracted stscl_bias. The netlists are made in one function, flow.proof_ring.ring_netlist.
 
-Run time of the study: 157 s wall.
+Run time of the study: 2242 s wall.
 
 ## Stage delay
 
@@ -12,11 +12,11 @@ t_d = T / (2 x 8) from the period T (the mean over 2 periods after 3). Beside it
 
 | stage | gamma_I | I_total (nA) | C_L (fF) | T (us) | t_d (ns) | diff. rise (ns) | diff. fall (ns) | s.e. rise (ns) | s.e. fall (ns) | rising leg - zero (ns) | falling leg - zero (ns) | leg rise (ns) | leg fall (ns) | fall / rise | I (nA) | swing (mV) | low / high level (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| stscl_mux2 | - | 1 | 10 | 66.483 | 4155.2 | 4246 | 4063 | 4155 | 4155 | 467.7 | -340.7 | 9220 | 6835 | 0.74 | 1.0225 | 240 | 0.459 / 0.699 |
-| stscl_mux2 | - | 1 | 30 | 122.98 | 7686.4 | 7819 | 7553 | 7686 | 7686 | 706.5 | -543.5 | 1.65e+04 | 1.291e+04 | 0.78 | 1.0224 | 240 | 0.459 / 0.699 |
-| stscl_mux2 | - | 1 | 100 | 319.81 | 19988 | 2.03e+04 | 1.968e+04 | 1.999e+04 | 1.999e+04 | 1530 | -1224 | 4.197e+04 | 3.393e+04 | 0.81 | 1.0235 | 240 | 0.459 / 0.699 |
-| stscl_mux2 | - | 1 | 300 | 881.37 | 55086 | 5.591e+04 | 5.426e+04 | 5.509e+04 | 5.509e+04 | 3841 | -3122 | 1.147e+05 | 9.392e+04 | 0.82 | 1.0232 | 240 | 0.459 / 0.699 |
-| stscl_mux2 | - | 1 | 1000 | 2846.6 | 1.7791e+05 | 1.805e+05 | 1.753e+05 | 1.779e+05 | 1.779e+05 | 1.186e+04 | -9690 | 3.692e+05 | 3.038e+05 | 0.82 | 1.0237 | 240 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 10 | 77.794 | 4862.1 | 5039 | 4735 | 4862 | 4862 | 554.3 | -406.9 | 1.07e+04 | 8017 | 0.75 | 1.0228 | 240 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 30 | 133.82 | 8364 | 8623 | 8156 | 8364 | 8364 | 766.5 | -590.3 | 1.789e+04 | 1.408e+04 | 0.79 | 1.0259 | 240 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 100 | 330.89 | 20680 | 2.112e+04 | 2.03e+04 | 2.068e+04 | 2.068e+04 | 1597 | -1275 | 4.338e+04 | 3.513e+04 | 0.81 | 1.0242 | 240 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 300 | 892.47 | 55779 | 5.67e+04 | 5.493e+04 | 5.578e+04 | 5.578e+04 | 3908 | -3170 | 1.161e+05 | 9.516e+04 | 0.82 | 1.0244 | 241 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 1000 | 2857.9 | 1.7862e+05 | 1.814e+05 | 1.76e+05 | 1.786e+05 | 1.786e+05 | 1.196e+04 | -9774 | 3.708e+05 | 3.052e+05 | 0.82 | 1.0242 | 241 | 0.459 / 0.699 |
 | stscl_mux2_sfb1_u10 | 0.1 | 1 | 10 | no oscillation | - | - | - | - | - | - | - | - | - | - | 0.1023 | 36.7 | 0.584 (mean) |
 | stscl_mux2_sfb1_u10 | 0.1 | 1 | 30 | no oscillation | - | - | - | - | - | - | - | - | - | - | 0.1023 | 42.9 | 0.585 (mean) |
 | stscl_mux2_sfb1_u10 | 0.1 | 1 | 100 | no oscillation | - | - | - | - | - | - | - | - | - | - | 0.10228 | 44.9 | 0.586 (mean) |
@@ -32,11 +32,11 @@ t_d = T / (2 x 8) from the period T (the mean over 2 periods after 3). Beside it
 | stscl_mux2_sfb1 | 0.5 | 1 | 100 | 387.7 | 24231 | 2.459e+04 | 2.386e+04 | 2.423e+04 | 2.423e+04 | -5407 | 7779 | 3.134e+04 | 4.507e+04 | 1.44 | 1.032 | 241 | 0.319 / 0.560 |
 | stscl_mux2_sfb1 | 0.5 | 1 | 300 | 766 | 47875 | 4.846e+04 | 4.729e+04 | 4.788e+04 | 4.788e+04 | -1.728e+04 | 4.162e+04 | 5.197e+04 | 1.309e+05 | 2.52 | 1.0338 | 241 | 0.319 / 0.560 |
 | stscl_mux2_sfb1 | 0.5 | 1 | 1000 | 2020.8 | 1.263e+05 | 1.275e+05 | 1.251e+05 | 1.263e+05 | 1.263e+05 | -5.372e+04 | 1.598e+05 | 1.372e+05 | 4.292e+05 | 3.13 | 1.0328 | 239 | 0.320 / 0.559 |
-| stscl_mux2 | - | 10 | 10 | 6.8259 | 426.62 | 432.3 | 420.8 | 426.6 | 426.6 | 18.58 | -15.04 | 876.4 | 730.7 | 0.83 | 9.9535 | 244 | 0.456 / 0.700 |
-| stscl_mux2 | - | 10 | 30 | 12.751 | 796.92 | 806.4 | 787.4 | 796.9 | 796.9 | 23.24 | -19.81 | 1580 | 1395 | 0.88 | 9.9605 | 244 | 0.455 / 0.699 |
-| stscl_mux2 | - | 10 | 100 | 33.412 | 2088.2 | 2113 | 2064 | 2088 | 2088 | 38.54 | -34.14 | 4042 | 3701 | 0.92 | 9.9638 | 244 | 0.455 / 0.699 |
-| stscl_mux2 | - | 10 | 300 | 92.355 | 5772.2 | 5840 | 5704 | 5772 | 5772 | 79.27 | -71.33 | 1.107e+04 | 1.03e+04 | 0.93 | 9.966 | 245 | 0.455 / 0.699 |
-| stscl_mux2 | - | 10 | 1000 | 298.67 | 18667 | 1.888e+04 | 1.845e+04 | 1.867e+04 | 1.867e+04 | 211.9 | -191.9 | 3.569e+04 | 3.339e+04 | 0.94 | 9.9662 | 245 | 0.455 / 0.699 |
+| stscl_mux2 | - | 10 | 10 | 8.0075 | 500.47 | 514.8 | 491.4 | 500.5 | 500.5 | 22.65 | -18.28 | 1019 | 859 | 0.84 | 9.9599 | 244 | 0.455 / 0.700 |
+| stscl_mux2 | - | 10 | 30 | 13.888 | 867.98 | 890.2 | 851.2 | 868 | 868 | 24.77 | -21.08 | 1715 | 1523 | 0.89 | 9.9884 | 244 | 0.455 / 0.700 |
+| stscl_mux2 | - | 10 | 100 | 34.594 | 2162.2 | 2197 | 2133 | 2162 | 2162 | 42.46 | -37.54 | 4184 | 3834 | 0.92 | 9.9734 | 245 | 0.455 / 0.700 |
+| stscl_mux2 | - | 10 | 300 | 93.552 | 5847 | 5926 | 5774 | 5847 | 5847 | 83.11 | -74.72 | 1.122e+04 | 1.043e+04 | 0.93 | 9.9727 | 245 | 0.455 / 0.699 |
+| stscl_mux2 | - | 10 | 1000 | 299.84 | 18740 | 1.896e+04 | 1.853e+04 | 1.874e+04 | 1.874e+04 | 219.3 | -198.4 | 3.583e+04 | 3.352e+04 | 0.94 | 9.9735 | 245 | 0.455 / 0.699 |
 | stscl_mux2_sfb1_u10 | 0.1 | 10 | 10 | 63.091 | 3943.2 | 3994 | 3892 | 3943 | 3943 | 770.7 | -458.6 | 9553 | 5485 | 0.57 | 10.15 | 241 | 0.250 / 0.490 |
 | stscl_mux2_sfb1_u10 | 0.1 | 10 | 30 | 65.158 | 4072.4 | 4123 | 4022 | 4072 | 4072 | 750.7 | -445.5 | 9562 | 5491 | 0.57 | 10.156 | 241 | 0.250 / 0.490 |
 | stscl_mux2_sfb1_u10 | 0.1 | 10 | 100 | 74.585 | 4661.5 | 4709 | 4614 | 4662 | 4662 | 493.7 | -297.5 | 9614 | 5701 | 0.59 | 10.16 | 241 | 0.250 / 0.491 |
@@ -64,31 +64,31 @@ gamma_d = t_d(plain) / t_d(SFB) at the same total current per stage; beside it t
 | 1 | 0.1 | 100 | no oscillation | - | 0.366 | 0.014 | 0.671 | 18.62 | 0.4545 | 1.252 |
 | 1 | 0.1 | 300 | no oscillation | - | 0.731 | 0.014 | 0.927 | 18.62 | 0.4545 | 1.252 |
 | 1 | 0.1 | 1000 | no oscillation | - | 1.123 | 0.015 | 1.167 | 18.62 | 0.4545 | 1.252 |
-| 1 | 0.33 | 10 | 0.302 | 0.299 | 0.126 | 0.069 | 0.223 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.33 | 30 | 0.483 | 0.478 | 0.313 | 0.102 | 0.412 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.33 | 100 | 0.769 | 0.759 | 0.650 | 0.122 | 0.683 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.33 | 300 | 1.131 | 1.116 | 0.937 | 0.130 | 0.938 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.33 | 1000 | 1.496 | 1.476 | 1.109 | 0.132 | 1.175 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.5 | 10 | 0.390 | 0.388 | 0.161 | 0.111 | 0.223 | 17.62 | 0.3333 | 1.254 |
-| 1 | 0.5 | 30 | 0.566 | 0.561 | 0.371 | 0.182 | 0.413 | 17.62 | 0.3333 | 1.254 |
-| 1 | 0.5 | 100 | 0.825 | 0.818 | 0.683 | 0.234 | 0.684 | 17.62 | 0.3333 | 1.254 |
-| 1 | 0.5 | 300 | 1.151 | 1.139 | 0.899 | 0.255 | 0.939 | 17.62 | 0.3333 | 1.254 |
-| 1 | 0.5 | 1000 | 1.409 | 1.396 | 1.012 | 0.264 | 1.175 | 17.62 | 0.3333 | 1.254 |
-| 10 | 0.1 | 10 | 0.108 | 0.106 | 0.047 | 0.011 | 0.216 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.1 | 30 | 0.196 | 0.192 | 0.133 | 0.013 | 0.403 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.1 | 100 | 0.448 | 0.439 | 0.366 | 0.014 | 0.673 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.1 | 300 | 0.816 | 0.800 | 0.733 | 0.015 | 0.931 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.1 | 1000 | 1.358 | 1.329 | 1.128 | 0.015 | 1.172 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.33 | 10 | 0.301 | 0.299 | 0.126 | 0.069 | 0.223 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.33 | 30 | 0.488 | 0.485 | 0.314 | 0.102 | 0.413 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.33 | 100 | 0.793 | 0.786 | 0.652 | 0.123 | 0.685 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.33 | 300 | 1.191 | 1.180 | 0.941 | 0.130 | 0.942 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.33 | 1000 | 1.591 | 1.573 | 1.115 | 0.133 | 1.181 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.5 | 10 | 0.388 | 0.387 | 0.161 | 0.111 | 0.224 | 17.62 | 3.333 | 1.246 |
-| 10 | 0.5 | 30 | 0.573 | 0.571 | 0.372 | 0.182 | 0.414 | 17.62 | 3.333 | 1.246 |
-| 10 | 0.5 | 100 | 0.857 | 0.854 | 0.686 | 0.235 | 0.686 | 17.62 | 3.333 | 1.246 |
-| 10 | 0.5 | 300 | 1.218 | 1.211 | 0.904 | 0.257 | 0.943 | 17.62 | 3.333 | 1.246 |
-| 10 | 0.5 | 1000 | 1.502 | 1.495 | 1.018 | 0.265 | 1.181 | 17.62 | 3.333 | 1.246 |
+| 1 | 0.33 | 10 | 0.353 | 0.350 | 0.126 | 0.069 | 0.223 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.33 | 30 | 0.526 | 0.522 | 0.313 | 0.102 | 0.412 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.33 | 100 | 0.795 | 0.786 | 0.650 | 0.122 | 0.683 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.33 | 300 | 1.145 | 1.131 | 0.937 | 0.130 | 0.938 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.33 | 1000 | 1.502 | 1.482 | 1.109 | 0.132 | 1.175 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.5 | 10 | 0.456 | 0.454 | 0.161 | 0.111 | 0.223 | 17.62 | 0.3333 | 1.254 |
+| 1 | 0.5 | 30 | 0.616 | 0.613 | 0.371 | 0.182 | 0.413 | 17.62 | 0.3333 | 1.254 |
+| 1 | 0.5 | 100 | 0.853 | 0.847 | 0.683 | 0.234 | 0.684 | 17.62 | 0.3333 | 1.254 |
+| 1 | 0.5 | 300 | 1.165 | 1.155 | 0.899 | 0.255 | 0.939 | 17.62 | 0.3333 | 1.254 |
+| 1 | 0.5 | 1000 | 1.414 | 1.402 | 1.012 | 0.264 | 1.175 | 17.62 | 0.3333 | 1.254 |
+| 10 | 0.1 | 10 | 0.127 | 0.125 | 0.047 | 0.011 | 0.216 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.1 | 30 | 0.213 | 0.210 | 0.133 | 0.013 | 0.403 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.1 | 100 | 0.464 | 0.455 | 0.366 | 0.014 | 0.673 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.1 | 300 | 0.826 | 0.811 | 0.733 | 0.015 | 0.931 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.1 | 1000 | 1.363 | 1.335 | 1.128 | 0.015 | 1.172 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.33 | 10 | 0.353 | 0.350 | 0.126 | 0.069 | 0.223 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.33 | 30 | 0.531 | 0.529 | 0.314 | 0.102 | 0.413 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.33 | 100 | 0.821 | 0.814 | 0.652 | 0.123 | 0.685 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.33 | 300 | 1.206 | 1.196 | 0.941 | 0.130 | 0.942 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.33 | 1000 | 1.597 | 1.580 | 1.115 | 0.133 | 1.181 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.5 | 10 | 0.456 | 0.455 | 0.161 | 0.111 | 0.224 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.5 | 30 | 0.624 | 0.624 | 0.372 | 0.182 | 0.414 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.5 | 100 | 0.888 | 0.885 | 0.686 | 0.235 | 0.686 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.5 | 300 | 1.234 | 1.227 | 0.904 | 0.257 | 0.943 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.5 | 1000 | 1.508 | 1.502 | 1.018 | 0.265 | 1.181 | 17.62 | 3.333 | 1.246 |
 
 ## Energy per transition
 
@@ -96,11 +96,11 @@ E = VDD (Q / 8) t_d / T = VDD I t_d: the energy of one stage switching at its fu
 
 | stage | I_total (nA) | C_L (fF) | Q per period (fC) | E (fJ) | floor, external (fJ) | E / floor(C_L) | floor, own C (fJ) | E / floor(C_L + own) |
 |---|---|---|---|---|---|---|---|---|
-| stscl_mux2 | 1 | 10 | 543.8 | 2.974 | 1.164 | 2.554 | 3.052 | 0.974 |
-| stscl_mux2 | 1 | 30 | 1006 | 5.501 | 3.493 | 1.575 | 5.381 | 1.022 |
-| stscl_mux2 | 1 | 100 | 2619 | 14.32 | 11.64 | 1.230 | 13.53 | 1.058 |
-| stscl_mux2 | 1 | 300 | 7214 | 39.45 | 34.93 | 1.129 | 36.82 | 1.071 |
-| stscl_mux2 | 1 | 1000 | 2.331e+04 | 127.5 | 116.4 | 1.095 | 118.3 | 1.077 |
+| stscl_mux2 | 1 | 10 | 636.6 | 3.481 | 1.164 | 2.989 | 3.052 | 1.140 |
+| stscl_mux2 | 1 | 30 | 1098 | 6.007 | 3.493 | 1.719 | 5.381 | 1.116 |
+| stscl_mux2 | 1 | 100 | 2711 | 14.83 | 11.64 | 1.273 | 13.53 | 1.096 |
+| stscl_mux2 | 1 | 300 | 7314 | 40 | 34.93 | 1.145 | 36.82 | 1.086 |
+| stscl_mux2 | 1 | 1000 | 2.342e+04 | 128.1 | 116.4 | 1.100 | 118.3 | 1.082 |
 | stscl_mux2_sfb1_u10 | 1 | 10 | no oscillation | - | 1.164 | - | 1.593 | - |
 | stscl_mux2_sfb1_u10 | 1 | 30 | no oscillation | - | 3.493 | - | 3.922 | - |
 | stscl_mux2_sfb1_u10 | 1 | 100 | no oscillation | - | 11.64 | - | 12.07 | - |
@@ -116,11 +116,11 @@ E = VDD (Q / 8) t_d / T = VDD I t_d: the energy of one stage switching at its fu
 | stscl_mux2_sfb1 | 1 | 100 | 3201 | 17.5 | 11.64 | 1.503 | 11.77 | 1.487 |
 | stscl_mux2_sfb1 | 1 | 300 | 6335 | 34.64 | 34.93 | 0.992 | 35.06 | 0.988 |
 | stscl_mux2_sfb1 | 1 | 1000 | 1.67e+04 | 91.31 | 116.4 | 0.784 | 116.6 | 0.783 |
-| stscl_mux2 | 10 | 10 | 543.5 | 2.972 | 1.164 | 2.553 | 3.052 | 0.974 |
-| stscl_mux2 | 10 | 30 | 1016 | 5.556 | 3.493 | 1.591 | 5.381 | 1.033 |
-| stscl_mux2 | 10 | 100 | 2663 | 14.56 | 11.64 | 1.251 | 13.53 | 1.076 |
-| stscl_mux2 | 10 | 300 | 7363 | 40.27 | 34.93 | 1.153 | 36.82 | 1.094 |
-| stscl_mux2 | 10 | 1000 | 2.381e+04 | 130.2 | 116.4 | 1.118 | 118.3 | 1.100 |
+| stscl_mux2 | 10 | 10 | 638 | 3.489 | 1.164 | 2.996 | 3.052 | 1.143 |
+| stscl_mux2 | 10 | 30 | 1110 | 6.069 | 3.493 | 1.737 | 5.381 | 1.128 |
+| stscl_mux2 | 10 | 100 | 2760 | 15.09 | 11.64 | 1.296 | 13.53 | 1.115 |
+| stscl_mux2 | 10 | 300 | 7464 | 40.82 | 34.93 | 1.168 | 36.82 | 1.108 |
+| stscl_mux2 | 10 | 1000 | 2.392e+04 | 130.8 | 116.4 | 1.124 | 118.3 | 1.106 |
 | stscl_mux2_sfb1_u10 | 10 | 10 | 5123 | 28.02 | 1.164 | 24.059 | 1.593 | 17.592 |
 | stscl_mux2_sfb1_u10 | 10 | 30 | 5294 | 28.95 | 3.493 | 8.287 | 3.922 | 7.382 |
 | stscl_mux2_sfb1_u10 | 10 | 100 | 6062 | 33.15 | 11.64 | 2.847 | 12.07 | 2.746 |
@@ -143,7 +143,7 @@ E = VDD (Q / 8) t_d / T = VDD I t_d: the energy of one stage switching at its fu
 
 **Which delay.** Around the ring the stage delays of any one measure add up to the period (each stage's output crossing is the next one's input crossing), so the differential and the single-ended delays both average to T / 16, and the period's t_d is the figure used for gamma_d. What the zero crossing hides is each leg: the leg transition times show the SFB's falling edge slewing on I_B / C_L (at its worst 3.4 x its rising edge), and the 'falling leg - zero' column how long after the pair's zero crossing the falling leg reaches the middle of its swing: up to 1.42 t_d, i.e. after the next stage has already switched. The following stage is a differential pair: its current moves with the difference of its inputs, which the fast (rising) leg carries through zero, so it is the differential crossing it sees, not the slow leg's middle (the period, the sum of the stages' differential delays, shows it); a single-ended delay taken on the falling leg alone would overstate the stage delay by that lag.
 
-**Measured against eqs. 7 and 9.** Compared, not required to match. The differences: (1) C_L in the equations is the bank only; each node also carries the next stage's input C and the cell's own output C (plain 16.2 fF, SFB 1.1-3.7 fF), which load the plain stage's slow node but the SFB's fast one, so at small C_L the plain stage is relatively slower than eq. 6 says; (2) the SFB core swings V_SW_sfb_core = 290 mV on its longer load, not V_SW (its core term 1.21 x eq. 6's); (3) the 1.6 of eq. 5 is the paper's for V_SW = 200 mV with the follower turning off at once on a falling edge; (4) eq. 4's g_m6,s read as I_B / (n U_T) (the paper's 3.2 n_n U_T); a follower's source conductance is I_B / U_T, which would shrink the follower term n times; (5) C_M is the AC C of the core node at one DC level. At 1000 fF and 10 nA the measured gamma_d is 1.36 (gamma_I 0.1), 1.59 (gamma_I 0.33), 1.50 (gamma_I 0.5); eq. 7's large-C_L limit 1 / (alpha (1 + gamma_I)) gives 1.47, 1.21, 1.08. Eq. 6's two delays against the measured ones there: stscl_mux2 1.12 x eq. 6; stscl_mux2_sfb1_u10 0.93 x eq. 6 (1.10 x with n = 1); stscl_mux2_sfb1_u3 0.79 x eq. 6 (0.96 x with n = 1); stscl_mux2_sfb1 0.76 x eq. 6 (0.93 x with n = 1).
+**Measured against eqs. 7 and 9.** Compared, not required to match. The differences: (1) C_L in the equations is the bank only; each node also carries the next stage's input C and the cell's own output C (plain 16.2 fF, SFB 1.1-3.7 fF), which load the plain stage's slow node but the SFB's fast one, so at small C_L the plain stage is relatively slower than eq. 6 says; (2) the SFB core swings V_SW_sfb_core = 290 mV on its longer load, not V_SW (its core term 1.21 x eq. 6's); (3) the 1.6 of eq. 5 is the paper's for V_SW = 200 mV with the follower turning off at once on a falling edge; (4) eq. 4's g_m6,s read as I_B / (n U_T) (the paper's 3.2 n_n U_T); a follower's source conductance is I_B / U_T, which would shrink the follower term n times; (5) C_M is the AC C of the core node at one DC level. At 1000 fF and 10 nA the measured gamma_d is 1.36 (gamma_I 0.1), 1.60 (gamma_I 0.33), 1.51 (gamma_I 0.5); eq. 7's large-C_L limit 1 / (alpha (1 + gamma_I)) gives 1.47, 1.21, 1.08. Eq. 6's two delays against the measured ones there: stscl_mux2 1.13 x eq. 6; stscl_mux2_sfb1_u10 0.93 x eq. 6 (1.10 x with n = 1); stscl_mux2_sfb1_u3 0.79 x eq. 6 (0.96 x with n = 1); stscl_mux2_sfb1 0.76 x eq. 6 (0.93 x with n = 1).
 
 **Rings that stood still.** stscl_mux2_sfb1_u10 at 1 nA per stage (the bias fed 91 pA; 5 of 5 banks): the ring's current per stage 1.04-1.04 nA at the start, 0.102-0.102 nA at the run's end. The ring starts from the bench's DC operating point and its current then falls away from it while the legs rise together and the pairs lose their swing, whatever the bank. One such stage on the bias outside the ring, swept at DC, has a small-signal gain of about 2.5 at its balance (a throwaway check, not part of this flow), so the stage's DC gain is not what is short; which part leaves its operating point (the replica's loop at that reference current, or the ring) is not yet found. Rows of reports/not-yet-met.md.
 
@@ -151,17 +151,17 @@ E = VDD (Q / 8) t_d / T = VDD I t_d: the energy of one stage switching at its fu
 
 The SFB stage faster than the plain one at equal current from 100 fF up (issue 11); each miss, and the ring's own row, are rows of reports/not-yet-met.md:
 
-- proof ring on the tiled ring's extracted netlist: no tiler yet (issue 13): the ring is assembled from the extracted cells (ring_netlist()), not extracted as one tiled block with its wiring
+- proof ring SFB rings on tiled rings' extracted netlists: the plain ring is the tiled block's extraction (make tiles, flow/tiles_extraction.py); the SFB rings (gamma_I 0.1 / 0.33 / 0.5) are still assembled from their extracted cells, without wiring (the tiler tiles the plain ring only; the _u10 / _u3 variants are not in the library's LEF and GDS), so gamma_d sets a routed plain ring against unrouted SFB rings
 - proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF: the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d
 - proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF: the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d
 - proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF: the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d
 - proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF: the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d
 - proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF: the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d
-- proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF: SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.769, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF: SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.825, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF: SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.448, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF: SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.816, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF: SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.793, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF: SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.857, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF: SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.795, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF: SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.853, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF: SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.464, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF: SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.826, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF: SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.821, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF: SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.888, aim above 1 from 100 fF
 
 Plots (not committed): build/proof_ring/gamma_d.png (gamma_d against C_L with the eq. 7 and eq. 9 curves), build/proof_ring/stage_delay.png, build/proof_ring/energy.png.

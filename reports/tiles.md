@@ -22,7 +22,7 @@ Then block/checks.tcl, the placement against the tiler's, the PDN overlap check,
 | our / kit cell area (um2) | 1038 / 15 |
 | routed wirelength (um) | 1018 |
 | router violations | 0 |
-| pin access (s) | 2 |
+| pin access (s) | 1 |
 | check_placement | OK |
 | our cells off a row pair | 0 |
 | antenna violations | 0 |
@@ -35,35 +35,37 @@ Then block/checks.tcl, the placement against the tiler's, the PDN overlap check,
 | placement differing from the tiler's | 0 |
 | pairs of our cells overlapping | 0 |
 | ring nodes without a capacitor bank | 16 |
+| extraction labels (netgen, ring nodes as pins) | match |
 
 | step | time (s) |
 |---|---|
-| tiler | 2 |
-| OpenROAD-flow-scripts (all stages) | 80 |
+| tiler | 4 |
+| OpenROAD-flow-scripts (all stages) | 93 |
 |   1_1_yosys_canonicalize | 0 |
 |   1_2_yosys | 0 |
 |   1_synth | 1 |
 |   2_1_floorplan | 1 |
 |   2_2_floorplan_macro | 1 |
-|   2_3_floorplan_tapcell | 0 |
+|   2_3_floorplan_tapcell | 1 |
 |   2_4_floorplan_pdn | 1 |
 |   3_1_place_gp_skip_io | 1 |
-|   3_2_place_iop | 0 |
+|   3_2_place_iop | 1 |
 |   3_3_place_gp | 1 |
 |   3_4_place_resized | 1 |
 |   3_5_place_dp | 1 |
-|   4_1_cts | 5 |
+|   4_1_cts | 6 |
 |   5_1_grt | 3 |
 |   5_2_route | 14 |
 |   5_3_fillcell | 1 |
 |   6_1_fill | 1 |
-|   6_1_merge | 4 |
+|   6_1_merge | 5 |
 |   6_report | 3 |
-| checks | 0 |
+| checks | 1 |
 | PDN overlap check | 0 |
-| kit DRC + NW.b1 | 88 |
-| kit LVS | 9 |
+| kit DRC + NW.b1 | 95 |
+| kit LVS | 7 |
 | placement against the tiler's | 0 |
+| extraction labels | 2 |
 
 Not met:
 
