@@ -29,6 +29,7 @@ ROOT = cell_registry.ROOT
 BUILD = os.path.join(ROOT, "build", "block")
 REPORT = os.path.join(ROOT, "reports", "block.md")
 CONFIG = os.path.join(ROOT, "block", "config.mk")
+SDC = os.path.join(ROOT, "block", "nimble_block.sdc")
 TOP = "nimble_block"
 PREFIX = "block "
 INPUTS = ("views/lef/nimble_tail.lef", "views/lib/nimble_tail_typ_1p20V_25C.lib")
@@ -38,6 +39,15 @@ ORFS, RESULTS, LOGS = DESIGN.orfs, DESIGN.results, DESIGN.logs
 
 def say(msg):
     print(f"[block] {msg}", flush=True)
+
+
+def clock_period():
+    """The clock period the block is timed at (s): `set clk_period` of block/nimble_block.sdc (ns)."""
+    import re
+    m = re.search(r"^set clk_period ([0-9.]+)", open(SDC).read(), re.M)
+    if not m:
+        raise BlockError(f"{SDC} sets no clk_period")
+    return float(m.group(1)) * 1e-9
 
 
 def tap_pitch_um():

@@ -17,8 +17,9 @@ every kit cell's on another (vcmos), both at VDD; the supply grid itself is idea
 
 Bench (tt 27 C): the block's one supply at VDD (1.2 V: its kit cells' core supply, our cells on the same
 rails); I_SS into VBN from vstscl, VREF = VDD - V_SW from a source of its own; rst_n held high; clk, din and
-sel from ideal sources with raised-cosine edges KIT_EDGE long (flow.proof_supply's CMOS edge) at the rate of
-flow.proof_supply (every STSCL output pair checked at full swing before each clock edge): STIMULI, din
+sel from ideal sources with raised-cosine edges KIT_EDGE long (flow.proof_supply's CMOS edge) at the clock the
+block is timed at (block/nimble_block.sdc: at proof-supply's 250 kHz a chain of six of our cells and the routing
+did not settle between two edges; every STSCL output pair is checked at full swing before each clock edge): STIMULI, din
 changing after the rising clock edge, sel after the falling one; C_L on each q output.
 
 Time step: a survey run first (ngspice's own step control, at most COARSE; a breakpoint every SURVEY_FINE
@@ -67,7 +68,7 @@ SOURCES = ("flow/block_supply.py", "flow/block_spice.py", "flow/spef.py")
 
 CORNER, TEMP = ps.CORNER, ps.TEMP
 VDD = ps.KIT_VDD                # the block's one supply
-PERIOD = ps.PERIOD              # the clock
+PERIOD = block.clock_period()   # the clock the block is timed at (block/nimble_block.sdc)
 KIT_EDGE = ps.KIT.edge          # CMOS input edges
 C_L = ps.C_L                    # on each output port
 # port -> waveform, in clock periods (flow.proof_supply's form); every other input port held: HELD
@@ -286,8 +287,8 @@ def failures(res):
     v_sw = sizing()["V_SW"]
     if r["swing_min"] < (1 - SWING_TOL) * v_sw:
         bad.append(("swing", f"{r['swing_where']}: |Z - Z_N| {r['swing_min'] * 1e3:.0f} mV before a clock edge, short "
-                    f"of (1 - {SWING_TOL}) V_SW, at a {1 / PERIOD / 1e3:g} kHz clock (the block is timed at 100 kHz, "
-                    f"block/nimble_block.sdc)"))
+                    f"of (1 - {SWING_TOL}) V_SW, at the {1 / PERIOD / 1e3:g} kHz clock the block is timed at "
+                    f"(block/nimble_block.sdc)"))
     if r["rail_miss"] > FULL:
         bad.append(("rail", f"a CMOS output {r['rail_miss']:.2f} VDD from its rail before a clock edge"))
     if r["quiet"] > QUIET:
@@ -386,8 +387,8 @@ def section(b, windows, res, digest=None):
              f"block's one supply: its kit cells' core supply, our cells on the same rails), the grid between "
              f"them ideal. VREF = VDD - V_SW from a source of its own, rst_n held high, clk, din and sel from "
              f"ideal sources (their charge is not in I; their peak is below) with {KIT_EDGE * 1e12:g} ps "
-             f"raised-cosine edges, the clock at {1 / PERIOD / 1e3:g} kHz (the cells' rate above; the block is "
-             f"timed at 100 kHz, block/nimble_block.sdc), din changing {STIMULI['din'][1] - STIMULI['clk'][1]:g} "
+             f"raised-cosine edges, the clock at {1 / PERIOD / 1e3:g} kHz (the rate the block is timed at, "
+             f"block/nimble_block.sdc: a chain of six of our cells between two edges), din changing {STIMULI['din'][1] - STIMULI['clk'][1]:g} "
              f"periods after the rising clock edge, sel as long after the falling one, {C_L * 1e15:g} fF on each q; "
              f"{CORNER} {TEMP} C. The measured cycle: {cycle()} clock periods after {SETTLE_CYCLES} such cycle(s).", "",
              f"Time step: a survey run on ngspice's own step control (at most {COARSE * 1e9:g} ns) finds where "

@@ -110,9 +110,9 @@
 `define STSCL_DFF_SFB4_TF 126.2
 `define STSCL_DFF_SFB4_SETUP 56.4  // D rising / falling: setup 56.4 hold -55.5, setup 56.4 hold -55.5
 `define STSCL_DFF_SFB4_HOLD 0.0
-// stscl_to_cmos: A->Y fall 86.9, A->Y rise 73.3
-`define STSCL_TO_CMOS_TR 73.3
-`define STSCL_TO_CMOS_TF 86.9
+// stscl_to_cmos: A->Y fall 139.9, A->Y rise 114.8
+`define STSCL_TO_CMOS_TR 114.8
+`define STSCL_TO_CMOS_TF 139.9
 // stscl_from_cmos: A->Z fall 219.0, A->Z rise 220.7
 `define STSCL_FROM_CMOS_TR 220.7
 `define STSCL_FROM_CMOS_TF 219.0
