@@ -15,7 +15,7 @@ Seed 15, 3 damages of each kind per cell (fewer where a cell has fewer targets);
 
 | kind | damages | kit DRC + NW.b1 | kit LVS | label check | rail DC | Magic + netgen | caught | proved harmless | escapes |
 |---|---|---|---|---|---|---|---|---|---|
-| contact | 83 | 0 | 73 | 16 | 1 | 0 | 81 | 2 | 0 |
+| contact | 83 | 0 | 73 | 15 | 1 | 0 | 81 | 2 | 0 |
 | spacing | 93 | 93 | 59 | 21 | 8 | 0 | 93 | 0 | 0 |
 | label_swap | 85 | 0 | 79 | 62 | 2 | 0 | 85 | 0 | 0 |
 | signal_shift | 70 | 0 | 67 | 70 | 0 | 0 | 70 | 0 | 0 |
@@ -28,7 +28,7 @@ A check counts a damage when it fails on that copy; a copy may fail several. No 
 | check | damages only it catches |
 |---|---|
 | kit DRC + NW.b1 | 17 |
-| kit LVS | 87 |
+| kit LVS | 88 |
 | label check | 87 |
 | rail DC | 1 |
 | Magic + netgen | 0 |
