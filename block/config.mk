@@ -34,5 +34,6 @@ export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
 # the kit's clock tree on the CMOS clock net only (clk_b, after u_clk_buf): the clock reaches our
 # latches and flip-flops as the STSCL pair ck / ck_n from stscl_from_cmos, never a CMOS buffer's net
 export CTS_ARGS         = -sink_clustering_enable -repair_clock_nets -clk_nets clk_b
-# the detailed router's iterations: a violation it has not fixed by then is counted as one (reports/block.md)
-export DETAILED_ROUTE_END_ITERATION = 10
+# the detailed router's iterations: ORFS's default (it stops as soon as none is left; with the 24-site stscl_to_cmos
+# it needed 11, and a limit of 10 left one Metal2 short on an OBS of u_c3_and); a violation left is counted (reports/block.md)
+export DETAILED_ROUTE_END_ITERATION = 64

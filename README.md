@@ -523,7 +523,8 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
   - The kit's fill cells fill the single rows (its decaps are left out: they break M1.b, kit-notes).
   - `block/dont_touch.tcl` marks every STSCL net and our logic cells `dont_touch`, after connecting
     the supplies. The kit's clock tree is built on the CMOS clock net only (`CTS_ARGS -clk_nets clk_b`).
-  - The detailed router stops after 10 iterations (`DETAILED_ROUTE_END_ITERATION`). What it has not
+  - The detailed router runs up to ORFS's default 64 iterations (`DETAILED_ROUTE_END_ITERATION`; it stops
+    when no violation is left: 11 with the 24-site stscl_to_cmos, where 10 left one Metal2 short on a cell's OBS). What it has not
     fixed is counted as router violations.
 - **The checks** (`block/checks.tcl` in OpenROAD on `6_final.odb`):
   - check_placement;

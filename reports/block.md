@@ -12,12 +12,12 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 | core (um) | 124.8 x 124.74 |
 | utilisation | 18.4 % |
 | our cells (logic; taps and fill) | 32; 83 |
-| kit cells (logic; fill) | 18; 3399 |
+| kit cells (logic; fill) | 18; 3400 |
 | our / kit cell area (um2) | 2511 / 356 |
-| routed wirelength (um) | 3027 |
+| routed wirelength (um) | 3206 |
 | router violations | 0 |
-| pin access (s) | 16 |
-| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 311 |
+| pin access (s) | 23 |
+| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 319 |
 | max-slew / max-capacitance violations | 0 / 0 |
 | check_placement | OK |
 | our cells off a row pair | 0 |
@@ -30,7 +30,7 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 
 | step | time (s) |
 |---|---|
-| OpenROAD-flow-scripts (all stages) | 119 |
+| OpenROAD-flow-scripts (all stages) | 161 |
 |   1_1_yosys_canonicalize | 0 |
 |   1_2_yosys | 0 |
 |   1_synth | 1 |
@@ -43,16 +43,16 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 |   3_3_place_gp | 1 |
 |   3_4_place_resized | 1 |
 |   3_5_place_dp | 1 |
-|   4_1_cts | 4 |
-|   5_1_grt | 23 |
-|   5_2_route | 28 |
+|   4_1_cts | 7 |
+|   5_1_grt | 25 |
+|   5_2_route | 61 |
 |   5_3_fillcell | 1 |
 |   6_1_fill | 1 |
-|   6_1_merge | 4 |
-|   6_report | 3 |
+|   6_1_merge | 5 |
+|   6_report | 4 |
 | checks | 1 |
-| PDN overlap check | 0 |
-| kit DRC + NW.b1 | 262 |
-| kit LVS | 33 |
+| PDN overlap check | 1 |
+| kit DRC + NW.b1 | 149 |
+| kit LVS | 14 |
 
 Every check is met.

@@ -1,10 +1,10 @@
 # Ring-oscillator proof: gamma_d against C_L, energy per transition against its floor
 
-Written by `python -m flow.proof_ring` (`make proof-ring`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the tiled block's among them, sizing.json, flow/proof_ring.py, flow/output_cap.py, sizing/slope.py, flow/tiles_extraction.py and the bench): `0db414336afdd6afff9374bd210230041c589e5e0664f3ce13007ea800131607`
+Written by `python -m flow.proof_ring` (`make proof-ring`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the tiled block's among them, sizing.json, flow/proof_ring.py, flow/output_cap.py, sizing/slope.py, flow/tiles_extraction.py and the bench): `a7a1e6634924cdfbcab93e627e5343843b49d811de89390f50d6a0bb317a6f70`
 
-Rings of 8 extracted stscl_mux2 stages used as buffers (S held low, B held; the first stage takes the last one's pair crossed: the inversion), plain (the tiled ring) and with SFB outputs (drive 1, drawn with 10, 3, 2 tail units per follower: gamma_I = 0.1, 0.33, 0.5; cells stscl_mux2_sfb1_u10, stscl_mux2_sfb1_u3, stscl_mux2_sfb1, each extracted and matched by netgen to the family's CDL), on the extracted stscl_bias, tt 27 C, VDD 0.7 V, at a total current per stage of 1 and 10 nA (the bias fed I_total / (1 + units) for an SFB ring, I_total for the plain one). C_L: the capacitor bank on each leg of every stage's output (ideal capacitors: the drawn bank is not yet tiled). **The plain ring is the tiled block's extracted netlist** (make tiles' merged GDS, flow.tiles_extraction: Magic, netgen-matched to the routed netlist, the load wells' junction C): its stages with their routed wiring (C lines on a ring node 12.4-18.3 fF; on the separately extracted cell's output 10.4-10.4 fF), S / B held by its own stscl_from_cmos on the kit's tie cell, its own replica bias, and the divider's first stscl_dff clocked by the last stage; only the stages' devices draw from the measured supply (ngspice with KLU). **The SFB rings are assembled from their extracted cells**, without wiring (not tiled: a row of reports/not-yet-met.md), on the extracted stscl_bias. The netlists are made in one function, flow.proof_ring.ring_netlist.
+Rings of 8 extracted stscl_mux2 stages used as buffers (S held low, B held; the first stage takes the last one's pair crossed: the inversion), plain (the tiled ring) and with SFB outputs (drive 1, drawn with 10, 3, 2 tail units per follower: gamma_I = 0.1, 0.33, 0.5; cells stscl_mux2_sfb1_u10, stscl_mux2_sfb1_u3, stscl_mux2_sfb1, each extracted and matched by netgen to the family's CDL), on the extracted stscl_bias, tt 27 C, VDD 0.7 V, at a total current per stage of 1 and 10 nA (the bias fed I_total / (1 + units) for an SFB ring, I_total for the plain one). C_L: the capacitor bank on each leg of every stage's output (ideal capacitors: the drawn bank is not yet tiled). **The plain ring is the tiled block's extracted netlist** (make tiles' merged GDS, flow.tiles_extraction: Magic, netgen-matched to the routed netlist, the load wells' junction C): its stages with their routed wiring (C lines on a ring node 12.4-18.1 fF; on the separately extracted cell's output 10.4-10.4 fF), S / B held by its own stscl_from_cmos on the kit's tie cell, its own replica bias, and the divider's first stscl_dff clocked by the last stage; only the stages' devices draw from the measured supply (ngspice with KLU). **The SFB rings are assembled from their extracted cells**, without wiring (not tiled: a row of reports/not-yet-met.md), on the extracted stscl_bias. The netlists are made in one function, flow.proof_ring.ring_netlist.
 
-Run time of the study: 2242 s wall.
+Run time of the study: 1880 s wall.
 
 ## Stage delay
 
@@ -12,11 +12,11 @@ t_d = T / (2 x 8) from the period T (the mean over 2 periods after 3). Beside it
 
 | stage | gamma_I | I_total (nA) | C_L (fF) | T (us) | t_d (ns) | diff. rise (ns) | diff. fall (ns) | s.e. rise (ns) | s.e. fall (ns) | rising leg - zero (ns) | falling leg - zero (ns) | leg rise (ns) | leg fall (ns) | fall / rise | I (nA) | swing (mV) | low / high level (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| stscl_mux2 | - | 1 | 10 | 77.794 | 4862.1 | 5039 | 4735 | 4862 | 4862 | 554.3 | -406.9 | 1.07e+04 | 8017 | 0.75 | 1.0228 | 240 | 0.459 / 0.699 |
-| stscl_mux2 | - | 1 | 30 | 133.82 | 8364 | 8623 | 8156 | 8364 | 8364 | 766.5 | -590.3 | 1.789e+04 | 1.408e+04 | 0.79 | 1.0259 | 240 | 0.459 / 0.699 |
-| stscl_mux2 | - | 1 | 100 | 330.89 | 20680 | 2.112e+04 | 2.03e+04 | 2.068e+04 | 2.068e+04 | 1597 | -1275 | 4.338e+04 | 3.513e+04 | 0.81 | 1.0242 | 240 | 0.459 / 0.699 |
-| stscl_mux2 | - | 1 | 300 | 892.47 | 55779 | 5.67e+04 | 5.493e+04 | 5.578e+04 | 5.578e+04 | 3908 | -3170 | 1.161e+05 | 9.516e+04 | 0.82 | 1.0244 | 241 | 0.459 / 0.699 |
-| stscl_mux2 | - | 1 | 1000 | 2857.9 | 1.7862e+05 | 1.814e+05 | 1.76e+05 | 1.786e+05 | 1.786e+05 | 1.196e+04 | -9774 | 3.708e+05 | 3.052e+05 | 0.82 | 1.0242 | 241 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 10 | 77.014 | 4813.4 | 5022 | 4673 | 4813 | 4813 | 554.1 | -406 | 1.056e+04 | 7917 | 0.75 | 1.0229 | 240 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 30 | 133.57 | 8348.2 | 8619 | 8146 | 8348 | 8348 | 791.8 | -607.4 | 1.786e+04 | 1.4e+04 | 0.78 | 1.0238 | 241 | 0.458 / 0.699 |
+| stscl_mux2 | - | 1 | 100 | 329.99 | 20624 | 2.112e+04 | 2.02e+04 | 2.062e+04 | 2.062e+04 | 1591 | -1270 | 4.322e+04 | 3.503e+04 | 0.81 | 1.0247 | 240 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 300 | 891.86 | 55741 | 5.675e+04 | 5.481e+04 | 5.574e+04 | 5.574e+04 | 3910 | -3171 | 1.161e+05 | 9.507e+04 | 0.82 | 1.0242 | 241 | 0.459 / 0.699 |
+| stscl_mux2 | - | 1 | 1000 | 2857.2 | 1.7858e+05 | 1.813e+05 | 1.76e+05 | 1.786e+05 | 1.786e+05 | 1.194e+04 | -9764 | 3.707e+05 | 3.051e+05 | 0.82 | 1.0241 | 241 | 0.459 / 0.699 |
 | stscl_mux2_sfb1_u10 | 0.1 | 1 | 10 | no oscillation | - | - | - | - | - | - | - | - | - | - | 0.1023 | 36.7 | 0.584 (mean) |
 | stscl_mux2_sfb1_u10 | 0.1 | 1 | 30 | no oscillation | - | - | - | - | - | - | - | - | - | - | 0.1023 | 42.9 | 0.585 (mean) |
 | stscl_mux2_sfb1_u10 | 0.1 | 1 | 100 | no oscillation | - | - | - | - | - | - | - | - | - | - | 0.10228 | 44.9 | 0.586 (mean) |
@@ -32,11 +32,11 @@ t_d = T / (2 x 8) from the period T (the mean over 2 periods after 3). Beside it
 | stscl_mux2_sfb1 | 0.5 | 1 | 100 | 387.7 | 24231 | 2.459e+04 | 2.386e+04 | 2.423e+04 | 2.423e+04 | -5407 | 7779 | 3.134e+04 | 4.507e+04 | 1.44 | 1.032 | 241 | 0.319 / 0.560 |
 | stscl_mux2_sfb1 | 0.5 | 1 | 300 | 766 | 47875 | 4.846e+04 | 4.729e+04 | 4.788e+04 | 4.788e+04 | -1.728e+04 | 4.162e+04 | 5.197e+04 | 1.309e+05 | 2.52 | 1.0338 | 241 | 0.319 / 0.560 |
 | stscl_mux2_sfb1 | 0.5 | 1 | 1000 | 2020.8 | 1.263e+05 | 1.275e+05 | 1.251e+05 | 1.263e+05 | 1.263e+05 | -5.372e+04 | 1.598e+05 | 1.372e+05 | 4.292e+05 | 3.13 | 1.0328 | 239 | 0.320 / 0.559 |
-| stscl_mux2 | - | 10 | 10 | 8.0075 | 500.47 | 514.8 | 491.4 | 500.5 | 500.5 | 22.65 | -18.28 | 1019 | 859 | 0.84 | 9.9599 | 244 | 0.455 / 0.700 |
-| stscl_mux2 | - | 10 | 30 | 13.888 | 867.98 | 890.2 | 851.2 | 868 | 868 | 24.77 | -21.08 | 1715 | 1523 | 0.89 | 9.9884 | 244 | 0.455 / 0.700 |
-| stscl_mux2 | - | 10 | 100 | 34.594 | 2162.2 | 2197 | 2133 | 2162 | 2162 | 42.46 | -37.54 | 4184 | 3834 | 0.92 | 9.9734 | 245 | 0.455 / 0.700 |
-| stscl_mux2 | - | 10 | 300 | 93.552 | 5847 | 5926 | 5774 | 5847 | 5847 | 83.11 | -74.72 | 1.122e+04 | 1.043e+04 | 0.93 | 9.9727 | 245 | 0.455 / 0.699 |
-| stscl_mux2 | - | 10 | 1000 | 299.84 | 18740 | 1.896e+04 | 1.853e+04 | 1.874e+04 | 1.874e+04 | 219.3 | -198.4 | 3.583e+04 | 3.352e+04 | 0.94 | 9.9735 | 245 | 0.455 / 0.699 |
+| stscl_mux2 | - | 10 | 10 | 7.9232 | 495.2 | 512.5 | 485.1 | 495.2 | 495.2 | 22.77 | -18.32 | 1006 | 848.4 | 0.84 | 9.962 | 244 | 0.455 / 0.700 |
+| stscl_mux2 | - | 10 | 30 | 13.821 | 863.79 | 889.4 | 845.6 | 863.8 | 863.8 | 24.96 | -21.21 | 1704 | 1514 | 0.89 | 9.9793 | 244 | 0.455 / 0.700 |
+| stscl_mux2 | - | 10 | 100 | 34.517 | 2157.3 | 2197 | 2125 | 2157 | 2157 | 42.3 | -37.35 | 4171 | 3823 | 0.92 | 9.9736 | 245 | 0.455 / 0.699 |
+| stscl_mux2 | - | 10 | 300 | 93.474 | 5842.1 | 5926 | 5766 | 5842 | 5842 | 83.11 | -74.68 | 1.12e+04 | 1.042e+04 | 0.93 | 9.9733 | 245 | 0.455 / 0.699 |
+| stscl_mux2 | - | 10 | 1000 | 299.71 | 18732 | 1.895e+04 | 1.852e+04 | 1.873e+04 | 1.873e+04 | 217 | -196.7 | 3.581e+04 | 3.351e+04 | 0.94 | 9.9739 | 245 | 0.455 / 0.699 |
 | stscl_mux2_sfb1_u10 | 0.1 | 10 | 10 | 63.091 | 3943.2 | 3994 | 3892 | 3943 | 3943 | 770.7 | -458.6 | 9553 | 5485 | 0.57 | 10.15 | 241 | 0.250 / 0.490 |
 | stscl_mux2_sfb1_u10 | 0.1 | 10 | 30 | 65.158 | 4072.4 | 4123 | 4022 | 4072 | 4072 | 750.7 | -445.5 | 9562 | 5491 | 0.57 | 10.156 | 241 | 0.250 / 0.490 |
 | stscl_mux2_sfb1_u10 | 0.1 | 10 | 100 | 74.585 | 4661.5 | 4709 | 4614 | 4662 | 4662 | 493.7 | -297.5 | 9614 | 5701 | 0.59 | 10.16 | 241 | 0.250 / 0.491 |
@@ -64,31 +64,31 @@ gamma_d = t_d(plain) / t_d(SFB) at the same total current per stage; beside it t
 | 1 | 0.1 | 100 | no oscillation | - | 0.366 | 0.014 | 0.671 | 18.62 | 0.4545 | 1.252 |
 | 1 | 0.1 | 300 | no oscillation | - | 0.731 | 0.014 | 0.927 | 18.62 | 0.4545 | 1.252 |
 | 1 | 0.1 | 1000 | no oscillation | - | 1.123 | 0.015 | 1.167 | 18.62 | 0.4545 | 1.252 |
-| 1 | 0.33 | 10 | 0.353 | 0.350 | 0.126 | 0.069 | 0.223 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.33 | 30 | 0.526 | 0.522 | 0.313 | 0.102 | 0.412 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.33 | 100 | 0.795 | 0.786 | 0.650 | 0.122 | 0.683 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.33 | 300 | 1.145 | 1.131 | 0.937 | 0.130 | 0.938 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.33 | 10 | 0.350 | 0.346 | 0.126 | 0.069 | 0.223 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.33 | 30 | 0.525 | 0.520 | 0.313 | 0.102 | 0.412 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.33 | 100 | 0.793 | 0.784 | 0.650 | 0.122 | 0.683 | 17.70 | 0.375 | 1.253 |
+| 1 | 0.33 | 300 | 1.144 | 1.130 | 0.937 | 0.130 | 0.938 | 17.70 | 0.375 | 1.253 |
 | 1 | 0.33 | 1000 | 1.502 | 1.482 | 1.109 | 0.132 | 1.175 | 17.70 | 0.375 | 1.253 |
-| 1 | 0.5 | 10 | 0.456 | 0.454 | 0.161 | 0.111 | 0.223 | 17.62 | 0.3333 | 1.254 |
-| 1 | 0.5 | 30 | 0.616 | 0.613 | 0.371 | 0.182 | 0.413 | 17.62 | 0.3333 | 1.254 |
-| 1 | 0.5 | 100 | 0.853 | 0.847 | 0.683 | 0.234 | 0.684 | 17.62 | 0.3333 | 1.254 |
-| 1 | 0.5 | 300 | 1.165 | 1.155 | 0.899 | 0.255 | 0.939 | 17.62 | 0.3333 | 1.254 |
+| 1 | 0.5 | 10 | 0.452 | 0.449 | 0.161 | 0.111 | 0.223 | 17.62 | 0.3333 | 1.254 |
+| 1 | 0.5 | 30 | 0.615 | 0.610 | 0.371 | 0.182 | 0.413 | 17.62 | 0.3333 | 1.254 |
+| 1 | 0.5 | 100 | 0.851 | 0.845 | 0.683 | 0.234 | 0.684 | 17.62 | 0.3333 | 1.254 |
+| 1 | 0.5 | 300 | 1.164 | 1.154 | 0.899 | 0.255 | 0.939 | 17.62 | 0.3333 | 1.254 |
 | 1 | 0.5 | 1000 | 1.414 | 1.402 | 1.012 | 0.264 | 1.175 | 17.62 | 0.3333 | 1.254 |
-| 10 | 0.1 | 10 | 0.127 | 0.125 | 0.047 | 0.011 | 0.216 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.1 | 30 | 0.213 | 0.210 | 0.133 | 0.013 | 0.403 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.1 | 100 | 0.464 | 0.455 | 0.366 | 0.014 | 0.673 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.1 | 300 | 0.826 | 0.811 | 0.733 | 0.015 | 0.931 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.1 | 10 | 0.126 | 0.123 | 0.047 | 0.011 | 0.216 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.1 | 30 | 0.212 | 0.208 | 0.133 | 0.013 | 0.403 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.1 | 100 | 0.463 | 0.454 | 0.366 | 0.014 | 0.673 | 18.62 | 4.545 | 1.246 |
+| 10 | 0.1 | 300 | 0.825 | 0.811 | 0.733 | 0.015 | 0.931 | 18.62 | 4.545 | 1.246 |
 | 10 | 0.1 | 1000 | 1.363 | 1.335 | 1.128 | 0.015 | 1.172 | 18.62 | 4.545 | 1.246 |
-| 10 | 0.33 | 10 | 0.353 | 0.350 | 0.126 | 0.069 | 0.223 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.33 | 30 | 0.531 | 0.529 | 0.314 | 0.102 | 0.413 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.33 | 100 | 0.821 | 0.814 | 0.652 | 0.123 | 0.685 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.33 | 300 | 1.206 | 1.196 | 0.941 | 0.130 | 0.942 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.33 | 1000 | 1.597 | 1.580 | 1.115 | 0.133 | 1.181 | 17.70 | 3.75 | 1.246 |
-| 10 | 0.5 | 10 | 0.456 | 0.455 | 0.161 | 0.111 | 0.224 | 17.62 | 3.333 | 1.246 |
-| 10 | 0.5 | 30 | 0.624 | 0.624 | 0.372 | 0.182 | 0.414 | 17.62 | 3.333 | 1.246 |
-| 10 | 0.5 | 100 | 0.888 | 0.885 | 0.686 | 0.235 | 0.686 | 17.62 | 3.333 | 1.246 |
-| 10 | 0.5 | 300 | 1.234 | 1.227 | 0.904 | 0.257 | 0.943 | 17.62 | 3.333 | 1.246 |
-| 10 | 0.5 | 1000 | 1.508 | 1.502 | 1.018 | 0.265 | 1.181 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.33 | 10 | 0.349 | 0.347 | 0.126 | 0.069 | 0.223 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.33 | 30 | 0.529 | 0.526 | 0.314 | 0.102 | 0.413 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.33 | 100 | 0.819 | 0.813 | 0.652 | 0.123 | 0.685 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.33 | 300 | 1.205 | 1.195 | 0.941 | 0.130 | 0.942 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.33 | 1000 | 1.596 | 1.579 | 1.115 | 0.133 | 1.181 | 17.70 | 3.75 | 1.246 |
+| 10 | 0.5 | 10 | 0.451 | 0.450 | 0.161 | 0.111 | 0.224 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.5 | 30 | 0.621 | 0.620 | 0.372 | 0.182 | 0.414 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.5 | 100 | 0.886 | 0.883 | 0.686 | 0.235 | 0.686 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.5 | 300 | 1.233 | 1.227 | 0.904 | 0.257 | 0.943 | 17.62 | 3.333 | 1.246 |
+| 10 | 0.5 | 1000 | 1.508 | 1.501 | 1.018 | 0.265 | 1.181 | 17.62 | 3.333 | 1.246 |
 
 ## Energy per transition
 
@@ -96,11 +96,11 @@ E = VDD (Q / 8) t_d / T = VDD I t_d: the energy of one stage switching at its fu
 
 | stage | I_total (nA) | C_L (fF) | Q per period (fC) | E (fJ) | floor, external (fJ) | E / floor(C_L) | floor, own C (fJ) | E / floor(C_L + own) |
 |---|---|---|---|---|---|---|---|---|
-| stscl_mux2 | 1 | 10 | 636.6 | 3.481 | 1.164 | 2.989 | 3.052 | 1.140 |
-| stscl_mux2 | 1 | 30 | 1098 | 6.007 | 3.493 | 1.719 | 5.381 | 1.116 |
-| stscl_mux2 | 1 | 100 | 2711 | 14.83 | 11.64 | 1.273 | 13.53 | 1.096 |
-| stscl_mux2 | 1 | 300 | 7314 | 40 | 34.93 | 1.145 | 36.82 | 1.086 |
-| stscl_mux2 | 1 | 1000 | 2.342e+04 | 128.1 | 116.4 | 1.100 | 118.3 | 1.082 |
+| stscl_mux2 | 1 | 10 | 630.2 | 3.446 | 1.164 | 2.960 | 3.052 | 1.129 |
+| stscl_mux2 | 1 | 30 | 1094 | 5.983 | 3.493 | 1.713 | 5.381 | 1.112 |
+| stscl_mux2 | 1 | 100 | 2705 | 14.79 | 11.64 | 1.270 | 13.53 | 1.093 |
+| stscl_mux2 | 1 | 300 | 7308 | 39.96 | 34.93 | 1.144 | 36.82 | 1.085 |
+| stscl_mux2 | 1 | 1000 | 2.341e+04 | 128 | 116.4 | 1.099 | 118.3 | 1.082 |
 | stscl_mux2_sfb1_u10 | 1 | 10 | no oscillation | - | 1.164 | - | 1.593 | - |
 | stscl_mux2_sfb1_u10 | 1 | 30 | no oscillation | - | 3.493 | - | 3.922 | - |
 | stscl_mux2_sfb1_u10 | 1 | 100 | no oscillation | - | 11.64 | - | 12.07 | - |
@@ -116,11 +116,11 @@ E = VDD (Q / 8) t_d / T = VDD I t_d: the energy of one stage switching at its fu
 | stscl_mux2_sfb1 | 1 | 100 | 3201 | 17.5 | 11.64 | 1.503 | 11.77 | 1.487 |
 | stscl_mux2_sfb1 | 1 | 300 | 6335 | 34.64 | 34.93 | 0.992 | 35.06 | 0.988 |
 | stscl_mux2_sfb1 | 1 | 1000 | 1.67e+04 | 91.31 | 116.4 | 0.784 | 116.6 | 0.783 |
-| stscl_mux2 | 10 | 10 | 638 | 3.489 | 1.164 | 2.996 | 3.052 | 1.143 |
-| stscl_mux2 | 10 | 30 | 1110 | 6.069 | 3.493 | 1.737 | 5.381 | 1.128 |
-| stscl_mux2 | 10 | 100 | 2760 | 15.09 | 11.64 | 1.296 | 13.53 | 1.115 |
-| stscl_mux2 | 10 | 300 | 7464 | 40.82 | 34.93 | 1.168 | 36.82 | 1.108 |
-| stscl_mux2 | 10 | 1000 | 2.392e+04 | 130.8 | 116.4 | 1.124 | 118.3 | 1.106 |
+| stscl_mux2 | 10 | 10 | 631.4 | 3.453 | 1.164 | 2.965 | 3.052 | 1.131 |
+| stscl_mux2 | 10 | 30 | 1103 | 6.034 | 3.493 | 1.727 | 5.381 | 1.121 |
+| stscl_mux2 | 10 | 100 | 2754 | 15.06 | 11.64 | 1.293 | 13.53 | 1.113 |
+| stscl_mux2 | 10 | 300 | 7458 | 40.79 | 34.93 | 1.167 | 36.82 | 1.108 |
+| stscl_mux2 | 10 | 1000 | 2.391e+04 | 130.8 | 116.4 | 1.123 | 118.3 | 1.105 |
 | stscl_mux2_sfb1_u10 | 10 | 10 | 5123 | 28.02 | 1.164 | 24.059 | 1.593 | 17.592 |
 | stscl_mux2_sfb1_u10 | 10 | 30 | 5294 | 28.95 | 3.493 | 8.287 | 3.922 | 7.382 |
 | stscl_mux2_sfb1_u10 | 10 | 100 | 6062 | 33.15 | 11.64 | 2.847 | 12.07 | 2.746 |
@@ -157,11 +157,11 @@ The SFB stage faster than the plain one at equal current from 100 fF up (issue 1
 - proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF: the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d
 - proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF: the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d
 - proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF: the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d
-- proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF: SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.795, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF: SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.853, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF: SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.464, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF: SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.826, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF: SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.821, aim above 1 from 100 fF
-- proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF: SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.888, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF: SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.793, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF: SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.851, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF: SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.463, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF: SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.825, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF: SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.819, aim above 1 from 100 fF
+- proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF: SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.886, aim above 1 from 100 fF
 
 Plots (not committed): build/proof_ring/gamma_d.png (gamma_d against C_L with the eq. 7 and eq. 9 curves), build/proof_ring/stage_delay.png, build/proof_ring/energy.png.

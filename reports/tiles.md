@@ -16,11 +16,11 @@ Then block/checks.tcl, the placement against the tiler's, the PDN overlap check,
 | row pairs | 4 |
 | die (um) | 150.0 x 150.0 |
 | core (um) | 104.64 x 102.06 |
-| utilisation | 9.9 % |
+| utilisation | 10.1 % |
 | our cells (logic; taps and fill) | 15; 9 |
-| kit cells (logic; fill) | 2; 2635 |
-| our / kit cell area (um2) | 1038 / 15 |
-| routed wirelength (um) | 1018 |
+| kit cells (logic; fill) | 2; 2630 |
+| our / kit cell area (um2) | 1060 / 15 |
+| routed wirelength (um) | 1015 |
 | router violations | 0 |
 | pin access (s) | 1 |
 | check_placement | OK |
@@ -40,7 +40,7 @@ Then block/checks.tcl, the placement against the tiler's, the PDN overlap check,
 | step | time (s) |
 |---|---|
 | tiler | 4 |
-| OpenROAD-flow-scripts (all stages) | 93 |
+| OpenROAD-flow-scripts (all stages) | 84 |
 |   1_1_yosys_canonicalize | 0 |
 |   1_2_yosys | 0 |
 |   1_synth | 1 |
@@ -53,19 +53,19 @@ Then block/checks.tcl, the placement against the tiler's, the PDN overlap check,
 |   3_3_place_gp | 1 |
 |   3_4_place_resized | 1 |
 |   3_5_place_dp | 1 |
-|   4_1_cts | 6 |
+|   4_1_cts | 5 |
 |   5_1_grt | 3 |
-|   5_2_route | 14 |
+|   5_2_route | 13 |
 |   5_3_fillcell | 1 |
 |   6_1_fill | 1 |
 |   6_1_merge | 5 |
 |   6_report | 3 |
 | checks | 1 |
 | PDN overlap check | 0 |
-| kit DRC + NW.b1 | 95 |
-| kit LVS | 7 |
+| kit DRC + NW.b1 | 89 |
+| kit LVS | 13 |
 | placement against the tiler's | 0 |
-| extraction labels | 2 |
+| extraction labels | 3 |
 
 Not met:
 
