@@ -7,7 +7,7 @@ to fail on a damaged copy.
 Which points run here: the full grid (2730 points: 26 cells x (45 at 10 nA + 60 at 1 nA)) took
 1460 s on 2 workers pinned to 2 cores (`taskset -c 0,1`, 0.53 s a point), which with the 36 min
 `make test` already takes leaves too little of CI's 60 min on 2 cores. So this module runs every
-cell at the worst corners only (TEST_COLUMNS, 16 of 105 columns, 416 points), chosen from the
+cell at the worst corners only (TEST_COLUMNS, 15 of 105 columns, 390 points), chosen from the
 measured margins of reports/pvt.md by worst_columns(): for every cell and current, the column of
 its lowest margin over 4 n U_T (where it fails worst or is closest to failing) and the column of its
 lowest margin among the points it passes (the next to fail on a regression). Today:
@@ -19,7 +19,8 @@ lowest margin among the points it passes (the next to fail on a regression). Tod
   its margin is VDD-limited, the same at every 0.6 V point; the first in grid order);
 - 1 nA: ff 125 C 0.6 V (the plain cells, the SFB DFFs, stscl_from_cmos), fs 125 C 0.6 V (the SFB
   two-level cells), fs 125 C 0.7 V (the SFB latches; stscl_buf's lowest passing), ss -40 C 0.6 V
-  (the SFB buffers' driven buffer, and2_sfb4), sf 125 C 0.6 V and tt -40 C 0.6 V (stscl_to_cmos),
+  (the SFB buffers' driven buffer, and2_sfb4), tt -40 C 0.6 V (stscl_to_cmos: its
+  margin the same at every 0.6 V point; since its three-inverter output its sf 125 C 0.6 V point passes),
   tt 125 C 0.7 V (the SFB buffers' lowest passing), tt 125 C 1.2 V and fs 125 C 1.2 V (the other
   cells' lowest passing), fs 85 C 0.6 V (the SFB latches' and DFFs' lowest passing).
 test_the_test_corners_are_the_worst_of_the_grid keeps the list equal to worst_columns() of the
@@ -46,7 +47,7 @@ TEST_COLUMNS = [
     (1e-08, "tt", -40, 0.6), (1e-08, "ff", 125, 0.6), (1e-08, "ff", 125, 0.7), (1e-08, "ff", 125, 1.2),
     (1e-08, "sf", -40, 0.6), (1e-08, "fs", 125, 0.6),
     (1e-09, "tt", -40, 0.6), (1e-09, "tt", 125, 0.7), (1e-09, "tt", 125, 1.2), (1e-09, "ss", -40, 0.6),
-    (1e-09, "ff", 125, 0.6), (1e-09, "sf", 125, 0.6), (1e-09, "fs", 85, 0.6), (1e-09, "fs", 125, 0.6),
+    (1e-09, "ff", 125, 0.6), (1e-09, "fs", 85, 0.6), (1e-09, "fs", 125, 0.6),
     (1e-09, "fs", 125, 0.7), (1e-09, "fs", 125, 1.2)]
 TEST_GRID = [j for j in pvt.points() if pvt.key(j)[1:] in TEST_COLUMNS]
 

@@ -654,12 +654,12 @@ Measured (`reports/proof-ring.md`), gamma_d at 10 nA per stage (at 1 nA within 0
 
 | gamma_I | 10 fF | 30 fF | 100 fF | 300 fF | 1000 fF |
 |---|---|---|---|---|---|
-| 0.1 | 0.127 | 0.213 | 0.464 | 0.826 | 1.363 |
-| 0.33 | 0.353 | 0.531 | 0.821 | 1.206 | 1.597 |
-| 0.5 | 0.456 | 0.624 | 0.888 | 1.234 | 1.508 |
+| 0.1 | 0.126 | 0.212 | 0.463 | 0.825 | 1.363 |
+| 0.33 | 0.349 | 0.529 | 0.819 | 1.205 | 1.596 |
+| 0.5 | 0.451 | 0.621 | 0.886 | 1.233 | 1.508 |
 
 (The plain ring tiled: its t_d 0.4 % longer at 1000 fF than the assembled cells' ring, 17 % at 10 fF,
-where its wiring weighs most; gamma_d at 10 fF rose from 0.114-0.407 to 0.127-0.456.)
+where its wiring weighs most; gamma_d at 10 fF rose from 0.114-0.407 to 0.126-0.451.)
 
 The SFB stage is slower than the plain one at equal current up to 100 fF and faster from 300 fF
 (gamma_I 0.33 / 0.5); issue 11's aim (faster from 100 fF) is not met: six rows of the list. Eq. 7 runs
@@ -744,12 +744,12 @@ Its slowest stage, `tests/test_cells.py`, took 1379 s there; on the same two cor
 now the cells' sign-off is one batch (40-87 s, was 679 s one cell at a time), the finding rows one run
 (27-29 s, was 147 s) and the abutment arrays' kit DRC seven parts two at a time (1167 s, clean); the tiler adds `tests/test_tiles.py` (155-222 s on 2 cores) and makes `tests/test_proof_ring.py` about
 4 min longer (the tiled ring); so
-`tests/test_pvt.py` runs every cell at the grid's worst corners only (416 points), chosen from the
+`tests/test_pvt.py` runs every cell at the grid's worst corners only (390 points), chosen from the
 measured margins: for every cell and current, the column (corner, temperature, VDD) of its lowest
 margin over 4 n U_T and of its lowest margin among the points it passes. Today: at 10 nA ff 125 C
 0.6/0.7/1.2 V, sf -40 C 0.6 V, fs 125 C 0.6 V, tt -40 C 0.6 V (stscl_to_cmos, whose margin is the
-same at every 0.6 V point); at 1 nA ff 125 C 0.6 V, fs 125 C 0.6/0.7/1.2 V, fs 85 C 0.6 V, sf 125 C
-0.6 V, ss -40 C 0.6 V, tt -40 C 0.6 V, tt 125 C 0.7/1.2 V (the reasons: `tests/test_pvt.py`). A test keeps that list
+same at every 0.6 V point); at 1 nA ff 125 C 0.6 V, fs 125 C 0.6/0.7/1.2 V, fs 85 C 0.6 V,
+ss -40 C 0.6 V, tt -40 C 0.6 V, tt 125 C 0.7/1.2 V (the reasons: `tests/test_pvt.py`). A test keeps that list
 equal to what the current `reports/pvt.md` gives (update it after a `make pvt` that moves it).
 
 ## Notes

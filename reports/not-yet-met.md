@@ -63,6 +63,50 @@ figures fails on a point missing here and on a listed point that now passes.
 | pdp stscl_buf_sfb4 30 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 3.79 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | pdp stscl_buf_sfb4 100 fF | make pdp (flow/pdp.py): reports/pdp.md | energy per transition 1.74 x ln2 VDD V_SW C_L on the external C (0.7 V, tt 27 C), aim at most 1.2 | 11 |
 | supply delay stscl_buf 10 fF | make supply-delay (flow/supply_delay.py): reports/supply-delay.md | delay 377.4 .. 412.8 ns over VDD 0.5-1.2 V (tt 27 C): spread 9.4 %, aim at most 5 % | 11 |
+| bias coupling stscl_buf | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBN 0.038 -> 0.039 fF; A_N to VBN 0.038 -> 0.039 fF; Z to VBP 0.154 -> 0.159 fF; Z_N to VBP 0.152 -> 0.159 fF; internal (sum) to VBN 0.088 -> 0.133 fF; internal (sum) to VBP 0.029 -> 0.045 fF | 12 |
+| bias coupling stscl_buf_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.014 -> 0.026 fF; Z_N to VBP 0.014 -> 0.026 fF; internal (sum) to VBN 1.047 -> 1.341 fF; internal (sum) to VBP 0.973 -> 1.077 fF | 12 |
+| bias coupling stscl_buf_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.029 -> 0.044 fF; Z_N to VBP 0.028 -> 0.044 fF; internal (sum) to VBN 1.166 -> 1.520 fF; internal (sum) to VBP 1.093 -> 1.203 fF | 12 |
+| bias coupling stscl_buf_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.034 -> 0.050 fF; Z_N to VBP 0.033 -> 0.050 fF; internal (sum) to VBN 1.251 -> 1.675 fF; internal (sum) to VBP 1.214 -> 1.329 fF | 12 |
+| bias coupling stscl_mux2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.015 -> 0.037 fF; A_N to VBN 0.000 -> 0.001 fF; A_N to VBP 0.017 -> 0.036 fF; S to VBP 0.002 -> 0.004 fF; S_N to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.155 -> 0.159 fF; internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.408 -> 0.953 fF | 12 |
+| bias coupling stscl_xor2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.127 -> 0.178 fF; B to VBP 0.002 -> 0.004 fF; B_N to VBP 0.002 -> 0.004 fF; Z to VBP 0.140 -> 0.149 fF; Z_N to VBP 0.141 -> 0.158 fF; internal (sum) to VBN 0.829 -> 1.874 fF; internal (sum) to VBP 0.323 -> 0.923 fF | 12 |
+| bias coupling stscl_and2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): B to VBP 0.002 -> 0.004 fF; B_N to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.154 -> 0.159 fF; internal (sum) to VBN 1.022 -> 1.874 fF; internal (sum) to VBP 0.400 -> 0.956 fF | 12 |
+| bias coupling stscl_dlatch | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.004 fF; CK_N to VBP 0.002 -> 0.004 fF; internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.340 -> 0.923 fF | 12 |
+| bias coupling stscl_dff | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; internal (sum) to VBP 1.424 -> 2.457 fF | 12 |
+| bias coupling stscl_mux2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.024 -> 0.030 fF; B to VBP 0.002 -> 0.002 fF; B_N to VBP 0.002 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.287 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.708 -> 2.543 fF; internal (sum) to VBP 0.993 -> 2.076 fF | 12 |
+| bias coupling stscl_mux2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.021 -> 0.030 fF; B to VBP 0.001 -> 0.002 fF; B_N to VBP 0.001 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.464 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.133 -> 2.100 fF | 12 |
+| bias coupling stscl_mux2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.021 -> 0.030 fF; B to VBP 0.001 -> 0.002 fF; B_N to VBP 0.001 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.685 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.274 -> 2.121 fF | 12 |
+| bias coupling stscl_xor2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.117 -> 0.173 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.298 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.299 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.530 -> 2.445 fF; internal (sum) to VBP 0.903 -> 2.025 fF | 12 |
+| bias coupling stscl_xor2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.174 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.469 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.470 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBN 1.711 -> 1.733 fF; internal (sum) to VBP 1.038 -> 2.049 fF | 12 |
+| bias coupling stscl_xor2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.174 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.686 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.686 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.178 -> 2.071 fF | 12 |
+| bias coupling stscl_and2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.002 -> 0.002 fF; A_N to VBP 0.002 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.280 -> 0.328 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.715 -> 2.541 fF; internal (sum) to VBP 0.990 -> 2.076 fF | 12 |
+| bias coupling stscl_and2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.001 -> 0.002 fF; A_N to VBP 0.001 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.459 -> 0.547 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.130 -> 2.100 fF | 12 |
+| bias coupling stscl_and2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.001 -> 0.002 fF; A_N to VBP 0.001 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.018 fF; Z_N to VBN 0.680 -> 0.749 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.271 -> 2.122 fF | 12 |
+| bias coupling stscl_dlatch_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.002 -> 0.002 fF; D_N to VBP 0.002 -> 0.002 fF; Q to VBN 0.287 -> 0.348 fF; Q to VBP 0.003 -> 0.014 fF; Q_N to VBN 0.287 -> 0.348 fF; Q_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.748 -> 2.548 fF; internal (sum) to VBP 1.283 -> 2.242 fF | 12 |
+| bias coupling stscl_dlatch_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.559 fF; Q to VBP 0.003 -> 0.019 fF; Q_N to VBN 0.464 -> 0.559 fF; Q_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.433 -> 2.267 fF | 12 |
+| bias coupling stscl_dlatch_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.760 fF; Q to VBP 0.003 -> 0.017 fF; Q_N to VBN 0.685 -> 0.760 fF; Q_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.574 -> 2.288 fF | 12 |
+| bias coupling stscl_dff_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.288 -> 0.355 fF; Q to VBP 0.003 -> 0.015 fF; Q_N to VBN 0.288 -> 0.355 fF; Q_N to VBP 0.003 -> 0.016 fF; internal (sum) to VBP 2.359 -> 3.780 fF | 12 |
+| bias coupling stscl_dff_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.564 fF; Q to VBP 0.003 -> 0.021 fF; Q_N to VBN 0.464 -> 0.564 fF; Q_N to VBP 0.003 -> 0.021 fF; internal (sum) to VBP 2.506 -> 3.807 fF | 12 |
+| bias coupling stscl_dff_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.767 fF; Q to VBP 0.003 -> 0.019 fF; Q_N to VBN 0.685 -> 0.767 fF; Q_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 2.645 -> 3.831 fF | 12 |
+| bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.004 -> 0.006 fF; internal (sum) to VBN 1.534 -> 1.543 fF; internal (sum) to VBP 0.088 -> 0.103 fF | 12 |
+| bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
+| bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
+| supply current routed block swing | make block-supply (flow/block_supply.py): reports/proof-supply.md | u_c3_xor Z/Z_N: \|Z - Z_N\| 5 mV before a clock edge, short of (1 - 0.1) V_SW, at a 250 kHz clock (the block is timed at 100 kHz, block/nimble_block.sdc) | 14 |
+| supply current routed block settling | make block-supply (flow/block_supply.py): reports/proof-supply.md | the CMOS part's current at a window's end 0.012 of its peak (at 10.49 us), above 0.001: that window is too short | 14 |
+| supply current routed block convergence | make block-supply (flow/block_supply.py): reports/proof-supply.md | from every step x 4 to the step, beyond 2%: stscl didt 8.7%, cmos didt 8.3%, block didt 8.5%, stscl_own didt 55.2% | 14 |
+| ring proof wall time | make proof-ring (taskset -c 0,1, JOBS=2): 2247 s wall, 72.6 CPU min | the aim: 15 min on 4 cores; with the plain ring the tiled block's extracted netlist (its ten points 3-8 min each: ngspice KLU, a step of t_d / 300) the study needs about 18 CPU min per core on 4; not measured on 4 cores | 14 |
+| tiles capacitor bank | make tiles (flow/tiles.py): reports/tiles.md | 16 of the ring's 16 nodes carry no switchable capacitor bank (stscl_capbank*, the proof's 10-1000 fF per leg): not drawn yet | 13 |
+| proof ring SFB rings on tiled rings' extracted netlists | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the plain ring is the tiled block's extraction (make tiles, flow/tiles_extraction.py); the SFB rings (gamma_I 0.1 / 0.33 / 0.5) are still assembled from their extracted cells, without wiring (the tiler tiles the plain ring only; the _u10 / _u3 variants are not in the library's LEF and GDS), so gamma_d sets a routed plain ring against unrouted SFB rings | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
+| proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.793, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.851, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.463, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.825, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.819, aim above 1 from 100 fF | 11 |
+| proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.886, aim above 1 from 100 fF | 11 |
 | pvt stscl_buf_sfb1 10 nA tt -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 83.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 14.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
@@ -594,68 +638,23 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_dff_sfb4 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.1 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_dff_sfb4 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +114.3 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_dff_sfb4 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: \|Q - Q_N\| = 193.4 mV below 4nU_T 201.2 mV | 10 |
-| pvt stscl_to_cmos 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.4 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +699.3 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA tt 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1194.9 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.9 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +699.9 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA ff 85 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1199.1 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.9 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +699.9 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA tt 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +600.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA tt 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA tt 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA ff 85 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +600.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA ff 85 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA ff 85 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +600.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_to_cmos 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +594.2 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +696.7 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1197.8 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.9 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA fs 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +600.0 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_to_cmos 1 nA fs 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0 | 10 |
-| pvt stscl_to_cmos 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1199.9 mV) but the Verilog model gives 0 | 10 |
+| pvt stscl_to_cmos 1 nA fs 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0 | 10 |
 | pvt stscl_from_cmos 1 nA ff 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 200.4 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA ff 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 200.5 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA ff 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (4 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 201.1 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.5 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.9 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 215.2 mV below V_SW (1 - 10%) | 10 |
-| bias coupling stscl_buf | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBN 0.038 -> 0.039 fF; A_N to VBN 0.038 -> 0.039 fF; Z to VBP 0.154 -> 0.159 fF; Z_N to VBP 0.152 -> 0.159 fF; internal (sum) to VBN 0.088 -> 0.133 fF; internal (sum) to VBP 0.029 -> 0.045 fF | 12 |
-| bias coupling stscl_buf_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.014 -> 0.026 fF; Z_N to VBP 0.014 -> 0.026 fF; internal (sum) to VBN 1.047 -> 1.341 fF; internal (sum) to VBP 0.973 -> 1.077 fF | 12 |
-| bias coupling stscl_buf_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.029 -> 0.044 fF; Z_N to VBP 0.028 -> 0.044 fF; internal (sum) to VBN 1.166 -> 1.520 fF; internal (sum) to VBP 1.093 -> 1.203 fF | 12 |
-| bias coupling stscl_buf_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): Z to VBP 0.034 -> 0.050 fF; Z_N to VBP 0.033 -> 0.050 fF; internal (sum) to VBN 1.251 -> 1.675 fF; internal (sum) to VBP 1.214 -> 1.329 fF | 12 |
-| bias coupling stscl_mux2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.015 -> 0.037 fF; A_N to VBN 0.000 -> 0.001 fF; A_N to VBP 0.017 -> 0.036 fF; S to VBP 0.002 -> 0.004 fF; S_N to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.155 -> 0.159 fF; internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.408 -> 0.953 fF | 12 |
-| bias coupling stscl_xor2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.127 -> 0.178 fF; B to VBP 0.002 -> 0.004 fF; B_N to VBP 0.002 -> 0.004 fF; Z to VBP 0.140 -> 0.149 fF; Z_N to VBP 0.141 -> 0.158 fF; internal (sum) to VBN 0.829 -> 1.874 fF; internal (sum) to VBP 0.323 -> 0.923 fF | 12 |
-| bias coupling stscl_and2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): B to VBP 0.002 -> 0.004 fF; B_N to VBP 0.002 -> 0.004 fF; Z_N to VBP 0.154 -> 0.159 fF; internal (sum) to VBN 1.022 -> 1.874 fF; internal (sum) to VBP 0.400 -> 0.956 fF | 12 |
-| bias coupling stscl_dlatch | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.004 fF; CK_N to VBP 0.002 -> 0.004 fF; internal (sum) to VBN 1.023 -> 1.874 fF; internal (sum) to VBP 0.340 -> 0.923 fF | 12 |
-| bias coupling stscl_dff | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; internal (sum) to VBP 1.424 -> 2.457 fF | 12 |
-| bias coupling stscl_mux2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.024 -> 0.030 fF; B to VBP 0.002 -> 0.002 fF; B_N to VBP 0.002 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.287 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.708 -> 2.543 fF; internal (sum) to VBP 0.993 -> 2.076 fF | 12 |
-| bias coupling stscl_mux2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.021 -> 0.030 fF; B to VBP 0.001 -> 0.002 fF; B_N to VBP 0.001 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.464 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.133 -> 2.100 fF | 12 |
-| bias coupling stscl_mux2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.021 -> 0.030 fF; B to VBP 0.001 -> 0.002 fF; B_N to VBP 0.001 -> 0.003 fF; S to VBP 0.002 -> 0.005 fF; S_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.685 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.274 -> 2.121 fF | 12 |
-| bias coupling stscl_xor2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.117 -> 0.173 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.298 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.299 -> 0.348 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.530 -> 2.445 fF; internal (sum) to VBP 0.903 -> 2.025 fF | 12 |
-| bias coupling stscl_xor2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.174 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.469 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.470 -> 0.559 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBN 1.711 -> 1.733 fF; internal (sum) to VBP 1.038 -> 2.049 fF | 12 |
-| bias coupling stscl_xor2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.174 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.686 -> 0.760 fF; Z to VBP 0.003 -> 0.017 fF; Z_N to VBN 0.686 -> 0.760 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.178 -> 2.071 fF | 12 |
-| bias coupling stscl_and2_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.002 -> 0.002 fF; A_N to VBP 0.002 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.287 -> 0.348 fF; Z to VBP 0.003 -> 0.014 fF; Z_N to VBN 0.280 -> 0.328 fF; Z_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.715 -> 2.541 fF; internal (sum) to VBP 0.990 -> 2.076 fF | 12 |
-| bias coupling stscl_and2_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.001 -> 0.002 fF; A_N to VBP 0.001 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.464 -> 0.559 fF; Z to VBP 0.003 -> 0.019 fF; Z_N to VBN 0.459 -> 0.547 fF; Z_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.130 -> 2.100 fF | 12 |
-| bias coupling stscl_and2_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.001 -> 0.002 fF; A_N to VBP 0.001 -> 0.003 fF; B to VBP 0.002 -> 0.005 fF; B_N to VBP 0.002 -> 0.005 fF; Z to VBN 0.685 -> 0.760 fF; Z to VBP 0.003 -> 0.018 fF; Z_N to VBN 0.680 -> 0.749 fF; Z_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.271 -> 2.122 fF | 12 |
-| bias coupling stscl_dlatch_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.002 -> 0.002 fF; D_N to VBP 0.002 -> 0.002 fF; Q to VBN 0.287 -> 0.348 fF; Q to VBP 0.003 -> 0.014 fF; Q_N to VBN 0.287 -> 0.348 fF; Q_N to VBP 0.003 -> 0.014 fF; internal (sum) to VBN 1.748 -> 2.548 fF; internal (sum) to VBP 1.283 -> 2.242 fF | 12 |
-| bias coupling stscl_dlatch_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.559 fF; Q to VBP 0.003 -> 0.019 fF; Q_N to VBN 0.464 -> 0.559 fF; Q_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 1.433 -> 2.267 fF | 12 |
-| bias coupling stscl_dlatch_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): CK to VBP 0.002 -> 0.005 fF; CK_N to VBP 0.002 -> 0.005 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.760 fF; Q to VBP 0.003 -> 0.017 fF; Q_N to VBN 0.685 -> 0.760 fF; Q_N to VBP 0.003 -> 0.017 fF; internal (sum) to VBP 1.574 -> 2.288 fF | 12 |
-| bias coupling stscl_dff_sfb1 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.288 -> 0.355 fF; Q to VBP 0.003 -> 0.015 fF; Q_N to VBN 0.288 -> 0.355 fF; Q_N to VBP 0.003 -> 0.016 fF; internal (sum) to VBP 2.359 -> 3.780 fF | 12 |
-| bias coupling stscl_dff_sfb2 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.464 -> 0.564 fF; Q to VBP 0.003 -> 0.021 fF; Q_N to VBN 0.464 -> 0.564 fF; Q_N to VBP 0.003 -> 0.021 fF; internal (sum) to VBP 2.506 -> 3.807 fF | 12 |
-| bias coupling stscl_dff_sfb4 | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): D to VBN 0.031 -> 0.033 fF; D to VBP 0.001 -> 0.002 fF; D_N to VBN 0.031 -> 0.033 fF; D_N to VBP 0.001 -> 0.002 fF; Q to VBN 0.685 -> 0.767 fF; Q to VBP 0.003 -> 0.019 fF; Q_N to VBN 0.685 -> 0.767 fF; Q_N to VBP 0.003 -> 0.019 fF; internal (sum) to VBP 2.645 -> 3.831 fF | 12 |
-| bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.004 -> 0.006 fF; internal (sum) to VBN 1.534 -> 1.543 fF; internal (sum) to VBP 0.088 -> 0.103 fF | 12 |
-| bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
-| bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
-| supply current routed block swing | make block-supply (flow/block_supply.py): reports/proof-supply.md | u_c3_xor Z/Z_N: \|Z - Z_N\| 5 mV before a clock edge, short of (1 - 0.1) V_SW, at a 250 kHz clock (the block is timed at 100 kHz, block/nimble_block.sdc) | 14 |
-| supply current routed block settling | make block-supply (flow/block_supply.py): reports/proof-supply.md | the CMOS part's current at a window's end 0.012 of its peak (at 10.49 us), above 0.001: that window is too short | 14 |
-| supply current routed block convergence | make block-supply (flow/block_supply.py): reports/proof-supply.md | from every step x 4 to the step, beyond 2%: stscl didt 8.7%, cmos didt 8.3%, block didt 8.5%, stscl_own didt 55.2% | 14 |
-| ring proof wall time | make proof-ring (taskset -c 0,1, JOBS=2): 2247 s wall, 72.6 CPU min | the aim: 15 min on 4 cores; with the plain ring the tiled block's extracted netlist (its ten points 3-8 min each: ngspice KLU, a step of t_d / 300) the study needs about 18 CPU min per core on 4; not measured on 4 cores | 14 |
-| tiles capacitor bank | make tiles (flow/tiles.py): reports/tiles.md | 16 of the ring's 16 nodes carry no switchable capacitor bank (stscl_capbank*, the proof's 10-1000 fF per leg): not drawn yet | 13 |
-| proof ring SFB rings on tiled rings' extracted netlists | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the plain ring is the tiled block's extraction (make tiles, flow/tiles_extraction.py); the SFB rings (gamma_I 0.1 / 0.33 / 0.5) are still assembled from their extracted cells, without wiring (the tiler tiles the plain ring only; the _u10 / _u3 variants are not in the library's LEF and GDS), so gamma_d sets a routed plain ring against unrouted SFB rings | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 30 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring oscillation stscl_mux2_sfb1_u10 1 nA 1000 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
-| proof ring gamma_d stscl_mux2_sfb1_u3 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.793, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1 1 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.851, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.463, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.825, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.819, aim above 1 from 100 fF | 11 |
-| proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.886, aim above 1 from 100 fF | 11 |

@@ -12,7 +12,7 @@ Entries: the margin in mV of the smallest output swing over 4 n U_T (stscl_to_cm
 stays inside its rail spec); FAIL: the point fails a check (its first failure is listed below and
 in reports/not-yet-met.md), with its margin where there is one.
 
-Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `a40633ce5b3218597be50375ffcb244805a37af001d9d2b16aeedab20d892a54`
+Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): `41e8dbfaa4f059f18b80900dfb52822946439b341f7f2352ee126b9758d7e42d`
 
 ## I_SS = 10 nA
 
@@ -110,7 +110,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_dff_sfb1 | +109 | +115 | +118 | +86 | +87 | +89 | FAIL -19 | FAIL -3 | +35 |
 | stscl_dff_sfb2 | +107 | +114 | +118 | +86 | +87 | +89 | FAIL -19 | FAIL -2 | +36 |
 | stscl_dff_sfb4 | +105 | +114 | +118 | +86 | +87 | +89 | FAIL -19 | FAIL -2 | +36 |
-| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +106 |
+| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 |
 | stscl_from_cmos | +121 | +121 | +121 | +92 | +92 | +92 | +44 | +43 | +41 |
 
 ### 10 nA, sf
@@ -177,7 +177,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 
 ## I_SS = 1 nA
 
-1196 of 1560 points pass.
+1197 of 1560 points pass.
 
 4 n U_T (mV): tt -40 C 119.2, 27 C 148.1, 85 C 175.6, 125 C 197.3; ss -40 C 105.6, 27 C 133.8, 85 C 159.8, 125 C 179.4; ff -40 C 123.7, 27 C 153.2, 85 C 182.0, 125 C 205.6; sf -40 C 112.4, 27 C 140.9, 85 C 167.5, 125 C 188.1; fs -40 C 121.5, 27 C 150.7, 85 C 178.7, 125 C 201.2
 
@@ -209,7 +209,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_dff_sfb1 | +115 | +119 | +122 | +90 | +91 | +92 | +37 | +46 | +62 | FAIL -82 | FAIL -48 | +12 |
 | stscl_dff_sfb2 | +113 | +119 | +122 | +90 | +90 | +92 | +37 | +46 | +62 | FAIL -81 | FAIL -47 | +12 |
 | stscl_dff_sfb4 | +111 | +119 | +122 | +90 | +90 | +92 | +37 | +46 | +61 | FAIL -81 | FAIL -47 | +13 |
-| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | FAIL +59 | FAIL +69 | FAIL +115 |
+| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | FAIL +60 | FAIL +70 | FAIL +120 |
 | stscl_from_cmos | +125 | +125 | +125 | +95 | +95 | +94 | +65 | +65 | +64 | +37 | +36 | +34 |
 
 ### 1 nA, ss
@@ -271,7 +271,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_dff_sfb1 | +112 | +113 | +116 | +75 | +80 | +85 | FAIL -67 | FAIL -32 | +35 | FAIL -166 | FAIL -126 | FAIL -44 |
 | stscl_dff_sfb2 | +112 | +113 | +116 | +75 | +80 | +84 | FAIL -67 | FAIL -32 | +35 | FAIL -166 | FAIL -126 | FAIL -44 |
 | stscl_dff_sfb4 | +112 | +113 | +116 | +75 | +80 | +84 | FAIL -67 | FAIL -32 | +35 | FAIL -166 | FAIL -126 | FAIL -43 |
-| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | FAIL +60 | FAIL +70 | FAIL +119 | FAIL +60 | FAIL +70 | FAIL +120 |
+| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | FAIL +60 | FAIL +70 | FAIL +120 | FAIL +60 | FAIL +70 | FAIL +120 |
 | stscl_from_cmos | +118 | +118 | +118 | +87 | +87 | +86 | +55 | +53 | +50 | FAIL -5 | FAIL -5 | FAIL -5 |
 
 ### 1 nA, sf
@@ -302,7 +302,7 @@ Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and th
 | stscl_dff_sfb1 | FAIL +78 | +123 | +127 | +94 | +95 | +97 | +61 | +65 | +66 | FAIL -7 | FAIL +2 | FAIL +23 |
 | stscl_dff_sfb2 | FAIL +65 | +122 | +127 | +94 | +95 | +97 | +62 | +65 | +66 | FAIL -7 | FAIL +3 | FAIL +23 |
 | stscl_dff_sfb4 | FAIL +54 | +121 | +127 | +93 | +95 | +97 | +62 | +65 | +66 | FAIL -6 | FAIL +3 | FAIL +23 |
-| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | FAIL +54 | FAIL +67 | FAIL +118 |
+| stscl_to_cmos | +60 | +70 | +120 | +60 | +70 | +120 | +60 | +70 | +120 | +60 | FAIL +70 | FAIL +120 |
 | stscl_from_cmos | +130 | +130 | +130 | +100 | +100 | +100 | +69 | +69 | +69 | FAIL +25 | FAIL +26 | FAIL +27 |
 
 ### 1 nA, fs
@@ -367,10 +367,10 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 | stscl_dff_sfb1 | -107 | sf -40 C 0.6 V | -166 | ff 125 C 0.6 V |
 | stscl_dff_sfb2 | -108 | sf -40 C 0.6 V | -166 | ff 125 C 0.6 V |
 | stscl_dff_sfb4 | -109 | sf -40 C 0.6 V | -166 | ff 125 C 0.6 V |
-| stscl_to_cmos | +60 | ff 125 C 0.6 V | +54 | sf 125 C 0.6 V |
+| stscl_to_cmos | +60 | ff 125 C 0.6 V | +60 | sf 125 C 0.6 V |
 | stscl_from_cmos | +41 | ff 125 C 1.2 V | -5 | ff 125 C 0.6 V |
 
-## Failed points (552)
+## Failed points (551)
 
 - pvt stscl_buf_sfb1 10 nA tt -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 83.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV
 - pvt stscl_buf_sfb1 10 nA ss -40 C 0.6 V: swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV
@@ -903,21 +903,20 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_dff_sfb4 1 nA fs 125 C 0.6 V: function, swing, settled (53 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +85.1 mV) but the Verilog model gives 0
 - pvt stscl_dff_sfb4 1 nA fs 125 C 0.7 V: function, swing, settled (60 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): function: Q = 1 (ngspice, +114.3 mV) but the Verilog model gives 0
 - pvt stscl_dff_sfb4 1 nA fs 125 C 1.2 V: swing (5 failed checks); e.g. vector 5 (CK low, master tracks D: Q holds 0): swing: |Q - Q_N| = 193.4 mV below 4nU_T 201.2 mV
-- pvt stscl_to_cmos 1 nA tt 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.4 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA tt 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +699.3 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA tt 125 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1194.9 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA ff 85 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.9 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA ff 85 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +699.9 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA ff 85 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1199.1 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA ff 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.9 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA ff 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +699.9 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA tt 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +600.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA tt 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA tt 125 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA ff 85 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +600.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA ff 85 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA ff 85 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA ff 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +600.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA ff 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0
 - pvt stscl_to_cmos 1 nA ff 125 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA sf 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +594.2 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA sf 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +696.7 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA sf 125 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1197.8 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA fs 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +599.9 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA sf 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA sf 125 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA fs 125 C 0.6 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +600.0 mV) but the Verilog model gives 0
 - pvt stscl_to_cmos 1 nA fs 125 C 0.7 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +700.0 mV) but the Verilog model gives 0
-- pvt stscl_to_cmos 1 nA fs 125 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1199.9 mV) but the Verilog model gives 0
+- pvt stscl_to_cmos 1 nA fs 125 C 1.2 V: function (1 failed checks); e.g. vector 0 (A=0): function: Y = 1 (ngspice, +1200.0 mV) but the Verilog model gives 0
 - pvt stscl_from_cmos 1 nA ff 125 C 0.6 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 200.4 mV below V_SW (1 - 10%)
 - pvt stscl_from_cmos 1 nA ff 125 C 0.7 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 200.5 mV below V_SW (1 - 10%)
 - pvt stscl_from_cmos 1 nA ff 125 C 1.2 V: swing (4 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 201.1 mV below V_SW (1 - 10%)
@@ -925,4 +924,4 @@ temperature), at 1 nA: tt 85 C, ss none, ff 27 C, sf none, fs 27 C.
 - pvt stscl_from_cmos 1 nA sf 125 C 0.7 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 213.9 mV below V_SW (1 - 10%)
 - pvt stscl_from_cmos 1 nA sf 125 C 1.2 V: swing (2 failed checks); e.g. vector 0 (A=0): swing: |Z - Z_N| = 215.2 mV below V_SW (1 - 10%)
 
-2178 of 2730 points pass; 472 s on 6 ngspice workers (1.0 worker-seconds per point).
+2179 of 2730 points pass; 2290 s on 3 ngspice workers (2.5 worker-seconds per point).
