@@ -389,10 +389,12 @@ without the section) and must fail there.
 - **The two parts:** every VDD pin of ours on one source (the bias and its reference current I_SS
   included), every kit cell's on another, both at 1.2 V (the block's one supply: the kit cells' core
   supply; our cells share the rails); the supply grid itself ideal.
-- **Driven** as the cells are (`make proof-supply`): clk, din, sel from ideal sources with 100 ps
-  raised-cosine edges at 250 kHz (din after the rising clock edge, sel after the falling one), rst_n high,
-  10 fF on each q, tt 27 C; every STSCL output pair is checked at full swing and every CMOS output at its
-  rail before each clock edge.
+- **Driven** at the clock the block is timed at (`block/nimble_block.sdc`, 100 kHz, read by
+  `flow.block.clock_period()`): clk, din, sel from ideal sources with 100 ps raised-cosine edges (din after
+  the rising clock edge, sel after the falling one), rst_n high, 10 fF on each q, tt 27 C; every STSCL output
+  pair is checked at full swing and every CMOS output at its rail before each clock edge. (The first run, at
+  proof-supply's 250 kHz on the block before the merge, left u_c3_xor at |Z - Z_N| 5 mV at a clock edge;
+  at 100 kHz it is 57 mV, still short of 0.9 V_SW: so not the rate alone; the cause is not found.)
 - **Time step:** a survey run on ngspice's own step control finds where the CMOS part switches; those
   windows run at a breakpoint every 2 ps (at most 10 ns between), the figures reported, and everything
   again at four times the step (8 ps, 40 ns): from there the step quartered, each part's I_pp and di/dt
@@ -405,19 +407,17 @@ without the section) and must fail there.
   0.7 / 1.5 uA in the STSCL part, a numerical I_pp larger than its real one).
 - **Own against coupled:** the STSCL part again outside each CMOS window and 4 ns after it.
 
-Measured (`reports/proof-supply.md`; the survey 895 s, the run at the step about 29 min and the one at
-4x the step about 11 min of CPU on cores 4-5 of a shared machine; a rerun with the tables in place 26 s):
-the STSCL part (32 instances of ours) draws 1.22 uA on average, I_pp 78.6 uA and di/dt 2.3e6 A/s, but
-its own current (outside the CMOS windows) only 4.2 uA peak-to-peak and 168 A/s: the rest is what the
-CMOS edges couple in (up to 53 uA inside a window). The CMOS part (20 kit instances) draws 0.115 uA on
-average, I_pp 820 uA and di/dt 2.5e7 A/s. CMOS over STSCL: I_pp 10.4x, di/dt 10.7x; over the STSCL part's
-own current 194x and 1.5e5x. The study is not yet valid on three counts, each a `supply current routed
-block` row of the one list: at 250 kHz one STSCL pair (u_c3_xor) is still switching at a clock edge (the
-block is timed at 100 kHz); the two windows the survey found after stscl_to_cmos's slow output edges
-(the kit buffers on c0_y switching) end with 1.2 % of the CMOS peak still flowing; and from 4x the step
-to the step the di/dt of each part moves by 8-9 % (the own di/dt, on the 10 / 40 ns grid, 55 %), not
-within 2 %. What is left: the study at the block's 100 kHz, longer windows after those edges, and the
-step quartered once more.
+Measured (`reports/proof-supply.md`; `taskset -c 0,1 make block-supply JOBS=2` on the merged tree, 1631 s
+wall with the other six cores loaded): the STSCL part (32 instances of ours) draws 1.05 uA on average, I_pp
+79.7 uA and di/dt 2.5e6 A/s, but its own current (outside the CMOS windows) only 22 uA peak-to-peak and
+329 A/s: the rest is what the CMOS edges couple in (up to 55 uA inside a window and 4 ns after). The CMOS
+part (18 kit instances) draws 0.044 uA on average, I_pp 819 uA and di/dt 2.6e7 A/s. CMOS over STSCL: I_pp
+10.3x, di/dt 10.4x; over the STSCL part's own current 37x and 7.8e4x. The study is not yet valid on three
+counts, each a `supply current routed block` row of the one list: one STSCL pair (u_c3_xor) swings only 57 mV
+(|Z - Z_N|) before a clock edge; one window the survey found ends with 0.43 of the CMOS peak still
+flowing (too short); and from 4x the step to the step the di/dt of each part moves by 17-20 % (the own
+di/dt 91 %), not within 2 %. What is left: the cause of u_c3_xor's swing, windows that end quiet, and a
+finer step.
 
 `tests/test_block_supply.py` (287 s alone on cores 4-5, of which about 257 s route the block: about 30 s
 in `make test`, where the routing is shared) checks, on the block routed once per session (conftest.py's

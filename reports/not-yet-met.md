@@ -90,9 +90,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | bias coupling stscl_to_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.004 -> 0.006 fF; internal (sum) to VBN 1.534 -> 1.543 fF; internal (sum) to VBP 0.088 -> 0.103 fF | 12 |
 | bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
 | bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
-| supply current routed block swing | make block-supply (flow/block_supply.py): reports/proof-supply.md | u_c3_xor Z/Z_N: \|Z - Z_N\| 5 mV before a clock edge, short of (1 - 0.1) V_SW, at a 250 kHz clock (the block is timed at 100 kHz, block/nimble_block.sdc) | 14 |
-| supply current routed block settling | make block-supply (flow/block_supply.py): reports/proof-supply.md | the CMOS part's current at a window's end 0.012 of its peak (at 10.49 us), above 0.001: that window is too short | 14 |
-| supply current routed block convergence | make block-supply (flow/block_supply.py): reports/proof-supply.md | from every step x 4 to the step, beyond 2%: stscl didt 8.7%, cmos didt 8.3%, block didt 8.5%, stscl_own didt 55.2% | 14 |
 | ring proof wall time | make proof-ring (taskset -c 0,1, JOBS=2): 2247 s wall, 72.6 CPU min | the aim: 15 min on 4 cores; with the plain ring the tiled block's extracted netlist (its ten points 3-8 min each: ngspice KLU, a step of t_d / 300) the study needs about 18 CPU min per core on 4; not measured on 4 cores | 14 |
 | tiles capacitor bank | make tiles (flow/tiles.py): reports/tiles.md | 16 of the ring's 16 nodes carry no switchable capacitor bank (stscl_capbank*, the proof's 10-1000 fF per leg): not drawn yet | 13 |
 | proof ring SFB rings on tiled rings' extracted netlists | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the plain ring is the tiled block's extraction (make tiles, flow/tiles_extraction.py); the SFB rings (gamma_I 0.1 / 0.33 / 0.5) are still assembled from their extracted cells, without wiring (the tiler tiles the plain ring only; the _u10 / _u3 variants are not in the library's LEF and GDS), so gamma_d sets a routed plain ring against unrouted SFB rings | 14 |
@@ -658,3 +655,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_from_cmos 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.5 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.9 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 215.2 mV below V_SW (1 - 10%) | 10 |
+| supply current routed block swing | make block-supply (flow/block_supply.py): reports/proof-supply.md | u_c3_xor Z/Z_N: \|Z - Z_N\| 57 mV before a clock edge, short of (1 - 0.1) V_SW, at the 100 kHz clock the block is timed at (block/nimble_block.sdc) | 14 |
+| supply current routed block settling | make block-supply (flow/block_supply.py): reports/proof-supply.md | the CMOS part's current at a window's end 0.43 of its peak (at 22.5 us), above 0.001: that window is too short | 14 |
+| supply current routed block convergence | make block-supply (flow/block_supply.py): reports/proof-supply.md | from every step x 4 to the step, beyond 2%: stscl didt 20.3%, cmos didt 16.9%, block didt 16.7%, stscl_own didt 91.3% | 14 |

@@ -79,33 +79,33 @@ Plots (not committed): build/proof_supply/<cell>.png, |I| of ours at each supply
 
 ## The routed block's VDD: STSCL part against CMOS part
 
-Written by `python -m flow.block_supply` (`make block-supply`; the bench is its docstring). Inputs (sha256 of the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the flow's modules and the bench): `8b8f33e19da393c85df17a90cbee5ae5af53bbb1a515d6e76a1ff2e8ec7721a1`
+Written by `python -m flow.block_supply` (`make block-supply`; the bench is its docstring). Inputs (sha256 of the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the flow's modules and the bench): `0d25b3a77357135622a7c16890fba0ed54b233255ae217dc660a609e2ba5345a`
 
-The routed block of `make block` (reports/block.md) as one netlist (flow/block_spice.py): its 52 instances as write_cdl wrote them for the kit LVS, 32 of ours as their Magic-extracted netlists, 20 of the kit (sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbp_1: the input, clock-tree and output buffers the flow put in, and the flip-flops) as the kit's own netlists; left out, no device: stscl_tap x 80. The routing between them as OpenRCX extracted it (the platform's rules; `make block` writes 6_final.spef): 85 nets, 372 resistors, 297 fF to ground and 47 fF between nets (the largest sum of a net's resistors times its C: 47 ps, VBN), each net its RC network as extracted. The STSCL part is every instance of ours (stscl_bias and its reference current I_SS = 10 nA into VBN included) on one VDD source, the CMOS part every kit instance on another; both at 1.2 V (the block's one supply: its kit cells' core supply, our cells on the same rails), the grid between them ideal. VREF = VDD - V_SW from a source of its own, rst_n held high, clk, din and sel from ideal sources (their charge is not in I; their peak is below) with 100 ps raised-cosine edges, the clock at 250 kHz (the cells' rate above; the block is timed at 100 kHz, block/nimble_block.sdc), din changing 0.1 periods after the rising clock edge, sel as long after the falling one, 10 fF on each q; tt 27 C. The measured cycle: 2 clock periods after 1 such cycle(s).
+The routed block of `make block` (reports/block.md) as one netlist (flow/block_spice.py): its 50 instances as write_cdl wrote them for the kit LVS, 32 of ours as their Magic-extracted netlists, 18 of the kit (sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbp_1: the input, clock-tree and output buffers the flow put in, and the flip-flops) as the kit's own netlists; left out, no device: stscl_tap x 80. The routing between them as OpenRCX extracted it (the platform's rules; `make block` writes 6_final.spef): 83 nets, 365 resistors, 294 fF to ground and 30 fF between nets (the largest sum of a net's resistors times its C: 42 ps, VBP), each net its RC network as extracted. The STSCL part is every instance of ours (stscl_bias and its reference current I_SS = 10 nA into VBN included) on one VDD source, the CMOS part every kit instance on another; both at 1.2 V (the block's one supply: its kit cells' core supply, our cells on the same rails), the grid between them ideal. VREF = VDD - V_SW from a source of its own, rst_n held high, clk, din and sel from ideal sources (their charge is not in I; their peak is below) with 100 ps raised-cosine edges, the clock at 100 kHz (the rate the block is timed at, block/nimble_block.sdc: a chain of six of our cells between two edges), din changing 0.1 periods after the rising clock edge, sel as long after the falling one, 10 fF on each q; tt 27 C. The measured cycle: 2 clock periods after 1 such cycle(s).
 
-Time step: a survey run on ngspice's own step control (at most 10 ns) finds where the CMOS part switches; 10 windows in the measured cycle (10.6 ns in all), each run at a breakpoint every 2 ps, at most 10 ns between; and again with every step x 4 (8 ps, 40 ns): from there the step quartered gives the figures reported, the claim that none moves by more than 2%. Gear integration and breakpoints through every input edge (the docstring says why). ngspice reltol=1e-5. STSCL part, own: its current outside each window and 4 ns after it (what the CMOS edges couple in, through the routing's coupling C and our converters' inputs, flows while they move; stscl_to_cmos's own output edges fall in the windows too). The CMOS part switches inside its windows: its figures are whole.
+Time step: a survey run on ngspice's own step control (at most 10 ns) finds where the CMOS part switches; 8 windows in the measured cycle (6.4 ns in all), each run at a breakpoint every 2 ps, at most 10 ns between; and again with every step x 4 (8 ps, 40 ns): from there the step quartered gives the figures reported, the claim that none moves by more than 2%. Gear integration and breakpoints through every input edge (the docstring says why). ngspice reltol=1e-5. STSCL part, own: its current outside each window and 4 ns after it (what the CMOS edges couple in, through the routing's coupling C and our converters' inputs, flows while they move; stscl_to_cmos's own output edges fall in the windows too). The CMOS part switches inside its windows: its figures are whole.
 
 | part | instances | I at the operating point (nA) | I mean (uA) | I_pp (A) | di/dt (A/s) | I_pp at step x 4 (A) | di/dt at step x 4 (A/s) |
 |---|---|---|---|---|---|---|---|
-| STSCL part | 32 | 1136 | 1.219 | 7.86e-05 | 2.323e+06 | 7.856e-05 | 2.121e+06 |
-| CMOS part | 20 | 4.988 | 0.1146 | 0.0008199 | 2.492e+07 | 0.0008204 | 2.285e+07 |
-| block (both) | 52 | 1141 | 1.334 | 0.0008478 | 2.525e+07 | 0.0008477 | 2.311e+07 |
-| STSCL part, own | 32 | - | 1.217 | 4.216e-06 | 168.2 | 4.148e-06 | 75.38 |
+| STSCL part | 32 | 1327 | 1.054 | 7.974e-05 | 2.457e+06 | 7.972e-05 | 1.959e+06 |
+| CMOS part | 18 | 4.808 | 0.04358 | 0.0008187 | 2.562e+07 | 0.0008189 | 2.13e+07 |
+| block (both) | 50 | 1331 | 1.097 | 0.0008377 | 2.565e+07 | 0.0008379 | 2.136e+07 |
+| STSCL part, own | 32 | - | 1.053 | 2.212e-05 | 329.4 | 2.214e-05 | 28.64 |
 
 Ratios, the CMOS part over the STSCL part (own: over the STSCL part's own current):
 
 | I_pp | di/dt | I_pp own | di/dt own |
 |---|---|---|---|
-| 10.4 | 10.7 | 194 | 1.48e+05 |
+| 10.3 | 10.4 | 37 | 7.78e+04 |
 
 | check | value |
 |---|---|
-| STSCL part: largest I_pp inside a window and 4 ns after (A) | 5.342e-05 |
-| inputs' peak current (A) | 0.0001377 |
-| smallest |Z - Z_N| of ours before a clock edge (mV) | 5 (u_c3_xor Z/Z_N) |
+| STSCL part: largest I_pp inside a window and 4 ns after (A) | 5.47e-05 |
+| inputs' peak current (A) | 0.0001432 |
+| smallest |Z - Z_N| of ours before a clock edge (mV) | 57 (u_c3_xor Z/Z_N) |
 | a CMOS output's largest distance from its rail before a clock edge (/ VDD) | 2.0e-07 |
-| the CMOS part's current at a window's end / its peak, largest | 1.2e-02 |
+| the CMOS part's current at a window's end / its peak, largest | 4.3e-01 |
 
-Failures of the study (swing, rail, settling, convergence): swing: u_c3_xor Z/Z_N: |Z - Z_N| 5 mV before a clock edge, short of (1 - 0.1) V_SW, at a 250 kHz clock (the block is timed at 100 kHz, block/nimble_block.sdc); settling: the CMOS part's current at a window's end 0.012 of its peak (at 10.49 us), above 0.001: that window is too short; convergence: from every step x 4 to the step, beyond 2%: stscl didt 8.7%, cmos didt 8.3%, block didt 8.5%, stscl_own didt 55.2%
+Failures of the study (swing, rail, settling, convergence): swing: u_c3_xor Z/Z_N: |Z - Z_N| 57 mV before a clock edge, short of (1 - 0.1) V_SW, at the 100 kHz clock the block is timed at (block/nimble_block.sdc); settling: the CMOS part's current at a window's end 0.43 of its peak (at 22.5 us), above 0.001: that window is too short; convergence: from every step x 4 to the step, beyond 2%: stscl didt 20.3%, cmos didt 16.9%, block didt 16.7%, stscl_own didt 91.3%
 
 Plot (not committed): build/block_supply/block.png, |I| of the two parts on one time axis over the measured cycle, and around the CMOS part's largest di/dt.
