@@ -29,11 +29,11 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | DC output swing, one stscl_buf on the output | 246.7 mV | 246.7 mV | `reports/toggle-rate.md` |
 | maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 595 kHz (set by swing) | 610 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 10.04 nA | 10.56 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 269.3 / 261.1 ns | 269.8 / 262.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 273.9 / 273.5 ns | 276.6 / 276.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 58.06 um2 (7.68 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (nothing held), bracket 593 .. 600 kHz at 0.7 V, 606 .. 613 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V; the CMOS A: stscl_to_cmos's Y on it, 21.1 ns at 0.7 V) on one stscl_buf input.
+Toggle rate: `A` toggled (nothing held), bracket 593 .. 600 kHz at 0.7 V, 606 .. 613 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V; the CMOS A: stscl_to_cmos's Y on it, 0.8 ns at 0.7 V) on one stscl_buf input.
 
 ## Tail current
 
@@ -49,8 +49,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 21.1 ns) | 269.3 / 261.1 | 341.4 / 332.9 | 593.6 / 584.4 | 1311.4 / 1301.7 | 3822.4 / 3811.4 |
-| 1.2 V (input 22.4 ns) | 269.8 / 262.5 | 339.6 / 331.3 | 580.5 / 571.4 | 1265.2 / 1255.4 | 3653.8 / 3643.8 |
+| 0.7 V (input 0.8 ns) | 273.9 / 273.5 | 346.3 / 345.5 | 598.1 / 597.7 | 1316.1 / 1316.4 | 3826.4 / 3827.6 |
+| 1.2 V (input 0.3 ns) | 276.6 / 276.9 | 346.5 / 346.8 | 588.0 / 589.2 | 1272.1 / 1276.1 | 3661.2 / 3670.7 |
 
 ![delay versus load](../../build/datasheets/stscl_from_cmos_delay.png)
 

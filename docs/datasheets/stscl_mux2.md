@@ -12,12 +12,12 @@ Liberty function: Z = `(S&B)|(!S&A)`, Z_N = `!((S&B)|(!S&A))`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.90 | 1.89 |  |
+| A | input | 1.89 | 1.88 |  |
 | A_N | input | 1.90 | 1.89 |  |
 | B | input | 1.51 | 1.51 |  |
-| B_N | input | 1.53 | 1.52 |  |
-| S | input | 1.31 | 1.32 |  |
-| S_N | input | 1.31 | 1.31 |  |
+| B_N | input | 1.52 | 1.52 |  |
+| S | input | 1.36 | 1.36 |  |
+| S_N | input | 1.35 | 1.35 |  |
 | Z | output |  |  | 200 |
 | Z_N | output |  |  | 200 |
 | VBN | bias input | 10.26 | 9.85 |  |
@@ -34,9 +34,9 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | DC output swing, one stscl_buf on the output | 244.4 mV | 245.0 mV | `reports/toggle-rate.md` |
 | maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 531 kHz (set by swing) | 561 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 9.99 nA | 10.53 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 233.7 / 240.9 ns | 221.2 / 224.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 237.2 / 230.1 ns | 220.9 / 217.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay S -> Z, rise / fall, fan-out 1 | 313.9 / 315.2 ns | 294.3 / 295.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 240.6 / 240.9 ns | 224.3 / 224.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 237.2 / 237.2 ns | 220.9 / 220.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay S -> Z, rise / fall, fan-out 1 | 314.5 / 315.2 ns | 295.1 / 295.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 50.80 um2 (6.72 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
@@ -56,18 +56,18 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 233.7 / 240.9 | 297.7 / 307.1 | 539.7 / 552.9 | 1251.2 / 1273.5 | 3751.2 / 3793.6 |
-| 1.2 V (input 452.8 ns) | 221.2 / 224.3 | 281.1 / 285.4 | 510.4 / 517.1 | 1189.0 / 1201.4 | 3566.0 / 3595.5 |
+| 0.7 V (input 481.2 ns) | 240.6 / 240.9 | 306.6 / 307.1 | 552.6 / 552.9 | 1272.6 / 1273.5 | 3794.1 / 3793.6 |
+| 1.2 V (input 452.8 ns) | 224.3 / 224.3 | 285.1 / 285.4 | 516.9 / 517.1 | 1201.4 / 1201.4 | 3595.6 / 3595.5 |
 
 | B -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 237.2 / 230.1 | 302.6 / 293.4 | 548.4 / 535.3 | 1268.1 / 1246.9 | 3789.1 / 3746.7 |
-| 1.2 V (input 452.8 ns) | 220.9 / 217.6 | 281.0 / 276.6 | 512.4 / 505.8 | 1196.7 / 1184.3 | 3590.6 / 3561.2 |
+| 0.7 V (input 481.2 ns) | 237.2 / 237.2 | 302.6 / 302.5 | 548.4 / 548.5 | 1268.1 / 1268.4 | 3789.1 / 3789.7 |
+| 1.2 V (input 452.8 ns) | 220.9 / 220.7 | 281.0 / 280.6 | 512.4 / 512.3 | 1196.7 / 1196.8 | 3590.6 / 3591.0 |
 
 | S -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 313.9 / 315.2 | 387.8 / 388.8 | 638.1 / 638.6 | 1361.8 / 1361.8 | 3878.6 / 3878.6 |
-| 1.2 V (input 452.8 ns) | 294.3 / 295.7 | 364.3 / 365.5 | 602.1 / 602.7 | 1290.7 / 1290.9 | 3682.6 / 3682.6 |
+| 0.7 V (input 481.2 ns) | 314.5 / 315.2 | 388.1 / 388.8 | 638.1 / 638.6 | 1361.8 / 1361.8 | 3878.6 / 3878.6 |
+| 1.2 V (input 452.8 ns) | 295.1 / 295.7 | 364.8 / 365.5 | 602.1 / 602.7 | 1290.7 / 1290.9 | 3682.6 / 3682.6 |
 
 ![delay versus load](../../build/datasheets/stscl_mux2_delay.png)
 

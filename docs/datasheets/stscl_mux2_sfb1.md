@@ -12,12 +12,12 @@ Liberty function: Z = `(S&B)|(!S&A)`, Z_N = `!((S&B)|(!S&A))`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 2.04 | 2.04 |  |
+| A | input | 2.05 | 2.05 |  |
 | A_N | input | 2.07 | 2.06 |  |
 | B | input | 1.55 | 1.55 |  |
-| B_N | input | 1.55 | 1.55 |  |
-| S | input | 1.30 | 1.31 |  |
-| S_N | input | 1.30 | 1.30 |  |
+| B_N | input | 1.57 | 1.57 |  |
+| S | input | 1.36 | 1.36 |  |
+| S_N | input | 1.35 | 1.35 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
 | VBN | bias input | 22.17 | 21.72 |  |
@@ -34,8 +34,8 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | DC output swing, one stscl_buf on the output | 251.3 mV | 257.0 mV | `reports/toggle-rate.md` |
 | maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 393 kHz (set by swing) | 417 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 29.96 nA | 31.60 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 330.0 / 311.5 ns | 302.6 / 293.1 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 305.9 / 323.5 ns | 287.5 / 296.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 330.0 / 326.0 ns | 302.6 / 300.2 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 319.4 / 323.5 ns | 293.9 / 296.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | delay S -> Z, rise / fall, fan-out 1 | 416.4 / 418.0 ns | 390.7 / 392.7 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 65.32 um2 (8.64 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
@@ -58,13 +58,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 330.0 / 311.5 | 371.1 / 353.4 | 581.5 / 553.8 | 993.3 / 941.4 | 1697.0 / 1614.9 |
-| 1.2 V (input 452.8 ns) | 302.6 / 293.1 | 342.6 / 333.3 | 543.4 / 527.6 | 930.9 / 896.8 | 1597.3 / 1533.6 |
+| 0.7 V (input 481.2 ns) | 330.0 / 326.0 | 371.1 / 367.4 | 581.5 / 575.8 | 993.3 / 981.6 | 1697.0 / 1677.0 |
+| 1.2 V (input 452.8 ns) | 302.6 / 300.2 | 342.6 / 340.3 | 543.4 / 539.4 | 930.9 / 921.4 | 1597.3 / 1578.7 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 305.9 / 323.5 | 348.5 / 365.6 | 549.0 / 575.8 | 935.9 / 986.8 | 1608.9 / 1691.0 |
-| 1.2 V (input 452.8 ns) | 287.5 / 296.5 | 328.4 / 337.4 | 522.8 / 538.1 | 891.4 / 924.7 | 1528.4 / 1591.5 |
+| 0.7 V (input 481.2 ns) | 319.4 / 323.5 | 361.8 / 365.6 | 570.4 / 575.8 | 975.7 / 986.8 | 1671.4 / 1691.0 |
+| 1.2 V (input 452.8 ns) | 293.9 / 296.5 | 335.1 / 337.4 | 534.4 / 538.1 | 915.9 / 924.7 | 1573.5 / 1591.5 |
 
 | S -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|

@@ -12,12 +12,12 @@ Liberty function: Z = `(S&B)|(!S&A)`, Z_N = `!((S&B)|(!S&A))`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 2.03 | 2.04 |  |
+| A | input | 2.05 | 2.05 |  |
 | A_N | input | 2.06 | 2.06 |  |
 | B | input | 1.55 | 1.54 |  |
-| B_N | input | 1.54 | 1.54 |  |
-| S | input | 1.30 | 1.31 |  |
-| S_N | input | 1.30 | 1.30 |  |
+| B_N | input | 1.57 | 1.56 |  |
+| S | input | 1.35 | 1.36 |  |
+| S_N | input | 1.35 | 1.35 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
 | VBN | bias input | 25.52 | 25.15 |  |
@@ -34,8 +34,8 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | DC output swing, one stscl_buf on the output | 251.4 mV | 257.1 mV | `reports/toggle-rate.md` |
 | maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 391 kHz (set by swing) | 416 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 39.89 nA | 42.11 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 329.9 / 311.1 ns | 302.3 / 292.5 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 305.7 / 323.8 ns | 287.0 / 296.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 329.9 / 325.7 ns | 302.3 / 299.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 319.6 / 323.8 ns | 293.8 / 296.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | delay S -> Z, rise / fall, fan-out 1 | 414.8 / 416.8 ns | 389.5 / 391.8 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 76.20 um2 (10.08 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
@@ -58,13 +58,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 329.9 / 311.1 | 351.3 / 333.5 | 486.1 / 464.3 | 829.9 / 787.6 | 1442.6 / 1365.4 |
-| 1.2 V (input 452.8 ns) | 302.3 / 292.5 | 323.2 / 313.9 | 453.2 / 441.1 | 777.4 / 751.1 | 1351.2 / 1296.0 |
+| 0.7 V (input 481.2 ns) | 329.9 / 325.7 | 351.3 / 347.4 | 486.1 / 481.5 | 829.9 / 820.8 | 1442.6 / 1424.4 |
+| 1.2 V (input 452.8 ns) | 302.3 / 299.8 | 323.2 / 320.8 | 453.2 / 450.1 | 777.4 / 770.4 | 1351.2 / 1335.4 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 305.7 / 323.8 | 328.3 / 345.7 | 459.6 / 480.8 | 782.6 / 823.4 | 1360.5 / 1434.7 |
-| 1.2 V (input 452.8 ns) | 287.0 / 296.4 | 308.6 / 317.8 | 436.5 / 448.2 | 746.1 / 771.3 | 1290.9 / 1343.8 |
+| 0.7 V (input 481.2 ns) | 319.6 / 323.8 | 341.7 / 345.7 | 476.4 / 480.8 | 814.9 / 823.4 | 1417.1 / 1434.7 |
+| 1.2 V (input 452.8 ns) | 293.8 / 296.4 | 315.3 / 317.8 | 445.3 / 448.2 | 764.9 / 771.3 | 1328.8 / 1343.8 |
 
 | S -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|

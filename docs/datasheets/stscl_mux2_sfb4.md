@@ -12,12 +12,12 @@ Liberty function: Z = `(S&B)|(!S&A)`, Z_N = `!((S&B)|(!S&A))`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 2.03 | 2.04 |  |
+| A | input | 2.05 | 2.05 |  |
 | A_N | input | 2.06 | 2.06 |  |
 | B | input | 1.55 | 1.54 |  |
-| B_N | input | 1.54 | 1.54 |  |
-| S | input | 1.30 | 1.31 |  |
-| S_N | input | 1.30 | 1.30 |  |
+| B_N | input | 1.56 | 1.56 |  |
+| S | input | 1.35 | 1.36 |  |
+| S_N | input | 1.35 | 1.35 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
 | VBN | bias input | 30.56 | 30.19 |  |
@@ -34,8 +34,8 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | DC output swing, one stscl_buf on the output | 251.5 mV | 257.2 mV | `reports/toggle-rate.md` |
 | maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 387 kHz (set by swing) | 412 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 49.80 nA | 52.61 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Z, rise / fall, fan-out 1 | 330.9 / 312.0 ns | 303.2 / 293.3 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 306.9 / 325.3 ns | 288.1 / 297.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Z, rise / fall, fan-out 1 | 330.9 / 326.6 ns | 303.2 / 300.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 321.0 / 325.3 ns | 294.9 / 297.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | delay S -> Z, rise / fall, fan-out 1 | 415.7 / 417.4 ns | 390.3 / 392.4 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 90.72 um2 (12.00 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
@@ -58,13 +58,13 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 330.9 / 312.0 | 345.0 / 326.9 | 437.0 / 417.7 | 727.1 / 692.3 | 1285.7 / 1218.7 |
-| 1.2 V (input 452.8 ns) | 303.2 / 293.3 | 316.9 / 307.4 | 406.4 / 395.9 | 681.7 / 660.7 | 1204.1 / 1158.1 |
+| 0.7 V (input 481.2 ns) | 330.9 / 326.6 | 345.0 / 341.0 | 437.0 / 432.8 | 727.1 / 719.8 | 1285.7 / 1270.2 |
+| 1.2 V (input 452.8 ns) | 303.2 / 300.6 | 316.9 / 314.4 | 406.4 / 403.6 | 681.7 / 676.2 | 1204.1 / 1191.1 |
 
 | B -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 306.9 / 325.3 | 321.9 / 339.7 | 413.2 / 432.2 | 687.6 / 721.6 | 1213.9 / 1279.0 |
-| 1.2 V (input 452.8 ns) | 288.1 / 297.6 | 302.3 / 311.6 | 391.3 / 401.7 | 656.1 / 676.3 | 1153.1 / 1197.6 |
+| 0.7 V (input 481.2 ns) | 321.0 / 325.3 | 335.6 / 339.7 | 428.1 / 432.2 | 714.7 / 721.6 | 1264.3 / 1279.0 |
+| 1.2 V (input 452.8 ns) | 294.9 / 297.6 | 309.1 / 311.6 | 399.0 / 401.7 | 671.4 / 676.3 | 1185.4 / 1197.6 |
 
 | S -> Z | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|

@@ -12,11 +12,11 @@ Liberty function: Y = `A`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 1.81 | 1.78 |  |
-| A_N | input | 1.80 | 1.76 |  |
+| A | input | 1.80 | 1.77 |  |
+| A_N | input | 1.80 | 1.75 |  |
 | Y | output |  |  | 300 |
-| VBN | bias input | 9.39 | 9.19 |  |
-| VBP | bias input | 0.64 | 0.64 |  |
+| VBN | bias input | 9.74 | 9.55 |  |
+| VBP | bias input | 0.83 | 0.83 |  |
 | VDD | supply |  |  |  |
 | VSS | supply |  |  |  |
 
@@ -27,13 +27,13 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | figure | 0.7 V | 1.2 V | source |
 |---|---|---|---|
 | DC output swing of Y around VDD/2 (C_Y on Y) | 350.0 mV | 600.0 mV | `reports/toggle-rate.md` |
-| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 3820 kHz (set by swing) | 3890 kHz (set by swing) | `reports/toggle-rate.md` |
-| supply current (mean over input states) | 33.08 nA | 42.50 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay A -> Y, rise / fall, fan-out 1 | 135.2 / 161.3 ns | 101.4 / 161.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| area | 65.32 um2 (8.64 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
+| maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 3660 kHz (set by settling) | 2980 kHz (set by settling) | `reports/toggle-rate.md` |
+| supply current (mean over input states) | 33.11 nA | 42.61 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay A -> Y, rise / fall, fan-out 1 | 185.2 / 177.9 ns | 155.0 / 210.0 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| area | 87.09 um2 (11.52 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
-Toggle rate: `A` toggled (nothing held), bracket 3780 .. 3820 kHz at 0.7 V, 3860 .. 3910 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input (Y: C_Y = 5 fF, sizing/converters.py).
+Toggle rate: `A` toggled (nothing held), bracket 3660 .. 3700 kHz at 0.7 V, 2980 .. 3010 kHz at 1.2 V (the bench: `reports/toggle-rate.md`). Delay: Liberty typ 25 C, interpolated at the input transition of a chain of our cells (an STSCL input: stscl_buf on one stscl_buf input, 481.2 ns at 0.7 V) on one stscl_buf input (Y: C_Y = 5 fF, sizing/converters.py).
 
 ## Tail current
 
@@ -49,8 +49,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | A -> Y | 1 fF | 5 fF | 20 fF | 80 fF | 300 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 128.2 / 153.5 | 135.2 / 161.3 | 145.6 / 174.5 | 161.1 / 190.4 | 182.3 / 213.2 |
-| 1.2 V (input 452.8 ns) | 101.3 / 161.5 | 101.4 / 161.9 | 102.8 / 164.3 | 107.9 / 167.1 | 116.3 / 177.1 |
+| 0.7 V (input 481.2 ns) | 184.7 / 177.6 | 185.2 / 177.9 | 185.9 / 177.8 | 189.4 / 180.3 | 198.7 / 183.4 |
+| 1.2 V (input 452.8 ns) | 155.0 / 209.8 | 155.0 / 210.0 | 155.5 / 210.6 | 157.0 / 211.1 | 157.4 / 210.5 |
 
 ![delay versus load](../../build/datasheets/stscl_to_cmos_delay.png)
 
@@ -62,9 +62,9 @@ From the PVT grid (`reports/pvt.md`, tt): Y's worst distance from its rail (mV) 
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 0 | 0 | 0 | FAIL 1 |
-| 1 nA, 0.7 V | 0 | 0 | 0 | FAIL 1 |
-| 1 nA, 1.2 V | 0 | 0 | 0 | FAIL 5 |
+| 1 nA, 0.6 V | 0 | 0 | 0 | FAIL 0 |
+| 1 nA, 0.7 V | 0 | 0 | 0 | FAIL 0 |
+| 1 nA, 1.2 V | 0 | 0 | 0 | FAIL 0 |
 | 10 nA, 0.6 V | 0 | 0 |  | 0 |
 | 10 nA, 0.7 V | 0 | 0 |  | 0 |
 | 10 nA, 1.2 V | 0 | 0 |  | 0 |

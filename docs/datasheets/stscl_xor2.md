@@ -12,10 +12,10 @@ Liberty function: Z = `A^B`, Z_N = `!(A^B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 3.92 | 3.91 |  |
-| A_N | input | 3.53 | 3.52 |  |
-| B | input | 1.31 | 1.32 |  |
-| B_N | input | 1.32 | 1.32 |  |
+| A | input | 3.87 | 3.86 |  |
+| A_N | input | 3.37 | 3.36 |  |
+| B | input | 1.36 | 1.36 |  |
+| B_N | input | 1.35 | 1.36 |  |
 | Z | output |  |  | 200 |
 | Z_N | output |  |  | 200 |
 | VBN | bias input | 8.83 | 8.76 |  |
@@ -33,7 +33,7 @@ C: the Liberty `capacitance` (the charge of an edge at STSCL levels; VBN / VBP: 
 | maximum toggle rate (swing at 90 % of DC, or the last f before the output skips a toggle or does not settle) | 528 kHz (set by swing) | 558 kHz (set by swing) | `reports/toggle-rate.md` |
 | supply current (mean over input states) | 9.99 nA | 10.53 nA | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | delay A -> Z, rise / fall, fan-out 1 | 227.6 / 227.0 ns | 215.0 / 214.6 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
-| delay B -> Z, rise / fall, fan-out 1 | 316.4 / 317.4 ns | 296.6 / 297.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
+| delay B -> Z, rise / fall, fan-out 1 | 316.4 / 317.4 ns | 296.8 / 297.9 ns | `views/lib/nimble_tail_typ_0p70V_25C.lib` and 1.2 V |
 | area | 50.80 um2 (6.72 x 7.56 um) | | `views/lib/nimble_tail_typ_0p70V_25C.lib`, `reports/cell-area.md` |
 | designed swing V_SW (plain output; SFB core: V_SW_sfb_core 290.0 mV) | 240.0 mV | | `sizing/sizing.json` |
 
@@ -59,7 +59,7 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 | B -> Z | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
 | 0.7 V (input 481.2 ns) | 316.4 / 317.4 | 390.3 / 391.1 | 640.5 / 641.0 | 1364.2 / 1364.2 | 3881.0 / 3881.0 |
-| 1.2 V (input 452.8 ns) | 296.6 / 297.9 | 366.7 / 367.7 | 604.4 / 604.9 | 1293.0 / 1293.2 | 3684.9 / 3684.9 |
+| 1.2 V (input 452.8 ns) | 296.8 / 297.9 | 366.7 / 367.7 | 604.4 / 604.9 | 1293.0 / 1293.2 | 3684.9 / 3684.9 |
 
 ![delay versus load](../../build/datasheets/stscl_xor2_delay.png)
 

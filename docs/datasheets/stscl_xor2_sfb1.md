@@ -12,10 +12,10 @@ Liberty function: Z = `A^B`, Z_N = `!(A^B)`.
 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
-| A | input | 4.02 | 4.01 |  |
-| A_N | input | 3.53 | 3.53 |  |
-| B | input | 1.30 | 1.31 |  |
-| B_N | input | 1.31 | 1.31 |  |
+| A | input | 3.96 | 3.95 |  |
+| A_N | input | 3.32 | 3.31 |  |
+| B | input | 1.36 | 1.36 |  |
+| B_N | input | 1.35 | 1.35 |  |
 | Z | output |  |  | 500 |
 | Z_N | output |  |  | 500 |
 | VBN | bias input | 20.49 | 20.01 |  |
