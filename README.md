@@ -184,14 +184,12 @@ end. `make liberty-bench` runs the same characterisation and writes nothing unde
   the canonical form of `flow/pvt.py` since Magic orders elements differently between checkouts,
   sizing/sizing.json, the bench sources and the cells' areas) in its `comment`.
 
-Characterisation time (measured before every sensitising state was measured; not re-measured since: a
-two-state arc now takes 50 runs instead of 27, stscl_mux2's A at fast 0.70 V 125 C 10.5 s on one core):
-520 tasks (26 logic cells x 5 corners, 104 a corner) took
-1456 s wall (24.3 min) on 2 ngspice sessions pinned to 2 cores (`taskset -c 4,5 make liberty JOBS=2`);
-`make liberty-bench` prints the same figure for any `JOBS` (the aim: at most 10 min on 8 cores).
-That was before stscl_to_cmos's edge was resolved (`SHARP`): its arc task now takes 115-138 runs a
-corner instead of 45 (150-220 s each on a loaded machine; the whole run took 4238 s there, sharing
-its 2 cores with other jobs: not a benchmark).
+Characterisation time (measured): with every sensitising state (a two-state arc takes 50 runs instead of
+27) and stscl_to_cmos's edge resolved (`SHARP`: its arc task takes 115-138 runs a corner instead of 45), the
+520 tasks (26 logic cells x 5 corners, 104 a corner) took 1071 s wall (17.9 min) on 6 ngspice sessions pinned
+to 6 cores (`taskset -c 2-7 make liberty JOBS=6`, the other two cores busy with other jobs), over the aim of at
+most 10 min on 8 cores (not re-measured on 8 as `make liberty-bench`; before these two changes it took 542 s
+on 6). `make liberty-bench` prints the same figure for any `JOBS`.
 
 `tests/test_liberty.py`: each file parses back (every cell, every arc from both legs); OpenSTA reads
 each and times `tests/cases/liberty_check.v` (every logic family between a CMOS input and a CMOS
