@@ -740,8 +740,11 @@ times its earlier time (`tests/test_pvt.py` 447 s, was 200-270 s; `tests/test_bl
 Its slowest stage, `tests/test_cells.py`, took 1379 s there; on the same two cores and load it took
 1890 s before the batched sign-off and failed (the kit array's one DRC run reached the 900 s time-out);
 now the cells' sign-off is one batch (40-87 s, was 679 s one cell at a time), the finding rows one run
-(27-29 s, was 147 s) and the abutment arrays' kit DRC seven parts two at a time (1167 s, clean); the tiler adds `tests/test_tiles.py` (155-222 s on 2 cores) and makes `tests/test_proof_ring.py` about
-4 min longer (the tiled ring); so
+(27-29 s, was 147 s) and the abutment arrays' kit DRC seven parts two at a time (1167 s, clean); the tiler adds
+`tests/test_tiles.py` (155-222 s on 2 cores) and makes `tests/test_proof_ring.py` about 4 min longer (the tiled
+ring). On the merged tree with both (8dd82ee, `CI=true taskset -c 2,3 bash .ci/run` in a fresh clone, the other
+six cores busy with regenerations) the run was in tests/test_pvt.py 65 min after its start (set-up included): not a
+figure for a quiet machine, and not yet shown within 60 min on 2 cores; so
 `tests/test_pvt.py` runs every cell at the grid's worst corners only (390 points), chosen from the
 measured margins: for every cell and current, the column (corner, temperature, VDD) of its lowest
 margin over 4 n U_T and of its lowest margin among the points it passes. Today: at 10 nA ff 125 C
