@@ -10,12 +10,18 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
 
 .PHONY: lef lef-bench block tiles tiles-extract liberty-resim
-.PHONY: all setup sizing replica-bias converters primitives signoff cells abutment row-check bias-coupling kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
+.PHONY: all tools setup sizing replica-bias converters primitives signoff cells abutment row-check bias-coupling kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets
 
 all: setup primitives
 
-# --- set-up: the Python the project imports, in build/venv (reads requirements.txt)
-setup: $(VENV) $(KPEX)
+# --- tools: what no registry serves (the kit under $PDK_ROOT, OpenROAD-flow-scripts at $FLOW_HOME, $PYTHON_EXE,
+#     the programs on the PATH, Python 3.12 for klayout-pex) -> a line each, or one line naming what is missing
+#     (.ci/check-tools; CI installs the Debian packages of .ci/debian-packages first: .ci/install-debian)
+tools:
+	bash .ci/check-tools
+
+# --- set-up: the tools checked, the Python the project imports, in build/venv (reads requirements.txt)
+setup: tools $(VENV) $(KPEX)
 # klayout-pex (the extraction cross-check) runs in a Python 3.12 venv of its own: build/kpex-venv
 $(KPEX): $(VENV)
 	$(PY) -c "from verify.pex_crosscheck import ensure_kpex; ensure_kpex()"

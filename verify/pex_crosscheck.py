@@ -13,29 +13,17 @@ one side (to any other net, supply or substrate). Magic's substrate is VSS here 
 between tap cells); klayout-pex keeps a VSUBS node: either way it is C to ground.
 """
 import csv
-import glob
 import os
 import shutil
 import subprocess
 from dataclasses import dataclass
 
 from stscl.cell_registry import ROOT
+from . import python312
 from .tools import ToolError
 
 VENV = os.path.join(ROOT, "build", "kpex-venv")
-def _python312():
-    """$PYTHON312, else a real python3.12 on the PATH, else the newest pyenv 3.12 ("" if none)."""
-    if os.environ.get("PYTHON312"):
-        return os.environ["PYTHON312"]
-    found = shutil.which("python3.12")
-    if found and "shims" not in found:      # a pyenv shim fails unless 3.12 is the active version
-        return found
-    root = os.environ.get("PYENV_ROOT") or os.path.expanduser("~/.pyenv")
-    pythons = sorted(glob.glob(os.path.join(root, "versions", "3.12*", "bin", "python")))
-    return pythons[-1] if pythons else ""
-
-
-PY312 = _python312()
+PY312 = python312.find()
 PACKAGE = "klayout-pex==0.6.12"
 
 
