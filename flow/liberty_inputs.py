@@ -1,7 +1,8 @@
 """What a Liberty file is made from, as one sha256 (recorded in each views/lib file, so that a stale file
 is told without characterising again): the extracted netlists of every characterised cell and of
 stscl_bias (canonical: flow.pvt.canonical, since Magic numbers and orders the same elements differently
-from checkout to checkout), sizing/sizing.json, the bench sources and the cells' areas.
+from checkout to checkout), sizing/sizing.json, the bench sources (the ngspice session and its run
+folder's .spiceinit among them) and the cells' areas.
 
   input_files() -> [path]
   inputs_hash(files=None, extra=None) -> hex digest
@@ -15,7 +16,7 @@ from stscl import cell_registry
 
 ROOT = cell_registry.ROOT
 SOURCES = ("flow/liberty_bench.py", "flow/liberty_char.py", "flow/liberty_write.py", "flow/liberty_inputs.py",
-           "verify/ngspice_pipe.py")
+           "verify/ngspice_pipe.py", "verify/ngspice_run.py")
 
 
 def input_files():

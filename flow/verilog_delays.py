@@ -142,7 +142,7 @@ def deck(dut, events, t_end, title):
 def simulate(dut, events, t_end, tag):
     name = f"vlog_{dut.name}_{tag}"
     spice.run(name, deck(dut, events, t_end, name), timeout=300)
-    tab = spice.table(f"{name}.txt")
+    tab = spice.table(name, f"{name}.txt")
     t = tab[next(iter(tab))]
     sig = {}
     for p in dut.pins:
@@ -324,7 +324,6 @@ def vh_text(results, missing):
 
 def main(argv):
     out = argv[0] if argv else OUT
-    os.environ.setdefault("OMP_NUM_THREADS", "1")   # one thread per ngspice: WORKERS processes in all
     ds = duts()
     missing = [n for n in CONVERTERS if n not in {d.name for d in ds}]
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:   # WORKERS ngspice processes at a time

@@ -57,7 +57,7 @@ def follower_gain(fol, i_b, v_swc, vdds=(0.7, 1.2), tag="sfbgain"):
     for c in spice.CORNERS:
         for t in spice.TEMPS:
             for v in vdds:
-                vin, vout = list(spice.table(f"{tag}_{c}_{t}_{v}.txt").values())[:2]
+                vin, vout = list(spice.table(f"{tag}_{c}", f"{tag}_{c}_{t}_{v}.txt").values())[:2]
                 out[f"{c}_{t}_vdd{v}"] = float((vout[-1] - vout[0]) / (vin[-1] - vin[0]))
     return out
 
@@ -88,7 +88,7 @@ def core_cap(dev, i_ss, i_b, v_sw_in, vbp, vdd=1.2, c_l=10e-15, temp=27,
     d += ".endc\n.end\n"
     spice.run(tag, d)
     # cp: drain of d2 (gate inn = low) -> d2 off -> cp is the HIGH node.
-    tab = list(spice.table(f"{tag}_p.txt").values())
+    tab = list(spice.table(tag, f"{tag}_p.txt").values())
     f = np.real(tab[0])
     c_high = tab[2] / (2 * np.pi * f)
     # swap input polarity for the LOW state
@@ -96,7 +96,7 @@ def core_cap(dev, i_ss, i_b, v_sw_in, vbp, vdd=1.2, c_l=10e-15, temp=27,
           .replace(f"vin inn 0 {vcm - v_sw_in / 2}", f"vin inn 0 {vcm + v_sw_in / 2}") \
           .replace(f"{tag}_p.txt", f"{tag}_q.txt")
     spice.run(tag + "_low", d2)
-    tab = list(spice.table(f"{tag}_q.txt").values())
+    tab = list(spice.table(tag + "_low", f"{tag}_q.txt").values())
     c_low = tab[2] / (2 * np.pi * f)
     pick = lambda c, f0: float(np.interp(np.log(f0), np.log(f), c))
     return {"high": pick(c_high, 1e5), "low": pick(c_low, 1e5),

@@ -57,7 +57,7 @@ def sweep(devices, vds=0.2, vmin=-0.2, vmax=0.7, step=0.002, tag="slope",
     out = {}
     for c in corners:
         for t in temps:
-            tab = spice.table(f"{tag}_{c}_{t}.txt")
+            tab = spice.table(f"{tag}_{c}", f"{tag}_{c}_{t}.txt")
             cols = list(tab.values())
             out[(c, t)] = (cols[0], [-x for x in cols[1:]])
     return out

@@ -1,16 +1,17 @@
-"""Run ngspice in batch mode on a generated deck and parse its output.
+"""Run ngspice in batch mode on a generated deck (verify.ngspice_deck.run) and parse its output.
 
-Everything generated (decks, .spiceinit copy, wrdata tables, logs) lives in
-build/sizing/ under the repository root; nothing from the PDK is copied into
-the source tree.
+Everything generated lives under build/sizing/ in the repository root, each deck in a folder
+of its own, build/sizing/<name>/ (the deck, its .spiceinit from verify/ngspice_run.py, its wrdata
+tables, its log): the decks of run_many / run_corners run in parallel, and a run claims its folder
+(a second run in it at the same time is an error). Nothing from the PDK is copied into the source tree.
 """
 import os
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from verify import ngspice_deck, ngspice_run
 
 REPO = Path(__file__).resolve().parents[1]
 BUILD = REPO / "build" / "sizing"
@@ -27,12 +28,9 @@ def pdk_root():
     return Path(root)
 
 
-def _prepare():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    src = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    dst = BUILD / ".spiceinit"
-    if not dst.exists() or dst.read_bytes() != src.read_bytes():
-        shutil.copyfile(src, dst)
+def folder(name):
+    """build/sizing/<name>: the run folder of the deck called name."""
+    return BUILD / name
 
 
 def header(corner, title="sizing deck"):
@@ -43,28 +41,18 @@ def header(corner, title="sizing deck"):
 
 
 def run(name, deck, timeout=120):
-    """Write build/sizing/<name>.cir, run `ngspice -b` there, return stdout.
+    """Write build/sizing/<name>/<name>.cir, run `ngspice -b` there (verify.ngspice_deck.run), return stdout.
 
-    Inside the deck, write tables with `wrdata <name>_<tag>.txt ...`; read
-    them with :func:`table`.
+    Inside the deck, write tables with `wrdata <file> ...`; read them with
+    table(name, <file>).
     """
-    _prepare()
-    cir = BUILD / f"{name}.cir"
-    cir.write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2")
-    proc = subprocess.run(["ngspice", "-b", cir.name], cwd=BUILD, env=env,
-                          capture_output=True, text=True, timeout=timeout)
-    (BUILD / f"{name}.log").write_text(proc.stdout + "\n" + proc.stderr)
-    bad = [l for l in (proc.stdout + proc.stderr).splitlines()
-           if l.lower().startswith(("error", "fatal")) or "cannot find" in l.lower()]
-    if proc.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {cir}: rc={proc.returncode}\n"
-                           + "\n".join(bad[:10]) + f"\nsee {name}.log")
-    return proc.stdout
+    return ngspice_deck.run(deck, str(folder(name)), name, timeout)
 
 
 def run_many(jobs, workers=2):
-    """Run several (name, deck) pairs, `workers` ngspice processes at a time."""
+    """Run several (name, deck) pairs, `workers` ngspice processes at a time, each in its own
+    folder (ngspice_run.SharedFolder when two names map to one)."""
+    ngspice_run.one_folder_each([(name, folder(name)) for name, _ in jobs])
     with ThreadPoolExecutor(max_workers=workers) as ex:
         return list(ex.map(lambda j: run(*j), jobs))
 
@@ -73,7 +61,8 @@ def run_corners(tag, header, per_temp, workers=2, corners=CORNERS, temps=TEMPS):
     """One deck per corner, temperatures looped inside its .control block.
 
     header(c) gives the netlist part, per_temp(c, t) the control lines run
-    after `option temp=t`.  Decks are named <tag>_<corner>.
+    after `option temp=t`.  Decks are named <tag>_<corner> (their tables:
+    table(f"{tag}_{corner}", file)).
     """
     jobs = []
     for c in corners:
@@ -84,12 +73,13 @@ def run_corners(tag, header, per_temp, workers=2, corners=CORNERS, temps=TEMPS):
     return run_many(jobs, workers)
 
 
-def table(fname):
-    """Load a wrdata file written with `set wr_singlescale` + `set wr_vecnames`.
+def table(name, fname):
+    """Load a wrdata file that the deck called name wrote with `set wr_singlescale` +
+    `set wr_vecnames` (build/sizing/<name>/<fname>).
 
     Returns dict column-name -> numpy array.
     """
-    path = BUILD / fname
+    path = folder(name) / fname
     with open(path) as fh:
         names = fh.readline().split()
     data = np.atleast_2d(np.loadtxt(path, skiprows=1))

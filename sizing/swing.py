@@ -41,7 +41,7 @@ def vbp_replica(load, i_ss, swings, vdds=(0.7, 1.2), tag="vbp"):
     for c in spice.CORNERS:
         for t in spice.TEMPS:
             for v in vdds:
-                cols = list(spice.table(f"{tag}_{c}_{t}_{v}.txt").values())
+                cols = list(spice.table(f"{tag}_{c}", f"{tag}_{c}_{t}_{v}.txt").values())
                 vg = cols[0]
                 for k, sw in enumerate(swings):
                     # current flows from the load into vo: i(vo) > 0, falls with VBP

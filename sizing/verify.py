@@ -47,7 +47,7 @@ def chain(dev, i_ss, vbp, vdds=(0.7, 1.2), tag="chain", units=1):
         for t in spice.TEMPS:
             for v in vdds:
                 k = f"{c}_{t}_vdd{v}"
-                cols = list(spice.table(f"{tag}A_{c}_{t}_{v}.txt").values())
+                cols = list(spice.table(f"{tag}A_{c}", f"{tag}A_{c}_{t}_{v}.txt").values())
                 vbn, its, ib, cp, cn, op, on, its1 = cols[:8]
                 m = int(np.argmax(its)) + 1  # rising branch only (chain collapses beyond)
                 vbn, its, ib, cp, cn, op, on, its1 = (x[:m] for x in cols[:8])
@@ -82,7 +82,7 @@ def chain(dev, i_ss, vbp, vdds=(0.7, 1.2), tag="chain", units=1):
         if r["VBN"] is None:
             continue
         c, t, v = k.split("_")
-        cols = list(spice.table(f"{tag}B_{c}_{t}_{v[3:]}.txt").values())
+        cols = list(spice.table(f"{tag}B_{c}", f"{tag}B_{c}_{t}_{v[3:]}.txt").values())
         d1, d2 = cols[1], cols[2]
         dd1, dd2 = np.diff(d1), np.diff(d2)
         ok = np.abs(dd1) > 1e-5  # skip flat (saturated) parts of stage 1

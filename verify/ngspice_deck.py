@@ -1,27 +1,32 @@
-"""Run one ngspice deck in batch in a folder under build/, with the kit's .spiceinit copied beside
-it (the kit's model paths and OSDI devices) and PDK_ROOT / PDK exported, as sizing/spice.py does."""
+"""Run one ngspice deck in batch in a folder under build/, with the run folder's .spiceinit beside it
+(verify/ngspice_run.py: the kit's model paths and OSDI devices, one thread), the folder claimed for
+the run (a second run in it at the same time is an error) and PDK_ROOT / PDK exported, as
+sizing/spice.py does."""
 import os
 import shutil
 import subprocess
 
-from stscl.rules import kit_root
+from . import ngspice_run
 from .tools import ToolError
 
 
 def run(deck, run_dir, name="deck", timeout=120):
-    """Write run_dir/<name>.cir, run `ngspice -b`, return its stdout; ToolError on any error line."""
+    """Write run_dir/<name>.cir, run `ngspice -b`, return its stdout; ToolError on any error line,
+    ngspice_run.TimeOut when it runs longer than timeout seconds."""
     if shutil.which("ngspice") is None:
         raise ToolError("ngspice not found on PATH")
-    os.makedirs(run_dir, exist_ok=True)
-    shutil.copyfile(os.path.join(kit_root(), "libs.tech", "ngspice", ".spiceinit"), os.path.join(run_dir, ".spiceinit"))
-    with open(os.path.join(run_dir, name + ".cir"), "w") as f:
-        f.write(deck)
-    env = dict(os.environ, PDK_ROOT=os.path.dirname(kit_root()), PDK="ihp-sg13g2")
-    proc = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=run_dir, env=env, capture_output=True,
-                          text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    text = proc.stdout + "\n" + proc.stderr
-    with open(os.path.join(run_dir, name + ".log"), "w") as f:
-        f.write(text)
+    with ngspice_run.claim(run_dir):
+        ngspice_run.write_spiceinit(run_dir)
+        with open(os.path.join(run_dir, name + ".cir"), "w") as f:
+            f.write(deck)
+        try:
+            proc = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=run_dir, env=ngspice_run.environment(),
+                                  capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise ngspice_run.TimeOut(f"{name}.cir", run_dir, timeout) from None
+        text = proc.stdout + "\n" + proc.stderr
+        with open(os.path.join(run_dir, name + ".log"), "w") as f:
+            f.write(text)
     bad = [l for l in text.splitlines() if l.lower().startswith(("error", "fatal")) or "cannot find" in l.lower()
            or "unknown subckt" in l.lower() or "could not find" in l.lower()]
     if proc.returncode != 0 or bad:

@@ -6,8 +6,11 @@ about 36 x 0.06 s instead of 36 x 0.5 s of start-up (`alter` between runs).
         s.cmd("alter c_z = 1e-14", "tran 1n 10u", "wrdata out.txt v(z)")
         cols = s.table("out.txt")        # {vector name: numpy array}, "time" first
 
-The kit's .spiceinit is copied into run_dir and PDK_ROOT / PDK exported, as verify.ngspice_deck does.
-A command whose output has an error line raises ToolError (the session stays usable)."""
+run_dir gets the run folder's .spiceinit (verify/ngspice_run.py: the kit's model paths and OSDI devices,
+one thread) and is claimed until close() (a second run in it at the same time is an error); PDK_ROOT /
+PDK are exported, as verify.ngspice_deck does.
+A command whose output has an error line raises ToolError (the session stays usable). A command that
+runs longer than timeout seconds ends the session and raises ngspice_run.TimeOut."""
 import os
 import shutil
 import subprocess
@@ -15,7 +18,7 @@ import threading
 
 import numpy as np
 
-from stscl.rules import kit_root
+from . import ngspice_run
 from .tools import ToolError
 
 MARK = "@@nimble-tail-done@@"
@@ -27,17 +30,21 @@ class Session:
         if shutil.which("ngspice") is None:
             raise ToolError("ngspice not found on PATH")
         self.run_dir, self.timeout = run_dir, timeout
-        os.makedirs(run_dir, exist_ok=True)
-        shutil.copyfile(os.path.join(kit_root(), "libs.tech", "ngspice", ".spiceinit"),
-                        os.path.join(run_dir, ".spiceinit"))
-        self.deck = os.path.join(run_dir, name + ".cir")
-        with open(self.deck, "w") as f:
-            f.write(deck.rstrip() + "\n")
-        env = dict(os.environ, PDK_ROOT=os.path.dirname(kit_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=run_dir, env=env, stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.log = open(os.path.join(run_dir, name + ".log"), "w")
-        self.cmd("set wr_singlescale", "set wr_vecnames", f"source {name}.cir")
+        self.claim = ngspice_run.claim(run_dir)
+        self.proc = self.log = None
+        try:
+            ngspice_run.write_spiceinit(run_dir)
+            self.deck = os.path.join(run_dir, name + ".cir")
+            with open(self.deck, "w") as f:
+                f.write(deck.rstrip() + "\n")
+            self.proc = subprocess.Popen(["ngspice", "-p"], cwd=run_dir, env=ngspice_run.environment(),
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                         text=True, bufsize=1)
+            self.log = open(os.path.join(run_dir, name + ".log"), "w")
+            self.cmd("set wr_singlescale", "set wr_vecnames", f"source {name}.cir")
+        except BaseException:           # a deck that does not load: its process ends, its folder is freed
+            self.close()
+            raise
 
     def cmd(self, *lines):
         """Send command lines; return what ngspice printed for them (ToolError on an error line)."""
@@ -49,12 +56,19 @@ class Session:
         except BrokenPipeError:
             raise ToolError(f"ngspice ended in {self.run_dir}")
         out = []
-        watchdog = threading.Timer(self.timeout, self.proc.kill)     # a hung analysis ends the session
+        fired = threading.Event()
+
+        def hung():                     # a hung analysis ends the session
+            fired.set()
+            self.proc.kill()
+        watchdog = threading.Timer(self.timeout, hung)
         watchdog.start()
         try:
             while True:
                 line = self.proc.stdout.readline()
                 if not line:
+                    if fired.is_set():
+                        raise ngspice_run.TimeOut(f"ngspice -p session ({lines[-1][:200]})", self.run_dir, self.timeout)
                     raise ToolError(f"ngspice ended in {self.run_dir} after: {lines[-1][:200]}\n" + "".join(out[-20:]))
                 if line.strip() == MARK:
                     break
@@ -77,7 +91,7 @@ class Session:
         return {h: data[:, k] for k, h in enumerate(head)}
 
     def close(self):
-        if self.proc.poll() is None:
+        if self.proc is not None and self.proc.poll() is None:
             try:
                 self.proc.stdin.write("quit\n")
                 self.proc.stdin.flush()
@@ -85,7 +99,9 @@ class Session:
             except (BrokenPipeError, subprocess.TimeoutExpired):
                 self.proc.kill()
                 self.proc.wait()
-        self.log.close()
+        if self.log is not None:
+            self.log.close()
+        self.claim.release()
 
     def __enter__(self):
         return self
