@@ -3,9 +3,12 @@ the load wells' junction C: flow.extraction.extracted_netlist) in ngspice, on th
 replica bias, against what its Verilog model gives for the same stimulus.
 
   python -m flow.postlayout [--jobs 2] [name ...]      (make postlayout)
-      -> reports/postlayout.md (only when every cell is run); exit 1 on any failure
+      -> reports/postlayout.md (only when every cell is run); exit 1 on any failed check; a run that
+         fails (ngspice error or time-out, extraction, the model) stops the flow (exit 2, a line naming
+         each such run) and writes nothing
 
-Bench (one ngspice deck per cell, corner and supply, under build/postlayout/):
+Bench (one ngspice deck per cell, corner, temperature, supply, I_SS and vector length, each in its own
+folder build/postlayout/<cell>/<corner>_<temp>C_<vdd>V_<I_SS>nA_<step>us: run_dir_of):
 - bias: the EXTRACTED stscl_bias, I_SS (sizing.json) from VDD into VBN, VREF = VDD - V_SW;
   every cell on its VBN / VBP;
 - inputs: ideal sources at STSCL levels (1: VDD, 0: VDD - V_SW on each pin; the complement pin
@@ -45,12 +48,9 @@ from sizing.converters import C_Y, FULL
 from sizing.limits import four_nut
 from sizing.replica_bias import SWING_TOL, limits, sizing
 from stscl import cell_registry
-from verify import pex_crosscheck, subckt, verilog_sim
+from verify import ngspice_run, pex_crosscheck, subckt, verilog_sim
 from verify.ngspice_deck import run as ngspice, value
 
-# ngspice runs two at a time: its OpenMP threads must not spin (on 2 cores two
-# ngspice processes with spinning threads took > 100 s on a deck that needs 1.5 s)
-os.environ.setdefault("OMP_WAIT_POLICY", "passive")
 ROOT = cell_registry.ROOT
 BUILD = os.path.join(ROOT, "build", "postlayout")
 REPORT = os.path.join(ROOT, "reports", "postlayout.md")
@@ -183,6 +183,19 @@ def step_for(i_ss=None):
     return STEP * i0 / (i0 if i_ss is None else i_ss)
 
 
+def coordinates(corner, temp, vdd, i_ss=None, step=None):
+    """'<corner>_<temp>C_<vdd>V_<I_SS>nA_<step>us' of a point (I_SS default sizing.json's, step
+    default step_for(I_SS)): every coordinate that tells one point of a cell from another."""
+    i_ss = sizing()["I_SS"] if i_ss is None else i_ss
+    step = step_for(i_ss) if step is None else step
+    return f"{corner}_{temp}C_{vdd:g}V_{i_ss * 1e9:g}nA_{step * 1e6:g}us"
+
+
+def run_dir_of(name, corner, temp, vdd, i_ss=None, step=None, run_dir=None, **_):
+    """The run folder of a point: run_dir if given, else build/postlayout/<cell>/<coordinates>."""
+    return run_dir or os.path.join(BUILD, name, coordinates(corner, temp, vdd, i_ss, step))
+
+
 def _pwl(levels, v_of, step=STEP):
     pts = [f"0 {v_of(levels[0])}"]
     for k in range(1, len(levels)):
@@ -253,10 +266,9 @@ def simulate_point(name, corner, temp, vdd, cell_net=None, bias_net=None, load_n
     bias_net = bias_net or extracted_netlist("stscl_bias")
     load_net = load_net or extracted_netlist(LOAD)
     text = deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net, i_ss, step)
-    # one folder per point: ngspice_deck.run rewrites .spiceinit in its folder, which a parallel run
-    # in the same folder could read half-written
-    run_dir = run_dir or os.path.join(BUILD, name, f"{corner}_{temp}_{vdd}")
-    out = ngspice(text, run_dir, f"{name}{tag}_{corner}_{temp}_{vdd}", timeout=timeout)
+    # one folder per point (ngspice_deck.run claims it: two runs in one folder at once is an error)
+    out = ngspice(text, run_dir_of(name, corner, temp, vdd, i_ss, step, run_dir),
+                  f"{name}{tag}_{coordinates(corner, temp, vdd, i_ss, step)}", timeout=timeout)
     outs = [o for o, _ in output_pairs(name)]
     samples = [{o: value(out, f"s{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
     early = [{o: value(out, f"e{i}_{o.lower()}") for o in outs} for i in range(len(steps))]
@@ -334,15 +346,21 @@ def _check_driven(p, floor4, v_sw, bad):
     return swings
 
 
-def _point_or_error(name, corner, temp, vdd, **kw):
-    """simulate_point; a tool failure (ngspice error, timeout, extraction) is a failed point."""
-    try:
-        return simulate_point(name, corner, temp, vdd, **kw)
-    except Exception as e:      # reported, never passed over: the point fails with the message
-        p = Point(name, corner, temp, vdd, [], [], [], [], [], i_ss=kw.get("i_ss"))
-        p.failures = [f"tool: {type(e).__name__}: {e}"]
-        p.swing_min = float("nan")
-        return p
+class RunsFailed(RuntimeError):
+    """Runs of points that failed (ngspice error or time-out, extraction, the model): no point is
+    made of them; the message names each run and its error."""
+
+    def __init__(self, failed, total):
+        self.failed = failed
+        super().__init__(f"{len(failed)} of {total} post-layout runs failed: " + "; ".join(
+            f"{label(j)} ({run_dir_of(*j[:4], **j[4])}): {type(e).__name__}: {e}" for j, e in failed))
+
+
+def label(job):
+    """'<cell> <corner> <temp> C <vdd> V[ <I_SS> nA]' of a run_points job."""
+    name, corner, temp, vdd, kw = job
+    cur = "" if kw.get("i_ss") is None else f" {kw['i_ss'] * 1e9:g} nA"
+    return f"{name} {corner} {temp} C {vdd} V{cur}"
 
 
 def jobs_for(names):
@@ -358,19 +376,30 @@ def extract(names, jobs=2):
 
 def run_points(todo, jobs=2, progress=True, **kw):
     """Each (cell, corner, temp, vdd[, {simulate_point keywords}]) of todo, `jobs` ngspice processes
-    at a time, in todo's order; a progress line per point. Returns [Point]."""
+    at a time, each in its own folder (run_dir_of; ngspice_run.SharedFolder before any run when two
+    share one), in todo's order; a progress line per point. Returns [Point]. A run that fails
+    (ngspice error or time-out, extraction, the model) is no point: the others finish, then
+    RunsFailed names every failed run."""
     t0 = time.time()
-    todo = [tuple(j) if len(j) == 5 else tuple(j) + ({},) for j in todo]
-    out = [None] * len(todo)
+    todo = [tuple(j[:4]) + (dict(kw, **(j[4] if len(j) == 5 else {})),) for j in todo]
+    ngspice_run.one_folder_each([(label(j), run_dir_of(*j[:4], **j[4])) for j in todo])
+    out, failed = [None] * len(todo), []
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {pool.submit(_point_or_error, *j[:4], **kw, **j[4]): k for k, j in enumerate(todo)}
+        futures = {pool.submit(simulate_point, *j[:4], **j[4]): k for k, j in enumerate(todo)}
         for i, f in enumerate(as_completed(futures), 1):
-            p = f.result()
-            out[futures[f]] = p
+            j = todo[futures[f]]
+            try:
+                p = out[futures[f]] = f.result()
+            except Exception as e:          # no point: the flow stops once the others finish
+                failed.append((j, e))
+                if progress:
+                    print(f"[{i}/{len(todo)}] {label(j):42s} RUN FAILED  {type(e).__name__}: {e}", flush=True)
+                continue
             if progress:
-                cur = "" if p.i_ss is None else f" {p.i_ss * 1e9:g} nA"
-                print(f"[{i}/{len(todo)}] {p.tag() + cur:42s} {'pass' if p.ok else 'FAIL'}  swing min "
+                print(f"[{i}/{len(todo)}] {label(j):42s} {'pass' if p.ok else 'FAIL'}  swing min "
                       f"{_swing(p)}  {p.seconds:.1f} s" + ("" if p.ok else f"  {p.failures[0]}"), flush=True)
+    if failed:
+        raise RunsFailed(failed, len(todo))
     if progress:
         print(f"{sum(p.ok for p in out)} of {len(out)} points pass ({time.time() - t0:.0f} s)", flush=True)
     return out
@@ -446,4 +475,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except RunsFailed as e:
+        print(f"make postlayout: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -3,9 +3,12 @@ bias, over corners x temperatures x supplies at two tail currents, against the V
 
   python -m flow.pvt [--jobs N] [--current 10nA|1nA] [name ...]      (make pvt)
       whole grid: -> reports/pvt.md, the "pvt " rows of reports/not-yet-met.md (one per failed
-         point), build/pvt/margins_*.png; exit 1 on a tool failure (listed, but a broken tool)
+         point), build/pvt/margins_*.png
       part of it (names / --current): exit 1 on any point that fails and is not listed in
          reports/not-yet-met.md or is listed and passes
+      either: a run that fails (ngspice error or time-out, extraction, the model) is no point and
+         no row: once the other points finish the flow stops (exit 2, a line naming each such run)
+         and writes nothing
 
 Grid (GRIDS): corners tt/ss/ff/sf/fs (ngspice `.lib cornerMOSlv.lib mos_<corner>`) x VDD 0.6/0.7/1.2 V;
 - I_SS = sizing.json's (10 nA) at -40/27/125 C;
@@ -13,7 +16,8 @@ Grid (GRIDS): corners tt/ss/ff/sf/fs (ngspice `.lib cornerMOSlv.lib mos_<corner>
 Each point is flow.postlayout's bench and checks (function against the model, swing: plain outputs
 within V_SW +-10 % and above 4 n U_T, SFB outputs above 4 n U_T, the converters their own specs;
 settled), with 4 n U_T from sizing.limits at that corner, temperature and I_SS, and each vector
-held postlayout.step_for(I_SS) (STEP x 10 nA / I_SS). A tool failure is a failed point.
+held postlayout.step_for(I_SS) (STEP x 10 nA / I_SS), in its own run folder (postlayout.run_dir_of:
+cell, corner, temperature, VDD, I_SS and the vector length in its name).
 Margin per point (pvt_report): the smallest swing minus 4 n U_T (mV); stscl_to_cmos: how far Y stays
 inside its rail spec (FULL x VDD minus its worst distance from the rail).
 """
@@ -39,7 +43,8 @@ VDDS = (0.6, 0.7, 1.2)
 LOW_I = 1e-9
 PREFIX = "pvt "                 # figures of reports/not-yet-met.md that this flow owns
 ISSUE = 10
-TIMEOUT = 900                   # s per ngspice run (a slow 1 nA deck on a loaded machine)
+TIMEOUT = 900                   # s per ngspice run (a slow 1 nA deck on a loaded machine); a run that
+                                # outlasts it stops the flow (postlayout.RunsFailed), never a row
 
 
 def grids():
@@ -88,9 +93,7 @@ def limit_table():
 
 
 def margin(p, floor4):
-    """mV: the smallest swing over 4 n U_T; stscl_to_cmos: inside its rail spec. None: no number."""
-    if p.swing_min != p.swing_min or not p.samples:
-        return None
+    """mV: the smallest swing over 4 n U_T; stscl_to_cmos: inside its rail spec."""
     if pl.kind(p.cell) == "stscl_to_cmos":
         return (FULL * p.vdd - (p.vdd - p.swing_min)) * 1e3
     return (p.swing_min - floor4) * 1e3
@@ -146,19 +149,17 @@ def inputs_hash(files=None, bench=None):
 
 # --- the list of figures not yet met
 
-KINDS = ("tool", "function", "swing", "settled")      # most telling first
+KINDS = ("function", "swing", "settled")      # most telling first
 
 
 def _kind(f):
-    if f.startswith("tool:"):
-        return "tool"
     if "not settled" in f:
         return "settled"
     return next((k for k in ("function", "swing") if f": {k}:" in f), "other")
 
 
 def what_fails(p):
-    """The kinds of check a point fails (tool, function, swing, settled) and the first failure of
+    """The kinds of check a point fails (function, swing, settled) and the first failure of
     the most telling kind, with how many failures there are."""
     kinds = sorted({_kind(f) for f in p.failures}, key=lambda k: KINDS.index(k) if k in KINDS else len(KINDS))
     first = next(f for f in p.failures if _kind(f) == kinds[0])
@@ -216,11 +217,15 @@ def main(argv=None):
         bad = [f for p in pts for f in ([] if p.ok else [f"FAIL {figure(key(p))}: {p.failures[0]}"])]
         print("\n".join(bad))
         print(f"{sum(p.ok for p in pts)} of {len(pts)} points pass; the failures are listed in reports/not-yet-met.md")
-        return 1 if any(f.startswith("tool:") for p in pts for f in p.failures) else 0
+        return 0
     dis = list_disagreements(pts)
     print("\n".join(dis) or "every point agrees with reports/not-yet-met.md")
     return 1 if dis else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except pl.RunsFailed as e:
+        print(f"make pvt: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -27,8 +27,7 @@ def plot(pts, out_dir):
                 p = at.get((n, i_ss, c, t, v))
                 if p is None:
                     continue
-                mm = pvt.margin(p, lim[(i_ss, c, t)])
-                m[r, k] = np.nan if mm is None else mm
+                m[r, k] = pvt.margin(p, lim[(i_ss, c, t)])
                 if not p.ok:
                     fails.append((k, r))
         fig, ax = plt.subplots(figsize=(max(8, 0.28 * len(cols) + 3), 0.3 * len(cells) + 2.2))

@@ -14,10 +14,9 @@ HASH_LINE = "Inputs (sha256 of the extracted netlists, sizing.json, the Verilog 
 
 
 def entry(p, floor4):
-    """'+35' (mV over 4 n U_T), 'FAIL -3' or 'FAIL' (no number: a tool failure)."""
-    m = pvt.margin(p, floor4)
-    num = "" if m is None else f"{m:+.0f}"
-    return num if p.ok else ("FAIL " + num).strip()
+    """'+35' (mV over 4 n U_T) or 'FAIL -3'."""
+    num = f"{pvt.margin(p, floor4):+.0f}"
+    return num if p.ok else f"FAIL {num}"
 
 
 def highest_passing(pts, i_ss, temps):
@@ -86,7 +85,6 @@ def report(pts, seconds, jobs, digest):
         row = []
         for i_ss, _ in pvt.grids():
             ms = [(pvt.margin(p, lim[(i_ss, p.corner, p.temp)]), p) for p in pts if p.cell == n and abs(p.i_ss - i_ss) < 1e-15]
-            ms = [(m, p) for m, p in ms if m is not None]
             if ms:
                 m, p = min(ms, key=lambda x: x[0])
                 row += [f"{m:+.0f}", f"{p.corner} {p.temp} C {p.vdd:g} V"]

@@ -10,9 +10,10 @@ of its own.
   run, verify/ngspice_deck.py run, verify/ngspice_pipe.py Session); the running ngspice process's
   `Threads:` of /proc/<pid>/status is read while it runs and must be 1 at every reading. Damaged
   copy: the run folder's .spiceinit written without `set num_threads=1` gives more than one.
-- One folder per run: sizing/spice.py run_many refuses two decks of one name (one folder); two runs
-  in one folder at the same time: the second is refused (ngspice_run.claim); with the claim made a
-  no-op (the damaged copy) it is not.
+- One folder per run: each grid a flow runs in parallel maps its points to distinct run folders
+  (ngspice_run.one_folder_each); a damaged naming (a coordinate dropped) maps two points to one.
+  Two runs in one folder at the same time: the second is refused (ngspice_run.claim); with the claim
+  made a no-op (the damaged copy) it is not.
 """
 import ast
 import os
@@ -22,6 +23,7 @@ import time
 
 import pytest
 
+from flow import postlayout as pl, pvt
 from sizing import spice
 from stscl import cell_registry
 from verify import ngspice_deck, ngspice_pipe, ngspice_run
@@ -232,6 +234,34 @@ def test_without_the_line_ngspice_runs_more_threads(runner, tmp_path, monkeypatc
 
 
 # --- one folder per run
+
+def _grids():
+    """{flow: (points, the flow's run folder of a point, a damaged naming that drops a coordinate)}."""
+    cells = pl.logic_cells()
+    return {
+        "pvt": (pvt.points(), lambda j: pl.run_dir_of(*j[:4], **j[4]),
+                lambda j: pl.run_dir_of(*j[:4])),                    # I_SS dropped (and the step it sets)
+        "postlayout": ([j + ({},) for j in pl.jobs_for(cells)], lambda j: pl.run_dir_of(*j[:4], **j[4]),
+                       lambda j: pl.run_dir_of(j[0], j[1], j[2], 0.7)),           # VDD dropped
+    }
+
+
+@pytest.mark.parametrize("flow", ["pvt", "postlayout"])
+def test_every_point_of_a_grid_has_its_own_folder(flow):
+    pts, folder, damaged = _grids()[flow]
+    assert len(pts) > 1
+    ngspice_run.one_folder_each([(p, folder(p)) for p in pts])
+    with pytest.raises(ngspice_run.SharedFolder):
+        ngspice_run.one_folder_each([(p, damaged(p)) for p in pts])
+
+
+def test_the_pvt_folders_carry_the_tail_current():
+    """The twin of a 10 nA point at 1 nA: another folder and another deck name."""
+    a = [j for j in pvt.points(["stscl_buf"]) if j[1:4] == ("tt", 27, 0.7)]
+    assert len(a) == 2 and a[0][4]["i_ss"] != a[1][4]["i_ss"]
+    assert len({pl.run_dir_of(*j[:4], **j[4]) for j in a}) == 2
+    assert len({pl.coordinates(*j[1:4], j[4]["i_ss"]) for j in a}) == 2
+
 
 def test_sizing_refuses_two_decks_of_one_name():
     with pytest.raises(ngspice_run.SharedFolder):

@@ -187,11 +187,60 @@ def test_list_disagreement_on_a_damaged_list(measured):
     assert pvt.list_disagreements(pts, listed | {pvt.figure(pvt.key(ok[0]))})
 
 
-def test_a_tool_failure_is_a_failed_point():
-    bogus = os.path.join(WORK, "missing_netlist.spice")
-    p = pl.run_points([("stscl_buf", "tt", 27, 1.2, {"i_ss": pvt.LOW_I, "cell_net": bogus})], progress=False)[0]
-    assert not p.ok and p.failures[0].startswith("tool:")
-    assert pvt_report.entry(p, 0.1) == "FAIL"
+# --- a run that fails (ngspice error or time-out) stops the flow: never a failed point, never a row
+
+def _stopped(todo, **kw):
+    """The postlayout.RunsFailed that run_points raises on todo, or None when it returns points."""
+    try:
+        pl.run_points(todo, progress=False, **kw)
+    except pl.RunsFailed as e:
+        return e
+    return None
+
+
+def _as_a_failed_point(simulate, name, corner, temp, vdd, **kw):
+    """The damaged copy (the old run_points): a run that fails made a failed point, then a row."""
+    try:
+        return simulate(name, corner, temp, vdd, **kw)
+    except Exception as e:
+        p = pl.Point(name, corner, temp, vdd, [], [], [], [], [], i_ss=kw.get("i_ss"))
+        p.failures, p.swing_min = [f"tool: {type(e).__name__}: {e}"], float("nan")
+        return p
+
+
+def _garbled(name):
+    """A copy of the cell's extracted netlist whose NMOS model the kit does not have."""
+    os.makedirs(WORK, exist_ok=True)
+    path = os.path.join(WORK, f"{name}_garbled.spice")
+    with open(path, "w") as f:
+        f.write(open(pl.extracted_netlist(name)).read().replace("sg13_lv_nmos", "sg13_lv_nmos_nope"))
+    return path
+
+
+# (job, what the error must name): a deck ngspice cannot run, and a real point (8 s of ngspice on this
+# machine) given a time-out of 1 s
+BAD_RUNS = {
+    "garbled netlist": (lambda: ("stscl_buf", "tt", 27, 1.2, {"i_ss": pvt.LOW_I, "cell_net": _garbled("stscl_buf")}),
+                        ("stscl_buf tt 27 C 1.2 V 1 nA", "ngspice failed", "sg13_lv_nmos_nope")),
+    "time-out": (lambda: ("stscl_dff_sfb4", "ss", -40, 0.6, {"i_ss": pvt.LOW_I, "timeout": 1}),
+                 ("stscl_dff_sfb4 ss -40 C 0.6 V 1 nA", "ngspice time-out", "longer than 1 s")),
+}
+
+
+@pytest.mark.parametrize("what", list(BAD_RUNS))
+def test_a_run_that_fails_stops_the_flow(what, monkeypatch):
+    """run_points raises (RunsFailed, naming the run) once the other points finish; the good point
+    beside it runs. On the damaged copy (a failed run made a failed point) it returns instead."""
+    make, words = BAD_RUNS[what]
+    job, good = make(), ("stscl_buf", "tt", 27, 0.7, {"i_ss": pvt.LOW_I})
+    e = _stopped([job, good], jobs=2)
+    assert e is not None, f"{what}: run_points returned points"
+    assert [f[0][0] for f in e.failed] == [job[0]], str(e)
+    for w in words:
+        assert w in str(e), f"{what}: {w!r} not in: {e}"
+    real = pl.simulate_point
+    monkeypatch.setattr(pl, "simulate_point", lambda *a, **k: _as_a_failed_point(real, *a, **k))
+    assert _stopped([job]) is None
 
 
 # --- vector time scales with 1 / I_SS
