@@ -24,6 +24,7 @@ from flow.extraction import extracted_netlist
 from flow.runner import jobs_parser, save_figure, write_atomic
 from sizing.replica_bias import sizing
 from verify.ngspice_deck import run as ngspice, value
+from verify.ngspice_run import one_folder_each
 
 ROOT = output_cap.ROOT
 BUILD = os.path.join(ROOT, "build", "pdp")
@@ -65,12 +66,22 @@ def deck(name, c_l, text, bias, vdd=VDD, corner=CORNER, temp=TEMP):
     return "\n".join(d)
 
 
+def coordinates(c_l, vdd=VDD, corner=CORNER, temp=TEMP):
+    return f"{corner}_{temp}C_{vdd:g}V_{c_l * 1e15:g}fF"
+
+
+def run_dir_of(name, c_l, vdd=VDD, corner=CORNER, temp=TEMP, root=BUILD):
+    """<root>/<cell>/<corner>_<temp>C_<vdd>V_<C_L>fF: a folder per point, every coordinate of
+    measure() in its name (ngspice_deck.run claims it: two runs in one folder at once is an error)."""
+    return os.path.join(root, name, coordinates(c_l, vdd, corner, temp))
+
+
 def measure(name, c_l, run_dir=None, vdd=VDD, corner=CORNER, temp=TEMP):
-    """{t_d, I, E, swing} of one cell at one external load (a folder each: ngspice_deck.run rewrites
-    .spiceinit in its folder, which a parallel run there could read half-written)."""
+    """{t_d, I, E, swing} of one cell at one external load (in run_dir, default run_dir_of's)."""
     text = open(extracted_netlist(name)).read()
     out = ngspice(deck(name, c_l, text, extracted_netlist("stscl_bias"), vdd, corner, temp),
-                  run_dir or os.path.join(BUILD, name, f"{c_l * 1e15:g}f"), f"{name}_{c_l * 1e15:g}f", timeout=600)
+                  run_dir or run_dir_of(name, c_l, vdd, corner, temp),
+                  f"{name}_{coordinates(c_l, vdd, corner, temp)}", timeout=600)
     t_d = 0.5 * ((value(out, "tout_r") - value(out, "tin_r")) + (value(out, "tout_f") - value(out, "tin_f")))
     i = value(out, "iavg")
     return {"t_d": t_d, "I": i, "E": vdd * i * t_d, "swing": abs(value(out, "swing"))}
@@ -88,8 +99,14 @@ def own_c(cap_rows):
     return max(vals)
 
 
+def points():
+    """[(cell, C_L)] of the study."""
+    return [(n, c) for n in CELLS for c in C_LS]
+
+
 def run(jobs):
-    pts = [(n, c) for n in CELLS for c in C_LS]
+    pts = points()
+    one_folder_each([(p, run_dir_of(*p)) for p in pts])
     for n in CELLS + ("stscl_bias",):
         extracted_netlist(n)
     with ThreadPoolExecutor(max_workers=jobs) as ex:

@@ -18,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from flow import not_yet_met, pdp
 from flow.extraction import extracted_netlist
 from flow.runner import jobs_parser, save_figure, write_atomic
+from verify.ngspice_run import one_folder_each
 
 ROOT = pdp.ROOT
 BUILD = os.path.join(ROOT, "build", "supply_delay")
@@ -31,14 +32,24 @@ PREFIX = "supply delay "
 ISSUE = 11
 
 
+def points():
+    """[(corner, vdd)] of the study."""
+    return [(c, v) for c in CORNERS for v in VDDS]
+
+
+def run_dir_of(corner, vdd):
+    """build/supply_delay/<cell>/<corner>_<temp>C_<vdd>V_<C_L>fF (pdp.run_dir_of under this flow's folder)."""
+    return pdp.run_dir_of(CELL, C_L, vdd, corner, TEMP, root=BUILD)
+
+
 def run(jobs):
     """{(corner, vdd): pdp.measure's {t_d, I, E, swing}}."""
     for n in (CELL, "stscl_bias"):
         extracted_netlist(n)
-    pts = [(c, v) for c in CORNERS for v in VDDS]
+    pts = points()
+    one_folder_each([(p, run_dir_of(*p)) for p in pts])
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {p: ex.submit(pdp.measure, CELL, C_L, os.path.join(BUILD, f"{p[0]}_{p[1]}"), p[1], p[0], TEMP)
-                for p in pts}
+        futs = {p: ex.submit(pdp.measure, CELL, C_L, run_dir_of(*p), p[1], p[0], TEMP) for p in pts}
         return {p: f.result() for p, f in futs.items()}
 
 

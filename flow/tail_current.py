@@ -31,6 +31,7 @@ from flow.runner import jobs_parser, save_figure, write_atomic
 from sizing.replica_bias import sizing
 from stscl.sizing_data import tail_unit
 from verify.ngspice_deck import run as ngspice
+from verify.ngspice_run import one_folder_each
 
 ROOT = pl.ROOT
 BUILD = os.path.join(ROOT, "build", "tail_current")
@@ -178,7 +179,7 @@ def measure(name, corner, temp, vdds=SPEC_VDDS, cell_net=None, bias_net=None, ru
     if not tails:
         raise ValueError(f"{name}: no tail (an NMOS with its gate on VBN and a terminal on VSS) in {cell_net}")
     out = ngspice(deck(name, corner, temp, text, bias_net, vdds),
-                  run_dir or os.path.join(BUILD, name, f"{corner}_{temp}"), f"{name}_{corner}_{temp}")
+                  run_dir or run_dir_of(name, corner, temp), f"{name}_{corner}_{temp}")
     cur = {}
     for i, v in enumerate(vdds):
         cur[v] = {t.label: sum(_printed(out, f"i_{i}_{p}") for p in t.probes) for t in tails}
@@ -198,9 +199,20 @@ def cells():
     return pl.logic_cells()
 
 
+def points(names):
+    """[(cell, corner, temp)]: the spec and stated points (each deck steps every supply)."""
+    return [(n, c, t) for n in names for c in SPEC_CORNERS for t in (SPEC_TEMP,) + STATED_TEMPS]
+
+
+def run_dir_of(name, corner, temp):
+    """build/tail_current/<cell>/<corner>_<temp>: a folder per point (ngspice_deck.run claims it)."""
+    return os.path.join(BUILD, name, f"{corner}_{temp}")
+
+
 def run(names, jobs):
     """{(cell, corner, temp): (currents, tails)} over the spec and stated points."""
-    pts = [(n, c, t) for n in names for c in SPEC_CORNERS for t in (SPEC_TEMP,) + STATED_TEMPS]
+    pts = points(names)
+    one_folder_each([(p, run_dir_of(*p)) for p in pts])
     for n in set(names) | {"stscl_bias"}:
         extracted_netlist(n)
     res, t0 = {}, time.time()

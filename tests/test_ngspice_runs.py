@@ -23,7 +23,7 @@ import time
 
 import pytest
 
-from flow import postlayout as pl, pvt
+from flow import pdp, postlayout as pl, proof_ring, pvt, supply_delay, tail_current
 from sizing import spice
 from stscl import cell_registry
 from verify import ngspice_deck, ngspice_pipe, ngspice_run
@@ -243,10 +243,17 @@ def _grids():
                 lambda j: pl.run_dir_of(*j[:4])),                    # I_SS dropped (and the step it sets)
         "postlayout": ([j + ({},) for j in pl.jobs_for(cells)], lambda j: pl.run_dir_of(*j[:4], **j[4]),
                        lambda j: pl.run_dir_of(j[0], j[1], j[2], 0.7)),           # VDD dropped
+        "pdp": (pdp.points(), lambda p: pdp.run_dir_of(*p), lambda p: pdp.run_dir_of(p[0], 10e-15)),
+        "supply_delay": (supply_delay.points(), lambda p: supply_delay.run_dir_of(*p),
+                         lambda p: supply_delay.run_dir_of(p[0], 0.7)),
+        "tail_current": (tail_current.points(cells), lambda p: tail_current.run_dir_of(*p),
+                         lambda p: tail_current.run_dir_of(p[0], p[1], 27)),
+        "proof_ring": (proof_ring.points(), lambda p: os.path.join(proof_ring.BUILD, proof_ring.point_name(*p)),
+                       lambda p: os.path.join(proof_ring.BUILD, proof_ring.point_name(p[0], p[1], 10e-15))),
     }
 
 
-@pytest.mark.parametrize("flow", ["pvt", "postlayout"])
+@pytest.mark.parametrize("flow", ["pvt", "postlayout", "pdp", "supply_delay", "tail_current", "proof_ring"])
 def test_every_point_of_a_grid_has_its_own_folder(flow):
     pts, folder, damaged = _grids()[flow]
     assert len(pts) > 1
