@@ -24,6 +24,7 @@ from flow.runner import parallel, write_atomic
 from stscl.rules import kit_root
 
 AIM_S = 2.0
+TIMEOUT = 600                   # s per master: a run that outlasts it stops the flow, naming the master
 PREFIX = "lef pin access "
 BUILD = os.path.join(lef.ROOT, "build", "lef_bench")
 REPORT = os.path.join(lef.ROOT, "reports", "lef-pin-access.md")
@@ -100,8 +101,11 @@ def run(master, pins, lef_path=LEF, out=BUILD):
         f.write(script(master, os.path.abspath(lef_path)))
     env = dict(os.environ, OMP_WAIT_POLICY="passive")
     t0 = time.time()
-    p = subprocess.run(["openroad", "-no_splash", "-exit", "-threads", "1", "pin_access.tcl"], cwd=d, env=env,
-                       capture_output=True, text=True, timeout=600)
+    try:
+        p = subprocess.run(["openroad", "-no_splash", "-exit", "-threads", "1", "pin_access.tcl"], cwd=d, env=env,
+                           capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{master}: time-out: openroad pin_access in {d} ran longer than {TIMEOUT} s") from None
     wall = time.time() - t0
     log = p.stdout + p.stderr
     with open(os.path.join(d, "openroad.log"), "w") as f:

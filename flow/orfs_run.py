@@ -23,6 +23,7 @@ from stscl.rules import kit_root
 
 ROOT = cell_registry.ROOT
 CHECKS_TCL = os.path.join(ROOT, "block", "checks.tcl")
+CHECKS_TIMEOUT = 600             # s: a checks run that outlasts it stops the flow (FlowError)
 
 
 class FlowError(RuntimeError):
@@ -169,8 +170,11 @@ def run_checks_tcl(odb, out):
     with open(ours, "w") as f:
         f.write(our_cdl())
     env = dict(os.environ, NB_ODB=odb, NB_OUT=out, NB_CDL=f"{kit_cdl()} {ours}")
-    proc = subprocess.run(["openroad", "-no_init", "-exit", CHECKS_TCL], capture_output=True, text=True, env=env,
-                          timeout=600)
+    try:
+        proc = subprocess.run(["openroad", "-no_init", "-exit", CHECKS_TCL], capture_output=True, text=True, env=env,
+                              timeout=CHECKS_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"time-out: block/checks.tcl on {odb} ran longer than {CHECKS_TIMEOUT} s (output: {out})") from None
     with open(os.path.join(out, "checks.log"), "w") as f:
         f.write(proc.stdout + proc.stderr)
     if proc.returncode or not os.path.exists(os.path.join(out, "checks.txt")):
