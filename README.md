@@ -145,8 +145,9 @@ bad parameter with the kit rule it breaks (`Gat.a`, `Act.a`, `Act.d`).
 `make liberty` (`python -m flow.liberty [--jobs N]`; `make views` runs it too) characterises every
 cell's extracted netlist (`build/extract/<cell>/<cell>_sim.spice`) with ngspice: one open ngspice
 session per task (`verify/ngspice_pipe.py`, `ngspice -p`: the runs of a table are `alter`s of one
-loaded circuit), `--jobs` sessions at a time, a progress bar line per task and the wall time at the
-end. `make liberty-bench` runs the same characterisation and writes nothing under `views/`.
+loaded circuit; one thread each, see Notes), `--jobs` sessions at a time, a progress bar line per task
+and the wall time at the end. `make liberty-bench` runs the same characterisation and writes nothing
+under `views/`.
 - `flow/liberty_bench.py`: the bench. The cell at the corner, its VBN / VBP held at the extracted
   stscl_bias's operating point (fed I_SS, VREF = VDD - V_SW), ideal ramps (STSCL pins between
   VDD - V_SW and VDD, the complement leg mirrored; CMOS pins 0 / VDD), the same C on every output leg.
@@ -189,7 +190,8 @@ Characterisation time (measured): with every sensitising state (a two-state arc 
 520 tasks (26 logic cells x 5 corners, 104 a corner) took 1071 s wall (17.9 min) on 6 ngspice sessions pinned
 to 6 cores (`taskset -c 2-7 make liberty JOBS=6`, the other two cores busy with other jobs), over the aim of at
 most 10 min on 8 cores (not re-measured on 8 as `make liberty-bench`; before these two changes it took 542 s
-on 6). `make liberty-bench` prints the same figure for any `JOBS`.
+on 6). These figures are of ngspice on two threads per session (before `set num_threads=1`, Notes): not
+re-measured since. `make liberty-bench` prints the same figure for any `JOBS`.
 
 `tests/test_liberty.py`: each file parses back (every cell, every arc from both legs); OpenSTA reads
 each and times `tests/cases/liberty_check.v` (every logic family between a CMOS input and a CMOS
@@ -729,7 +731,11 @@ reached, a view not written): figure, where measured, what is missing, issue. `m
 at its end (`conftest.py`); no test is skipped or xfailed instead. The PVT grid's failing points are
 rows there (written by `make pvt`); `tests/test_pvt.py` fails on a failing point not listed and on a
 listed point that passes, and checks that `reports/pvt.md` is the report of a full `make pvt` run
-of the current extracted cells, sizing and models (it records their sha256).
+of the current extracted cells, sizing and models (it records their sha256). A run that fails (an
+ngspice error or time-out, the extraction, the model) is no point and no row: once the other points
+finish, `make postlayout` and `make pvt` stop (exit 2) with a line naming every such run and write
+nothing (`flow/postlayout.py` RunsFailed; `tests/test_pvt.py` shows it on a garbled netlist and on a
+real point given a time-out of 1 s, and that the old way, a failed point, does not stop the run).
 
 `make test` and the PVT grid: the full grid (2730 points) took 1460 s on 2 workers pinned to 2
 cores, too much beside what `make test` takes of CI's 60 min on 2 cores: 36 min 18 s with set-up on
@@ -758,3 +764,16 @@ equal to what the current `reports/pvt.md` gives (update it after a `make pvt` t
 - The kit deck cannot see NW.b1 on a bulk-drain load (its connectivity shorts source and
   drain through the channel); `verify/nwb1.drc` is run beside it, never instead of it.
 - Reference papers: `../shared/refs/`; measured kit and tool facts: `../shared/kit-notes.md`.
+- ngspice runs: every deck goes through `verify/ngspice_deck.py` (`ngspice -b`; `sizing/spice.py` calls it)
+  or `verify/ngspice_pipe.py` (`ngspice -p` sessions), and both take the run folder's `.spiceinit` from
+  `verify/ngspice_run.py`: the kit's, then `set num_threads=1`. ngspice 45 otherwise runs every deck on two
+  OpenMP threads, and OMP_NUM_THREADS=1 does not change that. Each run claims its folder (a second run in it
+  at the same time is refused), and each flow names the folders of its parallel points by the coordinates
+  that tell them apart (`build/postlayout/<cell>/<corner>_<temp>C_<vdd>V_<I_SS>nA_<step>us`, `build/sizing/<deck>/`,
+  `build/pdp/<cell>/<corner>_<temp>C_<vdd>V_<C_L>fF`, ...). An ngspice run that outlasts its time-out raises
+  `ngspice_run.TimeOut`, naming the run; it stays in seconds: ngspice 45 does not take SPICE's transient
+  iteration limit (`.option itl5` prints "option itl5 is currently unsupported"). `tests/test_ngspice_runs.py`
+  reads each runner's ngspice process in /proc (`Threads: 1`; 2 here with the line left out), scans flow/ sizing/ verify/
+  stscl/ for any other start of ngspice, and checks each grid's folders. One small measurement (an NMOS
+  inverter, `tran 1n 30u`, pinned to cores 2-3): 2.0 s on one thread, 3.8-4.0 s on two. The run times given
+  elsewhere in this README were measured with two threads per ngspice process and are not re-measured.
