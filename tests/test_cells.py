@@ -15,6 +15,8 @@ from stscl.rules import R
 from verify.lvs import run_kit_lvs
 from verify.nwb1 import run_nwb1
 
+import planted
+
 pytestmark = pytest.mark.signoff
 CELLS = {c.name: c for c in cell_registry.cells()}
 CASES = os.path.join(cell_registry.ROOT, "tests", "cases", "lvs_cells")
@@ -204,33 +206,34 @@ def test_abutment_coverage_check_sees_a_dropped_cell(arrays):
 
 
 FINDINGS = {
+    # rule: (the patch under tests/planted/ that reverts the fix, the cell it redraws, the row)
     # a filler's untied well (our fill cells have no ntap) beside stscl_to_cmos's VDD well,
     # which stopped 1.42 um short of its left edge
-    "NW.b1": (lambda: _patched("stscl_to_cmos", "to_cmos", "edge_bridge", lambda *a: None),
+    "NW.b1": ("to_cmos_without_edge_bridge.patch", "stscl_to_cmos",
               ("stscl_buf", "stscl_fill_1", "stscl_to_cmos")),
     # stscl_fill_1 alone between two logic cells, its well no wider than the cell
-    "NW.a": (lambda: _patched("stscl_fill_1", "frame", "fill_well_reach", lambda: 0),
+    "NW.a": ("frame_fill_well_without_reach.patch", "stscl_fill_1",
              ("stscl_buf", "stscl_fill_1", "stscl_buf")),
     # a lone sg13g2_fill_1 between two logic cells that draw no pSD at their VSS edges
-    "pSD.k": (lambda: _patched("stscl_buf", "frame", "vss_psd", lambda *a: None),
+    "pSD.k": ("frame_without_vss_psd.patch", "stscl_buf",
               ("stscl_buf", "kit:sg13g2_fill_1", "stscl_buf")),
     # found by the new arrays: a one-site fill of ours with no pSD band over its well between
     # two kit cells whose pSD reaches past their edges
-    "pSD.b": (lambda: _patched("stscl_fill_1", "frame", "well_psd_band", lambda *a, **k: None),
+    "pSD.b": ("frame_fill_well_without_psd_band.patch", "stscl_fill_1",
               ("kit:sg13g2_a21o_2", "stscl_fill_1", "kit:sg13g2_a21oi_1")),
 }
 
 
-def _patched(cell, module, attr, fake):
-    """The cell's canvas drawn with module.attr replaced: a damaged copy (the fix reverted)."""
-    import importlib
-    mod = importlib.import_module(f"stscl.cells.{module}")
-    mp = pytest.MonkeyPatch()
-    mp.setattr(mod, attr, fake)
-    try:
-        return {cell: CELLS[cell].canvas()}
-    finally:
-        mp.undo()
+@pytest.fixture(scope="session")
+def reverted(tmp_path_factory):
+    """{rule: (cell, canvas)}: each finding's cell as a copy of the repository with its fix reverted
+    (FINDINGS' patch, applied by tests/planted.py) draws it; the copies two at a time."""
+    out = tmp_path_factory.mktemp("reverted")
+
+    def one(rule):
+        patch, cell, _ = FINDINGS[rule]
+        return cell, planted.canvas(patch, cell, str(out / rule.replace(".", "_")))
+    return dict(zip(FINDINGS, runner.parallel(one, list(FINDINGS), 2)))
 
 
 def _row(names):
@@ -239,7 +242,7 @@ def _row(names):
 
 
 @pytest.fixture(scope="session")
-def findings_checked(tmp_path_factory):
+def findings_checked(reverted, tmp_path_factory):
     """{(rule, "damaged" / "drawn"): (kit DRC findings by rule, NW.b1 findings)} of each finding's
     row, with its fix reverted and as drawn: all rows in one GDS (flat: every marker where it lies),
     2 x LU.b apart (flow/batch_signoff.py's APART), one kit DRC and one NW.b1 run, each finding
@@ -249,8 +252,8 @@ def findings_checked(tmp_path_factory):
     from flow.damage_batch import on_copies
     from verify.drc import items_lyrdb
     rows = {}
-    for rule, (damage, names) in FINDINGS.items():
-        rows[(rule, "damaged")] = (_row(names), damage())
+    for rule, (_, cell, names) in FINDINGS.items():
+        rows[(rule, "damaged")] = (_row(names), {cell: reverted[rule][1]})
         rows[(rule, "drawn")] = (_row(names), None)
     keys = {k: f"R{i}" for i, k in enumerate(rows)}
     out = tmp_path_factory.mktemp("findings")
@@ -404,9 +407,9 @@ def test_cell_keeps_the_edge_rules(name):
 
 
 @pytest.mark.parametrize("rule", list(FINDINGS))
-def test_edge_rules_see_each_fix_reverted(rule):
+def test_edge_rules_see_each_fix_reverted(reverted, rule):
     """The cell of each finding, drawn with its fix reverted, breaks an edge rule."""
-    (name, canvas), = FINDINGS[rule][0]().items()
+    name, canvas = reverted[rule]
     assert edge_rule_errors(name, canvas)
 
 
@@ -419,20 +422,13 @@ def test_library_gds_holds_every_cell(tmp_path):
     assert not os.path.exists(path + ".part.gds")
 
 
-@pytest.mark.parametrize("damage", ["kit cell", "cell of ours", "orientation"])
-def test_enumeration_tests_see_what_is_dropped(monkeypatch, damage):
-    """The enumeration tests fail when the arrays' enumeration leaves out a kit cell, one of
-    our cells or an orientation."""
-    if damage == "kit cell":
-        full = abutment.kit_cells()
-        monkeypatch.setattr(abutment, "kit_cells", lambda: [n for n in full if n != "sg13g2_xor2_1"])
-        test = test_abutment_enumerates_the_whole_kit
-    elif damage == "cell of ours":
-        fewer = {n: c for n, c in abutment.ours().items() if n != "stscl_bias"}
-        monkeypatch.setattr(abutment, "ours", lambda: fewer)
-        test = test_abutment_enumerates_every_cell_of_ours
-    else:
-        monkeypatch.setattr(abutment, "ORIENTS", ("R0", "MY", "MX"))
-        test = test_abutment_enumerates_every_cell_of_ours
-    with pytest.raises(AssertionError):
-        test()
+@pytest.mark.parametrize("patch,test", [
+    ("abutment_drops_a_kit_cell.patch", "test_abutment_enumerates_the_whole_kit"),
+    ("abutment_drops_a_cell_of_ours.patch", "test_abutment_enumerates_every_cell_of_ours"),
+    ("abutment_drops_an_orientation.patch", "test_abutment_enumerates_every_cell_of_ours")])
+def test_enumeration_tests_see_what_is_dropped(tmp_path, patch, test):
+    """The enumeration tests fail (an AssertionError) on a copy of the repository whose arrays'
+    enumeration leaves out a kit cell, one of our cells or an orientation (the patch under
+    tests/planted/, applied by tests/planted.py)."""
+    r = planted.call(patch, f"tests.test_cells:{test}", str(tmp_path / "repo"))
+    assert r.raised == "AssertionError", (r.raised, r.message, r.output[-3000:])
