@@ -1,19 +1,18 @@
 """make liberty: characterise every cell's extracted netlist with ngspice at the five corners and write
 views/lib/nimble_tail_<corner>.lib (flow.liberty_char measures, flow.liberty_write writes).
 
-  python -m flow.liberty [--jobs N] [--corner NAME ...] [--out DIR] [--no-write] [--cell NAME ...]
+  python -m flow.liberty [--jobs N] [--corner NAME ...] [--out DIR] [--no-write]
       --jobs      ngspice sessions at a time (default: the core count)
       --corner    only these corners (default: all five)
       --out       where the per-task results go (default build/liberty/results)
       --no-write  measure only (make liberty-bench: the wall time of the whole characterisation)
-      --cell      characterise only these cells and take every other cell's results from --out, as a
-                  whole run left them there (an error if one is missing): for a change to these cells
-                  alone (their drawing, or bench code only they use) after a whole run on today's inputs
+
+Every logic cell is characterised in every run: a file is written only from the results of the run
+that writes it.
 
 Prints a progress bar line per finished task and the total wall time.
 """
 import argparse
-import json
 import os
 import sys
 import time
@@ -30,11 +29,11 @@ def bar(done, total):
     return "[" + "#" * k + "." * (BAR - k) + f"] {done}/{total}"
 
 
-def characterise(corners, jobs, out_root, cells=None, progress=True):
-    """Every task of every cell at every corner, `jobs` ngspice sessions at a time.
+def characterise(corners, jobs, out_root, progress=True):
+    """Every task of every logic cell at every corner, `jobs` ngspice sessions at a time.
     Returns ({corner: bias point}, [results], seconds)."""
     t0 = time.time()
-    cells = cells or lc.logic_cells()
+    cells = lc.logic_cells()
     with ThreadPoolExecutor(jobs) as pool:            # extraction first (each cell once)
         list(pool.map(extracted_netlist, cells + ["stscl_bias"]))
     all_c = lb.corners()
@@ -63,31 +62,16 @@ def characterise(corners, jobs, out_root, cells=None, progress=True):
     return bias, results, time.time() - t0
 
 
-def saved_results(cells, corners, out_root):
-    """The per-task results a whole run wrote to out_root (run_task: <corner>/<cell>/<what>.json)."""
-    out = []
-    for t in lc.tasks(cells, corners):
-        path = os.path.join(out_root, t.key + ".json")
-        if not os.path.exists(path):
-            raise RuntimeError(f"{path}: no result of a whole run for {t.key}; run without --cell")
-        with open(path) as f:
-            out.append(json.load(f))
-    return out
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--corner", action="append", choices=list(lb.corners()))
     ap.add_argument("--out", default=os.path.join(lc.BUILD, "results"))
     ap.add_argument("--no-write", action="store_true")
-    ap.add_argument("--cell", action="append", choices=lc.logic_cells())
     args = ap.parse_args(argv)
     t0 = time.time()
     corners = args.corner or list(lb.corners())
-    bias, results, seconds = characterise(corners, args.jobs, args.out, cells=args.cell)
-    if args.cell:
-        results += saved_results([c for c in lc.logic_cells() if c not in args.cell], corners, args.out)
+    bias, results, seconds = characterise(corners, args.jobs, args.out)
     print(f"characterisation: {seconds:.0f} s wall ({seconds / 60:.1f} min) for {len(results)} tasks, "
           f"{len(corners)} corner(s), {args.jobs} ngspice sessions", flush=True)
     if not args.no_write:

@@ -18,6 +18,8 @@ from flow import liberty_bench as lb, liberty_char as lc, liberty_inputs, libert
 from flow import not_yet_met
 from flow.extraction import extracted_netlist
 
+import planted
+
 ROOT = lw.cell_registry.ROOT
 CASES = os.path.join(ROOT, "tests", "cases")
 CORNERS = list(lb.corners())
@@ -238,16 +240,31 @@ def test_the_rows_check_sees_a_miss_not_listed_and_a_listed_arc_that_is_met(libs
 # ---------------------------------------------------------------- a sharp CMOS edge inside a slow ramp
 # (flow/liberty_char.py SHARP: stscl_to_cmos's Y flips within about a ns inside an input ramp of up to 17 us;
 # runs are repeated with time points forced over the edge until it holds SHARP_SAMPLES of them)
+SHARP_CORNER = "typ_1p20V_25C"
+
+
 @pytest.fixture(scope="module")
 def sharp_bench(tmp_path_factory):
-    corner = lb.corners()["typ_1p20V_25C"]
+    corner = lb.corners()[SHARP_CORNER]
     run_dir = tmp_path_factory.mktemp("sharp")
     bias = lb.bias_point(corner, str(run_dir))
     with lb.CellBench("stscl_to_cmos", corner, bias, str(run_dir / "bench")) as bench:
         yield bench
 
 
-def test_a_sharp_edge_is_resolved_where_the_coarse_run_misses_it(sharp_bench, monkeypatch):
+def sharp_run(run_dir):
+    """comb_run of stscl_to_cmos's A at the slowest ramp and the lightest load, at SHARP_CORNER, in a
+    bench of its own under run_dir (what the test below runs in a copy with its refinement taken out)."""
+    corner = lb.corners()[SHARP_CORNER]
+    bias = lb.bias_point(corner, run_dir)
+    with lb.CellBench("stscl_to_cmos", corner, bias, os.path.join(run_dir, "bench")) as bench:
+        lc.comb_run(bench, "A", {}, lc.CONVERTER_SLEWS[-1], lc.CMOS_LOADS[0])
+
+
+def test_a_sharp_edge_is_resolved_where_the_coarse_run_misses_it(sharp_bench, tmp_path):
+    """The run holds SHARP_SAMPLES / 2 time points over Y's edge; the same run in a copy of the repository
+    with no refinement pass (tests/planted/liberty_no_refinement.patch, applied by tests/planted.py:
+    the coarse run alone) fails with a ToolError naming the step left inside the edge."""
     slew, load = lc.CONVERTER_SLEWS[-1], lc.CMOS_LOADS[0]        # the slowest ramp, the lightest load
     wave, ev = lc.comb_run(sharp_bench, "A", {}, slew, load)
     assert wave.coarse_edges(ev, lc.SHARP_SAMPLES) == []
@@ -255,6 +272,7 @@ def test_a_sharp_edge_is_resolved_where_the_coarse_run_misses_it(sharp_bench, mo
         r = wave.response(e, "Y")
         inside = sum(1 for t in wave.t if e.t < t and abs(t - (e.cross + r["delay"])) < r["transition"] / 2)
         assert inside >= lc.SHARP_SAMPLES // 2, f"{inside} time points over Y's edge"
-    monkeypatch.setattr(lc, "REFINE_PASSES", 0)                  # the coarse run alone: the check must fail
-    with pytest.raises(lb.ToolError, match="still has a step"):
-        lc.comb_run(sharp_bench, "A", {}, slew, load)
+    got = planted.call("liberty_no_refinement.patch", "tests.test_liberty:sharp_run", str(tmp_path / "repo"),
+                       str(tmp_path / "run"), reads=("extract",))
+    assert got.raised == "ToolError" and re.search("still has a step", got.message), \
+        (got.raised, got.message, got.output[-3000:])

@@ -165,8 +165,8 @@ end. `make liberty-bench` runs the same characterisation and writes nothing unde
   its runs is repeated with 40 more time points forced over the span between the coarse samples
   that hold the edge until no step inside its 20-80 % is longer than a tenth of it (two to four runs
   a point; a run that does not get there is an error, `tests/test_liberty.py` shows it on the coarse
-  run alone). `python -m flow.liberty --cell stscl_to_cmos` redoes that cell's tasks alone and writes
-  every file with the other cells' results of the last whole run (build/liberty/results).
+  run alone: `tests/planted/liberty_no_refinement.patch`). Every run characterises every logic cell:
+  a file holds only the results of the run that wrote it.
 - `flow/liberty_write.py`: the files, built with **liberty-parser** (PyPI `liberty-parser`, pinned in
   `requirements.txt`: a maintained Liberty reader and writer, `liberty.types.Group` / `Attribute`, so
   no Liberty text is templated by hand; each file is parsed back before it is written). OpenSTA
