@@ -1,7 +1,8 @@
 """Extract every cell with LVS (Magic, parasitic C), compare it with its hand-written CDL (netgen),
-add the load wells' junction C, and write reports/extraction.md.
+add the load wells' junction C, cross-check Magic's C on the outputs of CROSSCHECK's cells with
+klayout-pex (verify/pex_crosscheck.py), and write reports/extraction.md.
 
-  python -m flow.extraction [--jobs 2] [--no-crosscheck] [name ...]
+  python -m flow.extraction [--jobs 2] [name ...]    (names: only those cells, no report written)
 
 Per cell, under build/extract/<cell>/:
   <cell>.gds             the cell between two tap cells (as flow.cell_signoff signs it off: the
@@ -198,7 +199,6 @@ def report(results, ratios, seconds, well=None, by_v=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--no-crosscheck", action="store_true")
     ap.add_argument("names", nargs="*")
     args = ap.parse_args(argv)
     todo = [c for c in cell_registry.cells() if c.lvs and (not args.names or c.name in args.names)]
@@ -212,12 +212,10 @@ def main(argv=None):
                   + "  ".join(f"{n} {r.wire_fF[n] + r.junction_fF.get(n, 0):.2f} fF" for n in r.outputs)
                   + f"  {r.seconds:.1f} s", flush=True)
     results.sort(key=lambda r: [c.name for c in todo].index(r.name))
-    ratios = []
-    if not args.no_crosscheck:
-        by = {r.name: r for r in results}
-        with ThreadPoolExecutor(args.jobs) as pool:
-            for rows in pool.map(lambda n: crosscheck(by[n]), [n for n in CROSSCHECK if n in by]):
-                ratios += rows
+    ratios, by = [], {r.name: r for r in results}
+    with ThreadPoolExecutor(args.jobs) as pool:
+        for rows in pool.map(lambda n: crosscheck(by[n]), [n for n in CROSSCHECK if n in by]):
+            ratios += rows
     seconds = time.time() - t0
     if not args.names:
         write_atomic(REPORT, report(results, ratios, seconds, *bias_dependence(results)))

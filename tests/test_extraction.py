@@ -15,6 +15,8 @@ from verify import junction_cap, magic_extract, netgen_lvs, pex_crosscheck, subc
 from verify.ngspice_deck import run as ngspice, value
 from verify.tools import ToolError
 
+import planted
+
 CELLS = {c.name: c for c in cell_registry.cells()}
 CASES = os.path.join(cell_registry.ROOT, "tests", "cases", "lvs_cells")
 SOME = ("stscl_buf", "stscl_mux2", "stscl_dlatch", "stscl_dff", "stscl_buf_sfb1")
@@ -155,12 +157,17 @@ def test_no_device_is_a_failed_extraction(tmp_path):
     assert _no_netlist(tmp_path, "stscl_tap")
 
 
-def test_magic_error_in_its_log_fails_the_run(buf_gds, tmp_path, monkeypatch):
-    """Magic exits 0 whatever happens: an error line in its log must fail the run."""
-    monkeypatch.setattr(magic_extract, "script", lambda *a: "puts {Error: injected}\nputs NT_DONE\nquit -noprompt\n")
-    with pytest.raises(magic_extract.ExtractionError, match="Error: injected"):
-        magic_extract.extract(buf_gds, "stscl_buf", str(tmp_path))
-    assert _no_netlist(tmp_path, "stscl_buf")
+def test_magic_error_in_its_log_fails_the_run(buf_gds, tmp_path):
+    """Magic exits 0 whatever happens: an error line in its log must fail the run. A copy of the
+    repository whose Magic script prints one before it extracts (tests/planted/magic_script_error.patch,
+    applied by tests/planted.py): extract() there raises ExtractionError naming the line, and leaves
+    no netlist (stale ones put there first are gone too)."""
+    out = tmp_path / "out"
+    _stale(out, "stscl_buf")
+    r = planted.call("magic_script_error.patch", "verify.magic_extract:extract", str(tmp_path / "repo"),
+                     buf_gds, "stscl_buf", str(out))
+    assert r.raised == "ExtractionError" and "Error: injected" in r.message, (r.raised, r.message, r.output[-3000:])
+    assert _no_netlist(out, "stscl_buf")
 
 
 # (d) junction C of the stscl_buf load wells, by hand
