@@ -4,7 +4,7 @@ wider gaps; built as a placer would put cells (side by side on the site grid, do
 stacked so that rails are shared, kit cells R0 below and MX above or both mirrored), then the
 kit DRC (full) and our NW.b1 check on each array, the arrays in parallel.
 
-  python -m flow.abutment [--no-check]
+  python -m flow.abutment [--out DIR] [kit|ours|gaps ...]   (exit 1 if an array has a finding)
 
 Why a covering arrangement is enough (docs/row-architecture.md, 'Abutment check'): a DRC
 rule relates shapes no farther apart than its value, and the largest one that acts across
@@ -822,7 +822,6 @@ def size(bands):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--no-check", action="store_true")
     ap.add_argument("--out", default=BUILD)
     ap.add_argument("arrays", nargs="*", default=list(ARRAYS))
     args = ap.parse_args(argv)
@@ -831,8 +830,6 @@ def main(argv=None):
         n, wid, h, area = size(bands)
         print(f"abutment array {w}: {n} cells, {len(bands.rows)} double rows, {wid:.0f} x {h:.0f} um, "
               f"{area:.0f} um2 -> {p}", flush=True)
-    if args.no_check:
-        return 0
     bad = 0
     for w, (drc, nwb1) in check(arrays).items():
         print(f"abutment array {w}: kit DRC {drc.total} ({drc.summary()}), NW.b1 (gate-aware) {nwb1}")
