@@ -50,11 +50,12 @@
 # Any two NWell regions on different nets closer than NW_b1 are reported.
 #
 # Usage:
-#   klayout -b -r verify/nwb1.drc -rd in_gds=X.gds -rd topcell=T \
-#           -rd report=R.lyrdb [-rd nw_b1=1.8] [-rd rules_json=...]
+#   klayout -b -r verify/nwb1.drc -rd in_gds=X.gds -rd topcell=T -rd report=R.lyrdb
 #
-# NW_b1 is read from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/
-# sg13g2_tech_default.json unless -rd nw_b1=<um> or -rd rules_json=<file> is given.
+# NW_b1 is read from the kit's $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/
+# rule_decks/sg13g2_tech_default.json, and only from there: PDK_ROOT unset, the file
+# missing or unparsable, the key missing or its value not a positive number stop the
+# run with an error (verify/test_nwb1.py).
 
 require 'json'
 
@@ -65,23 +66,22 @@ raise "nwb1.drc: input GDS not found: #{$in_gds}" unless File.file?($in_gds)
 raise 'nwb1.drc: -rd report=<file.lyrdb> is required' unless $report && !$report.empty?
 
 # ---- rule value -------------------------------------------------------------
-if $nw_b1 && !$nw_b1.to_s.empty?
-  nw_b1_value = $nw_b1.to_f
-  nw_b1_src = '-rd nw_b1'
-else
-  json_path = $rules_json
-  if json_path.nil? || json_path.empty?
-    pdk = ENV['PDK_ROOT']
-    raise 'nwb1.drc: PDK_ROOT is not set and no -rd nw_b1 / -rd rules_json given' if pdk.nil? || pdk.empty?
-    json_path = File.join(pdk, 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech', 'drc',
-                          'rule_decks', 'sg13g2_tech_default.json')
-  end
-  rules = JSON.parse(File.read(json_path))['drc_rules'] || {}
-  raise "nwb1.drc: key NW_b1 not found in #{json_path}" unless rules.key?('NW_b1')
-  nw_b1_value = rules['NW_b1'].to_f
-  nw_b1_src = json_path
+pdk = ENV['PDK_ROOT']
+raise 'nwb1.drc: PDK_ROOT is not set' if pdk.nil? || pdk.empty?
+json_path = File.join(pdk, 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech', 'drc',
+                      'rule_decks', 'sg13g2_tech_default.json')
+raise "nwb1.drc: rule file not found: #{json_path}" unless File.file?(json_path)
+begin
+  rules = JSON.parse(File.read(json_path))
+rescue JSON::ParserError => e
+  raise "nwb1.drc: cannot parse #{json_path}: #{e.message.lines.first}"
 end
-raise "nwb1.drc: bad NW_b1 value #{nw_b1_value}" unless nw_b1_value > 0
+drc_rules = rules.is_a?(Hash) ? rules['drc_rules'] : nil
+raise "nwb1.drc: no drc_rules in #{json_path}" unless drc_rules.is_a?(Hash)
+raise "nwb1.drc: key NW_b1 not found in #{json_path}" unless drc_rules.key?('NW_b1')
+nw_b1_value = Float(drc_rules['NW_b1'], exception: false)
+raise "nwb1.drc: bad NW_b1 value #{drc_rules['NW_b1'].inspect} in #{json_path}" unless nw_b1_value && nw_b1_value > 0
+nw_b1_src = json_path
 
 # ---- input / report ---------------------------------------------------------
 in_gds = File.expand_path($in_gds)     # relative to the cwd, not to the GDS

@@ -34,11 +34,13 @@ def count_items(lyrdb):
     return 0 if items is None else len(items.findall("item"))
 
 
-def run_nwb1(gds, topcell, run_dir, klayout=None, nw_b1=None):
-    """Run verify/nwb1.drc on gds/topcell; report and log go to run_dir.
+def run_nwb1(gds, topcell, run_dir, klayout=None):
+    """Run verify/nwb1.drc on gds/topcell; report and log go to run_dir. The rule value is the
+    kit's (NW_b1 of $PDK_ROOT's sg13g2_tech_default.json).
 
     Returns the number of NW.b1 (gate-aware) violations.
-    Raises Nwb1Error if klayout fails or the report is missing.
+    Raises Nwb1Error if klayout fails (the rule file missing or garbled among the causes) or the
+    report is missing.
     """
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
@@ -55,8 +57,6 @@ def run_nwb1(gds, topcell, run_dir, klayout=None, nw_b1=None):
     cmd = [exe, "-b", "-r", str(DRC_SCRIPT),
            "-rd", f"in_gds={gds}", "-rd", f"topcell={topcell}",
            "-rd", f"report={report}"]
-    if nw_b1 is not None:
-        cmd += ["-rd", f"nw_b1={nw_b1}"]
     with open(log, "w") as fh:
         fh.write(" ".join(cmd) + "\n")
         fh.flush()

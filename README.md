@@ -756,5 +756,8 @@ equal to what the current `reports/pvt.md` gives (update it after a `make pvt` t
 ## Notes
 
 - The kit deck cannot see NW.b1 on a bulk-drain load (its connectivity shorts source and
-  drain through the channel); `verify/nwb1.drc` is run beside it, never instead of it.
+  drain through the channel); `verify/nwb1.drc` is run beside it, never instead of it. Its rule
+  value is NW_b1 of the kit's `sg13g2_tech_default.json` under `$PDK_ROOT`, and nothing else: no
+  option sets it, and PDK_ROOT unset or a rule file missing, garbled or without a positive NW_b1
+  stops the run with an error (`verify/test_nwb1.py`, on made-up PDK_ROOT folders).
 - Reference papers: `../shared/refs/`; measured kit and tool facts: `../shared/kit-notes.md`.
