@@ -2,11 +2,13 @@
 the sources are never touched) through the sign-off checks, each damage recorded with the checks
 that caught it; a damage no check catches fails, unless it is proved harmless in code.
 
-  python -m flow.damage [--seed N] [--jobs N] [--per-kind N] [--without CHECK ...]
+  python -m flow.damage [--seed N] [--jobs N] [--per-kind N] [--kind KIND ...]
                                                 -> reports/damage.md (only at the default seed and
-                                                   per-kind);
+                                                   per-kind, every kind);
                                                    exit 1 if a damage escapes unproven or a good
                                                    cell fails a check
+  --kind   only the copies of these kinds (KINDS; the named forms of those kinds), and every good
+           copy: the same copies, with the same keys, as the whole run draws; every check runs
 
 The damages are drawn by flow/damage_draw.py, batched and run by flow/damage_batch.py.
 
@@ -88,10 +90,11 @@ CHECKS = ("kit DRC + NW.b1", "kit LVS", "label check", "rail DC", "Magic + netge
 
 # --- the copies -----------------------------------------------------------------------------------
 
-def copies(seed=SEED, per_kind=PER_KIND):
+def copies(seed=SEED, per_kind=PER_KIND, kinds=tuple(KINDS)):
     """Every good cell, `per_kind` damages of each kind per cell (fewer where the cell has fewer
-    distinct targets), and NAMED. The same seed gives the same copies; each copy draws its cell
-    afresh (the source untouched)."""
+    distinct targets), and NAMED; of the damages only those whose kind is in `kinds` (drawn and
+    numbered as in the whole run, so a copy has the same key whatever `kinds` is). The same seed
+    gives the same copies; each copy draws its cell afresh (the source untouched)."""
     out = [Copy(f"G{i:02d}", name, "good", "", cell.canvas()) for i, (name, cell) in enumerate(CELLS.items())]
     n = 0
     for name, cell in CELLS.items():
@@ -113,7 +116,7 @@ def copies(seed=SEED, per_kind=PER_KIND):
         canvas = CELLS[f.cell].canvas()
         what = f.damage(canvas, random.Random(f"{seed}:{f.key}"))
         out.append(Copy(f"N{i:02d}", f.cell, f.kind, what, canvas, named=f.key))
-    return out
+    return [c for c in out if c.kind == "good" or c.kind in kinds]
 
 
 
@@ -125,24 +128,21 @@ class Outcome:
     harmless: str = ""                              # the computed proof, or ""
     ran: tuple = ()                                 # the checks run on it (each once per batch run)
 
-    def caught_by(self, checks=CHECKS):
-        return {k: v for k, v in self.caught.items() if k in checks}
-
 
 def _short(msgs, n=3):
     msgs = sorted(set(msgs))
     return "; ".join(msgs[:n]) + (f" (+{len(msgs) - n} more)" if len(msgs) > n else "")
 
 
-def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True, per_kind=PER_KIND):
-    """{key: Outcome} of every copy, and the batch tool verdicts."""
+def run(seed=SEED, jobs=2, out=BUILD, progress=True, per_kind=PER_KIND, kinds=tuple(KINDS)):
+    """{key: Outcome} of every copy (copies(seed, per_kind, kinds)), through every check."""
     t0 = time.time()
 
     def say(msg):
         if progress:
             print(f"[damage {time.time() - t0:5.0f} s] {msg}", flush=True)
 
-    all_copies = copies(seed, per_kind)
+    all_copies = copies(seed, per_kind, kinds)
     say(f"{len(all_copies)} copies drawn (seed {seed}): " + ", ".join(
         f"{k} {sum(c.kind == k for c in all_copies)}" for k in ("good",) + tuple(KINDS)))
     good = {c.cell: c for c in all_copies if c.kind == "good"}
@@ -159,13 +159,8 @@ def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True, per_kind=PER
         "their good cell's shapes and its DRC run); LVS " + ", ".join(f"{b.name} {len(b.copies)}" for b in lvs)
         + f" (under {os.path.relpath(out, ROOT)})")
     outcomes = {c.key: Outcome(c) for c in all_copies}
-    tasks = []
-    if "kit DRC + NW.b1" in checks:
-        tasks += [("kit DRC + NW.b1", run_drc, b) for b in drc]
-    if "kit LVS" in checks:
-        tasks += [("kit LVS", run_lvs, b) for b in lvs]
-    if "kit DRC + NW.b1" in checks:
-        tasks += [("kit DRC + NW.b1", run_nw, b) for b in drc]
+    tasks = ([("kit DRC + NW.b1", run_drc, b) for b in drc] + [("kit LVS", run_lvs, b) for b in lvs]
+             + [("kit DRC + NW.b1", run_nw, b) for b in drc])
 
     def one(task):
         check, fn, b = task
@@ -187,23 +182,21 @@ def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True, per_kind=PER
                 outcomes[c.key].ran += (check,)
     for (k, check), msgs in found.items():
         outcomes[k].caught[check] = _short(msgs)
-    if "kit DRC + NW.b1" in checks:
-        for k, g in shared.items():
-            outcomes[k].ran += ("kit DRC + NW.b1",)
-            if "kit DRC + NW.b1" in outcomes[g].caught:
-                outcomes[k].caught["kit DRC + NW.b1"] = "its good cell's shapes: " + outcomes[g].caught["kit DRC + NW.b1"]
+    for k, g in shared.items():
+        outcomes[k].ran += ("kit DRC + NW.b1",)
+        if "kit DRC + NW.b1" in outcomes[g].caught:
+            outcomes[k].caught["kit DRC + NW.b1"] = "its good cell's shapes: " + outcomes[g].caught["kit DRC + NW.b1"]
     if [m for m in lost_all if not m.startswith("kit LVS")]:
         raise ToolError("violations that lie on no copy: " + "; ".join(lost_all[:5]))
     if lost_all:
         say(f"{len(lost_all)} LVS findings on no one copy (the shared VSS): {_short(lost_all)}")
     for o in outcomes.values():
         c = o.copy
-        if "label check" in checks:
-            p = labels.problems(c.canvas)
-            o.ran += ("label check",)
-            if p:
-                o.caught["label check"], o.found["label check"] = _short(p), p
-        if "rail DC" in checks and not CELLS[c.cell].lvs:
+        p = labels.problems(c.canvas)
+        o.ran += ("label check",)
+        if p:
+            o.caught["label check"], o.found["label check"] = _short(p), p
+        if not CELLS[c.cell].lvs:
             p = rail_dc.problems(c.canvas)
             o.ran += ("rail DC",)
             if p:
@@ -218,7 +211,7 @@ def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True, per_kind=PER
     say(f"{len(escapes)} passed every batch check; {sum(bool(o.harmless) for o in escapes)} proved harmless "
         "(connectivity)")
     left = [o for o in escapes if not o.harmless and CELLS[o.copy.cell].lvs]
-    if "Magic + netgen" in checks and left:
+    if left:
         with ThreadPoolExecutor(jobs) as pool:
             for o, ng in zip(left, pool.map(lambda o: magic_netgen(o.copy, out), left)):
                 o.ran += ("Magic + netgen",)
@@ -232,19 +225,19 @@ def run(seed=SEED, jobs=2, checks=CHECKS, out=BUILD, progress=True, per_kind=PER
 
 # --- verdicts and the report ------------------------------------------------------------------------
 
-def verdicts(outcomes, checks=CHECKS):
+def verdicts(outcomes):
     """Problems: a good copy failing a check, a named form missed by a check it must fail (or seen
-    by one said to miss it), a damage no check in `checks` catches that is not proved harmless."""
+    by one said to miss it), a damage no check catches that is not proved harmless."""
     bad = []
     named = {f.key: f for f in NAMED}
     for o in outcomes.values():
-        c, got = o.copy, o.caught_by(checks)
+        c, got = o.copy, o.caught
         if c.kind == "good":
             if got:
                 bad.append(f"good {c.cell} fails: " + "; ".join(f"{k}: {v}" for k, v in got.items()))
         elif c.named:
             f = named[c.named]
-            missing = [k for k in f.expect if k in checks and k not in got]
+            missing = [k for k in f.expect if k not in got]
             if missing:
                 bad.append(f"{c.named} ({c.cell}) not caught by {', '.join(missing)}")
             seen = [k for k in f.miss if k in got]
@@ -335,14 +328,14 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=SEED)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--per-kind", type=int, default=PER_KIND, help="damages of each kind per cell")
-    ap.add_argument("--without", action="append", default=[], choices=CHECKS,
-                    help="leave a check out (to see what escapes without it; no report is written)")
+    ap.add_argument("--kind", action="append", choices=list(KINDS),
+                    help="only the damages of this kind (and every good copy); no report is written")
     args = ap.parse_args(argv)
-    checks = tuple(c for c in CHECKS if c not in args.without)
+    kinds = tuple(k for k in KINDS if k in args.kind) if args.kind else tuple(KINDS)
     t0 = time.time()
-    outcomes = run(args.seed, args.jobs, checks=checks, per_kind=args.per_kind)
-    bad = verdicts(outcomes, checks)
-    if args.seed == SEED and args.per_kind == PER_KIND and checks == CHECKS:
+    outcomes = run(args.seed, args.jobs, per_kind=args.per_kind, kinds=kinds)
+    bad = verdicts(outcomes)
+    if args.seed == SEED and args.per_kind == PER_KIND and kinds == tuple(KINDS):
         write_atomic(REPORT, report(outcomes, args.seed))
         print(f"wrote {REPORT}")
     for b in bad:

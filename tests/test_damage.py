@@ -1,10 +1,14 @@
 """The seeded random damage suite (flow/damage.py) at the default seed: every damage is caught by
 a check or proved harmless in code, the named forms by the checks they must fail, every good copy
-passes; dropping the label check or the LVS steps lets damages escape and fails the suite; the
-batched kit LVS says of a copy what the kit LVS of that copy alone says; the harmless proof can
-fail; the committed report is what the suite gives today.
-  PYTHONPATH=. build/venv/bin/python -m pytest tests/test_damage.py -q   (about 1 min on 2 cores)
+passes; the suite's outcomes with a check's findings taken out (the label check, the LVS steps,
+the rules added for the escapes, the DRC) fail the verdicts; the suite run in a copy with its label
+check left out (tests/planted/damage_without_label_check.patch, on a label damage of each kind per
+cell) fails with escapes; the batched kit LVS says of a copy what the kit LVS of that copy alone says; the harmless
+proof can fail; the committed report is what the suite gives today.
+  PYTHONPATH=. build/venv/bin/python -m pytest tests/test_damage.py -q
 """
+import dataclasses
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -18,8 +22,9 @@ from stscl.rules import R
 from verify import connectivity
 from verify.lvs import run_kit_lvs
 
+import planted
+
 pytestmark = pytest.mark.signoff
-CHECKS = damage.CHECKS
 
 
 @pytest.fixture(scope="module")
@@ -85,8 +90,15 @@ def test_the_supply_label_off_its_rail_is_caught_only_by_the_label_check(outcome
     assert "kit LVS" in o.ran
 
 
+def _without(outcomes, *checks):
+    """The outcomes as if `checks` had found nothing (copies; the suite's own are untouched)."""
+    return {k: dataclasses.replace(o, caught={c: m for c, m in o.caught.items() if c not in checks},
+                                   found={c: m for c, m in o.found.items() if c not in checks})
+            for k, o in outcomes.items()}
+
+
 def test_dropping_the_label_check_lets_damages_escape(outcomes):
-    bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c != "label check"))
+    bad = damage.verdicts(_without(outcomes, "label check"))
     assert any("buf_vss_off" in b for b in bad)
     assert any(" supply_shift escapes" in b for b in bad)
 
@@ -94,7 +106,7 @@ def test_dropping_the_label_check_lets_damages_escape(outcomes):
 def test_dropping_the_lvs_steps_lets_damages_escape(outcomes):
     """Without the kit LVS and Magic + netgen (the two LVS steps: Magic + netgen runs on what the
     others pass, so it would stand in for the kit LVS) swapped labels and removed contacts escape."""
-    bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c not in ("kit LVS", "Magic + netgen")))
+    bad = damage.verdicts(_without(outcomes, "kit LVS", "Magic + netgen"))
     assert any("mux2_swap" in b for b in bad) and any("tail_cont" in b for b in bad)
     assert any(" label_swap escapes" in b for b in bad) and any(" contact escapes" in b for b in bad)
 
@@ -106,13 +118,48 @@ def test_dropping_the_rules_added_for_the_escapes_lets_them_escape(outcomes):
     assert set(vbn.caught) == {"label check"} and "nets not joined" in vbn.caught["label check"]
     (tap,) = _of(outcomes, named="tap_untied")
     assert set(tap.caught) == {"rail DC"} and "tied to no VDD" in tap.caught["rail DC"]
-    bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c not in ("label check", "rail DC")))
+    bad = damage.verdicts(_without(outcomes, "label check", "rail DC"))
     assert any("vbn_track_cut" in b for b in bad) and any("tap_untied" in b for b in bad)
 
 
 def test_dropping_drc_lets_a_spacing_cut_escape(outcomes):
-    bad = damage.verdicts(outcomes, tuple(c for c in CHECKS if c != "kit DRC + NW.b1"))
+    bad = damage.verdicts(_without(outcomes, "kit DRC + NW.b1"))
     assert any("spacing_cut" in b for b in bad)
+
+
+LABEL_KINDS = ("label_swap", "signal_shift", "supply_shift")
+
+
+def test_the_suite_without_its_label_check_fails(outcomes, tmp_path):
+    """tests/planted/damage_without_label_check.patch (the label check taken out of flow/damage.py's
+    run) applied to a copy of the repository, the suite run there on one label damage of each label
+    kind per cell (`--per-kind 1 --kind` label_swap, signal_shift, supply_shift; every good copy; the
+    named forms of those kinds): it exits 1; each escape is a damage this module's whole run drew (the
+    first of its cell and kind: --per-kind 1 draws the same) and its label check alone caught, and
+    each such damage escapes but those Magic + netgen then catches; buf_vss_off escapes, mux2_s_off is
+    not caught by the label check it must fail."""
+    t0 = time.time()
+    p = planted.run("damage_without_label_check.patch",
+                    ["python", "-m", "flow.damage", "--jobs", "2", "--per-kind", "1"]
+                    + [a for k in LABEL_KINDS for a in ("--kind", k)], str(tmp_path / "repo"))
+    print(f"the suite without its label check, on a label damage of each kind per cell: {time.time() - t0:.0f} s")
+    out = p.stdout + p.stderr
+    assert p.returncode == 1, out[-3000:]
+    escaped = [(m.group(1), m.group(2), m.group(3))
+               for m in re.finditer(r"^PROBLEM D\d+ (\S+) (\S+) escapes: (.*)$", p.stdout, re.M)]
+    first = {}
+    for o in outcomes.values():
+        if o.copy.kind in LABEL_KINDS and not o.copy.named:
+            first.setdefault((o.copy.cell, o.copy.kind), o)
+    alone = {(o.copy.cell, o.copy.kind, o.copy.what) for o in first.values() if set(o.caught) == {"label check"}}
+    ng = re.search(r"Magic \+ netgen on the (\d+) unproven escapes: (\d+) caught", p.stdout)
+    assert ng, out[-3000:]
+    assert escaped and set(escaped) <= alone and len(set(escaped)) == len(escaped), set(escaped) - alone
+    assert len(escaped) == len(alone) - int(ng.group(2)), (len(escaped), len(alone), ng.group(0))
+    assert any(kind == "supply_shift" for _, kind, _ in escaped)
+    assert "PROBLEM buf_vss_off (stscl_buf) escapes every check" in p.stdout
+    assert "PROBLEM mux2_s_off (stscl_mux2) not caught by label check" in p.stdout
+    print(f"{len(escaped)} escapes: " + ", ".join(f"{k} {sum(e[1] == k for e in escaped)}" for k in LABEL_KINDS))
 
 
 def test_batched_lvs_agrees_with_the_kit_lvs_of_each_copy_alone(outcomes, tmp_path):

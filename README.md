@@ -683,7 +683,7 @@ while the printed one does not; each check is also run on a damaged copy (a netl
 reported t_d and gamma_d, the list without the SFB rings' tiling row, a gamma_d moved across 1) and must fail.
 ## The damage suite (issue 15)
 
-`make damage` (`python -m flow.damage [--seed N] [--jobs N]`; `tests/test_damage.py` runs it at the
+`make damage` (`python -m flow.damage [--seed N] [--jobs N] [--per-kind N] [--kind KIND]`; `tests/test_damage.py` runs it at the
 default seed in `make test`) damages copies of every cell of `stscl/cell_registry.py` (build/damage/;
 the sources are never touched), from a seed: one Cont or Via removed, one shape of a random layer
 moved toward its nearest neighbour to a random gap below that layer's spacing rule (the kit names
@@ -703,11 +703,25 @@ The kit's `.lvsdb` is read with KLayout's own `LayoutVsSchematic` / `NetlistCros
 (sweeps, separation checks, XORs) is a klayout.db `Region` operation; `verify/connectivity.py` groups
 merged polygons by overlap (a union-find, as `verify/rail_dc.py` does) because the proof compares
 nets as sets of shapes, not as device terminals.
-Seed 15: 451 copies (31 good, 412 random damages, 8 named), no problem, in 81-115 s on 2 cores
-(`taskset -c 0,1`, the machine loaded by other jobs). `reports/damage.md`: the counts per kind and
-check, the named forms, every escape with its reason. `--without CHECK` leaves a check out (no
-report written): `--without "label check"` fails with 78 escapes (62 supply labels off their shapes,
-fill cells' VDD / VSS swapped, a DFF's CK label off one of its two shapes, the VBN tracks cut).
+Seed 15: 452 copies (31 good, 413 random damages, 8 named), no problem, in 166 s on 2 cores inside
+`tests/test_damage.py` (`taskset -c 4,5`, the machine loaded by other jobs; 81-115 s on `taskset -c 0,1`
+on an earlier commit, 451 copies). `reports/damage.md`: the counts per kind and
+check, the named forms, every escape with its reason. `--kind KIND` (repeatable) runs the good copies
+and the damages of those kinds alone (the same copies and keys as the whole run; every check; no
+report written). No option leaves a check out: what the suite does without its label check is shown
+on a copy of the repository with `tests/planted/damage_without_label_check.patch` applied (the label
+check taken out of `flow/damage.py`'s run). On seed 15 the whole suite there
+(`build/venv/bin/python tests/planted.py damage_without_label_check.patch -- python -m flow.damage --jobs 2`,
+309 s on 2 cores, `taskset -c 4,5`, shared with another test run) exits 1 with 87 escapes: 73 supply or
+bias labels off their shapes, 4 fill cells' VDD / VSS labels swapped, 3 DFF clock labels (CK, CK_N) off
+their shapes, 7 removed cuts
+(Cont, Via1, Via2) that leave the shapes of one label on two nets; and the named buf_vss_off and
+vbn_track_cut escape, mux2_s_off is not caught by the label check it must fail.
+`tests/test_damage.py` runs the same copy on one label damage of each kind per cell (`--per-kind 1
+--kind label_swap --kind signal_shift --kind supply_shift`: the 31 good copies, 89 label damages and
+the three named label forms, 59 s on 2 cores): it must exit 1, each escape must be a damage the whole
+run drew and only its label check caught, each of those must escape but what Magic + netgen then
+catches (none on seed 15: 30 escapes, 27 of them supply labels), and buf_vss_off must escape.
 
 The label check (`verify/labels.py`, `tests/test_labels.py` over every cell) was added for this
 suite: LVS names a net from any of its labels, so a VSS label moved off the bottom rail while the
