@@ -34,7 +34,7 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `views/` | committed LEF (the SITE, the cell LEF in its CORE and BLOCK forms), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate, LEF pin access, damage suite, routed block, ring proof, and the one list of figures not yet met |
-| `tests/` | tests; `tests/cases/` inputs we wrote |
+| `tests/` | tests; `tests/cases/` inputs we wrote; `tests/planted/` the planted bugs (patches a test applies to a copy of the repository with `tests/planted.py`: below, 'Planted bugs') |
 | `block/` | the routed block: its gate-level netlist, SDC, OpenROAD-flow-scripts config and hooks (`make block`); `block/checks.tcl` serves `make tiles` too |
 | `tiles/` | the tiler's block: its gate-level netlist, SDC, OpenROAD-flow-scripts config and row cut (`make tiles`) |
 
@@ -735,6 +735,27 @@ other track and passes): the label check now wants the labels of one name on one
 (`verify/connectivity.py`; VSS aside, whose rails the substrate joins); the tap's one ntap contact
 removed left its ntap and well floating (no device, so no LVS): the rail DC test now wants every
 tap strip tied to its rail and every well of a tap cell to VDD. Both are named forms of the suite.
+
+## Planted bugs
+
+A check is shown failing on broken product code by breaking a copy, never the product: no flow has an
+option that turns a check off. Each planted bug is a unified diff under `tests/planted/` whose first
+lines say it is a deliberate test bug and what it breaks; `tests/planted.py` copies the working tree
+(all but `.git` and `build/`) into a temporary folder, links into the copy's `build/` only the folders
+a test names as read (`build/extract` for the Liberty bench), applies the patch with
+`patch -p1 --fuzz=0` (one that does not apply exactly is an error) and runs a command or a function
+there in a subprocess (`python tests/planted.py PATCH [--reads NAME] -- CMD ...` from a shell).
+`tests/test_planted.py` checks that every patch says so, applies, and is applied by a test, and that
+the helper refuses a patch without the words, one that does not apply exactly, and one outside the
+copied tree.
+
+| patch | what it breaks | the test that must see it fail |
+|---|---|---|
+| `damage_without_label_check.patch` | the damage suite without its label check | `tests/test_damage.py`: the suite exits 1 with escapes (above) |
+| `abutment_drops_a_kit_cell.patch`, `abutment_drops_a_cell_of_ours.patch`, `abutment_drops_an_orientation.patch` | the abutment arrays' enumeration leaves out sg13g2_xor2_1, stscl_bias, or R180 | `tests/test_cells.py`: the enumeration tests raise AssertionError there |
+| `to_cmos_without_edge_bridge.patch`, `frame_fill_well_without_reach.patch`, `frame_without_vss_psd.patch`, `frame_fill_well_without_psd_band.patch` | the fixes of the four hidden-placement findings (NW.b1, NW.a, pSD.k, pSD.b) reverted | `tests/test_cells.py`: the cell drawn there fails the array's check by that rule and the edge rules |
+| `liberty_no_refinement.patch` | stscl_to_cmos's sharp edge run coarse only | `tests/test_liberty.py`: the run fails with "still has a step" |
+| `magic_script_error.patch` | Magic's script prints an error line (Magic still exits 0) | `tests/test_extraction.py`: extract() raises and leaves no netlist |
 
 ## Figures not yet met
 
