@@ -3,8 +3,8 @@ a check or proved harmless in code, the named forms by the checks they must fail
 passes; the suite's outcomes with a check's findings taken out (the label check, the LVS steps,
 the rules added for the escapes, the DRC) fail the verdicts; the suite run in a copy with its label
 check left out (tests/planted/damage_without_label_check.patch, on a label damage of each kind per
-cell) fails with escapes; the batched kit LVS says of a copy what the kit LVS of that copy alone says; the harmless
-proof can fail; the committed report is what the suite gives today.
+cell) fails with escapes; the batched kit LVS says of a copy what the kit LVS of that copy alone
+says; the harmless proof can fail; the committed report is what the suite gives today.
   PYTHONPATH=. build/venv/bin/python -m pytest tests/test_damage.py -q
 """
 import dataclasses

@@ -7,6 +7,7 @@ lands within 10 % of the table's value, interpolated as STA does, or is a "liber
 list; each table point of a combinational arc is the slowest of its sensitising states' (a measured case).
 Each check is also run on a damaged copy and must fail there.
 """
+import contextlib
 import os
 import re
 import shutil
@@ -241,32 +242,35 @@ def test_the_rows_check_sees_a_miss_not_listed_and_a_listed_arc_that_is_met(libs
 # (flow/liberty_char.py SHARP: stscl_to_cmos's Y flips within about a ns inside an input ramp of up to 17 us;
 # runs are repeated with time points forced over the edge until it holds SHARP_SAMPLES of them)
 SHARP_CORNER = "typ_1p20V_25C"
+SHARP_POINT = (lc.CONVERTER_SLEWS[-1], lc.CMOS_LOADS[0])     # the slowest ramp, the lightest load
+
+
+@contextlib.contextmanager
+def _sharp_bench(run_dir):
+    corner = lb.corners()[SHARP_CORNER]
+    bias = lb.bias_point(corner, run_dir)
+    with lb.CellBench("stscl_to_cmos", corner, bias, os.path.join(run_dir, "bench")) as bench:
+        yield bench
 
 
 @pytest.fixture(scope="module")
 def sharp_bench(tmp_path_factory):
-    corner = lb.corners()[SHARP_CORNER]
-    run_dir = tmp_path_factory.mktemp("sharp")
-    bias = lb.bias_point(corner, str(run_dir))
-    with lb.CellBench("stscl_to_cmos", corner, bias, str(run_dir / "bench")) as bench:
+    with _sharp_bench(str(tmp_path_factory.mktemp("sharp"))) as bench:
         yield bench
 
 
 def sharp_run(run_dir):
-    """comb_run of stscl_to_cmos's A at the slowest ramp and the lightest load, at SHARP_CORNER, in a
-    bench of its own under run_dir (what the test below runs in a copy with its refinement taken out)."""
-    corner = lb.corners()[SHARP_CORNER]
-    bias = lb.bias_point(corner, run_dir)
-    with lb.CellBench("stscl_to_cmos", corner, bias, os.path.join(run_dir, "bench")) as bench:
-        lc.comb_run(bench, "A", {}, lc.CONVERTER_SLEWS[-1], lc.CMOS_LOADS[0])
+    """comb_run of stscl_to_cmos's A at SHARP_POINT and SHARP_CORNER in a bench of its own under run_dir
+    (what the test below runs in a copy with its refinement taken out)."""
+    with _sharp_bench(run_dir) as bench:
+        lc.comb_run(bench, "A", {}, *SHARP_POINT)
 
 
 def test_a_sharp_edge_is_resolved_where_the_coarse_run_misses_it(sharp_bench, tmp_path):
     """The run holds SHARP_SAMPLES / 2 time points over Y's edge; the same run in a copy of the repository
     with no refinement pass (tests/planted/liberty_no_refinement.patch, applied by tests/planted.py:
     the coarse run alone) fails with a ToolError naming the step left inside the edge."""
-    slew, load = lc.CONVERTER_SLEWS[-1], lc.CMOS_LOADS[0]        # the slowest ramp, the lightest load
-    wave, ev = lc.comb_run(sharp_bench, "A", {}, slew, load)
+    wave, ev = lc.comb_run(sharp_bench, "A", {}, *SHARP_POINT)
     assert wave.coarse_edges(ev, lc.SHARP_SAMPLES) == []
     for e in ev:
         r = wave.response(e, "Y")

@@ -16,9 +16,9 @@ PATCHES = sorted(f for f in os.listdir(planted.PLANTED) if f.endswith(".patch"))
 
 
 def test_each_patch_is_applied_by_a_test():
-    tests = "".join(open(os.path.join(planted.ROOT, "tests", f)).read()
-                    for f in os.listdir(os.path.join(planted.ROOT, "tests")) if f.startswith("test_") and f.endswith(".py")
-                    and f != "test_planted.py")
+    folder = os.path.join(planted.ROOT, "tests")
+    tests = "".join(open(os.path.join(folder, f)).read() for f in os.listdir(folder)
+                    if f.startswith("test_") and f.endswith(".py") and f != "test_planted.py")
     assert PATCHES and [p for p in PATCHES if f'"{p}"' not in tests] == []
 
 

@@ -112,13 +112,13 @@ def _rules_with_nwb1(value):
     return json.dumps(rules)
 
 
-BROKEN = [
-    ("no rule file", None, "rule file not found"),
-    ("garbled", '{"drc_rules": {"NW_b1": 1.8,', "cannot parse"),
-    ("no drc_rules", '{"rules": {"NW_b1": 1.8}}', "no drc_rules"),
-    ("no NW_b1", "without", "key NW_b1 not found"),
-    ("NW_b1 zero", 0, "bad NW_b1 value"),
-    ("NW_b1 not a number", "one point eight", "bad NW_b1 value"),
+BROKEN = [     # (case, the rule file's text: None for no file, the error it must give)
+    ("no rule file", lambda: None, "rule file not found"),
+    ("garbled", lambda: '{"drc_rules": {"NW_b1": 1.8,', "cannot parse"),
+    ("no drc_rules", lambda: '{"rules": {"NW_b1": 1.8}}', "no drc_rules"),
+    ("no NW_b1", _rules_without_nwb1, "key NW_b1 not found"),
+    ("NW_b1 zero", lambda: _rules_with_nwb1(0), "bad NW_b1 value"),
+    ("NW_b1 not a number", lambda: _rules_with_nwb1("one point eight"), "bad NW_b1 value"),
 ]
 
 
@@ -126,11 +126,7 @@ BROKEN = [
 def test_a_missing_or_garbled_rule_file_fails(cases, tmp_path, monkeypatch, case, text, error):
     """PDK_ROOT pointed at a folder whose rule file is missing, garbled, lacks NW_b1 or holds no
     positive NW_b1: the check stops with an error naming it, and writes no report."""
-    if case == "no NW_b1":
-        text = _rules_without_nwb1()
-    elif case.startswith("NW_b1 "):
-        text = _rules_with_nwb1(text)
-    monkeypatch.setenv("PDK_ROOT", str(_pdk_with(tmp_path, text)))
+    monkeypatch.setenv("PDK_ROOT", str(_pdk_with(tmp_path, text())))
     gds, top = cases["a"]
     with pytest.raises(nwb1.Nwb1Error, match=error):
         nwb1.run_nwb1(gds, top, tmp_path / "run")
