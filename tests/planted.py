@@ -39,7 +39,8 @@ HEADER_LINES = 5
 
 
 class PatchError(RuntimeError):
-    """A planted patch that is not one (no 'deliberate test bug' header), or does not apply."""
+    """A planted patch that is not one (no 'deliberate test bug' header), or does not apply (or no
+    `patch` to apply it)."""
 
 
 def path_of(patch):
@@ -68,6 +69,8 @@ def copy(patch, dest, reads=()):
     for f in files:
         if os.path.normpath(f).split(os.sep)[0] in NOT_COPIED or not os.path.isfile(os.path.join(ROOT, f)):
             raise PatchError(f"{patch}: changes {f}, not a file of the copied tree")
+    if shutil.which("patch") is None:
+        raise PatchError("patch not found on PATH (the Debian package patch)")
     shutil.copytree(ROOT, dest, symlinks=True, ignore=lambda d, names: [
         n for n in names if n in NOT_COPIED_ANYWHERE or (n in NOT_COPIED and os.path.samefile(d, ROOT))])
     os.makedirs(os.path.join(dest, "build"))

@@ -2,7 +2,7 @@
 says in its first lines that it is a deliberate test bug and applies exactly to a copy of today's
 tree (the product's file itself untouched); the copy holds the tree but build/, whose folders it
 links only when asked; and the helper refuses a patch without that header, one that does not
-apply, and one that changes a file outside the copied tree.
+apply, and one that changes a file outside the copied tree, and says so when `patch` is missing.
   PYTHONPATH=. build/venv/bin/python -m pytest tests/test_planted.py -q
 """
 import filecmp
@@ -70,6 +70,12 @@ def test_a_patch_outside_the_copied_tree_is_refused(tmp_path):
         text = HEADER + "\n\n" + DIFF.replace("flow/abutment.py", path)
         with pytest.raises(planted.PatchError, match="not a file of the copied tree"):
             planted.copy(_broken(tmp_path, "p.patch", text), str(tmp_path / path.replace("/", "_")))
+
+
+def test_no_patch_program_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(planted.PatchError, match="patch not found on PATH"):
+        planted.copy("abutment_drops_an_orientation.patch", str(tmp_path / "repo"))
 
 
 def test_build_folders_are_linked_only_when_read(tmp_path):
