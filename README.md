@@ -34,7 +34,7 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | `views/` | committed LEF (the SITE, the cell LEF in its CORE and BLOCK forms), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate, LEF pin access, damage suite, routed block, ring proof, and the one list of figures not yet met |
-| `tests/` | tests; `tests/cases/` inputs we wrote |
+| `tests/` | tests; `tests/cases/` inputs we wrote; `tests/planted/` the planted bugs (patches a test applies to a copy of the repository with `tests/planted.py`: below, 'Planted bugs') |
 | `block/` | the routed block: its gate-level netlist, SDC, OpenROAD-flow-scripts config and hooks (`make block`); `block/checks.tcl` serves `make tiles` too |
 | `tiles/` | the tiler's block: its gate-level netlist, SDC, OpenROAD-flow-scripts config and row cut (`make tiles`) |
 
@@ -166,8 +166,8 @@ under `views/`.
   its runs is repeated with 40 more time points forced over the span between the coarse samples
   that hold the edge until no step inside its 20-80 % is longer than a tenth of it (two to four runs
   a point; a run that does not get there is an error, `tests/test_liberty.py` shows it on the coarse
-  run alone). `python -m flow.liberty --cell stscl_to_cmos` redoes that cell's tasks alone and writes
-  every file with the other cells' results of the last whole run (build/liberty/results).
+  run alone: `tests/planted/liberty_no_refinement.patch`). Every run characterises every logic cell:
+  a file holds only the results of the run that wrote it.
 - `flow/liberty_write.py`: the files, built with **liberty-parser** (PyPI `liberty-parser`, pinned in
   `requirements.txt`: a maintained Liberty reader and writer, `liberty.types.Group` / `Attribute`, so
   no Liberty text is templated by hand; each file is parsed back before it is written). OpenSTA
@@ -685,7 +685,7 @@ while the printed one does not; each check is also run on a damaged copy (a netl
 reported t_d and gamma_d, the list without the SFB rings' tiling row, a gamma_d moved across 1) and must fail.
 ## The damage suite (issue 15)
 
-`make damage` (`python -m flow.damage [--seed N] [--jobs N]`; `tests/test_damage.py` runs it at the
+`make damage` (`python -m flow.damage [--seed N] [--jobs N] [--per-kind N] [--kind KIND]`; `tests/test_damage.py` runs it at the
 default seed in `make test`) damages copies of every cell of `stscl/cell_registry.py` (build/damage/;
 the sources are never touched), from a seed: one Cont or Via removed, one shape of a random layer
 moved toward its nearest neighbour to a random gap below that layer's spacing rule (the kit names
@@ -705,11 +705,25 @@ The kit's `.lvsdb` is read with KLayout's own `LayoutVsSchematic` / `NetlistCros
 (sweeps, separation checks, XORs) is a klayout.db `Region` operation; `verify/connectivity.py` groups
 merged polygons by overlap (a union-find, as `verify/rail_dc.py` does) because the proof compares
 nets as sets of shapes, not as device terminals.
-Seed 15: 451 copies (31 good, 412 random damages, 8 named), no problem, in 81-115 s on 2 cores
-(`taskset -c 0,1`, the machine loaded by other jobs). `reports/damage.md`: the counts per kind and
-check, the named forms, every escape with its reason. `--without CHECK` leaves a check out (no
-report written): `--without "label check"` fails with 78 escapes (62 supply labels off their shapes,
-fill cells' VDD / VSS swapped, a DFF's CK label off one of its two shapes, the VBN tracks cut).
+Seed 15: 452 copies (31 good, 413 random damages, 8 named), no problem, in 166 s on 2 cores inside
+`tests/test_damage.py` (`taskset -c 4,5`, the machine loaded by other jobs; 81-115 s on `taskset -c 0,1`
+on an earlier commit, 451 copies). `reports/damage.md`: the counts per kind and
+check, the named forms, every escape with its reason. `--kind KIND` (repeatable) runs the good copies
+and the damages of those kinds alone (the same copies and keys as the whole run; every check; no
+report written). No option leaves a check out: what the suite does without its label check is shown
+on a copy of the repository with `tests/planted/damage_without_label_check.patch` applied (the label
+check taken out of `flow/damage.py`'s run). On seed 15 the whole suite there
+(`build/venv/bin/python tests/planted.py damage_without_label_check.patch -- python -m flow.damage --jobs 2`,
+309 s on 2 cores, `taskset -c 4,5`, shared with another test run) exits 1 with 87 escapes: 73 supply or
+bias labels off their shapes, 4 fill cells' VDD / VSS labels swapped, 3 DFF clock labels (CK, CK_N) off
+their shapes, 7 removed cuts
+(Cont, Via1, Via2) that leave the shapes of one label on two nets; and the named buf_vss_off and
+vbn_track_cut escape, mux2_s_off is not caught by the label check it must fail.
+`tests/test_damage.py` runs the same copy on one label damage of each kind per cell (`--per-kind 1
+--kind label_swap --kind signal_shift --kind supply_shift`: the 31 good copies, 89 label damages and
+the three named label forms, 59 s on 2 cores): it must exit 1, each escape must be a damage the whole
+run drew and only its label check caught, each of those must escape but what Magic + netgen then
+catches (none on seed 15: 30 escapes, 27 of them supply labels), and buf_vss_off must escape.
 
 The label check (`verify/labels.py`, `tests/test_labels.py` over every cell) was added for this
 suite: LVS names a net from any of its labels, so a VSS label moved off the bottom rail while the
@@ -723,6 +737,27 @@ other track and passes): the label check now wants the labels of one name on one
 (`verify/connectivity.py`; VSS aside, whose rails the substrate joins); the tap's one ntap contact
 removed left its ntap and well floating (no device, so no LVS): the rail DC test now wants every
 tap strip tied to its rail and every well of a tap cell to VDD. Both are named forms of the suite.
+
+## Planted bugs
+
+A check is shown failing on broken product code by breaking a copy, never the product: no flow has an
+option that turns a check off. Each planted bug is a unified diff under `tests/planted/` whose first
+lines say it is a deliberate test bug and what it breaks; `tests/planted.py` copies the working tree
+(all but `.git` and `build/`) into a temporary folder, links into the copy's `build/` only the folders
+a test names as read (`build/extract` for the Liberty bench), applies the patch with
+`patch -p1 --fuzz=0` (one that does not apply exactly is an error) and runs a command or a function
+there in a subprocess (`python tests/planted.py PATCH [--reads NAME] -- CMD ...` from a shell).
+`tests/test_planted.py` checks that every patch says so, applies, and is applied by a test, and that
+the helper refuses a patch without the words, one that does not apply exactly, and one outside the
+copied tree.
+
+| patch | what it breaks | the test that must see it fail |
+|---|---|---|
+| `damage_without_label_check.patch` | the damage suite without its label check | `tests/test_damage.py`: the suite exits 1 with escapes (above) |
+| `abutment_drops_a_kit_cell.patch`, `abutment_drops_a_cell_of_ours.patch`, `abutment_drops_an_orientation.patch` | the abutment arrays' enumeration leaves out sg13g2_xor2_1, stscl_bias, or R180 | `tests/test_cells.py`: the enumeration tests raise AssertionError there |
+| `to_cmos_without_edge_bridge.patch`, `frame_fill_well_without_reach.patch`, `frame_without_vss_psd.patch`, `frame_fill_well_without_psd_band.patch` | the fixes of the four hidden-placement findings (NW.b1, NW.a, pSD.k, pSD.b) reverted | `tests/test_cells.py`: the cell drawn there fails the array's check by that rule and the edge rules |
+| `liberty_no_refinement.patch` | stscl_to_cmos's sharp edge run coarse only | `tests/test_liberty.py`: the run fails with "still has a step" |
+| `magic_script_error.patch` | Magic's script prints an error line (Magic still exits 0) | `tests/test_extraction.py`: extract() raises and leaves no netlist |
 
 ## Figures not yet met
 
@@ -762,7 +797,10 @@ equal to what the current `reports/pvt.md` gives (update it after a `make pvt` t
 ## Notes
 
 - The kit deck cannot see NW.b1 on a bulk-drain load (its connectivity shorts source and
-  drain through the channel); `verify/nwb1.drc` is run beside it, never instead of it.
+  drain through the channel); `verify/nwb1.drc` is run beside it, never instead of it. Its rule
+  value is NW_b1 of the kit's `sg13g2_tech_default.json` under `$PDK_ROOT`, and nothing else: no
+  option sets it, and PDK_ROOT unset or a rule file missing, garbled or without a positive NW_b1
+  stops the run with an error (`verify/test_nwb1.py`, on made-up PDK_ROOT folders).
 - Reference papers: `../shared/refs/`; measured kit and tool facts: `../shared/kit-notes.md`.
 - ngspice runs: every deck goes through `verify/ngspice_deck.py` (`ngspice -b`; `sizing/spice.py` calls it)
   or `verify/ngspice_pipe.py` (`ngspice -p` sessions), and both take the run folder's `.spiceinit` from
