@@ -262,9 +262,10 @@ tiles: $(VENV)
 tiles-extract: $(VENV)
 	$(PY) -m flow.tiles_extraction
 
-# --- every check (tests/, verify/, sizing/): rules, parameters, KLayout library, sign-off
+# --- every check (tests/, verify/, sizing/): rules, parameters, KLayout library, sign-off; one pytest-xdist worker per
+#     core the process may use (nproc), modules grouped and ordered by conftest.py
 test: $(VENV) $(KPEX)
-	$(PY) -m pytest -rfE -s
+	$(PY) -m pytest -rfE -n $(shell nproc) --dist loadgroup --no-loadscope-reorder --durations=40
 
 clean:
 	rm -rf build/primitives build/sizing build/nwb1_test

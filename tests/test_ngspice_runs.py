@@ -12,12 +12,16 @@ of its own.
   copy: the run folder's .spiceinit written without `set num_threads=1` gives more than one.
 - One folder per run: each grid a flow runs in parallel maps its points to distinct run folders
   (ngspice_run.one_folder_each); a damaged naming (a coordinate dropped) maps two points to one.
-  Two runs in one folder at the same time: the second is refused (ngspice_run.claim); with the claim
-  made a no-op (the damaged copy) it is not.
+  Two runs of one process in one folder at the same time: the second is refused (ngspice_run.claim);
+  with the claim made a no-op (the damaged copy) it is not. A run of another process (a test module
+  beside this one under pytest-xdist) in a folder this one holds waits until it is released; with the
+  claim a no-op it does not wait.
 """
 import ast
 import os
 import re
+import subprocess
+import sys
 import threading
 import time
 
@@ -298,3 +302,53 @@ def test_a_second_run_in_a_busy_folder_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice_run, "claim", NoClaim)
     with ngspice_pipe.Session(DECK + ".end\n", str(busy), "held"):
         ngspice_deck.run(DECK + ".control\nop\n.endc\n.end\n", str(busy), "second")
+
+
+HOLDER = """
+import sys, time
+from verify import ngspice_run
+with ngspice_run.claim(sys.argv[1]):
+    print("held", flush=True)
+    time.sleep(float(sys.argv[2]))
+print("released %.6f" % time.time(), flush=True)
+"""
+
+
+def _run_beside_a_holder(folder, hold):
+    """Another process holds folder for `hold` s; a batch run there from this one: (when it started,
+    when the other released)."""
+    p = subprocess.Popen([sys.executable, "-c", HOLDER, str(folder), str(hold)], cwd=ROOT, text=True,
+                         stdout=subprocess.PIPE, env=dict(os.environ, PYTHONPATH=ROOT))
+    assert p.stdout.readline().strip() == "held"
+    started = {}
+    real_run = subprocess.run
+
+    def timed(*a, **kw):
+        started.setdefault("t", time.time())
+        return real_run(*a, **kw)
+    subprocess.run = timed
+    try:
+        ngspice_deck.run(DECK + ".control\nop\n.endc\n.end\n", str(folder), "waiting")
+    finally:
+        subprocess.run = real_run
+    released = float(p.stdout.readline().split()[1])
+    p.wait(timeout=60)
+    return started["t"], released
+
+
+def test_a_run_waits_while_another_process_holds_its_folder(tmp_path, monkeypatch):
+    start, released = _run_beside_a_holder(tmp_path / "shared", 2.0)
+    assert start >= released
+
+    class NoClaim:                  # the damaged copy: no claim, no wait
+        def __init__(self, run_dir):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            pass
+    monkeypatch.setattr(ngspice_run, "claim", NoClaim)
+    start, released = _run_beside_a_holder(tmp_path / "shared2", 2.0)
+    assert start < released

@@ -5,9 +5,10 @@ elsewhere).
 
   write_spiceinit(run_dir) -> run_dir/.spiceinit: the kit's (its model search path, OSDI devices)
                               followed by ONE_THREAD (rewritten only when its text differs)
-  claim(run_dir)           -> a held lock on run_dir/.ngspice.lock (flock): SharedFolder when another
-                              run (a thread or a process) holds it, so that two runs at once never
-                              share a folder; release() it when the run ends
+  claim(run_dir)           -> run_dir held until release(): SharedFolder when another run of this
+                              process holds it (a flow's naming fault); a wait while another process
+                              holds it (flock on run_dir/.ngspice.lock: a test module beside this one
+                              running the same deck), so that two runs at once never share a folder
   environment()            -> os.environ with PDK_ROOT / PDK set as the kit's .spiceinit reads them
   TimeOut(what, run_dir, seconds) -> the error a runner raises when a run outlasts its time-out (not a
                               ToolError: no handler of a tool's finding takes a time-out for one)
@@ -19,6 +20,7 @@ does not change that, `set num_threads=1` in the .spiceinit it reads does (its p
 `Threads: 1` in /proc/<pid>/status: tests/test_ngspice_runs.py reads it for each runner)."""
 import fcntl
 import os
+import threading
 
 from stscl.rules import kit_root
 
@@ -53,27 +55,40 @@ def write_spiceinit(run_dir):
 
 
 class SharedFolder(RuntimeError):
-    """Two runs that would use one run folder at the same time."""
+    """Two runs of one process that would use one run folder at the same time."""
+
+
+_HELD = set()                   # run folders this process holds (its threads' runs)
+_HELD_LOCK = threading.Lock()
 
 
 class Claim:
-    """An exclusive, non-blocking flock on run_dir/LOCK, held until release()."""
+    """A run folder held until release(): by this process an error to claim twice (two of its runs at
+    once would share the folder: a naming fault of the flow), by another process (a test module run
+    beside this one, pytest-xdist) a wait until that one releases it (flock on run_dir/LOCK)."""
 
     def __init__(self, run_dir):
         os.makedirs(run_dir, exist_ok=True)
         self.path = os.path.join(os.path.abspath(run_dir), LOCK)
-        self.fh = open(self.path, "w")
+        with _HELD_LOCK:
+            if self.path in _HELD:
+                raise SharedFolder(f"{os.path.dirname(self.path)}: another ngspice run is using this folder "
+                                   f"(two runs at once must not share a run folder)")
+            _HELD.add(self.path)
         try:
-            fcntl.flock(self.fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            self.fh.close()
-            raise SharedFolder(f"{os.path.dirname(self.path)}: another ngspice run is using this folder "
-                               f"(two runs at once must not share a run folder)") from None
+            self.fh = open(self.path, "w")
+            fcntl.flock(self.fh, fcntl.LOCK_EX)
+        except BaseException:
+            with _HELD_LOCK:
+                _HELD.discard(self.path)
+            raise
 
     def release(self):
         if not self.fh.closed:
             fcntl.flock(self.fh, fcntl.LOCK_UN)
             self.fh.close()
+            with _HELD_LOCK:
+                _HELD.discard(self.path)
 
     def __enter__(self):
         return self
