@@ -19,6 +19,7 @@ of its own.
 """
 import ast
 import os
+import pathlib
 import re
 import subprocess
 import sys
@@ -31,6 +32,11 @@ from flow import pdp, postlayout as pl, proof_ring, pvt, supply_delay, tail_curr
 from sizing import spice
 from stscl import cell_registry
 from verify import ngspice_deck, ngspice_pipe, ngspice_run
+
+import planted
+
+CLAIM_HOLDS_NOTHING = "ngspice_claim_holds_nothing.patch"
+WITHOUT_ONE_THREAD = "ngspice_spiceinit_without_one_thread.patch"
 
 ROOT = cell_registry.ROOT
 SCANNED = ("flow", "sizing", "verify", "stscl")
@@ -197,9 +203,13 @@ def _deck_run(run_dir):
     ngspice_deck.run(DECK + CONTROL, str(run_dir), "threads", timeout=300)
 
 
-def _sizing_run(run_dir, monkeypatch):
-    monkeypatch.setattr(spice, "BUILD", run_dir.parent)
-    spice.run(run_dir.name, DECK + CONTROL, timeout=300)
+def _sizing_run(run_dir):
+    saved = spice.BUILD
+    spice.BUILD = pathlib.Path(run_dir).parent          # build/sizing/<name>: here, <tmp>/<name>
+    try:
+        spice.run(pathlib.Path(run_dir).name, DECK + CONTROL, timeout=300)
+    finally:
+        spice.BUILD = saved
 
 
 def _session_run(run_dir):
@@ -207,33 +217,35 @@ def _session_run(run_dir):
         s.cmd(TRAN)
 
 
-RUNS = {"sizing/spice.py run": lambda d, mp: _sizing_run(d, mp),
-        "verify/ngspice_deck.py run": lambda d, mp: _deck_run(d),
-        "verify/ngspice_pipe.py Session": lambda d, mp: _session_run(d)}
+RUNS = {"sizing/spice.py run": _sizing_run,
+        "verify/ngspice_deck.py run": _deck_run,
+        "verify/ngspice_pipe.py Session": _session_run}
 
 
-def _kit_only():
-    """A damaged copy of ngspice_run.spiceinit_text: the kit's .spiceinit without the one-thread line."""
-    with open(ngspice_run.kit_spiceinit()) as f:
-        return f.read()
+def thread_readings(runner, run_dir):
+    """[threads of runner's ngspice process at each reading, whether the run folder's .spiceinit holds
+    ngspice_run.ONE_THREAD]."""
+    readings = threads_while(lambda: RUNS[runner](run_dir), run_dir)
+    return [readings, ngspice_run.ONE_THREAD in open(os.path.join(run_dir, ".spiceinit")).read().splitlines()]
 
 
 @pytest.mark.parametrize("runner", list(RUNS))
-def test_each_runner_runs_ngspice_on_one_thread(runner, tmp_path, monkeypatch):
-    run_dir = tmp_path / "one"
-    readings = threads_while(lambda: RUNS[runner](run_dir, monkeypatch), run_dir)
+def test_each_runner_runs_ngspice_on_one_thread(runner, tmp_path):
+    readings, line = thread_readings(runner, str(tmp_path / "one"))
     assert len(readings) >= 10, f"{runner}: {len(readings)} readings of its ngspice process (too short a run to read)"
     assert set(readings) == {1}, f"{runner}: ngspice threads read {sorted(set(readings))}"
-    assert ngspice_run.ONE_THREAD in open(run_dir / ".spiceinit").read().splitlines()
+    assert line
 
 
 @pytest.mark.parametrize("runner", list(RUNS))
-def test_without_the_line_ngspice_runs_more_threads(runner, tmp_path, monkeypatch):
-    """The damaged copy: the run folder's .spiceinit without `set num_threads=1` (the kit's alone)."""
-    monkeypatch.setattr(ngspice_run, "spiceinit_text", _kit_only)
-    run_dir = tmp_path / "kit_only"
-    readings = threads_while(lambda: RUNS[runner](run_dir, monkeypatch), run_dir)
-    assert ngspice_run.ONE_THREAD not in open(run_dir / ".spiceinit").read()
+def test_without_the_line_ngspice_runs_more_threads(runner, tmp_path):
+    """The damaged copy (tests/planted/ngspice_spiceinit_without_one_thread.patch): the run folder's
+    .spiceinit without `set num_threads=1` (the kit's alone)."""
+    r = planted.call(WITHOUT_ONE_THREAD, "test_ngspice_runs:thread_readings", str(tmp_path / "copy"), runner,
+                     str(tmp_path / "kit_only"))
+    assert r.raised == "", r.output[-2000:]
+    readings, line = r.value
+    assert not line
     assert readings and max(readings) > 1, f"{runner}: threads read {sorted(set(readings))} without the line"
 
 
@@ -279,29 +291,24 @@ def test_sizing_refuses_two_decks_of_one_name():
         spice.run_many([("twice", "* a\n.end\n"), ("twice", "* b\n.end\n")])
 
 
-def test_a_second_run_in_a_busy_folder_is_refused(tmp_path, monkeypatch):
-    """A Session holds its folder: a batch run there at the same time is refused; with the claim a
-    no-op (the damaged copy) it runs."""
-    busy = tmp_path / "busy"
-    with ngspice_pipe.Session(DECK + ".end\n", str(busy), "held"):
-        with pytest.raises(ngspice_run.SharedFolder, match="another ngspice run"):
-            ngspice_deck.run(DECK + ".control\nop\n.endc\n.end\n", str(busy), "second")
+def second_run_in_a_held_folder(folder):
+    """A batch run in a folder a Session of this process holds: "refused" or "ran"."""
+    with ngspice_pipe.Session(DECK + ".end\n", folder, "held"):
+        try:
+            ngspice_deck.run(DECK + ".control\nop\n.endc\n.end\n", folder, "second")
+        except ngspice_run.SharedFolder as e:
+            assert "another ngspice run" in str(e)
+            return "refused"
+    return "ran"
 
-    class NoClaim:
-        def __init__(self, run_dir):
-            pass
 
-        def release(self):
-            pass
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *exc):
-            pass
-    monkeypatch.setattr(ngspice_run, "claim", NoClaim)
-    with ngspice_pipe.Session(DECK + ".end\n", str(busy), "held"):
-        ngspice_deck.run(DECK + ".control\nop\n.endc\n.end\n", str(busy), "second")
+def test_a_second_run_in_a_busy_folder_is_refused(tmp_path):
+    """A Session holds its folder: a batch run there at the same time is refused; in a copy whose claim
+    holds nothing (tests/planted/ngspice_claim_holds_nothing.patch) it runs."""
+    assert second_run_in_a_held_folder(str(tmp_path / "busy")) == "refused"
+    r = planted.call(CLAIM_HOLDS_NOTHING, "test_ngspice_runs:second_run_in_a_held_folder", str(tmp_path / "copy"),
+                     str(tmp_path / "busy_in_copy"))
+    assert (r.raised, r.value) == ("", "ran"), r.output[-2000:]
 
 
 HOLDER = """
@@ -314,11 +321,11 @@ print("released %.6f" % time.time(), flush=True)
 """
 
 
-def _run_beside_a_holder(folder, hold):
-    """Another process holds folder for `hold` s; a batch run there from this one: (when it started,
-    when the other released)."""
-    p = subprocess.Popen([sys.executable, "-c", HOLDER, str(folder), str(hold)], cwd=ROOT, text=True,
-                         stdout=subprocess.PIPE, env=dict(os.environ, PYTHONPATH=ROOT))
+def run_beside_a_holder(folder, hold=2.0):
+    """Another process holds folder for `hold` s; a batch run there from this one: [when it started,
+    when the other released] (s since the epoch)."""
+    p = subprocess.Popen([sys.executable, "-c", HOLDER, folder, str(hold)], cwd=os.getcwd(), text=True,
+                         stdout=subprocess.PIPE)
     assert p.stdout.readline().strip() == "held"
     started = {}
     real_run = subprocess.run
@@ -328,27 +335,21 @@ def _run_beside_a_holder(folder, hold):
         return real_run(*a, **kw)
     subprocess.run = timed
     try:
-        ngspice_deck.run(DECK + ".control\nop\n.endc\n.end\n", str(folder), "waiting")
+        ngspice_deck.run(DECK + ".control\nop\n.endc\n.end\n", folder, "waiting")
     finally:
         subprocess.run = real_run
     released = float(p.stdout.readline().split()[1])
     p.wait(timeout=60)
-    return started["t"], released
+    return [started["t"], released]
 
 
-def test_a_run_waits_while_another_process_holds_its_folder(tmp_path, monkeypatch):
-    start, released = _run_beside_a_holder(tmp_path / "shared", 2.0)
+def test_a_run_waits_while_another_process_holds_its_folder(tmp_path):
+    """A run of another process (a test module beside this one) in a folder held here waits for it; in
+    a copy whose claim holds nothing it starts at once."""
+    start, released = run_beside_a_holder(str(tmp_path / "shared"))
     assert start >= released
-
-    class NoClaim:                  # the damaged copy: no claim, no wait
-        def __init__(self, run_dir):
-            pass
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *exc):
-            pass
-    monkeypatch.setattr(ngspice_run, "claim", NoClaim)
-    start, released = _run_beside_a_holder(tmp_path / "shared2", 2.0)
+    r = planted.call(CLAIM_HOLDS_NOTHING, "test_ngspice_runs:run_beside_a_holder", str(tmp_path / "copy"),
+                     str(tmp_path / "shared_in_copy"))
+    assert r.raised == "", r.output[-2000:]
+    start, released = r.value
     assert start < released

@@ -79,11 +79,11 @@ def test_no_patch_program_is_an_error(tmp_path, monkeypatch):
 
 
 def test_build_folders_are_linked_only_when_read(tmp_path):
-    real = os.path.join(planted.ROOT, "build", "library")
-    assert os.path.isdir(real), "make primitives first (build/library)"
-    dest = planted.copy("abutment_drops_an_orientation.patch", str(tmp_path / "repo"), reads=("library",))
-    assert os.listdir(os.path.join(dest, "build")) == ["library"]
-    assert os.path.realpath(os.path.join(dest, "build", "library")) == os.path.realpath(real)
+    real = os.path.join(planted.ROOT, "build", "planted_link_probe")     # a folder of build/ of its own
+    os.makedirs(real, exist_ok=True)
+    dest = planted.copy("abutment_drops_an_orientation.patch", str(tmp_path / "repo"), reads=("planted_link_probe",))
+    assert os.listdir(os.path.join(dest, "build")) == ["planted_link_probe"]
+    assert os.path.realpath(os.path.join(dest, "build", "planted_link_probe")) == os.path.realpath(real)
     with pytest.raises(FileNotFoundError):
         planted.copy("abutment_drops_an_orientation.patch", str(tmp_path / "repo2"), reads=("no_such_folder",))
 

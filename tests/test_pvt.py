@@ -39,6 +39,10 @@ from flow import not_yet_met, postlayout as pl, pvt, pvt_report
 from sizing import limits
 from sizing.replica_bias import sizing
 
+import planted
+
+FAILED_RUN_IS_A_POINT = "postlayout_failed_run_is_a_point.patch"
+
 WORK = os.path.join(pvt.BUILD, "test")
 
 # The worst corners (see the module docstring): (I_SS, corner, temp, VDD) columns of the grid, every
@@ -198,16 +202,6 @@ def _stopped(todo, **kw):
     return None
 
 
-def _as_a_failed_point(simulate, name, corner, temp, vdd, **kw):
-    """The damaged copy (the old run_points): a run that fails made a failed point, then a row."""
-    try:
-        return simulate(name, corner, temp, vdd, **kw)
-    except Exception as e:
-        p = pl.Point(name, corner, temp, vdd, [], [], [], [], [], i_ss=kw.get("i_ss"))
-        p.failures, p.swing_min = [f"tool: {type(e).__name__}: {e}"], float("nan")
-        return p
-
-
 def _garbled(name):
     """A copy of the cell's extracted netlist whose NMOS model the kit does not have."""
     os.makedirs(WORK, exist_ok=True)
@@ -227,10 +221,16 @@ BAD_RUNS = {
 }
 
 
+def stops_on(what):
+    """Whether run_points on BAD_RUNS[what]'s job alone raises RunsFailed (True) or returns (False)."""
+    return _stopped([BAD_RUNS[what][0]()]) is not None
+
+
 @pytest.mark.parametrize("what", list(BAD_RUNS))
-def test_a_run_that_fails_stops_the_flow(what, monkeypatch):
+def test_a_run_that_fails_stops_the_flow(what, tmp_path):
     """run_points raises (RunsFailed, naming the run) once the other points finish; the good point
-    beside it runs. On the damaged copy (a failed run made a failed point) it returns instead."""
+    beside it runs. In a copy where a failed run makes a failed point (the old run_points:
+    tests/planted/postlayout_failed_run_is_a_point.patch) it returns instead."""
     make, words = BAD_RUNS[what]
     job, good = make(), ("stscl_buf", "tt", 27, 0.7, {"i_ss": pvt.LOW_I})
     e = _stopped([job, good], jobs=2)
@@ -238,9 +238,8 @@ def test_a_run_that_fails_stops_the_flow(what, monkeypatch):
     assert [f[0][0] for f in e.failed] == [job[0]], str(e)
     for w in words:
         assert w in str(e), f"{what}: {w!r} not in: {e}"
-    real = pl.simulate_point
-    monkeypatch.setattr(pl, "simulate_point", lambda *a, **k: _as_a_failed_point(real, *a, **k))
-    assert _stopped([job]) is None
+    r = planted.call(FAILED_RUN_IS_A_POINT, "test_pvt:stops_on", str(tmp_path / "copy"), what, reads=("extract",))
+    assert (r.raised, r.value) == ("", False), r.output[-2000:]
 
 
 # --- vector time scales with 1 / I_SS
