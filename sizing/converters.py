@@ -102,20 +102,38 @@ def deck(corner, temp, v, to_cmos="stscl_to_cmos", from_cmos="stscl_from_cmos", 
     return d
 
 
+KEYS = [f"{a}_{b}" for a in ("y", "yk", "z", "zn", "l", "ln") for b in ("hi", "lo")] + \
+    ["t_y", "ipk", "imin", "y_tf", "y_tr", "ic_static", "ic_min"]
+
+
+def _points(points):
+    return points or [(c, t, v) for c in spice.CORNERS for t in spice.TEMPS for v in VDDS]
+
+
+def _name(tag, p, k):
+    return f"{tag}_{p[0]}_{p[1]}_{p[2]}" + (f"_r{k}" if k else "")
+
+
+def _measures(points, outs):
+    return {p: {k: spice.meas(stdout, k) for k in KEYS} for p, stdout in zip(points, outs)}
+
+
+def coarse(text=None, tag="conv", points=None):
+    """{(corner, temp, vdd): measures} of the first run alone (no time points forced over Y's edges: its
+    levels as run() has them, its edge times as coarse as the output step)."""
+    points = _points(points)
+    return _measures(points, spice.run_many([(_name(tag, p, 0), deck(*p, text=text)) for p in points]))
+
+
 def run(text=None, tag="conv", points=None):
     """{(corner, temp, vdd): measures} at every point (or at `points`); `text`: the cells' netlists."""
-    points = points or [(c, t, v) for c in spice.CORNERS for t in spice.TEMPS for v in VDDS]
-    name = lambda p, k: f"{tag}_{p[0]}_{p[1]}_{p[2]}" + (f"_r{k}" if k else "")
-    outs = spice.run_many([(name(p, 0), deck(*p, text=text)) for p in points])
+    points = _points(points)
+    outs = spice.run_many([(_name(tag, p, 0), deck(*p, text=text)) for p in points])
     for k, (half, step) in enumerate(REFINE, 1):      # Y's edges found ever more finely
         edges = [(spice.meas(o, "c_f"), spice.meas(o, "c_r")) for o in outs]
-        outs = spice.run_many([(name(p, k), deck(*p, text=text, around=(e, half, step))) for p, e in zip(points, edges)])
-    out = {}
-    keys = [f"{a}_{b}" for a in ("y", "yk", "z", "zn", "l", "ln") for b in ("hi", "lo")] + \
-        ["t_y", "ipk", "imin", "y_tf", "y_tr", "ic_static", "ic_min"]
-    for p, stdout in zip(points, outs):
-        out[p] = {k: spice.meas(stdout, k) for k in keys}
-    return out
+        outs = spice.run_many([(_name(tag, p, k), deck(*p, text=text, around=(e, half, step)))
+                               for p, e in zip(points, edges)])
+    return _measures(points, outs)
 
 
 def failures(points):

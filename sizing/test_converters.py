@@ -25,10 +25,18 @@ def test_report_is_current():
 
 
 def test_crossed_converter_input_is_caught():
+    """stscl_to_cmos with its inputs crossed (tests/cases/lvs_cells): Y does not follow A at any point.
+    The level check reads Y at the end of each phase, which the first run already gives (the refine
+    passes of run() only resolve Y's edge, the edge check's input: tests/test_converters.py damages
+    that one), so the damaged copy runs that first run at every point."""
     from stscl.cell_registry import cells as all_cells
     conv = next(c for c in all_cells() if c.name == "stscl_to_cmos")
     with open(CASE) as f:
         damaged = cdl_to_spice(f.read().format(**conv.values))
     text = cells("stscl_bias", "stscl_buf", "stscl_from_cmos") + damaged
-    bad = cv.failures(cv.run(text=text, tag="conv_damaged"))
-    assert any("stscl_to_cmos Y" in b for b in bad), bad
+    points = cv.coarse(text=text, tag="conv_damaged")
+    assert len(points) == 3 * 3 * len(cv.VDDS)
+    bad = cv.failures(points)
+    for c, t, v in points:
+        assert any(b.startswith(f"{c} {t} C {v} V: stscl_to_cmos Y ") and "is not full swing following A" in b
+                   for b in bad), (c, t, v, bad)
