@@ -5,6 +5,7 @@ drop the rest (HeatTrans, TEXT, pins, Substrate, its pSD/NWell), which we draw o
 """
 import os
 import sys
+import tempfile
 import threading
 from functools import lru_cache
 
@@ -23,7 +24,17 @@ def _load_kit_library():
     for p in (base, os.path.join(base, "pycell4klayout-api", "source", "python")):
         if p not in sys.path:
             sys.path.append(p)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's loader writes each module it preprocesses to tempfile.gettempdir()/<module>_pre.py and
+    # imports it from there: processes loading it at once (make test's workers, two flows) read and
+    # remove each other's files (seen: FileNotFoundError on via_stack_code_pre.py). So each process
+    # loads it through a temporary folder of its own.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycell_lib_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        finally:
+            tempfile.tempdir = saved
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("the kit's SG13_dev PCell library did not register")
 

@@ -5,6 +5,7 @@ the cell stscl.cell_registry (or, for a primitive, stscl.registry) draws."""
 import json
 import os
 import subprocess
+import sys
 import xml.etree.ElementTree as ET
 
 import klayout.db as db
@@ -13,6 +14,8 @@ import pytest
 from stscl import cell_registry, gds, registry
 from stscl.rules import kit_root
 from stscl.sizing_data import follower_units
+
+import planted
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(REPO, "tests", "cases", "klayout", "place_pcells.py")
@@ -174,3 +177,42 @@ def test_checks_fail_on_a_damaged_library(placed, references):
     for got, ref in ((one_less, "stscl_buf"), (drawn["stscl_buf_sfb1"][0], "stscl_buf_sfb2"), ({}, "stscl_tap")):
         with pytest.raises(AssertionError):
             check_same_drawing(ref, got, references[ref])
+
+
+# --- the kit's PCell library, loaded by several processes at once
+
+def pre_files():
+    """(run in a fresh process) The kit's library loaded as stscl/kitdev.py loads it: [the process's
+    temporary folder, [each <module>_pre.py the kit's loader wrote there and removed]]."""
+    import tempfile
+    from stscl import kitdev
+    removed, real = [], os.remove
+
+    def remove(path, *a, **kw):
+        if str(path).endswith("_pre.py"):
+            removed.append(str(path))
+        return real(path, *a, **kw)
+    os.remove = remove
+    try:
+        kitdev._load_kit_library()
+    finally:
+        os.remove = real
+    return [tempfile.gettempdir(), removed]
+
+
+def test_each_process_loads_the_kit_library_through_a_folder_of_its_own(tmp_path):
+    """The kit's loader writes each preprocessed module to <temp>/<module>_pre.py, imports and removes it:
+    processes loading it at once (make test's workers) took each other's files. Loaded as kitdev loads
+    it, every such file lies in a folder of the process's own; in a copy that loads it plainly
+    (tests/planted/kit_library_shared_tempdir.patch) they lie in the shared temporary folder."""
+    env = dict(os.environ, TMPDIR=str(tmp_path), PYTHONPATH=os.pathsep.join([REPO, os.path.join(REPO, "tests")]))
+    p = subprocess.run([sys.executable, "-c", "import json, test_klayout_library as t; print(json.dumps(t.pre_files()))"],
+                       capture_output=True, text=True, env=env, cwd=REPO, timeout=KLAYOUT_TIMEOUT_S)
+    assert p.returncode == 0, p.stderr[-2000:]
+    temp, removed = json.loads(p.stdout.splitlines()[-1])
+    assert temp == str(tmp_path) and removed
+    assert all(os.path.dirname(f) != temp and os.path.dirname(os.path.dirname(f)) == temp for f in removed), removed
+    r = planted.call("kit_library_shared_tempdir.patch", "test_klayout_library:pre_files", str(tmp_path / "copy"))
+    assert r.raised == "", r.output[-2000:]
+    temp, removed = r.value
+    assert removed and all(os.path.dirname(f) == temp for f in removed), removed
