@@ -2,7 +2,9 @@
 cell per library cell), and every primitive in its sign-off frame under build/primitives/.
 
   python -m flow.build
+  library_gds() -> build/library/nimble_tail.gds, built if missing (the flows that read it: ORFS, the LEF)
 """
+import fcntl
 import os
 import sys
 
@@ -18,9 +20,21 @@ def build_library(path=LIBRARY_GDS):
         cell.canvas().write(layout.create_cell(cell.name))
         print(f"{cell.name:24s} built", flush=True)
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path + ".part.gds")
-    os.replace(path + ".part.gds", path)
+    part = f"{path}.{os.getpid()}.part.gds"          # a writer's own: never half another's
+    layout.write(part)
+    os.replace(part, path)
     return path
+
+
+def library_gds():
+    """LIBRARY_GDS, built if missing; processes asking at once (make test's workers) build it once."""
+    os.makedirs(os.path.dirname(LIBRARY_GDS), exist_ok=True)
+    with open(LIBRARY_GDS + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.exists(LIBRARY_GDS):
+            print(f"{LIBRARY_GDS} missing: building it", flush=True)
+            build_library(LIBRARY_GDS)
+    return LIBRARY_GDS
 
 
 def main():

@@ -16,6 +16,7 @@ import sys
 import klayout.db as db
 
 from flow import lef_abstract, lef_write
+from flow.build import library_gds
 from flow.runner import write_atomic
 from stscl import cell_registry
 
@@ -24,13 +25,6 @@ OUT = os.path.join(ROOT, "views", "lef")
 FILES = {"core": "nimble_tail.lef", "block": "nimble_tail_block.lef"}
 VERILOG = os.path.join(ROOT, "views", "verilog")
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
-
-
-def library_gds():
-    from flow.build import LIBRARY_GDS, build_library
-    if not os.path.exists(LIBRARY_GDS):
-        build_library()
-    return LIBRARY_GDS
 
 
 def kind(cell):

@@ -14,10 +14,10 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 
+from flow.build import library_gds  # noqa: F401 (flow.block, the tests)
 from stscl import cell_registry
 from stscl.rules import kit_root
 
@@ -67,14 +67,6 @@ def flow_home():
     if not home or not os.path.exists(os.path.join(home, "Makefile")):
         raise FlowError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder (holding its Makefile)")
     return home
-
-
-def library_gds():
-    path = os.path.join(ROOT, "build", "library", "nimble_tail.gds")
-    if not os.path.exists(path):
-        print("build/library/nimble_tail.gds missing: building it (python -m flow.build)", flush=True)
-        subprocess.run([sys.executable, "-m", "flow.build"], cwd=ROOT, check=True)
-    return path
 
 
 def run_orfs(design, jobs, env=None):
