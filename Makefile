@@ -8,6 +8,9 @@ KPEX    := build/kpex-venv/bin/kpex
 export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_WAIT_POLICY := passive
+# one string hash for every process (set and dict order of str keys): runs repeat, and make test's pytest-xdist
+# workers collect the same tests in the same order
+export PYTHONHASHSEED := 0
 
 .PHONY: lef lef-bench block tiles tiles-extract liberty-resim
 .PHONY: all tools setup sizing replica-bias converters primitives signoff cells abutment row-check bias-coupling kit-xor views verilog verilog-models docs reports test clean liberty liberty-bench toggle-rate datasheets

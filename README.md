@@ -17,10 +17,34 @@ make test     # every check; ends with each stage's time and the list of figures
 `make` writes only under `build/`. The committed views, docs and reports are rewritten only when
 asked: `make views` (LEF, Verilog, Liberty, datasheets), `make docs`, `make reports` and each report's own target.
 
-Needs `$PDK_ROOT` (holding `ihp-sg13g2`), `$PYTHON_EXE` (the Python that runs the kit's
-`run_drc.py` / `run_lvs.py`), and klayout, ngspice on the PATH. Everything generated goes
+Needs `$PDK_ROOT` (holding `ihp-sg13g2`), `$FLOW_HOME` (OpenROAD-flow-scripts), `$PYTHON_EXE` (the
+Python that runs the kit's `run_drc.py` / `run_lvs.py`), ngspice, magic, netgen, klayout, openroad, sta,
+yosys, iverilog, patch on the PATH and a Python 3.12 for klayout-pex: `make tools` (`.ci/check-tools`)
+prints each with its version, or one line naming everything missing. Everything generated goes
 under `build/` (git-ignored). The Python packages the project imports are listed in
 `requirements.txt` (the `klayout` module pinned to the installed KLayout 0.30.8).
+
+## CI
+
+`.ci/run` is what CI runs, from a fresh clone and with an empty HOME:
+1. `.ci/install-debian`: `apt-get update`, then the Debian packages of `.ci/debian-packages` (make, git,
+   patch, python3-venv, ngspice, iverilog: what the project calls that Debian 13 serves under the name
+   it calls; a build of its own ahead on the PATH, as this machine's ngspice 45 and Icarus 13, is the one
+   that runs).
+2. `.ci/check-tools`: what no registry serves (the kit, OpenROAD-flow-scripts with its ihp-sg13g2
+   platform, the kit's Python, magic, netgen, klayout, openroad, sta, yosys, Python 3.12): stops with
+   one line naming what is missing (`tests/test_ci_tools.py`: a PDK_ROOT holding only the made-up kit
+   `nokit`, each program left off the PATH, a kit file, OpenROAD-flow-scripts, a kit Python that cannot
+   import klayout, two things at once).
+3. `make test`: the venvs (pip from `requirements.txt`; klayout-pex in `build/kpex-venv`), then pytest
+   with one **pytest-xdist** worker per core the process may use (a maintained pytest plugin: it runs
+   the test modules side by side, so a core is not left idle while the other runs one long ngspice run,
+   one kit DRC deck or a serial ORFS step). `conftest.py` makes each module one xdist group (its
+   fixtures built once, on one worker), puts the modules that run one flow in the same run folders in
+   one group, and starts the longest groups first. What several modules may build (the extracted
+   cells, the limits, the library GDS, the tiled ring) is built under a file lock by the first to ask;
+   an ngspice run waits while another process holds its run folder. `PYTHONHASHSEED=0` for every
+   process (the Makefile): the workers collect the same tests in the same order.
 
 ## The map
 
