@@ -829,8 +829,9 @@ equal to what the current `reports/pvt.md` gives (update it after a `make pvt` t
 - ngspice runs: every deck goes through `verify/ngspice_deck.py` (`ngspice -b`; `sizing/spice.py` calls it)
   or `verify/ngspice_pipe.py` (`ngspice -p` sessions), and both take the run folder's `.spiceinit` from
   `verify/ngspice_run.py`: the kit's, then `set num_threads=1`. ngspice 45 otherwise runs every deck on two
-  OpenMP threads, and OMP_NUM_THREADS=1 does not change that. Each run claims its folder (a second run in it
-  at the same time is refused), and each flow names the folders of its parallel points by the coordinates
+  OpenMP threads, and OMP_NUM_THREADS=1 does not change that. Each run claims its folder (a second run of the
+  same process in it at the same time is refused; a run of another process, a test module beside this one,
+  waits until it is free), and each flow names the folders of its parallel points by the coordinates
   that tell them apart (`build/postlayout/<cell>/<corner>_<temp>C_<vdd>V_<I_SS>nA_<step>us`, `build/sizing/<deck>/`,
   `build/pdp/<cell>/<corner>_<temp>C_<vdd>V_<C_L>fF`, ...). An ngspice run that outlasts its time-out raises
   `ngspice_run.TimeOut`, naming the run; it stays in seconds: ngspice 45 does not take SPICE's transient
