@@ -81,6 +81,14 @@ def routed_block():
     return open(os.path.join(block.BUILD, "block.md")).read()
 
 
+@pytest.fixture(scope="session")
+def converter_points():
+    """sizing.converters.checked at every point, today's CDL, once a session: sizing/test_converters.py
+    checks every point, tests/test_converters.py its tt 27 C 1.2 V point (one xdist group: SHARED)."""
+    from sizing import converters
+    return converters.checked(tag="conv_test")
+
+
 def pytest_runtest_logreport(report):
     stage = report.nodeid.split("::")[0]
     _seconds[stage] += report.duration

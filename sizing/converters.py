@@ -122,17 +122,39 @@ def coarse(text=None, tag="conv", points=None):
     """{(corner, temp, vdd): measures} of the first run alone (no time points forced over Y's edges: its
     levels as run() has them, its edge times as coarse as the output step)."""
     points = _points(points)
-    return _measures(points, spice.run_many([(_name(tag, p, 0), deck(*p, text=text)) for p in points]))
+    return _measures(points, _first(text, tag, points))
 
 
-def run(text=None, tag="conv", points=None):
-    """{(corner, temp, vdd): measures} at every point (or at `points`); `text`: the cells' netlists."""
-    points = _points(points)
-    outs = spice.run_many([(_name(tag, p, 0), deck(*p, text=text)) for p in points])
-    for k, (half, step) in enumerate(REFINE, 1):      # Y's edges found ever more finely
+def _first(text, tag, points):
+    return spice.run_many([(_name(tag, p, 0), deck(*p, text=text)) for p in points])
+
+
+def _refined(text, tag, points, outs):
+    """The runs after `outs` (the points' first runs) with time points forced over Y's edges, ever more
+    finely around the edge the run before found (REFINE); the last runs' outputs."""
+    for k, (half, step) in enumerate(REFINE, 1):
         edges = [(spice.meas(o, "c_f"), spice.meas(o, "c_r")) for o in outs]
         outs = spice.run_many([(_name(tag, p, k), deck(*p, text=text, around=(e, half, step)))
                                for p, e in zip(points, edges)])
+    return outs
+
+
+def run(text=None, tag="conv", points=None):
+    """{(corner, temp, vdd): measures} at every point (or at `points`), Y's edges resolved at each (the
+    report's figures); `text`: the cells' netlists."""
+    points = _points(points)
+    return _measures(points, _refined(text, tag, points, _first(text, tag, points)))
+
+
+def checked(text=None, tag="conv", points=None):
+    """What failures() reads at every point (or at `points`): each point's first run (the levels), and
+    where the edge check applies (VDD = LIMIT_VDD) Y's edges resolved as run() resolves them; at the
+    other supplies the edges stay as coarse as the first run's (reported by run(), checked by none)."""
+    points = _points(points)
+    outs = _first(text, tag, points)
+    at = [k for k, p in enumerate(points) if p[2] == LIMIT_VDD]
+    for k, o in zip(at, _refined(text, tag, [points[k] for k in at], [outs[k] for k in at])):
+        outs[k] = o
     return _measures(points, outs)
 
 

@@ -12,10 +12,11 @@ from stscl.cell_registry import ROOT
 CASE = os.path.join(ROOT, "tests", "cases", "lvs_cells", "stscl_to_cmos_inputs_crossed.cdl")
 
 
-def test_converters_full_swing_and_stscl_levels_everywhere():
-    points = cv.run(tag="conv_test")
-    assert len(points) == 3 * 3 * len(cv.VDDS)
-    assert cv.failures(points) == []
+def test_converters_full_swing_and_stscl_levels_everywhere(converter_points):
+    """cv.failures on cv.checked at every point (conftest.py's converter_points): the levels of every
+    point, Y's edge resolved where the kit's limit applies (1.2 V)."""
+    assert len(converter_points) == 3 * 3 * len(cv.VDDS)
+    assert cv.failures(converter_points) == []
 
 
 def test_report_is_current():

@@ -1,11 +1,10 @@
 """sizing/converters.py (make converters): stscl_to_cmos's Y must hand a kit input an edge within the kit
 Liberty's max_transition at 1.2 V. The check is run at one point (tt 27 C 1.2 V) on today's CDL, where it
-holds, and on a damaged copy -- the converter with its one small output inverter on the slow node YB, as
-it was drawn before (an edge of tens of ns) -- where it must fail. About 1 min on two cores (measured
-under load: 112 s with the two benches one after the other, now side by side).
+holds (the run of sizing/test_converters.py, shared through conftest.py's converter_points), and on a
+damaged copy -- the converter with its one small output inverter on the slow node YB, as it was drawn
+before (an edge of tens of ns) -- where it must fail.
 """
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -28,13 +27,12 @@ def one_inverter(text):
 
 
 @pytest.fixture(scope="module")
-def measured():
-    """(today's, the damaged copy's) measures at POINT, the two benches side by side."""
-    text = cells("stscl_bias", "stscl_buf", "stscl_to_cmos", "stscl_from_cmos")
-    with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(cv.run, text=t, tag=tag, points=[POINT])
-                for t, tag in ((text, "test_conv"), (one_inverter(text), "test_conv_damaged"))]
-        return tuple(r.result()[POINT] for r in runs)
+def measured(converter_points):
+    """(today's, the damaged copy's) measures at POINT: today's from conftest.py's converter_points
+    (sizing.converters.checked, Y's edge resolved at 1.2 V as run() resolves it), the damaged copy's
+    from run() at POINT."""
+    text = one_inverter(cells("stscl_bias", "stscl_buf", "stscl_to_cmos", "stscl_from_cmos"))
+    return converter_points[POINT], cv.run(text=text, tag="test_conv_damaged", points=[POINT])[POINT]
 
 
 def edge_failures(point, p):
