@@ -72,7 +72,7 @@ def coordinates(c_l, vdd=VDD, corner=CORNER, temp=TEMP):
 
 def run_dir_of(name, c_l, vdd=VDD, corner=CORNER, temp=TEMP, root=BUILD):
     """<root>/<cell>/<corner>_<temp>C_<vdd>V_<C_L>fF: a folder per point, every coordinate of
-    measure() in its name (ngspice_deck.run claims it: two runs in one folder at once is an error)."""
+    measure() in its name (ngspice_deck.run claims it: verify/ngspice_run.py)."""
     return os.path.join(root, name, coordinates(c_l, vdd, corner, temp))
 
 

@@ -266,7 +266,7 @@ def simulate_point(name, corner, temp, vdd, cell_net=None, bias_net=None, load_n
     bias_net = bias_net or extracted_netlist("stscl_bias")
     load_net = load_net or extracted_netlist(LOAD)
     text = deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net, i_ss, step)
-    # one folder per point (ngspice_deck.run claims it: two runs in one folder at once is an error)
+    # one folder per point (ngspice_deck.run claims it: verify/ngspice_run.py)
     out = ngspice(text, run_dir_of(name, corner, temp, vdd, i_ss, step, run_dir),
                   f"{name}{tag}_{coordinates(corner, temp, vdd, i_ss, step)}", timeout=timeout)
     outs = [o for o, _ in output_pairs(name)]

@@ -3,7 +3,8 @@
 Everything generated lives under build/sizing/ in the repository root, each deck in a folder
 of its own, build/sizing/<name>/ (the deck, its .spiceinit from verify/ngspice_run.py, its wrdata
 tables, its log): the decks of run_many / run_corners run in parallel, and a run claims its folder
-(a second run in it at the same time is an error). Nothing from the PDK is copied into the source tree.
+(verify/ngspice_run.py claim: a second run of this process in it at the same time is an error, one of
+another process waits). Nothing from the PDK is copied into the source tree.
 """
 import os
 from concurrent.futures import ThreadPoolExecutor

@@ -1,7 +1,7 @@
 """Run one ngspice deck in batch in a folder under build/, with the run folder's .spiceinit beside it
 (verify/ngspice_run.py: the kit's model paths and OSDI devices, one thread), the folder claimed for
-the run (a second run in it at the same time is an error) and PDK_ROOT / PDK exported, as
-sizing/spice.py does."""
+the run (ngspice_run.claim: a second run of this process in it at the same time is an error, one of
+another process waits) and PDK_ROOT / PDK exported, as sizing/spice.py does."""
 import os
 import shutil
 import subprocess

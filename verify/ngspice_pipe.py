@@ -7,8 +7,9 @@ about 36 x 0.06 s instead of 36 x 0.5 s of start-up (`alter` between runs).
         cols = s.table("out.txt")        # {vector name: numpy array}, "time" first
 
 run_dir gets the run folder's .spiceinit (verify/ngspice_run.py: the kit's model paths and OSDI devices,
-one thread) and is claimed until close() (a second run in it at the same time is an error); PDK_ROOT /
-PDK are exported, as verify.ngspice_deck does.
+one thread) and is claimed until close() (ngspice_run.claim: a second run of this process in it at the
+same time is an error, one of another process waits); PDK_ROOT / PDK are exported, as
+verify.ngspice_deck does.
 A command whose output has an error line raises ToolError (the session stays usable). A command that
 runs longer than timeout seconds ends the session and raises ngspice_run.TimeOut."""
 import os
