@@ -214,8 +214,10 @@ Characterisation time (measured): with every sensitising state (a two-state arc 
 520 tasks (26 logic cells x 5 corners, 104 a corner) took 1071 s wall (17.9 min) on 6 ngspice sessions pinned
 to 6 cores (`taskset -c 2-7 make liberty JOBS=6`, the other two cores busy with other jobs), over the aim of at
 most 10 min on 8 cores (not re-measured on 8 as `make liberty-bench`; before these two changes it took 542 s
-on 6). These figures are of ngspice on two threads per session (before `set num_threads=1`, Notes): not
-re-measured since. `make liberty-bench` prints the same figure for any `JOBS`.
+on 6). These figures are of ngspice on two threads per session (before `set num_threads=1`, Notes). With one
+thread per session, `taskset -c 4-7 make liberty JOBS=4` on 6a50d5c took 1004 s wall (16.7 min) on 4 cores (the
+other four busy with other jobs; 1273 s in this issue's first regeneration, all eight busy): still over the aim, not measured
+on 8. `make liberty-bench` prints the same figure for any `JOBS`.
 
 `tests/test_liberty.py`: each file parses back (every cell, every arc from both legs); OpenSTA reads
 each and times `tests/cases/liberty_check.v` (every logic family between a CMOS input and a CMOS
@@ -796,20 +798,19 @@ finish, `make postlayout` and `make pvt` stop (exit 2) with a line naming every 
 nothing (`flow/postlayout.py` RunsFailed; `tests/test_pvt.py` shows it on a garbled netlist and on a
 real point given a time-out of 1 s, and that the old way, a failed point, does not stop the run).
 
-`make test` and the PVT grid: the full grid (2730 points) took 1460 s on 2 workers pinned to 2
-cores, too much beside what `make test` takes of CI's 60 min on 2 cores: 36 min 18 s with set-up on
-an earlier commit (`taskset -c 2,3 bash .ci/run` in a fresh clone), and 65 min 17 s on commit fb1b34b
-(`CI=true taskset -c 6,7 bash .ci/run` in a fresh clone, every test passing) with the other six cores
-loaded by other jobs (load average 12-15 on 8 cores), under which every simulation stage took 1.5-2.4
-times its earlier time (`tests/test_pvt.py` 447 s, was 200-270 s; `tests/test_block.py` 344 s, was 145 s).
-Its slowest stage, `tests/test_cells.py`, took 1379 s there; on the same two cores and load it took
-1890 s before the batched sign-off and failed (the kit array's one DRC run reached the 900 s time-out);
-now the cells' sign-off is one batch (40-87 s, was 679 s one cell at a time), the finding rows one run
-(27-29 s, was 147 s) and the abutment arrays' kit DRC seven parts two at a time (1167 s, clean); the tiler adds
-`tests/test_tiles.py` (155-222 s on 2 cores) and makes `tests/test_proof_ring.py` about 4 min longer (the tiled
-ring). On the merged tree with both (8dd82ee, `CI=true taskset -c 2,3 bash .ci/run` in a fresh clone, the other
-six cores busy with regenerations) the run was in tests/test_pvt.py 65 min after its start (set-up included): not a
-figure for a quiet machine, and not yet shown within 60 min on 2 cores; so
+`make test`'s time. CI's budget is 60 min on 2 cores. Each run below is `CI=true HOME=<an empty folder>
+taskset -c <two cores> bash .ci/run` in a fresh clone of the commit named, set-up included, on this 8-core
+machine with other jobs (regenerations, other such runs) on the other cores:
+
+| commit | what it has | tests | time |
+|---|---|---|---|
+| 586cfbe | before issue 21: one pytest process, ngspice on two threads | 1523 passed | 84 min 16 s |
+| f87fdcc | one ngspice thread per run | 1564 passed, 2 failed (reports made stale by the change) | 75 min 29 s |
+| f656529 | + pytest-xdist: the modules side by side on two workers | 1592 passed, 2 failed (the same) | 58 min 58 s |
+| af9ed09 | + the crossed converter on its first run alone, the stale reports regenerated | 1601 passed | 54 min 14 s |
+
+The full PVT grid (2730 points) took 1460 s on 2 workers pinned to 2 cores (ngspice on two threads), too
+much beside the rest of `make test`; so
 `tests/test_pvt.py` runs every cell at the grid's worst corners only (390 points), chosen from the
 measured margins: for every cell and current, the column (corner, temperature, VDD) of its lowest
 margin over 4 n U_T and of its lowest margin among the points it passes. Today: at 10 nA ff 125 C
