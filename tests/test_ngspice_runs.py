@@ -311,13 +311,15 @@ def test_a_second_run_in_a_busy_folder_is_refused(tmp_path):
     assert (r.raised, r.value) == ("", "ran"), r.output[-2000:]
 
 
+# the release time is read while the folder is still held: a waiter can start only after it
 HOLDER = """
 import sys, time
 from verify import ngspice_run
 with ngspice_run.claim(sys.argv[1]):
     print("held", flush=True)
     time.sleep(float(sys.argv[2]))
-print("released %.6f" % time.time(), flush=True)
+    released = time.time()
+print("released %.6f" % released, flush=True)
 """
 
 
