@@ -158,11 +158,14 @@ proof-ring: $(VENV)
 faults: $(VENV)
 	$(PY) -m flow.faults
 
-# --- the seeded random damage suite: stscl/ (every cell of stscl/cell_registry.py) + cdl/cells/ -> damaged copies
-#     (a cut removed, a shape moved below its spacing rule, pin labels swapped or moved off their shapes, and the named
-#     forms) batched in build/damage/{geometry,labels}/ through kit DRC + NW.b1, kit LVS, the label check
-#     (verify/labels.py), the rail DC test, Magic + netgen on what those pass -> reports/damage.md (default seed only);
-#     exit 1 if a damage escapes without a proof that it is harmless (verify/connectivity.py)
+# --- the seeded random damage suite: stscl/ (every cell of stscl/cell_registry.py) + cdl/cells/ + spec/nimble_tail.toml
+#     (the port order LVS binds each CDL to) + the kit's LVS deck and netgen setup (their W / L tolerances) -> damaged
+#     copies (a cut removed, a shape moved below its spacing rule, pin labels swapped or moved off their shapes, the named
+#     forms, and on every cell with a CDL a device's W or L just past / inside each LVS setup's tolerance and two .SUBCKT
+#     ports exchanged) batched in build/damage/{geometry,labels,netlist}/ through kit DRC + NW.b1, kit LVS, the label
+#     check (verify/labels.py), the rail DC test, Magic + netgen on what those pass and on every CDL damage
+#     -> reports/damage.md (default seed only); exit 1 if a damage escapes without a proof that it is harmless
+#     (verify/connectivity.py) or a CDL damage does not fail exactly the LVS setups its form names
 damage: $(VENV)
 	$(PY) -m flow.damage $(if $(SEED),--seed $(SEED)) $(if $(JOBS),--jobs $(JOBS))
 

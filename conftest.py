@@ -38,11 +38,11 @@ SHARED = {
     "tests/test_faults.py": "tests/test_postlayout.py",         # flow.faults simulates with flow.postlayout
     "tests/test_datasheets.py": "tests/test_liberty.py",        # flow.toggle_bench on flow.liberty_bench
 }
-# seconds per module, `make test` on 2 cores (CI=true taskset -c 0,1 bash .ci/run on 586cfbe): the order
-# groups start in, longest first
+# seconds per module, `make test` on 2 cores (CI=true taskset -c 0,1 bash .ci/run on 586cfbe; tests/test_damage.py and
+# tests/test_lvs_setups.py from issue 22's tree, pytest -n 2 on taskset -c 2-5): the order groups start in, longest first
 SECONDS = {
     "tests/test_cells.py": 1507, "sizing/test_converters.py": 733, "tests/test_pvt.py": 314,
-    "tests/test_damage.py": 297, "tests/test_proof_ring.py": 275, "tests/test_block.py": 275,
+    "tests/test_damage.py": 474, "tests/test_proof_ring.py": 275, "tests/test_block.py": 275,
     "tests/test_pdp.py": 202, "tests/test_tiles.py": 180, "tests/test_tail_current.py": 165,
     "tests/test_faults.py": 140, "tests/test_postlayout.py": 138, "tests/test_sizing_reproduces.py": 118,
     "tests/test_supply_delay.py": 87, "verify/test_nwb1.py": 86, "tests/test_converters.py": 78,
@@ -50,6 +50,7 @@ SECONDS = {
     "tests/test_proof_supply.py": 26, "tests/test_output_cap.py": 25, "tests/test_bias_coupling.py": 25,
     "tests/test_extraction.py": 24, "sizing/test_replica_bias.py": 15, "tests/test_magic_drc.py": 14,
     "tests/test_datasheets.py": 13, "tests/test_klayout_library.py": 12,
+    "tests/test_lvs_setups.py": 107,
 }
 
 

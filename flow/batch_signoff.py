@@ -24,7 +24,7 @@ from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 
 from flow import runner
-from flow.damage_batch import extent, on_copies, owners, write_batch
+from flow.damage_batch import _alone, extent, lvs_alone, on_copies, owners, write_batch
 from stscl import gds
 from stscl.rules import R
 from verify.drc import DrcResult, items_lyrdb, run_kit_drc
@@ -86,17 +86,6 @@ def _lvs(b, out, jobs):
     return {**got, **alone}
 
 
-def _alone(cp, out):
-    """The copy alone in its frame under its cell's name: out/alone/<key>/<cell>.gds."""
-    return gds.write(cp.framed(), cp.cell, os.path.join(out, "alone", cp.key, cp.cell + ".gds"))
-
-
-def lvs_alone(cp, out):
-    """The kit LVS of the copy alone, in out/alone/<key>/lvs."""
-    path = _alone(cp, out)
-    return run_kit_lvs(path, cp.netlist(), cp.cell, os.path.join(os.path.dirname(path), "lvs"))
-
-
 def signoff(copies, out, jobs=None):
     """{copy key: Signoff} of damage_batch.Copy objects (key: short, unique, upper case)."""
     drc_b = write_batch("drc", copies, out, prefix="signoff", gap=APART)
@@ -125,4 +114,4 @@ def check_alone(cp, out):
     path), in out/alone/<key>/."""
     path = _alone(cp, out)
     box = extent(cp.canvas)
-    return runner.check(cp.cell, path, box, cp.netlist() if cp.lvs else None)
+    return runner.check(cp.cell, path, box, cp.reference() if cp.lvs else None)

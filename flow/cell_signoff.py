@@ -15,6 +15,7 @@ from flow import runner
 from stscl import cell_registry, gds
 from stscl.canvas import Canvas
 from stscl.cells import tap
+from verify import lvs_reference
 
 BUILD = os.path.join(cell_registry.ROOT, "build", "cells")
 
@@ -35,7 +36,7 @@ def signoff(cell, out_dir=BUILD):
     box = canvas.regions["prBoundary"].bbox()
     run_dir = os.path.join(out_dir, cell.name)
     path = gds.write(between_taps(canvas), cell.name, os.path.join(run_dir, cell.name + ".gds"))
-    return runner.check(cell.name, path, box, cell.netlist() if cell.lvs else None)
+    return runner.check(cell.name, path, box, lvs_reference.reference(cell.name, cell.netlist()) if cell.lvs else None)
 
 
 REPORT = os.path.join(cell_registry.ROOT, "reports", "cell-signoff.md")

@@ -7,8 +7,8 @@ that caught it; a damage no check catches fails, unless it is proved harmless in
                                                    per-kind, every kind);
                                                    exit 1 if a damage escapes unproven or a good
                                                    cell fails a check
-  --kind   only the copies of these kinds (KINDS; the named forms of those kinds), and every good
-           copy: the same copies, with the same keys, as the whole run draws; every check runs
+  --kind   only the copies of these kinds (KINDS or netlist; the named forms of those kinds), and
+           every good copy: the same copies, with the same keys, as the whole run draws; every check runs
 
 The damages are drawn by flow/damage_draw.py, batched and run by flow/damage_batch.py.
 
@@ -27,6 +27,10 @@ bulk-drain tie) from flow/faults.py, two inputs of an asymmetric cell swapped (M
 data pairs, flow/faults.py), a signal label off its shape, a supply label off its rail while the
 same net is labelled on the other rail; and the two escapes the random damage found at seed 15,
 each with the rule added to catch it (a VBN track cut from its twin, an untied tap).
+And on every cell that has a CDL, the CDL damages LVS alone must catch (kind netlist,
+flow/damage_netlist.py: its good drawing, a damaged CDL): one device's W or L just past and just
+inside each LVS setup's tolerance, two ports of the .SUBCKT line exchanged; each must fail exactly
+the LVS setups its form names (damage_netlist.FORMS) and pass every other check.
 
 Checks (CHECKS), batched: every copy between two tap cells (flow.cell_signoff.between_taps), placed
 apart in one GDS per batch, its labels prefixed with its key (VSS, the substrate all copies share,
@@ -38,7 +42,8 @@ left as is). For the kit LVS the copies that have a CDL go in batches of at most
                     damage) has that cell's verdict (a run of all 243 label copies of seed 15
                     found no violation: the kit decks read no text)
   kit LVS           one kit run_lvs.py (deep) per batch of the copies that have a CDL, against a
-                    CDL whose top instantiates each copy's hand-written subckt renamed to its key;
+                    CDL whose top instantiates each copy's hand-written subckt renamed to its key,
+                    by position on the specification's port order (so a .SUBCKT line's order counts);
                     each unmatched device / net / pin of the .lvsdb, and each top port whose layout
                     net carries another name (the kit deck's flag_missing_ports), mapped to its copy
                     by name or by place
@@ -47,8 +52,9 @@ left as is). For the kit LVS the copies that have a CDL go in batches of at most
                     a label off its shape, or on a piece cut off, when the net is labelled elsewhere)
   rail DC           verify/rail_dc.py on the copies of cells with no devices (tap, fill): rails
                     apart and across, tap strips and the tap's well tied
-  Magic + netgen    Magic extraction + netgen against the CDL, run only on a damage the checks
-                    above all pass
+  Magic + netgen    Magic extraction + netgen against the CDL bound to the specification's port
+                    order (verify/lvs_reference.py), run on a damage the checks above all pass
+                    and on every CDL damage (one extraction of its good cell, netgen per CDL)
 A damage none of them catches is proved harmless only by verify/connectivity.py: a removed cut
 whose copy groups every remaining shape into the same nets as the good cell (it was one of several
 joining the same shapes). Any other escape fails: a moved shape is never harmless, since the move
@@ -64,8 +70,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from flow.damage_batch import (CELLS, LVS_BATCH, Copy, magic_netgen, run_drc, run_lvs, run_nw, same_shapes,
-                               write_batch)
+from flow import damage_netlist
+from flow.damage_batch import (CELLS, LVS_BATCH, Copy, magic_extraction, magic_netgen, run_drc, run_lvs, run_nw,
+                               same_shapes, write_batch)
 from flow.damage_draw import NAMED, RANDOM, NoTarget
 from flow.runner import write_atomic
 from stscl import cell_registry
@@ -86,15 +93,17 @@ KINDS = {
     "supply_shift": "a supply or bias pin label (VDD, VSS, VBN, VBP) moved off its shape",
 }
 CHECKS = ("kit DRC + NW.b1", "kit LVS", "label check", "rail DC", "Magic + netgen")
+NETLIST = "netlist"             # the CDL damages of flow/damage_netlist.py, on every cell with a CDL
 
 
 # --- the copies -----------------------------------------------------------------------------------
 
-def copies(seed=SEED, per_kind=PER_KIND, kinds=tuple(KINDS)):
+def copies(seed=SEED, per_kind=PER_KIND, kinds=tuple(KINDS) + (NETLIST,)):
     """Every good cell, `per_kind` damages of each kind per cell (fewer where the cell has fewer
-    distinct targets), and NAMED; of the damages only those whose kind is in `kinds` (drawn and
-    numbered as in the whole run, so a copy has the same key whatever `kinds` is). The same seed
-    gives the same copies; each copy draws its cell afresh (the source untouched)."""
+    distinct targets), NAMED, and the CDL damages of every cell that has a CDL (kind NETLIST,
+    flow/damage_netlist.py: its good drawing, a damaged CDL); of the damages only those whose kind is
+    in `kinds` (drawn and numbered as in the whole run, so a copy has the same key whatever `kinds`
+    is). The same seed gives the same copies; each copy draws its cell afresh (the source untouched)."""
     out = [Copy(f"G{i:02d}", name, "good", "", cell.canvas()) for i, (name, cell) in enumerate(CELLS.items())]
     n = 0
     for name, cell in CELLS.items():
@@ -116,6 +125,13 @@ def copies(seed=SEED, per_kind=PER_KIND, kinds=tuple(KINDS)):
         canvas = CELLS[f.cell].canvas()
         what = f.damage(canvas, random.Random(f"{seed}:{f.key}"))
         out.append(Copy(f"N{i:02d}", f.cell, f.kind, what, canvas, named=f.key))
+    if NETLIST in kinds:
+        tol = damage_netlist.tolerances()
+        n = 0
+        for i, (name, cell) in enumerate((n_, c) for n_, c in CELLS.items() if c.lvs):
+            for form, what, text in damage_netlist.damaged(cell.netlist(), name, i, tol):
+                n += 1
+                out.append(Copy(f"L{n:03d}", name, NETLIST, what, cell.canvas(), named=form, cdl=text))
     return [c for c in out if c.kind == "good" or c.kind in kinds]
 
 
@@ -134,7 +150,7 @@ def _short(msgs, n=3):
     return "; ".join(msgs[:n]) + (f" (+{len(msgs) - n} more)" if len(msgs) > n else "")
 
 
-def run(seed=SEED, jobs=2, out=BUILD, progress=True, per_kind=PER_KIND, kinds=tuple(KINDS)):
+def run(seed=SEED, jobs=2, out=BUILD, progress=True, per_kind=PER_KIND, kinds=tuple(KINDS) + (NETLIST,)):
     """{key: Outcome} of every copy (copies(seed, per_kind, kinds)), through every check."""
     t0 = time.time()
 
@@ -151,7 +167,7 @@ def run(seed=SEED, jobs=2, out=BUILD, progress=True, per_kind=PER_KIND, kinds=tu
               if c.kind != "good" and same_shapes(c.canvas, good[c.cell].canvas)}
     drc = [write_batch("shapes", [c for c in all_copies if c.key not in shared], out)]
     lvs = []
-    for name in ("geometry", "labels"):
+    for name in ("geometry", "labels", NETLIST):
         mine = [c for c in all_copies if c.batch == name]
         parts = -(-len(mine) // LVS_BATCH)
         lvs += [write_batch(f"{name}_lvs{k + 1}", mine[k::parts], out, lvs=True) for k in range(parts)]
@@ -202,7 +218,20 @@ def run(seed=SEED, jobs=2, out=BUILD, progress=True, per_kind=PER_KIND, kinds=tu
             if p:
                 o.caught["rail DC"], o.found["rail DC"] = _short(p), p
     say("label check and rail DC run on every copy")
-    escapes = [o for o in outcomes.values() if o.copy.kind != "good" and not o.caught]
+    cdl = [o for o in outcomes.values() if o.copy.kind == NETLIST]
+    if cdl:
+        # their layout is their good cell's: one extraction a cell, netgen against each damaged CDL
+        cells = sorted({o.copy.cell for o in cdl})
+        with ThreadPoolExecutor(jobs) as pool:
+            ex = dict(zip(cells, pool.map(lambda n: magic_extraction(good[n], out), cells)))
+            got = list(pool.map(lambda o: magic_netgen(o.copy, out, ex[o.copy.cell]), cdl))
+        for o, ng in zip(cdl, got):
+            o.ran += ("Magic + netgen",)
+            if not ng.match:
+                o.caught["Magic + netgen"] = f"netgen: {ng.verdict}"
+        say(f"Magic + netgen on the {len(cdl)} CDL damages ({len(cells)} extractions): "
+            f"{sum('Magic + netgen' in o.caught for o in cdl)} fail")
+    escapes = [o for o in outcomes.values() if o.copy.kind not in ("good", NETLIST) and not o.caught]
     for o in escapes:
         if o.copy.kind == "contact" and not o.copy.named:
             same, why = connectivity.same_nets(CELLS[o.copy.cell].canvas(), o.copy.canvas)
@@ -227,7 +256,9 @@ def run(seed=SEED, jobs=2, out=BUILD, progress=True, per_kind=PER_KIND, kinds=tu
 
 def verdicts(outcomes):
     """Problems: a good copy failing a check, a named form missed by a check it must fail (or seen
-    by one said to miss it), a damage no check catches that is not proved harmless."""
+    by one said to miss it), a CDL damage whose failing checks are not exactly its form's (an
+    inside copy failing, a past copy passing, or either not run through both LVS setups), a damage no
+    check catches that is not proved harmless."""
     bad = []
     named = {f.key: f for f in NAMED}
     for o in outcomes.values():
@@ -235,6 +266,14 @@ def verdicts(outcomes):
         if c.kind == "good":
             if got:
                 bad.append(f"good {c.cell} fails: " + "; ".join(f"{k}: {v}" for k, v in got.items()))
+        elif c.kind == NETLIST:
+            f = damage_netlist.FORMS[c.named]
+            unrun = [k for k in ("kit LVS", "Magic + netgen") if k not in o.ran]
+            if unrun:
+                bad.append(f"{c.key} {c.cell} {c.named}: {', '.join(unrun)} not run")
+            if set(got) != set(f.expect):
+                bad.append(f"{c.key} {c.cell} {c.named} ({c.what}): must fail {', '.join(f.expect) or 'nothing'}, "
+                           f"fails {', '.join(got) or 'nothing'}")
         elif c.named:
             f = named[c.named]
             missing = [k for k in f.expect if k not in got]
@@ -289,10 +328,11 @@ def report(outcomes, seed=SEED):
     lines += ["", "## Named forms", "", "| form | cell | damage | must fail | " + " | ".join(CHECKS) + " |",
               "|---|---|---|---|" + "---|" * len(CHECKS)]
     for o in outcomes.values():
-        if o.copy.named:
+        if o.copy.named and o.copy.kind != NETLIST:
             f = next(f for f in NAMED if f.key == o.copy.named)
             lines.append(f"| {f.key} | {f.cell} | {_cell(o.copy.what)} | {', '.join(f.expect)} | "
                          + " | ".join(_verdict(o, k) for k in CHECKS) + " |")
+    lines += netlist_section(outcomes)
     lines += ["", "## Escapes", "", "Every random damage no check caught, with its computed reason.", "",
               "| copy | cell | kind | damage | reason |", "|---|---|---|---|---|"]
     for o in damaged:
@@ -303,6 +343,40 @@ def report(outcomes, seed=SEED):
     lines += ["", "Problems: " + ("; ".join(bad) or "none (every good copy clean, every named form caught by its "
                                   "checks, every other damage caught or proved harmless)"), ""]
     return "\n".join(lines)
+
+
+def netlist_section(outcomes):
+    """The CDL damages (flow/damage_netlist.py): per form, the cells it was made on and how many of
+    them each LVS setup failed; and the tolerances read."""
+    cdl = [o for o in outcomes.values() if o.copy.kind == NETLIST]
+    if not cdl:
+        return []
+    tol = damage_netlist.tolerances()
+    lines = ["", "## CDL damages on every cell: what LVS alone must fail", "",
+             "flow/damage_netlist.py: on each cell that has a CDL, its good drawing against a damaged copy of",
+             "its CDL. A device's W or L is moved 1.2 x (past) or 0.8 x (inside) each LVS setup's tolerance,",
+             "read from the setup (verify/lvs_tolerance.py); W up and L down on one cell, W down and L up on",
+             "the next. The port swap exchanges the first two ports of the .SUBCKT line; LVS binds the CDL by",
+             "position to the specification's port order (verify/lvs_reference.py). Every other check runs on",
+             "these copies too and must pass (their drawing is the good cell's).", "",
+             "Tolerances read (relative): " + "; ".join(_tolerance_text(setup, tol[setup]) for setup in tol) + ".", "",
+             "| form | damage | must fail | cells | kit LVS fails | Magic + netgen fails | as it must |",
+             "|---|---|---|---|---|---|---|"]
+    for key, f in damage_netlist.FORMS.items():
+        mine = [o for o in cdl if o.copy.named == key]
+        ok = sum(set(o.caught) == set(f.expect) for o in mine)
+        lines.append(f"| {key} | {f.what} | {', '.join(f.expect) or 'nothing'} | {len(mine)} | "
+                     f"{sum('kit LVS' in o.caught for o in mine)} | {sum('Magic + netgen' in o.caught for o in mine)} | "
+                     f"{ok} of {len(mine)} |")
+    return lines
+
+
+def _tolerance_text(setup, per_model):
+    """'kit: W 1e-06, L 1e-06 (sg13_lv_nmos, sg13_lv_pmos): <source>', one part per distinct value."""
+    parts = {}
+    for model, t in per_model.items():
+        parts.setdefault((t.w, t.l, t.source.replace(model, "the model")), []).append(model)
+    return "; ".join(f"{setup}: W {w:.6g}, L {l:.6g} ({', '.join(ms)}): {src}" for (w, l, src), ms in parts.items())
 
 
 ADDED_RULES = (
@@ -328,14 +402,15 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=SEED)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--per-kind", type=int, default=PER_KIND, help="damages of each kind per cell")
-    ap.add_argument("--kind", action="append", choices=list(KINDS),
+    ap.add_argument("--kind", action="append", choices=list(KINDS) + [NETLIST],
                     help="only the damages of this kind (and every good copy); no report is written")
     args = ap.parse_args(argv)
-    kinds = tuple(k for k in KINDS if k in args.kind) if args.kind else tuple(KINDS)
+    every = tuple(KINDS) + (NETLIST,)
+    kinds = tuple(k for k in every if k in args.kind) if args.kind else every
     t0 = time.time()
     outcomes = run(args.seed, args.jobs, per_kind=args.per_kind, kinds=kinds)
     bad = verdicts(outcomes)
-    if args.seed == SEED and args.per_kind == PER_KIND and kinds == tuple(KINDS):
+    if args.seed == SEED and args.per_kind == PER_KIND and kinds == every:
         write_atomic(REPORT, report(outcomes, args.seed))
         print(f"wrote {REPORT}")
     for b in bad:

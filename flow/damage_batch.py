@@ -5,18 +5,19 @@ lie on.
 
   write_batch(name, copies, out[, lvs, prefix, gap]) -> Batch; run_drc / run_nw / run_lvs(Batch) ->
   ({copy key: [finding]}, [finding on no copy], summary); owners(finding, Batch): the copies an LVS
-  finding lies on; magic_netgen(copy, out) for one copy
+  finding lies on; magic_netgen(copy, out) for one copy (magic_extraction(copy, out): its extraction)
 """
 import os
+import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from flow.cell_signoff import between_taps
-from stscl import cell_registry, gds
+from stscl import cell_registry, gds, spec
 from stscl.canvas import Canvas
 from stscl.pins import VSS
-from verify import magic_extract, netgen_lvs, subckt
+from verify import lvs_reference, magic_extract, netgen_lvs, subckt
 from verify.drc import items_lyrdb, run_kit_drc
 from verify.lvs import findings, run_kit_lvs
 from verify.nwb1 import run_nwb1
@@ -42,6 +43,10 @@ class Copy:
 
     @property
     def batch(self):
+        """Its LVS batch: "geometry" (good copies, shape damages), "netlist" (a CDL damage, on its
+        good drawing) or "labels"."""
+        if self.kind == "netlist":
+            return "netlist"
         return "labels" if self.kind not in ("good",) + GEOMETRY_KINDS else "geometry"
 
     @property
@@ -50,6 +55,16 @@ class Copy:
 
     def netlist(self):
         return self.cdl or CELLS[self.cell].netlist()
+
+    def ports(self):
+        """The port order LVS binds its CDL to by position: a registry cell's from the specification
+        (verify/lvs_reference.py); a primitive (no entry there, signed off in its own frame) its own
+        CDL's, so a primitive's port order is not checked."""
+        return spec.pins(self.cell) if self.cell in CELLS else subckt.ports(self.netlist(), self.cell)
+
+    def reference(self):
+        """The LVS reference of the copy alone: its CDL bound by position to ports()."""
+        return lvs_reference.bound(self.netlist(), self.cell, self.ports())
 
     def framed(self):
         """The copy in its sign-off frame, as the per-cell path signs it off (drawn on a copy of its
@@ -92,14 +107,19 @@ def place(batch, gap=GAP):
 
 
 def batch_cdl(batch, top):
-    """Each copy's hand-written CDL, its subckt renamed to its key; the top instantiates each on
-    nets named <key>.<port> (VSS shared)."""
+    """Each copy's hand-written CDL, its subckt renamed to its key; the top instantiates each by
+    position on nets named <key>.<port> (VSS shared), the ports in the copy's binding order
+    (Copy.ports: the specification's), so a CDL whose .SUBCKT line lists two ports exchanged puts a
+    layout pin on another device (verify/lvs_reference.py)."""
     texts, inst, ports = [], [], [VSS]
     for cp in batch:
         text = cp.netlist()
-        names = subckt.ports(text, cp.cell)
-        text = text.replace(f".SUBCKT {cp.cell} ", f".SUBCKT {cp.key} ", 1)
-        if subckt.ports(text, cp.key) != names:
+        own, names = subckt.ports(text, cp.cell), cp.ports()
+        if len(own) != len(names):
+            raise ToolError(f"{cp.key} {cp.cell}: the CDL's .SUBCKT line has {len(own)} ports {own}, "
+                            f"its binding order {len(names)} {names}")
+        text, n = re.subn(rf"(?im)^\.subckt\s+{re.escape(cp.cell)}(?=\s)", f".SUBCKT {cp.key}", text, count=1)
+        if n != 1 or subckt.ports(text, cp.key) != own:
             raise ToolError(f"cannot rename the subckt of {cp.cell}")
         texts.append(text)
         nets = [p if p == VSS else f"{cp.key}.{p}" for p in names]
@@ -133,6 +153,8 @@ class Batch:
     lvs_gds: str = ""
     cdl: str = ""
     ports: list = field(default_factory=list)
+    prefix: str = "damage"
+    gap: int = GAP
 
 
 def write_batch(name, batch, out, lvs=False, prefix="damage", gap=GAP):
@@ -144,9 +166,9 @@ def write_batch(name, batch, out, lvs=False, prefix="damage", gap=GAP):
     top = f"{prefix}_{name}"
     path = gds.write(big, top, os.path.join(out, name, f"{top}.gds"))
     if not lvs:
-        return Batch(name, top, batch, boxes, path)
+        return Batch(name, top, batch, boxes, path, prefix=prefix, gap=gap)
     cdl, ports = batch_cdl(batch, top)
-    return Batch(name, top, batch, boxes, "", path, cdl, ports)
+    return Batch(name, top, batch, boxes, "", path, cdl, ports, prefix, gap)
 
 
 def on_copies(items, boxes, what):
@@ -182,29 +204,77 @@ def owners(f, b):
     return _prefixes(f.schematic, keys) or _prefixes(f.layout, keys) or _where(f.points, b.boxes)
 
 
-def run_lvs(b):
-    top = b.top
+def _alone(cp, out):
+    """The copy alone in its frame under its cell's name: out/alone/<key>/<cell>.gds."""
+    return gds.write(cp.framed(), cp.cell, os.path.join(out, "alone", cp.key, cp.cell + ".gds"))
+
+
+def lvs_alone(cp, out):
+    """The kit LVS of the copy alone against its LVS reference (Copy.reference), in out/alone/<key>/lvs."""
+    path = _alone(cp, out)
+    return run_kit_lvs(path, cp.reference(), cp.cell, os.path.join(os.path.dirname(path), "lvs"))
+
+
+def _lvs_findings(b):
+    """(match, verdict, {key: [finding]}, [finding on several copies], [finding on none]) of one kit
+    LVS run of batch b."""
     run = os.path.join(os.path.dirname(b.lvs_gds), "lvs")
-    res = run_kit_lvs(b.lvs_gds, b.cdl, top, run)
-    got, lost = {}, []
-    for f in findings(os.path.join(run, f"{top}.lvsdb"), b.ports):
+    res = run_kit_lvs(b.lvs_gds, b.cdl, b.top, run)
+    got, shared, lost = {}, [], []
+    for f in findings(os.path.join(run, f"{b.top}.lvsdb"), b.ports):
         on = owners(f, b)
-        for k in on:
-            got.setdefault(k, []).append(f.text())
-        if not on:
+        if len(on) == 1:
+            got.setdefault(on.pop(), []).append(f.text())
+        elif on:
+            shared.append(f.text())
+        else:
             lost.append(f.text())
-    if not res.match and not got:
+    if not res.match and not got and not shared:
         raise ToolError(f"kit LVS of batch {b.name} fails ({res.verdict}) but no finding maps to a copy: {lost}")
-    if res.match and got:
-        raise ToolError(f"kit LVS of batch {b.name} passes but its cross-reference holds findings: {got}")
-    return got, lost, res.verdict
+    if res.match and (got or shared):
+        raise ToolError(f"kit LVS of batch {b.name} passes but its cross-reference holds findings: {got or shared}")
+    return res.match, res.verdict, got, shared, lost
 
 
-def magic_netgen(cp, out):
-    """Magic + netgen of one copy (between taps, under its cell's name) against its CDL."""
+def run_lvs(b):
+    """({key: [finding]}, [finding on no one copy], summary) of the kit LVS of batch b. A finding
+    that lies on one copy (by the key prefix of its names, else by place) is that copy's. A finding
+    on several copies (the VSS net they all share) is no copy's: when the batch has one, the copies
+    that own no finding go through one more batch run, which gives them its findings the same way;
+    if that run has a shared finding too, each of its copies that owns none is run alone
+    (lvs_alone), whose verdict is its own."""
+    match, verdict, got, shared, lost = _lvs_findings(b)
+    if not shared:
+        return got, lost, verdict
+    rest = [c for c in b.copies if c.key not in got]
+    out = os.path.dirname(os.path.dirname(b.lvs_gds))
+    summary = f"{verdict}; {len(shared)} findings on several copies"
+    if not rest:
+        return got, lost + shared, summary
+    again = write_batch(f"{b.name}_rest", rest, out, lvs=True, prefix=b.prefix, gap=b.gap)
+    match2, verdict2, got2, shared2, lost2 = _lvs_findings(again)
+    got.update(got2)
+    summary += f"; the {len(rest)} copies owning none run again: {verdict2}"
+    if shared2:
+        alone = [c for c in rest if c.key not in got2]
+        for c in alone:
+            r = lvs_alone(c, out)
+            if not r.match:
+                got[c.key] = [f"alone: {r.verdict}"]
+        summary += f"; {len(alone)} run alone, {sum(c.key in got for c in alone)} fail"
+    return got, lost + shared + lost2 + shared2, summary
+
+
+def magic_extraction(cp, out):
+    """Magic's extraction of one copy (between taps, under its cell's name) in out/magic/<key>/."""
     d = os.path.join(out, "magic", cp.key)
     path = gds.write(between_taps(cp.canvas), cp.cell, os.path.join(d, cp.cell + ".gds"))
-    ex = magic_extract.extract(path, cp.cell, os.path.join(d, "extract"))
-    return netgen_lvs.run_netgen(ex.lvs, CELLS[cp.cell].netlist(), cp.cell, os.path.join(d, "netgen"))
+    return magic_extract.extract(path, cp.cell, os.path.join(d, "extract"))
 
 
+def magic_netgen(cp, out, extraction=None):
+    """Magic + netgen of one copy against its LVS reference (Copy.reference: its CDL bound by position
+    to its port order), in out/magic/<key>/netgen. extraction: Magic's extraction of a copy that draws
+    the same shapes and labels (a netlist damage: its good cell's), else the copy is extracted."""
+    ex = extraction or magic_extraction(cp, out)
+    return netgen_lvs.run_netgen(ex.lvs, cp.reference(), cp.cell, os.path.join(out, "magic", cp.key, "netgen"))

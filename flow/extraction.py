@@ -8,7 +8,8 @@ Per cell, under build/extract/<cell>/:
   <cell>.gds             the cell between two tap cells (as flow.cell_signoff signs it off: the
                          taps tie the substrate to VSS, so Magic's substrate node is VSS)
   <cell>.spice           Magic: devices + every parasitic C (cthresh 0), Magic's port order
-  <cell>_lvs.spice       Magic: devices only; netgen/ holds the LVS run against the CDL
+  <cell>_lvs.spice       Magic: devices only; netgen/ holds the LVS run against the CDL bound by
+                         position to the specification's port order (verify/lvs_reference.py)
   <cell>_sim.spice       <cell>.spice with the CDL's port order and the NWell junction C:
                          what extracted_netlist() returns
 
@@ -34,14 +35,14 @@ from dataclasses import dataclass, field
 from flow.cell_signoff import between_taps
 from flow.runner import write_atomic
 from stscl import cell_registry, gds
-from verify import junction_cap, magic_extract, netgen_lvs, pex_crosscheck, subckt
+from verify import junction_cap, lvs_reference, magic_extract, netgen_lvs, pex_crosscheck, subckt
 from verify.tools import ToolError
 
 BUILD = os.path.join(cell_registry.ROOT, "build", "extract")
 REPORT = os.path.join(cell_registry.ROOT, "reports", "extraction.md")
 CROSSCHECK = ("stscl_buf", "stscl_mux2", "stscl_dlatch")
-SOURCES = ("stscl", "cdl", "sizing/sizing.json", "verify/magic_extract.py", "verify/junction_cap.py",
-           "verify/subckt.py", "flow/extraction.py")
+SOURCES = ("stscl", "cdl", "spec", "sizing/sizing.json", "verify/magic_extract.py", "verify/junction_cap.py",
+           "verify/subckt.py", "verify/lvs_reference.py", "flow/extraction.py")
 
 
 def is_output(pin):
@@ -104,7 +105,7 @@ def run_cell(cell, out_root=BUILD):
     path = gds.write(between_taps(cell.canvas()), cell.name, os.path.join(out, cell.name + ".gds"))
     ex = magic_extract.extract(path, cell.name, out)
     cdl = cell.netlist()
-    lvs = netgen_lvs.run_netgen(ex.lvs, cdl, cell.name, os.path.join(out, "netgen"))
+    lvs = netgen_lvs.run_netgen(ex.lvs, lvs_reference.reference(cell.name, cdl), cell.name, os.path.join(out, "netgen"))
     ports = subckt.ports(cdl, cell.name)
     wells = junction_cap.wells(path, cell.name, ex.ext)
     loads = [w for w in wells if w.kind == "load"]

@@ -34,7 +34,7 @@ from flow.cell_signoff import between_taps
 from flow.runner import write_atomic
 from stscl import cell_registry, gds, row
 from stscl.rules import R, um
-from verify import junction_cap, magic_extract, netgen_lvs, subckt
+from verify import junction_cap, lvs_reference, magic_extract, netgen_lvs, subckt
 from verify.tools import ToolError
 
 ROOT = cell_registry.ROOT
@@ -272,9 +272,10 @@ def run_checks(key, cell_name, canvas, damage=""):
     box = canvas.regions["prBoundary"].bbox()
     path = gds.write(between_taps(canvas), cell_name, os.path.join(out_dir, cell_name + ".gds"))
     cdl = cell.netlist()
-    sign = runner.check(cell_name, path, box, cdl)
+    ref = lvs_reference.reference(cell_name, cdl)
+    sign = runner.check(cell_name, path, box, ref)
     ex = magic_extract.extract(path, cell_name, os.path.join(out_dir, "extract"))
-    ng = netgen_lvs.run_netgen(ex.lvs, cdl, cell_name, os.path.join(out_dir, "extract", "netgen"))
+    ng = netgen_lvs.run_netgen(ex.lvs, ref, cell_name, os.path.join(out_dir, "extract", "netgen"))
     loads, note = load_wells(path, cell_name, ex.ext)
     text = subckt.reorder_ports(open(ex.pex).read(), cell_name, subckt.ports(cdl, cell_name))
     text = junction_cap.with_junction_caps(text, loads, junction_cap.substrate_net(ex.ext))

@@ -1,7 +1,8 @@
 """The Verilog models of every cell -> views/verilog/<cell>.v (the delays they include,
 stscl_delays.vh, come from flow/verilog_delays.py).
 
-Ports: each cell's hand-written CDL .SUBCKT line (stscl.cell_registry), in its order; outputs
+Ports: each cell's ports in the specification's order (spec/nimble_tail.toml [pins], the order LVS
+binds its CDL to; tests/test_lvs_setups.py keeps every CDL's .SUBCKT line equal to it); outputs
 are Z Z_N / Q Q_N / Y, the bias and supply pins (VBN VBP VREF VDD VSS) inout, every other pin
 an input. A fill cell has no CDL: its pins are the net labels of its layout.
 Function: one description per cell family (FAMILIES below). A family with SFB variants gets
@@ -16,7 +17,7 @@ import re
 import sys
 
 from flow.runner import write_atomic
-from stscl import cell_registry
+from stscl import cell_registry, spec
 
 OUT = os.path.join(cell_registry.ROOT, "views", "verilog")
 OUTPUTS = ("Z", "Z_N", "Q", "Q_N", "Y")
@@ -92,10 +93,6 @@ DELAY_NOTE = ("Delays: stscl_delays.vh (measured by flow/verilog_delays.py); com
 
 
 # ---------------------------------------------------------------- cells and their pins
-def subckt_pins(text):
-    return re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
-
-
 def layout_pins(cell):
     nets = {t for layer, t, x, y in cell.canvas().labels if layer.endswith(".text")}
     return [p for p in SUPPLIES if p in nets] + sorted(nets - set(SUPPLIES))
@@ -113,7 +110,7 @@ class Model:
     def __init__(self, cell):
         self.name, self.cdl = cell.name, cell.cdl
         self.family, self.drive = family_of(cell)
-        self.pins = subckt_pins(cell.netlist()) if cell.cdl else layout_pins(cell)
+        self.pins = spec.pins(cell.name) if cell.cdl else layout_pins(cell)
         self.outputs = [p for p in self.pins if p in OUTPUTS]
         self.power = [p for p in self.pins if p in SUPPLIES]
         self.inputs = [p for p in self.pins if p not in OUTPUTS and p not in SUPPLIES]

@@ -3,8 +3,11 @@ a check or proved harmless in code, the named forms by the checks they must fail
 passes; the suite's outcomes with a check's findings taken out (the label check, the LVS steps,
 the rules added for the escapes, the DRC) fail the verdicts; the suite run in a copy with its label
 check left out (tests/planted/damage_without_label_check.patch, on a label damage of each kind per
-cell) fails with escapes; the batched kit LVS says of a copy what the kit LVS of that copy alone
-says; the harmless proof can fail; the committed report is what the suite gives today.
+cell) fails with escapes; the CDL damages (flow/damage_netlist.py) are made on every cell that has a
+CDL and each fails exactly the LVS setups its form names; the suite run in a copy whose LVS binds
+each CDL by name (tests/planted/lvs_binds_by_name.patch) fails on every port swap; the batched kit
+LVS says of a copy what the kit LVS of that copy alone says; the harmless proof can fail; the
+committed report is what the suite gives today.
   PYTHONPATH=. build/venv/bin/python -m pytest tests/test_damage.py -q
 """
 import dataclasses
@@ -15,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from flow import damage, damage_batch, damage_draw, faults
+from flow import damage, damage_batch, damage_draw, damage_netlist, faults
 from flow.cell_signoff import between_taps
 from stscl import gds
 from stscl.rules import R
@@ -72,15 +75,63 @@ def test_named_form_is_caught_by_its_checks(outcomes, form):
     assert not set(form.miss) & set(o.caught), (form.key, o.caught)
 
 
+def test_every_cell_with_a_cdl_has_every_cdl_damage_each_failing_exactly_its_setups(outcomes):
+    """On each cell that has a CDL: every form of flow/damage_netlist.py once, its CDL differing from
+    the cell's, run through the kit LVS and Magic + netgen; it fails exactly the setups its form names
+    (a W or L past the kit deck's tolerance: the kit LVS only; past netgen's: both; inside the kit's:
+    none; inside netgen's: the kit LVS only; a port swap: both) and passes every other check."""
+    cdl = _of(outcomes, damage.NETLIST)
+    lvs_cells = {n for n, c in damage.CELLS.items() if c.lvs}
+    for name in lvs_cells:
+        mine = [o for o in cdl if o.copy.cell == name]
+        assert sorted(o.copy.named for o in mine) == sorted(damage_netlist.FORMS), name
+        for o in mine:
+            assert o.copy.cdl != damage.CELLS[name].netlist(), (o.copy.key, o.copy.what)
+            assert {"kit LVS", "Magic + netgen", "kit DRC + NW.b1", "label check"} <= set(o.ran), (o.copy.key, o.ran)
+            assert set(o.caught) == set(damage_netlist.FORMS[o.copy.named].expect), (o.copy.key, o.copy.what, o.caught)
+    assert {o.copy.cell for o in cdl} == lvs_cells
+    # each parameter moved both ways over the library
+    sides = {(o.copy.named.split("_")[0], "+" in o.copy.what) for o in cdl if o.copy.named != "port_swap"}
+    assert sides == {("w", True), ("w", False), ("l", True), ("l", False)}, sides
+
+
+def test_dropping_an_lvs_setup_lets_its_cdl_damages_pass(outcomes):
+    """Without the kit LVS the copies past its tolerance pass; without Magic + netgen the copies past
+    netgen's fail only the kit LVS: each is a problem of the verdicts, on every cell."""
+    n = sum(c.lvs for c in damage.CELLS.values())
+    for check, form in (("kit LVS", "w_kit_past"), ("kit LVS", "l_kit_past"), ("Magic + netgen", "w_netgen_past"),
+                        ("Magic + netgen", "port_swap")):
+        bad = damage.verdicts(_without(outcomes, check))
+        assert sum(f" {form} (" in b for b in bad) == n, (check, form)
+
+
+def test_the_suite_with_lvs_binding_by_name_fails_on_every_port_swap(tmp_path):
+    """tests/planted/lvs_binds_by_name.patch (each copy's CDL bound to its own .SUBCKT line's order, the
+    setups then binding pins by name) applied to a copy, the suite's CDL damages run there
+    (`--per-kind 0 --kind netlist`: the good copies and the CDL damages, no random draw): it exits 1, and its problems are the port swaps, one on every cell that has a
+    CDL, and nothing else."""
+    t0 = time.time()
+    p = planted.run("lvs_binds_by_name.patch", ["python", "-m", "flow.damage", "--jobs", "2", "--per-kind", "0",
+                                                "--kind", "netlist"], str(tmp_path / "repo"))
+    print(f"the CDL damages with LVS binding by name: {time.time() - t0:.0f} s")
+    out = p.stdout + p.stderr
+    assert p.returncode == 1, out[-3000:]
+    problems = re.findall(r"^PROBLEM (.*)$", p.stdout, re.M)
+    swaps = [b for b in problems if " port_swap (" in b]
+    assert len(swaps) == sum(c.lvs for c in damage.CELLS.values()), problems
+    assert all("fails nothing" in b for b in swaps), swaps
+    assert len(problems) == len(swaps), problems
+
+
 def test_only_label_damages_share_their_good_cells_drc(outcomes):
     """A copy skips the DRC batch only when it draws its good cell's shapes on every layer: every
-    label damage does, no contact or spacing damage does."""
+    label damage and every CDL damage does, no contact or spacing damage does."""
     for o in outcomes.values():
         c = o.copy
         if c.kind == "good":
             continue
         same = damage_batch.same_shapes(c.canvas, damage.CELLS[c.cell].canvas())
-        assert same == (c.batch == "labels"), (c.key, c.kind, c.what)
+        assert same == (c.batch in ("labels", damage.NETLIST)), (c.key, c.kind, c.what)
 
 
 def test_the_supply_label_off_its_rail_is_caught_only_by_the_label_check(outcomes):
@@ -168,11 +219,15 @@ def test_batched_lvs_agrees_with_the_kit_lvs_of_each_copy_alone(outcomes, tmp_pa
     picks = [o for o in outcomes.values() if o.copy.named in ("mux2_swap", "mux2_s_off", "buf_vss_off", "tail_cont")]
     picks += [next(o for o in _of(outcomes, kind) if damage.CELLS[o.copy.cell].lvs and not o.copy.named)
               for kind in ("label_swap", "supply_shift", "good")]
+    # CDL damages: a copy inside the kit deck's tolerance beside the batch's failing ones, one past it,
+    # one inside netgen's, a port swap (of a cell other than the first)
+    picks += [[o for o in _of(outcomes, damage.NETLIST) if o.copy.named == form][k]
+              for form, k in (("w_kit_inside", 3), ("l_kit_past", 5), ("w_netgen_inside", 7), ("port_swap", 11))]
 
     def alone(o):
         c = o.copy
         path = gds.write(between_taps(c.canvas), c.cell, str(tmp_path / c.key / f"{c.cell}.gds"))
-        return run_kit_lvs(path, damage.CELLS[c.cell].netlist(), c.cell, str(tmp_path / c.key / "lvs")).match
+        return run_kit_lvs(path, c.reference(), c.cell, str(tmp_path / c.key / "lvs")).match
 
     with ThreadPoolExecutor(2) as pool:
         got = list(pool.map(alone, picks))
@@ -200,16 +255,21 @@ def test_harmless_proof_fails_on_a_cut_node():
 
 def test_damage_is_seeded_and_on_copies(outcomes):
     """The same seed draws the same damages (as the suite's run drew), another seed others; every
-    damaged copy differs from its cell's drawing, which the damage leaves as it was."""
+    damaged copy differs from its cell's drawing, which the damage leaves as it was, but a CDL
+    damage, which differs from its cell's CDL (left as it was) instead."""
     before = {n: c.canvas() for n, c in damage.CELLS.items()}
     got = damage.copies(damage.SEED)
     a = [(c.key, c.cell, c.kind, c.what) for c in got]
     assert a == [(o.copy.key, o.copy.cell, o.copy.kind, o.copy.what) for o in outcomes.values()]
     assert a != [(c.key, c.cell, c.kind, c.what) for c in damage.copies(damage.SEED + 1)]
+    cdl_before = {n: c.netlist() for n, c in damage.CELLS.items() if c.cdl}
     for c in got:
-        assert faults.same_canvas(c.canvas, before[c.cell]) == (c.kind == "good"), (c.key, c.what)
+        assert faults.same_canvas(c.canvas, before[c.cell]) == (c.kind in ("good", damage.NETLIST)), (c.key, c.what)
+        if c.cell in cdl_before:
+            assert (c.netlist() != cdl_before[c.cell]) == (c.kind == damage.NETLIST), (c.key, c.what)
     for n, c in damage.CELLS.items():
         assert faults.same_canvas(before[n], c.canvas()), n
+        assert not c.cdl or c.netlist() == cdl_before[n], n
 
 
 def test_report_is_current(outcomes):

@@ -50,11 +50,12 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 
 | folder | what |
 |---|---|
-| `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` + `library_cells.py` + `pcell.py` (the KLayout library `nimble_tail`) |
+| `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` + `library_cells.py` + `pcell.py` (the KLayout library `nimble_tail`), `spec.py` (reads the specification) |
+| `spec/` | `nimble_tail.toml`, the specification: today the cells' port orders (LVS binds each CDL to them) |
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
-| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`), LEF against GDS (`lef_vs_gds.py`), PDN shapes against our cells' metal in a block (`pdn_overlap.py`), the row check for a block's PDN and router (`row_pdn.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff` (both batched: `batch_signoff`), `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `tiles` (the tiler; its set-up in `tiles/`), `orfs_run` (what both run through OpenROAD-flow-scripts and sign off), `proof_ring` (the ring-oscillator proof), `bias_coupling` (each net's extracted C to VBN / VBP) |
+| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), a cell's LVS reference bound to the specification's port order (`lvs_reference.py`), each LVS setup's W / L tolerance read from it (`lvs_tolerance.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`), LEF against GDS (`lef_vs_gds.py`), PDN shapes against our cells' metal in a block (`pdn_overlap.py`), the row check for a block's PDN and router (`row_pdn.py`) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff` (both batched: `batch_signoff`), `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`, `damage_netlist`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `tiles` (the tiler; its set-up in `tiles/`), `orfs_run` (what both run through OpenROAD-flow-scripts and sign off), `proof_ring` (the ring-oscillator proof), `bias_coupling` (each net's extracted C to VBN / VBP) |
 | `views/` | committed LEF (the SITE, the cell LEF in its CORE and BLOCK forms), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate, LEF pin access, damage suite, routed block, ring proof, and the one list of figures not yet met |
@@ -110,7 +111,7 @@ each with a hand-written CDL in `cdl/cells/`:
 `make cells` signs each off between two tap cells, all in one batch (`flow/batch_signoff.py`, as the
 damage suite batches its copies): each cell with its two tap cells 2 x LU.b (40 um) from the next in
 one GDS, one kit DRC run (full: main and maximal decks), one NW.b1 run and one kit LVS run against a
-CDL whose top instantiates each cell's hand-written subckt, each violation and each LVS finding mapped
+CDL whose top instantiates each cell's hand-written subckt on the specification's port order, each violation and each LVS finding mapped
 back to the cell it lies on (`--each`: each cell alone, the same lines). 40 um because LU.a / LU.b
 (20 um) is the longest reach of any rule of those decks on the layers a cell draws (density is off):
 no rule sees two cells, and a cell's own taps are the only ones its transistors see.
@@ -139,6 +140,43 @@ its own (`amp_pair` in `sizing/sizing.json`, 0.5/0.5 um, chosen by `make sizing`
 that holds the replica's output within 9.4 mV of VREF at every corner (26.3 mV with the cells'
 0.13 um pair, at ss -40 C 0.6 V, where every cell then swung 266 mV). `make converters`
 (`reports/converters.md`) runs both converters beside the kit's sg13g2_inv_1 at every corner.
+
+## LVS: what each setup compares (issue 22)
+
+Two LVS setups sign the cells off: the kit's KLayout deck (`run_lvs.py`, deep mode, `verify/lvs.py`:
+`make cells`, `make signoff`, the damage suite, the faults) and Magic + netgen with the kit's netgen
+setup (`verify/netgen_lvs.py`: `make extract`, the damage suite, the faults). Both compare a layout
+with the cell's LVS reference (`verify/lvs_reference.py`): its hand-written CDL, bound BY POSITION to
+the port order of the specification (`spec/nimble_tail.toml`, `[pins]`, read through `stscl/spec.py`),
+as a SPICE user's instance binds it. The batched runs bind each copy the same way (its top instantiates
+the copy's subckt on the specification's order).
+
+| | kit KLayout deck | Magic + netgen |
+|---|---|---|
+| devices | each MOS by model and terminals (source and drain swappable); parallel devices combined, their W added (the deck's `simplify`) | each MOS by model and terminals (the kit setup: `permute` 1 3, parallel W added) |
+| W and L | relative 1.0e-6 of their mean: KLayout's built-in device compare; the deck sets no MOS tolerance (it extracts them with `mos4`), so `verify/lvs_tolerance.py` measures it from the KLayout in `$PYTHON_EXE` (0.30.12: 1.0001e-6) | relative 1 % (`property tolerance {w 0.01} {l 0.01}` of the kit setup, read from it) |
+| other device parameters | the kit's CDL reader multiplies W by m and ignores ng; AS, AD, PS, PD are not compared (not primary parameters of KLayout's MOS class) | ng, as, ad, pd, ps and others deleted by the kit setup, so not compared |
+| names | the top cell's pins by name; a top port whose layout net carries another label fails (`flag_missing_ports`); inner nets by topology | the top cell's pins by name; inner nets by topology |
+| port order | not by the tool: a CDL compared as it is binds its pins by name, so its .SUBCKT order is never seen; the positional binding to the specification's order makes it count | the same |
+
+What neither sees: a W or L change under 1e-6 (no drawn change fits: the grid is 1 nm), a label off its
+shape or on a piece cut off while its net is labelled elsewhere (the label check, `verify/labels.py`,
+does), a supply label on the wrong rail of a net that one rail names (the same). The primitives
+(`make signoff`) are bound to their own CDL's order: no specification lists their ports, so their port
+order is not checked.
+
+Both damages that LVS alone must fail are on the damage suite's fixed list on every cell that has a
+CDL (`flow/damage_netlist.py`, `reports/damage.md` "CDL damages on every cell"): one device's W or L
+moved 1.2 x each setup's tolerance (past: fails it) and 0.8 x (inside: passes it), W up and L down on
+one cell and W down and L up on the next, and the first two ports of the .SUBCKT line exchanged (fails
+both). Each must fail exactly the setups its form names and pass every other check; on seed 15 all 243
+do (27 cells x 9). `tests/test_lvs_setups.py` shows the same on one cell alone through each setup's
+per-cell path, at the tolerance read from the setup (past and inside; W up and L down against the kit
+deck, W down and L up against netgen), the
+issue's swaps (stscl_mux2 A<->S, stscl_and2 A<->B and A<->A_N) failing both setups once bound and
+matching both as the CDL is, and the readers failing on a changed or garbled deck, setup or
+specification. `tests/planted/lvs_binds_by_name.patch` (each copy's CDL bound to its own order) makes
+the suite fail on the port swap of every cell and on nothing else (`tests/test_damage.py`).
 
 ## The KLayout library (issue 12)
 
@@ -718,22 +756,27 @@ moved toward its nearest neighbour to a random gap below that layer's spacing ru
 of `stscl/rules.py`), two pin labels of different nets swapped, one signal pin label and one supply
 or bias pin label moved off its shape; and the named forms (a spacing cut one grid step under M1.b,
 the only contact of a node removed, an inner node cut, MUX2's inputs swapped, a signal label and a
-supply label off their shapes, and the two escapes the suite found, below). Every copy goes through the kit DRC (full) + NW.b1, the kit LVS
-against its hand-written CDL, the label check and (tap, fill) the rail DC test, batched: all copies
+supply label off their shapes, and the two escapes the suite found, below); and on every cell that
+has a CDL the CDL damages LVS alone must fail ("LVS: what each setup compares", above). Every copy goes
+through the kit DRC (full) + NW.b1, the kit LVS against its LVS reference (its CDL bound to the
+specification's port order), the label check and (tap, fill) the rail DC test, batched: all copies
 of a batch between tap cells, placed apart in one GDS, one kit DRC run and one kit LVS run (the
 CDL's top instantiates each copy's subckt renamed to its key, the layout's labels carry the same
 prefix; each unmatched device, net and pin of the `.lvsdb`, and each top port whose layout net
-carries another name, mapped back to its copy by name or place). Magic + netgen runs on what those
-pass. A damage no check catches fails the suite unless `verify/connectivity.py` proves it harmless
+carries another name, mapped back to its copy by name or place; a finding on several copies, the
+VSS net they share, is no copy's: the copies owning none are run again in one batch, and alone if that
+one has such a finding too). Magic + netgen runs on what those pass and on every CDL damage (one
+extraction of the good cell, netgen against each damaged CDL). A damage no check catches fails the suite unless `verify/connectivity.py` proves it harmless
 (the copy's shapes form the same nets as the good cell's: a removed cut that was one of several).
 The kit's `.lvsdb` is read with KLayout's own `LayoutVsSchematic` / `NetlistCrossReference`
 (klayout.db, the kit's tool), the kit DRC's `.lyrdb` markers as XML, and every geometric step
 (sweeps, separation checks, XORs) is a klayout.db `Region` operation; `verify/connectivity.py` groups
 merged polygons by overlap (a union-find, as `verify/rail_dc.py` does) because the proof compares
 nets as sets of shapes, not as device terminals.
-Seed 15: 452 copies (31 good, 413 random damages, 8 named), no problem, in 166 s on 2 cores inside
-`tests/test_damage.py` (`taskset -c 4,5`, the machine loaded by other jobs; 81-115 s on `taskset -c 0,1`
-on an earlier commit, 451 copies). `reports/damage.md`: the counts per kind and
+Seed 15: 695 copies (31 good, 413 random damages, 8 named, 243 CDL damages), no problem, in 128 s
+(`taskset -c 2-5 build/venv/bin/python -m flow.damage --jobs 4` on fa77178 with issue 22's changes, two
+other cores busy with a CI run; before the CDL damages, 452 copies took 166 s on 2 cores inside
+`tests/test_damage.py`). `reports/damage.md`: the counts per kind and
 check, the named forms, every escape with its reason. `--kind KIND` (repeatable) runs the good copies
 and the damages of those kinds alone (the same copies and keys as the whole run; every check; no
 report written). No option leaves a check out: what the suite does without its label check is shown
@@ -808,6 +851,7 @@ machine with other jobs (regenerations, other such runs) on the other cores:
 | f87fdcc | one ngspice thread per run | 1564 passed, 2 failed (reports made stale by the change) | 75 min 29 s |
 | f656529 | + pytest-xdist: the modules side by side on two workers | 1592 passed, 2 failed (the same) | 58 min 58 s |
 | af9ed09 | + the crossed converter on its first run alone, the stale reports regenerated | 1601 passed | 54 min 14 s |
+| c146c2a | + the converters checked with Y's edge resolved at 1.2 V only | 1600 passed, 1 failed (a race in the test of the run-folder wait, fixed next) | 44 min 57 s |
 
 The full PVT grid (2730 points) took 1460 s on 2 workers pinned to 2 cores (ngspice on two threads), too
 much beside the rest of `make test`; so

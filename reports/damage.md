@@ -58,6 +58,29 @@ its check): without the rule they would escape.
 | vbn_track_cut | stscl_buf | the 1 Via2 of the VBN track at y 6300 removed (its label stays) | label check | passes | passes | **caught** | - | - |
 | tap_untied | stscl_tap | the 1 Cont of the ntap under the VDD rail removed | rail DC | passes | - | passes | **caught** | - |
 
+## CDL damages on every cell: what LVS alone must fail
+
+flow/damage_netlist.py: on each cell that has a CDL, its good drawing against a damaged copy of
+its CDL. A device's W or L is moved 1.2 x (past) or 0.8 x (inside) each LVS setup's tolerance,
+read from the setup (verify/lvs_tolerance.py); W up and L down on one cell, W down and L up on
+the next. The port swap exchanges the first two ports of the .SUBCKT line; LVS binds the CDL by
+position to the specification's port order (verify/lvs_reference.py). Every other check runs on
+these copies too and must pass (their drawing is the good cell's).
+
+Tolerances read (relative): kit: W 1.0001e-06, L 1.0001e-06 (sg13_lv_nmos, sg13_lv_pmos): KLayout's built-in device compare (the deck extracts the model with mos4 and sets no tolerance on it), measured in $PYTHON_EXE's KLayout 0.30.12; netgen: W 0.01, L 0.01 (sg13_lv_nmos, sg13_lv_pmos): ihp-sg13g2_setup.tcl: property tolerance {w 0.01} {l 0.01}.
+
+| form | damage | must fail | cells | kit LVS fails | Magic + netgen fails | as it must |
+|---|---|---|---|---|---|---|
+| w_kit_past | one device's W 1.2 x the kit deck's tolerance off its value | kit LVS | 27 | 27 | 0 | 27 of 27 |
+| w_kit_inside | one device's W 0.8 x the kit deck's tolerance off its value | nothing | 27 | 0 | 0 | 27 of 27 |
+| w_netgen_past | one device's W 1.2 x netgen's tolerance off its value | kit LVS, Magic + netgen | 27 | 27 | 27 | 27 of 27 |
+| w_netgen_inside | one device's W 0.8 x netgen's tolerance off its value | kit LVS | 27 | 27 | 0 | 27 of 27 |
+| l_kit_past | one device's L 1.2 x the kit deck's tolerance off its value | kit LVS | 27 | 27 | 0 | 27 of 27 |
+| l_kit_inside | one device's L 0.8 x the kit deck's tolerance off its value | nothing | 27 | 0 | 0 | 27 of 27 |
+| l_netgen_past | one device's L 1.2 x netgen's tolerance off its value | kit LVS, Magic + netgen | 27 | 27 | 27 | 27 of 27 |
+| l_netgen_inside | one device's L 0.8 x netgen's tolerance off its value | kit LVS | 27 | 27 | 0 | 27 of 27 |
+| port_swap | the first two ports of the .SUBCKT line exchanged | kit LVS, Magic + netgen | 27 | 27 | 27 | 27 of 27 |
+
 ## Escapes
 
 Every random damage no check caught, with its computed reason.

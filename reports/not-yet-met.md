@@ -659,3 +659,4 @@ figures fails on a point missing here and on a listed point that now passes.
 | proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.825, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.819, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.886, aim above 1 from 100 fF | 11 |
+| specification file | spec/nimble_tail.toml (stscl/spec.py) | it holds the cells' port orders only (issue 22: LVS binds each CDL to them); I_SS, V_SW, the operating range per family, the corners with their RC corners, every limit a check applies and the block's clock, I/O delays and derates are still typed in the modules, SDCs and configs that use them | 25 |
