@@ -354,6 +354,7 @@ same bench gives a swing of 0.90 +- 0.02 of DC, and the check fails at a rate 25
 | `make proof-ring` | eight-stage rings of extracted MUX2-as-buffer stages, plain and SFB at gamma_I 0.1 / 0.33 / 0.5, C_L 10-1000 fF per node, 1 and 10 nA per stage at equal total current, tt 27 C 0.7 V: stage delay, gamma_d beside eqs. 7 / 9, energy per transition against ln2 VDD V_SW C_L (issue 14; below) | `reports/proof-ring.md`, the `proof ring` rows of `reports/not-yet-met.md`, `build/proof_ring/*.png` |
 | `make faults` | the four named layout faults, each through every check | `reports/faults.md` |
 | `make damage` | the seeded random damage suite over every cell (issue 15; below) | `reports/damage.md` |
+| `make level-plan` | the SFB level plan (issue 23; below): DC operating points of each SFB drive's output driving the extracted stscl_buf on the extracted bias, every corner and temperature at 0.7 / 1.2 V, against the knee of that buffer's tail; the lowest VDD per point | `docs/level-plan.md`, `docs/level-plan.png` |
 | `make pvt` | the same bench over corners tt/ss/ff/sf/fs x VDD 0.6/0.7/1.2 V, at I_SS 10 nA (-40/27/125 C) and 1 nA (-40/27/85/125 C; vectors held 10x longer), every logic cell at every drive and both converters; 4 n U_T of each corner and temperature from `sizing/limits.py`; `--jobs N` (default: the core count) | `reports/pvt.md`, the `pvt` rows of `reports/not-yet-met.md`, `build/pvt/margins_*.png` |
 
 Tail units (issue 11): every tail of the library, the replica bias's VBN diode included, is whole
@@ -401,6 +402,18 @@ with the single-device tails), and of the 188 failing 10 nA points of the PVT gr
 points pass) 156 are driven buffers at -40 / 27 C on slow NMOS (ss, sf) or at 0.6 V; the other 32
 are at ff 125 C 0.6 / 0.7 V, where the two-level and sequential cells swing 180-216 mV. These points
 are rows of `reports/not-yet-met.md`.
+
+The SFB level plan (issue 23, `make level-plan`, `docs/level-plan.md`): where the driven gate's
+headroom goes. At 0.7 V each SFB drive passes the plan (the driven tail's V_DS at least its knee,
+the driven swing at least 0.9 V_SW) at 9 of 15 corner and temperature points; at ss -40 C the
+follower takes 342 mV, the driven pair 355 mV, and 2.5 mV is left for a tail whose knee is 104 mV
+(stscl_buf_sfb1: it carries 0.10 I_SS; the driven swing is 14.8 mV), and the lowest VDD there is
+0.813-0.831 V over the drives. At 1.2 V every point passes (`taskset -c 2-5 make level-plan JOBS=4`,
+70 s, on 3763f52 with the plan added). The plan's levels agree with the PVT grid's transient bench (reports/pvt.md)
+within 1.5 mV at all 90 points (`tests/test_level_plan.py`). The plan asks for the knee, the PVT
+grid for the swing only: at tt -40 C the driven tail has 58 mV against a 106 mV knee, carries
+0.86 I_SS and still swings 228 mV. The design change that gives the headroom back is not made yet
+(a row of `reports/not-yet-met.md`).
 
 Operating range: `reports/pvt.md` states, per corner, the highest temperature at which every cell
 passes at 1 nA, and lists every failing point; nothing outside the passing points is claimed.
