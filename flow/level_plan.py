@@ -26,6 +26,9 @@ The lowest VDD (bench A at other supplies): the lowest VDD at which the driven s
   range's top when it fails there.
 A point passes the plan when the V_DS left is at least the knee and the driven swing reaches
 (1 - SWING_TOL) V_SW.
+Candidate followers (candidates()): CANDIDATE_CELL's CDL with other follower sizes, or its bulk on its
+source (an isolated p-well's), on bench A at CANDIDATE_VDD and at CANDIDATE_POINTS (both ends of the
+grid), with their lowest VDD: schematic what-ifs, no drawn cell.
 """
 import argparse
 import os
@@ -262,11 +265,97 @@ def worst_shortfall(rows):
     return max(short, key=lambda s: s[1]) if short else None
 
 
+# --- candidate followers (schematic what-ifs) ----------------------------------------------------
+
+@dataclass(frozen=True)
+class Candidate:
+    """An stscl_buf_sfb1 follower to try in its CDL: its W and L (m), its bulk on VSS (as drawn: the
+    substrate) or on its source (what only an isolated p-well could give: not drawn)."""
+    name: str
+    w: float
+    l: float
+    bulk_on_source: bool = False
+
+
+CANDIDATE_CELL = "stscl_buf_sfb1"
+CANDIDATE_POINTS = (("ss", -40), ("sf", -40), ("ff", 125), ("fs", 125))     # both ends of the grid
+CANDIDATE_VDD = 0.7
+
+
+def candidates():
+    """The follower as sized (sizing.json sfb_follower) and the what-ifs: wider, longer, bulk on source."""
+    d = sizing()["devices"]["sfb_follower"]
+    w, l = d["w"], d["l"]
+    return (Candidate("as sized", w, l), Candidate("W x4", 4 * w, l), Candidate("W x10", 10 * w, l),
+            Candidate("W x20, L x2", 20 * w, 2 * l), Candidate("bulk on source", w, l, True),
+            Candidate("bulk on source, W x4, L x2", 4 * w, 2 * l, True),
+            Candidate("bulk on source, W x10, L x2", 10 * w, 2 * l, True))
+
+
+def candidate_netlist(c, folder):
+    """The CDL of CANDIDATE_CELL with the candidate's follower, as a netlist ngspice reads; its path."""
+    import copy
+    import json
+    cell = next(x for x in cell_registry.cells() if x.name == CANDIDATE_CELL)
+    with open(os.path.join(ROOT, "sizing", "sizing.json")) as f:
+        devices = copy.deepcopy(json.load(f)["devices"])
+    devices["sfb_follower"] = {"w": c.w, "l": c.l}
+    text = cell.netlist(cell_registry.sfb_values(cell.values["n"], devices=devices))
+    if c.bulk_on_source:
+        text = bulk_on_source(text)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{CANDIDATE_CELL}.spice")
+    with open(path, "w") as f:
+        f.write(subckt.cdl_to_spice(text))
+    return path
+
+
+def bulk_on_source(cdl_text):
+    """The SFB CDL with both followers' (MF, MF_N: drain VDD) bulk on their source."""
+    text, n = re.subn(r"(?m)^(MF(_N)?\s+VDD\s+\S+\s+(\S+)\s+)VSS\b", r"\1\3", cdl_text)
+    if n != 2:
+        raise ToolError(f"{CANDIDATE_CELL}'s CDL: {n} follower lines (MF, MF_N on VDD) to put the bulk on the source of")
+    return text
+
+
+def run_candidates(jobs=2, root=BUILD):
+    """{(candidate name, corner, temp): (Levels at CANDIDATE_VDD, lowest VDD)}."""
+    bias, load = extracted_netlist("stscl_bias"), extracted_netlist(LOAD)
+    nets = {c.name: candidate_netlist(c, os.path.join(root, "candidates", re.sub(r"\W+", "_", c.name)))
+            for c in candidates()}
+    todo = [(c.name, k, t) for c in candidates() for k, t in CANDIDATE_POINTS]
+
+    def one(key):
+        name, k, t = key
+        folder = os.path.join(root, "candidates", re.sub(r"\W+", "_", name))
+        n = (nets[name], bias, load)
+        return key, (levels(CANDIDATE_CELL, k, t, CANDIDATE_VDD, n, folder), lowest_vdd(CANDIDATE_CELL, k, t, n, folder))
+
+    with ThreadPoolExecutor(jobs) as pool:
+        return dict(pool.map(one, todo))
+
+
+def candidate_table(results):
+    lines = ["| follower | W / L (um) | gate area (um2) | bulk | " + " | ".join(
+        f"{k} {t} C: SFB swing / driven swing (mV), lowest VDD" for k, t in CANDIDATE_POINTS) + " |",
+        "|---|---|---|---|" + "---|" * len(CANDIDATE_POINTS)]
+    for c in candidates():
+        cells = []
+        for k, t in CANDIDATE_POINTS:
+            lv, low = results[(c.name, k, t)]
+            cells.append(f"{mv(lv.swing)} / {mv(lv.driven)}, {fmt_v(low)}")
+        lines.append(f"| {c.name} | {c.w * 1e6:g} / {c.l * 1e6:g} | {c.w * c.l * 1e12:.2f} | "
+                     f"{'its source' if c.bulk_on_source else 'VSS'} | " + " | ".join(cells) + " |")
+    return lines
+
+
 # --- the document ---------------------------------------------------------------------------------
 
 def input_files(cells=DRIVES):
     return [extracted_netlist(c) for c in cells] + [extracted_netlist("stscl_bias"), extracted_netlist(LOAD),
                                                     os.path.join(ROOT, "sizing", "sizing.json"),
+                                                    os.path.join(ROOT, "cdl", "cells", "stscl_buf_sfb.cdl"),
+                                                    os.path.join(ROOT, "cdl", "cells", "stscl_buf.cdl"),
                                                     os.path.join(ROOT, "flow", "level_plan.py")]
 
 
@@ -300,7 +389,7 @@ def table(plan, cell, vdd):
     return lines
 
 
-def document(plan, seconds=None):
+def document(plan, cands, seconds=None):
     s = sizing()
     need = (1 - SWING_TOL) * s["V_SW"]
     lines = ["# The SFB level plan (issue 23)", "",
@@ -330,8 +419,17 @@ def document(plan, seconds=None):
             wt = "none" if w is None else f"{mv(w[1])} mV at {w[0][0]} {w[0][1]} C"
             lines.append(f"| {cell} | {vdd:g} V | {n} of {len(rows)} | {wt} |")
     lines += ["", "![lowest VDD per corner and temperature](level-plan.png)", "",
-              "What is not here: transients, 1 nA, ff / fs at other supplies than these, a design change; the",
-              "design change that gives the headroom back is issue 23's next part (reports/not-yet-met.md).", ""]
+              "## Candidate followers (schematic what-ifs)", "",
+              f"{CANDIDATE_CELL}'s CDL (its extracted netlist is the plan's) with other followers, on the same bench at",
+              f"{CANDIDATE_VDD:g} V, at both ends of the grid: the cold slow points, where the follower's V_GS leaves the",
+              "driven tail no V_DS, and the hot fast ones, where a follower with a small V_GS runs out of V_DS",
+              "itself (its drain is VDD, its gate at most VDD) and the SFB swing falls. 'bulk on source' is",
+              "what a follower in an isolated p-well would give; no cell draws one. The first row is the",
+              "follower as sized (the CDL of the plan's cell: tests/test_level_plan.py ties it to the",
+              "extracted rows).", ""] + candidate_table(cands) + [
+              "", "What is not here: transients, 1 nA, other supplies than these, the driven pair and the tail",
+              "changed (every cell's), a design change drawn: the design change that gives the headroom back",
+              "is issue 23's next part (reports/not-yet-met.md).", ""]
     for cell in DRIVES:
         for vdd in VDDS:
             lines += [f"## {cell} at {vdd:g} V", ""] + table(plan, cell, vdd) + [""]
@@ -368,7 +466,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     t0 = time.time()
     plan = run(jobs=args.jobs)
-    write_atomic(DOC, document(plan, time.time() - t0))
+    cands = run_candidates(jobs=args.jobs)
+    write_atomic(DOC, document(plan, cands, time.time() - t0))
     plot(plan)
     print(f"wrote {DOC} and {PLOT} ({time.time() - t0:.0f} s)")
     return 0

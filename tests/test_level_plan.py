@@ -167,3 +167,52 @@ def test_garbled_inputs_fail(tmp_path):
     bad.write_text(".subckt stscl_bias VBN VBP VREF VDD VSS\nX0 VBN VBN VSS VSS nokit_nmos w=1u l=1u\n.ends\n")
     with pytest.raises(ToolError, match="ngspice failed"):
         lp.knee("tt", 27, 0.7, bias_net=str(bad), root=str(tmp_path / "run"))
+
+
+def candidate_rows(text=None):
+    """{candidate name: {(corner, temp): (SFB swing, driven swing, lowest VDD text)}} of the document."""
+    text = text if text is not None else open(lp.DOC).read()
+    part = text.split("## Candidate followers", 1)[1].split("\n## ", 1)[0]
+    out = {}
+    for line in part.splitlines():
+        if not line.startswith("| ") or line.startswith("| follower"):
+            continue
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        got = {}
+        for (k, t), cell in zip(lp.CANDIDATE_POINTS, cells[4:]):
+            m = re.match(r"([\d.]+) / ([\d.]+), (.*)$", cell)
+            assert m, cell
+            got[(k, t)] = (float(m.group(1)), float(m.group(2)), m.group(3))
+        out[cells[0]] = got
+    return out
+
+
+def test_the_candidate_as_sized_is_the_extracted_cell_of_the_plan():
+    """The candidate study runs the cell's CDL; its 'as sized' row gives the extracted plan's swings
+    within 1 mV at every candidate point (DC: the extracted C does not count)."""
+    rows = candidate_rows()
+    assert set(rows) == {c.name for c in lp.candidates()}
+    doc = document()
+    for (k, t), (swing, driven, low) in rows["as sized"].items():
+        row = doc[(lp.CANDIDATE_CELL, lp.CANDIDATE_VDD, k, t)]
+        assert abs(swing - float(row["swing"])) <= 1.0 and abs(driven - float(row["driven"])) <= 1.0, (k, t)
+
+
+def test_a_candidate_row_re_simulated_gives_the_document(tmp_path):
+    c = next(c for c in lp.candidates() if c.bulk_on_source and c.w > lp.candidates()[0].w)
+    net = lp.candidate_netlist(c, str(tmp_path / "net"))
+    text = open(net).read()
+    assert len(re.findall(r"(?m)^XMF(_N)?\s+VDD\s+\S+\s+(\S+)\s+\2\s", text)) == 2       # bulk on the source
+    k, t = lp.CANDIDATE_POINTS[0]
+    nets = (net, lp.extracted_netlist("stscl_bias"), lp.extracted_netlist(lp.LOAD))
+    lv = lp.levels(lp.CANDIDATE_CELL, k, t, lp.CANDIDATE_VDD, nets, str(tmp_path / "run"))
+    low = lp.lowest_vdd(lp.CANDIDATE_CELL, k, t, nets, str(tmp_path / "run"))
+    assert (float(lp.mv(lv.swing)), float(lp.mv(lv.driven)), lp.fmt_v(low)) == candidate_rows()[c.name][(k, t)]
+
+
+def test_a_cdl_without_its_followers_cannot_take_a_candidate():
+    from stscl import cell_registry
+    text = next(c for c in cell_registry.cells() if c.name == lp.CANDIDATE_CELL).netlist()
+    assert lp.bulk_on_source(text).count("Z_N Z_N") == 1
+    with pytest.raises(ToolError, match="1 follower lines"):
+        lp.bulk_on_source(re.sub(r"(?m)^MF_N .*\n", "", text))

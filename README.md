@@ -409,11 +409,17 @@ the driven swing at least 0.9 V_SW) at 9 of 15 corner and temperature points; at
 follower takes 342 mV, the driven pair 355 mV, and 2.5 mV is left for a tail whose knee is 104 mV
 (stscl_buf_sfb1: it carries 0.10 I_SS; the driven swing is 14.8 mV), and the lowest VDD there is
 0.813-0.831 V over the drives. At 1.2 V every point passes (`taskset -c 2-5 make level-plan JOBS=4`,
-70 s, on 3763f52 with the plan added). The plan's levels agree with the PVT grid's transient bench (reports/pvt.md)
+117 s with the candidates, on 3763f52 with the plan added). The plan's levels agree with the PVT grid's transient bench (reports/pvt.md)
 within 1.5 mV at all 90 points (`tests/test_level_plan.py`). The plan asks for the knee, the PVT
 grid for the swing only: at tt -40 C the driven tail has 58 mV against a 106 mV knee, carries
-0.86 I_SS and still swings 228 mV. The design change that gives the headroom back is not made yet
-(a row of `reports/not-yet-met.md`).
+0.86 I_SS and still swings 228 mV. Candidate followers (schematic what-ifs on stscl_buf_sfb1's CDL,
+the same bench, at ss / sf -40 C and ff / fs 125 C, 0.7 V; `docs/level-plan.md`) show the squeeze from
+both ends: a follower with less V_GS leaves the driven tail room when cold and slow but runs out of
+V_DS itself when hot and fast (its drain is VDD). Wider on the substrate, 10 / 1 um reaches a lowest
+VDD of 0.679 V at ss -40 C but its own swing falls to 191 mV at ff 125 C (lowest VDD there 0.626 V);
+its bulk on its source (what an isolated p-well gives; no cell draws one) at 2 / 1 um reaches 0.696 V
+at ss -40 C and keeps 211 mV at ff 125 C (4 n U_T there: 199 mV), at 8x the follower's gate area.
+The design change that gives the headroom back is not drawn yet (a row of `reports/not-yet-met.md`).
 
 Operating range: `reports/pvt.md` states, per corner, the highest temperature at which every cell
 passes at 1 nA, and lists every failing point; nothing outside the passing points is claimed.

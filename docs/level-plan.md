@@ -16,7 +16,7 @@ driven buffer's supply current over I_SS; plan: pass when the margin is not nega
 driven swing reaches (1 - 0.1) V_SW = 216 mV; lowest VDD: the lowest supply
 at which the driven swing reaches it (8 halvings of 0.45 .. 1.2 V).
 
-Inputs (sha256 of the extracted netlists, sizing.json and the bench): `396a8698e491ac33446a7d2a0e5eabbee192af80c47a091a7945bc3bcf66fac8`
+Inputs (sha256 of the extracted netlists, sizing.json and the bench): `826876bfbb517db6eccf827c7282e42b3bb594c7f4a1f788a100367125010b81`
 
 ## Summary
 
@@ -31,8 +31,29 @@ Inputs (sha256 of the extracted netlists, sizing.json and the bench): `396a8698e
 
 ![lowest VDD per corner and temperature](level-plan.png)
 
-What is not here: transients, 1 nA, ff / fs at other supplies than these, a design change; the
-design change that gives the headroom back is issue 23's next part (reports/not-yet-met.md).
+## Candidate followers (schematic what-ifs)
+
+stscl_buf_sfb1's CDL (its extracted netlist is the plan's) with other followers, on the same bench at
+0.7 V, at both ends of the grid: the cold slow points, where the follower's V_GS leaves the
+driven tail no V_DS, and the hot fast ones, where a follower with a small V_GS runs out of V_DS
+itself (its drain is VDD, its gate at most VDD) and the SFB swing falls. 'bulk on source' is
+what a follower in an isolated p-well would give; no cell draws one. The first row is the
+follower as sized (the CDL of the plan's cell: tests/test_level_plan.py ties it to the
+extracted rows).
+
+| follower | W / L (um) | gate area (um2) | bulk | ss -40 C: SFB swing / driven swing (mV), lowest VDD | sf -40 C: SFB swing / driven swing (mV), lowest VDD | ff 125 C: SFB swing / driven swing (mV), lowest VDD | fs 125 C: SFB swing / driven swing (mV), lowest VDD |
+|---|---|---|---|---|---|---|---|
+| as sized | 0.5 / 0.5 | 0.25 | VSS | 248.1 / 14.8, 0.813 V | 243.5 / 151.0, 0.752 V | 222.5 / 236.0, 0.450 V or less | 238.3 / 243.5, 0.450 V or less |
+| W x4 | 2 / 0.5 | 1.00 | VSS | 247.5 / 96.9, 0.766 V | 242.8 / 211.7, 0.708 V | 217.0 / 234.5, 0.450 V or less | 233.8 / 243.6, 0.450 V or less |
+| W x10 | 5 / 0.5 | 2.50 | VSS | 248.3 / 182.0, 0.728 V | 243.5 / 231.0, 0.670 V | 207.2 / 230.3, 0.500 V | 226.8 / 242.5, 0.450 V or less |
+| W x20, L x2 | 10 / 1 | 10.00 | VSS | 250.7 / 231.1, 0.679 V | 246.1 / 238.3, 0.623 V | 190.6 / 222.3, 0.626 V | 213.1 / 239.2, 0.450 V or less |
+| bulk on source | 0.5 / 0.5 | 0.25 | its source | 276.6 / 91.3, 0.763 V | 271.3 / 216.1, 0.702 V | 236.9 / 235.9, 0.450 V or less | 260.9 / 245.5, 0.450 V or less |
+| bulk on source, W x4, L x2 | 2 / 1 | 2.00 | its source | 276.7 / 220.7, 0.696 V | 271.4 / 237.1, 0.643 V | 211.1 / 228.7, 0.450 V or less | 238.0 / 243.0, 0.450 V or less |
+| bulk on source, W x10, L x2 | 5 / 1 | 5.00 | its source | 276.6 / 238.1, 0.661 V | 271.4 / 239.8, 0.605 V | 173.1 / 212.3, 0.775 V | 202.2 / 235.6, 0.450 V or less |
+
+What is not here: transients, 1 nA, other supplies than these, the driven pair and the tail
+changed (every cell's), a design change drawn: the design change that gives the headroom back
+is issue 23's next part (reports/not-yet-met.md).
 
 ## stscl_buf_sfb1 at 0.7 V
 
@@ -154,4 +175,4 @@ design change that gives the headroom back is issue 23's next part (reports/not-
 | fs | 27 | 0.930 | 0.670 | 260.0 | 269.9 | 323.1 | 607.0 | 190.0 | 417.0 | 1.05 | 244.9 | pass | 0.517 V |
 | fs | 125 | 1.010 | 0.756 | 254.6 | 189.6 | 249.8 | 760.6 | 202.0 | 558.6 | 1.09 | 243.5 | pass | 0.450 V or less |
 
-Run time: 69 s.
+Run time: 117 s.

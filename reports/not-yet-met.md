@@ -660,4 +660,4 @@ figures fails on a point missing here and on a listed point that now passes.
 | proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.819, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.886, aim above 1 from 100 fF | 11 |
 | specification file | spec/nimble_tail.toml (stscl/spec.py) | it holds the cells' port orders only (issue 22: LVS binds each CDL to them); I_SS, V_SW, the operating range per family, the corners with their RC corners, every limit a check applies and the block's clock, I/O delays and derates are still typed in the modules, SDCs and configs that use them | 25 |
-| sfb level plan 0.7 V | make level-plan (flow/level_plan.py): docs/level-plan.md | at 0.7 V each SFB drive passes the level plan at 9 of 15 corner and temperature points (tt -40 C, ss -40 / 27 C, sf -40 / 27 C, fs -40 C fail: the driven tail has less V_DS than its knee, 101.5-102.5 mV short at ss -40 C, where the lowest VDD is 0.813-0.831 V); no design change gives the headroom back yet | 23 |
+| sfb level plan 0.7 V | make level-plan (flow/level_plan.py): docs/level-plan.md | at 0.7 V each SFB drive passes the level plan at 9 of 15 corner and temperature points (tt -40 C, ss -40 / 27 C, sf -40 / 27 C, fs -40 C fail: the driven tail has less V_DS than its knee, 101.5-102.5 mV short at ss -40 C, where the lowest VDD is 0.813-0.831 V); no design change is drawn: of the schematic candidates only a follower of 2 / 1 um with its bulk on its source (an isolated p-well) reaches 0.7 V at ss -40 C (0.696 V) and keeps its swing at ff 125 C | 23 |
