@@ -93,7 +93,7 @@ extract: $(VENV)
 # --- post-extraction check: build/extract/<cell>/<cell>_sim.spice (made by `make extract`'s flow if
 #     missing or stale) of every logic cell + the extracted stscl_bias, ngspice at tt 27 C / ss 125 C,
 #     VDD 0.7 / 1.2 V, against views/verilog models (Icarus) -> reports/postlayout.md
-.PHONY: level-plan postlayout faults damage pvt tail-current output-cap pdp supply-delay proof-supply block-supply proof-ring
+.PHONY: spec level-plan postlayout faults damage pvt tail-current output-cap pdp supply-delay proof-supply block-supply proof-ring
 postlayout: $(VENV)
 	$(PY) -m flow.postlayout
 
@@ -152,6 +152,11 @@ block-supply: $(VENV)
 #     -> reports/proof-ring.md, the "proof ring " rows of reports/not-yet-met.md, build/proof_ring/{gamma_d,stage_delay,energy}.png
 proof-ring: $(VENV)
 	$(PY) -m flow.proof_ring $(if $(JOBS),--jobs $(JOBS))
+
+# --- the specification: spec/nimble_tail.toml -> docs/specification.md (flow/spec_page.py); every check reads its
+#     limits there or is checked against it (tests/test_spec.py)
+spec: $(VENV)
+	$(PY) -m flow.spec_page
 
 # --- the SFB level plan (issue 23): build/extract/ (the SFB drives, stscl_bias, stscl_buf) + sizing/sizing.json, DC operating
 #     points at every corner and temperature at 0.7 and 1.2 V, the stscl_buf tail's knee, the lowest VDD

@@ -15,11 +15,11 @@ import sys
 import klayout.db as db
 
 from flow.runner import write_atomic
-from stscl import cell_registry, kit_edges, row
+from stscl import cell_registry, kit_edges, row, spec
 from stscl.cells.core import well_width
 from stscl.layers import LAYERS
 
-LIMIT = 1.15  # the aim: within 15 % of the floor
+LIMIT = spec.number("limits", "area_floor_ratio")  # the specification's aim: within 15 % of the floor
 
 
 def zone_width(role, band):

@@ -21,9 +21,10 @@ import time
 
 from flow import lef, not_yet_met
 from flow.runner import parallel, write_atomic
+from stscl import spec
 from stscl.rules import kit_root
 
-AIM_S = 2.0
+AIM_S = spec.number("limits", "pin_access_s")      # the specification's aim
 TIMEOUT = 600                   # s per master: a run that outlasts it stops the flow, naming the master
 PREFIX = "lef pin access "
 BUILD = os.path.join(lef.ROOT, "build", "lef_bench")

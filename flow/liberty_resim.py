@@ -18,10 +18,11 @@ import numpy as np
 
 from flow import liberty_bench as lb, liberty_char as lc, liberty_write as lw, not_yet_met, static_bench
 from flow.extraction import extracted_netlist
+from stscl import spec
 from verify.ngspice_deck import run as ngspice, value
 
 ROOT = lw.cell_registry.ROOT
-TOLERANCE = 0.10
+TOLERANCE = spec.number("limits", "liberty_resim_tol")     # the specification's
 CORNERS = list(lb.corners())
 PREFIX = "liberty resim "
 ISSUE = 12

@@ -60,3 +60,14 @@ def summary(path=PATH):
     head = f"Figures not yet met ({len(listed)}, from {os.path.relpath(path, cell_registry.ROOT)}):"
     table = [l.rstrip() for l in open(path) if l.startswith("|")]
     return "\n".join([head] + table)
+
+
+SPEC_PREFIX = "spec "           # a part of the specification not built yet (spec/nimble_tail.toml [not_built])
+
+
+def spec_problems(parts, path=PATH):
+    """[text]: a part of the specification's [not_built] with no row "spec <part>", a "spec " row that
+    names no such part."""
+    listed = {f[len(SPEC_PREFIX):] for f in figures(SPEC_PREFIX, path)}
+    return ([f"spec part not built and not listed: {p}" for p in sorted(set(parts) - listed)]
+            + [f"listed as not built, not a part of the specification: {p}" for p in sorted(listed - set(parts))])

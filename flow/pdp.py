@@ -23,6 +23,7 @@ from flow import not_yet_met, output_cap, static_bench
 from flow.extraction import extracted_netlist
 from flow.runner import jobs_parser, save_figure, write_atomic
 from sizing.replica_bias import sizing
+from stscl import spec
 from verify.ngspice_deck import run as ngspice, value
 from verify.ngspice_run import one_folder_each
 
@@ -34,8 +35,8 @@ C_LS = (10e-15, 30e-15, 100e-15, 300e-15)
 CORNER, TEMP, VDD = "tt", 27, 0.7
 EDGE = 1e-9
 HOLD_TAUS = 12
-AIM = 1.2
-AIM_FROM = 30e-15
+AIM = spec.number("limits", "pdp_floor_ratio")      # the specification's aim ...
+AIM_FROM = spec.number("limits", "pdp_from")         # ... from this C_L up
 PREFIX = "pdp "
 ISSUE = 11
 

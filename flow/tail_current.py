@@ -29,6 +29,7 @@ from flow import not_yet_met, postlayout as pl, static_bench
 from flow.extraction import extracted_netlist
 from flow.runner import jobs_parser, save_figure, write_atomic
 from sizing.replica_bias import sizing
+from stscl import spec
 from stscl.sizing_data import tail_unit
 from verify.ngspice_deck import run as ngspice
 from verify.ngspice_run import one_folder_each
@@ -40,7 +41,7 @@ SPEC_CORNERS = ("tt", "ss", "ff")
 SPEC_TEMP = 27
 SPEC_VDDS = (0.5, 0.6, 0.7, 0.9, 1.2)
 STATED_TEMPS = (-40, 125)          # the error is stated there, not required
-TOL = 0.10
+TOL = spec.number("limits", "tail_tol")       # the specification's
 PREFIX = "tail "                   # figures of reports/not-yet-met.md that this flow owns
 ISSUE = 11
 PROBE = "vtailprobe"

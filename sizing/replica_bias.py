@@ -15,6 +15,8 @@ import sys
 import time
 from pathlib import Path
 
+from stscl import spec
+
 from . import spice
 from .netlist import cells
 
@@ -22,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 JSON = ROOT / "sizing" / "replica_bias.json"
 REPORT = ROOT / "reports" / "replica-bias.md"
 VDDS = (0.7, 1.2)
-SWING_TOL = 0.10
+SWING_TOL = spec.number("limits", "swing_tol")     # the specification's swing window
 FANOUT_TOL = 0.05
 FANOUTS = (1, 2, 5, 10, 20, 50, 100)
 C_EACH = 10e-15

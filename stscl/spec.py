@@ -1,10 +1,15 @@
 """The specification, spec/nimble_tail.toml: the one file that holds what the library promises.
 Checks read their values through this module, never from a copy typed elsewhere.
 
-  pins(cell)   the cell's ports in the order an instance binds them ([pins]; an SFB variant
-               <cell>_sfb<drive>[_u<units>] has its cell's)
-A missing file, a TOML error, a cell with no entry or an entry that is not a list of distinct
-names is a SpecError naming the file and what is wrong.
+  pins(cell)          the cell's ports in the order an instance binds them ([pins]; an SFB variant
+                      <cell>_sfb<drive>[_u<units>] has its cell's)
+  number(section, key)   a number of [bias], [limits] or [block]
+  ranges()            {cell: (vdds, temps)} where each logic cell and converter is specified ([[range]])
+  liberty_corners()   [{name, model, temp, vdd, rc}] ([[liberty_corner]]; rc names an [rc] entry)
+  not_built()         {part: what} ([not_built])
+A missing file, a TOML error, a missing section or key, a value of the wrong type, a cell with no
+entry or in two, or an entry that is not a list of distinct names is a SpecError naming the file and
+what is wrong.
 """
 import functools
 import os
@@ -46,3 +51,60 @@ def pins(cell, path=PATH):
     if len(set(got)) != len(got):
         raise SpecError(f"{path}: [pins] {name} lists a port twice: {got}")
     return list(got)
+
+
+def _section(name, path=PATH, kind=dict):
+    got = load(path).get(name)
+    if not isinstance(got, kind) or not got:
+        raise SpecError(f"{path}: no [{name}] {'table' if kind is dict else 'entries'}")
+    return got
+
+
+def number(section, key, path=PATH):
+    got = _section(section, path).get(key)
+    if isinstance(got, bool) or not isinstance(got, (int, float)):
+        raise SpecError(f"{path}: [{section}] {key} is {'missing' if got is None else f'not a number: {got!r}'}")
+    return float(got)
+
+
+def ranges(path=PATH):
+    """{cell: (sorted vdds, sorted temps)}: each cell in one [[range]] entry."""
+    out = {}
+    for k, r in enumerate(_section("range", path, list)):
+        cells, vdd, temp = r.get("cells"), r.get("vdd"), r.get("temp")
+        for what, v in (("cells", cells), ("vdd", vdd), ("temp", temp)):
+            if not isinstance(v, list) or not v:
+                raise SpecError(f"{path}: [[range]] {k + 1}: {what} is not a list: {v!r}")
+        if not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in vdd + temp):
+            raise SpecError(f"{path}: [[range]] {k + 1}: vdd / temp hold something other than numbers")
+        for c in cells:
+            if c in out:
+                raise SpecError(f"{path}: {c} is in two [[range]] entries")
+            out[c] = (sorted(float(v) for v in vdd), sorted(int(t) for t in temp))
+    return out
+
+
+CORNER_KEYS = {"name": str, "model": str, "temp": (int, float), "vdd": (int, float), "rc": str}
+
+
+def liberty_corners(path=PATH):
+    rc = _section("rc", path)
+    out = []
+    for k, c in enumerate(_section("liberty_corner", path, list)):
+        for key, kind in CORNER_KEYS.items():
+            if isinstance(c.get(key), bool) or not isinstance(c.get(key), kind):
+                raise SpecError(f"{path}: [[liberty_corner]] {k + 1}: {key} is missing or not a {kind}")
+        if c["rc"] not in rc:
+            raise SpecError(f"{path}: [[liberty_corner]] {c['name']}: rc {c['rc']!r} is no [rc] entry")
+        out.append({key: c[key] for key in CORNER_KEYS})
+    names = [c["name"] for c in out]
+    if len(set(names)) != len(names):
+        raise SpecError(f"{path}: a [[liberty_corner]] name twice: {names}")
+    return out
+
+
+def not_built(path=PATH):
+    got = _section("not_built", path)
+    if not all(isinstance(v, str) and v for v in got.values()):
+        raise SpecError(f"{path}: [not_built] holds an entry that is not a text")
+    return dict(got)

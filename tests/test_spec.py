@@ -1,0 +1,191 @@
+"""The specification (spec/nimble_tail.toml) against what reads or states the same values:
+
+- docs/specification.md is its rendering; sizing/sizing.json holds its I_SS and V_SW;
+- both SDCs meet its block timing (verify/sdc.py), and a copy just past each value, on either side and
+  one item at a time, fails; an SDC line of a form the check does not read is an error;
+- the Liberty corners of flow/liberty_bench.py and the views/lib headers are its corners, the block and
+  tiles configs leave the platform's RC set alone (its corners' RC), and the output C aim typed in
+  flow/output_cap.py is its value (a row of reports/not-yet-met.md until that module reads it);
+- where each cell is specified holds in reports/pvt.md at every corner (flow/spec_range.py), and a
+  claim of one failing temperature, a missing cell or an unknown one fails;
+- every part not built is a row "spec <part>" of the one list, and a list missing one fails;
+- the limits the checks apply are read from it (a copy of the file with a limit changed changes what
+  the module reads);
+- a garbled specification fails with the file and what is wrong named.
+  PYTHONPATH=. build/venv/bin/python -m pytest tests/test_spec.py -q
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from flow import liberty_bench, not_yet_met, pvt, pvt_report, spec_page, spec_range
+from stscl import cell_registry, spec
+from verify import sdc
+from verify.tools import ToolError
+
+ROOT = cell_registry.ROOT
+SDCS = ("block/nimble_block.sdc", "tiles/nimble_tiles.sdc")
+
+
+def _block():
+    return spec.number("block", "clock_period_ns"), spec.number("block", "io_delay_fraction"), \
+        spec.number("block", "output_load_pf")
+
+
+def test_the_page_is_the_specification_rendered():
+    assert open(spec_page.PAGE).read() == spec_page.render()
+
+
+def test_sizing_holds_the_specifications_bias():
+    s = json.load(open(os.path.join(ROOT, "sizing", "sizing.json")))
+    assert s["I_SS"] == spec.number("bias", "i_ss")
+    assert s["V_SW"] == spec.number("bias", "v_sw")
+    assert pvt.grids()[0][0] == spec.number("bias", "i_ss") and pvt.LOW_I == spec.number("bias", "i_ss_low")
+
+
+@pytest.mark.parametrize("path", SDCS)
+def test_each_sdc_meets_the_specification(path):
+    assert sdc.problems(open(os.path.join(ROOT, path)).read(), *_block()) == []
+
+
+def _edit(text, old, new):
+    assert old in text, old
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("sign", (+1, -1))
+def test_an_sdc_just_past_each_value_fails_one_item_at_a_time(sign):
+    text = open(os.path.join(ROOT, SDCS[0])).read()
+    period, fraction, load = _block()
+    past = 1 + sign * 1e-6
+    cases = {
+        "clock period": _edit(text, f"set clk_period {period:.1f}", f"set clk_period {period * past!r}"),
+        "output delay": _edit(text, "set_output_delay [expr {$clk_period / 10}]",
+                              f"set_output_delay [expr {{$clk_period / {10 / past!r}}}]"),
+        "input delay": _edit(text, "set_input_delay [expr {$clk_period / 10}]",
+                             f"set_input_delay [expr {{$clk_period / {10 / past!r}}}]"),
+        "set_load": _edit(text, f"set_load {load:g}", f"set_load {load * past!r}"),
+    }
+    for what, t in cases.items():
+        got = sdc.problems(t, period, fraction, load)
+        assert len(got) == 1, (what, got)
+        assert what.split()[-1] in got[0] or (what == "clock period" and "clock period" in got[0]), (what, got)
+
+
+def test_an_sdc_the_check_cannot_read_fails():
+    text = open(os.path.join(ROOT, SDCS[0])).read()
+    with pytest.raises(ToolError, match="not a form"):
+        sdc.values(text + "set_max_fanout 8 [current_design]\n")
+    with pytest.raises(ToolError, match="no clk_period"):
+        sdc.values(re.sub(r"(?m)^set clk_period .*\n", "", text))
+    with pytest.raises(ToolError, match="2 clocks"):
+        sdc.values(text + "create_clock -name c2 -period $clk_period [get_ports din]\n")
+    assert "no set_load" in sdc.problems(re.sub(r"(?m)^set_load .*\n", "", text), *_block())
+
+
+def _corners_of_the_bench():
+    return [{"name": c.name, "model": c.model, "temp": c.temp, "vdd": c.vdd} for c in liberty_bench.corners().values()]
+
+
+def _corner_problems(bench, wanted):
+    keys = ("name", "model", "temp", "vdd")
+    a = sorted(tuple(c[k] for k in keys) for c in bench)
+    b = sorted(tuple(c[k] for k in keys) for c in wanted)
+    return [] if a == b else [f"the bench's corners {a} are not the specification's {b}"]
+
+
+def test_the_liberty_corners_are_the_specifications(tmp_path):
+    corners = spec.liberty_corners()
+    assert _corner_problems(_corners_of_the_bench(), corners) == []
+    for c in corners:
+        text = open(os.path.join(ROOT, "views", "lib", f"nimble_tail_{c['name']}.lib")).read()
+        assert float(re.search(r"nom_voltage : ([\d.]+);", text).group(1)) == pytest.approx(c["vdd"], abs=1e-9)
+        assert float(re.search(r"nom_temperature : (-?[\d.]+);", text).group(1)) == c["temp"]
+    moved = [dict(c) for c in corners]
+    moved[0]["vdd"] += 0.001
+    assert _corner_problems(_corners_of_the_bench(), moved)
+
+
+def _rc_overrides(text):
+    return re.findall(r"(?m)^\s*export\s+(SET_RC_TCL|RCX_RULES|RCX_RC_CORNER)\b", text)
+
+
+def test_the_block_and_tiles_use_the_platforms_rc_set_as_specified():
+    assert {c["rc"] for c in spec.liberty_corners()} == {"platform"}
+    for cfg in ("block/config.mk", "tiles/config.mk"):
+        assert _rc_overrides(open(os.path.join(ROOT, cfg)).read()) == [], cfg
+    assert _rc_overrides("export RCX_RULES = other.rules\n") == ["RCX_RULES"]
+
+
+def test_the_output_c_aim_typed_in_its_module_is_the_specifications():
+    from flow import output_cap
+    assert output_cap.AIM == spec.number("limits", "output_c")
+    assert "spec limits read here" in not_yet_met.figures("spec ")
+
+
+def test_where_each_cell_is_specified_holds_in_the_pvt_grid(tmp_path):
+    entries = pvt_report.entries(open(pvt.REPORT).read())
+    i_ss = spec.number("bias", "i_ss")
+    ranges = spec.ranges()
+    assert spec_range.problems(ranges, entries, i_ss) == []
+    # stscl_dff claimed at 0.7 V over the whole temperature range: it passes at -40 and 27 C, fails at 125 C
+    more = dict(ranges, stscl_dff=([0.7, 1.2], [-40, 27, 125]))
+    got = spec_range.problems(more, entries, i_ss)
+    assert got and all(p.startswith("stscl_dff ") and " 125 C 0.7 V: claimed, fails" in p for p in got), got
+    assert spec_range.problems(dict(more, stscl_dff=([0.7, 1.2], [-40, 27])), entries, i_ss) == []
+    less = {k: v for k, v in ranges.items() if k != "stscl_buf"}
+    assert spec_range.problems(less, entries, i_ss) == ["stscl_buf: no [[range]] entry (the PVT grid has it)"]
+    assert spec_range.problems(dict(ranges, nokit_cell=([1.2], [27])), entries, i_ss) == \
+        ["nokit_cell: a [[range]] names it, the PVT grid does not have it"]
+    assert spec_range.problems(dict(ranges, stscl_buf=([0.65], [27])), entries, i_ss)[0].endswith("not a point of the PVT grid")
+
+
+def test_every_part_not_built_is_a_row_of_the_list(tmp_path):
+    parts = spec.not_built()
+    assert not_yet_met.spec_problems(parts) == []
+    rows = [r for r in not_yet_met.rows() if r[0] != "spec power gating"]
+    short = tmp_path / "list.md"
+    short.write_text(not_yet_met.render(rows))
+    assert not_yet_met.spec_problems(parts, str(short)) == ["spec part not built and not listed: power gating"]
+    assert not_yet_met.spec_problems({**parts, "nokit part": "x"}) == ["spec part not built and not listed: nokit part"]
+
+
+def test_the_checks_read_their_limits_from_it(tmp_path):
+    """A copy of the specification with every limit tripled, made number()'s default file in a fresh
+    process before the modules are imported: each module reads the changed value."""
+    text = open(spec.PATH).read()
+    for key in ("swing_tol", "tail_tol", "liberty_resim_tol", "area_floor_ratio", "pdp_floor_ratio", "pin_access_s"):
+        text = re.sub(rf"(?m)^{key} = ([0-9.e-]+)", lambda m: f"{m.group(0).split('=')[0]}= {float(m.group(1)) * 3!r}", text)
+    changed = tmp_path / "spec.toml"
+    changed.write_text(text)
+    probe = ("import stscl.spec as s; s.number.__defaults__ = (%r,);      # number()'s default file: the copy\n"
+             "import sizing.replica_bias as r, flow.tail_current as t, flow.liberty_resim as l, flow.area_report as a,"
+             " flow.pdp as p, flow.lef_bench as b;"
+             "print(r.SWING_TOL, t.TOL, l.TOLERANCE, a.LIMIT, p.AIM, b.AIM_S)") % str(changed)
+    out = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, cwd=ROOT,
+                         env=dict(os.environ, PYTHONPATH=ROOT))
+    assert out.returncode == 0, out.stderr[-2000:]
+    got = [float(x) for x in out.stdout.split()]
+    assert got == pytest.approx([0.3, 0.3, 0.3, 3.45, 3.6, 6.0])
+
+
+def test_a_garbled_specification_names_the_file_and_what_is_wrong(tmp_path):
+    base = open(spec.PATH).read()
+    cases = [
+        (base.replace("swing_tol = 0.10", "swing_tol = \"ten\""), lambda p: spec.number("limits", "swing_tol", p), "not a number"),
+        (base.replace("tail_tol = 0.10", "tailtol = 0.10"), lambda p: spec.number("limits", "tail_tol", p), "is missing"),
+        (base.replace('cells = ["stscl_dff"]', 'cells = ["stscl_dff", "stscl_buf"]'), spec.ranges, "in two"),
+        (base.replace('rc = "platform"', 'rc = "nokit"', 1), spec.liberty_corners, "no \\[rc\\] entry"),
+        (base.replace('temp = 25\n', 'temp = "hot"\n', 1), spec.liberty_corners, "temp is missing or not"),
+        (base.replace("[not_built]", "[notbuilt]"), spec.not_built, "no \\[not_built\\]"),
+    ]
+    for k, (text, read, words) in enumerate(cases):
+        path = tmp_path / f"spec{k}.toml"          # one file each: spec.load caches by path
+        path.write_text(text)
+        with pytest.raises(spec.SpecError, match=words) as e:
+            read(str(path))
+        assert str(path) in str(e.value)

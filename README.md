@@ -51,11 +51,11 @@ under `build/` (git-ignored). The Python packages the project imports are listed
 | folder | what |
 |---|---|
 | `stscl/` | the Python package: `rules.py` (kit rules by the kit's names, from its rule file), `row.py` (row architecture), `kit_edges.py` (kit cell reaches, measured), `kitdev.py` (the kit's nmos/pmos PCells, wrapped and cleaned), `mosrow.py` (a finger row with its routing), `primitives/` (one module each), `registry.py`, `library.py` + `library_cells.py` + `pcell.py` (the KLayout library `nimble_tail`), `spec.py` (reads the specification) |
-| `spec/` | `nimble_tail.toml`, the specification: today the cells' port orders (LVS binds each CDL to them) |
+| `spec/` | `nimble_tail.toml`, the specification (rendered: `docs/specification.md`): bias, where each cell is specified, the Liberty corners, limits, block timing, port orders, the parts not built |
 | `cdl/` | hand-written schematics (`primitives/`) and of the LVS frames (`frames/`) |
 | `sizing/` | `make sizing`: the paper's relations recomputed for SG13G2 with ngspice; writes `sizing/sizing.json`, the one data file PCells read |
-| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), a cell's LVS reference bound to the specification's port order (`lvs_reference.py`), each LVS setup's W / L tolerance read from it (`lvs_tolerance.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`), LEF against GDS (`lef_vs_gds.py`), PDN shapes against our cells' metal in a block (`pdn_overlap.py`), the row check for a block's PDN and router (`row_pdn.py`) |
-| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff` (both batched: `batch_signoff`), `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`, `damage_netlist`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `tiles` (the tiler; its set-up in `tiles/`), `orfs_run` (what both run through OpenROAD-flow-scripts and sign off), `proof_ring` (the ring-oscillator proof), `bias_coupling` (each net's extracted C to VBN / VBP) |
+| `verify/` | drivers: kit DRC (`drc.py`), kit LVS (`lvs.py`), a cell's LVS reference bound to the specification's port order (`lvs_reference.py`), each LVS setup's W / L tolerance read from it (`lvs_tolerance.py`), our gate-aware NW.b1 check (`nwb1.drc`, `nwb1.py`), sign-off frames (`frame.py`), Magic extraction (`magic_extract.py`), netgen (`netgen_lvs.py`), junction C (`junction_cap.py`), klayout-pex (`pex_crosscheck.py`), Icarus runs of the models (`verilog_sim.py`), rail DC test (`rail_dc.py`), label check (`labels.py`), shape connectivity (`connectivity.py`), LEF against GDS (`lef_vs_gds.py`), PDN shapes against our cells' metal in a block (`pdn_overlap.py`), the row check for a block's PDN and router (`row_pdn.py`), an SDC against the specification's block timing (`sdc.py`) |
+| `flow/` | what the Makefile calls: `build`, `signoff`, `cell_signoff` (both batched: `batch_signoff`), `abutment`, `kit_xor`, `extraction`, `postlayout`, `faults`, `damage` (+ `damage_draw`, `damage_batch`, `damage_netlist`), `verilog_models`, `verilog_delays`, `site_lef`, `row_picture`, `well_report`, `area_report`, `toggle_rate` (+ `toggle_bench`), `datasheet`, `lef` (+ `lef_abstract`, `lef_write`, `lef_bench`), `block` (the routed block; its ORFS set-up in `block/`), `tiles` (the tiler; its set-up in `tiles/`), `orfs_run` (what both run through OpenROAD-flow-scripts and sign off), `proof_ring` (the ring-oscillator proof), `bias_coupling` (each net's extracted C to VBN / VBP), `level_plan` (the SFB level plan), `spec_page` (the specification's page), `spec_range` (where each cell is specified, against the PVT grid) |
 | `views/` | committed LEF (the SITE, the cell LEF in its CORE and BLOCK forms), the Verilog models and the Liberty files (`views/lib/`) |
 | `docs/` | `row-architecture.md` and its picture; `datasheets/` (generated: `make datasheets`) |
 | `reports/` | short committed reports: sizing, wells, cell areas and sign-off, replica bias, converters, extraction, toggle rate, LEF pin access, damage suite, routed block, ring proof, and the one list of figures not yet met |
@@ -141,6 +141,29 @@ that holds the replica's output within 9.4 mV of VREF at every corner (26.3 mV w
 0.13 um pair, at ss -40 C 0.6 V, where every cell then swung 266 mV). `make converters`
 (`reports/converters.md`) runs both converters beside the kit's sg13g2_inv_1 at every corner.
 
+## The specification (issue 25, first part)
+
+`spec/nimble_tail.toml`, read through `stscl/spec.py` and rendered as `docs/specification.md`
+(`make spec`): the bias (I_SS, V_SW), where each cell is specified (the supplies and temperatures at
+which `make pvt` passes it at every process corner, nothing between or beyond), the Liberty corners
+with their ngspice section, temperature, supply and RC set, the limits the checks apply (the swing
+window, the tail and Liberty re-simulation tolerances, the area, output C, PDP and pin-access aims,
+the CI budget), the block's clock, I/O delays and output load, the port orders, and the parts not built
+yet. The swing window (`sizing/replica_bias.py`, and through it `flow/postlayout.py`, the PVT grid and
+the level plan), the tail tolerance, the Liberty re-simulation tolerance and the area, PDP and
+pin-access aims are read from it. `tests/test_spec.py` checks the rest against it: both SDCs
+(`verify/sdc.py`: a copy just past each value, on either side, one item at a time, fails; a line of a
+form the check does not read is an error), the Liberty corners of `flow/liberty_bench.py` and the
+`views/lib` headers, the block and tiles configs (the platform's one RC set), sizing.json's I_SS and
+V_SW, the output C aim still typed in `flow/output_cap.py`, where each cell is specified against
+`reports/pvt.md` (`flow/spec_range.py`), and every part not built against the rows "spec ..." of
+`reports/not-yet-met.md`. Not built yet, each such a row: the block timed at every corner with
+slack per corner, derates, max transition / capacitance / fanout, slow and fast RC sets, the range
+stated in the Liberty headers and datasheets, the Liberty corners and output C aim read from the
+file (their modules are inputs of committed reports' hashes), and the specification's parts that are
+not cells yet (power gating, the Monte Carlo offset option, held cells, ANTENNADIFFAREA, the SFB
+gamma_I variants in `make test`).
+
 ## LVS: what each setup compares (issue 22)
 
 Two LVS setups sign the cells off: the kit's KLayout deck (`run_lvs.py`, deep mode, `verify/lvs.py`:
@@ -200,7 +223,7 @@ bad parameter with the kit rule it breaks (`Gat.a`, `Act.a`, `Act.d`).
 |---|---|---|---|---|
 | `nimble_tail_typ_0p70V_25C.lib` | mos_tt | 0.70 V | 25 C | the cells' own supply |
 | `nimble_tail_typ_1p20V_25C.lib` | mos_tt | 1.20 V | 25 C | the kit's core supply |
-| `nimble_tail_slow_0p60V_125C.lib` | mos_ss | 0.60 V | 125 C | the lowest supply the cells are specified for (the PVT grid's, `reports/pvt.md`) |
+| `nimble_tail_slow_0p60V_125C.lib` | mos_ss | 0.60 V | 125 C | the PVT grid's lowest supply; only stscl_buf, stscl_and2 and the converters are specified there (`docs/specification.md`) |
 | `nimble_tail_fast_1p32V_m40C.lib` | mos_ff | 1.32 V | -40 C | the kit's fast corner |
 | `nimble_tail_fast_0p70V_125C.lib` | mos_ff | 0.70 V | 125 C | leakage |
 

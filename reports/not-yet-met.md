@@ -659,5 +659,15 @@ figures fails on a point missing here and on a listed point that now passes.
 | proof ring gamma_d stscl_mux2_sfb1_u10 10 nA 300 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.1) not faster than the plain one at equal current: gamma_d 0.825, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1_u3 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.33) not faster than the plain one at equal current: gamma_d 0.819, aim above 1 from 100 fF | 11 |
 | proof ring gamma_d stscl_mux2_sfb1 10 nA 100 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | SFB stage (gamma_I 0.5) not faster than the plain one at equal current: gamma_d 0.886, aim above 1 from 100 fF | 11 |
-| specification file | spec/nimble_tail.toml (stscl/spec.py) | it holds the cells' port orders only (issue 22: LVS binds each CDL to them); I_SS, V_SW, the operating range per family, the corners with their RC corners, every limit a check applies and the block's clock, I/O delays and derates are still typed in the modules, SDCs and configs that use them | 25 |
 | sfb level plan 0.7 V | make level-plan (flow/level_plan.py): docs/level-plan.md | at 0.7 V each SFB drive passes the level plan at 9 of 15 corner and temperature points (tt -40 C, ss -40 / 27 C, sf -40 / 27 C, fs -40 C fail: the driven tail has less V_DS than its knee, 101.5-102.5 mV short at ss -40 C, where the lowest VDD is 0.813-0.831 V); no design change is drawn: of the schematic candidates only a follower of 2 / 1 um with its bulk on its source (an isolated p-well) reaches 0.7 V at ss -40 C (0.696 V) and keeps its swing at ff 125 C | 23 |
+| spec power gating | spec/nimble_tail.toml [not_built] (docs/specification.md) | the power-gated variant with isolation and retention in a micro-pipeline (Hassan et al., Microelectronics Journal 74 (2018), Sec. 4): not built | 25 |
+| spec monte carlo offset | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Monte Carlo offset option between an SFB pair and the replica: not built | 25 |
+| spec held cells | spec/nimble_tail.toml [not_built] (docs/specification.md) | the held cells and drives: not built | 25 |
+| spec antennadiffarea | spec/nimble_tail.toml [not_built] (docs/specification.md) | ANTENNADIFFAREA on the outputs of the cell LEF: not built | 25 |
+| spec sfb gamma_I in ci | spec/nimble_tail.toml [not_built] (docs/specification.md) | the SFB cells at gamma_I 0.1 / 0.33 (the _u10 / _u3 variants) in make test: not built | 25 |
+| spec derates | spec/nimble_tail.toml [not_built] (docs/specification.md) | timing derates in the block's and the tiles' SDC: not built | 25 |
+| spec max transition capacitance fanout | spec/nimble_tail.toml [not_built] (docs/specification.md) | set_max_transition / set_max_capacitance / set_max_fanout in the SDCs, and Liberty max_transition / max_capacitance from this file instead of each table's last index: not built | 25 |
+| spec rc corners | spec/nimble_tail.toml [not_built] (docs/specification.md) | a slow and a fast RC set for the slow and fast Liberty corners (the platform has one): not built | 25 |
+| spec block timed at every corner | spec/nimble_tail.toml [not_built] (docs/specification.md) | the block and the tiles timed at every Liberty corner with its RC set, setup and hold slack per corner in reports/block.md, a negative slack failing CI, and from that timing the docs' account of how CMOS logic launches into STSCL flip-flops without a hold race: not built | 25 |
+| spec range in the views | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Liberty headers and the datasheets stating where each cell is specified ([[range]]), a corner outside it marked not specified: not built | 25 |
+| spec limits read here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the values still typed in a module as well as here, each an input of a committed report's hash: the output C aim (flow/output_cap.py) and the Liberty corners (flow/liberty_bench.py); a test keeps each equal to this file: not built | 25 |

@@ -1,0 +1,86 @@
+# The specification
+
+Rendered from `spec/nimble_tail.toml` by `python -m flow.spec_page` (`make spec`);
+tests/test_spec.py keeps this page, the SDCs, the Liberty corners, sizing/sizing.json and the
+PVT grid equal to it.
+
+## Bias
+
+- I_SS 10 nA: the tail current the cells are sized, characterised and specified at
+- 1 nA: measured by the PVT grid, not specified
+- V_SW 240 mV: a plain output's swing
+
+## Where each cell is specified (10 nA)
+
+Every supply and temperature listed passes at every process corner of `make pvt` (tt, ss, ff, sf,
+fs; reports/pvt.md); nothing between or beyond them is claimed.
+
+| cells | VDD | temperature |
+|---|---|---|
+| stscl_buf, stscl_and2, stscl_to_cmos, stscl_from_cmos | 0.6, 0.7, 1.2 V | -40, 27, 125 C |
+| stscl_mux2, stscl_xor2, stscl_dlatch | 0.7, 1.2 V | -40, 27, 125 C |
+| stscl_dff, stscl_buf_sfb1, stscl_buf_sfb2, stscl_buf_sfb4, stscl_mux2_sfb1, stscl_mux2_sfb2, stscl_mux2_sfb4, stscl_xor2_sfb1, stscl_xor2_sfb2, stscl_xor2_sfb4, stscl_and2_sfb1, stscl_and2_sfb2, stscl_and2_sfb4, stscl_dlatch_sfb1, stscl_dlatch_sfb2, stscl_dlatch_sfb4, stscl_dff_sfb1, stscl_dff_sfb2, stscl_dff_sfb4 | 1.2 V | -40, 27, 125 C |
+
+## Liberty corners
+
+| corner | ngspice section | temperature | VDD | RC set |
+|---|---|---|---|---|
+| typ_0p70V_25C | mos_tt | 25 C | 0.70 V | platform |
+| typ_1p20V_25C | mos_tt | 25 C | 1.20 V | platform |
+| slow_0p60V_125C | mos_ss | 125 C | 0.60 V | platform |
+| fast_1p32V_m40C | mos_ff | -40 C | 1.32 V | platform |
+| fast_0p70V_125C | mos_ff | 125 C | 0.70 V | platform |
+
+- RC set `platform`: OpenROAD-flow-scripts' ihp-sg13g2 platform: setRC.tcl (OpenROAD), rcx_patterns.rules (OpenRCX)
+
+## Limits
+
+| limit | value |
+|---|---|
+| swing_tol | 0.1 |
+| tail_tol | 0.1 |
+| liberty_resim_tol | 0.1 |
+| area_floor_ratio | 1.15 |
+| output_c | 5e-15 |
+| pdp_floor_ratio | 1.2 |
+| pdp_from | 3e-14 |
+| pin_access_s | 2 |
+| ci_minutes | 60 |
+| ci_cores | 2 |
+
+## Block timing (block/nimble_block.sdc, tiles/nimble_tiles.sdc)
+
+| value | |
+|---|---|
+| clock_period_ns | 10000 |
+| io_delay_fraction | 0.1 |
+| output_load_pf | 0.01 |
+
+## Port orders
+
+| cell | ports, in the order an instance binds them |
+|---|---|
+| stscl_buf | A A_N Z Z_N VBN VBP VDD VSS |
+| stscl_mux2 | A A_N B B_N S S_N Z Z_N VBN VBP VDD VSS |
+| stscl_xor2 | A A_N B B_N Z Z_N VBN VBP VDD VSS |
+| stscl_and2 | A A_N B B_N Z Z_N VBN VBP VDD VSS |
+| stscl_dlatch | CK CK_N D D_N Q Q_N VBN VBP VDD VSS |
+| stscl_dff | CK CK_N D D_N Q Q_N VBN VBP VDD VSS |
+| stscl_to_cmos | A A_N Y VBN VBP VDD VSS |
+| stscl_from_cmos | A Z Z_N VBN VBP VDD VSS |
+| stscl_bias | VBN VBP VREF VDD VSS |
+| stscl_tap | VDD VSS |
+
+## Not built yet (each a row of reports/not-yet-met.md)
+
+- **power gating**: the power-gated variant with isolation and retention in a micro-pipeline (Hassan et al., Microelectronics Journal 74 (2018), Sec. 4)
+- **monte carlo offset**: the Monte Carlo offset option between an SFB pair and the replica
+- **held cells**: the held cells and drives
+- **antennadiffarea**: ANTENNADIFFAREA on the outputs of the cell LEF
+- **sfb gamma_I in ci**: the SFB cells at gamma_I 0.1 / 0.33 (the _u10 / _u3 variants) in make test
+- **derates**: timing derates in the block's and the tiles' SDC
+- **max transition capacitance fanout**: set_max_transition / set_max_capacitance / set_max_fanout in the SDCs, and Liberty max_transition / max_capacitance from this file instead of each table's last index
+- **rc corners**: a slow and a fast RC set for the slow and fast Liberty corners (the platform has one)
+- **block timed at every corner**: the block and the tiles timed at every Liberty corner with its RC set, setup and hold slack per corner in reports/block.md, a negative slack failing CI, and from that timing the docs' account of how CMOS logic launches into STSCL flip-flops without a hold race
+- **range in the views**: the Liberty headers and the datasheets stating where each cell is specified ([[range]]), a corner outside it marked not specified
+- **limits read here**: the values still typed in a module as well as here, each an input of a committed report's hash: the output C aim (flow/output_cap.py) and the Liberty corners (flow/liberty_bench.py); a test keeps each equal to this file
