@@ -11,6 +11,8 @@ OpenROAD-flow-scripts on platform ihp-sg13g2 (the kit's PDN recipe), then every 
     -> build/block/drc/, nwb1/ (the kit's run_drc.py --no_density, full; our NW.b1 check, merged GDS)
     -> build/block/lvs/ (the kit's run_lvs.py, flat: the merged GDS with the block's own pin labels
        only, against the routed netlist with our hand-written CDL and the kit's CDL)
+    -> build/block/timing/ (OpenSTA at each corner of the specification with a kit Liberty at its supply
+       and temperature: flow/block_timing.py; setup and hold worst slack per corner)
     -> reports/block.md, the "block " rows of reports/not-yet-met.md
 
   python -m flow.block [--jobs N] [--no-write]
@@ -21,7 +23,7 @@ import os
 import sys
 from dataclasses import dataclass
 
-from flow import orfs_run
+from flow import block_timing, orfs_run
 from flow.orfs_run import FlowError as BlockError, kit_cdl, library_gds, our_cdl   # noqa: F401 (the tests use them)
 from stscl import cell_registry
 
@@ -75,11 +77,12 @@ class Result:
     seconds: dict
 
 
-def evaluate(checks, overlaps, route, timing, drc, nwb1, lvs):
+def evaluate(checks, overlaps, route, timing, drc, nwb1, lvs, slacks, untimed):
+    """slacks: flow.block_timing.slacks (per corner of the specification with a kit Liberty); untimed:
+    the corners without one (block_timing.untimed)."""
     problems = orfs_run.check_problems(checks, route, overlaps, drc, nwb1, lvs)
     t = timing
-    if t["setup__ws"] < 0 or t["hold__ws"] < 0:
-        problems.append(("timing", f"OpenSTA worst slack setup {t['setup__ws']:.0f} ns, hold {t['hold__ws']:.0f} ns"))
+    problems += block_timing.problems(slacks)
     if t["drv__max_slew"] or t["drv__max_cap"]:
         problems.append(("slew and load limits", f"OpenSTA: {t['drv__max_slew']} max-slew and {t['drv__max_cap']} "
                          "max-capacitance violations"))
@@ -88,9 +91,10 @@ def evaluate(checks, overlaps, route, timing, drc, nwb1, lvs):
     for k, v in common.items():
         figures[k] = v
         if k == "pin access (s)":
-            figures["worst slack setup / hold (ns, typical 1.20 V, 100 kHz)"] = \
-                f"{t['setup__ws']:.0f} / {t['hold__ws']:.0f}"
-            figures["max-slew / max-capacitance violations"] = f"{t['drv__max_slew']} / {t['drv__max_cap']}"
+            for name, (setup, hold) in slacks.items():
+                figures[f"worst slack setup / hold (ns) at {name}"] = f"{setup:.0f} / {hold:.0f}"
+            figures["corners not timed"] = "; ".join(f"{n}: {why}" for n, why in untimed) or "none"
+            figures["max-slew / max-capacitance violations (typical 1.20 V)"] = f"{t['drv__max_slew']} / {t['drv__max_cap']}"
     return figures, problems
 
 
@@ -114,7 +118,9 @@ def main(argv=None):
     args = orfs_run.parser(__doc__).parse_args(argv)
     seconds = {}
     r = orfs_run.run_and_check(DESIGN, args.jobs, seconds, say, dict(STSCL_TAP_PITCH_UM=f"{tap_pitch_um():.3f}"))
-    figures, problems = evaluate(r.checks, r.overlaps, r.route, orfs_run.timing_figures(DESIGN), r.drc, r.nwb1, r.lvs)
+    say("OpenSTA at the specification's corners ...")
+    figures, problems = evaluate(r.checks, r.overlaps, r.route, orfs_run.timing_figures(DESIGN), r.drc, r.nwb1, r.lvs,
+                                 block_timing.slacks(DESIGN), block_timing.untimed())
     orfs_run.publish(DESIGN, render(Result(figures, problems, seconds)), REPORT, PREFIX, rows(problems), problems,
                      args.no_write, say)
     return 0

@@ -1,7 +1,10 @@
 """The routed block (issue 13): block/nimble_block.v uses every cell of ours beside kit cells; `make
 block`'s flow runs (OpenROAD-flow-scripts, the kit's PDN recipe, then every check); what it finds
 not met is exactly the "block " rows of the one list, and the committed report is what it gives.
-Each check of our own (row pairs, PDN over our metal) is shown failing on a damaged copy."""
+Each check of our own (row pairs, PDN over our metal) is shown failing on a damaged copy. The block
+is timed at every corner of the specification that has a kit Liberty (flow/block_timing.py): no
+slack is negative there, and the routed block under a copy of its SDC with a 1 ns clock fails setup
+at each such corner; a negative setup or hold slack at one corner alone is a problem of that corner."""
 import os
 import re
 import shutil
@@ -9,7 +12,7 @@ import subprocess
 
 import pytest
 
-from flow import block, not_yet_met, orfs_run
+from flow import block, block_timing, not_yet_met, orfs_run
 from stscl import cell_registry
 
 NETLIST = os.path.join(cell_registry.ROOT, "block", "nimble_block.v")
@@ -66,9 +69,10 @@ def test_what_is_not_met_is_the_block_rows_of_the_one_list(run):
 
 def test_committed_report_is_what_the_flow_gives(run):
     committed = open(block.REPORT).read()
-    skip = ("routed wirelength (um)", "pin access (s)", "worst slack setup / hold (ns, typical 1.20 V, 100 kHz)")
+    skip = lambda k: k in ("routed wirelength (um)", "pin access (s)") or k.startswith("worst slack setup / hold")
     now, then = orfs_run.read_figures(run), orfs_run.read_figures(committed)
-    assert {k: v for k, v in now.items() if k not in skip} == {k: v for k, v in then.items() if k not in skip}
+    assert {k: v for k, v in now.items() if not skip(k)} == {k: v for k, v in then.items() if not skip(k)}
+    assert sorted(now) == sorted(then)
     assert orfs_run.read_not_met(committed) == orfs_run.read_not_met(run)
 
 
@@ -131,3 +135,55 @@ def test_block_lvs_sees_two_pins_swapped(run, tmp_path):
     lvs = run_kit_lvs(gds, block.lvs_netlist(os.path.join(block.BUILD, "checks")), block.TOP,
                       str(tmp_path / "lvs"), mode="flat")
     assert not lvs.match
+
+
+def _slack_figures(text):
+    return {k[len("worst slack setup / hold (ns) at "):]: tuple(float(x) for x in v.split(" / "))
+            for k, v in orfs_run.read_figures(text).items() if k.startswith("worst slack setup / hold (ns) at ")}
+
+
+def test_no_slack_is_negative_at_any_timed_corner(run):
+    """The block is timed at each corner of the specification with a kit Liberty at its supply and
+    temperature (typical 1.20 V 25 C, fast 1.32 V -40 C today), and neither slack is negative there."""
+    got = _slack_figures(run)
+    assert set(got) == {c["name"] for c, kit in block_timing.pairs() if kit}
+    assert all(s >= 0 and h >= 0 for s, h in got.values()), got
+    untimed = orfs_run.read_figures(run)["corners not timed"]
+    assert all(name in untimed for name, _ in block_timing.untimed())
+
+
+def test_a_1ns_clock_fails_setup_at_every_timed_corner(run, tmp_path):
+    """The routed block's results under a copy of its SDC with the clock at 1 ns (its cells take hundreds
+    of ns): a negative setup slack, a problem of each timed corner."""
+    d = orfs_run.Design(block.TOP, block.CONFIG, str(tmp_path / "b"))
+    os.makedirs(d.results)
+    for f in ("6_final.v", "6_final.spef"):
+        shutil.copy(os.path.join(block.RESULTS, f), d.results)
+    sdc = open(os.path.join(block.RESULTS, "6_final.sdc")).read()
+    fast, n = re.subn(r"(?m)^create_clock (.*)-period [0-9.]+", r"create_clock \g<1>-period 1.0", sdc)
+    assert n == 1
+    open(os.path.join(d.results, "6_final.sdc"), "w").write(fast)
+    sl = block_timing.slacks(d, run_dir=str(tmp_path / "timing"))
+    assert sl and all(s < 0 for s, _ in sl.values()), sl
+    assert [f for f, _ in block_timing.problems(sl)] == [f"timing {n}" for n in sl]
+
+
+def test_one_corners_negative_slack_alone_is_its_problem():
+    ok = (0.0, 319.0)
+    for bad in ((-0.01, 319.0), (0.0, -0.01)):
+        for order in ((("a", bad), ("b", ok)), (("b", ok), ("a", bad))):
+            got = block_timing.problems(dict(order))
+            assert [f for f, _ in got] == ["timing a"], (bad, order)
+    assert block_timing.problems({"a": (0.0, 0.0)}) == []
+
+
+def test_timing_without_a_result_or_a_slack_fails(tmp_path):
+    d = orfs_run.Design(block.TOP, block.CONFIG, str(tmp_path / "none"))
+    with pytest.raises(orfs_run.FlowError, match="did not finish"):
+        block_timing.slacks(d)
+    with pytest.raises(orfs_run.FlowError, match="0 setup slacks"):
+        block_timing.read_slacks("slack_hold 3.0\n")
+    lib = tmp_path / "x.lib"
+    lib.write_text("library (x) {\n  nom_process : 1;\n}\n")
+    with pytest.raises(orfs_run.FlowError, match="nom_voltage"):
+        block_timing.nominal(str(lib))

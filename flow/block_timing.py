@@ -1,0 +1,111 @@
+"""A routed design (the block, the tiles) timed by OpenSTA at the specification's Liberty corners
+(spec/nimble_tail.toml [[liberty_corner]]): our cells share the kit cells' VDD rails, so a corner is
+timed where the kit's sg13g2_stdcell has a Liberty at the same supply and temperature (the platform's
+lib folder, each file's nom_voltage / nom_temperature read). The routed netlist (6_final.v), its SDC
+(6_final.sdc), OpenRCX's parasitics (6_final.spef: the corner's RC set, [rc], the platform's one),
+our Liberty and the kit's at that corner; worst setup and hold slack, ns.
+
+  pairs(kit_dir) -> [(spec corner, kit Liberty path or None)]
+  slacks(design, kit_dir, run_dir) -> {corner: (setup, hold)}; untimed(kit_dir) -> [(corner, why)]
+  problems(slacks) -> [(figure, what is missing)]: a negative setup or hold slack at a corner
+A run that prints no slack, a Liberty with no nominal supply or temperature, or a missing result
+file is an error (FlowError), never a figure.
+"""
+import os
+import re
+import subprocess
+
+from flow.orfs_run import FlowError, flow_home
+from stscl import cell_registry, spec
+
+ROOT = cell_registry.ROOT
+TIMEOUT = 600                   # s per OpenSTA run; one that outlasts it is an error
+
+
+def kit_lib_dir():
+    return os.path.join(flow_home(), "platforms", "ihp-sg13g2", "lib")
+
+
+def nominal(lib_path):
+    """(nom_voltage, nom_temperature) of a Liberty file (read from its head)."""
+    with open(lib_path, errors="replace") as f:
+        head = f.read(20000)
+    v = re.search(r"nom_voltage\s*:\s*([-0-9.eE+]+)\s*;", head)
+    t = re.search(r"nom_temperature\s*:\s*([-0-9.eE+]+)\s*;", head)
+    if not v or not t:
+        raise FlowError(f"{lib_path}: no nom_voltage / nom_temperature in its header")
+    return float(v.group(1)), float(t.group(1))
+
+
+def pairs(kit_dir=None):
+    kit_dir = kit_dir or kit_lib_dir()
+    kits = [os.path.join(kit_dir, f) for f in sorted(os.listdir(kit_dir)) if f.startswith("sg13g2_stdcell_")
+            and f.endswith(".lib")]
+    if not kits:
+        raise FlowError(f"no sg13g2_stdcell Liberty under {kit_dir}")
+    at = {nominal(k): k for k in kits}
+    out = []
+    for c in spec.liberty_corners():
+        match = [k for (v, t), k in at.items() if abs(v - c["vdd"]) < 1e-6 and abs(t - c["temp"]) < 1e-6]
+        out.append((c, match[0] if match else None))
+    return out
+
+
+def untimed(kit_dir=None):
+    return [(c["name"], f"the kit has no sg13g2_stdcell Liberty at {c['vdd']:.2f} V {c['temp']:g} C")
+            for c, k in pairs(kit_dir) if k is None]
+
+
+def script(design, ours, kit):
+    r = design.results
+    return "\n".join([f"read_liberty {kit}", f"read_liberty {ours}",
+                      f"read_verilog {os.path.join(r, '6_final.v')}", f"link_design {design.top}",
+                      f"read_sdc {os.path.join(r, '6_final.sdc')}", f"read_spef {os.path.join(r, '6_final.spef')}",
+                      'puts "slack_setup [sta::format_time [sta::worst_slack_cmd max] 3]"',
+                      'puts "slack_hold [sta::format_time [sta::worst_slack_cmd min] 3]"', ""])
+
+
+def read_slacks(text):
+    got = {}
+    for key in ("setup", "hold"):
+        m = re.findall(rf"^slack_{key} (-?[0-9.]+)\s*$", text, re.M)
+        if len(m) != 1:
+            raise FlowError(f"OpenSTA printed {len(m)} {key} slacks (one expected)")
+        got[key] = float(m[0])
+    return got["setup"], got["hold"]
+
+
+def slacks(design, kit_dir=None, run_dir=None):
+    """{corner name: (setup ns, hold ns)} at every corner with a kit Liberty."""
+    run_dir = run_dir or os.path.join(design.build, "timing")
+    os.makedirs(run_dir, exist_ok=True)
+    for f in ("6_final.v", "6_final.sdc", "6_final.spef"):
+        if not os.path.exists(os.path.join(design.results, f)):
+            raise FlowError(f"no {f} in {design.results}: the flow did not finish")
+    out = {}
+    for c, kit in pairs(kit_dir):
+        if kit is None:
+            continue
+        ours = os.path.join(ROOT, "views", "lib", f"nimble_tail_{c['name']}.lib")
+        if not os.path.exists(ours):
+            raise FlowError(f"our Liberty {ours} is missing")
+        tcl = os.path.join(run_dir, f"{c['name']}.tcl")
+        with open(tcl, "w") as f:
+            f.write(script(design, ours, kit))
+        try:
+            proc = subprocess.run(["sta", "-no_init", "-exit", tcl], capture_output=True, text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"time-out: OpenSTA at {c['name']} ran longer than {TIMEOUT} s") from None
+        with open(os.path.join(run_dir, f"{c['name']}.log"), "w") as f:
+            f.write(proc.stdout + proc.stderr)
+        if proc.returncode:
+            raise FlowError(f"OpenSTA at {c['name']} failed (exit {proc.returncode}); see {run_dir}/{c['name']}.log")
+        out[c["name"]] = read_slacks(proc.stdout)
+    if not out:
+        raise FlowError("no corner of the specification has a kit Liberty: nothing timed")
+    return out
+
+
+def problems(sl):
+    return [(f"timing {name}", f"OpenSTA worst slack setup {s:.2f} ns, hold {h:.2f} ns")
+            for name, (s, h) in sl.items() if s < 0 or h < 0]

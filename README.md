@@ -640,7 +640,15 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
   - check_power_grid on VDD and VSS;
   - the PDN's own shapes against our cells' drawn metal of every other net (`verify/pdn_overlap.py`:
     the router does not see inside our cells);
-  - OpenSTA's worst slack and slew / capacitance limits with our Liberty beside the kit's (typical 1.20 V).
+  - OpenSTA's slew / capacitance limits with our Liberty beside the kit's (typical 1.20 V), and its worst
+    setup and hold slack at each Liberty corner of the specification that the kit has a Liberty for at
+    the same supply and temperature (`flow/block_timing.py`: typical 1.20 V 25 C and fast 1.32 V -40 C;
+    our cells share the kit cells' rails, so the 0.60 and 0.70 V corners have no partner; the routed
+    netlist, its SDC and OpenRCX's parasitics). A negative slack at a timed corner is a row of the list
+    and fails `tests/test_block.py`; the routed block under a copy of its SDC with a 1 ns clock fails
+    setup at both corners (`tests/test_block.py`). The tiles are not timed: their SDC's virtual clock
+    launches no path (OpenSTA gives no finite slack, which `flow/block_timing.py` takes as an error,
+    never a figure): a row of the list.
 - **Sign-off on the merged GDS** (the flow's `6_final.gds`):
   - the kit's `run_drc.py --no_density` (full) and our NW.b1 check;
   - the kit's `run_lvs.py` against `write_cdl`'s netlist of the routed block with our hand-written

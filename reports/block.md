@@ -16,9 +16,11 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 | our / kit cell area (um2) | 2511 / 356 |
 | routed wirelength (um) | 3206 |
 | router violations | 0 |
-| pin access (s) | 23 |
-| worst slack setup / hold (ns, typical 1.20 V, 100 kHz) | 0 / 319 |
-| max-slew / max-capacitance violations | 0 / 0 |
+| pin access (s) | 9 |
+| worst slack setup / hold (ns) at typ_1p20V_25C | 0 / 319 |
+| worst slack setup / hold (ns) at fast_1p32V_m40C | 0 / 339 |
+| corners not timed | typ_0p70V_25C: the kit has no sg13g2_stdcell Liberty at 0.70 V 25 C; slow_0p60V_125C: the kit has no sg13g2_stdcell Liberty at 0.60 V 125 C; fast_0p70V_125C: the kit has no sg13g2_stdcell Liberty at 0.70 V 125 C |
+| max-slew / max-capacitance violations (typical 1.20 V) | 0 / 0 |
 | check_placement | OK |
 | our cells off a row pair | 0 |
 | antenna violations | 0 |
@@ -30,29 +32,29 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 
 | step | time (s) |
 |---|---|
-| OpenROAD-flow-scripts (all stages) | 161 |
+| OpenROAD-flow-scripts (all stages) | 103 |
 |   1_1_yosys_canonicalize | 0 |
 |   1_2_yosys | 0 |
-|   1_synth | 1 |
+|   1_synth | 0 |
 |   2_1_floorplan | 1 |
-|   2_2_floorplan_macro | 1 |
+|   2_2_floorplan_macro | 0 |
 |   2_3_floorplan_tapcell | 1 |
-|   2_4_floorplan_pdn | 1 |
+|   2_4_floorplan_pdn | 0 |
 |   3_1_place_gp_skip_io | 1 |
 |   3_2_place_iop | 1 |
 |   3_3_place_gp | 1 |
 |   3_4_place_resized | 1 |
 |   3_5_place_dp | 1 |
-|   4_1_cts | 7 |
-|   5_1_grt | 25 |
-|   5_2_route | 61 |
+|   4_1_cts | 4 |
+|   5_1_grt | 15 |
+|   5_2_route | 31 |
 |   5_3_fillcell | 1 |
 |   6_1_fill | 1 |
-|   6_1_merge | 5 |
-|   6_report | 4 |
-| checks | 1 |
-| PDN overlap check | 1 |
-| kit DRC + NW.b1 | 149 |
-| kit LVS | 14 |
+|   6_1_merge | 4 |
+|   6_report | 2 |
+| checks | 0 |
+| PDN overlap check | 0 |
+| kit DRC + NW.b1 | 121 |
+| kit LVS | 11 |
 
 Every check is met.
