@@ -30,7 +30,8 @@ def render(path=spec.PATH):
              f"- V_SW {n('bias', 'v_sw') * 1e3:g} mV: a plain output's swing", "",
              f"## Where each cell is specified ({n('bias', 'i_ss') * 1e9:g} nA)", "",
              "Every supply and temperature listed passes at every process corner of `make pvt` (tt, ss, ff, sf,",
-             "fs; reports/pvt.md); nothing between or beyond them is claimed.", "",
+             "fs; reports/pvt.md); the range runs from the lowest to the highest of each, nothing beyond it is",
+             "claimed. The datasheets mark each Liberty corner inside or not specified for the cell.", "",
              "| cells | VDD | temperature |", "|---|---|---|"]
     groups = {}
     for cell, (vdds, temps) in spec.ranges(path).items():

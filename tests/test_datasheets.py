@@ -57,8 +57,8 @@ def test_a_damaged_page_is_told(tmp_path, regenerated):
 
 
 def test_the_pages_follow_their_sources(tmp_path, regenerated):
-    """A damaged copy of a source (a toggle rate, a Liberty area, a swing of the PVT grid) regenerates
-    pages that differ from the committed ones where that figure is printed."""
+    """A damaged copy of a source (a toggle rate, a Liberty area, a swing of the PVT grid, a range of the
+    specification) regenerates pages that differ from the committed ones where that figure is printed."""
     report = tr.read()
     row = next(l for l in report.splitlines() if l.startswith(f"| {CELL} |"))
     cells = row.split("|")
@@ -71,8 +71,12 @@ def test_the_pages_follow_their_sources(tmp_path, regenerated):
     pvt = open(ds.src(ds.SOURCES, "pvt")).read()
     m = re.search(r"^\| stscl_and2 \| \+(\d+) \|", pvt, re.M)
     (tmp_path / "pvt.md").write_text(pvt[:m.start(1)] + str(int(m.group(1)) - 20) + pvt[m.end(1):])
+    sp = open(ds.src(ds.SOURCES, "spec")).read()
+    claim = 'cells = ["stscl_dff"]\nvdd = [1.2]'
+    assert claim in sp
+    (tmp_path / "spec.toml").write_text(sp.replace(claim, 'cells = ["stscl_dff"]\nvdd = [0.7, 1.2]'))   # a range widened
     for key, name, cell in (("toggle", "toggle.md", CELL), ("lib_1p2", "typ12.lib", "stscl_mux2"),
-                            ("pvt", "pvt.md", "stscl_and2")):
+                            ("pvt", "pvt.md", "stscl_and2"), ("spec", "spec.toml", "stscl_dff")):
         page = ds.cell_page(ds.load({key: str(tmp_path / name)}), cell)
         assert page != regenerated[f"{cell}.md"], key
         assert page.splitlines()[:3] == regenerated[f"{cell}.md"].splitlines()[:3]   # the same header: a figure moved

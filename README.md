@@ -144,8 +144,9 @@ that holds the replica's output within 9.4 mV of VREF at every corner (26.3 mV w
 ## The specification (issue 25, first part)
 
 `spec/nimble_tail.toml`, read through `stscl/spec.py` and rendered as `docs/specification.md`
-(`make spec`): the bias (I_SS, V_SW), where each cell is specified (the supplies and temperatures at
-which `make pvt` passes it at every process corner, nothing between or beyond), the Liberty corners
+(`make spec`): the bias (I_SS, V_SW), where each cell is specified (from the lowest to the highest of
+the supplies and temperatures at which `make pvt` passes it at every process corner, nothing beyond;
+each datasheet marks every Liberty corner inside that range or not specified), the Liberty corners
 with their ngspice section, temperature, supply and RC set, the limits the checks apply (the swing
 window, the tail and Liberty re-simulation tolerances, the area, output C, PDP and pin-access aims,
 the CI budget), the block's clock, I/O delays and output load, the port orders, and the parts not built
@@ -159,7 +160,7 @@ V_SW, the output C aim still typed in `flow/output_cap.py`, where each cell is s
 `reports/pvt.md` (`flow/spec_range.py`), and every part not built against the rows "spec ..." of
 `reports/not-yet-met.md`. Not built yet, each such a row: the block timed at every corner with
 slack per corner, derates, max transition / capacitance / fanout, slow and fast RC sets, the range
-stated in the Liberty headers and datasheets, the Liberty corners and output C aim read from the
+stated in the Liberty headers, the Liberty corners and output C aim read from the
 file (their modules are inputs of committed reports' hashes), and the specification's parts that are
 not cells yet (power gating, the Monte Carlo offset option, held cells, ANTENNADIFFAREA, the SFB
 gamma_I variants in `make test`).

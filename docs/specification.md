@@ -13,7 +13,8 @@ PVT grid equal to it.
 ## Where each cell is specified (10 nA)
 
 Every supply and temperature listed passes at every process corner of `make pvt` (tt, ss, ff, sf,
-fs; reports/pvt.md); nothing between or beyond them is claimed.
+fs; reports/pvt.md); the range runs from the lowest to the highest of each, nothing beyond it is
+claimed. The datasheets mark each Liberty corner inside or not specified for the cell.
 
 | cells | VDD | temperature |
 |---|---|---|
@@ -82,5 +83,5 @@ fs; reports/pvt.md); nothing between or beyond them is claimed.
 - **max transition capacitance fanout**: set_max_transition / set_max_capacitance / set_max_fanout in the SDCs, and Liberty max_transition / max_capacitance from this file instead of each table's last index
 - **rc corners**: a slow and a fast RC set for the slow and fast Liberty corners (the platform has one)
 - **block timed at every corner**: the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner). And from the timing, the docs' account of how CMOS logic launches into STSCL flip-flops without a hold race
-- **range in the views**: the Liberty headers and the datasheets stating where each cell is specified ([[range]]), a corner outside it marked not specified
+- **range in the views**: the Liberty headers stating where each cell is specified ([[range]]), a corner outside it marked not specified (the datasheets do: flow/datasheet.py)
 - **limits read here**: the values still typed in a module as well as here, each an input of a committed report's hash: the output C aim (flow/output_cap.py) and the Liberty corners (flow/liberty_bench.py); a test keeps each equal to this file
