@@ -50,7 +50,7 @@ SECONDS = {
     "tests/test_proof_supply.py": 26, "tests/test_output_cap.py": 25, "tests/test_bias_coupling.py": 25,
     "tests/test_extraction.py": 24, "sizing/test_replica_bias.py": 15, "tests/test_magic_drc.py": 14,
     "tests/test_datasheets.py": 13, "tests/test_klayout_library.py": 12,
-    "tests/test_lvs_setups.py": 107,
+    "tests/test_lvs_setups.py": 107, "tests/test_pcell_ranges.py": 64,
 }
 
 

@@ -47,6 +47,13 @@ def check_device(kind, w_finger, l):
         raise RuleError("Gat.a", f"gate length {l*1e6:.3f} um is below the minimum {um('Gat_a')} um")
     if w_finger < um("Act_a") * 1e-6 - 1e-12:
         raise RuleError("Act.a", f"finger width {w_finger*1e6:.3f} um is below the minimum Activ width {um('Act_a')} um")
+    head = round((um("Cnt_a") + 2 * um("Cnt_c")) * 1000)         # nm: a contact and its Activ enclosure
+    w_nm, g = round(w_finger * 1e9), round(um("grid") * 1000)
+    if w_nm < head and (head - w_nm) % (2 * g):
+        raise RuleError("grid", f"finger width {w_finger*1e6:.3f} um: the kit centres its contact head "
+                        f"({head / 1000:g} um: Cnt.a + 2 Cnt.c) on a narrower finger, so an odd number of "
+                        f"{g} nm steps below the head puts the contact off the {g} nm grid (take "
+                        f"{(w_nm - g) / 1000:g} or {(w_nm + g) / 1000:g} um)")
 
 
 class KitFingers:

@@ -7,7 +7,7 @@ script: `import stscl.library; stscl.library.register()`. Lengths are strings wi
 import klayout.db as db
 
 from .library_cells import CELL_PCELLS
-from .pcell import BOOL, INT, STRING, Param, ParameterErrors, StsclPCell, count, length, um_string
+from .pcell import BOOL, INT, STRING, Param, ParameterErrors, StsclPCell, count_in, length_upto, um_string
 from .primitives import diffpair, load_pair, sfb_pair, tail, taps
 from .registry import primitives
 from .rules import DBU_UM, RuleError, um
@@ -15,6 +15,16 @@ from .sizing_data import device, follower_units, series
 
 LIBRARY = "nimble_tail"
 TECHNOLOGY = "sg13g2"   # the <name> of the kit's tech/sg13g2.lyt
+
+# The PCells' upper bounds (ours, not the kit's: what a subthreshold STSCL primitive needs; the lower
+# bounds are the kit rules the drawing checks). tests/test_pcell_ranges.py walks each range.
+W_MAX = 2e-6            # m: a finger's width
+L_MAX = 2e-6            # m: a gate's length
+TAP_MAX = 20e-6         # m: a tap strip (LU.b: the reach a tap serves)
+NF_MAX = 16             # fingers per side of a pair
+M_MAX = 16              # tail units in parallel
+SERIES_MAX = 8          # gates in series in a tail unit
+N_MAX = 16              # tail units per follower
 
 
 def _sized(role):
@@ -29,13 +39,15 @@ def _signed_off_tap_length():
 
 
 def _width(what, role):
-    return Param(f"w{what}", f"{role} finger width, um ('0.5u'); Act.a: >= {um('Act_a')} um",
-                 _sized(role)[0], convert=length)
+    w = _sized(role)[0]
+    return Param(f"w{what}", f"{role} finger width, {um('Act_a'):g}-{W_MAX * 1e6:g} um ('{w}')", w,
+                 convert=length_upto(W_MAX))
 
 
 def _length(what, role):
-    return Param(f"l{what}", f"{role} gate length, um ('0.13u'); Gat.a: >= {um('Gat_a')} um",
-                 _sized(role)[1], convert=length)
+    l = _sized(role)[1]
+    return Param(f"l{what}", f"{role} gate length, {um('Gat_a'):g}-{L_MAX * 1e6:g} um ('{l}')", l,
+                 convert=length_upto(L_MAX))
 
 
 class _Primitive(StsclPCell):
@@ -48,7 +60,7 @@ class _Primitive(StsclPCell):
 
 class DiffPair(_Primitive):
     PARAMS = (_width("", "diffpair"), _length("", "diffpair"),
-              Param("nf", "fingers per side: even, >= 2 (common-centroid ABBA)", 2, INT, convert=count),
+              Param("nf", f"fingers per side, even, 2-{NF_MAX}", 2, INT, convert=count_in(0, NF_MAX)),
               Param("dummies", "end dummies (gates on VSS)", True, BOOL))
     RECORD, MODULE = diffpair.DiffPair, diffpair
 
@@ -59,27 +71,28 @@ class LoadPair(_Primitive):
 
 
 def _series():
-    return Param("series", "gates in series in each tail unit (stack): >= 1", series("tail"), INT, convert=count)
+    return Param("series", f"gates in series per tail unit, 1-{SERIES_MAX}", series("tail"), INT,
+                 convert=count_in(0, SERIES_MAX))
 
 
 class Tail(_Primitive):
     PARAMS = (_width("", "tail"), _length("", "tail"),
-              Param("m", "tail units (stacks) in parallel: >= 1", 1, INT, convert=count), _series())
+              Param("m", f"tail units in parallel, 1-{M_MAX}", 1, INT, convert=count_in(0, M_MAX)), _series())
     RECORD, MODULE = tail.Tail, tail
 
 
 class SfbPair(_Primitive):
     PARAMS = (_width("_follower", "sfb_follower"), _length("_follower", "sfb_follower"),
               _width("_tail", "sfb_tail"), _length("_tail", "sfb_tail"),
-              Param("n", "tail units per follower: >= 1 (gamma_I = 1 / n)", follower_units(sfb_pair.DRIVES[0]), INT,
-                    convert=count), _series())
+              Param("n", f"tail units per follower, 1-{N_MAX} (gamma_I = 1 / n)", follower_units(sfb_pair.DRIVES[0]),
+                    INT, convert=count_in(0, N_MAX)), _series())
     RECORD, MODULE = sfb_pair.SfbPair, sfb_pair
 
 
 class Tap(_Primitive):
     PARAMS = (Param("kind", "ntap (VDD) or ptap (VSS)", "ptap", STRING, (("ptap", "ptap"), ("ntap", "ntap"))),
-              Param("length", f"strip length, um ('2u'); Act.d: >= {taps.min_length() * DBU_UM:g} um",
-                    _signed_off_tap_length(), convert=length))
+              Param("length", f"strip length, {taps.min_length() * DBU_UM:g}-{TAP_MAX * 1e6:g} um "
+                    f"('{_signed_off_tap_length()}')", _signed_off_tap_length(), convert=length_upto(TAP_MAX)))
     RECORD, MODULE = taps.Tap, taps
 
 

@@ -9,20 +9,21 @@ from functools import lru_cache
 
 from . import cell_registry, row
 from .cells import and2, bias, buf, dff, dlatch, fill, from_cmos, mux2, tap, to_cmos, xor2
-from .pcell import INT, Param, StsclPCell, count
+from .pcell import INT, Param, StsclPCell, count_in
 from .primitives.sfb_pair import DRIVES
 from .sizing_data import follower_units
 from .rules import DBU_UM
 
-PLAIN = 0       # the drive of a cell without source-follower (SFB) outputs
+PLAIN = 0       # the drive of a cell without source-follower (SFB) outputs; gamma_I = 1 / units (the core's tail two units)
 FILL = "stscl_fill"
-DRIVE = Param("drive", "output drive: plain (no source followers) or SFB outputs at drive 1, 2, 4",
-              PLAIN, INT, (("plain", PLAIN),) + tuple((str(n), n) for n in DRIVES))
+DRIVE = Param("drive", "output drive: plain or SFB 1, 2, 4", PLAIN, INT,
+              (("plain", PLAIN),) + tuple((str(n), n) for n in DRIVES))
 SIZED = 0       # units: the drive's sized count of follower tail units
 # The SFB cells' own parameter beside the drive: the tail units of each follower, which set
 # gamma_I = I_SS / (2 I_B) = 1 / units (the core's tail being two units).
-UNITS = Param("units", "tail units per follower, SFB drives only: 0 = the drive's sized count, else >= 1 "
-              "(gamma_I = 1 / units: 10 -> 0.1, 3 -> 0.33, 2 -> 0.5)", SIZED, INT, convert=count)
+UNITS_MAX = 16
+UNITS = Param("units", f"tail units per follower, 0 (sized) or 1-{UNITS_MAX}", SIZED, INT,
+              convert=count_in(0, UNITS_MAX))
 SFB_PARAMS = (UNITS,)
 
 DRIVE_FAMILIES = (buf, mux2, xor2, and2, dlatch, dff)
@@ -68,6 +69,10 @@ class DriveFamily(RegistryCell):
         if name in registry_cells():
             return registry_cells()[name].canvas()
         return self.MODULE.draw(values["drive"], values["units"])[0]
+
+    def callback_impl(self, name):
+        """In the Instance Properties dialog: `units` shows for the SFB drives only."""
+        self.units.visible = self.drive.value != PLAIN
 
 
 class Fill(RegistryCell):

@@ -4,6 +4,8 @@ Descriptions carry units and ranges; booleans are check boxes, choices drop-down
 parameter set raises one ParameterErrors naming every bad parameter, each with the kit rule it
 breaks (Gat.a, Act.a, Act.d ...): a failed drawing is retried with one parameter at a time
 against the defaults, so the rules stay in the drawing code and are not typed twice here.
+A length takes a unit ('0.5u', '130n'): a bare number, a value off the kit's grid or one above the
+parameter's upper bound is refused, never rounded; a count is refused outside its range.
 """
 import re
 from dataclasses import dataclass
@@ -13,16 +15,42 @@ import klayout.db as db
 STRING, INT, BOOL = "string", "int", "bool"
 _KLAYOUT_TYPE = {STRING: db.PCellDeclarationHelper.TypeString, INT: db.PCellDeclarationHelper.TypeInt,
                  BOOL: db.PCellDeclarationHelper.TypeBoolean}
-_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-MICROMETRE = 1e-6   # a bare number is taken in micrometres, as the kit's PCells do
+_SCALE = {"u": 1e-6, "n": 1e-9}
+MICROMETRE = 1e-6
 
 
 def length(text, name):
-    """'0.5u' -> 5e-07 metres; a bare number is taken as micrometres."""
-    m = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)\s*([munp]?)m?\s*", str(text))
+    """'0.5u' -> 5e-07 metres, '130n' -> 1.3e-07: a number with its unit (u or n, an m after it
+    allowed), on the kit's grid."""
+    from .rules import grid
+    m = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)\s*([un])m?\s*", str(text))
     if not m:
-        raise ValueError(f"{name}={text!r} is not a length such as '0.5u' or '130n'")
-    return float(m.group(1)) * (_SCALE[m.group(2)] if m.group(2) else MICROMETRE)
+        raise ValueError(f"{name}={text!r} is not a length with its unit, such as '0.5u' or '130n'")
+    metres = float(m.group(1)) * _SCALE[m.group(2)]
+    nm, g = metres * 1e9, grid()
+    if abs(nm - g * round(nm / g)) > 1e-6:
+        raise ValueError(f"{name}={text!r} is off the kit's {g} nm grid")
+    return metres
+
+
+def length_upto(high_m):
+    """A converter: length(), refused above high_m metres (the PCell's upper bound)."""
+    def convert(text, name):
+        metres = length(text, name)
+        if metres > high_m * (1 + 1e-9):
+            raise ValueError(f"{name}={text!r} is above this parameter's upper bound {high_m / MICROMETRE:g} um")
+        return metres
+    return convert
+
+
+def count_in(low, high):
+    """A converter: count(), refused outside low .. high."""
+    def convert(value, name):
+        n = count(value, name)
+        if not low <= n <= high:
+            raise ValueError(f"{name}={value!r} is outside {low} .. {high}")
+        return n
+    return convert
 
 
 def um_string(metres):
@@ -95,6 +123,9 @@ def draw_checked(params, raw, drawing):
         except ValueError as e:
             told = str(e).startswith(f"{name}=")   # the message names the value already
             errors[name] = str(e) if told else f"{name}={raw[name]!r}: {e}"
+    for p in params:     # the drawing named a parameter: its words, not those of that value's retry alone
+        if combined is not None and str(combined).startswith(f"{p.name}="):
+            errors[p.name] = str(combined)
     if not errors:   # each value is fine alone: they clash together
         errors["together"] = str(combined)
     raise ParameterErrors(errors.values())

@@ -215,6 +215,32 @@ drives the tail units per follower (`units`: 0 is the drive's sized count; gamma
 bad parameter with the kit rule it breaks (`Gat.a`, `Act.a`, `Act.d`).
 `tests/test_klayout_library.py` checks each placement against the drawing of `stscl/cell_registry.py`.
 
+From a script (the klayout Python module, `PYTHONPATH` at this folder): the library is registered for
+the technology `sg13g2`, so the look-up names it, and a cell is created in a layout of that technology
+(in a layout of another technology `create_cell` gives None):
+
+```python
+import klayout.db as db
+import stscl.library
+
+stscl.library.register()
+lib = db.Library.library_by_name("nimble_tail", "sg13g2")        # None without the technology
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+pair = layout.create_cell("diffpair", "nimble_tail", {"w": "0.5u", "l": "0.13u", "nf": 2})
+buf = layout.create_cell("stscl_buf", "nimble_tail", {"drive": 1})
+print(lib.name(), pair.bbox(), buf.bbox())
+```
+
+Every parameter states its range and an example equal to its default; lengths take a unit (`'0.5u'`,
+`'130n'`) and are refused off the kit's 5 nm grid, without a unit or above the bound (widths and
+lengths 2 um, tap strips 20 um, 16 fingers, units and stacks, 8 gates in series). A finger narrower
+than the kit's contact head (0.30 um) is refused when it is an odd number of 5 nm steps below it (the
+kit centres its contact on it, off the grid). `tests/test_pcell_ranges.py` walks every parameter of
+every PCell over its range and runs the script above; `units` shows in the Instance Properties dialog
+for the SFB drives only. Not done (rows of the list): a failed placement still leaves an empty cell
+KLayout names '' (not read back from GDS), its error shown on the canvas with file paths.
+
 ## Liberty (issue 12)
 
 `views/lib/nimble_tail_<corner>.lib`, one per corner, named as the kit names its files
