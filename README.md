@@ -929,6 +929,8 @@ machine with other jobs (regenerations, other such runs) on the other cores:
 | f656529 | + pytest-xdist: the modules side by side on two workers | 1592 passed, 2 failed (the same) | 58 min 58 s |
 | af9ed09 | + the crossed converter on its first run alone, the stale reports regenerated | 1601 passed | 54 min 14 s |
 | c146c2a | + the converters checked with Y's edge resolved at 1.2 V only | 1600 passed, 1 failed (a race in the test of the run-folder wait, fixed next) | 44 min 57 s |
+| a870f12 | + the LVS damages on every cell (issue 22), the level plan (23), the specification, the block timed at its corners (25) | 1647 passed | 51 min 27 s |
+| 62c199c | + the PCell range walk (26) | 1674 passed | 51 min 7 s |
 
 The full PVT grid (2730 points) took 1460 s on 2 workers pinned to 2 cores (ngspice on two threads), too
 much beside the rest of `make test`; so
