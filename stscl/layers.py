@@ -25,6 +25,11 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
+# The kit's TEXT drawing layer: a refused PCell placement holds its error messages there
+# (stscl/pcell.py), TEXT_LINE (nm) apart; no cell draws on it.
+KIT_TEXT = (63, 0)
+TEXT_LINE = 500
+
 # What a wrapped kit device may keep; everything else it draws (HeatTrans, TEXT,
 # Substrate, pin shapes, its own pSD/NWell) is dropped and redrawn by us.
 KEEP_FROM_KIT = ("Activ", "GatPoly", "Cont", "Metal1")

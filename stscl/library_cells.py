@@ -71,7 +71,9 @@ class DriveFamily(RegistryCell):
         return self.MODULE.draw(values["drive"], values["units"])[0]
 
     def callback_impl(self, name):
-        """In the Instance Properties dialog: `units` shows for the SFB drives only."""
+        """In the Instance Properties dialog: `units` shows for the SFB drives only; bad values
+        marked (StsclPCell)."""
+        super().callback_impl(name)
         self.units.visible = self.drive.value != PLAIN
 
 

@@ -8,6 +8,7 @@ A length takes a unit ('0.5u', '130n'): a bare number, a value off the kit's gri
 parameter's upper bound is refused, never rounded; a count is refused outside its range.
 """
 import re
+import sys
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -96,7 +97,8 @@ class ParameterErrors(ValueError):
 
     def __init__(self, messages):
         self.messages = list(messages)
-        super().__init__(f"{len(self.messages)} bad parameter(s):\n" + "\n".join(f"  {m}" for m in self.messages))
+        self.summary = f"{len(self.messages)} bad parameter(s)"
+        super().__init__(f"{self.summary}:\n" + "\n".join(f"  {m}" for m in self.messages))
 
 
 def draw_checked(params, raw, drawing):
@@ -151,5 +153,32 @@ class StsclPCell(db.PCellDeclarationHelper):
         raise NotImplementedError
 
     def produce_impl(self):
-        # errors propagate: KLayout shows them on the PCell instead of a silent empty cell
-        draw_checked(self.PARAMS, self.raw(), self.drawing).write(self.cell)
+        try:
+            draw_checked(self.PARAMS, self.raw(), self.drawing).write(self.cell)
+        except ParameterErrors as e:
+            self.refuse(e)
+
+    def refuse(self, errors):
+        """A refused parameter set draws no layout: the variant holds each message as a text on
+        the kit's TEXT layer, one line under the other, and stderr (KLayout's log) gets the whole
+        error. Not raised: KLayout names the placement of a PCell whose produce raised '' (a GDS
+        cannot hold that name) and shows the traceback's file paths on the canvas."""
+        from .layers import KIT_TEXT, TEXT_LINE
+        shapes = self.cell.shapes(self.layout.layer(*KIT_TEXT))
+        for k, line in enumerate([f"{self.name()}: {errors.summary}"] + errors.messages):
+            shapes.insert(db.Text(line, db.Trans(0, -k * TEXT_LINE)))
+        sys.stderr.write(f"ERROR: {self.name()}: ParameterErrors: {errors}\n")
+
+    def callback_impl(self, name):
+        """In the Instance Properties dialog: each bad parameter gets the error icon, its message
+        as the tool tip; the others none."""
+        errors, states = {}, {p.name: getattr(self, p.name) for p in self.PARAMS}
+        try:
+            draw_checked(self.PARAMS, {n: st.value for n, st in states.items()}, self.drawing)
+        except ParameterErrors as e:
+            for m in e.messages:
+                errors[m.split("=", 1)[0]] = m
+        for p in self.PARAMS:
+            state = states[p.name]
+            state.icon = db.PCellParameterState.ErrorIcon if p.name in errors else db.PCellParameterState.NoIcon
+            state.tooltip = errors.get(p.name, "")

@@ -160,6 +160,52 @@ def test_bad_parameters_are_reported_all_at_once_with_the_kit_rule(tmp_path):
         placed = json.load(f)["placed"]
     for key in BAD_SETS:
         assert placed[key]["area"] == 0, f"{key} drew something despite its errors"
+    check_refused_placements(str(out), BAD_SETS)
+
+
+def place_refused_and_read_back(out):
+    """(run in a copy too) The library registered in this process, diffpair placed with three bad
+    parameters, the GDS written and checked as the KLayout run's (check_refused_placements)."""
+    import stscl.library
+    stscl.library.register()
+    layout = db.Layout()
+    layout.technology_name = stscl.library.TECHNOLOGY
+    cell = layout.create_cell("diffpair", stscl.library.LIBRARY, {"w": "0.05u", "l": "0.1u", "nf": 3})
+    layout.create_cell("BAD_diffpair").insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    layout.write(out)
+    check_refused_placements(out, {"BAD_diffpair": BAD_SETS["BAD_diffpair"]})
+    return True
+
+
+def test_a_refusal_that_raises_leaves_a_placement_no_gds_holds(tmp_path):
+    """The check of the refused placements holds in this process, and fails on a copy whose PCells
+    raise their ParameterErrors out of produce (tests/planted/pcell_refusal_raises.patch): KLayout
+    names that placement '', which the GDS reader refuses."""
+    assert place_refused_and_read_back(str(tmp_path / "here.gds"))
+    r = planted.call("pcell_refusal_raises.patch", "test_klayout_library:place_refused_and_read_back",
+                     str(tmp_path / "copy"), str(tmp_path / "copy.gds"))
+    assert r.raised and "Empty cell name" in r.message, r
+
+
+def check_refused_placements(path, bad_sets):
+    """The GDS of the refused placements reads back; each BAD top cell holds one cell named after
+    its PCell that draws nothing but texts on the kit's TEXT layer: the error's summary line and
+    its messages, no file path."""
+    from stscl.layers import KIT_TEXT
+    layout = db.Layout()
+    layout.read(path)
+    text_layer = layout.find_layer(*KIT_TEXT)
+    for key, needed in bad_sets.items():
+        top = layout.cell(key)
+        assert top is not None, f"{key}: not in the GDS read back"
+        children = [layout.cell(i) for i in top.each_child_cell()]
+        assert len(children) == 1 and children[0].name.split("$")[0] == key.split("_", 1)[1], (key, children)
+        cell = children[0]
+        drawn = {layout.get_info(li).to_s() for li in layout.layer_indexes() if not cell.shapes(li).is_empty()}
+        assert drawn == {f"{KIT_TEXT[0]}/{KIT_TEXT[1]}"}, (key, drawn)
+        texts = [sh.text_string for sh in cell.shapes(text_layer).each() if sh.is_text()]
+        assert all(any(n in t for t in texts) for n in needed), (key, texts)
+        assert not any(".py" in t for t in texts), (key, texts)
 
 
 def test_checks_fail_on_a_damaged_library(placed, references):

@@ -1,10 +1,12 @@
 """Every parameter of every nimble_tail PCell walked over its whole stated range (a fixed list, the
 others at their defaults; the SFB tail units at drive 1, where they apply): each value draws or is
 refused with a ParameterErrors naming the kit rule (Act.a, Gat.a, Act.d, grid) or the bound; nothing
-raises anything else. The one value of a stated range a drawing refuses (stscl_and2 at one tail unit
-per follower) is refused in words and is a row of the one list. A value just past each bound is refused, as are off-grid lengths and lengths
-with no unit. The descriptions state each range and an example equal to the default; `units` shows
-in the Instance Properties dialog for the SFB drives only.
+raises anything else. A value of a stated range that a drawing refuses must be refused in words and
+be a row of the one list (REFUSED: none today; stscl_and2 at one tail unit per follower, once such
+a value, draws and is signed off here). A value just past each bound is refused, as are off-grid
+lengths and lengths with no unit. The descriptions state each range and an example equal to the
+default; `units` shows in the Instance Properties dialog for the SFB drives only, and the dialog marks
+each bad value with the error icon and its message.
   PYTHONPATH=. build/venv/bin/python -m pytest tests/test_pcell_ranges.py -q
 """
 import os
@@ -91,13 +93,12 @@ def test_every_count_of_a_primitive_draws_or_is_refused_in_words(name, param):
 
 
 # values of the stated range a drawing refuses in words: each a row of reports/not-yet-met.md ("pcell ...")
-REFUSED = {("stscl_and2", 1): "units=1: stscl_and2 ties its lower X2 gate to a VSS strip"}
+REFUSED = {}
 
 
 def test_each_refused_value_of_a_range_is_listed():
     from flow import not_yet_met
-    assert {f"pcell {f} units {u}" for f, u in REFUSED} == {f for f in not_yet_met.figures("pcell ")
-                                                              if f != "pcell failed placement"}
+    assert {f"pcell {f} units {u}" for f, u in REFUSED} == set(not_yet_met.figures("pcell "))
 
 
 @pytest.mark.parametrize("family", list(library_cells.CELL_PCELLS))
@@ -131,7 +132,7 @@ def test_descriptions_state_the_range_and_an_example_equal_to_the_default():
 
 class _State:
     def __init__(self, value):
-        self.value, self.visible = value, True
+        self.value, self.visible, self.icon, self.tooltip = value, True, None, None
 
 
 class _States:
@@ -148,6 +149,34 @@ def test_units_show_for_the_sfb_drives_only(drive, shown):
     states = _States(drive=drive, units=0)
     pcell.callback(None, "drive", states)
     assert states.parameter("units").visible is shown
+
+
+def test_the_dialog_marks_each_bad_value_with_its_message():
+    """callback: the bad parameters get the error icon and their message (the rule) as the tool tip,
+    the good ones no icon; once corrected, none has one."""
+    import klayout.db as db
+    pcell = library.PCELLS["diffpair"]()
+    states = _States(**dict(defaults(library.PCELLS["diffpair"]), w="0.1u", nf=3))
+    pcell.callback(None, "w", states)
+    icons = {n: st.icon for n, st in states.states.items()}
+    assert icons["w"] == icons["nf"] == db.PCellParameterState.ErrorIcon, icons
+    assert icons["l"] == icons["dummies"] == db.PCellParameterState.NoIcon, icons
+    assert "Act.a" in states.parameter("w").tooltip and "even" in states.parameter("nf").tooltip
+    assert states.parameter("l").tooltip == ""
+    states.parameter("w").value, states.parameter("nf").value = "0.5u", 2
+    pcell.callback(None, "w", states)
+    assert {st.icon for st in states.states.values()} == {db.PCellParameterState.NoIcon}
+
+
+def test_and2_at_one_tail_unit_is_clean_in_the_kit_decks(tmp_path):
+    """stscl_and2_sfb1 at one tail unit per follower (its lower X2 gate tied to the VSS strip the
+    follower tails share with the half tail): kit DRC (full), NW.b1 and kit LVS, between taps."""
+    from flow import cell_signoff
+    from stscl import cell_registry
+    cell = cell_registry.sfb_cell("stscl_and2", 1, 1)
+    assert cell.name == "stscl_and2_sfb1_u1"
+    got = cell_signoff.signoff(cell, out_dir=str(tmp_path))
+    assert got.clean, got.line()
 
 
 def readme_script():

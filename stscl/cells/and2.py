@@ -38,17 +38,18 @@ def draw(n=0, units=None):
     twolevel.finish(c, p, n, 2)
     # upper X2 gate: up (down) in Metal1 into the VDD rail
     riser(c, u1[0], row.row_h(), u1[1])
-    tie_to_vss(c, g1, grid + site, p["band"] if n else None, units)
+    tie_to_vss(c, g1, grid + site, p["band"] if n else None)
     twolevel.join_vbn(c, p)
     return c, {}
 
 
-def tie_to_vss(c, pad, x, band=None, units=None):
+def tie_to_vss(c, pad, x, band=None):
     """The lower X2 gate (the 0-terminal's off device) to VSS: Metal1 from its pad across to x
     (a site right), Via1, Metal2 down to just above the VSS rail's supply band, Via1 onto a
     Metal1 riser into the rail. An SFB cell's band row (band) holds the follower tails' strips
     there: the Metal2 turns, Mn.b over their islands, to the nearest VSS strip of the row on
-    the left and lands on it (units: the tail units per follower, for the error when there is none)."""
+    the left and lands on it; at one tail unit per follower the row holds none there, and it
+    turns right to the first VSS strip, the one the follower tails share with the half tail."""
     from .core import band_strips
     from .frame import island_w
     gx, gy = pad
@@ -59,12 +60,9 @@ def tie_to_vss(c, pad, x, band=None, units=None):
         via1(c, x, y_v, alone=True)
         riser(c, x, 0, y_v)
         return
-    left = [s for s in band_strips(band, "VSS") if s[0] < x]
-    if not left:
-        raise ValueError(f"units={units}: stscl_and2 ties its lower X2 gate to a VSS strip "
-                         "of the follower band left of it, and the band holds none there: take 2 or more tail "
-                         "units per follower")
-    sx, sy = max(left, key=lambda s: s[0])
+    strips = band_strips(band, "VSS")
+    left = [s for s in strips if s[0] < x]
+    sx, sy = max(left, key=lambda s: s[0]) if left else min(strips, key=lambda s: s[0])
     floor = max(b for _, b, net in row.supply_bands("Metal2") if b < row.row_h())
     sy = max(sy, floor + track_reach())                     # the via's Metal2 clear of the VSS band
     y_j = max(sy, floor + island_w() // 2) + island_w() // 2 + R.Mn_b + R.Mn_a // 2   # over the islands

@@ -4,8 +4,8 @@
 # Places every PCell of nimble_tail at its defaults, once per combination of its drop-down
 # choices, each instance alone in a top cell I<k>; writes X.gds and X.gds.json: {"library": [PCell
 # names], "technology": the library's, "placed": {"I<k>": {"pcell", "params", "area" (of the bbox)}}}.
-# With bad=1 it places the BAD sets instead and writes only the JSON (a failed PCell has no cell
-# name to write); KLayout prints each PCell's error on stderr.
+# With bad=1 it places the BAD sets instead; each refused PCell keeps its name and holds only its
+# error messages as texts, and KLayout's log (stderr) gets each PCell's error.
 import itertools
 import json
 
@@ -32,7 +32,7 @@ def place(name, params, top_name):
     top = layout.create_cell(top_name)
     if cell is not None:
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    # a failed PCell keeps only its error text, a point: area 0
+    # a refused PCell holds only its error texts, at x = 0: area 0
     return {"pcell": name, "params": params, "area": top.bbox().area()}
 
 
@@ -47,6 +47,7 @@ placed = {}
 if globals().get("bad"):
     for key, (name, params) in BAD.items():
         placed[key] = place(name, params, key)
+    layout.write(out)  # noqa: F821  (out is given with -rd)
 else:
     for name in names:
         for params in choice_sets(name):

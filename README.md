@@ -238,8 +238,14 @@ lengths 2 um, tap strips 20 um, 16 fingers, units and stacks, 8 gates in series)
 than the kit's contact head (0.30 um) is refused when it is an odd number of 5 nm steps below it (the
 kit centres its contact on it, off the grid). `tests/test_pcell_ranges.py` walks every parameter of
 every PCell over its range and runs the script above; `units` shows in the Instance Properties dialog
-for the SFB drives only. Not done (rows of the list): a failed placement still leaves an empty cell
-KLayout names '' (not read back from GDS), its error shown on the canvas with file paths.
+for the SFB drives only, and the dialog marks each bad value with the error icon, its message (the
+rule) as the tool tip. A refused placement draws no layout: the cell keeps its PCell's name and holds
+the error's lines as texts on the kit's TEXT layer (63/0), and KLayout's log gets the error; the
+PCell does not raise it, because KLayout names a placement whose PCell raised '' (which no GDS
+holds) and shows the traceback's file paths (`tests/test_klayout_library.py` reads the GDS of the
+refused placements back; `tests/planted/pcell_refusal_raises.patch` raises and must fail it).
+`stscl_and2` at one tail unit per follower ties its lower X2 gate to the VSS strip its follower tails
+share with the half tail; `tests/test_pcell_ranges.py` signs that variant off in the kit decks.
 
 ## Liberty (issue 12)
 

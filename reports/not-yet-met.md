@@ -671,5 +671,3 @@ figures fails on a point missing here and on a listed point that now passes.
 | spec block timed at every corner | spec/nimble_tail.toml [not_built] (docs/specification.md) | the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner). And from the timing, the docs' account of how CMOS logic launches into STSCL flip-flops without a hold race: not built | 25 |
 | spec range in the views | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Liberty headers stating where each cell is specified ([[range]]), a corner outside it marked not specified (the datasheets do: flow/datasheet.py): not built | 25 |
 | spec limits read here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the values still typed in a module as well as here, each an input of a committed report's hash: the output C aim (flow/output_cap.py) and the Liberty corners (flow/liberty_bench.py); a test keeps each equal to this file: not built | 25 |
-| pcell stscl_and2 units 1 | tests/test_pcell_ranges.py (the PCell walk) | stscl_and2 with SFB outputs at one tail unit per follower: its lower X2 gate ties to a VSS strip of the follower band left of it, and at one unit the band holds none there; the PCell refuses it in words (2-16 draw) | 26 |
-| pcell failed placement | tests/test_klayout_library.py (a bad parameter set placed in KLayout) | a placement whose parameters are refused leaves an empty cell KLayout names '' (not read back from GDS), and KLayout shows the ParameterErrors on the canvas with the file paths of its traceback | 26 |
