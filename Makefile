@@ -75,10 +75,11 @@ abutment: $(VENV)
 row-check: primitives
 	$(PY) -m verify.row_pdn
 
-# --- bias coupling: build/extract/<cell>/<cell>.spice (make extract) -> each signal net's extracted C to VBN and
-#     VBP, printed (BEFORE=<another build/extract, e.g. main's>: before -> after, larger figures marked)
+# --- bias coupling: build/extract/<cell>/<cell>.spice (make extract) + tests/cases/bias_coupling_main.json (the
+#     baseline) -> reports/bias-coupling.md: each signal net's extracted C to VBN and VBP, baseline -> today,
+#     larger figures marked (BEFORE=<another build/extract>: printed against that instead, nothing written)
 bias-coupling: $(VENV)
-	$(PY) -m flow.bias_coupling $(if $(BEFORE),--before $(BEFORE))
+	$(PY) -m flow.bias_coupling $(if $(BEFORE),--before $(BEFORE),--out reports/bias-coupling.md)
 
 # --- no cell equal to a kit cell: XOR of Activ, GatPoly, Metal1 against sg13g2_stdcell
 kit-xor: $(VENV)

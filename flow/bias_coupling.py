@@ -9,6 +9,9 @@ is printed before -> after, and a row is marked where after exceeds before.
 
   python -m flow.bias_coupling [--before DIR] [--out reports/bias-coupling.md] [--not-yet-met] [cell ...]
 
+`make bias-coupling` writes reports/bias-coupling.md against the baseline (tests/test_bias_coupling.py
+keeps it equal to today's extraction).
+
 The baseline (main's figures before the row redraw) is tests/cases/bias_coupling_main.json; with
 --not-yet-met every cell with a net above it is a row of reports/not-yet-met.md (tests/
 test_bias_coupling.py keeps the two equal).
@@ -121,10 +124,26 @@ def report(after, before=None):
     return "\n".join(lines) + "\n", worse
 
 
+REPORT = os.path.join(cell_registry.ROOT, "reports", "bias-coupling.md")
+BASELINE_NAME = "main at accb238 (tests/cases/bias_coupling_main.json)"
+
+
+def document(after, before, before_name):
+    """The text of reports/bias-coupling.md: the table of report(after, before) under its header."""
+    text, worse = report(after, before)
+    head = ("# Signal nets' extracted C to the bias nets\n\nWritten by `python -m flow.bias_coupling` (`make "
+            "bias-coupling`) from Magic's netlists with parasitic C (build/extract/<cell>/<cell>.spice, `make "
+            "extract`): each named net's C lines to VBN and to VBP summed, the cell's internal nets as one sum"
+            f"; before: {before_name}, after: this tree, **up** where after exceeds before by more than 0.0005 fF "
+            f"({worse} figures).\n\n")
+    return head + text
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--before", help="another build/extract folder (e.g. main's) to compare with")
-    ap.add_argument("--out", help="also write the table to this file")
+    ap.add_argument("--before", help="another build/extract folder (e.g. main's) to compare with (default: the "
+                                     "baseline, tests/cases/bias_coupling_main.json)")
+    ap.add_argument("--out", help="also write the report to this file (reports/bias-coupling.md: against the baseline)")
     ap.add_argument("--before-name", help="what --before is, for the written file's header")
     ap.add_argument("--save-baseline", help="write the --before figures to this JSON file (the baseline)")
     ap.add_argument("--not-yet-met", action="store_true",
@@ -133,7 +152,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     names = args.names or [c.name for c in cell_registry.cells() if c.lvs]
     after = table(BUILD, names)
-    before = table(args.before, names) if args.before else None
+    before = table(args.before, names) if args.before else load_baseline()
+    name = (args.before_name or args.before) if args.before else BASELINE_NAME
     if args.save_baseline:
         with open(args.save_baseline, "w") as f:
             json.dump(before, f, indent=1, sort_keys=True)
@@ -142,15 +162,9 @@ def main(argv=None):
         not_yet_met.replace(PREFIX, not_yet_met_rows(misses(after, load_baseline())))
     text, worse = report(after, before)
     print(text)
-    if before is not None:
-        print(f"{worse} figure(s) larger than before")
+    print(f"{worse} figure(s) larger than {name}")
     if args.out:
-        head = ("# Signal nets' extracted C to the bias nets\n\nWritten by `python -m flow.bias_coupling` (`make "
-                "bias-coupling`) from Magic's netlists with parasitic C (build/extract/<cell>/<cell>.spice, `make "
-                "extract`): each named net's C lines to VBN and to VBP summed, the cell's internal nets as one sum"
-                + (f"; before: {args.before_name or args.before}, after: this tree, **up** where after exceeds before "
-                   f"by more than 0.0005 fF ({worse} figures)" if before is not None else "") + ".\n\n")
-        write_atomic(args.out, head + text)
+        write_atomic(args.out, document(after, before, name))
     return 0
 
 

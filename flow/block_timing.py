@@ -20,6 +20,8 @@ from stscl import cell_registry, spec
 
 ROOT = cell_registry.ROOT
 TIMEOUT = 600                   # s per OpenSTA run; one that outlasts it is an error
+# decimals of the slacks OpenSTA prints (ns): at 3, a slack of -0.4 ps printed "-0.000", read as 0 and passed
+DIGITS = 9
 
 
 def kit_lib_dir():
@@ -34,7 +36,11 @@ def nominal(lib_path):
     t = re.search(r"nom_temperature\s*:\s*([-0-9.eE+]+)\s*;", head)
     if not v or not t:
         raise FlowError(f"{lib_path}: no nom_voltage / nom_temperature in its header")
-    return float(v.group(1)), float(t.group(1))
+    try:
+        return float(v.group(1)), float(t.group(1))
+    except ValueError:
+        raise FlowError(f"{lib_path}: nom_voltage {v.group(1)!r} / nom_temperature {t.group(1)!r} "
+                        "is not a number") from None
 
 
 def pairs(kit_dir=None):
@@ -61,17 +67,21 @@ def script(design, ours, kit):
     return "\n".join([f"read_liberty {kit}", f"read_liberty {ours}",
                       f"read_verilog {os.path.join(r, '6_final.v')}", f"link_design {design.top}",
                       f"read_sdc {os.path.join(r, '6_final.sdc')}", f"read_spef {os.path.join(r, '6_final.spef')}",
-                      'puts "slack_setup [sta::format_time [sta::worst_slack_cmd max] 3]"',
-                      'puts "slack_hold [sta::format_time [sta::worst_slack_cmd min] 3]"', ""])
+                      f'puts "slack_setup [sta::format_time [sta::worst_slack_cmd max] {DIGITS}]"',
+                      f'puts "slack_hold [sta::format_time [sta::worst_slack_cmd min] {DIGITS}]"', ""])
 
 
 def read_slacks(text):
+    """(setup, hold) worst slack, ns, of OpenSTA's output of script(): one line of each, a decimal number;
+    any other line starting slack_setup / slack_hold (cut short, INF, garbled) is an error."""
     got = {}
     for key in ("setup", "hold"):
-        m = re.findall(rf"^slack_{key} (-?[0-9.]+)\s*$", text, re.M)
-        if len(m) != 1:
-            raise FlowError(f"OpenSTA printed {len(m)} {key} slacks (one expected)")
-        got[key] = float(m[0])
+        lines = re.findall(rf"^slack_{key}\b.*$", text, re.M)
+        m = [x for x in lines if re.fullmatch(rf"slack_{key} -?\d+(\.\d+)?\s*", x)]
+        if len(lines) != 1 or len(m) != 1:
+            raise FlowError(f"OpenSTA printed {len(m)} {key} slacks (one expected) in {len(lines)} "
+                            f"slack_{key} lines: {lines}")
+        got[key] = float(m[0].split()[1])
     return got["setup"], got["hold"]
 
 
@@ -107,5 +117,7 @@ def slacks(design, kit_dir=None, run_dir=None):
 
 
 def problems(sl):
-    return [(f"timing {name}", f"OpenSTA worst slack setup {s:.2f} ns, hold {h:.2f} ns")
+    """A row per corner whose setup or hold slack is negative; the slacks as read (a femtosecond
+    short reads as such, not as -0.00)."""
+    return [(f"timing {name}", f"OpenSTA worst slack setup {s:.6g} ns, hold {h:.6g} ns")
             for name, (s, h) in sl.items() if s < 0 or h < 0]

@@ -582,6 +582,11 @@ def pages(d):
 
 
 # ---------------------------------------------------------------- plots
+def worse_delays(lib, cell, out, rel, slew, loads):
+    """The arc's delay (s) at each load, the worse of its rise and fall, at input transition `slew`."""
+    return [max(lib.at(cell, out, rel, f"cell_{e}", slew, c) for e in ("rise", "fall")) for c in loads]
+
+
 def plot_delay(d, cell, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -592,7 +597,7 @@ def plot_delay(d, cell, path):
         for rel, out in arcs(lib, cell):
             s = input_slew(lib, cell, rel)
             loads = lib.table(cell, out, rel, "cell_rise")[1]
-            ys = [max(lib.at(cell, out, rel, f"cell_{e}", s, c) for e in ("rise", "fall")) / NS for c in loads]
+            ys = [y / NS for y in worse_delays(lib, cell, out, rel, s, loads)]
             ax.plot(loads / FF, ys, "o" + ls, ms=3, label=f"{rel} -> {out}, {v:g} V")
     ax.set_xscale("log")
     ax.set_yscale("log")

@@ -61,6 +61,7 @@ class Result:
     sim: str
     extraction: object = None
     wells: list = field(default_factory=list)
+    netlist: str = ""       # the netlist written as sim (with the junction C)
 
     @property
     def outputs(self):
@@ -74,7 +75,12 @@ class Result:
         extra = f" (junction C on internal nodes: {len(inner)} x {max(inner.values()):.2f} fF)" if inner else ""
         verdict = "match" if self.lvs.match else f"MISMATCH: {self.lvs.verdict}"
         r = f"{max(self.r_ohm.values()):.0f}" if self.r_ohm else "-"
-        return f"| {self.name} | {cs}{extra} | {r} | {verdict} | {self.seconds:.1f} s |"
+        t = "-" if self.seconds is None else f"{self.seconds:.1f} s"
+        return f"| {self.name} | {cs}{extra} | {r} | {verdict} | {t} |"
+
+    def figures(self):
+        """line() without its time column: what a read-back must reproduce."""
+        return self.line().rsplit(" | ", 1)[0] + " |"
 
 
 # an SFB cell drawn with another count of follower tail units than its drive's sized one
@@ -106,20 +112,48 @@ def run_cell(cell, out_root=BUILD):
     ex = magic_extract.extract(path, cell.name, out)
     cdl = cell.netlist()
     lvs = netgen_lvs.run_netgen(ex.lvs, lvs_reference.reference(cell.name, cdl), cell.name, os.path.join(out, "netgen"))
+    r = measured(cell, path, ex, lvs)
+    if lvs.match:
+        write_atomic(sim, r.netlist)
+    r.seconds = time.time() - t0
+    return r
+
+
+def measured(cell, path, ex, lvs):
+    """The Result of a cell extracted (ex, from the GDS at path) and compared (lvs): the outputs'
+    wire C and resistance, the load wells' junction C; its netlist with the junction C, in the
+    CDL's port order (Result.netlist)."""
+    cdl = cell.netlist()
     ports = subckt.ports(cdl, cell.name)
     wells = junction_cap.wells(path, cell.name, ex.ext)
     loads = [w for w in wells if w.kind == "load"]
     text = subckt.reorder_ports(open(ex.pex).read(), cell.name, ports)
     text = junction_cap.with_junction_caps(text, loads, junction_cap.substrate_net(ex.ext))
-    if lvs.match:
-        write_atomic(sim, text)
     caps, r = pex_crosscheck.magic_caps(ex.pex), magic_extract.node_resistance(ex.ext)
     outs = [p for p in ports if is_output(p)]
     junction = {}
     for w in loads:
         junction[w.net] = junction.get(w.net, 0.0) + w.c_f * 1e15
+    sim = os.path.join(os.path.dirname(ex.pex), f"{cell.name}_sim.spice")
     return Result(cell.name, ports, lvs, {n: pex_crosscheck.total(caps, n) for n in outs}, junction,
-                  {n: r.get(n, 0.0) for n in outs}, time.time() - t0, sim, ex, wells)
+                  {n: r.get(n, 0.0) for n in outs}, None, sim, ex, wells, text)
+
+
+def read_back(cell, out_root=BUILD):
+    """The Result of the extraction left in out_root/<cell> (its GDS, Magic's netlists and .ext,
+    netgen's report), measured again without running Magic or netgen: what reports/extraction.md
+    holds of it (tests/test_extraction.py compares the two). ToolError when a file is missing."""
+    out = os.path.join(out_root, cell.name)
+    path = os.path.join(out, cell.name + ".gds")
+    pex, lvs_net = magic_extract.outputs(out, cell.name)
+    ext = os.path.join(out, "magic", f"{cell.name}.ext")
+    report = os.path.join(out, "netgen", "netgen.out")
+    for f in (path, pex, lvs_net, ext, report):
+        if not os.path.exists(f):
+            raise ToolError(f"{cell.name}: {f} is missing: extract it again (make extract)")
+    with open(report) as f:
+        lvs = netgen_lvs.LvsResult(*netgen_lvs.verdict(f.read()), report)
+    return measured(cell, path, magic_extract.Extraction(cell.name, pex, lvs_net, ext, "", 0.0), lvs)
 
 
 def _newest_source():

@@ -90,41 +90,64 @@ def run_orfs(design, jobs, env=None):
 
 
 def stage_seconds(design):
-    """{ORFS stage log: its elapsed seconds} (the 'Elapsed time' line each stage prints)."""
+    """{ORFS stage log: its elapsed seconds} (the 'Elapsed time' line each stage prints last); a logs folder
+    with no stage log, or a stage log without that line (cut short), is an error."""
+    logs = sorted(p for p in os.listdir(design.logs) if p.endswith(".log")) if os.path.isdir(design.logs) else []
+    if not logs:
+        raise FlowError(f"no stage log in {design.logs}")
     out = {}
-    for path in sorted(os.listdir(design.logs)) if os.path.isdir(design.logs) else []:
-        if not path.endswith(".log"):
-            continue
+    for path in logs:
         text = open(os.path.join(design.logs, path)).read()
         m = re.findall(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)", text)
-        if m:
-            h, mi, s = m[-1]
-            out[path[:-4]] = int(h or 0) * 3600 + int(mi) * 60 + float(s)
+        if not m:
+            raise FlowError(f"{path} states no 'Elapsed time' (cut short?)")
+        h, mi, s = m[-1]
+        out[path[:-4]] = int(h or 0) * 3600 + int(mi) * 60 + float(s)
     return out
+
+
+TIMING_KEYS = ("setup__ws", "hold__ws", "drv__max_slew", "drv__max_cap", "drv__setup_violation_count",
+               "drv__hold_violation_count")
 
 
 def timing_figures(design):
     """Setup / hold worst slack (ns) and slew / capacitance violations from OpenSTA in the flow's
-    final report (our Liberty beside the kit's, typical 1.20 V)."""
-    d = json.load(open(os.path.join(design.logs, "6_report.json")))
-    return {k: d[f"finish__timing__{k}"] for k in ("setup__ws", "hold__ws", "drv__max_slew", "drv__max_cap",
-                                                     "drv__setup_violation_count", "drv__hold_violation_count")}
+    final report (our Liberty beside the kit's, typical 1.20 V); each must be there and a number."""
+    path = os.path.join(design.logs, "6_report.json")
+    try:
+        d = json.load(open(path))
+    except (OSError, ValueError) as e:
+        raise FlowError(f"{path}: not read ({e})") from None
+    got = {k: d.get(f"finish__timing__{k}") if isinstance(d, dict) else None for k in TIMING_KEYS}
+    bad = [k for k, v in got.items() if isinstance(v, bool) or not isinstance(v, (int, float))]
+    if bad:
+        raise FlowError(f"{path} states no number for " + ", ".join(f"finish__timing__{k}" for k in bad))
+    return got
+
+
+ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
 
 
 def route_figures(design):
-    """Router violations, routed wirelength (um) and pin-access time (s) from the route stage's log."""
-    text = open(os.path.join(design.logs, "5_2_route.log")).read()
+    """Router violations, routed wirelength (um) and pin-access time (s) from the route stage's log; a log
+    without the router's closing line (cut short), a violation count, a wirelength or the pin-access
+    time is an error."""
+    path = os.path.join(design.logs, "5_2_route.log")
+    if not os.path.exists(path):
+        raise FlowError(f"no route log {path}")
+    text = open(path).read()
     viol = re.findall(r"Number of violations = (\d+)", text)
     wl = re.findall(r"Total wire length = ([\d.]+) um", text)
     # the first timing line after "Complete pin access." is the pin-access step's
     pa_t = re.search(r"Complete pin access\.\s*\n\[INFO DRT-0267\] cpu time = ([\d:]+), elapsed time = ([\d:]+)", text)
     if not viol or not wl:
         raise FlowError("the route log states no violation count or wirelength")
-    secs = None
-    if pa_t:
-        hh, mm, ss = (int(x) for x in pa_t.group(2).split(":"))
-        secs = hh * 3600 + mm * 60 + ss
-    return int(viol[-1]), float(wl[-1]), secs
+    if ROUTE_DONE not in text:
+        raise FlowError(f"the route log has no '{ROUTE_DONE}' (cut short?)")
+    if not pa_t:
+        raise FlowError("the route log states no pin-access time ('Complete pin access.' and its DRT-0267 line)")
+    hh, mm, ss = (int(x) for x in pa_t.group(2).split(":"))
+    return int(viol[-1]), float(wl[-1]), hh * 3600 + mm * 60 + ss
 
 
 # ------------------------------------------------------------------------------ checks
@@ -174,12 +197,29 @@ def run_checks_tcl(odb, out):
     return read_checks(out)
 
 
+# the keys of checks.txt that check_problems and check_figures read: each once, with a value
+CHECK_KEYS = ("die_um", "core_um", "check_placement", "cells_ours", "cells_ours_tap_fill", "cells_kit",
+              "cells_kit_fill", "area_ours_um2", "area_kit_um2", "utilisation", "rows_off_pair", "antenna_violations",
+              "power_grid_VDD", "power_grid_VSS")
+
+
 def read_checks(out):
-    """Checks of a folder block/checks.tcl wrote (its checks.txt)."""
-    values = {}
-    for line in open(os.path.join(out, "checks.txt")):
-        key, *rest = line.split()
+    """Checks of a folder block/checks.tcl wrote (its checks.txt): every key of CHECK_KEYS there, each line
+    a key and its value(s) and ended, no key twice."""
+    path, values = os.path.join(out, "checks.txt"), {}
+    text = open(path).read()
+    if text and not text.endswith("\n"):
+        raise FlowError(f"{path} is cut short: its last line has no end")
+    for k, line in enumerate(text.splitlines(), 1):
+        key, *rest = line.split() or [""]
+        if not rest:
+            raise FlowError(f"{path} line {k}: {line.strip()!r} is not a key and its value")
+        if key in values:
+            raise FlowError(f"{path} line {k}: {key} a second time")
         values[key] = rest
+    missing = [k for k in CHECK_KEYS if k not in values]
+    if missing:
+        raise FlowError(f"{path} states no {', '.join(missing)}")
     return Checks(values)
 
 

@@ -47,7 +47,7 @@ from flow.runner import write_atomic
 from sizing.converters import C_Y, FULL
 from sizing.limits import four_nut
 from sizing.replica_bias import SWING_TOL, limits, sizing
-from stscl import cell_registry
+from stscl import cell_registry, spec
 from verify import ngspice_run, pex_crosscheck, subckt, verilog_sim
 from verify.ngspice_deck import run as ngspice, value
 
@@ -63,7 +63,7 @@ SAMPLE_BEFORE = 10e-9   # sample this long before the next vector
 # samples are settled levels, found by interpolation: at 200 per vector they agree with 50 to 0.1 mV
 # (tests/test_postlayout.py: test_samples_do_not_depend_on_the_step), at a quarter of the run time
 STEPS_PER_VECTOR = 50
-SETTLE_V = 5e-3         # largest move of a sample over the last quarter of its vector
+SETTLE_V = spec.number("limits", "settle_v")  # the specification's: largest move of a sample over its vector's last quarter
 CONVERTERS = ("stscl_to_cmos", "stscl_from_cmos")
 CMOS_INPUTS = {"stscl_from_cmos": ("A",)}
 LOAD = "stscl_buf"

@@ -1,7 +1,8 @@
 """reports/pvt.md from the PVT grid's points (flow.pvt), and reading it back.
 
 report(points, seconds, jobs, digest) -> markdown; entries(text) -> {(cell, I_SS, corner, temp, vdd):
-entry}; digest(text) -> the inputs hash it records.
+entry}; digest(text) -> the inputs hash it records; rerun_disagreement(reported, now) -> why a rerun's
+entry differs from the report's (another verdict, or margins more than RERUN_AGREE apart), or None.
 """
 import re
 
@@ -9,14 +10,36 @@ from flow import postlayout as pl
 from flow import pvt
 from sizing.converters import FULL
 from sizing.replica_bias import SWING_TOL, sizing
+from stscl import spec
 
 HASH_LINE = "Inputs (sha256 of the extracted netlists, sizing.json, the Verilog models and the bench): "
+RERUN_AGREE = spec.number("limits", "pvt_rerun_agree")      # V, the specification's: a rerun's margin against the report's
 
 
 def entry(p, floor4):
     """'+35' (mV over 4 n U_T) or 'FAIL -3'."""
     num = f"{pvt.margin(p, floor4):+.0f}"
     return num if p.ok else f"FAIL {num}"
+
+
+def margin_of(e):
+    """The margin (mV) an entry states ('+35', 'FAIL -3'), or None ('FAIL' alone, '')."""
+    last = e.split()[-1] if e.split() else ""
+    return float(last) if last[:1] in ("+", "-") else None
+
+
+def rerun_disagreement(reported, now):
+    """Why a rerun's entry `now` disagrees with the report's entry `reported`, or None: it agrees (the
+    same verdict, a margin in both or in neither, the margins at most RERUN_AGREE apart; both in whole mV
+    as the report has them)."""
+    if reported.startswith("FAIL") != now.startswith("FAIL"):
+        return f"verdict: the report has {reported!r}, the rerun {now!r}"
+    a, b = margin_of(reported), margin_of(now)
+    if (a is None) != (b is None):
+        return f"margin: the report has {reported!r}, the rerun {now!r}"
+    if a is not None and abs(a - b) > RERUN_AGREE * 1e3:
+        return f"margin: the report has {a:+.0f} mV, the rerun {b:+.0f} mV: more than {RERUN_AGREE * 1e3:g} mV apart"
+    return None
 
 
 def highest_passing(pts, i_ss, temps):

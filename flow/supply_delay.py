@@ -18,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from flow import not_yet_met, pdp
 from flow.extraction import extracted_netlist
 from flow.runner import jobs_parser, save_figure, write_atomic
+from stscl import spec
 from verify.ngspice_run import one_folder_each
 
 ROOT = pdp.ROOT
@@ -27,7 +28,7 @@ CELL, C_L, TEMP = "stscl_buf", 10e-15, 27
 VDDS = (0.5, 0.6, 0.7, 0.9, 1.2)
 CORNERS = ("tt", "ss", "ff")
 SPEC_CORNER = "tt"
-SPREAD = 0.05
+SPREAD = spec.number("limits", "supply_spread")      # the specification's
 PREFIX = "supply delay "
 ISSUE = 11
 
@@ -64,7 +65,7 @@ def misses(res):
         return []
     t = {v: res[(SPEC_CORNER, v)]["t_d"] for v in VDDS}
     return [(f"{PREFIX}{CELL} {C_L * 1e15:g} fF", "make supply-delay (flow/supply_delay.py): reports/supply-delay.md",
-             f"delay {min(t.values()) * 1e9:.1f} .. {max(t.values()) * 1e9:.1f} ns over VDD {VDDS[0]}-{VDDS[-1]} V "
+             f"delay {min(t.values()) * 1e9:.1f} .. {max(t.values()) * 1e9:.1f} ns over VDD {min(VDDS)}-{max(VDDS)} V "
              f"({SPEC_CORNER} {TEMP} C): spread {s * 100:.1f} %, aim at most {SPREAD * 100:.0f} %", ISSUE)]
 
 
@@ -73,7 +74,7 @@ def report(res):
              f"Written by `python -m flow.supply_delay` (`make supply-delay`). The extracted {CELL} on the extracted "
              f"stscl_bias fed I_SS, {C_L * 1e15:g} fF on each output, {TEMP} C (flow.pdp's bench): delay t_d "
              "(input to output differential zero crossing, both edges averaged) and the cell's current I at each "
-             f"VDD. The figure: at {SPEC_CORNER} the spread (max - min) / min of t_d over VDD {VDDS[0]}-{VDDS[-1]} V "
+             f"VDD. The figure: at {SPEC_CORNER} the spread (max - min) / min of t_d over VDD {min(VDDS)}-{max(VDDS)} V "
              f"at most {SPREAD * 100:.0f} % (the paper's supply insensitivity); {', '.join(c for c in CORNERS if c != SPEC_CORNER)} stated.", "",
              "| corner | " + " | ".join(f"{v} V t_d (ns) / I (nA)" for v in VDDS) + " | spread |",
              "|---|" + "---|" * (len(VDDS) + 1)]

@@ -24,6 +24,7 @@ from flow.pvt import canonical
 from flow.runner import write_atomic
 from sizing.converters import C_Y
 from sizing.replica_bias import sizing
+from stscl import spec
 
 ROOT = pl.ROOT
 BUILD = os.path.join(ROOT, "build", "toggle_rate")
@@ -31,6 +32,7 @@ REPORT = os.path.join(ROOT, "reports", "toggle-rate.md")
 VDDS = (0.7, 1.2)
 HASH_LINE = "Inputs (sha256 of the extracted netlists, sizing.json, the Liberty file naming the toggled inputs and the bench): "
 SOURCES = ("flow/toggle_bench.py",)
+RESIM_TOL = spec.number("limits", "toggle_resim_tol")    # the specification's: a re-simulated rate's swing ratio
 
 
 def cells():
@@ -67,6 +69,14 @@ def measure(cell, vdd, stim=None, progress=False, digest=None):
         json.dump(res, f, indent=1)
     os.replace(cache_path(cell, vdd) + ".part", cache_path(cell, vdd))
     return res
+
+
+def resim_misses(cell, vdd, f, ratio):
+    """A reported toggle rate f re-simulated: its settled swing over the DC swing (ratio) against
+    flow.toggle_bench's SHARE +- RESIM_TOL; [message] (empty: within)."""
+    if abs(ratio - tb.SHARE) > RESIM_TOL:
+        return [f"{cell} {vdd} V at {f / 1e3:.3g} kHz: swing {ratio:.3f} of DC, not {tb.SHARE} +- {RESIM_TOL:g}"]
+    return []
 
 
 # ---------------------------------------------------------------- inputs, report

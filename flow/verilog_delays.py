@@ -92,6 +92,30 @@ def duts():
     return out
 
 
+def inputs_hash(dut_list=None):
+    """sha256 of what the delays are measured from: each cell's netlist (by name), sizing.json and
+    this bench's source. views/verilog/stscl_delays.vh records it (tests/test_verilog.py compares)."""
+    import hashlib
+    h = hashlib.sha256()
+    for d in sorted(dut_list or duts(), key=lambda d: d.name):
+        h.update(d.name.encode() + b"\0" + d.netlist.encode() + b"\0")
+    for path in (os.path.join(cell_registry.ROOT, "sizing", "sizing.json"), os.path.abspath(__file__)):
+        with open(path, "rb") as f:
+            h.update(os.path.basename(path).encode() + b"\0" + f.read() + b"\0")
+    return h.hexdigest()
+
+
+HASH_LINE = "// Inputs (sha256 of the cells' netlists, sizing/sizing.json and flow/verilog_delays.py): "
+
+
+def recorded_hash(text):
+    """The inputs hash a .vh records; ValueError when it records none."""
+    m = re.search("(?m)^" + re.escape(HASH_LINE) + r"([0-9a-f]{64})$", text)
+    if not m:
+        raise ValueError("the .vh records no inputs hash: it predates the record or was cut; run make verilog")
+    return m.group(1)
+
+
 def bias():
     """(VBN, VBP) at the characterisation point: one VBP for every cell."""
     b, k = data()["bias"], f"{CORNER}_{TEMP}_vdd{VDD}"
@@ -193,6 +217,12 @@ def arcs(dut):
     """Run the stimulus; return {(input, output, 'rise'|'fall'): worst delay in s}."""
     steps = stimulus(dut)
     t, sig = simulate(dut, steps_to_events(steps), len(steps) * T_STEP, "arcs")
+    return arc_delays(dut, steps, t, sig)
+
+
+def arc_delays(dut, steps, t, sig):
+    """{(input, output, 'rise'|'fall'): the largest delay in s over the steps that switch that arc} of a
+    run of `steps` (one input vector each T_STEP) whose waves are t, sig (simulate's)."""
     settle = 0.05  # V: an output at the end of a step must be at least this far from its 50 % point
     res = {}
     for k in range(1, len(steps)):
@@ -291,6 +321,7 @@ def vh_text(results, missing):
          "// Latch: <CELL>_TR/_TF clock to Q, <CELL>_D_TR/_D_TF D to Q (transparent). DFF: clock to Q.",
          f"// <CELL>_SETUP / _HOLD: D against the closing clock edge, bisection to {RES * 1e9:.0f} ns; a",
          "// negative hold is written as 0 (the measured value is in the comment). Units: ns.",
+         HASH_LINE + inputs_hash(),
          "`ifndef STSCL_DELAYS_VH", "`define STSCL_DELAYS_VH"]
     for name, r in results:
         a = r["arcs"]

@@ -2,6 +2,10 @@
 
   python -m sizing.converters     -> reports/converters.md
 
+The report records a sha256 of its inputs (inputs(): the netlists simulated, the kit files read,
+sizing.json, the limits and grid read here, this module's source); stale() says why a report's
+recorded hash is not today's (sizing/test_converters.py checks the committed one).
+
 Chain: an STSCL buffer (driven at STSCL levels) -> stscl_to_cmos -> sg13g2_inv_1 (the kit's
 own netlist, read where it lies) -> stscl_from_cmos -> an STSCL buffer as its load; all on
 one replica bias cell. Every corner, temperature and supply. Checks:
@@ -17,10 +21,14 @@ one replica bias cell. Every corner, temperature and supply. Checks:
   its swing may exceed V_SW: more noise margin, so only the lower bound is a spec; the
   STSCL buffer it drives must then give a swing within the replica-bias spec.
 """
+import hashlib
 import os
+import re
 import sys
 import time
 from pathlib import Path
+
+from stscl import spec
 
 from . import spice
 from .netlist import cells, instance
@@ -28,8 +36,11 @@ from .replica_bias import SWING_TOL, limits, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "reports" / "converters.md"
+HASH_LINE = ("Inputs (sha256 of the netlists simulated, the kit's sg13g2_stdcell netlist and Liberty file read, "
+             "sizing.json, the limits and grid, sizing/converters.py): ")
+CELLS = ("stscl_bias", "stscl_buf", "stscl_to_cmos", "stscl_from_cmos")
 VDDS = (0.7, 1.2)
-FULL = 0.1          # a CMOS level within 10 % of VDD of its rail
+FULL = spec.number("limits", "cmos_full")     # the specification's: a CMOS level within this share of VDD of its rail
 PERIOD = 80e-6
 C_Y = 5e-15         # Y's load in the other benches (flow.postlayout, flow.pvt, flow.toggle_bench)
 C_NET = 20e-15      # Y's load here: a short routed net (about 100 um) beside the kit inverter's input
@@ -48,12 +59,14 @@ def kit_spice():
                         "sg13g2_stdcell.spice")
 
 
+def kit_lib():
+    return os.path.join(str(spice.pdk_root()), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
+                        "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+
 def kit_max_transition():
     """default_max_transition (s) of the kit's typical 1.2 V Liberty: what a kit input accepts."""
-    import re
-    lib = os.path.join(str(spice.pdk_root()), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
-                       "sg13g2_stdcell_typ_1p20V_25C.lib")
-    text = open(lib).read()
+    text = open(kit_lib()).read()
     unit = re.search(r'time_unit\s*:\s*"1(\w+)"', text).group(1)
     scale = {"ns": 1e-9, "ps": 1e-12}[unit]
     return float(re.search(r"default_max_transition\s*:\s*([0-9.eE+-]+)", text).group(1)) * scale
@@ -182,7 +195,8 @@ def failures(points):
     return bad
 
 
-def report(points):
+def report(points, digest):
+    """reports/converters.md's text: the points' table and failures; digest: inputs_hash() of the run."""
     lines = ["# Level converters: transient test", "",
              "`python -m sizing.converters` (ngspice on the hand-written CDL, the kit's sg13g2_inv_1",
              "netlist as the CMOS cell between them). STSCL buffer -> stscl_to_cmos -> sg13g2_inv_1 ->",
@@ -192,6 +206,7 @@ def report(points):
              f"Y's edge (20-80 %): at most the kit's max_transition ({kit_max_transition() * 1e9:.4g} ns, "
              f"sg13g2_stdcell_typ_1p20V_25C.lib) at {LIMIT_VDD} V;",
              "stscl_to_cmos I_DD: its own VDD source, static (before the edge) and peak (while Y switches).", "",
+             HASH_LINE + f"`{digest}`", "",
              "| corner | T (C) | VDD (V) | Y high / low (V) | kit inv out (V) | Z - Z_N (mV) | A -> Y delay (us) "
              "| Y rise / fall (ns) | stscl_to_cmos I_DD static (nA) / peak (uA) | I_DD peak, all (uA) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -214,11 +229,53 @@ def report(points):
     return "\n".join(lines)
 
 
+def inputs():
+    """[(name, bytes)] the report is made from: the netlists of CELLS as the decks have them, the kit's
+    sg13g2_stdcell netlist (sg13g2_inv_1) and Liberty file (max_transition) named under $PDK_ROOT,
+    sizing.json (I_SS, V_SW, 4 n U_T), the limits and grid (cmos_full, swing_tol, corners, temperatures)
+    and this module's source."""
+    pdk = str(spice.pdk_root())
+    kit = [(os.path.relpath(f, pdk), open(f, "rb").read()) for f in (kit_spice(), kit_lib())]
+    grid = repr(dict(full=FULL, swing_tol=SWING_TOL, corners=spice.CORNERS, temps=spice.TEMPS))
+    return [("netlists of " + ", ".join(CELLS), cells(*CELLS).encode())] + kit + [
+        ("sizing/sizing.json", (ROOT / "sizing" / "sizing.json").read_bytes()),
+        ("limits and grid", grid.encode()),
+        ("sizing/converters.py", Path(__file__).read_bytes())]
+
+
+def inputs_hash(items=None):
+    """sha256 over inputs() (or items): each name and its bytes."""
+    h = hashlib.sha256()
+    for name, data in items or inputs():
+        h.update(name.encode() + b"\0" + data + b"\0")
+    return h.hexdigest()
+
+
+def digest(text):
+    """The inputs hash a report's text records (None: no such line)."""
+    m = re.search(re.escape(HASH_LINE) + r"`([0-9a-f]{64})`", text)
+    return m.group(1) if m else None
+
+
+def stale(text, items=None):
+    """Why a report's text is not of today's inputs (inputs(), or items), or None: it records their hash."""
+    items, have = items or inputs(), digest(text)
+    if have is None:
+        return f"reports/converters.md records no inputs hash ('{HASH_LINE.strip()}'): run make converters"
+    want = inputs_hash(items)
+    if have != want:
+        names = "; ".join(name for name, _ in items)
+        return (f"reports/converters.md was made from other inputs ({have}) than today's ({want}: {names}): "
+                "run make converters")
+    return None
+
+
 def main():
     t0 = time.time()
+    digest_now = inputs_hash()
     points = run()
     from .run import write_atomic
-    write_atomic(REPORT, report(points))
+    write_atomic(REPORT, report(points, digest_now))
     bad = failures(points)
     print(f"converters: {len(points)} points in {time.time() - t0:.0f} s; " + ("; ".join(bad) or "all pass"))
     return 1 if bad else 0

@@ -1,14 +1,16 @@
 """DC test of the replica bias (stscl_bias), from its hand-written CDL and the buffer's.
 
-  python -m sizing.replica_bias     -> reports/replica-bias.md, sizing/replica_bias.json
+  python -m sizing.replica_bias     -> reports/replica-bias.md, sizing/replica_bias.json (write()),
+                                       build/sizing/replica-bias.png
 
 Bench: the bias cell fed I_SS at VBN and VREF = VDD - V_SW; a chain of three buffers on its
 VBN / VBP, the first driven by ideal levels (VDD, VDD - V_SW); the third one's output swing
 is what a cell deep in a block sees. Every corner, temperature and supply.
 Fan-out: N buffers (one instance, m = N) switching in phase with 1 us edges into 10 fF
 each, while a quiet buffer on the same bias holds its outputs: the largest N for which the
-quiet swing stays within FANOUT_TOL of its static value.
+quiet swing stays within FANOUT_TOL of its static value, at that N and every smaller one.
 The swing spec: within SWING_TOL of V_SW and above 4 n U_T of that corner and temperature.
+SWING_TOL and FANOUT_TOL are the specification's (spec/nimble_tail.toml [limits]).
 """
 import json
 import sys
@@ -25,7 +27,7 @@ JSON = ROOT / "sizing" / "replica_bias.json"
 REPORT = ROOT / "reports" / "replica-bias.md"
 VDDS = (0.7, 1.2)
 SWING_TOL = spec.number("limits", "swing_tol")     # the specification's swing window
-FANOUT_TOL = 0.05
+FANOUT_TOL = spec.number("limits", "bias_fanout_tol")     # the specification's fan-out tolerance
 FANOUTS = (1, 2, 5, 10, 20, 50, 100)
 C_EACH = 10e-15
 
@@ -110,17 +112,46 @@ def _kick_deck(n, v, corner="tt", temp=27):
             "meas tran swmax max sw from=18u to=160u\n.endc\n.end\n")
 
 
+def excursion(sw0, swmin, swmax):
+    """The quiet swing's worst excursion from its static value sw0, below (swmin) or above (swmax),
+    relative to sw0."""
+    return max(sw0 - swmin, swmax - sw0) / sw0
+
+
+def largest_fanout(dev):
+    """The fan-out from dev ({N: worst relative excursion}): the largest N whose excursion, and that of
+    every smaller N of dev, is within FANOUT_TOL (a smaller N that misses caps it); 0 if the smallest misses."""
+    n_max = 0
+    for n in sorted(dev):
+        if dev[n] > FANOUT_TOL:
+            break
+        n_max = n
+    return n_max
+
+
 def fanout(v):
-    """Largest N of FANOUTS whose in-phase switching keeps the quiet swing within FANOUT_TOL;
-    returns (N, {N: worst relative excursion})."""
+    """Largest N of FANOUTS whose in-phase switching, and that of every smaller N, keeps the quiet swing
+    within FANOUT_TOL (largest_fanout); returns (N, {N: worst relative excursion})."""
     jobs = [(f"rbias_fan_{n}_{v}", _kick_deck(n, v)) for n in FANOUTS]
     dev = {}
     for (name, _), text in zip(jobs, spice.run_many(jobs)):
         n = int(name.split("_")[2])
-        sw0, lo, hi = (spice.meas(text, k) for k in ("sw0", "swmin", "swmax"))
-        dev[n] = max(sw0 - lo, hi - sw0) / sw0
-    ok = [n for n in FANOUTS if dev[n] <= FANOUT_TOL]
-    return (max(ok) if ok else 0), dev
+        dev[n] = excursion(*(spice.meas(text, k) for k in ("sw0", "swmin", "swmax")))
+    return largest_fanout(dev), dev
+
+
+def json_text(points, fan):
+    """sizing/replica_bias.json's text: every point's measures, the fan-out at each supply."""
+    spice_json = {f"{c}_{t}_vdd{v}": p for (c, t, v), p in points.items()}
+    return json.dumps({"source": "python -m sizing.replica_bias", "points": spice_json,
+                       "fanout": {str(v): f[0] for v, f in fan.items()}}, indent=1) + "\n"
+
+
+def write(points, fan, root=ROOT):
+    """sizing/replica_bias.json and reports/replica-bias.md under root (the repository's by default)."""
+    from .run import write_atomic
+    write_atomic(Path(root) / JSON.relative_to(ROOT), json_text(points, fan))
+    write_atomic(Path(root) / REPORT.relative_to(ROOT), report(points, fan))
 
 
 def report(points, fan):
@@ -152,6 +183,12 @@ def report(points, fan):
     return "\n".join(lines)
 
 
+def four_nut_line(four_nut):
+    """The plot's 4 n U_T line: (temperatures in order, the highest 4 n U_T of spice.CORNERS at each)."""
+    ts = sorted({t for _, t in four_nut})
+    return ts, [max(four_nut[(c, t)] for c in spice.CORNERS) for t in ts]
+
+
 def plot(points, path):
     """Swing against temperature, one line per corner and supply, with the spec band."""
     import matplotlib
@@ -164,8 +201,8 @@ def plot(points, path):
             ts = sorted(t for (cc, t, vv) in points if cc == c and vv == v)
             ax.plot(ts, [points[(c, t, v)]["swing"] * 1e3 for t in ts], style, marker="o", label=f"{c} {v} V")
     ax.axhspan((1 - SWING_TOL) * v_sw * 1e3, (1 + SWING_TOL) * v_sw * 1e3, alpha=0.15, label="spec")
-    ts = sorted({t for _, t in four_nut})
-    ax.plot(ts, [max(four_nut[(c, t)] for c in spice.CORNERS) * 1e3 for t in ts], "k:", label="4 n U_T")
+    ts, floor = four_nut_line(four_nut)
+    ax.plot(ts, [f * 1e3 for f in floor], "k:", label="4 n U_T")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("buffer swing on the replica bias (mV)")
     ax.legend(fontsize=7, ncol=2)
@@ -181,11 +218,7 @@ def main():
     points = dc()
     print(f"  {len(points)} points ({time.time() - t0:.0f} s); fan-out ...", flush=True)
     fan = {v: fanout(v) for v in VDDS}
-    spice_json = {f"{c}_{t}_vdd{v}": p for (c, t, v), p in points.items()}
-    from .run import write_atomic
-    write_atomic(JSON, json.dumps({"source": "python -m sizing.replica_bias", "points": spice_json,
-                                   "fanout": {str(v): f[0] for v, f in fan.items()}}, indent=1) + "\n")
-    write_atomic(REPORT, report(points, fan))
+    write(points, fan)
     plot(points, spice.BUILD / "replica-bias.png")
     bad = failures(points)
     print(f"done in {time.time() - t0:.0f} s; " + ("; ".join(bad) if bad else "every point meets the spec"))

@@ -25,6 +25,29 @@ def test_report_is_current():
         assert "Failures: none" in f.read()
 
 
+def test_report_records_todays_inputs():
+    """The inputs hash reports/converters.md records is inputs_hash() of today's inputs (the netlists
+    simulated, the kit files read, sizing.json, the limits and grid, sizing/converters.py)."""
+    assert cv.stale(cv.REPORT.read_text()) is None
+
+
+def test_a_changed_input_or_no_hash_line_is_stale():
+    """A hash line of today's inputs is current; those inputs with one byte added to one of them, each in
+    turn: stale, the message naming that input among those hashed; the committed report without its hash
+    line: stale, the message naming the line. (One hash over every input: the message names them all, not
+    which one changed.)"""
+    items = cv.inputs()
+    text = f"{cv.HASH_LINE}`{cv.inputs_hash(items)}`\n"
+    assert cv.stale(text, items) is None
+    for k, (name, data) in enumerate(items):
+        changed = items[:k] + [(name, data + b" ")] + items[k + 1:]
+        why = cv.stale(text, changed)
+        assert why and name in why and "run make converters" in why, (name, why)
+    without = "\n".join(line for line in cv.REPORT.read_text().splitlines() if not line.startswith(cv.HASH_LINE))
+    why = cv.stale(without)
+    assert why and cv.HASH_LINE.strip() in why and "run make converters" in why, why
+
+
 def test_crossed_converter_input_is_caught():
     """stscl_to_cmos with its inputs crossed (tests/cases/lvs_cells): Y does not follow A at any point.
     The level check reads Y at the end of each phase, which the first run already gives (the refine

@@ -1,5 +1,5 @@
 """The replica bias holds the swing at every corner (ngspice on its hand-written CDL), the
-committed report states what a rerun measures, and the test catches a broken loop."""
+committed report and sizing/replica_bias.json are what a rerun writes, and the test catches a broken loop."""
 import json
 import os
 
@@ -17,6 +17,12 @@ def points():
     return rb.dc(tag="rbias_test")
 
 
+@pytest.fixture(scope="module")
+def fan():
+    """{VDD: fanout(VDD)}, as main() has it."""
+    return {v: rb.fanout(v) for v in rb.VDDS}
+
+
 def test_swing_held_everywhere(points):
     assert len(points) == 3 * 3 * len(rb.VDDS)
     assert rb.failures(points) == []
@@ -30,11 +36,20 @@ def test_committed_numbers_are_what_a_rerun_measures(points):
             assert p[k] == pytest.approx(s[k], abs=1e-4), (c, t, v, k)
 
 
-def test_stated_fanout_holds():
+def test_stated_fanout_holds(fan):
     stated = json.loads(rb.JSON.read_text())["fanout"]
     for v in rb.VDDS:
-        n, dev = rb.fanout(v)
+        n, dev = fan[v]
         assert n >= stated[str(v)] > 0, (v, dev)
+
+
+def test_report_and_json_are_what_a_rerun_writes(points, fan, tmp_path):
+    """write() of this run's points and fan-out into tmp_path: reports/replica-bias.md and
+    sizing/replica_bias.json are the committed files, character for character."""
+    rb.write(points, fan, tmp_path)
+    for committed in (rb.REPORT, rb.JSON):
+        rerun = (tmp_path / committed.relative_to(rb.ROOT)).read_text()
+        assert rerun == committed.read_text(), f"{committed.relative_to(rb.ROOT)} is not what a rerun writes: run make replica-bias"
 
 
 def test_amplifier_inputs_swapped_break_the_swing():

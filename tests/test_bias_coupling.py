@@ -49,3 +49,20 @@ def test_the_check_sees_a_new_miss_and_a_met_row(after):
     assert rows(bc.misses(after, low)) != listed()
     high = {c: {n: {b: 1.0 for b in bc.BIAS} for n in nets} for c, nets in base.items()}
     assert rows(bc.misses(after, high)) == [] != listed()
+
+
+def test_the_report_is_todays(after):
+    """reports/bias-coupling.md is what `make bias-coupling` writes from today's extraction against
+    the baseline (issue 29)."""
+    with open(bc.REPORT) as f:
+        assert f.read() == bc.document(after, bc.load_baseline(), bc.BASELINE_NAME), "run make bias-coupling"
+
+
+def test_a_stale_report_is_told(after):
+    """One figure of today's extraction moved by 1 aF: the committed report no longer equals it."""
+    moved = copy.deepcopy(after)
+    cell = NAMES[0]
+    net = sorted(moved[cell])[0]
+    moved[cell][net]["VBN"] += 1e-18
+    with open(bc.REPORT) as f:
+        assert f.read() != bc.document(moved, bc.load_baseline(), bc.BASELINE_NAME)

@@ -327,9 +327,7 @@ def test_kit_xor_finds_an_equal_cell():
 
 
 def test_area_within_15_percent_of_the_well_floor():
-    for cell, w, h, area, floor, _ in area_report.rows():
-        if floor:
-            assert area <= area_report.LIMIT * floor, f"{cell.name}: {area:.1f} um2 vs floor {floor:.1f}"
+    assert area_report.over_floor(area_report.rows()) == []
 
 
 def test_area_report_is_current():

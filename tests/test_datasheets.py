@@ -5,8 +5,8 @@ the pages follow their sources (a damaged source regenerates other pages); repor
 records the sha256 of today's inputs (flow.toggle_rate: the extracted netlists, sizing.json, the
 Liberty file naming the toggled inputs, the bench), so that the toggle rates need not be re-simulated
 here; and one toggle rate (stscl_buf at 0.7 V), re-simulated on the same bench at the reported rate,
-has its swing at SHARE of its DC swing within RATIO_TOL. Each check also runs on a damaged copy and
-must fail there.
+has its swing at SHARE of its DC swing within the specification's toggle_resim_tol. Each check also
+runs on a damaged copy and must fail there.
 """
 import os
 import re
@@ -17,11 +17,10 @@ import pytest
 from flow import datasheet as ds, toggle_bench as tb, toggle_rate as tr
 
 CELL, VDD = "stscl_buf", 0.7
-# the swing ratio at the reported rate: SHARE +- RATIO_TOL. Near its 90 % point stscl_buf's swing ratio
-# at 0.7 V falls by about 0.36 per e-fold of f (the search's runs: 0.929 at 538 kHz, 0.867 at 640 kHz),
-# so 0.02 is about 5.5 % of the rate; the report rounds the rate to 3 figures (0.1 %) and its bisection
-# brackets it to 2 %.
-RATIO_TOL = 0.02
+# the swing ratio at the reported rate: SHARE +- the specification's toggle_resim_tol (tr.RESIM_TOL, 0.02).
+# Near its 90 % point stscl_buf's swing ratio at 0.7 V falls by about 0.36 per e-fold of f (the search's
+# runs: 0.929 at 538 kHz, 0.867 at 640 kHz), so 0.02 is about 5.5 % of the rate; the report rounds the
+# rate to 3 figures (0.1 %) and its bisection brackets it to 2 %.
 
 
 @pytest.fixture(scope="module")
@@ -112,11 +111,9 @@ def ratio_at(bench, f, dc):
 
 
 def rate_misses(bench, dc, f):
-    """The swing ratio at the reported rate f against SHARE +- RATIO_TOL: [message] (empty: within)."""
-    r = ratio_at(bench, f, dc)
-    if abs(r - tb.SHARE) > RATIO_TOL:
-        return [f"{bench.cell} {bench.vdd} V at {f / 1e3:.3g} kHz: swing {r:.3f} of DC, not {tb.SHARE} +- {RATIO_TOL}"]
-    return []
+    """The swing ratio at the reported rate f against SHARE +- RESIM_TOL (flow.toggle_rate.resim_misses):
+    [message] (empty: within)."""
+    return tr.resim_misses(bench.cell, bench.vdd, f, ratio_at(bench, f, dc))
 
 
 @pytest.fixture(scope="module")

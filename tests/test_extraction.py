@@ -309,3 +309,57 @@ def test_kpex_missing_is_a_clear_error(monkeypatch, tmp_path):
     monkeypatch.setattr(pex_crosscheck, "PY312", str(tmp_path / "python3.12"))
     with pytest.raises(ToolError, match="klayout-pex needs Python 3.12"):
         pex_crosscheck.ensure_kpex()
+
+
+# reports/extraction.md kept current (issue 29): its table read back from today's extraction under
+# build/extract/ (flow.extraction.read_back: no Magic or netgen run again); the times and the
+# klayout-pex section are not compared (kpex runs in test_kpex_crosscheck_on_buf on stscl_buf only).
+
+def report_rows(text):
+    """{cell: row without its time column} of the report's first table, and its 'N of M match' line."""
+    table = text.split("| cell | C per output", 1)[1].split("\n\n", 1)[0]
+    rows = {l.split(" | ")[0][2:]: l.rsplit(" | ", 1)[0] + " |" for l in table.splitlines() if l.startswith("| stscl")}
+    m = re.search(r"(?m)^(\d+) of (\d+) match;", text)
+    return rows, (m and (int(m[1]), int(m[2])))
+
+
+def stale_rows(text, results):
+    """The cells whose committed row differs from today's read-back, or that only one side has."""
+    rows, counts = report_rows(text)
+    now = {r.name: r.figures() for r in results}
+    bad = sorted(n for n in set(rows) | set(now) if rows.get(n) != now.get(n))
+    if counts != (sum(r.lvs.match for r in results), len(results)):
+        bad.append(f"match count {counts}")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def read_back():
+    out = []
+    for c in cell_registry.cells():
+        if c.lvs:
+            extraction.extracted_netlist(c.name)      # (re)built when missing or stale
+            out.append(extraction.read_back(c))
+    return out
+
+
+def test_the_report_holds_todays_extraction(read_back):
+    with open(extraction.REPORT) as f:
+        assert stale_rows(f.read(), read_back) == [], "run make extract"
+
+
+def test_a_stale_report_is_told(read_back):
+    """One figure of one row changed, a row dropped, the match count changed: each is told."""
+    with open(extraction.REPORT) as f:
+        text = f.read()
+    row = next(l for l in text.splitlines() if l.startswith("| stscl_mux2 |"))
+    assert stale_rows(text.replace(row, row.replace("+9.46=", "+9.47=", 1), 1), read_back) == ["stscl_mux2"]
+    assert stale_rows(text.replace(row + "\n", "", 1), read_back) == ["stscl_mux2"]
+    n = len(read_back)
+    assert stale_rows(text.replace(f"{n} of {n} match;", f"{n - 1} of {n} match;"), read_back) == [
+        f"match count ({n - 1}, {n})"]
+
+
+def test_a_missing_extraction_file_is_an_error(tmp_path):
+    with pytest.raises(ToolError, match="is missing"):
+        extraction.read_back(CELLS["stscl_buf"], str(tmp_path))

@@ -134,8 +134,23 @@ def test_bias_ports_are_short_windows():
 # --- LEF vs GDS ----------------------------------------------------------------------------------------
 
 def test_both_files_agree_with_the_gds(gds):
+    """Each LEF holds a macro of every registry cell the views name (flow/lef.py), each agrees with
+    the GDS."""
+    names = [cell.name for cell in cell_registry.cells()]
     for form, path in LEFS.items():
-        assert lef_vs_gds.check(path, gds) == [], form
+        assert lef_vs_gds.check(path, gds, names) == [], form
+
+
+@pytest.mark.parametrize("garble", ["empty", "cut", "no macro"])
+def test_a_lef_with_nothing_to_compare_fails(tmp_path, gds, garble):
+    """An empty LEF, one cut off before its first MACRO, one whose macros are gone: a problem, never
+    agreement (issue 29)."""
+    text = committed("core")
+    body = {"empty": "", "cut": text[:text.index("MACRO ")],
+            "no macro": re.sub(r"MACRO (\S+)\n.*?END \1\n", "", text, flags=re.S)}[garble]
+    path = write(tmp_path, "garbled.lef", body)
+    assert lef_vs_gds.check(path, gds) != []
+    assert any("no macro" in p for p in lef_vs_gds.check(path, gds, ["stscl_buf"])), garble
 
 
 def damaged(tmp_path, gds, fn, name="stscl_buf"):

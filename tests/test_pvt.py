@@ -56,10 +56,6 @@ TEST_COLUMNS = [
 TEST_GRID = [j for j in pvt.points() if pvt.key(j)[1:] in TEST_COLUMNS]
 
 
-def _margin(e):
-    return float(e.split()[-1]) if e.split() and e.split()[-1][0] in "+-" else None
-
-
 def worst_columns(entries):
     """The columns (I_SS, corner, temp, VDD) where some cell has its lowest margin, and where some cell
     has its lowest margin among the points it passes (ties: the first in grid order)."""
@@ -67,8 +63,9 @@ def worst_columns(entries):
     out = set()
     for cell in pl.logic_cells():
         for i_ss, _ in pvt.grids():
-            mine = sorted((k for k in entries if k[0] == cell and k[1] == i_ss and _margin(entries[k]) is not None),
-                          key=lambda k: (_margin(entries[k]), order[k]))
+            mine = sorted((k for k in entries if k[0] == cell and k[1] == i_ss
+                           and pvt_report.margin_of(entries[k]) is not None),
+                          key=lambda k: (pvt_report.margin_of(entries[k]), order[k]))
             passing = [k for k in mine if not entries[k].startswith("FAIL")]
             out |= {k[1:] for k in mine[:1] + passing[:1]}
     return out
@@ -168,15 +165,13 @@ def test_point_agrees_with_the_list(measured, key):
 
 
 def test_point_agrees_with_the_report(measured, key):
-    """The same verdict and margin (within 2 mV) as reports/pvt.md."""
+    """The same verdict and margin (within the specification's pvt_rerun_agree:
+    pvt_report.rerun_disagreement) as reports/pvt.md."""
     p = measured[key]
     e = pvt_report.entries(_report())[key]
     now = pvt_report.entry(p, limits.four_nut(p.corner, p.temp, p.i_ss))
-    msg = f"{pvt.figure(key)}: report {e!r}, now {now!r}: {p.failures}"
-    assert e.startswith("FAIL") == now.startswith("FAIL"), msg
-    num = lambda x: float(x.split()[-1]) if x.split() and x.split()[-1][0] in "+-" else None
-    assert (num(e) is None) == (num(now) is None), msg
-    assert num(e) is None or abs(num(e) - num(now)) <= 2, msg
+    why = pvt_report.rerun_disagreement(e, now)
+    assert why is None, f"{pvt.figure(key)}: {why}: {p.failures}"
 
 
 def test_list_disagreement_on_a_damaged_list(measured):

@@ -1,9 +1,12 @@
-"""The committed sizing is what our own simulation gives now: rerun ngspice, compare."""
+"""The committed sizing is what our own simulation gives now: rerun ngspice, compare sizing.json
+and reports/sizing.md (issue 29: the report kept current)."""
 import json
 import math
 import os
 
 import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 from sizing import run
 from stscl import sizing_data
@@ -25,11 +28,26 @@ def _walk(a, b, path=""):
 
 
 @pytest.fixture(scope="module")
-def fresh(tmp_path_factory):
+def fresh_root(tmp_path_factory):
     out = tmp_path_factory.mktemp("sizing")
     assert run.main(str(out)) == 0
-    with open(os.path.join(out, "sizing", "sizing.json")) as f:
+    return str(out)
+
+
+@pytest.fixture(scope="module")
+def fresh(fresh_root):
+    with open(os.path.join(fresh_root, "sizing", "sizing.json")) as f:
         return json.load(f)
+
+
+def committed_report():
+    with open(os.path.join(ROOT, "reports", "sizing.md")) as f:
+        return f.read()
+
+
+def test_the_report_is_todays(fresh_root):
+    with open(os.path.join(fresh_root, "reports", "sizing.md")) as f:
+        assert f.read() == committed_report(), "run make sizing"
 
 
 def test_sizing_json_reproduces(fresh):
@@ -41,3 +59,14 @@ def test_devices_and_swing_exactly(fresh):
     assert fresh["devices"] == committed["devices"]
     assert (fresh["V_SW"], fresh["V_SW_sfb_core"], fresh["I_SS"]) == \
         (committed["V_SW"], committed["V_SW_sfb_core"], committed["I_SS"])
+
+
+def test_a_stale_report_is_told(fresh_root):
+    """The committed report with one figure changed (its first decimal digit moved by one) no longer
+    equals the fresh one."""
+    import re
+    text = committed_report()
+    m = re.search(r"\d\.(\d)", text)
+    stale = text[:m.start(1)] + str((int(m[1]) + 1) % 10) + text[m.end(1):]
+    with open(os.path.join(fresh_root, "reports", "sizing.md")) as f:
+        assert f.read() != stale

@@ -121,10 +121,34 @@ def test_the_block_and_tiles_use_the_platforms_rc_set_as_specified():
     assert _rc_overrides("export RCX_RULES = other.rules\n") == ["RCX_RULES"]
 
 
-def test_the_output_c_aim_typed_in_its_module_is_the_specifications():
-    from flow import output_cap
-    assert output_cap.AIM == spec.number("limits", "output_c")
+# limits typed in a module as well as in the specification (each module an input of a committed report's
+# hash: the row "spec limits read here"), kept equal here
+TYPED = {"output_c": ["flow.output_cap.AIM"], "liberty_settle": ["flow.liberty_bench.SETTLE"],
+         "toggle_share": ["flow.toggle_bench.SHARE"], "toggle_settle": ["flow.toggle_bench.SETTLE"],
+         "supply_quiet": ["flow.proof_supply.QUIET", "flow.block_supply.QUIET"],
+         "supply_converged": ["flow.proof_supply.CONVERGED"]}
+
+
+def typed_value(reader):
+    import importlib
+    mod, attr = reader.rsplit(".", 1)
+    return getattr(importlib.import_module(mod), attr)
+
+
+def typed_problems(values):
+    """[text] for each typed limit whose module value (values: {reader: value}) differs from the spec's."""
+    return [f"{r} = {values[r]!r}, the specification's {key} = {spec.number('limits', key)!r}"
+            for key, readers in TYPED.items() for r in readers if values[r] != spec.number("limits", key)]
+
+
+def test_the_limits_typed_in_a_module_are_the_specifications():
+    values = {r: typed_value(r) for rs in TYPED.values() for r in rs}
+    assert typed_problems(values) == []
     assert "spec limits read here" in not_yet_met.figures("spec ")
+    # one module value just off its specification's is told, alone
+    off = dict(values, **{"flow.toggle_bench.SHARE": values["flow.toggle_bench.SHARE"] * (1 + 1e-9)})
+    assert typed_problems(off) == [f"flow.toggle_bench.SHARE = {off['flow.toggle_bench.SHARE']!r}, "
+                                   f"the specification's toggle_share = {spec.number('limits', 'toggle_share')!r}"]
 
 
 def test_where_each_cell_is_specified_holds_in_the_pvt_grid(tmp_path):
@@ -154,23 +178,42 @@ def test_every_part_not_built_is_a_row_of_the_list(tmp_path):
     assert not_yet_met.spec_problems({**parts, "nokit part": "x"}) == ["spec part not built and not listed: nokit part"]
 
 
+# each limit of [limits] a module reads, and where: module.attribute (tests/test_spec.py proves each reads it)
+READERS = {"swing_tol": ["sizing.replica_bias.SWING_TOL"], "tail_tol": ["flow.tail_current.TOL"],
+           "liberty_resim_tol": ["flow.liberty_resim.TOLERANCE"], "area_floor_ratio": ["flow.area_report.LIMIT"],
+           "pdp_floor_ratio": ["flow.pdp.AIM"], "pdp_from": ["flow.pdp.AIM_FROM"], "pin_access_s": ["flow.lef_bench.AIM_S"],
+           "bias_fanout_tol": ["sizing.replica_bias.FANOUT_TOL"],
+           "cmos_full": ["sizing.converters.FULL", "flow.postlayout.FULL"], "settle_v": ["flow.postlayout.SETTLE_V"],
+           "pvt_rerun_agree": ["flow.pvt_report.RERUN_AGREE"], "toggle_resim_tol": ["flow.toggle_rate.RESIM_TOL"],
+           "supply_spread": ["flow.supply_delay.SPREAD"]}
+# not read by a module: the limits typed in a module too (TYPED below) and the CI budget (the README's)
+NOT_READ_BY_A_MODULE = {"ci_minutes", "ci_cores"} | set(TYPED)
+
+
+def test_every_limit_has_its_reader():
+    assert set(spec.load()["limits"]) == set(READERS) | NOT_READ_BY_A_MODULE
+
+
 def test_the_checks_read_their_limits_from_it(tmp_path):
-    """A copy of the specification with every limit tripled, made number()'s default file in a fresh
-    process before the modules are imported: each module reads the changed value."""
+    """A copy of the specification with every limit a module reads tripled, made number()'s default file
+    in a fresh process before the modules are imported: each module reads the changed value."""
     text = open(spec.PATH).read()
-    for key in ("swing_tol", "tail_tol", "liberty_resim_tol", "area_floor_ratio", "pdp_floor_ratio", "pin_access_s"):
-        text = re.sub(rf"(?m)^{key} = ([0-9.e-]+)", lambda m: f"{m.group(0).split('=')[0]}= {float(m.group(1)) * 3!r}", text)
+    for key in READERS:
+        text, n = re.subn(rf"(?m)^{key} = ([0-9.e-]+)",
+                          lambda m: f"{m.group(0).split('=')[0]}= {float(m.group(1)) * 3!r}", text)
+        assert n == 1, key
     changed = tmp_path / "spec.toml"
     changed.write_text(text)
-    probe = ("import stscl.spec as s; s.number.__defaults__ = (%r,);      # number()'s default file: the copy\n"
-             "import sizing.replica_bias as r, flow.tail_current as t, flow.liberty_resim as l, flow.area_report as a,"
-             " flow.pdp as p, flow.lef_bench as b;"
-             "print(r.SWING_TOL, t.TOL, l.TOLERANCE, a.LIMIT, p.AIM, b.AIM_S)") % str(changed)
+    readers = [(key, r) for key, rs in READERS.items() for r in rs]
+    probe = ("import importlib, stscl.spec as s; s.number.__defaults__ = (%r,)      # number()'s default file: the copy\n"
+             "for r in %r:\n"
+             "    mod, attr = r.rsplit('.', 1)\n"
+             "    print(getattr(importlib.import_module(mod), attr))") % (str(changed), [r for _, r in readers])
     out = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, cwd=ROOT,
                          env=dict(os.environ, PYTHONPATH=ROOT))
     assert out.returncode == 0, out.stderr[-2000:]
     got = [float(x) for x in out.stdout.split()]
-    assert got == pytest.approx([0.3, 0.3, 0.3, 3.45, 3.6, 6.0])
+    assert got == pytest.approx([3 * spec.number("limits", key) for key, _ in readers])
 
 
 def test_a_garbled_specification_names_the_file_and_what_is_wrong(tmp_path):

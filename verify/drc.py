@@ -53,19 +53,72 @@ def count_lyrdb(path):
 THREADS = 1
 
 
+# The kit deck logs' last lines (ihp-sg13g2.drc, rule_decks/sg13g2_maximal.drc): a deck that
+# stopped before it has checked only part of its rules.
+DECK_DONE = {"_main.log": "KLayout DRC run for tables 'main' completed in",
+             "_sg13g2_maximal.log": "KLayout DRC run for maximum ruleSet completed in"}
+# run_drc.py's verdict lines (logged at ERROR when it found violations, INFO when not)
+KIT_PASSED = "KLayout DRC Check Passed"
+KIT_FAILED = ("KLayout DRC Check Failed", "Violated rules are", "=====")
+ERROR_LINE = re.compile(r"\|\s*(ERROR|CRITICAL)\s*\|(.*)$")
+
+
 def run_kit_drc(gds, topcell, run_dir):
     run_dir = os.path.abspath(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)  # no count is ever read from an old run
     cmd = [kit_python(), kit_script("drc"), f"--path={os.path.abspath(gds)}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--no_density", f"--density_thr={THREADS}"]
     proc = run_logged(cmd, run_dir, "kit_drc")
+    return read_run(run_dir, proc.returncode)
+
+
+def read_run(run_dir, returncode):
+    """The DrcResult of a finished kit DRC run in run_dir (exit code returncode), or ToolError
+    naming what is missing or wrong: not one merged full report, a deck log missing or without
+    its completion line, a report that does not parse or lists no rule, an error line in the
+    kit's log beyond its verdict, a verdict that disagrees with the report, an exit code that
+    is neither 0 (clean) nor 1 (violations)."""
+    see = f"see {run_dir}/kit_drc.log"
     reports = sorted(glob.glob(os.path.join(run_dir, "*_full.lyrdb")))
-    logs = {os.path.basename(p) for p in glob.glob(os.path.join(run_dir, "*.log"))}
-    if len(reports) != 1 or not any(l.endswith("_main.log") for l in logs) \
-            or not any(l.endswith("_sg13g2_maximal.log") for l in logs):
-        raise ToolError(f"kit DRC did not run both its main and maximal decks (exit {proc.returncode}); "
-                        f"see {run_dir}/kit_drc.log")
+    if len(reports) != 1:
+        raise ToolError(f"kit DRC wrote {len(reports)} merged full reports, not one (exit {returncode}); {see}")
+    for suffix, done in DECK_DONE.items():
+        logs = glob.glob(os.path.join(run_dir, "*" + suffix))
+        if len(logs) != 1:
+            raise ToolError(f"kit DRC left no {suffix[1:]} of its deck (exit {returncode}); {see}")
+        with open(logs[0], errors="replace") as f:
+            if done not in f.read():
+                raise ToolError(f"kit DRC deck log {os.path.basename(logs[0])} lacks its completion line "
+                                f"'{done}': the deck stopped part way; {see}")
+    try:
+        root = ET.parse(reports[0]).getroot()
+    except ET.ParseError as e:
+        raise ToolError(f"kit DRC report {reports[0]} does not parse ({e}); {see}") from None
+    if root.find("categories/category") is None:
+        raise ToolError(f"kit DRC report {reports[0]} lists no rule: an empty report is no run; {see}")
     result = DrcResult(counts=count_lyrdb(reports[0]), reports=reports)
-    if proc.returncode not in (0, 1) or (proc.returncode == 1 and not result.total):
-        raise ToolError(f"kit DRC failed (exit {proc.returncode}); see {run_dir}/kit_drc.log")
+    passed = _kit_verdict(os.path.join(run_dir, "kit_drc.log"), see)
+    if passed != (result.total == 0):
+        raise ToolError(f"kit DRC says {'passed' if passed else 'failed'} but its report holds {result.total} "
+                        f"violation(s); {see}")
+    if returncode != (1 if result.total else 0):
+        raise ToolError(f"kit DRC failed (exit {returncode} with {result.total} violation(s)); {see}")
     return result
+
+
+def _kit_verdict(log, see):
+    """True if run_drc.py's log says the check passed, False if it says it failed; ToolError on
+    a log without a verdict or with an error line that is not part of it."""
+    if not os.path.exists(log):
+        raise ToolError(f"kit DRC left no log {log}")
+    passed = failed = False
+    with open(log, errors="replace") as f:
+        for line in f:
+            m = ERROR_LINE.search(line)
+            if m and not any(k in m.group(2) for k in KIT_FAILED):
+                raise ToolError(f"kit DRC logged an error: {m.group(2).strip()}; {see}")
+            passed |= KIT_PASSED in line
+            failed |= KIT_FAILED[0] in line
+    if passed == failed:
+        raise ToolError(f"kit DRC log holds {'both verdicts' if passed else 'no verdict'}; {see}")
+    return passed

@@ -125,11 +125,12 @@ def check_macro(view, drawn, name):
 
 
 def check(lef_path, gds_path, names=None):
-    """Every problem of the LEF against the GDS ([] when they agree)."""
+    """Every problem of the LEF against the GDS ([] when they agree); names: the macros the LEF
+    must hold (None: those it holds, at least one: a LEF the reader finds no MACRO in is a problem)."""
     lef, gds = read_lef(lef_path), db.Layout()
     gds.read(gds_path)
     macros = [c.name for c in lef.each_cell()]
-    problems = []
+    problems = [] if macros else [f"{lef_path}: no MACRO read from it"]
     for name in names or macros:
         if lef.cell(name) is None:
             problems.append(f"{name}: no macro in {lef_path}")

@@ -31,14 +31,18 @@ def run_kit_lvs(gds, netlist_text, topcell, run_dir, mode="deep"):
 
 
 def verdict(text):
-    """(match, outcome) from the kit LVS summary; an error when the log states no outcome."""
-    m = re.search(r"Outcome\s*\|\s*([^|]*?)\s*\|", text)
-    if not m:
-        raise ToolError("the kit LVS log states no outcome (did it run?)")
-    outcome = m.group(1)
-    if "PASS (netlists match)" in outcome and "Congratulations! Netlists match" in text:
-        return True, outcome
-    return False, outcome
+    """(match, outcome) from the kit LVS log: a match only where the summary's Status is PASS, its
+    Outcome says the netlists match, its Errors count is 0, the deck congratulated and no line
+    was logged at ERROR; an error when the summary lacks its Outcome, Status or Errors row."""
+    rows = {}
+    for key in ("Outcome", "Status", "Errors"):
+        m = re.search(rf"\|\s*{key}\s*\|\s*([^|]*?)\s*\|", text)
+        if not m:
+            raise ToolError(f"the kit LVS log's summary states no {key} (did it run?)")
+        rows[key] = m.group(1)
+    match = ("PASS (netlists match)" in rows["Outcome"] and rows["Status"] == "PASS" and rows["Errors"] == "0"
+             and "Congratulations! Netlists match" in text and not re.search(r"\|\s*ERROR\s*\|", text))
+    return match, rows["Outcome"]
 
 
 @dataclass

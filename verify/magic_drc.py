@@ -2,6 +2,7 @@
 Magic-based flows run it: `drc check`, then `drc list count total` and the rule texts Magic gives.
 
   run(gds, top, work_dir) -> MagicDrc(count, why {rule text: [boxes]})
+  reading(text)           -> the same from Magic's printed output (run() reads its own run with it)
 
 Magic exits 0 whatever happens: a run counts only when it printed its own count line; a GDS it
 could not read or a missing top cell is an error, never a zero.
@@ -52,11 +53,20 @@ def run(gds, top, work_dir, timeout=300):
     text = proc.stdout + proc.stderr
     with open(os.path.join(work_dir, "magic_drc.log"), "w") as f:
         f.write(text)
+    try:
+        return reading(text)
+    except ToolError as e:
+        raise ToolError(f"Magic DRC did not run on {gds} ({top}): {e}; see {work_dir}/magic_drc.log") from None
+
+
+def reading(text):
+    """MagicDrc from what Magic printed on the script (script()): its count line and, when the count
+    is not zero, each rule text with its error boxes. An error line (MAGIC_ERRORS) or no count line
+    raises ToolError naming the first error lines or "no count printed"."""
     bad = [l for l in text.splitlines() if any(e in l for e in MAGIC_ERRORS)]
     m = re.search(rf"^{MARK} (\d+)\s*$", text, re.M)
     if bad or not m:
-        raise ToolError(f"Magic DRC did not run on {gds} ({top}): " + ("; ".join(bad[:3]) or "no count printed")
-                        + f"; see {work_dir}/magic_drc.log")
+        raise ToolError("; ".join(bad[:3]) or "no count printed")
     why = {}
     w = re.search(r"^NT_DRC_WHY (.*)$", text, re.M)
     if w and int(m.group(1)):

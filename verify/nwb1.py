@@ -25,13 +25,18 @@ class Nwb1Error(RuntimeError):
 
 
 def count_items(lyrdb):
-    """Number of <item> entries in a KLayout report database."""
+    """Number of <item> entries in the NW.b1 report database; Nwb1Error when it does not parse, or
+    lacks the check's category or its items section (a report cut short or written by something else)."""
     try:
         root = ET.parse(lyrdb).getroot()
     except ET.ParseError as e:
         raise Nwb1Error(f"cannot parse report {lyrdb}: {e}") from e
+    names = [c.findtext("name", "").strip().strip("'") for c in root.iter("category")]
     items = root.find("items")
-    return 0 if items is None else len(items.findall("item"))
+    if CATEGORY not in names or items is None:
+        raise Nwb1Error(f"report {lyrdb} lists no '{CATEGORY}' category or no items section: the check did not "
+                        "run to its end")
+    return len(items.findall("item"))
 
 
 def run_nwb1(gds, topcell, run_dir, klayout=None):

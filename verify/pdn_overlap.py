@@ -10,6 +10,10 @@ a PDN shape of VDD touching or within the layer's spacing of our metal of any ne
 likewise) is a violation.
 
   check(library_gds, checks_dir) -> ["<inst> <layer> <net>: PDN <net> box ... at <distance> nm", ...]
+
+Either file empty, a line that is not "net layer x1 y1 x2 y2" (a net VDD / VSS, a layer of the kit's stack)
+or "instance master x y orientation", or no PDN shape of VDD or of VSS on Metal1-Metal5, is an error
+(InputError), never zero findings.
 """
 import os
 from functools import lru_cache
@@ -23,6 +27,9 @@ from stscl.rules import R
 METALS = tuple(metals())
 VIAS = tuple(cuts())
 GDS = LAYERS
+# the kit's layers above ours, where the PDN's straps and their upper vias lie (not checked: no metal of ours)
+ABOVE = ("TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+PDN_NETS = ("VDD", "VSS")
 ORIENT = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180, "R270": db.Trans.R270,
           "MX": db.Trans.M0, "MY": db.Trans.M90, "MXR90": db.Trans.M45, "MYR90": db.Trans.M135}
 
@@ -69,22 +76,56 @@ def metal_by_net(gds, master):
     return out
 
 
+class InputError(ValueError):
+    """pdn_shapes.txt or placement.txt empty, cut short or garbled."""
+
+
+def lines(checks_dir, name):
+    """[(line number, fields)] of a file block/checks.tcl wrote (each line ended); an empty file, or one
+    whose last line has no end (cut short), is an error."""
+    path = os.path.join(checks_dir, name)
+    text = open(path).read()
+    if not text:
+        raise InputError(f"{path} is empty: nothing to check")
+    if not text.endswith("\n"):
+        raise InputError(f"{path} is cut short: its last line has no end")
+    return [(k, line.split()) for k, line in enumerate(text.splitlines(), 1)]
+
+
+def integers(path, k, fields):
+    try:
+        return [int(v) for v in fields]
+    except ValueError:
+        raise InputError(f"{path} line {k}: {' '.join(fields)!r} is not integers") from None
+
+
 def read_pdn(checks_dir):
-    """{(layer, net): Region} of the PDN's shapes (block/checks.tcl's pdn_shapes.txt)."""
-    out = {}
-    for line in open(os.path.join(checks_dir, "pdn_shapes.txt")):
-        net, layer, *xy = line.split()
+    """{(layer, net): Region} of the PDN's shapes (block/checks.tcl's pdn_shapes.txt) on our metals; both
+    supplies must have some."""
+    path, out = os.path.join(checks_dir, "pdn_shapes.txt"), {}
+    for k, fields in lines(checks_dir, "pdn_shapes.txt"):
+        if len(fields) != 6 or fields[0] not in PDN_NETS or fields[1] not in METALS + VIAS + ABOVE:
+            raise InputError(f"{path} line {k}: {' '.join(fields)!r} is not 'VDD|VSS <layer> x1 y1 x2 y2'")
+        net, layer, *xy = fields
+        box = integers(path, k, xy)
         if layer in METALS:
-            out.setdefault((layer, net), db.Region()).insert(db.Box(*map(int, xy)))
+            out.setdefault((layer, net), db.Region()).insert(db.Box(*box))
+    for net in PDN_NETS:
+        if not any(n == net for _, n in out):
+            raise InputError(f"{path}: no PDN shape of {net} on {METALS[0]}-{METALS[-1]}")
     return out
 
 
 def read_placement(checks_dir):
     """[(instance, master, db.Trans)] of our cells (block/checks.tcl's placement.txt)."""
-    out = []
-    for line in open(os.path.join(checks_dir, "placement.txt")):
-        inst, master, x, y, orient = line.split()
-        out.append((inst, master, db.Trans(ORIENT[orient], int(x), int(y))))
+    path, out = os.path.join(checks_dir, "placement.txt"), []
+    for k, fields in lines(checks_dir, "placement.txt"):
+        if len(fields) != 5 or fields[4] not in ORIENT:
+            raise InputError(f"{path} line {k}: {' '.join(fields)!r} is not 'instance master x y "
+                             f"{'|'.join(ORIENT)}'")
+        inst, master, x, y, orient = fields
+        x, y = integers(path, k, (x, y))
+        out.append((inst, master, db.Trans(ORIENT[orient], x, y)))
     return out
 
 

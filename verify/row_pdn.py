@@ -12,7 +12,8 @@ So, for every cell:
               track of the tech LEF (x = k * pitch, Mn.a wide) and, on it, two Metal3 track
               centres (with a via's end enclosure) that no bias track of the cell uses, clear
               of the bands.
-Every rule comes from stscl/row.py and stscl/rules.py.
+Every rule comes from stscl/row.py and stscl/rules.py. A layout with no cell to check, a cell asked for
+that it does not hold, or a cell that draws nothing is an error (InputError), never zero findings.
 
   python -m verify.row_pdn [library.gds]     one line per finding, exit 1 if any
 """
@@ -27,6 +28,10 @@ from stscl.pins import VBN, VBP, VDD, VSS
 from stscl.rules import R
 
 BIAS = (VBN, VBP)
+
+
+class InputError(ValueError):
+    """Nothing to check: no cell, a cell asked for and missing, a cell with nothing drawn."""
 
 
 @dataclass
@@ -62,6 +67,8 @@ def via_reach():
 
 def check_cell(layout, cell):
     name, out = cell.name, []
+    if cell.bbox().empty():
+        raise InputError(f"{name} draws nothing: no shape to check")
     width = cell.bbox().width()
     for metal in row.STACK_METALS:
         shapes = _region(layout, cell, metal)
@@ -112,11 +119,14 @@ def check_cell(layout, cell):
 
 
 def check_layout(layout, cells=None):
-    out = []
-    for cell in layout.top_cells():
-        if cells is None or cell.name in cells:
-            out += check_cell(layout, cell)
-    return out
+    """Findings of every top cell (or of those named in cells, each of which must be one)."""
+    tops = [c for c in layout.top_cells() if cells is None or c.name in cells]
+    missing = sorted(set(cells or ()) - {c.name for c in tops})
+    if missing:
+        raise InputError(f"no top cell {', '.join(missing)} in the layout")
+    if not tops:
+        raise InputError("the layout holds no cell: nothing to check")
+    return [f for cell in tops for f in check_cell(layout, cell)]
 
 
 def check_gds(path, cells=None):

@@ -148,19 +148,25 @@ that holds the replica's output within 9.4 mV of VREF at every corner (26.3 mV w
 the supplies and temperatures at which `make pvt` passes it at every process corner, nothing beyond;
 each datasheet marks every Liberty corner inside that range or not specified), the Liberty corners
 with their ngspice section, temperature, supply and RC set, the limits the checks apply (the swing
-window, the tail and Liberty re-simulation tolerances, the area, output C, PDP and pin-access aims,
-the CI budget), the block's clock, I/O delays and output load, the port orders, and the parts not built
-yet. The swing window (`sizing/replica_bias.py`, and through it `flow/postlayout.py`, the PVT grid and
-the level plan), the tail tolerance, the Liberty re-simulation tolerance and the area, PDP and
-pin-access aims are read from it. `tests/test_spec.py` checks the rest against it: both SDCs
+window, the tail and Liberty re-simulation tolerances, the area, output C, PDP, supply-spread and
+pin-access aims, the replica bias's fan-out tolerance, the CMOS levels' tolerance, the post-layout
+settling, the PVT rerun agreement, the toggle rate's re-simulation tolerance, the settling and
+convergence shares of the Liberty, toggle-rate and supply-current benches, the CI budget), the block's
+clock, I/O delays and output load, the port orders, and the parts not built yet. Each module that
+applies a limit reads it from there (`tests/test_spec.py`: `READERS` names the module and constant of
+every limit, and a copy of the file with each tripled, read in a fresh process, moves every one of
+them); the limits still typed in a module that is an input of a committed report's hash as well
+(`TYPED`: the output C aim, the Liberty and toggle-rate benches' settling and share, the supply-current
+benches' quiet window and convergence) are kept equal to it and are the row "spec limits read here".
+`tests/test_spec.py` checks the rest against it: both SDCs
 (`verify/sdc.py`: a copy just past each value, on either side, one item at a time, fails; a line of a
 form the check does not read is an error), the Liberty corners of `flow/liberty_bench.py` and the
 `views/lib` headers, the block and tiles configs (the platform's one RC set), sizing.json's I_SS and
-V_SW, the output C aim still typed in `flow/output_cap.py`, where each cell is specified against
+V_SW, where each cell is specified against
 `reports/pvt.md` (`flow/spec_range.py`), and every part not built against the rows "spec ..." of
 `reports/not-yet-met.md`. Not built yet, each such a row: the block timed at every corner with
 slack per corner, derates, max transition / capacitance / fanout, slow and fast RC sets, the range
-stated in the Liberty headers, the Liberty corners and output C aim read from the
+stated in the Liberty headers, the Liberty corners and the typed limits above read from the
 file (their modules are inputs of committed reports' hashes), and the specification's parts that are
 not cells yet (power gating, the Monte Carlo offset option, held cells, ANTENNADIFFAREA, the SFB
 gamma_I variants in `make test`).
@@ -910,6 +916,56 @@ copied tree.
 | `to_cmos_without_edge_bridge.patch`, `frame_fill_well_without_reach.patch`, `frame_without_vss_psd.patch`, `frame_fill_well_without_psd_band.patch` | the fixes of the four hidden-placement findings (NW.b1, NW.a, pSD.k, pSD.b) reverted | `tests/test_cells.py`: the cell drawn there fails the array's check by that rule and the edge rules |
 | `liberty_no_refinement.patch` | stscl_to_cmos's sharp edge run coarse only | `tests/test_liberty.py`: the run fails with "still has a step" |
 | `magic_script_error.patch` | Magic's script prints an error line (Magic still exits 0) | `tests/test_extraction.py`: extract() raises and leaves no netlist |
+| `pcell_refusal_raises.patch` | a refused PCell placement raises its ParameterErrors out of produce (KLayout names the placement '') | `tests/test_klayout_library.py`: the GDS written does not read back ("Empty cell name") |
+
+## Checks at their edges, garbled inputs, min and max, reports kept current (issues 28, 29)
+
+Every gate has cases on synthetic inputs to its verdict function (no simulation; each file runs in a
+few seconds): a case just past its limit on each side and of each kind fails, one just inside passes,
+at the specification's value (limit x (1 +- 1e-6), or the next step of what the report stores); where a
+check runs over cells, corners, outputs, vectors, tails, nets, layers, rules or windows, one item fails
+while the rest pass, for each side and each term of the verdict.
+
+| file | gates |
+|---|---|
+| `tests/test_edges_cells.py` | PDP (`flow/pdp.py`, at and below `pdp_from`), output C (`flow/output_cap.py`), area over floor (`flow/area_report.py` `over_floor`), tail current and gamma_I both sides and one tail of many (`flow/tail_current.py`), the Liberty re-simulation (`flow/liberty_resim.py`), the toggle rate and its re-simulation (`flow/toggle_bench.py`, `flow/toggle_rate.py`), pin access (`flow/lef_bench.py`) |
+| `tests/test_edges_block.py` | the routed block's verdict (placement, antennas, power grid VDD alone and VSS alone, router, PDN overlap, DRC, NW.b1, LVS, max slew, max capacitance, setup and hold at each corner alone), `verify/pdn_overlap.py`, `verify/row_pdn.py`, block-supply's and proof-supply's figures (swing, rail, settling, convergence of one kit cell among the others) |
+| `tests/test_edges_bias.py` | the replica bias (every corner alone, each side of the window and 4 n U_T, the fan-out), the converters (every term at one point alone), `flow/postlayout.py` `check` (one vector of many, one output of two), the PVT rerun agreement, Magic's DRC count (one rule among zeros, two rules), the 1 % settling gates of the toggle-rate and Liberty benches |
+
+Reading those edges found one hole, now closed: OpenSTA printed slacks to 3 decimals, so a slack of
+-0.4 ps read as -0.000 and passed; `flow/block_timing.py` has it print 9 (`DIGITS`). One meaning
+changed: the replica bias's fan-out is now the largest N below which no N misses (a smaller N that
+misses caps the claim; today every N passes, 0.1-2.2 %, and the stated fan-out is unchanged).
+
+Each worst, least or greatest value that is judged, reported or written has a test on unequal inputs
+in both orders that fails when min and max change places, the figure read back from the text the
+module writes (Liberty, report): `tests/test_min_max.py` (Liberty writer and characterisation, Verilog
+delays, datasheets, supply delay, ring proof, Magic's node resistance; the committed Liberty files'
+max_transition / max_capacitance and the ring report's notes recomputed from their own tables),
+`tests/test_min_max_cells.py` (Liberty re-simulation, toggle bench, PDP, pin access),
+`tests/test_min_max_bias.py` (replica bias, converters, post-layout, PVT report) and
+`tests/test_garbled_block.py` (proof-supply and block-supply). Each was shown failing on scratch copies
+of the tree with each reduction swapped (runs beside this work, not part of `make test`).
+
+A driver whose input is missing, cut short or garbled fails and names what is missing, never a pass:
+`tests/test_garbled_inputs.py` (the kit DRC: one merged full report, each deck log with its completion
+line, a report that parses and lists its rules, no error line in the kit's log beyond its verdict, the
+verdict agreeing with the report, exit 0 only when clean and 1 only with violations, from a real run
+trimmed into `tests/cases/drc_run/`; the kit LVS: a match only where Status, Outcome, Errors, the
+congratulation and the absence of an ERROR line agree, from `tests/cases/kit_lvs/`; our NW.b1 report:
+its category and items section), `tests/test_garbled_block.py` (PDN shapes and placement files,
+`verify/row_pdn.py`, the ORFS report, route log, timing JSON and stage logs, OpenSTA's slacks),
+`tests/test_lef.py` (an empty LEF, one cut before its first MACRO, one with no macro) and
+`tests/test_edges_bias.py` (Magic's DRC output without its count line, or with an error line).
+
+Reports kept current: `reports/bias-coupling.md` equals what `make bias-coupling` writes from today's
+extraction against its baseline; `reports/extraction.md`'s table equals today's extraction read back
+from `build/extract/` (`flow.extraction.read_back`: no Magic or netgen run again; the times and the
+klayout-pex section are not compared); `reports/sizing.md` and `reports/replica-bias.md` (with
+`sizing/replica_bias.json`) equal a rerun written into a temporary folder; `reports/converters.md` and
+`views/verilog/stscl_delays.vh` record the sha256 of their inputs (netlists, sizing.json, the bench's
+source; the converters also the kit's stdcell netlist and Liberty) and a test recomputes it (their
+benches take 208 s and 231 s on 2 cores: too long to rerun in `make test`).
 
 ## Figures not yet met
 

@@ -48,6 +48,17 @@ claimed. The datasheets mark each Liberty corner inside or not specified for the
 | pin_access_s | 2 |
 | ci_minutes | 60 |
 | ci_cores | 2 |
+| bias_fanout_tol | 0.05 |
+| cmos_full | 0.1 |
+| settle_v | 0.005 |
+| pvt_rerun_agree | 0.002 |
+| supply_spread | 0.05 |
+| liberty_settle | 0.01 |
+| toggle_share | 0.9 |
+| toggle_settle | 0.01 |
+| supply_quiet | 0.001 |
+| supply_converged | 0.02 |
+| toggle_resim_tol | 0.02 |
 
 ## Block timing (block/nimble_block.sdc, tiles/nimble_tiles.sdc)
 
@@ -84,4 +95,4 @@ claimed. The datasheets mark each Liberty corner inside or not specified for the
 - **rc corners**: a slow and a fast RC set for the slow and fast Liberty corners (the platform has one)
 - **block timed at every corner**: the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner). And from the timing, the docs' account of how CMOS logic launches into STSCL flip-flops without a hold race
 - **range in the views**: the Liberty headers stating where each cell is specified ([[range]]), a corner outside it marked not specified (the datasheets do: flow/datasheet.py)
-- **limits read here**: the values still typed in a module as well as here, each an input of a committed report's hash: the output C aim (flow/output_cap.py) and the Liberty corners (flow/liberty_bench.py); a test keeps each equal to this file
+- **limits read here**: the values still typed in a module as well as here, each module an input of a committed report's hash: the output C aim (flow/output_cap.py), the Liberty corners and settling share (flow/liberty_bench.py), the toggle rate's swing share and settling (flow/toggle_bench.py), the supply-current benches' quiet window and convergence (flow/proof_supply.py, and through it flow/block_supply.py); tests/test_spec.py keeps each equal to this file

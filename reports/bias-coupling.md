@@ -1,6 +1,6 @@
 # Signal nets' extracted C to the bias nets
 
-Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's netlists with parasitic C (build/extract/<cell>/<cell>.spice, `make extract`): each named net's C lines to VBN and to VBP summed, the cell's internal nets as one sum; before: main at accb238, after: this tree, **up** where after exceeds before by more than 0.0005 fF (198 figures).
+Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's netlists with parasitic C (build/extract/<cell>/<cell>.spice, `make extract`): each named net's C lines to VBN and to VBP summed, the cell's internal nets as one sum; before: main at accb238 (tests/cases/bias_coupling_main.json), after: this tree, **up** where after exceeds before by more than 0.0005 fF (198 figures).
 
 | cell | net | C to VBN, fF | C to VBP, fF |
 |---|---|---|---|
@@ -63,8 +63,8 @@ Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's ne
 | stscl_dff | internal (sum) | 4.127 -> 3.342 | 1.424 -> 2.457 **up** |
 | stscl_mux2_sfb1 | A | 0.013 -> 0.003 | 0.024 -> 0.030 **up** |
 | stscl_mux2_sfb1 | A_N | 0.004 -> 0.004 | 0.036 -> 0.029 |
-| stscl_mux2_sfb1 | B | 0.108 -> 0.041 | 0.001 -> 0.002 **up** |
-| stscl_mux2_sfb1 | B_N | 0.108 -> 0.042 | 0.001 -> 0.003 **up** |
+| stscl_mux2_sfb1 | B | 0.108 -> 0.041 | 0.002 -> 0.002 **up** |
+| stscl_mux2_sfb1 | B_N | 0.108 -> 0.042 | 0.002 -> 0.003 **up** |
 | stscl_mux2_sfb1 | S | 0.268 -> 0.101 | 0.002 -> 0.005 **up** |
 | stscl_mux2_sfb1 | S_N | 0.268 -> 0.101 | 0.002 -> 0.005 **up** |
 | stscl_mux2_sfb1 | Z | 0.287 -> 0.348 **up** | 0.003 -> 0.014 **up** |
@@ -109,7 +109,7 @@ Written by `python -m flow.bias_coupling` (`make bias-coupling`) from Magic's ne
 | stscl_xor2_sfb4 | Z | 0.686 -> 0.760 **up** | 0.003 -> 0.017 **up** |
 | stscl_xor2_sfb4 | Z_N | 0.686 -> 0.760 **up** | 0.003 -> 0.017 **up** |
 | stscl_xor2_sfb4 | internal (sum) | 1.859 -> 1.611 | 1.178 -> 2.071 **up** |
-| stscl_and2_sfb1 | A | 0.098 -> 0.040 | 0.001 -> 0.002 **up** |
+| stscl_and2_sfb1 | A | 0.098 -> 0.040 | 0.002 -> 0.002 **up** |
 | stscl_and2_sfb1 | A_N | 0.108 -> 0.042 | 0.002 -> 0.003 **up** |
 | stscl_and2_sfb1 | B | 0.268 -> 0.101 | 0.002 -> 0.005 **up** |
 | stscl_and2_sfb1 | B_N | 0.268 -> 0.101 | 0.002 -> 0.005 **up** |

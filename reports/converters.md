@@ -8,6 +8,8 @@ Full swing: within 10% of VDD of each rail. STSCL swing: the replica-bias spec.
 Y's edge (20-80 %): at most the kit's max_transition (2.507 ns, sg13g2_stdcell_typ_1p20V_25C.lib) at 1.2 V;
 stscl_to_cmos I_DD: its own VDD source, static (before the edge) and peak (while Y switches).
 
+Inputs (sha256 of the netlists simulated, the kit's sg13g2_stdcell netlist and Liberty file read, sizing.json, the limits and grid, sizing/converters.py): `5f1886ba6a92745fba65980d3d3dabb3dbf37bc51c518114bff9b32574a5d9da`
+
 | corner | T (C) | VDD (V) | Y high / low (V) | kit inv out (V) | Z - Z_N (mV) | A -> Y delay (us) | Y rise / fall (ns) | stscl_to_cmos I_DD static (nA) / peak (uA) | I_DD peak, all (uA) |
 |---|---|---|---|---|---|---|---|---|---|
 | ff | -40 | 0.7 | 0.700 / 0.000 | 0.700 / 0.000 | +244 / -244 | 0.14 | 1.13 / 0.79 | 46.8 / 10.38 | 9.22 |

@@ -670,4 +670,4 @@ figures fails on a point missing here and on a listed point that now passes.
 | spec rc corners | spec/nimble_tail.toml [not_built] (docs/specification.md) | a slow and a fast RC set for the slow and fast Liberty corners (the platform has one): not built | 25 |
 | spec block timed at every corner | spec/nimble_tail.toml [not_built] (docs/specification.md) | the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner). And from the timing, the docs' account of how CMOS logic launches into STSCL flip-flops without a hold race: not built | 25 |
 | spec range in the views | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Liberty headers stating where each cell is specified ([[range]]), a corner outside it marked not specified (the datasheets do: flow/datasheet.py): not built | 25 |
-| spec limits read here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the values still typed in a module as well as here, each an input of a committed report's hash: the output C aim (flow/output_cap.py) and the Liberty corners (flow/liberty_bench.py); a test keeps each equal to this file: not built | 25 |
+| spec limits read here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the values still typed in a module as well as here, each module an input of a committed report's hash: the output C aim (flow/output_cap.py), the Liberty corners and settling share (flow/liberty_bench.py), the toggle rate's swing share and settling (flow/toggle_bench.py), the supply-current benches' quiet window and convergence (flow/proof_supply.py, and through it flow/block_supply.py); tests/test_spec.py keeps each equal to this file: not built | 25 |
