@@ -235,7 +235,7 @@ datasheets: $(VENV)
 	$(PY) -m flow.datasheet
 
 # --- verilog: ngspice on cdl/cells/ (tt, 27 C, 1.2 V, 10 fF) -> views/verilog/stscl_delays.vh,
-#     the delays the Verilog models (views/verilog/<cell>.v) include
+#     the delays the Verilog models (views/verilog/<cell>.v) include; reports/verilog-delays.md, its inputs' sha256
 verilog: $(VENV)
 	$(PY) -m flow.verilog_delays views/verilog/stscl_delays.vh
 

@@ -77,12 +77,13 @@ class Result:
     seconds: dict
 
 
-def evaluate(checks, overlaps, route, timing, drc, nwb1, lvs, slacks, untimed):
+def evaluate(checks, overlaps, route, timing, drc, nwb1, lvs, slacks, untimed, limits=None, latency=None):
     """slacks: flow.block_timing.slacks (per corner of the specification with a kit Liberty); untimed:
-    the corners without one (block_timing.untimed)."""
+    the corners without one (block_timing.untimed); limits, latency: {corner: block_timing.read_limits /
+    read_latency} at the same corners."""
     problems = orfs_run.check_problems(checks, route, overlaps, drc, nwb1, lvs)
     t = timing
-    problems += block_timing.problems(slacks)
+    problems += block_timing.problems(slacks, limits)
     if t["drv__max_slew"] or t["drv__max_cap"]:
         problems.append(("slew and load limits", f"OpenSTA: {t['drv__max_slew']} max-slew and {t['drv__max_cap']} "
                          "max-capacitance violations"))
@@ -93,6 +94,12 @@ def evaluate(checks, overlaps, route, timing, drc, nwb1, lvs, slacks, untimed):
         if k == "pin access (s)":
             for name, (setup, hold) in slacks.items():
                 figures[f"worst slack setup / hold (ns) at {name}"] = f"{setup:.0f} / {hold:.0f}"
+            for name, got in (limits or {}).items():
+                figures[f"max slew / capacitance / fanout violations at {name}"] = " / ".join(
+                    str(len(got[k])) for k in block_timing.LIMIT_KINDS)
+            for name, lat in (latency or {}).items():
+                figures[f"rising clock latency, CMOS / STSCL flip-flops (ns) at {name}"] = (
+                    "no rising-edge clock pin" if lat is None else f"{lat[0]:.1f} / {lat[1]:.0f}")
             figures["corners not timed"] = "; ".join(f"{n}: {why}" for n, why in untimed) or "none"
             figures["max-slew / max-capacitance violations (typical 1.20 V)"] = f"{t['drv__max_slew']} / {t['drv__max_cap']}"
     return figures, problems
@@ -119,8 +126,11 @@ def main(argv=None):
     seconds = {}
     r = orfs_run.run_and_check(DESIGN, args.jobs, seconds, say, dict(STSCL_TAP_PITCH_UM=f"{tap_pitch_um():.3f}"))
     say("OpenSTA at the specification's corners ...")
+    texts = block_timing.timed(DESIGN)
     figures, problems = evaluate(r.checks, r.overlaps, r.route, orfs_run.timing_figures(DESIGN), r.drc, r.nwb1, r.lvs,
-                                 block_timing.slacks(DESIGN), block_timing.untimed())
+                                 {c: block_timing.read_slacks(t) for c, t in texts.items()}, block_timing.untimed(),
+                                 {c: block_timing.read_limits(t) for c, t in texts.items()},
+                                 {c: block_timing.read_latency(t) for c, t in texts.items()})
     orfs_run.publish(DESIGN, render(Result(figures, problems, seconds)), REPORT, PREFIX, rows(problems), problems,
                      args.no_write, say)
     return 0

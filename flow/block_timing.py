@@ -6,8 +6,13 @@ lib folder, each file's nom_voltage / nom_temperature read). The routed netlist 
 our Liberty and the kit's at that corner; worst setup and hold slack, ns.
 
   pairs(kit_dir) -> [(spec corner, kit Liberty path or None)]
+  timed(design, kit_dir, run_dir) -> {corner: OpenSTA's output}; read_slacks(text) -> (setup, hold);
+  read_limits(text) -> {max slew, max capacitance, max fanout: [violating pin]} (the SDC's and the
+  Liberty files' limits); read_latency(text) -> (min, max) rising clock network latency (the CMOS flip-flops'
+  CLK, the STSCL flip-flops' CK: the hold race of CMOS logic launching into STSCL flip-flops)
   slacks(design, kit_dir, run_dir) -> {corner: (setup, hold)}; untimed(kit_dir) -> [(corner, why)]
-  problems(slacks) -> [(figure, what is missing)]: a negative setup or hold slack at a corner
+  problems(slacks, limits) -> [(figure, what is missing)]: a negative setup or hold slack, or a limit
+  violated, at a corner
 A run that prints no slack, a Liberty with no nominal supply or temperature, or a missing result
 file is an error (FlowError), never a figure.
 """
@@ -68,7 +73,57 @@ def script(design, ours, kit):
                       f"read_verilog {os.path.join(r, '6_final.v')}", f"link_design {design.top}",
                       f"read_sdc {os.path.join(r, '6_final.sdc')}", f"read_spef {os.path.join(r, '6_final.spef')}",
                       f'puts "slack_setup [sta::format_time [sta::worst_slack_cmd max] {DIGITS}]"',
-                      f'puts "slack_hold [sta::format_time [sta::worst_slack_cmd min] {DIGITS}]"', ""])
+                      f'puts "slack_hold [sta::format_time [sta::worst_slack_cmd min] {DIGITS}]"',
+                      f'puts "{LIMITS_BEGIN}"', "report_check_types -max_slew -max_capacitance -max_fanout -violators",
+                      f'puts "{LIMITS_END}"', f'puts "{LATENCY_BEGIN}"', "report_clock_latency",
+                      f'puts "{LATENCY_END}"', ""])
+
+
+LIMITS_BEGIN, LIMITS_END = "limits_begin", "limits_end"
+LATENCY_BEGIN, LATENCY_END = "latency_begin", "latency_end"
+LIMIT_KINDS = ("max slew", "max capacitance", "max fanout")
+
+
+def _between(text, begin, end):
+    """The lines OpenSTA printed between two of the script's markers; FlowError when either is missing
+    (the run stopped before them, or its output was cut)."""
+    lines = text.splitlines()
+    if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
+        raise FlowError(f"OpenSTA's output lacks its '{begin}' / '{end}' section (cut short?)")
+    return lines[lines.index(begin) + 1:lines.index(end)]
+
+
+def read_limits(text):
+    """{max slew, max capacitance, max fanout: [pin or port, ...]} of report_check_types -violators
+    between the script's markers: each row marked (VIOLATED) under its kind's heading; a VIOLATED row
+    under no heading of these kinds is an error."""
+    found, kind = {k: [] for k in LIMIT_KINDS}, None
+    for line in _between(text, LIMITS_BEGIN, LIMITS_END):
+        head = line.strip().lower()
+        if head in LIMIT_KINDS:
+            kind = head
+        elif "(VIOLATED)" in line:
+            if kind is None:
+                raise FlowError(f"OpenSTA printed a violation under no limit heading: {line.strip()!r}")
+            found[kind].append(line.split()[0])
+    return found
+
+
+def read_latency(text):
+    """(min, max) network latency (ns) of the rising clock edge at the clock pins it reaches (rise -> rise
+    of report_clock_latency): a kit flip-flop's CLK, an STSCL flip-flop's CK; None when the clock
+    reaches no rising-edge pin. A section whose latency line is missing or not two numbers is an error."""
+    lines = _between(text, LATENCY_BEGIN, LATENCY_END)
+    if "rise -> rise" not in [l.strip() for l in lines]:
+        return None
+    part = lines[[l.strip() for l in lines].index("rise -> rise") + 1:]
+    for line in part:
+        m = re.fullmatch(r"\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?) latency\s*", line)
+        if m:
+            return float(m.group(1)), float(m.group(2))
+        if "->" in line:
+            break
+    raise FlowError("OpenSTA's rise -> rise clock latency has no 'min max latency' line")
 
 
 def read_slacks(text):
@@ -87,6 +142,12 @@ def read_slacks(text):
 
 def slacks(design, kit_dir=None, run_dir=None):
     """{corner name: (setup ns, hold ns)} at every corner with a kit Liberty."""
+    return {c: read_slacks(t) for c, t in timed(design, kit_dir, run_dir).items()}
+
+
+def timed(design, kit_dir=None, run_dir=None):
+    """{corner name: OpenSTA's output of script()} at every corner with a kit Liberty (read_slacks,
+    read_limits, read_latency read it)."""
     run_dir = run_dir or os.path.join(design.build, "timing")
     os.makedirs(run_dir, exist_ok=True)
     for f in ("6_final.v", "6_final.sdc", "6_final.spef"):
@@ -110,14 +171,19 @@ def slacks(design, kit_dir=None, run_dir=None):
             f.write(proc.stdout + proc.stderr)
         if proc.returncode:
             raise FlowError(f"OpenSTA at {c['name']} failed (exit {proc.returncode}); see {run_dir}/{c['name']}.log")
-        out[c["name"]] = read_slacks(proc.stdout)
+        out[c["name"]] = proc.stdout
     if not out:
         raise FlowError("no corner of the specification has a kit Liberty: nothing timed")
     return out
 
 
-def problems(sl):
-    """A row per corner whose setup or hold slack is negative; the slacks as read (a femtosecond
-    short reads as such, not as -0.00)."""
-    return [(f"timing {name}", f"OpenSTA worst slack setup {s:.6g} ns, hold {h:.6g} ns")
-            for name, (s, h) in sl.items() if s < 0 or h < 0]
+def problems(sl, limits=None):
+    """A row per corner whose setup or hold slack is negative (the slacks as read: a femtosecond short
+    reads as such, not as -0.00), and one per corner with a max slew, capacitance or fanout violation
+    (limits: {corner: read_limits()})."""
+    out = [(f"timing {name}", f"OpenSTA worst slack setup {s:.6g} ns, hold {h:.6g} ns")
+           for name, (s, h) in sl.items() if s < 0 or h < 0]
+    out += [(f"limits {name}", "OpenSTA: " + ", ".join(f"{k} at {', '.join(pins)}" for k, pins in got.items() if pins)
+             + " (the SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits)")
+            for name, got in (limits or {}).items() if any(got.values())]
+    return out

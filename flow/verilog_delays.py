@@ -94,7 +94,8 @@ def duts():
 
 def inputs_hash(dut_list=None):
     """sha256 of what the delays are measured from: each cell's netlist (by name), sizing.json and
-    this bench's source. views/verilog/stscl_delays.vh records it (tests/test_verilog.py compares)."""
+    this bench's source. reports/verilog-delays.md records it beside the .vh it wrote (not the .vh
+    itself: flow/pvt.py hashes every file of views/verilog), tests/test_verilog.py compares."""
     import hashlib
     h = hashlib.sha256()
     for d in sorted(dut_list or duts(), key=lambda d: d.name):
@@ -105,14 +106,22 @@ def inputs_hash(dut_list=None):
     return h.hexdigest()
 
 
-HASH_LINE = "// Inputs (sha256 of the cells' netlists, sizing/sizing.json and flow/verilog_delays.py): "
+RECORD = os.path.join(cell_registry.ROOT, "reports", "verilog-delays.md")
+HASH_LINE = "Inputs (sha256 of the cells' netlists, sizing/sizing.json and flow/verilog_delays.py): "
+
+
+def record_text(digest, vh_path):
+    return "\n".join(["# Verilog delays", "",
+                      f"`python -m flow.verilog_delays` (`make verilog`) wrote {os.path.relpath(vh_path, cell_registry.ROOT)} "
+                      "(the delays of the Verilog models: its header says how they are measured) from these inputs.", "",
+                      HASH_LINE + f"`{digest}`", ""])
 
 
 def recorded_hash(text):
-    """The inputs hash a .vh records; ValueError when it records none."""
-    m = re.search("(?m)^" + re.escape(HASH_LINE) + r"([0-9a-f]{64})$", text)
+    """The inputs hash the record (reports/verilog-delays.md) holds; ValueError when it holds none."""
+    m = re.search("(?m)^" + re.escape(HASH_LINE) + r"`([0-9a-f]{64})`$", text)
     if not m:
-        raise ValueError("the .vh records no inputs hash: it predates the record or was cut; run make verilog")
+        raise ValueError("the record holds no inputs hash: it was cut or is not make verilog's; run make verilog")
     return m.group(1)
 
 
@@ -321,7 +330,6 @@ def vh_text(results, missing):
          "// Latch: <CELL>_TR/_TF clock to Q, <CELL>_D_TR/_D_TF D to Q (transparent). DFF: clock to Q.",
          f"// <CELL>_SETUP / _HOLD: D against the closing clock edge, bisection to {RES * 1e9:.0f} ns; a",
          "// negative hold is written as 0 (the measured value is in the comment). Units: ns.",
-         HASH_LINE + inputs_hash(),
          "`ifndef STSCL_DELAYS_VH", "`define STSCL_DELAYS_VH"]
     for name, r in results:
         a = r["arcs"]
@@ -361,6 +369,8 @@ def main(argv):
         results = list(ex.map(measure, ds))
     os.makedirs(os.path.dirname(out), exist_ok=True)
     write_atomic(out, vh_text(results, missing))
+    if os.path.abspath(out) == os.path.abspath(OUT):
+        write_atomic(RECORD, record_text(inputs_hash(ds), out))
     for name, r in results:
         print(name, " ".join(f"{i}->{o}:{e}={ns(v)}" for (i, o, e), v in sorted(r["arcs"].items())),
               " ".join(f"setup={ns(s)} hold={ns(h)}" for s, h in r.get("sh", [])))

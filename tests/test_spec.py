@@ -14,6 +14,7 @@
 - a garbled specification fails with the file and what is wrong named.
   PYTHONPATH=. build/venv/bin/python -m pytest tests/test_spec.py -q
 """
+import glob
 import json
 import os
 import re
@@ -31,9 +32,13 @@ ROOT = cell_registry.ROOT
 SDCS = ("block/nimble_block.sdc", "tiles/nimble_tiles.sdc")
 
 
+BLOCK_KEYS = ("clock_period_ns", "io_delay_fraction", "output_load_pf", "derate_early", "derate_late",
+              "max_transition_ns", "max_capacitance_pf", "max_fanout")
+
+
 def _block():
-    return spec.number("block", "clock_period_ns"), spec.number("block", "io_delay_fraction"), \
-        spec.number("block", "output_load_pf")
+    """The specification's [block] values an SDC is checked against, each read through spec.number."""
+    return {k: spec.number("block", k) for k in BLOCK_KEYS}
 
 
 def test_the_page_is_the_specification_rendered():
@@ -49,7 +54,7 @@ def test_sizing_holds_the_specifications_bias():
 
 @pytest.mark.parametrize("path", SDCS)
 def test_each_sdc_meets_the_specification(path):
-    assert sdc.problems(open(os.path.join(ROOT, path)).read(), *_block()) == []
+    assert sdc.problems(open(os.path.join(ROOT, path)).read(), _block()) == []
 
 
 def _edit(text, old, new):
@@ -60,31 +65,64 @@ def _edit(text, old, new):
 @pytest.mark.parametrize("sign", (+1, -1))
 def test_an_sdc_just_past_each_value_fails_one_item_at_a_time(sign):
     text = open(os.path.join(ROOT, SDCS[0])).read()
-    period, fraction, load = _block()
+    b = _block()
     past = 1 + sign * 1e-6
     cases = {
-        "clock period": _edit(text, f"set clk_period {period:.1f}", f"set clk_period {period * past!r}"),
+        "clock period": _edit(text, f"set clk_period {b['clock_period_ns']:.1f}",
+                              f"set clk_period {b['clock_period_ns'] * past!r}"),
         "output delay": _edit(text, "set_output_delay [expr {$clk_period / 10}]",
                               f"set_output_delay [expr {{$clk_period / {10 / past!r}}}]"),
         "input delay": _edit(text, "set_input_delay [expr {$clk_period / 10}]",
                              f"set_input_delay [expr {{$clk_period / {10 / past!r}}}]"),
-        "set_load": _edit(text, f"set_load {load:g}", f"set_load {load * past!r}"),
+        "set_load": _edit(text, f"set_load {b['output_load_pf']:g}", f"set_load {b['output_load_pf'] * past!r}"),
+        "set_timing_derate -early": _edit(text, f"set_timing_derate -early {b['derate_early']:g}",
+                                          f"set_timing_derate -early {b['derate_early'] * past!r}"),
+        "set_timing_derate -late": _edit(text, f"set_timing_derate -late {b['derate_late']:g}",
+                                         f"set_timing_derate -late {b['derate_late'] * past!r}"),
+        "set_max_transition": _edit(text, f"set_max_transition {b['max_transition_ns']:.1f}",
+                                    f"set_max_transition {b['max_transition_ns'] * past!r}"),
+        "set_max_capacitance": _edit(text, f"set_max_capacitance {b['max_capacitance_pf']:g}",
+                                     f"set_max_capacitance {b['max_capacitance_pf'] * past!r}"),
+        "set_max_fanout": _edit(text, f"set_max_fanout {b['max_fanout']:g}", f"set_max_fanout {b['max_fanout'] * past!r}"),
     }
     for what, t in cases.items():
-        got = sdc.problems(t, period, fraction, load)
+        got = sdc.problems(t, b)
         assert len(got) == 1, (what, got)
         assert what.split()[-1] in got[0] or (what == "clock period" and "clock period" in got[0]), (what, got)
+
+
+@pytest.mark.parametrize("line", ["set_timing_derate -early", "set_timing_derate -late", "set_max_transition",
+                                  "set_max_capacitance", "set_max_fanout"])
+def test_an_sdc_without_a_derate_or_limit_fails(line):
+    text = open(os.path.join(ROOT, SDCS[0])).read()
+    got = sdc.problems(re.sub(rf"(?m)^{line} .*\n", "", text), _block())
+    assert got == [f"no {line}"], got
+
+
+def test_the_design_limits_are_the_largest_of_our_liberty_pins():
+    """max_transition_ns / max_capacitance_pf of [block] equal the largest per-pin max_transition /
+    max_capacitance of every views/lib file (the row "spec liberty limits from here": the per-pin
+    values are each table's last index, not read from the specification yet)."""
+    for path in sorted(glob.glob(os.path.join(ROOT, "views", "lib", "*.lib"))):
+        text = open(path).read()
+        tr = [float(x) for x in re.findall(r"(?m)^\s*max_transition : ([0-9.eE+-]+);", text)]
+        cap = [float(x) for x in re.findall(r"(?m)^\s*max_capacitance : ([0-9.eE+-]+);", text)]
+        assert tr and cap, path
+        assert max(tr) == spec.number("block", "max_transition_ns"), path
+        assert max(cap) == spec.number("block", "max_capacitance_pf"), path
 
 
 def test_an_sdc_the_check_cannot_read_fails():
     text = open(os.path.join(ROOT, SDCS[0])).read()
     with pytest.raises(ToolError, match="not a form"):
+        sdc.values(text + "set_max_fanout 8 [get_ports din]\n")
+    with pytest.raises(ToolError, match="sets a value twice"):
         sdc.values(text + "set_max_fanout 8 [current_design]\n")
     with pytest.raises(ToolError, match="no clk_period"):
         sdc.values(re.sub(r"(?m)^set clk_period .*\n", "", text))
     with pytest.raises(ToolError, match="2 clocks"):
         sdc.values(text + "create_clock -name c2 -period $clk_period [get_ports din]\n")
-    assert "no set_load" in sdc.problems(re.sub(r"(?m)^set_load .*\n", "", text), *_block())
+    assert "no set_load" in sdc.problems(re.sub(r"(?m)^set_load .*\n", "", text), _block())
 
 
 def _corners_of_the_bench():

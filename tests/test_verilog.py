@@ -281,23 +281,23 @@ def test_delays_file_fault():
 
 
 def test_delays_file_records_todays_inputs():
-    """views/verilog/stscl_delays.vh records the hash of the netlists, sizing.json and bench it was
-    measured from, and that is today's (issue 29: else run make verilog)."""
+    """reports/verilog-delays.md records the hash of the netlists, sizing.json and bench that
+    views/verilog/stscl_delays.vh was measured from, and that is today's (issue 29: else run make verilog)."""
     from flow import verilog_delays as vd
-    assert vd.recorded_hash(open(VH).read()) == vd.inputs_hash(), "stale: run make verilog"
+    assert vd.recorded_hash(open(vd.RECORD).read()) == vd.inputs_hash(), "stale: run make verilog"
 
 
 def test_a_stale_or_unrecorded_delays_file_is_told():
-    """A cell's netlist changed by one device width: another hash; a .vh without its record line, or
+    """A cell's netlist changed by one device width: another hash; a record without its hash line, or
     with it cut: an error naming the record."""
     from flow import verilog_delays as vd
     duts = vd.duts()
     changed = [vd.Dut(d.name, d.netlist.replace("w=", "w=1", 1)) if k == 0 else d for k, d in enumerate(duts)]
     assert vd.inputs_hash(changed) != vd.inputs_hash(duts)
-    text = open(VH).read()
+    text = open(vd.RECORD).read()
     line = next(l for l in text.splitlines() if l.startswith(vd.HASH_LINE))
     for garbled in (text.replace(line + "\n", ""), text.replace(line, line[:-10])):
-        with pytest.raises(ValueError, match="records no inputs hash"):
+        with pytest.raises(ValueError, match="holds no inputs hash"):
             vd.recorded_hash(garbled)
 
 

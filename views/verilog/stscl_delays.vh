@@ -12,7 +12,6 @@
 // Latch: <CELL>_TR/_TF clock to Q, <CELL>_D_TR/_D_TF D to Q (transparent). DFF: clock to Q.
 // <CELL>_SETUP / _HOLD: D against the closing clock edge, bisection to 1 ns; a
 // negative hold is written as 0 (the measured value is in the comment). Units: ns.
-// Inputs (sha256 of the cells' netlists, sizing/sizing.json and flow/verilog_delays.py): 994c3ba38cb7b0dc80feaa281e526528516e14a2c43639d2515fc1b6a0dbc160
 `ifndef STSCL_DELAYS_VH
 `define STSCL_DELAYS_VH
 // stscl_buf: A->Z fall 193.8, A->Z rise 193.8

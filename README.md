@@ -164,8 +164,10 @@ form the check does not read is an error), the Liberty corners of `flow/liberty_
 `views/lib` headers, the block and tiles configs (the platform's one RC set), sizing.json's I_SS and
 V_SW, where each cell is specified against
 `reports/pvt.md` (`flow/spec_range.py`), and every part not built against the rows "spec ..." of
-`reports/not-yet-met.md`. Not built yet, each such a row: the block timed at every corner with
-slack per corner, derates, max transition / capacitance / fanout, slow and fast RC sets, the range
+`reports/not-yet-met.md`. The SDCs' derates and design max transition / capacitance / fanout come from
+[block] too (`verify/sdc.py` reads each form; the design limits equal the largest pin limits of our
+Liberty files). Not built yet, each such a row: the block timed at a slow corner, the Liberty files'
+per-pin limits written from the file, slow and fast RC sets, the range
 stated in the Liberty headers, the Liberty corners and the typed limits above read from the
 file (their modules are inputs of committed reports' hashes), and the specification's parts that are
 not cells yet (power gating, the Monte Carlo offset option, held cells, ANTENNADIFFAREA, the SFB
@@ -685,7 +687,11 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
     our cells share the kit cells' rails, so the 0.60 and 0.70 V corners have no partner; the routed
     netlist, its SDC and OpenRCX's parasitics). A negative slack at a timed corner is a row of the list
     and fails `tests/test_block.py`; the routed block under a copy of its SDC with a 1 ns clock fails
-    setup at both corners (`tests/test_block.py`). The tiles are not timed: their SDC's virtual clock
+    setup at both corners (`tests/test_block.py`). At each timed corner OpenSTA also reports the max
+    slew, capacitance and fanout violators (the SDC's design limits, which come with its derates from
+    `spec/nimble_tail.toml` [block], and the Liberty files' pin limits: each corner with one is a row) and
+    the rising clock's network latency at the kit flip-flops' CLK and at our flip-flops' CK
+    (`tests/test_block_limits.py` reads both from a logged run). The tiles are not timed: their SDC's virtual clock
     launches no path (OpenSTA gives no finite slack, which `flow/block_timing.py` takes as an error,
     never a figure): a row of the list.
 - **Sign-off on the merged GDS** (the flow's `6_final.gds`):
@@ -700,11 +706,26 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
   pin-access time, every check, each step's time); what is not met is a `block ` row of the one list.
 - **Time:** about 2.5 min on 2 cores (ORFS about 1 min, the merged DRC about 75 s, LVS about 10 s).
 
+**CMOS logic launching into STSCL flip-flops.** Our flip-flops' clock comes from the CMOS clock through
+`stscl_from_cmos` and STSCL buffers, so it reaches their CK about a microsecond after the CMOS edge
+reaches a kit flip-flop's CLK: `reports/block.md` (`make block`, the run of this section's commit), rising
+clock latency 0.3 / 982 ns (kit CLK / our CK) at typical 1.20 V 25 C and 0.2 / 970 ns at fast 1.32 V
+-40 C. Data that a kit flip-flop launches on the same rising edge reaches an STSCL flip-flop's D after its
+clock-to-Q and `stscl_from_cmos` (a few hundred ns at most): before that flip-flop's own edge, a hold
+violation of several hundred ns that clock-tree synthesis tries to mend with hold buffers (a 4-bit counter
+outside the project failed clock-tree synthesis this way: RSZ-0060, 127 hold buffers). So launch CMOS
+data into STSCL flip-flops on the falling CMOS edge (half a period, 5000 ns at the specification's
+100 kHz, covers the latency), or from an input port whose input delay covers it, as the block's `din`
+does (1000 ns: hold slack 239 / 274 ns at the two corners, with the derates).
+
 With the PDN-clean row (docs/row-architecture.md: the supply bands free of Metal2-Metal5, VBP on
 tracks 7 and 11), the block passes every check: see `reports/block.md`. OpenSTA's slew limit at the
 kit flip-flops' D pins (2.5 ns) is met since `stscl_to_cmos` drives Y through three inverters (its
 edge about 0.2-1.2 ns at typical 1.2 V from 1 to 20 fF, was about 27 ns): 0 max-slew violations,
-was 4; no `block ` row is left.
+was 4. Under the SDC's design limit of 0.5 pF (the largest load our Liberty tables hold) the bias net
+VBN, which reaches every cell of ours (0.63 pF), is over it at both timed corners: the three `block `
+rows of the list. A bias net is no signal net; its limit is the replica bias's fan-out
+(`reports/replica-bias.md`), which no Liberty pin of ours states yet.
 
 ## The tiler (issue 13)
 
@@ -964,8 +985,9 @@ from `build/extract/` (`flow.extraction.read_back`: no Magic or netgen run again
 klayout-pex section are not compared); `reports/sizing.md` and `reports/replica-bias.md` (with
 `sizing/replica_bias.json`) equal a rerun written into a temporary folder; `reports/converters.md` and
 `views/verilog/stscl_delays.vh` record the sha256 of their inputs (netlists, sizing.json, the bench's
-source; the converters also the kit's stdcell netlist and Liberty) and a test recomputes it (their
-benches take 208 s and 231 s on 2 cores: too long to rerun in `make test`).
+source; the converters also the kit's stdcell netlist and Liberty; the .vh's in
+`reports/verilog-delays.md`, since `flow/pvt.py` hashes every file of `views/verilog`) and a test
+recomputes it (their benches take 208 s and 231 s on 2 cores: too long to rerun in `make test`).
 
 ## Figures not yet met
 

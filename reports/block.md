@@ -12,15 +12,19 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 | core (um) | 124.8 x 124.74 |
 | utilisation | 18.4 % |
 | our cells (logic; taps and fill) | 32; 83 |
-| kit cells (logic; fill) | 18; 3400 |
+| kit cells (logic; fill) | 18; 3396 |
 | our / kit cell area (um2) | 2511 / 356 |
-| routed wirelength (um) | 3206 |
+| routed wirelength (um) | 3114 |
 | router violations | 0 |
-| pin access (s) | 9 |
-| worst slack setup / hold (ns) at typ_1p20V_25C | 0 / 319 |
-| worst slack setup / hold (ns) at fast_1p32V_m40C | 0 / 339 |
+| pin access (s) | 4 |
+| worst slack setup / hold (ns) at typ_1p20V_25C | 0 / 239 |
+| worst slack setup / hold (ns) at fast_1p32V_m40C | 0 / 274 |
+| max slew / capacitance / fanout violations at typ_1p20V_25C | 0 / 2 / 0 |
+| max slew / capacitance / fanout violations at fast_1p32V_m40C | 0 / 2 / 0 |
+| rising clock latency, CMOS / STSCL flip-flops (ns) at typ_1p20V_25C | 0.3 / 982 |
+| rising clock latency, CMOS / STSCL flip-flops (ns) at fast_1p32V_m40C | 0.2 / 970 |
 | corners not timed | typ_0p70V_25C: the kit has no sg13g2_stdcell Liberty at 0.70 V 25 C; slow_0p60V_125C: the kit has no sg13g2_stdcell Liberty at 0.60 V 125 C; fast_0p70V_125C: the kit has no sg13g2_stdcell Liberty at 0.70 V 125 C |
-| max-slew / max-capacitance violations (typical 1.20 V) | 0 / 0 |
+| max-slew / max-capacitance violations (typical 1.20 V) | 0 / 2 |
 | check_placement | OK |
 | our cells off a row pair | 0 |
 | antenna violations | 0 |
@@ -32,29 +36,33 @@ hand-written CDL and the kit's. What is not met is a row of reports/not-yet-met.
 
 | step | time (s) |
 |---|---|
-| OpenROAD-flow-scripts (all stages) | 103 |
+| OpenROAD-flow-scripts (all stages) | 49 |
 |   1_1_yosys_canonicalize | 0 |
 |   1_2_yosys | 0 |
 |   1_synth | 0 |
-|   2_1_floorplan | 1 |
+|   2_1_floorplan | 0 |
 |   2_2_floorplan_macro | 0 |
-|   2_3_floorplan_tapcell | 1 |
+|   2_3_floorplan_tapcell | 0 |
 |   2_4_floorplan_pdn | 0 |
-|   3_1_place_gp_skip_io | 1 |
-|   3_2_place_iop | 1 |
+|   3_1_place_gp_skip_io | 0 |
+|   3_2_place_iop | 0 |
 |   3_3_place_gp | 1 |
-|   3_4_place_resized | 1 |
-|   3_5_place_dp | 1 |
-|   4_1_cts | 4 |
-|   5_1_grt | 15 |
-|   5_2_route | 31 |
-|   5_3_fillcell | 1 |
-|   6_1_fill | 1 |
-|   6_1_merge | 4 |
-|   6_report | 2 |
+|   3_4_place_resized | 0 |
+|   3_5_place_dp | 0 |
+|   4_1_cts | 3 |
+|   5_1_grt | 5 |
+|   5_2_route | 10 |
+|   5_3_fillcell | 0 |
+|   6_1_fill | 0 |
+|   6_1_merge | 2 |
+|   6_report | 1 |
 | checks | 0 |
 | PDN overlap check | 0 |
-| kit DRC + NW.b1 | 121 |
-| kit LVS | 11 |
+| kit DRC + NW.b1 | 67 |
+| kit LVS | 6 |
 
-Every check is met.
+Not met:
+
+- limits typ_1p20V_25C: OpenSTA: max capacitance at VBN, u_bias/VBN (the SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits)
+- limits fast_1p32V_m40C: OpenSTA: max capacitance at VBN, u_bias/VBN (the SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits)
+- slew and load limits: OpenSTA: 0 max-slew and 2 max-capacitance violations

@@ -91,7 +91,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | bias coupling stscl_from_cmos | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): A to VBP 0.122 -> 0.206 fF; Z to VBP 0.152 -> 0.155 fF; Z_N to VBP 0.149 -> 0.155 fF; internal (sum) to VBN 1.384 -> 1.503 fF; internal (sum) to VBP 0.204 -> 0.355 fF | 12 |
 | bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
 | ring proof wall time | make proof-ring (taskset -c 0,1, JOBS=2): 2247 s wall, 72.6 CPU min | the aim: 15 min on 4 cores; with the plain ring the tiled block's extracted netlist (its ten points 3-8 min each: ngspice KLU, a step of t_d / 300) the study needs about 18 CPU min per core on 4; not measured on 4 cores | 14 |
-| tiles capacitor bank | make tiles (flow/tiles.py): reports/tiles.md | 16 of the ring's 16 nodes carry no switchable capacitor bank (stscl_capbank*, the proof's 10-1000 fF per leg): not drawn yet | 13 |
 | pvt stscl_buf_sfb1 10 nA tt -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 83.4 mV outside V_SW 240 mV +-10% or below 4nU_T 119.1 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 0.4 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
 | pvt stscl_buf_sfb1 10 nA ss -40 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): the stscl_buf Z drives: swing: 14.8 mV outside V_SW 240 mV +-10% or below 4nU_T 105.9 mV | 10 |
@@ -665,9 +664,12 @@ figures fails on a point missing here and on a listed point that now passes.
 | spec held cells | spec/nimble_tail.toml [not_built] (docs/specification.md) | the held cells and drives: not built | 25 |
 | spec antennadiffarea | spec/nimble_tail.toml [not_built] (docs/specification.md) | ANTENNADIFFAREA on the outputs of the cell LEF: not built | 25 |
 | spec sfb gamma_I in ci | spec/nimble_tail.toml [not_built] (docs/specification.md) | the SFB cells at gamma_I 0.1 / 0.33 (the _u10 / _u3 variants) in make test: not built | 25 |
-| spec derates | spec/nimble_tail.toml [not_built] (docs/specification.md) | timing derates in the block's and the tiles' SDC: not built | 25 |
-| spec max transition capacitance fanout | spec/nimble_tail.toml [not_built] (docs/specification.md) | set_max_transition / set_max_capacitance / set_max_fanout in the SDCs, and Liberty max_transition / max_capacitance from this file instead of each table's last index: not built | 25 |
+| spec liberty limits from here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Liberty files' per-pin max_transition / max_capacitance stated in this file and written from it (today each table's last index; the design-wide max_transition_ns / max_capacitance_pf above equal the largest of them, tests/test_spec.py): not built | 25 |
 | spec rc corners | spec/nimble_tail.toml [not_built] (docs/specification.md) | a slow and a fast RC set for the slow and fast Liberty corners (the platform has one): not built | 25 |
-| spec block timed at every corner | spec/nimble_tail.toml [not_built] (docs/specification.md) | the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner). And from the timing, the docs' account of how CMOS logic launches into STSCL flip-flops without a hold race: not built | 25 |
+| spec block timed at every corner | spec/nimble_tail.toml [not_built] (docs/specification.md) | the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner): not built | 25 |
 | spec range in the views | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Liberty headers stating where each cell is specified ([[range]]), a corner outside it marked not specified (the datasheets do: flow/datasheet.py): not built | 25 |
 | spec limits read here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the values still typed in a module as well as here, each module an input of a committed report's hash: the output C aim (flow/output_cap.py), the Liberty corners and settling share (flow/liberty_bench.py), the toggle rate's swing share and settling (flow/toggle_bench.py), the supply-current benches' quiet window and convergence (flow/proof_supply.py, and through it flow/block_supply.py); tests/test_spec.py keeps each equal to this file: not built | 25 |
+| block limits typ_1p20V_25C | make block (flow/block.py): reports/block.md | OpenSTA: max capacitance at VBN, u_bias/VBN (the SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits) | 13 |
+| block limits fast_1p32V_m40C | make block (flow/block.py): reports/block.md | OpenSTA: max capacitance at VBN, u_bias/VBN (the SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits) | 13 |
+| block slew and load limits | make block (flow/block.py): reports/block.md | OpenSTA: 0 max-slew and 2 max-capacitance violations | 13 |
+| tiles capacitor bank | make tiles (flow/tiles.py): reports/tiles.md | 16 of the ring's 16 nodes carry no switchable capacitor bank (stscl_capbank*, the proof's 10-1000 fF per leg): not drawn yet | 13 |
