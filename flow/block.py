@@ -32,6 +32,7 @@ BUILD = os.path.join(ROOT, "build", "block")
 REPORT = os.path.join(ROOT, "reports", "block.md")
 CONFIG = os.path.join(ROOT, "block", "config.mk")
 SDC = os.path.join(ROOT, "block", "nimble_block.sdc")
+SIGNOFF_SDC = os.path.join(ROOT, "block", "nimble_block_signoff.sdc")   # read by the timing at each corner only
 TOP = "nimble_block"
 PREFIX = "block "
 INPUTS = ("views/lef/nimble_tail.lef", "views/lib/nimble_tail_typ_1p20V_25C.lib")
@@ -126,7 +127,7 @@ def main(argv=None):
     seconds = {}
     r = orfs_run.run_and_check(DESIGN, args.jobs, seconds, say, dict(STSCL_TAP_PITCH_UM=f"{tap_pitch_um():.3f}"))
     say("OpenSTA at the specification's corners ...")
-    texts = block_timing.timed(DESIGN)
+    texts = block_timing.timed(DESIGN, signoff=SIGNOFF_SDC)
     figures, problems = evaluate(r.checks, r.overlaps, r.route, orfs_run.timing_figures(DESIGN), r.drc, r.nwb1, r.lvs,
                                  {c: block_timing.read_slacks(t) for c, t in texts.items()}, block_timing.untimed(),
                                  {c: block_timing.read_limits(t) for c, t in texts.items()},

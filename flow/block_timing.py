@@ -67,11 +67,14 @@ def untimed(kit_dir=None):
             for c, k in pairs(kit_dir) if k is None]
 
 
-def script(design, ours, kit):
+def script(design, ours, kit, signoff=None):
+    """OpenSTA's script at one corner; signoff: an SDC read after the routed design's own (the derates and
+    design limits of sign-off, block/nimble_block_signoff.sdc), or None."""
     r = design.results
     return "\n".join([f"read_liberty {kit}", f"read_liberty {ours}",
                       f"read_verilog {os.path.join(r, '6_final.v')}", f"link_design {design.top}",
-                      f"read_sdc {os.path.join(r, '6_final.sdc')}", f"read_spef {os.path.join(r, '6_final.spef')}",
+                      f"read_sdc {os.path.join(r, '6_final.sdc')}", *([f"read_sdc {signoff}"] if signoff else []),
+                      f"read_spef {os.path.join(r, '6_final.spef')}",
                       f'puts "slack_setup [sta::format_time [sta::worst_slack_cmd max] {DIGITS}]"',
                       f'puts "slack_hold [sta::format_time [sta::worst_slack_cmd min] {DIGITS}]"',
                       f'puts "{LIMITS_BEGIN}"', "report_check_types -max_slew -max_capacitance -max_fanout -violators",
@@ -140,12 +143,12 @@ def read_slacks(text):
     return got["setup"], got["hold"]
 
 
-def slacks(design, kit_dir=None, run_dir=None):
+def slacks(design, kit_dir=None, run_dir=None, signoff=None):
     """{corner name: (setup ns, hold ns)} at every corner with a kit Liberty."""
-    return {c: read_slacks(t) for c, t in timed(design, kit_dir, run_dir).items()}
+    return {c: read_slacks(t) for c, t in timed(design, kit_dir, run_dir, signoff).items()}
 
 
-def timed(design, kit_dir=None, run_dir=None):
+def timed(design, kit_dir=None, run_dir=None, signoff=None):
     """{corner name: OpenSTA's output of script()} at every corner with a kit Liberty (read_slacks,
     read_limits, read_latency read it)."""
     run_dir = run_dir or os.path.join(design.build, "timing")
@@ -162,7 +165,7 @@ def timed(design, kit_dir=None, run_dir=None):
             raise FlowError(f"our Liberty {ours} is missing")
         tcl = os.path.join(run_dir, f"{c['name']}.tcl")
         with open(tcl, "w") as f:
-            f.write(script(design, ours, kit))
+            f.write(script(design, ours, kit, signoff))
         try:
             proc = subprocess.run(["sta", "-no_init", "-exit", tcl], capture_output=True, text=True, timeout=TIMEOUT)
         except subprocess.TimeoutExpired:
@@ -184,6 +187,6 @@ def problems(sl, limits=None):
     out = [(f"timing {name}", f"OpenSTA worst slack setup {s:.6g} ns, hold {h:.6g} ns")
            for name, (s, h) in sl.items() if s < 0 or h < 0]
     out += [(f"limits {name}", "OpenSTA: " + ", ".join(f"{k} at {', '.join(pins)}" for k, pins in got.items() if pins)
-             + " (the SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits)")
+             + " (the sign-off SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits)")
             for name, got in (limits or {}).items() if any(got.values())]
     return out

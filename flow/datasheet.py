@@ -289,13 +289,6 @@ def source_line(d, keys):
 
 
 # ---------------------------------------------------------------- where the cell is specified
-def inside(rng, vdd, temp):
-    """A supply and temperature lie inside a [[range]] entry: within its lowest and highest supply and
-    temperature (each of the entry's points passes make pvt at every corner; spec/nimble_tail.toml)."""
-    vdds, temps = rng
-    return min(vdds) - 1e-9 <= vdd <= max(vdds) + 1e-9 and min(temps) <= temp <= max(temps)
-
-
 def span(xs, between):
     return f"{min(xs):g}" if min(xs) == max(xs) else f"{min(xs):g}{between}{max(xs):g}"
 
@@ -305,7 +298,7 @@ def specified_lines(d, cell):
         raise KeyError(f"{cell}: no [[range]] entry in {SOURCES['spec']}")
     vdds, temps = d.ranges[cell]
     rows = [f"| `nimble_tail_{c['name']}.lib` | {c['vdd']:.2f} V | {c['temp']:g} C | "
-            + ("inside" if inside(d.ranges[cell], c["vdd"], c["temp"]) else "**not specified**") + " |"
+            + ("inside" if spec.inside(d.ranges[cell], c["vdd"], c["temp"]) else "**not specified**") + " |"
             for c in d.corners]
     return ["## Specified range", "",
             f"VDD {span(vdds, '-')} V, {span(temps, ' to ')} C at I_SS "

@@ -1,7 +1,7 @@
 """The Liberty bench: one extracted cell in an open ngspice session at one corner, driven by ideal
 ramps, and what is read off each transient.
 
-  corners()                      -> {name: Corner}: the five corners, named as the kit names its files
+  corners()                      -> {name: Corner}: the specification's Liberty corners, named as the kit names its files
   bias_point(corner)             -> (VBN, VBP): the extracted stscl_bias's operating point at the corner
   CellBench(cell, corner, bias, run_dir).run(events, loads, ...) -> Wave
 
@@ -31,6 +31,7 @@ import numpy as np
 
 from flow.extraction import extracted_netlist
 from sizing.replica_bias import sizing
+from stscl import spec
 from verify import subckt
 from verify.ngspice_deck import run as ngspice, value
 from verify.ngspice_pipe import Session
@@ -40,7 +41,7 @@ RAMP = 0.6              # 20-80 % of a linear ramp
 POINTS_PER_HOLD = 100   # ngspice's largest step: the shortest hold of a run / this
 ABORTED = "simulation(s) aborted"
 FALLBACK = (("trap", 1), ("gear", 1), ("trap", 10), ("gear", 10))
-SETTLE = 0.01           # settled: the signal moves at most this share of its swing over a hold's last fifth
+SETTLE = spec.number("limits", "liberty_settle")   # settled: the signal moves at most this share of its swing over a hold's last fifth
 OUTPUTS = ("Z", "Q", "Y")
 SUPPLIES = ("VBN", "VBP", "VREF", "VDD", "VSS")
 CMOS_IN = {"stscl_from_cmos": ("A",)}
@@ -61,15 +62,14 @@ def corner_name(process, vdd, temp):
 
 
 def corners():
-    """Typical 0.70 and 1.20 V at 25 C; slow at the lowest supply of the PVT grid (the lowest the
-    cells are specified for) at 125 C; fast 1.32 V -40 C; fast 0.70 V 125 C (leakage)."""
-    from flow.pvt import VDDS
-    pts = [("typ", "tt", 0.70, 25), ("typ", "tt", 1.20, 25), ("slow", "ss", min(VDDS), 125),
-           ("fast", "ff", 1.32, -40), ("fast", "ff", 0.70, 125)]
+    """{name: Corner} of the specification's Liberty corners ([[liberty_corner]]: each named as the kit names
+    its files, with its ngspice section, temperature and supply)."""
     out = {}
-    for process, model, vdd, temp in pts:
-        n = corner_name(process, vdd, temp)
-        out[n] = Corner(n, model, temp, vdd)
+    for c in spec.liberty_corners():
+        if c["name"] != corner_name(c["name"].split("_")[0], c["vdd"], c["temp"]):
+            raise ToolError(f"{spec.PATH}: Liberty corner {c['name']} is not named <process>_<V>V_<T>C for "
+                            f"{c['vdd']:g} V {c['temp']:g} C, as the kit names its files")
+        out[c["name"]] = Corner(c["name"], c["model"], c["temp"], c["vdd"])
     return out
 
 

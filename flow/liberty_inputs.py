@@ -2,12 +2,13 @@
 is told without characterising again): the extracted netlists of every characterised cell and of
 stscl_bias (canonical: flow.pvt.canonical, since Magic numbers and orders the same elements differently
 from checkout to checkout), sizing/sizing.json, the bench sources (the ngspice session and its run
-folder's .spiceinit among them) and the cells' areas.
+folder's .spiceinit among them), the cells' areas and the specification's parts they read (spec_text).
 
   input_files() -> [path]
   inputs_hash(files=None, extra=None) -> hex digest
 """
 import hashlib
+import json
 import os
 
 from flow.extraction import extracted_netlist
@@ -35,10 +36,19 @@ def areas_text():
     return "\n".join(out)
 
 
+def spec_text():
+    """The parts of the specification a Liberty file is made from: its corners, the pins' limits, the
+    settling share and where each cell is specified (the header states it)."""
+    from stscl import spec
+    return json.dumps({"corners": spec.liberty_corners(), "liberty": spec.load()["liberty"],
+                       "settle": spec.number("limits", "liberty_settle"),
+                       "ranges": {c: list(map(list, r)) for c, r in sorted(spec.ranges().items())}}, sort_keys=True)
+
+
 def inputs_hash(files=None, extra=None):
     h = hashlib.sha256()
     for path in files or input_files():
         h.update(os.path.relpath(path, ROOT).encode() + b"\0")
         h.update(canonical(path) + b"\0")
-    h.update((areas_text() if extra is None else extra).encode())
+    h.update((areas_text() + "\n" + spec_text() if extra is None else extra).encode())
     return h.hexdigest()

@@ -31,7 +31,7 @@ from liberty.types import Attribute, EscapedString, Group
 from flow import liberty_bench as lb, liberty_char as lc, liberty_inputs
 from flow.runner import write_atomic
 from sizing.replica_bias import sizing
-from stscl import cell_registry
+from stscl import spec, cell_registry
 
 OUT = os.path.join(cell_registry.ROOT, "views", "lib")
 LIBRARY = "nimble_tail"
@@ -204,7 +204,7 @@ def logic_cell(cell, corner, res, area, tm):
                     pg[a] = v
             if leg == p and p in pins.pair:
                 pg["complementary_pin"] = EscapedString(pins.pair[p])
-            pg["max_transition"] = num(max(lc.slews_for(cell, p)) * T)
+            pg["max_transition"] = num(max_transition(cell, p) * T)
             if seq and p == "CK":
                 pg["clock"] = "true"
             if seq and p == "D":
@@ -238,7 +238,7 @@ def logic_cell(cell, corner, res, area, tm):
                 f = {"stscl_buf": "A", "stscl_to_cmos": "A", "stscl_from_cmos": "A", "stscl_mux2": "(S&B)|(!S&A)",
                      "stscl_xor2": "A^B", "stscl_and2": "A&B"}[fam]
                 pg["function"] = EscapedString(f"!({f})" if comp else f)
-            pg["max_capacitance"] = num(max(lc.loads_for(cell)) * C)
+            pg["max_capacitance"] = num(max_capacitance(cell) * C)
             arcs = []       # (related true pin, result, sense, type)
             if k == "comb":
                 arcs = [(p, res[f"arc:{p}"], unateness(cell, p), "combinational") for p in pins.inputs]
@@ -297,6 +297,52 @@ def areas():
     return out
 
 
+def _within_tables(limit, last, what):
+    if limit > last * (1 + 1e-9):
+        raise ValueError(f"{what}: the specification's limit {limit:g} passes the last index {last:g} of its "
+                         "tables: it would be read off an extrapolation")
+    return limit
+
+
+def max_transition(cell, pin):
+    """A pin's max_transition (s): the specification's for its kind ([liberty]: a CMOS input or an STSCL
+    one), never past the last slew of its tables."""
+    kind = "cmos" if pin in lb.CMOS_IN.get(cell, ()) else "stscl"
+    return _within_tables(spec.number("liberty", f"max_transition_{kind}_ns") * 1e-9, max(lc.slews_for(cell, pin)),
+                          f"{cell} {pin} max_transition")
+
+
+def max_capacitance(cell):
+    """An output's max_capacitance (F): the specification's for its kind ([liberty]: a CMOS output, an SFB
+    one or a plain one), never past the last load of its tables."""
+    kind = "cmos" if cell in lb.CMOS_OUT else "sfb" if "_sfb" in cell else "plain"
+    return _within_tables(spec.number("liberty", f"max_capacitance_{kind}_pf") * 1e-12, max(lc.loads_for(cell)),
+                          f"{cell} max_capacitance")
+
+
+def specified(corner):
+    """([cells the corner lies inside the specified range of], [cells it does not]) of the characterised
+    cells (spec/nimble_tail.toml [[range]])."""
+    c, ranges = lb.corners()[corner], spec.ranges()
+    cells = lc.logic_cells()
+    missing = [n for n in cells if n not in ranges]
+    if missing:
+        raise ValueError(f"no [[range]] entry for {', '.join(missing)} in {spec.PATH}")
+    inside = [n for n in cells if spec.inside(ranges[n], c.vdd, c.temp)]
+    return inside, [n for n in cells if n not in inside]
+
+
+def range_lines(corner):
+    """The header's statement of where each cell is specified, for this corner."""
+    c = lb.corners()[corner]
+    inside, outside = specified(corner)
+    words = [f" Specified range (spec/nimble_tail.toml [[range]]: each cell from its lowest to its highest supply and",
+             " temperature at which make pvt passes it at every process corner, nothing beyond). This corner,",
+             f" {c.vdd:g} V {c.temp:g} C, lies inside it for: {', '.join(inside) or 'no cell'};",
+             f" NOT SPECIFIED for: {', '.join(outside) or 'no cell'}."]
+    return [w for w in words]
+
+
 def header(corner, digest):
     c = lb.corners()[corner]
     s = sizing()
@@ -315,14 +361,17 @@ def header(corner, digest):
         " Internal energy: VDD x the charge beyond the static current (about zero: STSCL's tail current is constant;",
         " the static VDD x I is cell_leakage_power). Setup / hold: D against the capturing (DFF: CK rising) or closing",
         " (latch: CK falling) edge, a 10 % push-out of the delay (latch hold: a glitch of at most 10 % of the swing).",
-        f" {HASH_KEY}(extracted netlists, sizing.json, the bench sources): {digest}",
+        *range_lines(corner),
+        f" {HASH_KEY}(extracted netlists, sizing.json, the bench sources, the specification's parts they read): {digest}",
         "*/", ""])
 
 
 def library(corner, bias, results, digest, area):
     c = lb.corners()[corner]
     lib = Group("library", [f"{LIBRARY}_{corner}"])
-    for k, v in [("comment", EscapedString(f"nimble-tail STSCL cells; {HASH_KEY}{digest}")),
+    inside, outside = specified(corner)
+    for k, v in [("comment", EscapedString(f"nimble-tail STSCL cells; not specified at this corner: "
+                                           f"{' '.join(outside) or 'none'}; {HASH_KEY}{digest}")),
                  ("delay_model", "table_lookup"), ("time_unit", EscapedString("1ns")),
                  ("voltage_unit", EscapedString("1V")), ("current_unit", EscapedString("1uA")),
                  ("leakage_power_unit", EscapedString("1nW")), ("pulling_resistance_unit", EscapedString("1kohm")),
@@ -333,7 +382,7 @@ def library(corner, bias, results, digest, area):
                  ("slew_upper_threshold_pct_rise", 80), ("slew_upper_threshold_pct_fall", 80),
                  ("slew_derate_from_library", 1), ("default_cell_leakage_power", 0), ("default_fanout_load", 1),
                  ("default_inout_pin_cap", 0), ("default_input_pin_cap", 0), ("default_output_pin_cap", 0),
-                 ("default_leakage_power_density", 0), ("default_max_transition", num(max(lc.SLEWS) * T)),
+                 ("default_leakage_power_density", 0), ("default_max_transition", num(spec.number("liberty", "max_transition_stscl_ns") * 1e-9 * T)),
                  ("default_operating_conditions", corner)]:
         lib.attributes.append(Attribute(k, v))
     lib.attributes.append(Attribute("voltage_map", ["VDD", c.vdd]))

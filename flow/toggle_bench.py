@@ -41,6 +41,7 @@ from flow import liberty_char as lc, liberty_bench as lb, postlayout as pl
 from flow.extraction import extracted_netlist
 from sizing.converters import C_Y
 from sizing.replica_bias import sizing
+from stscl import spec
 from verify import subckt
 from verify.ngspice_pipe import Session
 from verify.tools import ToolError
@@ -48,13 +49,13 @@ from verify.tools import ToolError
 ROOT = pl.ROOT
 RUNS = os.path.join(ROOT, "build", "toggle_rate", "runs")
 CORNER, TEMP = "tt", 27
-SHARE = 0.90            # the toggle rate: the settled swing drops to this share of the DC swing
+SHARE = spec.number("limits", "toggle_share")     # the toggle rate: the settled swing drops to this share of the DC swing
 F_DC = 10e3             # Hz: "DC" (a half period of 50 us: > 100 time constants of any output at 10 nA)
 STEP_UP = 4.0           # the search's first phase: f x STEP_UP until a run fails
 RESOLUTION = 1.02       # bisection until f_fail / f_pass <= this
 PERIODS = 12            # input periods per run
 WINDOW = 4              # the last WINDOW periods are measured (and the WINDOW before, for settling)
-SETTLE = 0.01           # of the DC swing: the two windows' swings agree to this
+SETTLE = spec.number("limits", "toggle_settle")   # of the DC swing: the two windows' swings agree to this
 EDGE_SHARE = 0.02       # each input edge (0-100 %): this share of the period
 POINTS_PER_PERIOD = 200
 FALLBACK = (("gear", 1), ("trap", 1), ("gear", 10), ("trap", 10))

@@ -89,11 +89,13 @@ def input_files(names=None):
 
 
 def inputs_hash(files=None):
-    """sha256 over the input files (relative path and canonical content: flow.pvt.canonical)."""
+    """sha256 over the input files (relative path and canonical content: flow.pvt.canonical) and the
+    specification's limits the bench reads (its toggle share and settling)."""
     h = hashlib.sha256()
     for path in files or input_files():
         h.update(os.path.relpath(path, ROOT).encode() + b"\0")
         h.update(canonical(path) + b"\0")
+    h.update(f"share {tb.SHARE!r} settle {tb.SETTLE!r}".encode())
     return h.hexdigest()
 
 

@@ -3,8 +3,9 @@ Checks read their values through this module, never from a copy typed elsewhere.
 
   pins(cell)          the cell's ports in the order an instance binds them ([pins]; an SFB variant
                       <cell>_sfb<drive>[_u<units>] has its cell's)
-  number(section, key)   a number of [bias], [limits] or [block]
-  ranges()            {cell: (vdds, temps)} where each logic cell and converter is specified ([[range]])
+  number(section, key)   a number of [bias], [limits], [block] or [liberty]
+  ranges()            {cell: (vdds, temps)} where each logic cell and converter is specified ([[range]]);
+                      inside(ranges()[cell], vdd, temp): a supply and temperature inside it
   liberty_corners()   [{name, model, temp, vdd, rc}] ([[liberty_corner]]; rc names an [rc] entry)
   not_built()         {part: what} ([not_built])
 A missing file, a TOML error, a missing section or key, a value of the wrong type, a cell with no
@@ -82,6 +83,13 @@ def ranges(path=PATH):
                 raise SpecError(f"{path}: {c} is in two [[range]] entries")
             out[c] = (sorted(float(v) for v in vdd), sorted(int(t) for t in temp))
     return out
+
+
+def inside(rng, vdd, temp):
+    """A supply and temperature lie inside a [[range]] entry (rng: ranges()[cell]): within its lowest and
+    highest supply and temperature (each of the entry's points passes make pvt at every corner)."""
+    vdds, temps = rng
+    return min(vdds) - 1e-9 <= vdd <= max(vdds) + 1e-9 and min(temps) <= temp <= max(temps)
 
 
 CORNER_KEYS = {"name": str, "model": str, "temp": (int, float), "vdd": (int, float), "rc": str}

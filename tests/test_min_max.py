@@ -20,6 +20,7 @@ from liberty.parser import parse_liberty
 
 from flow import datasheet as ds, liberty_bench as lb, liberty_char as lc, liberty_write as lw
 from flow import proof_ring as pr, supply_delay as sd, verilog_delays as vd
+from stscl import spec
 from verify import magic_extract
 
 
@@ -338,13 +339,13 @@ def test_a_page_that_is_a_prefix_of_the_other_differs_at_the_shorter_s_end(tmp_p
 
 
 def test_inside_the_range_is_between_its_least_and_largest_supply_and_temperature():
-    """ds.inside with the [[range]] entry's points in both orders: inside at its ends and between, outside
+    """spec.inside with the [[range]] entry's points in both orders: inside at its ends and between, outside
     just beyond each end."""
     for vdds in both_orders([0.7, 1.2, 0.9]):
         for temps in both_orders([-40, 125, 27]):
             rng = (vdds, temps)
-            assert [ds.inside(rng, v, 27) for v in (0.69, 0.7, 1.0, 1.2, 1.21)] == [False, True, True, True, False]
-            assert [ds.inside(rng, 1.0, t) for t in (-41, -40, 125, 126)] == [False, True, True, False]
+            assert [spec.inside(rng, v, 27) for v in (0.69, 0.7, 1.0, 1.2, 1.21)] == [False, True, True, True, False]
+            assert [spec.inside(rng, 1.0, t) for t in (-41, -40, 125, 126)] == [False, True, True, False]
 
 
 def test_the_specified_range_is_written_least_to_largest():

@@ -29,7 +29,13 @@ from verify import sdc
 from verify.tools import ToolError
 
 ROOT = cell_registry.ROOT
-SDCS = ("block/nimble_block.sdc", "tiles/nimble_tiles.sdc")
+# each design's constraints as one text: the block's flow SDC and its sign-off SDC (derates and design limits,
+# read by flow/block_timing.py only), the tiles' one SDC
+SDCS = (("block/nimble_block.sdc", "block/nimble_block_signoff.sdc"), ("tiles/nimble_tiles.sdc",))
+
+
+def sdc_text(paths):
+    return "".join(open(os.path.join(ROOT, p)).read() for p in paths)
 
 
 BLOCK_KEYS = ("clock_period_ns", "io_delay_fraction", "output_load_pf", "derate_early", "derate_late",
@@ -52,9 +58,9 @@ def test_sizing_holds_the_specifications_bias():
     assert pvt.grids()[0][0] == spec.number("bias", "i_ss") and pvt.LOW_I == spec.number("bias", "i_ss_low")
 
 
-@pytest.mark.parametrize("path", SDCS)
-def test_each_sdc_meets_the_specification(path):
-    assert sdc.problems(open(os.path.join(ROOT, path)).read(), _block()) == []
+@pytest.mark.parametrize("paths", SDCS)
+def test_each_sdc_meets_the_specification(paths):
+    assert sdc.problems(sdc_text(paths), _block()) == []
 
 
 def _edit(text, old, new):
@@ -64,7 +70,7 @@ def _edit(text, old, new):
 
 @pytest.mark.parametrize("sign", (+1, -1))
 def test_an_sdc_just_past_each_value_fails_one_item_at_a_time(sign):
-    text = open(os.path.join(ROOT, SDCS[0])).read()
+    text = sdc_text(SDCS[0])
     b = _block()
     past = 1 + sign * 1e-6
     cases = {
@@ -94,7 +100,7 @@ def test_an_sdc_just_past_each_value_fails_one_item_at_a_time(sign):
 @pytest.mark.parametrize("line", ["set_timing_derate -early", "set_timing_derate -late", "set_max_transition",
                                   "set_max_capacitance", "set_max_fanout"])
 def test_an_sdc_without_a_derate_or_limit_fails(line):
-    text = open(os.path.join(ROOT, SDCS[0])).read()
+    text = sdc_text(SDCS[0])
     got = sdc.problems(re.sub(rf"(?m)^{line} .*\n", "", text), _block())
     assert got == [f"no {line}"], got
 
@@ -113,7 +119,7 @@ def test_the_design_limits_are_the_largest_of_our_liberty_pins():
 
 
 def test_an_sdc_the_check_cannot_read_fails():
-    text = open(os.path.join(ROOT, SDCS[0])).read()
+    text = sdc_text(SDCS[0])
     with pytest.raises(ToolError, match="not a form"):
         sdc.values(text + "set_max_fanout 8 [get_ports din]\n")
     with pytest.raises(ToolError, match="sets a value twice"):
@@ -161,8 +167,7 @@ def test_the_block_and_tiles_use_the_platforms_rc_set_as_specified():
 
 # limits typed in a module as well as in the specification (each module an input of a committed report's
 # hash: the row "spec limits read here"), kept equal here
-TYPED = {"output_c": ["flow.output_cap.AIM"], "liberty_settle": ["flow.liberty_bench.SETTLE"],
-         "toggle_share": ["flow.toggle_bench.SHARE"], "toggle_settle": ["flow.toggle_bench.SETTLE"],
+TYPED = {"output_c": ["flow.output_cap.AIM"],
          "supply_quiet": ["flow.proof_supply.QUIET", "flow.block_supply.QUIET"],
          "supply_converged": ["flow.proof_supply.CONVERGED"]}
 
@@ -184,9 +189,9 @@ def test_the_limits_typed_in_a_module_are_the_specifications():
     assert typed_problems(values) == []
     assert "spec limits read here" in not_yet_met.figures("spec ")
     # one module value just off its specification's is told, alone
-    off = dict(values, **{"flow.toggle_bench.SHARE": values["flow.toggle_bench.SHARE"] * (1 + 1e-9)})
-    assert typed_problems(off) == [f"flow.toggle_bench.SHARE = {off['flow.toggle_bench.SHARE']!r}, "
-                                   f"the specification's toggle_share = {spec.number('limits', 'toggle_share')!r}"]
+    off = dict(values, **{"flow.proof_supply.CONVERGED": values["flow.proof_supply.CONVERGED"] * (1 + 1e-9)})
+    assert typed_problems(off) == [f"flow.proof_supply.CONVERGED = {off['flow.proof_supply.CONVERGED']!r}, "
+                                   f"the specification's supply_converged = {spec.number('limits', 'supply_converged')!r}"]
 
 
 def test_where_each_cell_is_specified_holds_in_the_pvt_grid(tmp_path):
@@ -223,7 +228,8 @@ READERS = {"swing_tol": ["sizing.replica_bias.SWING_TOL"], "tail_tol": ["flow.ta
            "bias_fanout_tol": ["sizing.replica_bias.FANOUT_TOL"],
            "cmos_full": ["sizing.converters.FULL", "flow.postlayout.FULL"], "settle_v": ["flow.postlayout.SETTLE_V"],
            "pvt_rerun_agree": ["flow.pvt_report.RERUN_AGREE"], "toggle_resim_tol": ["flow.toggle_rate.RESIM_TOL"],
-           "supply_spread": ["flow.supply_delay.SPREAD"]}
+           "supply_spread": ["flow.supply_delay.SPREAD"], "liberty_settle": ["flow.liberty_bench.SETTLE"],
+           "toggle_share": ["flow.toggle_bench.SHARE"], "toggle_settle": ["flow.toggle_bench.SETTLE"]}
 # not read by a module: the limits typed in a module too (TYPED below) and the CI budget (the README's)
 NOT_READ_BY_A_MODULE = {"ci_minutes", "ci_cores"} | set(TYPED)
 
@@ -270,3 +276,79 @@ def test_a_garbled_specification_names_the_file_and_what_is_wrong(tmp_path):
         with pytest.raises(spec.SpecError, match=words) as e:
             read(str(path))
         assert str(path) in str(e.value)
+
+
+# --- the Liberty files' limits and range statements, from the specification ([liberty], [[range]])
+
+def lib_pins(text):
+    """[(cell, pin, direction, max_transition or None, max_capacitance or None)] of a Liberty text."""
+    from liberty.parser import parse_liberty
+    out = []
+    for cell in parse_liberty(text).get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            get = lambda k: None if pin.get(k) is None else float(pin.get(k))
+            out.append((str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'), str(pin.get("direction")),
+                        get("max_transition"), get("max_capacitance")))
+    return out
+
+
+def test_each_liberty_pin_limit_is_the_specifications():
+    from flow import liberty_bench as lb
+    for path in sorted(glob.glob(os.path.join(ROOT, "views", "lib", "*.lib"))):
+        pins = lib_pins(open(path).read())
+        assert pins, path
+        for cell, pin, direction, tr, cap in pins:
+            if tr is not None:
+                kind = "cmos" if pin in lb.CMOS_IN.get(cell, ()) else "stscl"
+                assert tr == spec.number("liberty", f"max_transition_{kind}_ns"), (path, cell, pin)
+            if cap is not None:
+                kind = "cmos" if cell in lb.CMOS_OUT else "sfb" if "_sfb" in cell else "plain"
+                assert cap == spec.number("liberty", f"max_capacitance_{kind}_pf"), (path, cell, pin)
+        assert any(tr for *_, tr, _ in pins) and any(cap for *_, cap in pins), path
+
+
+def test_a_liberty_limit_past_its_tables_is_refused(tmp_path):
+    """A copy of the specification whose STSCL max_transition passes the last slew of the tables: the
+    writer refuses it in a fresh process (the limit would be read off an extrapolation)."""
+    text = open(spec.PATH).read().replace("max_transition_stscl_ns = 10000.0", "max_transition_stscl_ns = 10000.1")
+    changed = tmp_path / "spec.toml"
+    changed.write_text(text)
+    probe = ("import stscl.spec as s; s.number.__defaults__ = (%r,)\n"
+             "from flow import liberty_write as w\n"
+             "print(w.max_transition('stscl_buf', 'A'))") % str(changed)
+    out = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, cwd=ROOT,
+                         env=dict(os.environ, PYTHONPATH=ROOT))
+    assert out.returncode != 0 and "would be read off an extrapolation" in out.stderr, out.stdout + out.stderr
+
+
+def header_range(text):
+    m = re.search(r"lies inside it for: (.*?);\s+NOT SPECIFIED for: (.*?)\.\s", text.replace("\n ", " "), re.S)
+    assert m, "the header states no specified range"
+    split = lambda s: set() if s == "no cell" else set(s.split(", "))
+    return split(m.group(1)), split(m.group(2))
+
+
+def header_problems(corner, text):
+    """[text] for each cell a Liberty header puts on the wrong side of its corner's specified range."""
+    from flow import liberty_bench as lb
+    c, ranges = lb.corners()[corner], spec.ranges()
+    inside, outside = header_range(text)
+    out = [f"{corner}: {cell} on both sides" for cell in inside & outside]
+    out += [f"{corner}: {cell} {'inside' if cell in inside else 'not specified'}, the specification says otherwise"
+            for cell in inside ^ outside if (cell in inside) != spec.inside(ranges[cell], c.vdd, c.temp)]
+    return out if inside | outside else [f"{corner}: no cell named"]
+
+
+def test_each_liberty_header_states_where_its_cells_are_specified():
+    """Each views/lib header names the cells its corner lies inside the specified range of, and those it
+    does not ([[range]], spec.inside); stscl_dff (specified at 1.2 V only) is not specified at typical
+    0.70 V. A header with stscl_dff moved to the inside is told."""
+    from flow import liberty_bench as lb
+    texts = {n: open(os.path.join(ROOT, "views", "lib", f"nimble_tail_{n}.lib")).read() for n in lb.corners()}
+    for name, text in texts.items():
+        assert header_problems(name, text) == [], name
+    text = texts["typ_0p70V_25C"]
+    inside, outside = header_range(text)
+    assert "stscl_dff" in outside and "stscl_buf" in inside
+    moved = text.replace("lies inside it for: ", "lies inside it for: stscl_dff, ", 1)
+    assert "typ_0p70V_25C: stscl_dff on both sides" in header_problems("typ_0p70V_25C", moved)

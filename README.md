@@ -156,8 +156,12 @@ clock, I/O delays and output load, the port orders, and the parts not built yet.
 applies a limit reads it from there (`tests/test_spec.py`: `READERS` names the module and constant of
 every limit, and a copy of the file with each tripled, read in a fresh process, moves every one of
 them); the limits still typed in a module that is an input of a committed report's hash as well
-(`TYPED`: the output C aim, the Liberty and toggle-rate benches' settling and share, the supply-current
-benches' quiet window and convergence) are kept equal to it and are the row "spec limits read here".
+(`TYPED`: the output C aim, the supply-current benches' quiet window and convergence) are kept equal to
+it and are the row "spec limits read here". The Liberty files take their corners, their pins'
+max_transition / max_capacitance ([liberty]: none may pass the last index of its pin's tables, or the
+writer refuses it) and the range where each cell is specified from it: each file's header names the
+cells its corner lies inside that range for and those it is NOT SPECIFIED for (also in its `comment`),
+and the file's inputs hash covers those parts of the specification (`flow/liberty_inputs.py`).
 `tests/test_spec.py` checks the rest against it: both SDCs
 (`verify/sdc.py`: a copy just past each value, on either side, one item at a time, fails; a line of a
 form the check does not read is an error), the Liberty corners of `flow/liberty_bench.py` and the
@@ -165,11 +169,11 @@ form the check does not read is an error), the Liberty corners of `flow/liberty_
 V_SW, where each cell is specified against
 `reports/pvt.md` (`flow/spec_range.py`), and every part not built against the rows "spec ..." of
 `reports/not-yet-met.md`. The SDCs' derates and design max transition / capacitance / fanout come from
-[block] too (`verify/sdc.py` reads each form; the design limits equal the largest pin limits of our
-Liberty files). Not built yet, each such a row: the block timed at a slow corner, the Liberty files'
-per-pin limits written from the file, slow and fast RC sets, the range
-stated in the Liberty headers, the Liberty corners and the typed limits above read from the
-file (their modules are inputs of committed reports' hashes), and the specification's parts that are
+[block] too, in the block's sign-off SDC (`block/nimble_block_signoff.sdc`, read by its timing only) and in
+the tiles' SDC (`verify/sdc.py` reads each form; the design limits equal the largest pin limits of our
+Liberty files). Not built yet, each such a row: the block timed at a slow corner, slow and fast RC
+sets, the typed limits above read from the file (their modules are inputs of committed reports'
+hashes), and the specification's parts that are
 not cells yet (power gating, the Monte Carlo offset option, held cells, ANTENNADIFFAREA, the SFB
 gamma_I variants in `make test`).
 
@@ -687,9 +691,14 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
     our cells share the kit cells' rails, so the 0.60 and 0.70 V corners have no partner; the routed
     netlist, its SDC and OpenRCX's parasitics). A negative slack at a timed corner is a row of the list
     and fails `tests/test_block.py`; the routed block under a copy of its SDC with a 1 ns clock fails
-    setup at both corners (`tests/test_block.py`). At each timed corner OpenSTA also reports the max
-    slew, capacitance and fanout violators (the SDC's design limits, which come with its derates from
-    `spec/nimble_tail.toml` [block], and the Liberty files' pin limits: each corner with one is a row) and
+    setup at both corners (`tests/test_block.py`). The timing at each corner reads, after the routed
+    design's own SDC, `block/nimble_block_signoff.sdc`: the specification's derates and design max
+    transition / capacitance / fanout ([block]). The flow itself builds to `block/nimble_block.sdc`
+    alone: given the sign-off lines too, OpenROAD-flow-scripts placed and routed the block otherwise,
+    and that block's supply-current bench (`make block-supply`) then read 55 mV on one SFB4 XOR's output
+    before a clock edge and no convergence, which was not followed up (a run beside this work, not
+    committed). At each timed corner OpenSTA also reports the max slew, capacitance and fanout violators
+    (those design limits and the Liberty files' pin limits: each corner with one is a row) and
     the rising clock's network latency at the kit flip-flops' CLK and at our flip-flops' CK
     (`tests/test_block_limits.py` reads both from a logged run). The tiles are not timed: their SDC's virtual clock
     launches no path (OpenSTA gives no finite slack, which `flow/block_timing.py` takes as an error,
@@ -709,20 +718,20 @@ kit's platform (`block/config.mk`; its tree under `build/block/orfs`), as a cust
 **CMOS logic launching into STSCL flip-flops.** Our flip-flops' clock comes from the CMOS clock through
 `stscl_from_cmos` and STSCL buffers, so it reaches their CK about a microsecond after the CMOS edge
 reaches a kit flip-flop's CLK: `reports/block.md` (`make block`, the run of this section's commit), rising
-clock latency 0.3 / 982 ns (kit CLK / our CK) at typical 1.20 V 25 C and 0.2 / 970 ns at fast 1.32 V
+clock latency 0.3 / 949 ns (kit CLK / our CK) at typical 1.20 V 25 C and 0.2 / 938 ns at fast 1.32 V
 -40 C. Data that a kit flip-flop launches on the same rising edge reaches an STSCL flip-flop's D after its
 clock-to-Q and `stscl_from_cmos` (a few hundred ns at most): before that flip-flop's own edge, a hold
 violation of several hundred ns that clock-tree synthesis tries to mend with hold buffers (a 4-bit counter
 outside the project failed clock-tree synthesis this way: RSZ-0060, 127 hold buffers). So launch CMOS
 data into STSCL flip-flops on the falling CMOS edge (half a period, 5000 ns at the specification's
 100 kHz, covers the latency), or from an input port whose input delay covers it, as the block's `din`
-does (1000 ns: hold slack 239 / 274 ns at the two corners, with the derates).
+does (1000 ns: hold slack 210 / 230 ns at the two corners, with the derates).
 
 With the PDN-clean row (docs/row-architecture.md: the supply bands free of Metal2-Metal5, VBP on
 tracks 7 and 11), the block passes every check: see `reports/block.md`. OpenSTA's slew limit at the
 kit flip-flops' D pins (2.5 ns) is met since `stscl_to_cmos` drives Y through three inverters (its
 edge about 0.2-1.2 ns at typical 1.2 V from 1 to 20 fF, was about 27 ns): 0 max-slew violations,
-was 4. Under the SDC's design limit of 0.5 pF (the largest load our Liberty tables hold) the bias net
+was 4. Under the sign-off SDC's design limit of 0.5 pF (the largest load our Liberty tables hold) the bias net
 VBN, which reaches every cell of ours (0.63 pF), is over it at both timed corners: the three `block `
 rows of the list. A bias net is no signal net; its limit is the replica bias's fan-out
 (`reports/replica-bias.md`), which no Liberty pin of ours states yet.

@@ -95,8 +95,6 @@ claimed. The datasheets mark each Liberty corner inside or not specified for the
 - **held cells**: the held cells and drives
 - **antennadiffarea**: ANTENNADIFFAREA on the outputs of the cell LEF
 - **sfb gamma_I in ci**: the SFB cells at gamma_I 0.1 / 0.33 (the _u10 / _u3 variants) in make test
-- **liberty limits from here**: the Liberty files' per-pin max_transition / max_capacitance stated in this file and written from it (today each table's last index; the design-wide max_transition_ns / max_capacitance_pf above equal the largest of them, tests/test_spec.py)
 - **rc corners**: a slow and a fast RC set for the slow and fast Liberty corners (the platform has one)
 - **block timed at every corner**: the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner)
-- **range in the views**: the Liberty headers stating where each cell is specified ([[range]]), a corner outside it marked not specified (the datasheets do: flow/datasheet.py)
-- **limits read here**: the values still typed in a module as well as here, each module an input of a committed report's hash: the output C aim (flow/output_cap.py), the Liberty corners and settling share (flow/liberty_bench.py), the toggle rate's swing share and settling (flow/toggle_bench.py), the supply-current benches' quiet window and convergence (flow/proof_supply.py, and through it flow/block_supply.py); tests/test_spec.py keeps each equal to this file
+- **limits read here**: the values still typed in a module as well as here, each module an input of a committed report's hash: the output C aim (flow/output_cap.py), the supply-current benches' quiet window and convergence (flow/proof_supply.py, and through it flow/block_supply.py); tests/test_spec.py keeps each equal to this file

@@ -642,9 +642,6 @@ figures fails on a point missing here and on a listed point that now passes.
 | pvt stscl_from_cmos 1 nA sf 125 C 0.6 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.5 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 0.7 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 213.9 mV below V_SW (1 - 10%) | 10 |
 | pvt stscl_from_cmos 1 nA sf 125 C 1.2 V | make pvt (flow/pvt.py): reports/pvt.md | swing (2 failed checks); e.g. vector 0 (A=0): swing: \|Z - Z_N\| = 215.2 mV below V_SW (1 - 10%) | 10 |
-| supply current routed block swing | make block-supply (flow/block_supply.py): reports/proof-supply.md | u_c3_xor Z/Z_N: \|Z - Z_N\| 57 mV before a clock edge, short of (1 - 0.1) V_SW, at the 100 kHz clock the block is timed at (block/nimble_block.sdc) | 14 |
-| supply current routed block settling | make block-supply (flow/block_supply.py): reports/proof-supply.md | the CMOS part's current at a window's end 0.43 of its peak (at 22.5 us), above 0.001: that window is too short | 14 |
-| supply current routed block convergence | make block-supply (flow/block_supply.py): reports/proof-supply.md | from every step x 4 to the step, beyond 2%: stscl didt 20.3%, cmos didt 16.9%, block didt 16.7%, stscl_own didt 91.3% | 14 |
 | liberty characterisation time | make liberty-bench (flow/liberty.py --no-write): the whole library's wall time | 1004 s (16.7 min) on 4 cores (taskset -c 4-7 make liberty JOBS=4 on 6a50d5c, one ngspice thread per session, the other four cores busy) with every sensitising state and stscl_to_cmos's resolved edge; the aim: at most 10 min on 8 cores; not measured on 8 | 12 |
 | proof ring SFB rings on tiled rings' extracted netlists | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the plain ring is the tiled block's extraction (make tiles, flow/tiles_extraction.py); the SFB rings (gamma_I 0.1 / 0.33 / 0.5) are still assembled from their extracted cells, without wiring (the tiler tiles the plain ring only; the _u10 / _u3 variants are not in the library's LEF and GDS), so gamma_d sets a routed plain ring against unrouted SFB rings | 14 |
 | proof ring oscillation stscl_mux2_sfb1_u10 1 nA 10 fF | make proof-ring (flow/proof_ring.py): reports/proof-ring.md | the ring of stscl_mux2_sfb1_u10 (gamma_I 0.1) or its plain peer stands still at 1 nA per stage: no gamma_d | 14 |
@@ -664,12 +661,12 @@ figures fails on a point missing here and on a listed point that now passes.
 | spec held cells | spec/nimble_tail.toml [not_built] (docs/specification.md) | the held cells and drives: not built | 25 |
 | spec antennadiffarea | spec/nimble_tail.toml [not_built] (docs/specification.md) | ANTENNADIFFAREA on the outputs of the cell LEF: not built | 25 |
 | spec sfb gamma_I in ci | spec/nimble_tail.toml [not_built] (docs/specification.md) | the SFB cells at gamma_I 0.1 / 0.33 (the _u10 / _u3 variants) in make test: not built | 25 |
-| spec liberty limits from here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Liberty files' per-pin max_transition / max_capacitance stated in this file and written from it (today each table's last index; the design-wide max_transition_ns / max_capacitance_pf above equal the largest of them, tests/test_spec.py): not built | 25 |
 | spec rc corners | spec/nimble_tail.toml [not_built] (docs/specification.md) | a slow and a fast RC set for the slow and fast Liberty corners (the platform has one): not built | 25 |
 | spec block timed at every corner | spec/nimble_tail.toml [not_built] (docs/specification.md) | the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner): not built | 25 |
-| spec range in the views | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Liberty headers stating where each cell is specified ([[range]]), a corner outside it marked not specified (the datasheets do: flow/datasheet.py): not built | 25 |
-| spec limits read here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the values still typed in a module as well as here, each module an input of a committed report's hash: the output C aim (flow/output_cap.py), the Liberty corners and settling share (flow/liberty_bench.py), the toggle rate's swing share and settling (flow/toggle_bench.py), the supply-current benches' quiet window and convergence (flow/proof_supply.py, and through it flow/block_supply.py); tests/test_spec.py keeps each equal to this file: not built | 25 |
-| block limits typ_1p20V_25C | make block (flow/block.py): reports/block.md | OpenSTA: max capacitance at VBN, u_bias/VBN (the SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits) | 13 |
-| block limits fast_1p32V_m40C | make block (flow/block.py): reports/block.md | OpenSTA: max capacitance at VBN, u_bias/VBN (the SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits) | 13 |
-| block slew and load limits | make block (flow/block.py): reports/block.md | OpenSTA: 0 max-slew and 2 max-capacitance violations | 13 |
+| spec limits read here | spec/nimble_tail.toml [not_built] (docs/specification.md) | the values still typed in a module as well as here, each module an input of a committed report's hash: the output C aim (flow/output_cap.py), the supply-current benches' quiet window and convergence (flow/proof_supply.py, and through it flow/block_supply.py); tests/test_spec.py keeps each equal to this file: not built | 25 |
 | tiles capacitor bank | make tiles (flow/tiles.py): reports/tiles.md | 16 of the ring's 16 nodes carry no switchable capacitor bank (stscl_capbank*, the proof's 10-1000 fF per leg): not drawn yet | 13 |
+| supply current routed block swing | make block-supply (flow/block_supply.py): reports/proof-supply.md | u_c3_xor Z/Z_N: \|Z - Z_N\| 57 mV before a clock edge, short of (1 - 0.1) V_SW, at the 100 kHz clock the block is timed at (block/nimble_block.sdc) | 14 |
+| supply current routed block settling | make block-supply (flow/block_supply.py): reports/proof-supply.md | the CMOS part's current at a window's end 0.43 of its peak (at 22.5 us), above 0.001: that window is too short | 14 |
+| supply current routed block convergence | make block-supply (flow/block_supply.py): reports/proof-supply.md | from every step x 4 to the step, beyond 2%: stscl didt 20.3%, cmos didt 16.9%, block didt 16.7%, stscl_own didt 91.3% | 14 |
+| block limits typ_1p20V_25C | make block (flow/block.py): reports/block.md | OpenSTA: max capacitance at VBN, u_bias/VBN (the sign-off SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits) | 13 |
+| block limits fast_1p32V_m40C | make block (flow/block.py): reports/block.md | OpenSTA: max capacitance at VBN, u_bias/VBN (the sign-off SDC's design limits, spec/nimble_tail.toml [block], and the Liberty files' pin limits) | 13 |

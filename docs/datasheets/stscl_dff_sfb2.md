@@ -68,7 +68,7 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
 | 0.7 V (input 481.2 ns) | 456.5 / 466.7 | 475.5 / 485.6 | 594.4 / 603.0 | 940.7 / 948.5 | 1539.0 / 1545.5 |
-| 1.2 V (input 452.8 ns) | 430.1 / 439.6 | 448.0 / 457.4 | 564.9 / 572.9 | 897.7 / 905.0 | 1469.4 / 1476.4 |
+| 1.2 V (input 452.8 ns) | 430.1 / 439.6 | 448.0 / 457.4 | 564.9 / 572.9 | 897.7 / 905.0 | 1469.4 / 1476.7 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_sfb2_delay.png)
 

@@ -25,7 +25,7 @@ VDD 1.2 V, -40 to 125 C at I_SS 10 nA (`spec/nimble_tail.toml`: make pvt passes 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
 | CK | input | 4.66 | 4.78 |  |
-| CK_N | input | 4.54 | 4.71 |  |
+| CK_N | input | 4.54 | 4.70 |  |
 | D | input | 1.66 | 1.65 |  |
 | D_N | input | 1.53 | 1.53 |  |
 | Q | output |  |  | 500 |
@@ -67,8 +67,8 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 459.4 / 470.0 | 472.6 / 483.1 | 551.4 / 561.0 | 838.1 / 846.5 | 1386.2 / 1394.1 |
-| 1.2 V (input 452.8 ns) | 432.8 / 442.7 | 445.2 / 455.0 | 524.4 / 533.5 | 799.3 / 807.2 | 1322.0 / 1330.0 |
+| 0.7 V (input 481.2 ns) | 459.4 / 470.0 | 472.6 / 483.1 | 551.4 / 561.0 | 838.1 / 846.5 | 1417.6 / 1403.1 |
+| 1.2 V (input 452.8 ns) | 432.8 / 442.7 | 445.2 / 455.0 | 522.7 / 531.6 | 799.3 / 807.2 | 1340.3 / 1348.3 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_sfb4_delay.png)
 
