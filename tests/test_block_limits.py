@@ -4,8 +4,9 @@ spec/nimble_tail.toml [block] and the Liberty files' pin limits) and report_cloc
 edge at the kit flip-flops' CLK and at our flip-flops' CK: the hold race of CMOS logic launching into
 STSCL flip-flops, docs in the README's routed-block section). One violation at one corner while the
 others have none is that corner's row alone; output cut short or garbled is an error.
-tests/cases/opensta/block_typ_1p20V_25C.log: block_timing.script's OpenSTA output on the routed block at
-typical 1.20 V 25 C (make block), as written to build/block/timing/.
+tests/cases/opensta/block_typ_1p20V_25C.txt: block_timing.script's OpenSTA output on the routed block at
+typical 1.20 V 25 C (make block), as written to build/block/timing/typ_1p20V_25C.log (committed as .txt:
+git ignores *.log).
   PYTHONPATH=.:tests build/venv/bin/python -m pytest tests/test_block_limits.py -q
 """
 import os
@@ -20,7 +21,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "opens
 
 
 def logged():
-    with open(os.path.join(CASES, "block_typ_1p20V_25C.log")) as f:
+    with open(os.path.join(CASES, "block_typ_1p20V_25C.txt")) as f:
         return f.read()
 
 

@@ -18,14 +18,18 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 # tests/cases/drc_run/: a kit run_drc.py run (full: main and maximal decks) on a cell T holding one
 # Metal1 box 0.10 um wide (one M1.a violation), trimmed: the report keeps its M1.a and M1.b
 # categories and its one item, the deck logs their first and last lines, kit_drc.log its
-# run, error and verdict lines.
+# run, error and verdict lines (each file committed as <name>.txt: git ignores *.log and *.lyrdb).
 DRC_RUN = os.path.join(CASES, "drc_run")
 PASSED = "17-Dec-2026 22:43:51 | INFO    | ✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅\n"
 
 
 def drc_copy(tmp_path):
+    """The fixture as the kit writes its run folder (the files are committed as <name>.txt: git ignores
+    *.log and *.lyrdb)."""
     run = tmp_path / "drc"
-    shutil.copytree(DRC_RUN, run)
+    run.mkdir(parents=True)
+    for name in os.listdir(DRC_RUN):
+        shutil.copy(os.path.join(DRC_RUN, name), run / name[:-len(".txt")])
     return run
 
 
@@ -46,8 +50,8 @@ def clean_copy(tmp_path):
     return run
 
 
-def test_the_kit_drc_run_as_written_reads():
-    assert dict(drc.read_run(DRC_RUN, 1).counts) == {"M1.a": 1}
+def test_the_kit_drc_run_as_written_reads(tmp_path):
+    assert dict(drc.read_run(str(drc_copy(tmp_path)), 1).counts) == {"M1.a": 1}
 
 
 def test_a_clean_kit_drc_run_reads_clean(tmp_path):
@@ -128,14 +132,14 @@ def test_a_garbled_kit_drc_run_is_an_error(tmp_path, garble):
 def test_an_exit_code_that_does_not_match_the_report_is_an_error(tmp_path, code):
     """Violations read with exit 0, a crash (2, signal 11): errors; a clean run read with exit 1 too."""
     with pytest.raises(ToolError, match=f"exit {code} with 1 violation"):
-        drc.read_run(DRC_RUN, code)
+        drc.read_run(str(drc_copy(tmp_path / "v")), code)
     with pytest.raises(ToolError, match="exit 1 with 0 violation"):
-        drc.read_run(clean_copy(tmp_path), 1)
+        drc.read_run(clean_copy(tmp_path / "c"), 1)
 
 
 # --- the kit LVS's verdict (verify/lvs.py verdict)
 # tests/cases/kit_lvs/: the last lines of two kit run_lvs.py logs of stscl_and2_sfb1_u1 (deep mode):
-# against its CDL (match.log) and against that CDL with one device's W doubled (mismatch.log).
+# against its CDL (match.txt) and against that CDL with one device's W doubled (mismatch.txt).
 def lvs_log(name):
     with open(os.path.join(CASES, "kit_lvs", name)) as f:
         return f.read()
@@ -143,8 +147,8 @@ def lvs_log(name):
 
 def test_the_kit_lvs_logs_as_written_read():
     from verify import lvs
-    assert lvs.verdict(lvs_log("match.log")) == (True, "Comparison mode: PASS (netlists match).")
-    assert lvs.verdict(lvs_log("mismatch.log"))[0] is False
+    assert lvs.verdict(lvs_log("match.txt")) == (True, "Comparison mode: PASS (netlists match).")
+    assert lvs.verdict(lvs_log("mismatch.txt"))[0] is False
 
 
 NOT_A_MATCH = {  # a change to the match log that must not read as a match
@@ -161,7 +165,7 @@ NOT_A_MATCH = {  # a change to the match log that must not read as a match
 def test_a_changed_match_log_is_not_a_match(case):
     from verify import lvs
     old, new = NOT_A_MATCH[case]
-    text = lvs_log("match.log")
+    text = lvs_log("match.txt")
     assert old in text
     assert lvs.verdict(text.replace(old, new, 1))[0] is False
 
@@ -169,7 +173,7 @@ def test_a_changed_match_log_is_not_a_match(case):
 @pytest.mark.parametrize("row", ["Outcome", "Status", "Errors"])
 def test_a_summary_without_a_row_is_an_error(row):
     from verify import lvs
-    text = "".join(l for l in lvs_log("match.log").splitlines(True) if f"| {row} " not in l)
+    text = "".join(l for l in lvs_log("match.txt").splitlines(True) if f"| {row} " not in l)
     with pytest.raises(ToolError, match=f"states no {row}"):
         lvs.verdict(text)
     with pytest.raises(ToolError, match="states no Outcome"):
@@ -177,10 +181,10 @@ def test_a_summary_without_a_row_is_an_error(row):
 
 
 # --- our NW.b1 check's report (verify/nwb1.py count_items)
-# tests/cases/nwb1_clean.lyrdb: verify/nwb1.drc's report on stscl_and2_sfb1_u1 between taps (clean).
+# tests/cases/nwb1_clean.lyrdb.txt: verify/nwb1.drc's report on stscl_and2_sfb1_u1 between taps (clean).
 def test_the_nwb1_report_as_written_reads_clean():
     from verify import nwb1
-    assert nwb1.count_items(os.path.join(CASES, "nwb1_clean.lyrdb")) == 0
+    assert nwb1.count_items(os.path.join(CASES, "nwb1_clean.lyrdb.txt")) == 0
 
 
 NWB1_GARBLED = {
@@ -194,7 +198,7 @@ NWB1_GARBLED = {
 @pytest.mark.parametrize("case", list(NWB1_GARBLED))
 def test_a_garbled_nwb1_report_is_an_error(tmp_path, case):
     from verify import nwb1
-    with open(os.path.join(CASES, "nwb1_clean.lyrdb")) as f:
+    with open(os.path.join(CASES, "nwb1_clean.lyrdb.txt")) as f:
         text = f.read()
     path = tmp_path / "t_nwb1.lyrdb"
     path.write_text(NWB1_GARBLED[case](text))

@@ -82,30 +82,44 @@ def test_cell_leakage_power_is_vdd_times_the_mean_current_over_the_input_states(
         assert got == pytest.approx(vdd * 3e-9 * lw.P, rel=1e-4), i_vdd
 
 
-def test_max_transition_is_the_largest_slew_of_the_pin(monkeypatch):
-    """max_transition on both legs of A: the largest of lc.slews_for's slews, given ascending and descending."""
-    for slews in both_orders([10e-9, 700e-9, 60e-9]):
+def test_max_transition_is_checked_against_the_largest_slew_of_the_pin(monkeypatch):
+    """max_transition on both legs of A is the specification's ([liberty]), written while it lies within
+    the pin's largest slew and refused past it: the slews given ascending and descending (a min in
+    place of that max refuses the first set)."""
+    limit = spec.number("liberty", "max_transition_stscl_ns")
+    for slews in both_orders([10e-9, 2 * limit * 1e-9, 60e-9]):
         monkeypatch.setattr(lc, "slews_for", lambda cell, pin, s=tuple(slews): s)
         cell = written_buf(buf_result([1e-9]))
-        assert [pin_number(cell, p, "max_transition") for p in ("A", "A_N")] == [700.0, 700.0], slews
+        assert [pin_number(cell, p, "max_transition") for p in ("A", "A_N")] == [limit, limit], slews
+    for slews in both_orders([10e-9, limit * 1e-9 / 2, 60e-9]):
+        monkeypatch.setattr(lc, "slews_for", lambda cell, pin, s=tuple(slews): s)
+        with pytest.raises(ValueError, match="read off an extrapolation"):
+            written_buf(buf_result([1e-9]))
 
 
-def test_max_capacitance_is_the_largest_load_of_the_output(monkeypatch):
-    """max_capacitance on both legs of Z: the largest of lc.loads_for's loads, in both orders."""
-    for loads in both_orders([2e-15, 200e-15, 20e-15]):
+def test_max_capacitance_is_checked_against_the_largest_load_of_the_output(monkeypatch):
+    """max_capacitance on both legs of Z is the specification's plain-output limit, written while it lies
+    within the largest load and refused past it, the loads in both orders."""
+    limit = spec.number("liberty", "max_capacitance_plain_pf")
+    for loads in both_orders([2e-15, 2 * limit * 1e-12, 20e-15]):
         monkeypatch.setattr(lc, "loads_for", lambda cell, s=tuple(loads): s)
         cell = written_buf(buf_result([1e-9]))
-        assert [pin_number(cell, p, "max_capacitance") for p in ("Z", "Z_N")] == [0.2, 0.2], loads
+        assert [pin_number(cell, p, "max_capacitance") for p in ("Z", "Z_N")] == [limit, limit], loads
+    for loads in both_orders([2e-15, limit * 1e-12 / 2, 20e-15]):
+        monkeypatch.setattr(lc, "loads_for", lambda cell, s=tuple(loads): s)
+        with pytest.raises(ValueError, match="read off an extrapolation"):
+            written_buf(buf_result([1e-9]))
 
 
-def test_default_max_transition_is_the_largest_stscl_slew(monkeypatch):
+def test_default_max_transition_is_the_specifications(monkeypatch):
     """The library's default_max_transition, written and parsed back (no logic cell's result: the bias and
-    physical cells only): the largest of lc.SLEWS, given ascending and descending."""
+    physical cells only): the specification's STSCL limit, whatever order lc.SLEWS is in."""
     area = {c.name: 1.0 for c in lw.cell_registry.cells()}
     for slews in both_orders([10e-9, 10e-6, 1.8e-6]):
         monkeypatch.setattr(lc, "SLEWS", tuple(slews))
         text = str(lw.library(CORNER, {"I_VDD": 1e-9}, [], "0" * 64, area))
-        assert float(parse_liberty(text).get("default_max_transition")) == 10000.0, slews
+        assert float(parse_liberty(text).get("default_max_transition")) == \
+            spec.number("liberty", "max_transition_stscl_ns"), slews
 
 
 def two_states():
