@@ -44,7 +44,11 @@ def render(path=spec.PATH):
     lines += [""] + [f"- RC set `{k}`: {v}" for k, v in s["rc"].items()]
     lines += ["", "## Limits", "", "| limit | value |", "|---|---|"]
     lines += [f"| {k} | {v:g} |" for k, v in s["limits"].items()]
-    lines += ["", "## Block timing (block/nimble_block.sdc, tiles/nimble_tiles.sdc)", "", "| value | |", "|---|---|"]
+    lines += ["", "## Liberty pin limits (views/lib: each pin's max_transition / max_capacitance)", "",
+              "| limit | value |", "|---|---|"]
+    lines += [f"| {k} | {v:g} |" for k, v in s["liberty"].items()]
+    lines += ["", "## Block timing (block/nimble_block.sdc with the sign-off block/nimble_block_signoff.sdc, "
+              "tiles/nimble_tiles.sdc)", "", "| value | |", "|---|---|"]
     lines += [f"| {k} | {v:g} |" for k, v in s["block"].items()]
     lines += ["", "## Port orders", "", "| cell | ports, in the order an instance binds them |", "|---|---|"]
     lines += [f"| {k} | {' '.join(v)} |" for k, v in s["pins"].items()]

@@ -1024,6 +1024,7 @@ machine with other jobs (regenerations, other such runs) on the other cores:
 | c146c2a | + the converters checked with Y's edge resolved at 1.2 V only | 1600 passed, 1 failed (a race in the test of the run-folder wait, fixed next) | 44 min 57 s |
 | a870f12 | + the LVS damages on every cell (issue 22), the level plan (23), the specification, the block timed at its corners (25) | 1647 passed | 51 min 27 s |
 | 62c199c | + the PCell range walk (26) | 1674 passed | 51 min 7 s |
+| ce10ccc | + the rest of issue 26, every limit at its edge (28), min / max, garbled inputs, reports kept current (29), the sign-off SDC and the Liberty files from the specification (25) | 2049 passed | 39 min 39 s |
 
 The full PVT grid (2730 points) took 1460 s on 2 workers pinned to 2 cores (ngspice on two threads), too
 much beside the rest of `make test`; so

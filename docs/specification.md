@@ -60,7 +60,17 @@ claimed. The datasheets mark each Liberty corner inside or not specified for the
 | supply_converged | 0.02 |
 | toggle_resim_tol | 0.02 |
 
-## Block timing (block/nimble_block.sdc, tiles/nimble_tiles.sdc)
+## Liberty pin limits (views/lib: each pin's max_transition / max_capacitance)
+
+| limit | value |
+|---|---|
+| max_transition_stscl_ns | 10000 |
+| max_transition_cmos_ns | 60 |
+| max_capacitance_plain_pf | 0.2 |
+| max_capacitance_sfb_pf | 0.5 |
+| max_capacitance_cmos_pf | 0.3 |
+
+## Block timing (block/nimble_block.sdc with the sign-off block/nimble_block_signoff.sdc, tiles/nimble_tiles.sdc)
 
 | value | |
 |---|---|
