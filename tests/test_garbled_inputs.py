@@ -18,7 +18,8 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 # tests/cases/drc_run/: a kit run_drc.py run (full: main and maximal decks) on a cell T holding one
 # Metal1 box 0.10 um wide (one M1.a violation), trimmed: the report keeps its M1.a and M1.b
 # categories and its one item, the deck logs their first and last lines, kit_drc.log its
-# run, error and verdict lines (each file committed as <name>.txt: git ignores *.log and *.lyrdb).
+# run, error and verdict lines (each file committed as <name>.txt: git ignores *.log and *.lyrdb; the
+# machine's paths written as $PDK_ROOT/... or relative to the run folder).
 DRC_RUN = os.path.join(CASES, "drc_run")
 PASSED = "17-Dec-2026 22:43:51 | INFO    | ✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅\n"
 
@@ -139,7 +140,8 @@ def test_an_exit_code_that_does_not_match_the_report_is_an_error(tmp_path, code)
 
 # --- the kit LVS's verdict (verify/lvs.py verdict)
 # tests/cases/kit_lvs/: the last lines of two kit run_lvs.py logs of stscl_and2_sfb1_u1 (deep mode):
-# against its CDL (match.txt) and against that CDL with one device's W doubled (mismatch.txt).
+# against its CDL (match.txt) and against that CDL with one device's W doubled (mismatch.txt); the
+# machine's paths written relative to the run folder.
 def lvs_log(name):
     with open(os.path.join(CASES, "kit_lvs", name)) as f:
         return f.read()
@@ -181,7 +183,8 @@ def test_a_summary_without_a_row_is_an_error(row):
 
 
 # --- our NW.b1 check's report (verify/nwb1.py count_items)
-# tests/cases/nwb1_clean.lyrdb.txt: verify/nwb1.drc's report on stscl_and2_sfb1_u1 between taps (clean).
+# tests/cases/nwb1_clean.lyrdb.txt: verify/nwb1.drc's report on stscl_and2_sfb1_u1 between taps (clean;
+# the machine's paths written as $PDK_ROOT/... or relative to the repository).
 def test_the_nwb1_report_as_written_reads_clean():
     from verify import nwb1
     assert nwb1.count_items(os.path.join(CASES, "nwb1_clean.lyrdb.txt")) == 0
