@@ -36,10 +36,9 @@ def items_lyrdb(path):
     return out
 
 
-def count_lyrdb(path):
-    """Violations per category in a KLayout report database."""
+def counts_of(root):
+    """Violations per category of a parsed KLayout report database (its root element)."""
     counts = Counter()
-    root = ET.parse(path).getroot()
     for item in root.iter("item"):
         cat = item.findtext("category", "").strip().strip("'")
         counts[cat] += 1
@@ -96,7 +95,7 @@ def read_run(run_dir, returncode):
         raise ToolError(f"kit DRC report {reports[0]} does not parse ({e}); {see}") from None
     if root.find("categories/category") is None:
         raise ToolError(f"kit DRC report {reports[0]} lists no rule: an empty report is no run; {see}")
-    result = DrcResult(counts=count_lyrdb(reports[0]), reports=reports)
+    result = DrcResult(counts=counts_of(root), reports=reports)
     passed = _kit_verdict(os.path.join(run_dir, "kit_drc.log"), see)
     if passed != (result.total == 0):
         raise ToolError(f"kit DRC says {'passed' if passed else 'failed'} but its report holds {result.total} "
