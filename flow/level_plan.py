@@ -12,7 +12,8 @@ at VDD 0.7 and 1.2 V, sizing.json's I_SS):
 
 Bench A, the levels (DC operating point; build/level_plan/<cell>/<corner>_<temp>C_<vdd>V_<I_SS>nA):
   the extracted stscl_bias fed I_SS from VDD into VBN, VREF = VDD - V_SW (as flow/postlayout.py);
-  the extracted SFB cell, A at VDD and A_N at VDD - V_SW; its Z / Z_N drive the A / A_N of the
+  the extracted SFB cell, its A / A_N driven by an extracted stscl_buf (as flow/postlayout.py's)
+  whose own inputs are held at VDD and VDD - V_SW; its Z / Z_N drive the A / A_N of the
   extracted stscl_buf (the postlayout bench's load) on a supply of its own, so that its current is
   its tail's. Read: the SFB output's high and low, the driven pair's common source (the node
   joining the sources of the devices gated by A and A_N in the extracted stscl_buf), the driven
@@ -26,9 +27,13 @@ The lowest VDD (bench A at other supplies): the lowest VDD at which the driven s
   range's top when it fails there.
 A point passes the plan when the V_DS left is at least the knee and the driven swing reaches
 (1 - SWING_TOL) V_SW.
-Candidate followers (candidates()): CANDIDATE_CELL's CDL with other follower sizes, or its bulk on its
-source (an isolated p-well's), on bench A at CANDIDATE_VDD and at CANDIDATE_POINTS (both ends of the
-grid), with their lowest VDD: schematic what-ifs, no drawn cell.
+Candidate followers (candidates()), per SFB drive (CANDIDATE_CELLS): the drive's extracted netlist with
+both followers at another W / L, or with their bulk on their source (an isolated p-well's: not drawn),
+the drawn parasitics kept; bench A at CANDIDATE_VDD at CANDIDATE_POINTS (both ends of the grid), with
+their lowest VDD; bench C, the delay: the cell on the extracted bias at DELAY_POINT and CANDIDATE_VDD,
+A / A_N from ideal ramps, DELAY_LOADS on each output, from A - A_N crossing 0 to Z - Z_N crossing 0,
+rising and falling. The cost a larger follower adds is its gate C at the core node; the layout's
+other changes (a wider column, its source / drain junctions) are not in these rows.
 """
 import argparse
 import os
@@ -118,7 +123,8 @@ def levels_deck(cell, corner, temp, vdd, cell_net, bias_net, load_net):
     d = [f"* level plan {cell} {corner} {temp} C VDD {vdd}"] + _head(corner, temp, vdd, bias_net, i_ss, v_sw)
     d += [f".include {cell_net}",
           re.sub(rf"(?im)^\.subckt\s+{LOAD}\b", f".subckt {LOAD_NAME}", open(load_net).read()).rstrip(),
-          f"va a 0 {vdd:.6f}", f"va_n a_n 0 {vdd - v_sw:.6f}", f"vddl vddl 0 {vdd}",
+          f"va a_i 0 {vdd:.6f}", f"va_n a_n_i 0 {vdd - v_sw:.6f}", f"vddl vddl 0 {vdd}",
+          f"XDRV a_i a_n_i a a_n vbn vbp vdd 0 {LOAD_NAME}",
           f"XDUT {' '.join(nodes[p] for p in ports)} {cell}",
           f"XLOAD z z_n l l_n vbn vbp vddl 0 {LOAD_NAME}",
           ".control", "op", "let lp_high = v(z)", "let lp_low = v(z_n)", f"let lp_common = v(xload.{cs})",
@@ -265,87 +271,181 @@ def worst_shortfall(rows):
     return max(short, key=lambda s: s[1]) if short else None
 
 
-# --- candidate followers (schematic what-ifs) ----------------------------------------------------
+# --- candidate followers (what-ifs on the extracted cells) ---------------------------------------
 
 @dataclass(frozen=True)
 class Candidate:
-    """An stscl_buf_sfb1 follower to try in its CDL: its W and L (m), its bulk on VSS (as drawn: the
-    substrate) or on its source (what only an isolated p-well could give: not drawn)."""
+    """A follower to try in an SFB buffer's extracted netlist: its W and L (m), its bulk on VSS (as
+    drawn: the substrate) or on its source (what only an isolated p-well could give: not drawn)."""
     name: str
     w: float
     l: float
     bulk_on_source: bool = False
 
+    @property
+    def label(self):
+        return f"{self.w * 1e6:g} / {self.l * 1e6:g}" + (", bulk on source" if self.bulk_on_source else "")
 
-CANDIDATE_CELL = "stscl_buf_sfb1"
+
+CANDIDATE_CELLS = DRIVES
 CANDIDATE_POINTS = (("ss", -40), ("sf", -40), ("ff", 125), ("fs", 125))     # both ends of the grid
 CANDIDATE_VDD = 0.7
+WHAT_IFS = ((0.5, 0.5, False), (1, 1, False), (2, 1, False), (4, 1, False), (10, 1, False), (20, 1, False),
+            (0.5, 0.5, True), (2, 1, True), (4, 1, True))     # um: 0.5 / 0.5 is the follower before issue 23
+DELAY_POINT = ("tt", 27)        # the delay bench's corner and temperature, at CANDIDATE_VDD
+DELAY_LOADS = (10e-15, 100e-15)  # F on each output
+DELAY_EDGE = 20e-9              # s: the input ramps
+DELAY_HOLD = 20e-6              # s: each input state held (about 20 delays at 100 fF)
 
 
 def candidates():
-    """The follower as sized (sizing.json sfb_follower) and the what-ifs: wider, longer, bulk on source."""
+    """The follower as sized (sizing.json sfb_follower) first, then the what-ifs not equal to it:
+    wider, longer, bulk on source."""
     d = sizing()["devices"]["sfb_follower"]
-    w, l = d["w"], d["l"]
-    return (Candidate("as sized", w, l), Candidate("W x4", 4 * w, l), Candidate("W x10", 10 * w, l),
-            Candidate("W x20, L x2", 20 * w, 2 * l), Candidate("bulk on source", w, l, True),
-            Candidate("bulk on source, W x4, L x2", 4 * w, 2 * l, True),
-            Candidate("bulk on source, W x10, L x2", 10 * w, 2 * l, True))
+    out = [Candidate("as sized", d["w"], d["l"])]
+    for w, l, bos in WHAT_IFS:
+        c = Candidate(f"{w:g} / {l:g}" + (", bulk on source" if bos else ""), w * 1e-6, l * 1e-6, bos)
+        if not any(abs(c.w - o.w) < 1e-9 and abs(c.l - o.l) < 1e-9 and c.bulk_on_source == o.bulk_on_source
+                   for o in out):
+            out.append(c)
+    return tuple(out)
 
 
-def candidate_netlist(c, folder):
-    """The CDL of CANDIDATE_CELL with the candidate's follower, as a netlist ngspice reads; its path."""
-    import copy
-    import json
-    cell = next(x for x in cell_registry.cells() if x.name == CANDIDATE_CELL)
-    with open(os.path.join(ROOT, "sizing", "sizing.json")) as f:
-        devices = copy.deepcopy(json.load(f)["devices"])
-    devices["sfb_follower"] = {"w": c.w, "l": c.l}
-    text = cell.netlist(cell_registry.sfb_values(cell.values["n"], devices=devices))
-    if c.bulk_on_source:
-        text = bulk_on_source(text)
+def follower_lines(text, cell):
+    """The indexes of the two followers' lines in an extracted SFB buffer: the sg13_lv_nmos devices
+    between VDD and Z or Z_N (drain and source in either order). ToolError unless there are two."""
+    found = []
+    for i, line in enumerate(text.splitlines()):
+        f = line.split()
+        if len(f) > 5 and f[0].upper().startswith("X") and f[5] == "sg13_lv_nmos" and \
+                {f[1], f[3]} in ({"VDD", "Z"}, {"VDD", "Z_N"}):
+            found.append(i)
+    if len(found) != 2:
+        raise ToolError(f"{cell}'s extracted netlist: {len(found)} follower lines (an NMOS between VDD and Z or Z_N), not 2")
+    return found
+
+
+def with_follower(text, cell, c):
+    """The extracted netlist text with both followers at the candidate's W and L (the drawn source /
+    drain areas kept) and, for bulk on source, their bulk on their source (Z or Z_N)."""
+    lines = text.splitlines()
+    for i in follower_lines(text, cell):
+        f = lines[i].split()
+        if c.bulk_on_source:
+            f[4] = f[1] if f[3] == "VDD" else f[3]
+        line = " ".join(f)
+        line = re.sub(r"\bw=\S+", f"w={c.w * 1e6:g}u", line)
+        lines[i] = re.sub(r"\bl=\S+", f"l={c.l * 1e6:g}u", line)
+    return "\n".join(lines) + "\n"
+
+
+def candidate_netlist(c, folder, cell):
+    """The extracted netlist of `cell` with the candidate's followers; its path."""
+    text = with_follower(open(extracted_netlist(cell)).read(), cell, c)
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{CANDIDATE_CELL}.spice")
+    path = os.path.join(folder, f"{cell}.spice")
     with open(path, "w") as f:
-        f.write(subckt.cdl_to_spice(text))
+        f.write(text)
     return path
 
 
-def bulk_on_source(cdl_text):
-    """The SFB CDL with both followers' (MF, MF_N: drain VDD) bulk on their source."""
-    text, n = re.subn(r"(?m)^(MF(_N)?\s+VDD\s+\S+\s+(\S+)\s+)VSS\b", r"\1\3", cdl_text)
-    if n != 2:
-        raise ToolError(f"{CANDIDATE_CELL}'s CDL: {n} follower lines (MF, MF_N on VDD) to put the bulk on the source of")
-    return text
+def delay_deck(cell, cell_net, bias_net, c_l):
+    """Bench C: the cell on the extracted bias at DELAY_POINT and CANDIDATE_VDD, A / A_N from ideal
+    ramps (one rise, one fall), c_l on Z and on Z_N; the delays from A - A_N crossing 0 to Z - Z_N
+    crossing 0, rising and falling."""
+    s = sizing()
+    v_sw, i_ss, vdd = s["V_SW"], s["I_SS"], CANDIDATE_VDD
+    corner, temp = DELAY_POINT
+    hi, lo, per = vdd, vdd - v_sw, 2 * DELAY_HOLD
+    d = [f"* level plan delay {cell} {corner} {temp} C VDD {vdd} C_L {c_l}"] + _head(corner, temp, vdd, bias_net, i_ss, v_sw)
+    d += [f".include {cell_net}",
+          f"va a 0 pulse({lo:.6f} {hi:.6f} {DELAY_HOLD:g} {DELAY_EDGE:g} {DELAY_EDGE:g} {DELAY_HOLD - DELAY_EDGE:g} {per:g})",
+          f"va_n a_n 0 pulse({hi:.6f} {lo:.6f} {DELAY_HOLD:g} {DELAY_EDGE:g} {DELAY_EDGE:g} {DELAY_HOLD - DELAY_EDGE:g} {per:g})",
+          f"XDUT a a_n z z_n vbn vbp vdd 0 {cell}", f"cz z 0 {c_l:g}", f"czn z_n 0 {c_l:g}",
+          ".control", f"tran {DELAY_EDGE / 2:g} {per + DELAY_HOLD / 2:g}",
+          "let vin = v(a) - v(a_n)", "let vout = v(z) - v(z_n)",
+          "meas tran lp_rise trig vin val=0 rise=1 targ vout val=0 rise=1",
+          "meas tran lp_fall trig vin val=0 fall=1 targ vout val=0 fall=1", ".endc", ".end", ""]
+    return "\n".join(d)
+
+
+def delay(cell, cell_net, c_l, root, bias_net=None):
+    """(rise, fall) delay in s of bench C."""
+    bias_net = bias_net or extracted_netlist("stscl_bias")
+    out = ngspice(delay_deck(cell, cell_net, bias_net, c_l), os.path.join(root, f"delay_{c_l * 1e15:g}fF"), "delay",
+                  timeout=TIMEOUT)
+    return value(out, "lp_rise"), value(out, "lp_fall")
+
+
+@dataclass
+class Tried:
+    """A candidate in one drive: {(corner, temp): (Levels at CANDIDATE_VDD, lowest VDD)}, {C_L: (rise, fall)}."""
+    points: dict
+    delays: dict
 
 
 def run_candidates(jobs=2, root=BUILD):
-    """{(candidate name, corner, temp): (Levels at CANDIDATE_VDD, lowest VDD)}."""
+    """{(cell, candidate name): Tried} over CANDIDATE_CELLS x candidates()."""
     bias, load = extracted_netlist("stscl_bias"), extracted_netlist(LOAD)
-    nets = {c.name: candidate_netlist(c, os.path.join(root, "candidates", re.sub(r"\W+", "_", c.name)))
-            for c in candidates()}
-    todo = [(c.name, k, t) for c in candidates() for k, t in CANDIDATE_POINTS]
+    folder = lambda cell, c: os.path.join(root, "candidates", cell, re.sub(r"\W+", "_", c.name))
+    nets = {(cell, c.name): candidate_netlist(c, folder(cell, c), cell) for cell in CANDIDATE_CELLS for c in candidates()}
+    by_name = {c.name: c for c in candidates()}
+    points = [(cell, c.name, k, t) for cell in CANDIDATE_CELLS for c in candidates() for k, t in CANDIDATE_POINTS]
+    loads = [(cell, c.name, c_l) for cell in CANDIDATE_CELLS for c in candidates() for c_l in DELAY_LOADS]
 
-    def one(key):
-        name, k, t = key
-        folder = os.path.join(root, "candidates", re.sub(r"\W+", "_", name))
-        n = (nets[name], bias, load)
-        return key, (levels(CANDIDATE_CELL, k, t, CANDIDATE_VDD, n, folder), lowest_vdd(CANDIDATE_CELL, k, t, n, folder))
+    def point(key):
+        cell, name, k, t = key
+        n, f = (nets[(cell, name)], bias, load), folder(cell, by_name[name])
+        return key, (levels(cell, k, t, CANDIDATE_VDD, n, f), lowest_vdd(cell, k, t, n, f))
+
+    def timed(key):
+        cell, name, c_l = key
+        return key, delay(cell, nets[(cell, name)], c_l, folder(cell, by_name[name]), bias)
 
     with ThreadPoolExecutor(jobs) as pool:
-        return dict(pool.map(one, todo))
+        got = dict(pool.map(point, points))
+        times = dict(pool.map(timed, loads))
+    return {(cell, c.name): Tried({(k, t): got[(cell, c.name, k, t)] for k, t in CANDIDATE_POINTS},
+                                  {c_l: times[(cell, c.name, c_l)] for c_l in DELAY_LOADS})
+            for cell in CANDIDATE_CELLS for c in candidates()}
 
 
-def candidate_table(results):
-    lines = ["| follower | W / L (um) | gate area (um2) | bulk | " + " | ".join(
-        f"{k} {t} C: SFB swing / driven swing (mV), lowest VDD" for k, t in CANDIDATE_POINTS) + " |",
-        "|---|---|---|---|" + "---|" * len(CANDIDATE_POINTS)]
+def closes(tried, vdd=CANDIDATE_VDD):
+    """Whether a candidate's lowest VDD is at most vdd at every candidate point."""
+    return all(low is not None and low <= vdd for _, low in tried.points.values())
+
+
+def ns(v):
+    return f"{v * 1e9:.0f}"
+
+
+def candidate_table(results, cell):
+    lines = ["| follower W / L (um) | gate area (um2) | bulk | " + " | ".join(
+        f"{k} {t} C: SFB swing / driven swing (mV), lowest VDD" for k, t in CANDIDATE_POINTS) + " | " + " | ".join(
+        f"delay at {c_l * 1e15:g} fF, rise / fall (ns)" for c_l in DELAY_LOADS) + " |",
+        "|---|---|---|" + "---|" * (len(CANDIDATE_POINTS) + len(DELAY_LOADS))]
     for c in candidates():
-        cells = []
-        for k, t in CANDIDATE_POINTS:
-            lv, low = results[(c.name, k, t)]
-            cells.append(f"{mv(lv.swing)} / {mv(lv.driven)}, {fmt_v(low)}")
-        lines.append(f"| {c.name} | {c.w * 1e6:g} / {c.l * 1e6:g} | {c.w * c.l * 1e12:.2f} | "
-                     f"{'its source' if c.bulk_on_source else 'VSS'} | " + " | ".join(cells) + " |")
+        tried = results[(cell, c.name)]
+        cells = [f"{mv(lv.swing)} / {mv(lv.driven)}, {fmt_v(low)}" for lv, low in
+                 (tried.points[(k, t)] for k, t in CANDIDATE_POINTS)]
+        cells += [f"{ns(r)} / {ns(f)}" for r, f in (tried.delays[c_l] for c_l in DELAY_LOADS)]
+        name = f"{c.w * 1e6:g} / {c.l * 1e6:g}" + (" (as sized)" if c.name == "as sized" else "")
+        lines.append(f"| {name} | {c.w * c.l * 1e12:.2f} | {'its source' if c.bulk_on_source else 'VSS'} | "
+                     + " | ".join(cells) + " |")
+    return lines
+
+
+def closing_summary(results):
+    """Per drive: the candidates whose lowest VDD is at most CANDIDATE_VDD at every candidate point,
+    with their delay at the largest load over the follower as sized's."""
+    c_l = DELAY_LOADS[-1]
+    lines = [f"| drive | candidates that reach {CANDIDATE_VDD:g} V at every candidate point (delay at {c_l * 1e15:g} fF "
+             "over the follower as sized's) |", "|---|---|"]
+    for cell in CANDIDATE_CELLS:
+        base = sum(results[(cell, "as sized")].delays[c_l]) / 2
+        ok = [f"{c.label}: {sum(results[(cell, c.name)].delays[c_l]) / 2 / base:.2f}x" for c in candidates()
+              if closes(results[(cell, c.name)])]
+        lines.append(f"| {cell} | {'; '.join(ok) if ok else 'none'} |")
     return lines
 
 
@@ -354,7 +454,6 @@ def candidate_table(results):
 def input_files(cells=DRIVES):
     return [extracted_netlist(c) for c in cells] + [extracted_netlist("stscl_bias"), extracted_netlist(LOAD),
                                                     os.path.join(ROOT, "sizing", "sizing.json"),
-                                                    os.path.join(ROOT, "cdl", "cells", "stscl_buf_sfb.cdl"),
                                                     os.path.join(ROOT, "cdl", "cells", "stscl_buf.cdl"),
                                                     os.path.join(ROOT, "flow", "level_plan.py")]
 
@@ -397,7 +496,8 @@ def document(plan, cands, seconds=None):
              "describes both benches). An SFB output sits a follower's V_GS below its core's levels; the plain",
              "stscl_buf it drives needs a pair V_GS below the high input and, under that, the V_DS its tail",
              "(a stack of series devices on VBN) needs to carry I_SS. DC operating points of the extracted",
-             f"cells on the extracted stscl_bias fed I_SS = {s['I_SS'] * 1e9:g} nA (V_SW = {s['V_SW'] * 1e3:g} mV),",
+             "cells, their inputs driven by an extracted stscl_buf (as in make pvt), on the extracted",
+             f"stscl_bias fed I_SS = {s['I_SS'] * 1e9:g} nA (V_SW = {s['V_SW'] * 1e3:g} mV),",
              "every corner and temperature of the PVT grid. The followers are sized per drive and every SFB",
              "family shares its core's levels (VDD, VDD - V_SW), so stscl_buf_sfb1 / 2 / 4 stand for the",
              "family's drives.", "",
@@ -419,17 +519,20 @@ def document(plan, cands, seconds=None):
             wt = "none" if w is None else f"{mv(w[1])} mV at {w[0][0]} {w[0][1]} C"
             lines.append(f"| {cell} | {vdd:g} V | {n} of {len(rows)} | {wt} |")
     lines += ["", "![lowest VDD per corner and temperature](level-plan.png)", "",
-              "## Candidate followers (schematic what-ifs)", "",
-              f"{CANDIDATE_CELL}'s CDL (its extracted netlist is the plan's) with other followers, on the same bench at",
-              f"{CANDIDATE_VDD:g} V, at both ends of the grid: the cold slow points, where the follower's V_GS leaves the",
+              "## Candidate followers", "",
+              "Each drive's extracted netlist with both followers at another W / L, or with their bulk on their",
+              f"source (what a follower in an isolated p-well would give; no cell draws one), on the same bench at",
+              f"{CANDIDATE_VDD:g} V at both ends of the grid: the cold slow points, where the follower's V_GS leaves the",
               "driven tail no V_DS, and the hot fast ones, where a follower with a small V_GS runs out of V_DS",
-              "itself (its drain is VDD, its gate at most VDD) and the SFB swing falls. 'bulk on source' is",
-              "what a follower in an isolated p-well would give; no cell draws one. The first row is the",
-              "follower as sized (the CDL of the plan's cell: tests/test_level_plan.py ties it to the",
-              "extracted rows).", ""] + candidate_table(cands) + [
-              "", "What is not here: transients, 1 nA, other supplies than these, the driven pair and the tail",
-              "changed (every cell's), a design change drawn: the design change that gives the headroom back",
-              "is issue 23's next part (reports/not-yet-met.md).", ""]
+              "itself (its drain is VDD, its gate at most VDD) and the SFB swing falls; and the delay of bench C",
+              f"({DELAY_POINT[0]} {DELAY_POINT[1]} C, {CANDIDATE_VDD:g} V, ideal input ramps, the load on each output).",
+              "The first row of each table is the follower as sized (the extracted cell itself). The drawn",
+              "parasitics are kept: a larger follower's wider column and its junctions are not in these rows.", ""]
+    lines += closing_summary(cands) + [""]
+    for cell in CANDIDATE_CELLS:
+        lines += [f"### {cell}", ""] + candidate_table(cands, cell) + [""]
+    lines += ["What is not here: transients at the cold points, 1 nA, other supplies than these, the driven",
+              "pair and the tail changed (every cell's), an isolated p-well drawn.", ""]
     for cell in DRIVES:
         for vdd in VDDS:
             lines += [f"## {cell} at {vdd:g} V", ""] + table(plan, cell, vdd) + [""]

@@ -11,8 +11,10 @@ Bench (one ngspice deck per cell, corner, temperature, supply, I_SS and vector l
 folder build/postlayout/<cell>/<corner>_<temp>C_<vdd>V_<I_SS>nA_<step>us: run_dir_of):
 - bias: the EXTRACTED stscl_bias, I_SS (sizing.json) from VDD into VBN, VREF = VDD - V_SW;
   every cell on its VBN / VBP;
-- inputs: ideal sources at STSCL levels (1: VDD, 0: VDD - V_SW on each pin; the complement pin
-  the other), CMOS levels (VDD / 0) for stscl_from_cmos's A; EDGE ramps;
+- inputs: every differential input pair (A / A_N, CK / CK_N, ...) is driven by an EXTRACTED
+  stscl_buf on the same bias and supply (driven_pairs), whose own inputs are ideal sources at
+  STSCL levels (1: VDD, 0: VDD - V_SW on each pin; the complement pin the other), so the cell sees
+  a real gate's levels and edges; CMOS levels (VDD / 0, ideal) for stscl_from_cmos's A; EDGE ramps;
 - loads: each differential output pair drives the A / A_N of one EXTRACTED stscl_buf (fan-out
   1, on the same bias); stscl_to_cmos's Y drives C_Y (as sizing/converters.py);
 - vectors: every input combination (binary order); latch and DFF: SEQUENCES below (transparency,
@@ -68,6 +70,7 @@ CONVERTERS = ("stscl_to_cmos", "stscl_from_cmos")
 CMOS_INPUTS = {"stscl_from_cmos": ("A",)}
 LOAD = "stscl_buf"
 LOAD_NAME = "postlayout_load_buf"
+INPUT_DRIVER = LOAD     # each differential input pair is driven by this extracted cell (under LOAD_NAME)
 
 # clocked cells: (vector, what it covers); the latch is transparent while CK is high, the
 # DFF takes D on the rising edge of CK
@@ -205,6 +208,12 @@ def _pwl(levels, v_of, step=STEP):
     return "pwl(" + " ".join(pts) + ")"
 
 
+def driven_pairs(inputs, cmos=()):
+    """[(pin, its complement)]: every differential input pair (P and P_N both inputs, P not a CMOS
+    input), each driven by the extracted INPUT_DRIVER."""
+    return [(p, f"{p}_N") for p in inputs if f"{p}_N" in inputs and p not in cmos]
+
+
 def deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net, i_ss=None, step=STEP):
     """One ngspice deck: the cell on the extracted bias (fed i_ss, default sizing.json's I_SS),
     its vectors (each held `step`), its loads, the samples."""
@@ -215,19 +224,23 @@ def deck(name, corner, temp, vdd, steps, cell_net, bias_net, load_net, i_ss=None
     nodes.update(VDD="vdd", VSS="0", VBN="vbn", VBP="vbp")
     d = [f"* post-layout check {name} {corner} {temp} C VDD {vdd}", f".lib cornerMOSlv.lib mos_{corner}",
          f".include {bias_net}", f".include {cell_net}"]
-    # the load buffer under its own name: the cell under test may be a (damaged) stscl_buf
+    # the load (and driver) buffer under its own name: the cell under test may be a (damaged) stscl_buf
     d.append(re.sub(rf"(?im)^\.subckt\s+{LOAD}\b", f".subckt {LOAD_NAME}", open(load_net).read()).rstrip())
     d += [f".option temp={temp} method=gear", f"vdd vdd 0 {vdd}", f"iref vdd vbn {i_ss}",
           f"vref vref 0 {vdd - v_sw:.6f}", "XBIAS vbn vbp vref vdd 0 stscl_bias"]
     cmos = CMOS_INPUTS.get(name, ())
     inputs = list(steps[0])
+    pairs = driven_pairs(inputs, cmos)
+    fed = {q: f"i_{q.lower()}" for pair in pairs for q in pair}     # a driver's input, not the cell's pin
     for p in inputs:
         levels = [int(st[p]) for st in steps]
         if p in cmos:
             v_of = lambda b: f"{vdd * b:.6f}"
         else:
             v_of = lambda b: f"{vdd - v_sw * (1 - b):.6f}"
-        d.append(f"v_{p.lower()} {nodes[p]} 0 {_pwl(levels, v_of, step)}")
+        d.append(f"v_{p.lower()} {fed.get(p, nodes[p])} 0 {_pwl(levels, v_of, step)}")
+    for k, (p, pn) in enumerate(pairs):
+        d.append(f"XDRV{k} {fed[p]} {fed[pn]} {nodes[p]} {nodes[pn]} vbn vbp vdd 0 {LOAD_NAME}")
     d.append(f"XDUT {' '.join(nodes[p] for p in ports)} {name}")
     meas, lets = [], []
     for k, (o, on) in enumerate(output_pairs(name)):
@@ -429,7 +442,8 @@ def report(points, seconds):
              "`python -m flow.postlayout` (`make postlayout`): each logic cell's extracted netlist",
              "(flow.extraction: Magic parasitic C + the load wells' NWell junction C) in ngspice, on the",
              f"EXTRACTED stscl_bias ({s['I_SS'] * 1e9:.0f} nA into VBN, VREF = VDD - V_SW), against its Verilog",
-             "model (views/verilog, run in Icarus on the same vectors). Inputs at STSCL levels (VDD /",
+             "model (views/verilog, run in Icarus on the same vectors). Each differential input pair",
+             "driven by an extracted stscl_buf whose inputs ramp at STSCL levels (VDD /",
              f"VDD - {v_sw * 1e3:.0f} mV; stscl_from_cmos's A at VDD / 0), {EDGE * 1e9:.0f} ns edges; every input",
              f"combination, latch and DFF sequences over transparency, hold, set-up and hold around both",
              f"clock edges. Each vector held {STEP * 1e6:.0f} us and sampled {SAMPLE_BEFORE * 1e9:.0f} ns before the",

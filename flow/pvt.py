@@ -13,7 +13,8 @@ bias, over corners x temperatures x supplies at two tail currents, against the V
 Grid (GRIDS): corners tt/ss/ff/sf/fs (ngspice `.lib cornerMOSlv.lib mos_<corner>`) x VDD 0.6/0.7/1.2 V;
 - I_SS = sizing.json's (10 nA) at -40/27/125 C;
 - I_SS = 1 nA (the bias cell fed 1 nA) at -40/27/85/125 C.
-Each point is flow.postlayout's bench and checks (function against the model, swing: plain outputs
+Each point is flow.postlayout's bench (each differential input pair driven by an extracted stscl_buf,
+each output pair loading one) and checks (function against the model, swing: plain outputs
 within V_SW +-10 % and above 4 n U_T, SFB outputs above 4 n U_T, the converters their own specs;
 settled), with 4 n U_T from sizing.limits at that corner, temperature and I_SS, and each vector
 held postlayout.step_for(I_SS) (STEP x 10 nA / I_SS), in its own run folder (postlayout.run_dir_of:
@@ -105,7 +106,7 @@ def bench_text():
     """Every parameter of the bench that decides a verdict (changing one makes the report stale)."""
     return repr(dict(grids=grids(), corners=CORNERS, vdds=VDDS, step=pl.STEP, edge=pl.EDGE,
                      sample=pl.SAMPLE_BEFORE, settle=pl.SETTLE_V, tol=SWING_TOL, full=FULL, c_y=C_Y,
-                     sequences=pl.SEQUENCES, load=pl.LOAD))
+                     sequences=pl.SEQUENCES, load=pl.LOAD, input_driver=pl.INPUT_DRIVER))
 
 
 def input_files(names=None):

@@ -67,7 +67,8 @@ def report(pts, seconds, jobs, digest):
     at = {pvt.key(p): p for p in pts}
     lines = ["# PVT grid (issue 10)", "",
              "`python -m flow.pvt` (`make pvt`): flow.postlayout's bench and checks on every logic cell (every",
-             "drive) and both converters, extracted, on the extracted replica bias fed I_SS, over corners",
+             "drive) and both converters, extracted, on the extracted replica bias fed I_SS, each differential",
+             "input pair driven by an extracted stscl_buf and each output pair loading one, over corners",
              f"{'/'.join(pvt.CORNERS)} x VDD {'/'.join(f'{v:g}' for v in pvt.VDDS)} V, against the Verilog models.",
              f"Each vector held {pl.STEP * 1e6:g} us x 10 nA / I_SS. Pass: function equal to the model; plain outputs",
              f"within V_SW {s['V_SW'] * 1e3:.0f} mV +-{SWING_TOL:.0%} and above 4 n U_T, SFB outputs above 4 n U_T (of that",

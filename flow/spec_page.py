@@ -38,6 +38,15 @@ def render(path=spec.PATH):
         groups.setdefault((tuple(vdds), tuple(temps)), []).append(cell)
     for (vdds, temps), cells in groups.items():
         lines.append(f"| {', '.join(cells)} | {_nums(vdds, 'V')} | {_nums(temps, 'C')} |")
+    lows = spec.sfb_vdd_min(path)
+    temps = sorted({t for _, t in lows})
+    lines += ["", f"## The SFB family's lowest supply ({n('bias', 'i_ss') * 1e9:g} nA)", "",
+              "The largest over the drives of docs/level-plan.md's lowest VDD (DC, the plain stscl_buf an SFB",
+              "output drives swinging (1 - swing_tol) V_SW), rounded up to 10 mV; 0.45 V where the plan's search",
+              "starts. Below it an SFB output does not drive a plain STSCL input.", "",
+              "| corner | " + " | ".join(f"{t} C" for t in temps) + " |", "|---|" + "---|" * len(temps)]
+    for corner in dict.fromkeys(k for k, _ in lows):
+        lines.append(f"| {corner} | " + " | ".join(f"{lows[(corner, t)]:.2f} V" for t in temps) + " |")
     lines += ["", "## Liberty corners", "", "| corner | ngspice section | temperature | VDD | RC set |", "|---|---|---|---|---|"]
     for c in spec.liberty_corners(path):
         lines.append(f"| {c['name']} | mos_{c['model']} | {c['temp']:g} C | {c['vdd']:.2f} V | {c['rc']} |")

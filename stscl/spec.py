@@ -92,6 +92,26 @@ def inside(rng, vdd, temp):
     return min(vdds) - 1e-9 <= vdd <= max(vdds) + 1e-9 and min(temps) <= temp <= max(temps)
 
 
+def sfb_vdd_min(path=PATH):
+    """{(corner, temp): V}: the SFB family's lowest supply per process corner and temperature
+    ([sfb_vdd_min]: temp, a list of temperatures, and per corner a list of supplies in that order)."""
+    sec = _section("sfb_vdd_min", path)
+    temps = sec.get("temp")
+    if not isinstance(temps, list) or not temps or not all(isinstance(t, int) and not isinstance(t, bool) for t in temps):
+        raise SpecError(f"{path}: [sfb_vdd_min] temp is not a list of whole degrees: {temps!r}")
+    out = {}
+    for corner, vs in sec.items():
+        if corner == "temp":
+            continue
+        if not isinstance(vs, list) or len(vs) != len(temps) or not all(
+                isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in vs):
+            raise SpecError(f"{path}: [sfb_vdd_min] {corner} is not {len(temps)} supplies (V), one per temp: {vs!r}")
+        out.update({(corner, t): float(v) for t, v in zip(temps, vs)})
+    if not out:
+        raise SpecError(f"{path}: [sfb_vdd_min] names no corner")
+    return out
+
+
 CORNER_KEYS = {"name": str, "model": str, "temp": (int, float), "vdd": (int, float), "rc": str}
 
 

@@ -430,3 +430,26 @@ def test_enumeration_tests_see_what_is_dropped(tmp_path, patch, test):
     tests/planted/, applied by tests/planted.py)."""
     r = planted.call(patch, f"tests.test_cells:{test}", str(tmp_path / "repo"))
     assert r.raised == "AssertionError", (r.raised, r.message, r.output[-3000:])
+
+
+@pytest.mark.parametrize("size", [(0.5e-6, 0.5e-6), (2e-6, 1e-6), (4e-6, 1e-6)], ids=["as-sized", "2x1um", "4x1um"])
+@pytest.mark.parametrize("n", [1, 2, 4])
+def test_the_buffer_widens_for_its_follower_column(monkeypatch, size, n):
+    """stscl_buf_sfbN with a follower as sized and with the wider ones docs/level-plan.md studies: the
+    cell is wide enough that the follower column's Activ, GatPoly and gates keep the side keep-outs
+    of its right edge (row.side_keepouts(), the distances a neighbour relies on)."""
+    import copy
+    from stscl import sizing_data
+    from stscl.cells import buf
+    d = copy.deepcopy(sizing_data.data())
+    d["devices"]["sfb_follower"] = {"w": size[0], "l": size[1]}
+    monkeypatch.setattr(sizing_data, "data", lambda: d)
+    c, _ = buf.draw(n)
+    w = c.regions["prBoundary"].bbox().width()
+    assert w == buf.width(n)
+    keep = row.side_keepouts()
+    nact = c.regions["Activ"] - c.regions["pSD"]
+    gates = c.regions["Activ"] & c.regions["GatPoly"]
+    for what, region, k in (("N+ Activ", nact, keep["N+ Activ"][0]), ("GatPoly", c.regions["GatPoly"], keep["GatPoly"][0]),
+                            ("NMOS gate", gates - c.regions["pSD"], keep["NMOS gate"][0])):
+        assert region.bbox().right <= w - k, f"{what} at x {region.bbox().right} nm, {k} nm keep-out from {w} nm"

@@ -9,9 +9,16 @@
 - passes() fails just past each of its two limits, one term at a time; worst_shortfall() picks the
   larger in both orders;
 - garbled inputs fail: a load with no pair, a knee sweep that is cut short or garbled, a netlist
-  ngspice cannot read.
+  ngspice cannot read, an extracted netlist without its two followers;
+- the candidate followers: every drive tries every candidate, the one as sized is the extracted cell,
+  a re-simulated row (levels, lowest VDD, delays) gives the document, the delay bench agrees with the
+  typical Liberty file, closes() fails with one point just above the supply;
+- the specification's [sfb_vdd_min] is the plan's lowest VDD (the largest over the drives, in every
+  order), and the row 'sfb level plan 0.7 V' of reports/not-yet-met.md is listed exactly while a
+  point at 0.7 V fails.
   PYTHONPATH=. build/venv/bin/python -m pytest tests/test_level_plan.py -q
 """
+import os
 import re
 
 import pytest
@@ -170,49 +177,156 @@ def test_garbled_inputs_fail(tmp_path):
 
 
 def candidate_rows(text=None):
-    """{candidate name: {(corner, temp): (SFB swing, driven swing, lowest VDD text)}} of the document."""
+    """{(cell, candidate W / L text): ({(corner, temp): (SFB swing, driven swing, lowest VDD text)},
+    {C_L: (rise ns, fall ns)})} of the document's candidate tables."""
     text = text if text is not None else open(lp.DOC).read()
     part = text.split("## Candidate followers", 1)[1].split("\n## ", 1)[0]
-    out = {}
+    out, cell = {}, None
     for line in part.splitlines():
-        if not line.startswith("| ") or line.startswith("| follower"):
+        m = re.match(r"### (\S+)$", line)
+        if m:
+            cell = m.group(1)
+            continue
+        if cell is None or not line.startswith("| ") or line.startswith("| follower"):
             continue
         cells = [c.strip() for c in line.strip("|").split("|")]
         got = {}
-        for (k, t), cell in zip(lp.CANDIDATE_POINTS, cells[4:]):
-            m = re.match(r"([\d.]+) / ([\d.]+), (.*)$", cell)
-            assert m, cell
+        for (k, t), text_ in zip(lp.CANDIDATE_POINTS, cells[3:]):
+            m = re.match(r"([\d.]+) / ([\d.]+), (.*)$", text_)
+            assert m, text_
             got[(k, t)] = (float(m.group(1)), float(m.group(2)), m.group(3))
-        out[cells[0]] = got
+        times = {}
+        for c_l, text_ in zip(lp.DELAY_LOADS, cells[3 + len(lp.CANDIDATE_POINTS):]):
+            m = re.match(r"(\d+) / (\d+)$", text_)
+            assert m, text_
+            times[c_l] = (int(m.group(1)), int(m.group(2)))
+        name = cells[0] + (", bulk on source" if cells[2] == "its source" else "")
+        out[(cell, name)] = (got, times)
     return out
 
 
-def test_the_candidate_as_sized_is_the_extracted_cell_of_the_plan():
-    """The candidate study runs the cell's CDL; its 'as sized' row gives the extracted plan's swings
-    within 1 mV at every candidate point (DC: the extracted C does not count)."""
+def _key(c):
+    return f"{c.w * 1e6:g} / {c.l * 1e6:g}" + (" (as sized)" if c.name == "as sized" else "") + \
+        (", bulk on source" if c.bulk_on_source else "")
+
+
+def test_every_drive_tries_every_candidate():
     rows = candidate_rows()
-    assert set(rows) == {c.name for c in lp.candidates()}
-    doc = document()
-    for (k, t), (swing, driven, low) in rows["as sized"].items():
-        row = doc[(lp.CANDIDATE_CELL, lp.CANDIDATE_VDD, k, t)]
-        assert abs(swing - float(row["swing"])) <= 1.0 and abs(driven - float(row["driven"])) <= 1.0, (k, t)
+    assert set(rows) == {(cell, _key(c)) for cell in lp.CANDIDATE_CELLS for c in lp.candidates()}
+
+
+def test_the_candidate_as_sized_is_the_extracted_cell_of_the_plan():
+    """The candidate study's 'as sized' row is the extracted cell itself: it gives the plan's swings
+    within 0.1 mV at every candidate point."""
+    rows, doc = candidate_rows(), document()
+    as_sized = _key(lp.candidates()[0])
+    for cell in lp.CANDIDATE_CELLS:
+        for (k, t), (swing, driven, low) in rows[(cell, as_sized)][0].items():
+            row = doc[(cell, lp.CANDIDATE_VDD, k, t)]
+            assert abs(swing - float(row["swing"])) <= 0.1 and abs(driven - float(row["driven"])) <= 0.1, (cell, k, t)
+            assert low == row["lowest"], (cell, k, t)
 
 
 def test_a_candidate_row_re_simulated_gives_the_document(tmp_path):
-    c = next(c for c in lp.candidates() if c.bulk_on_source and c.w > lp.candidates()[0].w)
-    net = lp.candidate_netlist(c, str(tmp_path / "net"))
+    """A bulk-on-source candidate of stscl_buf_sfb2, re-simulated: its first point and its delays."""
+    cell = "stscl_buf_sfb2"
+    c = next(c for c in lp.candidates() if c.bulk_on_source and c.w > lp.candidates()[0].w / 2)
+    net = lp.candidate_netlist(c, str(tmp_path / "net"), cell)
     text = open(net).read()
-    assert len(re.findall(r"(?m)^XMF(_N)?\s+VDD\s+\S+\s+(\S+)\s+\2\s", text)) == 2       # bulk on the source
+    assert len(re.findall(r"(?m)^X\S+ (VDD \S+ (Z|Z_N) \2|(Z|Z_N) \S+ VDD \3) sg13_lv_nmos", text)) == 2  # bulk on the source
     k, t = lp.CANDIDATE_POINTS[0]
     nets = (net, lp.extracted_netlist("stscl_bias"), lp.extracted_netlist(lp.LOAD))
-    lv = lp.levels(lp.CANDIDATE_CELL, k, t, lp.CANDIDATE_VDD, nets, str(tmp_path / "run"))
-    low = lp.lowest_vdd(lp.CANDIDATE_CELL, k, t, nets, str(tmp_path / "run"))
-    assert (float(lp.mv(lv.swing)), float(lp.mv(lv.driven)), lp.fmt_v(low)) == candidate_rows()[c.name][(k, t)]
+    lv = lp.levels(cell, k, t, lp.CANDIDATE_VDD, nets, str(tmp_path / "run"))
+    low = lp.lowest_vdd(cell, k, t, nets, str(tmp_path / "run"))
+    points, times = candidate_rows()[(cell, _key(c))]
+    assert (float(lp.mv(lv.swing)), float(lp.mv(lv.driven)), lp.fmt_v(low)) == points[(k, t)]
+    for c_l in lp.DELAY_LOADS:
+        r, f = lp.delay(cell, net, c_l, str(tmp_path / "run"))
+        assert (int(lp.ns(r)), int(lp.ns(f))) == times[c_l]
 
 
-def test_a_cdl_without_its_followers_cannot_take_a_candidate():
-    from stscl import cell_registry
-    text = next(c for c in cell_registry.cells() if c.name == lp.CANDIDATE_CELL).netlist()
-    assert lp.bulk_on_source(text).count("Z_N Z_N") == 1
+def test_the_delay_bench_agrees_with_the_liberty_table():
+    """Bench C on the extracted stscl_buf_sfb1 as sized, against another bench: the typical Liberty
+    file's cell_rise / cell_fall of Z from A at 10 fF (views/lib, flow/liberty_bench.py: tt 25 C
+    0.70 V, its own input slews), within 25 %: a factor of 2, or rise for fall where they differ,
+    fails."""
+    from flow import liberty_resim as lr, liberty_write as lw
+    cell = "stscl_buf_sfb1"
+    lib = lw.read(lw.path_of("typ_0p70V_25C"))
+    thr = [float(lib.get(f"slew_{k}_threshold_pct_rise")) / 100 for k in ("lower", "upper")]
+    slew = (thr[1] - thr[0]) * lp.DELAY_EDGE            # bench C's full-swing ramp between the thresholds
+    c_l = lp.DELAY_LOADS[0]
+    rise, fall = lp.delay(cell, lp.extracted_netlist(cell), c_l, os.path.join(lp.BUILD, "test_liberty_delay"))
+    for edge, got in (("rise", rise), ("fall", fall)):
+        want = lr.interpolate(*lr.table_of(lib, cell, "Z", "A", edge), slew, c_l)
+        assert abs(got / want - 1) <= 0.25, f"{edge}: bench C {got * 1e9:.0f} ns, Liberty {want * 1e9:.0f} ns"
+
+
+def test_a_netlist_without_its_followers_cannot_take_a_candidate():
+    cell = "stscl_buf_sfb1"
+    text = open(lp.extracted_netlist(cell)).read()
+    c = lp.candidates()[-1]
+    assert len(lp.follower_lines(text, cell)) == 2
+    assert lp.with_follower(text, cell, c) != text
+    lines = text.splitlines()
+    cut = "\n".join(l for i, l in enumerate(lines) if i != lp.follower_lines(text, cell)[0]) + "\n"
     with pytest.raises(ToolError, match="1 follower lines"):
-        lp.bulk_on_source(re.sub(r"(?m)^MF_N .*\n", "", text))
+        lp.with_follower(cut, cell, c)
+
+
+def test_closes_needs_every_candidate_point_at_or_under_the_supply():
+    """closes(): one point just above CANDIDATE_VDD (or above the range: None) among points under it fails."""
+    lv = lp.Levels("x", "tt", 27, 0.7, 0.6, 0.36, 0.2, 1e-8, 0.24)
+    under = {p: (lv, lp.CANDIDATE_VDD - 0.001) for p in lp.CANDIDATE_POINTS}
+    assert lp.closes(lp.Tried(under, {}))
+    assert lp.closes(lp.Tried({**under, lp.CANDIDATE_POINTS[0]: (lv, lp.CANDIDATE_VDD)}, {}))
+    for bad in (lp.CANDIDATE_VDD + 0.001, None):
+        for p in lp.CANDIDATE_POINTS:
+            assert not lp.closes(lp.Tried({**under, p: (lv, bad)}, {})), (p, bad)
+
+
+def sfb_vdd_min_of(doc):
+    """{(corner, temp): V} the specification's [sfb_vdd_min] must hold: the largest over the drives of
+    the plan's lowest VDD, rounded up to 10 mV (0.45 where the search starts: '... or less')."""
+    import math
+    out = {}
+    for k in lp.CORNERS:
+        for t in lp.TEMPS:
+            lows = [doc[(c, lp.VDDS[0], k, t)]["lowest"] for c in lp.DRIVES]
+            assert not any(x.startswith("above") for x in lows), (k, t, lows)
+            out[(k, t)] = math.ceil(round(max(float(x.split()[0]) for x in lows) * 100, 6)) / 100
+    return out
+
+
+def test_the_specification_states_the_plans_lowest_supply():
+    from stscl import spec
+    assert spec.sfb_vdd_min() == sfb_vdd_min_of(document())
+
+
+def test_the_lowest_supply_is_the_largest_over_the_drives_in_both_orders():
+    """One drive's lowest VDD above the others' sets the family's, whichever drive it is and in
+    either order of the other two; a drive whose top fails leaves the family none."""
+    doc = document()
+    k, t = lp.CORNERS[0], lp.TEMPS[0]
+    for high in lp.DRIVES:
+        fake = {key: dict(row) for key, row in doc.items()}
+        for c in lp.DRIVES:
+            fake[(c, lp.VDDS[0], k, t)]["lowest"] = "1.111 V" if c == high else "0.500 V"
+        assert sfb_vdd_min_of(fake)[(k, t)] == 1.12
+        fake[(high, lp.VDDS[0], k, t)]["lowest"] = "0.450 V or less"
+        assert sfb_vdd_min_of(fake)[(k, t)] == 0.5
+    fake[(lp.DRIVES[0], lp.VDDS[0], k, t)]["lowest"] = "above 1.2 V"
+    with pytest.raises(AssertionError):
+        sfb_vdd_min_of(fake)
+
+
+
+def test_the_plan_at_0p7_v_passes_every_point_or_its_miss_is_listed():
+    """Issue 23's aim: at 0.7 V every SFB drive passes the plan at every corner and temperature. A
+    failing point keeps the row 'sfb level plan 0.7 V' in reports/not-yet-met.md; once every point
+    passes the row must go."""
+    from flow import not_yet_met
+    rows = document()
+    failing = [key for key, row in rows.items() if key[1] == 0.7 and row["plan"] != "pass"]
+    listed = "sfb level plan 0.7 V" in not_yet_met.figures("sfb level plan")
+    assert listed == bool(failing), f"listed: {listed}; failing points: {failing}"

@@ -175,6 +175,35 @@ def test_a_damaged_extracted_device_fails_the_function_check(corner, temp):
     assert any("function" in f and "Verilog model" in f for f in p.failures), p.failures
 
 
+@pytest.mark.parametrize("name", ["stscl_mux2", "stscl_dff_sfb1", "stscl_from_cmos", "stscl_to_cmos"])
+def test_every_differential_input_pair_is_driven_by_an_extracted_buffer(name):
+    """Each P / P_N input pair of the cell reaches its pins through an extracted stscl_buf (XDRV) whose
+    own inputs the ideal sources feed; no ideal source touches such a pin; a CMOS input stays ideal."""
+    vecs, _ = pl.stimulus(name)
+    inputs = verilog_sim.ports(name)[0]
+    steps = verilog_sim.vectors(inputs, vecs)
+    text = pl.deck(name, "tt", 27, 1.2, steps, extracted_netlist(name), extracted_netlist("stscl_bias"),
+                   extracted_netlist(pl.LOAD))
+    pairs = [(p, f"{p}_N") for p in inputs if f"{p}_N" in inputs and p not in pl.CMOS_INPUTS.get(name, ())]
+    assert pairs or name == "stscl_from_cmos"
+    drivers = re.findall(rf"(?m)^XDRV\d+ (\S+) (\S+) (\S+) (\S+) vbn vbp vdd 0 {pl.LOAD_NAME}$", text)
+    assert sorted((z, zn) for _, _, z, zn in drivers) == sorted((p.lower(), pn.lower()) for p, pn in pairs)
+    sources = dict(re.findall(r"(?m)^v_(\S+) (\S+) 0 pwl", text))
+    for p, pn in pairs:
+        for q in (p, pn):
+            assert sources[q.lower()] == f"i_{q.lower()}", f"{q}: fed by an ideal source, not its driver"
+    for q in pl.CMOS_INPUTS.get(name, ()):
+        assert sources[q.lower()] == q.lower()
+
+
+def test_a_driver_that_inverts_fails_the_function_check():
+    """The mux2's inputs come through its drivers: drivers (and loads) with their pair's gates swapped
+    invert every input, and the cell's outputs then disagree with its model."""
+    net = _damaged_netlist(pl.LOAD, _swap_pair_gates, "driver_gates_swapped")
+    p = pl.simulate_point("stscl_mux2", "tt", 27, 1.2, load_net=net, run_dir=WORK, tag="_driver_inverts")
+    assert any("function" in f and "Verilog model" in f for f in p.failures), p.failures
+
+
 def test_a_missing_tail_half_fails_the_swing_check():
     net = _damaged_netlist("stscl_buf", _drop_one_tail, "one_tail")
     p = pl.simulate_point("stscl_buf", "tt", 27, 1.2, cell_net=net, run_dir=WORK, tag="_tail")

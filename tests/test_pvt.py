@@ -10,19 +10,21 @@ Which points run here: the full grid (2730 points: 26 cells x (45 at 10 nA + 60 
 cell at the worst corners only (TEST_COLUMNS, 15 of 105 columns, 390 points), chosen from the
 measured margins of reports/pvt.md by worst_columns(): for every cell and current, the column of
 its lowest margin over 4 n U_T (where it fails worst or is closest to failing) and the column of its
-lowest margin among the points it passes (the next to fail on a regression). Today:
+lowest margin among the points it passes (the next to fail on a regression). Today (inputs
+driven by an extracted stscl_buf):
 - 10 nA: ff 125 C 0.6 V (the plain cells' lowest: the hot fast corner at the lowest supply; the
-  buffers' and and2's lowest passing), ff 125 C 0.7 V (mux2, xor2, dlatch, the SFB and2s' lowest
-  passing), ff 125 C 1.2 V (stscl_from_cmos; stscl_dff's lowest passing), sf -40 C 0.6 V (the SFB
-  cells: the plain buffer they drive has no headroom below their outputs' level there), fs 125 C
-  0.6 V (the SFB two-level and sequential cells' lowest passing), tt -40 C 0.6 V (stscl_to_cmos:
-  its margin is VDD-limited, the same at every 0.6 V point; the first in grid order);
-- 1 nA: ff 125 C 0.6 V (the plain cells, the SFB DFFs, stscl_from_cmos), fs 125 C 0.6 V (the SFB
-  two-level cells), fs 125 C 0.7 V (the SFB latches; stscl_buf's lowest passing), ss -40 C 0.6 V
-  (the SFB buffers' driven buffer, and2_sfb4), tt -40 C 0.6 V (stscl_to_cmos: its
-  margin the same at every 0.6 V point; since its three-inverter output its sf 125 C 0.6 V point passes),
-  tt 125 C 0.7 V (the SFB buffers' lowest passing), tt 125 C 1.2 V and fs 125 C 1.2 V (the other
-  cells' lowest passing), fs 85 C 0.6 V (the SFB latches' and DFFs' lowest passing).
+  buffers' and and2's lowest passing, and the SFB buffers'), ff 125 C 0.7 V (mux2, xor2, the SFB
+  and2s' lowest passing), ff 125 C 1.2 V (stscl_from_cmos; stscl_dff's and stscl_dlatch's lowest
+  passing), sf -40 C 0.6 V (the SFB cells: the plain buffer they drive has no headroom below their
+  outputs' level there), fs 125 C 0.6 V (the SFB two-level and sequential cells' lowest passing),
+  tt -40 C 0.6 V (stscl_to_cmos: its margin is VDD-limited, the same at every 0.6 V point; the
+  first in grid order);
+- 1 nA: ff 125 C 0.6 V (every cell but stscl_to_cmos and stscl_dlatch: the buffer driving its
+  inputs fails there too), ff 125 C 0.7 V (stscl_dlatch: its 0.6 V point has no swing margin, a
+  function failure), ff 85 C 0.7 V (the SFB buffers' lowest passing), ff 85 C 1.2 V (stscl_dff's and stscl_dlatch's lowest passing), fs 85 C 0.6 V
+  (the SFB latches' and DFFs' lowest passing), tt -40 C 0.6 V (stscl_to_cmos: its margin the same
+  at every 0.6 V point), tt 125 C 0.7 V (stscl_buf's lowest passing), tt 125 C 1.2 V and fs 125 C
+  1.2 V (the other cells' lowest passing).
 test_the_test_corners_are_the_worst_of_the_grid keeps the list equal to worst_columns() of the
 current report; the full grid runs in `make pvt`, whose report test_report_is_of_a_full_run_...
 checks is current.
@@ -50,9 +52,9 @@ WORK = os.path.join(pvt.BUILD, "test")
 TEST_COLUMNS = [
     (1e-08, "tt", -40, 0.6), (1e-08, "ff", 125, 0.6), (1e-08, "ff", 125, 0.7), (1e-08, "ff", 125, 1.2),
     (1e-08, "sf", -40, 0.6), (1e-08, "fs", 125, 0.6),
-    (1e-09, "tt", -40, 0.6), (1e-09, "tt", 125, 0.7), (1e-09, "tt", 125, 1.2), (1e-09, "ss", -40, 0.6),
-    (1e-09, "ff", 125, 0.6), (1e-09, "fs", 85, 0.6), (1e-09, "fs", 125, 0.6),
-    (1e-09, "fs", 125, 0.7), (1e-09, "fs", 125, 1.2)]
+    (1e-09, "tt", -40, 0.6), (1e-09, "tt", 125, 0.7), (1e-09, "tt", 125, 1.2), (1e-09, "ff", 85, 0.7),
+    (1e-09, "ff", 85, 1.2), (1e-09, "ff", 125, 0.6), (1e-09, "ff", 125, 0.7), (1e-09, "fs", 85, 0.6),
+    (1e-09, "fs", 125, 1.2)]
 TEST_GRID = [j for j in pvt.points() if pvt.key(j)[1:] in TEST_COLUMNS]
 
 

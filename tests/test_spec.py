@@ -269,6 +269,10 @@ def test_a_garbled_specification_names_the_file_and_what_is_wrong(tmp_path):
         (base.replace('rc = "platform"', 'rc = "nokit"', 1), spec.liberty_corners, "no \\[rc\\] entry"),
         (base.replace('temp = 25\n', 'temp = "hot"\n', 1), spec.liberty_corners, "temp is missing or not"),
         (base.replace("[not_built]", "[notbuilt]"), spec.not_built, "no \\[not_built\\]"),
+        (base.replace("ss = [0.84, 0.72, 0.53]", "ss = [0.84, 0.72]"), spec.sfb_vdd_min, "ss is not 3 supplies"),
+        (base.replace("tt = [0.70, 0.59, 0.45]", 'tt = [0.70, "low", 0.45]'), spec.sfb_vdd_min, "tt is not 3 supplies"),
+        (base.replace("temp = [-40, 27, 125]\ntt", "temp = [-40, 27.5, 125]\ntt"), spec.sfb_vdd_min, "temp is not a list"),
+        (base.replace("[sfb_vdd_min]", "[sfb_vddmin]"), spec.sfb_vdd_min, "no \\[sfb_vdd_min\\]"),
     ]
     for k, (text, read, words) in enumerate(cases):
         path = tmp_path / f"spec{k}.toml"          # one file each: spec.load caches by path

@@ -35,9 +35,9 @@ def follower_tails(n, units=None):
 
 
 def width(n=0, units=None):
-    """The SFB outputs' followers fit the core's right zone; the band along the VSS rail holds
-    the half tail and, in the SFB variants, the follower tails after it: the wider of the two,
-    in whole sites."""
+    """The SFB outputs' followers fit the core's right zone (sfb.right_zone_width); the band along
+    the VSS rail holds the half tail and, in the SFB variants, the follower tails after it: the
+    widest of the three, in whole sites."""
     from .core import left_column, load, tail_row
     w = core_width(load_role(n))
     if not n:
@@ -45,6 +45,7 @@ def width(n=0, units=None):
     s_x = left_column("A", load(w, load_role(n))[2], load_role(n)).strip_xy(0)[0]
     r = tail_row(after=follower_tails(n, units))
     need = s_x - r.strips[0][0] + r.active.right + row.side_keepouts()["N+ Activ"][0]
+    need = max(need, sfb.right_zone_width(sfb._load_right()))
     return max(w, row.site_w() * -(-need // row.site_w()))
 
 

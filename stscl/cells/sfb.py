@@ -45,6 +45,20 @@ def follower_column():
     return Column("nmos", [seg.renamed({G: D, G_N: D_N, D: Z_N, D_N: Z})])
 
 
+def right_zone_width(load_right):
+    """The least cell width (nm, before rounding to sites) at which the follower column, placed by
+    draw() at width // 2 + load_right + NW.d, keeps its Activ, GatPoly, gates and Metal1 inside
+    the side keep-outs of the cell's right edge."""
+    wf, _ = device("sfb_follower")
+    c = follower_column().place(round(wf * 1e9), 1, row.row_h()).canvas()     # its left at x = 0
+    keep = row.side_keepouts()
+    reach = max(c.regions["Activ"].bbox().right + keep["N+ Activ"][0],
+                c.regions["GatPoly"].bbox().right + keep["GatPoly"][0],
+                (c.regions["Activ"] & c.regions["GatPoly"]).bbox().right + keep["NMOS gate"][0],
+                c.regions["Metal1"].bbox().right + keep["Metal1 (not rails)"][0])
+    return 2 * (load_right + R.NW_d + reach)
+
+
 def _load_right():
     from .core import load_role, well_width
     return well_width(load_role(1)) // 2

@@ -146,7 +146,8 @@ that holds the replica's output within 9.4 mV of VREF at every corner (26.3 mV w
 `spec/nimble_tail.toml`, read through `stscl/spec.py` and rendered as `docs/specification.md`
 (`make spec`): the bias (I_SS, V_SW), where each cell is specified (from the lowest to the highest of
 the supplies and temperatures at which `make pvt` passes it at every process corner, nothing beyond;
-each datasheet marks every Liberty corner inside that range or not specified), the Liberty corners
+each datasheet marks every Liberty corner inside that range or not specified), the SFB family's
+lowest supply per corner and temperature (`[sfb_vdd_min]`, from the level plan), the Liberty corners
 with their ngspice section, temperature, supply and RC set, the limits the checks apply (the swing
 window, the tail and Liberty re-simulation tolerances, the area, output C, PDP, supply-spread and
 pin-access aims, the replica bias's fan-out tolerance, the CMOS levels' tolerance, the post-layout
@@ -412,7 +413,7 @@ same bench gives a swing of 0.90 +- 0.02 of DC, and the check fails at a rate 25
 |---|---|---|
 | `make extract` | Magic batch extraction (parasitic C) of every cell between taps, netgen LVS against the hand-written CDL, the load wells' NWell junction C added from the kit's `ddnwpsub`, klayout-pex 2.5D cross-check | `reports/extraction.md` |
 | `make verilog-models`, `make verilog` | Verilog models (`views/verilog/`, specify blocks, complementary pins; INV = BUF crossed, NAND2 = AND2 with Z / Z_N exchanged) and their delays from our ngspice runs | `views/verilog/stscl_delays.vh` |
-| `make postlayout` | every logic cell's extracted netlist on the extracted replica bias, tt 27 C and ss 125 C, 0.7 and 1.2 V, against its Verilog model run in Icarus, with the swing spec | `reports/postlayout.md` |
+| `make postlayout` | every logic cell's extracted netlist on the extracted replica bias, tt 27 C and ss 125 C, 0.7 and 1.2 V, each differential input pair driven by an extracted stscl_buf and each output pair loading one, against its Verilog model run in Icarus, with the swing spec | `reports/postlayout.md` |
 | `make tail-current` | every tail of every extracted cell (its own current through a probe in series with its VSS terminal) on the extracted bias fed one I_SS, over tt/ss/ff x VDD 0.5-1.2 V at 27 C against its stated value (I_SS per two tail units; +-10 %, issue 11), and at -40 / 125 C (stated); each SFB cell's gamma_I (core over twice a follower's current) against its sized value | `reports/tail-current.md`, the `tail` rows of `reports/not-yet-met.md` |
 | `make output-cap` | self-load: the C on every output (and SFB core node) of every extracted cell, split into wire (Magic), well junction (the kit's `ddnwpsub` at 0 V, with a note on that choice and its cost) and device C (AC injection, tt 27 C 0.7 V); plain outputs above the 5 fF aim are rows of the list (issue 11) | `reports/output-cap.md` |
 | `make pdp` | energy per transition (VDD x the cell's whole current x measured delay) of the extracted buffer, plain and SFB at every drive, C_L 10/30/100/300 fF, tt 27 C 0.7 V, over ln2 VDD V_SW C_L on the external C and on external + own C; above 1.2 from 30 fF up is a row of the list (issue 11) | `reports/pdp.md` |
@@ -466,28 +467,48 @@ pair it drives sits lower and its tail has less V_DS: at 0.6-0.7 V cold and slow
 room (`reports/sizing.md` shows the follower sizes that would make room and what they cost).
 Since the tails are stacks of tail units the driven buffer draws the replica's current: at tt
 27 C and ss 125 C every driven buffer of `make postlayout` holds V_SW +-10 % (it fell to 205-216 mV
-with the single-device tails), and of the 188 failing 10 nA points of the PVT grid (2178 of 2730
-points pass) 156 are driven buffers at -40 / 27 C on slow NMOS (ss, sf) or at 0.6 V; the other 32
-are at ff 125 C 0.6 / 0.7 V, where the two-level and sequential cells swing 180-216 mV. These points
-are rows of `reports/not-yet-met.md`.
+with the single-device tails). Both benches drive each differential input pair of the cell under
+test from an extracted stscl_buf (on the same bias and supply; its own inputs ramp from ideal
+sources), so a cell sees a real gate's levels and edges: with ideal sources on the pins the grid
+passed 2179 of 2730 points, with driven inputs 2163 (`taskset -c 0-5 make pvt JOBS=6`, 1066 s, on
+4b0d5e5 with this change). Of the 189 failing 10 nA points, 156 are driven buffers at -40 / 27 C
+on slow NMOS (ss, sf) or at 0.6 V; the other 33 are at 125 C, most at ff 0.6 / 0.7 V, where the
+two-level and sequential cells swing 180-216 mV. These points are rows of `reports/not-yet-met.md`.
 
 The SFB level plan (issue 23, `make level-plan`, `docs/level-plan.md`): where the driven gate's
 headroom goes. At 0.7 V each SFB drive passes the plan (the driven tail's V_DS at least its knee,
 the driven swing at least 0.9 V_SW) at 9 of 15 corner and temperature points; at ss -40 C the
 follower takes 342 mV, the driven pair 355 mV, and 2.5 mV is left for a tail whose knee is 104 mV
 (stscl_buf_sfb1: it carries 0.10 I_SS; the driven swing is 14.8 mV), and the lowest VDD there is
-0.813-0.831 V over the drives. At 1.2 V every point passes (`taskset -c 2-5 make level-plan JOBS=4`,
-117 s with the candidates, on 3763f52 with the plan added). The plan's levels agree with the PVT grid's transient bench (reports/pvt.md)
+0.813-0.831 V over the drives. At 1.2 V every point passes. The specification states the SFB
+family's lowest supply per corner and temperature (`[sfb_vdd_min]`, `docs/specification.md`: the
+largest over the drives of the plan's lowest VDD, rounded up to 10 mV; `tests/test_level_plan.py`
+keeps the two equal). The plan's levels agree with the PVT grid's transient bench (reports/pvt.md)
 within 1.5 mV at all 90 points (`tests/test_level_plan.py`). The plan asks for the knee, the PVT
 grid for the swing only: at tt -40 C the driven tail has 58 mV against a 106 mV knee, carries
-0.86 I_SS and still swings 228 mV. Candidate followers (schematic what-ifs on stscl_buf_sfb1's CDL,
-the same bench, at ss / sf -40 C and ff / fs 125 C, 0.7 V; `docs/level-plan.md`) show the squeeze from
-both ends: a follower with less V_GS leaves the driven tail room when cold and slow but runs out of
-V_DS itself when hot and fast (its drain is VDD). Wider on the substrate, 10 / 1 um reaches a lowest
-VDD of 0.679 V at ss -40 C but its own swing falls to 191 mV at ff 125 C (lowest VDD there 0.626 V);
-its bulk on its source (what an isolated p-well gives; no cell draws one) at 2 / 1 um reaches 0.696 V
-at ss -40 C and keeps 211 mV at ff 125 C (4 n U_T there: 199 mV), at 8x the follower's gate area.
-The design change that gives the headroom back is not drawn yet (a row of `reports/not-yet-met.md`).
+0.86 I_SS and still swings 228 mV.
+
+Candidate followers (`docs/level-plan.md`): each drive's extracted netlist with both followers at
+another W / L or with their bulk on their source, on the same bench at ss / sf -40 C and ff / fs
+125 C, 0.7 V, and a delay bench at tt 27 C 0.7 V with 10 and 100 fF on each output (its delay
+agrees with the typical Liberty file's within 25 %: `tests/test_level_plan.py`). A follower with
+less V_GS leaves the driven tail room when cold and slow but runs out of V_DS itself when hot and
+fast (its drain is VDD). Three reach 0.7 V at every candidate point: on the substrate 10 / 1 um
+(lowest VDD 0.679-0.693 V at ss -40 C over the drives), at 1.50-1.56x the delay at 100 fF (its
+gate C on the core node); with the bulk on the source (what an isolated p-well gives; no cell draws
+one) 4 / 1 um on every drive (0.670-0.684 V), at 1.10-1.14x, and 2 / 1 um on stscl_buf_sfb1 only.
+The isolated p-well's own junction C on each output and its area are not in those rows: a 4 / 1 um
+follower with its p+ tie on its source, drawn alone in an NWell ring over nBuLay (the maximal deck's
+nmosi.b: nBuLay 1.24 um around the device's Activ; nmosi.c: the ring 0.39 um from it), is clean in
+the kit's DRC (main and maximal decks) and Magic's, Magic extracts its bulk on its source and the
+kit's LVS matches it to a CDL with the bulk on the source (no isolbox device), in a box of 5.72 x
+7.28 um with a 3.22 x 4.78 um p-well (a scratch layout, not in the library; Magic's NBL.d keeps
+nBuLay 2.2 um from every other NWell, a neighbour's too). A 4 / 1 um follower
+on the substrate draws clean in every SFB cell (the cells 12.5-19.2 um wide) but leaves ss -40 C at
+0.720-0.737 V, and `make sizing` with it moves the pre-layout C_M from 2.3 to 8.6 fF and the paper's
+gamma_I optimum to 0.95: whole tail units 1 / 1 / 2 for drives 1 / 2 / 4 (now 2 / 3 / 4). The design
+change that gives the headroom back is not drawn yet (a row of `reports/not-yet-met.md`;
+`taskset -c 3-5 make level-plan JOBS=3`, 476 s, on 4b0d5e5 with this change).
 
 Operating range: `reports/pvt.md` states, per corner, the highest temperature at which every cell
 passes at 1 nA, and lists every failing point; nothing outside the passing points is claimed.

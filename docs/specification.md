@@ -19,8 +19,23 @@ claimed. The datasheets mark each Liberty corner inside or not specified for the
 | cells | VDD | temperature |
 |---|---|---|
 | stscl_buf, stscl_and2, stscl_to_cmos, stscl_from_cmos | 0.6, 0.7, 1.2 V | -40, 27, 125 C |
-| stscl_mux2, stscl_xor2, stscl_dlatch | 0.7, 1.2 V | -40, 27, 125 C |
+| stscl_mux2, stscl_xor2 | 0.7, 1.2 V | -40, 27, 125 C |
+| stscl_dlatch | 0.7, 1.2 V | -40, 27 C |
 | stscl_dff, stscl_buf_sfb1, stscl_buf_sfb2, stscl_buf_sfb4, stscl_mux2_sfb1, stscl_mux2_sfb2, stscl_mux2_sfb4, stscl_xor2_sfb1, stscl_xor2_sfb2, stscl_xor2_sfb4, stscl_and2_sfb1, stscl_and2_sfb2, stscl_and2_sfb4, stscl_dlatch_sfb1, stscl_dlatch_sfb2, stscl_dlatch_sfb4, stscl_dff_sfb1, stscl_dff_sfb2, stscl_dff_sfb4 | 1.2 V | -40, 27, 125 C |
+
+## The SFB family's lowest supply (10 nA)
+
+The largest over the drives of docs/level-plan.md's lowest VDD (DC, the plain stscl_buf an SFB
+output drives swinging (1 - swing_tol) V_SW), rounded up to 10 mV; 0.45 V where the plan's search
+starts. Below it an SFB output does not drive a plain STSCL input.
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 0.70 V | 0.59 V | 0.45 V |
+| ss | 0.84 V | 0.72 V | 0.53 V |
+| ff | 0.58 V | 0.47 V | 0.45 V |
+| sf | 0.77 V | 0.66 V | 0.48 V |
+| fs | 0.64 V | 0.52 V | 0.45 V |
 
 ## Liberty corners
 

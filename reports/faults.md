@@ -29,7 +29,7 @@ Damage: Metal1 160x190 nm cut at (2690, 2165) nm.
 | kit DRC + NW.b1 | passes | - |
 | kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/load_tie/lvs/kit_lvs.log); layout sg13_lv_pmos L=1u W=0.3u (gate VBP, source/drain VDD, source/drain Z_N) bulk alone on its net (no other terminal, no pin) |
 | Magic + netgen | **caught** | netgen: Netlists do not match.; Number of nets: 18 **Mismatch** \|Number of nets: 17 **Mismatch**; Z_N \|Z **Mismatch** (build/faults/load_tie/extract/netgen/netgen.out); junction C step: stscl_buf: NWell on w_630_280# holds a PMOS whose drain is not its bulk |
-| post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 1 (A=1): swing: \|Z - Z_N\| = 342.9 mV outside V_SW 240 mV +-10%; tt 27 C 1.2 V: vector 1 (A=1): swing: \|Z - Z_N\| = 388.3 mV outside V_SW 240 mV +-10%; ss 125 C 0.7 V: vector 1 (A=1): swing: \|Z - Z_N\| = 329.6 mV outside V_SW 240 mV +-10%; ss 125 C 1.2 V: vector 1 (A=1): swing: \|Z - Z_N\| = 377.4 mV outside V_SW 240 mV +-10% |
+| post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 1 (A=1): swing: \|Z - Z_N\| = 348.6 mV outside V_SW 240 mV +-10%; tt 27 C 1.2 V: vector 1 (A=1): swing: \|Z - Z_N\| = 393.9 mV outside V_SW 240 mV +-10%; ss 125 C 0.7 V: vector 1 (A=1): swing: \|Z - Z_N\| = 335.4 mV outside V_SW 240 mV +-10%; ss 125 C 1.2 V: vector 1 (A=1): swing: \|Z - Z_N\| = 383.2 mV outside V_SW 240 mV +-10% |
 
 The extraction flow (flow.extraction.extracted_netlist) stops at netgen here: it writes no
 simulation netlist for a layout that does not match its CDL. The simulation row is the
@@ -44,7 +44,7 @@ Damage: pin texts S<->B and S_N<->B_N exchanged.
 | kit DRC + NW.b1 | passes | - |
 | kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/mux2_swap/lvs/kit_lvs.log) |
 | Magic + netgen | **caught** | netgen: Top level cell failed pin matching.; S_N \|B_N **Mismatch**; S \|B **Mismatch**; B \|S **Mismatch**; B_N \|S_N **Mismatch** (build/faults/mux2_swap/extract/netgen/netgen.out) |
-| post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 5 (A=1 B=0 S=1): function: Z = 1 (ngspice, +245.4 mV) but the Verilog model gives 0 (+1 more); tt 27 C 1.2 V: vector 5 (A=1 B=0 S=1): function: Z = 1 (ngspice, +245.7 mV) but the Verilog model gives 0 (+1 more); ss 125 C 0.7 V: vector 5 (A=1 B=0 S=1): function: Z = 1 (ngspice, +244.9 mV) but the Verilog model gives 0 (+1 more); ss 125 C 1.2 V: vector 5 (A=1 B=0 S=1): function: Z = 1 (ngspice, +245.6 mV) but the Verilog model gives 0 (+1 more) |
+| post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 5 (A=1 B=0 S=1): function: Z = 1 (ngspice, +245.5 mV) but the Verilog model gives 0 (+1 more); tt 27 C 1.2 V: vector 5 (A=1 B=0 S=1): function: Z = 1 (ngspice, +245.7 mV) but the Verilog model gives 0 (+1 more); ss 125 C 0.7 V: vector 5 (A=1 B=0 S=1): function: Z = 1 (ngspice, +245.2 mV) but the Verilog model gives 0 (+1 more); ss 125 C 1.2 V: vector 5 (A=1 B=0 S=1): function: Z = 1 (ngspice, +245.9 mV) but the Verilog model gives 0 (+1 more) |
 
 The extraction flow (flow.extraction.extracted_netlist) stops at netgen here: it writes no
 simulation netlist for a layout that does not match its CDL. The simulation row is the
@@ -59,7 +59,7 @@ Damage: X2 branch: A to the Z-side pad, A_N to the Z_N-side pad (X1 branch as dr
 | kit DRC + NW.b1 | passes | - |
 | kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/xor2_cross/lvs/kit_lvs.log) |
 | Magic + netgen | **caught** | netgen: Netlists do not match. (build/faults/xor2_cross/extract/netgen/netgen.out) |
-| post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 0 (A=0 B=0): function: Z = 1 (ngspice, +245.4 mV) but the Verilog model gives 0 (+1 more); tt 27 C 1.2 V: vector 0 (A=0 B=0): function: Z = 1 (ngspice, +245.8 mV) but the Verilog model gives 0 (+1 more); ss 125 C 0.7 V: vector 0 (A=0 B=0): function: Z = 1 (ngspice, +244.9 mV) but the Verilog model gives 0 (+1 more); ss 125 C 1.2 V: vector 0 (A=0 B=0): function: Z = 1 (ngspice, +245.6 mV) but the Verilog model gives 0 (+1 more) |
+| post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 0 (A=0 B=0): function: Z = 1 (ngspice, +245.5 mV) but the Verilog model gives 0 (+1 more); tt 27 C 1.2 V: vector 0 (A=0 B=0): function: Z = 1 (ngspice, +245.9 mV) but the Verilog model gives 0 (+1 more); ss 125 C 0.7 V: vector 0 (A=0 B=0): function: Z = 1 (ngspice, +245.2 mV) but the Verilog model gives 0 (+1 more); ss 125 C 1.2 V: vector 0 (A=0 B=0): function: Z = 1 (ngspice, +245.9 mV) but the Verilog model gives 0 (+1 more) |
 
 The extraction flow (flow.extraction.extracted_netlist) stops at netgen here: it writes no
 simulation netlist for a layout that does not match its CDL. The simulation row is the
@@ -74,10 +74,10 @@ Damage: Cont 160x160 nm removed at (2770, 570) nm.
 | kit DRC + NW.b1 | passes | - |
 | kit LVS | **caught** | kit LVS: Comparison mode: FAIL (netlists do not match). (build/faults/tail_cont/lvs/kit_lvs.log); layout sg13_lv_nmos L=0.15u W=0.15u (bulk VSS, gate VBN, source/drain inner) source/drain alone on its net (no other terminal, no pin) |
 | Magic + netgen | **caught** | netgen: Top level cell failed pin matching.; Number of nets: 18 **Mismatch** \|Number of nets: 17 **Mismatch**; Z \|Z_N **Mismatch**; Z_N \|Z **Mismatch** (build/faults/tail_cont/extract/netgen/netgen.out) |
-| post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 0 (A=0): swing: \|Z - Z_N\| = 132.9 mV outside V_SW 240 mV +-10% (+3 more); tt 27 C 1.2 V: vector 0 (A=0): swing: \|Z - Z_N\| = 132.0 mV outside V_SW 240 mV +-10% (+3 more); ss 125 C 0.7 V: vector 0 (A=0): swing: \|Z - Z_N\| = 122.7 mV outside V_SW 240 mV +-10% (+3 more); ss 125 C 1.2 V: vector 0 (A=0): swing: \|Z - Z_N\| = 121.6 mV outside V_SW 240 mV +-10% (+3 more) |
+| post-extraction simulation | **caught** | tt 27 C 0.7 V: vector 0 (A=0): swing: \|Z - Z_N\| = 133.0 mV outside V_SW 240 mV +-10% (+3 more); tt 27 C 1.2 V: vector 0 (A=0): swing: \|Z - Z_N\| = 132.1 mV outside V_SW 240 mV +-10% (+3 more); ss 125 C 0.7 V: vector 0 (A=0): swing: \|Z - Z_N\| = 122.8 mV outside V_SW 240 mV +-10% (+3 more); ss 125 C 1.2 V: vector 0 (A=0): swing: \|Z - Z_N\| = 121.8 mV outside V_SW 240 mV +-10% (+3 more) |
 
 The extraction flow (flow.extraction.extracted_netlist) stops at netgen here: it writes no
 simulation netlist for a layout that does not match its CDL. The simulation row is the
 damaged extracted netlist simulated anyway (build/faults/<fault>/<cell>_sim.spice).
 
-47 s. Problems: none (every fault caught by the checks named above; every undamaged cell clean)
+115 s. Problems: none (every fault caught by the checks named above; every undamaged cell clean)

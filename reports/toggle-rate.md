@@ -2,7 +2,7 @@
 
 Written by `python -m flow.toggle_rate` (`make toggle-rate`, bench: flow/toggle_bench.py); the datasheets (`make datasheets`) read it. Each logic cell, extracted, on the extracted stscl_bias fed I_SS = 10 nA, tt 27 C, each differential output pair driving one extracted stscl_buf (stscl_to_cmos's Y: 5 fF); one input toggled by a square wave of frequency f (each edge 2 % of the period), the others held in a sensitising state (combinational cells: the input of the largest delay in views/lib/nimble_tail_typ_0p70V_25C.lib; latch: D with CK high; DFF: CK, in toggle connection, D on Q_N, so Q toggles at f / 2 and D sees the cell's own output levels: an SFB drive's, VDD - V_GS of its follower). Swing: the output's difference Z - Z_N (stscl_to_cmos: Y - VDD/2) sampled just before each input edge (DFF: each rising CK edge), the mean of its size over the last 4 of 12 periods; DC swing: the same at 10 kHz. The toggle rate: the f at which that settled swing is 90 % of the DC swing (or the last f before the output skips a toggle or does not settle), found by stepping x4 from 10 kHz to a failing f, then bisecting on a log scale to a bracket of x1.02; the 90 % point is interpolated inside the bracket (log f).
 
-Inputs (sha256 of the extracted netlists, sizing.json, the Liberty file naming the toggled inputs and the bench): `a3b6340d787b13d4837789fec09fc13279812624d64a4e002d037dc210e980f2`
+Inputs (sha256 of the extracted netlists, sizing.json, the Liberty file naming the toggled inputs and the bench): `226be57065aedd1116678cca11567306eeece6911dfaf293af003e5921a9265c`
 
 Set by: what the first failing f of the bracket fails on: `swing` (below 90 % of DC: the rate is interpolated), `toggling` (a sample with the wrong sign: the output skips a toggle; the rate is the bracket's passing f) or `settling` (the last two windows of 4 periods differ by more than 1 % of the DC swing; the passing f).
 
@@ -35,4 +35,4 @@ Set by: what the first failing f of the bracket fails on: `swing` (below 90 % of
 | stscl_to_cmos | A | - | 350.0 | 3660 | 3660 .. 3700 | settling | 600.0 | 2980 | 2980 .. 3010 | settling |
 | stscl_from_cmos | A | - | 246.7 | 595 | 593 .. 600 | swing | 246.7 | 610 | 606 .. 613 | swing |
 
-52 searches, 578 transients, 1609 s of ngspice session time in all.
+52 searches, 578 transients, 2613 s of ngspice session time in all.

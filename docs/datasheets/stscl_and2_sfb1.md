@@ -85,11 +85,11 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 234 | 238 | 216 | FAIL 161 |
-| 1 nA, 0.7 V | 239 | 239 | 223 | FAIL 176 |
-| 1 nA, 1.2 V | 241 | 240 | 238 | 212 |
-| 10 nA, 0.6 V | FAIL 82 | 232 |  | 229 |
-| 10 nA, 0.7 V | 227 | 239 |  | 235 |
+| 1 nA, 0.6 V | 234 | 238 | 215 | FAIL 147 |
+| 1 nA, 0.7 V | 239 | 239 | 222 | FAIL 164 |
+| 1 nA, 1.2 V | 241 | 240 | 238 | 208 |
+| 10 nA, 0.6 V | FAIL 81 | 232 |  | 230 |
+| 10 nA, 0.7 V | 227 | 239 |  | 236 |
 | 10 nA, 1.2 V | 243 | 243 |  | 241 |
 
 ![swing versus temperature](../../build/datasheets/stscl_and2_sfb1_swing_temp.png)

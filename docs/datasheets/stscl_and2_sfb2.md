@@ -85,11 +85,11 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 232 | 238 | 216 | FAIL 162 |
-| 1 nA, 0.7 V | 238 | 238 | 223 | FAIL 177 |
-| 1 nA, 1.2 V | 241 | 240 | 238 | 213 |
-| 10 nA, 0.6 V | FAIL 59 | 228 |  | 230 |
-| 10 nA, 0.7 V | 223 | 239 |  | 235 |
+| 1 nA, 0.6 V | 232 | 238 | 215 | FAIL 147 |
+| 1 nA, 0.7 V | 238 | 238 | 223 | FAIL 165 |
+| 1 nA, 1.2 V | 241 | 240 | 237 | 208 |
+| 10 nA, 0.6 V | FAIL 59 | 228 |  | 231 |
+| 10 nA, 0.7 V | 223 | 239 |  | 236 |
 | 10 nA, 1.2 V | 243 | 243 |  | 241 |
 
 ![swing versus temperature](../../build/datasheets/stscl_and2_sfb2_swing_temp.png)

@@ -65,7 +65,7 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 2 fF | 6 fF | 20 fF | 60 fF | 200 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 351.3 / 353.4 | 426.9 / 428.8 | 676.6 / 678.1 | 1403.0 / 1404.0 | 3921.0 / 3919.6 |
+| 0.7 V (input 481.2 ns) | 351.3 / 353.4 | 425.4 / 427.3 | 676.6 / 678.1 | 1403.0 / 1404.0 | 3921.0 / 3919.6 |
 | 1.2 V (input 452.8 ns) | 331.1 / 332.8 | 401.3 / 402.9 | 639.8 / 641.0 | 1331.5 / 1332.3 | 3726.2 / 3725.1 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_delay.png)
@@ -78,11 +78,11 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 243 | 240 | 227 | FAIL 181 |
-| 1 nA, 0.7 V | 243 | 240 | 229 | FAIL 193 |
-| 1 nA, 1.2 V | 243 | 240 | 234 | 216 |
+| 1 nA, 0.6 V | 243 | 240 | 226 | FAIL 176 |
+| 1 nA, 0.7 V | 243 | 240 | 229 | FAIL 189 |
+| 1 nA, 1.2 V | 243 | 241 | 234 | FAIL 214 |
 | 10 nA, 0.6 V | 245 | 244 |  | 232 |
-| 10 nA, 0.7 V | 246 | 244 |  | 233 |
+| 10 nA, 0.7 V | 246 | 244 |  | 234 |
 | 10 nA, 1.2 V | 246 | 245 |  | 237 |
 
 ![swing versus temperature](../../build/datasheets/stscl_dff_swing_temp.png)

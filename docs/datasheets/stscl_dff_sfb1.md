@@ -25,7 +25,7 @@ VDD 1.2 V, -40 to 125 C at I_SS 10 nA (`spec/nimble_tail.toml`: make pvt passes 
 | pin | direction | C at 0.7 V (fF) | C at 1.2 V (fF) | max load (fF) |
 |---|---|---|---|---|
 | CK | input | 4.27 | 4.40 |  |
-| CK_N | input | 4.16 | 4.32 |  |
+| CK_N | input | 4.16 | 4.33 |  |
 | D | input | 1.66 | 1.65 |  |
 | D_N | input | 1.54 | 1.53 |  |
 | Q | output |  |  | 500 |
@@ -68,7 +68,7 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
 | 0.7 V (input 481.2 ns) | 455.7 / 465.7 | 489.6 / 499.2 | 686.6 / 694.3 | 1106.6 / 1114.1 | 1801.1 / 1806.7 |
-| 1.2 V (input 452.8 ns) | 429.1 / 438.5 | 461.6 / 470.5 | 654.2 / 661.5 | 1055.4 / 1062.5 | 1722.6 / 1728.3 |
+| 1.2 V (input 452.8 ns) | 429.1 / 438.5 | 461.6 / 470.5 | 654.2 / 661.5 | 1055.4 / 1062.5 | 1702.1 / 1707.4 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_sfb1_delay.png)
 
@@ -80,9 +80,9 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 234 | 238 | 213 | FAIL 115 |
-| 1 nA, 0.7 V | 238 | 239 | 222 | FAIL 149 |
-| 1 nA, 1.2 V | 241 | 240 | 238 | 209 |
+| 1 nA, 0.6 V | 234 | 238 | 212 | FAIL 82 |
+| 1 nA, 0.7 V | 238 | 239 | 221 | FAIL 137 |
+| 1 nA, 1.2 V | 241 | 240 | 238 | 206 |
 | 10 nA, 0.6 V | FAIL 81 | 232 |  | 230 |
 | 10 nA, 0.7 V | 227 | 239 |  | 236 |
 | 10 nA, 1.2 V | 243 | 243 |  | 241 |

@@ -68,7 +68,7 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
 | 0.7 V (input 481.2 ns) | 456.5 / 466.7 | 475.5 / 485.6 | 594.4 / 603.0 | 940.7 / 948.5 | 1539.0 / 1545.5 |
-| 1.2 V (input 452.8 ns) | 430.1 / 439.6 | 448.0 / 457.4 | 564.9 / 572.9 | 897.7 / 905.0 | 1469.4 / 1476.7 |
+| 1.2 V (input 452.8 ns) | 430.1 / 439.6 | 448.0 / 457.4 | 564.9 / 572.9 | 897.7 / 905.0 | 1469.4 / 1476.5 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_sfb2_delay.png)
 
@@ -80,11 +80,11 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 232 | 238 | 213 | FAIL 116 |
-| 1 nA, 0.7 V | 238 | 238 | 222 | FAIL 150 |
-| 1 nA, 1.2 V | 241 | 240 | 238 | 209 |
-| 10 nA, 0.6 V | FAIL 59 | 228 |  | 230 |
-| 10 nA, 0.7 V | 223 | 239 |  | 236 |
+| 1 nA, 0.6 V | 232 | 238 | 212 | FAIL 82 |
+| 1 nA, 0.7 V | 238 | 239 | 221 | FAIL 137 |
+| 1 nA, 1.2 V | 241 | 240 | 238 | 207 |
+| 10 nA, 0.6 V | FAIL 58 | 228 |  | 230 |
+| 10 nA, 0.7 V | 223 | 239 |  | 237 |
 | 10 nA, 1.2 V | 243 | 243 |  | 241 |
 
 ![swing versus temperature](../../build/datasheets/stscl_dff_sfb2_swing_temp.png)

@@ -67,7 +67,7 @@ Liberty typ 25 C (`views/lib/nimble_tail_typ_0p70V_25C.lib`, `views/lib/nimble_t
 
 | CK -> Q | 5 fF | 15 fF | 50 fF | 150 fF | 500 fF |
 |---|---|---|---|---|---|
-| 0.7 V (input 481.2 ns) | 459.4 / 470.0 | 472.6 / 483.1 | 551.4 / 561.0 | 838.1 / 846.5 | 1417.6 / 1403.1 |
+| 0.7 V (input 481.2 ns) | 459.4 / 470.0 | 472.6 / 483.1 | 551.4 / 561.0 | 838.1 / 846.5 | 1386.2 / 1394.1 |
 | 1.2 V (input 452.8 ns) | 432.8 / 442.7 | 445.2 / 455.0 | 522.7 / 531.6 | 799.3 / 807.2 | 1340.3 / 1348.3 |
 
 ![delay versus load](../../build/datasheets/stscl_dff_sfb4_delay.png)
@@ -80,11 +80,11 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 230 | 238 | 213 | FAIL 116 |
-| 1 nA, 0.7 V | 238 | 238 | 222 | FAIL 150 |
-| 1 nA, 1.2 V | 241 | 240 | 237 | 210 |
-| 10 nA, 0.6 V | FAIL 46 | 225 |  | 230 |
-| 10 nA, 0.7 V | 219 | 238 |  | 236 |
+| 1 nA, 0.6 V | 230 | 238 | 212 | FAIL 83 |
+| 1 nA, 0.7 V | 238 | 238 | 222 | FAIL 137 |
+| 1 nA, 1.2 V | 241 | 240 | 237 | 207 |
+| 10 nA, 0.6 V | FAIL 45 | 225 |  | 231 |
+| 10 nA, 0.7 V | 219 | 238 |  | 237 |
 | 10 nA, 1.2 V | 242 | 243 |  | 241 |
 
 ![swing versus temperature](../../build/datasheets/stscl_dff_sfb4_swing_temp.png)

@@ -10,7 +10,7 @@ Liberty function: Q = `IQ`, Q_N = `IQN`.
 
 ## Specified range
 
-VDD 0.7-1.2 V, -40 to 125 C at I_SS 10 nA (`spec/nimble_tail.toml`: make pvt passes it at every process corner at VDD 0.7, 1.2 V and -40, 27, 125 C; nothing beyond is claimed). The Liberty corners:
+VDD 0.7-1.2 V, -40 to 27 C at I_SS 10 nA (`spec/nimble_tail.toml`: make pvt passes it at every process corner at VDD 0.7, 1.2 V and -40, 27 C; nothing beyond is claimed). The Liberty corners:
 
 | file | VDD | T | |
 |---|---|---|---|
@@ -18,7 +18,7 @@ VDD 0.7-1.2 V, -40 to 125 C at I_SS 10 nA (`spec/nimble_tail.toml`: make pvt pas
 | `nimble_tail_typ_1p20V_25C.lib` | 1.20 V | 25 C | inside |
 | `nimble_tail_slow_0p60V_125C.lib` | 0.60 V | 125 C | **not specified** |
 | `nimble_tail_fast_1p32V_m40C.lib` | 1.32 V | -40 C | **not specified** |
-| `nimble_tail_fast_0p70V_125C.lib` | 0.70 V | 125 C | inside |
+| `nimble_tail_fast_0p70V_125C.lib` | 0.70 V | 125 C | **not specified** |
 
 ## Pins
 
@@ -83,11 +83,11 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 243 | 240 | 227 | FAIL 185 |
-| 1 nA, 0.7 V | 243 | 240 | 229 | FAIL 196 |
-| 1 nA, 1.2 V | 243 | 241 | 234 | 216 |
+| 1 nA, 0.6 V | 243 | 240 | 227 | FAIL 178 |
+| 1 nA, 0.7 V | 243 | 240 | 229 | FAIL 190 |
+| 1 nA, 1.2 V | 243 | 241 | 234 | FAIL 214 |
 | 10 nA, 0.6 V | 246 | 244 |  | 232 |
-| 10 nA, 0.7 V | 246 | 244 |  | 233 |
+| 10 nA, 0.7 V | 246 | 244 |  | 234 |
 | 10 nA, 1.2 V | 246 | 245 |  | 237 |
 
 ![swing versus temperature](../../build/datasheets/stscl_dlatch_swing_temp.png)

@@ -93,11 +93,11 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 234 | 238 | 208 | FAIL 144 |
-| 1 nA, 0.7 V | 238 | 239 | 217 | FAIL 162 |
-| 1 nA, 1.2 V | 241 | 240 | 238 | 208 |
-| 10 nA, 0.6 V | FAIL 81 | 232 |  | 224 |
-| 10 nA, 0.7 V | 227 | 239 |  | 231 |
+| 1 nA, 0.6 V | 234 | 238 | 207 | FAIL 129 |
+| 1 nA, 0.7 V | 238 | 239 | 216 | FAIL 149 |
+| 1 nA, 1.2 V | 241 | 240 | 238 | 202 |
+| 10 nA, 0.6 V | FAIL 81 | 232 |  | 225 |
+| 10 nA, 0.7 V | 227 | 239 |  | 232 |
 | 10 nA, 1.2 V | 243 | 243 |  | 241 |
 
 ![swing versus temperature](../../build/datasheets/stscl_mux2_sfb1_swing_temp.png)

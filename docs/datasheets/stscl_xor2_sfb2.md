@@ -85,11 +85,11 @@ From the PVT grid (`reports/pvt.md`, tt): smallest swing (mV) over the grid's ve
 
 | I_SS, VDD | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| 1 nA, 0.6 V | 232 | 238 | 208 | FAIL 145 |
-| 1 nA, 0.7 V | 238 | 238 | 217 | FAIL 162 |
-| 1 nA, 1.2 V | 241 | 240 | 237 | 208 |
-| 10 nA, 0.6 V | FAIL 59 | 228 |  | 225 |
-| 10 nA, 0.7 V | 223 | 239 |  | 231 |
+| 1 nA, 0.6 V | 232 | 238 | 207 | FAIL 129 |
+| 1 nA, 0.7 V | 238 | 238 | 217 | FAIL 149 |
+| 1 nA, 1.2 V | 241 | 240 | 237 | 203 |
+| 10 nA, 0.6 V | FAIL 59 | 228 |  | 226 |
+| 10 nA, 0.7 V | 223 | 239 |  | 232 |
 | 10 nA, 1.2 V | 243 | 243 |  | 241 |
 
 ![swing versus temperature](../../build/datasheets/stscl_xor2_sfb2_swing_temp.png)

@@ -28,13 +28,13 @@ Each logic cell draws I_SS per core (an SFB cell also its followers' tails: its 
 
 The PVT grid (`reports/pvt.md`): every logic cell and both converters, extracted, on the extracted bias, corners tt/ss/ff/sf/fs, VDD 0.6/0.7/1.2 V, at I_SS 10 nA (-40/27/125 C) and 1 nA (-40/27/85/125 C). Nothing outside these points is claimed. Entries below: how many cells fail at the point (0: every cell passes).
 
-### 10 nA: 982 of 1170 points pass (26 cells)
+### 10 nA: 981 of 1170 points pass (26 cells)
 
 | corner | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ss | 18 | 18 | 0 | 18 | 12 | 0 | 0 | 0 | 0 |
-| ff | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 13 | 0 |
+| ff | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 14 | 0 |
 | sf | 18 | 18 | 0 | 18 | 0 | 0 | 0 | 0 | 0 |
 | fs | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -42,15 +42,15 @@ Every cell passes at every corner at 10 nA: -40 C 1.2 V, 27 C 1.2 V, 125 C 1.2 V
 
 Every cell passes at tt at 10 nA: -40 C 0.7 V, -40 C 1.2 V, 27 C 0.6 V, 27 C 0.7 V, 27 C 1.2 V, 125 C 0.6 V, 125 C 0.7 V, 125 C 1.2 V.
 
-### 1 nA: 1197 of 1560 points pass (26 cells)
+### 1 nA: 1182 of 1560 points pass (26 cells)
 
 | corner | -40 C 0.6 V | -40 C 0.7 V | -40 C 1.2 V | 27 C 0.6 V | 27 C 0.7 V | 27 C 1.2 V | 85 C 0.6 V | 85 C 0.7 V | 85 C 1.2 V | 125 C 0.6 V | 125 C 0.7 V | 125 C 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 24 | 21 | 1 |
+| tt | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 25 | 24 | 3 |
 | ss | 18 | 12 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ff | 0 | 0 | 0 | 0 | 0 | 0 | 21 | 21 | 1 | 26 | 26 | 26 |
+| ff | 0 | 0 | 0 | 0 | 0 | 0 | 25 | 21 | 1 | 26 | 26 | 26 |
 | sf | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 25 | 26 | 26 |
-| fs | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 0 | 25 | 24 | 16 |
+| fs | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 0 | 25 | 25 | 20 |
 
 Every cell passes at every corner at 1 nA: -40 C 1.2 V, 27 C 0.6 V, 27 C 0.7 V, 27 C 1.2 V.
 
