@@ -28,6 +28,7 @@ from concurrent.futures import ThreadPoolExecutor
 from flow import not_yet_met, postlayout as pl, static_bench
 from flow.extraction import extracted_netlist
 from flow.runner import jobs_parser, write_atomic
+from stscl import spec
 from verify import junction_cap, pex_crosscheck
 from verify.ngspice_deck import run as ngspice, value
 
@@ -36,7 +37,7 @@ BUILD = os.path.join(ROOT, "build", "output_cap")
 REPORT = os.path.join(ROOT, "reports", "output-cap.md")
 CORNER, TEMP, VDD = "tt", 27, 0.7
 FREQ = 1e5                 # Hz: well below the output pole of a 21 Mohm load on ~10 fF (~0.8 MHz)
-AIM = 5e-15                # F on a plain output (issue 11)
+AIM = spec.number("limits", "output_c")    # F on a plain output (issue 11): the specification's
 PREFIX = "output C "
 ISSUE = 11
 OUT = re.compile(r"^(Z|Q)(_N)?$")

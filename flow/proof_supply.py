@@ -59,7 +59,7 @@ from flow.pvt import canonical
 from flow.runner import jobs_parser, save_figure, write_atomic
 from sizing.converters import FULL, kit_spice
 from sizing.replica_bias import SWING_TOL, sizing
-from stscl import cell_registry
+from stscl import cell_registry, spec
 from verify import subckt
 from verify.ngspice_deck import run as ngspice
 
@@ -107,9 +107,9 @@ SLOW_FACTOR = 10
 SLOW_POINT = ("stscl_buf", 0.7)
 SLOW = Family(edge=SLOW_FACTOR * OURS.edge, fine=OURS.fine, window=OURS.window + (SLOW_FACTOR - 1) * OURS.edge,
               coarse=OURS.coarse)
-QUIET = 1e-3                    # the kit cell has settled by its window's end: |I| below QUIET x its peak
+QUIET = spec.number("limits", "supply_quiet")     # the specification's: the kit cell has settled by its window's end: |I| below QUIET x its peak
 REFINE = 4                      # the convergence run: every step / REFINE
-CONVERGED = 0.02                # a figure moves by at most this when the steps are quartered
+CONVERGED = spec.number("limits", "supply_converged")     # the specification's: a figure moves by at most this when the steps are quartered
 TIMEOUT = 1800
 # the routed block's section of the report: written by flow/block_supply.py (make block-supply), kept as it is
 # when this flow rewrites the rest

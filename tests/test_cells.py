@@ -54,16 +54,31 @@ def _damaged():
 DAMAGED = {}
 
 
+def _variants():
+    """The SFB cells at the other gamma_I the ring proof draws (stscl_mux2_sfb1_u10 and _u3: the PCell's
+    units value), not registry cells: signed off in the cells' batch too."""
+    from flow import extraction, proof_ring
+    names = [proof_ring.cell_name(u) for u in proof_ring.UNITS]
+    return {n: extraction.cell_by_name(n) for n in names if n not in CELLS}
+
+
+VARIANTS = _variants()
+
+
 @pytest.fixture(scope="session")
 def results():
     """Every cell signed off in one batch (flow/batch_signoff.py), with the damaged copies of
     _damaged() placed in the same batch."""
     DAMAGED.update(_damaged())
+    from flow import damage_batch
+    variants = [damage_batch.Copy(f"V{k:02d}", n, "good", "", c.canvas(), cdl=c.netlist())
+                for k, (n, c) in enumerate(VARIANTS.items())]
     found = cell_signoff.batched(CELLS.values(), os.path.join(cell_signoff.BUILD, "test_batch"),
-                                 extra=[c for c, _ in DAMAGED.values()])
+                                 extra=[c for c, _ in DAMAGED.values()] + variants)
+    found.update({v.cell: found.pop(v.key) for v in variants})
     print()
     for key, r in found.items():
-        print(r.line() if key in CELLS else f"damaged copy {key} ({DAMAGED[key][0].what}): {r.line()}")
+        print(r.line() if key in CELLS or key in VARIANTS else f"damaged copy {key} ({DAMAGED[key][0].what}): {r.line()}")
     return found
 
 
@@ -73,6 +88,20 @@ def test_cell_clean_alone(results, name):
     assert r.drc.total == 0, f"{name}: kit DRC {r.drc.summary()}"
     assert r.nwb1 == 0, f"{name}: {r.nwb1} gate-aware NW.b1 errors"
     assert r.lvs is None or r.lvs.match, f"{name}: LVS {r.lvs.verdict} (see {r.lvs.log})"
+
+
+def test_the_ring_proofs_variants_are_signed_off():
+    assert sorted(VARIANTS) == ["stscl_mux2_sfb1_u10", "stscl_mux2_sfb1_u3"]
+
+
+@pytest.mark.parametrize("name", list(VARIANTS))
+def test_sfb_variant_clean(results, name):
+    """The gamma_I variants of the ring proof: kit DRC (full), NW.b1 and kit LVS against the CDL their
+    PCell values give, in the cells' batch."""
+    r = results[name]
+    assert r.drc.total == 0, f"{name}: kit DRC {r.drc.summary()}"
+    assert r.nwb1 == 0, f"{name}: {r.nwb1} gate-aware NW.b1 errors"
+    assert r.lvs is not None and r.lvs.match, f"{name}: LVS {r.lvs.verdict if r.lvs else 'not run'}"
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,6 @@
-"""Magic's DRC with the kit's rule set reports zero on every cell (issue 15), as it does for the
-kit's own cell libraries, so users of the Magic-based flows can take ours; and the check sees a
+"""Magic's DRC with the kit's rule set reports zero on every cell (issue 15) and on the ring proof's
+gamma_I variants, as it does for the kit's own cell libraries, so users of the Magic-based flows can
+take ours; and the check sees a
 spacing cut below its rule on a damaged copy, that rule alone, and a second rule (a Metal2 bar under
 its width) beside it, each named.
 
@@ -10,13 +11,15 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from flow import cell_signoff
+from flow import cell_signoff, extraction, proof_ring
 from stscl import cell_registry, gds
 from stscl.rules import R, grid
 from verify import magic_drc
 
 WORK = os.path.join(cell_registry.ROOT, "build", "magic_drc")
 CELLS = cell_registry.cells()
+CELLS += [extraction.cell_by_name(proof_ring.cell_name(u)) for u in proof_ring.UNITS
+          if proof_ring.cell_name(u) not in {c.name for c in CELLS}]     # the ring proof's gamma_I variants
 
 
 def check(cell, canvas=None, tag=""):

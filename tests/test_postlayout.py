@@ -291,3 +291,24 @@ def test_samples_do_not_depend_on_the_step(monkeypatch):
         for a, b in zip(got(coarse), got(fine)):
             for k in a:
                 assert a[k] == pytest.approx(b[k], abs=2e-4), (name, k, a[k], b[k])
+
+
+@pytest.mark.parametrize("units", [10, 3])
+def test_the_ring_proofs_gamma_i_variants_work(units):
+    """stscl_mux2_sfb1_u10 / _u3 (the ring proof's gamma_I 0.1 / 0.33, not registry cells), extracted,
+    under the drive's name: at every corner and supply of this bench they pass as the registry's
+    stscl_mux2_sfb1 does (its Verilog model, the swing spec, what its outputs drive)."""
+    from flow import proof_ring
+    name = proof_ring.cell_name(units)
+    assert name == f"stscl_mux2_sfb1_u{units}"
+    text = open(extracted_netlist(name)).read()
+    renamed = re.sub(rf"(?im)^(\.subckt\s+){name}\b", r"\1stscl_mux2_sfb1", text)
+    assert renamed != text
+    os.makedirs(WORK, exist_ok=True)
+    net = os.path.join(WORK, f"{name}_as_sfb1.spice")
+    with open(net, "w") as f:
+        f.write(renamed)
+    for corner, temp in pl.CORNERS:
+        for vdd in pl.VDDS:
+            p = pl.simulate_point("stscl_mux2_sfb1", corner, temp, vdd, cell_net=net, run_dir=WORK, tag=f"_u{units}")
+            assert p.ok, f"{name} {corner} {temp} C {vdd} V:\n" + "\n".join(p.failures)

@@ -165,35 +165,6 @@ def test_the_block_and_tiles_use_the_platforms_rc_set_as_specified():
     assert _rc_overrides("export RCX_RULES = other.rules\n") == ["RCX_RULES"]
 
 
-# limits typed in a module as well as in the specification (each module an input of a committed report's
-# hash: the row "spec limits read here"), kept equal here
-TYPED = {"output_c": ["flow.output_cap.AIM"],
-         "supply_quiet": ["flow.proof_supply.QUIET", "flow.block_supply.QUIET"],
-         "supply_converged": ["flow.proof_supply.CONVERGED"]}
-
-
-def typed_value(reader):
-    import importlib
-    mod, attr = reader.rsplit(".", 1)
-    return getattr(importlib.import_module(mod), attr)
-
-
-def typed_problems(values):
-    """[text] for each typed limit whose module value (values: {reader: value}) differs from the spec's."""
-    return [f"{r} = {values[r]!r}, the specification's {key} = {spec.number('limits', key)!r}"
-            for key, readers in TYPED.items() for r in readers if values[r] != spec.number("limits", key)]
-
-
-def test_the_limits_typed_in_a_module_are_the_specifications():
-    values = {r: typed_value(r) for rs in TYPED.values() for r in rs}
-    assert typed_problems(values) == []
-    assert "spec limits read here" in not_yet_met.figures("spec ")
-    # one module value just off its specification's is told, alone
-    off = dict(values, **{"flow.proof_supply.CONVERGED": values["flow.proof_supply.CONVERGED"] * (1 + 1e-9)})
-    assert typed_problems(off) == [f"flow.proof_supply.CONVERGED = {off['flow.proof_supply.CONVERGED']!r}, "
-                                   f"the specification's supply_converged = {spec.number('limits', 'supply_converged')!r}"]
-
-
 def test_where_each_cell_is_specified_holds_in_the_pvt_grid(tmp_path):
     entries = pvt_report.entries(open(pvt.REPORT).read())
     i_ss = spec.number("bias", "i_ss")
@@ -229,9 +200,11 @@ READERS = {"swing_tol": ["sizing.replica_bias.SWING_TOL"], "tail_tol": ["flow.ta
            "cmos_full": ["sizing.converters.FULL", "flow.postlayout.FULL"], "settle_v": ["flow.postlayout.SETTLE_V"],
            "pvt_rerun_agree": ["flow.pvt_report.RERUN_AGREE"], "toggle_resim_tol": ["flow.toggle_rate.RESIM_TOL"],
            "supply_spread": ["flow.supply_delay.SPREAD"], "liberty_settle": ["flow.liberty_bench.SETTLE"],
-           "toggle_share": ["flow.toggle_bench.SHARE"], "toggle_settle": ["flow.toggle_bench.SETTLE"]}
-# not read by a module: the limits typed in a module too (TYPED below) and the CI budget (the README's)
-NOT_READ_BY_A_MODULE = {"ci_minutes", "ci_cores"} | set(TYPED)
+           "toggle_share": ["flow.toggle_bench.SHARE"], "toggle_settle": ["flow.toggle_bench.SETTLE"],
+           "output_c": ["flow.output_cap.AIM"], "supply_quiet": ["flow.proof_supply.QUIET", "flow.block_supply.QUIET"],
+           "supply_converged": ["flow.proof_supply.CONVERGED", "flow.block_supply.CONVERGED"]}
+# not read by a module: the CI budget (the README's)
+NOT_READ_BY_A_MODULE = {"ci_minutes", "ci_cores"}
 
 
 def test_every_limit_has_its_reader():

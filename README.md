@@ -156,9 +156,7 @@ convergence shares of the Liberty, toggle-rate and supply-current benches, the C
 clock, I/O delays and output load, the port orders, and the parts not built yet. Each module that
 applies a limit reads it from there (`tests/test_spec.py`: `READERS` names the module and constant of
 every limit, and a copy of the file with each tripled, read in a fresh process, moves every one of
-them); the limits still typed in a module that is an input of a committed report's hash as well
-(`TYPED`: the output C aim, the supply-current benches' quiet window and convergence) are kept equal to
-it and are the row "spec limits read here". The Liberty files take their corners, their pins'
+them, the output C aim and the supply-current benches' quiet window and convergence among them). The Liberty files take their corners, their pins'
 max_transition / max_capacitance ([liberty]: none may pass the last index of its pin's tables, or the
 writer refuses it) and the range where each cell is specified from it: each file's header names the
 cells its corner lies inside that range for and those it is NOT SPECIFIED for (also in its `comment`),
@@ -834,10 +832,12 @@ on 4): the row "ring proof wall time".
 - The gamma_I variants are drawn, not scaled: `flow.extraction.extracted_netlist("stscl_mux2_sfb1_u10")`
   builds `stscl.cell_registry.sfb_cell("stscl_mux2", 1, 10)` (the cell module's `draw(n, units)`, the
   drawing behind the KLayout library's `units`), extracts it like every cell and matches it with netgen
-  against the family's CDL with its units filled in (both variants match uniquely). Signed off once by hand
-  like every cell (`flow.cell_signoff.signoff(stscl.cell_registry.sfb_cell("stscl_mux2", 1, units))`: between
-  tap cells, kit DRC main + maximal, NW.b1, kit LVS): `_u10` (23.52 x 7.56 um) and `_u3` (10.08 x 7.56 um)
-  DRC 0, NW.b1 0, LVS match; this is not part of `make cells` or `make test`.
+  against the family's CDL with its units filled in (both variants match uniquely). `make test` signs both
+  off in the cells' batch (between tap cells, kit DRC main + maximal, NW.b1, kit LVS against the CDL their
+  units give: `tests/test_cells.py`), runs Magic's DRC on them (`tests/test_magic_drc.py`) and the
+  post-layout bench under the drive's name at tt 27 C and ss 125 C, 0.7 and 1.2 V
+  (`tests/test_postlayout.py`): `_u10` is 23.52 x 7.56 um, `_u3` 10.08 x 7.56 um; they are not in
+  `make cells`.
 - Equal total current: the plain stage draws its reference current, an SFB stage (1 + units) times it,
   so the bias is fed I_total / (1 + units); the ring's measured current per stage is within 4 % of
   I_total (the report's I column; its PDP ratio is gamma_d at the measured currents).

@@ -119,7 +119,5 @@ starts. Below it an SFB output does not drive a plain STSCL input.
 - **monte carlo offset**: the Monte Carlo offset option between an SFB pair and the replica
 - **held cells**: the held cells and drives
 - **antennadiffarea**: ANTENNADIFFAREA on the outputs of the cell LEF
-- **sfb gamma_I in ci**: the SFB cells at gamma_I 0.1 / 0.33 (the _u10 / _u3 variants) in make test
 - **rc corners**: a slow and a fast RC set for the slow and fast Liberty corners (the platform has one)
 - **block timed at every corner**: the block timed at a slow corner: it is timed at typical 1.20 V 25 C and fast 1.32 V -40 C (flow/block_timing.py), where the kit has sg13g2_stdcell Liberty at the same supply and temperature; the kit's slow Liberty is at 1.08 V 125 C and ours at 0.60 V 125 C (a Liberty of ours at 1.08 V 125 C is not made). The tiles are not timed: their SDC's virtual clock launches no path (OpenSTA gives no finite slack at either corner)
-- **limits read here**: the values still typed in a module as well as here, each module an input of a committed report's hash: the output C aim (flow/output_cap.py), the supply-current benches' quiet window and convergence (flow/proof_supply.py, and through it flow/block_supply.py); tests/test_spec.py keeps each equal to this file

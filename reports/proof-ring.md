@@ -1,10 +1,10 @@
 # Ring-oscillator proof: gamma_d against C_L, energy per transition against its floor
 
-Written by `python -m flow.proof_ring` (`make proof-ring`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the tiled block's among them, sizing.json, flow/proof_ring.py, flow/output_cap.py, sizing/slope.py, flow/tiles_extraction.py and the bench): `868e528508e9ffa8b09004b7d16116cac0c1bcb8a3569b704680234bae5bd3a8`
+Written by `python -m flow.proof_ring` (`make proof-ring`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the tiled block's among them, sizing.json, flow/proof_ring.py, flow/output_cap.py, sizing/slope.py, flow/tiles_extraction.py and the bench): `f942d5615bddddf1bfe1b70185382d16c5e07a1d6f34494d4bbf99db6a08ad35`
 
 Rings of 8 extracted stscl_mux2 stages used as buffers (S held low, B held; the first stage takes the last one's pair crossed: the inversion), plain (the tiled ring) and with SFB outputs (drive 1, drawn with 10, 3, 2 tail units per follower: gamma_I = 0.1, 0.33, 0.5; cells stscl_mux2_sfb1_u10, stscl_mux2_sfb1_u3, stscl_mux2_sfb1, each extracted and matched by netgen to the family's CDL), on the extracted stscl_bias, tt 27 C, VDD 0.7 V, at a total current per stage of 1 and 10 nA (the bias fed I_total / (1 + units) for an SFB ring, I_total for the plain one). C_L: the capacitor bank on each leg of every stage's output (ideal capacitors: the drawn bank is not yet tiled). **The plain ring is the tiled block's extracted netlist** (make tiles' merged GDS, flow.tiles_extraction: Magic, netgen-matched to the routed netlist, the load wells' junction C): its stages with their routed wiring (C lines on a ring node 12.4-18.1 fF; on the separately extracted cell's output 10.4-10.4 fF), S / B held by its own stscl_from_cmos on the kit's tie cell, its own replica bias, and the divider's first stscl_dff clocked by the last stage; only the stages' devices draw from the measured supply (ngspice with KLU). **The SFB rings are assembled from their extracted cells**, without wiring (not tiled: a row of reports/not-yet-met.md), on the extracted stscl_bias. The netlists are made in one function, flow.proof_ring.ring_netlist.
 
-Run time of the study: 2232 s wall.
+Run time of the study: 1354 s wall.
 
 ## Stage delay
 

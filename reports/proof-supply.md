@@ -1,6 +1,6 @@
 # Supply current beside the kit's CMOS
 
-Written by `python -m flow.proof_supply` (`make proof-supply`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the kit's netlist, sizing.json, flow/proof_supply.py and the bench): `853f149150325d7c0236ab1d60fd0d829d2e577ce99f8748e09f30e9f352547d`
+Written by `python -m flow.proof_supply` (`make proof-supply`; the bench is its docstring). Inputs (sha256 of the extracted netlists, the kit's netlist, sizing.json, flow/proof_supply.py and the bench): `ffbe08bb4c6a905958d6558ce47847b0ba42bf1676b0cdfbd87b9a031eb86a25`
 
 Each extracted STSCL cell on the extracted stscl_bias fed I_SS = 10 nA (V_SW = 240 mV) at VDD 0.7 and 1.2 V, beside the nearest sg13g2_stdcell cell (its own netlist, a schematic one: no wiring C) at 1.2 V, tt 27 C, the same stimulus at 250 kHz (period 4 us: buffer A, MUX2 S with A = 0 and B = 1, latch CK with D at half the rate and changing while CK is low), 10 fF on every output (each leg of ours). Every output reaches full swing before each input edge (checked). I is the current of the cell's own VDD source; its inputs are ideal sources, so their charge is not in I (their peak is beside). The bias cell has a source of its own; its current moves a little as the cell switches (through VBN / VBP): its I_pp and di/dt, and those of cell and bias on one VDD, are in the table of ours.
 
@@ -48,8 +48,8 @@ Each figure again with every step divided by 4 (ours 2.5 ps in the windows and 0
 
 | cell | VDD (V) | di/dt (A/s) | at step / 4 | change | I_pp (A) | at step / 4 | change | di/dt own (A/s) | at step / 4 | change |
 |---|---|---|---|---|---|---|---|---|---|---|
-| stscl_buf | 0.7 | 6.09 | 6.046 | 0.74% | 2.007e-09 | 2.008e-09 | 0.02% | 0.07872 | 0.0788 | 0.10% |
-| stscl_buf | 1.2 | 6.775 | 6.719 | 0.83% | 2.195e-09 | 2.196e-09 | 0.03% | 0.0906 | 0.09072 | 0.13% |
+| stscl_buf | 0.7 | 6.09 | 6.046 | 0.74% | 2.007e-09 | 2.008e-09 | 0.02% | 0.07872 | 0.07879 | 0.09% |
+| stscl_buf | 1.2 | 6.775 | 6.719 | 0.83% | 2.195e-09 | 2.196e-09 | 0.03% | 0.0906 | 0.09068 | 0.09% |
 | stscl_buf_sfb1 | 0.7 | 7.231 | 7.177 | 0.76% | 4.371e-09 | 4.371e-09 | 0.00% | 0.1329 | 0.133 | 0.01% |
 | stscl_buf_sfb1 | 1.2 | 7.469 | 7.412 | 0.76% | 4.607e-09 | 4.607e-09 | 0.00% | 0.1502 | 0.1502 | 0.01% |
 | stscl_mux2 | 0.7 | 21.85 | 21.55 | 1.41% | 1.157e-08 | 1.157e-08 | 0.01% | 0.1481 | 0.1481 | 0.00% |
@@ -79,7 +79,7 @@ Plots (not committed): build/proof_supply/<cell>.png, |I| of ours at each supply
 
 ## The routed block's VDD: STSCL part against CMOS part
 
-Written by `python -m flow.block_supply` (`make block-supply`; the bench is its docstring). Inputs (sha256 of the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the flow's modules and the bench): `0d25b3a77357135622a7c16890fba0ed54b233255ae217dc660a609e2ba5345a`
+Written by `python -m flow.block_supply` (`make block-supply`; the bench is its docstring). Inputs (sha256 of the routed netlist and its SPEF, the extracted netlists, the kit's netlist, sizing.json, the flow's modules and the bench): `df1010959bd84d6a271da726d902c832f2368fdddeedb9d387f18cd62171b9ec`
 
 The routed block of `make block` (reports/block.md) as one netlist (flow/block_spice.py): its 50 instances as write_cdl wrote them for the kit LVS, 32 of ours as their Magic-extracted netlists, 18 of the kit (sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbp_1: the input, clock-tree and output buffers the flow put in, and the flip-flops) as the kit's own netlists; left out, no device: stscl_tap x 80. The routing between them as OpenRCX extracted it (the platform's rules; `make block` writes 6_final.spef): 83 nets, 365 resistors, 294 fF to ground and 30 fF between nets (the largest sum of a net's resistors times its C: 42 ps, VBP), each net its RC network as extracted. The STSCL part is every instance of ours (stscl_bias and its reference current I_SS = 10 nA into VBN included) on one VDD source, the CMOS part every kit instance on another; both at 1.2 V (the block's one supply: its kit cells' core supply, our cells on the same rails), the grid between them ideal. VREF = VDD - V_SW from a source of its own, rst_n held high, clk, din and sel from ideal sources (their charge is not in I; their peak is below) with 100 ps raised-cosine edges, the clock at 100 kHz (the rate the block is timed at, block/nimble_block.sdc: a chain of six of our cells between two edges), din changing 0.1 periods after the rising clock edge, sel as long after the falling one, 10 fF on each q; tt 27 C. The measured cycle: 2 clock periods after 1 such cycle(s).
 
