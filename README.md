@@ -491,10 +491,11 @@ another W / L or with their bulk on their source, on the same bench at ss / sf -
 125 C, 0.7 V, and a delay bench at tt 27 C 0.7 V with 10 and 100 fF on each output (its delay
 agrees with the typical Liberty file's within 25 %: `tests/test_level_plan.py`). A follower with
 less V_GS leaves the driven tail room when cold and slow but runs out of V_DS itself when hot and
-fast (its drain is VDD). Three reach 0.7 V at every candidate point: on the substrate 10 / 1 um
-(lowest VDD 0.679-0.693 V at ss -40 C over the drives), at 1.50-1.56x the delay at 100 fF (its
-gate C on the core node); with the bulk on the source (what an isolated p-well gives; no cell draws
-one) 4 / 1 um on every drive (0.670-0.684 V), at 1.10-1.14x, and 2 / 1 um on stscl_buf_sfb1 only.
+fast (its drain is VDD). On every drive two reach 0.7 V at every candidate point: on the substrate
+10 / 1 um (lowest VDD 0.679-0.693 V at ss -40 C over the drives), at 1.50-1.56x the delay at 100 fF
+(its gate C on the core node), and with the bulk on the source (what an isolated p-well gives; no
+cell draws one) 4 / 1 um (0.670-0.684 V), at 1.10-1.14x; on one drive each, 2 / 1 um with the bulk on
+the source (stscl_buf_sfb1, 1.06x) and 20 / 1 um on the substrate (stscl_buf_sfb4, 2.12x).
 The isolated p-well's own junction C on each output and its area are not in those rows: a 4 / 1 um
 follower with its p+ tie on its source, drawn alone in an NWell ring over nBuLay (the maximal deck's
 nmosi.b: nBuLay 1.24 um around the device's Activ; nmosi.c: the ring 0.39 um from it), is clean in

@@ -92,7 +92,7 @@ figures fails on a point missing here and on a listed point that now passes.
 | bias coupling stscl_bias | make bias-coupling (flow/bias_coupling.py): reports/bias-coupling.md | no signal net's C to VBN / VBP above main's (tests/cases/bias_coupling_main.json): VREF to VBN 0.359 -> 1.655 fF; internal (sum) to VBN 1.056 -> 1.138 fF; internal (sum) to VBP 0.865 -> 1.785 fF | 12 |
 | ring proof wall time | make proof-ring (taskset -c 0,1, JOBS=2): 2247 s wall, 72.6 CPU min | the aim: 15 min on 4 cores; with the plain ring the tiled block's extracted netlist (its ten points 3-8 min each: ngspice KLU, a step of t_d / 300) the study needs about 18 CPU min per core on 4; not measured on 4 cores | 14 |
 | liberty characterisation time | make liberty-bench (flow/liberty.py --no-write): the whole library's wall time | 1004 s (16.7 min) on 4 cores (taskset -c 4-7 make liberty JOBS=4 on 6a50d5c, one ngspice thread per session, the other four cores busy) with every sensitising state and stscl_to_cmos's resolved edge; the aim: at most 10 min on 8 cores; not measured on 8 | 12 |
-| sfb level plan 0.7 V | make level-plan (flow/level_plan.py): docs/level-plan.md | at 0.7 V each SFB drive passes the level plan at 9 of 15 corner and temperature points (tt -40 C, ss -40 / 27 C, sf -40 / 27 C, fs -40 C fail: the driven tail has less V_DS than its knee, 101.5-102.5 mV short at ss -40 C, where the lowest VDD is 0.813-0.831 V; spec/nimble_tail.toml [sfb_vdd_min] states the family's lowest supply per corner and temperature); no design change is drawn. Of the candidates tried on each drive's extracted netlist, three reach 0.7 V at every candidate point: a 10 / 1 um follower on the substrate (1.50-1.56x the delay at 100 fF), and with its bulk on its source (an isolated p-well, not drawn) 2 / 1 um (stscl_buf_sfb1 only, 1.06x) and 4 / 1 um (every drive, 1.10-1.14x, its well's junction C not counted); a 4 / 1 um follower on the substrate (sfb1 lowest VDD 0.720-0.737 V at ss -40 C) raises make sizing's C_M from 2.3 to 8.6 fF and its gamma_I optimum to 0.95, whole tail units 1 / 1 / 2 for drives 1 / 2 / 4 | 23 |
+| sfb level plan 0.7 V | make level-plan (flow/level_plan.py): docs/level-plan.md | at 0.7 V each SFB drive passes the level plan at 9 of 15 corner and temperature points (tt -40 C, ss -40 / 27 C, sf -40 / 27 C, fs -40 C fail: the driven tail has less V_DS than its knee, 101.5-102.5 mV short at ss -40 C, where the lowest VDD is 0.813-0.831 V; spec/nimble_tail.toml [sfb_vdd_min] states the family's lowest supply per corner and temperature); no design change is drawn. Of the candidates tried on each drive's extracted netlist, two reach 0.7 V at every candidate point on every drive: a 10 / 1 um follower on the substrate (1.50-1.56x the delay at 100 fF) and a 4 / 1 um one with its bulk on its source (an isolated p-well, not drawn; 1.10-1.14x, its well's junction C not counted); on one drive each also 2 / 1 um with the bulk on the source (stscl_buf_sfb1, 1.06x) and 20 / 1 um on the substrate (stscl_buf_sfb4, 2.12x); a 4 / 1 um follower on the substrate (sfb1 lowest VDD 0.720-0.737 V at ss -40 C) raises make sizing's C_M from 2.3 to 8.6 fF and its gamma_I optimum to 0.95, whole tail units 1 / 1 / 2 for drives 1 / 2 / 4 | 23 |
 | spec power gating | spec/nimble_tail.toml [not_built] (docs/specification.md) | the power-gated variant with isolation and retention in a micro-pipeline (Hassan et al., Microelectronics Journal 74 (2018), Sec. 4): not built | 25 |
 | spec monte carlo offset | spec/nimble_tail.toml [not_built] (docs/specification.md) | the Monte Carlo offset option between an SFB pair and the replica: not built | 25 |
 | spec held cells | spec/nimble_tail.toml [not_built] (docs/specification.md) | the held cells and drives: not built | 25 |
