@@ -24,6 +24,7 @@ import re
 import pytest
 
 from flow import level_plan as lp
+from stscl import spec
 from sizing.limits import four_nut
 from sizing.replica_bias import SWING_TOL, sizing
 from verify.tools import ToolError
@@ -101,19 +102,44 @@ def pvt_margins():
     return out
 
 
+def pvt_disagreements(doc, pvt):
+    """[(cell, corner, temp, vdd, ours, pvt's)] where the plan's margin (its smallest swing, its own
+    outputs' or the driven buffer's, over 4 n U_T, mV) and make pvt's differ by more than the
+    specification's level_plan_pvt_agree."""
+    tol = spec.number("limits", "level_plan_pvt_agree") * 1e3
+    out = []
+    for (cell, k, t, vdd), theirs in sorted(pvt.items()):
+        row = doc[(cell, vdd, k, t)]
+        ours = min(float(row["swing"]), float(row["driven"])) - four_nut(k, t) * 1e3
+        if abs(ours - theirs) > tol:
+            out.append((cell, k, t, vdd, ours, theirs))
+    return out
+
+
 def test_levels_agree_with_the_transient_bench_of_the_pvt_grid():
-    """reports/pvt.md (flow.postlayout's transient bench, each vector held 4 us, ideal inputs) gives an
-    SFB cell's margin as its smallest swing over 4 n U_T, its own outputs' or the driven buffer's: the
-    plan's DC levels give the same within 1.5 mV (the table rounds to 1 mV) at every point."""
-    pvt = pvt_margins()
+    """reports/pvt.md (flow.postlayout's transient bench, each vector held 4 us, inputs driven by an
+    extracted stscl_buf as here) gives an SFB cell's margin as its smallest swing over 4 n U_T, its own
+    outputs' or the driven buffer's: the plan's DC levels give the same within level_plan_pvt_agree
+    (the pvt table rounds to 1 mV) at every point of the plan."""
+    pvt = {key: m for key, m in pvt_margins().items() if key[3] in lp.VDDS}      # the plan's supplies
+    assert set(pvt) == {(c, k, t, v) for c in lp.DRIVES for k in lp.CORNERS for t in lp.TEMPS for v in lp.VDDS}
+    assert pvt_disagreements(document(), pvt) == []
+
+
+def test_one_point_just_past_the_pvt_agreement_fails_alone():
+    """One point's pvt margin moved just past the agreement, above or below, among points that agree:
+    that point alone is told; moved just inside, nothing."""
     doc = document()
-    for cell in lp.DRIVES:
-        for vdd in lp.VDDS:
-            for k in lp.CORNERS:
-                for t in lp.TEMPS:
-                    row = doc[(cell, vdd, k, t)]
-                    ours = min(float(row["swing"]), float(row["driven"])) - four_nut(k, t) * 1e3
-                    assert abs(ours - pvt[(cell, k, t, vdd)]) <= 1.5, (cell, k, t, vdd, ours, pvt[(cell, k, t, vdd)])
+    pvt = {key: m for key, m in pvt_margins().items() if key[3] in lp.VDDS}
+    tol = spec.number("limits", "level_plan_pvt_agree") * 1e3
+    key = sorted(pvt)[0]
+    row = doc[(key[0], key[3], key[1], key[2])]
+    ours = min(float(row["swing"]), float(row["driven"])) - four_nut(key[1], key[2]) * 1e3
+    for sign in (1, -1):
+        past = {**pvt, key: ours + sign * (tol + 0.01)}
+        assert [d[:4] for d in pvt_disagreements(doc, past)] == [key], sign
+        inside = {**pvt, key: ours + sign * (tol - 0.01)}
+        assert pvt_disagreements(doc, inside) == []
 
 
 def _levels(common=0.2, driven=0.24):
@@ -248,7 +274,8 @@ def test_a_candidate_row_re_simulated_gives_the_document(tmp_path):
 def test_the_delay_bench_agrees_with_the_liberty_table():
     """Bench C on the extracted stscl_buf_sfb1 as sized, against another bench: the typical Liberty
     file's cell_rise / cell_fall of Z from A at 10 fF (views/lib, flow/liberty_bench.py: tt 25 C
-    0.70 V, its own input slews), within 25 %: a factor of 2, or rise for fall where they differ,
+    0.70 V, its own input slews), within the specification's level_plan_liberty_tol: a factor of 2, or rise
+    for fall where they differ,
     fails."""
     from flow import liberty_resim as lr, liberty_write as lw
     cell = "stscl_buf_sfb1"
@@ -257,9 +284,27 @@ def test_the_delay_bench_agrees_with_the_liberty_table():
     slew = (thr[1] - thr[0]) * lp.DELAY_EDGE            # bench C's full-swing ramp between the thresholds
     c_l = lp.DELAY_LOADS[0]
     rise, fall = lp.delay(cell, lp.extracted_netlist(cell), c_l, os.path.join(lp.BUILD, "test_liberty_delay"))
-    for edge, got in (("rise", rise), ("fall", fall)):
-        want = lr.interpolate(*lr.table_of(lib, cell, "Z", "A", edge), slew, c_l)
-        assert abs(got / want - 1) <= 0.25, f"{edge}: bench C {got * 1e9:.0f} ns, Liberty {want * 1e9:.0f} ns"
+    want = {e: lr.interpolate(*lr.table_of(lib, cell, "Z", "A", e), slew, c_l) for e in ("rise", "fall")}
+    assert liberty_misses({"rise": rise, "fall": fall}, want) == []
+
+
+def liberty_misses(got, want):
+    """[edge] whose bench delay (got: {edge: s}) is off the Liberty's (want) by more than the
+    specification's level_plan_liberty_tol, either way."""
+    tol = spec.number("limits", "level_plan_liberty_tol")
+    return [e for e in ("rise", "fall") if abs(got[e] / want[e] - 1) > tol]
+
+
+def test_a_delay_just_past_the_liberty_tolerance_fails_on_its_edge_alone():
+    tol = spec.number("limits", "level_plan_liberty_tol")
+    want = {"rise": 400e-9, "fall": 250e-9}
+    for edge in ("rise", "fall"):
+        for factor in (1 + tol + 1e-3, 1 - tol - 1e-3):
+            got = dict(want, **{edge: want[edge] * factor})
+            assert liberty_misses(got, want) == [edge], (edge, factor)
+        for factor in (1 + tol - 1e-3, 1 - tol + 1e-3):
+            assert liberty_misses(dict(want, **{edge: want[edge] * factor}), want) == []
+    assert liberty_misses({"rise": 250e-9, "fall": 400e-9}, want) == ["rise", "fall"]     # the edges swapped
 
 
 def test_a_netlist_without_its_followers_cannot_take_a_candidate():

@@ -203,8 +203,9 @@ READERS = {"swing_tol": ["sizing.replica_bias.SWING_TOL"], "tail_tol": ["flow.ta
            "toggle_share": ["flow.toggle_bench.SHARE"], "toggle_settle": ["flow.toggle_bench.SETTLE"],
            "output_c": ["flow.output_cap.AIM"], "supply_quiet": ["flow.proof_supply.QUIET", "flow.block_supply.QUIET"],
            "supply_converged": ["flow.proof_supply.CONVERGED", "flow.block_supply.CONVERGED"]}
-# not read by a module: the CI budget (the README's)
-NOT_READ_BY_A_MODULE = {"ci_minutes", "ci_cores"}
+# not read by a module: the CI budget (the README's) and the two agreements tests/test_level_plan.py
+# applies itself (no flow module judges them)
+NOT_READ_BY_A_MODULE = {"ci_minutes", "ci_cores", "level_plan_pvt_agree", "level_plan_liberty_tol"}
 
 
 def test_every_limit_has_its_reader():

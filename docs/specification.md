@@ -74,6 +74,8 @@ starts. Below it an SFB output does not drive a plain STSCL input.
 | supply_quiet | 0.001 |
 | supply_converged | 0.02 |
 | toggle_resim_tol | 0.02 |
+| level_plan_pvt_agree | 0.0015 |
+| level_plan_liberty_tol | 0.25 |
 
 ## Liberty pin limits (views/lib: each pin's max_transition / max_capacitance)
 
